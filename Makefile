@@ -1,0 +1,64 @@
+# vetrama: `make` builds the library into build/ (and the committed generated files),
+# `make test` runs every check and ends with "N passed, M failed".
+SHELL := /bin/bash
+.DELETE_ON_ERROR:
+MAKEFLAGS += -j$(shell nproc) --no-print-directory
+export PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+INFRA := vetrama__tap_1 vetrama__fill_1 vetrama__fill_2 vetrama__fill_4 vetrama__fill_8
+LOGIC := $(notdir $(basename $(wildcard cells/vetrama__*.sch)))
+CELLS := $(INFRA) $(LOGIC)
+TEMPLATE := tech/template.tcl
+VIEWS_SRC := $(TEMPLATE) $(wildcard src/views/*.tcl)
+ENGINE_SRC := $(VIEWS_SRC) $(wildcard bin/vetrama src/netlist/* src/fold/* src/order/* src/place/* src/route/*)
+TRACKS := flow/make_tracks.tcl
+
+.PHONY: all test clean
+all: $(CELLS:%=build/gds/%.gds) lef/vetrama.lef docs/template.md $(TRACKS)
+
+# Infrastructure cells: one Magic run draws all five (0.3 s).
+INFRA_OUT := $(foreach c,$(INFRA),build/gds/$(c).gds build/lef/$(c).lef build/mag/$(c).mag)
+$(INFRA_OUT) &: $(VIEWS_SRC)
+	@mkdir -p build/log
+	@VETRAMA_OUT=$(CURDIR)/build $(MAGIC) src/views/make_infra.tcl </dev/null >build/log/infra.log 2>&1 \
+	  && ! grep -q '^vetrama:' build/log/infra.log \
+	  || { grep '^vetrama:' build/log/infra.log || echo "vetrama: infrastructure cells failed, see build/log/infra.log"; exit 1; } >&2
+	@for f in $(INFRA_OUT); do [ -s $$f ] || { echo "vetrama: $$f not written, see build/log/infra.log" >&2; exit 1; }; done
+
+# Logic cells: one synthesiser run per cell (they run in parallel).
+build/gds/%.gds build/lef/%.lef build/mag/%.mag &: cells/%.sch $(ENGINE_SRC)
+	@mkdir -p build/log
+	@[ -x bin/vetrama ] || { echo "vetrama: $*: bin/vetrama missing, cannot build cells/$*.sch" >&2; exit 1; }
+	@bin/vetrama cells/$*.sch -o build >build/log/$*.log 2>&1 \
+	  || { echo "vetrama: $*: synthesis failed, see build/log/$*.log" >&2; tail -3 build/log/$*.log >&2; exit 1; }
+
+# Library LEF: the SITE from the template, then every cell's macro (rewritten only on change).
+lef/vetrama.lef: src/library/lef_lib.tcl $(TEMPLATE) $(CELLS:%=build/lef/%.lef)
+	@tclsh $< $(CELLS:%=build/lef/%.lef) >$@.tmp && { cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@; }
+
+docs/template.md: src/library/template_doc.tcl $(TEMPLATE)
+	@tclsh $< >$@.tmp && { cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@; }
+
+$(TRACKS): src/library/tracks.tcl $(TEMPLATE)
+	@tclsh $< >$@.tmp && { cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@; }
+
+# Checks: each writes build/test/results/<check>.txt; the summary counts them.
+CHECKS := products $(CELLS:%=drc-taps-%) drc-array damage-spacing damage-contact \
+	malformed-missing malformed-noboundary malformed-notgds \
+	lvs-selftest-match lvs-selftest-property lvs-selftest-pin $(LOGIC:%=lvs-%)
+RESULTS := $(CHECKS:%=build/test/results/%.txt)
+
+test:
+	@rm -rf build/test build/verify
+	@s=$$(date +%s); $(MAKE) -s -k all; echo "build ($$(( $$(date +%s) - s ))s)"
+	@s=$$(date +%s); $(MAKE) -s -k check-results; echo "checks ($$(( $$(date +%s) - s ))s)"
+	@tests/summary $(CHECKS)
+
+.PHONY: check-results
+check-results: $(RESULTS)
+build/test/results/%.txt:
+	@tests/check $*
+
+clean:
+	rm -rf build
