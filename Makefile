@@ -35,13 +35,13 @@ build/gds/%.gds build/lef/%.lef build/mag/%.mag &: cells/%.sch $(ENGINE_SRC)
 
 # Library LEF: the SITE from the template, then every cell's macro (rewritten only on change).
 lef/vetrama.lef: src/library/lef_lib.tcl $(TEMPLATE) $(CELLS:%=build/lef/%.lef)
-	@tclsh $< $(CELLS:%=build/lef/%.lef) >$@.tmp && { cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@; }
+	@mkdir -p $(@D) && tclsh $< $(CELLS:%=build/lef/%.lef) >$@.tmp && { cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@; }
 
 docs/template.md: src/library/template_doc.tcl $(TEMPLATE)
-	@tclsh $< >$@.tmp && { cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@; }
+	@mkdir -p $(@D) && tclsh $< >$@.tmp && { cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@; }
 
 $(TRACKS): src/library/tracks.tcl $(TEMPLATE)
-	@tclsh $< >$@.tmp && { cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@; }
+	@mkdir -p $(@D) && tclsh $< >$@.tmp && { cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@; }
 
 # Checks: each writes build/test/results/<check>.txt; the summary counts them.
 CHECKS := products $(CELLS:%=drc-taps-%) drc-array damage-spacing damage-contact \
@@ -51,7 +51,7 @@ RESULTS := $(CHECKS:%=build/test/results/%.txt)
 
 test:
 	@rm -rf build/test build/verify
-	@s=$$(date +%s); $(MAKE) -s -k all; echo "build ($$(( $$(date +%s) - s ))s)"
+	@s=$$(date +%s); $(MAKE) -s -k all || echo "vetrama: build incomplete (checks of what failed to build will fail)"; echo "build ($$(( $$(date +%s) - s ))s)"
 	@s=$$(date +%s); $(MAKE) -s -k check-results; echo "checks ($$(( $$(date +%s) - s ))s)"
 	@tests/summary $(CHECKS)
 
