@@ -1,0 +1,392 @@
+#!/usr/bin/env python3
+"""Draw the vetrama logic-cell schematics (.sch) and symbols (.sym) for xschem 3.4.
+
+The circuits below are the designer's description of each cell: columns of
+stacked P/N devices (CMOS stages, tri-state stacks, tie devices) and
+transmission gates.  This script only places them on the xschem canvas
+(one column per stage, signal flow left to right, VPWR on top, VGND at the
+bottom, labels on every terminal) and writes ordinary xschem files.
+
+Usage: python3 cells/draw_cells.py [OUTDIR]     (default: the cells/ folder)
+"""
+import os
+import sys
+
+XSCHEM_HDR = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+
+NFET_PROPS = ("name={name}\nL=0.15\nW={w}\nnf=1\nmult=1\n"
+              "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\n"
+              "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
+              "as=\"'int((nf+2)/2) * W/nf * 0.29'\"\n"
+              "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
+              "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\n"
+              "sa=0 sb=0 sd=0\nmodel={model}\nspiceprefix=X\n")
+
+P_W = {}   # filled per cell for the README
+
+
+def fmt_w(w):
+    s = ("%.3f" % w).rstrip("0").rstrip(".")
+    return s
+
+
+class Sch:
+    def __init__(self):
+        self.lines = []
+        self.nlab = 0
+        self.np = 0
+        self.nn = 0
+        self.devices = []   # (name, type, d, g, s, b, w) for the README / checks
+
+    def wire(self, x1, y1, x2, y2, lab):
+        self.lines.append("N %g %g %g %g {lab=%s}" % (x1, y1, x2, y2, lab))
+
+    def label(self, x, y, lab, right=False, rot=0):
+        self.nlab += 1
+        self.lines.append("C {lab_pin.sym} %g %g %d %d {name=l%d sig_type=std_logic lab=%s}"
+                          % (x, y, rot, 1 if right else 0, self.nlab, lab))
+
+    def text(self, x, y, txt, size=0.3, layer=None):
+        txt = txt.replace("{", "\\{").replace("}", "\\}")
+        attr = "layer=%d" % layer if layer is not None else ""
+        self.lines.append("T {%s} %g %g 0 0 %g %g {%s}" % (txt, x, y, size, size, attr))
+
+    def pin(self, kind, x, y, lab, idx):
+        # kind: ipin, opin, iopin
+        self.lines.append("C {%s.sym} %g %g 0 0 {name=p%d lab=%s}" % (kind, x, y, idx, lab))
+
+    def fet(self, kind, x, y, w):
+        if kind == "n":
+            self.nn += 1
+            name = "MN%d" % self.nn
+            sym, model = "sky130_fd_pr/nfet_01v8.sym", "nfet_01v8"
+        else:
+            self.np += 1
+            name = "MP%d" % self.np
+            sym, model = "sky130_fd_pr/pfet_01v8.sym", "pfet_01v8"
+        props = NFET_PROPS.format(name=name, w=fmt_w(w), model=model)
+        self.lines.append("C {%s} %g %g 0 0 {%s}" % (sym, x, y, props))
+        return name
+
+    # ---- drawing primitives for one device with labelled gate and body ----
+    def device(self, kind, x, y, gate, w, top, bot):
+        """Device at (x,y); gate stub to the left with a label, body to the right.
+        top/bot: nets of the upper and lower diffusion terminal (labels are added
+        by the caller through wires)."""
+        name = self.fet(kind, x, y, w)
+        self.wire(x - 60, y, x - 20, y, gate)
+        self.label(x - 60, y, gate)
+        body = "VNB" if kind == "n" else "VPB"
+        self.wire(x + 20, y, x + 50, y, body)
+        self.label(x + 50, y, body, right=True)
+        # nfet: D top, S bottom; pfet: S top, D bottom
+        if kind == "n":
+            d, s = top, bot
+        else:
+            s, d = top, bot
+        self.devices.append((name, kind, d, gate, s, body, w))
+        return name
+
+    def stack_column(self, x, col):
+        """A CMOS column: P devices from VPWR down to the output, N devices from
+        the output down to VGND.  col = dict(p=[(gate,W)..] top->bottom,
+        pmid=[nets], out=net, n=[(gate,W)..] top->bottom, nmid=[nets],
+        nout=net (only when P and N drains are different nets, e.g. tie cell)."""
+        p, n = col.get("p", []), col.get("n", [])
+        out = col["out"]
+        nout = col.get("nout", out)
+        pnets = ["VPWR"] + col.get("pmid", []) + [out] if p else ["VPWR"]
+        nnets = [nout] + col.get("nmid", []) + ["VGND"] if n else ["VGND"]
+        assert len(pnets) == len(p) + 1 and len(nnets) == len(n) + 1, col
+        y = 0
+        # VPWR stub
+        if p:
+            self.wire(x + 20, y - 60, x + 20, y - 30, "VPWR")
+            self.label(x + 20, y - 60, "VPWR", right=True, rot=0)
+        for i, (g, w) in enumerate(p):
+            self.device("p", x, y, g, w, pnets[i], pnets[i + 1])
+            if i < len(p) - 1:
+                mid = pnets[i + 1]
+                self.wire(x + 20, y + 30, x + 20, y + 50, mid)
+                self.wire(x + 20, y + 50, x + 20, y + 70, mid)
+                self.wire(x + 20, y + 50, x + 60, y + 50, mid)
+                self.label(x + 60, y + 50, mid, right=True)
+                y += 100
+        ypd = y + 30                      # last P drain
+        ynd = ypd + 80                    # first N drain
+        yout = ypd + 40
+        if p and n and out == nout:
+            self.wire(x + 20, ypd, x + 20, yout, out)
+            self.wire(x + 20, yout, x + 20, ynd, out)
+            self.wire(x + 20, yout, x + 100, yout, out)
+            self.label(x + 100, yout, out, right=True)
+        else:
+            if p:
+                self.wire(x + 20, ypd, x + 20, ypd + 20, out)
+                self.wire(x + 20, ypd + 20, x + 80, ypd + 20, out)
+                self.label(x + 80, ypd + 20, out, right=True)
+            if n:
+                self.wire(x + 20, ynd, x + 20, ynd - 20, nout)
+                self.wire(x + 20, ynd - 20, x + 80, ynd - 20, nout)
+                self.label(x + 80, ynd - 20, nout, right=True)
+        y = ynd + 30
+        for j, (g, w) in enumerate(n):
+            self.device("n", x, y, g, w, nnets[j], nnets[j + 1])
+            if j < len(n) - 1:
+                mid = nnets[j + 1]
+                self.wire(x + 20, y + 30, x + 20, y + 50, mid)
+                self.wire(x + 20, y + 50, x + 20, y + 70, mid)
+                self.wire(x + 20, y + 50, x + 60, y + 50, mid)
+                self.label(x + 60, y + 50, mid, right=True)
+                y += 100
+        if n:
+            self.wire(x + 20, y + 30, x + 20, y + 60, "VGND")
+            self.label(x + 20, y + 60, "VGND", right=True)
+        return 260
+
+    def tg_column(self, x, col):
+        """Transmission gate: pfet and nfet side by side, both between nets a (top)
+        and b (bottom).  col = dict(a=, b=, ng=, pg=, wn=, wp=)."""
+        a, b = col["a"], col["b"]
+        y = 110
+        xp, xn = x, x + 200
+        self.device("p", xp, y, col["pg"], col["wp"], a, b)
+        self.device("n", xn, y, col["ng"], col["wn"], a, b)
+        for (yy, yt, net) in ((y - 30, y - 70, a), (y + 30, y + 70, b)):
+            self.wire(xp + 20, yy, xp + 20, yt, net)
+            self.wire(xn + 20, yy, xn + 20, yt, net)
+            self.wire(xp + 20, yt, xp + 110, yt, net)
+            self.wire(xp + 110, yt, xn + 20, yt, net)
+            self.label(xp + 110, yt, net, right=True)
+        return 380
+
+    def save(self, path):
+        with open(path, "w") as f:
+            f.write(XSCHEM_HDR)
+            f.write("\n".join(self.lines) + "\n")
+
+
+def sym_file(path, cell, inputs, outputs, descr):
+    """A box symbol: inputs left, outputs right, VPWR/VPB top, VGND/VNB bottom.
+    Pin order (the .subckt order): inputs, VGND VNB VPB VPWR, outputs (as the kit)."""
+    h = max(len(inputs), len(outputs), 2) * 20 + 20
+    w = 140
+    L = []
+    L.append("v {xschem version=3.4.7 file_version=1.2}")
+    L.append("G {}")
+    L.append("K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}")
+    L.append("V {}\nS {}\nE {}")
+    L.append("L 4 -%d -%d %d -%d {}" % (w // 2, h // 2, w // 2, h // 2))
+    L.append("L 4 -%d %d %d %d {}" % (w // 2, h // 2, w // 2, h // 2))
+    L.append("L 4 -%d -%d -%d %d {}" % (w // 2, h // 2, w // 2, h // 2))
+    L.append("L 4 %d -%d %d %d {}" % (w // 2, h // 2, w // 2, h // 2))
+    pins = []
+    for i, p in enumerate(inputs):
+        y = -h // 2 + 20 + i * 20
+        x = -w // 2 - 20
+        pins.append((p, "in", x, y))
+        L.append("L 4 %d %d %d %d {}" % (x, y, -w // 2, y))
+        L.append("T {%s} %d %d 0 0 0.2 0.2 {}" % (p, -w // 2 + 4, y - 6))
+    for p, x in (("VGND", -30), ("VNB", 30)):
+        y = h // 2 + 20
+        pins.append((p, "inout", x, y))
+        L.append("L 4 %d %d %d %d {}" % (x, h // 2, x, y))
+        L.append("T {%s} %d %d 0 0 0.2 0.2 {}" % (p, x - 14, h // 2 - 18))
+    for p, x in (("VPB", 30), ("VPWR", -30)):
+        y = -h // 2 - 20
+        pins.append((p, "inout", x, y))
+        L.append("L 4 %d %d %d %d {}" % (x, y, x, -h // 2))
+        L.append("T {%s} %d %d 0 0 0.2 0.2 {}" % (p, x - 14, -h // 2 + 4))
+    for i, p in enumerate(outputs):
+        y = -h // 2 + 20 + i * 20
+        x = w // 2 + 20
+        pins.append((p, "out", x, y))
+        L.append("L 4 %d %d %d %d {}" % (w // 2, y, x, y))
+        L.append("T {%s} %d %d 0 1 0.2 0.2 {}" % (p, w // 2 - 4, y - 6))
+    # order the pin boxes: inputs, VGND, VNB, VPB, VPWR, outputs
+    order = list(inputs) + ["VGND", "VNB", "VPB", "VPWR"] + list(outputs)
+    byname = {p[0]: p for p in pins}
+    for p in order:
+        _, d, x, y = byname[p]
+        L.append("B 5 %g %g %g %g {name=%s dir=%s}" % (x - 2.5, y - 2.5, x + 2.5, y + 2.5, p, d))
+    L.append("T {@symname} -%d %d 0 0 0.25 0.25 {}" % (w // 2, -h // 2 - 44))
+    L.append("T {@name} %d %d 0 0 0.25 0.25 {}" % (w // 2 - 30, h // 2 + 24))
+    L.append("T {%s} -%d %d 0 0 0.18 0.18 {}" % (descr, w // 2, -h // 2 - 70))
+    with open(path, "w") as f:
+        f.write("\n".join(L) + "\n")
+
+
+def inv(a, y, wn, wp):
+    return dict(kind="stack", p=[(a, wp)], out=y, n=[(a, wn)])
+
+
+def tri(a, en, en_b, y, wn, wp, pmid, nmid):
+    """Tri-state inverter: P: VPWR -[a]- pmid -[en_b]- y ; N: y -[en]- nmid -[a]- VGND."""
+    return dict(kind="stack", p=[(a, wp), (en_b, wp)], pmid=[pmid], out=y,
+                n=[(en, wn), (a, wn)], nmid=[nmid])
+
+
+def tg(a, b, ng, pg, wn, wp):
+    return dict(kind="tg", a=a, b=b, ng=ng, pg=pg, wn=wn, wp=wp)
+
+
+# Output-stage sizes per drive (total W; the engine folds into fingers):
+#   N: 0.84 = 2x0.42, 1.04 = 2x0.52, 2.08 = 4x0.52
+#   P: 1.10 = 2x0.55, 1.59 = 2x0.795, 3.18 = 4x0.795
+OUT = {1: (0.84, 1.10), 2: (1.04, 1.59), 4: (2.08, 3.18)}
+
+CELLS = {}
+
+
+def add(name, inputs, outputs, func, cols, note):
+    CELLS[name] = dict(inputs=inputs, outputs=outputs, func=func, cols=cols, note=note)
+
+
+SIZING = ("Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 0.52,"
+          " P band <= 0.795. Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models"
+          " (combined/continuous, nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36"
+          " device or finger cannot be simulated, neither from this schematic nor from an"
+          " extracted layout.")
+
+for d in (1, 2, 4):
+    wn, wp = OUT[d]
+    add("vetrama__inv_%d" % d, ["A"], ["Y"], "Y = !A", [inv("A", "Y", wn, wp)],
+        "N %s, P %s (%d fingers each). Drive 1 >= hd inv_1 (N 0.65, P 1.0 hvt)."
+        % (fmt_w(wn), fmt_w(wp), 2 if d < 4 else 4))
+
+# buffers: first stage small, output stage = inverter of the same drive
+BUFIN = {1: (0.42, 0.55), 2: (0.52, 0.795), 4: (0.52, 0.795)}
+for d in (1, 2, 4):
+    wn, wp = OUT[d]
+    bn, bp = BUFIN[d]
+    add("vetrama__buf_%d" % d, ["A"], ["X"], "X = A",
+        [inv("A", "A_B", bn, bp), inv("A_B", "X", wn, wp)],
+        "Input stage N %s / P %s (one finger, keeps input cap low), output stage N %s / P %s."
+        % (fmt_w(bn), fmt_w(bp), fmt_w(wn), fmt_w(wp)))
+
+add("vetrama__conb_1", [], ["HI", "LO"], "HI = 1, LO = 0 (tie cell)",
+    [dict(kind="stack", p=[("LO", 0.55)], out="HI", n=[("HI", 0.42)], nout="LO")],
+    "Cross-coupled tie pair: pfet VPWR->HI gated by LO, nfet VGND->LO gated by HI. Only the"
+    " HI=1/LO=0 state is stable (leakage of the off devices pulls back from the other one)."
+    " No gate is tied to a rail directly.")
+
+# tri-state inverters: stacks sized so that drive 1 >= hd einvp_1 (stacks of 0.65 N / 1.0 P hvt)
+ENINV = {1: (0.42, 0.55), 2: (0.42, 0.55), 4: (0.52, 0.795)}
+for d in (1, 2, 4):
+    wn, wp = OUT[d]
+    en, ep = ENINV[d]
+    add("vetrama__einvp_%d" % d, ["A", "TE"], ["Z"], "Z = TE ? !A : hi-Z",
+        [inv("TE", "TE_B", en, ep), tri("A", "TE", "TE_B", "Z", wn, wp, "p1", "n1")],
+        "TE_B inverter N %s / P %s; stacks N %s + %s, P %s + %s (each device at the inverter "
+        "width of the same drive: drive 1 stack 0.84 N / 1.10 P >= hd einvp_1 0.65 N / 1.0 P)."
+        % (fmt_w(en), fmt_w(ep), fmt_w(wn), fmt_w(wn), fmt_w(wp), fmt_w(wp)))
+    add("vetrama__einvn_%d" % d, ["A", "TE_B"], ["Z"], "Z = !TE_B ? !A : hi-Z",
+        [inv("TE_B", "TE", en, ep), tri("A", "TE", "TE_B", "Z", wn, wp, "p1", "n1")],
+        "TE inverter N %s / P %s; stacks N %s + %s, P %s + %s."
+        % (fmt_w(en), fmt_w(ep), fmt_w(wn), fmt_w(wn), fmt_w(wp), fmt_w(wp)))
+    add("vetrama__ebufn_%d" % d, ["A", "TE_B"], ["Z"], "Z = !TE_B ? A : hi-Z",
+        [inv("A", "A_B", en, ep), inv("TE_B", "TE", en, ep),
+         tri("A_B", "TE", "TE_B", "Z", wn, wp, "p1", "n1")],
+        "A inverter and TE inverter N %s / P %s each; output stacks N %s + %s, P %s + %s."
+        % (fmt_w(en), fmt_w(ep), fmt_w(wn), fmt_w(wn), fmt_w(wp), fmt_w(wp)))
+
+# muxes: inner (select / data) stage 0.42/0.55 at drive 1, 0.52/0.795 (still one finger)
+# at drives 2 and 4; S_B inverter 0.42/0.55 everywhere; output inverter as inv_<d>.
+INNER = {1: (0.42, 0.55), 2: (0.52, 0.795), 4: (0.52, 0.795)}
+SB = (0.42, 0.55)
+for d in (1, 2, 4):
+    wn, wp = OUT[d]
+    in_n, in_p = INNER[d]
+    add("vetrama__mux2t_%d" % d, ["A0", "A1", "S"], ["X"], "X = S ? A1 : A0 (tri-state inverters)",
+        [inv("S", "S_B", *SB),
+         tri("A0", "S_B", "S", "A_SEL_B", in_n, in_p, "p0", "n0"),
+         tri("A1", "S", "S_B", "A_SEL_B", in_n, in_p, "p1", "n1"),
+         inv("A_SEL_B", "X", wn, wp)],
+        "S_B inverter N 0.42 / P 0.55; tri-state inverters (A0 on when S=0, A1 on when S=1) "
+        "N %s / P %s per device into A_SEL_B; output inverter N %s / P %s."
+        % (fmt_w(in_n), fmt_w(in_p), fmt_w(wn), fmt_w(wp)))
+    add("vetrama__mux2_%d" % d, ["A0", "A1", "S"], ["X"], "X = S ? A1 : A0 (transmission gates)",
+        [inv("S", "S_B", *SB),
+         inv("A0", "A0_B", in_n, in_p),
+         tg("A0_B", "A_SEL_B", "S_B", "S", in_n, in_p),
+         inv("A1", "A1_B", in_n, in_p),
+         tg("A1_B", "A_SEL_B", "S", "S_B", in_n, in_p),
+         inv("A_SEL_B", "X", wn, wp)],
+        "Buffered TG mux: input inverters on A0/A1 (N %s / P %s) so the data pins see gates only and"
+        " every TG is driven by a restoring stage; full TGs (N %s / P %s, gates S_B/S and S/S_B)"
+        " into A_SEL_B (full rail-to-rail swing, no ratioed node); output inverter N %s / P %s"
+        " drives X, so X never sees the TG resistance and A_SEL_B is isolated from the load."
+        " S_B inverter N 0.42 / P 0.55."
+        % (fmt_w(in_n), fmt_w(in_p), fmt_w(in_n), fmt_w(in_p), fmt_w(wn), fmt_w(wp)))
+    add("vetrama__mux2i_%d" % d, ["A0", "A1", "S"], ["Y"], "Y = !(S ? A1 : A0) (transmission gates)",
+        [inv("S", "S_B", *SB),
+         tg("A0", "A_SEL", "S_B", "S", in_n, in_p),
+         tg("A1", "A_SEL", "S", "S_B", in_n, in_p),
+         inv("A_SEL", "Y", wn, wp)],
+        "TG mux with a restoring output inverter: full TGs (N %s / P %s) pass A0/A1 with full swing"
+        " to A_SEL, the output inverter N %s / P %s drives Y (drive = inv_%d, output isolated from"
+        " the inputs). The data inputs are not buffered (they see a TG diffusion plus the output"
+        " inverter's gate): chosen to meet the 8-site target; the inversion comes free from the"
+        " output stage. S_B inverter N 0.42 / P 0.55."
+        % (fmt_w(in_n), fmt_w(in_p), fmt_w(wn), fmt_w(wp), d))
+
+
+def draw(name, c, outdir):
+    s = Sch()
+    # pins: power top-left, inputs left, outputs right
+    idx = 0
+    pins_in = c["inputs"]
+    x0 = 0
+    # columns
+    x = x0
+    for col in c["cols"]:
+        if col["kind"] == "stack":
+            x += s.stack_column(x, col)
+        else:
+            x += s.tg_column(x + 40, col) + 40
+    # pins
+    yb = -260
+    for i, p in enumerate(["VPWR", "VPB", "VNB", "VGND"]):
+        idx += 1
+        s.pin("iopin", -260 + i * 120 - 120, yb, p, idx)
+    for i, p in enumerate(pins_in):
+        idx += 1
+        s.pin("ipin", -200, -60 + 60 * i, p, idx)
+    for i, p in enumerate(c["outputs"]):
+        idx += 1
+        s.pin("opin", x + 40, -60 + 60 * i, p, idx)
+    s.text(-380, -560, "%s   %s" % (name, c["func"]), 0.5)
+    ly = -510
+    for para in (SIZING, c["note"]):
+        words, line = para.split(), ""
+        for wd in words:
+            if len(line) + len(wd) > 100:
+                s.text(-380, ly, line.strip(), 0.3)
+                ly += 20
+                line = ""
+            line += " " + wd
+        if line:
+            s.text(-380, ly, line.strip(), 0.3)
+            ly += 30
+    s.save(os.path.join(outdir, name + ".sch"))
+    sym_file(os.path.join(outdir, name + ".sym"), name, pins_in, c["outputs"], c["func"])
+    return s.devices
+
+
+def main():
+    outdir = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__))
+    only = sys.argv[2:]  # optional cell names
+    alldev = {}
+    for name, c in CELLS.items():
+        if only and name not in only:
+            continue
+        alldev[name] = draw(name, c, outdir)
+    # expected device list, used by check_cells.sh to compare with the xschem netlist
+    with open(os.environ.get("VETRAMA_EXPECTED", "/tmp/vetrama_expected_devices.txt"), "w") as f:
+        for name, devs in alldev.items():
+            for (dn, k, dd, g, ss, b, w) in devs:
+                f.write("%s %s %s %s %s %s %s %s\n" % (name, dn, k, dd, g, ss, b, fmt_w(w)))
+
+
+if __name__ == "__main__":
+    main()

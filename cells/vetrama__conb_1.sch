@@ -1,0 +1,66 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 20 -60 20 -30 {lab=VPWR}
+C {lab_pin.sym} 20 -60 0 1 {name=l1 sig_type=std_logic lab=VPWR}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
+L=0.15
+W=0.55
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N -60 0 -20 0 {lab=LO}
+C {lab_pin.sym} -60 0 0 0 {name=l2 sig_type=std_logic lab=LO}
+N 20 0 50 0 {lab=VPB}
+C {lab_pin.sym} 50 0 0 1 {name=l3 sig_type=std_logic lab=VPB}
+N 20 30 20 50 {lab=HI}
+N 20 50 80 50 {lab=HI}
+C {lab_pin.sym} 80 50 0 1 {name=l4 sig_type=std_logic lab=HI}
+N 20 110 20 90 {lab=LO}
+N 20 90 80 90 {lab=LO}
+C {lab_pin.sym} 80 90 0 1 {name=l5 sig_type=std_logic lab=LO}
+C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MN1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -60 140 -20 140 {lab=HI}
+C {lab_pin.sym} -60 140 0 0 {name=l6 sig_type=std_logic lab=HI}
+N 20 140 50 140 {lab=VNB}
+C {lab_pin.sym} 50 140 0 1 {name=l7 sig_type=std_logic lab=VNB}
+N 20 170 20 200 {lab=VGND}
+C {lab_pin.sym} 20 200 0 1 {name=l8 sig_type=std_logic lab=VGND}
+C {iopin.sym} -380 -260 0 0 {name=p1 lab=VPWR}
+C {iopin.sym} -260 -260 0 0 {name=p2 lab=VPB}
+C {iopin.sym} -140 -260 0 0 {name=p3 lab=VNB}
+C {iopin.sym} -20 -260 0 0 {name=p4 lab=VGND}
+C {opin.sym} 300 -60 0 0 {name=p5 lab=HI}
+C {opin.sym} 300 0 0 0 {name=p6 lab=LO}
+T {vetrama__conb_1   HI = 1, LO = 0 (tie cell)} -380 -560 0 0 0.5 0.5 {}
+T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 0.52, P band <= 0.795.} -380 -510 0 0 0.3 0.3 {}
+T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
+T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
+T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
+T {Cross-coupled tie pair: pfet VPWR->HI gated by LO, nfet VGND->LO gated by HI. Only the HI=1/LO=0} -380 -420 0 0 0.3 0.3 {}
+T {state is stable (leakage of the off devices pulls back from the other one). No gate is tied to a} -380 -400 0 0 0.3 0.3 {}
+T {rail directly.} -380 -380 0 0 0.3 0.3 {}

@@ -1,0 +1,152 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 20 -60 20 -30 {lab=VPWR}
+C {lab_pin.sym} 20 -60 0 1 {name=l1 sig_type=std_logic lab=VPWR}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
+L=0.15
+W=0.55
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N -60 0 -20 0 {lab=TE}
+C {lab_pin.sym} -60 0 0 0 {name=l2 sig_type=std_logic lab=TE}
+N 20 0 50 0 {lab=VPB}
+C {lab_pin.sym} 50 0 0 1 {name=l3 sig_type=std_logic lab=VPB}
+N 20 30 20 70 {lab=TE_B}
+N 20 70 20 110 {lab=TE_B}
+N 20 70 100 70 {lab=TE_B}
+C {lab_pin.sym} 100 70 0 1 {name=l4 sig_type=std_logic lab=TE_B}
+C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MN1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -60 140 -20 140 {lab=TE}
+C {lab_pin.sym} -60 140 0 0 {name=l5 sig_type=std_logic lab=TE}
+N 20 140 50 140 {lab=VNB}
+C {lab_pin.sym} 50 140 0 1 {name=l6 sig_type=std_logic lab=VNB}
+N 20 170 20 200 {lab=VGND}
+C {lab_pin.sym} 20 200 0 1 {name=l7 sig_type=std_logic lab=VGND}
+N 280 -60 280 -30 {lab=VPWR}
+C {lab_pin.sym} 280 -60 0 1 {name=l8 sig_type=std_logic lab=VPWR}
+C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MP2
+L=0.15
+W=1.59
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 200 0 240 0 {lab=A}
+C {lab_pin.sym} 200 0 0 0 {name=l9 sig_type=std_logic lab=A}
+N 280 0 310 0 {lab=VPB}
+C {lab_pin.sym} 310 0 0 1 {name=l10 sig_type=std_logic lab=VPB}
+N 280 30 280 50 {lab=p1}
+N 280 50 280 70 {lab=p1}
+N 280 50 320 50 {lab=p1}
+C {lab_pin.sym} 320 50 0 1 {name=l11 sig_type=std_logic lab=p1}
+C {sky130_fd_pr/pfet_01v8.sym} 260 100 0 0 {name=MP3
+L=0.15
+W=1.59
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 200 100 240 100 {lab=TE_B}
+C {lab_pin.sym} 200 100 0 0 {name=l12 sig_type=std_logic lab=TE_B}
+N 280 100 310 100 {lab=VPB}
+C {lab_pin.sym} 310 100 0 1 {name=l13 sig_type=std_logic lab=VPB}
+N 280 130 280 170 {lab=Z}
+N 280 170 280 210 {lab=Z}
+N 280 170 360 170 {lab=Z}
+C {lab_pin.sym} 360 170 0 1 {name=l14 sig_type=std_logic lab=Z}
+C {sky130_fd_pr/nfet_01v8.sym} 260 240 0 0 {name=MN2
+L=0.15
+W=1.04
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 200 240 240 240 {lab=TE}
+C {lab_pin.sym} 200 240 0 0 {name=l15 sig_type=std_logic lab=TE}
+N 280 240 310 240 {lab=VNB}
+C {lab_pin.sym} 310 240 0 1 {name=l16 sig_type=std_logic lab=VNB}
+N 280 270 280 290 {lab=n1}
+N 280 290 280 310 {lab=n1}
+N 280 290 320 290 {lab=n1}
+C {lab_pin.sym} 320 290 0 1 {name=l17 sig_type=std_logic lab=n1}
+C {sky130_fd_pr/nfet_01v8.sym} 260 340 0 0 {name=MN3
+L=0.15
+W=1.04
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 200 340 240 340 {lab=A}
+C {lab_pin.sym} 200 340 0 0 {name=l18 sig_type=std_logic lab=A}
+N 280 340 310 340 {lab=VNB}
+C {lab_pin.sym} 310 340 0 1 {name=l19 sig_type=std_logic lab=VNB}
+N 280 370 280 400 {lab=VGND}
+C {lab_pin.sym} 280 400 0 1 {name=l20 sig_type=std_logic lab=VGND}
+C {iopin.sym} -380 -260 0 0 {name=p1 lab=VPWR}
+C {iopin.sym} -260 -260 0 0 {name=p2 lab=VPB}
+C {iopin.sym} -140 -260 0 0 {name=p3 lab=VNB}
+C {iopin.sym} -20 -260 0 0 {name=p4 lab=VGND}
+C {ipin.sym} -200 -60 0 0 {name=p5 lab=A}
+C {ipin.sym} -200 0 0 0 {name=p6 lab=TE}
+C {opin.sym} 560 -60 0 0 {name=p7 lab=Z}
+T {vetrama__einvp_2   Z = TE ? !A : hi-Z} -380 -560 0 0 0.5 0.5 {}
+T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 0.52, P band <= 0.795.} -380 -510 0 0 0.3 0.3 {}
+T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
+T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
+T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
+T {TE_B inverter N 0.42 / P 0.55; stacks N 1.04 + 1.04, P 1.59 + 1.59 (each device at the inverter} -380 -420 0 0 0.3 0.3 {}
+T {width of the same drive: drive 1 stack 0.84 N / 1.10 P >= hd einvp_1 0.65 N / 1.0 P).} -380 -400 0 0 0.3 0.3 {}

@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+"""Draw the bad-input schematics of tests/cases/ (see README.md there).
+
+Each case is a small cell drawn like the library cells (cells/draw_cells.py) with one
+defect.  All of them netlist with xschem; the synthesiser must reject each one.
+Usage: python3 tests/cases/draw_cases.py [OUTDIR]
+"""
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "..", "cells"))
+import draw_cells as dc  # noqa: E402
+
+POWER = ["VPWR", "VPB", "VNB", "VGND"]
+
+
+def cell(name, cols, inputs, outputs, power, note, edit=None):
+    s = dc.Sch()
+    x = 0
+    for col in cols:
+        if col["kind"] == "stack":
+            x += s.stack_column(x, col)
+        else:
+            x += s.tg_column(x + 40, col) + 40
+    idx = 0
+    for i, p in enumerate(power):
+        idx += 1
+        s.pin("iopin", -380 + i * 120, -260, p, idx)
+    for i, p in enumerate(inputs):
+        idx += 1
+        s.pin("ipin", -200, -60 + 60 * i, p, idx)
+    for i, p in enumerate(outputs):
+        idx += 1
+        s.pin("opin", x + 40, -60 + 60 * i, p, idx)
+    s.text(-380, -400, "%s   (bad input: must be rejected)" % name, 0.5)
+    s.text(-380, -350, note, 0.3)
+    if edit:
+        s.lines = [edit(ln) for ln in s.lines]
+    return s
+
+
+def cases():
+    inv = dc.inv
+    out = {}
+    # 1. a device the engine does not know (5 V thick-oxide nfet)
+    out["bad_unknown_device"] = cell(
+        "bad_unknown_device", [inv("A", "Y", 0.84, 1.10)], ["A"], ["Y"], POWER,
+        "MN1 is sky130_fd_pr__nfet_g5v0d10v5, not nfet_01v8.",
+        lambda ln: ln.replace("sky130_fd_pr/nfet_01v8.sym", "sky130_fd_pr/nfet_g5v0d10v5.sym")
+        .replace("model=nfet_01v8", "model=nfet_g5v0d10v5").replace("L=0.15", "L=0.5")
+        if "nfet_01v8" in ln else ln)
+    # 2. a transistor narrower than the 0.36 um diffusion minimum
+    out["bad_narrow_w"] = cell(
+        "bad_narrow_w", [inv("A", "Y", 0.30, 1.10)], ["A"], ["Y"], POWER,
+        "MN1 has W=0.30 (below 0.36 um).")
+    # 3. a gate on a net that nothing drives and that is not a pin
+    out["bad_floating_gate"] = cell(
+        "bad_floating_gate",
+        [inv("A", "A_B", 0.42, 0.55), inv("A_BB", "X", 0.84, 1.10)], ["A"], ["X"], POWER,
+        "The output stage gates are on A_BB, driven by nothing and not a pin (A_B is meant).")
+    # 4. no VGND pin: the nfet source net VGND is an internal net of the cell
+    out["bad_missing_vgnd"] = cell(
+        "bad_missing_vgnd", [inv("A", "Y", 0.84, 1.10)], ["A"], ["Y"],
+        ["VPWR", "VPB", "VNB"], "No VGND pin (the nfet source is on an internal net VGND).")
+    # 5. misspelt power pin VPRW instead of VPWR
+    out["bad_misspelt_pin"] = cell(
+        "bad_misspelt_pin", [inv("A", "Y", 0.84, 1.10)], ["A"], ["Y"],
+        ["VPRW", "VPB", "VNB", "VGND"], "The supply pin and the pfet source are VPRW, not VPWR.",
+        lambda ln: ln.replace("lab=VPWR", "lab=VPRW"))
+    # 6. one device from VPWR straight to VGND: a rail-to-rail short through a channel
+    out["bad_rail_short"] = cell(
+        "bad_rail_short",
+        [inv("A", "Y", 0.84, 1.10),
+         dict(kind="stack", p=[("A", 0.55)], out="VGND", n=[])],
+        ["A"], ["Y"], POWER,
+        "MP2 has source VPWR and drain VGND (gate A): it shorts the rails whenever A=0.")
+    # 7. an output pin that no device touches: a pin net the router cannot complete
+    out["bad_dangling_pin"] = cell(
+        "bad_dangling_pin", [inv("A", "Y", 0.84, 1.10)], ["A"], ["Y", "Z"], POWER,
+        "Output pin Z connects to no device.")
+    return out
+
+
+def main():
+    outdir = sys.argv[1] if len(sys.argv) > 1 else HERE
+    for name, s in cases().items():
+        s.save(os.path.join(outdir, name + ".sch"))
+
+
+if __name__ == "__main__":
+    main()

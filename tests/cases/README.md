@@ -1,0 +1,16 @@
+# Bad-input schematics
+
+Each `bad_<cause>.sch` (cell name = file name) netlists with xschem
+(`xschem -n -s -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc --tcl "set lvs_netlist 1" ...`)
+into a complete `.subckt`; `bin/vetrama` must exit non-zero with a message naming the cell,
+the device or net and the cause below, and leave earlier outputs of that cell untouched.
+xschem itself exits 10 (its ERC: undriven net) on bad_floating_gate and bad_dangling_pin but
+still writes the whole netlist; the other cases exit 0. Redraw with `python3 tests/cases/draw_cases.py`.
+
+- `bad_unknown_device.sch`: MN1 is `sky130_fd_pr__nfet_g5v0d10v5` (L=0.5) -> unknown device type (only nfet_01v8 / pfet_01v8 are accepted).
+- `bad_narrow_w.sch`: MN1 has W=0.30 -> width below the 0.36 um minimum (device MN1).
+- `bad_floating_gate.sch`: gates of MP2/MN2 on net A_BB, which no device drives and which is not a pin -> floating gate (net A_BB).
+- `bad_missing_vgnd.sch`: no VGND pin (MN1's source is an internal net VGND) -> missing power pin VGND.
+- `bad_misspelt_pin.sch`: supply pin spelt VPRW (pfet source on VPRW), no VPWR -> missing pin VPWR / unknown pin VPRW.
+- `bad_rail_short.sch`: MP2 has source VPWR and drain VGND (gate A) -> a device connects VPWR to VGND (rail short through MP2).
+- `bad_dangling_pin.sch`: output pin Z touches no device -> pin Z cannot be connected/routed (net Z has no terminal).
