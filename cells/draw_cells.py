@@ -232,8 +232,8 @@ def tg(a, b, ng, pg, wn, wp):
 
 # Output-stage sizes per drive (total W; the engine folds into fingers):
 #   N: 0.84 = 2x0.42, 1.04 = 2x0.52, 2.08 = 4x0.52
-#   P: 1.10 = 2x0.55, 1.59 = 2x0.795, 3.18 = 4x0.795
-OUT = {1: (0.84, 1.10), 2: (1.04, 1.59), 4: (2.08, 3.18)}
+#   P: 1.10 = 2x0.55, 1.58 = 2x0.79, 3.16 = 4x0.79
+OUT = {1: (0.84, 1.10), 2: (1.04, 1.58), 4: (2.08, 3.16)}
 
 CELLS = {}
 
@@ -243,7 +243,7 @@ def add(name, inputs, outputs, func, cols, note):
 
 
 SIZING = ("Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 0.52,"
-          " P band <= 0.795. Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models"
+          " P band <= 0.79. Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models"
           " (combined/continuous, nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36"
           " device or finger cannot be simulated, neither from this schematic nor from an"
           " extracted layout.")
@@ -255,7 +255,7 @@ for d in (1, 2, 4):
         % (fmt_w(wn), fmt_w(wp), 2 if d < 4 else 4))
 
 # buffers: first stage small, output stage = inverter of the same drive
-BUFIN = {1: (0.42, 0.55), 2: (0.52, 0.795), 4: (0.52, 0.795)}
+BUFIN = {1: (0.42, 0.55), 2: (0.52, 0.79), 4: (0.52, 0.79)}
 for d in (1, 2, 4):
     wn, wp = OUT[d]
     bn, bp = BUFIN[d]
@@ -271,7 +271,7 @@ add("vetrama__conb_1", [], ["HI", "LO"], "HI = 1, LO = 0 (tie cell)",
     " No gate is tied to a rail directly.")
 
 # tri-state inverters: stacks sized so that drive 1 >= hd einvp_1 (stacks of 0.65 N / 1.0 P hvt)
-ENINV = {1: (0.42, 0.55), 2: (0.42, 0.55), 4: (0.52, 0.795)}
+ENINV = {1: (0.42, 0.55), 2: (0.42, 0.55), 4: (0.52, 0.79)}
 for d in (1, 2, 4):
     wn, wp = OUT[d]
     en, ep = ENINV[d]
@@ -290,9 +290,9 @@ for d in (1, 2, 4):
         "A inverter and TE inverter N %s / P %s each; output stacks N %s + %s, P %s + %s."
         % (fmt_w(en), fmt_w(ep), fmt_w(wn), fmt_w(wn), fmt_w(wp), fmt_w(wp)))
 
-# muxes: inner (select / data) stage 0.42/0.55 at drive 1, 0.52/0.795 (still one finger)
+# muxes: inner (select / data) stage 0.42/0.55 at drive 1, 0.52/0.79 (still one finger)
 # at drives 2 and 4; S_B inverter 0.42/0.55 everywhere; output inverter as inv_<d>.
-INNER = {1: (0.42, 0.55), 2: (0.52, 0.795), 4: (0.52, 0.795)}
+INNER = {1: (0.42, 0.55), 2: (0.52, 0.79), 4: (0.52, 0.79)}
 SB = (0.42, 0.55)
 for d in (1, 2, 4):
     wn, wp = OUT[d]

@@ -8,7 +8,7 @@ N 20 -60 20 -30 {lab=VPWR}
 C {lab_pin.sym} 20 -60 0 1 {name=l1 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -52,7 +52,7 @@ N 280 -60 280 -30 {lab=VPWR}
 C {lab_pin.sym} 280 -60 0 1 {name=l8 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MP2
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -96,7 +96,7 @@ N 540 -60 540 -30 {lab=VPWR}
 C {lab_pin.sym} 540 -60 0 1 {name=l15 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MP3
 L=0.15
-W=3.18
+W=3.16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -118,7 +118,7 @@ N 540 50 580 50 {lab=p1}
 C {lab_pin.sym} 580 50 0 1 {name=l18 sig_type=std_logic lab=p1}
 C {sky130_fd_pr/pfet_01v8.sym} 520 100 0 0 {name=MP4
 L=0.15
-W=3.18
+W=3.16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -188,8 +188,8 @@ C {ipin.sym} -200 -60 0 0 {name=p5 lab=A}
 C {ipin.sym} -200 0 0 0 {name=p6 lab=TE_B}
 C {opin.sym} 820 -60 0 0 {name=p7 lab=Z}
 T {vetrama__ebufn_4   Z = !TE_B ? A : hi-Z} -380 -560 0 0 0.5 0.5 {}
-T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 0.52, P band <= 0.795.} -380 -510 0 0 0.3 0.3 {}
+T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 0.52, P band <= 0.79.} -380 -510 0 0 0.3 0.3 {}
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {A inverter and TE inverter N 0.52 / P 0.795 each; output stacks N 2.08 + 2.08, P 3.18 + 3.18.} -380 -420 0 0 0.3 0.3 {}
+T {A inverter and TE inverter N 0.52 / P 0.79 each; output stacks N 2.08 + 2.08, P 3.16 + 3.16.} -380 -420 0 0 0.3 0.3 {}

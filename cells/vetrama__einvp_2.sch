@@ -52,7 +52,7 @@ N 280 -60 280 -30 {lab=VPWR}
 C {lab_pin.sym} 280 -60 0 1 {name=l8 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MP2
 L=0.15
-W=1.59
+W=1.58
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -74,7 +74,7 @@ N 280 50 320 50 {lab=p1}
 C {lab_pin.sym} 320 50 0 1 {name=l11 sig_type=std_logic lab=p1}
 C {sky130_fd_pr/pfet_01v8.sym} 260 100 0 0 {name=MP3
 L=0.15
-W=1.59
+W=1.58
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -144,9 +144,9 @@ C {ipin.sym} -200 -60 0 0 {name=p5 lab=A}
 C {ipin.sym} -200 0 0 0 {name=p6 lab=TE}
 C {opin.sym} 560 -60 0 0 {name=p7 lab=Z}
 T {vetrama__einvp_2   Z = TE ? !A : hi-Z} -380 -560 0 0 0.5 0.5 {}
-T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 0.52, P band <= 0.795.} -380 -510 0 0 0.3 0.3 {}
+T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 0.52, P band <= 0.79.} -380 -510 0 0 0.3 0.3 {}
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {TE_B inverter N 0.42 / P 0.55; stacks N 1.04 + 1.04, P 1.59 + 1.59 (each device at the inverter} -380 -420 0 0 0.3 0.3 {}
+T {TE_B inverter N 0.42 / P 0.55; stacks N 1.04 + 1.04, P 1.58 + 1.58 (each device at the inverter} -380 -420 0 0 0.3 0.3 {}
 T {width of the same drive: drive 1 stack 0.84 N / 1.10 P >= hd einvp_1 0.65 N / 1.0 P).} -380 -400 0 0 0.3 0.3 {}

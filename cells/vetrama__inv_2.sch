@@ -8,7 +8,7 @@ N 20 -60 20 -30 {lab=VPWR}
 C {lab_pin.sym} 20 -60 0 1 {name=l1 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
 L=0.15
-W=1.59
+W=1.58
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -55,8 +55,8 @@ C {iopin.sym} -20 -260 0 0 {name=p4 lab=VGND}
 C {ipin.sym} -200 -60 0 0 {name=p5 lab=A}
 C {opin.sym} 300 -60 0 0 {name=p6 lab=Y}
 T {vetrama__inv_2   Y = !A} -380 -560 0 0 0.5 0.5 {}
-T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 0.52, P band <= 0.795.} -380 -510 0 0 0.3 0.3 {}
+T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 0.52, P band <= 0.79.} -380 -510 0 0 0.3 0.3 {}
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {N 1.04, P 1.59 (2 fingers each). Drive 1 >= hd inv_1 (N 0.65, P 1.0 hvt).} -380 -420 0 0 0.3 0.3 {}
+T {N 1.04, P 1.58 (2 fingers each). Drive 1 >= hd inv_1 (N 0.65, P 1.0 hvt).} -380 -420 0 0 0.3 0.3 {}

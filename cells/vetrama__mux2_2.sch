@@ -52,7 +52,7 @@ N 280 -60 280 -30 {lab=VPWR}
 C {lab_pin.sym} 280 -60 0 1 {name=l8 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MP2
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -94,7 +94,7 @@ N 280 170 280 200 {lab=VGND}
 C {lab_pin.sym} 280 200 0 1 {name=l14 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 560 110 0 0 {name=MP3
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -142,7 +142,7 @@ N 960 -60 960 -30 {lab=VPWR}
 C {lab_pin.sym} 960 -60 0 1 {name=l21 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 940 0 0 0 {name=MP4
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -184,7 +184,7 @@ N 960 170 960 200 {lab=VGND}
 C {lab_pin.sym} 960 200 0 1 {name=l27 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 110 0 0 {name=MP5
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -232,7 +232,7 @@ N 1640 -60 1640 -30 {lab=VPWR}
 C {lab_pin.sym} 1640 -60 0 1 {name=l34 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 1620 0 0 0 {name=MP6
 L=0.15
-W=1.59
+W=1.58
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -281,11 +281,11 @@ C {ipin.sym} -200 0 0 0 {name=p6 lab=A1}
 C {ipin.sym} -200 60 0 0 {name=p7 lab=S}
 C {opin.sym} 1920 -60 0 0 {name=p8 lab=X}
 T {vetrama__mux2_2   X = S ? A1 : A0 (transmission gates)} -380 -560 0 0 0.5 0.5 {}
-T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 0.52, P band <= 0.795.} -380 -510 0 0 0.3 0.3 {}
+T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 0.52, P band <= 0.79.} -380 -510 0 0 0.3 0.3 {}
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {Buffered TG mux: input inverters on A0/A1 (N 0.52 / P 0.795) so the data pins see gates only and} -380 -420 0 0 0.3 0.3 {}
-T {every TG is driven by a restoring stage; full TGs (N 0.52 / P 0.795, gates S_B/S and S/S_B) into} -380 -400 0 0 0.3 0.3 {}
-T {A_SEL_B (full rail-to-rail swing, no ratioed node); output inverter N 1.04 / P 1.59 drives X, so X} -380 -380 0 0 0.3 0.3 {}
+T {Buffered TG mux: input inverters on A0/A1 (N 0.52 / P 0.79) so the data pins see gates only and} -380 -420 0 0 0.3 0.3 {}
+T {every TG is driven by a restoring stage; full TGs (N 0.52 / P 0.79, gates S_B/S and S/S_B) into} -380 -400 0 0 0.3 0.3 {}
+T {A_SEL_B (full rail-to-rail swing, no ratioed node); output inverter N 1.04 / P 1.58 drives X, so X} -380 -380 0 0 0.3 0.3 {}
 T {never sees the TG resistance and A_SEL_B is isolated from the load. S_B inverter N 0.42 / P 0.55.} -380 -360 0 0 0.3 0.3 {}

@@ -50,7 +50,7 @@ N 20 170 20 200 {lab=VGND}
 C {lab_pin.sym} 20 200 0 1 {name=l7 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 300 110 0 0 {name=MP2
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -96,7 +96,7 @@ N 410 180 520 180 {lab=A_SEL}
 C {lab_pin.sym} 410 180 0 1 {name=l13 sig_type=std_logic lab=A_SEL}
 C {sky130_fd_pr/pfet_01v8.sym} 720 110 0 0 {name=MP3
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -144,7 +144,7 @@ N 1120 -60 1120 -30 {lab=VPWR}
 C {lab_pin.sym} 1120 -60 0 1 {name=l20 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MP4
 L=0.15
-W=1.59
+W=1.58
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -193,12 +193,12 @@ C {ipin.sym} -200 0 0 0 {name=p6 lab=A1}
 C {ipin.sym} -200 60 0 0 {name=p7 lab=S}
 C {opin.sym} 1400 -60 0 0 {name=p8 lab=Y}
 T {vetrama__mux2i_2   Y = !(S ? A1 : A0) (transmission gates)} -380 -560 0 0 0.5 0.5 {}
-T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 0.52, P band <= 0.795.} -380 -510 0 0 0.3 0.3 {}
+T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 0.52, P band <= 0.79.} -380 -510 0 0 0.3 0.3 {}
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {TG mux with a restoring output inverter: full TGs (N 0.52 / P 0.795) pass A0/A1 with full swing to} -380 -420 0 0 0.3 0.3 {}
-T {A_SEL, the output inverter N 1.04 / P 1.59 drives Y (drive = inv_2, output isolated from the} -380 -400 0 0 0.3 0.3 {}
+T {TG mux with a restoring output inverter: full TGs (N 0.52 / P 0.79) pass A0/A1 with full swing to} -380 -420 0 0 0.3 0.3 {}
+T {A_SEL, the output inverter N 1.04 / P 1.58 drives Y (drive = inv_2, output isolated from the} -380 -400 0 0 0.3 0.3 {}
 T {inputs). The data inputs are not buffered (they see a TG diffusion plus the output inverter's gate):} -380 -380 0 0 0.3 0.3 {}
 T {chosen to meet the 8-site target; the inversion comes free from the output stage. S_B inverter N} -380 -360 0 0 0.3 0.3 {}
 T {0.42 / P 0.55.} -380 -340 0 0 0.3 0.3 {}

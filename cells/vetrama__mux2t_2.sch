@@ -52,7 +52,7 @@ N 280 -60 280 -30 {lab=VPWR}
 C {lab_pin.sym} 280 -60 0 1 {name=l8 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MP2
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -74,7 +74,7 @@ N 280 50 320 50 {lab=p0}
 C {lab_pin.sym} 320 50 0 1 {name=l11 sig_type=std_logic lab=p0}
 C {sky130_fd_pr/pfet_01v8.sym} 260 100 0 0 {name=MP3
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -140,7 +140,7 @@ N 540 -60 540 -30 {lab=VPWR}
 C {lab_pin.sym} 540 -60 0 1 {name=l21 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MP4
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -162,7 +162,7 @@ N 540 50 580 50 {lab=p1}
 C {lab_pin.sym} 580 50 0 1 {name=l24 sig_type=std_logic lab=p1}
 C {sky130_fd_pr/pfet_01v8.sym} 520 100 0 0 {name=MP5
 L=0.15
-W=0.795
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -228,7 +228,7 @@ N 800 -60 800 -30 {lab=VPWR}
 C {lab_pin.sym} 800 -60 0 1 {name=l34 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=MP6
 L=0.15
-W=1.59
+W=1.58
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -277,9 +277,9 @@ C {ipin.sym} -200 0 0 0 {name=p6 lab=A1}
 C {ipin.sym} -200 60 0 0 {name=p7 lab=S}
 C {opin.sym} 1080 -60 0 0 {name=p8 lab=X}
 T {vetrama__mux2t_2   X = S ? A1 : A0 (tri-state inverters)} -380 -560 0 0 0.5 0.5 {}
-T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 0.52, P band <= 0.795.} -380 -510 0 0 0.3 0.3 {}
+T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 0.52, P band <= 0.79.} -380 -510 0 0 0.3 0.3 {}
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {S_B inverter N 0.42 / P 0.55; tri-state inverters (A0 on when S=0, A1 on when S=1) N 0.52 / P 0.795} -380 -420 0 0 0.3 0.3 {}
-T {per device into A_SEL_B; output inverter N 1.04 / P 1.59.} -380 -400 0 0 0.3 0.3 {}
+T {S_B inverter N 0.42 / P 0.55; tri-state inverters (A0 on when S=0, A1 on when S=1) N 0.52 / P 0.79} -380 -420 0 0 0.3 0.3 {}
+T {per device into A_SEL_B; output inverter N 1.04 / P 1.58.} -380 -400 0 0 0.3 0.3 {}

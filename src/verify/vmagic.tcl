@@ -87,10 +87,13 @@ proc vv::set_boundary {x0 y0 x1 y1} {
     property dimension FIXED_BBOX [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
 }
 
-# write_gds CELL PATH: writes the edit cell CELL and its children to PATH; returns PATH.
+# write_gds CELL PATH: writes the edit cell CELL and its children to PATH, the parent holding only
+# instances (as a placer's GDS merge does: no implant or npc fill between cells); returns PATH.
 proc vv::write_gds {cell path} {
     file mkdir [file dirname $path]
     load $cell -silent
+    cif *hier write disable
+    cif *array write disable
     gds write $path
     if {![file exists $path]} { fail "$cell: GDS not written: $path" }
     return $path

@@ -30,17 +30,23 @@ proc vetrama::frame::wells {w} {
     rect pwell 0 0 $w [t nwell_y0_um]
 }
 
-# implants W_UM KIND: sets the implant mask hints (logic: nsdm below psdm; tap: the reverse); returns nothing.
+# implants W_UM KIND: sets the implant mask hints; returns nothing. Logic and fill cells: nsdm below
+# imp_y, psdm above, both reaching tap_strip past the row edge as the tap's strips do. Tap cells: the same polarity in strips at both row edges, psdm around the p tap
+# and nsdm around the n tap between them.
 proc vetrama::frame::implants {w kind} {
     set h [t row_h_um]
     if {$kind eq "tap"} {
-        set y [t tap_imp_y_um]
-        property dimension MASKHINTS_PSDM 0 0 [um $w] [um $y]
-        property dimension MASKHINTS_NSDM 0 [um $y] [um $w] [um $h]
+        set s [t tap_strip_um]
+        set p1 [t tap_psdm_y1_um]
+        property dimension MASKHINTS_NSDM 0 [um [expr {-$s}]] [um $w] [um $s] \
+            0 [um $p1] [um $w] [um [expr {$h - $s}]]
+        property dimension MASKHINTS_PSDM 0 [um $s] [um $w] [um $p1] \
+            0 [um [expr {$h - $s}]] [um $w] [um [expr {$h + $s}]]
     } else {
+        set s [t tap_strip_um]
         set y [t imp_y_um]
-        property dimension MASKHINTS_NSDM 0 0 [um $w] [um $y]
-        property dimension MASKHINTS_PSDM 0 [um $y] [um $w] [um $h]
+        property dimension MASKHINTS_NSDM 0 [um [expr {-$s}]] [um $w] [um $y]
+        property dimension MASKHINTS_PSDM 0 [um $y] [um $w] [um [expr {$h + $s}]]
     }
 }
 

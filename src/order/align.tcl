@@ -1,0 +1,50 @@
+# Aligning the N and P gate sequences into shared gate columns.
+#
+# A row sequence is the gate nets of a trail cover in order. Two gates with the
+# same net, one from each row, may share a column (one poly through both
+# diffusions); the alignment with the most shared columns is a longest common
+# subsequence. Unshared gates get a column of their own.
+
+namespace eval vetrama::order {}
+
+# row_gates COVER FINGERS: returns the gates of a trail cover as a list of {fid net trail}.
+proc vetrama::order::row_gates {cover fingers} {
+    set out {}
+    set t 0
+    foreach trail $cover {
+        foreach {net fid} [lrange $trail 0 end-1] {
+            lappend out [list $fid [dict get $fingers $fid g] $t]
+        }
+        incr t
+    }
+    return $out
+}
+
+# merge NG PG: returns the shared-column alignment of gate lists NG and PG as a list of {n_index p_index} (-1 where a row has no gate).
+proc vetrama::order::merge {ng pg} {
+    set a [llength $ng]; set b [llength $pg]
+    # L(i,j): longest common subsequence of ng[i..] and pg[j..].
+    for {set i $a} {$i >= 0} {incr i -1} {
+        for {set j $b} {$j >= 0} {incr j -1} {
+            if {$i == $a || $j == $b} { set L($i,$j) 0; continue }
+            if {[lindex $ng $i 1] eq [lindex $pg $j 1]} {
+                set L($i,$j) [expr {$L([expr {$i+1}],[expr {$j+1}]) + 1}]
+            } else {
+                set x $L([expr {$i+1}],$j); set y $L($i,[expr {$j+1}])
+                set L($i,$j) [expr {$x > $y ? $x : $y}]
+            }
+        }
+    }
+    set out {}; set i 0; set j 0
+    while {$i < $a || $j < $b} {
+        if {$i < $a && $j < $b && [lindex $ng $i 1] eq [lindex $pg $j 1] \
+                && $L($i,$j) == $L([expr {$i+1}],[expr {$j+1}]) + 1} {
+            lappend out [list $i $j]; incr i; incr j
+        } elseif {$j == $b || ($i < $a && $L([expr {$i+1}],$j) >= $L($i,[expr {$j+1}]))} {
+            lappend out [list $i -1]; incr i
+        } else {
+            lappend out [list -1 $j]; incr j
+        }
+    }
+    return $out
+}

@@ -1,0 +1,154 @@
+# Euler trails through one diffusion row.
+#
+# The row graph has the diffusion nets as vertices and the fingers of one
+# device type as edges. A cover of its edges by the fewest trails gives the
+# fewest diffusion breaks; each trail is a list net f net f ... net, where f is
+# a finger id. Covers are drawn at random (seeded, so builds repeat) from the
+# Euler circuits of the graph completed by a virtual vertex.
+
+namespace eval vetrama::order {
+    variable seed 1
+}
+
+# rand_int N: returns a pseudo-random integer in [0, N) from the module's seeded LCG.
+proc vetrama::order::rand_int {n} {
+    variable seed
+    set seed [expr {($seed * 1103515245 + 12345) % 2147483648}]
+    return [expr {($seed >> 8) % $n}]
+}
+
+# set_seed TEXT: seeds the generator from TEXT (the cell name); returns the seed.
+proc vetrama::order::set_seed {text} {
+    variable seed
+    set seed 7
+    foreach c [split $text ""] { set seed [expr {($seed * 31 + [scan $c %c]) % 2147483648}] }
+    return $seed
+}
+
+# shuffle LIST: returns LIST in a pseudo-random order.
+proc vetrama::order::shuffle {list} {
+    for {set i [expr {[llength $list] - 1}]} {$i > 0} {incr i -1} {
+        set j [rand_int [expr {$i + 1}]]
+        set t [lindex $list $i]; lset list $i [lindex $list $j]; lset list $j $t
+    }
+    return $list
+}
+
+# components ADJ: returns the connected components (lists of vertices) of adjacency dict ADJ (v -> {edge other ...}).
+proc vetrama::order::components {adj} {
+    set seen [dict create]; set comps {}
+    foreach v [lsort [dict keys $adj]] {
+        if {[dict exists $seen $v]} { continue }
+        set comp {}; set stack [list $v]; dict set seen $v 1
+        while {[llength $stack]} {
+            set u [lindex $stack end]; set stack [lrange $stack 0 end-1]
+            lappend comp $u
+            foreach {e w} [dict get $adj $u] {
+                if {![dict exists $seen $w]} { dict set seen $w 1; lappend stack $w }
+            }
+        }
+        lappend comps $comp
+    }
+    return $comps
+}
+
+# random_cover FINGERS RAILS: returns one minimal trail cover of the fingers' row graph; trails prefer to start and end on RAILS.
+proc vetrama::order::random_cover {fingers rails} {
+    set adj [dict create]
+    foreach f $fingers {
+        set id [dict get $f id]; set a [dict get $f s]; set b [dict get $f d]
+        dict lappend adj $a $id $b
+        dict lappend adj $b $id $a
+    }
+    # Virtual vertex '*' joined to every odd vertex, and twice to one vertex of each even component.
+    set vedges {}
+    set k 0
+    foreach comp [components $adj] {
+        set odd {}
+        foreach v $comp { if {[llength [dict get $adj $v]] / 2 % 2} { lappend odd $v } }
+        if {[llength $odd] == 0} {
+            set pick {}
+            foreach v $comp { if {$v in $rails} { lappend pick $v } }
+            if {![llength $pick]} { set pick $comp }
+            set v [lindex $pick [rand_int [llength $pick]]]
+            set odd [list $v $v]
+        }
+        foreach v $odd {
+            set e v[incr k]
+            dict lappend adj $v $e *
+            dict lappend adj * $e $v
+        }
+    }
+    # Hierholzer from '*', choosing edges at random.
+    foreach v [dict keys $adj] {
+        set pairs {}
+        foreach {e w} [dict get $adj $v] { lappend pairs [list $e $w] }
+        dict set adj $v [shuffle $pairs]
+    }
+    set used [dict create]
+    set stack [list [list * ""]]
+    set circuit {}
+    while {[llength $stack]} {
+        lassign [lindex $stack end] v via
+        set moved 0
+        set lst [dict get $adj $v]
+        while {[llength $lst]} {
+            lassign [lindex $lst 0] e w
+            set lst [lrange $lst 1 end]
+            if {[dict exists $used $e]} { continue }
+            dict set used $e 1
+            dict set adj $v $lst
+            lappend stack [list $w $e]
+            set moved 1
+            break
+        }
+        if {!$moved} {
+            dict set adj $v {}
+            lappend circuit [list $v $via]
+            set stack [lrange $stack 0 end-1]
+        }
+    }
+    # circuit is a list of {vertex edge-used-to-arrive}; cut it at '*'.
+    set trails {}; set cur {}
+    foreach step $circuit {
+        lassign $step v via
+        if {$v eq "*"} {
+            if {[llength $cur]} { lappend trails $cur }
+            set cur {}
+            continue
+        }
+        if {[llength $cur] == 0} {
+            lappend cur $v
+        } else {
+            lappend cur $prev_edge $v
+        }
+        set prev_edge $via
+        if {[string match v* $via]} { set prev_edge "" }
+    }
+    if {[llength $cur]} { lappend trails $cur }
+    return [orient_trails $trails $rails]
+}
+
+# orient_trails TRAILS RAILS: returns TRAILS shuffled, each reversed at random, with rail ends preferred outward.
+proc vetrama::order::orient_trails {trails rails} {
+    set out {}
+    foreach t [shuffle $trails] {
+        if {[rand_int 2]} { set t [lreverse $t] }
+        lappend out $t
+    }
+    return $out
+}
+
+# covers FINGERS RAILS COUNT: returns up to COUNT distinct minimal trail covers of FINGERS.
+proc vetrama::order::covers {fingers rails count} {
+    if {![llength $fingers]} { return [list {}] }
+    set seen [dict create]; set out {}
+    for {set i 0} {$i < $count * 4 && [llength $out] < $count} {incr i} {
+        set c [random_cover $fingers $rails]
+        set key [join $c |]
+        if {[dict exists $seen $key]} { continue }
+        dict set seen $key 1
+        lappend out $c
+    }
+    return $out
+}

@@ -1,0 +1,104 @@
+# One-dimensional compaction: the x position of every symbolic column, the
+# smallest that keeps every pair of shapes at its rule distance.
+
+namespace eval vetrama::place {}
+
+# spacing_um A B: returns the minimum x gap (um) between rule classes A and B, or "" if they do not interact.
+proc vetrama::place::spacing_um {a b} {
+    set t [lsort [list $a $b]]
+    set tab {
+        {diff diff} diff_space_um  {poly poly} poly_space_um  {diff poly} poly_diff_um  {diffx poly} poly_diff_um
+        {licon poly} licon_gate_um {licon licon} licon_space_um {licon pclicon} licon_space_um
+        {pclicon pclicon} licon_space_um {diff pclicon} pc_ndiff_um
+        {li li} li_space_um {mcon mcon} mcon_space_um {m1 m1} m1_space_um
+    }
+    if {[dict exists $tab $t]} { return [vetrama::tpl::get [dict get $tab $t]] }
+    return ""
+}
+
+# edge_um CLS: returns how far a shape of class CLS stays from the cell's left and right edges.
+proc vetrama::place::edge_um {cls} {
+    switch -- $cls {
+        diff { return [vetrama::tpl::get diff_edge_x_um] }
+        poly { return [expr {[vetrama::tpl::get poly_space_um] / 2.0}] }
+        li   { return [expr {[vetrama::tpl::get li_space_um] / 2.0}] }
+        m1   { return [expr {[vetrama::tpl::get m1_space_um] / 2.0}] }
+        mcon { return [expr {[vetrama::tpl::get mcon_space_um] / 2.0}] }
+        pclicon { return [expr {[vetrama::tpl::get npc_enc_um] + [vetrama::tpl::get npc_space_um] / 2.0}] }
+        default { return 0 }
+    }
+}
+
+# bridged SHAPES A B Y0 Y1: returns 1 if a third shape of A's net and class spans the columns from
+# shape A to shape B and covers Y0..Y1, so that A and B are one piece with no gap between them.
+proc vetrama::place::bridged {shapes a b y0 y1} {
+    lassign $a ca ta na al adl ar
+    lassign $b cb tb nb bl
+    foreach s $shapes {
+        lassign $s cs ts ns sl sdl sr sdr sy0 sy1
+        if {$ns ne $na || $cs ne $ca} { continue }
+        if {$sl <= $ar && $sr >= $bl && $sy0 <= $y0 + 1e-9 && $sy1 >= $y1 - 1e-9} { return 1 }
+    }
+    return 0
+}
+
+# compact SHAPES NCOLS: returns {xs width_um}: column centres (um) and the cell width (whole sites).
+proc vetrama::place::compact {shapes ncols} {
+    set g [vetrama::tpl::get grid_um]
+    # need(c) collects lower bounds on x(c) as {from-column gap} pairs.
+    for {set c 0} {$c < $ncols} {incr c} { set low($c) {} ; set base($c) 0.0 }
+    foreach s $shapes {
+        lassign $s cls type net cl dl cr dr y0 y1
+        set m [edge_um $cls]
+        set base($cl) [expr {max($base($cl), $m - $dl)}]
+    }
+    set n [llength $shapes]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $shapes $i] ca ta na al adl ar adr ay0 ay1
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $shapes $j] cb tb nb bl bdl br bdr by0 by1
+            if {$ar < $bl} {
+                set A [list $ca $ar $adr $ay0 $ay1]; set B [list $cb $bl $bdl $by0 $by1]
+            } elseif {$br < $al} {
+                set A [list $cb $br $bdr $by0 $by1]; set B [list $ca $al $adl $ay0 $ay1]
+            } else { continue }
+            set s [spacing_um [lindex $A 0] [lindex $B 0]]
+            if {$s eq ""} { continue }
+            lassign $A - acr adx ay0_ ay1_
+            lassign $B - bcl bdx by0_ by1_
+            # Only shapes whose y ranges come closer than the rule interact.
+            set ygap [expr {max($by0_ - $ay1_, $ay0_ - $by1_)}]
+            if {$ygap >= $s - 1e-9} { continue }
+            # Two parts of one piece of metal joined across their whole facing height need no gap.
+            if {$na ne "" && $na eq $nb && $ca eq $cb && $ygap < 0} {
+                set sa [lindex $shapes $i]; set sb [lindex $shapes $j]
+                if {$ar >= $bl} { lassign [list $sa $sb] sb sa }
+                if {[bridged $shapes $sa $sb [expr {max($ay0, $by0)}] [expr {min($ay1, $by1)}]]} { continue }
+            }
+            lappend low($bcl) [list $acr [expr {$s + $adx - $bdx}]]
+        }
+    }
+    set xs {}
+    for {set c 0} {$c < $ncols} {incr c} {
+        set x $base($c)
+        if {$c > 0} { set x [expr {max($x, [lindex $xs end])}] }
+        foreach lw $low($c) {
+            lassign $lw from gap
+            set x [expr {max($x, [lindex $xs $from] + $gap)}]
+        }
+        lappend xs [expr {round($x / $g) * $g}]
+    }
+    set right 0.0
+    foreach s $shapes {
+        lassign $s cls type net cl dl cr dr
+        set right [expr {max($right, [lindex $xs $cr] + $dr + [edge_um $cls])}]
+    }
+    set site [vetrama::tpl::get site_w_um]
+    set sites [expr {int(ceil($right / $site - 1e-6))}]
+    set width [expr {$sites * $site}]
+    # Centre the content in the whole sites, on the grid.
+    set shift [expr {floor(($width - $right) / 2.0 / $g) * $g}]
+    set out {}
+    foreach x $xs { lappend out [expr {round(($x + $shift) / $g) * $g}] }
+    return [list $out $width]
+}

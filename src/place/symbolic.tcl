@@ -1,0 +1,191 @@
+# Symbolic placement: the aligned rows become a left-to-right list of
+# symbolic columns, alternating contact slots and gate columns.
+#
+# A column is a dict {kind slot|gate n ITEM p ITEM}; an ITEM is
+#   {}          no diffusion in this row
+#   {D}         diffusion passes, no contact and no gate
+#   {C net}     a diffusion contact of net
+#   {G fid}     the gate of finger fid
+# A slot holds one column, or two (end | start) where a row's diffusion breaks.
+
+namespace eval vetrama::place {}
+
+# node_spans COVER COLOF: returns the diffusion nodes of one row as {net lo hi kind trail}; lo..hi are the slots it may use.
+proc vetrama::place::node_spans {cover colof} {
+    set out {}; set t 0
+    foreach trail $cover {
+        set k [expr {([llength $trail] - 1) / 2}]
+        for {set i 0} {$i <= $k} {incr i} {
+            set net [lindex $trail [expr {2 * $i}]]
+            if {$i == 0} {
+                set c [dict get $colof [lindex $trail 1]]
+                lappend out [list $net $c $c start $t]
+            } elseif {$i == $k} {
+                set c [expr {[dict get $colof [lindex $trail end-1]] + 1}]
+                lappend out [list $net $c $c end $t]
+            } else {
+                set a [dict get $colof [lindex $trail [expr {2 * $i - 1}]]]
+                set b [dict get $colof [lindex $trail [expr {2 * $i + 1}]]]
+                lappend out [list $net [expr {$a + 1}] $b mid $t]
+            }
+        }
+        incr t
+    }
+    return $out
+}
+
+# symbolic CELL FINGERS NCOVER PCOVER MERGE: returns the symbolic placement dict {cols islands}.
+proc vetrama::place::symbolic {cell fingers ncover pcover merge} {
+    set fd [dict create]
+    foreach f $fingers { dict set fd [dict get $f id] $f }
+    set ng [vetrama::order::row_gates $ncover $fd]
+    set pg [vetrama::order::row_gates $pcover $fd]
+    # Gate column of every finger, and the gate net of every column.
+    set colof [dict create]; set gnet {}; set gate {}
+    set k 0
+    foreach pair $merge {
+        lassign $pair i j
+        set nf [expr {$i >= 0 ? [lindex $ng $i 0] : ""}]
+        set pf [expr {$j >= 0 ? [lindex $pg $j 0] : ""}]
+        if {$nf ne ""} { dict set colof $nf $k }
+        if {$pf ne ""} { dict set colof $pf $k }
+        lappend gnet [dict get $fd [expr {$nf ne "" ? $nf : $pf}] g]
+        lappend gate [list $nf $pf]
+        incr k
+    }
+    set m $k
+    set spans [dict create n [node_spans $ncover $colof] p [node_spans $pcover $colof]]
+    # Nets that need a contact wherever they appear.
+    set count [dict create]
+    foreach r {n p} { foreach s [dict get $spans $r] { dict incr count [lindex $s 0] } }
+    set keep [concat [dict get $cell pins] $gnet]
+    # Slot contents per row: slot -> list of {sub net}; sub is L (before a break) or R (after) or M.
+    foreach r {n p} {
+        set brk($r) {}
+        set prev_end -1
+        foreach s [dict get $spans $r] {
+            lassign $s net lo hi kind t
+            if {$kind eq "start" && $lo == $prev_end} { lappend brk($r) $lo }
+            if {$kind eq "end"} { set prev_end $lo }
+        }
+    }
+    # First pass: single-slot nodes; second: multi-slot nodes prefer aligning with the other row.
+    foreach r {n p} { set place($r) {} }
+    foreach pass {1 2} {
+        foreach r {n p} {
+            set o [expr {$r eq "n" ? "p" : "n"}]
+            foreach s [dict get $spans $r] {
+                lassign $s net lo hi kind t
+                if {($pass == 1) != ($lo == $hi)} { continue }
+                set needc [expr {$kind ne "mid" || [dict get $count $net] > 1 || $net in $keep}]
+                if {!$needc} { continue }
+                set at $lo
+                for {set x $lo} {$x <= $hi} {incr x} {
+                    if {[lsearch -exact $place($o) [list $x $net]] >= 0} { set at $x; break }
+                }
+                set sub M
+                if {$at in $brk($r)} { set sub [expr {$kind eq "end" ? "L" : "R"}] }
+                lappend place($r) [list $at $net]
+                lappend placesub($r) [list $at $sub $net]
+            }
+        }
+    }
+    # Diffusion coverage: which slots and gate columns each row's strips cover.
+    foreach r {n p} {
+        set cov($r) [dict create]
+        set cur ""
+        foreach s [dict get $spans $r] {
+            lassign $s net lo hi kind t
+            if {$kind eq "start"} { set cur $lo }
+            if {$kind eq "end"} {
+                for {set x $cur} {$x <= $lo} {incr x} { dict set cov($r) s$x 1 }
+                for {set x $cur} {$x < $lo} {incr x} { dict set cov($r) g$x 1 }
+            }
+        }
+    }
+    # Build the columns.
+    set cols {}
+    for {set k 0} {$k <= $m} {incr k} {
+        set split [expr {$k in $brk(n) || $k in $brk(p)}]
+        set subs [expr {$split ? {L R} : {M}}]
+        foreach sub $subs {
+            set col [dict create kind slot n {} p {}]
+            foreach r {n p} {
+                set item {}
+                if {[dict exists $cov($r) s$k]} { set item {D} }
+                if {$split && $k in $brk($r)} {
+                    # this row's strips end at L and start at R: both are diffusion of their own strip
+                    set item {D}
+                }
+                foreach c [expr {[info exists placesub($r)] ? $placesub($r) : {}}] {
+                    lassign $c at csub net
+                    if {$at != $k} { continue }
+                    set want [expr {$csub eq "M" ? [lindex $subs 0] : $csub}]
+                    if {$want eq $sub} { set item [list C $net] }
+                }
+                # In a row that breaks here, L holds only the end contact and R only the start one.
+                dict set col $r $item
+                if {$split && $k in $brk($r) && $sub eq "R"} { dict set col brk_$r 1 }
+            }
+            lappend cols $col
+        }
+        if {$k < $m} {
+            set col [dict create kind gate n {} p {} net [lindex $gnet $k]]
+            lassign [lindex $gate $k] nf pf
+            foreach r {n p} f [list $nf $pf] {
+                if {$f ne ""} { dict set col $r [list G $f] } elseif {[dict exists $cov($r) g$k]} { dict set col $r {D} }
+            }
+            lappend cols $col
+        }
+    }
+    # Islands: runs of gate columns of one net with nothing but a slot between them.
+    set islands {}
+    set prev ""; set cur {}
+    set idx 0
+    foreach col $cols {
+        if {[dict get $col kind] eq "gate"} {
+            set net [dict get $col net]
+            if {$net eq $prev && $gap <= 1} {
+                lset cur 1 [concat [lindex $cur 1] $idx]
+            } else {
+                if {[llength $cur]} { lappend islands $cur }
+                set cur [list $net [list $idx]]
+            }
+            set prev $net; set gap 0
+        } else {
+            incr gap
+        }
+        incr idx
+    }
+    if {[llength $cur]} { lappend islands $cur }
+    return [dict create cols $cols islands $islands fingers $fd]
+}
+
+# density SYM RAILS: returns {max_crossing total_span}: the most signal nets whose terminal spans
+# cross one column, and the sum of all spans (both in columns).
+proc vetrama::place::density {sym rails} {
+    set lo [dict create]; set hi [dict create]
+    set c 0
+    foreach col [dict get $sym cols] {
+        set nets {}
+        foreach r {n p} {
+            set it [dict get $col $r]
+            if {[lindex $it 0] eq "C"} { lappend nets [lindex $it 1] }
+        }
+        if {[dict get $col kind] eq "gate"} { lappend nets [dict get $col net] }
+        foreach n $nets {
+            if {$n in $rails} { continue }
+            if {![dict exists $lo $n]} { dict set lo $n $c }
+            dict set hi $n $c
+        }
+        incr c
+    }
+    set cross [lrepeat $c 0]
+    set total 0
+    dict for {n a} $lo {
+        set b [dict get $hi $n]
+        incr total [expr {$b - $a}]
+        for {set i $a} {$i < $b} {incr i} { lset cross $i [expr {[lindex $cross $i] + 1}] }
+    }
+    return [list [tcl::mathfunc::max 0 {*}$cross] $total]
+}

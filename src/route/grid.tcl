@@ -1,0 +1,74 @@
+# The routing grid of one cell: symbolic columns x rows x two layers (li1, met1).
+# Rows: N (the N straps), B (the band between the diffusions), Q (a met1-only
+# track over the P straps) and P (the P straps). A node key is "c,r,l" with r
+# in {N B Q P} and l in {li m1}.
+
+namespace eval vetrama::route {
+    # Move costs; a node beside another net's node costs ADJ more, because the
+    # compactor must then spread the two columns apart.
+    variable COST {li_h 1 li_hd 4 li_v 1 m1_h 3 m1_v 2 via 4 adj 6}
+}
+
+# key C R L: returns the node key of column C, row R, layer L.
+proc vetrama::route::key {c r l} { return "$c,$r,$l" }
+
+# li_valid G C R: returns 1 if li1 may be used at column C, row R of grid G (any column of rows N, B, P).
+proc vetrama::route::li_valid {g c r} {
+    if {$c < 0 || $c >= [dict get $g ncols]} { return 0 }
+    return [expr {$r in {N B P}}]
+}
+
+# neighbours G NODE: returns a list of {node cost-kind} moves from NODE.
+proc vetrama::route::neighbours {g node} {
+    lassign [split $node ,] c r l
+    set out {}
+    set n [dict get $g ncols]
+    if {$l eq "li"} {
+        foreach d {-1 1} {
+            set c2 [expr {$c + $d}]
+            if {$c2 >= 0 && $c2 < $n} { lappend out [list [key $c2 $r li] [expr {$r eq "B" ? "li_h" : "li_hd"}]] }
+        }
+        if {$r eq "B"} {
+            lappend out [list [key $c N li] li_v] [list [key $c P li] li_v]
+        } else {
+            lappend out [list [key $c B li] li_v]
+        }
+        lappend out [list [key $c $r m1] via]
+    } else {
+        foreach d {-1 1} {
+            set c2 [expr {$c + $d}]
+            if {$c2 >= 0 && $c2 < $n} { lappend out [list [key $c2 $r m1] m1_h] }
+        }
+        switch -- $r {
+            N { lappend out [list [key $c B m1] m1_v] }
+            B { lappend out [list [key $c N m1] m1_v] [list [key $c Q m1] m1_v] }
+            Q { lappend out [list [key $c B m1] m1_v] [list [key $c P m1] m1_v] }
+            P { lappend out [list [key $c Q m1] m1_v] }
+        }
+        if {$r ne "Q"} { lappend out [list [key $c $r li] via] }
+    }
+    return $out
+}
+
+# new_grid SYM: returns an empty routing grid for symbolic placement SYM, with contact straps pre-occupied.
+proc vetrama::route::new_grid {sym} {
+    set cols [dict get $sym cols]
+    set g [dict create cols $cols ncols [llength $cols] occ [dict create] pb [dict create] \
+        pads [dict create] wires {} vias {} use [dict create] hist [dict create] pres 2.0 routes [dict create]]
+    set c 0
+    foreach col $cols {
+        foreach r {n p} R {N P} {
+            set item [dict get $col $r]
+            if {[lindex $item 0] eq "C"} { dict set g occ [key $c $R li] [lindex $item 1] }
+        }
+        incr c
+    }
+    # Poly in the band: every island owns its gate columns and the slots between them.
+    set i 0
+    foreach isl [dict get $sym islands] {
+        lassign $isl net cs
+        for {set c [lindex $cs 0]} {$c <= [lindex $cs end]} {incr c} { dict set g pb $c $i }
+        incr i
+    }
+    return $g
+}

@@ -1,0 +1,249 @@
+# Maze routing of every signal net on the cell's grid (Dijkstra from the
+# net's partial tree to its nearest unreached terminal, repeated).
+
+namespace eval vetrama::route {}
+
+# step_cost G NODE KIND NET: returns the cost of entering NODE by a move of KIND for NET, or -1 if
+# another net owns NODE (a contact strap or a pad). Nodes other nets' wires use cost more the more
+# they are shared (negotiated congestion: the sharing is removed by rerouting).
+proc vetrama::route::step_cost {g node kind net} {
+    variable COST
+    set occ [dict get $g occ]
+    if {[dict exists $occ $node] && [dict get $occ $node] ne $net} { return -1 }
+    lassign [split $node ,] c r l
+    set cost [dict get $COST $kind]
+    set use [dict get $g use]
+    foreach d {-1 1} {
+        set k [key [expr {$c + $d}] $r $l]
+        if {[dict exists $occ $k] && [dict get $occ $k] ne $net} { set cost [expr {$cost + [dict get $COST adj]}] }
+        if {[dict exists $use $k]} {
+            foreach o [dict get $use $k] { if {$o ne $net} { set cost [expr {$cost + [dict get $COST adj]}]; break } }
+        }
+    }
+    if {[dict exists $use $node]} {
+        set others 0
+        foreach o [dict get $use $node] { if {$o ne $net} { incr others } }
+        set cost [expr {$cost + $others * [dict get $g pres]}]
+    }
+    if {[dict exists $g hist $node]} { set cost [expr {$cost + [dict get $g hist $node]}] }
+    return $cost
+}
+
+# shortest G SOURCES TARGETS NET: returns the cheapest path (list of nodes) from any SOURCES node to any TARGETS node, or {} if none.
+proc vetrama::route::shortest {g sources targets net} {
+    set dist [dict create]; set prev [dict create]; set open [dict create]
+    foreach s $sources { dict set dist $s 0; dict set open $s 0 }
+    set tset [dict create]
+    foreach t $targets { dict set tset $t 1 }
+    while {[dict size $open]} {
+        set best ""; set bd 1e9
+        dict for {n d} $open { if {$d < $bd} { set bd $d; set best $n } }
+        dict unset open $best
+        if {[dict exists $tset $best]} {
+            set path [list $best]
+            while {[dict exists $prev [lindex $path 0]]} { set path [linsert $path 0 [dict get $prev [lindex $path 0]]] }
+            return $path
+        }
+        foreach mv [neighbours $g $best] {
+            lassign $mv nb kind
+            set c [step_cost $g $nb $kind $net]
+            if {$c < 0} { continue }
+            set nd [expr {$bd + $c}]
+            if {![dict exists $dist $nb] || $nd < [dict get $dist $nb]} {
+                dict set dist $nb $nd; dict set prev $nb $best; dict set open $nb $nd
+            }
+        }
+    }
+    return {}
+}
+
+# pad_candidates G ISLAND IDX NET: returns the band nodes where island number IDX may put its gate-contact pad.
+proc vetrama::route::pad_candidates {g island idx net} {
+    lassign $island inet cs
+    set out {}
+    set pb [dict get $g pb]; set occ [dict get $g occ]
+    for {set c [expr {[lindex $cs 0] - 1}]} {$c <= [lindex $cs end] + 1} {incr c} {
+        if {$c < 0 || $c >= [dict get $g ncols]} { continue }
+        if {[dict exists $pb $c] && [dict get $pb $c] != $idx} { continue }
+        set k [key $c B li]
+        if {[dict exists $occ $k] && [dict get $occ $k] ne $net} { continue }
+        lappend out $k
+    }
+    return $out
+}
+
+# pad_cost G C: returns how much a gate-contact pad at column C is likely to block other nets' band routes.
+proc vetrama::route::pad_cost {g c} {
+    set cols [dict get $g cols]
+    set col [lindex $cols $c]
+    if {[dict get $col kind] eq "gate"} {
+        # A pad on a gate column is in the way of band wires of the slots beside it.
+        set k 0
+        foreach d {-1 1} {
+            set s [expr {$c + $d}]
+            if {$s >= 0 && $s < [llength $cols]} { incr k [expr {[pad_cost $g $s] - 1}] }
+        }
+        return [expr {$k / 2}]
+    }
+    set nets {}
+    foreach r {n p} {
+        set it [dict get $col $r]
+        if {[lindex $it 0] eq "C" && [lindex $it 1] ni {VPWR VGND}} { lappend nets [lindex $it 1] }
+    }
+    if {[llength $nets] == 2 && [lindex $nets 0] eq [lindex $nets 1]} { return 8 }
+    return [expr {1 + 4 * [llength $nets]}]
+}
+
+# commit_path G PATH NET: returns G with PATH's nodes marked used by NET and its wires and vias recorded.
+proc vetrama::route::commit_path {g path net} {
+    set prevn ""
+    foreach n $path {
+        if {![dict exists $g occ $n]} {
+            set u [expr {[dict exists $g use $n] ? [dict get $g use $n] : {}}]
+            if {$net ni $u} { dict set g use $n [concat $u [list $net]] }
+        }
+        if {$prevn ne ""} {
+            lassign [split $prevn ,] c1 r1 l1
+            lassign [split $n ,] c2 r2 l2
+            if {$l1 ne $l2} {
+                dict set g routes $net [concat [dict get $g routes $net] [list [list via $c1 $r1]]]
+            } else {
+                dict set g routes $net [concat [dict get $g routes $net] [list [list wire $prevn $n]]]
+            }
+        }
+        set prevn $n
+    }
+    return $g
+}
+
+# rip_up G NET: returns G with NET's wires and vias removed.
+proc vetrama::route::rip_up {g net} {
+    set use [dict get $g use]
+    dict for {n u} $use {
+        set i [lsearch -exact $u $net]
+        if {$i >= 0} {
+            set u [lreplace $u $i $i]
+            if {[llength $u]} { dict set use $n $u } else { dict unset use $n }
+        }
+    }
+    dict set g use $use
+    dict set g routes $net {}
+    return $g
+}
+
+# set_pad G IDX ISLAND COL: returns G with island IDX's pad at column COL and its poly bar reaching it.
+proc vetrama::route::set_pad {g idx island col} {
+    lassign $island net cs
+    dict set g pads $idx $col
+    set lo [expr {min($col, [lindex $cs 0])}]
+    set hi [expr {max($col, [lindex $cs end])}]
+    for {set c $lo} {$c <= $hi} {incr c} { dict set g pb $c $idx }
+    dict set g occ [key $col B li] $net
+    return $g
+}
+
+# place_pads G SYM JITTER: returns G with every island's gate-contact pad placed, left to right, each at
+# its cheapest free candidate column, costs perturbed by up to 2*JITTER (pads go first so that wires
+# can never wall one in).
+proc vetrama::route::place_pads {g sym jitter} {
+    set idx 0
+    foreach isl [dict get $sym islands] {
+        set net [lindex $isl 0]
+        set best ""; set bc 1e9
+        foreach k [pad_candidates $g $isl $idx $net] {
+            set c [lindex [split $k ,] 0]
+            set cc [expr {[pad_cost $g $c] + [step_cost $g $k li_h $net]}]
+            if {$jitter} { set cc [expr {$cc + [vetrama::order::rand_int [expr {2 * $jitter + 1}]]}] }
+            # A pad beside another pad forces the columns apart.
+            foreach d {-1 1} {
+                if {[dict exists [dict get $g occ] [key [expr {$c + $d}] B li]]} { set cc [expr {$cc + 3}] }
+            }
+            if {$cc < $bc} { set bc $cc; set best $c }
+        }
+        if {$best eq ""} { error "no room for a gate contact of $net" }
+        set g [set_pad $g $idx $isl $best]
+        incr idx
+    }
+    return $g
+}
+
+# route_net G SYM NET: returns G with NET routed (contacts and placed pads joined), or raises an error naming the net.
+proc vetrama::route::route_net {g sym net} {
+    set terms {}
+    set c 0
+    foreach col [dict get $g cols] {
+        foreach r {n p} R {N P} {
+            if {[dict get $col $r] eq [list C $net]} { lappend terms [key $c $R li] }
+        }
+        incr c
+    }
+    set idx 0
+    foreach isl [dict get $sym islands] {
+        if {[lindex $isl 0] eq $net} { lappend terms [key [dict get $g pads $idx] B li] }
+        incr idx
+    }
+    set g [rip_up $g $net]
+    if {[llength $terms] < 2} { return $g }
+    set tree [list [lindex $terms 0]]
+    set terms [lrange $terms 1 end]
+    while {[llength $terms]} {
+        set path [shortest $g $tree $terms $net]
+        if {![llength $path]} { error "net $net cannot be routed" }
+        set g [commit_path $g $path $net]
+        set tree [lsort -unique [concat $tree $path]]
+        set i [lsearch -exact $terms [lindex $path end]]
+        set terms [lreplace $terms $i $i]
+    }
+    return $g
+}
+
+# signal_nets SYM RAILS: returns the nets to route (every contact or gate net except the rails).
+proc vetrama::route::signal_nets {sym rails} {
+    set nets {}
+    foreach col [dict get $sym cols] {
+        foreach r {n p} {
+            set item [dict get $col $r]
+            if {[lindex $item 0] eq "C"} { lappend nets [lindex $item 1] }
+        }
+    }
+    foreach isl [dict get $sym islands] { lappend nets [lindex $isl 0] }
+    set out {}
+    foreach n $nets { if {$n ni $rails && $n ni $out} { lappend out $n } }
+    return $out
+}
+
+# route SYM ORDER JITTER: returns the routed grid of SYM (nets routed in ORDER, then rerouted until no node
+# is shared), or raises an error naming a net that cannot be routed.
+proc vetrama::route::route {sym order jitter} {
+    set g [place_pads [new_grid $sym] $sym $jitter]
+    foreach net $order { dict set g routes $net {} }
+    for {set it 0} {$it < 24} {incr it} {
+        foreach net $order { set g [route_net $g $sym $net] }
+        set shared {}
+        dict for {n u} [dict get $g use] { if {[llength $u] > 1} { lappend shared $n } }
+        if {![llength $shared]} { return [finish $g $order] }
+        set h [dict get $g hist]
+        foreach n $shared { dict incr h $n 3 }
+        dict set g hist $h
+        dict set g pres [expr {[dict get $g pres] * 1.6}]
+    }
+    variable last $g
+    set u [dict get $g use]
+    error "net [lindex [dict get $u [lindex $shared 0]] 0] cannot be routed (no free path; it collides with [lindex [dict get $u [lindex $shared 0]] 1])"
+}
+
+# finish G ORDER: returns G with the routed nets' nodes in occ and their wires and vias in the lists the shape stage reads.
+proc vetrama::route::finish {g order} {
+    dict for {n u} [dict get $g use] { dict set g occ $n [lindex $u 0] }
+    dict set g wires {}; dict set g vias {}
+    foreach net $order {
+        foreach item [dict get $g routes $net] {
+            if {[lindex $item 0] eq "via"} {
+                dict lappend g vias [list $net [lindex $item 1] [lindex $item 2]]
+            } else {
+                dict lappend g wires [list $net [lindex $item 1] [lindex $item 2]]
+            }
+        }
+    }
+    return $g
+}

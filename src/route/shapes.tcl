@@ -1,0 +1,243 @@
+# Turning a symbolic placement and its routed grid into shapes.
+#
+# A shape is a list {cls type net cL dxL cR dxR y0 y1}: its left edge is
+# dxL um from the centre of symbolic column cL, its right edge dxR um from the
+# centre of column cR; cls is the rule class used by the compactor (diff,
+# poly, licon, pclicon, li, mcon, m1, gate) and type the Magic layer painted.
+
+namespace eval vetrama::route {}
+
+# t NAME: returns the template value NAME.
+proc vetrama::route::t {name} { return [vetrama::tpl::get $name] }
+
+# row_y R: returns the y (um) of grid row R (N, B or P) for vias and met1.
+proc vetrama::route::row_y {r} {
+    lassign [t m1_rows_um] yn yb yp2 yp
+    return [dict get [list N $yn B $yb Q $yp2 P $yp] $r]
+}
+
+# gate_len_um SYM COL: returns the gate length (um) of gate column COL.
+proc vetrama::route::gate_len_um {sym col} {
+    set l 0
+    foreach r {n p} {
+        set item [dict get $col $r]
+        if {[lindex $item 0] eq "G"} {
+            set l [expr {max($l, [dict get [dict get $sym fingers] [lindex $item 1] l])}]
+        }
+    }
+    return $l
+}
+
+# diff_shapes SYM ROW: returns the diffusion, transistor and contact shapes of ROW (n or p).
+proc vetrama::route::diff_shapes {sym row} {
+    set cols [dict get $sym cols]
+    set fd [dict get $sym fingers]
+    set out {}
+    set dtype [expr {$row eq "n" ? "ndiffusion" : "pdiffusion"}]
+    set ctype [expr {$row eq "n" ? "ndcontact" : "pdcontact"}]
+    set ttype [expr {$row eq "n" ? "scntransistor" : "scptransistor"}]
+    set rail [expr {$row eq "n" ? "VGND" : "VPWR"}]
+    set cenc [expr {[t licon_um] / 2.0 + [t licon_diff_enc_um]}]
+    # Collect strips: runs of columns with diffusion in this row and no break between.
+    set strips {}; set cur {}
+    set c 0
+    foreach col $cols {
+        set item [dict get $col $row]
+        if {$item eq "" || [dict exists $col brk_$row]} {
+            if {[llength $cur]} { lappend strips $cur }
+            set cur {}
+        }
+        if {$item ne ""} { lappend cur $c }
+        incr c
+    }
+    if {[llength $cur]} { lappend strips $cur }
+    foreach strip $strips {
+        # Width of each anchor's diffusion: its gate's W, else the wider neighbouring gate.
+        set ws {}
+        foreach c $strip {
+            set item [dict get [lindex $cols $c] $row]
+            lappend ws [expr {[lindex $item 0] eq "G" ? [dict get $fd [lindex $item 1] w] : 0}]
+        }
+        set n [llength $strip]
+        # A contact or plain diffusion between two gates is as wide as the narrower of them; a wider
+        # gate gets its own full-width diffusion for poly.7 beside it (see gate_ext below).
+        set h {}
+        for {set i 0} {$i < $n} {incr i} {
+            set w [lindex $ws $i]
+            if {$w == 0} {
+                set nb {}
+                for {set j [expr {$i - 1}]} {$j >= 0} {incr j -1} { if {[lindex $ws $j] > 0} { lappend nb [lindex $ws $j]; break } }
+                for {set j [expr {$i + 1}]} {$j < $n} {incr j} { if {[lindex $ws $j] > 0} { lappend nb [lindex $ws $j]; break } }
+                set w [tcl::mathfunc::min {*}$nb]
+            }
+            lappend h $w
+        }
+        set prev ""
+        set ext7 [t diff_ext_um]
+        for {set i 0} {$i < $n} {incr i} {
+            set c [lindex $strip $i]
+            set col [lindex $cols $c]
+            set item [dict get $col $row]
+            set hh [lindex $h $i]
+            lassign [row_band $row $hh] y0 y1
+            switch -- [lindex $item 0] {
+                G {
+                    set hl [expr {[gate_len_um $sym $col] / 2.0}]
+                    lappend out [list gate $ttype "" $c -$hl $c $hl $y0 $y1]
+                    # Full-width diffusion poly.7 beyond each side where the neighbour is narrower.
+                    foreach d {-1 1} {
+                        set j [expr {$i + $d}]
+                        if {$j < 0 || $j >= $n || [lindex $h $j] >= $hh} { continue }
+                        if {$d < 0} {
+                            lappend out [list diffx $dtype "" $c [expr {-$hl - $ext7}] $c -$hl $y0 $y1]
+                        } else {
+                            lappend out [list diffx $dtype "" $c $hl $c [expr {$hl + $ext7}] $y0 $y1]
+                        }
+                    }
+                    set ext $hl
+                }
+                C {
+                    set net [lindex $item 1]
+                    lappend out [list paint $dtype "" $c -$cenc $c $cenc $y0 $y1]
+                    lappend out {*}[contact_shapes $row $c $net $hh $ctype]
+                    set ext $cenc
+                }
+                default { set ext 0 }
+            }
+            if {$prev ne ""} {
+                lassign $prev pc pext ph
+                lassign [row_band $row [expr {min($ph, $hh)}]] y0 y1
+                lappend out [list paint $dtype "" $pc $pext $c -$ext $y0 $y1]
+            }
+            set prev [list $c $ext $hh]
+        }
+        # The strip as a whole is what other strips keep their distance from.
+        lassign [row_band $row [tcl::mathfunc::max {*}$h]] y0 y1
+        set first [lindex $strip 0]; set last [lindex $strip end]
+        lappend out [list diff "" "" $first -$cenc $last $cenc $y0 $y1]
+    }
+    return $out
+}
+
+# row_band ROW H: returns {y0 y1} of a diffusion H um wide in ROW, against its rail side.
+proc vetrama::route::row_band {row h} {
+    if {$row eq "n"} { return [list [t ndiff_y0_um] [expr {[t ndiff_y0_um] + $h}]] }
+    return [list [expr {[t pdiff_y1_um] - $h}] [t pdiff_y1_um]]
+}
+
+# contact_shapes ROW C NET H CTYPE: returns the licon and li1 strap shapes of one diffusion contact.
+proc vetrama::route::contact_shapes {row c net h ctype} {
+    set e1 [t licon_diff_enc1_um]
+    set le [t li_enc1_um]
+    set hw [expr {[t licon_um] / 2.0}]
+    if {$row eq "n"} {
+        set y0 [expr {$net eq "VGND" ? [t ncon_y0_um] : [t ncon_y0_free_um]}]
+        set y1 [expr {min([t ncon_y1_um], [t ndiff_y0_um] + $h - $e1)}]
+        set l0 [expr {$net eq "VGND" ? 0 : $y0 - $le}]
+        set l1 [expr {$y1 + $le}]
+    } else {
+        set y1 [expr {$net eq "VPWR" ? [t pcon_y1_um] : [t pcon_y1_free_um]}]
+        set y0 [expr {max([t pcon_y0_um], [t pdiff_y1_um] - $h + $e1)}]
+        set l0 [expr {$y0 - $le}]
+        set l1 [expr {$net eq "VPWR" ? [t row_h_um] : $y1 + $le}]
+    }
+    return [list [list licon $ctype $net $c -$hw $c $hw $y0 $y1] [list li locali $net $c -$hw $c $hw $l0 $l1]]
+}
+
+# gate_shapes SYM G: returns the poly of every gate column, island bars and gate-contact pads.
+proc vetrama::route::gate_shapes {sym g} {
+    set cols [dict get $sym cols]
+    set out {}
+    set pp0 [t pcpoly_y0_um]; set pp1 [t pcpoly_y1_um]
+    set c 0
+    foreach col $cols {
+        if {[dict get $col kind] eq "gate"} {
+            set hl [expr {[gate_len_um $sym $col] / 2.0}]
+            set y0 [expr {[lindex [dict get $col n] 0] eq "G" ? [t poly_y0_um] : $pp0}]
+            set y1 [expr {[lindex [dict get $col p] 0] eq "G" ? [t poly_y1_um] : $pp1}]
+            lappend out [list poly polysilicon [dict get $col net] $c -$hl $c $hl $y0 $y1]
+        }
+        incr c
+    }
+    set ph [expr {[t pcpoly_w_um] / 2.0}]
+    set lh [expr {[t licon_um] / 2.0}]
+    set lih [expr {$lh + [t li_enc1_um]}]
+    set islands [dict get $sym islands]
+    dict for {idx pc} [dict get $g pads] {
+        lassign [lindex $islands $idx] net cs
+        lappend out [list poly polysilicon $net $pc -$ph $pc $ph $pp0 $pp1]
+        lappend out [list pclicon pcontact $net $pc -$lh $pc $lh [t pc_y0_um] [t pc_y1_um]]
+        lappend out [list li locali $net $pc -$lih $pc $lih [t bandli_y0_um] [t bandli_y1_um]]
+        set lo [expr {min($pc, [lindex $cs 0])}]
+        set hi [expr {max($pc, [lindex $cs end])}]
+        if {$lo < $hi} {
+            set dl [expr {$lo == $pc ? -$ph : -[gate_len_um $sym [lindex $cols $lo]] / 2.0}]
+            set dh [expr {$hi == $pc ? $ph : [gate_len_um $sym [lindex $cols $hi]] / 2.0}]
+            lappend out [list poly polysilicon $net $lo $dl $hi $dh $pp0 $pp1]
+        }
+    }
+    return $out
+}
+
+# wire_shapes G: returns the li1, mcon and met1 shapes of the routed nets.
+proc vetrama::route::wire_shapes {g} {
+    set out {}
+    set lh [expr {[t li_w_um] / 2.0}]
+    set mh [expr {[t m1_w_um] / 2.0}]
+    set ch [expr {[t mcon_um] / 2.0}]
+    set b0 [t bandli_y0_um]; set b1 [t bandli_y1_um]
+    # Every li1 node in use that is not a contact strap.
+    dict for {k net} [dict get $g occ] {
+        lassign [split $k ,] c r l
+        if {$l ne "li"} { continue }
+        if {$r eq "B"} {
+            lappend out [list li locali $net $c -$lh $c $lh $b0 $b1]
+        } elseif {[lindex [dict get [lindex [dict get $g cols] $c] [string tolower [string map {N n P p} $r]]] 0] ne "C"} {
+            set y [row_y $r]
+            lappend out [list li locali $net $c -$lh $c $lh [expr {$y - $lh}] [expr {$y + $lh}]]
+        }
+    }
+    foreach w [dict get $g wires] {
+        lassign $w net a b
+        lassign [split $a ,] c1 r1 l
+        lassign [split $b ,] c2 r2
+        if {$c1 > $c2} { lassign [list $c1 $c2] c2 c1 }
+        if {$r1 eq $r2} {
+            set y [row_y $r1]
+            if {$l eq "li" && $r1 eq "B"} {
+                lappend out [list li locali $net $c1 -$lh $c2 $lh $b0 $b1]
+            } elseif {$l eq "li"} {
+                lappend out [list li locali $net $c1 -$lh $c2 $lh [expr {$y - $lh}] [expr {$y + $lh}]]
+            } else {
+                lappend out [list m1 metal1 $net $c1 -$mh $c2 $mh [expr {$y - $mh}] [expr {$y + $mh}]]
+            }
+        } else {
+            set rr [lsort [list $r1 $r2]]
+            if {$l eq "li"} {
+                # N row up to the band, or the band up to the P row.
+                if {"N" in $rr} {
+                    lappend out [list li locali $net $c1 -$lh $c1 $lh [row_y N] $b1]
+                } else {
+                    lappend out [list li locali $net $c1 -$lh $c1 $lh $b0 [row_y P]]
+                }
+            } else {
+                set ya [row_y $r1]; set yb [row_y $r2]
+                lappend out [list m1 metal1 $net $c1 -$mh $c1 $mh [expr {min($ya,$yb)}] [expr {max($ya,$yb)}]]
+            }
+        }
+    }
+    set e [t m1_enc_um]; set e1 [t m1_enc1_um]
+    foreach v [lsort -unique [dict get $g vias]] {
+        lassign $v net c r
+        set y [row_y $r]
+        lappend out [list mcon viali $net $c -$ch $c $ch [expr {$y - $ch}] [expr {$y + $ch}]]
+        if {$r eq "B"} { set ex [expr {$ch + $e}]; set ey [expr {$ch + $e1}] } else { set ex [expr {$ch + $e1}]; set ey [expr {$ch + $e}] }
+        lappend out [list m1 metal1 $net $c -$ex $c $ex [expr {$y - $ey}] [expr {$y + $ey}]]
+    }
+    return $out
+}
+
+# shapes SYM G: returns every shape of the cell except the frame (rails, wells, implants).
+proc vetrama::route::shapes {sym g} {
+    return [concat [diff_shapes $sym n] [diff_shapes $sym p] [gate_shapes $sym $g] [wire_shapes $g]]
+}

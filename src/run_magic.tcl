@@ -1,0 +1,9 @@
+# Magic batch entry point of bin/vetrama: synthesises $env(VETRAMA_CELL) from
+# $env(VETRAMA_SPICE) into $env(VETRAMA_OUT); exits 1 with a named error on failure.
+source [file join [file dirname [file normalize [info script]]] synth.tcl]
+if {[catch {vetrama::synthesise $env(VETRAMA_SPICE) $env(VETRAMA_CELL) $env(VETRAMA_OUT)} err]} {
+    if {![string match "vetrama: *" $err]} { set err "vetrama: $env(VETRAMA_CELL): internal error: $err\n$::errorInfo" }
+    puts stderr $err
+    exit 1
+}
+quit -noprompt

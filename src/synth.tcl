@@ -1,0 +1,137 @@
+# The vetrama engine: schematic netlist -> fold -> order -> place -> route -> views.
+# Runs inside Magic (the views stage paints and writes); every other stage is plain Tcl.
+
+namespace eval vetrama {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable RAILS {VPWR VGND}
+}
+
+foreach f {
+    tech/template.tcl
+    src/netlist/read.tcl src/netlist/check.tcl
+    src/fold/fold.tcl
+    src/order/euler.tcl src/order/align.tcl
+    src/place/symbolic.tcl src/place/compact.tcl
+    src/route/grid.tcl src/route/maze.tcl src/route/shapes.tcl
+    src/views/paint.tcl src/views/frame.tcl src/views/draw.tcl src/views/write.tcl
+} { source [file join $vetrama::root $f] }
+
+# now_ms: returns the wall clock in milliseconds (Magic's Tcl has no `clock` command).
+proc vetrama::now_ms {} { return [::tcl::clock::milliseconds] }
+
+# stage NAME T0: prints one progress line for stage NAME begun at T0; returns the current time.
+proc vetrama::stage {name t0} {
+    set t [now_ms]
+    puts [format "vetrama: %-8s %5d ms" $name [expr {$t - $t0}]]
+    return $t
+}
+
+# rows FINGERS TYPE: returns the fingers of device type TYPE (n or p).
+proc vetrama::rows {fingers type} {
+    set out {}
+    foreach f $fingers { if {[dict get $f type] eq $type} { lappend out $f } }
+    return $out
+}
+
+# candidates CELL FINGERS COUNT: returns up to COUNT symbolic placements, most promising first:
+# fewest columns and breaks, then routing demand (nets crossing one column, total net span).
+proc vetrama::candidates {cell fingers count} {
+    variable RAILS
+    vetrama::order::set_seed [dict get $cell name]
+    set fd [dict create]
+    foreach f $fingers { dict set fd [dict get $f id] $f }
+    set nc [vetrama::order::covers [rows $fingers n] $RAILS 24]
+    set pc [vetrama::order::covers [rows $fingers p] $RAILS 24]
+    set all {}
+    foreach n $nc {
+        set ng [vetrama::order::row_gates $n $fd]
+        foreach p $pc {
+            set pg [vetrama::order::row_gates $p $fd]
+            set m [vetrama::order::merge $ng $pg]
+            set score [expr {[llength $m] + 1.3 * ([llength $n] + [llength $p] - 2) + 0.4 * [end_penalty $n $p]}]
+            lappend all [list $score $n $p $m]
+        }
+    }
+    set ranked {}; set seen [dict create]
+    foreach c [lrange [lsort -real -index 0 $all] 0 [expr {8 * $count}]] {
+        lassign $c score n p m
+        set sym [vetrama::place::symbolic $cell $fingers $n $p $m]
+        set key [dict get $sym cols]
+        if {[dict exists $seen $key]} { continue }
+        dict set seen $key 1
+        lassign [vetrama::place::density $sym $RAILS] cross span
+        # Five horizontal tracks (band li1, four met1 rows) cross any column.
+        set score [expr {$score + 4.0 * max(0, $cross - 4) + 0.05 * $span}]
+        lappend ranked [list $score $sym]
+    }
+    set out {}
+    foreach c [lrange [lsort -real -index 0 $ranked] 0 [expr {$count - 1}]] { lappend out [lindex $c 1] }
+    return $out
+}
+
+# end_penalty NCOVER PCOVER: returns how many trail ends are not rails (each costs routing).
+proc vetrama::end_penalty {nc pc} {
+    variable RAILS
+    set k 0
+    foreach t [concat $nc $pc] {
+        foreach e [list [lindex $t 0] [lindex $t end]] { if {$e ni $RAILS} { incr k } }
+    }
+    return $k
+}
+
+# net_orders SYM COUNT: returns COUNT routing orders of the signal nets: nets with only gates
+# first (their pads are placed before wires claim the band), then the others by terminal count,
+# then variations of that order.
+proc vetrama::net_orders {sym count} {
+    variable RAILS
+    set nets [vetrama::route::signal_nets $sym $RAILS]
+    set weight [dict create]
+    foreach n $nets { dict set weight $n 0 }
+    foreach col [dict get $sym cols] {
+        foreach r {n p} {
+            set it [dict get $col $r]
+            if {[lindex $it 0] eq "C" && [dict exists $weight [lindex $it 1]]} { dict incr weight [lindex $it 1] }
+        }
+    }
+    set gateonly {}; set wired {}
+    foreach n [lsort $nets] {
+        if {[dict get $weight $n] == 0} { lappend gateonly $n } else { lappend wired [list $n [dict get $weight $n]] }
+    }
+    set w {}
+    foreach p [lsort -integer -decreasing -index 1 $wired] { lappend w [lindex $p 0] }
+    set out [list [concat $gateonly $w] [concat $gateonly [lreverse $w]]]
+    while {[llength $out] < $count} {
+        lappend out [concat [vetrama::order::shuffle $gateonly] [vetrama::order::shuffle $w]]
+    }
+    return [lrange $out 0 [expr {$count - 1}]]
+}
+
+# synthesise SPICE CELL OUTDIR: builds CELL from its netlist SPICE into OUTDIR/{mag,gds,lef}; returns the cell width in um.
+proc vetrama::synthesise {spice cellname outdir} {
+    set t [now_ms]
+    set cell [vetrama::netlist::check [vetrama::netlist::read $spice $cellname]]
+    set t [stage netlist $t]
+    set fingers [vetrama::fold::fold $cell]
+    set t [stage fold $t]
+    set syms [candidates $cell $fingers 10]
+    set t [stage order+place $t]
+    set best ""; set err ""
+    foreach sym $syms {
+        set k 0
+        foreach order [net_orders $sym 4] {
+            if {[catch {vetrama::route::route $sym $order [expr {$k / 2}]} g]} { set err $g; incr k; continue }
+            incr k
+            set shapes [vetrama::route::shapes $sym $g]
+            lassign [vetrama::place::compact $shapes [llength [dict get $sym cols]]] xs width
+            set cost [expr {$width * 100 + [llength [dict get $g vias]] + [llength [dict get $g wires]] * 0.1}]
+            if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost $shapes $xs $width] }
+        }
+    }
+    if {$best eq ""} { vetrama::netlist::fail $cellname "routing failed: $err" }
+    lassign $best cost shapes xs width
+    set t [stage route $t]
+    vetrama::draw::cell $cell $shapes $xs $width
+    vetrama::write::views $cellname $outdir
+    set t [stage views $t]
+    return $width
+}

@@ -1,0 +1,55 @@
+# Drawing a synthesised cell in Magic: its shapes at their compacted x, the
+# frame, and the signal pins on li1.
+
+namespace eval vetrama::draw {
+    namespace import ::vetrama::paint::*
+    # Paint order: transistors first (diffusion and poly painted over them keep them standard-cell devices).
+    variable ORDER {scntransistor scptransistor ndiffusion pdiffusion polysilicon ndcontact pdcontact pcontact locali viali metal1}
+}
+
+# absolute SHAPE XS: returns {type net x0 y0 x1 y1} of SHAPE with column centres XS.
+proc vetrama::draw::absolute {s xs} {
+    lassign $s cls type net cl dl cr dr y0 y1
+    return [list $type $net [expr {[lindex $xs $cl] + $dl}] $y0 [expr {[lindex $xs $cr] + $dr}] $y1]
+}
+
+# pin_rect RECTS NET: returns the li1 rectangle {x0 y0 x1 y1} that carries NET's pin label (the largest of its li1 shapes).
+proc vetrama::draw::pin_rect {rects net} {
+    set best ""; set ba 0
+    foreach r $rects {
+        lassign $r type n x0 y0 x1 y1
+        if {$type ne "locali" || $n ne $net} { continue }
+        set a [expr {($x1 - $x0) * ($y1 - $y0)}]
+        if {$a > $ba} { set ba $a; set best [list $x0 $y0 $x1 $y1] }
+    }
+    return $best
+}
+
+# cell CELLDICT SHAPES XS WIDTH: draws the cell in Magic as the edit cell; returns the list of absolute rectangles.
+proc vetrama::draw::cell {celld shapes xs width} {
+    variable ORDER
+    set name [dict get $celld name]
+    vetrama::frame::new_cell $name
+    set rects {}
+    foreach s $shapes { lappend rects [absolute $s $xs] }
+    foreach type $ORDER {
+        foreach r $rects {
+            lassign $r t net x0 y0 x1 y1
+            if {$t eq $type && $x1 > $x0} { rect $t $x0 $y0 $x1 $y1 }
+        }
+    }
+    vetrama::frame::rails $width
+    vetrama::frame::wells $width
+    vetrama::frame::implants $width logic
+    vetrama::frame::boundary $width CORE
+    vetrama::frame::power_ports $width
+    set dirs [dict get $celld dirs]
+    foreach p [dict get $celld pins] {
+        if {$p in {VPWR VGND VPB VNB}} { continue }
+        set pr [pin_rect $rects $p]
+        if {$pr eq ""} { error "pin $p has no li1 shape" }
+        set class [dict get {I input O output B inout} [dict get $dirs $p]]
+        vetrama::frame::port_label $p locali {*}$pr $class signal
+    }
+    return $rects
+}
