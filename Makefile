@@ -14,8 +14,17 @@ VIEWS_SRC := $(TEMPLATE) $(wildcard src/views/*.tcl)
 ENGINE_SRC := $(VIEWS_SRC) $(wildcard bin/vetrama src/netlist/* src/fold/* src/order/* src/place/* src/route/*)
 TRACKS := flow/make_tracks.tcl
 
+# Each issue's build rules and checks live in their own fragment in mk/ (they add to CHECKS and to
+# LIBRARY, the products `make` builds beyond the cells).
+CHECKS :=
+LIBRARY :=
+-include mk/*.mk
+
 .PHONY: all test clean
-all: $(CELLS:%=build/gds/%.gds) lef/vetrama.lef docs/template.md $(TRACKS)
+all: $(CELLS:%=build/gds/%.gds) lef/vetrama.lef docs/template.md $(TRACKS) library
+# `library` collects what the fragments in mk/ add (Liberty, Verilog, reports, the block).
+.PHONY: library
+library: $(LIBRARY)
 
 # Infrastructure cells: one Magic run draws all five (0.3 s).
 INFRA_OUT := $(foreach c,$(INFRA),build/gds/$(c).gds build/lef/$(c).lef build/mag/$(c).mag)
@@ -33,6 +42,12 @@ build/gds/%.gds build/lef/%.lef build/mag/%.mag &: cells/%.sch $(ENGINE_SRC)
 	@bin/vetrama cells/$*.sch -o build >build/log/$*.log 2>&1 \
 	  || { echo "vetrama: $*: synthesis failed, see build/log/$*.log" >&2; tail -3 build/log/$*.log >&2; exit 1; }
 
+# Simulation netlists of a cell, with and without parasitics (build/extract/CELL.{pex,nopex}.spice).
+build/extract/%.pex.spice build/extract/%.nopex.spice &: build/mag/%.mag src/characterise/extract.tcl
+	@VV_CELL=$* VV_LAYOUT=$(CURDIR)/build/mag/$*.mag VV_OUT=$(CURDIR)/build/extract/$*.d \
+	  src/verify/run_magic.sh build/log/extract-$*.log src/characterise/extract.tcl
+	@mv build/extract/$*.d/$*.pex.spice build/extract/$*.d/$*.nopex.spice build/extract/
+
 # Library LEF: the SITE from the template, then every cell's macro (rewritten only on change).
 lef/vetrama.lef: src/library/lef_lib.tcl $(TEMPLATE) $(CELLS:%=build/lef/%.lef)
 	@mkdir -p $(@D) && tclsh $< $(CELLS:%=build/lef/%.lef) >$@.tmp && { cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@; }
@@ -44,7 +59,7 @@ $(TRACKS): src/library/tracks.tcl $(TEMPLATE)
 	@mkdir -p $(@D) && tclsh $< >$@.tmp && { cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@; }
 
 # Checks: each writes build/test/results/<check>.txt; the summary counts them.
-CHECKS := products $(CELLS:%=drc-taps-%) drc-array damage-spacing damage-contact \
+CHECKS += products $(CELLS:%=drc-taps-%) drc-array damage-spacing damage-contact \
 	malformed-missing malformed-noboundary malformed-notgds \
 	lvs-selftest-match lvs-selftest-property lvs-selftest-pin $(LOGIC:%=lvs-%)
 RESULTS := $(CHECKS:%=build/test/results/%.txt)

@@ -1,0 +1,38 @@
+# Magic batch: the simulation netlists of one cell from its layout.
+# Env: VV_CELL, VV_LAYOUT (.mag or .gds), VV_OUT (folder). Writes VV_OUT/CELL.pex.spice
+# (devices plus every parasitic capacitance, cthresh 0, and the wiring resistance of
+# extresist) and VV_OUT/CELL.nopex.spice (devices only).
+source [file join [file dirname [file dirname [file normalize [info script]]]] verify vmagic.tcl]
+set cell [vv::arg CELL]
+set lay [file normalize [vv::arg LAYOUT]]
+set out [file normalize [vv::arg OUT]]
+if {![file readable $lay]} { vv::fail "$cell: layout missing: $lay" }
+file mkdir $out
+cd $out
+vv::guard $cell {
+    if {[file extension $lay] eq ".gds"} {
+        gds readonly true
+        gds read $lay
+    } else {
+        addpath [file dirname $lay]
+    }
+    if {[lsearch -exact [cellname list allcells] $cell] < 0} { load $cell -silent }
+    load $cell -silent
+    select top cell
+    extract do local
+    extract all
+    ext2spice lvs
+    ext2spice -o $cell.nopex.spice
+    extract do resistance
+    extract all
+    extresist tolerance 10
+    extresist all
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice extresist on
+    ext2spice -o $cell.pex.spice
+}
+foreach f [list $cell.nopex.spice $cell.pex.spice] {
+    if {![file exists $f]} { vv::fail "$cell: extraction wrote no $f" }
+}
+quit -noprompt
