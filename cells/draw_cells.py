@@ -272,21 +272,30 @@ add("vetrama__conb_1", [], ["HI", "LO"], "HI = 1, LO = 0 (tie cell)",
 
 # tri-state inverters: stacks sized so that drive 1 >= hd einvp_1 (stacks of 0.65 N / 1.0 P hvt)
 ENINV = {1: (0.42, 0.55), 2: (0.42, 0.55), 4: (0.52, 0.79)}
+def tris(a, d):
+    """Returns the output stage of drive d: one stack, or at drive 4 two stacks of drive 2 in
+    parallel, each with its own stack nodes (a stack node shared by four fingers per device
+    would need more horizontal tracks than the 2.38 um row has)."""
+    if d < 4:
+        wn, wp = OUT[d]
+        return [tri(a, "TE", "TE_B", "Z", wn, wp, "p1", "n1")]
+    wn, wp = OUT[2]
+    return [tri(a, "TE", "TE_B", "Z", wn, wp, "p1", "n1"), tri(a, "TE", "TE_B", "Z", wn, wp, "p2", "n2")]
+
 for d in (1, 2, 4):
     wn, wp = OUT[d]
     en, ep = ENINV[d]
     add("vetrama__einvp_%d" % d, ["A", "TE"], ["Z"], "Z = TE ? !A : hi-Z",
-        [inv("TE", "TE_B", en, ep), tri("A", "TE", "TE_B", "Z", wn, wp, "p1", "n1")],
+        [inv("TE", "TE_B", en, ep)] + tris("A", d),
         "TE_B inverter N %s / P %s; stacks N %s + %s, P %s + %s (each device at the inverter "
         "width of the same drive: drive 1 stack 0.84 N / 1.10 P >= hd einvp_1 0.65 N / 1.0 P)."
         % (fmt_w(en), fmt_w(ep), fmt_w(wn), fmt_w(wn), fmt_w(wp), fmt_w(wp)))
     add("vetrama__einvn_%d" % d, ["A", "TE_B"], ["Z"], "Z = !TE_B ? !A : hi-Z",
-        [inv("TE_B", "TE", en, ep), tri("A", "TE", "TE_B", "Z", wn, wp, "p1", "n1")],
+        [inv("TE_B", "TE", en, ep)] + tris("A", d),
         "TE inverter N %s / P %s; stacks N %s + %s, P %s + %s."
         % (fmt_w(en), fmt_w(ep), fmt_w(wn), fmt_w(wn), fmt_w(wp), fmt_w(wp)))
     add("vetrama__ebufn_%d" % d, ["A", "TE_B"], ["Z"], "Z = !TE_B ? A : hi-Z",
-        [inv("A", "A_B", en, ep), inv("TE_B", "TE", en, ep),
-         tri("A_B", "TE", "TE_B", "Z", wn, wp, "p1", "n1")],
+        [inv("A", "A_B", en, ep), inv("TE_B", "TE", en, ep)] + tris("A_B", d),
         "A inverter and TE inverter N %s / P %s each; output stacks N %s + %s, P %s + %s."
         % (fmt_w(en), fmt_w(ep), fmt_w(wn), fmt_w(wn), fmt_w(wp), fmt_w(wp)))
 

@@ -134,7 +134,7 @@ namespace eval vetrama::tpl {
     def pcon_y1_free_um 2.045 li {li.5}  "highest P licon on a non-rail strap"
 
     # ---------------------------------------------------------------- met1 rows inside cells (y)
-    def m1_rows_um   {0.51 1.03 1.53 1.87} m1 {met1.2 met1.4} "in-cell met1 rows: N straps, band, P straps (x2)"
+    def m1_rows_um   {0.51 1.03 1.31 1.59 1.87} m1 {met1.1 met1.2 met1.4} "in-cell met1 rows N B Q R P: mcon on the N straps, the band and the P straps; Q and R are wire-only (0.28 pitch, an mcon pad on B or P blocks its neighbour in the same column)"
 
     # ---------------------------------------------------------------- x grid
     def diff_edge_x_um 0.135 x  {diff/tap.3} "diffusion to cell edge: half of diff/tap.3"
@@ -142,6 +142,7 @@ namespace eval vetrama::tpl {
     def ncgate_pitch_um 0.36 x  {poly.2 poly.1a} "uncontacted gate pitch (series gates)"
     def pad_pitch_um   0.48  x  {licon.8 poly.2} "pitch of two gate-contact pads in the band"
     def pad_gate_um    0.42  x  {licon.8 poly.2} "gate-contact pad centre to a neighbouring gate"
+    def pad_shift_um   0.06  x  {licon.15 npc.2} "a gate-contact pad on the slot beside its gate leans this far toward the gate"
     def break_um       0.52  x  {diff/tap.3 licon.5a} "contact to contact across a diffusion break"
 
     # ---------------------------------------------------------------- taps

@@ -1,7 +1,7 @@
 # The routing grid of one cell: symbolic columns x rows x two layers (li1, met1).
-# Rows: N (the N straps), B (the band between the diffusions), Q (a met1-only
-# track over the P straps) and P (the P straps). A node key is "c,r,l" with r
-# in {N B Q P} and l in {li m1}.
+# Rows, bottom to top: N (the N straps), B (the band between the diffusions),
+# Q and R (met1-only tracks) and P (the P straps). li1 uses N, B and P; met1
+# all five, with mcons on N, B and P. A node key is "c,r,l" with l in {li m1}.
 
 namespace eval vetrama::route {
     # Move costs; a node beside another net's node costs ADJ more, because the
@@ -16,6 +16,11 @@ proc vetrama::route::key {c r l} { return "$c,$r,$l" }
 proc vetrama::route::li_valid {g c r} {
     if {$c < 0 || $c >= [dict get $g ncols]} { return 0 }
     return [expr {$r in {N B P}}]
+}
+
+# via_shadow R: returns the met1 row whose node an mcon pad on row R covers in the same column, or "".
+proc vetrama::route::via_shadow {r} {
+    return [dict get {N "" B Q P R} $r]
 }
 
 # neighbours G NODE: returns a list of {node cost-kind} moves from NODE.
@@ -39,13 +44,11 @@ proc vetrama::route::neighbours {g node} {
             set c2 [expr {$c + $d}]
             if {$c2 >= 0 && $c2 < $n} { lappend out [list [key $c2 $r m1] m1_h] }
         }
-        switch -- $r {
-            N { lappend out [list [key $c B m1] m1_v] }
-            B { lappend out [list [key $c N m1] m1_v] [list [key $c Q m1] m1_v] }
-            Q { lappend out [list [key $c B m1] m1_v] [list [key $c P m1] m1_v] }
-            P { lappend out [list [key $c Q m1] m1_v] }
-        }
-        if {$r ne "Q"} { lappend out [list [key $c $r li] via] }
+        set rows {N B Q R P}
+        set i [lsearch $rows $r]
+        if {$i > 0} { lappend out [list [key $c [lindex $rows [expr {$i - 1}]] m1] m1_v] }
+        if {$i < 4} { lappend out [list [key $c [lindex $rows [expr {$i + 1}]] m1] m1_v] }
+        if {$r in {N B P}} { lappend out [list [key $c $r li] via] }
     }
     return $out
 }

@@ -106,6 +106,13 @@ proc vetrama::route::commit_path {g path net} {
             lassign [split $prevn ,] c1 r1 l1
             lassign [split $n ,] c2 r2 l2
             if {$l1 ne $l2} {
+                # The mcon's met1 pad also covers the next row's node in this column.
+                set sh [via_shadow $r1]
+                if {$sh ne ""} {
+                    set k [key $c1 $sh m1]
+                    set u [expr {[dict exists $g use $k] ? [dict get $g use $k] : {}}]
+                    if {$net ni $u} { dict set g use $k [concat $u [list $net]] }
+                }
                 dict set g routes $net [concat [dict get $g routes $net] [list [list via $c1 $r1]]]
             } else {
                 dict set g routes $net [concat [dict get $g routes $net] [list [list wire $prevn $n]]]

@@ -12,8 +12,8 @@ proc vetrama::route::t {name} { return [vetrama::tpl::get $name] }
 
 # row_y R: returns the y (um) of grid row R (N, B or P) for vias and met1.
 proc vetrama::route::row_y {r} {
-    lassign [t m1_rows_um] yn yb yp2 yp
-    return [dict get [list N $yn B $yb Q $yp2 P $yp] $r]
+    lassign [t m1_rows_um] yn yb yq yr yp
+    return [dict get [list N $yn B $yb Q $yq R $yr P $yp] $r]
 }
 
 # gate_len_um SYM COL: returns the gate length (um) of gate column COL.
@@ -28,8 +28,9 @@ proc vetrama::route::gate_len_um {sym col} {
     return $l
 }
 
-# diff_shapes SYM ROW: returns the diffusion, transistor and contact shapes of ROW (n or p).
-proc vetrama::route::diff_shapes {sym row} {
+# diff_shapes SYM ROW PADCOLS: returns the diffusion, transistor and contact shapes of ROW (n or p);
+# contacts in PADCOLS (slots holding a gate-contact pad) keep their straps clear of the pad.
+proc vetrama::route::diff_shapes {sym row padcols} {
     set cols [dict get $sym cols]
     set fd [dict get $sym fingers]
     set out {}
@@ -99,7 +100,7 @@ proc vetrama::route::diff_shapes {sym row} {
                 C {
                     set net [lindex $item 1]
                     lappend out [list paint $dtype "" $c -$cenc $c $cenc $y0 $y1]
-                    lappend out {*}[contact_shapes $row $c $net $hh $ctype]
+                    lappend out {*}[contact_shapes $row $c $net $hh $ctype [expr {$c in $padcols}]]
                     set ext $cenc
                 }
                 default { set ext 0 }
@@ -125,19 +126,22 @@ proc vetrama::route::row_band {row h} {
     return [list [expr {[t pdiff_y1_um] - $h}] [t pdiff_y1_um]]
 }
 
-# contact_shapes ROW C NET H CTYPE: returns the licon and li1 strap shapes of one diffusion contact.
-proc vetrama::route::contact_shapes {row c net h ctype} {
+# contact_shapes ROW C NET H CTYPE PAD: returns the licon and li1 strap shapes of one diffusion
+# contact; PAD is 1 if an upright gate-contact pad shares its column.
+proc vetrama::route::contact_shapes {row c net h ctype pad} {
     set e1 [t licon_diff_enc1_um]
     set le [t li_enc1_um]
     set hw [expr {[t licon_um] / 2.0}]
     if {$row eq "n"} {
         set y0 [expr {$net eq "VGND" ? [t ncon_y0_um] : [t ncon_y0_free_um]}]
         set y1 [expr {min([t ncon_y1_um], [t ndiff_y0_um] + $h - $e1)}]
+        if {$pad} { set y1 [expr {min($y1, [t pcpoly_y0_um] - [t li_space_um] - $le)}] }
         set l0 [expr {$net eq "VGND" ? 0 : $y0 - $le}]
         set l1 [expr {$y1 + $le}]
     } else {
         set y1 [expr {$net eq "VPWR" ? [t pcon_y1_um] : [t pcon_y1_free_um]}]
         set y0 [expr {max([t pcon_y0_um], [t pdiff_y1_um] - $h + $e1)}]
+        if {$pad} { set y0 [expr {max($y0, [t pcpoly_y1_um] + [t li_space_um] + $le)}] }
         set l0 [expr {$y0 - $le}]
         set l1 [expr {$net eq "VPWR" ? [t row_h_um] : $y1 + $le}]
     }
@@ -165,14 +169,24 @@ proc vetrama::route::gate_shapes {sym g} {
     set islands [dict get $sym islands]
     dict for {idx pc} [dict get $g pads] {
         lassign [lindex $islands $idx] net cs
-        lappend out [list poly polysilicon $net $pc -$ph $pc $ph $pp0 $pp1]
-        lappend out [list pclicon pcontact $net $pc -$lh $pc $lh [t pc_y0_um] [t pc_y1_um]]
-        lappend out [list li locali $net $pc -$lih $pc $lih [t bandli_y0_um] [t bandli_y1_um]]
+        # A pad on a slot beside its island leans toward the island (its npc then keeps
+        # clear of the cell edge where a diffusion contact would sit).
+        set sh 0.0
+        if {$pc < [lindex $cs 0]} { set sh [t pad_shift_um] }
+        if {$pc > [lindex $cs end]} { set sh [expr {-[t pad_shift_um]}] }
+        lappend out [list poly polysilicon $net $pc [expr {$sh - $ph}] $pc [expr {$sh + $ph}] $pp0 $pp1]
+        lappend out [list pclicon pcontact $net $pc [expr {$sh - $lh}] $pc [expr {$sh + $lh}] [t pc_y0_um] [t pc_y1_um]]
+        if {[dict get [lindex $cols $pc] kind] eq "slot"} {
+            # On a slot the li1 pad stands upright (li.5 in y); that slot's straps are shortened for it.
+            lappend out [list li locali $net $pc [expr {$sh - $lh}] $pc [expr {$sh + $lh}] $pp0 $pp1]
+        } else {
+            lappend out [list li locali $net $pc [expr {$sh - $lih}] $pc [expr {$sh + $lih}] [t bandli_y0_um] [t bandli_y1_um]]
+        }
         set lo [expr {min($pc, [lindex $cs 0])}]
         set hi [expr {max($pc, [lindex $cs end])}]
         if {$lo < $hi} {
-            set dl [expr {$lo == $pc ? -$ph : -[gate_len_um $sym [lindex $cols $lo]] / 2.0}]
-            set dh [expr {$hi == $pc ? $ph : [gate_len_um $sym [lindex $cols $hi]] / 2.0}]
+            set dl [expr {$lo == $pc ? $sh - $ph : -[gate_len_um $sym [lindex $cols $lo]] / 2.0}]
+            set dh [expr {$hi == $pc ? $sh + $ph : [gate_len_um $sym [lindex $cols $hi]] / 2.0}]
             lappend out [list poly polysilicon $net $lo $dl $hi $dh $pp0 $pp1]
         }
     }
@@ -231,13 +245,30 @@ proc vetrama::route::wire_shapes {g} {
         lassign $v net c r
         set y [row_y $r]
         lappend out [list mcon viali $net $c -$ch $c $ch [expr {$y - $ch}] [expr {$y + $ch}]]
-        if {$r eq "B"} { set ex [expr {$ch + $e}]; set ey [expr {$ch + $e1}] } else { set ex [expr {$ch + $e1}]; set ey [expr {$ch + $e}] }
+        set ex [expr {$ch + $e1}]; set ey [expr {$ch + $e}]
         lappend out [list m1 metal1 $net $c -$ex $c $ex [expr {$y - $ey}] [expr {$y + $ey}]]
+        # If the net's met1 also reaches the row the pad overhangs, fill between them at pad width
+        # (a 0.095 um slot between a wire and its own pad would be a met1.2 notch).
+        set sh [via_shadow $r]
+        if {$sh ne "" && [m1_touches $g $net [key $c $sh m1]]} {
+            set ys [row_y $sh]
+            lappend out [list m1 metal1 $net $c -$ex $c $ex [expr {min($y, $ys)}] [expr {max($y, $ys)}]]
+        }
     }
     return $out
 }
 
+# m1_touches G NET NODE: returns 1 if a met1 wire of NET starts or ends at NODE.
+proc vetrama::route::m1_touches {g net node} {
+    foreach w [dict get $g wires] {
+        lassign $w n a b
+        if {$n eq $net && ($a eq $node || $b eq $node)} { return 1 }
+    }
+    return 0
+}
+
 # shapes SYM G: returns every shape of the cell except the frame (rails, wells, implants).
 proc vetrama::route::shapes {sym g} {
-    return [concat [diff_shapes $sym n] [diff_shapes $sym p] [gate_shapes $sym $g] [wire_shapes $g]]
+    set padcols [dict values [dict get $g pads]]
+    return [concat [diff_shapes $sym n $padcols] [diff_shapes $sym p $padcols] [gate_shapes $sym $g] [wire_shapes $g]]
 }
