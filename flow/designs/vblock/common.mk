@@ -1,0 +1,9 @@
+# Settings shared by the vetrama and the sky130hd runs of vblock (same flow, same numbers).
+export CORE_UTILIZATION = 50
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.65
+export TNS_END_PERCENT = 100
+export SKIP_LAST_GASP = 1
+export SKIP_GATE_CLONING = 1
+export OR_SEED = 1

@@ -1,0 +1,54 @@
+# openroad pin_access.tcl: the router's pin access on every logic cell, alone, in both row
+# orientations (R0 and MX), on the platform's tracks. Env: VB_TLEF, VB_LEF, VB_TRACKS.
+# Prints one line "noaccess CELL PIN ORIENT" per signal pin the detailed router cannot reach
+# (DRT-0073), then "probed N pins".
+read_lef $::env(VB_TLEF)
+read_lef $::env(VB_LEF)
+
+# probe_block: returns a block with one instance per logic cell and orientation, each signal
+# pin on a net of its own, on two rows of the vetrama site.
+proc probe_block {} {
+    set db [ord::get_db]
+    set block [odb::dbBlock_create [odb::dbChip_create $db [$db getTech]] probe]
+    $block setDefUnits 1000
+    set site ""
+    set x 2300
+    foreach lib [$db getLibs] {
+        if {[$lib findSite vetrama_site] ne "NULL" && $site eq ""} { set site [$lib findSite vetrama_site] }
+        foreach m [$lib getMasters] {
+            if {[$m getType] ne "CORE"} continue
+            foreach {o y} {R0 2380 MX 4760} {
+                set i [odb::dbInst_create $block $m "[$m getName]__$o"]
+                $i setOrient $o
+                $i setLocation $x $y
+                $i setPlacementStatus PLACED
+            }
+            set x [expr {$x + [$m getWidth] + 2760}]
+        }
+    }
+    $block setDieArea [odb::new_Rect 0 0 [expr {$x + 2300}] 9520]
+    set n [expr {($x - 2300) / [$site getWidth]}]
+    odb::dbRow_create $block r0 $site 2300 2380 R0 HORIZONTAL $n [$site getWidth]
+    odb::dbRow_create $block r1 $site 2300 4760 MX HORIZONTAL $n [$site getWidth]
+    return $block
+}
+
+# connect_signals BLOCK: puts every signal pin of BLOCK on a net of its own; returns the count.
+proc connect_signals {block} {
+    set n 0
+    foreach i [$block getInsts] {
+        foreach it [$i getITerms] {
+            if {[[$it getMTerm] getSigType] ne "SIGNAL"} continue
+            $it connect [odb::dbNet_create $block "[$i getName]__[[$it getMTerm] getName]"]
+            incr n
+        }
+    }
+    return $n
+}
+
+set block [probe_block]
+set n [connect_signals $block]
+source $::env(VB_TRACKS)
+set_routing_layers -signal met1-met5
+catch { pin_access }
+puts "probed $n pins"
