@@ -33,27 +33,105 @@ proc vetrama::rows {fingers type} {
     return $out
 }
 
-# candidates CELL FINGERS COUNT: returns up to COUNT symbolic placements, most promising first:
-# fewest columns and breaks, then routing demand (nets crossing one column, total net span).
-proc vetrama::candidates {cell fingers count} {
+# pair_score N P FD: returns {score merge} of one N cover and one P cover: gate columns, diffusion
+# breaks, trail ends off the rails and an estimate of the nets crossing one column.
+proc vetrama::pair_score {n p fd} {
     variable RAILS
-    vetrama::order::set_seed [dict get $cell name]
-    set fd [dict create]
-    foreach f $fingers { dict set fd [dict get $f id] $f }
-    set nc [vetrama::order::covers [rows $fingers n] $RAILS 24]
-    set pc [vetrama::order::covers [rows $fingers p] $RAILS 24]
+    set m [vetrama::order::merge [vetrama::order::row_gates $n $fd] [vetrama::order::row_gates $p $fd]]
+    set cross [vetrama::order::crossing $n $p $m $fd $RAILS]
+    set score [expr {[llength $m] + 1.3 * ([llength $n] + [llength $p] - 2) + 0.4 * [end_penalty $n $p] + 1.0 * max(0, $cross - 5)}]
+    return [list $score $m]
+}
+
+# cover_pairs FINGERS FD COVERS KEEP: returns the KEEP best-scored {score ncover pcover merge} of a finger set.
+proc vetrama::cover_pairs {fingers fd covers keep} {
+    variable RAILS
+    set nc [vetrama::order::covers [rows $fingers n] $RAILS $covers]
+    set pc [vetrama::order::covers [rows $fingers p] $RAILS $covers]
     set all {}
     foreach n $nc {
-        set ng [vetrama::order::row_gates $n $fd]
         foreach p $pc {
-            set pg [vetrama::order::row_gates $p $fd]
-            set m [vetrama::order::merge $ng $pg]
-            set score [expr {[llength $m] + 1.3 * ([llength $n] + [llength $p] - 2) + 0.4 * [end_penalty $n $p]}]
+            lassign [pair_score $n $p $fd] score m
             lappend all [list $score $n $p $m]
         }
     }
+    return [lrange [lsort -real -index 0 $all] 0 [expr {$keep - 1}]]
+}
+
+# clusters CELL FINGERS: returns the fingers grouped into clusters that share no net but pins and rails.
+proc vetrama::clusters {cell fingers} {
+    variable RAILS
+    set outer [concat $RAILS [dict get $cell pins]]
+    set up [dict create]
+    foreach f $fingers { dict set up [dict get $f id] [dict get $f id] }
+    set owner [dict create]
+    foreach f $fingers {
+        foreach k {d s g} {
+            set net [dict get $f $k]
+            if {$net in $outer} { continue }
+            set a [dict get $f id]
+            while {[dict get $up $a] ne $a} { set a [dict get $up $a] }
+            if {[dict exists $owner $net]} {
+                set b [dict get $owner $net]
+                while {[dict get $up $b] ne $b} { set b [dict get $up $b] }
+                if {$a ne $b} { dict set up $a $b }
+            } else {
+                dict set owner $net $a
+            }
+        }
+    }
+    set groups [dict create]
+    set free {}
+    foreach f $fingers {
+        set a [dict get $f id]
+        while {[dict get $up $a] ne $a} { set a [dict get $up $a] }
+        # Fingers with no inner net at all are not a cluster of their own.
+        set inner 0
+        foreach k {d s g} { if {[dict get $f $k] ni $outer} { set inner 1 } }
+        if {$inner} { dict lappend groups $a $f } else { lappend free $f }
+    }
+    set out [dict values $groups]
+    if {![llength $out]} { return [list $free] }
+    lset out 0 [concat [lindex $out 0] $free]
+    return $out
+}
+
+# candidates CELL FINGERS COUNT: returns up to COUNT symbolic placements, most promising first:
+# fewest columns and breaks, then routing demand (nets crossing one column, total net span).
+# A cell made of clusters that meet only on pins is placed cluster by cluster, side by side.
+proc vetrama::candidates {cell fingers count} {
+    variable RAILS
+    vetrama::order::set_seed [dict get $cell name]
+    set groups [clusters $cell $fingers]
+    if {[llength $groups] == 1} { return [cluster_candidates $cell $fingers $count] }
+    set combos [list {}]
+    foreach grp $groups {
+        set next {}
+        foreach c $combos {
+            foreach sym [cluster_candidates $cell $grp 3] {
+                lappend next [expr {$c eq "" ? $sym : [vetrama::place::concat_syms $c $sym]}]
+            }
+        }
+        set combos [lrange $next 0 26]
+    }
+    set ranked {}
+    foreach sym $combos {
+        lassign [vetrama::place::density $sym $RAILS] cross span
+        lappend ranked [list [expr {[llength [dict get $sym cols]] + 4.0 * max(0, $cross - 4) + 0.05 * $span}] $sym]
+    }
+    set out {}
+    foreach c [lrange [lsort -real -index 0 $ranked] 0 [expr {$count - 1}]] { lappend out [lindex $c 1] }
+    return $out
+}
+
+# cluster_candidates CELL FINGERS COUNT: returns up to COUNT symbolic placements of one cluster of fingers.
+proc vetrama::cluster_candidates {cell fingers count} {
+    variable RAILS
+    set fd [dict create]
+    foreach f $fingers { dict set fd [dict get $f id] $f }
+    set all [cover_pairs $fingers $fd 40 [expr {30 * $count}]]
     set ranked {}; set seen [dict create]
-    foreach c [lrange [lsort -real -index 0 $all] 0 [expr {8 * $count}]] {
+    foreach c $all {
         lassign $c score n p m
         set sym [vetrama::place::symbolic $cell $fingers $n $p $m]
         set key [dict get $sym cols]

@@ -48,3 +48,51 @@ proc vetrama::order::merge {ng pg} {
     }
     return $out
 }
+
+# crossing NCOVER PCOVER MERGE FD RAILS: returns an estimate of the most signal nets crossing one
+# gate column: every net spans from its first to its last appearance (contact or gate) in the
+# aligned rows.
+proc vetrama::order::crossing {ncover pcover merge fd rails} {
+    # Column of every finger.
+    set colof [dict create]
+    set k 0
+    foreach pair $merge {
+        lassign $pair i j
+        if {$i >= 0} { dict set colof n$i $k }
+        if {$j >= 0} { dict set colof p$j $k }
+        incr k
+    }
+    set lo [dict create]; set hi [dict create]
+    foreach r {n p} cover [list $ncover $pcover] {
+        set gi 0
+        foreach trail $cover {
+            set prev -1
+            foreach {net fid} $trail {
+                if {$fid eq ""} { set here [expr {$prev + 0.5}] } else {
+                    set here [dict get $colof $r$gi]
+                    set gnet [dict get $fd $fid g]
+                    if {$gnet ni $rails} {
+                        if {![dict exists $lo $gnet] || $here < [dict get $lo $gnet]} { dict set lo $gnet $here }
+                        if {![dict exists $hi $gnet] || $here > [dict get $hi $gnet]} { dict set hi $gnet $here }
+                    }
+                    set here [expr {$here - 0.5}]
+                    if {$prev >= 0} { set here [expr {($prev + [dict get $colof $r$gi]) / 2.0}] }
+                    incr gi
+                }
+                if {$net ni $rails} {
+                    if {![dict exists $lo $net] || $here < [dict get $lo $net]} { dict set lo $net $here }
+                    if {![dict exists $hi $net] || $here > [dict get $hi $net]} { dict set hi $net $here }
+                }
+                if {$fid ne ""} { set prev [dict get $colof $r[expr {$gi - 1}]] }
+            }
+        }
+    }
+    set best 0
+    for {set c 0} {$c < $k} {incr c} {
+        set x [expr {$c + 0.25}]
+        set n 0
+        dict for {net a} $lo { if {$a <= $x && [dict get $hi $net] >= $x} { incr n } }
+        if {$n > $best} { set best $n }
+    }
+    return $best
+}

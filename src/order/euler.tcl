@@ -129,14 +129,37 @@ proc vetrama::order::random_cover {fingers rails} {
     return [orient_trails $trails $rails]
 }
 
-# orient_trails TRAILS RAILS: returns TRAILS shuffled, each reversed at random, with rail ends preferred outward.
+# orient_trails TRAILS RAILS: returns TRAILS shuffled, each reversed at random; trails that meet
+# on the same net are joined (they share that contact, no diffusion break).
 proc vetrama::order::orient_trails {trails rails} {
     set out {}
     foreach t [shuffle $trails] {
         if {[rand_int 2]} { set t [lreverse $t] }
-        lappend out $t
+        if {[llength $out] && [lindex $out end end] eq [lindex $t 0]} {
+            lset out end [concat [lindex $out end] [lrange $t 1 end]]
+        } else {
+            lappend out $t
+        }
     }
     return $out
+}
+
+# split_at_rail COVER RAILS: returns COVER with one trail cut at an inner rail contact (one more
+# trail: a diffusion break that lets another trail sit between the halves), or COVER if none can be cut.
+proc vetrama::order::split_at_rail {cover rails} {
+    set cuts {}
+    set ti 0
+    foreach t $cover {
+        for {set i 2} {$i < [llength $t] - 1} {incr i 2} {
+            if {[lindex $t $i] in $rails} { lappend cuts [list $ti $i] }
+        }
+        incr ti
+    }
+    if {![llength $cuts]} { return $cover }
+    lassign [lindex $cuts [rand_int [llength $cuts]]] ti i
+    set t [lindex $cover $ti]
+    set parts [list [lrange $t 0 $i] [lrange $t $i end]]
+    return [orient_trails [concat [lreplace $cover $ti $ti] $parts] $rails]
 }
 
 # covers FINGERS RAILS COUNT: returns up to COUNT distinct minimal trail covers of FINGERS.
@@ -145,6 +168,7 @@ proc vetrama::order::covers {fingers rails count} {
     set seen [dict create]; set out {}
     for {set i 0} {$i < $count * 4 && [llength $out] < $count} {incr i} {
         set c [random_cover $fingers $rails]
+        if {$i % 3 == 2} { set c [split_at_rail $c $rails] }
         set key [join $c |]
         if {[dict exists $seen $key]} { continue }
         dict set seen $key 1

@@ -189,3 +189,40 @@ proc vetrama::place::density {sym rails} {
     }
     return [list [tcl::mathfunc::max 0 {*}$cross] $total]
 }
+
+# concat_syms A B: returns the symbolic placement of A and B side by side; their facing end slots
+# become one slot where their contents agree (a shared rail contact), else a diffusion break.
+proc vetrama::place::concat_syms {a b} {
+    set ca [dict get $a cols]; set cb [dict get $b cols]
+    set last [lindex $ca end]; set first [lindex $cb 0]
+    set merge 1
+    foreach r {n p} {
+        set x [dict get $last $r]; set y [dict get $first $r]
+        if {$x ne "" && $y ne "" && $x ne $y} { set merge 0 }
+        if {($x eq "D" || $y eq "D")} { set merge 0 }
+    }
+    if {$merge} {
+        set slot [dict create kind slot n {} p {}]
+        foreach r {n p} {
+            set x [dict get $last $r]
+            dict set slot $r [expr {$x ne "" ? $x : [dict get $first $r]}]
+            if {[dict exists $last brk_$r]} { dict set slot brk_$r 1 }
+        }
+        set cols [concat [lrange $ca 0 end-1] [list $slot] [lrange $cb 1 end]]
+        set off [expr {[llength $ca] - 1}]
+    } else {
+        foreach r {n p} {
+            if {[dict get $last $r] ne "" && [dict get $first $r] ne ""} { dict set first brk_$r 1 }
+        }
+        set cols [concat $ca [list $first] [lrange $cb 1 end]]
+        set off [llength $ca]
+    }
+    set islands [dict get $a islands]
+    foreach isl [dict get $b islands] {
+        lassign $isl net cs
+        set shifted {}
+        foreach c $cs { lappend shifted [expr {$c + $off}] }
+        lappend islands [list $net $shifted]
+    }
+    return [dict create cols $cols islands $islands fingers [dict merge [dict get $a fingers] [dict get $b fingers]]]
+}
