@@ -249,7 +249,10 @@ def add(name, inputs, outputs, func, cols, note):
 
 def folder_of(outdir, name):
     """Returns the folder a cell's schematic goes to: pending/ for the cells not built yet."""
-    return os.path.join(outdir, "pending") if name in PENDING else outdir
+    if name not in PENDING:
+        return outdir
+    os.makedirs(os.path.join(outdir, "pending"), exist_ok=True)
+    return os.path.join(outdir, "pending")
 
 
 SIZING = ("Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 0.52,"
