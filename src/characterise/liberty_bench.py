@@ -1,0 +1,400 @@
+#!/usr/bin/env python3
+"""Liberty characterisation of one cell at one corner in ngspice, on its extracted netlist with
+parasitics (build/extract/CELL.pex.spice).
+
+  liberty_bench.py CELL CORNER PEX MODELS OUT.json
+
+One ngspice process per call loads the models once and runs every point in a loop of `alter` +
+`tran` (a short probe process first measures the drive currents that size the time windows).
+Each run simulates one instance of the cell: every input has its own PULSE source, the output
+carries its load capacitor and a switch to a holding source (used to precharge the output before
+an enable edge, to hold it at VDD/2 for disable times and to drive it for its pin capacitance).
+
+Conventions (written into the Liberty header by liberty_write.py):
+  delays 50 % in to 50 % out; transitions 20-80 % (slew_derate 1); input ramps are linear, 0-100 %
+  in slew/0.6; internal energy of an output edge = VDD * charge from VPWR (VPWR and VPB share the
+  source) minus C_load * VDD^2 on a rising output; leakage = VDD * I(VPWR) per input state;
+  pin capacitance = charge into the pin over its edge / VDD (rise and fall);
+  three_state_enable from the enable pin at 50 % to the output at 50 % (output precharged to the
+  opposite rail, then released); three_state_disable from the enable pin at 50 % to the output
+  current into a VDD/2 source falling to 10 % of its enabled value (load-independent).
+Bad input (no netlist, a pin the netlist lacks, a run that does not settle or never switches)
+raises an error naming the cell, corner and run.
+"""
+import json
+import math
+import os
+import re
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "library"))
+import catalogue as cells  # noqa: E402
+import liberty_models  # noqa: E402
+
+SLEWS_NS = [round(0.01 * 150 ** (k / 6), 5) for k in range(7)]
+LOAD_MIN_PF, LOAD_MAX_PF_PER_DRIVE = 0.0005, 0.13
+T0_NS = 0.05            # first input edge starts here
+SETTLE_FRAC = 0.02      # an output must be within 2 % of its rail at the end of every window
+# Accuracy against 0.5 ps fixed steps (mux2_1, 6 grid corners): delay 0.2 %, transition 2.5 %,
+# energy 1 %; the largest step follows the output's time constant and the input ramp, and
+# ngspice's error control (these options) refines it at the edges.
+SIM_OPTIONS = "trtol=0.2 reltol=1e-4"
+CAP_SLEW_INDEX = 3      # pin capacitance: input slew and load at this index
+
+
+def loads_pf(cell):
+    """Returns the 7 output loads (pF) of a cell: geometric from 0.5 fF to 0.13 pF x drive."""
+    cmax = LOAD_MAX_PF_PER_DRIVE * cells.drive(cell)
+    return [float(f"{LOAD_MIN_PF * (cmax / LOAD_MIN_PF) ** (k / 6):.5g}") for k in range(7)]
+
+
+def pex_pins(cell, pex):
+    """Returns the ordered port list of the cell's .subckt in the extracted netlist."""
+    if not os.path.exists(pex):
+        raise FileNotFoundError(f"{cell}: no extracted netlist {pex} (did the cell build?)")
+    m = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", open(pex).read(), re.M)
+    if not m:
+        raise ValueError(f"{cell}: no .subckt {cell} in {pex}")
+    return m.group(1).split()
+
+
+class Bench:
+    """One cell at one corner: the netlist text and the run script of one ngspice process."""
+
+    def __init__(self, cell, corner, pex, models):
+        """Sets up the fixed circuit (one instance, a source per input, load, holder switch)."""
+        self.cell, self.corner = cell, corner
+        _, self.temp_c, self.vdd = liberty_models.CORNERS[corner]
+        self.ins = cells.inputs(cell)
+        self.outs = list(cells.outputs(cell))
+        self.out = self.outs[0] if self.outs else None
+        ports = pex_pins(cell, pex)
+        missing = [p for p in self.ins + self.outs + list(cells.POWER_PINS) if p not in ports]
+        if missing:
+            raise ValueError(f"{cell}: extracted netlist {pex} lacks pins {missing}")
+        node = {"VPWR": "vp", "VPB": "vp", "VGND": "0", "VNB": "0"}
+        node.update({p: f"in_{p}" for p in self.ins})
+        node.update({p: ("o" if p == self.out else f"nc_{p}") for p in self.outs})
+        v = self.vdd
+        self.head = [f"* {cell} at {corner}", f".include {os.path.abspath(models)}",
+                     f".include {os.path.abspath(pex)}", f".temp {self.temp_c}",
+                     f".model swm sw vt={v / 2} vh=0.01 ron=10 roff=1e12", f"Vp vp 0 {v}",
+                     f".options {SIM_OPTIONS}"]
+        self.head += [f"V_{p} in_{p} 0 PULSE(0 0 0 1p 1p 1n 2n)" for p in self.ins]
+        self.head += [f"X0 {' '.join(node[p] for p in ports)} {cell}", "C0 o 0 1f",
+                      "S0 o h ctl 0 swm", f"Vh h 0 PULSE(0 0 0 1p 1p 1n 2n)",
+                      "Vctl ctl 0 PULSE(0 0 0 1p 1p 1n 2n)"]
+        self.script, self.runs = [], []
+
+    def pulse(self, src, v1, v2, td=0.0, tr=1e-12, pw=1e-6):
+        """Returns the alter line of a PULSE source (v1 until td, ramp tr, v2 for pw, back in tr)."""
+        return f"alter @{src}[pulse] = [ {v1:.6g} {v2:.6g} {td:.6g} {tr:.6g} {tr:.6g} {pw:.6g} 1 ]"
+
+    def setup(self, levels, edge=None, load_pf=1e-9, hold=None):
+        """Returns alter lines: inputs at levels {pin: 0|1}; edge (pin, t1, ramp, t2) pulses the
+        pin from its level to the other at t1 and back at t2; hold (value, t_off or None,
+        ramp_v2, ramp_t) drives the output through the switch until t_off (None: always)."""
+        v, lines = self.vdd, []
+        for p in self.ins:
+            lv = levels[p] * v
+            if edge and edge[0] == p:
+                _, t1, ramp, t2 = edge
+                lines.append(self.pulse(f"V_{p}", lv, v - lv, t1, ramp, t2 - t1 - ramp))
+            else:
+                lines.append(self.pulse(f"V_{p}", lv, lv))
+        lines.append(f"alter C0 = {max(load_pf, 1e-9) * 1e-12:.6g}")
+        if hold is None:
+            lines += [self.pulse("Vh", 0, 0), self.pulse("Vctl", 0, 0)]
+        else:
+            val, t_off, v2, t_ramp = hold
+            lines.append(self.pulse("Vh", val, val if v2 is None else v2, t_ramp or 0, 1e-10))
+            lines.append(self.pulse("Vctl", v, v) if t_off is None else self.pulse("Vctl", v, 0, t_off, 1e-12))
+        return lines
+
+    def add(self, lines, analysis, meas, tag):
+        """Adds one run: alter lines, the analysis, meas lines {name: text}; values come back
+        under tag. Returns the run index."""
+        k = len(self.runs)
+        self.script += lines + [analysis]
+        for name, text in meas.items():
+            if text.startswith("let "):
+                self.script.append(f"let {name} = {text[4:]}")
+            else:
+                self.script.append(f"meas tran {name} {text}")
+            self.script.append(f"echo R {k} {name} $&{name}")
+        self.runs.append((tag, list(meas)))
+        return k
+
+    def text(self):
+        """Returns the whole deck."""
+        return "\n".join(self.head + [".control", "set noaskquit"] + self.script + [".endc", ".end", ""])
+
+    def execute(self, folder):
+        """Runs the deck; returns [{name: value}] per run; raises naming the first missing value."""
+        log = liberty_models.run_ngspice(self.text(), folder)
+        got = {}
+        for m in re.finditer(r"^R (\d+) (\S+) ?(\S*)\s*$", log, re.M):
+            got.setdefault(int(m.group(1)), {})[m.group(2)] = m.group(3)
+        res = []
+        for k, (tag, names) in enumerate(self.runs):
+            vals = {}
+            for n in names:
+                s = got.get(k, {}).get(n, "")
+                try:
+                    vals[n] = float(s)
+                except ValueError:
+                    err = re.findall(r"^.*(?:rror|failed).*$", log, re.M)[:3]
+                    raise RuntimeError(f"run {k} ({tag}): no value for {n}"
+                                       f" ({'; '.join(err) or 'ngspice printed none'})") from None
+            res.append(vals)
+        return res
+
+
+def tran(t_stop, t_max):
+    """Returns the tran line for a window ending at t_stop with the largest step t_max (s)."""
+    return f"tran 1p {t_stop + 5e-12:.6g} 0 {t_max:.6g}"
+
+
+def edge_meas(b, pin, td, t_end, out_dir, load_pf, tag):
+    """Returns the meas lines of one output edge after td: delay from the pin's 50 % (pin edge
+    direction given by its level), 20-80 transition, energy from VPWR, output at t_end."""
+    v = b.vdd
+    lo, hi = (0.2 * v, 0.8 * v) if out_dir == "rise" else (0.8 * v, 0.2 * v)
+    return {
+        f"d{tag}": f"trig v(in_{pin}) val={v / 2} td={td:.6g} cross=1 targ v(o) val={v / 2} td={td:.6g} {out_dir}=1",
+        f"t{tag}": f"trig v(o) val={lo} td={td:.6g} {out_dir}=1 targ v(o) val={hi} td={td:.6g} {out_dir}=1",
+        f"q{tag}": f"integ i(vp) from={td:.6g} to={t_end:.6g}",
+        f"f{tag}": f"find v(o) at={t_end:.6g}",
+    }
+
+
+def window(b, slew_ns, load_pf, i_on):
+    """Returns (ramp, settle time, largest step) in s for an edge into load_pf driven by i_on."""
+    ramp = slew_ns * 1e-9 / 0.6
+    c = (load_pf + 0.003 * cells.drive(b.cell)) * 1e-12
+    tau = c * b.vdd / max(i_on, 1e-9)
+    settle = 0.15e-9 + 0.6 * ramp + 8 * tau
+    t_max = min(100e-12, max(1e-12, tau / 5, ramp / 200))
+    return ramp, settle, t_max
+
+
+def probe(b, arcs, folder):
+    """Returns {(arc index, cond index, 'rise'|'fall'): output current (A) into VDD/2}: the drive
+    that sizes each edge's window."""
+    p = Bench(b.cell, b.corner, *b.paths)
+    keys = []
+    for ai, arc in enumerate(arcs):
+        for ci, (side, edge, val) in enumerate(arc_edges(b, arc)):
+            lv = dict(side, **{arc["pin"]: val})
+            p.add(p.setup(lv, hold=(b.vdd / 2, None, None, None)), "op", {"ih": "let abs(i(vh))"}, "probe")
+            keys.append((ai, ci, edge))
+    got = p.execute(folder) if keys else []
+    return {k: r["ih"] for k, r in zip(keys, got)}
+
+
+def arc_edges(b, arc):
+    """Returns [(side levels, output edge 'rise'|'fall', pin value that makes that edge)] of an arc."""
+    out = []
+    if arc["kind"] == "comb":
+        for side, _ in arc["conds"]:
+            for val in (0, 1):
+                s = cells.output_state(b.cell, arc["out"], dict(side, **{arc["pin"]: val}))
+                out.append((side, "rise" if s == "1" else "fall", val))
+    else:
+        for edge in ("rise", "fall"):
+            out.append((arc["conds"][edge], edge, arc["on"]))
+    return out
+
+
+def characterise(cell, corner, pex, models, folder, points=None, first_arc_only=False):
+    """Returns the cell's results: indices, pin capacitances, leakage, and per arc its tables.
+    points, if given, is [(slew_ns, load_pf)] simulated instead of the 7 x 7 grid; with
+    first_arc_only, only the first arc's timing is simulated (the re-simulation check)."""
+    b = Bench(cell, corner, pex, models)
+    b.paths = (pex, models)
+    res = {"cell": cell, "corner": corner, "vdd": b.vdd, "temp_c": b.temp_c,
+           "slews_ns": SLEWS_NS, "loads_pf": loads_pf(cell), "arcs": [], "pins": {}, "leakage": []}
+    if not cells.is_logic(cell):
+        return res
+    arcs = cells.arcs(cell)[:1] if first_arc_only else cells.arcs(cell)
+    grid = points or [(s, c) for s in SLEWS_NS for c in res["loads_pf"]]
+    ion = probe(b, arcs, folder)
+    v = b.vdd
+    plan = []   # (what, details, run index)
+    for ai, arc in enumerate(arcs):
+        edges = arc_edges(b, arc)
+        if arc["kind"] == "comb":
+            for ci, (side, _) in enumerate(arc["conds"]):
+                e0 = [e for e in edges if e[0] == side]
+                first = next(e for e in e0 if e[2] == 1)   # pin rises first
+                second = next(e for e in e0 if e[2] == 0)
+                start = {**side, arc["pin"]: 0}
+                for s, c in grid:
+                    r1, st1, m1 = window(b, s, c, ion[(ai, 2 * ci + 1, first[1])])
+                    r2, st2, m2 = window(b, s, c, ion[(ai, 2 * ci, second[1])])
+                    t1 = T0_NS * 1e-9
+                    t2 = t1 + r1 + st1
+                    t3 = t2 + r2 + st2
+                    meas = edge_meas(b, arc["pin"], t1, t2, first[1], c, "1")
+                    meas.update(edge_meas(b, arc["pin"], t2, t3, second[1], c, "2"))
+                    k = b.add(b.setup(start, (arc["pin"], t1, r1, t2), c), tran(t3, min(m1, m2)), meas,
+                              f"{arc['pin']}->{arc['out']} {s} ns {c} pF")
+                    plan.append(("comb", (ai, ci, s, c, first[1], second[1]), k))
+        elif arc["kind"] == "enable":
+            for ci, (side, edge, on) in enumerate(edges):
+                for s, c in grid:
+                    r, st, m = window(b, s, c, ion[(ai, ci, edge)])
+                    t1 = T0_NS * 1e-9 + 0.1e-9
+                    t2 = t1 + r + st
+                    pre = 0.0 if edge == "rise" else v
+                    lines = b.setup(dict(side, **{arc["pin"]: 1 - on}), (arc["pin"], t1, r, 1.0), c,
+                                    hold=(pre, t1 / 2, None, None))
+                    k = b.add(lines, tran(t2, m), edge_meas(b, arc["pin"], t1, t2, edge, c, "1"),
+                              f"enable {arc['pin']}->{arc['out']} {edge} {s} ns {c} pF")
+                    plan.append(("enable", (ai, ci, s, c, edge), k))
+        else:
+            for ci, (side, edge, on) in enumerate(edges):
+                for s in sorted({s for s, _ in grid}):
+                    r = s * 1e-9 / 0.6
+                    t1 = T0_NS * 1e-9 + 0.05e-9
+                    t2 = t1 + r + 1.5e-9
+                    lines = b.setup(dict(side, **{arc["pin"]: on}), (arc["pin"], t1, r, 1.0), 0.0,
+                                    hold=(v / 2, None, None, None))
+                    meas = {"i0": f"find i(vh) at={t1 * 0.9:.6g}", "thr": "let 0.1*i0",
+                            "tz": f"when i(vh)=$&thr td={t1:.6g} cross=last",
+                            "tin": f"when v(in_{arc['pin']})={v / 2} td={t1:.6g} cross=1"}
+                    k = b.add(lines, tran(t2, min(20e-12, max(2e-12, r / 100))), meas,
+                              f"disable {arc['pin']}->{arc['out']} {edge} {s} ns")
+                    plan.append(("disable", (ai, ci, s, edge), k))
+    if not first_arc_only:
+        extras(b, arcs, plan, res)
+    got = b.execute(folder)
+    return collect(b, arcs, plan, got, res)
+
+
+def extras(b, arcs, plan, res):
+    """Adds the runs of pin capacitances, tri-state output capacitance, input internal power
+    and leakage to the bench; their plan entries go to plan."""
+    cell, v = b.cell, b.vdd
+    # pin capacitances: each input at the mid slew and load, sensitised by its first arc
+    s_mid, c_mid = SLEWS_NS[CAP_SLEW_INDEX], res["loads_pf"][CAP_SLEW_INDEX]
+    for p in b.ins:
+        side = next((a["conds"][0][0] for a in arcs if a["pin"] == p and a["kind"] == "comb"), None)
+        if side is None:
+            side = next((a["conds"]["rise"] for a in arcs if a["pin"] == p), {})
+        r = s_mid * 1e-9 / 0.6
+        t1, t2 = T0_NS * 1e-9, T0_NS * 1e-9 + r + 3e-9
+        k = b.add(b.setup({**side, p: 0}, (p, t1, r, t2), c_mid), tran(t2 + r + 3e-9, 20e-12),
+                  {"qr": f"integ i(v_{p}) from={t1:.6g} to={t2:.6g}",
+                   "qf": f"integ i(v_{p}) from={t2:.6g} to={t2 + r + 3e-9:.6g}"}, f"capacitance {p}")
+        plan.append(("cap", p, k))
+    # tri-state output capacitance: disabled, the output ramped through the switch
+    for ai, arc in enumerate(arcs):
+        if arc["kind"] == "enable":
+            side = dict(arc["conds"]["rise"], **{arc["pin"]: 1 - arc["on"]})
+            k = b.add(b.setup(side, None, 0.0, hold=(0.0, None, v, T0_NS * 1e-9)), tran(3e-9, 5e-12),
+                      {"qr": f"integ i(vh) from={T0_NS * 1e-9:.6g} to=3e-9"}, f"capacitance {arc['out']}")
+            plan.append(("ocap", arc["out"], k))
+            break
+    # input internal power where the pin toggles without moving the output
+    for p in b.ins:
+        side = cells.quiet_condition(cell, p)
+        if side is None:
+            continue
+        for s in SLEWS_NS:
+            r = s * 1e-9 / 0.6
+            t1 = T0_NS * 1e-9
+            t2 = t1 + r + 1.5e-9
+            t3 = t2 + r + 1.5e-9
+            k = b.add(b.setup({**side, p: 0}, (p, t1, r, t2), c_mid), tran(t3, 20e-12),
+                      {"q1": f"integ i(vp) from={t1:.6g} to={t2:.6g}",
+                       "q2": f"integ i(vp) from={t2:.6g} to={t3:.6g}"}, f"input power {p} {s} ns")
+            plan.append(("ipower", (p, s), k))
+    # leakage: every input state, output floating if disabled
+    for lv in cells.combinations(b.ins):
+        k = b.add(b.setup(lv), "op", {"ip": "let -i(vp)"}, f"leakage {cells.when_of(lv)}")
+        plan.append(("leak", lv, k))
+
+
+def settled(b, value, edge, tag):
+    """Raises if an output edge did not end within SETTLE_FRAC of its rail."""
+    target = b.vdd if edge == "rise" else 0.0
+    if abs(value - target) > SETTLE_FRAC * b.vdd:
+        raise RuntimeError(f"{tag}: output at {value:.3f} V, not settled to "
+                           f"{target} V at the end of its window")
+
+
+def collect(b, arcs, plan, got, res):
+    """Returns res filled from the run results (ns, pF, pJ, nW)."""
+    v = b.vdd
+    tables = {}
+    for what, d, k in plan:
+        r = got[k]
+        tag = b.runs[k][0]
+        if what == "comb":
+            ai, ci, s, c, e1, e2 = d
+            for n, e in (("1", e1), ("2", e2)):
+                settled(b, r["f" + n], e, tag)
+                energy = -r["q" + n] * v * 1e12 - (c * v * v if e == "rise" else 0.0)
+                t = tables.setdefault((ai, ci), {})
+                t[("delay", e, s, c)] = r["d" + n] * 1e9
+                t[("transition", e, s, c)] = r["t" + n] * 1e9
+                t[("energy", e, s, c)] = energy
+        elif what == "enable":
+            ai, ci, s, c, e = d
+            settled(b, r["f1"], e, tag)
+            t = tables.setdefault((ai, 0), {})
+            t[("delay", e, s, c)] = r["d1"] * 1e9
+            t[("transition", e, s, c)] = r["t1"] * 1e9
+            t[("energy", e, s, c)] = -r["q1"] * v * 1e12 - (c * v * v if e == "rise" else 0.0)
+        elif what == "disable":
+            ai, ci, s, e = d
+            t = tables.setdefault((ai, 0), {})
+            t[("delay", e, s, None)] = (r["tz"] - r["tin"]) * 1e9
+        elif what == "cap":
+            res["pins"].setdefault(d, {})["rise_capacitance"] = -r["qr"] / v * 1e12
+            res["pins"][d]["fall_capacitance"] = r["qf"] / v * 1e12
+        elif what == "ocap":
+            res["pins"].setdefault(d, {})["capacitance"] = -r["qr"] / v * 1e12
+        elif what == "ipower":
+            p, s = d
+            ip = res["pins"].setdefault(p, {}).setdefault("power", {"when": cells.when_of(cells.quiet_condition(b.cell, p))})
+            ip.setdefault("rise", {})[str(s)] = -r["q1"] * v * 1e12
+            ip.setdefault("fall", {})[str(s)] = -r["q2"] * v * 1e12
+        elif what == "leak":
+            res["leakage"].append({"when": cells.when_of(d), "nW": r["ip"] * v * 1e9})
+    for ai, arc in enumerate(arcs):
+        entry = {k: arc[k] for k in ("kind", "pin", "out", "sense")}
+        entry["conds"] = []
+        ncond = len(arc["conds"]) if arc["kind"] == "comb" else 1
+        for ci in range(ncond):
+            t = tables.get((ai, ci), {})
+            entry["conds"].append({
+                "when": cells.when_of(arc["conds"][ci][0]) if arc["kind"] == "comb" else "",
+                "points": sorted([list(k[:2]) + [k[2], k[3], val] for k, val in t.items()],
+                                 key=lambda x: (x[0], x[1], x[2], -1 if x[3] is None else x[3]))})
+        res["arcs"].append(entry)
+    return res
+
+
+def main(argv):
+    """Command-line entry: characterises one cell at one corner into OUT.json; returns exit code."""
+    if len(argv) != 5:
+        print(__doc__, file=sys.stderr)
+        return 2
+    cell, corner, pex, models, out = argv
+    try:
+        res = characterise(cell, corner, pex, models, os.path.dirname(os.path.abspath(out)))
+    except (OSError, ValueError, RuntimeError, KeyError) as e:
+        print(f"vetrama: {cell} at {corner}: {e}", file=sys.stderr)
+        return 1
+    with open(out + ".tmp", "w") as f:
+        json.dump(res, f, indent=0, sort_keys=True)
+    os.replace(out + ".tmp", out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
