@@ -43,7 +43,7 @@ proc path_delay {ws} {
 
 set block [ord::get_db_block]
 set d [areas $block]
-set ws [sta::worst_slack_cmd max]
+set ws [expr {[sta::worst_slack_cmd max] * 1e9}]  ;# seconds to ns
 set f [open $::env(VB_OUT) w]
 puts $f [format "core_um2 %.3f" [core_area $block]]
 puts $f [format "cell_um2 %.3f" [dict get $d logic]]

@@ -1,0 +1,28 @@
+#!/bin/bash
+# run_orfs.sh NAME CONFIG NETLIST WORK LIB...: runs ORFS ($FLOW_HOME/Makefile, all stages to
+# the merged GDS) on design CONFIG with the synthesised NETLIST in WORK, then
+# block_metrics.tcl (WORK/metrics.txt, WORK/vblock_pwr.v). Writes WORK/status: "ok Ts" or
+# "failed at STAGE: first error line" (rm -f'd first). Exits 0 on success, 1 on failure (naming the stage).
+here=$(dirname "$(readlink -f "$0")"); root=$(cd "$here/../.." && pwd)
+name=$1; config=$2; netlist=$(readlink -f "$3"); work=$4; shift 4; libs="$*"
+mkdir -p "$work"; work=$(readlink -f "$work")
+rm -rf "$work"/{logs,objects,reports,results} "$work/status" "$work/metrics.txt" "$work/vblock_pwr.v"
+res=$work/results/$name/vblock/base
+t0=$(date +%s)
+# status MSG: writes the status file and prints MSG for a failure; returns 1.
+fail() { echo "failed at $1" >"$work/status"; echo "vetrama: vblock ($name): $1, see $work/orfs.log" >&2; return 1; }
+env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL TMPDIR=/tmp \
+    make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" VETRAMA_ROOT="$root" VB_NETLIST="$netlist" \
+    WORK_HOME="$work" NUM_CORES="${NUM_CORES:-$(nproc)}" >"$work/orfs.log" 2>&1
+if [ ! -s "$res/6_final.gds" ] || [ ! -s "$res/6_final.odb" ]; then
+    stage=$(ls -t "$work/logs/$name/vblock/base/" 2>/dev/null | head -1)
+    err=$(grep -m1 -E '^\[ERROR|^Error' "$work/orfs.log")
+    fail "${stage%.log}: ${err:-no final GDS}"; exit 1
+fi
+VB_ODB=$res/6_final.odb VB_SDC=$res/6_final.sdc VB_SPEF=$res/6_final.spef VB_LIBS="$libs" \
+    VB_OUT=$work/metrics.txt VB_PWR_V=$work/vblock_pwr.v \
+    openroad -no_init -exit "$here/block_metrics.tcl" >"$work/metrics.log" 2>&1
+[ -s "$work/metrics.txt" ] && [ -s "$work/vblock_pwr.v" ] || { fail "metrics: see $work/metrics.log"; exit 1; }
+wl=$(grep -o 'Total wire length = [0-9.]*' "$work/logs/$name/vblock/base/5_2_route.log" | tail -1 | awk '{print $5}')
+echo "wirelength_um ${wl:-nan}" >>"$work/metrics.txt"
+echo "ok $(( $(date +%s) - t0 ))s" >"$work/status"

@@ -1,0 +1,103 @@
+#!/bin/bash
+# tests/checks/block.sh NAME: the checks of issue 7 (vblock, the routed block on the vetrama
+# platform; built by mk/flow.mk). Prints one detail line last; exits 0 for PASS.
+#   block-pins          every signal pin of every cell reachable by the detailed router (R0, MX)
+#   block-route         ORFS routed vblock with 0 DRC violations in the detailed router
+#   block-cells         every cell of the library (logic cells and the tap) is in the routed netlist
+#   block-drc-magic     Magic drc(full) on the merged GDS: 0
+#   block-drc-klayout   the kit's KLayout deck (feol, beol, offgrid) on the merged GDS: 0
+#   block-lvs           netgen: Magic extraction of the merged GDS vs the powered netlist: match
+#   block-damage-shift  one cell instance moved 0.1 um in the merged GDS: DRC or LVS must fail
+#   block-damage-net    one net removed from the reference netlist: LVS must fail
+cd "$(dirname "$(readlink -f "$0")")/../.." || exit 1
+v=src/verify; fs=flow/scripts
+work=build/block/vetrama; res=$work/results/vetrama/vblock/base; gds=$res/6_final.gds
+ref=$work/vblock_ref.spice; out=build/verify/block; mkdir -p $out
+name=$1
+
+# built: returns 0 if the block was routed and written; else prints why and returns 1.
+built() {
+    [ -s build/block/stale ] && { echo "block $(cat build/block/stale)"; return 1; }
+    if [ "$(cut -d' ' -f1 $work/status 2>/dev/null)" != ok ]; then
+        echo "block not built: $(cat $work/status 2>/dev/null || echo 'no status (see make output)')"; return 1
+    fi
+    [ -s $gds ] && [ -s $ref ] || { echo "block not built: $gds or $ref missing"; return 1; }
+}
+
+# drc_counts GDS TAG: prints "MAGIC KLAYOUT" error counts of GDS (reports in $out/TAG.*).
+drc_counts() {
+    local m k
+    m=$($v/magic_drc.sh vblock "$1" $out/$2.magic.txt 2>&1) || m="error($m)"
+    k=$($v/klayout_drc.sh vblock "$1" $out/$2.lyrdb 2>&1) || k="error($k)"
+    echo "$m $k"
+}
+
+# first_rules TAG: prints the first error lines of both DRC reports of TAG.
+first_rules() {
+    echo "$(sed -n 2p $out/$1.magic.txt 2>/dev/null) $(sed -n 2p $out/$1.lyrdb.txt 2>/dev/null)"
+}
+
+case $name in
+block-pins)
+    $fs/pin_access.sh build/platform/vetrama.tlef build/platform/vetrama_cells.lef flow/make_tracks.tcl $out/pins.txt
+    rc=$?
+    [ $rc = 0 ] && { tail -1 $out/pins.txt; exit 0; }
+    [ $rc = 2 ] && exit 1
+    echo "$(tail -1 $out/pins.txt): $(cut -d: -f1 $out/pins.txt | grep ' R0$' | sed 's/ R0$//' | paste -sd, -) (shapes in $out/pins.txt)"
+    exit 1 ;;
+block-route)
+    built || exit 1
+    log=$work/logs/vetrama/vblock/base/5_2_route.log
+    n=$(grep -o 'Number of violations = [0-9]*' $log | tail -1 | awk '{print $5}')
+    inst=$(grep -c '^count:' $work/metrics.txt)
+    [ "$n" = 0 ] || { echo "detailed router left ${n:-unknown} DRC violations (see $res/../../../../reports/vetrama/vblock/base/5_route_drc.rpt)"; exit 1; }
+    echo "routed, 0 router DRC violations, wirelength $(awk '$1=="wirelength_um"{print $2}' $work/metrics.txt) um, $inst masters" ;;
+block-cells)
+    built || exit 1
+    want=$( (ls cells/vetrama__*.sch | xargs -n1 basename | sed 's/\.sch$//'; echo vetrama__tap_1) | sort)
+    miss=""; list=""
+    for c in $want; do
+        k=$(awk -v c="count:$c" '$1==c{print $2}' $work/metrics.txt)
+        if [ -z "$k" ]; then miss="$miss $c"; else list="$list ${c#vetrama__}=$k"; fi
+    done
+    [ -z "$miss" ] || { echo "$(wc -w <<<"$miss") of $(wc -w <<<"$want") cells missing from the routed netlist (did not build, or replaced, or unused):${miss//vetrama__/}"; exit 1; }
+    echo "every cell present:$list" ;;
+block-drc-magic|block-drc-klayout)
+    built || exit 1
+    if [ $name = block-drc-magic ]; then
+        n=$($v/magic_drc.sh vblock $gds $out/final.magic.txt) || exit 1; rep=$out/final.magic.txt
+    else
+        n=$($v/klayout_drc.sh vblock $gds $out/final.lyrdb) || exit 1; rep=$out/final.lyrdb.txt
+    fi
+    [ "$n" = 0 ] || { echo "$n errors on the merged GDS: $(sed -n '2,4p' $rep | tr '\n' ' ') (report $rep)"; exit 1; }
+    echo "0 errors on the merged GDS ($gds)" ;;
+block-lvs)
+    built || exit 1
+    r=$($fs/block_lvs.sh vblock $gds $ref $out/lvs) || { echo "$r"; exit 1; }
+    echo "$r: merged GDS vs powered netlist ($(tail -1 $work/ref.log))" ;;
+block-damage-shift)
+    built || exit 1
+    cell=vetrama__inv_1
+    what=$(klayout -b -r $fs/shift_instance.py -rd input=$gds -rd output=$out/shifted.gds \
+        -rd master=$cell -rd dx=0.1 2>&1 | grep -m1 '^shifted\|vetrama:') || { echo "$what"; exit 1; }
+    [[ $what == shifted* ]] || { echo "$what"; exit 1; }
+    read -r m0 k0 <<<"$(drc_counts $gds undamaged)"
+    [ "$m0" = 0 ] && [ "$k0" = 0 ] || { echo "control: undamaged merged GDS not clean (magic $m0, klayout $k0)"; exit 1; }
+    read -r m k <<<"$(drc_counts $out/shifted.gds shifted)"
+    if [[ $m =~ ^[1-9][0-9]*$ ]] || [[ $k =~ ^[1-9][0-9]*$ ]]; then
+        echo "caught: $what: Magic $m, KLayout $k errors (undamaged 0/0): $(first_rules shifted)"; exit 0
+    fi
+    r=$($fs/block_lvs.sh vblock $out/shifted.gds $ref $out/lvs_shifted)
+    [ "$r" != match ] && { echo "caught by LVS only: $what: $r"; exit 0; }
+    echo "not caught: $what: Magic $m, KLayout $k, LVS $r"; exit 1 ;;
+block-damage-net)
+    built || exit 1
+    what=$(python3 $fs/remove_net.py vblock $ref $out/ref_cut.spice) || exit 1
+    r0=$($fs/block_lvs.sh vblock $gds $ref $out/lvs_control)
+    [ "$r0" = match ] || { echo "control: the undamaged netlist does not match ($r0)"; exit 1; }
+    r=$($fs/block_lvs.sh vblock $gds $out/ref_cut.spice $out/lvs_cut); rc=$?
+    [ $rc = 1 ] && { echo "caught: $what: $r (undamaged: match)"; exit 0; }
+    echo "not caught: $what: LVS $r (rc $rc)"; exit 1 ;;
+*)
+    echo "unknown check $name"; exit 1 ;;
+esac
