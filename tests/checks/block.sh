@@ -2,7 +2,8 @@
 # tests/checks/block.sh NAME: the checks of issue 7 (vblock, the routed block on the vetrama
 # platform; built by mk/flow.mk). Prints one detail line last; exits 0 for PASS.
 #   block-pins          every signal pin of every cell reachable by the detailed router (R0, MX)
-#   block-route         ORFS routed vblock with 0 DRC violations in the detailed router
+#   block-route         ORFS routed vblock: 0 violations after detailed routing and in drt::check_drc
+#   block-damage-route  one instance moved 0.1 um in the routed database: drt::check_drc must fail
 #   block-cells         every cell of the library (logic cells and the tap) is in the routed netlist
 #   block-drc-magic     Magic drc(full) on the merged GDS: 0
 #   block-drc-klayout   the kit's KLayout deck (feol, beol, offgrid) on the merged GDS: 0
@@ -49,9 +50,19 @@ block-route)
     built || exit 1
     log=$work/logs/vetrama/vblock/base/5_2_route.log
     n=$(grep -o 'Number of violations = [0-9]*' $log | tail -1 | awk '{print $5}')
-    inst=$(grep -c '^count:' $work/metrics.txt)
-    [ "$n" = 0 ] || { echo "detailed router left ${n:-unknown} DRC violations (see $res/../../../../reports/vetrama/vblock/base/5_route_drc.rpt)"; exit 1; }
-    echo "routed, 0 router DRC violations, wirelength $(awk '$1=="wirelength_um"{print $2}' $work/metrics.txt) um, $inst masters" ;;
+    [ "$n" = 0 ] || { echo "detailed router ended with ${n:-unknown} DRC violations (see $log)"; exit 1; }
+    c=$(VB_ODB=$res/6_final.odb VB_REPORT=$out/router_drc.rpt openroad -no_init -exit $fs/router_drc.tcl 2>&1 \
+        | sed -n 's/^violations //p')
+    [ "$c" = 0 ] || { echo "router DRC (drt::check_drc) on 6_final.odb: ${c:-no result} violations ($out/router_drc.rpt)"; exit 1; }
+    echo "routed: 0 violations at the end of detailed routing and 0 in drt::check_drc on 6_final.odb; wirelength $(awk '$1=="wirelength_um"{print $2}' $work/metrics.txt) um" ;;
+block-damage-route)
+    built || exit 1
+    r=$(VB_SHIFT_MASTER=vetrama__inv_1 VB_SHIFT_UM=0.1 VB_ODB=$res/6_final.odb VB_REPORT=$out/router_drc_shifted.rpt \
+        openroad -no_init -exit $fs/router_drc.tcl 2>&1)
+    what=$(sed -n 's/^shifted //p' <<<"$r"); c=$(sed -n 's/^violations //p' <<<"$r")
+    [ -n "$what" ] || { echo "no instance to shift: $(grep -m1 vetrama: <<<"$r")"; exit 1; }
+    [[ $c =~ ^[1-9][0-9]*$ ]] || { echo "not caught: $what moved 0.1 um, router DRC ${c:-no result}"; exit 1; }
+    echo "caught: $what moved 0.1 um in x: drt::check_drc $c violations, first: $(grep -m1 'violation type' $out/router_drc_shifted.rpt | sed 's/.*: //')" ;;
 block-cells)
     built || exit 1
     want=$( (ls cells/vetrama__*.sch | xargs -n1 basename | sed 's/\.sch$//'; echo vetrama__tap_1) | sort)
