@@ -71,7 +71,7 @@ LIBRARY += $(VB)/vetrama/vblock_ref.spice
 # Checks (tests/checks/block.sh). They wait for the block, built here if `make all` could not
 # (a cell that failed is then left out and replaced, see VB_FAILED).
 VB_CHECKS := block-pins block-route block-damage-route block-cells block-drc-magic block-drc-klayout block-lvs \
-	block-damage-shift block-damage-net
+	block-damage-shift block-damage-net block-sim block-damage-sim
 CHECKS += $(VB_CHECKS)
 $(VB_CHECKS:%=build/test/results/%.txt): | block-soft
 .PHONY: block-soft

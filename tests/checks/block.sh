@@ -10,6 +10,9 @@
 #   block-lvs           netgen: Magic extraction of the merged GDS vs the powered netlist: match
 #   block-damage-shift  one cell instance moved 0.1 um in the merged GDS: DRC or LVS must fail
 #   block-damage-net    one net removed from the reference netlist: LVS must fail
+#   block-sim           the routed netlist (6_final.v) with the cells' functional models
+#                       (verilog/vetrama.v) equals vblock's function on 4000 random vectors
+#   block-damage-sim    A0/A1 of one mux2t swapped in a copy of the routed netlist: sim must fail
 cd "$(dirname "$(readlink -f "$0")")/../.." || exit 1
 v=src/verify; fs=flow/scripts
 work=build/block/vetrama; res=$work/results/vetrama/vblock/base; gds=$res/6_final.gds
@@ -109,6 +112,24 @@ block-damage-net)
     r=$($fs/block_lvs.sh vblock $gds $out/ref_cut.spice $out/lvs_cut); rc=$?
     [ $rc = 1 ] && { echo "caught: $what: $r (undamaged: match)"; exit 0; }
     echo "not caught: $what: LVS $r (rc $rc)"; exit 1 ;;
+block-sim|block-damage-sim)
+    built || exit 1
+    models=verilog/vetrama.v
+    [ -s $models ] || { echo "no cell models: $models (issue 6) missing"; exit 1; }
+    net=$res/6_final.v; what="routed netlist"
+    if [ $name = block-damage-sim ]; then
+        what=$(python3 $fs/swap_pins.py $net $out/swapped.v vetrama__mux2t_1 A0 A1) || exit 1
+        net=$out/swapped.v
+    fi
+    iverilog -g2012 -o $out/$name.vvp flow/designs/vblock/tb_vblock.v $models $net >$out/$name.log 2>&1 \
+        || { echo "iverilog failed: $(head -1 $out/$name.log)"; exit 1; }
+    r=$(vvp -n $out/$name.vvp | grep -m1 '^PASS\|^FAIL')
+    if [ $name = block-sim ]; then
+        [[ $r == PASS* ]] && { echo "$r: $what equals the golden model"; exit 0; }
+        echo "${r:-no result}"; exit 1
+    fi
+    [[ $r == FAIL* ]] && { echo "caught: $what: ${r:0:200}"; exit 0; }
+    echo "not caught: $what: ${r:-no result}"; exit 1 ;;
 *)
     echo "unknown check $name"; exit 1 ;;
 esac
