@@ -1,0 +1,54 @@
+# Issue 6: library views. Liberty at five corners (lib/), Verilog models (verilog/), and the checks
+# of those and of lef/vetrama.lef (tests/checks/{liberty,func,lef,sta}.sh).
+LIB_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 sf_025C_1v80 fs_025C_1v80
+LIB_B := build/library
+LIB_VENV := build/venv
+LIB_PY := $(LIB_VENV)/bin/python
+# Logic cells, longest characterisation first (make starts them in this order).
+LIB_LOGIC := $(filter vetrama__mux%,$(LOGIC)) $(filter-out vetrama__mux%,$(LOGIC))
+LIB_BENCH_SRC := src/characterise/liberty_bench.py src/characterise/liberty_models.py src/library/catalogue.py
+LIB_WRITE_SRC := src/library/liberty_write.py $(LIB_BENCH_SRC)
+LIBERTY := $(LIB_CORNERS:%=lib/vetrama__%.lib)
+VERILOG := verilog/vetrama.v
+LIBRARY += $(LIB_VENV)/ok $(LIBERTY) $(VERILOG)
+
+# Python packages the checks import: a Liberty parser and KLayout's database module.
+$(LIB_VENV)/ok: mk/library.mk
+	@rm -rf $(LIB_VENV) && python3 -m venv $(LIB_VENV) \
+	  && $(LIB_PY) -m pip install -q --disable-pip-version-check liberty-parser==0.0.29 klayout==0.30.12 \
+	  && touch $@
+
+# Reduced model decks (nfet/pfet_01v8 of the kit's section, read from $PDK_ROOT), and the
+# measured device skew of each corner.
+$(LIB_B)/models/%.spice: src/characterise/liberty_models.py
+	@mkdir -p $(@D) && python3 $< deck $* $@
+$(LIB_B)/models/skew.json: src/characterise/liberty_models.py $(LIB_CORNERS:%=$(LIB_B)/models/%.spice)
+	@python3 $< skew $(LIB_B)/models $@
+
+# One ngspice process per cell and corner: build/library/json/CORNER/CELL.json.
+define LIB_CORNER_RULES
+$(LIB_B)/json/$(1)/%.json: build/extract/%.pex.spice $(LIB_B)/models/$(1).spice $(LIB_BENCH_SRC)
+	@mkdir -p $$(@D) && python3 src/characterise/liberty_bench.py $$* $(1) $$< $(LIB_B)/models/$(1).spice $$@
+
+$(LIB_B)/$(1).lib: $(LIB_LOGIC:%=$(LIB_B)/json/$(1)/%.json) $(LIB_B)/models/skew.json $(LIB_WRITE_SRC) \
+		$(CELLS:%=build/lef/%.lef)
+	@python3 src/library/liberty_write.py $(1) $(LIB_B)/models/skew.json $$@ $(LIB_LOGIC:%=$(LIB_B)/json/$(1)/%.json)
+endef
+$(foreach c,$(LIB_CORNERS),$(eval $(call LIB_CORNER_RULES,$(c))))
+
+# The committed copies, rewritten only when the text changes.
+lib/vetrama__%.lib: $(LIB_B)/%.lib
+	@mkdir -p $(@D) && { cmp -s $< $@ || cp $< $@; }
+
+$(VERILOG): src/library/verilog_lib.py src/library/catalogue.py
+	@mkdir -p $(@D) && python3 $< $@
+
+# Checks (tests/checks/<family>.sh NAME); every damage is a copy under build/test/.
+LIB_CHECKS := $(LIB_CORNERS:%=liberty-models-%) $(LIB_CORNERS:%=liberty-equal-%) liberty-complete \
+	liberty-functions $(LOGIC:%=liberty-resim-%) liberty-damage-delay \
+	$(LOGIC:%=func-%) $(INFRA:%=func-%) func-verilog-pp func-damage-verilog func-damage-netlist \
+	lef-equal $(CELLS:%=lef-%) lef-damage-pin $(LIB_CORNERS:%=sta-%) sta-damage
+CHECKS += $(LIB_CHECKS)
+
+# The cells' layouts and extracted netlists are kept when only the library asks for them.
+.PRECIOUS: build/mag/%.mag build/extract/%.pex.spice build/extract/%.nopex.spice

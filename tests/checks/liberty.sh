@@ -1,0 +1,44 @@
+#!/bin/bash
+# tests/checks/liberty.sh NAME (issue 6): the Liberty files. Prints one line; exit 0 = PASS.
+#   liberty-models-CORNER  the reduced model deck gives the same currents as the kit's full section
+#   liberty-equal-CORNER   build/library/CORNER.lib (regenerated, up to date) = committed lib/ file
+#   liberty-complete       every cell in every regenerated and committed Liberty file
+#   liberty-functions      Liberty function/three_state = the Verilog models under iverilog
+#   liberty-resim-CELL     first arc re-simulated between the indices within 10 % of the table
+#   liberty-damage-delay   a copy with inv_1's cell_rise halved: equal and resim must catch it
+source "$(dirname "$(readlink -f "$0")")/library_common.sh"
+name=$1
+corners="tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 sf_025C_1v80 fs_025C_1v80"
+case $name in
+liberty-models-*)
+    c=${name#liberty-models-}
+    need $MODELS/$c.spice || exit 1
+    python3 src/characterise/liberty_models.py same $c $MODELS ;;
+liberty-equal-*)
+    c=${name#liberty-equal-}
+    need build/library/$c.lib || exit 1
+    make -q build/library/$c.lib 2>/dev/null || { echo "build/library/$c.lib is out of date (a cell or its characterisation failed to rebuild)"; exit 1; }
+    lib=$(committed lib/vetrama__$c.lib) || exit 1
+    $PY src/library/liberty_check.py equal build/library/$c.lib "$lib" ;;
+liberty-complete)
+    files=""
+    for c in $corners; do
+        need build/library/$c.lib || exit 1
+        files="$files build/library/$c.lib $(committed lib/vetrama__$c.lib)" || exit 1
+    done
+    $PY src/library/liberty_check.py complete $files ;;
+liberty-functions)
+    need build/library/tt_025C_1v80.lib verilog/vetrama.v || exit 1
+    $PY src/library/liberty_check.py functions build/library/tt_025C_1v80.lib verilog/vetrama.v $WORK/functions ;;
+liberty-resim-*)
+    cell=${name#liberty-resim-}
+    need build/extract/$cell.pex.spice $MODELS/tt_025C_1v80.spice || exit 1
+    lib=$(committed lib/vetrama__tt_025C_1v80.lib) || exit 1
+    $PY src/library/liberty_check.py resim $cell "$lib" build/extract/$cell.pex.spice $MODELS/tt_025C_1v80.spice $WORK/resim/$cell ;;
+liberty-damage-delay)
+    need build/library/tt_025C_1v80.lib build/extract/vetrama__inv_1.pex.spice || exit 1
+    lib=$(committed lib/vetrama__tt_025C_1v80.lib) || exit 1
+    $PY src/library/liberty_check.py damage-delay "$lib" build/library/tt_025C_1v80.lib \
+        build/extract/vetrama__inv_1.pex.spice $MODELS/tt_025C_1v80.spice $WORK/damage-delay ;;
+*) echo "unknown check $name"; exit 1 ;;
+esac
