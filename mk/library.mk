@@ -10,7 +10,9 @@ LIB_BENCH_SRC := src/characterise/liberty_bench.py src/characterise/liberty_mode
 LIB_WRITE_SRC := src/library/liberty_write.py $(LIB_BENCH_SRC)
 LIBERTY := $(LIB_CORNERS:%=lib/vetrama__%.lib)
 VERILOG := verilog/vetrama.v
-LIBRARY += $(LIB_VENV)/ok $(LIBERTY) $(VERILOG)
+# Extracted netlists of the fill and tie cells (their DC tests in tests/checks/func.sh).
+LIB_PEX := $(patsubst %,build/extract/%.pex.spice,$(filter vetrama__fill_% vetrama__conb_%,$(CELLS)))
+LIBRARY += $(LIB_VENV)/ok $(LIBERTY) $(VERILOG) $(LIB_PEX)
 
 # Python packages the checks import: a Liberty parser and KLayout's database module.
 $(LIB_VENV)/ok: mk/library.mk
@@ -45,7 +47,7 @@ $(VERILOG): src/library/verilog_lib.py src/library/catalogue.py
 
 # Checks (tests/checks/<family>.sh NAME); every damage is a copy under build/test/.
 LIB_CHECKS := $(LIB_CORNERS:%=liberty-models-%) $(LIB_CORNERS:%=liberty-equal-%) liberty-complete \
-	liberty-functions $(LOGIC:%=liberty-resim-%) liberty-damage-delay \
+	liberty-functions $(patsubst %,liberty-resim-%,$(filter-out vetrama__conb_%,$(LOGIC))) liberty-damage-delay \
 	$(LOGIC:%=func-%) $(INFRA:%=func-%) func-verilog-pp func-damage-verilog func-damage-netlist \
 	lef-equal $(CELLS:%=lef-%) lef-damage-pin $(LIB_CORNERS:%=sta-%) sta-damage
 CHECKS += $(LIB_CHECKS)

@@ -55,8 +55,9 @@ func-damage-verilog)
 func-damage-netlist)
     need $V build/extract/vetrama__mux2_1.pex.spice || exit 1
     d=$WORK/damage-netlist; mkdir -p $d
-    # swap the ports A0 and S on the .subckt line of a copy of the extracted netlist
-    sed -E '/^\.subckt vetrama__mux2_1 /{s/ A0 / @@ /; s/ S / A0 /; s/ @@ / S /}' build/extract/vetrama__mux2_1.pex.spice >$d/vetrama__mux2_1.pex.spice
+    # swap the nets A0 and S inside a copy of the extracted netlist (the ports keep their order)
+    perl -pe 'next if /^\.subckt/; s/(?<![\w.#])A0(?=[\s.]|$)/\@\@/g; s/(?<![\w.#])S(?=[\s.]|$)/A0/g; s/\@\@/S/g' \
+        build/extract/vetrama__mux2_1.pex.spice >$d/vetrama__mux2_1.pex.spice
     cmp -s build/extract/vetrama__mux2_1.pex.spice $d/vetrama__mux2_1.pex.spice && { echo "damage not made"; exit 1; }
     r=$(logic_check vetrama__mux2_1 $d/vetrama__mux2_1.pex.spice $V $d/func) && { echo "not caught: $r"; exit 1; }
     echo "caught: mux2_1 A0 and S swapped in $d/vetrama__mux2_1.pex.spice: $r" ;;

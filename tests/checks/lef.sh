@@ -1,9 +1,11 @@
 #!/bin/bash
 # tests/checks/lef.sh NAME (issue 6): the library LEF. Prints one line; exit 0 = PASS.
 #   lef-equal        lef/vetrama.lef regenerated from build/lef (src/library/lef_lib.tcl) = committed
-#   lef-CELL         the committed macro: 0.005 um grid, pins inside their nets' metal in the GDS,
-#                    li1/met1 beyond the pins under OBS (src/library/lef_check.py)
-#   lef-damage-pin   inv_1's pin A moved one site in a copy: lef-CELL and lef-equal must catch it
+#   lef-CELL         the cell's macro (build/lef/CELL.lef, copied verbatim into the library LEF):
+#                    0.005 um grid, pins inside their nets' metal in the GDS, li1/met1 beyond the
+#                    pins under OBS (src/library/lef_check.py)
+#   lef-damage-pin   inv_1's pin A moved one site in a copy: the cell check and the comparison
+#                    with the undamaged macro must catch it
 source "$(dirname "$(readlink -f "$0")")/library_common.sh"
 name=$1
 cells=$(python3 -c "import sys; sys.path.insert(0, 'src/library'); import catalogue; print(' '.join(catalogue.all_cells()))")
@@ -16,13 +18,11 @@ lef-equal)
     lef=$(committed lef/vetrama.lef) || exit 1
     $PY src/library/lef_check.py equal $WORK/lef/vetrama.lef "$lef" ;;
 lef-damage-pin)
-    need build/gds/vetrama__inv_1.gds || exit 1
-    lef=$(committed lef/vetrama.lef) || exit 1
-    $PY src/library/lef_check.py damage-pin vetrama__inv_1 A "$lef" build/gds/vetrama__inv_1.gds $WORK/damage-pin ;;
+    need build/gds/vetrama__inv_1.gds build/lef/vetrama__inv_1.lef || exit 1
+    $PY src/library/lef_check.py damage-pin vetrama__inv_1 A build/lef/vetrama__inv_1.lef build/gds/vetrama__inv_1.gds $WORK/damage-pin ;;
 lef-*)
     cell=${name#lef-}
-    need build/gds/$cell.gds || exit 1
-    lef=$(committed lef/vetrama.lef) || exit 1
-    $PY src/library/lef_check.py cell $cell "$lef" build/gds/$cell.gds ;;
+    need build/gds/$cell.gds build/lef/$cell.lef || exit 1
+    $PY src/library/lef_check.py cell $cell build/lef/$cell.lef build/gds/$cell.gds ;;
 *) echo "unknown check $name"; exit 1 ;;
 esac
