@@ -15,6 +15,8 @@ VB_ERRLOGS := $(notdir $(basename $(shell grep -l '^vetrama: vetrama__[a-z0-9_]*
 VB_FAILED := $(sort $(filter $(CELLS),$(VB_ERRLOGS)) \
   $(foreach c,$(CELLS),$(if $(wildcard build/gds/$(c).gds),,$(if $(wildcard build/log/$(c).log),$(c)))))
 VB_CELLS := $(filter-out $(VB_FAILED),$(CELLS))
+# Every logic cell of the library, also those the engine cannot build yet (cells/pending/).
+VB_WANTED := $(sort $(LOGIC) $(notdir $(basename $(wildcard cells/pending/vetrama__*.sch))))
 VB_DESIGN := $(wildcard flow/designs/vblock/*)
 VB_PLATFORM := $(wildcard flow/platform/*) $(TRACKS)
 VB_PRODUCTS := $(VB)/vetrama/done $(VB)/hd/done reports/block.md
@@ -24,15 +26,19 @@ LIBRARY += $(VB_PRODUCTS)
 $(VB_PLAT)/vetrama.tlef: flow/scripts/tech_lef.tcl $(TEMPLATE) $(KIT_TLEF)
 	@mkdir -p $(@D) && tclsh $< $(KIT_TLEF) >$@
 
-# Cell LEF of the cells that built (lef_lib.tcl, the generator of lef/vetrama.lef).
-$(VB_PLAT)/vetrama_cells.lef: src/library/lef_lib.tcl $(VB_CELLS:%=build/lef/%.lef)
-	@mkdir -p $(@D) && tclsh $< $(VB_CELLS:%=build/lef/%.lef) >$@
+# Cell LEF of the cells that built (lef_lib.tcl, the generator of lef/vetrama.lef). It and the
+# substitutes depend on which cells built, not only on files: always remade, rewritten on change.
+.PHONY: vb-always
+$(VB_PLAT)/vetrama_cells.lef: src/library/lef_lib.tcl $(VB_CELLS:%=build/lef/%.lef) vb-always
+	@mkdir -p $(@D) && tclsh $< $(VB_CELLS:%=build/lef/%.lef) >$@.tmp \
+	  && { cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@; }
 
 $(VB_PLAT)/vetrama__placeholder_tt.lib: flow/scripts/placeholder_lib.py $(VB_PLAT)/vetrama_cells.lef
 	@python3 $^ $@
 
-$(VB)/substitutes.txt: flow/scripts/substitutes.py $(VB_PLAT)/vetrama_cells.lef
-	@mkdir -p $(@D) && python3 $< $(LOGIC) -- $(VB_CELLS) >$@
+$(VB)/substitutes.txt: flow/scripts/substitutes.py vb-always
+	@mkdir -p $(@D) && python3 $< $(VB_WANTED) -- $(VB_CELLS) >$@.tmp \
+	  && { cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@; }
 
 # Synthesis (yosys onto our cells); the hd netlist is the same with hd cell names.
 VB_SYNTH_SRC := flow/designs/vblock/synth.tcl flow/designs/vblock/vblock.v flow/designs/vblock/map_gates.v
@@ -40,8 +46,9 @@ $(VB)/vetrama/vblock_synth.v: $(VB_SYNTH_SRC) $(VB_LIB) $(VB)/substitutes.txt
 	@mkdir -p $(@D) && TMPDIR=/tmp VB_LIB=$(VB_LIB) VB_VERILOG=flow/designs/vblock/vblock.v \
 	  VB_MAP=flow/designs/vblock/map_gates.v VB_RENAME=$(VB)/substitutes.txt VB_OUT=$@.tmp \
 	  yosys -q -l $(@D)/yosys.log -c flow/designs/vblock/synth.tcl >/dev/null && mv $@.tmp $@
-$(VB)/hd/rename.txt: mk/flow.mk
-	@mkdir -p $(@D) && for c in $(LOGIC); do b=$${c#vetrama__}; echo "$$c sky130_fd_sc_hd__$${b/mux2t_/mux2_}"; done >$@
+$(VB)/hd/rename.txt: vb-always
+	@mkdir -p $(@D) && for c in $(VB_WANTED); do b=$${c#vetrama__}; echo "$$c sky130_fd_sc_hd__$${b/mux2t_/mux2_}"; done >$@.tmp \
+	  && { cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@; }
 $(VB)/hd/vblock_synth.v: $(VB_SYNTH_SRC) $(HD_LIB) $(VB)/hd/rename.txt
 	@mkdir -p $(@D) && TMPDIR=/tmp VB_LIB=$(HD_LIB) VB_VERILOG=flow/designs/vblock/vblock.v \
 	  VB_MAP=flow/designs/vblock/map_gates.v VB_RENAME=$(VB)/hd/rename.txt VB_OUT=$@.tmp \

@@ -21,7 +21,7 @@ name=$1
 
 # built: returns 0 if the block was routed and written; else prints why and returns 1.
 built() {
-    [ -s build/block/stale ] && { echo "block $(cat build/block/stale)"; return 1; }
+    [ -s build/block/stale ] && { echo "block $(cat build/block/stale); last run: $(cat $work/status 2>/dev/null || echo none)"; return 1; }
     if [ "$(cut -d' ' -f1 $work/status 2>/dev/null)" != ok ]; then
         echo "block not built: $(cat $work/status 2>/dev/null || echo 'no status (see make output)')"; return 1
     fi
@@ -68,7 +68,8 @@ block-damage-route)
     echo "caught: $what moved 0.1 um in x: drt::check_drc $c violations, first: $(grep -m1 'violation type' $out/router_drc_shifted.rpt | sed 's/.*: //')" ;;
 block-cells)
     built || exit 1
-    want=$( (ls cells/vetrama__*.sch | xargs -n1 basename | sed 's/\.sch$//'; echo vetrama__tap_1) | sort)
+    want=$( (ls cells/vetrama__*.sch cells/pending/vetrama__*.sch 2>/dev/null | xargs -n1 basename \
+        | sed 's/\.sch$//'; echo vetrama__tap_1) | sort -u)
     miss=""; list=""
     for c in $want; do
         k=$(awk -v c="count:$c" '$1==c{print $2}' $work/metrics.txt)
