@@ -1,7 +1,7 @@
-# openroad pin_access.tcl: the router's pin access on every logic cell, alone, in both row
-# orientations (R0 and MX), on the platform's tracks. Env: VB_TLEF, VB_LEF, VB_TRACKS.
-# Prints one line "noaccess CELL PIN ORIENT" per signal pin the detailed router cannot reach
-# (DRT-0073), then "probed N pins".
+# openroad pin_access.tcl: the router's pin access on every logic cell, three abutted copies
+# in each row orientation (R0 and MX), on the platform's tracks (a necessary condition: in a
+# block other neighbours can still hide a pin). Env: VB_TLEF, VB_LEF, VB_TRACKS.
+# The router reports each pin it cannot reach (DRT-0073); then prints "probed N pins".
 read_lef $::env(VB_TLEF)
 read_lef $::env(VB_LEF)
 
@@ -17,13 +17,16 @@ proc probe_block {} {
         if {[$lib findSite vetrama_site] ne "NULL" && $site eq ""} { set site [$lib findSite vetrama_site] }
         foreach m [$lib getMasters] {
             if {[$m getType] ne "CORE"} continue
+            # three abutted copies per row (neighbours' shapes count in pin access)
             foreach {o y} {R0 2380 MX 4760} {
-                set i [odb::dbInst_create $block $m "[$m getName]__$o"]
-                $i setOrient $o
-                $i setLocation $x $y
-                $i setPlacementStatus PLACED
+                foreach k {0 1 2} {
+                    set i [odb::dbInst_create $block $m "[$m getName]__${o}__$k"]
+                    $i setOrient $o
+                    $i setLocation [expr {$x + $k * [$m getWidth]}] $y
+                    $i setPlacementStatus PLACED
+                }
             }
-            set x [expr {$x + [$m getWidth] + 2760}]
+            set x [expr {$x + 3 * [$m getWidth] + 2760}]
         }
     }
     $block setDieArea [odb::new_Rect 0 0 [expr {$x + 2300}] 9520]
