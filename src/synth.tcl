@@ -4,6 +4,7 @@
 namespace eval vetrama {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable RAILS {VPWR VGND}
+    variable CROSSW 0.0
 }
 
 foreach f {
@@ -39,7 +40,7 @@ proc vetrama::pair_score {n p fd} {
     variable RAILS
     set m [vetrama::order::merge [vetrama::order::row_gates $n $fd] [vetrama::order::row_gates $p $fd]]
     set cross [vetrama::order::crossing $n $p $m $fd $RAILS]
-    set score [expr {[llength $m] + 1.3 * ([llength $n] + [llength $p] - 2) + 0.4 * [end_penalty $n $p] + 1.0 * max(0, $cross - 5)}]
+    set score [expr {[llength $m] + 1.3 * ([llength $n] + [llength $p] - 2) + 0.4 * [end_penalty $n $p] + $::vetrama::CROSSW * max(0, $cross - 5)}]
     return [list $score $m]
 }
 
@@ -129,7 +130,7 @@ proc vetrama::cluster_candidates {cell fingers count} {
     variable RAILS
     set fd [dict create]
     foreach f $fingers { dict set fd [dict get $f id] $f }
-    set all [cover_pairs $fingers $fd 40 [expr {30 * $count}]]
+    set all [cover_pairs $fingers $fd 24 [expr {8 * $count}]]
     set ranked {}; set seen [dict create]
     foreach c $all {
         lassign $c score n p m
@@ -191,23 +192,28 @@ proc vetrama::synthesise {spice cellname outdir} {
     set t [stage netlist $t]
     set fingers [vetrama::fold::fold $cell]
     set t [stage fold $t]
-    set syms [candidates $cell $fingers 10]
+    set syms [candidates $cell $fingers 12]
     set t [stage order+place $t]
-    set best ""; set err ""
+    # Route the candidates in order, two net orders each, until four have routed; keep the narrowest.
+    set best ""; set err ""; set wins 0
     foreach sym $syms {
         set k 0
-        foreach order [net_orders $sym 4] {
-            if {[catch {vetrama::route::route $sym $order [expr {$k / 2}]} g]} { set err $g; incr k; continue }
+        foreach order [net_orders $sym 2] {
+            if {[catch {vetrama::route::route $sym $order $k} g]} { set err $g; incr k; continue }
             incr k
             set shapes [vetrama::route::shapes $sym $g]
             lassign [vetrama::place::compact $shapes [llength [dict get $sym cols]]] xs width
-            set cost [expr {$width * 100 + [llength [dict get $g vias]] + [llength [dict get $g wires]] * 0.1}]
-            if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost $shapes $xs $width] }
+            set blocked [expr {[dict exists $g blocked_pins] ? [dict get $g blocked_pins] : {}}]
+            set cost [expr {$width * 100 + 50 * [llength $blocked] + [llength [dict get $g vias]] + [llength [dict get $g wires]] * 0.1}]
+            if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost $shapes $xs $width $blocked] }
+            incr wins
         }
+        if {$wins >= 4} { break }
     }
     if {$best eq ""} { vetrama::netlist::fail $cellname "routing failed: $err" }
-    lassign $best cost shapes xs width
+    lassign $best cost shapes xs width blocked
     set t [stage route $t]
+    foreach p $blocked { puts "vetrama: warning: $cellname: pin $p has no li1 with free met1 above it" }
     vetrama::draw::cell $cell $shapes $xs $width
     vetrama::write::views $cellname $outdir
     set t [stage views $t]

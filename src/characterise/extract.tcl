@@ -14,7 +14,8 @@ vv::guard $cell {
         gds readonly true
         gds read $lay
     } else {
-        addpath [file dirname $lay]
+        # Work on a copy: extraction writes .ext files beside the layout it loads.
+        file copy -force $lay [file join [pwd] [file tail $lay]]
     }
     if {[lsearch -exact [cellname list allcells] $cell] < 0} { load $cell -silent }
     load $cell -silent

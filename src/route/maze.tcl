@@ -26,6 +26,7 @@ proc vetrama::route::step_cost {g node kind net} {
         set cost [expr {$cost + $others * [dict get $g pres]}]
     }
     if {[dict exists $g hist $node]} { set cost [expr {$cost + [dict get $g hist $node]}] }
+    if {[dict exists $g accessnode $node] && [dict get $g accessnode $node] ne $net} { set cost [expr {$cost + 3}] }
     return $cost
 }
 
@@ -174,6 +175,33 @@ proc vetrama::route::place_pads {g sym jitter} {
     return $g
 }
 
+# reserve_access G SYM: returns G with, for every signal pin, the met1 above one of its li1 nodes
+# kept for the pin (G access: pin -> {column row}; other nets pay to use it), so that a block router
+# can drop a via there; the shape stage puts a phantom via pad there that the compactor keeps
+# other met1 away from.
+proc vetrama::route::reserve_access {g sym} {
+    set occ [dict get $g occ]
+    foreach pin [dict get $sym pins] {
+        set best ""; set bc 1e9
+        dict for {k net} $occ {
+            lassign [split $k ,] c r l
+            if {$net ne $pin || $l ne "li"} { continue }
+            # Prefer a node whose met1 neighbourhood nothing else holds yet.
+            set cost [expr {$r eq "B" ? 0 : 1}]
+            foreach d {-1 0 1} {
+                set m [key [expr {$c + $d}] $r m1]
+                if {[dict exists $occ $m]} { incr cost 10 }
+            }
+            if {$cost < $bc} { set bc $cost; set best [list $c $r] }
+        }
+        if {$best eq ""} { continue }
+        lassign $best c r
+        dict set g access $pin [list $c $r]
+        dict set g accessnode [key $c $r m1] $pin
+    }
+    return $g
+}
+
 # route_net G SYM NET: returns G with NET routed (contacts and placed pads joined), or raises an error naming the net.
 proc vetrama::route::route_net {g sym net} {
     set terms {}
@@ -222,13 +250,13 @@ proc vetrama::route::signal_nets {sym rails} {
 # route SYM ORDER JITTER: returns the routed grid of SYM (nets routed in ORDER, then rerouted until no node
 # is shared), or raises an error naming a net that cannot be routed.
 proc vetrama::route::route {sym order jitter} {
-    set g [place_pads [new_grid $sym] $sym $jitter]
+    set g [reserve_access [place_pads [new_grid $sym] $sym $jitter] $sym]
     foreach net $order { dict set g routes $net {} }
-    for {set it 0} {$it < 24} {incr it} {
+    for {set it 0} {$it < 16} {incr it} {
         foreach net $order { set g [route_net $g $sym $net] }
         set shared {}
         dict for {n u} [dict get $g use] { if {[llength $u] > 1} { lappend shared $n } }
-        if {![llength $shared]} { return [finish $g $order] }
+        if {![llength $shared]} { return [finish [check_access $g $sym] $order] }
         set h [dict get $g hist]
         foreach n $shared { dict incr h $n 3 }
         dict set g hist $h
@@ -237,6 +265,39 @@ proc vetrama::route::route {sym order jitter} {
     variable last $g
     set u [dict get $g use]
     error "net [lindex [dict get $u [lindex $shared 0]] 0] cannot be routed (no free path; it collides with [lindex [dict get $u [lindex $shared 0]] 1])"
+}
+
+# check_access G SYM: returns G with every pin's access node moved, if another net took it, to a
+# li1 node of the pin whose met1 is free; raises an error naming a pin that has none.
+proc vetrama::route::check_access {g sym} {
+    if {![dict exists $g access]} { return $g }
+    set use [dict get $g use]; set occ [dict get $g occ]
+    dict for {pin at} [dict get $g access] {
+        lassign $at c r
+        set m [key $c $r m1]
+        if {![taken_by_other $use $occ $m $pin]} { continue }
+        set found ""
+        foreach {k net} [concat $occ $use] {
+            lassign [split $k ,] kc kr kl
+            if {$kl ne "li" || $kr eq "Q" || $kr eq "R" || [lindex $net 0] ne $pin} { continue }
+            if {![taken_by_other $use $occ [key $kc $kr m1] $pin]} { set found [list $kc $kr]; break }
+        }
+        if {$found eq ""} {
+            # Reported by the views stage; the block flow's pin check measures what it costs.
+            dict lappend g blocked_pins $pin
+            dict unset g access $pin
+            continue
+        }
+        dict set g access $pin $found
+    }
+    return $g
+}
+
+# taken_by_other USE OCC NODE NET: returns 1 if a net other than NET holds NODE.
+proc vetrama::route::taken_by_other {use occ node net} {
+    if {[dict exists $occ $node] && [dict get $occ $node] ne $net} { return 1 }
+    if {[dict exists $use $node]} { foreach o [dict get $use $node] { if {$o ne $net} { return 1 } } }
+    return 0
 }
 
 # finish G ORDER: returns G with the routed nets' nodes in occ and their wires and vias in the lists the shape stage reads.

@@ -241,6 +241,15 @@ proc vetrama::route::wire_shapes {g} {
         }
     }
     set e [t m1_enc_um]; set e1 [t m1_enc1_um]
+    # Room for the block router's via on every pin (compacted like met1, never drawn).
+    if {[dict exists $g access]} {
+        dict for {pin at} [dict get $g access] {
+            lassign $at c r
+            set y [row_y $r]
+            set ex [expr {$ch + $e1}]; set ey [expr {$ch + $e}]
+            lappend out [list m1 none $pin $c -$ex $c $ex [expr {$y - $ey}] [expr {$y + $ey}]]
+        }
+    }
     foreach v [lsort -unique [dict get $g vias]] {
         lassign $v net c r
         set y [row_y $r]

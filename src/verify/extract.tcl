@@ -12,7 +12,8 @@ vv::guard $cell {
         gds readonly false
         gds read $lay
     } else {
-        addpath [file dirname $lay]
+        # Work on a copy: extraction writes .ext files beside the layout it loads.
+        file copy -force $lay [file join [pwd] [file tail $lay]]
     }
     if {[file extension $lay] eq ".gds" && [lsearch -exact [cellname list allcells] $cell] < 0} {
         error "no cell named $cell in $lay"

@@ -25,6 +25,43 @@ proc vetrama::draw::pin_rect {rects net} {
     return $best
 }
 
+# damage RECTS PINS: returns RECTS and PINS changed as $env(VETRAMA_DAMAGE) asks, for the checks that
+# must catch a damaged cell: "contact NET" drops NET's diffusion and poly contacts, "cut NET" drops
+# NET's li1 wires between the band and the diffusion rows (its straps stay), "swap P Q" swaps two
+# pin labels. Without the variable it returns them unchanged.
+proc vetrama::draw::damage {rects pins} {
+    if {![info exists ::env(VETRAMA_DAMAGE)]} { return [list $rects $pins] }
+    set d $::env(VETRAMA_DAMAGE)
+    set out {}
+    switch -- [lindex $d 0] {
+        contact {
+            foreach r $rects {
+                lassign $r t net
+                if {$net eq [lindex $d 1] && $t in {ndcontact pdcontact pcontact}} { continue }
+                lappend out $r
+            }
+        }
+        cut {
+            set b0 [vetrama::tpl::get bandli_y0_um]; set b1 [vetrama::tpl::get bandli_y1_um]
+            foreach r $rects {
+                lassign $r t net x0 y0 x1 y1
+                if {$net eq [lindex $d 1] && $t eq "locali" && $y0 < $b0 && $y1 > $b1} { continue }
+                if {$net eq [lindex $d 1] && $t eq "locali" && $y0 < $b1 && $y1 > $b1 + 0.1} { continue }
+                if {$net eq [lindex $d 1] && $t eq "locali" && $y1 > $b0 && $y0 < $b0 - 0.1} { continue }
+                lappend out $r
+            }
+        }
+        swap {
+            lassign $d - p q
+            set out $rects
+            set pins [string map [list $p @@ $q $p] $pins]
+            set pins [string map [list @@ $q] $pins]
+        }
+        default { error "unknown damage '$d'" }
+    }
+    return [list $out $pins]
+}
+
 # cell CELLDICT SHAPES XS WIDTH: draws the cell in Magic as the edit cell; returns the list of absolute rectangles.
 proc vetrama::draw::cell {celld shapes xs width} {
     variable ORDER
@@ -32,6 +69,9 @@ proc vetrama::draw::cell {celld shapes xs width} {
     vetrama::frame::new_cell $name
     set rects {}
     foreach s $shapes { lappend rects [absolute $s $xs] }
+    set labels {}
+    foreach p [dict get $celld pins] { if {$p ni {VPWR VGND VPB VNB}} { lappend labels $p } }
+    lassign [damage $rects $labels] rects labels
     foreach type $ORDER {
         foreach r $rects {
             lassign $r t net x0 y0 x1 y1
@@ -44,12 +84,13 @@ proc vetrama::draw::cell {celld shapes xs width} {
     vetrama::frame::boundary $width CORE
     vetrama::frame::power_ports $width
     set dirs [dict get $celld dirs]
-    foreach p [dict get $celld pins] {
-        if {$p in {VPWR VGND VPB VNB}} { continue }
+    set signal {}
+    foreach p [dict get $celld pins] { if {$p ni {VPWR VGND VPB VNB}} { lappend signal $p } }
+    foreach p $signal l $labels {
         set pr [pin_rect $rects $p]
         if {$pr eq ""} { error "pin $p has no li1 shape" }
         set class [dict get {I input O output B inout} [dict get $dirs $p]]
-        vetrama::frame::port_label $p locali {*}$pr $class signal
+        vetrama::frame::port_label $l locali {*}$pr $class signal
     }
     return $rects
 }

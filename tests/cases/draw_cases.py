@@ -82,9 +82,29 @@ def cases():
     return out
 
 
+def good_cases():
+    """Static cells the library does not contain: each must come out DRC- and LVS-clean."""
+    out = {}
+    out["new_nand2"] = cell(
+        "new_nand2",
+        [dict(kind="stack", p=[("A", 0.79)], out="Y", n=[("A", 0.52), ("B", 0.52)], nmid=["n1"]),
+         dict(kind="stack", p=[("B", 0.79)], out="Y", n=[])],
+        ["A", "B"], ["Y"], POWER, "Y = !(A & B): a cell the engine has never been shown.")
+    out["new_a21oi"] = cell(
+        "new_a21oi",
+        [dict(kind="stack", p=[("A1", 0.79), ("B1", 0.79)], pmid=["pm"], out="Y",
+              n=[("A1", 0.52), ("A2", 0.52)], nmid=["nm"]),
+         dict(kind="stack", p=[("A2", 0.79)], out="pm", n=[]),
+         dict(kind="stack", p=[], out="Y", n=[("B1", 0.52)])],
+        ["A1", "A2", "B1"], ["Y"], POWER, "Y = !((A1 & A2) | B1): a cell the engine has never been shown.")
+    for name, s in out.items():
+        s.text(-380, -450, "(good input: must synthesise clean)", 0.4)
+    return out
+
+
 def main():
     outdir = sys.argv[1] if len(sys.argv) > 1 else HERE
-    for name, s in cases().items():
+    for name, s in list(cases().items()) + list(good_cases().items()):
         s.save(os.path.join(outdir, name + ".sch"))
 
 

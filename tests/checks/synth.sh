@@ -1,0 +1,79 @@
+#!/bin/bash
+# tests/checks/synth.sh CHECK: the synthesiser's own checks (issue 3). Prints one detail line;
+# exits 0 on PASS.
+#   synth-bad-CASE     bin/vetrama rejects tests/cases/bad_CASE.sch with one line naming the cell
+#                      and the cause, and leaves earlier outputs of the cell untouched
+#   synth-new-CASE     tests/cases/new_CASE.sch (a cell the library does not have) comes out with
+#                      0 errors in both DRC tools between taps and an LVS match
+#   synth-repeat       two builds of one cell give byte-identical GDS
+#   synth-damage-KIND  a cell drawn with a damage (contact: the only contacts of a node removed;
+#                      swap: two inputs of an asymmetric cell swapped; cut: an inner node cut)
+#                      fails LVS or DRC: PASS means caught
+cd "$(dirname "$(readlink -f "$0")")/../.." || exit 1
+root=$PWD; v=$root/src/verify; w=build/test/synth
+check=$1
+mkdir -p $w
+
+# expect CASE: returns the words the error for bad_CASE must contain.
+expect() {
+    case $1 in
+        unknown_device) echo "unknown device" ;;
+        narrow_w) echo "below 0.36" ;;
+        floating_gate) echo "floating" ;;
+        missing_vgnd) echo "missing power pin VGND" ;;
+        misspelt_pin) echo "missing power pin VPWR" ;;
+        rail_short) echo "connects VPWR to VGND" ;;
+        dangling_pin) echo "connects to no device" ;;
+    esac
+}
+
+# clean CELL GDS DIR: prints "drc 0/0, lvs match" and returns 0 if CELL is clean between taps and matches SCH.
+clean() {
+    local cell=$1 sch=$2 d=$3 m k l
+    VV_CELL=$cell VV_GDS=$root/$d/gds/$cell.gds VV_TAP=$root/build/gds/vetrama__tap_1.gds \
+        VV_OUT=$root/$d/wrap__$cell.gds "$v/run_magic.sh" $d/wrap.log "$v/wrap_taps.tcl" || return 1
+    m=$("$v/magic_drc.sh" wrap__$cell $d/wrap__$cell.gds $d/$cell.magic.txt) || { echo "magic: $m"; return 1; }
+    k=$("$v/klayout_drc.sh" wrap__$cell $d/wrap__$cell.gds $root/$d/$cell.lyrdb) || { echo "klayout: $k"; return 1; }
+    l=$("$v/lvs.sh" $cell $d/mag/$cell.mag $sch $d/lvs 2>&1)
+    echo "drc magic $m klayout $k, lvs $l"
+    [ "$m" = 0 ] && [ "$k" = 0 ] && [ "$l" = match ]
+}
+
+case $check in
+synth-bad-*)
+    c=${check#synth-bad-}; cell=bad_$c; d=$w/bad
+    mkdir -p $d/gds; echo sentinel > $d/gds/$cell.gds
+    err=$(bin/vetrama tests/cases/$cell.sch -o $d 2>&1 >/dev/null); rc=$?
+    want=$(expect $c)
+    if [ $rc -eq 0 ]; then echo "accepted a bad schematic"; exit 1; fi
+    if [ "$(printf '%s\n' "$err" | wc -l)" != 1 ] || [[ $err != "vetrama: $cell: "* ]] || [[ $err != *"$want"* ]]; then
+        echo "wrong message (want one line naming $cell with '$want'): $err"; exit 1
+    fi
+    [ "$(cat $d/gds/$cell.gds)" = sentinel ] || { echo "earlier output overwritten"; exit 1; }
+    echo "rejected: $err" ;;
+synth-new-*)
+    cell=new_${check#synth-new-}; d=$w/new
+    t0=$(date +%s%N)
+    bin/vetrama tests/cases/$cell.sch -o $d >$d.$cell.log 2>&1 || { tail -n 1 $d.$cell.log; exit 1; }
+    ms=$(( ($(date +%s%N) - t0) / 1000000 ))
+    r=$(clean $cell tests/cases/$cell.sch $d) || { echo "$r"; exit 1; }
+    echo "$r ($(grep -m1 SIZE $d/lef/$cell.lef | awk '{print $2/0.46}') sites, ${ms} ms)" ;;
+synth-repeat)
+    cell=vetrama__mux2_1
+    for i in 1 2; do bin/vetrama cells/$cell.sch -o $w/repeat$i >/dev/null 2>&1 || { echo "build $i failed"; exit 1; }; done
+    cmp -s $w/repeat1/gds/$cell.gds $w/repeat2/gds/$cell.gds || { echo "two builds of $cell differ"; exit 1; }
+    echo "two builds of $cell: identical GDS ($(stat -c %s $w/repeat1/gds/$cell.gds) bytes)" ;;
+synth-damage-*)
+    kind=${check#synth-damage-}
+    case $kind in
+        contact) cell=vetrama__inv_1; dmg="contact Y" ;;
+        swap) cell=vetrama__ebufn_1; dmg="swap A TE_B" ;;
+        cut) cell=vetrama__mux2_1; dmg="cut A_SEL_B" ;;
+        *) echo "unknown damage $kind"; exit 1 ;;
+    esac
+    d=$w/damage-$kind
+    VETRAMA_DAMAGE="$dmg" bin/vetrama cells/$cell.sch -o $d >$d.log 2>&1 || { echo "damaged build failed: $(tail -n 1 $d.log)"; exit 1; }
+    if r=$(clean $cell cells/$cell.sch $d 2>&1); then echo "not caught: $cell with '$dmg' is still clean: $r"; exit 1; fi
+    echo "caught: $cell with '$dmg': $(printf '%s' "$r" | tail -n 1)" ;;
+*) echo "unknown check $check"; exit 1 ;;
+esac
