@@ -6,6 +6,7 @@
 #   liberty-functions      Liberty function/three_state = the Verilog models under iverilog
 #   liberty-resim-CELL     first arc re-simulated between the indices within 10 % of the table
 #   liberty-damage-delay   a copy with inv_1's cell_rise halved: equal and resim must catch it
+#   liberty-damage-models  a copy of the tt deck with the nfet Vth0 shifted 50 mV: caught
 source "$(dirname "$(readlink -f "$0")")/library_common.sh"
 name=$1
 corners="tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 sf_025C_1v80 fs_025C_1v80"
@@ -40,5 +41,12 @@ liberty-damage-delay)
     lib=$(committed lib/vetrama__tt_025C_1v80.lib) || exit 1
     $PY src/library/liberty_check.py damage-delay "$lib" build/library/tt_025C_1v80.lib \
         build/extract/vetrama__inv_1.pex.spice $MODELS/tt_025C_1v80.spice $WORK/damage-delay ;;
+liberty-damage-models)
+    need $MODELS/tt_025C_1v80.spice || exit 1
+    d=$WORK/damage-models; mkdir -p $d
+    perl -pe 's/^(\.param sw_vth0_sky130_fd_pr__nfet_01v8 = \{)/${1}0.05+/' $MODELS/tt_025C_1v80.spice >$d/tt_025C_1v80.spice
+    cmp -s $MODELS/tt_025C_1v80.spice $d/tt_025C_1v80.spice && { echo "damage not made"; exit 1; }
+    r=$(python3 src/characterise/liberty_models.py same tt_025C_1v80 $d) && { echo "not caught: $r"; exit 1; }
+    echo "caught: nfet Vth0 +50 mV in $d/tt_025C_1v80.spice: $r" ;;
 *) echo "unknown check $name"; exit 1 ;;
 esac
