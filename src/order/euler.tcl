@@ -8,6 +8,7 @@
 
 namespace eval vetrama::order {
     variable seed 1
+    variable JOIN 1
 }
 
 # rand_int N: returns a pseudo-random integer in [0, N) from the module's seeded LCG.
@@ -135,7 +136,7 @@ proc vetrama::order::orient_trails {trails rails} {
     set out {}
     foreach t [shuffle $trails] {
         if {[rand_int 2]} { set t [lreverse $t] }
-        if {[llength $out] && [lindex $out end end] eq [lindex $t 0]} {
+        if {$::vetrama::order::JOIN && [llength $out] && [lindex $out end end] eq [lindex $t 0]} {
             lset out end [concat [lindex $out end] [lrange $t 1 end]]
         } else {
             lappend out $t

@@ -158,7 +158,9 @@ proc vetrama::place::symbolic {cell fingers ncover pcover merge} {
         incr idx
     }
     if {[llength $cur]} { lappend islands $cur }
-    return [dict create cols $cols islands $islands fingers $fd]
+    set pins {}
+    foreach p [dict get $cell pins] { if {$p ni {VPWR VGND VPB VNB}} { lappend pins $p } }
+    return [dict create cols $cols islands $islands fingers $fd pins $pins]
 }
 
 # density SYM RAILS: returns {max_crossing total_span}: the most signal nets whose terminal spans
@@ -224,5 +226,5 @@ proc vetrama::place::concat_syms {a b} {
         foreach c $cs { lappend shifted [expr {$c + $off}] }
         lappend islands [list $net $shifted]
     }
-    return [dict create cols $cols islands $islands fingers [dict merge [dict get $a fingers] [dict get $b fingers]]]
+    return [dict create cols $cols islands $islands fingers [dict merge [dict get $a fingers] [dict get $b fingers]] pins [dict get $a pins]]
 }

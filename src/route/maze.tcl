@@ -16,6 +16,7 @@ proc vetrama::route::step_cost {g node kind net} {
     foreach d {-1 1} {
         set k [key [expr {$c + $d}] $r $l]
         if {[dict exists $occ $k] && [dict get $occ $k] ne $net} { set cost [expr {$cost + [dict get $COST adj]}] }
+        if {[dict exists $g accessnode $k] && [dict get $g accessnode $k] ne $net} { set cost [expr {$cost + [dict get $COST adj]}] }
         if {[dict exists $use $k]} {
             foreach o [dict get $use $k] { if {$o ne $net} { set cost [expr {$cost + [dict get $COST adj]}]; break } }
         }

@@ -15,6 +15,7 @@ bottom edge), y = 2.38 at the VPWR rail centre. Rule names are the kit's
 | `diff_ext_um` | rule | 0.25 | um | poly.7 | diffusion beyond gate |
 | `diff_space_um` | rule | 0.27 | um | diff/tap.3 | diffusion to diffusion spacing |
 | `w_min_um` | rule | 0.36 | um | diff/tap.2 | transistor width inside areaid.standardc |
+| `finger_min_um` | rule | 0.42 | um | diff/tap.2 | narrowest finger drawn: the kit's ngspice models have no bin below 0.42, and Magic extracts a narrower scnfet as special_nfet_01v8 |
 | `licon_um` | rule | 0.17 | um | licon.1 | licon size (square) |
 | `licon_space_um` | rule | 0.17 | um | licon.2 | licon to licon spacing |
 | `licon_diff_enc_um` | rule | 0.04 | um | licon.5a | diffusion enclosure of licon |
@@ -24,6 +25,8 @@ bottom edge), y = 2.38 at the VPWR rail centre. Rule names are the kit's
 | `licon_poly_enc1_um` | rule | 0.08 | um | licon.8a | poly enclosure of poly licon, one direction |
 | `pc_ndiff_um` | rule | 0.19 | um | licon.14 | poly licon to diffusion |
 | `pc_pdiff_um` | rule | 0.235 | um | licon.9, psdm.5a | poly licon to p diffusion (npc/psdm) |
+| `npc_enc_um` | rule | 0.10 | um | licon.15 | npc enclosure of poly licon (Magic draws npc from the poly contact) |
+| `npc_space_um` | rule | 0.27 | um | npc.2 | npc spacing (so a poly licon keeps 0.235 from the cell edge) |
 | `tap_licon_enc1_um` | rule | 0.12 | um | licon.7 | tap enclosure of licon, one direction |
 | `tap_area_um2` | rule | 0.0702 | um^2 | nsd.10b, psd.10b | tap minimum area (0.07011) on grid |
 | `li_w_um` | rule | 0.17 | um | li.1 | li1 width |
@@ -62,12 +65,12 @@ bottom edge), y = 2.38 at the VPWR rail centre. Rule names are the kit's
 | `pcpoly_y0_um` | band | 0.865 | um | licon.8a, poly.4 | gate-contact poly pad bottom |
 | `pcpoly_y1_um` | band | 1.195 | um | licon.8a, poly.4 | gate-contact poly pad top |
 | `pcpoly_w_um` | band | 0.27 | um | licon.8 | gate-contact poly pad width (x) |
-| `imp_y_um` | band | 1.225 | um | licon.9, psdm.5a | nsdm (below) / psdm (above) edge in logic cells |
+| `imp_y_um` | band | 1.23 | um | licon.9, psdm.5a | nsdm (below) / psdm (above) edge in logic cells (>= 0.11 above the gate-contact licon) |
 | `nwell_y0_um` | band | 1.13 | um | diff/tap.8, diff/tap.9 | nwell bottom edge (1.095 <= y <= 1.17) |
 | `nwell_y1_um` | band | 2.38 | um | nwell.1 | nwell top edge: the row edge, where the mirrored row's nwell meets it |
 | `nwell_xext_um` | band | 0.19 | um | diff/tap.8 | nwell extends this far past the cell's left and right edges |
-| `pdiff_y0_um` | band | 1.35 | um | licon.9, psdm.5a | P diffusion band bottom: 0.235 above the gate-contact licon |
-| `wp_max_um` | band | 0.795 | um | - | widest P finger |
+| `pdiff_y0_um` | band | 1.355 | um | licon.9, psdm.5a | P diffusion band bottom: psdm.5a above imp_y |
+| `wp_max_um` | band | 0.79 | um | - | widest P finger (pdiff_y1 - pdiff_y0) |
 | `pdiff_y1_um` | band | 2.145 | um | poly.8, poly.2 | P diffusion band top: poly endcap above it |
 | `poly_y1_um` | band | 2.275 | um | poly.2 | highest poly |
 | `bandli_y0_um` | li | 0.945 | um | li.5 | band li1 channel bottom (li1 over the gate-contact licon row) |
@@ -79,20 +82,22 @@ bottom edge), y = 2.38 at the VPWR rail centre. Rule names are the kit's
 | `ncon_y0_um` | li | 0.295 | um | licon.5c | lowest N licon on a rail strap |
 | `ncon_y0_free_um` | li | 0.335 | um | li.5 | lowest N licon on a non-rail strap |
 | `ncon_y1_um` | li | 0.695 | um | licon.5c, li.5 | highest N licon |
-| `pcon_y0_um` | li | 1.41 | um | licon.5c, li.5 | lowest P licon |
+| `pcon_y0_um` | li | 1.415 | um | licon.5c, li.5 | lowest P licon |
 | `pcon_y1_um` | li | 2.085 | um | licon.5c | highest P licon on a rail strap |
 | `pcon_y1_free_um` | li | 2.045 | um | li.5 | highest P licon on a non-rail strap |
-| `m1_rows_um` | m1 | 0.51 1.03 1.53 1.87 | um | met1.2, met1.4 | in-cell met1 rows: N straps, band, P straps (x2) |
+| `m1_rows_um` | m1 | 0.51 1.03 1.31 1.59 1.87 | um | met1.1, met1.2, met1.4 | in-cell met1 rows N B Q R P: mcon on the N straps, the band and the P straps; Q and R are wire-only (0.28 pitch, an mcon pad on B or P blocks its neighbour in the same column) |
 | `diff_edge_x_um` | x | 0.135 | um | diff/tap.3 | diffusion to cell edge: half of diff/tap.3 |
 | `gate_pitch_um` | x | 0.42 | um | licon.1, licon.11a, poly.1a | contacted gate pitch: 0.17 + 2*0.05 + 0.15 |
 | `ncgate_pitch_um` | x | 0.36 | um | poly.2, poly.1a | uncontacted gate pitch (series gates) |
 | `pad_pitch_um` | x | 0.48 | um | licon.8, poly.2 | pitch of two gate-contact pads in the band |
 | `pad_gate_um` | x | 0.42 | um | licon.8, poly.2 | gate-contact pad centre to a neighbouring gate |
+| `pad_shift_um` | x | 0.06 | um | licon.15, npc.2 | a gate-contact pad on the slot beside its gate leans this far toward the gate |
 | `break_um` | x | 0.52 | um | diff/tap.3, licon.5a | contact to contact across a diffusion break |
-| `tap_x0_um` | tap | 0.145 | um | diff/tap.3 | tap diffusion left edge (0.28 to a neighbour's diffusion) |
-| `tap_x1_um` | tap | 0.315 | um | licon.7 | tap diffusion right edge (licon width) |
-| `ptap_y0_um` | tap | 0.18 | um | psd.5a | p tap bottom: its psdm stays inside the row |
-| `ptap_y1_um` | tap | 0.60 | um | licon.7, psd.10b, diff/tap.11 | p tap top (area 0.0714) |
-| `ntap_y0_um` | tap | 1.78 | um | licon.7, nsd.10b, diff/tap.10 | n tap bottom |
-| `ntap_y1_um` | tap | 2.20 | um | diff/tap.10 | n tap top: nwell (to the row edge) encloses it by 0.18 |
-| `tap_imp_y_um` | tap | 1.225 | um | psd.5a, nsd.5a | psdm (below) / nsdm (above) edge in tap cells |
+| `tap_x0_um` | tap | 0.135 | um | diff/tap.3 | tap diffusion left edge (0.27 to a neighbour's diffusion) |
+| `tap_x1_um` | tap | 0.325 | um | diff/tap.3 | tap diffusion right edge |
+| `tap_strip_um` | tap | 0.19 | um | nsd.1, psd.1 | every cell's edge implant reaches this far past the row edge; tap cells keep the logic polarity in a strip +-0.19 about each edge |
+| `ptap_y0_um` | tap | 0.315 | um | psd.5a | p tap bottom: psdm.5a above the nsdm edge strip |
+| `ptap_y1_um` | tap | 0.725 | um | licon.7, psd.10b | p tap top (0.41 tall: licon.7 both sides of its licon) |
+| `tap_psdm_y1_um` | tap | 0.85 | um | psd.2, nsd.2 | top of the tap's psdm: 0.38 below imp_y, so it never meets a logic cell's psdm corner to corner |
+| `ntap_y0_um` | tap | 1.655 | um | licon.7, nsd.10b, diff/tap.10 | n tap bottom |
+| `ntap_y1_um` | tap | 2.065 | um | nsd.5a | n tap top: nsd.5a below the psdm edge strip |
