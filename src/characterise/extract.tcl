@@ -24,6 +24,12 @@ vv::guard $cell {
     extract all
     ext2spice lvs
     ext2spice -o $cell.nopex.spice
+    # A cell with no device (tap, fill) has no wiring resistance to extract (extresist fails on it).
+    set f [open $cell.nopex.spice]; set devs [regexp -all -line {^X} [read $f]]; close $f
+    if {$devs == 0} {
+        file copy -force $cell.nopex.spice $cell.pex.spice
+        quit -noprompt
+    }
     extract do resistance
     extract all
     extresist tolerance 10
