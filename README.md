@@ -27,6 +27,12 @@ which is `make test`.
   including a W mismatch and a pin-name mismatch that must fail; `lvs-<cell>`: each logic cell
   against its schematic;
 - `products`: the library LEF, template table and tracks file are complete.
+- issue 3 (mk/synth.mk; tests/checks/synth.sh): `synth-bad-<case>` (each bad schematic in
+  tests/cases is refused with one line naming the cell and the cause, earlier outputs kept),
+  `synth-new-nand2`, `synth-new-a21oi` (cells the library does not have come out DRC- and
+  LVS-clean), `synth-repeat` (two builds give byte-identical GDS), `synth-damage-contact`,
+  `-swap`, `-cut` (a node's only contacts removed, ebufn's A and TE_B swapped, mux2's inner node
+  cut: LVS or DRC must fail). How the engine works: docs/engine.md. Areas: reports/area.md.
 - issue 6 (mk/library.mk; tests/checks/{liberty,func,lef,sta}.sh): `liberty-models-*` (the
   reduced model decks equal the kit's full sections), `liberty-equal-<corner>` (regenerated
   Liberty identical to the committed `lib/` file), `liberty-complete`, `liberty-functions`
