@@ -192,23 +192,30 @@ proc vetrama::synthesise {spice cellname outdir} {
     set t [stage netlist $t]
     set fingers [vetrama::fold::fold $cell]
     set t [stage fold $t]
-    set syms [candidates $cell $fingers 12]
+    set syms [candidates $cell $fingers 24]
     set t [stage order+place $t]
-    # Route the candidates in order, two net orders each, until four have routed; keep the narrowest.
-    set best ""; set err ""; set wins 0
-    foreach sym $syms {
-        set k 0
-        foreach order [net_orders $sym 2] {
-            if {[catch {vetrama::route::route $sym $order $k} g]} { set err $g; incr k; continue }
-            incr k
-            set shapes [vetrama::route::shapes $sym $g]
-            lassign [vetrama::place::compact $shapes [llength [dict get $sym cols]]] xs width
-            set blocked [expr {[dict exists $g blocked_pins] ? [dict get $g blocked_pins] : {}}]
-            set cost [expr {$width * 100 + 50 * [llength $blocked] + [llength [dict get $g vias]] + [llength [dict get $g wires]] * 0.1}]
-            if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost $shapes $xs $width $blocked] }
-            incr wins
+    # Route the candidates in order until four have routed; keep the narrowest. If none routes,
+    # search wider (more placements, more net orders), and last without keeping pins' met1 free.
+    set best ""; set err ""
+    foreach {ncand norders access} {12 2 1 24 4 1 24 4 0} {
+        set vetrama::route::ACCESS $access
+        set wins 0
+        foreach sym [lrange $syms 0 [expr {$ncand - 1}]] {
+            set k 0
+            foreach order [net_orders $sym $norders] {
+                if {[catch {vetrama::route::route $sym $order $k} g]} { set err $g; incr k; continue }
+                incr k
+                set shapes [vetrama::route::shapes $sym $g]
+                lassign [vetrama::place::compact $shapes [llength [dict get $sym cols]]] xs width
+                set blocked [expr {[dict exists $g blocked_pins] ? [dict get $g blocked_pins] : {}}]
+                if {!$access} { set blocked [dict get $sym pins] }
+                set cost [expr {$width * 100 + 50 * [llength $blocked] + [llength [dict get $g vias]] + [llength [dict get $g wires]] * 0.1}]
+                if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost $shapes $xs $width $blocked] }
+                incr wins
+            }
+            if {$wins >= 4} { break }
         }
-        if {$wins >= 4} { break }
+        if {$best ne ""} { break }
     }
     if {$best eq ""} { vetrama::netlist::fail $cellname "routing failed: $err" }
     lassign $best cost shapes xs width blocked

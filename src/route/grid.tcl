@@ -7,6 +7,8 @@ namespace eval vetrama::route {
     # Move costs; a node beside another net's node costs ADJ more, because the
     # compactor must then spread the two columns apart.
     variable COST {li_h 1 li_hd 4 li_v 1 m1_h 3 m1_v 2 via 4 adj 6}
+    # 1: keep an li1 node with free met1 above it for every pin (the block router's access).
+    variable ACCESS 1
 }
 
 # key C R L: returns the node key of column C, row R, layer L.

@@ -181,6 +181,8 @@ proc vetrama::route::place_pads {g sym jitter} {
 # can drop a via there; the shape stage puts a phantom via pad there that the compactor keeps
 # other met1 away from.
 proc vetrama::route::reserve_access {g sym} {
+    variable ACCESS
+    if {[info exists ACCESS] && !$ACCESS} { return $g }
     set occ [dict get $g occ]
     foreach pin [dict get $sym pins] {
         set best ""; set bc 1e9
