@@ -7,3 +7,6 @@ export TNS_END_PERCENT = 100
 export SKIP_LAST_GASP = 1
 export SKIP_GATE_CLONING = 1
 export OR_SEED = 1
+# Bound the detailed router: a block it cannot clean in 20 iterations fails block-route
+# instead of running its default 64 (18 min on a 44-instance probe with hard-to-reach pins).
+export DETAILED_ROUTE_END_ITERATION = 20
