@@ -27,7 +27,7 @@ proc vetrama::route::step_cost {g node kind net} {
         set cost [expr {$cost + $others * [dict get $g pres]}]
     }
     if {[dict exists $g hist $node]} { set cost [expr {$cost + [dict get $g hist $node]}] }
-    if {[dict exists $g accessnode $node] && [dict get $g accessnode $node] ne $net} { set cost [expr {$cost + 3}] }
+    if {[dict exists $g accessnode $node] && [dict get $g accessnode $node] ne $net} { set cost [expr {$cost + 12}] }
     return $cost
 }
 
@@ -190,7 +190,8 @@ proc vetrama::route::reserve_access {g sym} {
             lassign [split $k ,] c r l
             if {$net ne $pin || $l ne "li"} { continue }
             # Prefer a node whose met1 neighbourhood nothing else holds yet.
-            set cost [expr {$r eq "B" ? 0 : 1}]
+            # Rows N and P sit on met1 tracks of the block; a via on the band needs a jog to one.
+            set cost [expr {$r eq "B" ? 1 : 0}]
             foreach d {-1 0 1} {
                 set m [key [expr {$c + $d}] $r m1]
                 if {[dict exists $occ $m]} { incr cost 10 }
@@ -200,8 +201,15 @@ proc vetrama::route::reserve_access {g sym} {
         if {$best eq ""} { continue }
         lassign $best c r
         dict set g access $pin [list $c $r]
-        dict set g accessnode [key $c $r m1] $pin
+        # Held for the pin: the met1 node and the row a via pad there overhangs.
+        foreach rr [list $r [via_shadow $r]] {
+            if {$rr eq ""} { continue }
+            set m [key $c $rr m1]
+            dict set g accessnode $m $pin
+            if {![dict exists $occ $m]} { dict set occ $m $pin }
+        }
     }
+    dict set g occ $occ
     return $g
 }
 
@@ -277,13 +285,12 @@ proc vetrama::route::check_access {g sym} {
     set use [dict get $g use]; set occ [dict get $g occ]
     dict for {pin at} [dict get $g access] {
         lassign $at c r
-        set m [key $c $r m1]
-        if {![taken_by_other $use $occ $m $pin]} { continue }
+        if {[access_free $use $occ $c $r $pin]} { continue }
         set found ""
         foreach {k net} [concat $occ $use] {
             lassign [split $k ,] kc kr kl
             if {$kl ne "li" || $kr eq "Q" || $kr eq "R" || [lindex $net 0] ne $pin} { continue }
-            if {![taken_by_other $use $occ [key $kc $kr m1] $pin]} { set found [list $kc $kr]; break }
+            if {[access_free $use $occ $kc $kr $pin]} { set found [list $kc $kr]; break }
         }
         if {$found eq ""} {
             # Reported by the views stage; the block flow's pin check measures what it costs.
@@ -294,6 +301,15 @@ proc vetrama::route::check_access {g sym} {
         dict set g access $pin $found
     }
     return $g
+}
+
+# access_free USE OCC C R PIN: returns 1 if no other net holds the met1 at column C, row R or the
+# row a via pad there overhangs.
+proc vetrama::route::access_free {use occ c r pin} {
+    if {[taken_by_other $use $occ [key $c $r m1] $pin]} { return 0 }
+    set sh [via_shadow $r]
+    if {$sh ne "" && [taken_by_other $use $occ [key $c $sh m1] $pin]} { return 0 }
+    return 1
 }
 
 # taken_by_other USE OCC NODE NET: returns 1 if a net other than NET holds NODE.

@@ -247,7 +247,11 @@ proc vetrama::route::wire_shapes {g} {
             lassign $at c r
             set y [row_y $r]
             set ex [expr {$ch + $e1}]; set ey [expr {$ch + $e}]
-            lappend out [list m1 none $pin $c -$ex $c $ex [expr {$y - $ey}] [expr {$y + $ey}]]
+            # Up to the nearest horizontal track above, where the router's met1 can leave.
+            set tp [t track_pitch_um]; set to [t track_off_um]
+            set ytr [expr {$to + ceil(($y - $to) / $tp - 1e-6) * $tp}]
+            set ytop [expr {max($y + $ey, $ytr + [t m1_w_um] / 2.0)}]
+            lappend out [list m1 none $pin $c -$ex $c $ex [expr {$y - $ey}] $ytop]
         }
     }
     foreach v [lsort -unique [dict get $g vias]] {

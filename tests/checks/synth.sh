@@ -31,10 +31,10 @@ expect() {
 clean() {
     local cell=$1 sch=$2 d=$3 m k l
     VV_CELL=$cell VV_GDS=$root/$d/gds/$cell.gds VV_TAP=$root/build/gds/vetrama__tap_1.gds \
-        VV_OUT=$root/$d/wrap__$cell.gds "$v/run_magic.sh" $d/wrap.log "$v/wrap_taps.tcl" || return 1
+        VV_OUT=$root/$d/wrap__$cell.gds "$v/run_magic.sh" $d/wrap-$cell.log "$v/wrap_taps.tcl" || return 1
     m=$("$v/magic_drc.sh" wrap__$cell $d/wrap__$cell.gds $d/$cell.magic.txt) || { echo "magic: $m"; return 1; }
     k=$("$v/klayout_drc.sh" wrap__$cell $d/wrap__$cell.gds $root/$d/$cell.lyrdb) || { echo "klayout: $k"; return 1; }
-    l=$("$v/lvs.sh" $cell $d/mag/$cell.mag $sch $d/lvs 2>&1)
+    l=$("$v/lvs.sh" $cell $d/mag/$cell.mag $sch $d/lvs-$cell 2>&1)
     echo "drc magic $m klayout $k, lvs $l"
     [ "$m" = 0 ] && [ "$k" = 0 ] && [ "$l" = match ]
 }
