@@ -1,5 +1,7 @@
 # Issue 7: the vetrama ORFS platform (flow/platform) and vblock, a routed block that uses
 # every cell, beside the same block on sky130hd; checks in tests/checks/block.sh.
+# This fragment is read before the top Makefile's `all`: keep `all` the default goal.
+.DEFAULT_GOAL := all
 FLOW_HOME ?= /opt/orfs/flow
 VB := build/block
 VB_PLAT := build/platform
