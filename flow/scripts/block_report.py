@@ -28,7 +28,8 @@ def main():
     placeholder = "placeholder" in os.path.basename(lib)
     rows = [("core area (um2)", "core_um2", "%.1f"), ("logic cell area (um2)", "cell_um2", "%.1f"),
             ("tap cell area (um2)", "tap_um2", "%.1f"), ("routed wirelength (um)", "wirelength_um", "%.0f"),
-            ("worst path delay (ns)", "delay_ns", "%.3f")]
+            ("worst path delay (ns)", "delay_ns", "%.3f"),
+            ("violations left by the detailed router", "route_violations", "%.0f")]
     r = v["core_um2"] / h["core_um2"]
     L = ["# vblock: vetrama beside sky130hd",
          "",
@@ -41,8 +42,8 @@ def main():
          "| | vetrama | sky130hd | ratio |",
          "|---|---:|---:|---:|"]
     for name, k, f in rows:
-        ratio = v[k] / h[k] if h.get(k) else float("nan")
-        L.append(f"| {name} | {f % v[k]} | {f % h[k]} | {ratio:.3f} |")
+        ratio = f"{v[k] / h[k]:.3f}" if h.get(k) else ""
+        L.append(f"| {name} | {f % v.get(k, float('nan'))} | {f % h.get(k, float('nan'))} | {ratio} |")
     L += ["",
           f"Core area ratio {r:.3f}: target <= 0.85 {'met' if r <= 0.85 else 'NOT met'}.",
           ""]
@@ -59,7 +60,8 @@ def main():
     vc, hc = counts(v, "vetrama__"), counts(h, "sky130_fd_sc_hd__")
     for c in sorted(vc):
         hn = {"tap_1": "tapvpwrvgnd_1"}.get(c, c.replace("mux2t_", "mux2_"))
-        L.append(f"| vetrama__{c} | {vc[c]} | sky130_fd_sc_hd__{hn} | {hc.get(hn, 0)} |")
+        note = " (with mux2t)" if c.startswith("mux2_") else " (counted with mux2)" if c.startswith("mux2t_") else ""
+        L.append(f"| vetrama__{c} | {vc[c]} | sky130_fd_sc_hd__{hn}{note} | {hc.get(hn, 0)} |")
     extra = sorted(set(hc) - {c.replace("mux2t_", "mux2_") for c in vc} - {"tapvpwrvgnd_1"})
     for c in extra:
         L.append(f"| | | sky130_fd_sc_hd__{c} | {hc[c]} |")

@@ -24,5 +24,7 @@ VB_ODB=$res/6_final.odb VB_SDC=$res/6_final.sdc VB_SPEF=$res/6_final.spef VB_LIB
     openroad -no_init -exit "$here/block_metrics.tcl" >"$work/metrics.log" 2>&1
 [ -s "$work/metrics.txt" ] && [ -s "$work/vblock_pwr.v" ] || { fail "metrics: see $work/metrics.log"; exit 1; }
 wl=$(grep -o 'Total wire length = [0-9.]*' "$work/logs/$name/vblock/base/5_2_route.log" | tail -1 | awk '{print $5}')
+drv=$(grep -o 'Number of violations = [0-9]*' "$work/logs/$name/vblock/base/5_2_route.log" | tail -1 | awk '{print $5}')
 echo "wirelength_um ${wl:-nan}" >>"$work/metrics.txt"
+echo "route_violations ${drv:-nan}" >>"$work/metrics.txt"
 echo "ok $(( $(date +%s) - t0 ))s" >"$work/status"

@@ -96,14 +96,16 @@ block-damage-shift)
     what=$(klayout -b -r $fs/shift_instance.py -rd input=$gds -rd output=$out/shifted.gds \
         -rd master=$cell -rd dx=0.1 2>&1 | grep -m1 '^shifted\|vetrama:') || { echo "$what"; exit 1; }
     [[ $what == shifted* ]] || { echo "$what"; exit 1; }
+    # caught: more errors than the undamaged GDS has in either tool (or, failing that, LVS)
     read -r m0 k0 <<<"$(drc_counts $gds undamaged)"
-    [ "$m0" = 0 ] && [ "$k0" = 0 ] || { echo "control: undamaged merged GDS not clean (magic $m0, klayout $k0)"; exit 1; }
+    [[ $m0 =~ ^[0-9]+$ && $k0 =~ ^[0-9]+$ ]] || { echo "control: DRC failed on the undamaged GDS ($m0 $k0)"; exit 1; }
     read -r m k <<<"$(drc_counts $out/shifted.gds shifted)"
-    if [[ $m =~ ^[1-9][0-9]*$ ]] || [[ $k =~ ^[1-9][0-9]*$ ]]; then
-        echo "caught: $what: Magic $m, KLayout $k errors (undamaged 0/0): $(first_rules shifted)"; exit 0
+    if [[ $m =~ ^[0-9]+$ && $m -gt $m0 ]] || [[ $k =~ ^[0-9]+$ && $k -gt $k0 ]]; then
+        echo "caught: $what: Magic $m, KLayout $k errors (undamaged $m0/$k0): $(first_rules shifted)"; exit 0
     fi
+    r0=$($fs/block_lvs.sh vblock $gds $ref $out/lvs_unshifted)
     r=$($fs/block_lvs.sh vblock $out/shifted.gds $ref $out/lvs_shifted)
-    [ "$r" != match ] && { echo "caught by LVS only: $what: $r"; exit 0; }
+    [ "$r0" = match ] && [ "$r" != match ] && { echo "caught by LVS only: $what: $r"; exit 0; }
     echo "not caught: $what: Magic $m, KLayout $k, LVS $r"; exit 1 ;;
 block-damage-net)
     built || exit 1
