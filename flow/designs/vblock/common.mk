@@ -7,6 +7,7 @@ export TNS_END_PERCENT = 100
 export SKIP_LAST_GASP = 1
 export SKIP_GATE_CLONING = 1
 export OR_SEED = 1
-# Bound the detailed router: a block it cannot clean in 20 iterations fails block-route
-# instead of running its default 64 (18 min on a 44-instance probe with hard-to-reach pins).
-export DETAILED_ROUTE_END_ITERATION = 20
+# Bound the detailed router: a block it cannot clean in 10 iterations fails block-route
+# instead of running its default 64 (18 min on a 44-instance probe whose pins were hard to
+# reach; vblock then stayed at 52-70 violations from iteration 3 to 20, 8 min).
+export DETAILED_ROUTE_END_ITERATION = 10
