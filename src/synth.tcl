@@ -197,7 +197,7 @@ proc vetrama::synthesise {spice cellname outdir} {
     # Route the candidates in order until four have routed; keep the narrowest. If none routes,
     # search wider (more placements, more net orders), and last without keeping pins' met1 free.
     set best ""; set err ""
-    foreach {ncand norders access} {12 2 1 24 4 1 24 4 0} {
+    foreach {ncand norders access} {12 4 2 12 4 1 24 6 2 24 6 1 24 4 0} {
         set vetrama::route::ACCESS $access
         set wins 0
         foreach sym [lrange $syms 0 [expr {$ncand - 1}]] {
@@ -213,7 +213,7 @@ proc vetrama::synthesise {spice cellname outdir} {
                 if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost $shapes $xs $width $blocked] }
                 incr wins
             }
-            if {$wins >= 4} { break }
+            if {$wins >= 6} { break }
         }
         if {$best ne ""} { break }
     }

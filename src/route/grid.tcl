@@ -7,8 +7,11 @@ namespace eval vetrama::route {
     # Move costs; a node beside another net's node costs ADJ more, because the
     # compactor must then spread the two columns apart.
     variable COST {li_h 1 li_hd 4 li_v 1 m1_h 3 m1_v 2 via 4 adj 6}
-    # 1: keep an li1 node with free met1 above it for every pin (the block router's access).
+    # Pin access for the block router (an li1 node of every signal pin with free met1 above it):
+    # 2 reserve one before routing, 1 require one after routing, 0 only report pins without one.
     variable ACCESS 1
+    # Which estimate of a gate-contact pad's cost place_pads uses (0 or 1, by attempt).
+    variable PADSTYLE 0
 }
 
 # key C R L: returns the node key of column C, row R, layer L.

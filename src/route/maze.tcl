@@ -74,26 +74,44 @@ proc vetrama::route::pad_candidates {g island idx net} {
     return $out
 }
 
-# pad_cost G C: returns how much a gate-contact pad at column C is likely to block other nets' band routes.
+# slot_nets G C: returns the non-rail nets contacted in slot column C.
+proc vetrama::route::slot_nets {g c} {
+    set nets {}
+    foreach r {n p} {
+        set it [dict get [lindex [dict get $g cols] $c] $r]
+        if {[lindex $it 0] eq "C" && [lindex $it 1] ni {VPWR VGND}} { lappend nets [lindex $it 1] }
+    }
+    return $nets
+}
+
+# pad_cost G C: returns what a gate-contact pad at column C is likely to cost: on a gate column,
+# the band wires of the contacts beside it it may push away; on a slot, a through-strap it
+# blocks, wires it displaces, and 0.15 um of width if a gate stands on its far side (the pad's
+# poly then needs 0.42 to that gate instead of a contact's 0.21).
 proc vetrama::route::pad_cost {g c} {
     set cols [dict get $g cols]
-    set col [lindex $cols $c]
-    if {[dict get $col kind] eq "gate"} {
-        # A pad on a gate column is in the way of band wires of the slots beside it.
+    set n [llength $cols]
+    variable PADSTYLE
+    if {$PADSTYLE == 1} { return [pad_cost_slots $g $c] }
+    if {[dict get [lindex $cols $c] kind] eq "gate"} {
         set k 0
         foreach d {-1 1} {
             set s [expr {$c + $d}]
-            if {$s >= 0 && $s < [llength $cols]} { incr k [expr {[pad_cost $g $s] - 1}] }
+            if {$s < 0 || $s >= $n} { continue }
+            set nets [slot_nets $g $s]
+            # A slot whose N and P contacts are one net wants a through-strap across the band.
+            incr k [expr {[llength $nets] == 2 && [lindex $nets 0] eq [lindex $nets 1] ? 6 : [llength $nets]}]
         }
-        return [expr {$k / 2}]
+        return $k
     }
-    set nets {}
-    foreach r {n p} {
-        set it [dict get $col $r]
-        if {[lindex $it 0] eq "C" && [lindex $it 1] ni {VPWR VGND}} { lappend nets [lindex $it 1] }
-    }
+    set nets [slot_nets $g $c]
     if {[llength $nets] == 2 && [lindex $nets 0] eq [lindex $nets 1]} { return 8 }
-    return [expr {1 + 4 * [llength $nets]}]
+    set cost [expr {1 + 3 * [llength $nets]}]
+    # Gates on both sides: the pad leans one way and pushes the other gate away.
+    set gl [expr {$c > 0 && [dict get [lindex $cols [expr {$c - 1}]] kind] eq "gate"}]
+    set gr [expr {$c < $n - 1 && [dict get [lindex $cols [expr {$c + 1}]] kind] eq "gate"}]
+    if {$gl && $gr} { incr cost 3 }
+    return $cost
 }
 
 # commit_path G PATH NET: returns G with PATH's nodes marked used by NET and its wires and vias recorded.
@@ -140,6 +158,23 @@ proc vetrama::route::rip_up {g net} {
     return $g
 }
 
+# pad_cost_slots G C: returns the other estimate of a pad's cost at column C, which favours slots
+# (used on alternate routing attempts: neither estimate is right for every cell).
+proc vetrama::route::pad_cost_slots {g c} {
+    set cols [dict get $g cols]
+    if {[dict get [lindex $cols $c] kind] eq "gate"} {
+        set k 0
+        foreach d {-1 1} {
+            set s [expr {$c + $d}]
+            if {$s >= 0 && $s < [llength $cols]} { incr k [expr {[pad_cost_slots $g $s] - 1}] }
+        }
+        return [expr {$k / 2}]
+    }
+    set nets [slot_nets $g $c]
+    if {[llength $nets] == 2 && [lindex $nets 0] eq [lindex $nets 1]} { return 8 }
+    return [expr {1 + 4 * [llength $nets]}]
+}
+
 # set_pad G IDX ISLAND COL: returns G with island IDX's pad at column COL and its poly bar reaching it.
 proc vetrama::route::set_pad {g idx island col} {
     lassign $island net cs
@@ -182,7 +217,7 @@ proc vetrama::route::place_pads {g sym jitter} {
 # other met1 away from.
 proc vetrama::route::reserve_access {g sym} {
     variable ACCESS
-    if {[info exists ACCESS] && !$ACCESS} { return $g }
+    if {$ACCESS < 2} { return $g }
     set occ [dict get $g occ]
     foreach pin [dict get $sym pins] {
         set best ""; set bc 1e9
@@ -191,22 +226,39 @@ proc vetrama::route::reserve_access {g sym} {
             if {$net ne $pin || $l ne "li"} { continue }
             # Prefer a node whose met1 neighbourhood nothing else holds yet.
             # Rows N and P sit on met1 tracks of the block; a via on the band needs a jog to one.
-            set cost [expr {$r eq "B" ? 1 : 0}]
-            foreach d {-1 0 1} {
-                set m [key [expr {$c + $d}] $r m1]
-                if {[dict exists $occ $m]} { incr cost 10 }
+            set cands [list [list $c $r 0]]
+            # From a pad on the band, an li1 stub down or up to a track row of the same column.
+            if {$r eq "B"} { foreach rr {N P} { lappend cands [list $c $rr 1] } }
+            foreach cd $cands {
+                lassign $cd cc rr stub
+                if {$stub && [dict exists $occ [key $cc $rr li]]} { continue }
+                set cost [expr {$rr eq "B" ? 20 : $stub}]
+                foreach d {-1 0 1} {
+                    set m [key [expr {$cc + $d}] $rr m1]
+                    if {[dict exists $occ $m]} { incr cost 10 }
+                }
+                if {$cost < $bc} { set bc $cost; set best [list $cc $rr $stub] }
             }
-            if {$cost < $bc} { set bc $cost; set best [list $c $r] }
         }
         if {$best eq ""} { continue }
-        lassign $best c r
+        lassign $best c r stub
+        if {$stub} {
+            # The stub's li1 node becomes a terminal of the pin.
+            dict set occ [key $c $r li] $pin
+            dict set g stubs $pin [list [key $c $r li]]
+        }
         dict set g access $pin [list $c $r]
-        # Held for the pin: the met1 node and the row a via pad there overhangs.
+        # Held for the pin: the met1 node and the row a via pad there overhangs; the track either
+        # side (where the block router's met1 leaves) costs other nets more.
         foreach rr [list $r [via_shadow $r]] {
             if {$rr eq ""} { continue }
             set m [key $c $rr m1]
             dict set g accessnode $m $pin
             if {![dict exists $occ $m]} { dict set occ $m $pin }
+        }
+        foreach d {-1 1} {
+            set m [key [expr {$c + $d}] $r m1]
+            if {![dict exists $occ $m]} { dict set g accessnode $m $pin }
         }
     }
     dict set g occ $occ
@@ -228,6 +280,7 @@ proc vetrama::route::route_net {g sym net} {
         if {[lindex $isl 0] eq $net} { lappend terms [key [dict get $g pads $idx] B li] }
         incr idx
     }
+    if {[dict exists $g stubs $net]} { lappend terms {*}[dict get $g stubs $net] }
     set g [rip_up $g $net]
     if {[llength $terms] < 2} { return $g }
     set tree [list [lindex $terms 0]]
@@ -261,7 +314,8 @@ proc vetrama::route::signal_nets {sym rails} {
 # route SYM ORDER JITTER: returns the routed grid of SYM (nets routed in ORDER, then rerouted until no node
 # is shared), or raises an error naming a net that cannot be routed.
 proc vetrama::route::route {sym order jitter} {
-    set g [reserve_access [place_pads [new_grid $sym] $sym $jitter] $sym]
+    variable PADSTYLE [expr {$jitter % 2}]
+    set g [reserve_access [place_pads [new_grid $sym] $sym [expr {$jitter / 2}]] $sym]
     foreach net $order { dict set g routes $net {} }
     for {set it 0} {$it < 16} {incr it} {
         foreach net $order { set g [route_net $g $sym $net] }
@@ -278,24 +332,30 @@ proc vetrama::route::route {sym order jitter} {
     error "net [lindex [dict get $u [lindex $shared 0]] 0] cannot be routed (no free path; it collides with [lindex [dict get $u [lindex $shared 0]] 1])"
 }
 
-# check_access G SYM: returns G with every pin's access node moved, if another net took it, to a
-# li1 node of the pin whose met1 is free; raises an error naming a pin that has none.
+# check_access G SYM: returns G with an access node for every signal pin: its reserved one if no
+# other net took it, else any li1 node of the pin whose met1 (and the row a via pad there overhangs)
+# is free. With ACCESS 0 a pin without one is only recorded (blocked_pins); otherwise it is an error.
 proc vetrama::route::check_access {g sym} {
-    if {![dict exists $g access]} { return $g }
+    variable ACCESS
     set use [dict get $g use]; set occ [dict get $g occ]
-    dict for {pin at} [dict get $g access] {
-        lassign $at c r
-        if {[access_free $use $occ $c $r $pin]} { continue }
+    foreach pin [dict get $sym pins] {
+        if {[dict exists $g access $pin]} {
+            lassign [dict get $g access $pin] c r
+            if {[access_free $use $occ $c $r $pin]} { continue }
+        }
         set found ""
         foreach {k net} [concat $occ $use] {
             lassign [split $k ,] kc kr kl
-            if {$kl ne "li" || $kr eq "Q" || $kr eq "R" || [lindex $net 0] ne $pin} { continue }
-            if {[access_free $use $occ $kc $kr $pin]} { set found [list $kc $kr]; break }
+            if {$kl ne "li" || [lindex $net 0] ne $pin} { continue }
+            if {[access_free $use $occ $kc $kr $pin]} {
+                # Rows N and P sit on the block's met1 tracks; prefer them.
+                if {$found eq "" || ($kr ne "B" && [lindex $found 1] eq "B")} { set found [list $kc $kr] }
+            }
         }
         if {$found eq ""} {
-            # Reported by the views stage; the block flow's pin check measures what it costs.
+            if {$ACCESS} { error "pin $pin has no li1 node with free met1 above it" }
             dict lappend g blocked_pins $pin
-            dict unset g access $pin
+            if {[dict exists $g access $pin]} { dict unset g access $pin }
             continue
         }
         dict set g access $pin $found

@@ -1,0 +1,182 @@
+"""SPICE benches (circuits only; the analyses are in control.py) for one cell:
+ - vtc deck (one per corner): every data path of the pex and the nopex netlist on one swept
+   input Vsw, plus two reference devices whose currents name the corner;
+ - tran deck (tt): every path x {pex, nopex} x {10 ps, 100 ps edge} x {one copy, four copies}
+   of the same cell as load, the enable/disable benches of tri-state cells, 5-stage rings.
+Every bench instance connects VPWR/VPB to vdd and VGND/VNB to 0."""
+import os
+
+from cells import VDD_V
+from netlist import CharError
+
+KINDS = ("pex", "nopex")
+SLEWS_PS = (10, 100)
+LOADS = (1, 4)                  # copies of the same cell on the output: the lab's one, and FO4
+T_RISE_PS, T_FALL_PS = 100, 1000  # input edges (start of the edge)
+TRAN_STOP_PS = 1900
+RING_STOP_PS = 10000
+R_PULL_OHM = 100e3              # tri-state benches: the pull to the opposite rail
+RING_STAGES = 5
+SWEEP_STEP_V = 0.005
+KIT_LIB = "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
+POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+
+
+def lib_line(corner):
+    """Returns the .lib line of a kit corner (tt_mm: mismatch on), read from $PDK_ROOT."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return f".lib {KIT_LIB.format(pdk=pdk)} {corner}"
+
+
+def instance(name, cell, kind, ports, conn):
+    """Returns an X line of CELL__KIND in port order; conn maps signal pins to nodes."""
+    nodes = []
+    for p in ports:
+        if p in POWER:
+            nodes.append(POWER[p])
+        elif p in conn:
+            nodes.append(conn[p])
+        else:
+            raise CharError(f"{cell}: {kind} netlist port {p} is not a pin the benches know")
+    missing = [p for p in list(conn) + list(POWER) if p not in ports]
+    if missing:
+        raise CharError(f"{cell}: {kind} netlist lacks pin(s) {' '.join(missing)}")
+    return f"X{name} {' '.join(nodes)} {cell}__{kind}"
+
+
+def ties(path):
+    """Returns the conn entries of a path's tied inputs (1 -> vdd, 0 -> 0)."""
+    return {k: ("vdd" if v else "0") for k, v in path.ties.items()}
+
+
+def header(title, corner, includes):
+    """Returns the first lines of a deck: title, kit library, temperature, netlists, supply."""
+    lines = [f"* vetrama characterisation: {title} at {corner}", lib_line(corner), ".temp 25"]
+    lines += [f".include {f}" for f in includes]
+    lines += [f"VDD vdd 0 {VDD_V}"]
+    return lines
+
+
+def vtc_body(cell, fn, ports, prefix):
+    """Returns (instance lines, output nodes {(path index or 'HI'/'LO', kind): node}) of a
+    cell's VTC benches on the swept node vin; node and instance names start with PREFIX."""
+    lines, outs = [], {}
+    for k in KINDS:
+        if not fn.paths:   # tie cell: its two outputs
+            hi, lo = f"{prefix}hi_{k}", f"{prefix}lo_{k}"
+            lines.append(instance(f"{prefix}tie_{k}", cell, k, ports[k], {"HI": hi, "LO": lo}))
+            outs[("HI", k)], outs[("LO", k)] = hi, lo
+        for i, p in enumerate(fn.paths):
+            node = f"{prefix}v_{i}_{k}"
+            conn = ties(p)
+            conn[p.pin], conn[fn.out] = "vin", node
+            lines.append(instance(f"{prefix}vtc_{i}_{k}", cell, k, ports[k], conn))
+            outs[(i, k)] = node
+    return lines, outs
+
+
+def vtc_deck(title, corner, includes, bodies):
+    """Returns a VTC deck: the swept source, the reference devices whose saturation currents
+    name the corner, and the instance lines of BODIES."""
+    lines = header(title, corner, includes)
+    from control import RAMP_US
+    lines += [f"Vsw vin 0 DC 0 PWL(0 0 {RAMP_US}u {VDD_V})",
+              "* reference devices: their saturation currents name the corner",
+              "Vpn pn 0 1.8", "Xpn pn vdd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+              "Vpp pp 0 0", "Xpp pp 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15"]
+    for b in bodies:
+        lines += b
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+def edge_source(name, node, slew_ps, start_low=True):
+    """Returns a PWL source: a pulse with edges of SLEW_PS at T_RISE_PS and T_FALL_PS."""
+    lo, hi = (0, VDD_V) if start_low else (VDD_V, 0)
+    t = [0, T_RISE_PS, T_RISE_PS + slew_ps, T_FALL_PS, T_FALL_PS + slew_ps]
+    v = [lo, lo, hi, hi, lo]
+    pts = " ".join(f"{a}p {b}" for a, b in zip(t, v))
+    return f"V{name} {node} 0 PWL({pts})"
+
+
+def tran_deck(cell, fn, ports, includes):
+    """Returns (deck text, measures) of the tt transient bench; measures is a list of
+    (name, kind of figure, ngspice meas body)."""
+    lines = header(f"{cell} transients", "tt", includes)
+    meas = []
+    half = VDD_V / 2
+    for s in SLEWS_PS:
+        lines.append(edge_source(f"s{s}", f"in{s}", s))
+    for i, p in enumerate(fn.paths):
+        for k in KINDS:
+            for s in SLEWS_PS:
+                for n in LOADS:
+                    tag = f"{i}_{k}_{s}_{n}"
+                    out = f"o_{tag}"
+                    conn = ties(p)
+                    conn[p.pin], conn[fn.out] = f"in{s}", out
+                    lines.append(instance(f"d_{tag}", cell, k, ports[k], conn))
+                    for j in range(n):
+                        lc = ties(p)
+                        lc[p.pin], lc[fn.out] = out, f"lo_{tag}_{j}"
+                        lines.append(instance(f"l_{tag}_{j}", cell, k, ports[k], lc))
+                    # input rises then falls; the output follows or inverts
+                    r_out = "FALL" if p.inverting else "RISE"
+                    f_out = "RISE" if p.inverting else "FALL"
+                    n_r = "tphl" if p.inverting else "tplh"
+                    n_f = "tplh" if p.inverting else "tphl"
+                    meas.append((f"{n_r}_{tag}", "tp", f"TRIG v(in{s}) VAL={half} RISE=1 "
+                                 f"TARG v({out}) VAL={half} {r_out}=1"))
+                    meas.append((f"{n_f}_{tag}", "tp", f"TRIG v(in{s}) VAL={half} FALL=1 "
+                                 f"TARG v({out}) VAL={half} {f_out}=1"))
+    if fn.enable:
+        lines += tristate_bench(cell, fn, ports, meas)
+    return "\n".join(lines + [".end"]) + "\n", meas
+
+
+def tristate_bench(cell, fn, ports, meas):
+    """Returns the lines of the enable/disable benches and appends their measures: Z pulled
+    by R_PULL_OHM to the rail opposite the level it is driven to, one copy of the cell as load;
+    enable at T_RISE_PS, disable at T_FALL_PS (10 ps edges). Enable: enable edge 50 % to Z 50 %;
+    disable: enable edge 50 % to Z 10 % of VDD off its driven rail."""
+    pin, active, a_high = fn.enable
+    path = fn.paths[0]
+    lines = [edge_source("en", "en", 10, start_low=(active == 1))]
+    e_on = "RISE" if active == 1 else "FALL"
+    e_off = "FALL" if active == 1 else "RISE"
+    half = VDD_V / 2
+    for k in KINDS:
+        for lvl in ("h", "l"):
+            z = f"z_{k}_{lvl}"
+            conn = ties(path)
+            conn[pin] = "en"
+            a = a_high if lvl == "h" else 1 - a_high
+            conn[path.pin], conn[fn.out] = ("vdd" if a else "0"), z
+            lines.append(instance(f"z_{k}_{lvl}", cell, k, ports[k], conn))
+            lc = ties(path)
+            lc[path.pin], lc[fn.out] = z, f"zl_{k}_{lvl}"
+            lines.append(instance(f"zl_{k}_{lvl}", cell, k, ports[k], lc))
+            lines.append(f"Rz_{k}_{lvl} {z} {'0' if lvl == 'h' else 'vdd'} {R_PULL_OHM:g}")
+            if lvl == "h":
+                meas.append((f"tpzh_{k}", "en", f"TRIG v(en) VAL={half} {e_on}=1 TARG v({z}) VAL={half} RISE=1"))
+                meas.append((f"tphz_{k}", "en", f"TRIG v(en) VAL={half} {e_off}=1 TARG v({z}) VAL={0.9 * VDD_V:g} FALL=1"))
+            else:
+                meas.append((f"tpzl_{k}", "en", f"TRIG v(en) VAL={half} {e_on}=1 TARG v({z}) VAL={half} FALL=1"))
+                meas.append((f"tplz_{k}", "en", f"TRIG v(en) VAL={half} {e_off}=1 TARG v({z}) VAL={0.1 * VDD_V:g} RISE=1"))
+    return lines
+
+
+def ring_deck(cell, fn, ports, includes):
+    """Returns (deck text, measures) of a RING_STAGES ring of the cell's ring path per
+    extraction, started by an initial condition; the period is (2nd to 5th rising crossing) / 3."""
+    p = fn.paths[fn.ring]
+    lines = header(f"{cell} ring oscillators", "tt", includes)
+    meas = []
+    for k in KINDS:
+        for j in range(RING_STAGES):
+            conn = ties(p)
+            conn[p.pin], conn[fn.out] = f"r_{k}_{j}", f"r_{k}_{(j + 1) % RING_STAGES}"
+            lines.append(instance(f"r_{k}_{j}", cell, k, ports[k], conn))
+        lines.append(f".ic v(r_{k}_0)=0 v(r_{k}_1)={VDD_V}")
+        meas.append((f"ring3_{k}", "ring", f"TRIG v(r_{k}_0) VAL={VDD_V / 2} RISE=2 "
+                     f"TARG v(r_{k}_0) VAL={VDD_V / 2} RISE=5"))
+    return "\n".join(lines + [".end"]) + "\n", meas

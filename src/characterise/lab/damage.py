@@ -1,0 +1,103 @@
+"""Damaged copies (under build/test/char/damage) that the characterisation checks must catch.
+Each function returns (caught, one-line detail)."""
+import os
+import re
+
+import run
+import verify
+from netlist import CharError, netlist_path
+
+CELL = "vetrama__inv_1"
+
+
+def work():
+    """Returns (and creates) the damage folder."""
+    d = os.path.join(run.base_dir("reduced"), "damage")
+    os.makedirs(d, exist_ok=True)
+    return d
+
+
+def edited():
+    """A copy of a committed report with one VM changed by hand: the body hash must catch it."""
+    src = verify.report_path(CELL)
+    why = verify.fresh(CELL)
+    if why:
+        return False, f"control: the undamaged report fails already: {why}"
+    dst = os.path.join(work(), f"{CELL}.md")
+    text = open(src).read()
+    lines = text.split("\n")
+    for i, line in enumerate(lines):
+        if line.startswith("| A->Y") and "| vetrama | pex |" in line:
+            cells = line.split("|")
+            cells[4] = f" {int(cells[4]) + 7} "     # VM + 7 mV
+            lines[i] = "|".join(cells)
+            break
+    else:
+        return False, "no VTC row of A->Y to edit in the report"
+    with open(dst, "w") as f:
+        f.write("\n".join(lines))
+    why = verify.fresh(CELL, path=dst)
+    if why and "edited" in why:
+        return True, f"caught: report with VM edited by +7 mV: {why}"
+    return False, f"not caught: report with VM edited by +7 mV: {why}"
+
+
+def stale():
+    """A copy of the pex netlist with one capacitance doubled: the inputs hash must differ."""
+    if verify.fresh(CELL):
+        return False, f"control: the undamaged report fails already: {verify.fresh(CELL)}"
+    dst = os.path.join(work(), f"{CELL}.pex.spice")
+    text = open(netlist_path(CELL, "pex")).read()
+    m = re.search(r"^(C\S+ \S+ \S+ )([\d.]+)f", text, re.M)
+    if not m:
+        return False, "no capacitor in the pex netlist to change"
+    text = text[:m.start(2)] + f"{2 * float(m[2]):g}" + text[m.end(2):]
+    with open(dst, "w") as f:
+        f.write(text)
+    why = verify.fresh(CELL, netlists={"pex": dst, "nopex": netlist_path(CELL, "nopex")})
+    if why and "stale" in why:
+        return True, f"caught: pex netlist with {m[1].split()[0]} doubled: {why}"
+    return False, f"not caught: pex netlist with {m[1].split()[0]} doubled: {why}"
+
+
+def noswitch():
+    """Copies of the netlists with the output tied to VGND by 1 Ohm: the VTC and the transient
+    must each fail with a named 'never switches'."""
+    paths = {}
+    for k in ("pex", "nopex"):
+        text = open(netlist_path(CELL, k)).read()
+        text = re.sub(r"^\.ends", "Rdamage Y VGND 1\n.ends", text, count=1, flags=re.M)
+        paths[k] = os.path.join(work(), f"{CELL}.noswitch.{k}.spice")
+        with open(paths[k], "w") as f:
+            f.write(text)
+    r = run.CellRun(CELL, "reduced", netlists=paths, d=os.path.join(work(), "noswitch"))
+    run.ngspice(r.d, "mc.sp")
+    run.ngspice(r.d, "tran.sp")
+    msgs = []
+    try:
+        run.vtc_results(CELL, r.fn, run.read_dat(os.path.join(r.d, "vtc_tt.dat"))[0], r.outs)
+    except CharError as e:
+        msgs.append(str(e))
+    try:
+        m = run.read_measures(open(os.path.join(r.d, "tran.sp.log")).read())
+        run.tran_results(CELL, r.fn, m)
+    except CharError as e:
+        msgs.append(str(e))
+    if len(msgs) == 2 and all("never switches" in x for x in msgs):
+        return True, "caught: output tied to VGND: " + " / ".join(msgs)
+    return False, "not caught: output tied to VGND: " + (" / ".join(msgs) or "no error")
+
+
+def missing():
+    """A cell with no extracted netlist: preparing its benches must fail naming it."""
+    cell = "vetrama__inv_9"
+    try:
+        run.CellRun(cell, "reduced", d=os.path.join(work(), "missing"))
+    except CharError as e:
+        if cell in str(e) and "no extracted netlist" in str(e):
+            return True, f"caught: {e}"
+        return False, f"not named: {e}"
+    return False, f"not caught: {cell} prepared without a netlist"
+
+
+KINDS = {"edited": edited, "stale": stale, "noswitch": noswitch, "missing": missing}
