@@ -13,9 +13,9 @@ Row height 2.38 um (hd: 2.72). A cell no wider in sites than its hd counterpart 
 | vetrama__ebufn_1 | 13 | 14.232 | sky130_fd_sc_hd__ebufn_1 | 8 | 10.010 | 1.422 | wider by 5 |
 | vetrama__ebufn_2 | 13 | 14.232 | sky130_fd_sc_hd__ebufn_2 | 9 | 11.261 | 1.264 | wider by 4 |
 | vetrama__einvn_1 | 14 | 15.327 | sky130_fd_sc_hd__einvn_1 | 5 | 6.256 | 2.450 | wider by 9 |
-| vetrama__einvn_2 | 13 | 14.232 | sky130_fd_sc_hd__einvn_2 | 7 | 8.758 | 1.625 | wider by 6 |
-| vetrama__einvp_1 | 15 | 16.422 | sky130_fd_sc_hd__einvp_1 | 5 | 6.256 | 2.625 | wider by 10 |
-| vetrama__einvp_2 | 15 | 16.422 | sky130_fd_sc_hd__einvp_2 | 7 | 8.758 | 1.875 | wider by 8 |
+| vetrama__einvn_2 | 14 | 15.327 | sky130_fd_sc_hd__einvn_2 | 7 | 8.758 | 1.750 | wider by 7 |
+| vetrama__einvp_1 | 16 | 17.517 | sky130_fd_sc_hd__einvp_1 | 5 | 6.256 | 2.800 | wider by 11 |
+| vetrama__einvp_2 | 16 | 17.517 | sky130_fd_sc_hd__einvp_2 | 7 | 8.758 | 2.000 | wider by 9 |
 | vetrama__fill_1 | 1 | 1.095 | - | | | | |
 | vetrama__fill_2 | 2 | 2.190 | - | | | | |
 | vetrama__fill_4 | 4 | 4.379 | - | | | | |
@@ -23,14 +23,14 @@ Row height 2.38 um (hd: 2.72). A cell no wider in sites than its hd counterpart 
 | vetrama__inv_1 | 3 | 3.284 | sky130_fd_sc_hd__inv_1 | 3 | 3.754 | 0.875 | ok |
 | vetrama__inv_2 | 3 | 3.284 | sky130_fd_sc_hd__inv_2 | 3 | 3.754 | 0.875 | ok |
 | vetrama__inv_4 | 5 | 5.474 | sky130_fd_sc_hd__inv_4 | 5 | 6.256 | 0.875 | ok |
-| vetrama__mux2_1 | 13 | 14.232 | sky130_fd_sc_hd__mux2_1 | 9 | 11.261 | 1.264 | wider by 4 |
-| vetrama__mux2_2 | 12 | 13.138 | sky130_fd_sc_hd__mux2_2 | 9 | 11.261 | 1.167 | wider by 3 |
+| vetrama__mux2_1 | 12 | 13.138 | sky130_fd_sc_hd__mux2_1 | 9 | 11.261 | 1.167 | wider by 3 |
+| vetrama__mux2_2 | 13 | 14.232 | sky130_fd_sc_hd__mux2_2 | 9 | 11.261 | 1.264 | wider by 4 |
 | vetrama__mux2_4 | 14 | 15.327 | sky130_fd_sc_hd__mux2_4 | 12 | 15.014 | 1.021 | wider by 2 |
-| vetrama__mux2i_1 | 11 | 12.043 | sky130_fd_sc_hd__mux2i_1 | 8 | 10.010 | 1.203 | wider by 3 |
+| vetrama__mux2i_1 | 12 | 13.138 | sky130_fd_sc_hd__mux2i_1 | 8 | 10.010 | 1.312 | wider by 4 |
 | vetrama__mux2i_2 | 11 | 12.043 | sky130_fd_sc_hd__mux2i_2 | 11 | 13.763 | 0.875 | ok |
 | vetrama__mux2i_4 | 13 | 14.232 | sky130_fd_sc_hd__mux2i_4 | 18 | 22.522 | 0.632 | ok |
 | vetrama__mux2t_1 | 11 | 12.043 | sky130_fd_sc_hd__mux2_1 | 9 | 11.261 | 1.069 | wider by 2 |
-| vetrama__mux2t_2 | 12 | 13.138 | sky130_fd_sc_hd__mux2_2 | 9 | 11.261 | 1.167 | wider by 3 |
+| vetrama__mux2t_2 | 11 | 12.043 | sky130_fd_sc_hd__mux2_2 | 9 | 11.261 | 1.069 | wider by 2 |
 | vetrama__mux2t_4 | 13 | 14.232 | sky130_fd_sc_hd__mux2_4 | 12 | 15.014 | 0.948 | wider by 1 |
 | vetrama__tap_1 | 1 | 1.095 | - | | | | |
 

@@ -8,14 +8,14 @@ vetrama has (every other hd cell dont_use; vetrama's mux2t maps to hd mux2).
 
 | | vetrama | sky130hd | ratio |
 |---|---:|---:|---:|
-| core area (um2) | 1346.6 | 1141.1 | 1.180 |
-| logic cell area (um2) | 737.9 | 636.9 | 1.159 |
-| tap cell area (um2) | 18.6 | 17.5 | 1.063 |
-| routed wirelength (um) | 1200 | 1034 | 1.161 |
-| worst path delay (ns) | 1.728 | 2.239 | 0.772 |
-| violations left by the detailed router | 54 | 0 |  |
+| core area (um2) | 1453.9 | 1141.1 | 1.274 |
+| logic cell area (um2) | 742.3 | 636.9 | 1.166 |
+| tap cell area (um2) | 19.7 | 17.5 | 1.125 |
+| routed wirelength (um) | 1133 | 1034 | 1.096 |
+| worst path delay (ns) | 1.707 | 2.239 | 0.762 |
+| violations left by the detailed router | 2 | 0 |  |
 
-Core area ratio 1.180: target <= 0.85 NOT met.
+Core area ratio 1.274: target <= 0.85 NOT met.
 
 vetrama timing uses lib/vetrama__tt_025C_1v80.lib; hd the kit's tt Liberty.
 
@@ -39,10 +39,10 @@ Cells that did not build, replaced in this run by another drive (block-cells fai
 | vetrama__einvn_2 | 2 | sky130_fd_sc_hd__einvn_2 | 1 |
 | vetrama__einvp_1 | 1 | sky130_fd_sc_hd__einvp_1 | 1 |
 | vetrama__einvp_2 | 2 | sky130_fd_sc_hd__einvp_2 | 1 |
-| vetrama__fill_1 | 31 | sky130_fd_sc_hd__fill_1 | 33 |
+| vetrama__fill_1 | 32 | sky130_fd_sc_hd__fill_1 | 33 |
 | vetrama__fill_2 | 34 | sky130_fd_sc_hd__fill_2 | 28 |
-| vetrama__fill_4 | 24 | sky130_fd_sc_hd__fill_4 | 25 |
-| vetrama__fill_8 | 43 | sky130_fd_sc_hd__fill_8 | 25 |
+| vetrama__fill_4 | 27 | sky130_fd_sc_hd__fill_4 | 25 |
+| vetrama__fill_8 | 53 | sky130_fd_sc_hd__fill_8 | 25 |
 | vetrama__inv_1 | 2 | sky130_fd_sc_hd__inv_1 | 2 |
 | vetrama__inv_2 | 1 | sky130_fd_sc_hd__inv_2 | 1 |
 | vetrama__inv_4 | 1 | sky130_fd_sc_hd__inv_4 | 1 |
@@ -55,7 +55,7 @@ Cells that did not build, replaced in this run by another drive (block-cells fai
 | vetrama__mux2t_1 | 7 | sky130_fd_sc_hd__mux2_1 (counted with mux2) | 33 |
 | vetrama__mux2t_2 | 1 | sky130_fd_sc_hd__mux2_2 (counted with mux2) | 2 |
 | vetrama__mux2t_4 | 1 | sky130_fd_sc_hd__mux2_4 (counted with mux2) | 2 |
-| vetrama__tap_1 | 17 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 14 |
+| vetrama__tap_1 | 18 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 14 |
 | | | sky130_fd_sc_hd__ebufn_4 | 1 |
 | | | sky130_fd_sc_hd__einvn_4 | 1 |
 | | | sky130_fd_sc_hd__einvp_4 | 1 |
