@@ -2,7 +2,11 @@
 # `make test` runs every check and ends with "N passed, M failed".
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
-MAKEFLAGS += -j$(shell nproc) --no-print-directory
+# Parallel by default (-j from nproc); an explicit -jN on the command line wins.
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(shell nproc)
+endif
+MAKEFLAGS += --no-print-directory
 export PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
