@@ -11,11 +11,14 @@ vetrama has (every other hd cell dont_use; vetrama's mux2t maps to hd mux2).
 | core area (um2) | 1453.9 | 1141.1 | 1.274 |
 | logic cell area (um2) | 742.3 | 636.9 | 1.166 |
 | tap cell area (um2) | 19.7 | 17.5 | 1.125 |
+| utilisation of the core (%), after row/site rounding | 52.4 | 57.3 | 0.914 |
 | routed wirelength (um) | 1133 | 1034 | 1.096 |
 | worst path delay (ns) | 1.707 | 2.239 | 0.762 |
 | violations left by the detailed router | 2 | 0 |  |
 
-Core area ratio 1.274: target <= 0.85 NOT met.
+Core area ratio 1.274: target <= 0.85 NOT met. Both floorplans ask
+for 50 % utilisation; the core follows the cell area (cell widths against hd: reports/area.md)
+and the rounding of the die to whole rows and sites.
 
 vetrama timing uses lib/vetrama__tt_025C_1v80.lib; hd the kit's tt Liberty.
 
