@@ -240,7 +240,7 @@ CELLS = {}
 
 # Cells whose layout the engine cannot route yet: drawn into cells/pending/, not built (see
 # cells/pending/README.md).
-PENDING = {"vetrama__einvp_4", "vetrama__einvn_4", "vetrama__ebufn_4"}
+PENDING = {"vetrama__ebufn_4"}
 
 
 def add(name, inputs, outputs, func, cols, note):
