@@ -85,5 +85,5 @@ CHECKS += $(VB_CHECKS)
 $(VB_CHECKS:%=build/test/results/%.txt): | block-soft
 .PHONY: block-soft
 block-soft:
-	-@rm -f $(VB)/stale; $(MAKE) -s $(VB_PRODUCTS) $(VB)/vetrama/vblock_ref.spice
-	-@$(MAKE) -q $(VB_PRODUCTS) $(VB)/vetrama/vblock_ref.spice || { mkdir -p $(VB); echo "out of date: its rebuild failed (see the make output)" >$(VB)/stale; }
+	-@rm -f $(VB)/stale; $(MAKE) -s $(VB_PRODUCTS) $(VB)/vetrama/vblock_ref.spice \
+	  || { mkdir -p $(VB); echo "out of date: its rebuild failed (see the make output)" >$(VB)/stale; }
