@@ -8,15 +8,15 @@ vetrama has (every other hd cell dont_use; vetrama's mux2t maps to hd mux2).
 
 | | vetrama | sky130hd | ratio |
 |---|---:|---:|---:|
-| core area (um2) | 1453.9 | 1141.1 | 1.274 |
-| logic cell area (um2) | 742.3 | 636.9 | 1.166 |
+| core area (um2) | 1471.4 | 1141.1 | 1.289 |
+| logic cell area (um2) | 765.3 | 636.9 | 1.202 |
 | tap cell area (um2) | 19.7 | 17.5 | 1.125 |
-| utilisation of the core (%), after row/site rounding | 52.4 | 57.3 | 0.914 |
-| routed wirelength (um) | 1133 | 1034 | 1.096 |
-| worst path delay (ns) | 1.707 | 2.239 | 0.762 |
+| utilisation of the core (%), after row/site rounding | 53.3 | 57.3 | 0.930 |
+| routed wirelength (um) | 1162 | 1034 | 1.124 |
+| worst path delay (ns) | 1.717 | 2.239 | 0.767 |
 | violations left by the detailed router | 2 | 0 |  |
 
-Core area ratio 1.274: target <= 0.85 NOT met. Both floorplans ask
+Core area ratio 1.289: target <= 0.85 NOT met. Both floorplans ask
 for 50 % utilisation; the core follows the cell area (cell widths against hd: reports/area.md)
 and the rounding of the die to whole rows and sites.
 
@@ -25,8 +25,6 @@ vetrama timing uses lib/vetrama__tt_025C_1v80.lib; hd the kit's tt Liberty.
 Cells that did not build, replaced in this run by another drive (block-cells fails):
 
 - vetrama__ebufn_4 -> vetrama__ebufn_2
-- vetrama__einvn_4 -> vetrama__einvn_2
-- vetrama__einvp_4 -> vetrama__einvp_2
 
 ## Instances per cell
 
@@ -39,13 +37,15 @@ Cells that did not build, replaced in this run by another drive (block-cells fai
 | vetrama__ebufn_1 | 1 | sky130_fd_sc_hd__ebufn_1 | 1 |
 | vetrama__ebufn_2 | 2 | sky130_fd_sc_hd__ebufn_2 | 1 |
 | vetrama__einvn_1 | 1 | sky130_fd_sc_hd__einvn_1 | 1 |
-| vetrama__einvn_2 | 2 | sky130_fd_sc_hd__einvn_2 | 1 |
+| vetrama__einvn_2 | 1 | sky130_fd_sc_hd__einvn_2 | 1 |
+| vetrama__einvn_4 | 1 | sky130_fd_sc_hd__einvn_4 | 1 |
 | vetrama__einvp_1 | 1 | sky130_fd_sc_hd__einvp_1 | 1 |
-| vetrama__einvp_2 | 2 | sky130_fd_sc_hd__einvp_2 | 1 |
-| vetrama__fill_1 | 32 | sky130_fd_sc_hd__fill_1 | 33 |
-| vetrama__fill_2 | 34 | sky130_fd_sc_hd__fill_2 | 28 |
-| vetrama__fill_4 | 27 | sky130_fd_sc_hd__fill_4 | 25 |
-| vetrama__fill_8 | 53 | sky130_fd_sc_hd__fill_8 | 25 |
+| vetrama__einvp_2 | 1 | sky130_fd_sc_hd__einvp_2 | 1 |
+| vetrama__einvp_4 | 1 | sky130_fd_sc_hd__einvp_4 | 1 |
+| vetrama__fill_1 | 41 | sky130_fd_sc_hd__fill_1 | 33 |
+| vetrama__fill_2 | 43 | sky130_fd_sc_hd__fill_2 | 28 |
+| vetrama__fill_4 | 29 | sky130_fd_sc_hd__fill_4 | 25 |
+| vetrama__fill_8 | 48 | sky130_fd_sc_hd__fill_8 | 25 |
 | vetrama__inv_1 | 2 | sky130_fd_sc_hd__inv_1 | 2 |
 | vetrama__inv_2 | 1 | sky130_fd_sc_hd__inv_2 | 1 |
 | vetrama__inv_4 | 1 | sky130_fd_sc_hd__inv_4 | 1 |
@@ -60,5 +60,3 @@ Cells that did not build, replaced in this run by another drive (block-cells fai
 | vetrama__mux2t_4 | 1 | sky130_fd_sc_hd__mux2_4 (counted with mux2) | 2 |
 | vetrama__tap_1 | 18 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 14 |
 | | | sky130_fd_sc_hd__ebufn_4 | 1 |
-| | | sky130_fd_sc_hd__einvn_4 | 1 |
-| | | sky130_fd_sc_hd__einvp_4 | 1 |
