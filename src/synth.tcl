@@ -210,7 +210,7 @@ proc vetrama::synthesise {spice cellname outdir} {
                 set blocked [expr {[dict exists $g blocked_pins] ? [dict get $g blocked_pins] : {}}]
                 if {!$access} { set blocked [dict get $sym pins] }
                 set cost [expr {$width * 100 + 50 * [llength $blocked] + [llength [dict get $g vias]] + [llength [dict get $g wires]] * 0.1}]
-                if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost $shapes $xs $width $blocked] }
+                if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost $shapes $xs $width $blocked [dict get $g access]] }
                 incr wins
             }
             if {$wins >= 6} { break }
@@ -218,10 +218,10 @@ proc vetrama::synthesise {spice cellname outdir} {
         if {$best ne ""} { break }
     }
     if {$best eq ""} { vetrama::netlist::fail $cellname "routing failed: $err" }
-    lassign $best cost shapes xs width blocked
+    lassign $best cost shapes xs width blocked access
     set t [stage route $t]
     foreach p $blocked { puts "vetrama: warning: $cellname: pin $p has no li1 with free met1 above it" }
-    vetrama::draw::cell $cell $shapes $xs $width
+    vetrama::draw::cell $cell $shapes $xs $width $access
     vetrama::write::views $cellname $outdir
     set t [stage views $t]
     return $width

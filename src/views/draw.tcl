@@ -62,8 +62,23 @@ proc vetrama::draw::damage {rects pins} {
     return [list $out $pins]
 }
 
-# cell CELLDICT SHAPES XS WIDTH: draws the cell in Magic as the edit cell; returns the list of absolute rectangles.
-proc vetrama::draw::cell {celld shapes xs width} {
+# access_rect AT XS: returns the li1 square {x0 y0 x1 y1} of routing node AT = {column row}, where
+# the block router is to drop its via (the pin's only LEF shape: the views are written -pinonly).
+proc vetrama::draw::access_rect {at xs} {
+    lassign $at c r
+    set x [lindex $xs $c]
+    set h [expr {[vetrama::tpl::get li_w_um] / 2.0}]
+    if {$r eq "B"} {
+        return [list [expr {$x - $h}] [vetrama::tpl::get bandli_y0_um] [expr {$x + $h}] [vetrama::tpl::get bandli_y1_um]]
+    }
+    set y [vetrama::route::row_y $r]
+    return [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+}
+
+# cell CELLDICT SHAPES XS WIDTH ACCESS: draws the cell in Magic as the edit cell, each signal pin
+# labelled on its access node from ACCESS (pin -> {column row}) or else on its largest li1 shape;
+# returns the list of absolute rectangles.
+proc vetrama::draw::cell {celld shapes xs width access} {
     variable ORDER
     set name [dict get $celld name]
     vetrama::frame::new_cell $name
@@ -87,7 +102,7 @@ proc vetrama::draw::cell {celld shapes xs width} {
     set signal {}
     foreach p [dict get $celld pins] { if {$p ni {VPWR VGND VPB VNB}} { lappend signal $p } }
     foreach p $signal l $labels {
-        set pr [pin_rect $rects $p]
+        set pr [expr {[dict exists $access $p] ? [access_rect [dict get $access $p] $xs] : [pin_rect $rects $p]}]
         if {$pr eq ""} { error "pin $p has no li1 shape" }
         set class [dict get {I input O output B inout} [dict get $dirs $p]]
         vetrama::frame::port_label $l locali {*}$pr $class signal

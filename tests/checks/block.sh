@@ -68,7 +68,9 @@ block-damage-route)
     echo "caught: $what moved 0.1 um in x: drt::check_drc $c violations, first: $(grep -m1 'violation type' $out/router_drc_shifted.rpt | sed 's/.*: //')" ;;
 block-cells)
     built || exit 1
-    want=$( (ls cells/vetrama__*.sch cells/pending/vetrama__*.sch 2>/dev/null | xargs -n1 basename \
+    # The library is what cells/ builds (cells/pending/ holds drawn cells the engine cannot
+    # route yet; they are reported there, not in the library).
+    want=$( (ls cells/vetrama__*.sch 2>/dev/null | xargs -n1 basename \
         | sed 's/\.sch$//'; echo vetrama__tap_1) | sort -u)
     miss=""; list=""
     for c in $want; do
