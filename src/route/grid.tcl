@@ -62,7 +62,7 @@ proc vetrama::route::neighbours {g node} {
 proc vetrama::route::new_grid {sym} {
     set cols [dict get $sym cols]
     set g [dict create cols $cols ncols [llength $cols] occ [dict create] pb [dict create] \
-        pads [dict create] wires {} vias {} use [dict create] hist [dict create] pres 2.0 routes [dict create] access [dict create] accessnode [dict create]]
+        pads [dict create] wires {} vias {} use [dict create] hist [dict create] pres 2.0 routes [dict create] access [dict create] accessnode [dict create] pinset [dict create]]
     set c 0
     foreach col $cols {
         foreach r {n p} R {N P} {

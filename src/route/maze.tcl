@@ -27,6 +27,15 @@ proc vetrama::route::step_cost {g node kind net} {
         set cost [expr {$cost + $others * [dict get $g pres]}]
     }
     if {[dict exists $g hist $node]} { set cost [expr {$cost + [dict get $g hist $node]}] }
+    # met1 over another signal pin's li1 is where the block router may try to reach that pin.
+    variable ACCESS
+    if {$ACCESS && $l eq "m1" && $r ne "Q" && $r ne "R"} {
+        set below [key $c $r li]
+        if {[dict exists $occ $below]} {
+            set o [dict get $occ $below]
+            if {$o ne $net && [dict exists $g pinset $o]} { set cost [expr {$cost + 30}] }
+        }
+    }
     if {[dict exists $g accessnode $node] && [dict get $g accessnode $node] ne $net} { set cost [expr {$cost + 12}] }
     return $cost
 }
@@ -315,7 +324,9 @@ proc vetrama::route::signal_nets {sym rails} {
 # is shared), or raises an error naming a net that cannot be routed.
 proc vetrama::route::route {sym order jitter} {
     variable PADSTYLE [expr {$jitter % 2}]
-    set g [reserve_access [place_pads [new_grid $sym] $sym [expr {$jitter / 2}]] $sym]
+    set g [new_grid $sym]
+    foreach p [dict get $sym pins] { dict set g pinset $p 1 }
+    set g [reserve_access [place_pads $g $sym [expr {$jitter / 2}]] $sym]
     foreach net $order { dict set g routes $net {} }
     for {set it 0} {$it < 16} {incr it} {
         foreach net $order { set g [route_net $g $sym $net] }
@@ -366,9 +377,10 @@ proc vetrama::route::check_access {g sym} {
 # access_free USE OCC C R PIN: returns 1 if no other net holds the met1 at column C, row R or the
 # row a via pad there overhangs.
 proc vetrama::route::access_free {use occ c r pin} {
-    if {[taken_by_other $use $occ [key $c $r m1] $pin]} { return 0 }
-    set sh [via_shadow $r]
-    if {$sh ne "" && [taken_by_other $use $occ [key $c $sh m1] $pin]} { return 0 }
+    foreach rr [list $r [via_shadow $r]] {
+        if {$rr eq ""} { continue }
+        if {[taken_by_other $use $occ [key $c $rr m1] $pin]} { return 0 }
+    }
     return 1
 }
 

@@ -34,8 +34,7 @@ proc vetrama::write::views {cell dir} {
     gds datestamp 0
     gds write $cell.gds
     zero_dates $cell.gds
-    # Pins are their labelled li1 squares only; the rest of every net is obstruction.
-    lef write $cell.lef -pinonly
+    lef write $cell.lef
     cd $cwd
     file rename -force [file join $tmp $cell.mag] [file join $dir mag $cell.mag]
     file rename -force [file join $tmp $cell.gds] [file join $dir gds $cell.gds]
