@@ -13,7 +13,7 @@ foreach f {
     src/fold/fold.tcl
     src/order/euler.tcl src/order/align.tcl
     src/place/symbolic.tcl src/place/compact.tcl
-    src/route/grid.tcl src/route/maze.tcl src/route/shapes.tcl
+    src/route/grid.tcl src/route/maze.tcl src/route/access.tcl src/route/shapes.tcl
     src/views/paint.tcl src/views/frame.tcl src/views/draw.tcl src/views/write.tcl
 } { source [file join $vetrama::root $f] }
 
@@ -208,6 +208,11 @@ proc vetrama::synthesise {spice cellname outdir} {
                 set shapes [vetrama::route::shapes $sym $g]
                 lassign [vetrama::place::compact $shapes [llength [dict get $sym cols]]] xs width
                 set blocked [expr {[dict exists $g blocked_pins] ? [dict get $g blocked_pins] : {}}]
+                # The compacted geometry must keep every access clean (by construction it does).
+                foreach p [vetrama::route::verify_access $shapes $xs $width [dict get $g access]] {
+                    puts "vetrama: $cellname: access of pin $p fails on the compacted cell"
+                    lappend blocked $p
+                }
                 if {!$access} { set blocked [dict get $sym pins] }
                 set cost [expr {$width * 100 + 50 * [llength $blocked] + [llength [dict get $g vias]] + [llength [dict get $g wires]] * 0.1}]
                 if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost $shapes $xs $width $blocked [dict get $g access]] }
@@ -221,8 +226,8 @@ proc vetrama::synthesise {spice cellname outdir} {
     lassign $best cost shapes xs width blocked access
     set t [stage route $t]
     foreach p $blocked { puts "vetrama: warning: $cellname: pin $p has no li1 with free met1 above it" }
-    vetrama::draw::cell $cell $shapes $xs $width $access
-    vetrama::write::views $cellname $outdir
+    set rects [vetrama::draw::cell $cell $shapes $xs $width $access]
+    vetrama::write::views $cellname $outdir $rects
     set t [stage views $t]
     return $width
 }

@@ -412,6 +412,39 @@ module vetrama__einvn_2 (
 endmodule
 `endcelldefine
 
+// vetrama__einvn_4: tri-state inverter, negative enable
+//   Z = !A, high impedance when TE_B
+`celldefine
+module vetrama__einvn_4 (
+    Z,
+    A,
+    TE_B
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Z;
+    input  A;
+    input  TE_B;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire A_pg;
+    vetrama__udp_pwrgood pg_A (A_pg, A, VPWR, VGND);
+    wire TE_B_pg;
+    vetrama__udp_pwrgood pg_TE_B (TE_B_pg, TE_B, VPWR, VGND);
+    notif0 notif00 (Z, A_pg, TE_B_pg);
+endmodule
+`endcelldefine
+
 // vetrama__einvp_1: tri-state inverter, positive enable
 //   Z = !A, high impedance when !TE
 `celldefine
@@ -449,6 +482,39 @@ endmodule
 //   Z = !A, high impedance when !TE
 `celldefine
 module vetrama__einvp_2 (
+    Z,
+    A,
+    TE
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Z;
+    input  A;
+    input  TE;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire A_pg;
+    vetrama__udp_pwrgood pg_A (A_pg, A, VPWR, VGND);
+    wire TE_pg;
+    vetrama__udp_pwrgood pg_TE (TE_pg, TE, VPWR, VGND);
+    notif1 notif10 (Z, A_pg, TE_pg);
+endmodule
+`endcelldefine
+
+// vetrama__einvp_4: tri-state inverter, positive enable
+//   Z = !A, high impedance when !TE
+`celldefine
+module vetrama__einvp_4 (
     Z,
     A,
     TE

@@ -35,7 +35,7 @@ import liberty_models  # noqa: E402
 import verilog_eval  # noqa: E402
 from liberty_bench import pex_pins  # noqa: E402
 
-HOLD_NS = 10.0
+HOLD_NS = 40.0
 EDGE_PS = 50
 R_PULL_OHM = 500e3
 C_LOAD_F = 2e-15
@@ -93,7 +93,7 @@ def logic(cell, pex, model, modeldir, workdir, corners):
             lines.append(instance(cell, ports, side, nodes))
             for o in outs:
                 lines += [f"R{o}_{side} {o}_{side} {rail} {R_PULL_OHM}", f"C{o}_{side} {o}_{side} 0 {C_LOAD_F}"]
-        lines += [".control", f"tran 10p {len(combos) * HOLD_NS}n 0 20p"]
+        lines += [".control", f"tran 50p {len(combos) * HOLD_NS}n 0 200p"]
         for k in range(len(combos)):
             t = (k + 1) * HOLD_NS * 1e-9 - 10e-12
             for o in outs:

@@ -64,6 +64,8 @@ proc vetrama::place::compact {shapes ncols} {
             } else { continue }
             set s [spacing_um [lindex $A 0] [lindex $B 0]]
             if {$s eq ""} { continue }
+            # A pin's access reservation (type none, never drawn) keeps only other nets away.
+            if {$na eq $nb && ($ta eq "none" || $tb eq "none")} { continue }
             lassign $A - acr adx ay0_ ay1_
             lassign $B - bcl bdx by0_ by1_
             # Only shapes whose y ranges come closer than the rule interact.

@@ -220,60 +220,6 @@ proc vetrama::route::place_pads {g sym jitter} {
     return $g
 }
 
-# reserve_access G SYM: returns G with, for every signal pin, the met1 above one of its li1 nodes
-# kept for the pin (G access: pin -> {column row}; other nets pay to use it), so that a block router
-# can drop a via there; the shape stage puts a phantom via pad there that the compactor keeps
-# other met1 away from.
-proc vetrama::route::reserve_access {g sym} {
-    variable ACCESS
-    if {$ACCESS < 2} { return $g }
-    set occ [dict get $g occ]
-    foreach pin [dict get $sym pins] {
-        set best ""; set bc 1e9
-        dict for {k net} $occ {
-            lassign [split $k ,] c r l
-            if {$net ne $pin || $l ne "li"} { continue }
-            # Prefer a node whose met1 neighbourhood nothing else holds yet.
-            # Rows N and P sit on met1 tracks of the block; a via on the band needs a jog to one.
-            set cands [list [list $c $r 0]]
-            # From a pad on the band, an li1 stub down or up to a track row of the same column.
-            if {$r eq "B"} { foreach rr {N P} { lappend cands [list $c $rr 1] } }
-            foreach cd $cands {
-                lassign $cd cc rr stub
-                if {$stub && [dict exists $occ [key $cc $rr li]]} { continue }
-                set cost [expr {$rr eq "B" ? 20 : $stub}]
-                foreach d {-1 0 1} {
-                    set m [key [expr {$cc + $d}] $rr m1]
-                    if {[dict exists $occ $m]} { incr cost 10 }
-                }
-                if {$cost < $bc} { set bc $cost; set best [list $cc $rr $stub] }
-            }
-        }
-        if {$best eq ""} { continue }
-        lassign $best c r stub
-        if {$stub} {
-            # The stub's li1 node becomes a terminal of the pin.
-            dict set occ [key $c $r li] $pin
-            dict set g stubs $pin [list [key $c $r li]]
-        }
-        dict set g access $pin [list $c $r]
-        # Held for the pin: the met1 node and the row a via pad there overhangs; the track either
-        # side (where the block router's met1 leaves) costs other nets more.
-        foreach rr [list $r [via_shadow $r]] {
-            if {$rr eq ""} { continue }
-            set m [key $c $rr m1]
-            dict set g accessnode $m $pin
-            if {![dict exists $occ $m]} { dict set occ $m $pin }
-        }
-        foreach d {-1 1} {
-            set m [key [expr {$c + $d}] $r m1]
-            if {![dict exists $occ $m]} { dict set g accessnode $m $pin }
-        }
-    }
-    dict set g occ $occ
-    return $g
-}
-
 # route_net G SYM NET: returns G with NET routed (contacts and placed pads joined), or raises an error naming the net.
 proc vetrama::route::route_net {g sym net} {
     set terms {}
@@ -341,54 +287,6 @@ proc vetrama::route::route {sym order jitter} {
     variable last $g
     set u [dict get $g use]
     error "net [lindex [dict get $u [lindex $shared 0]] 0] cannot be routed (no free path; it collides with [lindex [dict get $u [lindex $shared 0]] 1])"
-}
-
-# check_access G SYM: returns G with an access node for every signal pin: its reserved one if no
-# other net took it, else any li1 node of the pin whose met1 (and the row a via pad there overhangs)
-# is free. With ACCESS 0 a pin without one is only recorded (blocked_pins); otherwise it is an error.
-proc vetrama::route::check_access {g sym} {
-    variable ACCESS
-    set use [dict get $g use]; set occ [dict get $g occ]
-    foreach pin [dict get $sym pins] {
-        if {[dict exists $g access $pin]} {
-            lassign [dict get $g access $pin] c r
-            if {[access_free $use $occ $c $r $pin]} { continue }
-        }
-        set found ""
-        foreach {k net} [concat $occ $use] {
-            lassign [split $k ,] kc kr kl
-            if {$kl ne "li" || [lindex $net 0] ne $pin} { continue }
-            if {[access_free $use $occ $kc $kr $pin]} {
-                # Rows N and P sit on the block's met1 tracks; prefer them.
-                if {$found eq "" || ($kr ne "B" && [lindex $found 1] eq "B")} { set found [list $kc $kr] }
-            }
-        }
-        if {$found eq ""} {
-            if {$ACCESS} { error "pin $pin has no li1 node with free met1 above it" }
-            dict lappend g blocked_pins $pin
-            if {[dict exists $g access $pin]} { dict unset g access $pin }
-            continue
-        }
-        dict set g access $pin $found
-    }
-    return $g
-}
-
-# access_free USE OCC C R PIN: returns 1 if no other net holds the met1 at column C, row R or the
-# row a via pad there overhangs.
-proc vetrama::route::access_free {use occ c r pin} {
-    foreach rr [list $r [via_shadow $r]] {
-        if {$rr eq ""} { continue }
-        if {[taken_by_other $use $occ [key $c $rr m1] $pin]} { return 0 }
-    }
-    return 1
-}
-
-# taken_by_other USE OCC NODE NET: returns 1 if a net other than NET holds NODE.
-proc vetrama::route::taken_by_other {use occ node net} {
-    if {[dict exists $occ $node] && [dict get $occ $node] ne $net} { return 1 }
-    if {[dict exists $use $node]} { foreach o [dict get $use $node] { if {$o ne $net} { return 1 } } }
-    return 0
 }
 
 # finish G ORDER: returns G with the routed nets' nodes in occ and their wires and vias in the lists the shape stage reads.

@@ -241,18 +241,9 @@ proc vetrama::route::wire_shapes {g} {
         }
     }
     set e [t m1_enc_um]; set e1 [t m1_enc1_um]
-    # Room for the block router's via on every pin (compacted like met1, never drawn).
+    # Room for the block router's via and its way out on every pin (compacted like met1, never drawn).
     if {[dict exists $g access]} {
-        dict for {pin at} [dict get $g access] {
-            lassign $at c r
-            set y [row_y $r]
-            set ex [expr {$ch + $e1}]; set ey [expr {$ch + $e}]
-            # Up to the nearest horizontal track above, where the router's met1 can leave.
-            set tp [t track_pitch_um]; set to [t track_off_um]
-            set ytr [expr {$to + ceil(($y - $to) / $tp - 1e-6) * $tp}]
-            set ytop [expr {max($y + $ey, $ytr + [t m1_w_um] / 2.0)}]
-            lappend out [list m1 none $pin $c -$ex $c $ex [expr {$y - $ey}] $ytop]
-        }
+        dict for {pin at} [dict get $g access] { lappend out {*}[access_shapes $pin $at] }
     }
     foreach v [lsort -unique [dict get $g vias]] {
         lassign $v net c r

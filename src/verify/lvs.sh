@@ -12,7 +12,8 @@ mkdir -p "$dir"; dir=$(readlink -f "$dir")
 rm -f "$dir/lay.spice" "$dir/ref.spice" "$dir/lvs.txt"
 VV_CELL=$cell VV_LAYOUT=$lay VV_OUT=$dir/lay.spice \
     "$here/run_magic.sh" "$dir/extract.log" "$here/extract.tcl" || exit 2
-xschem -n -s -q -x --rcfile "$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc" \
+# HOME in DIR: parallel xschem runs sharing ~/.xschem lost a netlist now and then.
+HOME="$dir" xschem -n -s -q -x --rcfile "$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc" \
     --tcl "set lvs_netlist 1" -o "$dir" -N ref.spice "$sch" >"$dir/xschem.log" 2>&1
 if ! grep -qi "^\.subckt $ref\b" "$dir/ref.spice" 2>/dev/null; then
     echo "vetrama: $cell: xschem wrote no subcircuit $ref, see $dir/xschem.log" >&2; exit 2

@@ -13,7 +13,9 @@ committed() {
     local f=$1 out=$WORK/committed/$1
     if git rev-parse --is-inside-work-tree >/dev/null 2>&1; then
         mkdir -p "$(dirname "$out")"
-        git show "HEAD:$f" >"$out" 2>/dev/null || { echo "$f is not committed" >&2; return 1; }
+        # Checks run in parallel: each writes its own copy and renames it into place.
+        git show "HEAD:$f" >"$out.$$" 2>/dev/null || { rm -f "$out.$$"; echo "$f is not committed" >&2; return 1; }
+        mv -f "$out.$$" "$out"
         echo "$out"
     else
         [ -f "$f" ] && echo "$f" || { echo "$f missing" >&2; return 1; }

@@ -1,0 +1,230 @@
+# Pin access for the block router: every signal pin keeps one access point, an li1 node of the pin
+# with room for what OpenROAD's detailed router checks before it will use a point (drt FlexPA):
+# an L1M1 via (met1 pad 0.29 x 0.23) on the li1 and a met1 stub 3 widths (0.42 um) long leaving
+# the via centre east or west, both at met1 spacing from every other net's met1 and the rails, and
+# inside the cell (so that no neighbour can take it). An access is {column row dir}, row N or P (the
+# met1 tracks at y 0.51 and 1.87, where the pin's li1 runs up and down through the node, so the
+# router generates the point on track), dir -1 (west) or 1 (east); row B only when nothing else is
+# left. The route stage reserves one before routing and confirms one after; the shape stage turns
+# it into a phantom pad and stub that compaction keeps other met1 away from; verify re-checks it
+# on the compacted geometry.
+
+namespace eval vetrama::route {}
+
+# stub_um: returns the length of the met1 stub OpenROAD's pin access draws from the via centre
+# (three met1 widths: FlexPA genEndPoint) plus its end extension (half a width).
+proc vetrama::route::stub_um {} {
+    return [expr {3.5 * [t m1_w_um]}]
+}
+
+# access_nodes C R D: returns the met1 nodes an access at column C, row R toward D uses: the via's,
+# the row its pad overhangs, and the next column's on the stub's side.
+proc vetrama::route::access_nodes {c r d} {
+    set out [list [key $c $r m1] [key [expr {$c + $d}] $r m1]]
+    set sh [via_shadow $r]
+    if {$sh ne ""} { lappend out [key $c $sh m1] }
+    return $out
+}
+
+# upright G C R PIN: returns 1 if PIN's li1 runs vertically through node C,R (its contact strap
+# there, or an li1 wire or stub to the band), so the via's li1 is inside one vertical li1 strip.
+proc vetrama::route::upright {g c r pin} {
+    set rl [string map {N n P p} $r]
+    if {[dict get [lindex [dict get $g cols] $c] $rl] eq [list C $pin]} { return 1 }
+    if {[dict exists $g stubs $pin] && [key $c $r li] in [dict get $g stubs $pin]} { return 1 }
+    if {[dict exists $g routes $pin]} {
+        foreach it [dict get $g routes $pin] {
+            if {[lindex $it 0] ne "wire"} { continue }
+            set ab [lsort [lrange $it 1 2]]
+            if {$ab eq [lsort [list [key $c $r li] [key $c B li]]]} { return 1 }
+        }
+    }
+    return 0
+}
+
+# reserve_access G SYM: returns G with, for every signal pin, an access {column row dir} chosen
+# before routing (G access): the via's met1 node and the row its pad overhangs are held for the pin
+# (occ), the stub's next node and the one beyond cost other nets more (accessnode). A pin whose
+# only li1 is its gate pad on the band gets an li1 stub down or up to a track row (G stubs).
+proc vetrama::route::reserve_access {g sym} {
+    variable ACCESS
+    if {$ACCESS < 2} { return $g }
+    set occ [dict get $g occ]
+    set n [dict get $g ncols]
+    foreach pin [dict get $sym pins] {
+        set best ""; set bc 1e9
+        dict for {k net} $occ {
+            lassign [split $k ,] c r l
+            if {$net ne $pin || $l ne "li"} { continue }
+            set cands {}
+            if {$r ne "B"} { lappend cands [list $c $r 0] }
+            if {$r eq "B"} { foreach rr {N P} { lappend cands [list $c $rr 1] } }
+            foreach cd $cands {
+                lassign $cd cc rr stub
+                if {$stub && [dict exists $occ [key $cc $rr li]]} { continue }
+                foreach d {-1 1} {
+                    if {$cc + $d < 0 || $cc + $d >= $n} { continue }
+                    set cost $stub
+                    foreach m [access_nodes $cc $rr $d] { if {[dict exists $occ $m]} { incr cost 10 } }
+                    if {[dict exists $occ [key [expr {$cc + 2 * $d}] $rr m1]]} { incr cost 3 }
+                    # Toward the cell's middle: the stub's far end then needs no room past the edge.
+                    if {($d < 0 && $cc < 2) || ($d > 0 && $cc > $n - 3)} { incr cost 2 }
+                    if {$cost < $bc} { set bc $cost; set best [list $cc $rr $d $stub] }
+                }
+            }
+        }
+        if {$best eq ""} { continue }
+        lassign $best c r d stub
+        if {$stub} {
+            # The stub's li1 node becomes a terminal of the pin.
+            dict set occ [key $c $r li] $pin
+            dict set g stubs $pin [list [key $c $r li]]
+        }
+        dict set g access $pin [list $c $r $d]
+        foreach m [access_nodes $c $r $d] {
+            dict set g accessnode $m $pin
+            if {$m ne [key [expr {$c + $d}] $r m1] && ![dict exists $occ $m]} { dict set occ $m $pin }
+        }
+        set far [key [expr {$c + 2 * $d}] $r m1]
+        if {![dict exists $occ $far] && ![dict exists $g accessnode $far]} { dict set g accessnode $far $pin }
+    }
+    dict set g occ $occ
+    return $g
+}
+
+# check_access G SYM: returns G with an access for every signal pin after routing: its reserved
+# one if no other net took its nodes, else another upright li1 node of the pin on row N or P (row
+# B last) whose access nodes are free, never sharing a node with another pin's access. With ACCESS
+# 0 a pin without one is only recorded (blocked_pins); otherwise it is an error.
+proc vetrama::route::check_access {g sym} {
+    variable ACCESS
+    set use [dict get $g use]; set occ [dict get $g occ]
+    set n [dict get $g ncols]
+    set claimed [dict create]
+    set pins [dict get $sym pins]
+    # Pins whose reserved access survived keep it; their nodes are claimed first.
+    set open {}
+    foreach pin $pins {
+        if {[dict exists $g access $pin]} {
+            lassign [dict get $g access $pin] c r d
+            if {[access_free $use $occ $c $r $d $pin $n $claimed]} {
+                foreach m [access_nodes $c $r $d] { dict set claimed $m $pin }
+                continue
+            }
+        }
+        lappend open $pin
+    }
+    foreach pin $open {
+        set found ""; set fc 1e9
+        foreach {k net} [concat $occ $use] {
+            lassign [split $k ,] c r l
+            if {$l ne "li" || [lindex $net 0] ne $pin} { continue }
+            set base [expr {$r eq "B" ? 20 : ([upright $g $c $r $pin] ? 0 : 10)}]
+            foreach d {-1 1} {
+                if {![access_free $use $occ $c $r $d $pin $n $claimed]} { continue }
+                set cost $base
+                if {[taken_by_other $use $occ [key [expr {$c + 2 * $d}] $r m1] $pin]} { incr cost 3 }
+                if {$cost < $fc} { set fc $cost; set found [list $c $r $d] }
+            }
+        }
+        if {$found eq ""} {
+            if {$ACCESS} { error "pin $pin has no li1 node with room for the block router's via and its way out" }
+            dict lappend g blocked_pins $pin
+            if {[dict exists $g access $pin]} { dict unset g access $pin }
+            continue
+        }
+        lassign $found c r d
+        foreach m [access_nodes $c $r $d] { dict set claimed $m $pin }
+        dict set g access $pin $found
+    }
+    return $g
+}
+
+# access_free USE OCC C R D PIN N CLAIMED: returns 1 if an access of PIN at column C, row R toward
+# D fits the N columns and no other net (nor another pin's access in CLAIMED) holds its nodes.
+proc vetrama::route::access_free {use occ c r d pin n claimed} {
+    if {$c + $d < 0 || $c + $d >= $n} { return 0 }
+    foreach m [access_nodes $c $r $d] {
+        if {[taken_by_other $use $occ $m $pin]} { return 0 }
+        if {[dict exists $claimed $m] && [dict get $claimed $m] ne $pin} { return 0 }
+    }
+    return 1
+}
+
+# taken_by_other USE OCC NODE NET: returns 1 if a net other than NET holds NODE.
+proc vetrama::route::taken_by_other {use occ node net} {
+    if {[dict exists $occ $node] && [dict get $occ $node] ne $net} { return 1 }
+    if {[dict exists $use $node]} { foreach o [dict get $use $node] { if {$o ne $net} { return 1 } } }
+    return 0
+}
+
+# access_shapes PIN AT: returns the phantom met1 shapes (type none: compacted, never drawn) of
+# PIN's access AT = {column row dir}: the via pad and the stub toward dir.
+proc vetrama::route::access_shapes {pin at} {
+    lassign $at c r d
+    set y [row_y $r]
+    set ex [expr {[t mcon_um] / 2.0 + [t m1_enc1_um]}]
+    set ey [expr {[t mcon_um] / 2.0 + [t m1_enc_um]}]
+    set hw [expr {[t m1_w_um] / 2.0}]
+    set out [list [list m1 none $pin $c -$ex $c $ex [expr {$y - $ey}] [expr {$y + $ey}]]]
+    set s [stub_um]
+    if {$d < 0} {
+        lappend out [list m1 none $pin $c -$s $c 0.0 [expr {$y - $hw}] [expr {$y + $hw}]]
+    } else {
+        lappend out [list m1 none $pin $c 0.0 $c $s [expr {$y - $hw}] [expr {$y + $hw}]]
+    }
+    return $out
+}
+
+# access_rects PIN AT XS: returns the absolute met1 rectangles {x0 y0 x1 y1} of PIN's access AT
+# with column centres XS (the via pad, then the stub).
+proc vetrama::route::access_rects {pin at xs} {
+    set out {}
+    foreach s [access_shapes $pin $at] {
+        lassign $s cls type net cl dl cr dr y0 y1
+        lappend out [list [expr {[lindex $xs $cl] + $dl}] $y0 [expr {[lindex $xs $cr] + $dr}] $y1]
+    }
+    return $out
+}
+
+# too_close A B S: returns 1 if rectangles A and B come closer than S in both x and y.
+proc vetrama::route::too_close {a b s} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set dx [expr {max($bx0 - $ax1, $ax0 - $bx1)}]
+    set dy [expr {max($by0 - $ay1, $ay0 - $by1)}]
+    return [expr {$dx < $s - 1e-6 && $dy < $s - 1e-6}]
+}
+
+# verify_access SHAPES XS WIDTH ACCESS: returns the pins whose access in ACCESS (pin -> {column row
+# dir}) fails on the compacted cell: a via pad or stub closer than met1 spacing to another net's
+# met1, a rail or another pin's via pad, or nearer the cell's side edges than half that spacing.
+proc vetrama::route::verify_access {shapes xs width access} {
+    set sp [t m1_space_um]
+    set rw [expr {[t rail_m1_w_um] / 2.0}]
+    set h [t row_h_um]
+    set metal {}
+    foreach s $shapes {
+        lassign $s cls type net cl dl cr dr y0 y1
+        if {$type ne "metal1"} { continue }
+        lappend metal [list $net [list [expr {[lindex $xs $cl] + $dl}] $y0 [expr {[lindex $xs $cr] + $dr}] $y1]]
+    }
+    lappend metal [list VGND [list 0 -$rw $width $rw]] [list VPWR [list 0 [expr {$h - $rw}] $width [expr {$h + $rw}]]]
+    dict for {pin at} $access {
+        lappend metal [list $pin [lindex [access_rects $pin $at $xs] 0]]
+    }
+    set bad {}
+    dict for {pin at} $access {
+        foreach r [access_rects $pin $at $xs] {
+            lassign $r x0 y0 x1 y1
+            if {$x0 < $sp / 2.0 - 1e-6 || $x1 > $width - $sp / 2.0 + 1e-6} { lappend bad $pin; break }
+            set hit 0
+            foreach m $metal {
+                lassign $m net mr
+                if {$net ne $pin && [too_close $r $mr $sp]} { set hit 1; break }
+            }
+            if {$hit} { lappend bad $pin; break }
+        }
+    }
+    return [lsort -unique $bad]
+}
