@@ -267,10 +267,13 @@ for d in (1, 2, 4):
         "N %s, P %s (%d fingers each). Drive 1 >= hd inv_1 (N 0.65, P 1.0 hvt)."
         % (fmt_w(wn), fmt_w(wp), 2 if d < 4 else 4))
 
-# buffers: first stage small, output stage = inverter of the same drive
+# buffers: first stage small, output stage = inverter of the same drive, except at drive 1: one
+# finger each (N 0.52, P 0.79) already matches hd buf_1's output stage (N 0.52, P 0.79 hvt; our
+# svt pfet is the stronger), and saves two gate columns.
 BUFIN = {1: (0.42, 0.55), 2: (0.52, 0.79), 4: (0.52, 0.79)}
+BUFOUT = {1: (0.52, 0.79), 2: OUT[2], 4: OUT[4]}
 for d in (1, 2, 4):
-    wn, wp = OUT[d]
+    wn, wp = BUFOUT[d]
     bn, bp = BUFIN[d]
     add("vetrama__buf_%d" % d, ["A"], ["X"], "X = A",
         [inv("A", "A_B", bn, bp), inv("A_B", "X", wn, wp)],

@@ -52,7 +52,7 @@ N 280 -60 280 -30 {lab=VPWR}
 C {lab_pin.sym} 280 -60 0 1 {name=l8 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MP2
 L=0.15
-W=1.1
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -74,7 +74,7 @@ N 280 70 360 70 {lab=X}
 C {lab_pin.sym} 360 70 0 1 {name=l11 sig_type=std_logic lab=X}
 C {sky130_fd_pr/nfet_01v8.sym} 260 140 0 0 {name=MN2
 L=0.15
-W=0.84
+W=0.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -103,4 +103,4 @@ T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {Input stage N 0.42 / P 0.55 (one finger, keeps input cap low), output stage N 0.84 / P 1.1.} -380 -420 0 0 0.3 0.3 {}
+T {Input stage N 0.42 / P 0.55 (one finger, keeps input cap low), output stage N 0.52 / P 0.79.} -380 -420 0 0 0.3 0.3 {}

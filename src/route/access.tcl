@@ -94,7 +94,8 @@ proc vetrama::route::reserve_access {g sym} {
 
 # check_access G SYM: returns G with an access for every signal pin after routing: its reserved
 # one if no other net took its nodes, else another upright li1 node of the pin on row N or P (row
-# B last) whose access nodes are free, never sharing a node with another pin's access. With ACCESS
+# B last) whose access nodes are free, else a node of the pin's own met1 (met1_access), never
+# sharing a node with another pin's access. With ACCESS
 # 0 a pin without one is only recorded (blocked_pins); otherwise it is an error.
 proc vetrama::route::check_access {g sym} {
     variable ACCESS
@@ -127,6 +128,7 @@ proc vetrama::route::check_access {g sym} {
                 if {$cost < $fc} { set fc $cost; set found [list $c $r $d] }
             }
         }
+        if {$found eq ""} { set found [met1_access $g $pin $n $claimed] }
         if {$found eq ""} {
             if {$ACCESS} { error "pin $pin has no li1 node with room for the block router's via and its way out" }
             dict lappend g blocked_pins $pin
@@ -138,6 +140,21 @@ proc vetrama::route::check_access {g sym} {
         dict set g access $pin $found
     }
     return $g
+}
+
+# met1_access G PIN N CLAIMED: returns an access {column row dir m1} on PIN's own in-cell met1 (the
+# LEF pin carries it, so the block router may land there, or via up from it): a node of PIN's met1
+# on track row N or P whose access nodes no other net holds, or "" if there is none.
+proc vetrama::route::met1_access {g pin n claimed} {
+    set use [dict get $g use]; set occ [dict get $g occ]
+    foreach {k nets} $use {
+        lassign [split $k ,] c r l
+        if {$l ne "m1" || $r ni {N P} || $nets ne [list $pin]} { continue }
+        foreach d {-1 1} {
+            if {[access_free $use $occ $c $r $d $pin $n $claimed]} { return [list $c $r $d m1] }
+        }
+    }
+    return ""
 }
 
 # access_free USE OCC C R D PIN N CLAIMED: returns 1 if an access of PIN at column C, row R toward

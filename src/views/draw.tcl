@@ -102,7 +102,9 @@ proc vetrama::draw::cell {celld shapes xs width access} {
     set signal {}
     foreach p [dict get $celld pins] { if {$p ni {VPWR VGND VPB VNB}} { lappend signal $p } }
     foreach p $signal l $labels {
-        set pr [expr {[dict exists $access $p] ? [access_rect [dict get $access $p] $xs] : [pin_rect $rects $p]}]
+        # An access on the pin's own met1 (4th element m1) leaves the label on its largest li1.
+        set li [expr {[dict exists $access $p] && [lindex [dict get $access $p] 3] ne "m1"}]
+        set pr [expr {$li ? [access_rect [dict get $access $p] $xs] : [pin_rect $rects $p]}]
         if {$pr eq ""} { error "pin $p has no li1 shape" }
         set class [dict get {I input O output B inout} [dict get $dirs $p]]
         vetrama::frame::port_label $l locali {*}$pr $class signal

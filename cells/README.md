@@ -44,7 +44,7 @@ um; the engine folds it into fingers (N band <= 0.52, P band <= 0.79).
 - `vetrama__inv_1`: Y = !A | pins A VGND VNB VPB VPWR Y | MP1 Y/VPWR g=A W=1.1, MN1 Y/VGND g=A W=0.84 | single stage
 - `vetrama__inv_2`: Y = !A | pins A VGND VNB VPB VPWR Y | MP1 Y/VPWR g=A W=1.58, MN1 Y/VGND g=A W=1.04 | single stage
 - `vetrama__inv_4`: Y = !A | pins A VGND VNB VPB VPWR Y | MP1 Y/VPWR g=A W=3.16, MN1 Y/VGND g=A W=2.08 | single stage
-- `vetrama__buf_1`: X = A | pins A VGND VNB VPB VPWR X | MP1 A_B/VPWR g=A W=0.55, MN1 A_B/VGND g=A W=0.42, MP2 X/VPWR g=A_B W=1.1, MN2 X/VGND g=A_B W=0.84 | small input inverter (A_B) then output inverter of the drive
+- `vetrama__buf_1`: X = A | pins A VGND VNB VPB VPWR X | MP1 A_B/VPWR g=A W=0.55, MN1 A_B/VGND g=A W=0.42, MP2 X/VPWR g=A_B W=0.79, MN2 X/VGND g=A_B W=0.52 | small input inverter (A_B) then output inverter of the drive
 - `vetrama__buf_2`: X = A | pins A VGND VNB VPB VPWR X | MP1 A_B/VPWR g=A W=0.79, MN1 A_B/VGND g=A W=0.52, MP2 X/VPWR g=A_B W=1.58, MN2 X/VGND g=A_B W=1.04 | small input inverter (A_B) then output inverter of the drive
 - `vetrama__buf_4`: X = A | pins A VGND VNB VPB VPWR X | MP1 A_B/VPWR g=A W=0.79, MN1 A_B/VGND g=A W=0.52, MP2 X/VPWR g=A_B W=3.16, MN2 X/VGND g=A_B W=2.08 | small input inverter (A_B) then output inverter of the drive
 - `vetrama__conb_1`: HI = 1, LO = 0 (tie cell) | pins VGND VNB VPB VPWR HI LO | MP1 HI/VPWR g=LO W=0.55, MN1 LO/VGND g=HI W=0.42 | cross-coupled tie pair, no rail-tied gates
