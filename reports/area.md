@@ -6,7 +6,7 @@ Row height 2.38 um (hd: 2.72). A cell no wider in sites than its hd counterpart 
 
 | cell | sites | area um2 | hd cell | hd sites | hd area um2 | area ratio | sites vs hd |
 |---|---:|---:|---|---:|---:|---:|---|
-| vetrama__buf_1 | 6 | 6.569 | sky130_fd_sc_hd__buf_1 | 3 | 3.754 | 1.750 | wider by 3 |
+| vetrama__buf_1 | 4 | 4.379 | sky130_fd_sc_hd__buf_1 | 3 | 3.754 | 1.167 | wider by 1 |
 | vetrama__buf_2 | 6 | 6.569 | sky130_fd_sc_hd__buf_2 | 4 | 5.005 | 1.312 | wider by 2 |
 | vetrama__buf_4 | 7 | 7.664 | sky130_fd_sc_hd__buf_4 | 6 | 7.507 | 1.021 | wider by 1 |
 | vetrama__conb_1 | 3 | 3.284 | sky130_fd_sc_hd__conb_1 | 3 | 3.754 | 0.875 | ok |

@@ -9,11 +9,11 @@ vetrama has (every other hd cell dont_use; vetrama's mux2t maps to hd mux2).
 | | vetrama | sky130hd | ratio |
 |---|---:|---:|---:|
 | core area (um2) | 1488.9 | 1141.1 | 1.305 |
-| logic cell area (um2) | 793.7 | 636.9 | 1.246 |
+| logic cell area (um2) | 791.5 | 636.9 | 1.243 |
 | tap cell area (um2) | 19.7 | 17.5 | 1.125 |
-| utilisation of the core (%), after row/site rounding | 54.6 | 57.3 | 0.953 |
-| routed wirelength (um) | 1191 | 1034 | 1.152 |
-| worst path delay (ns) | 1.743 | 2.239 | 0.779 |
+| utilisation of the core (%), after row/site rounding | 54.5 | 57.3 | 0.950 |
+| routed wirelength (um) | 1177 | 1034 | 1.138 |
+| worst path delay (ns) | 1.734 | 2.239 | 0.775 |
 | violations left by the detailed router | 0 | 0 |  |
 
 Core area ratio 1.305: target <= 0.85 NOT met. Both floorplans ask
@@ -42,10 +42,10 @@ Cells that did not build, replaced in this run by another drive (block-cells fai
 | vetrama__einvp_1 | 1 | sky130_fd_sc_hd__einvp_1 | 1 |
 | vetrama__einvp_2 | 1 | sky130_fd_sc_hd__einvp_2 | 1 |
 | vetrama__einvp_4 | 1 | sky130_fd_sc_hd__einvp_4 | 1 |
-| vetrama__fill_1 | 45 | sky130_fd_sc_hd__fill_1 | 33 |
-| vetrama__fill_2 | 24 | sky130_fd_sc_hd__fill_2 | 28 |
+| vetrama__fill_1 | 37 | sky130_fd_sc_hd__fill_1 | 33 |
+| vetrama__fill_2 | 33 | sky130_fd_sc_hd__fill_2 | 28 |
 | vetrama__fill_4 | 25 | sky130_fd_sc_hd__fill_4 | 25 |
-| vetrama__fill_8 | 53 | sky130_fd_sc_hd__fill_8 | 25 |
+| vetrama__fill_8 | 52 | sky130_fd_sc_hd__fill_8 | 25 |
 | vetrama__inv_1 | 2 | sky130_fd_sc_hd__inv_1 | 2 |
 | vetrama__inv_2 | 1 | sky130_fd_sc_hd__inv_2 | 1 |
 | vetrama__inv_4 | 1 | sky130_fd_sc_hd__inv_4 | 1 |
