@@ -226,6 +226,18 @@ def tri(a, en, en_b, y, wn, wp, pmid, nmid):
                 n=[(en, wn), (a, wn)], nmid=[nmid])
 
 
+def nand2(a, b, y, wn, wp, nmid):
+    """Returns the columns of a NAND2 (Y = !(A & B)): parallel pfets, series nfets."""
+    return [dict(kind="stack", p=[(a, wp)], out=y, n=[(a, wn), (b, wn)], nmid=[nmid]),
+            dict(kind="stack", p=[(b, wp)], out=y, n=[])]
+
+
+def nor2(a, b, y, wn, wp, pmid):
+    """Returns the columns of a NOR2 (Y = !(A | B)): series pfets, parallel nfets."""
+    return [dict(kind="stack", p=[(a, wp), (b, wp)], pmid=[pmid], out=y, n=[(a, wn)]),
+            dict(kind="stack", p=[], out=y, n=[(b, wn)])]
+
+
 def tg(a, b, ng, pg, wn, wp):
     return dict(kind="tg", a=a, b=b, ng=ng, pg=pg, wn=wn, wp=wp)
 
@@ -240,7 +252,7 @@ CELLS = {}
 
 # Cells whose layout the engine cannot route yet: drawn into cells/pending/, not built (see
 # cells/pending/README.md).
-PENDING = {"vetrama__ebufn_4"}
+PENDING = set()
 
 
 def add(name, inputs, outputs, func, cols, note):
@@ -298,6 +310,10 @@ def tris(a, d):
     wn, wp = OUT[2]
     return [tri(a, "TE", "TE_B", "Z", wn, wp, "p1", "n1"), tri(a, "TE", "TE_B", "Z", wn, wp, "p2", "n2")]
 
+# ebufn: a NAND2/NOR2 pre-driver and a stack-free output stage. Drive 1 N 0.42 / P 0.55 (one
+# finger each) against hd ebufn_1's stacks of N 0.65 + 0.65 and P 1.0 + 1.0 hvt.
+EBUF_OUT = {1: (0.42, 0.55), 2: OUT[2], 4: OUT[4]}
+EBUF_PRE = {1: (0.42, 0.55), 2: (0.42, 0.55), 4: (0.52, 0.79)}
 for d in (1, 2, 4):
     wn, wp = OUT[d]
     en, ep = ENINV[d]
@@ -310,10 +326,17 @@ for d in (1, 2, 4):
         [inv("TE_B", "TE", en, ep)] + tris("A", d),
         "TE inverter N %s / P %s; stacks N %s + %s, P %s + %s."
         % (fmt_w(en), fmt_w(ep), fmt_w(wn), fmt_w(wn), fmt_w(wp), fmt_w(wp)))
+    on, op = EBUF_OUT[d]
+    pn_, pp_ = EBUF_PRE[d]
     add("vetrama__ebufn_%d" % d, ["A", "TE_B"], ["Z"], "Z = !TE_B ? A : hi-Z",
-        [inv("A", "A_B", en, ep), inv("TE_B", "TE", en, ep)] + tris("A_B", d),
-        "A inverter and TE inverter N %s / P %s each; output stacks N %s + %s, P %s + %s."
-        % (fmt_w(en), fmt_w(ep), fmt_w(wn), fmt_w(wn), fmt_w(wp), fmt_w(wp)))
+        [inv("TE_B", "TE", en, ep)] + nand2("A", "TE", "PG", pn_, pp_, "pn")
+        + nor2("A", "TE_B", "NG", pn_, pp_, "np")
+        + [dict(kind="stack", p=[("PG", op)], out="Z", n=[("NG", on)])],
+        "Output stage without a stack: one pfet (gate PG) and one nfet (gate NG), N %s / P %s;"
+        " PG = !(A & TE) by a NAND2 and NG = !(A | TE_B) by a NOR2 (N %s / P %s per device);"
+        " TE by an inverter N %s / P %s. Z is driven only when TE_B = 0: PG and NG are then both"
+        " !A. A series stack would need twice the output width for the same drive."
+        % (fmt_w(on), fmt_w(op), fmt_w(pn_), fmt_w(pp_), fmt_w(en), fmt_w(ep)))
 
 # muxes: inner (select / data) stage 0.42/0.55 at drive 1, 0.52/0.79 (still one finger)
 # at drives 2 and 4; S_B inverter 0.42/0.55 everywhere; output inverter as inv_<d>.

@@ -1,0 +1,288 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 20 -60 20 -30 {lab=VPWR}
+C {lab_pin.sym} 20 -60 0 1 {name=l1 sig_type=std_logic lab=VPWR}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
+L=0.15
+W=0.79
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N -60 0 -20 0 {lab=TE_B}
+C {lab_pin.sym} -60 0 0 0 {name=l2 sig_type=std_logic lab=TE_B}
+N 20 0 50 0 {lab=VPB}
+C {lab_pin.sym} 50 0 0 1 {name=l3 sig_type=std_logic lab=VPB}
+N 20 30 20 70 {lab=TE}
+N 20 70 20 110 {lab=TE}
+N 20 70 100 70 {lab=TE}
+C {lab_pin.sym} 100 70 0 1 {name=l4 sig_type=std_logic lab=TE}
+C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MN1
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -60 140 -20 140 {lab=TE_B}
+C {lab_pin.sym} -60 140 0 0 {name=l5 sig_type=std_logic lab=TE_B}
+N 20 140 50 140 {lab=VNB}
+C {lab_pin.sym} 50 140 0 1 {name=l6 sig_type=std_logic lab=VNB}
+N 20 170 20 200 {lab=VGND}
+C {lab_pin.sym} 20 200 0 1 {name=l7 sig_type=std_logic lab=VGND}
+N 280 -60 280 -30 {lab=VPWR}
+C {lab_pin.sym} 280 -60 0 1 {name=l8 sig_type=std_logic lab=VPWR}
+C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MP2
+L=0.15
+W=0.79
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 200 0 240 0 {lab=A}
+C {lab_pin.sym} 200 0 0 0 {name=l9 sig_type=std_logic lab=A}
+N 280 0 310 0 {lab=VPB}
+C {lab_pin.sym} 310 0 0 1 {name=l10 sig_type=std_logic lab=VPB}
+N 280 30 280 70 {lab=PG}
+N 280 70 280 110 {lab=PG}
+N 280 70 360 70 {lab=PG}
+C {lab_pin.sym} 360 70 0 1 {name=l11 sig_type=std_logic lab=PG}
+C {sky130_fd_pr/nfet_01v8.sym} 260 140 0 0 {name=MN2
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 200 140 240 140 {lab=A}
+C {lab_pin.sym} 200 140 0 0 {name=l12 sig_type=std_logic lab=A}
+N 280 140 310 140 {lab=VNB}
+C {lab_pin.sym} 310 140 0 1 {name=l13 sig_type=std_logic lab=VNB}
+N 280 170 280 190 {lab=pn}
+N 280 190 280 210 {lab=pn}
+N 280 190 320 190 {lab=pn}
+C {lab_pin.sym} 320 190 0 1 {name=l14 sig_type=std_logic lab=pn}
+C {sky130_fd_pr/nfet_01v8.sym} 260 240 0 0 {name=MN3
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 200 240 240 240 {lab=TE}
+C {lab_pin.sym} 200 240 0 0 {name=l15 sig_type=std_logic lab=TE}
+N 280 240 310 240 {lab=VNB}
+C {lab_pin.sym} 310 240 0 1 {name=l16 sig_type=std_logic lab=VNB}
+N 280 270 280 300 {lab=VGND}
+C {lab_pin.sym} 280 300 0 1 {name=l17 sig_type=std_logic lab=VGND}
+N 540 -60 540 -30 {lab=VPWR}
+C {lab_pin.sym} 540 -60 0 1 {name=l18 sig_type=std_logic lab=VPWR}
+C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MP3
+L=0.15
+W=0.79
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 460 0 500 0 {lab=TE}
+C {lab_pin.sym} 460 0 0 0 {name=l19 sig_type=std_logic lab=TE}
+N 540 0 570 0 {lab=VPB}
+C {lab_pin.sym} 570 0 0 1 {name=l20 sig_type=std_logic lab=VPB}
+N 540 30 540 50 {lab=PG}
+N 540 50 600 50 {lab=PG}
+C {lab_pin.sym} 600 50 0 1 {name=l21 sig_type=std_logic lab=PG}
+N 800 -60 800 -30 {lab=VPWR}
+C {lab_pin.sym} 800 -60 0 1 {name=l22 sig_type=std_logic lab=VPWR}
+C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=MP4
+L=0.15
+W=0.79
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 720 0 760 0 {lab=A}
+C {lab_pin.sym} 720 0 0 0 {name=l23 sig_type=std_logic lab=A}
+N 800 0 830 0 {lab=VPB}
+C {lab_pin.sym} 830 0 0 1 {name=l24 sig_type=std_logic lab=VPB}
+N 800 30 800 50 {lab=np}
+N 800 50 800 70 {lab=np}
+N 800 50 840 50 {lab=np}
+C {lab_pin.sym} 840 50 0 1 {name=l25 sig_type=std_logic lab=np}
+C {sky130_fd_pr/pfet_01v8.sym} 780 100 0 0 {name=MP5
+L=0.15
+W=0.79
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 720 100 760 100 {lab=TE_B}
+C {lab_pin.sym} 720 100 0 0 {name=l26 sig_type=std_logic lab=TE_B}
+N 800 100 830 100 {lab=VPB}
+C {lab_pin.sym} 830 100 0 1 {name=l27 sig_type=std_logic lab=VPB}
+N 800 130 800 170 {lab=NG}
+N 800 170 800 210 {lab=NG}
+N 800 170 880 170 {lab=NG}
+C {lab_pin.sym} 880 170 0 1 {name=l28 sig_type=std_logic lab=NG}
+C {sky130_fd_pr/nfet_01v8.sym} 780 240 0 0 {name=MN4
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 720 240 760 240 {lab=A}
+C {lab_pin.sym} 720 240 0 0 {name=l29 sig_type=std_logic lab=A}
+N 800 240 830 240 {lab=VNB}
+C {lab_pin.sym} 830 240 0 1 {name=l30 sig_type=std_logic lab=VNB}
+N 800 270 800 300 {lab=VGND}
+C {lab_pin.sym} 800 300 0 1 {name=l31 sig_type=std_logic lab=VGND}
+N 1060 110 1060 90 {lab=NG}
+N 1060 90 1120 90 {lab=NG}
+C {lab_pin.sym} 1120 90 0 1 {name=l32 sig_type=std_logic lab=NG}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 140 0 0 {name=MN5
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 980 140 1020 140 {lab=TE_B}
+C {lab_pin.sym} 980 140 0 0 {name=l33 sig_type=std_logic lab=TE_B}
+N 1060 140 1090 140 {lab=VNB}
+C {lab_pin.sym} 1090 140 0 1 {name=l34 sig_type=std_logic lab=VNB}
+N 1060 170 1060 200 {lab=VGND}
+C {lab_pin.sym} 1060 200 0 1 {name=l35 sig_type=std_logic lab=VGND}
+N 1320 -60 1320 -30 {lab=VPWR}
+C {lab_pin.sym} 1320 -60 0 1 {name=l36 sig_type=std_logic lab=VPWR}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MP6
+L=0.15
+W=3.16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1240 0 1280 0 {lab=PG}
+C {lab_pin.sym} 1240 0 0 0 {name=l37 sig_type=std_logic lab=PG}
+N 1320 0 1350 0 {lab=VPB}
+C {lab_pin.sym} 1350 0 0 1 {name=l38 sig_type=std_logic lab=VPB}
+N 1320 30 1320 70 {lab=Z}
+N 1320 70 1320 110 {lab=Z}
+N 1320 70 1400 70 {lab=Z}
+C {lab_pin.sym} 1400 70 0 1 {name=l39 sig_type=std_logic lab=Z}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 140 0 0 {name=MN6
+L=0.15
+W=2.08
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1240 140 1280 140 {lab=NG}
+C {lab_pin.sym} 1240 140 0 0 {name=l40 sig_type=std_logic lab=NG}
+N 1320 140 1350 140 {lab=VNB}
+C {lab_pin.sym} 1350 140 0 1 {name=l41 sig_type=std_logic lab=VNB}
+N 1320 170 1320 200 {lab=VGND}
+C {lab_pin.sym} 1320 200 0 1 {name=l42 sig_type=std_logic lab=VGND}
+C {iopin.sym} -380 -260 0 0 {name=p1 lab=VPWR}
+C {iopin.sym} -260 -260 0 0 {name=p2 lab=VPB}
+C {iopin.sym} -140 -260 0 0 {name=p3 lab=VNB}
+C {iopin.sym} -20 -260 0 0 {name=p4 lab=VGND}
+C {ipin.sym} -200 -60 0 0 {name=p5 lab=A}
+C {ipin.sym} -200 0 0 0 {name=p6 lab=TE_B}
+C {opin.sym} 1600 -60 0 0 {name=p7 lab=Z}
+T {vetrama__ebufn_4   Z = !TE_B ? A : hi-Z} -380 -560 0 0 0.5 0.5 {}
+T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 0.52, P band <= 0.79.} -380 -510 0 0 0.3 0.3 {}
+T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
+T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
+T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
+T {Output stage without a stack: one pfet (gate PG) and one nfet (gate NG), N 2.08 / P 3.16; PG = !(A &} -380 -420 0 0 0.3 0.3 {}
+T {TE) by a NAND2 and NG = !(A | TE_B) by a NOR2 (N 0.52 / P 0.79 per device); TE by an inverter N 0.52} -380 -400 0 0 0.3 0.3 {}
+T {/ P 0.79. Z is driven only when TE_B = 0: PG and NG are then both !A. A series stack would need} -380 -380 0 0 0.3 0.3 {}
+T {twice the output width for the same drive.} -380 -360 0 0 0.3 0.3 {}

@@ -15,9 +15,16 @@ is the schematic.
 | shapes, compact | `src/route/shapes.tcl`, `src/place/compact.tcl` | the shapes of every column (diffusion, gates, contacts, pads, wires), then the smallest x of each column that keeps every pair of shapes at its rule distance; width rounded up to whole sites |
 | views | `src/views/draw.tcl`, `frame.tcl`, `write.tcl` | paints the shapes and the frame (rails, wells, implant hints, boundary, ports) in Magic; writes .mag, GDS (dates zeroed, so builds repeat byte for byte) and a LEF macro, all-or-nothing |
 
-Twelve placements are tried, two net orders each, until four have routed; the narrowest wins.
+Twelve placements are tried, four net orders each, until six have routed; the narrowest wins.
+When none routes the search widens (24 placements, six orders), then places every
+channel-connected stage on its own side by side, and last gives up the pin-access reservation.
+A pin is reachable by the block router on an li1 node with room for a via and its met1 stub, or
+else on its own in-cell met1 (`src/route/access.tcl`). The negotiated-congestion router gives up
+a placement after 16 passes, or sooner when the shared nodes stop decreasing.
 Every coordinate comes from `tech/template.tcl`; `docs/template.md` lists them with their rules.
 
 Known limits (see `reports/area.md`): the single gate-contact row makes multi-stage cells with
-split N/P gate nets (tri-states, transmission gates) wider than hd, and the drive-4 tri-states
-(`cells/pending/`) do not route yet.
+split N/P gate nets (tri-states, transmission gates) wider than hd: an N gate and a P gate of
+different nets cannot share a column (their two pads and poly bars do not fit the 0.6 um between
+the diffusions), and drive-1 stacks need two fingers (Wn + Wp <= 1.315 per finger). The
+drive-4 tri-state inverters take minutes to route.
