@@ -59,17 +59,15 @@ proc vetrama::cover_pairs {fingers fd covers keep} {
     return [lrange [lsort -real -index 0 $all] 0 [expr {$keep - 1}]]
 }
 
-# clusters CELL FINGERS ?TERMS?: returns the fingers grouped into clusters that share no net but
-# pins and rails, joined through the finger terminals TERMS: {d s g} (default) keeps a stage with
-# the gates it drives; {d s} gives the channel-connected components (every stage on its own).
-proc vetrama::clusters {cell fingers {terms {d s g}}} {
+# clusters CELL FINGERS: returns the fingers grouped into clusters that share no net but pins and rails.
+proc vetrama::clusters {cell fingers} {
     variable RAILS
     set outer [concat $RAILS [dict get $cell pins]]
     set up [dict create]
     foreach f $fingers { dict set up [dict get $f id] [dict get $f id] }
     set owner [dict create]
     foreach f $fingers {
-        foreach k $terms {
+        foreach k {d s g} {
             set net [dict get $f $k]
             if {$net in $outer} { continue }
             set a [dict get $f id]
@@ -99,13 +97,12 @@ proc vetrama::clusters {cell fingers {terms {d s g}}} {
     return $out
 }
 
-# candidates CELL FINGERS COUNT ?TERMS?: returns up to COUNT symbolic placements (clusters joined
-# through TERMS, see clusters), most promising first:
+# candidates CELL FINGERS COUNT: returns up to COUNT symbolic placements, most promising first:
 # fewest columns and breaks, then routing demand (nets crossing one column, total net span).
 # A cell made of clusters that meet only on pins is also placed cluster by cluster, side by side.
-proc vetrama::candidates {cell fingers count {terms {d s g}}} {
+proc vetrama::candidates {cell fingers count} {
     vetrama::order::set_seed [dict get $cell name]
-    set groups [clusters $cell $fingers $terms]
+    set groups [clusters $cell $fingers]
     if {[llength $groups] == 1} { return [cluster_candidates $cell $fingers $count] }
     set combos [list {}]
     foreach grp $groups {
@@ -201,17 +198,16 @@ proc vetrama::synthesise {spice cellname outdir} {
     set t [stage netlist $t]
     set fingers [vetrama::fold::fold $cell]
     set t [stage fold $t]
-    set syms [dict create dsg [candidates $cell $fingers 24]]
+    set syms [candidates $cell $fingers 24]
     set t [stage order+place $t]
     # Route the candidates in order until six have routed; keep the narrowest. If none routes,
     # search wider (more placements, more net orders), and last without keeping pins' met1 free.
     set best ""; set err ""
-    # Last, every channel-connected stage placed on its own, side by side.
-    foreach {terms ncand norders access} {dsg 12 4 2 dsg 12 4 1 dsg 24 6 2 dsg 24 6 1 ds 24 6 1 dsg 24 4 0 ds 24 4 0} {
-        if {![dict exists $syms $terms]} { dict set syms $terms [candidates $cell $fingers 24 [split $terms ""]] }
+    foreach {ncand norders access} {12 4 2 12 4 1 24 6 2 24 6 1 24 4 0} {
+        set t1 [now_ms]
         set vetrama::route::ACCESS $access
         set wins 0
-        foreach sym [lrange [dict get $syms $terms] 0 [expr {$ncand - 1}]] {
+        foreach sym [lrange $syms 0 [expr {$ncand - 1}]] {
             set k 0
             foreach order [net_orders $sym $norders] {
                 if {[catch {vetrama::route::route $sym $order $k} g]} { set err $g; incr k; continue }
@@ -231,6 +227,8 @@ proc vetrama::synthesise {spice cellname outdir} {
             }
             if {$wins >= 6} { break }
         }
+        puts [format "vetrama: search   %5d ms: %d placements, %d net orders, access %d: %d routed" \
+            [expr {[now_ms] - $t1}] $ncand $norders $access $wins]
         if {$best ne ""} { break }
     }
     if {$best eq ""} { vetrama::netlist::fail $cellname "routing failed: $err" }

@@ -16,8 +16,8 @@ is the schematic.
 | views | `src/views/draw.tcl`, `frame.tcl`, `write.tcl` | paints the shapes and the frame (rails, wells, implant hints, boundary, ports) in Magic; writes .mag, GDS (dates zeroed, so builds repeat byte for byte) and a LEF macro, all-or-nothing |
 
 Twelve placements are tried, four net orders each, until six have routed; the narrowest wins.
-When none routes the search widens (24 placements, six orders), then places every
-channel-connected stage on its own side by side, and last gives up the pin-access reservation.
+When none routes the search widens (24 placements, six orders), and last gives up the
+pin-access reservation; one line per search step says what it tried and how long it took.
 A pin is reachable by the block router on an li1 node with room for a via and its met1 stub, or
 else on its own in-cell met1 (`src/route/access.tcl`). The negotiated-congestion router gives up
 a placement after 16 passes, or sooner when the shared nodes stop decreasing.
