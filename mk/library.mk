@@ -42,8 +42,9 @@ $(foreach c,$(LIB_CORNERS),$(eval $(call LIB_CORNER_RULES,$(c))))
 lib/vetrama__%.lib: $(LIB_B)/%.lib
 	@mkdir -p $(@D) && { cmp -s $< $@ || cp $< $@; }
 
-$(VERILOG): src/library/verilog_lib.py src/library/catalogue.py
-	@mkdir -p $(@D) && python3 $< $@
+# The models follow the list of cells (catalogue.py reads cells/), so any schematic is a prerequisite.
+$(VERILOG): src/library/verilog_lib.py src/library/catalogue.py $(LOGIC:%=cells/%.sch)
+	@mkdir -p $(@D) && python3 $< $@.tmp && { cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@; }
 
 # Checks (tests/checks/<family>.sh NAME); every damage is a copy under build/test/.
 LIB_CHECKS := $(LIB_CORNERS:%=liberty-models-%) $(LIB_CORNERS:%=liberty-equal-%) liberty-complete \

@@ -346,6 +346,39 @@ module vetrama__ebufn_2 (
 endmodule
 `endcelldefine
 
+// vetrama__ebufn_4: tri-state buffer, negative enable
+//   Z = A, high impedance when TE_B
+`celldefine
+module vetrama__ebufn_4 (
+    Z,
+    A,
+    TE_B
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Z;
+    input  A;
+    input  TE_B;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`else
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire A_pg;
+    vetrama__udp_pwrgood pg_A (A_pg, A, VPWR, VGND);
+    wire TE_B_pg;
+    vetrama__udp_pwrgood pg_TE_B (TE_B_pg, TE_B, VPWR, VGND);
+    bufif0 bufif00 (Z, A_pg, TE_B_pg);
+endmodule
+`endcelldefine
+
 // vetrama__einvn_1: tri-state inverter, negative enable
 //   Z = !A, high impedance when TE_B
 `celldefine

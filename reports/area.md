@@ -10,8 +10,9 @@ Row height 2.38 um (hd: 2.72). A cell no wider in sites than its hd counterpart 
 | vetrama__buf_2 | 6 | 6.569 | sky130_fd_sc_hd__buf_2 | 4 | 5.005 | 1.312 | wider by 2 |
 | vetrama__buf_4 | 7 | 7.664 | sky130_fd_sc_hd__buf_4 | 6 | 7.507 | 1.021 | wider by 1 |
 | vetrama__conb_1 | 3 | 3.284 | sky130_fd_sc_hd__conb_1 | 3 | 3.754 | 0.875 | ok |
-| vetrama__ebufn_1 | 13 | 14.232 | sky130_fd_sc_hd__ebufn_1 | 8 | 10.010 | 1.422 | wider by 5 |
-| vetrama__ebufn_2 | 14 | 15.327 | sky130_fd_sc_hd__ebufn_2 | 9 | 11.261 | 1.361 | wider by 5 |
+| vetrama__ebufn_1 | 12 | 13.138 | sky130_fd_sc_hd__ebufn_1 | 8 | 10.010 | 1.312 | wider by 4 |
+| vetrama__ebufn_2 | 13 | 14.232 | sky130_fd_sc_hd__ebufn_2 | 9 | 11.261 | 1.264 | wider by 4 |
+| vetrama__ebufn_4 | 16 | 17.517 | sky130_fd_sc_hd__ebufn_4 | 13 | 16.266 | 1.077 | wider by 3 |
 | vetrama__einvn_1 | 14 | 15.327 | sky130_fd_sc_hd__einvn_1 | 5 | 6.256 | 2.450 | wider by 9 |
 | vetrama__einvn_2 | 15 | 16.422 | sky130_fd_sc_hd__einvn_2 | 7 | 8.758 | 1.875 | wider by 8 |
 | vetrama__einvn_4 | 23 | 25.180 | sky130_fd_sc_hd__einvn_4 | 11 | 13.763 | 1.830 | wider by 12 |
@@ -36,7 +37,7 @@ Row height 2.38 um (hd: 2.72). A cell no wider in sites than its hd counterpart 
 | vetrama__mux2t_4 | 13 | 14.232 | sky130_fd_sc_hd__mux2_4 | 12 | 15.014 | 0.948 | wider by 1 |
 | vetrama__tap_1 | 1 | 1.095 | - | | | | |
 
-Wider than hd: vetrama__buf_1, vetrama__buf_2, vetrama__buf_4, vetrama__ebufn_1, vetrama__ebufn_2, vetrama__einvn_1, vetrama__einvn_2, vetrama__einvn_4, vetrama__einvp_1, vetrama__einvp_2, vetrama__einvp_4, vetrama__mux2_1, vetrama__mux2_2, vetrama__mux2_4, vetrama__mux2i_1, vetrama__mux2t_1, vetrama__mux2t_2, vetrama__mux2t_4.
+Wider than hd: vetrama__buf_1, vetrama__buf_2, vetrama__buf_4, vetrama__ebufn_1, vetrama__ebufn_2, vetrama__ebufn_4, vetrama__einvn_1, vetrama__einvn_2, vetrama__einvn_4, vetrama__einvp_1, vetrama__einvp_2, vetrama__einvp_4, vetrama__mux2_1, vetrama__mux2_2, vetrama__mux2_4, vetrama__mux2i_1, vetrama__mux2t_1, vetrama__mux2t_2, vetrama__mux2t_4.
 Why: the 2.38 um row has one gate-contact licon row between the diffusions, so two
 neighbouring gates of different nets need 0.48 um between their pads, gates whose N and P
 devices take different signals (tri-state enables, transmission-gate selects) need a column

@@ -12,8 +12,8 @@ vetrama has (every other hd cell dont_use; vetrama's mux2t maps to hd mux2).
 | logic cell area (um2) | 791.5 | 636.9 | 1.243 |
 | tap cell area (um2) | 19.7 | 17.5 | 1.125 |
 | utilisation of the core (%), after row/site rounding | 54.5 | 57.3 | 0.950 |
-| routed wirelength (um) | 1177 | 1034 | 1.138 |
-| worst path delay (ns) | 1.734 | 2.239 | 0.775 |
+| routed wirelength (um) | 1198 | 1034 | 1.159 |
+| worst path delay (ns) | 1.742 | 2.239 | 0.778 |
 | violations left by the detailed router | 0 | 0 |  |
 
 Core area ratio 1.305: target <= 0.85 NOT met. Both floorplans ask
@@ -21,10 +21,6 @@ for 50 % utilisation; the core follows the cell area (cell widths against hd: re
 and the rounding of the die to whole rows and sites.
 
 vetrama timing uses lib/vetrama__tt_025C_1v80.lib; hd the kit's tt Liberty.
-
-Cells that did not build, replaced in this run by another drive (block-cells fails):
-
-- vetrama__ebufn_4 -> vetrama__ebufn_2
 
 ## Instances per cell
 
@@ -35,17 +31,18 @@ Cells that did not build, replaced in this run by another drive (block-cells fai
 | vetrama__buf_4 | 1 | sky130_fd_sc_hd__buf_4 | 1 |
 | vetrama__conb_1 | 2 | sky130_fd_sc_hd__conb_1 | 2 |
 | vetrama__ebufn_1 | 1 | sky130_fd_sc_hd__ebufn_1 | 1 |
-| vetrama__ebufn_2 | 2 | sky130_fd_sc_hd__ebufn_2 | 1 |
+| vetrama__ebufn_2 | 1 | sky130_fd_sc_hd__ebufn_2 | 1 |
+| vetrama__ebufn_4 | 1 | sky130_fd_sc_hd__ebufn_4 | 1 |
 | vetrama__einvn_1 | 1 | sky130_fd_sc_hd__einvn_1 | 1 |
 | vetrama__einvn_2 | 1 | sky130_fd_sc_hd__einvn_2 | 1 |
 | vetrama__einvn_4 | 1 | sky130_fd_sc_hd__einvn_4 | 1 |
 | vetrama__einvp_1 | 1 | sky130_fd_sc_hd__einvp_1 | 1 |
 | vetrama__einvp_2 | 1 | sky130_fd_sc_hd__einvp_2 | 1 |
 | vetrama__einvp_4 | 1 | sky130_fd_sc_hd__einvp_4 | 1 |
-| vetrama__fill_1 | 37 | sky130_fd_sc_hd__fill_1 | 33 |
-| vetrama__fill_2 | 33 | sky130_fd_sc_hd__fill_2 | 28 |
-| vetrama__fill_4 | 25 | sky130_fd_sc_hd__fill_4 | 25 |
-| vetrama__fill_8 | 52 | sky130_fd_sc_hd__fill_8 | 25 |
+| vetrama__fill_1 | 29 | sky130_fd_sc_hd__fill_1 | 33 |
+| vetrama__fill_2 | 37 | sky130_fd_sc_hd__fill_2 | 28 |
+| vetrama__fill_4 | 23 | sky130_fd_sc_hd__fill_4 | 25 |
+| vetrama__fill_8 | 53 | sky130_fd_sc_hd__fill_8 | 25 |
 | vetrama__inv_1 | 2 | sky130_fd_sc_hd__inv_1 | 2 |
 | vetrama__inv_2 | 1 | sky130_fd_sc_hd__inv_2 | 1 |
 | vetrama__inv_4 | 1 | sky130_fd_sc_hd__inv_4 | 1 |
@@ -59,4 +56,3 @@ Cells that did not build, replaced in this run by another drive (block-cells fai
 | vetrama__mux2t_2 | 1 | sky130_fd_sc_hd__mux2_2 (counted with mux2) | 2 |
 | vetrama__mux2t_4 | 1 | sky130_fd_sc_hd__mux2_4 (counted with mux2) | 2 |
 | vetrama__tap_1 | 18 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 14 |
-| | | sky130_fd_sc_hd__ebufn_4 | 1 |
