@@ -300,15 +300,17 @@ add("vetrama__conb_1", [], ["HI", "LO"], "HI = 1, LO = 0 (tie cell)",
 
 # tri-state inverters: stacks sized so that drive 1 >= hd einvp_1 (stacks of 0.65 N / 1.0 P hvt)
 ENINV = {1: (0.42, 0.55), 2: (0.42, 0.55), 4: (0.52, 0.79)}
+# Tri-state output stages: parallel stacks of one finger a device, each with its own stack nodes
+# (a node inside a stack of one-finger devices needs no contact and no wire: two stacks of 0.42 N
+# / 0.55 P drive as one of 0.84 / 1.10 folded into two fingers, whose shared stack node would need
+# contacts and a wire).
+TRI_STACKS = {1: (2, 0.42, 0.55), 2: (2, 0.52, 0.79), 4: (4, 0.52, 0.79)}
+
+
 def tris(a, d):
-    """Returns the output stage of drive d: one stack, or at drive 4 two stacks of drive 2 in
-    parallel, each with its own stack nodes (a stack node shared by four fingers per device
-    would need more horizontal tracks than the 2.38 um row has)."""
-    if d < 4:
-        wn, wp = OUT[d]
-        return [tri(a, "TE", "TE_B", "Z", wn, wp, "p1", "n1")]
-    wn, wp = OUT[2]
-    return [tri(a, "TE", "TE_B", "Z", wn, wp, "p1", "n1"), tri(a, "TE", "TE_B", "Z", wn, wp, "p2", "n2")]
+    """Returns the output stage of drive d: TRI_STACKS[d] parallel stacks (N wn / P wp a device)."""
+    k, wn, wp = TRI_STACKS[d]
+    return [tri(a, "TE", "TE_B", "Z", wn, wp, "p%d" % i, "n%d" % i) for i in range(1, k + 1)]
 
 # ebufn: a NAND2/NOR2 pre-driver and a stack-free output stage. Drive 1 N 0.42 / P 0.55 (one
 # finger each) against hd ebufn_1's stacks of N 0.65 + 0.65 and P 1.0 + 1.0 hvt.
@@ -319,13 +321,15 @@ for d in (1, 2, 4):
     en, ep = ENINV[d]
     add("vetrama__einvp_%d" % d, ["A", "TE"], ["Z"], "Z = TE ? !A : hi-Z",
         [inv("TE", "TE_B", en, ep)] + tris("A", d),
-        "TE_B inverter N %s / P %s; stacks N %s + %s, P %s + %s (each device at the inverter "
-        "width of the same drive: drive 1 stack 0.84 N / 1.10 P >= hd einvp_1 0.65 N / 1.0 P)."
-        % (fmt_w(en), fmt_w(ep), fmt_w(wn), fmt_w(wn), fmt_w(wp), fmt_w(wp)))
+        "TE_B inverter N %s / P %s; %d parallel stacks of N %s + %s, P %s + %s (drive 1: two"
+        " stacks of 0.42 N / 0.55 P act as one of 0.84 / 1.10 >= hd einvp_1 0.65 N / 1.0 P hvt)."
+        % (fmt_w(en), fmt_w(ep), TRI_STACKS[d][0], fmt_w(TRI_STACKS[d][1]), fmt_w(TRI_STACKS[d][1]),
+           fmt_w(TRI_STACKS[d][2]), fmt_w(TRI_STACKS[d][2])))
     add("vetrama__einvn_%d" % d, ["A", "TE_B"], ["Z"], "Z = !TE_B ? !A : hi-Z",
         [inv("TE_B", "TE", en, ep)] + tris("A", d),
-        "TE inverter N %s / P %s; stacks N %s + %s, P %s + %s."
-        % (fmt_w(en), fmt_w(ep), fmt_w(wn), fmt_w(wn), fmt_w(wp), fmt_w(wp)))
+        "TE inverter N %s / P %s; %d parallel stacks of N %s + %s, P %s + %s."
+        % (fmt_w(en), fmt_w(ep), TRI_STACKS[d][0], fmt_w(TRI_STACKS[d][1]), fmt_w(TRI_STACKS[d][1]),
+           fmt_w(TRI_STACKS[d][2]), fmt_w(TRI_STACKS[d][2])))
     on, op = EBUF_OUT[d]
     pn_, pp_ = EBUF_PRE[d]
     add("vetrama__ebufn_%d" % d, ["A", "TE_B"], ["Z"], "Z = !TE_B ? A : hi-Z",

@@ -19,14 +19,16 @@ um; the engine folds it into fingers (N band <= 0.52, P band <= 0.79).
   (`libs.tech/combined`, nshort/pshort bins at L=0.15) start at W=0.42; a 0.36 device
   or finger ("could not find a valid modelname") cannot be simulated.
 - Output stage per drive: _1 N 0.84 (2x0.42) / P 1.10 (2x0.55); _2 N 1.04 (2x0.52) /
-  P 1.58 (2x0.79); _4 N 2.08 (4x0.52) / P 3.16 (4x0.79). Tri-state stacks use the
-  same W per device (each series device at the inverter width of its drive).
+  P 1.58 (2x0.79); _4 N 2.08 (4x0.52) / P 3.16 (4x0.79). Tri-state inverters
+  (einvp, einvn) put that width in parallel stacks of one-finger devices (two stacks at _1
+  and _2, four at _4), each stack with its own inner nodes, so no inner node needs a
+  contact; ebufn drives a stack-free output pfet/nfet from a NAND2/NOR2 pre-driver.
 - Small internal stages (TE/TE_B, S_B, buffer inputs) N 0.42 / P 0.55, one finger;
   0.52 / 0.79 (still one finger) where they drive a _2/_4 stage (buf_2/_4 input,
   einv*/ebufn_4 enable and A inverters, mux inner stages at _2/_4).
 - Drive (tt, 1.8 V, output held at 0.9 V, |I| in uA, same bench on the kit's hd spice;
   hd pfets are hvt): inv_1 352/158 vs hd 262/110; buf_1 352/158 vs 203/87;
-  einvp/einvn_1 216/79 vs 159/55; ebufn_1 (one output pfet 0.55 and nfet 0.42, no stack) about 176/79 vs 159/55; mux2_1 and mux2t_1 352/158 vs hd mux2_1 262/110;
+  einvp/einvn_1 (two parallel stacks of 0.42/0.55) 216/79 vs 159/55; ebufn_1 (one output pfet 0.55 and nfet 0.42, no stack) about 176/79 vs 159/55; mux2_1 and mux2t_1 352/158 vs hd mux2_1 262/110;
   mux2i_1 352/158 vs 159/55. Drive 1 >= hd drive 1 for every cell. Drive 2 and 4 pull-up
   >= hd, pull-down 0.85-0.91x hd (2 or 4 fingers of 0.52 cap the N width).
 
@@ -48,14 +50,14 @@ um; the engine folds it into fingers (N band <= 0.52, P band <= 0.79).
 - `vetrama__buf_2`: X = A | pins A VGND VNB VPB VPWR X | MP1 A_B/VPWR g=A W=0.79, MN1 A_B/VGND g=A W=0.52, MP2 X/VPWR g=A_B W=1.58, MN2 X/VGND g=A_B W=1.04 | small input inverter (A_B) then output inverter of the drive
 - `vetrama__buf_4`: X = A | pins A VGND VNB VPB VPWR X | MP1 A_B/VPWR g=A W=0.79, MN1 A_B/VGND g=A W=0.52, MP2 X/VPWR g=A_B W=3.16, MN2 X/VGND g=A_B W=2.08 | small input inverter (A_B) then output inverter of the drive
 - `vetrama__conb_1`: HI = 1, LO = 0 (tie cell) | pins VGND VNB VPB VPWR HI LO | MP1 HI/VPWR g=LO W=0.55, MN1 LO/VGND g=HI W=0.42 | cross-coupled tie pair, no rail-tied gates
-- `vetrama__einvp_1`: Z = TE ? !A : hi-Z | pins A TE VGND VNB VPB VPWR Z | MP1 TE_B/VPWR g=TE W=0.55, MN1 TE_B/VGND g=TE W=0.42, MP2 p1/VPWR g=A W=1.1, MP3 Z/p1 g=TE_B W=1.1, MN2 Z/n1 g=TE W=0.84, MN3 n1/VGND g=A W=0.84 | TE_B made internally by a small inverter; A on the rail side of both stacks, enables next to Z
-- `vetrama__einvn_1`: Z = !TE_B ? !A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 p1/VPWR g=A W=1.1, MP3 Z/p1 g=TE_B W=1.1, MN2 Z/n1 g=TE W=0.84, MN3 n1/VGND g=A W=0.84 | TE made internally by a small inverter; A on the rail side, enables next to Z
+- `vetrama__einvp_1`: Z = TE ? !A : hi-Z | pins A TE VGND VNB VPB VPWR Z | MP1 TE_B/VPWR g=TE W=0.55, MN1 TE_B/VGND g=TE W=0.42, MP2 p1/VPWR g=A W=0.55, MP3 Z/p1 g=TE_B W=0.55, MN2 Z/n1 g=TE W=0.42, MN3 n1/VGND g=A W=0.42, MP4 p2/VPWR g=A W=0.55, MP5 Z/p2 g=TE_B W=0.55, MN4 Z/n2 g=TE W=0.42, MN5 n2/VGND g=A W=0.42 | enable inverter; parallel stacks of one-finger devices (A on the rail side, enables next to Z), each with its own stack nodes
+- `vetrama__einvn_1`: Z = !TE_B ? !A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 p1/VPWR g=A W=0.55, MP3 Z/p1 g=TE_B W=0.55, MN2 Z/n1 g=TE W=0.42, MN3 n1/VGND g=A W=0.42, MP4 p2/VPWR g=A W=0.55, MP5 Z/p2 g=TE_B W=0.55, MN4 Z/n2 g=TE W=0.42, MN5 n2/VGND g=A W=0.42 | enable inverter; parallel stacks of one-finger devices (A on the rail side, enables next to Z), each with its own stack nodes
 - `vetrama__ebufn_1`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 PG/VPWR g=A W=0.55, MN2 PG/pn g=A W=0.42, MN3 pn/VGND g=TE W=0.42, MP3 PG/VPWR g=TE W=0.55, MP4 np/VPWR g=A W=0.55, MP5 NG/np g=TE_B W=0.55, MN4 NG/VGND g=A W=0.42, MN5 NG/VGND g=TE_B W=0.42, MP6 Z/VPWR g=PG W=0.55, MN6 Z/VGND g=NG W=0.42 | NAND2 (PG) / NOR2 (NG) pre-driver into a stack-free output pfet/nfet; TE by a small inverter
-- `vetrama__einvp_2`: Z = TE ? !A : hi-Z | pins A TE VGND VNB VPB VPWR Z | MP1 TE_B/VPWR g=TE W=0.55, MN1 TE_B/VGND g=TE W=0.42, MP2 p1/VPWR g=A W=1.58, MP3 Z/p1 g=TE_B W=1.58, MN2 Z/n1 g=TE W=1.04, MN3 n1/VGND g=A W=1.04 | TE_B made internally by a small inverter; A on the rail side of both stacks, enables next to Z
-- `vetrama__einvn_2`: Z = !TE_B ? !A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 p1/VPWR g=A W=1.58, MP3 Z/p1 g=TE_B W=1.58, MN2 Z/n1 g=TE W=1.04, MN3 n1/VGND g=A W=1.04 | TE made internally by a small inverter; A on the rail side, enables next to Z
+- `vetrama__einvp_2`: Z = TE ? !A : hi-Z | pins A TE VGND VNB VPB VPWR Z | MP1 TE_B/VPWR g=TE W=0.55, MN1 TE_B/VGND g=TE W=0.42, MP2 p1/VPWR g=A W=0.79, MP3 Z/p1 g=TE_B W=0.79, MN2 Z/n1 g=TE W=0.52, MN3 n1/VGND g=A W=0.52, MP4 p2/VPWR g=A W=0.79, MP5 Z/p2 g=TE_B W=0.79, MN4 Z/n2 g=TE W=0.52, MN5 n2/VGND g=A W=0.52 | enable inverter; parallel stacks of one-finger devices (A on the rail side, enables next to Z), each with its own stack nodes
+- `vetrama__einvn_2`: Z = !TE_B ? !A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 p1/VPWR g=A W=0.79, MP3 Z/p1 g=TE_B W=0.79, MN2 Z/n1 g=TE W=0.52, MN3 n1/VGND g=A W=0.52, MP4 p2/VPWR g=A W=0.79, MP5 Z/p2 g=TE_B W=0.79, MN4 Z/n2 g=TE W=0.52, MN5 n2/VGND g=A W=0.52 | enable inverter; parallel stacks of one-finger devices (A on the rail side, enables next to Z), each with its own stack nodes
 - `vetrama__ebufn_2`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 PG/VPWR g=A W=0.55, MN2 PG/pn g=A W=0.42, MN3 pn/VGND g=TE W=0.42, MP3 PG/VPWR g=TE W=0.55, MP4 np/VPWR g=A W=0.55, MP5 NG/np g=TE_B W=0.55, MN4 NG/VGND g=A W=0.42, MN5 NG/VGND g=TE_B W=0.42, MP6 Z/VPWR g=PG W=1.58, MN6 Z/VGND g=NG W=1.04 | NAND2 (PG) / NOR2 (NG) pre-driver into a stack-free output pfet/nfet; TE by a small inverter
-- `vetrama__einvp_4`: Z = TE ? !A : hi-Z | pins A TE VGND VNB VPB VPWR Z | MP1 TE_B/VPWR g=TE W=0.79, MN1 TE_B/VGND g=TE W=0.52, MP2 p1/VPWR g=A W=3.16, MP3 Z/p1 g=TE_B W=3.16, MN2 Z/n1 g=TE W=2.08, MN3 n1/VGND g=A W=2.08 | TE_B made internally by a small inverter; A on the rail side of both stacks, enables next to Z
-- `vetrama__einvn_4`: Z = !TE_B ? !A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.79, MN1 TE/VGND g=TE_B W=0.52, MP2 p1/VPWR g=A W=3.16, MP3 Z/p1 g=TE_B W=3.16, MN2 Z/n1 g=TE W=2.08, MN3 n1/VGND g=A W=2.08 | TE made internally by a small inverter; A on the rail side, enables next to Z
+- `vetrama__einvp_4`: Z = TE ? !A : hi-Z | pins A TE VGND VNB VPB VPWR Z | MP1 TE_B/VPWR g=TE W=0.79, MN1 TE_B/VGND g=TE W=0.52, MP2 p1/VPWR g=A W=0.79, MP3 Z/p1 g=TE_B W=0.79, MN2 Z/n1 g=TE W=0.52, MN3 n1/VGND g=A W=0.52, MP4 p2/VPWR g=A W=0.79, MP5 Z/p2 g=TE_B W=0.79, MN4 Z/n2 g=TE W=0.52, MN5 n2/VGND g=A W=0.52, MP6 p3/VPWR g=A W=0.79, MP7 Z/p3 g=TE_B W=0.79, MN6 Z/n3 g=TE W=0.52, MN7 n3/VGND g=A W=0.52, MP8 p4/VPWR g=A W=0.79, MP9 Z/p4 g=TE_B W=0.79, MN8 Z/n4 g=TE W=0.52, MN9 n4/VGND g=A W=0.52 | enable inverter; parallel stacks of one-finger devices (A on the rail side, enables next to Z), each with its own stack nodes
+- `vetrama__einvn_4`: Z = !TE_B ? !A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.79, MN1 TE/VGND g=TE_B W=0.52, MP2 p1/VPWR g=A W=0.79, MP3 Z/p1 g=TE_B W=0.79, MN2 Z/n1 g=TE W=0.52, MN3 n1/VGND g=A W=0.52, MP4 p2/VPWR g=A W=0.79, MP5 Z/p2 g=TE_B W=0.79, MN4 Z/n2 g=TE W=0.52, MN5 n2/VGND g=A W=0.52, MP6 p3/VPWR g=A W=0.79, MP7 Z/p3 g=TE_B W=0.79, MN6 Z/n3 g=TE W=0.52, MN7 n3/VGND g=A W=0.52, MP8 p4/VPWR g=A W=0.79, MP9 Z/p4 g=TE_B W=0.79, MN8 Z/n4 g=TE W=0.52, MN9 n4/VGND g=A W=0.52 | enable inverter; parallel stacks of one-finger devices (A on the rail side, enables next to Z), each with its own stack nodes
 - `vetrama__ebufn_4`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.79, MN1 TE/VGND g=TE_B W=0.52, MP2 PG/VPWR g=A W=0.79, MN2 PG/pn g=A W=0.52, MN3 pn/VGND g=TE W=0.52, MP3 PG/VPWR g=TE W=0.79, MP4 np/VPWR g=A W=0.79, MP5 NG/np g=TE_B W=0.79, MN4 NG/VGND g=A W=0.52, MN5 NG/VGND g=TE_B W=0.52, MP6 Z/VPWR g=PG W=3.16, MN6 Z/VGND g=NG W=2.08 | NAND2 (PG) / NOR2 (NG) pre-driver into a stack-free output pfet/nfet; TE by a small inverter
 - `vetrama__mux2t_1`: X = S ? A1 : A0 (tri-state inverters) | pins A0 A1 S VGND VNB VPB VPWR X | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 p0/VPWR g=A0 W=0.55, MP3 A_SEL_B/p0 g=S W=0.55, MN2 A_SEL_B/n0 g=S_B W=0.42, MN3 n0/VGND g=A0 W=0.42, MP4 p1/VPWR g=A1 W=0.55, MP5 A_SEL_B/p1 g=S_B W=0.55, MN4 A_SEL_B/n1 g=S W=0.42, MN5 n1/VGND g=A1 W=0.42, MP6 X/VPWR g=A_SEL_B W=1.1, MN6 X/VGND g=A_SEL_B W=0.84 | two tri-state inverters (A0 on at S=0, A1 at S=1) sharing S_B into A_SEL_B, output inverter to X
 - `vetrama__mux2_1`: X = S ? A1 : A0 (transmission gates) | pins A0 A1 S VGND VNB VPB VPWR X | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 A0_B/VPWR g=A0 W=0.55, MN2 A0_B/VGND g=A0 W=0.42, MP3 A_SEL_B/A0_B g=S W=0.55, MN3 A0_B/A_SEL_B g=S_B W=0.42, MP4 A1_B/VPWR g=A1 W=0.55, MN4 A1_B/VGND g=A1 W=0.42, MP5 A_SEL_B/A1_B g=S_B W=0.55, MN5 A1_B/A_SEL_B g=S W=0.42, MP6 X/VPWR g=A_SEL_B W=1.1, MN6 X/VGND g=A_SEL_B W=0.84 | input inverters on A0/A1 (gate-only data inputs), full TGs into A_SEL_B (full swing), output inverter to X
