@@ -25,6 +25,8 @@ import tempfile
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 COMBINED = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined")
 DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
+# The lab's benches also run the kit's hd cells, whose pfets are pfet_01v8_hvt.
+LAB_DEVICES = DEVICES + ("sky130_fd_pr__pfet_01v8_hvt",)
 
 # name: (kit model section, temperature in C, supply in V); names as the kit's Liberty files
 # name corners (sky130_fd_sc_hd__tt_025C_1v80). The kit ships no sf/fs Liberty: those two are
@@ -52,24 +54,61 @@ def section_lines(section):
     raise ValueError(f"corner {section}: no section in {COMBINED}/sky130.lib.spice")
 
 
-def device_subckts(path):
-    """Returns the text of the DEVICES' .subckt ... .ends blocks in a kit model file."""
-    out, keep = [], False
+def bin_covers(model_text, sizes):
+    """Returns False only for a binned .model card (lmin, lmax, wmin, wmax in m) whose bin holds
+    none of SIZES [(l_um, w_um)]; a margin of 1 nm keeps every bin ngspice could pick."""
+    g = {k.lower(): float(v) for k, v in
+         re.findall(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-+0-9.eE]+)", model_text, re.I)}
+    if len(g) != 4:
+        return True
+    e = 1e-9
+    return any(g["lmin"] - e <= 1e-6 * l < g["lmax"] + e and g["wmin"] - e <= 1e-6 * w < g["wmax"] + e
+               for l, w in sizes)
+
+
+def device_subckts(path, devices=DEVICES, sizes=None):
+    """Returns the text of the DEVICES' .subckt ... .ends blocks in a kit model file; with SIZES
+    {device: [(l_um, w_um)]}, each keeps only the binned .model cards those sizes select."""
+    out, keep, dev, card = [], False, None, []
+
+    def flush():
+        """Appends the pending .model card unless SIZES rule its bin out."""
+        if card and (sizes is None or bin_covers("".join(card), sizes.get(dev, []))):
+            out.extend(card)
+        card.clear()
     for line in open(path):
         m = re.match(r"\.subckt\s+(\S+)", line, re.I)
         if m:
-            keep = m.group(1) in DEVICES
-        if keep:
-            out.append(line)
-        if keep and re.match(r"\.ends", line, re.I):
+            keep, dev = m.group(1) in devices, m.group(1)
+        if not keep:
+            continue
+        if card and line.startswith("+"):
+            card.append(line)
+            continue
+        flush()
+        if re.match(r"\.model\s", line, re.I):
+            card.append(line)
+            continue
+        out.append(line)
+        if re.match(r"\.ends", line, re.I):
             keep = False
+    flush()
     return "".join(out)
 
 
-def reduce_section(section):
+def reduce_section(section, devices=DEVICES, sizes=None):
     """Returns the reduced model deck of a kit section: its .param lines, the continuous
-    parameter files and models_global inline, and only the DEVICES from models_fet."""
-    out = [f"* Reduced from {COMBINED}/sky130.lib.spice section {section}: nfet/pfet_01v8 only\n"]
+    parameter files and models_global inline, and only DEVICES (default: nfet/pfet_01v8) from
+    models_fet. The characterisation lab (src/characterise/lab) adds LAB_DEVICES' pfet_01v8_hvt
+    (the kit's hd cells), uses the mismatch section tt_mm, and passes SIZES {device: [(l_um,
+    w_um)]}: of the 48 size bins of each device only those its netlists select are kept (the
+    expansion of every bin's .model card into every device instance was a third of a transient
+    bench's run time)."""
+    what = "nfet/pfet_01v8 only" if devices == DEVICES else ", ".join(devices)
+    if sizes is not None:
+        what += "; bins of " + "; ".join(f"{d.split('__')[1]} " + " ".join(f"{l:g}/{w:g}" for l, w in sorted(sizes.get(d, [])))
+                                         for d in devices)
+    out = [f"* Reduced from {COMBINED}/sky130.lib.spice section {section}: {what}\n"]
     for s in section_lines(section):
         if s.lower().startswith(".param"):
             out.append(s + "\n")
@@ -82,10 +121,12 @@ def reduce_section(section):
         if re.match(r"continuous/parameters_", inc) or inc == "continuous/models_global.spice":
             out.append(f"* {inc}\n" + open(path).read() + "\n")
         elif inc == "continuous/models_fet.spice":
-            out.append(f"* {inc} ({', '.join(DEVICES)})\n" + device_subckts(path))
-    if not any(d in "".join(out) for d in DEVICES):
-        raise ValueError(f"corner {section}: no {DEVICES} in the kit's models")
-    return "".join(out)
+            out.append(f"* {inc} ({', '.join(devices)})\n" + device_subckts(path, devices, sizes))
+    text = "".join(out)
+    missing = [d for d in devices if not re.search(rf"\.subckt\s+{d}\s", text, re.I)]
+    if missing:
+        raise ValueError(f"corner {section}: no {' '.join(missing)} in the kit's models")
+    return text
 
 
 def write_spiceinit(folder):
@@ -107,25 +148,44 @@ def run_ngspice(deck_text, folder=None):
         return r.stdout + r.stderr
 
 
-def idsat_deck(models_line, temp_c, vdd):
-    """Returns a deck printing 'ID n p' (saturation currents of W=1 um n and p devices)."""
+PROBE_GATES = {"sky130_fd_pr__nfet_01v8": "g"}   # nfets: gate at VDD; pfets: gate at 0 (gp)
+
+
+def idsat_deck(models_line, temp_c, vdd, devices=DEVICES, mc=0, sizes=None):
+    """Returns a deck printing 'ID i1 i2 ...': the saturation currents (|Vgs| = |Vds| = VDD) of
+    one device of each of DEVICES, W=1 um (SIZES {device: [(l_um, w_um)]}: one of each size
+    instead), once, or with MC (> 0) fixed-seed mismatch draws (mc_source) a line each."""
+    inst, sense = [], []
+    for d in devices:
+        for l, w in sorted(sizes.get(d, [])) if sizes else [(0.15, 1)]:
+            k = len(inst)
+            if d in PROBE_GATES:
+                inst.append(f"X{k} d{k} g 0 0 {d} w={w:g} l={l:g}\nVd{k} vdd d{k} 0")
+            else:
+                inst.append(f"X{k} d{k} gp vdd vdd {d} w={w:g} l={l:g}\nVd{k} d{k} 0 0")
+            sense.append(f"$&i(vd{k})")
+    echo = "echo ID " + " ".join(sense) + "\n"
+    runs = "op\n" + echo
+    if mc:
+        runs = "setseed 7\n" + "".join("mc_source\nop\n" + echo for _ in range(mc))
+    inst = "\n".join(inst)
     return f"""* idsat
 {models_line}
 .option scale=1.0u
 .temp {temp_c}
-Xn dn g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
-Xp dp gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+{inst}
 Vdd vdd 0 {vdd}
-Vdn vdd dn 0
 Vg g 0 {vdd}
 Vgp gp 0 0
-Vdp dp 0 0
 .control
-op
-echo ID $&i(vdn) $&i(vdp)
-.endc
+{runs}.endc
 .end
 """
+
+
+def probe(models_line, temp_c, vdd, devices=DEVICES, mc=0, sizes=None):
+    """Returns the printed 'ID ...' lines of idsat_deck (a list of strings)."""
+    return re.findall(r"^ID\s.*$", run_ngspice(idsat_deck(models_line, temp_c, vdd, devices, mc, sizes)), re.M)
 
 
 def idsat(models_line, temp_c, vdd):
@@ -135,6 +195,32 @@ def idsat(models_line, temp_c, vdd):
     if not m:
         raise RuntimeError("idsat: ngspice printed no currents:\n" + log[-2000:])
     return abs(float(m.group(1))), abs(float(m.group(2)))
+
+
+def same_section(section, path, devices=DEVICES, mc=0, temp_c=25.0, vdd=1.8, sizes=None):
+    """Returns (equal, one-line detail): the saturation currents of DEVICES (each of SIZES if
+    given) on the reduced deck PATH against the kit's full SECTION, digit for digit; with MC > 0
+    that many fixed-seed mismatch draws, which must all differ (mismatch really on)."""
+    full = probe(f".lib {COMBINED}/sky130.lib.spice {section}", temp_c, vdd, devices, mc, sizes)
+    red = probe(f".include {os.path.abspath(path)}", temp_c, vdd, devices, mc, sizes)
+    if len(full) != (mc or 1):
+        return False, f"{section}: the full section printed {len(full)} current lines, {mc or 1} expected"
+    if mc and len(set(full)) != mc:
+        return False, f"{section}: the {mc} mismatch draws are not all different (mismatch off?)"
+    if full != red:
+        if len(red) != len(full):
+            return False, f"{section}: the reduced deck printed {len(red)} current lines, the kit section {len(full)}"
+        line = next(i for i in range(len(full)) if full[i] != red[i])
+        a, b = full[line].split()[1:], red[line].split()[1:]
+        k = next((i for i in range(len(a)) if i >= len(b) or a[i] != b[i]), 0)
+        return False, (f"{section}: reduced deck differs from the kit section: current {k + 1} of line "
+                       f"{line + 1}: {a[k]} A on the kit section, {b[k] if k < len(b) else 'none'} on the reduced deck")
+    n = len(full[0].split()) - 1
+    first = ", ".join(f"{d.split('__')[1]} {abs(float(x)) * 1e6:.3f}"
+                      for d, x in zip(devices, full[0].split()[1:]) if not sizes)
+    what = f"{n} device sizes" if sizes else f"{first} uA"
+    return True, (f"{section}: {what}" + (f", {mc} mismatch draws" if mc else "")
+                  + " equal on the kit section and the reduced deck")
 
 
 def main(argv):

@@ -18,14 +18,13 @@ RING_STOP_PS = 10000
 R_PULL_OHM = 100e3              # tri-state benches: the pull to the opposite rail
 RING_STAGES = 5
 SWEEP_STEP_V = 0.005
-KIT_LIB = "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
 POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 
-def lib_line(corner):
-    """Returns the .lib line of a kit corner (tt_mm: mismatch on), read from $PDK_ROOT."""
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return f".lib {KIT_LIB.format(pdk=pdk)} {corner}"
+def lib_line(corner, models):
+    """Returns the line that loads a kit corner (tt_mm: mismatch on): the reduced deck in
+    folder MODELS (run.write_models; proven equal to the kit section)."""
+    return f".include {os.path.join(models, corner + '.spice')}"
 
 
 def instance(name, cell, kind, ports, conn):
@@ -49,9 +48,13 @@ def ties(path):
     return {k: ("vdd" if v else "0") for k, v in path.ties.items()}
 
 
-def header(title, corner, includes):
-    """Returns the first lines of a deck: title, kit library, temperature, netlists, supply."""
-    lines = [f"* vetrama characterisation: {title} at {corner}", lib_line(corner), ".temp 25"]
+def header(title, corner, includes, models):
+    """Returns the first lines of a deck: title, kit models, temperature, the KLU solver (the
+    same solutions as ngspice's default Sparse 1.3, to every printed digit, in half the time on
+    the transient benches: their matrices have thousands of extracted RC nodes), netlists,
+    supply."""
+    lines = [f"* vetrama characterisation: {title} at {corner}", lib_line(corner, models), ".temp 25",
+             ".options klu"]
     lines += [f".include {f}" for f in includes]
     lines += [f"VDD vdd 0 {VDD_V}"]
     return lines
@@ -75,12 +78,13 @@ def vtc_body(cell, fn, ports, prefix):
     return lines, outs
 
 
-def vtc_deck(title, corner, includes, bodies):
+def vtc_deck(title, corner, includes, bodies, models):
     """Returns a VTC deck: the swept source, the reference devices whose saturation currents
     name the corner, and the instance lines of BODIES."""
-    lines = header(title, corner, includes)
-    from control import RAMP_US
-    lines += [f"Vsw vin 0 DC 0 PWL(0 0 {RAMP_US}u {VDD_V})",
+    lines = header(title, corner, includes, models)
+    from control import ramp_points
+    pwl = " ".join(f"{t:.6g}u {v:g}" for t, v in ramp_points())
+    lines += [f"Vsw vin 0 DC 0 PWL({pwl})",
               "* reference devices: their saturation currents name the corner",
               "Vpn pn 0 1.8", "Xpn pn vdd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15",
               "Vpp pp 0 0", "Xpp pp 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15"]
@@ -98,10 +102,10 @@ def edge_source(name, node, slew_ps, start_low=True):
     return f"V{name} {node} 0 PWL({pts})"
 
 
-def tran_deck(cell, fn, ports, includes):
+def tran_deck(cell, fn, ports, includes, models):
     """Returns (deck text, measures) of the tt transient bench; measures is a list of
     (name, kind of figure, ngspice meas body)."""
-    lines = header(f"{cell} transients", "tt", includes)
+    lines = header(f"{cell} transients", "tt", includes, models)
     meas = []
     half = VDD_V / 2
     for s in SLEWS_PS:
@@ -137,7 +141,8 @@ def tristate_bench(cell, fn, ports, meas):
     """Returns the lines of the enable/disable benches and appends their measures: Z pulled
     by R_PULL_OHM to the rail opposite the level it is driven to, one copy of the cell as load;
     enable at T_RISE_PS, disable at T_FALL_PS (10 ps edges). Enable: enable edge 50 % to Z 50 %;
-    disable: enable edge 50 % to Z 10 % of VDD off its driven rail."""
+    disable: enable edge 50 % to the last crossing of Z through 10 % of VDD off its driven rail
+    (the enable edge couples into Z and can cross that level once before the driver lets go)."""
     pin, active, a_high = fn.enable
     path = fn.paths[0]
     lines = [edge_source("en", "en", 10, start_low=(active == 1))]
@@ -158,18 +163,18 @@ def tristate_bench(cell, fn, ports, meas):
             lines.append(f"Rz_{k}_{lvl} {z} {'0' if lvl == 'h' else 'vdd'} {R_PULL_OHM:g}")
             if lvl == "h":
                 meas.append((f"tpzh_{k}", "en", f"TRIG v(en) VAL={half} {e_on}=1 TARG v({z}) VAL={half} RISE=1"))
-                meas.append((f"tphz_{k}", "en", f"TRIG v(en) VAL={half} {e_off}=1 TARG v({z}) VAL={0.9 * VDD_V:g} FALL=1"))
+                meas.append((f"tphz_{k}", "en", f"TRIG v(en) VAL={half} {e_off}=1 TARG v({z}) VAL={0.9 * VDD_V:g} FALL=LAST"))
             else:
                 meas.append((f"tpzl_{k}", "en", f"TRIG v(en) VAL={half} {e_on}=1 TARG v({z}) VAL={half} FALL=1"))
-                meas.append((f"tplz_{k}", "en", f"TRIG v(en) VAL={half} {e_off}=1 TARG v({z}) VAL={0.1 * VDD_V:g} RISE=1"))
+                meas.append((f"tplz_{k}", "en", f"TRIG v(en) VAL={half} {e_off}=1 TARG v({z}) VAL={0.1 * VDD_V:g} RISE=LAST"))
     return lines
 
 
-def ring_deck(cell, fn, ports, includes):
+def ring_deck(cell, fn, ports, includes, models):
     """Returns (deck text, measures) of a RING_STAGES ring of the cell's ring path per
     extraction, started by an initial condition; the period is (2nd to 5th rising crossing) / 3."""
     p = fn.paths[fn.ring]
-    lines = header(f"{cell} ring oscillators", "tt", includes)
+    lines = header(f"{cell} ring oscillators", "tt", includes, models)
     meas = []
     for k in KINDS:
         for j in range(RING_STAGES):

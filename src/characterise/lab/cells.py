@@ -98,3 +98,7 @@ def hd_needs(cell):
     if function(cell).ring is not None and HD_RING not in out:
         out.append(HD_RING)
     return out
+
+
+if __name__ == "__main__":   # `cells.py`: the hd cells the benches need (mk/char.mk)
+    print(" ".join(HD_CELLS))

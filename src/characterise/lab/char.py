@@ -3,15 +3,20 @@
 
   char.py reports [--all]   regenerate every stale report (all with --all), then the summary;
                             with VETRAMA_CHAR_CHECK_ONLY=1 (make test) only name the stale ones
-  char.py reduced [CELL..]  the reduced run of make test (tt and ss, 30 Monte Carlo samples)
-                            into build/test/char; one verdict per cell in verdicts/<cell>.txt
-  char.py verdict CELL      prints the verdict of CELL; exit 0 = PASS
+  char.py write-models MODE the reduced model decks of MODE (full, reduced) under build/
+  char.py run-reduced CELL  the reduced run of make test of one cell (tt and ss, 30 Monte Carlo
+                            samples) into build/test/char/CELL (ends with its `done` file)
+  char.py reduced-check     the reduced run of every logic and hd cell completed (CPU time)
+  char.py verdict CELL      CELL's report current and intact and equal to the reduced run's
+                            figures; exit 0 = PASS
   char.py summary-check     checks reports/summary.md is current and intact
+  char.py models SECTION    the reduced model deck of SECTION (../liberty_models.py, with the
+                            hd cells' pfet_01v8_hvt) equals the kit's full section
   char.py damage KIND       a damaged copy the checks must catch (edited, stale, noswitch,
-                            missing); exit 0 = caught
+                            missing, models); exit 0 = caught
 
 Jobs (one ngspice process each, CHAR_JOBS at a time, default: the number of cores): per cell
-mc.sp, tran.sp and ring.sp; per further corner one library-wide deck."""
+mc.sp (VTCs: tt, Monte Carlo, further corners), tran.sp and ring.sp."""
 import concurrent.futures
 import glob
 import os
@@ -19,6 +24,7 @@ import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(1, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))   # liberty_models
 
 import damage     # noqa: E402
 import report     # noqa: E402
@@ -26,12 +32,7 @@ import run        # noqa: E402
 import summary    # noqa: E402
 import verify     # noqa: E402
 from cells import HD_CELLS, HD_RING, hd_counterpart, hd_needs   # noqa: E402
-from netlist import CharError, inputs_hash, root   # noqa: E402
-
-
-def logic_cells():
-    """Returns the logic cells of the library (every cells/vetrama__*.sch)."""
-    return sorted(os.path.basename(p)[:-4] for p in glob.glob(os.path.join(root(), "cells", "vetrama__*.sch")))
+from netlist import CharError, inputs_hash, logic_cells, root   # noqa: E402
 
 
 def jobs_n():
@@ -39,17 +40,10 @@ def jobs_n():
     return int(os.environ.get("CHAR_JOBS") or len(os.sched_getaffinity(0)))
 
 
-def summary_inputs(cells):
-    """Returns the hash the summary records: the cell list and each report's body hash."""
-    parts = []
-    for c in cells:
-        p = verify.report_path(c)
-        parts.append(c + ":" + (report.read(p)[1].get("body", "?") if os.path.isfile(p) else "none"))
-    return report.sha(" ".join(parts))
-
-
 def prepare(cells, mode, errors):
-    """Returns {cell: CellRun} of every cell that could be prepared; records CharErrors."""
+    """Writes the reduced model decks; returns {cell: CellRun} of every cell that could be
+    prepared; records CharErrors."""
+    run.write_models(run.models_dir(mode))
     runs = {}
     for c in cells:
         try:
@@ -60,19 +54,12 @@ def prepare(cells, mode, errors):
 
 
 def execute(runs, simulate, mode):
-    """Runs the jobs of the cells in SIMULATE and the library-wide corners over every prepared
-    cell; returns ({cell: results}, {cell: error}, corner nodes, wall s)."""
+    """Runs the ngspice jobs of the cells in SIMULATE (CellRuns in RUNS); returns
+    ({cell: results}, {cell: error}, wall s)."""
     t0 = time.time()
-    corners = run.MODES[mode][0]
-    cdir = os.path.join(run.base_dir(mode), "corners")
-    order = list(runs.values())   # fixed composition: every prepared cell, sorted by name
-    nodes = {}
-    for c in corners:
-        nodes = run.prepare_corner(order, c, cdir)
-    jobs = [(cdir, f"{c}.sp") for c in corners]
-    # the longest first: Monte Carlo of the cells with most paths
+    # the longest first: the cells with most paths
     cellruns = sorted((runs[c] for c in simulate if c in runs), key=lambda r: -len(r.fn.paths))
-    jobs += [j for r in cellruns for j in r.jobs()]
+    jobs = [j for r in cellruns for j in r.jobs()]
     print(f"char: {len(jobs)} ngspice jobs for {len(cellruns)} cells ({mode}), {jobs_n()} at a time",
           flush=True)
     with concurrent.futures.ThreadPoolExecutor(jobs_n()) as pool:
@@ -82,10 +69,21 @@ def execute(runs, simulate, mode):
     results, errors = {}, {}
     for r in cellruns:
         try:
-            results[r.cell] = run.collect(r, cdir, nodes)
+            results[r.cell] = run.collect(r)
         except CharError as e:
             errors[r.cell] = str(e)
     return results, errors, time.time() - t0
+
+
+def cpu_s(runs):
+    """Returns the CPU seconds the ngspice jobs of RUNS ({cell: CellRun}) took."""
+    total = 0.0
+    for r in runs.values():
+        for d, script in r.jobs():
+            p = os.path.join(d, script + ".cpu")
+            if os.path.isfile(p):
+                total += float(open(p).read().split()[0])
+    return total
 
 
 def cmd_reports(force):
@@ -100,11 +98,13 @@ def cmd_reports(force):
     errors = {}
     if stale:
         need = sorted(set(stale) | {h for c in stale for h in hd_needs(c)})
-        runs = prepare(cells + HD_CELLS, "full", errors)
+        load = os.getloadavg()[0]   # other work on the machine when the run started
+        runs = prepare(need, "full", errors)
         results, errs, wall = execute(runs, need, "full")
         errors.update(errs)
-        info = {"run": int(time.time() - wall), "wall_s": f"{wall:.0f}", "cells": len(need),
-                "jobs": jobs_n(), "cores": os.cpu_count(), "mode": "full"}
+        info = {"run": int(time.time() - wall), "wall_s": f"{wall:.0f}", "cpu_s": f"{cpu_s(runs):.0f}",
+                "load": f"{load:.1f}", "cells": len(results), "jobs": jobs_n(), "cores": os.cpu_count(),
+                "mode": "full"}
         for c in sorted(stale):
             miss = [x for x in [c] + hd_needs(c) if x not in results]
             if miss:
@@ -121,90 +121,96 @@ def cmd_reports(force):
 
 
 def write_summary(cells):
-    """Rewrites reports/summary.md if its inputs (the reports) changed."""
+    """Rewrites reports/summary.md unless it is current, intact and what the code writes."""
     path = os.path.join(root(), "reports", "summary.md")
-    inputs = summary_inputs(cells)
-    if os.path.isfile(path) and report.read(path)[1].get("inputs") == inputs:
+    if summary.problem(cells, path) is None:
         return
-    summary.write(path, cells, inputs)
+    summary.write(path, cells, summary.inputs(cells))
     print("char: wrote reports/summary.md", flush=True)
 
 
 def cmd_summary_check():
-    """Checks the summary records the current reports and is intact; prints one line."""
+    """Checks reports/summary.md; prints one line; returns 0 if current and intact."""
     cells = logic_cells()
-    path = os.path.join(root(), "reports", "summary.md")
-    if not os.path.isfile(path):
-        print("reports/summary.md missing")
-        return 1
-    text, foot = report.read(path)
-    if foot.get("body") != report.sha(text):
-        print("reports/summary.md was edited after it was generated")
-        return 1
-    if foot.get("inputs") != summary_inputs(cells):
-        print("reports/summary.md is stale: the cell reports changed since it was written")
-        return 1
-    if summary.body(cells) != text:
-        print("reports/summary.md differs from the one the current code writes")
-        return 1
-    print(f"reports/summary.md current: {len(cells)} cells")
+    why = summary.problem(cells, os.path.join(root(), "reports", "summary.md"))
+    print(why or f"reports/summary.md current: {len(cells)} cells")
+    return 1 if why else 0
+
+
+def done_path(cell):
+    """Returns the file the reduced run of CELL ends with: 'ok' or its named error."""
+    return os.path.join(run.base_dir("reduced"), cell, "done")
+
+
+def cmd_run_reduced(cell):
+    """The reduced run of one cell (tt and ss, fewer Monte Carlo samples; make test runs one per
+    logic and hd cell, under make's -j): results.json, then `done` ('ok' or the named error).
+    Returns 0 (the verdicts report failures)."""
+    os.makedirs(run.base_dir("reduced"), exist_ok=True)
+    try:
+        r = run.CellRun(cell, "reduced")
+        for d, script in r.jobs():
+            run.ngspice(d, script)
+        run.collect(r)
+        status = "ok"
+    except CharError as e:
+        os.makedirs(os.path.dirname(done_path(cell)), exist_ok=True)
+        status = str(e)
+    with open(done_path(cell), "w") as f:
+        f.write(status + "\n")
     return 0
 
 
-def verdict_dir():
-    """Returns the folder of the reduced run's verdicts."""
-    return os.path.join(run.base_dir("reduced"), "verdicts")
+def reduced_status(cell):
+    """Returns None if the reduced run of CELL succeeded, else a one-line cause."""
+    p = done_path(cell)
+    if not os.path.isfile(p):
+        return f"{cell}: the reduced run did not run ({os.path.relpath(p, root())} missing)"
+    line = open(p).read().strip()
+    return None if line == "ok" else line
 
 
-def cmd_reduced(only):
-    """The reduced run: every cell (or ONLY) at tt and ss with fewer samples, compared with the
-    reports."""
-    t0 = time.time()
-    cells = only or logic_cells()
-    errors = {}
-    runs = prepare(cells + (HD_CELLS if not only else sorted({h for c in only for h in hd_needs(c)})),
-                   "reduced", errors)
-    results, errs, wall = execute(runs, list(runs), "reduced")
-    errors.update(errs)
-    os.makedirs(verdict_dir(), exist_ok=True)
-    for c in cells:
-        status, detail = "PASS", ""
-        why = verify.fresh(c)
-        miss = [x for x in [c] + hd_needs(c) if x not in results]
-        if c in errors:
-            status, detail = "FAIL", errors[c]
-        elif miss:
-            status, detail = "FAIL", errors.get(miss[0], f"{miss[0]}: no results")
-        elif why:
-            status, detail = "FAIL", why
-        else:
-            hd = hd_counterpart(c)
-            r = results[c]
-            tabs = report.tables(r, results.get(hd) if hd else None, results.get(HD_RING), r["corners"])
-            diffs = verify.compare(tabs, verify.report_path(c))
-            n = sum(len(t.rows) for t in tabs)
-            if diffs:
-                status, detail = "FAIL", f"{c}: {len(diffs)} figures differ from reports/{c}.md: " + "; ".join(diffs[:3])
-            else:
-                detail = (f"{c}: report current; reduced run (tt, ss, {run.MODES['reduced'][1]} MC) "
-                          f"equals reports/{c}.md in {n} rows")
-        with open(os.path.join(verdict_dir(), f"{c}.txt"), "w") as f:
-            f.write(f"{status} {detail}\n")
-    with open(os.path.join(verdict_dir(), "_run.txt"), "w") as f:
-        f.write(f"PASS reduced characterisation of {len(results)} cells ({len(runs)} prepared) "
-                f"in {time.time() - t0:.0f} s wall, {jobs_n()} ngspice processes at a time\n")
-    return 0
+def verdict(cell):
+    """Returns (passed, one line): CELL's report is current and intact, and the reduced run of
+    the cell and of its hd cells reproduces its tt and ss figures."""
+    why = [x for x in [verify.fresh(cell)] + [reduced_status(c) for c in [cell] + hd_needs(cell)] if x]
+    if why:
+        return False, "; ".join(why)
+    res = {c: run.load_results(c, "reduced") for c in [cell] + hd_needs(cell)}
+    hd = hd_counterpart(cell)
+    r = res[cell]
+    tabs = report.tables(r, res.get(hd) if hd else None, res.get(HD_RING), r["corners"])
+    diffs = verify.compare(tabs, verify.report_path(cell))
+    if diffs:
+        return False, (f"{cell}: {len(diffs)} figures of the reduced run differ from reports/{cell}.md: "
+                       + "; ".join(diffs[:3]))
+    n = sum(len(t.rows) for t in tabs)
+    return True, (f"{cell}: report current; reduced run ({', '.join(r['corners'])}, {r['mc_n']} MC "
+                  f"samples) equals reports/{cell}.md in {n} rows")
 
 
 def cmd_verdict(cell):
-    """Prints the verdict of CELL from the reduced run; returns 0 on PASS."""
-    p = os.path.join(verdict_dir(), f"{cell}.txt")
-    if not os.path.isfile(p):
-        print(f"{cell}: no verdict from the reduced run ({os.path.relpath(p, root())})")
+    """Prints the verdict of CELL; returns 0 on PASS."""
+    ok, line = verdict(cell)
+    print(line)
+    return 0 if ok else 1
+
+
+def cmd_reduced_check():
+    """Checks the reduced run of every logic and hd cell completed; prints one line with the
+    ngspice CPU time it took. Returns 0 on PASS."""
+    cells = logic_cells() + HD_CELLS
+    bad = [why for why in (reduced_status(c) for c in cells) if why]
+    cpu_s = wall_s = 0.0
+    for p in glob.glob(os.path.join(run.base_dir("reduced"), "*", "*.sp.cpu")):
+        c, w = open(p).read().split()
+        cpu_s, wall_s = cpu_s + float(c), wall_s + float(w)
+    if bad:
+        print(f"{len(bad)} of {len(cells)} cells failed the reduced run: {bad[0]}")
         return 1
-    line = open(p).read().strip()
-    print(line.split(" ", 1)[1] if " " in line else line)
-    return 0 if line.startswith("PASS") else 1
+    print(f"reduced run of {len(cells)} cells (ours and hd) complete: ngspice {cpu_s:.0f} CPU s "
+          f"(tt, ss, {run.MODES['reduced'][1]} Monte Carlo samples per path)")
+    return 0
 
 
 def main(argv):
@@ -214,12 +220,24 @@ def main(argv):
         return 2
     if argv[0] == "reports":
         return cmd_reports("--all" in argv)
-    if argv[0] == "reduced":
-        return cmd_reduced(argv[1:])
+    if argv[0] == "run-reduced" and len(argv) == 2:
+        return cmd_run_reduced(argv[1])
+    if argv[0] == "reduced-check":
+        return cmd_reduced_check()
+    if argv[0] == "write-models" and len(argv) == 2 and argv[1] in run.MODES:
+        run.write_models(run.models_dir(argv[1]))
+        return 0
     if argv[0] == "verdict" and len(argv) == 2:
         return cmd_verdict(argv[1])
     if argv[0] == "summary-check":
         return cmd_summary_check()
+    if argv[0] == "models" and len(argv) == 2 and argv[1] in run.MODEL_SECTIONS:
+        d = run.models_dir("reduced")
+        if not os.path.isfile(os.path.join(d, f"{argv[1]}.spice")):
+            run.write_models(d)
+        ok, detail = run.same_models(argv[1], os.path.join(d, f"{argv[1]}.spice"))
+        print(detail)
+        return 0 if ok else 1
     if argv[0] == "damage" and len(argv) == 2 and argv[1] in damage.KINDS:
         caught, detail = damage.KINDS[argv[1]]()
         print(detail)

@@ -4,8 +4,9 @@ import os
 import re
 
 import run
+import summary
 import verify
-from netlist import CharError, netlist_path
+from netlist import CharError, logic_cells, netlist_path, root
 
 CELL = "vetrama__inv_1"
 
@@ -100,4 +101,43 @@ def missing():
     return False, f"not caught: {cell} prepared without a netlist"
 
 
-KINDS = {"edited": edited, "stale": stale, "noswitch": noswitch, "missing": missing}
+def models_deck():
+    """A copy of the reduced tt deck with the pfet threshold shifted by 10 mV: the equality
+    check against the kit section must fail on it."""
+    d = run.models_dir("reduced")
+    run.write_models(d)
+    text = open(os.path.join(d, "tt.spice")).read()
+    key = ".param sw_vth0_sky130_fd_pr__pfet_01v8 = {0.0+corner_factor*0.0}"
+    if key not in text:
+        return False, "no pfet vth0 parameter to change in the reduced tt deck"
+    dst = os.path.join(work(), "tt.damaged.spice")
+    with open(dst, "w") as f:
+        f.write(text.replace(key, ".param sw_vth0_sky130_fd_pr__pfet_01v8 = {0.01+corner_factor*0.0}"))
+    ok, detail = run.same_models("tt", dst)
+    if not ok and "differs" in detail:
+        return True, f"caught: reduced tt deck with pfet vth0 +10 mV: {detail}"
+    return False, f"not caught: reduced tt deck with pfet vth0 +10 mV: {detail}"
+
+
+def summary_edited():
+    """A copy of reports/summary.md with one figure changed by hand: the summary check must
+    name it edited."""
+    src = os.path.join(root(), "reports", "summary.md")
+    cells = logic_cells()
+    why = summary.problem(cells, src)
+    if why:
+        return False, f"control: the undamaged summary fails already: {why}"
+    text = open(src).read()
+    m = re.search(rf"^\| {CELL} \| \d+ \| [\d.]+ \| (\d+) \|", text, re.M)
+    if not m:
+        return False, f"no {CELL} row in reports/summary.md to edit"
+    dst = os.path.join(work(), "summary.md")
+    with open(dst, "w") as f:
+        f.write(text[:m.start(1)] + str(int(m[1]) + 7) + text[m.end(1):])
+    why = summary.problem(cells, dst)
+    if why and "edited" in why:
+        return True, f"caught: summary with {CELL}'s VM edited by +7 mV: {why}"
+    return False, f"not caught: summary with {CELL}'s VM edited by +7 mV: {why}"
+
+
+KINDS = {"edited": edited, "summary": summary_edited, "stale": stale, "noswitch": noswitch, "missing": missing, "models": models_deck}

@@ -1,4 +1,5 @@
 """Extracted netlists: where they are, their ports, renamed copies for the benches, hashes."""
+import glob
 import hashlib
 import os
 
@@ -12,6 +13,11 @@ class CharError(Exception):
 def root():
     """Returns the repository root (three levels above this file)."""
     return os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+
+
+def logic_cells():
+    """Returns the logic cells of the library (every cells/vetrama__*.sch)."""
+    return sorted(os.path.basename(p)[:-4] for p in glob.glob(os.path.join(root(), "cells", "vetrama__*.sch")))
 
 
 def netlist_path(cell, kind):
@@ -50,6 +56,28 @@ def load(cell, kind, path=None):
     return text, ports
 
 
+def device_sizes(cells):
+    """Returns {device: sorted [(l_um, w_um)]} of the kit devices in the pex and nopex netlists
+    of CELLS that exist (w/nf as well where a device has fingers)."""
+    import re
+    out = {}
+    for c in cells:
+        for k in ("pex", "nopex"):
+            p = netlist_path(c, k)
+            if not os.path.isfile(p):
+                continue
+            for line in open(p):
+                w = line.split()
+                if not w or w[0][:1] not in "Xx":
+                    continue
+                dev = next((x for x in w if x.startswith("sky130_fd_pr__")), None)
+                kv = dict(re.findall(r"\b(w|l|nf)=([\d.eE+-]+)", line))
+                if dev and "w" in kv and "l" in kv:
+                    wid, l = float(kv["w"]), float(kv["l"])
+                    out.setdefault(dev, set()).update({(l, wid), (l, wid / float(kv.get("nf", 1)))})
+    return {d: sorted(s) for d, s in out.items()}
+
+
 def renamed(text, cell, kind):
     """Returns the netlist text with .subckt/.ends of CELL renamed CELL__KIND."""
     out = []
@@ -70,9 +98,11 @@ def sha256_file(path):
 
 
 def code_files():
-    """Returns the bench sources whose content every report depends on (sorted paths)."""
+    """Returns the bench sources whose content every report depends on (sorted paths): the lab's
+    modules and ../liberty_models.py, which writes its model decks."""
     d = os.path.dirname(os.path.abspath(__file__))
-    return sorted(os.path.join(d, f) for f in os.listdir(d) if f.endswith(".py"))
+    return sorted([os.path.join(d, f) for f in os.listdir(d) if f.endswith(".py")] +
+                  [os.path.join(os.path.dirname(d), "liberty_models.py")])
 
 
 def inputs_hash(cells, netlists=None, override=None):

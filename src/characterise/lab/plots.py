@@ -1,5 +1,5 @@
 """Plots of a run (SVG, standard library only), written into the run folder under build/:
-vtc.svg (every path at tt, pex and nopex) and tran.svg (10 ps edge, one-copy load; rings)."""
+vtc.svg (every path at tt, pex and nopex), tran.svg (10 ps edge, one-copy load), ring.svg."""
 import os
 
 W_PX, H_PX, PAD_PX = 640, 400, 40
@@ -38,10 +38,11 @@ def write(d, fn, res):
         ser = [(n, b["v(vin)"], b[n]) for n in names]
         with open(os.path.join(d, "vtc.svg"), "w") as f:
             f.write(_svg(f"{res['cell']} VTC at tt", "Vin (V)", ser, (0, vdd), (0, vdd)))
-    p = os.path.join(d, "tran_tt.dat")
-    if os.path.isfile(p):
-        b = read_dat(p)[0]
-        t = [1e12 * x for x in b["time"]]
-        ser = [(n, t, b[n]) for n in b if n != "time"]
-        with open(os.path.join(d, "tran.svg"), "w") as f:
-            f.write(_svg(f"{res['cell']} transients at tt", "t (ps)", ser, (0, t[-1]), (-0.1, vdd + 0.1)))
+    for name, title in (("tran", "transients"), ("ring", "ring oscillators")):
+        p = os.path.join(d, f"{name}_tt.dat")
+        if os.path.isfile(p):
+            b = read_dat(p)[0]
+            t = [1e12 * x for x in b["time"]]
+            ser = [(n, t, b[n]) for n in b if n != "time"]
+            with open(os.path.join(d, f"{name}.svg"), "w") as f:
+                f.write(_svg(f"{res['cell']} {title} at tt", "t (ps)", ser, (0, t[-1]), (-0.1, vdd + 0.1)))

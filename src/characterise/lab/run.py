@@ -1,7 +1,7 @@
 """Runs the benches and turns ngspice's output into results (one dict per cell).
 Per cell (folder build/char/<cell>/, or build/test/char/<cell>/ in the reduced mode): one
-ngspice process for tt + Monte Carlo (mc.sp) and one for the transients (tran.sp). Per
-further corner, one process for the whole library (folder .../corners/)."""
+ngspice process for the VTCs (tt, Monte Carlo, further corners: mc.sp), one for the delay and
+enable transients (tran.sp), one for the rings (ring.sp)."""
 import json
 import math
 import os
@@ -14,8 +14,9 @@ import time
 import benches
 import control
 import plots
-from cells import VDD_V, function
-from netlist import CharError, load, renamed, root
+from cells import HD_CELLS, VDD_V, function
+from liberty_models import LAB_DEVICES, reduce_section, same_section
+from netlist import CharError, device_sizes, load, logic_cells, renamed, root
 from vtc import figures
 
 MODES = {  # further corners after tt, Monte Carlo samples per data path
@@ -30,6 +31,46 @@ def base_dir(mode):
     """Returns the folder of a mode's runs (under $VETRAMA_CHAR_BUILD instead of build/ if set)."""
     b = os.environ.get("VETRAMA_CHAR_BUILD") or os.path.join(root(), "build")
     return os.path.join(b, "char") if mode == "full" else os.path.join(b, "test", "char")
+
+
+MODEL_SECTIONS = ("tt", "tt_mm", "ss", "ff", "sf", "fs")   # kit sections the benches load
+
+
+def models_dir(mode):
+    """Returns the folder of the reduced model decks of a mode."""
+    return os.path.join(base_dir(mode), "models")
+
+
+def model_sizes():
+    """Returns {device: [(l_um, w_um)]} the lab's model decks keep bins for: every size in the
+    netlists of every logic and hd cell, and the W=1/L=0.15 um reference devices. The same in
+    every run, whichever cells it simulates (so concurrent writers write the same text)."""
+    sizes = device_sizes(logic_cells() + HD_CELLS)
+    return {d: sorted(set(sizes.get(d, [])) | {(0.15, 1.0)}) for d in LAB_DEVICES}
+
+
+def write_models(folder):
+    """Writes FOLDER/<section>.spice, the kit section reduced to LAB_DEVICES and the size bins
+    of model_sizes() by ../liberty_models.py (the Liberty bench's module; proven equal to the
+    kit's full section on every kept size by the char-models-* checks), for every
+    MODEL_SECTIONS; rewritten only when the text changed."""
+    os.makedirs(folder, exist_ok=True)
+    sizes = model_sizes()
+    for s in MODEL_SECTIONS:
+        path = os.path.join(folder, f"{s}.spice")
+        text = reduce_section(s, LAB_DEVICES, sizes)
+        if not os.path.isfile(path) or open(path).read() != text:
+            tmp = f"{path}.{os.getpid()}.{threading.get_ident()}.tmp"   # concurrent writers replace whole files
+            with open(tmp, "w") as f:
+                f.write(text)
+            os.replace(tmp, path)
+
+
+def same_models(section, path):
+    """Returns (equal, detail) of the reduced deck PATH against the kit's SECTION on the lab's
+    devices at every size the decks keep; a mismatch section (tt_mm) with 3 fixed-seed draws."""
+    return same_section(section, path, LAB_DEVICES, mc=3 if section.endswith("_mm") else 0,
+                        sizes=model_sizes())
 
 
 def read_dat(path):
@@ -51,6 +92,40 @@ def read_dat(path):
     return blocks
 
 
+def dc_block(d, tag):
+    """Returns the DC VTC block {vector: [values]} of corner TAG in run folder D: the coarse sweep
+    vtc_TAG.dat merged with the fine sweeps of steep VTCs (vtc_TAG_fine.dat, control._refine),
+    sorted by v(vin), one point per input value."""
+    blocks = read_dat(os.path.join(d, f"vtc_{tag}.dat"))[:1]
+    fine = os.path.join(d, f"vtc_{tag}_fine.dat")
+    if os.path.isfile(fine):
+        blocks += read_dat(fine)
+    names = [n for n in blocks[0] if n != "v-sweep"]
+    rows = {}
+    for b in blocks:
+        for i, x in enumerate(b["v(vin)"]):
+            rows[round(x, 9)] = [b[n][i] for n in names]
+    keys = sorted(rows)
+    return {n: [rows[k][j] for k in keys] for j, n in enumerate(names)}
+
+
+def resampled(block, vin):
+    """Returns a copy of BLOCK (a VTC, v(vin) ascending) linearly interpolated at the inputs VIN."""
+    import bisect
+    x = block["v(vin)"]
+    out = {"v(vin)": list(vin)}
+    for n, y in block.items():
+        if n == "v(vin)":
+            continue
+        col = []
+        for v in vin:
+            i = min(max(bisect.bisect_left(x, v), 1), len(x) - 1)
+            t = (v - x[i - 1]) / (x[i] - x[i - 1])
+            col.append(y[i - 1] + t * (y[i] - y[i - 1]))
+        out[n] = col
+    return out
+
+
 def read_measures(log_text):
     """Returns {name: value} of the meas results ngspice printed."""
     return {m[1].lower(): float(m[2]) for m in
@@ -58,9 +133,13 @@ def read_measures(log_text):
 
 
 def copy_spiceinit(d):
-    """Copies the kit's ngspice init file into run folder D as .spiceinit."""
+    """Writes the kit's ngspice init file into run folder D as .spiceinit, single-threaded
+    (ngspice's OpenMP threads ignore OMP_NUM_THREADS and only spin when every core is busy)."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    shutil.copy(os.path.join(pdk, "sky130A/libs.tech/combined/spinit"), os.path.join(d, ".spiceinit"))
+    with open(os.path.join(pdk, "sky130A/libs.tech/combined/spinit")) as f:
+        text = f.read()
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write(text + "set num_threads=1\n")
 
 
 class CellRun:
@@ -82,18 +161,24 @@ class CellRun:
             with open(os.path.join(self.d, fname), "w") as f:
                 f.write(renamed(text, cell, k))
             self.files.append(os.path.join(self.d, fname))
+        self.models = models_dir(mode)
+        if not os.path.isfile(os.path.join(self.models, "tt.spice")):
+            write_models(self.models)
         body, self.outs = benches.vtc_body(cell, self.fn, self.ports, "")
-        self._write("vtc_tt.cir", benches.vtc_deck(cell, "tt_mm", self.files, [body]))
+        self._write("vtc_tt.cir", benches.vtc_deck(cell, "tt_mm", self.files, [body], self.models))
+        for c in self.corners:
+            self._write(f"vtc_{c}.cir", benches.vtc_deck(cell, c, self.files, [body], self.models))
         nodes = [self.outs[key] for key in sorted(self.outs, key=str)]
-        self._write("mc.sp", control.mc_script(nodes, self.mc_n if self.fn.paths else 0))
+        self._write("mc.sp", control.mc_script(nodes, self.mc_n if self.fn.paths else 0, self.corners,
+                                                  refine=bool(self.fn.paths)))
         self.meas = []
         if self.fn.paths:
-            deck, self.meas = benches.tran_deck(cell, self.fn, self.ports, self.files)
+            deck, self.meas = benches.tran_deck(cell, self.fn, self.ports, self.files, self.models)
             self._write("tran_tt.cir", deck)
             plot = ["in10"] + [f"o_{i}_{k}_10_1" for i in range(len(self.fn.paths)) for k in benches.KINDS]
             self._write("tran.sp", control.tran_script(self.meas, plot))
         if self.fn.ring is not None:
-            deck, self.ring_meas = benches.ring_deck(cell, self.fn, self.ports, self.files)
+            deck, self.ring_meas = benches.ring_deck(cell, self.fn, self.ports, self.files, self.models)
             self._write("ring_tt.cir", deck)
             self._write("ring.sp", control.ring_script(self.ring_meas))
         copy_spiceinit(self.d)
@@ -127,25 +212,6 @@ def ngspice(d, script):
     return rc, open(logp).read()
 
 
-def prepare_corner(runs, corner, d):
-    """Writes the library-wide VTC deck and script of CORNER into D for every CellRun in RUNS;
-    returns {cell: {key: node}} (node names prefixed per cell)."""
-    os.makedirs(d, exist_ok=True)
-    bodies, files, nodes = [], [], {}
-    for j, r in enumerate(runs):
-        body, outs = benches.vtc_body(r.cell, r.fn, r.ports, f"c{j}_")
-        bodies.append(body)
-        files += r.files
-        nodes[r.cell] = outs
-    with open(os.path.join(d, f"vtc_{corner}.cir"), "w") as f:
-        f.write(benches.vtc_deck("library", corner, files, bodies))
-    flat = [n for c in nodes for n in nodes[c].values()]
-    with open(os.path.join(d, f"{corner}.sp"), "w") as f:
-        f.write(control.corner_script(corner, flat))
-    copy_spiceinit(d)
-    return nodes
-
-
 def check_log(cell, d, script, mark):
     """Raises CharError naming CELL if the log of SCRIPT in D lacks the end mark."""
     p = os.path.join(d, script + ".log")
@@ -175,6 +241,23 @@ def vtc_results(cell, fn, block, outs):
     return res
 
 
+def in_ramp_window(f, what):
+    """Returns F (figures of a ramp VTC) if its VM, VIL and VIH lie inside the dense window of
+    the ramp by RAMP_GUARD_V; else CharError naming WHAT."""
+    lo, hi = (1e3 * x for x in control.RAMP_WINDOW_V)
+    g = 1e3 * control.RAMP_GUARD_V
+    for x in ("vil_mv", "vm_mv", "vih_mv"):
+        if not lo + g <= f[x] <= hi - g:
+            raise CharError(f"{what}: {x[:-3].upper()} {f[x]:.0f} mV outside the dense window of the "
+                            f"quasi-static ramp ({lo + g:.0f} to {hi - g:.0f} mV): widen RAMP_WINDOW_V")
+    return f
+
+
+def ramp_figures(vin, vout, inverting, what):
+    """Returns the figures of one quasi-static ramp VTC (figures(), then in_ramp_window)."""
+    return in_ramp_window(figures(vin, vout, inverting, VDD_V, what), what)
+
+
 def mc_results(cell, fn, blocks, outs):
     """Returns {path: {kind: {n, vm_mean_mv, vm_sigma_mv, mr0_min_mv, mr1_min_mv}}} of the
     Monte Carlo samples (quasi-static ramps)."""
@@ -183,8 +266,8 @@ def mc_results(cell, fn, blocks, outs):
         res[str(i)] = {}
         for k in benches.KINDS:
             v = f"v({outs[(i, k)]})"
-            per = [figures(b["v(vin)"], b[v], p.inverting, VDD_V,
-                           f"{cell}: path {p.label(fn.out)} ({k}), Monte Carlo sample {j + 1}")
+            per = [ramp_figures(b["v(vin)"], b[v], p.inverting,
+                                f"{cell}: path {p.label(fn.out)} ({k}), Monte Carlo sample {j + 1}")
                    for j, b in enumerate(blocks)]
             vm = [x["vm_mv"] for x in per]
             mean = sum(vm) / len(vm)
@@ -196,11 +279,14 @@ def mc_results(cell, fn, blocks, outs):
 
 
 def ramp_agreement(cell, fn, dc, ramp):
-    """Returns the largest difference (mV) of VM, VIL, VIH between the nominal DC sweep DC and
-    the quasi-static ramp RAMP results; CharError if over RAMP_AGREE_MV."""
+    """Returns the largest difference (mV) of VM, VIL, VIH between the quasi-static ramp's results
+    RAMP and DC, those of the nominal DC sweep read at the ramp's input points (so both have the
+    same sampling and the difference is the ramp's departure from the static VTC); CharError if
+    over RAMP_AGREE_MV."""
     worst = 0.0
     for i in dc:
         for k in benches.KINDS:
+            in_ramp_window(ramp[i][k], f"{cell}: path {fn.paths[int(i)].label(fn.out)} ({k}), ramp at tt")
             for x in ("vm_mv", "vil_mv", "vih_mv"):
                 worst = max(worst, abs(dc[i][k][x] - ramp[i][k][x]))
     if worst > RAMP_AGREE_MV:
@@ -250,30 +336,30 @@ def probe_currents(m, corner):
             "idp_ua": 1e6 * abs(m.get(f"idp_{corner}", float("nan")))}
 
 
-def collect(r, corner_dir, corner_nodes):
-    """Returns the results dict of CellRun R (its logs, data files and the corner runs)."""
+def collect(r):
+    """Returns the results dict of CellRun R (from its logs and data files)."""
     fn, cell = r.fn, r.cell
     log = check_log(cell, r.d, "mc.sp", "tt")
     res = {"cell": cell, "mode": r.mode, "function": fn.text, "out": fn.out,
            "corners": ["tt"] + r.corners, "mc_n": r.mc_n if fn.paths else 0,
            "paths": [p.label(fn.out) for p in fn.paths], "inverting": [p.inverting for p in fn.paths],
-           "vtc": {"tt": vtc_results(cell, fn, read_dat(os.path.join(r.d, "vtc_tt.dat"))[0], r.outs)},
+           "vtc": {"tt": vtc_results(cell, fn, dc_block(r.d, "tt"), r.outs)},
            "probes": {"tt": probe_currents(read_measures(log), "tt")}}
     for c in r.corners:
-        clog = check_log(cell, corner_dir, f"{c}.sp", c)
-        if cell not in corner_nodes:
-            raise CharError(f"{cell}: not in the {c} corner deck")
-        block = read_dat(os.path.join(corner_dir, f"vtc_{c}.dat"))[0]
-        res["vtc"][c] = vtc_results(cell, fn, block, corner_nodes[cell])
-        res["probes"][c] = probe_currents(read_measures(clog), c)
+        check_log(cell, r.d, "mc.sp", c)
+        block = dc_block(r.d, c)
+        res["vtc"][c] = vtc_results(cell, fn, block, r.outs)
+        res["probes"][c] = probe_currents(read_measures(log), c)
     if fn.paths:
         check_log(cell, r.d, "mc.sp", "mc")
         blocks = read_dat(os.path.join(r.d, "vtc_mc.dat"))
         if len(blocks) != r.mc_n:
             raise CharError(f"{cell}: {len(blocks)} Monte Carlo samples written, {r.mc_n} asked "
                             f"(see {os.path.relpath(r.d, root())}/mc.sp.log)")
-        ramp = vtc_results(cell, fn, read_dat(os.path.join(r.d, "vtc_ttr.dat"))[0], r.outs)
-        res["ramp_agree_mv"] = ramp_agreement(cell, fn, res["vtc"]["tt"], ramp)
+        rblock = read_dat(os.path.join(r.d, "vtc_ttr.dat"))[0]
+        ramp = vtc_results(cell, fn, rblock, r.outs)
+        dc_at_ramp = vtc_results(cell, fn, resampled(dc_block(r.d, "tt"), rblock["v(vin)"]), r.outs)
+        res["ramp_agree_mv"] = ramp_agreement(cell, fn, dc_at_ramp, ramp)
         res["mc"] = mc_results(cell, fn, blocks, r.outs)
         m = read_measures(check_log(cell, r.d, "tran.sp", "tran"))
         if fn.ring is not None:

@@ -83,9 +83,11 @@ def timing(footers):
     out = []
     for rid, foot in sorted(runs.items()):
         when = time.strftime("%Y-%m-%d %H:%M", time.gmtime(int(rid)))
+        cpu = f" and {foot['cpu_s']} ngspice CPU s" if "cpu_s" in foot else ""
+        load = f", load average {foot['load']} from other work when it started" if "load" in foot else ""
         out.append(f"- run of {when} UTC: {foot.get('cells', '?')} cells (ours and hd) characterised "
-                   f"in {float(foot.get('wall_s', 'nan')):.0f} s wall, {foot.get('jobs', '?')} "
-                   f"parallel ngspice processes on {foot.get('cores', '?')} cores "
+                   f"in {float(foot.get('wall_s', 'nan')):.0f} s wall{cpu}, {foot.get('jobs', '?')} "
+                   f"parallel ngspice processes on {foot.get('cores', '?')} cores{load} "
                    f"({foot.get('mode', 'full')} benches: 5 corners, 200 Monte Carlo samples)")
     return out
 
@@ -132,8 +134,36 @@ def body(cells):
     return "\n".join(lines)
 
 
-def write(path, cells, inputs):
-    """Writes the summary with its footer (inputs: hash of the reports it was read from)."""
+def inputs(cells):
+    """Returns the hash the summary records: the cell list and each report's footer (its inputs
+    hash, which covers the bench and summary sources, its body hash and the run that wrote it)."""
+    parts = []
+    for c in cells:
+        p = os.path.join(root(), "reports", f"{c}.md")
+        foot = report.read(p)[1] if os.path.isfile(p) else {}
+        parts.append(c + ":" + (" ".join(f"{k}={v}" for k, v in sorted(foot.items())) or "none"))
+    return report.sha(" ".join(parts))
+
+
+def problem(cells, path):
+    """Returns None if the summary at PATH records the current reports and is intact and what the
+    current code writes, else a one-line cause."""
+    rel = os.path.relpath(path, root())
+    if not os.path.isfile(path):
+        return f"{rel} missing"
+    text, foot = report.read(path)
+    if foot.get("body") != report.sha(text):
+        return f"{rel} was edited after it was generated"
+    if foot.get("inputs") != inputs(cells):
+        return f"{rel} is stale: the cell reports changed since it was written (run make and commit it)"
+    if body(cells) != text:
+        return f"{rel} differs from the one the current code writes"
+    return None
+
+
+def write(path, cells, digest):
+    """Writes the summary with its footer (DIGEST: inputs(), the hash of the reports it was read
+    from)."""
     b = body(cells)
     with open(path, "w") as f:
-        f.write(b + f"\n<!-- vetrama-char inputs={inputs} body={report.sha(b)} -->\n")
+        f.write(b + f"\n<!-- vetrama-char inputs={digest} body={report.sha(b)} -->\n")

@@ -25,6 +25,8 @@ def gain(vin, vout):
 def figures(vin, vout, inverting, vdd, what):
     """Returns {vm_mv, vil_mv, vih_mv, vol_mv, voh_mv, mr0_mv, mr1_mv, gain_max} of one VTC;
     raises CharError naming WHAT if the output never switches or has no unity-gain points."""
+    keep = [i for i in range(len(vin)) if i == 0 or vin[i] > vin[i - 1]]   # one point per input
+    vin, vout = [vin[i] for i in keep], [vout[i] for i in keep]
     lo, hi = (vout[-1], vout[0]) if inverting else (vout[0], vout[-1])
     if hi - lo < MIN_SWING_FRACTION * vdd:
         raise CharError(f"{what}: output never switches (VTC from {vout[0]:.3f} V to "

@@ -33,6 +33,20 @@ which is `make test`.
   LVS-clean), `synth-repeat` (two builds give byte-identical GDS), `synth-damage-contact`,
   `-swap`, `-cut` (a node's only contacts removed, ebufn's A and TE_B swapped, mux2's inner node
   cut: LVS or DRC must fail). How the engine works: docs/engine.md. Areas: reports/area.md.
+- issue 5 (mk/char.mk; tests/checks/char.sh; src/characterise/lab): the inverter-lab method on
+  every extracted cell beside the kit's hd cells (inv_1, buf_1, einvp_1, einvn_1, ebufn_1, mux2_1,
+  mux2i_1, extracted by Magic from `$PDK_ROOT`'s GDS into build/char/hd at run time): VTC figures,
+  delays (10 and 100 ps edges, one copy and FO4), enable/disable, five corners, 200-sample mismatch,
+  5-stage rings, pex and nopex side by side. `make` rewrites `reports/<cell>.md` and
+  `reports/summary.md` when their recorded inputs hash (bench sources, the cell's and its hd
+  cells' netlists) no longer matches; `make test` never rewrites them. Checks: `char-reduced`
+  (the reduced run, tt and ss with 30 Monte Carlo samples, one make job per cell, completed),
+  `char-<cell>` (its report current, intact, and equal to the reduced run's tt and ss figures; a
+  stale report is named with the hashes), `char-summary`, `char-models-<section>` (the lab's
+  reduced model decks, from src/characterise/liberty_models.py with pfet_01v8_hvt and only the size
+  bins the netlists use, equal to the kit's full section at every kept size; tt_mm with its
+  mismatch draws), and the damages `char-damage-edited`, `-summary`, `-stale`, `-noswitch`, `-missing`,
+  `-models`.
 - issue 6 (mk/library.mk; tests/checks/{liberty,func,lef,sta}.sh): `liberty-models-*` (the
   reduced model decks equal the kit's full sections), `liberty-equal-<corner>` (regenerated
   Liberty identical to the committed `lib/` file), `liberty-complete`, `liberty-functions`
