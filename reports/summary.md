@@ -1,0 +1,43 @@
+# Characterisation summary
+
+Generated from the cell reports (reports/<cell>.md; method there). One row per cell, the kit hd cell of the same function and drive below it where one was measured (extracted by Magic from the kit GDS in the same run). All figures pex (extracted with parasitics), first data path, tt unless stated: VM (mV); VM range over the five corners (mV); sigma(VM) from the mismatch Monte Carlo (mV); min noise margin = the smallest MR0 or MR1 over every path and corner (mV); tp = (tpHL + tpLH)/2 at FO4 with a 10 ps input edge (ps); area = width in sites x 0.46 um x row height (2.38 um ours, 2.72 um hd).
+
+| cell | sites | area um2 | VM | VM range | sigma VM | min NM | tp FO4 |
+|---|---|---|---|---|---|---|---|
+| vetrama__buf_1 | 6 | 6.57 | 850 | 738 to 962 | 36.9 | 718 | 103.5 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__buf_1 | 3 | 3.75 | 803 | 710 to 902 | 25.8 | 698 | 117.3 |
+| vetrama__buf_2 | 6 | 6.57 | 866 | 772 to 958 | 26.3 | 747 | 91.8 |
+| vetrama__buf_4 | 7 | 7.66 | 865 | 772 to 958 | 28.3 | 747 | 105.2 |
+| vetrama__conb_1 | 3 | 3.28 | tie cell: HI 1800 mV, LO 0 mV | | | | |
+| vetrama__ebufn_1 | 13 | 14.23 | 850 | 738 to 961 | 37.7 | 721 | 194.4 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__ebufn_1 | 8 | 10.01 | 807 | 698 to 921 | 33.6 | 686 | 185.9 |
+| vetrama__ebufn_2 | 14 | 15.33 | 850 | 736 to 962 | 37.6 | 718 | 183.4 |
+| vetrama__einvn_1 | 14 | 15.33 | 847 | 726 to 968 | 27.6 | 614 | 229.3 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__einvn_1 | 5 | 6.26 | 790 | 706 to 879 | 21.4 | 602 | 153.5 |
+| vetrama__einvn_2 | 15 | 16.42 | 859 | 757 to 961 | 18.7 | 643 | 219.2 |
+| vetrama__einvn_4 | 23 | 25.18 | 859 | 757 to 961 | 12.9 | 643 | 203.1 |
+| vetrama__einvp_1 | 15 | 16.42 | 847 | 726 to 968 | 26.4 | 614 | 289.8 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__einvp_1 | 5 | 6.26 | 791 | 708 to 880 | 18.4 | 602 | 151.7 |
+| vetrama__einvp_2 | 15 | 16.42 | 859 | 756 to 960 | 18.1 | 643 | 239.1 |
+| vetrama__einvp_4 | 25 | 27.37 | 859 | 757 to 961 | 13.2 | 643 | 224.8 |
+| vetrama__inv_1 | 3 | 3.28 | 851 | 738 to 962 | 23.5 | 605 | 67.0 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__inv_1 | 3 | 3.75 | 797 | 715 to 884 | 19.0 | 611 | 72.4 |
+| vetrama__inv_2 | 3 | 3.28 | 865 | 772 to 957 | 16.9 | 633 | 60.0 |
+| vetrama__inv_4 | 5 | 5.47 | 865 | 772 to 958 | 12.0 | 633 | 61.5 |
+| vetrama__mux2_1 | 13 | 14.23 | 851 | 738 to 963 | 38.1 | 705 | 183.7 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 227.8 |
+| vetrama__mux2_2 | 13 | 14.23 | 864 | 771 to 956 | 28.7 | 733 | 164.6 |
+| vetrama__mux2_4 | 14 | 15.33 | 864 | 771 to 956 | 27.4 | 732 | 194.4 |
+| vetrama__mux2i_1 | 12 | 13.14 | 851 | 738 to 962 | 26.0 | 605 | 163.6 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__mux2i_1 | 8 | 10.01 | 791 | 708 to 880 | 19.6 | 603 | 149.9 |
+| vetrama__mux2i_2 | 11 | 12.04 | 865 | 772 to 957 | 18.5 | 632 | 141.2 |
+| vetrama__mux2i_4 | 13 | 14.23 | 865 | 772 to 957 | 12.9 | 633 | 132.5 |
+| vetrama__mux2t_1 | 11 | 12.04 | 846 | 725 to 968 | 37.7 | 710 | 190.5 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 227.8 |
+| vetrama__mux2t_2 | 11 | 12.04 | 859 | 756 to 961 | 27.7 | 739 | 174.4 |
+| vetrama__mux2t_4 | 13 | 14.23 | 859 | 756 to 961 | 28.7 | 739 | 208.6 |
+
+## Run time
+
+- run of 2026-12-16 08:20 UTC: 31 cells (ours and hd) characterised in 373 s wall and 1385 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.9 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=598a92263a9f93d3 body=1639605da043e961 -->
