@@ -39,7 +39,29 @@ vv::guard $cell {
     ext2spice extresist on
     ext2spice -o $cell.pex.spice
 }
+# sort_caps PATH: rewrites the netlist at PATH with its capacitor lines sorted by nodes and value
+# and numbered in that order; returns their count. Magic writes them in an order that changes from
+# run to run, which moved simulated delays in the fifth digit and every netlist hash.
+proc sort_caps {path} {
+    set f [open $path]; set lines [split [read $f] \n]; close $f
+    set caps {}; set at -1; set out {}
+    foreach l $lines {
+        if {[regexp {^C\d+ (.*)$} $l -> rest]} {
+            if {$at < 0} { set at [llength $out] }
+            lappend caps $rest
+        } else {
+            lappend out $l
+        }
+    }
+    if {$at < 0} { return 0 }
+    set sorted {}; set i 0
+    foreach c [lsort $caps] { lappend sorted "C$i $c"; incr i }
+    set f [open $path w]; puts -nonewline $f [join [concat [lrange $out 0 $at-1] $sorted [lrange $out $at end]] \n]; close $f
+    return $i
+}
+
 foreach f [list $cell.nopex.spice $cell.pex.spice] {
     if {![file exists $f]} { vv::fail "$cell: extraction wrote no $f" }
+    sort_caps $f
 }
 quit -noprompt

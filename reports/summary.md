@@ -4,22 +4,23 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 
 | cell | sites | area um2 | VM | VM range | sigma VM | min NM | tp FO4 |
 |---|---|---|---|---|---|---|---|
-| vetrama__buf_1 | 6 | 6.57 | 850 | 738 to 962 | 36.9 | 718 | 103.5 |
+| vetrama__buf_1 | 4 | 4.38 | 849 | 735 to 962 | 36.7 | 713 | 101.4 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__buf_1 | 3 | 3.75 | 803 | 710 to 902 | 25.8 | 698 | 117.3 |
 | vetrama__buf_2 | 6 | 6.57 | 866 | 772 to 958 | 26.3 | 747 | 91.8 |
 | vetrama__buf_4 | 7 | 7.66 | 865 | 772 to 958 | 28.3 | 747 | 105.2 |
 | vetrama__conb_1 | 3 | 3.28 | tie cell: HI 1800 mV, LO 0 mV | | | | |
-| vetrama__ebufn_1 | 13 | 14.23 | 850 | 738 to 961 | 37.7 | 721 | 194.4 |
+| vetrama__ebufn_1 | 12 | 13.14 | 849 | 732 to 965 | 27.3 | 723 | 244.0 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__ebufn_1 | 8 | 10.01 | 807 | 698 to 921 | 33.6 | 686 | 185.9 |
-| vetrama__ebufn_2 | 14 | 15.33 | 850 | 736 to 962 | 37.6 | 718 | 183.4 |
-| vetrama__einvn_1 | 14 | 15.33 | 847 | 726 to 968 | 27.6 | 614 | 229.3 |
+| vetrama__ebufn_2 | 13 | 14.23 | 849 | 730 to 965 | 26.9 | 720 | 163.6 |
+| vetrama__ebufn_4 | 16 | 17.52 | 862 | 763 to 959 | 18.9 | 752 | 154.8 |
+| vetrama__einvn_1 | 13 | 14.23 | 847 | 726 to 968 | 27.0 | 614 | 238.7 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvn_1 | 5 | 6.26 | 790 | 706 to 879 | 21.4 | 602 | 153.5 |
-| vetrama__einvn_2 | 15 | 16.42 | 859 | 757 to 961 | 18.7 | 643 | 219.2 |
-| vetrama__einvn_4 | 23 | 25.18 | 859 | 757 to 961 | 12.9 | 643 | 203.1 |
-| vetrama__einvp_1 | 15 | 16.42 | 847 | 726 to 968 | 26.4 | 614 | 289.8 |
+| vetrama__einvn_2 | 13 | 14.23 | 859 | 757 to 961 | 18.9 | 643 | 200.6 |
+| vetrama__einvn_4 | 22 | 24.09 | 859 | 757 to 961 | 12.9 | 644 | 205.5 |
+| vetrama__einvp_1 | 13 | 14.23 | 847 | 726 to 968 | 27.5 | 614 | 219.1 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvp_1 | 5 | 6.26 | 791 | 708 to 880 | 18.4 | 602 | 151.7 |
-| vetrama__einvp_2 | 15 | 16.42 | 859 | 756 to 960 | 18.1 | 643 | 239.1 |
-| vetrama__einvp_4 | 25 | 27.37 | 859 | 757 to 961 | 13.2 | 643 | 224.8 |
+| vetrama__einvp_2 | 13 | 14.23 | 859 | 756 to 960 | 20.3 | 643 | 187.2 |
+| vetrama__einvp_4 | 22 | 24.09 | 859 | 757 to 961 | 13.8 | 644 | 196.2 |
 | vetrama__inv_1 | 3 | 3.28 | 851 | 738 to 962 | 23.5 | 605 | 67.0 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__inv_1 | 3 | 3.75 | 797 | 715 to 884 | 19.0 | 611 | 72.4 |
 | vetrama__inv_2 | 3 | 3.28 | 865 | 772 to 957 | 16.9 | 633 | 60.0 |
@@ -39,5 +40,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 
 ## Run time
 
-- run of 2026-12-16 08:20 UTC: 31 cells (ours and hd) characterised in 373 s wall and 1385 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.9 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=598a92263a9f93d3 body=1639605da043e961 -->
+- run of 2026-12-16 08:54 UTC: 32 cells (ours and hd) characterised in 247 s wall and 1519 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=b545582af7b6ba37 body=efa60ae23bef94f7 -->
