@@ -200,10 +200,12 @@ proc vetrama::synthesise {spice cellname outdir} {
     set t [stage fold $t]
     set syms [candidates $cell $fingers 24]
     set t [stage order+place $t]
-    # Route the candidates in order until six have routed; keep the narrowest. If none routes,
-    # search wider (more placements, more net orders), and last without keeping pins' met1 free.
+    # Route the candidates in order until six have routed; keep the narrowest. Each tier tries the
+    # pin access reserved before routing (2) and found after it (1), both checked on the compacted
+    # cell; if nothing routes, the next tier searches wider (more placements, more net orders),
+    # and the last one without keeping pins' met1 free.
     set best ""; set err ""
-    foreach {ncand norders access} {12 4 2 12 4 1 24 6 2 24 6 1 24 4 0} {
+    foreach {ncand norders access last} {12 4 2 0 12 4 1 1 24 6 2 0 24 6 1 1 24 4 0 1} {
         set t1 [now_ms]
         set vetrama::route::ACCESS $access
         set wins 0
@@ -229,7 +231,7 @@ proc vetrama::synthesise {spice cellname outdir} {
         }
         puts [format "vetrama: search   %5d ms: %d placements, %d net orders, access %d: %d routed" \
             [expr {[now_ms] - $t1}] $ncand $norders $access $wins]
-        if {$best ne ""} { break }
+        if {$last && $best ne ""} { break }
     }
     if {$best eq ""} { vetrama::netlist::fail $cellname "routing failed: $err" }
     lassign $best cost shapes xs width blocked access
