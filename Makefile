@@ -15,7 +15,7 @@ LOGIC := $(notdir $(basename $(wildcard cells/vetrama__*.sch)))
 CELLS := $(INFRA) $(LOGIC)
 TEMPLATE := tech/template.tcl
 VIEWS_SRC := $(TEMPLATE) $(wildcard src/views/*.tcl)
-ENGINE_SRC := $(VIEWS_SRC) $(wildcard bin/vetrama src/netlist/* src/fold/* src/order/* src/place/* src/route/*)
+ENGINE_SRC := $(VIEWS_SRC) $(wildcard bin/vetrama src/synth.tcl src/run_magic.tcl src/netlist/* src/fold/* src/order/* src/place/* src/route/*)
 TRACKS := flow/make_tracks.tcl
 
 # Each issue's build rules and checks live in their own fragment in mk/ (they add to CHECKS and to

@@ -6,29 +6,29 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 |---|---|---|---|---|---|---|---|
 | vetrama__buf_1 | 4 | 4.38 | 849 | 735 to 962 | 36.7 | 713 | 101.4 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__buf_1 | 3 | 3.75 | 803 | 710 to 902 | 25.8 | 698 | 117.3 |
-| vetrama__buf_2 | 6 | 6.57 | 866 | 772 to 958 | 26.3 | 747 | 91.8 |
+| vetrama__buf_2 | 5 | 5.47 | 865 | 772 to 958 | 27.3 | 747 | 89.6 |
 | vetrama__buf_4 | 7 | 7.66 | 865 | 772 to 958 | 28.3 | 747 | 105.2 |
 | vetrama__conb_1 | 3 | 3.28 | tie cell: HI 1800 mV, LO 0 mV | | | | |
 | vetrama__ebufn_1 | 12 | 13.14 | 849 | 732 to 965 | 27.3 | 723 | 244.0 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__ebufn_1 | 8 | 10.01 | 807 | 698 to 921 | 33.6 | 686 | 185.9 |
 | vetrama__ebufn_2 | 13 | 14.23 | 849 | 730 to 965 | 26.9 | 720 | 163.6 |
-| vetrama__ebufn_4 | 16 | 17.52 | 862 | 763 to 959 | 18.9 | 752 | 154.8 |
-| vetrama__einvn_1 | 13 | 14.23 | 847 | 726 to 968 | 27.0 | 614 | 238.7 |
+| vetrama__ebufn_4 | 16 | 17.52 | 862 | 763 to 959 | 22.1 | 752 | 154.0 |
+| vetrama__einvn_1 | 12 | 13.14 | 847 | 726 to 968 | 26.5 | 614 | 212.2 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvn_1 | 5 | 6.26 | 790 | 706 to 879 | 21.4 | 602 | 153.5 |
-| vetrama__einvn_2 | 13 | 14.23 | 859 | 757 to 961 | 18.9 | 643 | 200.6 |
-| vetrama__einvn_4 | 22 | 24.09 | 859 | 757 to 961 | 12.9 | 644 | 205.5 |
-| vetrama__einvp_1 | 13 | 14.23 | 847 | 726 to 968 | 27.5 | 614 | 219.1 |
+| vetrama__einvn_2 | 12 | 13.14 | 859 | 756 to 960 | 19.6 | 642 | 200.7 |
+| vetrama__einvn_4 | 20 | 21.90 | 859 | 757 to 961 | 12.2 | 643 | 194.5 |
+| vetrama__einvp_1 | 12 | 13.14 | 847 | 726 to 968 | 25.7 | 614 | 218.1 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvp_1 | 5 | 6.26 | 791 | 708 to 880 | 18.4 | 602 | 151.7 |
-| vetrama__einvp_2 | 13 | 14.23 | 859 | 756 to 960 | 20.3 | 643 | 187.2 |
-| vetrama__einvp_4 | 22 | 24.09 | 859 | 757 to 961 | 13.8 | 644 | 196.2 |
+| vetrama__einvp_2 | 12 | 13.14 | 859 | 756 to 960 | 19.6 | 643 | 186.0 |
+| vetrama__einvp_4 | 20 | 21.90 | 859 | 757 to 961 | 12.6 | 644 | 180.8 |
 | vetrama__inv_1 | 3 | 3.28 | 851 | 738 to 962 | 23.5 | 605 | 67.0 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__inv_1 | 3 | 3.75 | 797 | 715 to 884 | 19.0 | 611 | 72.4 |
 | vetrama__inv_2 | 3 | 3.28 | 865 | 772 to 957 | 16.9 | 633 | 60.0 |
 | vetrama__inv_4 | 5 | 5.47 | 865 | 772 to 958 | 12.0 | 633 | 61.5 |
-| vetrama__mux2_1 | 13 | 14.23 | 851 | 738 to 963 | 38.1 | 705 | 183.7 |
+| vetrama__mux2_1 | 13 | 14.23 | 851 | 738 to 963 | 37.8 | 706 | 178.8 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 227.8 |
 | vetrama__mux2_2 | 13 | 14.23 | 864 | 771 to 956 | 28.7 | 733 | 164.6 |
-| vetrama__mux2_4 | 14 | 15.33 | 864 | 771 to 956 | 27.4 | 732 | 194.4 |
+| vetrama__mux2_4 | 14 | 15.33 | 864 | 771 to 956 | 27.0 | 733 | 187.8 |
 | vetrama__mux2i_1 | 12 | 13.14 | 851 | 738 to 962 | 26.0 | 605 | 163.6 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2i_1 | 8 | 10.01 | 791 | 708 to 880 | 19.6 | 603 | 149.9 |
 | vetrama__mux2i_2 | 11 | 12.04 | 865 | 772 to 957 | 18.5 | 632 | 141.2 |
@@ -41,4 +41,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 ## Run time
 
 - run of 2026-12-16 08:54 UTC: 32 cells (ours and hd) characterised in 247 s wall and 1519 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=b545582af7b6ba37 body=efa60ae23bef94f7 -->
+- run of 2026-12-16 09:48 UTC: 14 cells (ours and hd) characterised in 132 s wall and 562 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.2 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=ddad6c9c971b7e9b body=bab1067c682b0c90 -->
