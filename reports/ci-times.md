@@ -31,3 +31,7 @@ Time of each check stage (the sum of its checks' own times, which ran two at a t
 The reduced characterisation runs are make prerequisites of the char checks; their ngspice
 time (about 320 CPU s at two jobs) is in the checks phase, not in the char stage sum.
 Written by hand from the `make -j2 test` output (`tests/summary` prints the stage lines).
+
+Later check on commit 7fe9d83 (synthesis tiers try both pin-access modes): `.ci/run` on a fresh
+clone with the default eight jobs, 239 passed, 0 failed in 8 min 48 s wall, 58 min 32 s user
+CPU (build 394 s, checks 133 s); at two jobs that CPU time is about 30 minutes of wall time.
