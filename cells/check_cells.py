@@ -60,7 +60,7 @@ def main():
     bad = 0
     n = 0
     for name, c in draw_cells.CELLS.items():
-        sch = os.path.join(draw_cells.folder_of(HERE, name), name + ".sch")
+        sch = os.path.join(HERE, name + ".sch")
         # rebuild the expected device list exactly as draw_cells does
         exp = draw_cells.draw(name, c, tmp)
         r, text = netlist(sch, tmp)

@@ -250,21 +250,8 @@ OUT = {1: (0.84, 1.10), 2: (1.04, 1.58), 4: (2.08, 3.16)}
 CELLS = {}
 
 
-# Cells whose layout the engine cannot route yet: drawn into cells/pending/, not built (see
-# cells/pending/README.md).
-PENDING = set()
-
-
 def add(name, inputs, outputs, func, cols, note):
     CELLS[name] = dict(inputs=inputs, outputs=outputs, func=func, cols=cols, note=note)
-
-
-def folder_of(outdir, name):
-    """Returns the folder a cell's schematic goes to: pending/ for the cells not built yet."""
-    if name not in PENDING:
-        return outdir
-    os.makedirs(os.path.join(outdir, "pending"), exist_ok=True)
-    return os.path.join(outdir, "pending")
 
 
 SIZING = ("Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 0.52,"
@@ -420,8 +407,8 @@ def draw(name, c, outdir):
         if line:
             s.text(-380, ly, line.strip(), 0.3)
             ly += 30
-    s.save(os.path.join(folder_of(outdir, name), name + ".sch"))
-    sym_file(os.path.join(folder_of(outdir, name), name + ".sym"), name, pins_in, c["outputs"], c["func"])
+    s.save(os.path.join(outdir, name + ".sch"))
+    sym_file(os.path.join(outdir, name + ".sym"), name, pins_in, c["outputs"], c["func"])
     return s.devices
 
 

@@ -17,8 +17,8 @@ VB_ERRLOGS := $(notdir $(basename $(shell grep -l '^vetrama: vetrama__[a-z0-9_]*
 VB_FAILED := $(sort $(filter $(CELLS),$(VB_ERRLOGS)) \
   $(foreach c,$(CELLS),$(if $(wildcard build/gds/$(c).gds),,$(if $(wildcard build/log/$(c).log),$(c)))))
 VB_CELLS := $(filter-out $(VB_FAILED),$(CELLS))
-# Every logic cell of the library (and any drawn in cells/pending/, not built yet).
-VB_WANTED := $(sort $(LOGIC) $(notdir $(basename $(wildcard cells/pending/vetrama__*.sch))))
+# Every logic cell of the library.
+VB_WANTED := $(LOGIC)
 VB_DESIGN := $(wildcard flow/designs/vblock/*)
 VB_PLATFORM := $(wildcard flow/platform/*) $(TRACKS)
 VB_PRODUCTS := $(VB)/vetrama/done $(VB)/hd/done reports/block.md

@@ -130,7 +130,8 @@ def reduce_section(section, devices=DEVICES, sizes=None):
 
 
 def write_spiceinit(folder):
-    """Writes the kit's spinit as FOLDER/.spiceinit (single-threaded); returns its path."""
+    """Writes the kit's spinit as FOLDER/.spiceinit, single-threaded (ngspice's OpenMP threads
+    ignore OMP_NUM_THREADS and only spin when every core is busy); returns its path."""
     path = os.path.join(folder, ".spiceinit")
     with open(path, "w") as f:
         f.write(open(os.path.join(COMBINED, "spinit")).read())

@@ -10,11 +10,10 @@ namespace eval vetrama::route {
     # Pin access for the block router (an li1 node of every signal pin with free met1 above it):
     # 2 reserve one before routing, 1 require one after routing, 0 only report pins without one.
     variable ACCESS 1
-    # Negotiated congestion: at most `passes` rip-up-and-reroute passes, fewer when the fewest
-    # shared nodes seen has not improved for `stall` passes; a node still shared after a pass costs
-    # `hist` more for good, and sharing a node costs `pres` per other net, growing by `pres_grow` a
-    # pass up to `pres_max`.
-    variable NEGOTIATE {passes 16 stall 16 hist 3 pres_grow 1.6 pres_max 1e12}
+    # Negotiated congestion: at most `passes` rip-up-and-reroute passes; a node still shared after
+    # a pass costs `hist` more for good, and sharing a node costs `pres` per other net, growing by
+    # `pres_grow` a pass.
+    variable NEGOTIATE {passes 16 hist 3 pres_grow 1.6}
     # Which estimate of a gate-contact pad's cost place_pads uses (0 or 1, by attempt).
     variable PADSTYLE 0
 }

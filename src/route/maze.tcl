@@ -275,18 +275,15 @@ proc vetrama::route::route {sym order jitter} {
     set g [reserve_access [place_pads $g $sym [expr {$jitter / 2}]] $sym]
     foreach net $order { dict set g routes $net {} }
     variable NEGOTIATE
-    set least 1e9; set since 0
     for {set it 0} {$it < [dict get $NEGOTIATE passes]} {incr it} {
         foreach net $order { set g [route_net $g $sym $net] }
         set shared {}
         dict for {n u} [dict get $g use] { if {[llength $u] > 1} { lappend shared $n } }
         if {![llength $shared]} { return [finish [check_access $g $sym] $order] }
-        # Give up when the fewest shared nodes seen has not improved for `stall` passes.
-        if {[llength $shared] < $least} { set least [llength $shared]; set since 0 } elseif {[incr since] > [dict get $NEGOTIATE stall]} { break }
         set h [dict get $g hist]
         foreach n $shared { dict incr h $n [dict get $NEGOTIATE hist] }
         dict set g hist $h
-        dict set g pres [expr {min([dict get $NEGOTIATE pres_max], [dict get $g pres] * [dict get $NEGOTIATE pres_grow])}]
+        dict set g pres [expr {[dict get $g pres] * [dict get $NEGOTIATE pres_grow]}]
     }
     variable last $g
     set u [dict get $g use]

@@ -68,8 +68,7 @@ block-damage-route)
     echo "caught: $what moved 0.1 um in x: drt::check_drc $c violations, first: $(grep -m1 'violation type' $out/router_drc_shifted.rpt | sed 's/.*: //')" ;;
 block-cells)
     built || exit 1
-    # The library is what cells/ builds (cells/pending/ holds drawn cells the engine cannot
-    # route yet; they are reported there, not in the library).
+    # The library is every schematic in cells/ and the tap.
     want=$( (ls cells/vetrama__*.sch 2>/dev/null | xargs -n1 basename \
         | sed 's/\.sch$//'; echo vetrama__tap_1) | sort -u)
     miss=""; list=""

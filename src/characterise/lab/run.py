@@ -15,7 +15,7 @@ import benches
 import control
 import plots
 from cells import HD_CELLS, VDD_V, function
-from liberty_models import LAB_DEVICES, reduce_section, same_section
+from liberty_models import LAB_DEVICES, reduce_section, same_section, write_spiceinit
 from netlist import CharError, device_sizes, load, logic_cells, renamed, root
 from vtc import figures
 
@@ -132,16 +132,6 @@ def read_measures(log_text):
             re.finditer(r"^(\w+)\s+=\s+([-+]?\d[\d.]*e[-+]?\d+)", log_text, re.M)}
 
 
-def copy_spiceinit(d):
-    """Writes the kit's ngspice init file into run folder D as .spiceinit, single-threaded
-    (ngspice's OpenMP threads ignore OMP_NUM_THREADS and only spin when every core is busy)."""
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    with open(os.path.join(pdk, "sky130A/libs.tech/combined/spinit")) as f:
-        text = f.read()
-    with open(os.path.join(d, ".spiceinit"), "w") as f:
-        f.write(text + "set num_threads=1\n")
-
-
 class CellRun:
     """The prepared benches of one cell: folder, function, ports, VTC nodes, tran measures."""
 
@@ -181,7 +171,7 @@ class CellRun:
             deck, self.ring_meas = benches.ring_deck(cell, self.fn, self.ports, self.files, self.models)
             self._write("ring_tt.cir", deck)
             self._write("ring.sp", control.ring_script(self.ring_meas))
-        copy_spiceinit(self.d)
+        write_spiceinit(self.d)
 
     def _write(self, name, text):
         """Writes a file of the run folder."""
