@@ -40,6 +40,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 
 ## Run time
 
-- run of 2026-12-16 08:54 UTC: 32 cells (ours and hd) characterised in 247 s wall and 1519 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-16 09:48 UTC: 14 cells (ours and hd) characterised in 132 s wall and 562 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.2 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=ddad6c9c971b7e9b body=bab1067c682b0c90 -->
+- run of 2026-12-16 10:08 UTC: 32 cells (ours and hd) characterised in 200 s wall and 1147 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.9 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=c0740de30a7afe76 body=7e0710d3b102cbdb -->
