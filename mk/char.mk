@@ -33,8 +33,8 @@ $(CHAR_RED)/%/done: | $(CHAR_RED)/models/ok
 	@python3 $(CHAR) run-reduced $*
 
 CHAR_SECTIONS := tt tt_mm ss ff sf fs
-CHAR_DAMAGES := edited summary stale noswitch missing models
-CHAR_CHECKS := char-reduced $(LOGIC:%=char-%) char-summary $(CHAR_SECTIONS:%=char-models-%) \
+CHAR_DAMAGES := edited summary stale noswitch missing models raw
+CHAR_CHECKS := char-extract-repeat char-reduced $(LOGIC:%=char-%) char-summary $(CHAR_SECTIONS:%=char-models-%) \
 	$(CHAR_DAMAGES:%=char-damage-%)
 CHECKS += $(CHAR_CHECKS)
 # A cell's verdict needs its own run and the hd runs (its counterpart, the reference ring).

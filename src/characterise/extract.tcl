@@ -39,29 +39,35 @@ vv::guard $cell {
     ext2spice extresist on
     ext2spice -o $cell.pex.spice
 }
-# sort_caps PATH: rewrites the netlist at PATH with its capacitor lines sorted by nodes and value
-# and numbered in that order; returns their count. Magic writes them in an order that changes from
-# run to run, which moved simulated delays in the fifth digit and every netlist hash.
-proc sort_caps {path} {
+# canonical_parasitics PATH: rewrites the netlist at PATH with each capacitor's and resistor's two
+# nodes in sorted order, the lines of each kind sorted by nodes and value and numbered in that
+# order; returns how many lines it rewrote. Magic writes both the order of the lines and the order
+# of a coupling capacitor's two nodes differently from run to run and from one working folder to
+# another (seen: "C0 A TE_B" beside "C5 TE_B A"), which moved delays in the fifth digit and every
+# netlist hash. Both elements are symmetric, so the rewritten netlist is the same circuit.
+proc canonical_parasitics {path} {
     set f [open $path]; set lines [split [read $f] \n]; close $f
-    set caps {}; set at -1; set out {}
+    set elems [dict create C {} R {}]; set at [dict create]; set out {}
     foreach l $lines {
-        if {[regexp {^C\d+ (.*)$} $l -> rest]} {
-            if {$at < 0} { set at [llength $out] }
-            lappend caps $rest
+        if {[regexp {^([CR])\d+ (\S+) (\S+) (.*)$} $l -> kind n1 n2 rest]} {
+            if {![dict exists $at $kind]} { dict set at $kind [llength $out]; lappend out "@$kind" }
+            dict lappend elems $kind "[lsort [list $n1 $n2]] $rest"
         } else {
             lappend out $l
         }
     }
-    if {$at < 0} { return 0 }
-    set sorted {}; set i 0
-    foreach c [lsort $caps] { lappend sorted "C$i $c"; incr i }
-    set f [open $path w]; puts -nonewline $f [join [concat [lrange $out 0 $at-1] $sorted [lrange $out $at end]] \n]; close $f
-    return $i
+    set n 0; set result {}
+    foreach l $out {
+        if {$l ni {@C @R}} { lappend result $l; continue }
+        set kind [string index $l 1]; set i 0
+        foreach e [lsort [dict get $elems $kind]] { lappend result "$kind$i $e"; incr i; incr n }
+    }
+    set f [open $path w]; puts -nonewline $f [join $result \n]; close $f
+    return $n
 }
 
 foreach f [list $cell.nopex.spice $cell.pex.spice] {
     if {![file exists $f]} { vv::fail "$cell: extraction wrote no $f" }
-    sort_caps $f
+    canonical_parasitics $f
 }
 quit -noprompt

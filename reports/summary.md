@@ -40,5 +40,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 
 ## Run time
 
-- run of 2026-12-16 10:08 UTC: 32 cells (ours and hd) characterised in 200 s wall and 1147 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.9 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=c0740de30a7afe76 body=7e0710d3b102cbdb -->
+- run of 2026-12-16 10:40 UTC: 32 cells (ours and hd) characterised in 257 s wall and 1455 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=6d3b00623010e3d4 body=c1b1006c59611b75 -->
