@@ -91,10 +91,43 @@ proc vetrama::clusters {cell fingers} {
         foreach k {d s g} { if {[dict get $f $k] ni $outer} { set inner 1 } }
         if {$inner} { dict lappend groups $a $f } else { lappend free $f }
     }
-    set out [dict values $groups]
+    set out [merge_one_sided [dict values $groups]]
     if {![llength $out]} { return [list $free] }
     lset out 0 [concat [lindex $out 0] $free]
     return $out
+}
+
+# merge_one_sided GROUPS: returns GROUPS with every group that holds only N or only P fingers
+# merged into the group it shares the most nets with (placed alone, it would leave the other
+# row's diffusion band empty over its whole width).
+proc vetrama::merge_one_sided {groups} {
+    while {[llength $groups] > 1} {
+        set lone -1
+        for {set i 0} {$i < [llength $groups]} {incr i} {
+            set types [lsort -unique [lmap f [lindex $groups $i] {dict get $f type}]]
+            if {[llength $types] == 1} { set lone $i; break }
+        }
+        if {$lone < 0} { break }
+        set nets [group_nets [lindex $groups $lone]]
+        set best -1; set most -1
+        for {set j 0} {$j < [llength $groups]} {incr j} {
+            if {$j == $lone} { continue }
+            set shared 0
+            foreach n [group_nets [lindex $groups $j]] { if {$n in $nets} { incr shared } }
+            if {$shared > $most} { set most $shared; set best $j }
+        }
+        lset groups $best [concat [lindex $groups $best] [lindex $groups $lone]]
+        set groups [lreplace $groups $lone $lone]
+    }
+    return $groups
+}
+
+# group_nets FINGERS: returns the nets (drain, source, gate) the fingers touch, rails excluded.
+proc vetrama::group_nets {fingers} {
+    variable RAILS
+    set out {}
+    foreach f $fingers { foreach k {d s g} { if {[dict get $f $k] ni $RAILS} { lappend out [dict get $f $k] } } }
+    return [lsort -unique $out]
 }
 
 # candidates CELL FINGERS COUNT: returns up to COUNT symbolic placements, most promising first:

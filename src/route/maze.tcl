@@ -266,8 +266,8 @@ proc vetrama::route::signal_nets {sym rails} {
     return $out
 }
 
-# route SYM ORDER JITTER: returns the routed grid of SYM (nets routed in ORDER, then rerouted until no node
-# is shared), or raises an error naming a net that cannot be routed.
+# route SYM ORDER JITTER: returns the routed grid of SYM (nets routed in ORDER, then the nets sharing
+# a node rerouted until none is), or raises an error naming a net that cannot be routed.
 proc vetrama::route::route {sym order jitter} {
     variable PADSTYLE [expr {$jitter % 2}]
     set g [new_grid $sym]
@@ -275,10 +275,14 @@ proc vetrama::route::route {sym order jitter} {
     set g [reserve_access [place_pads $g $sym [expr {$jitter / 2}]] $sym]
     foreach net $order { dict set g routes $net {} }
     variable NEGOTIATE
+    # The first pass routes every net; later passes rip up and reroute only the nets on a shared node.
+    set todo $order
     for {set it 0} {$it < [dict get $NEGOTIATE passes]} {incr it} {
-        foreach net $order { set g [route_net $g $sym $net] }
-        set shared {}
-        dict for {n u} [dict get $g use] { if {[llength $u] > 1} { lappend shared $n } }
+        foreach net $order { if {$net in $todo} { set g [route_net $g $sym $net] } }
+        set shared {}; set todo {}
+        dict for {n u} [dict get $g use] {
+            if {[llength $u] > 1} { lappend shared $n; lappend todo {*}$u }
+        }
         if {![llength $shared]} { return [finish [check_access $g $sym] $order] }
         set h [dict get $g hist]
         foreach n $shared { dict incr h $n [dict get $NEGOTIATE hist] }

@@ -8,15 +8,15 @@ vetrama has (every other hd cell dont_use; vetrama's mux2t maps to hd mux2).
 
 | | vetrama | sky130hd | ratio |
 |---|---:|---:|---:|
-| core area (um2) | 1471.4 | 1141.1 | 1.289 |
-| logic cell area (um2) | 769.6 | 636.9 | 1.208 |
+| core area (um2) | 1453.9 | 1141.1 | 1.274 |
+| logic cell area (um2) | 753.2 | 636.9 | 1.183 |
 | tap cell area (um2) | 19.7 | 17.5 | 1.125 |
-| utilisation of the core (%), after row/site rounding | 53.6 | 57.3 | 0.935 |
-| routed wirelength (um) | 1132 | 1034 | 1.095 |
-| worst path delay (ns) | 1.728 | 2.239 | 0.772 |
+| utilisation of the core (%), after row/site rounding | 53.2 | 57.3 | 0.927 |
+| routed wirelength (um) | 1177 | 1034 | 1.138 |
+| worst path delay (ns) | 1.733 | 2.239 | 0.774 |
 | violations left by the detailed router | 0 | 0 |  |
 
-Core area ratio 1.289: target <= 0.85 NOT met. Both floorplans ask
+Core area ratio 1.274: target <= 0.85 NOT met. Both floorplans ask
 for 50 % utilisation; the core follows the cell area (cell widths against hd: reports/area.md)
 and the rounding of the die to whole rows and sites.
 
@@ -39,9 +39,9 @@ vetrama timing uses lib/vetrama__tt_025C_1v80.lib; hd the kit's tt Liberty.
 | vetrama__einvp_1 | 1 | sky130_fd_sc_hd__einvp_1 | 1 |
 | vetrama__einvp_2 | 1 | sky130_fd_sc_hd__einvp_2 | 1 |
 | vetrama__einvp_4 | 1 | sky130_fd_sc_hd__einvp_4 | 1 |
-| vetrama__fill_1 | 39 | sky130_fd_sc_hd__fill_1 | 33 |
-| vetrama__fill_2 | 38 | sky130_fd_sc_hd__fill_2 | 28 |
-| vetrama__fill_4 | 27 | sky130_fd_sc_hd__fill_4 | 25 |
+| vetrama__fill_1 | 40 | sky130_fd_sc_hd__fill_1 | 33 |
+| vetrama__fill_2 | 39 | sky130_fd_sc_hd__fill_2 | 28 |
+| vetrama__fill_4 | 26 | sky130_fd_sc_hd__fill_4 | 25 |
 | vetrama__fill_8 | 50 | sky130_fd_sc_hd__fill_8 | 25 |
 | vetrama__inv_1 | 2 | sky130_fd_sc_hd__inv_1 | 2 |
 | vetrama__inv_2 | 1 | sky130_fd_sc_hd__inv_2 | 1 |

@@ -13,14 +13,14 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | &nbsp;&nbsp;sky130_fd_sc_hd__ebufn_1 | 8 | 10.01 | 807 | 698 to 921 | 33.6 | 686 | 185.9 |
 | vetrama__ebufn_2 | 13 | 14.23 | 849 | 730 to 965 | 26.9 | 720 | 163.6 |
 | vetrama__ebufn_4 | 16 | 17.52 | 862 | 763 to 959 | 22.1 | 752 | 154.0 |
-| vetrama__einvn_1 | 12 | 13.14 | 847 | 726 to 968 | 26.5 | 614 | 212.2 |
+| vetrama__einvn_1 | 9 | 9.85 | 847 | 726 to 968 | 26.0 | 614 | 193.3 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvn_1 | 5 | 6.26 | 790 | 706 to 879 | 21.4 | 602 | 153.5 |
-| vetrama__einvn_2 | 12 | 13.14 | 859 | 756 to 960 | 19.6 | 642 | 200.7 |
-| vetrama__einvn_4 | 20 | 21.90 | 859 | 757 to 961 | 12.2 | 643 | 194.5 |
-| vetrama__einvp_1 | 12 | 13.14 | 847 | 726 to 968 | 25.7 | 614 | 218.1 |
+| vetrama__einvn_2 | 9 | 9.85 | 859 | 756 to 960 | 20.6 | 643 | 170.8 |
+| vetrama__einvn_4 | 18 | 19.71 | 859 | 757 to 961 | 13.7 | 642 | 182.9 |
+| vetrama__einvp_1 | 9 | 9.85 | 847 | 726 to 968 | 27.6 | 613 | 188.9 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvp_1 | 5 | 6.26 | 791 | 708 to 880 | 18.4 | 602 | 151.7 |
-| vetrama__einvp_2 | 12 | 13.14 | 859 | 756 to 960 | 19.6 | 643 | 186.0 |
-| vetrama__einvp_4 | 20 | 21.90 | 859 | 757 to 961 | 12.6 | 644 | 180.8 |
+| vetrama__einvp_2 | 9 | 9.85 | 859 | 756 to 960 | 17.3 | 643 | 166.8 |
+| vetrama__einvp_4 | 19 | 20.80 | 859 | 757 to 961 | 12.0 | 643 | 191.8 |
 | vetrama__inv_1 | 3 | 3.28 | 851 | 738 to 962 | 23.5 | 605 | 67.0 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__inv_1 | 3 | 3.75 | 797 | 715 to 884 | 19.0 | 611 | 72.4 |
 | vetrama__inv_2 | 3 | 3.28 | 865 | 772 to 957 | 16.9 | 633 | 60.0 |
@@ -31,7 +31,7 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | vetrama__mux2_4 | 14 | 15.33 | 864 | 771 to 956 | 27.0 | 733 | 187.8 |
 | vetrama__mux2i_1 | 12 | 13.14 | 851 | 738 to 962 | 26.0 | 605 | 163.6 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2i_1 | 8 | 10.01 | 791 | 708 to 880 | 19.6 | 603 | 149.9 |
-| vetrama__mux2i_2 | 11 | 12.04 | 865 | 772 to 957 | 18.5 | 632 | 141.2 |
+| vetrama__mux2i_2 | 11 | 12.04 | 865 | 772 to 957 | 18.5 | 632 | 141.3 |
 | vetrama__mux2i_4 | 13 | 14.23 | 865 | 772 to 957 | 12.9 | 633 | 132.5 |
 | vetrama__mux2t_1 | 11 | 12.04 | 846 | 725 to 968 | 37.7 | 710 | 190.5 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 227.8 |
@@ -41,4 +41,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 ## Run time
 
 - run of 2026-12-16 10:40 UTC: 32 cells (ours and hd) characterised in 257 s wall and 1455 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=6d3b00623010e3d4 body=c1b1006c59611b75 -->
+- run of 2026-12-16 11:14 UTC: 11 cells (ours and hd) characterised in 87 s wall and 330 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=cacb238d04252df3 body=e0386e7fe16d64f8 -->
