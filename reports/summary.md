@@ -40,6 +40,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 
 ## Run time
 
-- run of 2026-12-16 10:40 UTC: 32 cells (ours and hd) characterised in 257 s wall and 1455 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-16 11:14 UTC: 11 cells (ours and hd) characterised in 87 s wall and 330 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=cacb238d04252df3 body=e0386e7fe16d64f8 -->
+- run of 2026-12-16 11:28 UTC: 32 cells (ours and hd) characterised in 263 s wall and 1707 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.2 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=60a78da2fb8dd405 body=0ce1cef1fb58e081 -->
