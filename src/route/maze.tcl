@@ -42,7 +42,7 @@ proc vetrama::route::step_cost {g node kind net} {
 
 # shortest G SOURCES TARGETS NET: returns the cheapest path (list of nodes) from any SOURCES node to any TARGETS node, or {} if none.
 proc vetrama::route::shortest {g sources targets net} {
-    set dist [dict create]; set prev [dict create]; set open [dict create]
+    set dist [dict create]; set prev [dict create]; set open [dict create]; set seen [dict create]
     foreach s $sources { dict set dist $s 0; dict set open $s 0 }
     set tset [dict create]
     foreach t $targets { dict set tset $t 1 }
@@ -57,7 +57,11 @@ proc vetrama::route::shortest {g sources targets net} {
         }
         foreach mv [neighbours $g $best] {
             lassign $mv nb kind
-            set c [step_cost $g $nb $kind $net]
+            # G does not change during the search: a node's cost is computed once per kind of move.
+            if {[dict exists $seen $mv]} { set c [dict get $seen $mv] } else {
+                set c [step_cost $g $nb $kind $net]
+                dict set seen $mv $c
+            }
             if {$c < 0} { continue }
             set nd [expr {$bd + $c}]
             if {![dict exists $dist $nb] || $nd < [dict get $dist $nb]} {
