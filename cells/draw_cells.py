@@ -299,10 +299,13 @@ def tris(a, d):
     k, wn, wp = TRI_STACKS[d]
     return [tri(a, "TE", "TE_B", "Z", wn, wp, "p%d" % i, "n%d" % i) for i in range(1, k + 1)]
 
-# ebufn: a NAND2/NOR2 pre-driver and a stack-free output stage. Drive 1 N 0.42 / P 0.55 (one
-# finger each) against hd ebufn_1's stacks of N 0.65 + 0.65 and P 1.0 + 1.0 hvt.
-EBUF_OUT = {1: (0.42, 0.55), 2: OUT[2], 4: OUT[4]}
-EBUF_PRE = {1: (0.42, 0.55), 2: (0.42, 0.55), 4: (0.52, 0.79)}
+# ebufn_2/_4: a NAND2/NOR2 pre-driver and a stack-free output stage of the drive's width.
+EBUF_OUT = {2: OUT[2], 4: OUT[4]}
+# ebufn drives built as an A inverter in front of the einvn output stacks: drive 1 (11 sites
+# against 12 for the pre-driver form, and more pull-down: 196 against 164 uA). At drive 2 the
+# stacks would pull down 242 uA against hd's 317, so _2 and _4 keep the pre-driver form.
+EBUF_TRI = (1,)
+EBUF_PRE = {2: (0.42, 0.55), 4: (0.52, 0.79)}
 for d in (1, 2, 4):
     wn, wp = OUT[d]
     en, ep = ENINV[d]
@@ -317,6 +320,15 @@ for d in (1, 2, 4):
         "TE inverter N %s / P %s; %d parallel stacks of N %s + %s, P %s + %s."
         % (fmt_w(en), fmt_w(ep), TRI_STACKS[d][0], fmt_w(TRI_STACKS[d][1]), fmt_w(TRI_STACKS[d][1]),
            fmt_w(TRI_STACKS[d][2]), fmt_w(TRI_STACKS[d][2])))
+    if d in EBUF_TRI:
+        add("vetrama__ebufn_%d" % d, ["A", "TE_B"], ["Z"], "Z = !TE_B ? A : hi-Z",
+            [inv("TE_B", "TE", en, ep), inv("A", "A_B", en, ep)] + tris("A_B", d),
+            "A inverter (A_B) and TE inverter N %s / P %s, then the einvn_%d output: %d parallel"
+            " stacks of N %s + %s, P %s + %s (drive at tt, Z held at 0.9 V: pull-down 196 uA,"
+            " pull-up 78 uA against hd ebufn_1's 159 / 55)."
+            % (fmt_w(en), fmt_w(ep), d, TRI_STACKS[d][0], fmt_w(TRI_STACKS[d][1]),
+               fmt_w(TRI_STACKS[d][1]), fmt_w(TRI_STACKS[d][2]), fmt_w(TRI_STACKS[d][2])))
+        continue
     on, op = EBUF_OUT[d]
     pn_, pp_ = EBUF_PRE[d]
     add("vetrama__ebufn_%d" % d, ["A", "TE_B"], ["Z"], "Z = !TE_B ? A : hi-Z",

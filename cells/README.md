@@ -22,13 +22,15 @@ um; the engine folds it into fingers (N band <= 0.52, P band <= 0.79).
   P 1.58 (2x0.79); _4 N 2.08 (4x0.52) / P 3.16 (4x0.79). Tri-state inverters
   (einvp, einvn) put that width in parallel stacks of one-finger devices (two stacks at _1
   and _2, four at _4), each stack with its own inner nodes, so no inner node needs a
-  contact; ebufn drives a stack-free output pfet/nfet from a NAND2/NOR2 pre-driver.
+  contact; ebufn_1 is an A inverter in front of the einvn_1 stacks, ebufn_2/_4 drive a
+  stack-free output pfet/nfet from a NAND2/NOR2 pre-driver (as stacks, _2 would pull down
+  242 uA against hd ebufn_2's 317).
 - Small internal stages (TE/TE_B, S_B, buffer inputs) N 0.42 / P 0.55, one finger;
   0.52 / 0.79 (still one finger) where they drive a _2/_4 stage (buf_2/_4 input,
   einv*/ebufn_4 enable and A inverters, mux inner stages at _2/_4).
 - Drive (tt, 1.8 V, output held at 0.9 V, |I| in uA, same bench on the kit's hd spice;
   hd pfets are hvt): inv_1 352/158 vs hd 262/110; buf_1 352/158 vs 203/87;
-  einvp/einvn_1 (two parallel stacks of 0.42/0.55) 216/79 vs 159/55; ebufn_1 (one output pfet 0.55 and nfet 0.42, no stack) about 176/79 vs 159/55; mux2_1 and mux2t_1 352/158 vs hd mux2_1 262/110;
+  einvp/einvn_1 (two parallel stacks of 0.42/0.55) 216/79 vs 159/55; ebufn_1 (A inverter, then two parallel stacks of 0.42/0.55 as einvn_1) 196/78 vs 159/55; mux2_1 and mux2t_1 352/158 vs hd mux2_1 262/110;
   mux2i_1 352/158 vs 159/55. Drive 1 >= hd drive 1 for every cell. Drive 2 and 4 pull-up
   >= hd, pull-down 0.85-0.91x hd (2 or 4 fingers of 0.52 cap the N width).
 
@@ -52,7 +54,7 @@ um; the engine folds it into fingers (N band <= 0.52, P band <= 0.79).
 - `vetrama__conb_1`: HI = 1, LO = 0 (tie cell) | pins VGND VNB VPB VPWR HI LO | MP1 HI/VPWR g=LO W=0.55, MN1 LO/VGND g=HI W=0.42 | cross-coupled tie pair, no rail-tied gates
 - `vetrama__einvp_1`: Z = TE ? !A : hi-Z | pins A TE VGND VNB VPB VPWR Z | MP1 TE_B/VPWR g=TE W=0.55, MN1 TE_B/VGND g=TE W=0.42, MP2 p1/VPWR g=A W=0.55, MP3 Z/p1 g=TE_B W=0.55, MN2 Z/n1 g=TE W=0.42, MN3 n1/VGND g=A W=0.42, MP4 p2/VPWR g=A W=0.55, MP5 Z/p2 g=TE_B W=0.55, MN4 Z/n2 g=TE W=0.42, MN5 n2/VGND g=A W=0.42 | enable inverter; parallel stacks of one-finger devices (A on the rail side, enables next to Z), each with its own stack nodes
 - `vetrama__einvn_1`: Z = !TE_B ? !A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 p1/VPWR g=A W=0.55, MP3 Z/p1 g=TE_B W=0.55, MN2 Z/n1 g=TE W=0.42, MN3 n1/VGND g=A W=0.42, MP4 p2/VPWR g=A W=0.55, MP5 Z/p2 g=TE_B W=0.55, MN4 Z/n2 g=TE W=0.42, MN5 n2/VGND g=A W=0.42 | enable inverter; parallel stacks of one-finger devices (A on the rail side, enables next to Z), each with its own stack nodes
-- `vetrama__ebufn_1`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 PG/VPWR g=A W=0.55, MN2 PG/pn g=A W=0.42, MN3 pn/VGND g=TE W=0.42, MP3 PG/VPWR g=TE W=0.55, MP4 np/VPWR g=A W=0.55, MP5 NG/np g=TE_B W=0.55, MN4 NG/VGND g=A W=0.42, MN5 NG/VGND g=TE_B W=0.42, MP6 Z/VPWR g=PG W=0.55, MN6 Z/VGND g=NG W=0.42 | NAND2 (PG) / NOR2 (NG) pre-driver into a stack-free output pfet/nfet; TE by a small inverter
+- `vetrama__ebufn_1`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 A_B/VPWR g=A W=0.55, MN2 A_B/VGND g=A W=0.42, MP3 p1/VPWR g=A_B W=0.55, MP4 Z/p1 g=TE_B W=0.55, MN3 Z/n1 g=TE W=0.42, MN4 n1/VGND g=A_B W=0.42, MP5 p2/VPWR g=A_B W=0.55, MP6 Z/p2 g=TE_B W=0.55, MN5 Z/n2 g=TE W=0.42, MN6 n2/VGND g=A_B W=0.42 | A inverter (A_B) and TE inverter, then the einvn_1 output (two parallel stacks of one-finger devices)
 - `vetrama__einvp_2`: Z = TE ? !A : hi-Z | pins A TE VGND VNB VPB VPWR Z | MP1 TE_B/VPWR g=TE W=0.55, MN1 TE_B/VGND g=TE W=0.42, MP2 p1/VPWR g=A W=0.79, MP3 Z/p1 g=TE_B W=0.79, MN2 Z/n1 g=TE W=0.52, MN3 n1/VGND g=A W=0.52, MP4 p2/VPWR g=A W=0.79, MP5 Z/p2 g=TE_B W=0.79, MN4 Z/n2 g=TE W=0.52, MN5 n2/VGND g=A W=0.52 | enable inverter; parallel stacks of one-finger devices (A on the rail side, enables next to Z), each with its own stack nodes
 - `vetrama__einvn_2`: Z = !TE_B ? !A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 p1/VPWR g=A W=0.79, MP3 Z/p1 g=TE_B W=0.79, MN2 Z/n1 g=TE W=0.52, MN3 n1/VGND g=A W=0.52, MP4 p2/VPWR g=A W=0.79, MP5 Z/p2 g=TE_B W=0.79, MN4 Z/n2 g=TE W=0.52, MN5 n2/VGND g=A W=0.52 | enable inverter; parallel stacks of one-finger devices (A on the rail side, enables next to Z), each with its own stack nodes
 - `vetrama__ebufn_2`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 PG/VPWR g=A W=0.55, MN2 PG/pn g=A W=0.42, MN3 pn/VGND g=TE W=0.42, MP3 PG/VPWR g=TE W=0.55, MP4 np/VPWR g=A W=0.55, MP5 NG/np g=TE_B W=0.55, MN4 NG/VGND g=A W=0.42, MN5 NG/VGND g=TE_B W=0.42, MP6 Z/VPWR g=PG W=1.58, MN6 Z/VGND g=NG W=1.04 | NAND2 (PG) / NOR2 (NG) pre-driver into a stack-free output pfet/nfet; TE by a small inverter

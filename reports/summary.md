@@ -9,7 +9,7 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | vetrama__buf_2 | 5 | 5.47 | 865 | 772 to 958 | 27.3 | 747 | 89.6 |
 | vetrama__buf_4 | 7 | 7.66 | 865 | 772 to 958 | 28.3 | 747 | 105.2 |
 | vetrama__conb_1 | 3 | 3.28 | tie cell: HI 1800 mV, LO 0 mV | | | | |
-| vetrama__ebufn_1 | 12 | 13.14 | 849 | 732 to 965 | 27.3 | 723 | 244.0 |
+| vetrama__ebufn_1 | 11 | 12.04 | 851 | 739 to 961 | 34.4 | 722 | 168.8 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__ebufn_1 | 8 | 10.01 | 807 | 698 to 921 | 33.6 | 686 | 185.9 |
 | vetrama__ebufn_2 | 13 | 14.23 | 849 | 730 to 965 | 26.9 | 720 | 163.6 |
 | vetrama__ebufn_4 | 16 | 17.52 | 862 | 763 to 959 | 22.1 | 752 | 154.0 |
@@ -41,4 +41,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 ## Run time
 
 - run of 2026-12-16 11:28 UTC: 32 cells (ours and hd) characterised in 263 s wall and 1707 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.2 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=60a78da2fb8dd405 body=0ce1cef1fb58e081 -->
+- run of 2026-12-16 12:26 UTC: 2 cells (ours and hd) characterised in 31 s wall and 49 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=54e47f6999e34289 body=b500ea64399173cd -->
