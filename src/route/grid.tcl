@@ -34,9 +34,12 @@ proc vetrama::route::via_shadow {r} {
 
 # neighbours G NODE: returns a list of {node cost-kind} moves from NODE.
 proc vetrama::route::neighbours {g node} {
+    # The moves depend only on the node and the column count: each is worked out once.
+    variable NEIGHBOURS
+    set n [dict get $g ncols]
+    if {[info exists NEIGHBOURS($n,$node)]} { return $NEIGHBOURS($n,$node) }
     lassign [split $node ,] c r l
     set out {}
-    set n [dict get $g ncols]
     if {$l eq "li"} {
         foreach d {-1 1} {
             set c2 [expr {$c + $d}]
@@ -59,6 +62,7 @@ proc vetrama::route::neighbours {g node} {
         if {$i < 4} { lappend out [list [key $c [lindex $rows [expr {$i + 1}]] m1] m1_v] }
         if {$r in {N B P}} { lappend out [list [key $c $r li] via] }
     }
+    set NEIGHBOURS($n,$node) $out
     return $out
 }
 

@@ -14,7 +14,7 @@ proc vetrama::route::step_cost {g node kind net} {
     set cost [dict get $COST $kind]
     set use [dict get $g use]
     foreach d {-1 1} {
-        set k [key [expr {$c + $d}] $r $l]
+        set k "[expr {$c + $d}],$r,$l"
         if {[dict exists $occ $k] && [dict get $occ $k] ne $net} { set cost [expr {$cost + [dict get $COST adj]}] }
         if {[dict exists $g accessnode $k] && [dict get $g accessnode $k] ne $net} { set cost [expr {$cost + [dict get $COST adj]}] }
         if {[dict exists $use $k]} {
@@ -30,7 +30,7 @@ proc vetrama::route::step_cost {g node kind net} {
     # met1 over another signal pin's li1 is where the block router may try to reach that pin.
     variable ACCESS
     if {$ACCESS && $l eq "m1" && $r ne "Q" && $r ne "R"} {
-        set below [key $c $r li]
+        set below "$c,$r,li"
         if {[dict exists $occ $below]} {
             set o [dict get $occ $below]
             if {$o ne $net && [dict exists $g pinset $o]} { set cost [expr {$cost + 30}] }
