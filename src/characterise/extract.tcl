@@ -39,9 +39,21 @@ vv::guard $cell {
     ext2spice extresist on
     ext2spice -o $cell.pex.spice
 }
+# value_3g V: returns the SPICE value V (a number with an optional scale suffix, "0.23892f")
+# at three significant digits ("0.239f"), or V unchanged if it is not one plain number. Magic
+# sums a node's capacitance in an order that moves with its memory layout, so a value now and
+# then differs in the fifth digit between runs and machines (seen: 0.23892f and 0.23891f), which
+# moved the Liberty tables in their sixth digit; extraction is not that exact anyway.
+proc value_3g {v} {
+    if {![regexp {^(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$} $v -> num suffix]} { return $v }
+    set r [format %.3g $num]
+    if {[string match {*[eE]*} $r]} { return $v }
+    return $r$suffix
+}
+
 # canonical_parasitics PATH: rewrites the netlist at PATH with each capacitor's and resistor's two
-# nodes in sorted order, the lines of each kind sorted by nodes and value and numbered in that
-# order; returns how many lines it rewrote. Magic writes both the order of the lines and the order
+# nodes in sorted order and its value at three significant digits (value_3g), the lines of each
+# kind sorted by nodes and value and numbered in that order; returns how many lines it rewrote. Magic writes both the order of the lines and the order
 # of a coupling capacitor's two nodes differently from run to run and from one working folder to
 # another (seen: "C0 A TE_B" beside "C5 TE_B A"), which moved delays in the fifth digit and every
 # netlist hash. Both elements are symmetric, so the rewritten netlist is the same circuit.
@@ -51,7 +63,7 @@ proc canonical_parasitics {path} {
     foreach l $lines {
         if {[regexp {^([CR])\d+ (\S+) (\S+) (.*)$} $l -> kind n1 n2 rest]} {
             if {![dict exists $at $kind]} { dict set at $kind [llength $out]; lappend out "@$kind" }
-            dict lappend elems $kind "[lsort [list $n1 $n2]] $rest"
+            dict lappend elems $kind "[lsort [list $n1 $n2]] [value_3g $rest]"
         } else {
             lappend out $l
         }

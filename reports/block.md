@@ -12,8 +12,8 @@ vetrama has (every other hd cell dont_use; vetrama's mux2t maps to hd mux2).
 | logic cell area (um2) | 752.1 | 636.9 | 1.181 |
 | tap cell area (um2) | 19.7 | 17.5 | 1.125 |
 | utilisation of the core (%), after row/site rounding | 53.1 | 57.3 | 0.926 |
-| routed wirelength (um) | 1194 | 1034 | 1.155 |
-| worst path delay (ns) | 1.745 | 2.239 | 0.779 |
+| routed wirelength (um) | 1192 | 1034 | 1.153 |
+| worst path delay (ns) | 1.744 | 2.239 | 0.779 |
 | violations left by the detailed router | 0 | 0 |  |
 
 Core area ratio 1.274: target <= 0.85 NOT met. Both floorplans ask
@@ -39,8 +39,8 @@ vetrama timing uses lib/vetrama__tt_025C_1v80.lib; hd the kit's tt Liberty.
 | vetrama__einvp_1 | 1 | sky130_fd_sc_hd__einvp_1 | 1 |
 | vetrama__einvp_2 | 1 | sky130_fd_sc_hd__einvp_2 | 1 |
 | vetrama__einvp_4 | 1 | sky130_fd_sc_hd__einvp_4 | 1 |
-| vetrama__fill_1 | 45 | sky130_fd_sc_hd__fill_1 | 33 |
-| vetrama__fill_2 | 37 | sky130_fd_sc_hd__fill_2 | 28 |
+| vetrama__fill_1 | 43 | sky130_fd_sc_hd__fill_1 | 33 |
+| vetrama__fill_2 | 38 | sky130_fd_sc_hd__fill_2 | 28 |
 | vetrama__fill_4 | 32 | sky130_fd_sc_hd__fill_4 | 25 |
 | vetrama__fill_8 | 47 | sky130_fd_sc_hd__fill_8 | 25 |
 | vetrama__inv_1 | 2 | sky130_fd_sc_hd__inv_1 | 2 |

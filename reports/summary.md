@@ -10,7 +10,7 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | vetrama__buf_4 | 7 | 7.66 | 865 | 772 to 958 | 28.3 | 747 | 105.2 |
 | vetrama__conb_1 | 3 | 3.28 | tie cell: HI 1800 mV, LO 0 mV | | | | |
 | vetrama__ebufn_1 | 11 | 12.04 | 851 | 739 to 961 | 34.4 | 722 | 168.8 |
-| &nbsp;&nbsp;sky130_fd_sc_hd__ebufn_1 | 8 | 10.01 | 807 | 698 to 921 | 33.6 | 686 | 185.9 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__ebufn_1 | 8 | 10.01 | 807 | 698 to 921 | 33.6 | 686 | 185.8 |
 | vetrama__ebufn_2 | 13 | 14.23 | 849 | 730 to 965 | 26.9 | 720 | 163.6 |
 | vetrama__ebufn_4 | 16 | 17.52 | 862 | 763 to 959 | 22.1 | 752 | 154.0 |
 | vetrama__einvn_1 | 9 | 9.85 | 847 | 726 to 968 | 26.0 | 614 | 193.3 |
@@ -26,7 +26,7 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | vetrama__inv_2 | 3 | 3.28 | 865 | 772 to 957 | 16.9 | 633 | 60.0 |
 | vetrama__inv_4 | 5 | 5.47 | 865 | 772 to 958 | 12.0 | 633 | 61.5 |
 | vetrama__mux2_1 | 13 | 14.23 | 851 | 738 to 963 | 37.8 | 706 | 178.8 |
-| &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 227.8 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 227.9 |
 | vetrama__mux2_2 | 13 | 14.23 | 864 | 771 to 956 | 28.7 | 733 | 164.6 |
 | vetrama__mux2_4 | 14 | 15.33 | 864 | 771 to 956 | 27.0 | 733 | 187.8 |
 | vetrama__mux2i_1 | 12 | 13.14 | 851 | 738 to 962 | 26.0 | 605 | 163.6 |
@@ -34,12 +34,11 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | vetrama__mux2i_2 | 11 | 12.04 | 865 | 772 to 957 | 18.5 | 632 | 141.3 |
 | vetrama__mux2i_4 | 13 | 14.23 | 865 | 772 to 957 | 12.9 | 633 | 132.5 |
 | vetrama__mux2t_1 | 11 | 12.04 | 846 | 725 to 968 | 37.7 | 710 | 190.5 |
-| &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 227.8 |
-| vetrama__mux2t_2 | 11 | 12.04 | 859 | 756 to 961 | 27.7 | 739 | 174.4 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 227.9 |
+| vetrama__mux2t_2 | 11 | 12.04 | 859 | 756 to 961 | 27.7 | 739 | 174.2 |
 | vetrama__mux2t_4 | 13 | 14.23 | 859 | 756 to 961 | 28.7 | 739 | 208.6 |
 
 ## Run time
 
-- run of 2026-12-16 11:28 UTC: 32 cells (ours and hd) characterised in 263 s wall and 1707 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.2 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-16 12:26 UTC: 2 cells (ours and hd) characterised in 31 s wall and 49 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=54e47f6999e34289 body=b500ea64399173cd -->
+- run of 2026-12-16 12:57 UTC: 32 cells (ours and hd) characterised in 211 s wall and 1437 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 1.5 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=77042f04d1d4c878 body=8623a4efbb5a5f2c -->
