@@ -45,7 +45,10 @@ neighbouring gates of different nets need 0.48 um between their pads, gates whos
 devices take different signals (tri-state enables, transmission-gate selects) need a column
 each (their two pads and poly bars do not fit the 0.6 um between the diffusions), drive-1
 tri-state stacks need two fingers a device (Wn + Wp <= 1.315 um per finger against hd's
-single 0.65/1.0 fingers), and in-cell routing has five horizontal tracks; the engine's
-ordering and routing search does not yet find the densest arrangement for the multi-stage
-cells. Synthesis is over 2 s where the first placements do not route and the search widens
-(one line per search step in the build log).
+single 0.65/1.0 fingers), and in-cell routing has five horizontal tracks. A pad beside its
+gate puts the next gate 0.57 um away instead of 0.42 (0.36 inside a stack); pads kept on the
+gate columns themselves came out wider on every cell tried (buf_1 5 sites, mux2_1 14, einvp_1
+10), and a search of 24 placements with 8 net orders gained one site at most (mux2_1 13 to
+12, the earlier ebufn_1 12 to 11) at several times the time. Synthesis is over 2 s where
+the first placements do not route and the search widens (one line per search step in the
+build log).
