@@ -39,14 +39,17 @@ which is `make test`.
   delays (10 and 100 ps edges, one copy and FO4), enable/disable, five corners, 200-sample mismatch,
   5-stage rings, pex and nopex side by side. `make` rewrites `reports/<cell>.md` and
   `reports/summary.md` when their recorded inputs hash (bench sources, the cell's and its hd
-  cells' netlists) no longer matches; `make test` never rewrites them. Checks: `char-reduced`
+  cells' netlists) no longer matches; `make test` never rewrites them. Extraction writes every R
+  and C with sorted nodes, in sorted lines, at three significant digits (Magic's own order and
+  fifth digit move with the working folder). Checks: `char-extract-repeat` (the kit's ebufn_1 and
+  mux2i_1 extracted in two folders give one netlist signature), `char-reduced`
   (the reduced run, tt and ss with 30 Monte Carlo samples, one make job per cell, completed),
   `char-<cell>` (its report current, intact, and equal to the reduced run's tt and ss figures; a
   stale report is named with the hashes), `char-summary`, `char-models-<section>` (the lab's
   reduced model decks, from src/characterise/liberty_models.py with pfet_01v8_hvt and only the size
   bins the netlists use, equal to the kit's full section at every kept size; tt_mm with its
   mismatch draws), and the damages `char-damage-edited`, `-summary`, `-stale`, `-noswitch`, `-missing`,
-  `-models`.
+  `-models`, `-raw` (a repeat extraction with one capacitor's nodes swapped).
 - issue 6 (mk/library.mk; tests/checks/{liberty,func,lef,sta}.sh): `liberty-models-*` (the
   reduced model decks equal the kit's full sections), `liberty-equal-<corner>` (regenerated
   Liberty identical to the committed `lib/` file), `liberty-complete`, `liberty-functions`
