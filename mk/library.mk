@@ -14,15 +14,12 @@ VERILOG := verilog/vetrama.v
 LIB_PEX := $(patsubst %,build/extract/%.pex.spice,$(filter vetrama__fill_% vetrama__conb_%,$(CELLS)))
 LIBRARY += $(LIB_VENV)/ok $(LIBERTY) $(VERILOG) $(LIB_PEX)
 
-# Python packages the checks import: a Liberty parser and KLayout's database module. numpy (the
-# parser's dependency) ships numpy.distutils, a compiler helper nothing here uses, whose flags
-# include -march=native (banned here: gcc 12.2 miscompiles under it); it is removed, and the venv
-# is refused if any -march=native is left in it.
+# Python packages the checks import: a Liberty parser (pure Python) and KLayout's database module.
+# The packages with C inside (numpy, klayout) come as wheels only: nothing is compiled here.
 $(LIB_VENV)/ok: mk/library.mk
 	@rm -rf $(LIB_VENV) && python3 -m venv $(LIB_VENV) \
-	  && $(LIB_PY) -m pip install -q --disable-pip-version-check liberty-parser==0.0.29 klayout==0.30.12 \
-	  && rm -rf $(LIB_VENV)/lib/python*/site-packages/numpy/distutils \
-	  && { ! grep -rl -e '-march=native' $(LIB_VENV)/lib || { echo "vetrama: $(LIB_VENV) still holds -march=native" >&2; exit 1; }; } \
+	  && $(LIB_PY) -m pip install -q --disable-pip-version-check --only-binary numpy,klayout \
+	    liberty-parser==0.0.29 klayout==0.30.12 \
 	  && touch $@
 
 # Reduced model decks (nfet/pfet_01v8 of the kit's section, read from $PDK_ROOT), and the
