@@ -53,10 +53,11 @@ proc value_3g {v} {
 
 # canonical_parasitics PATH: rewrites the netlist at PATH with each capacitor's and resistor's two
 # nodes in sorted order and its value at three significant digits (value_3g), the lines of each
-# kind sorted by nodes and value and numbered in that order; returns how many lines it rewrote. Magic writes both the order of the lines and the order
-# of a coupling capacitor's two nodes differently from run to run and from one working folder to
-# another (seen: "C0 A TE_B" beside "C5 TE_B A"), which moved delays in the fifth digit and every
-# netlist hash. Both elements are symmetric, so the rewritten netlist is the same circuit.
+# kind sorted by nodes and value and numbered in that order; returns how many lines it rewrote.
+# Magic writes both the order of the lines and the order of a coupling capacitor's two nodes
+# differently from run to run and from one working folder to another (seen: "C0 A TE_B" beside
+# "C5 TE_B A"), which moved delays in the fifth digit and every netlist hash. Both elements are
+# symmetric, so the rewritten netlist is the same circuit.
 proc canonical_parasitics {path} {
     set f [open $path]; set lines [split [read $f] \n]; close $f
     set elems [dict create C {} R {}]; set at [dict create]; set out {}

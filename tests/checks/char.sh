@@ -17,21 +17,15 @@
 #                       models (a reduced model deck with the pfet threshold moved),
 #                       raw (a repeat extraction with one capacitor's nodes swapped and moved)
 #   char-extract-repeat the kit ebufn_1 and mux2i_1, extracted in two working folders of other
-#                       names than make's, give netlists of one signature (Magic alone wrote a
-#                       coupling capacitor's nodes in another order there; the reports' hashes
-#                       depend on these signatures)
+#                       names than make's, give identical netlists (Magic alone wrote a coupling
+#                       capacitor's nodes in another order there; the reports' hashes depend on
+#                       these bytes)
 # Prints one detail line last; exit 0 = PASS.
 cd "$(dirname "$(readlink -f "$0")")/../.." || exit 1
 lab=src/characterise/lab/char.py
-# signature NETLIST: prints the netlist's signature (the bytes the reports' inputs hash reads:
-# R and C values to 3 significant digits, everything else as written).
-signature() {
-    python3 -c "import sys; sys.path.insert(0, 'src/characterise/lab'); from netlist import netlist_signature; print(netlist_signature(sys.argv[1]))" "$1"
-}
-
 # extract_twice CELL DIR: extracts kit cell CELL into DIR/CELL.d and a short-named temporary
 # folder (Magic's order moved with the length of the working folder's path); sets $detail;
-# returns 0 if the two pex and the two nopex netlists have the same signature. VV_DAMAGE=raw swaps the
+# returns 0 if the two pex and the two nopex netlists are identical. VV_DAMAGE=raw swaps the
 # nodes of the second copy's first capacitor and moves it last (what Magic did uncorrected).
 extract_twice() {
     local cell=$1 d=$2 gds=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds k
@@ -47,9 +41,9 @@ extract_twice() {
         awk '/^C[0-9]+ / && !done { t=$2; $2=$3; $3=t; held=$0; done=1; next }
              /^\.ends/ && held { print held } { print }' "$k" >"$k.tmp" && mv "$k.tmp" "$k"
     fi
-    detail="$cell: pex and nopex of one signature"
+    detail="$cell: pex and nopex identical"
     for k in pex nopex; do
-        [ "$(signature "$a/$cell.$k.spice")" = "$(signature "$b/$cell.$k.spice")" ] && continue
+        cmp -s "$a/$cell.$k.spice" "$b/$cell.$k.spice" && continue
         detail="$cell: $k netlists differ between two working folders: $(diff "$a/$cell.$k.spice" \
             "$b/$cell.$k.spice" | sed -n 2p)"
         rm -rf "$b"; return 1

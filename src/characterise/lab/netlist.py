@@ -1,7 +1,6 @@
 """Extracted netlists: where they are, their ports, renamed copies for the benches, hashes."""
 import glob
 import hashlib
-import re
 import os
 
 from cells import is_hd
@@ -98,27 +97,6 @@ def sha256_file(path):
         return hashlib.sha256(f.read()).hexdigest()
 
 
-SIG_DIGITS = 3   # significant digits of an R or C value in a netlist's signature
-
-
-def netlist_signature(path):
-    """Returns the hex sha256 of a netlist with every resistor and capacitor value rounded to
-    SIG_DIGITS significant digits ('missing' if it does not exist). Magic sums a node's
-    capacitance in an order that moves with its memory layout, so one value in a few hundred
-    changes in the fifth digit between machines (seen: 0.23892f and 0.23891f); the benches'
-    figures do not, and the signature must not either. Devices and nodes are hashed as written."""
-    if not os.path.isfile(path):
-        return "missing"
-    h = hashlib.sha256()
-    for line in open(path):
-        w = line.split()
-        m = re.fullmatch(r"([\d.eE+-]+)([a-zA-Z]*)", w[-1]) if len(w) == 4 and w[0][:1] in "CR" else None
-        if m:
-            line = " ".join(w[:3] + [f"{float(m[1]):.{SIG_DIGITS}g}{m[2]}"]) + "\n"
-        h.update(line.encode())
-    return h.hexdigest()
-
-
 def code_files():
     """Returns the bench sources whose content every report depends on (sorted paths): the lab's
     modules and ../liberty_models.py, which writes its model decks."""
@@ -128,7 +106,8 @@ def code_files():
 
 
 def inputs_hash(cells, netlists=None, override=None):
-    """Returns a short sha256 of the bench sources and the pex/nopex netlists' signatures of CELLS;
+    """Returns a short sha256 of the bench sources and the pex/nopex netlists of CELLS (written
+    canonically by extract.tcl, so their bytes repeat across runs and machines);
     netlists {kind: path} replaces the netlists of cell OVERRIDE (damaged copies)."""
     h = hashlib.sha256()
     for f in code_files():
@@ -136,5 +115,5 @@ def inputs_hash(cells, netlists=None, override=None):
     for c in cells:
         for k in ("pex", "nopex"):
             p = (netlists or {}).get(k) if c == override else None
-            h.update(f"{c}.{k}".encode() + netlist_signature(p or netlist_path(c, k)).encode())
+            h.update(f"{c}.{k}".encode() + sha256_file(p or netlist_path(c, k)).encode())
     return h.hexdigest()[:16]

@@ -42,7 +42,7 @@ which is `make test`.
   cells' netlists) no longer matches; `make test` never rewrites them. Extraction writes every R
   and C with sorted nodes, in sorted lines, at three significant digits (Magic's own order and
   fifth digit move with the working folder). Checks: `char-extract-repeat` (the kit's ebufn_1 and
-  mux2i_1 extracted in two folders give one netlist signature), `char-reduced`
+  mux2i_1 extracted in two folders give identical netlists), `char-reduced`
   (the reduced run, tt and ss with 30 Monte Carlo samples, one make job per cell, completed),
   `char-<cell>` (its report current, intact, and equal to the reduced run's tt and ss figures; a
   stale report is named with the hashes), `char-summary`, `char-models-<section>` (the lab's

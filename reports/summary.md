@@ -40,5 +40,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 
 ## Run time
 
-- run of 2026-12-16 12:57 UTC: 32 cells (ours and hd) characterised in 211 s wall and 1437 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 1.5 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=77042f04d1d4c878 body=8623a4efbb5a5f2c -->
+- run of 2026-12-16 13:56 UTC: 32 cells (ours and hd) characterised in 180 s wall and 1149 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.9 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=f5117d693e45b6bf body=6cc45abdef017d52 -->
