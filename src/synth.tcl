@@ -242,8 +242,13 @@ proc vetrama::synthesise {spice cellname outdir} {
         set t1 [now_ms]
         set vetrama::route::ACCESS $access
         set wins 0
+        set i 0
         foreach sym [lrange $syms 0 [expr {$ncand - 1}]] {
             set k 0
+            # Placements take the router's adjacency costs in turn (see ADJS in src/route/grid.tcl).
+            set adjs $vetrama::route::ADJS
+            dict set vetrama::route::COST adj [lindex $adjs [expr {$i % [llength $adjs]}]]
+            incr i
             foreach order [net_orders $sym $norders] {
                 if {[catch {vetrama::route::route $sym $order $k} g]} { set err $g; incr k; continue }
                 incr k

@@ -7,6 +7,10 @@ namespace eval vetrama::route {
     # Move costs; a node beside another net's node costs ADJ more, because the
     # compactor must then spread the two columns apart.
     variable COST {li_h 1 li_hd 4 li_v 1 m1_h 3 m1_v 2 via 4 adj 6}
+    # The adjacency costs the search gives the router in turn, one per placement: a low one
+    # finds routes in crowded cells, a high one keeps other nets off a column's neighbours so
+    # that the compactor need not spread them (the narrowest routed result is kept).
+    variable ADJS {6 16}
     # Pin access for the block router (an li1 node of every signal pin with free met1 above it):
     # 2 reserve one before routing, 1 require one after routing, 0 only report pins without one.
     variable ACCESS 1

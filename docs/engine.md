@@ -16,6 +16,10 @@ is the schematic.
 | views | `src/views/draw.tcl`, `frame.tcl`, `write.tcl` | paints the shapes and the frame (rails, wells, implant hints, boundary, ports) in Magic; writes .mag, GDS (dates zeroed, so builds repeat byte for byte) and a LEF macro, all-or-nothing |
 
 Twelve placements are tried, four net orders each, until six have routed; the narrowest wins.
+Placements take the router's adjacency cost in turn (6, then 16: `ADJS` in `src/route/grid.tcl`):
+the low one routes crowded cells, the high one keeps other nets' wires off a column's
+neighbours so the compactor need not spread them (against 6 alone: einvn_4 18 -> 16 sites,
+einvp_4 19 -> 17, mux2_1 13 -> 12, no cell wider).
 When none routes the search widens (24 placements, six orders), and last gives up the
 pin-access reservation; one line per search step says what it tried and how long it took.
 A pin is reachable by the block router on an li1 node with room for a via and its met1 stub, or
@@ -27,4 +31,4 @@ Known limits (see `reports/area.md`): the single gate-contact row makes multi-st
 split N/P gate nets (tri-states, transmission gates) wider than hd: an N gate and a P gate of
 different nets cannot share a column (their two pads and poly bars do not fit the 0.6 um between
 the diffusions), and drive-1 stacks need two fingers (Wn + Wp <= 1.315 per finger). The
-drive-4 tri-state inverters take minutes to route.
+drive-4 tri-state inverters take 20 s or more to route.
