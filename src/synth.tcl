@@ -13,7 +13,7 @@ foreach f {
     src/fold/fold.tcl
     src/order/euler.tcl src/order/align.tcl
     src/place/symbolic.tcl src/place/compact.tcl
-    src/route/grid.tcl src/route/maze.tcl src/route/access.tcl src/route/shapes.tcl
+    src/route/grid.tcl src/route/maze.tcl src/route/access.tcl src/route/shapes.tcl src/route/repair.tcl
     src/views/paint.tcl src/views/frame.tcl src/views/draw.tcl src/views/write.tcl
 } { source [file join $vetrama::root $f] }
 
@@ -224,6 +224,54 @@ proc vetrama::net_orders {sym count} {
     return [lrange $out 0 [expr {$count - 1}]]
 }
 
+# evaluate CELL SYM G: returns {cost shapes xs width blocked access} of routed grid G of placement
+# SYM: its shapes compacted, the pins left without block-router access, and a cost that ranks
+# results (width first, then blocked pins, vias and wires).
+proc vetrama::evaluate {cellname sym g} {
+    set shapes [vetrama::route::shapes $sym $g]
+    lassign [vetrama::place::compact $shapes [llength [dict get $sym cols]]] xs width
+    set blocked [expr {[dict exists $g blocked_pins] ? [dict get $g blocked_pins] : {}}]
+    # The compacted geometry must keep every access clean (by construction it does).
+    foreach p [vetrama::route::verify_access $shapes $xs $width [dict get $g access]] {
+        puts "vetrama: $cellname: access of pin $p fails on the compacted cell"
+        lappend blocked $p
+    }
+    if {!$vetrama::route::ACCESS} { set blocked [dict get $sym pins] }
+    set cost [expr {$width * 100 + 50 * [llength $blocked] + [llength [dict get $g vias]] + [llength [dict get $g wires]] * 0.1}]
+    return [list $cost $shapes $xs $width $blocked [dict get $g access]]
+}
+
+# repair CELL BEST: returns the result {cost shapes xs width blocked access} of the search's best
+# routing BEST (dict: result sym order g access adj) after width repair: round after round, the
+# routed wires on the chain of rule distances that sets the width are made dearer for good and
+# their nets rerouted; the cheapest result of all rounds is kept. Prints the width before and after.
+proc vetrama::repair {cellname best} {
+    dict with best {}
+    set vetrama::route::ACCESS $access
+    dict set vetrama::route::COST adj $adj
+    set raw [dict get $g raw]
+    set ncols [llength [dict get $sym cols]]
+    set w0 [lindex $result 3]
+    set cur $g
+    for {set i 0} {$i < [dict get $vetrama::route::REPAIR rounds]} {incr i} {
+        set shapes [vetrama::route::shapes $sym $cur]
+        set chain [vetrama::route::chain_wires $raw $shapes [vetrama::place::critical $shapes $ncols]]
+        # All the chain's nets at once, else one at a time; a round where none reroutes ends it.
+        set moved 0
+        foreach part [concat [list $chain] [lmap n [dict keys $chain] {dict create $n [dict get $chain $n]}]] {
+            if {[catch {vetrama::route::reroute_off $raw $sym $order $part} raw2]} { continue }
+            if {[catch {vetrama::route::finish_raw $raw2 $sym $order} g2]} { continue }
+            set raw $raw2; set cur $g2; set moved 1
+            break
+        }
+        if {!$moved} { break }
+        set r [evaluate $cellname $sym $cur]
+        if {[lindex $r 0] < [lindex $result 0]} { set result $r }
+    }
+    puts [format "vetrama: repair: %.2f -> %.2f um" $w0 [lindex $result 3]]
+    return $result
+}
+
 # synthesise SPICE CELL OUTDIR: builds CELL from its netlist SPICE into OUTDIR/{mag,gds,lef}; returns the cell width in um.
 proc vetrama::synthesise {spice cellname outdir} {
     set t [now_ms]
@@ -252,17 +300,11 @@ proc vetrama::synthesise {spice cellname outdir} {
             foreach order [net_orders $sym $norders] {
                 if {[catch {vetrama::route::route $sym $order $k} g]} { set err $g; incr k; continue }
                 incr k
-                set shapes [vetrama::route::shapes $sym $g]
-                lassign [vetrama::place::compact $shapes [llength [dict get $sym cols]]] xs width
-                set blocked [expr {[dict exists $g blocked_pins] ? [dict get $g blocked_pins] : {}}]
-                # The compacted geometry must keep every access clean (by construction it does).
-                foreach p [vetrama::route::verify_access $shapes $xs $width [dict get $g access]] {
-                    puts "vetrama: $cellname: access of pin $p fails on the compacted cell"
-                    lappend blocked $p
+                set r [evaluate $cellname $sym $g]
+                if {$best eq "" || [lindex $r 0] < [lindex [dict get $best result] 0]} {
+                    set best [dict create result $r sym $sym order $order g $g access $access \
+                        adj [dict get $vetrama::route::COST adj]]
                 }
-                if {!$access} { set blocked [dict get $sym pins] }
-                set cost [expr {$width * 100 + 50 * [llength $blocked] + [llength [dict get $g vias]] + [llength [dict get $g wires]] * 0.1}]
-                if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost $shapes $xs $width $blocked [dict get $g access]] }
                 incr wins
             }
             if {$wins >= 6} { break }
@@ -272,8 +314,9 @@ proc vetrama::synthesise {spice cellname outdir} {
         if {$last && $best ne ""} { break }
     }
     if {$best eq ""} { vetrama::netlist::fail $cellname "routing failed: $err" }
-    lassign $best cost shapes xs width blocked access
     set t [stage route $t]
+    lassign [repair $cellname $best] cost shapes xs width blocked access
+    set t [stage repair $t]
     foreach p $blocked { puts "vetrama: warning: $cellname: pin $p has no li1 with free met1 above it" }
     set rects [vetrama::draw::cell $cell $shapes $xs $width $access]
     vetrama::write::views $cellname $outdir $rects

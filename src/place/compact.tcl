@@ -42,10 +42,12 @@ proc vetrama::place::bridged {shapes a b y0 y1} {
     return 0
 }
 
-# compact SHAPES NCOLS: returns {xs width_um}: column centres (um) and the cell width (whole sites).
-proc vetrama::place::compact {shapes ncols} {
+# solve SHAPES NCOLS: returns {xs why}: the smallest x (um, on the grid) of every column centre,
+# and for each column what set it: {edge}, {order} (the column before it) or {pair FROM I J}
+# (shape I's right edge in column FROM against shape J's left edge at its rule distance).
+proc vetrama::place::solve {shapes ncols} {
     set g [vetrama::tpl::get grid_um]
-    # need(c) collects lower bounds on x(c) as {from-column gap} pairs.
+    # low(c) collects lower bounds on x(c) as {from-column gap i j}.
     for {set c 0} {$c < $ncols} {incr c} { set low($c) {} ; set base($c) 0.0 }
     foreach s $shapes {
         lassign $s cls type net cl dl cr dr y0 y1
@@ -58,16 +60,16 @@ proc vetrama::place::compact {shapes ncols} {
         for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
             lassign [lindex $shapes $j] cb tb nb bl bdl br bdr by0 by1
             if {$ar < $bl} {
-                set A [list $ca $ar $adr $ay0 $ay1]; set B [list $cb $bl $bdl $by0 $by1]
+                set A [list $ca $ar $adr $ay0 $ay1 $i]; set B [list $cb $bl $bdl $by0 $by1 $j]
             } elseif {$br < $al} {
-                set A [list $cb $br $bdr $by0 $by1]; set B [list $ca $al $adl $ay0 $ay1]
+                set A [list $cb $br $bdr $by0 $by1 $j]; set B [list $ca $al $adl $ay0 $ay1 $i]
             } else { continue }
             set s [spacing_um [lindex $A 0] [lindex $B 0]]
             if {$s eq ""} { continue }
             # A pin's access reservation (type none, never drawn) keeps only other nets away.
             if {$na eq $nb && ($ta eq "none" || $tb eq "none")} { continue }
-            lassign $A - acr adx ay0_ ay1_
-            lassign $B - bcl bdx by0_ by1_
+            lassign $A - acr adx ay0_ ay1_ ai
+            lassign $B - bcl bdx by0_ by1_ bi
             # Only shapes whose y ranges come closer than the rule interact.
             set ygap [expr {max($by0_ - $ay1_, $ay0_ - $by1_)}]
             if {$ygap >= $s - 1e-9} { continue }
@@ -77,24 +79,41 @@ proc vetrama::place::compact {shapes ncols} {
                 if {$ar >= $bl} { lassign [list $sa $sb] sb sa }
                 if {[bridged $shapes $sa $sb [expr {max($ay0, $by0)}] [expr {min($ay1, $by1)}]]} { continue }
             }
-            lappend low($bcl) [list $acr [expr {$s + $adx - $bdx}]]
+            lappend low($bcl) [list $acr [expr {$s + $adx - $bdx}] $ai $bi]
         }
     }
-    set xs {}
+    set xs {}; set why {}
     for {set c 0} {$c < $ncols} {incr c} {
-        set x $base($c)
-        if {$c > 0} { set x [expr {max($x, [lindex $xs end])}] }
+        set x $base($c); set w {edge}
+        if {$c > 0 && [lindex $xs end] > $x} { set x [lindex $xs end]; set w {order} }
         foreach lw $low($c) {
-            lassign $lw from gap
-            set x [expr {max($x, [lindex $xs $from] + $gap)}]
+            lassign $lw from gap i j
+            set y [expr {[lindex $xs $from] + $gap}]
+            if {$y > $x + 1e-9} { set x $y; set w [list pair $from $i $j] }
         }
         lappend xs [expr {round($x / $g) * $g}]
+        lappend why $w
     }
-    set right 0.0
+    return [list $xs $why]
+}
+
+# right_edge SHAPES XS: returns {right_um I}: the rightmost shape edge plus its edge distance, and that shape's index.
+proc vetrama::place::right_edge {shapes xs} {
+    set right 0.0; set at -1; set i 0
     foreach s $shapes {
         lassign $s cls type net cl dl cr dr
-        set right [expr {max($right, [lindex $xs $cr] + $dr + [edge_um $cls])}]
+        set r [expr {[lindex $xs $cr] + $dr + [edge_um $cls]}]
+        if {$r > $right} { set right $r; set at $i }
+        incr i
     }
+    return [list $right $at]
+}
+
+# compact SHAPES NCOLS: returns {xs width_um}: column centres (um) and the cell width (whole sites).
+proc vetrama::place::compact {shapes ncols} {
+    set g [vetrama::tpl::get grid_um]
+    set xs [lindex [solve $shapes $ncols] 0]
+    set right [lindex [right_edge $shapes $xs] 0]
     set site [vetrama::tpl::get site_w_um]
     set sites [expr {int(ceil($right / $site - 1e-6))}]
     set width [expr {$sites * $site}]
@@ -103,4 +122,22 @@ proc vetrama::place::compact {shapes ncols} {
     set out {}
     foreach x $xs { lappend out [expr {round(($x + $shift) / $g) * $g}] }
     return [list $out $width]
+}
+
+# critical SHAPES NCOLS: returns the indices of the shapes on the chain of rule distances that
+# sets the cell's width, from the right edge back to the left one.
+proc vetrama::place::critical {shapes ncols} {
+    lassign [solve $shapes $ncols] xs why
+    lassign [right_edge $shapes $xs] right at
+    set out [list $at]
+    set c [lindex [lindex $shapes $at] 5]
+    while {$c >= 0} {
+        set w [lindex $why $c]
+        switch -- [lindex $w 0] {
+            edge { break }
+            order { incr c -1 }
+            pair { lassign $w - from i j; lappend out $j $i; set c $from }
+        }
+    }
+    return [lsort -integer -unique $out]
 }

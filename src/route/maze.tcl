@@ -271,23 +271,36 @@ proc vetrama::route::signal_nets {sym rails} {
 }
 
 # route SYM ORDER JITTER: returns the routed grid of SYM (nets routed in ORDER, then the nets sharing
-# a node rerouted until none is), or raises an error naming a net that cannot be routed.
+# a node rerouted until none is), or raises an error naming a net that cannot be routed. The grid
+# before its access check and finish is kept under `raw` (the repair step reroutes from it).
 proc vetrama::route::route {sym order jitter} {
     variable PADSTYLE [expr {$jitter % 2}]
     set g [new_grid $sym]
     foreach p [dict get $sym pins] { dict set g pinset $p 1 }
     set g [reserve_access [place_pads $g $sym [expr {$jitter / 2}]] $sym]
     foreach net $order { dict set g routes $net {} }
+    return [finish_raw [negotiate $g $sym $order $order] $sym $order]
+}
+
+# finish_raw G SYM ORDER: returns routed grid G with its pins' access checked and finished, G itself kept under `raw`.
+proc vetrama::route::finish_raw {g sym order} {
+    set done [finish [check_access $g $sym] $order]
+    dict set done raw $g
+    return $done
+}
+
+# negotiate G SYM ORDER TODO: returns G with the nets of TODO routed (in ORDER) and every net
+# sharing a node rerouted, pass after pass, until none is; raises an error naming a net if that
+# takes more than the allowed passes.
+proc vetrama::route::negotiate {g sym order todo} {
     variable NEGOTIATE
-    # The first pass routes every net; later passes rip up and reroute only the nets on a shared node.
-    set todo $order
     for {set it 0} {$it < [dict get $NEGOTIATE passes]} {incr it} {
         foreach net $order { if {$net in $todo} { set g [route_net $g $sym $net] } }
         set shared {}; set todo {}
         dict for {n u} [dict get $g use] {
             if {[llength $u] > 1} { lappend shared $n; lappend todo {*}$u }
         }
-        if {![llength $shared]} { return [finish [check_access $g $sym] $order] }
+        if {![llength $shared]} { return $g }
         set h [dict get $g hist]
         foreach n $shared { dict incr h $n [dict get $NEGOTIATE hist] }
         dict set g hist $h
