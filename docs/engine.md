@@ -13,13 +13,18 @@ is the schematic.
 | place | `src/place/symbolic.tcl` | turns an aligned pair into symbolic columns (contact slots and gate columns), decides where each diffusion contact sits (aligned with the other row's contact of the same net where possible) and which inner nodes need none, finds gate islands (runs of one gate net); cells made of clusters meeting only on pins are placed cluster by cluster (a cluster of only N or only P devices first joins the cluster it shares most nets with, so no row is left empty beside it) |
 | route | `src/route/grid.tcl`, `maze.tcl` | pads first (each island's gate contact at its cheapest column), then negotiated-congestion maze routing of every signal net on li1 (band row, diffusion rows) and five met1 rows with mcons, rerouting after the first pass only the nets on a shared node, until none is; each pin keeps, where it can, an li1 node with free met1 for the block router |
 | shapes, compact | `src/route/shapes.tcl`, `src/place/compact.tcl` | the shapes of every column (diffusion, gates, contacts, pads, wires), then the smallest x of each column that keeps every pair of shapes at its rule distance; width rounded up to whole sites |
+| repair | `src/route/repair.tcl` | the routed wires on the chain of rule distances that sets the width are made dearer and their nets rerouted; the cheapest of three rounds is kept |
 | views | `src/views/draw.tcl`, `frame.tcl`, `write.tcl` | paints the shapes and the frame (rails, wells, implant hints, boundary, ports) in Magic; writes .mag, GDS (dates zeroed, so builds repeat byte for byte) and a LEF macro, all-or-nothing |
 
 Twelve placements are tried, four net orders each, until six have routed; the narrowest wins.
 Placements take the router's adjacency cost in turn (6, then 16: `ADJS` in `src/route/grid.tcl`):
 the low one routes crowded cells, the high one keeps other nets' wires off a column's
 neighbours so the compactor need not spread them (against 6 alone: einvn_4 18 -> 16 sites,
-einvp_4 19 -> 17, mux2_1 13 -> 12, no cell wider).
+einvp_4 19 -> 17, mux2_1 13 -> 12, no cell wider). The best routing is then repaired
+(`src/route/repair.tcl`): the compactor names the chain of rule distances that sets the width
+(`critical` in `src/place/compact.tcl`), the routed wires on it are made dearer for good and
+their nets rerouted, three rounds, and the cheapest result of all is kept (ebufn_1 11 -> 10
+sites, einvp_4 17 -> 16).
 When none routes the search widens (24 placements, six orders), and last gives up the
 pin-access reservation; one line per search step says what it tried and how long it took.
 A pin is reachable by the block router on an li1 node with room for a via and its met1 stub, or

@@ -8,15 +8,15 @@ vetrama has (every other hd cell dont_use; vetrama's mux2t maps to hd mux2).
 
 | | vetrama | sky130hd | ratio |
 |---|---:|---:|---:|
-| core area (um2) | 1453.9 | 1141.1 | 1.274 |
-| logic cell area (um2) | 752.1 | 636.9 | 1.181 |
-| tap cell area (um2) | 19.7 | 17.5 | 1.125 |
-| utilisation of the core (%), after row/site rounding | 53.1 | 57.3 | 0.926 |
-| routed wirelength (um) | 1192 | 1034 | 1.153 |
-| worst path delay (ns) | 1.744 | 2.239 | 0.779 |
+| core area (um2) | 1330.2 | 1141.1 | 1.166 |
+| logic cell area (um2) | 717.1 | 636.9 | 1.126 |
+| tap cell area (um2) | 18.6 | 17.5 | 1.063 |
+| utilisation of the core (%), after row/site rounding | 55.3 | 57.3 | 0.964 |
+| routed wirelength (um) | 1209 | 1034 | 1.169 |
+| worst path delay (ns) | 1.732 | 2.239 | 0.773 |
 | violations left by the detailed router | 0 | 0 |  |
 
-Core area ratio 1.274: target <= 0.85 NOT met. Both floorplans ask
+Core area ratio 1.166: target <= 0.85 NOT met. Both floorplans ask
 for 50 % utilisation; the core follows the cell area (cell widths against hd: reports/area.md)
 and the rounding of the die to whole rows and sites.
 
@@ -39,10 +39,10 @@ vetrama timing uses lib/vetrama__tt_025C_1v80.lib; hd the kit's tt Liberty.
 | vetrama__einvp_1 | 1 | sky130_fd_sc_hd__einvp_1 | 1 |
 | vetrama__einvp_2 | 1 | sky130_fd_sc_hd__einvp_2 | 1 |
 | vetrama__einvp_4 | 1 | sky130_fd_sc_hd__einvp_4 | 1 |
-| vetrama__fill_1 | 43 | sky130_fd_sc_hd__fill_1 | 33 |
-| vetrama__fill_2 | 38 | sky130_fd_sc_hd__fill_2 | 28 |
-| vetrama__fill_4 | 32 | sky130_fd_sc_hd__fill_4 | 25 |
-| vetrama__fill_8 | 47 | sky130_fd_sc_hd__fill_8 | 25 |
+| vetrama__fill_1 | 37 | sky130_fd_sc_hd__fill_1 | 33 |
+| vetrama__fill_2 | 37 | sky130_fd_sc_hd__fill_2 | 28 |
+| vetrama__fill_4 | 24 | sky130_fd_sc_hd__fill_4 | 25 |
+| vetrama__fill_8 | 42 | sky130_fd_sc_hd__fill_8 | 25 |
 | vetrama__inv_1 | 2 | sky130_fd_sc_hd__inv_1 | 2 |
 | vetrama__inv_2 | 1 | sky130_fd_sc_hd__inv_2 | 1 |
 | vetrama__inv_4 | 1 | sky130_fd_sc_hd__inv_4 | 1 |
@@ -55,4 +55,4 @@ vetrama timing uses lib/vetrama__tt_025C_1v80.lib; hd the kit's tt Liberty.
 | vetrama__mux2t_1 | 7 | sky130_fd_sc_hd__mux2_1 (counted with mux2) | 33 |
 | vetrama__mux2t_2 | 1 | sky130_fd_sc_hd__mux2_2 (counted with mux2) | 2 |
 | vetrama__mux2t_4 | 1 | sky130_fd_sc_hd__mux2_4 (counted with mux2) | 2 |
-| vetrama__tap_1 | 18 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 14 |
+| vetrama__tap_1 | 17 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 14 |

@@ -9,36 +9,37 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | vetrama__buf_2 | 5 | 5.47 | 865 | 772 to 958 | 27.3 | 747 | 89.6 |
 | vetrama__buf_4 | 7 | 7.66 | 865 | 772 to 958 | 28.3 | 747 | 105.2 |
 | vetrama__conb_1 | 3 | 3.28 | tie cell: HI 1800 mV, LO 0 mV | | | | |
-| vetrama__ebufn_1 | 11 | 12.04 | 851 | 739 to 961 | 34.4 | 722 | 168.8 |
+| vetrama__ebufn_1 | 10 | 10.95 | 850 | 739 to 961 | 38.9 | 721 | 172.8 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__ebufn_1 | 8 | 10.01 | 807 | 698 to 921 | 33.6 | 686 | 185.8 |
 | vetrama__ebufn_2 | 13 | 14.23 | 849 | 730 to 965 | 26.9 | 720 | 163.6 |
-| vetrama__ebufn_4 | 16 | 17.52 | 862 | 763 to 959 | 22.1 | 752 | 154.0 |
+| vetrama__ebufn_4 | 16 | 17.52 | 862 | 763 to 959 | 21.8 | 752 | 154.2 |
 | vetrama__einvn_1 | 9 | 9.85 | 847 | 726 to 968 | 26.0 | 614 | 193.3 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvn_1 | 5 | 6.26 | 790 | 706 to 879 | 21.4 | 602 | 153.5 |
 | vetrama__einvn_2 | 9 | 9.85 | 859 | 756 to 960 | 20.6 | 643 | 170.8 |
-| vetrama__einvn_4 | 18 | 19.71 | 859 | 757 to 961 | 13.7 | 642 | 182.9 |
+| vetrama__einvn_4 | 16 | 17.52 | 859 | 757 to 961 | 13.0 | 643 | 189.9 |
 | vetrama__einvp_1 | 9 | 9.85 | 847 | 726 to 968 | 27.6 | 613 | 188.9 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvp_1 | 5 | 6.26 | 791 | 708 to 880 | 18.4 | 602 | 151.7 |
-| vetrama__einvp_2 | 9 | 9.85 | 859 | 756 to 960 | 17.3 | 643 | 166.8 |
-| vetrama__einvp_4 | 19 | 20.80 | 859 | 757 to 961 | 12.0 | 643 | 191.8 |
+| vetrama__einvp_2 | 9 | 9.85 | 859 | 756 to 960 | 18.3 | 643 | 165.5 |
+| vetrama__einvp_4 | 16 | 17.52 | 859 | 757 to 961 | 12.6 | 643 | 186.1 |
 | vetrama__inv_1 | 3 | 3.28 | 851 | 738 to 962 | 23.5 | 605 | 67.0 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__inv_1 | 3 | 3.75 | 797 | 715 to 884 | 19.0 | 611 | 72.4 |
 | vetrama__inv_2 | 3 | 3.28 | 865 | 772 to 957 | 16.9 | 633 | 60.0 |
 | vetrama__inv_4 | 5 | 5.47 | 865 | 772 to 958 | 12.0 | 633 | 61.5 |
-| vetrama__mux2_1 | 13 | 14.23 | 851 | 738 to 963 | 37.8 | 706 | 178.8 |
+| vetrama__mux2_1 | 12 | 13.14 | 850 | 737 to 962 | 38.4 | 710 | 172.0 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 227.9 |
-| vetrama__mux2_2 | 13 | 14.23 | 864 | 771 to 956 | 28.7 | 733 | 164.6 |
-| vetrama__mux2_4 | 14 | 15.33 | 864 | 771 to 956 | 27.0 | 733 | 187.8 |
+| vetrama__mux2_2 | 13 | 14.23 | 865 | 772 to 958 | 28.9 | 737 | 169.3 |
+| vetrama__mux2_4 | 14 | 15.33 | 864 | 771 to 956 | 27.4 | 732 | 194.4 |
 | vetrama__mux2i_1 | 12 | 13.14 | 851 | 738 to 962 | 26.0 | 605 | 163.6 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2i_1 | 8 | 10.01 | 791 | 708 to 880 | 19.6 | 603 | 149.9 |
 | vetrama__mux2i_2 | 11 | 12.04 | 865 | 772 to 957 | 18.5 | 632 | 141.3 |
-| vetrama__mux2i_4 | 13 | 14.23 | 865 | 772 to 957 | 12.9 | 633 | 132.5 |
-| vetrama__mux2t_1 | 11 | 12.04 | 846 | 725 to 968 | 37.7 | 710 | 190.5 |
+| vetrama__mux2i_4 | 13 | 14.23 | 865 | 772 to 957 | 12.4 | 633 | 132.2 |
+| vetrama__mux2t_1 | 11 | 12.04 | 846 | 724 to 967 | 36.8 | 709 | 191.2 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 227.9 |
 | vetrama__mux2t_2 | 11 | 12.04 | 859 | 756 to 961 | 27.7 | 739 | 174.2 |
-| vetrama__mux2t_4 | 13 | 14.23 | 859 | 756 to 961 | 28.7 | 739 | 208.6 |
+| vetrama__mux2t_4 | 13 | 14.23 | 859 | 756 to 961 | 27.3 | 738 | 207.1 |
 
 ## Run time
 
 - run of 2026-12-16 13:56 UTC: 32 cells (ours and hd) characterised in 180 s wall and 1149 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.9 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=f5117d693e45b6bf body=6cc45abdef017d52 -->
+- run of 2026-12-16 14:51 UTC: 14 cells (ours and hd) characterised in 171 s wall and 911 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.8 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=82a2fdf2bf84cc1e body=6b7dd65b43422646 -->
