@@ -3,22 +3,59 @@
 
 namespace eval vetrama::route {}
 
-# step_cost G NODE KIND NET: returns the cost of entering NODE by a move of KIND for NET, or -1 if
-# another net owns NODE (a contact strap or a pad). Nodes other nets' wires use cost more the more
-# they are shared (negotiated congestion: the sharing is removed by rerouting).
-proc vetrama::route::step_cost {g node kind net} {
+# static_cost G NODE NET: returns {blocked nbr pin acc}, the parts of NODE's cost for NET that only
+# the straps, pads and pin accesses decide (they stay put while nets are routed): blocked 1 if
+# another net owns NODE; nbr the adjacency cost of owned or access nodes of other nets beside it;
+# pin 30 for met1 over another signal pin's li1 (where the block router may try to reach that
+# pin); acc 12 on another pin's access node.
+proc vetrama::route::static_cost {g node net} {
     variable COST
+    variable ACCESS
     set occ [dict get $g occ]
-    if {[dict exists $occ $node] && [dict get $occ $node] ne $net} { return -1 }
+    if {[dict exists $occ $node] && [dict get $occ $node] ne $net} { return {1 0 0 0} }
     lassign [split $node ,] c r l
-    set cost [dict get $COST $kind]
+    set an [dict get $g accessnode]
+    set adj [dict get $COST adj]
+    set nbr 0
+    foreach k [list "[expr {$c - 1}],$r,$l" "[expr {$c + 1}],$r,$l"] {
+        if {[dict exists $occ $k] && [dict get $occ $k] ne $net} { incr nbr $adj }
+        if {[dict exists $an $k] && [dict get $an $k] ne $net} { incr nbr $adj }
+    }
+    set pin 0
+    if {$ACCESS && $l eq "m1" && $r ne "Q" && $r ne "R"} {
+        set below "$c,$r,li"
+        if {[dict exists $occ $below]} {
+            set o [dict get $occ $below]
+            if {$o ne $net && [dict exists $g pinset $o]} { set pin 30 }
+        }
+    }
+    set acc [expr {[dict exists $an $node] && [dict get $an $node] ne $net ? 12 : 0}]
+    return [list 0 $nbr $pin $acc]
+}
+
+# step_cost G NODE KIND NET ?CACHED?: returns the cost of entering NODE by a move of KIND for NET,
+# or -1 if another net owns NODE (a contact strap or a pad). Nodes other nets' wires use cost more
+# the more they are shared (negotiated congestion: the sharing is removed by rerouting). CACHED 1
+# takes the static part from the STATIC cache (valid during one negotiation, see negotiate).
+proc vetrama::route::step_cost {g node kind net {cached 0}} {
+    variable COST
+    variable STATIC
+    if {!$cached} {
+        lassign [static_cost $g $node $net] blocked nbr pin acc
+    } elseif {[info exists STATIC($node|$net)]} {
+        lassign $STATIC($node|$net) blocked nbr pin acc
+    } else {
+        set STATIC($node|$net) [static_cost $g $node $net]
+        lassign $STATIC($node|$net) blocked nbr pin acc
+    }
+    if {$blocked} { return -1 }
+    lassign [split $node ,] c r l
+    set cost [expr {[dict get $COST $kind] + $nbr}]
     set use [dict get $g use]
-    foreach d {-1 1} {
-        set k "[expr {$c + $d}],$r,$l"
-        if {[dict exists $occ $k] && [dict get $occ $k] ne $net} { set cost [expr {$cost + [dict get $COST adj]}] }
-        if {[dict exists $g accessnode $k] && [dict get $g accessnode $k] ne $net} { set cost [expr {$cost + [dict get $COST adj]}] }
+    set adj [dict get $COST adj]
+    foreach k [list "[expr {$c - 1}],$r,$l" "[expr {$c + 1}],$r,$l"] {
         if {[dict exists $use $k]} {
-            foreach o [dict get $use $k] { if {$o ne $net} { set cost [expr {$cost + [dict get $COST adj]}]; break } }
+            foreach o [dict get $use $k] { if {$o ne $net} { incr cost $adj; break } }
         }
     }
     if {[dict exists $use $node]} {
@@ -27,22 +64,16 @@ proc vetrama::route::step_cost {g node kind net} {
         set cost [expr {$cost + $others * [dict get $g pres]}]
     }
     if {[dict exists $g hist $node]} { set cost [expr {$cost + [dict get $g hist $node]}] }
-    # met1 over another signal pin's li1 is where the block router may try to reach that pin.
-    variable ACCESS
-    if {$ACCESS && $l eq "m1" && $r ne "Q" && $r ne "R"} {
-        set below "$c,$r,li"
-        if {[dict exists $occ $below]} {
-            set o [dict get $occ $below]
-            if {$o ne $net && [dict exists $g pinset $o]} { set cost [expr {$cost + 30}] }
-        }
-    }
-    if {[dict exists $g accessnode $node] && [dict get $g accessnode $node] ne $net} { set cost [expr {$cost + 12}] }
-    return $cost
+    # Added one by one, in this order, so that the float sum never depends on the cache.
+    return [expr {$cost + $pin + $acc}]
 }
 
-# shortest G SOURCES TARGETS NET: returns the cheapest path (list of nodes) from any SOURCES node to any TARGETS node, or {} if none.
-proc vetrama::route::shortest {g sources targets net} {
-    set dist [dict create]; set prev [dict create]; set open [dict create]; set seen [dict create]
+# shortest G SOURCES TARGETS NET SEENVAR: returns the cheapest path (list of nodes) from any SOURCES
+# node to any TARGETS node, or {} if none. SEENVAR names the caller's cache of step costs for NET
+# (valid while only NET's own wires change, as they do between the searches of one net).
+proc vetrama::route::shortest {g sources targets net seenvar} {
+    upvar 1 $seenvar seen
+    set dist [dict create]; set prev [dict create]; set open [dict create]
     foreach s $sources { dict set dist $s 0; dict set open $s 0 }
     set tset [dict create]
     foreach t $targets { dict set tset $t 1 }
@@ -57,9 +88,9 @@ proc vetrama::route::shortest {g sources targets net} {
         }
         foreach mv [neighbours $g $best] {
             lassign $mv nb kind
-            # G does not change during the search: a node's cost is computed once per kind of move.
+            # Other nets' use of G does not change while NET is routed: a node's cost is computed once per kind of move.
             if {[dict exists $seen $mv]} { set c [dict get $seen $mv] } else {
-                set c [step_cost $g $nb $kind $net]
+                set c [step_cost $g $nb $kind $net 1]
                 dict set seen $mv $c
             }
             if {$c < 0} { continue }
@@ -244,8 +275,9 @@ proc vetrama::route::route_net {g sym net} {
     if {[llength $terms] < 2} { return $g }
     set tree [list [lindex $terms 0]]
     set terms [lrange $terms 1 end]
+    set seen [dict create]
     while {[llength $terms]} {
-        set path [shortest $g $tree $terms $net]
+        set path [shortest $g $tree $terms $net seen]
         if {![llength $path]} { error "net $net cannot be routed" }
         set g [commit_path $g $path $net]
         set tree [lsort -unique [concat $tree $path]]
@@ -294,6 +326,9 @@ proc vetrama::route::finish_raw {g sym order} {
 # takes more than the allowed passes.
 proc vetrama::route::negotiate {g sym order todo} {
     variable NEGOTIATE
+    # The static part of every step cost holds for G's straps, pads and accesses, fixed from here on.
+    variable STATIC
+    array unset STATIC
     for {set it 0} {$it < [dict get $NEGOTIATE passes]} {incr it} {
         foreach net $order { if {$net in $todo} { set g [route_net $g $sym $net] } }
         set shared {}; set todo {}
