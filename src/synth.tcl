@@ -241,6 +241,16 @@ proc vetrama::evaluate {cellname sym g} {
     return [list $cost $shapes $xs $width $blocked [dict get $g access]]
 }
 
+# bound BEST: returns the width (um, whole sites) of the search's best routing BEST (dict: sym g)
+# with its wires taken away: its placement, contacts and gate-contact pads alone, what routing
+# cannot go below.
+proc vetrama::bound {best} {
+    set sym [dict get $best sym]
+    set g [dict replace [dict get [dict get $best g] raw] wires {} vias {} access {}]
+    set shapes [vetrama::route::shapes $sym $g]
+    return [lindex [vetrama::place::compact $shapes [llength [dict get $sym cols]]] 1]
+}
+
 # repair CELL BEST: returns the result {cost shapes xs width blocked access} of the search's best
 # routing BEST (dict: result sym order g access adj) after width repair: round after round, the
 # routed wires on the chain of rule distances that sets the width are made dearer for good and
@@ -316,6 +326,7 @@ proc vetrama::synthesise {spice cellname outdir} {
     if {$best eq ""} { vetrama::netlist::fail $cellname "routing failed: $err" }
     set t [stage route $t]
     lassign [repair $cellname $best] cost shapes xs width blocked access
+    puts [format "vetrama: bound: %.2f um without wires (the same placement and gate-contact pads)" [bound $best]]
     set t [stage repair $t]
     foreach p $blocked { puts "vetrama: warning: $cellname: pin $p has no li1 with free met1 above it" }
     set rects [vetrama::draw::cell $cell $shapes $xs $width $access]
