@@ -24,7 +24,8 @@ einvp_4 19 -> 17, mux2_1 13 -> 12, no cell wider). The best routing is then repa
 (`src/route/repair.tcl`): the compactor names the chain of rule distances that sets the width
 (`critical` in `src/place/compact.tcl`), the routed wires on it are made dearer for good and
 their nets rerouted, three rounds, and the cheapest result of all is kept (ebufn_1 11 -> 10
-sites, einvp_4 17 -> 16).
+sites, einvp_4 17 -> 16). A last line gives the width of the chosen placement without its
+wires (`bound`), which `reports/area.md` lists beside the routed width.
 When none routes the search widens (24 placements, six orders), and last gives up the
 pin-access reservation; one line per search step says what it tried and how long it took.
 A pin is reachable by the block router on an li1 node with room for a via and its met1 stub, or
