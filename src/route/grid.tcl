@@ -16,8 +16,10 @@ namespace eval vetrama::route {
     variable ACCESS 1
     # Negotiated congestion: at most `passes` rip-up-and-reroute passes; a node still shared after
     # a pass costs `hist` more for good, and sharing a node costs `pres` per other net, growing by
-    # `pres_grow` a pass.
-    variable NEGOTIATE {passes 16 hist 3 pres_grow 1.6}
+    # `pres_grow` a pass. An attempt whose count of shared nodes stays the same for `plateau` passes
+    # is given up (of the library's routings, none that a longer wait would have finished was kept:
+    # 5 keeps every width and saves a fifth of the CPU, 4 loses ebufn_1 and mux2i_4 a site each).
+    variable NEGOTIATE {passes 16 hist 3 pres_grow 1.6 plateau 5}
     # Which estimate of a gate-contact pad's cost place_pads uses (0 or 1, by attempt).
     variable PADSTYLE 0
 }

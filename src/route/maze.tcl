@@ -329,6 +329,7 @@ proc vetrama::route::negotiate {g sym order todo} {
     # The static part of every step cost holds for G's straps, pads and accesses, fixed from here on.
     variable STATIC
     array unset STATIC
+    set counts {}
     for {set it 0} {$it < [dict get $NEGOTIATE passes]} {incr it} {
         foreach net $order { if {$net in $todo} { set g [route_net $g $sym $net] } }
         set shared {}; set todo {}
@@ -336,6 +337,10 @@ proc vetrama::route::negotiate {g sym order todo} {
             if {[llength $u] > 1} { lappend shared $n; lappend todo {*}$u }
         }
         if {![llength $shared]} { return $g }
+        # As many nodes shared pass after pass: the congestion is not resolving, give up early.
+        lappend counts [llength $shared]
+        set k [dict get $NEGOTIATE plateau]
+        if {$k && [llength $counts] >= $k && [llength [lsort -unique [lrange $counts end-[expr {$k - 1}] end]]] == 1} { break }
         set h [dict get $g hist]
         foreach n $shared { dict incr h $n [dict get $NEGOTIATE hist] }
         dict set g hist $h

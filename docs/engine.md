@@ -30,7 +30,7 @@ When none routes the search widens (24 placements, six orders), and last gives u
 pin-access reservation; one line per search step says what it tried and how long it took.
 A pin is reachable by the block router on an li1 node with room for a via and its met1 stub, or
 else on its own in-cell met1 (`src/route/access.tcl`). The negotiated-congestion router gives up
-a placement after 16 passes.
+an attempt after 16 passes, or when the number of shared nodes has stayed the same for 5 passes.
 Every coordinate comes from `tech/template.tcl`; `docs/template.md` lists them with their rules.
 
 Known limits (see `reports/area.md`): the single gate-contact row makes multi-stage cells with
