@@ -291,12 +291,13 @@ proc vetrama::synthesise {spice cellname outdir} {
     set t [stage fold $t]
     set syms [candidates $cell $fingers 24]
     set t [stage order+place $t]
-    # Route the candidates in order until six have routed; keep the narrowest. Each tier tries the
-    # pin access reserved before routing (2) and found after it (1), both checked on the compacted
-    # cell; if nothing routes, the next tier searches wider (more placements, more net orders),
-    # and the last one without keeping pins' met1 free.
+    # Route the candidates in order until six have routed; keep the narrowest. The first tiers try
+    # the pin access reserved before routing (2) and found after it (1), both checked on the
+    # compacted cell; if nothing routes, the search widens (more placements, more net orders),
+    # with the access found after routing first (it routes more often), and last without keeping
+    # pins' met1 free.
     set best ""; set err ""
-    foreach {ncand norders access last} {12 4 2 0 12 4 1 1 24 6 2 0 24 6 1 1 24 4 0 1} {
+    foreach {ncand norders access last} {12 4 2 0 12 4 1 1 24 6 1 1 24 6 2 1 24 4 0 1} {
         set t1 [now_ms]
         set vetrama::route::ACCESS $access
         set wins 0

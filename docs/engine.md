@@ -26,8 +26,8 @@ einvp_4 19 -> 17, mux2_1 13 -> 12, no cell wider). The best routing is then repa
 their nets rerouted, three rounds, and the cheapest result of all is kept (ebufn_1 11 -> 10
 sites, einvp_4 17 -> 16). A last line gives the width of the chosen placement without its
 wires (`bound`), which `reports/area.md` lists beside the routed width.
-When none routes the search widens (24 placements, six orders), and last gives up the
-pin-access reservation; one line per search step says what it tried and how long it took.
+When none routes the search widens (24 placements, six orders; the access found after routing
+first, then the one reserved before), and last gives up the pin-access reservation; one line per search step says what it tried and how long it took.
 A pin is reachable by the block router on an li1 node with room for a via and its met1 stub, or
 else on its own in-cell met1 (`src/route/access.tcl`). The negotiated-congestion router gives up
 an attempt after 16 passes, or when the number of shared nodes has stayed the same for 5 passes.
