@@ -15,7 +15,7 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | vetrama__ebufn_4 | 16 | 17.52 | 862 | 763 to 959 | 21.8 | 752 | 154.2 |
 | vetrama__einvn_1 | 9 | 9.85 | 847 | 726 to 968 | 26.0 | 614 | 193.3 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvn_1 | 5 | 6.26 | 790 | 706 to 879 | 21.4 | 602 | 153.5 |
-| vetrama__einvn_2 | 9 | 9.85 | 859 | 756 to 960 | 20.6 | 643 | 170.8 |
+| vetrama__einvn_2 | 9 | 9.85 | 859 | 756 to 961 | 18.0 | 643 | 169.1 |
 | vetrama__einvn_4 | 16 | 17.52 | 859 | 757 to 961 | 13.0 | 643 | 189.9 |
 | vetrama__einvp_1 | 9 | 9.85 | 847 | 726 to 968 | 27.6 | 613 | 188.9 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvp_1 | 5 | 6.26 | 791 | 708 to 880 | 18.4 | 602 | 151.7 |
@@ -29,7 +29,7 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 227.9 |
 | vetrama__mux2_2 | 13 | 14.23 | 865 | 772 to 958 | 28.9 | 737 | 169.3 |
 | vetrama__mux2_4 | 14 | 15.33 | 864 | 771 to 956 | 27.4 | 732 | 194.4 |
-| vetrama__mux2i_1 | 12 | 13.14 | 851 | 738 to 962 | 26.0 | 605 | 163.6 |
+| vetrama__mux2i_1 | 12 | 13.14 | 851 | 738 to 962 | 24.4 | 605 | 162.3 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2i_1 | 8 | 10.01 | 791 | 708 to 880 | 19.6 | 603 | 149.9 |
 | vetrama__mux2i_2 | 11 | 12.04 | 865 | 772 to 957 | 18.5 | 632 | 141.3 |
 | vetrama__mux2i_4 | 13 | 14.23 | 865 | 772 to 957 | 12.4 | 633 | 132.2 |
@@ -42,4 +42,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 
 - run of 2026-12-16 13:56 UTC: 32 cells (ours and hd) characterised in 180 s wall and 1149 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.9 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-16 14:51 UTC: 14 cells (ours and hd) characterised in 171 s wall and 911 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.8 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=82a2fdf2bf84cc1e body=6b7dd65b43422646 -->
+- run of 2026-12-16 16:23 UTC: 4 cells (ours and hd) characterised in 53 s wall and 122 ngspice CPU s, 6 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=0520bd828e8c9d8d body=1e02498911745eb6 -->
