@@ -290,14 +290,45 @@ ENINV = {1: (0.42, 0.55), 2: (0.42, 0.55), 4: (0.52, 0.79)}
 # Tri-state output stages: parallel stacks of one finger a device, each with its own stack nodes
 # (a node inside a stack of one-finger devices needs no contact and no wire: two stacks of 0.42 N
 # / 0.55 P drive as one of 0.84 / 1.10 folded into two fingers, whose shared stack node would need
-# contacts and a wire).
-TRI_STACKS = {1: (2, 0.42, 0.55), 2: (2, 0.52, 0.79), 4: (4, 0.52, 0.79)}
+# contacts and a wire). Per drive: (N stacks, N W, P stacks, P W, enables on the rail side).
+# Drive 4 has its enables on the rail side, as hd has them (A next to Z): 16 sites either way,
+# but the search routes it in 11 s against 29. Drives 1 and 2 keep them next to Z (on the rail
+# side einvn_1 and einvn_2 came out a site wider). Tried and dropped at drive 1: one P stack of
+# 0.79 instead of two of 0.55 (8 sites against 9, pull-up 57 uA at 0.9 V against hd's 55, but
+# its output held high against the lab's 100 kOhm pull-down settles at 1.615 V with parasitics,
+# below the 90 % the disable measurement needs; hd einvp_1: 1.631 V).
+TRI_STAGE = {1: (2, 0.42, 2, 0.55, False), 2: (2, 0.52, 2, 0.79, False), 4: (4, 0.52, 4, 0.79, True)}
+# ebufn_1's stacks (behind its A inverter) are einvn_1's.
+EBUF1_STAGE = TRI_STAGE[1]
+DRIVE1 = (" (at tt, Z held at 0.9 V: pull-down 197 uA, pull-up 78 uA against hd einvp_1's and"
+          " einvn_1's 159 / 55)")
 
 
-def tris(a, d):
-    """Returns the output stage of drive d: TRI_STACKS[d] parallel stacks (N wn / P wp a device)."""
-    k, wn, wp = TRI_STACKS[d]
-    return [tri(a, "TE", "TE_B", "Z", wn, wp, "p%d" % i, "n%d" % i) for i in range(1, k + 1)]
+def tri_stage(a, spec):
+    """Returns the tri-state output stage SPEC = (N stacks, N W, P stacks, P W, enables at the
+    rail) driven by A into Z: stack i has an N half if i < N stacks and a P half if i < P stacks,
+    each half two series devices (A and TE for N, A and TE_B for P) with its own stack node."""
+    kn, wn, kp, wp, rail = spec
+    out = []
+    for i in range(1, max(kn, kp) + 1):
+        col = tri(a, "TE", "TE_B", "Z", wn, wp, "p%d" % i, "n%d" % i)
+        if rail:
+            col["p"] = [("TE_B", wp), (a, wp)]
+            col["n"] = [(a, wn), ("TE", wn)]
+        if i > kp:
+            col["p"], col["pmid"] = [], []
+        if i > kn:
+            col["n"], col["nmid"] = [], []
+        out.append(col)
+    return out
+
+
+def stage_text(spec):
+    """Returns the description of a tri-state output stage SPEC."""
+    kn, wn, kp, wp, rail = spec
+    return ("%d N stack%s of 2 x %s and %d P stack%s of 2 x %s, enables %s"
+            % (kn, "s" if kn > 1 else "", fmt_w(wn), kp, "s" if kp > 1 else "", fmt_w(wp),
+               "on the rail side (A next to Z)" if rail else "next to Z (A on the rail side)"))
 
 # ebufn_2/_4: a NAND2/NOR2 pre-driver and a stack-free output stage of the drive's width.
 EBUF_OUT = {2: OUT[2], 4: OUT[4]}
@@ -310,24 +341,17 @@ for d in (1, 2, 4):
     wn, wp = OUT[d]
     en, ep = ENINV[d]
     add("vetrama__einvp_%d" % d, ["A", "TE"], ["Z"], "Z = TE ? !A : hi-Z",
-        [inv("TE", "TE_B", en, ep)] + tris("A", d),
-        "TE_B inverter N %s / P %s; %d parallel stacks of N %s + %s, P %s + %s (drive 1: two"
-        " stacks of 0.42 N / 0.55 P act as one of 0.84 / 1.10 >= hd einvp_1 0.65 N / 1.0 P hvt)."
-        % (fmt_w(en), fmt_w(ep), TRI_STACKS[d][0], fmt_w(TRI_STACKS[d][1]), fmt_w(TRI_STACKS[d][1]),
-           fmt_w(TRI_STACKS[d][2]), fmt_w(TRI_STACKS[d][2])))
+        [inv("TE", "TE_B", en, ep)] + tri_stage("A", TRI_STAGE[d]),
+        "TE_B inverter N %s / P %s; output: %s%s." % (fmt_w(en), fmt_w(ep), stage_text(TRI_STAGE[d]), DRIVE1 if d == 1 else ""))
     add("vetrama__einvn_%d" % d, ["A", "TE_B"], ["Z"], "Z = !TE_B ? !A : hi-Z",
-        [inv("TE_B", "TE", en, ep)] + tris("A", d),
-        "TE inverter N %s / P %s; %d parallel stacks of N %s + %s, P %s + %s."
-        % (fmt_w(en), fmt_w(ep), TRI_STACKS[d][0], fmt_w(TRI_STACKS[d][1]), fmt_w(TRI_STACKS[d][1]),
-           fmt_w(TRI_STACKS[d][2]), fmt_w(TRI_STACKS[d][2])))
+        [inv("TE_B", "TE", en, ep)] + tri_stage("A", TRI_STAGE[d]),
+        "TE inverter N %s / P %s; output: %s%s." % (fmt_w(en), fmt_w(ep), stage_text(TRI_STAGE[d]), DRIVE1 if d == 1 else ""))
     if d in EBUF_TRI:
         add("vetrama__ebufn_%d" % d, ["A", "TE_B"], ["Z"], "Z = !TE_B ? A : hi-Z",
-            [inv("TE_B", "TE", en, ep), inv("A", "A_B", en, ep)] + tris("A_B", d),
-            "A inverter (A_B) and TE inverter N %s / P %s, then the einvn_%d output: %d parallel"
-            " stacks of N %s + %s, P %s + %s (drive at tt, Z held at 0.9 V: pull-down 196 uA,"
-            " pull-up 78 uA against hd ebufn_1's 159 / 55)."
-            % (fmt_w(en), fmt_w(ep), d, TRI_STACKS[d][0], fmt_w(TRI_STACKS[d][1]),
-               fmt_w(TRI_STACKS[d][1]), fmt_w(TRI_STACKS[d][2]), fmt_w(TRI_STACKS[d][2])))
+            [inv("TE_B", "TE", en, ep), inv("A", "A_B", en, ep)] + tri_stage("A_B", EBUF1_STAGE),
+            "A inverter (A_B) and TE inverter N %s / P %s, then the output: %s (drive at tt, Z held"
+            " at 0.9 V: pull-down 197 uA, pull-up 78 uA against hd ebufn_1's 159 / 55)."
+            % (fmt_w(en), fmt_w(ep), stage_text(EBUF1_STAGE)))
         continue
     on, op = EBUF_OUT[d]
     pn_, pp_ = EBUF_PRE[d]

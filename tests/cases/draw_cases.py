@@ -79,6 +79,18 @@ def cases():
     out["bad_dangling_pin"] = cell(
         "bad_dangling_pin", [inv("A", "Y", 0.84, 1.10)], ["A"], ["Y", "Z"], POWER,
         "Output pin Z connects to no device.")
+    # 8. a circuit whose nets cannot all be routed: one series N stack with its gates A1..A12 in
+    #    order, one series P stack with the same gates interleaved (A6 A12 A5 A11 ...), so that
+    #    whatever the placement, more gate nets must cross one column than the cell has tracks
+    g = ["A%d" % i for i in range(1, 13)]
+    perm = [5, 11, 4, 10, 3, 9, 2, 8, 1, 7, 0, 6]
+    out["bad_unroutable"] = cell(
+        "bad_unroutable",
+        [dict(kind="stack", p=[(g[i], 0.79) for i in perm], pmid=["p%d" % i for i in range(1, 12)],
+              out="Y", n=[(x, 0.52) for x in g], nmid=["n%d" % i for i in range(1, 12)])],
+        g, ["Y"], POWER,
+        "Series N stack A1..A12, series P stack A6 A12 A5 A11 A4 A10 A3 A9 A2 A8 A1 A7: no gate"
+        " order shares more than a few columns, and the rest cross the cell on too few tracks.")
     return out
 
 

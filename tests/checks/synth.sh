@@ -24,6 +24,7 @@ expect() {
         misspelt_pin) echo "missing power pin VPWR" ;;
         rail_short) echo "connects VPWR to VGND" ;;
         dangling_pin) echo "connects to no device" ;;
+        unroutable) echo "cannot be routed" ;;
     esac
 }
 

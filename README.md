@@ -33,6 +33,12 @@ which is `make test`.
   LVS-clean), `synth-repeat` (two builds give byte-identical GDS), `synth-damage-contact`,
   `-swap`, `-cut` (a node's only contacts removed, ebufn's A and TE_B swapped, mux2's inner node
   cut: LVS or DRC must fail). How the engine works: docs/engine.md. Areas: reports/area.md.
+- issue 3, drive (mk/drive.mk; tests/checks/drive.sh; src/characterise/drive.py): every logic
+  cell's extracted netlist and the kit's hd netlist of the same function and drive, output held
+  at 0.9 V, pull-down and pull-up at tt in one ngspice run; `make` writes `reports/drive.md`.
+  Checks: `drive-report` (the committed report equals this build's), `drive-hd` (every drive-1
+  cell at least as strong as its hd cell both ways), and the damages `drive-damage-weak`
+  (einvp_1 with its pfets twice as long must be named) and `drive-damage-report`.
 - issue 5 (mk/char.mk; tests/checks/char.sh; src/characterise/lab): the inverter-lab method on
   every extracted cell beside the kit's hd cells (inv_1, buf_1, einvp_1, einvn_1, ebufn_1, mux2_1,
   mux2i_1, extracted by Magic from `$PDK_ROOT`'s GDS into build/char/hd at run time): VTC figures,

@@ -12,8 +12,8 @@ vetrama has (every other hd cell dont_use; vetrama's mux2t maps to hd mux2).
 | logic cell area (um2) | 717.1 | 636.9 | 1.126 |
 | tap cell area (um2) | 18.6 | 17.5 | 1.063 |
 | utilisation of the core (%), after row/site rounding | 55.3 | 57.3 | 0.964 |
-| routed wirelength (um) | 1212 | 1034 | 1.172 |
-| worst path delay (ns) | 1.728 | 2.239 | 0.772 |
+| routed wirelength (um) | 1180 | 1034 | 1.141 |
+| worst path delay (ns) | 1.726 | 2.239 | 0.771 |
 | violations left by the detailed router | 0 | 0 |  |
 
 Core area ratio 1.166: target <= 0.85 NOT met. Both floorplans ask
@@ -39,10 +39,10 @@ vetrama timing uses lib/vetrama__tt_025C_1v80.lib; hd the kit's tt Liberty.
 | vetrama__einvp_1 | 1 | sky130_fd_sc_hd__einvp_1 | 1 |
 | vetrama__einvp_2 | 1 | sky130_fd_sc_hd__einvp_2 | 1 |
 | vetrama__einvp_4 | 1 | sky130_fd_sc_hd__einvp_4 | 1 |
-| vetrama__fill_1 | 37 | sky130_fd_sc_hd__fill_1 | 33 |
-| vetrama__fill_2 | 37 | sky130_fd_sc_hd__fill_2 | 28 |
-| vetrama__fill_4 | 26 | sky130_fd_sc_hd__fill_4 | 25 |
-| vetrama__fill_8 | 41 | sky130_fd_sc_hd__fill_8 | 25 |
+| vetrama__fill_1 | 31 | sky130_fd_sc_hd__fill_1 | 33 |
+| vetrama__fill_2 | 40 | sky130_fd_sc_hd__fill_2 | 28 |
+| vetrama__fill_4 | 24 | sky130_fd_sc_hd__fill_4 | 25 |
+| vetrama__fill_8 | 42 | sky130_fd_sc_hd__fill_8 | 25 |
 | vetrama__inv_1 | 2 | sky130_fd_sc_hd__inv_1 | 2 |
 | vetrama__inv_2 | 1 | sky130_fd_sc_hd__inv_2 | 1 |
 | vetrama__inv_4 | 1 | sky130_fd_sc_hd__inv_4 | 1 |

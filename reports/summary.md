@@ -16,11 +16,11 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | vetrama__einvn_1 | 9 | 9.85 | 847 | 726 to 968 | 26.0 | 614 | 193.3 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvn_1 | 5 | 6.26 | 790 | 706 to 879 | 21.4 | 602 | 153.5 |
 | vetrama__einvn_2 | 9 | 9.85 | 859 | 756 to 961 | 18.0 | 643 | 169.1 |
-| vetrama__einvn_4 | 16 | 17.52 | 859 | 757 to 961 | 13.0 | 643 | 189.9 |
+| vetrama__einvn_4 | 16 | 17.52 | 859 | 762 to 954 | 12.6 | 624 | 129.7 |
 | vetrama__einvp_1 | 9 | 9.85 | 847 | 726 to 968 | 27.6 | 613 | 188.9 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvp_1 | 5 | 6.26 | 791 | 708 to 880 | 18.4 | 602 | 151.7 |
 | vetrama__einvp_2 | 9 | 9.85 | 859 | 756 to 960 | 18.3 | 643 | 165.5 |
-| vetrama__einvp_4 | 16 | 17.52 | 859 | 757 to 961 | 12.6 | 643 | 186.1 |
+| vetrama__einvp_4 | 16 | 17.52 | 859 | 762 to 954 | 12.8 | 624 | 143.7 |
 | vetrama__inv_1 | 3 | 3.28 | 851 | 738 to 962 | 23.5 | 605 | 67.0 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__inv_1 | 3 | 3.75 | 797 | 715 to 884 | 19.0 | 611 | 72.4 |
 | vetrama__inv_2 | 3 | 3.28 | 865 | 772 to 957 | 16.9 | 633 | 60.0 |
@@ -43,4 +43,6 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 - run of 2026-12-16 13:56 UTC: 32 cells (ours and hd) characterised in 180 s wall and 1149 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.9 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-16 14:51 UTC: 14 cells (ours and hd) characterised in 171 s wall and 911 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.8 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-16 16:23 UTC: 4 cells (ours and hd) characterised in 53 s wall and 122 ngspice CPU s, 6 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=0520bd828e8c9d8d body=1e02498911745eb6 -->
+- run of 2026-12-16 17:17 UTC: 6 cells (ours and hd) characterised in 40 s wall and 121 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.3 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+- run of 2026-12-16 17:24 UTC: 3 cells (ours and hd) characterised in 21 s wall and 40 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=b3460b7926895ae2 body=879711eb77813150 -->

@@ -14,3 +14,4 @@ still writes the whole netlist; the other cases exit 0. Redraw with `python3 tes
 - `bad_misspelt_pin.sch`: supply pin spelt VPRW (pfet source on VPRW), no VPWR -> missing pin VPWR / unknown pin VPRW.
 - `bad_rail_short.sch`: MP2 has source VPWR and drain VGND (gate A) -> a device connects VPWR to VGND (rail short through MP2).
 - `bad_dangling_pin.sch`: output pin Z touches no device -> pin Z cannot be connected/routed (net Z has no terminal).
+- `bad_unroutable.sch`: a series N stack A1..A12 and a series P stack of the same gates interleaved (A6 A12 A5 A11 ...): every placement leaves more nets crossing one column than there are tracks -> routing failed, net ... cannot be routed (the search tries every tier first: about a minute).
