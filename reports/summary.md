@@ -44,5 +44,4 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 - run of 2026-12-16 14:51 UTC: 14 cells (ours and hd) characterised in 171 s wall and 911 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.8 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-16 16:23 UTC: 4 cells (ours and hd) characterised in 53 s wall and 122 ngspice CPU s, 6 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-16 17:17 UTC: 6 cells (ours and hd) characterised in 40 s wall and 121 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.3 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-16 17:24 UTC: 3 cells (ours and hd) characterised in 21 s wall and 40 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=b3460b7926895ae2 body=879711eb77813150 -->
+<!-- vetrama-char inputs=5a84184615b6d7a4 body=c3a34e815b46d314 -->
