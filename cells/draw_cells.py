@@ -290,31 +290,47 @@ ENINV = {1: (0.42, 0.55), 2: (0.42, 0.55), 4: (0.52, 0.79)}
 # Tri-state output stages: parallel stacks of one finger a device, each with its own stack nodes
 # (a node inside a stack of one-finger devices needs no contact and no wire: two stacks of 0.42 N
 # / 0.55 P drive as one of 0.84 / 1.10 folded into two fingers, whose shared stack node would need
-# contacts and a wire). Per drive: (N stacks, N W, P stacks, P W, enables on the rail side).
-# Drive 4 has its enables on the rail side, as hd has them (A next to Z): 16 sites either way,
-# but the search routes it in 11 s against 29. Drives 1 and 2 keep them next to Z (on the rail
-# side einvn_1 and einvn_2 came out a site wider). Tried and dropped at drive 1: one P stack of
+# contacts and a wire). Per drive: (N stacks, N W, P stacks, P W).
+# Enables on the rail side, as hd has them (the data devices next to the output, whose input
+# edges then need not charge the stack node): einvp_2, einvp_4, einvn_4, ebufn_1 and mux2t_4,
+# where the engine made the cell no wider (mux2t_4 a site narrower: 12 against 13; einvp_4 and
+# einvn_4 routed in 11 s against 29). FO4 delay with parasitics, A to Z: einvp_2 -32 % falling,
+# -28 % rising, ebufn_1 -15 % / -25 %, einvp_4 -25 % / -21 %; mux2t_4's A paths gain up to 12 %
+# but its S path falls 25 % slower (S now gates the devices far from A_SEL_B), so mux2t_1 and
+# mux2t_2, no narrower that way, keep their enables next to the output. einvp_1, einvn_1 and
+# einvn_2 keep them next to Z too: on the rail side they came out a site wider.
+# Tried and dropped at drive 1: one P stack of
 # 0.79 instead of two of 0.55 (8 sites against 9, pull-up 57 uA at 0.9 V against hd's 55, but
 # its output held high against the lab's 100 kOhm pull-down settles at 1.615 V with parasitics,
 # below the 90 % the disable measurement needs; hd einvp_1: 1.631 V).
-TRI_STAGE = {1: (2, 0.42, 2, 0.55, False), 2: (2, 0.52, 2, 0.79, False), 4: (4, 0.52, 4, 0.79, True)}
+TRI_STAGE = {1: (2, 0.42, 2, 0.55), 2: (2, 0.52, 2, 0.79), 4: (4, 0.52, 4, 0.79)}
+# The cells whose tri-state stacks have their enables on the rail side (A next to Z).
+RAIL_SIDE = {"vetrama__einvp_2", "vetrama__einvp_4", "vetrama__einvn_4", "vetrama__ebufn_1",
+             "vetrama__mux2t_4"}
 # ebufn_1's stacks (behind its A inverter) are einvn_1's.
 EBUF1_STAGE = TRI_STAGE[1]
 DRIVE1 = (" (at tt, Z held at 0.9 V: pull-down 197 uA, pull-up 78 uA against hd einvp_1's and"
           " einvn_1's 159 / 55)")
 
 
-def tri_stage(a, spec):
-    """Returns the tri-state output stage SPEC = (N stacks, N W, P stacks, P W, enables at the
-    rail) driven by A into Z: stack i has an N half if i < N stacks and a P half if i < P stacks,
-    each half two series devices (A and TE for N, A and TE_B for P) with its own stack node."""
-    kn, wn, kp, wp, rail = spec
+def stack_order(col, rail):
+    """Returns the tri-state stack column COL (tri()) with its enables moved to the rail side
+    (the data devices next to the output) if RAIL."""
+    if rail:
+        col["p"] = col["p"][::-1]
+        col["n"] = col["n"][::-1]
+    return col
+
+
+def tri_stage(a, spec, rail):
+    """Returns the tri-state output stage SPEC = (N stacks, N W, P stacks, P W) driven by A into
+    Z, enables on the rail side if RAIL: stack i has an N half if i < N stacks and a P half if
+    i < P stacks, each half two series devices (A and TE for N, A and TE_B for P) with its own
+    stack node."""
+    kn, wn, kp, wp = spec
     out = []
     for i in range(1, max(kn, kp) + 1):
-        col = tri(a, "TE", "TE_B", "Z", wn, wp, "p%d" % i, "n%d" % i)
-        if rail:
-            col["p"] = [("TE_B", wp), (a, wp)]
-            col["n"] = [(a, wn), ("TE", wn)]
+        col = stack_order(tri(a, "TE", "TE_B", "Z", wn, wp, "p%d" % i, "n%d" % i), rail)
         if i > kp:
             col["p"], col["pmid"] = [], []
         if i > kn:
@@ -323,9 +339,9 @@ def tri_stage(a, spec):
     return out
 
 
-def stage_text(spec):
+def stage_text(spec, rail):
     """Returns the description of a tri-state output stage SPEC."""
-    kn, wn, kp, wp, rail = spec
+    kn, wn, kp, wp = spec
     return ("%d N stack%s of 2 x %s and %d P stack%s of 2 x %s, enables %s"
             % (kn, "s" if kn > 1 else "", fmt_w(wn), kp, "s" if kp > 1 else "", fmt_w(wp),
                "on the rail side (A next to Z)" if rail else "next to Z (A on the rail side)"))
@@ -341,17 +357,17 @@ for d in (1, 2, 4):
     wn, wp = OUT[d]
     en, ep = ENINV[d]
     add("vetrama__einvp_%d" % d, ["A", "TE"], ["Z"], "Z = TE ? !A : hi-Z",
-        [inv("TE", "TE_B", en, ep)] + tri_stage("A", TRI_STAGE[d]),
-        "TE_B inverter N %s / P %s; output: %s%s." % (fmt_w(en), fmt_w(ep), stage_text(TRI_STAGE[d]), DRIVE1 if d == 1 else ""))
+        [inv("TE", "TE_B", en, ep)] + tri_stage("A", TRI_STAGE[d], "vetrama__einvp_%d" % d in RAIL_SIDE),
+        "TE_B inverter N %s / P %s; output: %s%s." % (fmt_w(en), fmt_w(ep), stage_text(TRI_STAGE[d], "vetrama__einvp_%d" % d in RAIL_SIDE), DRIVE1 if d == 1 else ""))
     add("vetrama__einvn_%d" % d, ["A", "TE_B"], ["Z"], "Z = !TE_B ? !A : hi-Z",
-        [inv("TE_B", "TE", en, ep)] + tri_stage("A", TRI_STAGE[d]),
-        "TE inverter N %s / P %s; output: %s%s." % (fmt_w(en), fmt_w(ep), stage_text(TRI_STAGE[d]), DRIVE1 if d == 1 else ""))
+        [inv("TE_B", "TE", en, ep)] + tri_stage("A", TRI_STAGE[d], "vetrama__einvn_%d" % d in RAIL_SIDE),
+        "TE inverter N %s / P %s; output: %s%s." % (fmt_w(en), fmt_w(ep), stage_text(TRI_STAGE[d], "vetrama__einvn_%d" % d in RAIL_SIDE), DRIVE1 if d == 1 else ""))
     if d in EBUF_TRI:
         add("vetrama__ebufn_%d" % d, ["A", "TE_B"], ["Z"], "Z = !TE_B ? A : hi-Z",
-            [inv("TE_B", "TE", en, ep), inv("A", "A_B", en, ep)] + tri_stage("A_B", EBUF1_STAGE),
+            [inv("TE_B", "TE", en, ep), inv("A", "A_B", en, ep)] + tri_stage("A_B", EBUF1_STAGE, "vetrama__ebufn_%d" % d in RAIL_SIDE),
             "A inverter (A_B) and TE inverter N %s / P %s, then the output: %s (drive at tt, Z held"
             " at 0.9 V: pull-down 197 uA, pull-up 78 uA against hd ebufn_1's 159 / 55)."
-            % (fmt_w(en), fmt_w(ep), stage_text(EBUF1_STAGE)))
+            % (fmt_w(en), fmt_w(ep), stage_text(EBUF1_STAGE, "vetrama__ebufn_%d" % d in RAIL_SIDE)))
         continue
     on, op = EBUF_OUT[d]
     pn_, pp_ = EBUF_PRE[d]
@@ -374,8 +390,8 @@ for d in (1, 2, 4):
     in_n, in_p = INNER[d]
     add("vetrama__mux2t_%d" % d, ["A0", "A1", "S"], ["X"], "X = S ? A1 : A0 (tri-state inverters)",
         [inv("S", "S_B", *SB),
-         tri("A0", "S_B", "S", "A_SEL_B", in_n, in_p, "p0", "n0"),
-         tri("A1", "S", "S_B", "A_SEL_B", in_n, in_p, "p1", "n1"),
+         stack_order(tri("A0", "S_B", "S", "A_SEL_B", in_n, in_p, "p0", "n0"), "vetrama__mux2t_%d" % d in RAIL_SIDE),
+         stack_order(tri("A1", "S", "S_B", "A_SEL_B", in_n, in_p, "p1", "n1"), "vetrama__mux2t_%d" % d in RAIL_SIDE),
          inv("A_SEL_B", "X", wn, wp)],
         "S_B inverter N 0.42 / P 0.55; tri-state inverters (A0 on when S=0, A1 on when S=1) "
         "N %s / P %s per device into A_SEL_B; output inverter N %s / P %s."

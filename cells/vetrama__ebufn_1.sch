@@ -108,8 +108,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 460 0 500 0 {lab=A_B}
-C {lab_pin.sym} 460 0 0 0 {name=l16 sig_type=std_logic lab=A_B}
+N 460 0 500 0 {lab=TE_B}
+C {lab_pin.sym} 460 0 0 0 {name=l16 sig_type=std_logic lab=TE_B}
 N 540 0 570 0 {lab=VPB}
 C {lab_pin.sym} 570 0 0 1 {name=l17 sig_type=std_logic lab=VPB}
 N 540 30 540 50 {lab=p1}
@@ -130,8 +130,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 460 100 500 100 {lab=TE_B}
-C {lab_pin.sym} 460 100 0 0 {name=l19 sig_type=std_logic lab=TE_B}
+N 460 100 500 100 {lab=A_B}
+C {lab_pin.sym} 460 100 0 0 {name=l19 sig_type=std_logic lab=A_B}
 N 540 100 570 100 {lab=VPB}
 C {lab_pin.sym} 570 100 0 1 {name=l20 sig_type=std_logic lab=VPB}
 N 540 130 540 170 {lab=Z}
@@ -152,8 +152,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 460 240 500 240 {lab=TE}
-C {lab_pin.sym} 460 240 0 0 {name=l22 sig_type=std_logic lab=TE}
+N 460 240 500 240 {lab=A_B}
+C {lab_pin.sym} 460 240 0 0 {name=l22 sig_type=std_logic lab=A_B}
 N 540 240 570 240 {lab=VNB}
 C {lab_pin.sym} 570 240 0 1 {name=l23 sig_type=std_logic lab=VNB}
 N 540 270 540 290 {lab=n1}
@@ -174,8 +174,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 460 340 500 340 {lab=A_B}
-C {lab_pin.sym} 460 340 0 0 {name=l25 sig_type=std_logic lab=A_B}
+N 460 340 500 340 {lab=TE}
+C {lab_pin.sym} 460 340 0 0 {name=l25 sig_type=std_logic lab=TE}
 N 540 340 570 340 {lab=VNB}
 C {lab_pin.sym} 570 340 0 1 {name=l26 sig_type=std_logic lab=VNB}
 N 540 370 540 400 {lab=VGND}
@@ -196,8 +196,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 720 0 760 0 {lab=A_B}
-C {lab_pin.sym} 720 0 0 0 {name=l29 sig_type=std_logic lab=A_B}
+N 720 0 760 0 {lab=TE_B}
+C {lab_pin.sym} 720 0 0 0 {name=l29 sig_type=std_logic lab=TE_B}
 N 800 0 830 0 {lab=VPB}
 C {lab_pin.sym} 830 0 0 1 {name=l30 sig_type=std_logic lab=VPB}
 N 800 30 800 50 {lab=p2}
@@ -218,8 +218,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 720 100 760 100 {lab=TE_B}
-C {lab_pin.sym} 720 100 0 0 {name=l32 sig_type=std_logic lab=TE_B}
+N 720 100 760 100 {lab=A_B}
+C {lab_pin.sym} 720 100 0 0 {name=l32 sig_type=std_logic lab=A_B}
 N 800 100 830 100 {lab=VPB}
 C {lab_pin.sym} 830 100 0 1 {name=l33 sig_type=std_logic lab=VPB}
 N 800 130 800 170 {lab=Z}
@@ -240,8 +240,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 720 240 760 240 {lab=TE}
-C {lab_pin.sym} 720 240 0 0 {name=l35 sig_type=std_logic lab=TE}
+N 720 240 760 240 {lab=A_B}
+C {lab_pin.sym} 720 240 0 0 {name=l35 sig_type=std_logic lab=A_B}
 N 800 240 830 240 {lab=VNB}
 C {lab_pin.sym} 830 240 0 1 {name=l36 sig_type=std_logic lab=VNB}
 N 800 270 800 290 {lab=n2}
@@ -262,8 +262,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 720 340 760 340 {lab=A_B}
-C {lab_pin.sym} 720 340 0 0 {name=l38 sig_type=std_logic lab=A_B}
+N 720 340 760 340 {lab=TE}
+C {lab_pin.sym} 720 340 0 0 {name=l38 sig_type=std_logic lab=TE}
 N 800 340 830 340 {lab=VNB}
 C {lab_pin.sym} 830 340 0 1 {name=l39 sig_type=std_logic lab=VNB}
 N 800 370 800 400 {lab=VGND}
@@ -281,5 +281,5 @@ T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (co
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
 T {A inverter (A_B) and TE inverter N 0.42 / P 0.55, then the output: 2 N stacks of 2 x 0.42 and 2 P} -380 -420 0 0 0.3 0.3 {}
-T {stacks of 2 x 0.55, enables next to Z (A on the rail side) (drive at tt, Z held at 0.9 V: pull-down} -380 -400 0 0 0.3 0.3 {}
+T {stacks of 2 x 0.55, enables on the rail side (A next to Z) (drive at tt, Z held at 0.9 V: pull-down} -380 -400 0 0 0.3 0.3 {}
 T {197 uA, pull-up 78 uA against hd ebufn_1's 159 / 55).} -380 -380 0 0 0.3 0.3 {}

@@ -64,8 +64,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 200 0 240 0 {lab=A0}
-C {lab_pin.sym} 200 0 0 0 {name=l9 sig_type=std_logic lab=A0}
+N 200 0 240 0 {lab=S}
+C {lab_pin.sym} 200 0 0 0 {name=l9 sig_type=std_logic lab=S}
 N 280 0 310 0 {lab=VPB}
 C {lab_pin.sym} 310 0 0 1 {name=l10 sig_type=std_logic lab=VPB}
 N 280 30 280 50 {lab=p0}
@@ -86,8 +86,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 200 100 240 100 {lab=S}
-C {lab_pin.sym} 200 100 0 0 {name=l12 sig_type=std_logic lab=S}
+N 200 100 240 100 {lab=A0}
+C {lab_pin.sym} 200 100 0 0 {name=l12 sig_type=std_logic lab=A0}
 N 280 100 310 100 {lab=VPB}
 C {lab_pin.sym} 310 100 0 1 {name=l13 sig_type=std_logic lab=VPB}
 N 280 130 280 170 {lab=A_SEL_B}
@@ -108,8 +108,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 200 240 240 240 {lab=S_B}
-C {lab_pin.sym} 200 240 0 0 {name=l15 sig_type=std_logic lab=S_B}
+N 200 240 240 240 {lab=A0}
+C {lab_pin.sym} 200 240 0 0 {name=l15 sig_type=std_logic lab=A0}
 N 280 240 310 240 {lab=VNB}
 C {lab_pin.sym} 310 240 0 1 {name=l16 sig_type=std_logic lab=VNB}
 N 280 270 280 290 {lab=n0}
@@ -130,8 +130,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 200 340 240 340 {lab=A0}
-C {lab_pin.sym} 200 340 0 0 {name=l18 sig_type=std_logic lab=A0}
+N 200 340 240 340 {lab=S_B}
+C {lab_pin.sym} 200 340 0 0 {name=l18 sig_type=std_logic lab=S_B}
 N 280 340 310 340 {lab=VNB}
 C {lab_pin.sym} 310 340 0 1 {name=l19 sig_type=std_logic lab=VNB}
 N 280 370 280 400 {lab=VGND}
@@ -152,8 +152,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 460 0 500 0 {lab=A1}
-C {lab_pin.sym} 460 0 0 0 {name=l22 sig_type=std_logic lab=A1}
+N 460 0 500 0 {lab=S_B}
+C {lab_pin.sym} 460 0 0 0 {name=l22 sig_type=std_logic lab=S_B}
 N 540 0 570 0 {lab=VPB}
 C {lab_pin.sym} 570 0 0 1 {name=l23 sig_type=std_logic lab=VPB}
 N 540 30 540 50 {lab=p1}
@@ -174,8 +174,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 460 100 500 100 {lab=S_B}
-C {lab_pin.sym} 460 100 0 0 {name=l25 sig_type=std_logic lab=S_B}
+N 460 100 500 100 {lab=A1}
+C {lab_pin.sym} 460 100 0 0 {name=l25 sig_type=std_logic lab=A1}
 N 540 100 570 100 {lab=VPB}
 C {lab_pin.sym} 570 100 0 1 {name=l26 sig_type=std_logic lab=VPB}
 N 540 130 540 170 {lab=A_SEL_B}
@@ -196,8 +196,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 460 240 500 240 {lab=S}
-C {lab_pin.sym} 460 240 0 0 {name=l28 sig_type=std_logic lab=S}
+N 460 240 500 240 {lab=A1}
+C {lab_pin.sym} 460 240 0 0 {name=l28 sig_type=std_logic lab=A1}
 N 540 240 570 240 {lab=VNB}
 C {lab_pin.sym} 570 240 0 1 {name=l29 sig_type=std_logic lab=VNB}
 N 540 270 540 290 {lab=n1}
@@ -218,8 +218,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 460 340 500 340 {lab=A1}
-C {lab_pin.sym} 460 340 0 0 {name=l31 sig_type=std_logic lab=A1}
+N 460 340 500 340 {lab=S}
+C {lab_pin.sym} 460 340 0 0 {name=l31 sig_type=std_logic lab=S}
 N 540 340 570 340 {lab=VNB}
 C {lab_pin.sym} 570 340 0 1 {name=l32 sig_type=std_logic lab=VNB}
 N 540 370 540 400 {lab=VGND}

@@ -22,12 +22,15 @@ um; the engine folds it into fingers (N band <= 0.52, P band <= 0.79).
   P 1.58 (2x0.79); _4 N 2.08 (4x0.52) / P 3.16 (4x0.79). Tri-state inverters
   (einvp, einvn) put that width in parallel stacks of one-finger devices, each stack with
   its own inner nodes, so no inner node needs a contact (two stacks at _1 and _2, four at
-  _4; enables next to Z at _1 and _2, on the rail side at _4, where the search routes the
-  cell in 11 s against 29 at the same width). One P stack of 0.79 at _1 would save a gate
-  column (8 sites against 9) and pulls up 57 uA at 0.9 V against hd's 55, but held high
-  against the lab's 100 kOhm pull-down it settles at 1.615 V with parasitics (hd 1.631), below
-  the 90 % the disable measurement needs: not taken. ebufn_1 is an A inverter in front of the
-  einvn_1 stacks, ebufn_2/_4 drive a
+  _4). Enables sit on the rail side, as in hd (the data devices next to the output), in
+  einvp_2, einvp_4, einvn_4, ebufn_1 and mux2t_4, where the engine made the cell no wider
+  (mux2t_4 a site narrower): FO4 delay with parasitics 15-32 % shorter on the A path, but
+  mux2t_4's S path 25 % slower, so mux2t_1/_2 (no narrower that way) keep them next to the
+  output; einvp_1, einvn_1 and einvn_2 too (a site wider with them on the rail side). One P
+  stack of 0.79 at _1 would save a gate column (8 sites against 9) and pulls up 57 uA at
+  0.9 V against hd's 55, but held high against the lab's 100 kOhm pull-down it settles at
+  1.615 V with parasitics (hd 1.631), below the 90 % the disable measurement needs: not
+  taken. ebufn_1 is an A inverter in front of two such stacks; ebufn_2/_4 drive a
   stack-free output pfet/nfet from a NAND2/NOR2 pre-driver (as stacks, _2 would pull down
   242 uA against hd ebufn_2's 317).
 - Small internal stages (TE/TE_B, S_B, buffer inputs) N 0.42 / P 0.55, one finger;
@@ -59,19 +62,19 @@ um; the engine folds it into fingers (N band <= 0.52, P band <= 0.79).
 - `vetrama__conb_1`: HI = 1, LO = 0 (tie cell) | pins VGND VNB VPB VPWR HI LO | MP1 HI/VPWR g=LO W=0.55, MN1 LO/VGND g=HI W=0.42 | cross-coupled tie pair, no rail-tied gates
 - `vetrama__einvp_1`: Z = TE ? !A : hi-Z | pins A TE VGND VNB VPB VPWR Z | MP1 TE_B/VPWR g=TE W=0.55, MN1 TE_B/VGND g=TE W=0.42, MP2 p1/VPWR g=A W=0.55, MP3 Z/p1 g=TE_B W=0.55, MN2 Z/n1 g=TE W=0.42, MN3 n1/VGND g=A W=0.42, MP4 p2/VPWR g=A W=0.55, MP5 Z/p2 g=TE_B W=0.55, MN4 Z/n2 g=TE W=0.42, MN5 n2/VGND g=A W=0.42 | enable inverter; 2 parallel stacks of one-finger devices, each with its own stack nodes, A on the rail side, enables next to Z
 - `vetrama__einvn_1`: Z = !TE_B ? !A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 p1/VPWR g=A W=0.55, MP3 Z/p1 g=TE_B W=0.55, MN2 Z/n1 g=TE W=0.42, MN3 n1/VGND g=A W=0.42, MP4 p2/VPWR g=A W=0.55, MP5 Z/p2 g=TE_B W=0.55, MN4 Z/n2 g=TE W=0.42, MN5 n2/VGND g=A W=0.42 | enable inverter; 2 parallel stacks of one-finger devices, each with its own stack nodes, A on the rail side, enables next to Z
-- `vetrama__ebufn_1`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 A_B/VPWR g=A W=0.55, MN2 A_B/VGND g=A W=0.42, MP3 p1/VPWR g=A_B W=0.55, MP4 Z/p1 g=TE_B W=0.55, MN3 Z/n1 g=TE W=0.42, MN4 n1/VGND g=A_B W=0.42, MP5 p2/VPWR g=A_B W=0.55, MP6 Z/p2 g=TE_B W=0.55, MN5 Z/n2 g=TE W=0.42, MN6 n2/VGND g=A_B W=0.42 | A inverter (A_B) and TE inverter, then the einvn_1 output (two parallel stacks of one-finger devices)
-- `vetrama__einvp_2`: Z = TE ? !A : hi-Z | pins A TE VGND VNB VPB VPWR Z | MP1 TE_B/VPWR g=TE W=0.55, MN1 TE_B/VGND g=TE W=0.42, MP2 p1/VPWR g=A W=0.79, MP3 Z/p1 g=TE_B W=0.79, MN2 Z/n1 g=TE W=0.52, MN3 n1/VGND g=A W=0.52, MP4 p2/VPWR g=A W=0.79, MP5 Z/p2 g=TE_B W=0.79, MN4 Z/n2 g=TE W=0.52, MN5 n2/VGND g=A W=0.52 | enable inverter; 2 parallel stacks of one-finger devices, each with its own stack nodes, A on the rail side, enables next to Z
+- `vetrama__ebufn_1`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 A_B/VPWR g=A W=0.55, MN2 A_B/VGND g=A W=0.42, MP3 p1/VPWR g=TE_B W=0.55, MP4 Z/p1 g=A_B W=0.55, MN3 Z/n1 g=A_B W=0.42, MN4 n1/VGND g=TE W=0.42, MP5 p2/VPWR g=TE_B W=0.55, MP6 Z/p2 g=A_B W=0.55, MN5 Z/n2 g=A_B W=0.42, MN6 n2/VGND g=TE W=0.42 | A inverter (A_B) and TE inverter, then two parallel stacks of one-finger devices, enables on the rail side, A_B next to Z
+- `vetrama__einvp_2`: Z = TE ? !A : hi-Z | pins A TE VGND VNB VPB VPWR Z | MP1 TE_B/VPWR g=TE W=0.55, MN1 TE_B/VGND g=TE W=0.42, MP2 p1/VPWR g=TE_B W=0.79, MP3 Z/p1 g=A W=0.79, MN2 Z/n1 g=A W=0.52, MN3 n1/VGND g=TE W=0.52, MP4 p2/VPWR g=TE_B W=0.79, MP5 Z/p2 g=A W=0.79, MN4 Z/n2 g=A W=0.52, MN5 n2/VGND g=TE W=0.52 | enable inverter; 2 parallel stacks of one-finger devices, each with its own stack nodes, enables on the rail side, A next to Z
 - `vetrama__einvn_2`: Z = !TE_B ? !A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 p1/VPWR g=A W=0.79, MP3 Z/p1 g=TE_B W=0.79, MN2 Z/n1 g=TE W=0.52, MN3 n1/VGND g=A W=0.52, MP4 p2/VPWR g=A W=0.79, MP5 Z/p2 g=TE_B W=0.79, MN4 Z/n2 g=TE W=0.52, MN5 n2/VGND g=A W=0.52 | enable inverter; 2 parallel stacks of one-finger devices, each with its own stack nodes, A on the rail side, enables next to Z
 - `vetrama__ebufn_2`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 PG/VPWR g=A W=0.55, MN2 PG/pn g=A W=0.42, MN3 pn/VGND g=TE W=0.42, MP3 PG/VPWR g=TE W=0.55, MP4 np/VPWR g=A W=0.55, MP5 NG/np g=TE_B W=0.55, MN4 NG/VGND g=A W=0.42, MN5 NG/VGND g=TE_B W=0.42, MP6 Z/VPWR g=PG W=1.58, MN6 Z/VGND g=NG W=1.04 | NAND2 (PG) / NOR2 (NG) pre-driver into a stack-free output pfet/nfet; TE by a small inverter
 - `vetrama__einvp_4`: Z = TE ? !A : hi-Z | pins A TE VGND VNB VPB VPWR Z | MP1 TE_B/VPWR g=TE W=0.79, MN1 TE_B/VGND g=TE W=0.52, MP2 p1/VPWR g=TE_B W=0.79, MP3 Z/p1 g=A W=0.79, MN2 Z/n1 g=A W=0.52, MN3 n1/VGND g=TE W=0.52, MP4 p2/VPWR g=TE_B W=0.79, MP5 Z/p2 g=A W=0.79, MN4 Z/n2 g=A W=0.52, MN5 n2/VGND g=TE W=0.52, MP6 p3/VPWR g=TE_B W=0.79, MP7 Z/p3 g=A W=0.79, MN6 Z/n3 g=A W=0.52, MN7 n3/VGND g=TE W=0.52, MP8 p4/VPWR g=TE_B W=0.79, MP9 Z/p4 g=A W=0.79, MN8 Z/n4 g=A W=0.52, MN9 n4/VGND g=TE W=0.52 | enable inverter; 4 parallel stacks of one-finger devices, each with its own stack nodes, enables on the rail side, A next to Z
 - `vetrama__einvn_4`: Z = !TE_B ? !A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.79, MN1 TE/VGND g=TE_B W=0.52, MP2 p1/VPWR g=TE_B W=0.79, MP3 Z/p1 g=A W=0.79, MN2 Z/n1 g=A W=0.52, MN3 n1/VGND g=TE W=0.52, MP4 p2/VPWR g=TE_B W=0.79, MP5 Z/p2 g=A W=0.79, MN4 Z/n2 g=A W=0.52, MN5 n2/VGND g=TE W=0.52, MP6 p3/VPWR g=TE_B W=0.79, MP7 Z/p3 g=A W=0.79, MN6 Z/n3 g=A W=0.52, MN7 n3/VGND g=TE W=0.52, MP8 p4/VPWR g=TE_B W=0.79, MP9 Z/p4 g=A W=0.79, MN8 Z/n4 g=A W=0.52, MN9 n4/VGND g=TE W=0.52 | enable inverter; 4 parallel stacks of one-finger devices, each with its own stack nodes, enables on the rail side, A next to Z
 - `vetrama__ebufn_4`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.79, MN1 TE/VGND g=TE_B W=0.52, MP2 PG/VPWR g=A W=0.79, MN2 PG/pn g=A W=0.52, MN3 pn/VGND g=TE W=0.52, MP3 PG/VPWR g=TE W=0.79, MP4 np/VPWR g=A W=0.79, MP5 NG/np g=TE_B W=0.79, MN4 NG/VGND g=A W=0.52, MN5 NG/VGND g=TE_B W=0.52, MP6 Z/VPWR g=PG W=3.16, MN6 Z/VGND g=NG W=2.08 | NAND2 (PG) / NOR2 (NG) pre-driver into a stack-free output pfet/nfet; TE by a small inverter
-- `vetrama__mux2t_1`: X = S ? A1 : A0 (tri-state inverters) | pins A0 A1 S VGND VNB VPB VPWR X | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 p0/VPWR g=A0 W=0.55, MP3 A_SEL_B/p0 g=S W=0.55, MN2 A_SEL_B/n0 g=S_B W=0.42, MN3 n0/VGND g=A0 W=0.42, MP4 p1/VPWR g=A1 W=0.55, MP5 A_SEL_B/p1 g=S_B W=0.55, MN4 A_SEL_B/n1 g=S W=0.42, MN5 n1/VGND g=A1 W=0.42, MP6 X/VPWR g=A_SEL_B W=1.1, MN6 X/VGND g=A_SEL_B W=0.84 | two tri-state inverters (A0 on at S=0, A1 at S=1) sharing S_B into A_SEL_B, output inverter to X
+- `vetrama__mux2t_1`: X = S ? A1 : A0 (tri-state inverters) | pins A0 A1 S VGND VNB VPB VPWR X | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 p0/VPWR g=A0 W=0.55, MP3 A_SEL_B/p0 g=S W=0.55, MN2 A_SEL_B/n0 g=S_B W=0.42, MN3 n0/VGND g=A0 W=0.42, MP4 p1/VPWR g=A1 W=0.55, MP5 A_SEL_B/p1 g=S_B W=0.55, MN4 A_SEL_B/n1 g=S W=0.42, MN5 n1/VGND g=A1 W=0.42, MP6 X/VPWR g=A_SEL_B W=1.1, MN6 X/VGND g=A_SEL_B W=0.84 | two tri-state inverters (A0 on at S=0, A1 at S=1) sharing S_B into A_SEL_B, enables next to A_SEL_B, output inverter to X
 - `vetrama__mux2_1`: X = S ? A1 : A0 (transmission gates) | pins A0 A1 S VGND VNB VPB VPWR X | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 A0_B/VPWR g=A0 W=0.55, MN2 A0_B/VGND g=A0 W=0.42, MP3 A_SEL_B/A0_B g=S W=0.55, MN3 A0_B/A_SEL_B g=S_B W=0.42, MP4 A1_B/VPWR g=A1 W=0.55, MN4 A1_B/VGND g=A1 W=0.42, MP5 A_SEL_B/A1_B g=S_B W=0.55, MN5 A1_B/A_SEL_B g=S W=0.42, MP6 X/VPWR g=A_SEL_B W=1.1, MN6 X/VGND g=A_SEL_B W=0.84 | input inverters on A0/A1 (gate-only data inputs), full TGs into A_SEL_B (full swing), output inverter to X
 - `vetrama__mux2i_1`: Y = !(S ? A1 : A0) (transmission gates) | pins A0 A1 S VGND VNB VPB VPWR Y | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 A_SEL/A0 g=S W=0.55, MN2 A0/A_SEL g=S_B W=0.42, MP3 A_SEL/A1 g=S_B W=0.55, MN3 A1/A_SEL g=S W=0.42, MP4 Y/VPWR g=A_SEL W=1.1, MN4 Y/VGND g=A_SEL W=0.84 | full TGs pass A0/A1 unbuffered (full swing) to A_SEL, output inverter to Y; data inputs see TG diffusion + one gate
-- `vetrama__mux2t_2`: X = S ? A1 : A0 (tri-state inverters) | pins A0 A1 S VGND VNB VPB VPWR X | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 p0/VPWR g=A0 W=0.79, MP3 A_SEL_B/p0 g=S W=0.79, MN2 A_SEL_B/n0 g=S_B W=0.52, MN3 n0/VGND g=A0 W=0.52, MP4 p1/VPWR g=A1 W=0.79, MP5 A_SEL_B/p1 g=S_B W=0.79, MN4 A_SEL_B/n1 g=S W=0.52, MN5 n1/VGND g=A1 W=0.52, MP6 X/VPWR g=A_SEL_B W=1.58, MN6 X/VGND g=A_SEL_B W=1.04 | two tri-state inverters (A0 on at S=0, A1 at S=1) sharing S_B into A_SEL_B, output inverter to X
+- `vetrama__mux2t_2`: X = S ? A1 : A0 (tri-state inverters) | pins A0 A1 S VGND VNB VPB VPWR X | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 p0/VPWR g=A0 W=0.79, MP3 A_SEL_B/p0 g=S W=0.79, MN2 A_SEL_B/n0 g=S_B W=0.52, MN3 n0/VGND g=A0 W=0.52, MP4 p1/VPWR g=A1 W=0.79, MP5 A_SEL_B/p1 g=S_B W=0.79, MN4 A_SEL_B/n1 g=S W=0.52, MN5 n1/VGND g=A1 W=0.52, MP6 X/VPWR g=A_SEL_B W=1.58, MN6 X/VGND g=A_SEL_B W=1.04 | two tri-state inverters (A0 on at S=0, A1 at S=1) sharing S_B into A_SEL_B, enables next to A_SEL_B, output inverter to X
 - `vetrama__mux2_2`: X = S ? A1 : A0 (transmission gates) | pins A0 A1 S VGND VNB VPB VPWR X | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 A0_B/VPWR g=A0 W=0.79, MN2 A0_B/VGND g=A0 W=0.52, MP3 A_SEL_B/A0_B g=S W=0.79, MN3 A0_B/A_SEL_B g=S_B W=0.52, MP4 A1_B/VPWR g=A1 W=0.79, MN4 A1_B/VGND g=A1 W=0.52, MP5 A_SEL_B/A1_B g=S_B W=0.79, MN5 A1_B/A_SEL_B g=S W=0.52, MP6 X/VPWR g=A_SEL_B W=1.58, MN6 X/VGND g=A_SEL_B W=1.04 | input inverters on A0/A1 (gate-only data inputs), full TGs into A_SEL_B (full swing), output inverter to X
 - `vetrama__mux2i_2`: Y = !(S ? A1 : A0) (transmission gates) | pins A0 A1 S VGND VNB VPB VPWR Y | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 A_SEL/A0 g=S W=0.79, MN2 A0/A_SEL g=S_B W=0.52, MP3 A_SEL/A1 g=S_B W=0.79, MN3 A1/A_SEL g=S W=0.52, MP4 Y/VPWR g=A_SEL W=1.58, MN4 Y/VGND g=A_SEL W=1.04 | full TGs pass A0/A1 unbuffered (full swing) to A_SEL, output inverter to Y; data inputs see TG diffusion + one gate
-- `vetrama__mux2t_4`: X = S ? A1 : A0 (tri-state inverters) | pins A0 A1 S VGND VNB VPB VPWR X | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 p0/VPWR g=A0 W=0.79, MP3 A_SEL_B/p0 g=S W=0.79, MN2 A_SEL_B/n0 g=S_B W=0.52, MN3 n0/VGND g=A0 W=0.52, MP4 p1/VPWR g=A1 W=0.79, MP5 A_SEL_B/p1 g=S_B W=0.79, MN4 A_SEL_B/n1 g=S W=0.52, MN5 n1/VGND g=A1 W=0.52, MP6 X/VPWR g=A_SEL_B W=3.16, MN6 X/VGND g=A_SEL_B W=2.08 | two tri-state inverters (A0 on at S=0, A1 at S=1) sharing S_B into A_SEL_B, output inverter to X
+- `vetrama__mux2t_4`: X = S ? A1 : A0 (tri-state inverters) | pins A0 A1 S VGND VNB VPB VPWR X | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 p0/VPWR g=S W=0.79, MP3 A_SEL_B/p0 g=A0 W=0.79, MN2 A_SEL_B/n0 g=A0 W=0.52, MN3 n0/VGND g=S_B W=0.52, MP4 p1/VPWR g=S_B W=0.79, MP5 A_SEL_B/p1 g=A1 W=0.79, MN4 A_SEL_B/n1 g=A1 W=0.52, MN5 n1/VGND g=S W=0.52, MP6 X/VPWR g=A_SEL_B W=3.16, MN6 X/VGND g=A_SEL_B W=2.08 | two tri-state inverters (A0 on at S=0, A1 at S=1) sharing S_B into A_SEL_B, enables on the rail side, output inverter to X
 - `vetrama__mux2_4`: X = S ? A1 : A0 (transmission gates) | pins A0 A1 S VGND VNB VPB VPWR X | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 A0_B/VPWR g=A0 W=0.79, MN2 A0_B/VGND g=A0 W=0.52, MP3 A_SEL_B/A0_B g=S W=0.79, MN3 A0_B/A_SEL_B g=S_B W=0.52, MP4 A1_B/VPWR g=A1 W=0.79, MN4 A1_B/VGND g=A1 W=0.52, MP5 A_SEL_B/A1_B g=S_B W=0.79, MN5 A1_B/A_SEL_B g=S W=0.52, MP6 X/VPWR g=A_SEL_B W=3.16, MN6 X/VGND g=A_SEL_B W=2.08 | input inverters on A0/A1 (gate-only data inputs), full TGs into A_SEL_B (full swing), output inverter to X
 - `vetrama__mux2i_4`: Y = !(S ? A1 : A0) (transmission gates) | pins A0 A1 S VGND VNB VPB VPWR Y | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 A_SEL/A0 g=S W=0.79, MN2 A0/A_SEL g=S_B W=0.52, MP3 A_SEL/A1 g=S_B W=0.79, MN3 A1/A_SEL g=S W=0.52, MP4 Y/VPWR g=A_SEL W=3.16, MN4 Y/VGND g=A_SEL W=2.08 | full TGs pass A0/A1 unbuffered (full swing) to A_SEL, output inverter to Y; data inputs see TG diffusion + one gate

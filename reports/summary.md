@@ -9,7 +9,7 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | vetrama__buf_2 | 5 | 5.47 | 865 | 772 to 958 | 27.3 | 747 | 89.6 |
 | vetrama__buf_4 | 7 | 7.66 | 865 | 772 to 958 | 28.3 | 747 | 105.2 |
 | vetrama__conb_1 | 3 | 3.28 | tie cell: HI 1800 mV, LO 0 mV | | | | |
-| vetrama__ebufn_1 | 10 | 10.95 | 850 | 739 to 961 | 38.9 | 721 | 172.8 |
+| vetrama__ebufn_1 | 10 | 10.95 | 851 | 739 to 962 | 38.1 | 717 | 137.1 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__ebufn_1 | 8 | 10.01 | 807 | 698 to 921 | 33.6 | 686 | 185.8 |
 | vetrama__ebufn_2 | 13 | 14.23 | 849 | 730 to 965 | 26.9 | 720 | 163.6 |
 | vetrama__ebufn_4 | 16 | 17.52 | 862 | 763 to 959 | 21.8 | 752 | 154.2 |
@@ -19,7 +19,7 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | vetrama__einvn_4 | 16 | 17.52 | 859 | 762 to 954 | 12.6 | 624 | 129.7 |
 | vetrama__einvp_1 | 9 | 9.85 | 847 | 726 to 968 | 27.6 | 613 | 188.9 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvp_1 | 5 | 6.26 | 791 | 708 to 880 | 18.4 | 602 | 151.7 |
-| vetrama__einvp_2 | 9 | 9.85 | 859 | 756 to 960 | 18.3 | 643 | 165.5 |
+| vetrama__einvp_2 | 9 | 9.85 | 858 | 761 to 953 | 17.2 | 622 | 117.2 |
 | vetrama__einvp_4 | 16 | 17.52 | 859 | 762 to 954 | 12.8 | 624 | 143.7 |
 | vetrama__inv_1 | 3 | 3.28 | 851 | 738 to 962 | 23.5 | 605 | 67.0 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__inv_1 | 3 | 3.75 | 797 | 715 to 884 | 19.0 | 611 | 72.4 |
@@ -36,7 +36,7 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | vetrama__mux2t_1 | 11 | 12.04 | 846 | 724 to 967 | 36.8 | 709 | 191.2 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 227.9 |
 | vetrama__mux2t_2 | 11 | 12.04 | 859 | 756 to 961 | 27.7 | 739 | 174.2 |
-| vetrama__mux2t_4 | 13 | 14.23 | 859 | 756 to 961 | 27.3 | 738 | 207.1 |
+| vetrama__mux2t_4 | 12 | 13.14 | 859 | 762 to 955 | 29.9 | 736 | 205.1 |
 
 ## Run time
 
@@ -44,4 +44,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 - run of 2026-12-16 14:51 UTC: 14 cells (ours and hd) characterised in 171 s wall and 911 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.8 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-16 16:23 UTC: 4 cells (ours and hd) characterised in 53 s wall and 122 ngspice CPU s, 6 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-16 17:17 UTC: 6 cells (ours and hd) characterised in 40 s wall and 121 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.3 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=5a84184615b6d7a4 body=c3a34e815b46d314 -->
+- run of 2026-12-16 17:36 UTC: 8 cells (ours and hd) characterised in 144 s wall and 504 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=e613a0ae8d70bb66 body=16e4db6e95fdc1b8 -->
