@@ -138,14 +138,16 @@ proc vetrama::place::symbolic {cell fingers ncover pcover merge} {
             lappend cols $col
         }
     }
-    # Islands: runs of gate columns of one net with nothing but a slot between them.
+    # Islands: runs of gate columns of one net with nothing but a slot between them (or the two
+    # halves of a slot where a row breaks: their poly bar crosses the band over the break).
     set islands {}
-    set prev ""; set cur {}
+    set prev ""; set cur {}; set brkpair 0
     set idx 0
     foreach col $cols {
         if {[dict get $col kind] eq "gate"} {
             set net [dict get $col net]
-            if {$net eq $prev && $gap <= 1} {
+            # One slot between, or the two halves (end | start) of a slot where a row breaks.
+            if {$net eq $prev && ($gap <= 1 || ($gap == 2 && $brkpair))} {
                 lset cur 1 [concat [lindex $cur 1] $idx]
             } else {
                 if {[llength $cur]} { lappend islands $cur }
@@ -154,6 +156,7 @@ proc vetrama::place::symbolic {cell fingers ncover pcover merge} {
             set prev $net; set gap 0
         } else {
             incr gap
+            set brkpair [expr {$gap == 2 && ([dict exists $col brk_n] || [dict exists $col brk_p])}]
         }
         incr idx
     }

@@ -10,7 +10,7 @@ is the schematic.
 | netlist | `src/netlist/read.tcl`, `check.tcl` | reads the `.subckt` (pins, `*.PININFO`, nfet/pfet_01v8 with W, L, nf, m); refuses unknown devices, W below 0.36 (or a finger below 0.42, the models' smallest bin), floating gates, missing power pins, pins on no device, channels from VPWR to VGND, wrong bodies |
 | fold | `src/fold/fold.tcl` | splits each device into the fewest fingers that fit its diffusion band (N 0.52, P 0.79 um); devices on one gate net get the same count where widths allow |
 | order | `src/order/euler.tcl`, `align.tcl` | random (seeded by the cell name) minimal Euler-trail covers of the N and P diffusion graphs, trails meeting on a net joined, some split at a rail; the N and P gate sequences aligned by longest common subsequence into shared gate columns; pairs scored by columns, breaks, off-rail trail ends and nets crossing one column |
-| place | `src/place/symbolic.tcl` | turns an aligned pair into symbolic columns (contact slots and gate columns), decides where each diffusion contact sits (aligned with the other row's contact of the same net where possible) and which inner nodes need none, finds gate islands (runs of one gate net); cells made of clusters meeting only on pins are placed cluster by cluster (a cluster of only N or only P devices first joins the cluster it shares most nets with, so no row is left empty beside it) |
+| place | `src/place/symbolic.tcl` | turns an aligned pair into symbolic columns (contact slots and gate columns), decides where each diffusion contact sits (aligned with the other row's contact of the same net where possible) and which inner nodes need none, finds gate islands (runs of one gate net with one slot between each, or the two halves of a slot where a diffusion row breaks: one pad and a poly bar across the band serve them all; mux2i_1 12 -> 11 sites); cells made of clusters meeting only on pins are placed cluster by cluster (a cluster of only N or only P devices first joins the cluster it shares most nets with, so no row is left empty beside it) |
 | route | `src/route/grid.tcl`, `maze.tcl` | pads first (each island's gate contact at its cheapest column), then negotiated-congestion maze routing of every signal net on li1 (band row, diffusion rows) and five met1 rows with mcons, rerouting after the first pass only the nets on a shared node, until none is; each pin keeps, where it can, an li1 node with free met1 for the block router |
 | shapes, compact | `src/route/shapes.tcl`, `src/place/compact.tcl` | the shapes of every column (diffusion, gates, contacts, pads, wires), then the smallest x of each column that keeps every pair of shapes at its rule distance; width rounded up to whole sites |
 | repair | `src/route/repair.tcl` | the routed wires on the chain of rule distances that sets the width are made dearer and their nets rerouted; the cheapest of three rounds is kept |

@@ -29,10 +29,10 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 227.9 |
 | vetrama__mux2_2 | 13 | 14.23 | 865 | 772 to 958 | 28.9 | 737 | 169.3 |
 | vetrama__mux2_4 | 14 | 15.33 | 864 | 771 to 956 | 27.4 | 732 | 194.4 |
-| vetrama__mux2i_1 | 12 | 13.14 | 851 | 738 to 962 | 24.4 | 605 | 162.3 |
+| vetrama__mux2i_1 | 11 | 12.04 | 851 | 738 to 962 | 23.6 | 605 | 156.8 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2i_1 | 8 | 10.01 | 791 | 708 to 880 | 19.6 | 603 | 149.9 |
 | vetrama__mux2i_2 | 11 | 12.04 | 865 | 772 to 957 | 18.5 | 632 | 141.3 |
-| vetrama__mux2i_4 | 13 | 14.23 | 865 | 772 to 957 | 12.4 | 633 | 132.2 |
+| vetrama__mux2i_4 | 13 | 14.23 | 865 | 772 to 957 | 12.3 | 633 | 134.2 |
 | vetrama__mux2t_1 | 11 | 12.04 | 846 | 724 to 967 | 36.8 | 709 | 191.2 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 227.9 |
 | vetrama__mux2t_2 | 11 | 12.04 | 859 | 756 to 961 | 27.7 | 739 | 174.2 |
@@ -45,4 +45,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 - run of 2026-12-16 16:23 UTC: 4 cells (ours and hd) characterised in 53 s wall and 122 ngspice CPU s, 6 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-16 17:17 UTC: 6 cells (ours and hd) characterised in 40 s wall and 121 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.3 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-16 17:36 UTC: 8 cells (ours and hd) characterised in 144 s wall and 504 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=e613a0ae8d70bb66 body=16e4db6e95fdc1b8 -->
+- run of 2026-12-16 17:56 UTC: 4 cells (ours and hd) characterised in 89 s wall and 223 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=0b16864e3a5dd677 body=54ea4c7caf0c27fb -->
