@@ -394,8 +394,10 @@ for d in (1, 2, 4):
          stack_order(tri("A1", "S", "S_B", "A_SEL_B", in_n, in_p, "p1", "n1"), "vetrama__mux2t_%d" % d in RAIL_SIDE),
          inv("A_SEL_B", "X", wn, wp)],
         "S_B inverter N 0.42 / P 0.55; tri-state inverters (A0 on when S=0, A1 on when S=1) "
-        "N %s / P %s per device into A_SEL_B; output inverter N %s / P %s."
-        % (fmt_w(in_n), fmt_w(in_p), fmt_w(wn), fmt_w(wp)))
+        "N %s / P %s per device into A_SEL_B, enables %s; output inverter N %s / P %s. Every"
+        " stage restores: no node has a reduced swing."
+        % (fmt_w(in_n), fmt_w(in_p), "on the rail side" if "vetrama__mux2t_%d" % d in RAIL_SIDE
+           else "next to A_SEL_B", fmt_w(wn), fmt_w(wp)))
     add("vetrama__mux2_%d" % d, ["A0", "A1", "S"], ["X"], "X = S ? A1 : A0 (transmission gates)",
         [inv("S", "S_B", *SB),
          inv("A0", "A0_B", in_n, in_p),
@@ -417,8 +419,8 @@ for d in (1, 2, 4):
         "TG mux with a restoring output inverter: full TGs (N %s / P %s) pass A0/A1 with full swing"
         " to A_SEL, the output inverter N %s / P %s drives Y (drive = inv_%d, output isolated from"
         " the inputs). The data inputs are not buffered (they see a TG diffusion plus the output"
-        " inverter's gate): chosen to meet the 8-site target; the inversion comes free from the"
-        " output stage. S_B inverter N 0.42 / P 0.55."
+        " inverter's gate): 8 devices against hd mux2i's 10, for area; the inversion comes free"
+        " from the output stage. No node has a reduced swing. S_B inverter N 0.42 / P 0.55."
         % (fmt_w(in_n), fmt_w(in_p), fmt_w(wn), fmt_w(wp), d))
 
 
@@ -448,7 +450,8 @@ def draw(name, c, outdir):
         s.pin("opin", x + 40, -60 + 60 * i, p, idx)
     s.text(-380, -560, "%s   %s" % (name, c["func"]), 0.5)
     ly = -510
-    for para in (SIZING, c["note"]):
+    # The cell's own paragraph starts with "Design:"; the characterisation report quotes it.
+    for para in (SIZING, "Design: " + c["note"]):
         words, line = para.split(), ""
         for wd in words:
             if len(line) + len(wd) > 100:

@@ -61,6 +61,6 @@ T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {Cross-coupled tie pair: pfet VPWR->HI gated by LO, nfet VGND->LO gated by HI. Only the HI=1/LO=0} -380 -420 0 0 0.3 0.3 {}
-T {state is stable (leakage of the off devices pulls back from the other one). No gate is tied to a} -380 -400 0 0 0.3 0.3 {}
-T {rail directly.} -380 -380 0 0 0.3 0.3 {}
+T {Design: Cross-coupled tie pair: pfet VPWR->HI gated by LO, nfet VGND->LO gated by HI. Only the} -380 -420 0 0 0.3 0.3 {}
+T {HI=1/LO=0 state is stable (leakage of the off devices pulls back from the other one). No gate is} -380 -400 0 0 0.3 0.3 {}
+T {tied to a rail directly.} -380 -380 0 0 0.3 0.3 {}

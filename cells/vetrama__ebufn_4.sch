@@ -282,7 +282,7 @@ T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {Output stage without a stack: one pfet (gate PG) and one nfet (gate NG), N 2.08 / P 3.16; PG = !(A &} -380 -420 0 0 0.3 0.3 {}
-T {TE) by a NAND2 and NG = !(A | TE_B) by a NOR2 (N 0.52 / P 0.79 per device); TE by an inverter N 0.52} -380 -400 0 0 0.3 0.3 {}
-T {/ P 0.79. Z is driven only when TE_B = 0: PG and NG are then both !A. A series stack would need} -380 -380 0 0 0.3 0.3 {}
-T {twice the output width for the same drive.} -380 -360 0 0 0.3 0.3 {}
+T {Design: Output stage without a stack: one pfet (gate PG) and one nfet (gate NG), N 2.08 / P 3.16; PG} -380 -420 0 0 0.3 0.3 {}
+T {= !(A & TE) by a NAND2 and NG = !(A | TE_B) by a NOR2 (N 0.52 / P 0.79 per device); TE by an} -380 -400 0 0 0.3 0.3 {}
+T {inverter N 0.52 / P 0.79. Z is driven only when TE_B = 0: PG and NG are then both !A. A series stack} -380 -380 0 0 0.3 0.3 {}
+T {would need twice the output width for the same drive.} -380 -360 0 0 0.3 0.3 {}

@@ -106,8 +106,9 @@ def code_files():
 
 
 def inputs_hash(cells, netlists=None, override=None):
-    """Returns a short sha256 of the bench sources and the pex/nopex netlists of CELLS (written
-    canonically by extract.tcl, so their bytes repeat across runs and machines);
+    """Returns a short sha256 of the bench sources, the pex/nopex netlists of CELLS (written
+    canonically by extract.tcl, so their bytes repeat across runs and machines) and our cells'
+    schematics (their text is quoted);
     netlists {kind: path} replaces the netlists of cell OVERRIDE (damaged copies)."""
     h = hashlib.sha256()
     for f in code_files():
@@ -116,4 +117,8 @@ def inputs_hash(cells, netlists=None, override=None):
         for k in ("pex", "nopex"):
             p = (netlists or {}).get(k) if c == override else None
             h.update(f"{c}.{k}".encode() + sha256_file(p or netlist_path(c, k)).encode())
+        # The schematic's text, which the report quotes (report.design).
+        sch = os.path.join(root(), "cells", f"{c}.sch")
+        if not is_hd(c) and os.path.isfile(sch):
+            h.update(f"{c}.sch".encode() + sha256_file(sch).encode())
     return h.hexdigest()[:16]

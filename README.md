@@ -43,9 +43,11 @@ which is `make test`.
   every extracted cell beside the kit's hd cells (inv_1, buf_1, einvp_1, einvn_1, ebufn_1, mux2_1,
   mux2i_1, extracted by Magic from `$PDK_ROOT`'s GDS into build/char/hd at run time): VTC figures,
   delays (10 and 100 ps edges, one copy and FO4), enable/disable, five corners, 200-sample mismatch,
-  5-stage rings, pex and nopex side by side. `make` rewrites `reports/<cell>.md` and
+  5-stage rings, pex and nopex side by side; each report opens with the circuit as the designer
+  stated it in the schematic (the `Design:` paragraph of cells/CELL.sch: buffering, sizing,
+  swing). `make` rewrites `reports/<cell>.md` and
   `reports/summary.md` when their recorded inputs hash (bench sources, the cell's and its hd
-  cells' netlists) no longer matches; `make test` never rewrites them. Extraction writes every R
+  cells' netlists, the cell's schematic) no longer matches; `make test` never rewrites them. Extraction writes every R
   and C with sorted nodes, in sorted lines, at three significant digits (Magic's own order and
   fifth digit move with the working folder). Checks: `char-extract-repeat` (the kit's ebufn_1 and
   mux2i_1 extracted in two folders give identical netlists), `char-reduced`

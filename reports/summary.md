@@ -40,10 +40,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 
 ## Run time
 
-- run of 2026-12-16 13:56 UTC: 32 cells (ours and hd) characterised in 180 s wall and 1149 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.9 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-16 14:51 UTC: 14 cells (ours and hd) characterised in 171 s wall and 911 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.8 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-16 16:23 UTC: 4 cells (ours and hd) characterised in 53 s wall and 122 ngspice CPU s, 6 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-16 17:17 UTC: 6 cells (ours and hd) characterised in 40 s wall and 121 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.3 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-16 17:36 UTC: 8 cells (ours and hd) characterised in 144 s wall and 504 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-16 17:56 UTC: 4 cells (ours and hd) characterised in 89 s wall and 223 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=0b16864e3a5dd677 body=54ea4c7caf0c27fb -->
+- run of 2026-12-16 18:05 UTC: 32 cells (ours and hd) characterised in 207 s wall and 1184 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.9 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=fd3b5ee21458069b body=cdfc0b43871cb0b8 -->
