@@ -292,13 +292,14 @@ ENINV = {1: (0.42, 0.55), 2: (0.42, 0.55), 4: (0.52, 0.79)}
 # / 0.55 P drive as one of 0.84 / 1.10 folded into two fingers, whose shared stack node would need
 # contacts and a wire). Per drive: (N stacks, N W, P stacks, P W).
 # Enables on the rail side, as hd has them (the data devices next to the output, whose input
-# edges then need not charge the stack node): einvp_2, einvp_4, einvn_4, ebufn_1 and mux2t_4,
-# where the engine made the cell no wider (mux2t_4 a site narrower: 12 against 13; einvp_4 and
-# einvn_4 routed in 11 s against 29). FO4 delay with parasitics, A to Z: einvp_2 -32 % falling,
-# -28 % rising, ebufn_1 -15 % / -25 %, einvp_4 -25 % / -21 %; mux2t_4's A paths gain up to 12 %
-# but its S path falls 25 % slower (S now gates the devices far from A_SEL_B), so mux2t_1 and
-# mux2t_2, no narrower that way, keep their enables next to the output. einvp_1, einvn_1 and
-# einvn_2 keep them next to Z too: on the rail side they came out a site wider.
+# edges then need not charge the stack node): einvp_2, einvp_4, einvn_4, ebufn_1, ebufn_2 and
+# mux2t_4, where the engine made the cell no wider (mux2t_4 a site narrower: 12 against 13;
+# einvp_4 and einvn_4 routed in 11 s against 29). FO4 delay with parasitics, A to Z: einvp_2
+# -32 % falling, -28 % rising, ebufn_1 -15 % / -25 %, einvp_4 -25 % / -21 %; mux2t_4's A paths
+# gain up to 12 % but its S path falls 25 % slower (S now gates the devices far from A_SEL_B),
+# so mux2t_1 and mux2t_2, no narrower that way, keep their enables next to the output.
+# einvp_1, einvn_1 and einvn_2 keep them next to Z too: on the rail side they came out a site
+# wider.
 # Tried and dropped at drive 1: one P stack of
 # 0.79 instead of two of 0.55 (8 sites against 9, pull-up 57 uA at 0.9 V against hd's 55, but
 # its output held high against the lab's 100 kOhm pull-down settles at 1.615 V with parasitics,
@@ -306,9 +307,7 @@ ENINV = {1: (0.42, 0.55), 2: (0.42, 0.55), 4: (0.52, 0.79)}
 TRI_STAGE = {1: (2, 0.42, 2, 0.55), 2: (2, 0.52, 2, 0.79), 4: (4, 0.52, 4, 0.79)}
 # The cells whose tri-state stacks have their enables on the rail side (A next to Z).
 RAIL_SIDE = {"vetrama__einvp_2", "vetrama__einvp_4", "vetrama__einvn_4", "vetrama__ebufn_1",
-             "vetrama__mux2t_4"}
-# ebufn_1's stacks (behind its A inverter) are einvn_1's.
-EBUF1_STAGE = TRI_STAGE[1]
+             "vetrama__ebufn_2", "vetrama__mux2t_4"}
 DRIVE1 = (" (at tt, Z held at 0.9 V: pull-down 197 uA, pull-up 78 uA against hd einvp_1's and"
           " einvn_1's 159 / 55)")
 
@@ -348,10 +347,15 @@ def stage_text(spec, rail):
 
 # ebufn_2/_4: a NAND2/NOR2 pre-driver and a stack-free output stage of the drive's width.
 EBUF_OUT = {2: OUT[2], 4: OUT[4]}
-# ebufn drives built as an A inverter in front of the einvn output stacks: drive 1 (11 sites
-# against 12 for the pre-driver form, and more pull-down: 196 against 164 uA). At drive 2 the
-# stacks would pull down 242 uA against hd's 317, so _2 and _4 keep the pre-driver form.
-EBUF_TRI = (1,)
+# ebufn drives built as an A inverter in front of the einvn output stacks of the same drive:
+# drive 1 (11 sites against 12 for the pre-driver form, and more pull-down: 197 against 164 uA)
+# and drive 2 (11 sites against 13; pull-down 243 uA against the pre-driver form's 407 and hd
+# ebufn_2's 318, the 0.76x of hd that einvn_2, inv_2, buf_2 and mux2_2 have too; pull-up 114
+# against hd's 107). Drive 4 keeps the pre-driver form (16 sites; the four stacks and two
+# inverters would not be narrower).
+EBUF_TRI = (1, 2)
+# The A inverter in front of the stacks (it drives A_B into 2 N and 2 P gates per stack).
+EBUF_AINV = {1: (0.42, 0.55), 2: (0.52, 0.79)}
 EBUF_PRE = {2: (0.42, 0.55), 4: (0.52, 0.79)}
 for d in (1, 2, 4):
     wn, wp = OUT[d]
@@ -363,11 +367,15 @@ for d in (1, 2, 4):
         [inv("TE_B", "TE", en, ep)] + tri_stage("A", TRI_STAGE[d], "vetrama__einvn_%d" % d in RAIL_SIDE),
         "TE inverter N %s / P %s; output: %s%s." % (fmt_w(en), fmt_w(ep), stage_text(TRI_STAGE[d], "vetrama__einvn_%d" % d in RAIL_SIDE), DRIVE1 if d == 1 else ""))
     if d in EBUF_TRI:
+        an, ap = EBUF_AINV[d]
+        rail = "vetrama__ebufn_%d" % d in RAIL_SIDE
         add("vetrama__ebufn_%d" % d, ["A", "TE_B"], ["Z"], "Z = !TE_B ? A : hi-Z",
-            [inv("TE_B", "TE", en, ep), inv("A", "A_B", en, ep)] + tri_stage("A_B", EBUF1_STAGE, "vetrama__ebufn_%d" % d in RAIL_SIDE),
-            "A inverter (A_B) and TE inverter N %s / P %s, then the output: %s (drive at tt, Z held"
-            " at 0.9 V: pull-down 197 uA, pull-up 78 uA against hd ebufn_1's 159 / 55)."
-            % (fmt_w(en), fmt_w(ep), stage_text(EBUF1_STAGE, "vetrama__ebufn_%d" % d in RAIL_SIDE)))
+            [inv("TE_B", "TE", en, ep), inv("A", "A_B", an, ap)] + tri_stage("A_B", TRI_STAGE[d], rail),
+            "A inverter (A_B) N %s / P %s and TE inverter N %s / P %s, then the einvn_%d output: %s"
+            " (drive at tt, Z held at 0.9 V: %s)."
+            % (fmt_w(an), fmt_w(ap), fmt_w(en), fmt_w(ep), d, stage_text(TRI_STAGE[d], rail),
+               "pull-down 197 uA, pull-up 78 uA against hd ebufn_1's 159 / 55" if d == 1 else
+               "pull-down 243 uA, pull-up 114 uA against hd ebufn_2's 318 / 107"))
         continue
     on, op = EBUF_OUT[d]
     pn_, pp_ = EBUF_PRE[d]

@@ -280,6 +280,6 @@ T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {Design: A inverter (A_B) and TE inverter N 0.42 / P 0.55, then the output: 2 N stacks of 2 x 0.42} -380 -420 0 0 0.3 0.3 {}
-T {and 2 P stacks of 2 x 0.55, enables on the rail side (A next to Z) (drive at tt, Z held at 0.9 V:} -380 -400 0 0 0.3 0.3 {}
-T {pull-down 197 uA, pull-up 78 uA against hd ebufn_1's 159 / 55).} -380 -380 0 0 0.3 0.3 {}
+T {Design: A inverter (A_B) N 0.42 / P 0.55 and TE inverter N 0.42 / P 0.55, then the einvn_1 output: 2} -380 -420 0 0 0.3 0.3 {}
+T {N stacks of 2 x 0.42 and 2 P stacks of 2 x 0.55, enables on the rail side (A next to Z) (drive at} -380 -400 0 0 0.3 0.3 {}
+T {tt, Z held at 0.9 V: pull-down 197 uA, pull-up 78 uA against hd ebufn_1's 159 / 55).} -380 -380 0 0 0.3 0.3 {}

@@ -40,6 +40,7 @@ proc vetrama::route::static_cost {g node net} {
 proc vetrama::route::step_cost {g node kind net {cached 0}} {
     variable COST
     variable STATIC
+    variable SIDES
     if {!$cached} {
         lassign [static_cost $g $node $net] blocked nbr pin acc
     } elseif {[info exists STATIC($node|$net)]} {
@@ -49,11 +50,15 @@ proc vetrama::route::step_cost {g node kind net {cached 0}} {
         lassign $STATIC($node|$net) blocked nbr pin acc
     }
     if {$blocked} { return -1 }
-    lassign [split $node ,] c r l
+    # The keys of the nodes beside NODE in its row and layer, worked out once per node.
+    if {![info exists SIDES($node)]} {
+        lassign [split $node ,] c r l
+        set SIDES($node) [list "[expr {$c - 1}],$r,$l" "[expr {$c + 1}],$r,$l"]
+    }
     set cost [expr {[dict get $COST $kind] + $nbr}]
     set use [dict get $g use]
     set adj [dict get $COST adj]
-    foreach k [list "[expr {$c - 1}],$r,$l" "[expr {$c + 1}],$r,$l"] {
+    foreach k $SIDES($node) {
         if {[dict exists $use $k]} {
             foreach o [dict get $use $k] { if {$o ne $net} { incr cost $adj; break } }
         }

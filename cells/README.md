@@ -30,9 +30,10 @@ um; the engine folds it into fingers (N band <= 0.52, P band <= 0.79).
   stack of 0.79 at _1 would save a gate column (8 sites against 9) and pulls up 57 uA at
   0.9 V against hd's 55, but held high against the lab's 100 kOhm pull-down it settles at
   1.615 V with parasitics (hd 1.631), below the 90 % the disable measurement needs: not
-  taken. ebufn_1 is an A inverter in front of two such stacks; ebufn_2/_4 drive a
-  stack-free output pfet/nfet from a NAND2/NOR2 pre-driver (as stacks, _2 would pull down
-  242 uA against hd ebufn_2's 317).
+  taken. ebufn_1 and ebufn_2 are an A inverter in front of einvn_1's and einvn_2's stacks
+  (ebufn_2: 11 sites against 13 for a pre-driver form, pulling down 243 uA against hd's 318,
+  the 0.76x of hd the other drive-2 cells have); ebufn_4 drives a stack-free output
+  pfet/nfet from a NAND2/NOR2 pre-driver.
 - Small internal stages (TE/TE_B, S_B, buffer inputs) N 0.42 / P 0.55, one finger;
   0.52 / 0.79 (still one finger) where they drive a _2/_4 stage (buf_2/_4 input,
   einv*/ebufn_4 enable and A inverters, mux inner stages at _2/_4).
@@ -40,7 +41,8 @@ um; the engine folds it into fingers (N band <= 0.52, P band <= 0.79).
   extracted netlist beside the kit's hd netlist of the same function and drive (tt, 1.8 V,
   output held at 0.9 V). Drive 1 >= hd drive 1 for every cell both ways (buf_1's pull-down
   equals hd's: the same 0.52 nfet). Drives 2 and 4 pull up harder than hd; the inverters,
-  buffers, muxes and einv pull down 0.76-0.77x hd (2 or 4 fingers of 0.52 cap the N width).
+  buffers, muxes, einv and ebufn_2 pull down 0.76-0.77x hd (2 or 4 fingers of 0.52 cap the N
+  width).
 
 ## Transmission-gate cells (issue 4)
 - mux2: input inverters on A0/A1 (data pins see gates only, each TG is driven by a
@@ -62,10 +64,10 @@ um; the engine folds it into fingers (N band <= 0.52, P band <= 0.79).
 - `vetrama__conb_1`: HI = 1, LO = 0 (tie cell) | pins VGND VNB VPB VPWR HI LO | MP1 HI/VPWR g=LO W=0.55, MN1 LO/VGND g=HI W=0.42 | cross-coupled tie pair, no rail-tied gates
 - `vetrama__einvp_1`: Z = TE ? !A : hi-Z | pins A TE VGND VNB VPB VPWR Z | MP1 TE_B/VPWR g=TE W=0.55, MN1 TE_B/VGND g=TE W=0.42, MP2 p1/VPWR g=A W=0.55, MP3 Z/p1 g=TE_B W=0.55, MN2 Z/n1 g=TE W=0.42, MN3 n1/VGND g=A W=0.42, MP4 p2/VPWR g=A W=0.55, MP5 Z/p2 g=TE_B W=0.55, MN4 Z/n2 g=TE W=0.42, MN5 n2/VGND g=A W=0.42 | enable inverter; 2 parallel stacks of one-finger devices, each with its own stack nodes, A on the rail side, enables next to Z
 - `vetrama__einvn_1`: Z = !TE_B ? !A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 p1/VPWR g=A W=0.55, MP3 Z/p1 g=TE_B W=0.55, MN2 Z/n1 g=TE W=0.42, MN3 n1/VGND g=A W=0.42, MP4 p2/VPWR g=A W=0.55, MP5 Z/p2 g=TE_B W=0.55, MN4 Z/n2 g=TE W=0.42, MN5 n2/VGND g=A W=0.42 | enable inverter; 2 parallel stacks of one-finger devices, each with its own stack nodes, A on the rail side, enables next to Z
-- `vetrama__ebufn_1`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 A_B/VPWR g=A W=0.55, MN2 A_B/VGND g=A W=0.42, MP3 p1/VPWR g=TE_B W=0.55, MP4 Z/p1 g=A_B W=0.55, MN3 Z/n1 g=A_B W=0.42, MN4 n1/VGND g=TE W=0.42, MP5 p2/VPWR g=TE_B W=0.55, MP6 Z/p2 g=A_B W=0.55, MN5 Z/n2 g=A_B W=0.42, MN6 n2/VGND g=TE W=0.42 | A inverter (A_B) and TE inverter, then two parallel stacks of one-finger devices, enables on the rail side, A_B next to Z
+- `vetrama__ebufn_1`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 A_B/VPWR g=A W=0.55, MN2 A_B/VGND g=A W=0.42, MP3 p1/VPWR g=TE_B W=0.55, MP4 Z/p1 g=A_B W=0.55, MN3 Z/n1 g=A_B W=0.42, MN4 n1/VGND g=TE W=0.42, MP5 p2/VPWR g=TE_B W=0.55, MP6 Z/p2 g=A_B W=0.55, MN5 Z/n2 g=A_B W=0.42, MN6 n2/VGND g=TE W=0.42 | A inverter (A_B) and TE inverter, then the einvn_1 output stacks, enables on the rail side, A_B next to Z
 - `vetrama__einvp_2`: Z = TE ? !A : hi-Z | pins A TE VGND VNB VPB VPWR Z | MP1 TE_B/VPWR g=TE W=0.55, MN1 TE_B/VGND g=TE W=0.42, MP2 p1/VPWR g=TE_B W=0.79, MP3 Z/p1 g=A W=0.79, MN2 Z/n1 g=A W=0.52, MN3 n1/VGND g=TE W=0.52, MP4 p2/VPWR g=TE_B W=0.79, MP5 Z/p2 g=A W=0.79, MN4 Z/n2 g=A W=0.52, MN5 n2/VGND g=TE W=0.52 | enable inverter; 2 parallel stacks of one-finger devices, each with its own stack nodes, enables on the rail side, A next to Z
 - `vetrama__einvn_2`: Z = !TE_B ? !A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 p1/VPWR g=A W=0.79, MP3 Z/p1 g=TE_B W=0.79, MN2 Z/n1 g=TE W=0.52, MN3 n1/VGND g=A W=0.52, MP4 p2/VPWR g=A W=0.79, MP5 Z/p2 g=TE_B W=0.79, MN4 Z/n2 g=TE W=0.52, MN5 n2/VGND g=A W=0.52 | enable inverter; 2 parallel stacks of one-finger devices, each with its own stack nodes, A on the rail side, enables next to Z
-- `vetrama__ebufn_2`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 PG/VPWR g=A W=0.55, MN2 PG/pn g=A W=0.42, MN3 pn/VGND g=TE W=0.42, MP3 PG/VPWR g=TE W=0.55, MP4 np/VPWR g=A W=0.55, MP5 NG/np g=TE_B W=0.55, MN4 NG/VGND g=A W=0.42, MN5 NG/VGND g=TE_B W=0.42, MP6 Z/VPWR g=PG W=1.58, MN6 Z/VGND g=NG W=1.04 | NAND2 (PG) / NOR2 (NG) pre-driver into a stack-free output pfet/nfet; TE by a small inverter
+- `vetrama__ebufn_2`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 A_B/VPWR g=A W=0.79, MN2 A_B/VGND g=A W=0.52, MP3 p1/VPWR g=TE_B W=0.79, MP4 Z/p1 g=A_B W=0.79, MN3 Z/n1 g=A_B W=0.52, MN4 n1/VGND g=TE W=0.52, MP5 p2/VPWR g=TE_B W=0.79, MP6 Z/p2 g=A_B W=0.79, MN5 Z/n2 g=A_B W=0.52, MN6 n2/VGND g=TE W=0.52 | A inverter (A_B) and TE inverter, then the einvn_2 output stacks, enables on the rail side, A_B next to Z
 - `vetrama__einvp_4`: Z = TE ? !A : hi-Z | pins A TE VGND VNB VPB VPWR Z | MP1 TE_B/VPWR g=TE W=0.79, MN1 TE_B/VGND g=TE W=0.52, MP2 p1/VPWR g=TE_B W=0.79, MP3 Z/p1 g=A W=0.79, MN2 Z/n1 g=A W=0.52, MN3 n1/VGND g=TE W=0.52, MP4 p2/VPWR g=TE_B W=0.79, MP5 Z/p2 g=A W=0.79, MN4 Z/n2 g=A W=0.52, MN5 n2/VGND g=TE W=0.52, MP6 p3/VPWR g=TE_B W=0.79, MP7 Z/p3 g=A W=0.79, MN6 Z/n3 g=A W=0.52, MN7 n3/VGND g=TE W=0.52, MP8 p4/VPWR g=TE_B W=0.79, MP9 Z/p4 g=A W=0.79, MN8 Z/n4 g=A W=0.52, MN9 n4/VGND g=TE W=0.52 | enable inverter; 4 parallel stacks of one-finger devices, each with its own stack nodes, enables on the rail side, A next to Z
 - `vetrama__einvn_4`: Z = !TE_B ? !A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.79, MN1 TE/VGND g=TE_B W=0.52, MP2 p1/VPWR g=TE_B W=0.79, MP3 Z/p1 g=A W=0.79, MN2 Z/n1 g=A W=0.52, MN3 n1/VGND g=TE W=0.52, MP4 p2/VPWR g=TE_B W=0.79, MP5 Z/p2 g=A W=0.79, MN4 Z/n2 g=A W=0.52, MN5 n2/VGND g=TE W=0.52, MP6 p3/VPWR g=TE_B W=0.79, MP7 Z/p3 g=A W=0.79, MN6 Z/n3 g=A W=0.52, MN7 n3/VGND g=TE W=0.52, MP8 p4/VPWR g=TE_B W=0.79, MP9 Z/p4 g=A W=0.79, MN8 Z/n4 g=A W=0.52, MN9 n4/VGND g=TE W=0.52 | enable inverter; 4 parallel stacks of one-finger devices, each with its own stack nodes, enables on the rail side, A next to Z
 - `vetrama__ebufn_4`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.79, MN1 TE/VGND g=TE_B W=0.52, MP2 PG/VPWR g=A W=0.79, MN2 PG/pn g=A W=0.52, MN3 pn/VGND g=TE W=0.52, MP3 PG/VPWR g=TE W=0.79, MP4 np/VPWR g=A W=0.79, MP5 NG/np g=TE_B W=0.79, MN4 NG/VGND g=A W=0.52, MN5 NG/VGND g=TE_B W=0.52, MP6 Z/VPWR g=PG W=3.16, MN6 Z/VGND g=NG W=2.08 | NAND2 (PG) / NOR2 (NG) pre-driver into a stack-free output pfet/nfet; TE by a small inverter

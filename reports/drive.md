@@ -12,7 +12,7 @@ Issue 3 asks drive 1 >= hd drive 1 (check `drive-hd`); drives 2 and 4 are shown 
 | vetrama__buf_2 | 406.5 | 230.8 | sky130_fd_sc_hd__buf_2 | 526.0 | 218.5 | 0.77 | 1.06 |
 | vetrama__buf_4 | 813.0 | 461.7 | sky130_fd_sc_hd__buf_4 | 1052.0 | 436.9 | 0.77 | 1.06 |
 | vetrama__ebufn_1 | 197.1 | 78.2 | sky130_fd_sc_hd__ebufn_1 | 159.2 | 55.2 | 1.24 | 1.42 |
-| vetrama__ebufn_2 | 406.5 | 230.8 | sky130_fd_sc_hd__ebufn_2 | 318.4 | 106.8 | 1.28 | 2.16 |
+| vetrama__ebufn_2 | 242.8 | 114.0 | sky130_fd_sc_hd__ebufn_2 | 318.4 | 106.8 | 0.76 | 1.07 |
 | vetrama__ebufn_4 | 813.0 | 461.7 | sky130_fd_sc_hd__ebufn_4 | 636.9 | 213.7 | 1.28 | 2.16 |
 | vetrama__einvn_1 | 197.1 | 78.2 | sky130_fd_sc_hd__einvn_1 | 159.2 | 55.2 | 1.24 | 1.42 |
 | vetrama__einvn_2 | 242.8 | 114.0 | sky130_fd_sc_hd__einvn_2 | 318.4 | 106.8 | 0.76 | 1.07 |
@@ -33,4 +33,4 @@ Issue 3 asks drive 1 >= hd drive 1 (check `drive-hd`); drives 2 and 4 are shown 
 | vetrama__mux2t_2 | 406.5 | 230.8 | sky130_fd_sc_hd__mux2_2 | 526.0 | 218.5 | 0.77 | 1.06 |
 | vetrama__mux2t_4 | 813.0 | 461.7 | sky130_fd_sc_hd__mux2_4 | 1052.0 | 436.9 | 0.77 | 1.06 |
 
-Drive 2 and 4 cells weaker than hd in one direction: vetrama__buf_2, vetrama__buf_4, vetrama__einvn_2, vetrama__einvn_4, vetrama__einvp_2, vetrama__einvp_4, vetrama__inv_2, vetrama__inv_4, vetrama__mux2_2, vetrama__mux2_4, vetrama__mux2t_2, vetrama__mux2t_4.
+Drive 2 and 4 cells weaker than hd in one direction: vetrama__buf_2, vetrama__buf_4, vetrama__ebufn_2, vetrama__einvn_2, vetrama__einvn_4, vetrama__einvp_2, vetrama__einvp_4, vetrama__inv_2, vetrama__inv_4, vetrama__mux2_2, vetrama__mux2_4, vetrama__mux2t_2, vetrama__mux2t_4.

@@ -11,7 +11,7 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | vetrama__conb_1 | 3 | 3.28 | tie cell: HI 1800 mV, LO 0 mV | | | | |
 | vetrama__ebufn_1 | 10 | 10.95 | 851 | 739 to 962 | 38.1 | 717 | 137.1 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__ebufn_1 | 8 | 10.01 | 807 | 698 to 921 | 33.6 | 686 | 185.8 |
-| vetrama__ebufn_2 | 13 | 14.23 | 849 | 730 to 965 | 26.9 | 720 | 163.6 |
+| vetrama__ebufn_2 | 11 | 12.04 | 866 | 773 to 958 | 26.4 | 746 | 121.9 |
 | vetrama__ebufn_4 | 16 | 17.52 | 862 | 763 to 959 | 21.8 | 752 | 154.2 |
 | vetrama__einvn_1 | 9 | 9.85 | 847 | 726 to 968 | 26.0 | 614 | 193.3 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvn_1 | 5 | 6.26 | 790 | 706 to 879 | 21.4 | 602 | 153.5 |
@@ -41,4 +41,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 ## Run time
 
 - run of 2026-12-16 18:05 UTC: 32 cells (ours and hd) characterised in 207 s wall and 1184 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.9 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=fd3b5ee21458069b body=cdfc0b43871cb0b8 -->
+- run of 2026-12-16 18:18 UTC: 3 cells (ours and hd) characterised in 28 s wall and 60 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=a1d3406f6b76ed08 body=706933f1280d87d5 -->
