@@ -393,6 +393,10 @@ for d in (1, 2, 4):
 # at drives 2 and 4; S_B inverter 0.42/0.55 everywhere; output inverter as inv_<d>.
 INNER = {1: (0.42, 0.55), 2: (0.52, 0.79), 4: (0.52, 0.79)}
 SB = (0.42, 0.55)
+# mux2i's output inverter: hd mux2i_1 drives Y through two-device stacks (159 / 55 uA at 0.9 V),
+# so one finger of 0.52 / 0.79 (203 / 115 uA) is drive 1 already, a gate column fewer than
+# inv_1's two (10 sites against 11). Drives 2 and 4 as inv_2 and inv_4.
+MUX2I_OUT = {1: (0.52, 0.79), 2: OUT[2], 4: OUT[4]}
 for d in (1, 2, 4):
     wn, wp = OUT[d]
     in_n, in_p = INNER[d]
@@ -423,13 +427,15 @@ for d in (1, 2, 4):
         [inv("S", "S_B", *SB),
          tg("A0", "A_SEL", "S_B", "S", in_n, in_p),
          tg("A1", "A_SEL", "S", "S_B", in_n, in_p),
-         inv("A_SEL", "Y", wn, wp)],
+         inv("A_SEL", "Y", *MUX2I_OUT[d])],
         "TG mux with a restoring output inverter: full TGs (N %s / P %s) pass A0/A1 with full swing"
-        " to A_SEL, the output inverter N %s / P %s drives Y (drive = inv_%d, output isolated from"
+        " to A_SEL, the output inverter N %s / P %s drives Y (%s, output isolated from"
         " the inputs). The data inputs are not buffered (they see a TG diffusion plus the output"
         " inverter's gate): 8 devices against hd mux2i's 10, for area; the inversion comes free"
         " from the output stage. No node has a reduced swing. S_B inverter N 0.42 / P 0.55."
-        % (fmt_w(in_n), fmt_w(in_p), fmt_w(wn), fmt_w(wp), d))
+        % (fmt_w(in_n), fmt_w(in_p), fmt_w(MUX2I_OUT[d][0]), fmt_w(MUX2I_OUT[d][1]),
+           "one finger each: 203 / 115 uA at 0.9 V against hd mux2i_1's 159 / 55" if d == 1
+           else "drive = inv_%d" % d))
 
 
 def draw(name, c, outdir):

@@ -144,7 +144,7 @@ N 1120 -60 1120 -30 {lab=VPWR}
 C {lab_pin.sym} 1120 -60 0 1 {name=l20 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MP4
 L=0.15
-W=1.1
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -166,7 +166,7 @@ N 1120 70 1200 70 {lab=Y}
 C {lab_pin.sym} 1200 70 0 1 {name=l23 sig_type=std_logic lab=Y}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 140 0 0 {name=MN4
 L=0.15
-W=0.84
+W=0.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -198,7 +198,8 @@ T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (co
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
 T {Design: TG mux with a restoring output inverter: full TGs (N 0.42 / P 0.55) pass A0/A1 with full} -380 -420 0 0 0.3 0.3 {}
-T {swing to A_SEL, the output inverter N 0.84 / P 1.1 drives Y (drive = inv_1, output isolated from the} -380 -400 0 0 0.3 0.3 {}
-T {inputs). The data inputs are not buffered (they see a TG diffusion plus the output inverter's gate):} -380 -380 0 0 0.3 0.3 {}
-T {8 devices against hd mux2i's 10, for area; the inversion comes free from the output stage. No node} -380 -360 0 0 0.3 0.3 {}
-T {has a reduced swing. S_B inverter N 0.42 / P 0.55.} -380 -340 0 0 0.3 0.3 {}
+T {swing to A_SEL, the output inverter N 0.52 / P 0.79 drives Y (one finger each: 203 / 115 uA at 0.9 V} -380 -400 0 0 0.3 0.3 {}
+T {against hd mux2i_1's 159 / 55, output isolated from the inputs). The data inputs are not buffered} -380 -380 0 0 0.3 0.3 {}
+T {(they see a TG diffusion plus the output inverter's gate): 8 devices against hd mux2i's 10, for} -380 -360 0 0 0.3 0.3 {}
+T {area; the inversion comes free from the output stage. No node has a reduced swing. S_B inverter N} -380 -340 0 0 0.3 0.3 {}
+T {0.42 / P 0.55.} -380 -320 0 0 0.3 0.3 {}

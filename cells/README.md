@@ -51,8 +51,9 @@ um; the engine folds it into fingers (N band <= 0.52, P band <= 0.79).
   to rail (full TGs, no ratioed node); X is driven by the output inverter only.
 - mux2i: full TGs pass A0/A1 directly to A_SEL, output inverter to Y (the inversion of the
   output stage gives Y). No reduced swing anywhere. Data inputs are unbuffered: they drive a
-  TG diffusion and, when selected, the output inverter gate; chosen for the 8-site target
-  (8 devices, as against 10 in hd mux2i_1). Y is isolated from the inputs by the inverter.
+  TG diffusion and, when selected, the output inverter gate; chosen for area (8 devices, as
+  against 10 in hd mux2i_1). Y is isolated from the inputs by the inverter, one finger of
+  0.52 / 0.79 at drive 1 (hd mux2i_1 drives Y through stacks: 203 / 115 uA against 159 / 55).
 
 ## Cells
 - `vetrama__inv_1`: Y = !A | pins A VGND VNB VPB VPWR Y | MP1 Y/VPWR g=A W=1.1, MN1 Y/VGND g=A W=0.84 | single stage
@@ -73,7 +74,7 @@ um; the engine folds it into fingers (N band <= 0.52, P band <= 0.79).
 - `vetrama__ebufn_4`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.79, MN1 TE/VGND g=TE_B W=0.52, MP2 PG/VPWR g=A W=0.79, MN2 PG/pn g=A W=0.52, MN3 pn/VGND g=TE W=0.52, MP3 PG/VPWR g=TE W=0.79, MP4 np/VPWR g=A W=0.79, MP5 NG/np g=TE_B W=0.79, MN4 NG/VGND g=A W=0.52, MN5 NG/VGND g=TE_B W=0.52, MP6 Z/VPWR g=PG W=3.16, MN6 Z/VGND g=NG W=2.08 | NAND2 (PG) / NOR2 (NG) pre-driver into a stack-free output pfet/nfet; TE by a small inverter
 - `vetrama__mux2t_1`: X = S ? A1 : A0 (tri-state inverters) | pins A0 A1 S VGND VNB VPB VPWR X | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 p0/VPWR g=A0 W=0.55, MP3 A_SEL_B/p0 g=S W=0.55, MN2 A_SEL_B/n0 g=S_B W=0.42, MN3 n0/VGND g=A0 W=0.42, MP4 p1/VPWR g=A1 W=0.55, MP5 A_SEL_B/p1 g=S_B W=0.55, MN4 A_SEL_B/n1 g=S W=0.42, MN5 n1/VGND g=A1 W=0.42, MP6 X/VPWR g=A_SEL_B W=1.1, MN6 X/VGND g=A_SEL_B W=0.84 | two tri-state inverters (A0 on at S=0, A1 at S=1) sharing S_B into A_SEL_B, enables next to A_SEL_B, output inverter to X
 - `vetrama__mux2_1`: X = S ? A1 : A0 (transmission gates) | pins A0 A1 S VGND VNB VPB VPWR X | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 A0_B/VPWR g=A0 W=0.55, MN2 A0_B/VGND g=A0 W=0.42, MP3 A_SEL_B/A0_B g=S W=0.55, MN3 A0_B/A_SEL_B g=S_B W=0.42, MP4 A1_B/VPWR g=A1 W=0.55, MN4 A1_B/VGND g=A1 W=0.42, MP5 A_SEL_B/A1_B g=S_B W=0.55, MN5 A1_B/A_SEL_B g=S W=0.42, MP6 X/VPWR g=A_SEL_B W=1.1, MN6 X/VGND g=A_SEL_B W=0.84 | input inverters on A0/A1 (gate-only data inputs), full TGs into A_SEL_B (full swing), output inverter to X
-- `vetrama__mux2i_1`: Y = !(S ? A1 : A0) (transmission gates) | pins A0 A1 S VGND VNB VPB VPWR Y | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 A_SEL/A0 g=S W=0.55, MN2 A0/A_SEL g=S_B W=0.42, MP3 A_SEL/A1 g=S_B W=0.55, MN3 A1/A_SEL g=S W=0.42, MP4 Y/VPWR g=A_SEL W=1.1, MN4 Y/VGND g=A_SEL W=0.84 | full TGs pass A0/A1 unbuffered (full swing) to A_SEL, output inverter to Y; data inputs see TG diffusion + one gate
+- `vetrama__mux2i_1`: Y = !(S ? A1 : A0) (transmission gates) | pins A0 A1 S VGND VNB VPB VPWR Y | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 A_SEL/A0 g=S W=0.55, MN2 A0/A_SEL g=S_B W=0.42, MP3 A_SEL/A1 g=S_B W=0.55, MN3 A1/A_SEL g=S W=0.42, MP4 Y/VPWR g=A_SEL W=0.79, MN4 Y/VGND g=A_SEL W=0.52 | full TGs pass A0/A1 unbuffered (full swing) to A_SEL, output inverter to Y; data inputs see TG diffusion + one gate; one-finger output inverter (drive 1 against hd's stacks)
 - `vetrama__mux2t_2`: X = S ? A1 : A0 (tri-state inverters) | pins A0 A1 S VGND VNB VPB VPWR X | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 p0/VPWR g=A0 W=0.79, MP3 A_SEL_B/p0 g=S W=0.79, MN2 A_SEL_B/n0 g=S_B W=0.52, MN3 n0/VGND g=A0 W=0.52, MP4 p1/VPWR g=A1 W=0.79, MP5 A_SEL_B/p1 g=S_B W=0.79, MN4 A_SEL_B/n1 g=S W=0.52, MN5 n1/VGND g=A1 W=0.52, MP6 X/VPWR g=A_SEL_B W=1.58, MN6 X/VGND g=A_SEL_B W=1.04 | two tri-state inverters (A0 on at S=0, A1 at S=1) sharing S_B into A_SEL_B, enables next to A_SEL_B, output inverter to X
 - `vetrama__mux2_2`: X = S ? A1 : A0 (transmission gates) | pins A0 A1 S VGND VNB VPB VPWR X | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 A0_B/VPWR g=A0 W=0.79, MN2 A0_B/VGND g=A0 W=0.52, MP3 A_SEL_B/A0_B g=S W=0.79, MN3 A0_B/A_SEL_B g=S_B W=0.52, MP4 A1_B/VPWR g=A1 W=0.79, MN4 A1_B/VGND g=A1 W=0.52, MP5 A_SEL_B/A1_B g=S_B W=0.79, MN5 A1_B/A_SEL_B g=S W=0.52, MP6 X/VPWR g=A_SEL_B W=1.58, MN6 X/VGND g=A_SEL_B W=1.04 | input inverters on A0/A1 (gate-only data inputs), full TGs into A_SEL_B (full swing), output inverter to X
 - `vetrama__mux2i_2`: Y = !(S ? A1 : A0) (transmission gates) | pins A0 A1 S VGND VNB VPB VPWR Y | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 A_SEL/A0 g=S W=0.79, MN2 A0/A_SEL g=S_B W=0.52, MP3 A_SEL/A1 g=S_B W=0.79, MN3 A1/A_SEL g=S W=0.52, MP4 Y/VPWR g=A_SEL W=1.58, MN4 Y/VGND g=A_SEL W=1.04 | full TGs pass A0/A1 unbuffered (full swing) to A_SEL, output inverter to Y; data inputs see TG diffusion + one gate

@@ -26,7 +26,7 @@ Issue 3 asks drive 1 >= hd drive 1 (check `drive-hd`); drives 2 and 4 are shown 
 | vetrama__mux2_1 | 329.1 | 159.0 | sky130_fd_sc_hd__mux2_1 | 263.0 | 109.2 | 1.25 | 1.46 |
 | vetrama__mux2_2 | 406.5 | 230.8 | sky130_fd_sc_hd__mux2_2 | 526.0 | 218.5 | 0.77 | 1.06 |
 | vetrama__mux2_4 | 813.0 | 461.7 | sky130_fd_sc_hd__mux2_4 | 1052.0 | 436.9 | 0.77 | 1.06 |
-| vetrama__mux2i_1 | 329.1 | 159.0 | sky130_fd_sc_hd__mux2i_1 | 159.2 | 55.2 | 2.07 | 2.88 |
+| vetrama__mux2i_1 | 203.2 | 115.4 | sky130_fd_sc_hd__mux2i_1 | 159.2 | 55.2 | 1.28 | 2.09 |
 | vetrama__mux2i_2 | 406.5 | 230.8 | sky130_fd_sc_hd__mux2i_2 | 318.4 | 110.5 | 1.28 | 2.09 |
 | vetrama__mux2i_4 | 813.0 | 461.7 | sky130_fd_sc_hd__mux2i_4 | 636.9 | 220.9 | 1.28 | 2.09 |
 | vetrama__mux2t_1 | 329.1 | 159.0 | sky130_fd_sc_hd__mux2_1 | 263.0 | 109.2 | 1.25 | 1.46 |

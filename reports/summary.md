@@ -29,7 +29,7 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 227.9 |
 | vetrama__mux2_2 | 13 | 14.23 | 865 | 772 to 958 | 28.9 | 737 | 169.3 |
 | vetrama__mux2_4 | 14 | 15.33 | 864 | 771 to 956 | 27.4 | 732 | 194.4 |
-| vetrama__mux2i_1 | 11 | 12.04 | 851 | 738 to 962 | 23.6 | 605 | 156.8 |
+| vetrama__mux2i_1 | 10 | 10.95 | 864 | 771 to 956 | 25.8 | 633 | 181.2 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2i_1 | 8 | 10.01 | 791 | 708 to 880 | 19.6 | 603 | 149.9 |
 | vetrama__mux2i_2 | 11 | 12.04 | 865 | 772 to 957 | 18.5 | 632 | 141.3 |
 | vetrama__mux2i_4 | 13 | 14.23 | 865 | 772 to 957 | 12.3 | 633 | 134.2 |
@@ -42,4 +42,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 
 - run of 2026-12-16 18:05 UTC: 32 cells (ours and hd) characterised in 207 s wall and 1184 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.9 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-16 18:18 UTC: 3 cells (ours and hd) characterised in 28 s wall and 60 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=a1d3406f6b76ed08 body=706933f1280d87d5 -->
+- run of 2026-12-16 18:29 UTC: 3 cells (ours and hd) characterised in 61 s wall and 112 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.9 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=322f1a5ae639d382 body=e0dfbc5a461202be -->
