@@ -138,19 +138,26 @@ proc vetrama::place::symbolic {cell fingers ncover pcover merge} {
             lappend cols $col
         }
     }
-    # Islands: runs of gate columns of one net with nothing but a slot between them (or the two
-    # halves of a slot where a row breaks: their poly bar crosses the band over the break).
-    set islands {}
-    set prev ""; set cur {}; set brkpair 0
+    set islands [islands $cols]
+    set pins {}
+    foreach p [dict get $cell pins] { if {$p ni {VPWR VGND VPB VNB}} { lappend pins $p } }
+    return [dict create cols $cols islands $islands fingers $fd pins $pins]
+}
+
+# islands COLS: returns the gate islands of symbolic columns COLS as {net {column ...}}: runs of
+# gate columns of one net with nothing but a slot between them (or the two halves of a slot where
+# a row breaks: their poly bar crosses the band over the break); one pad serves each island.
+proc vetrama::place::islands {cols} {
+    set out {}
+    set prev ""; set cur {}; set gap 0; set brkpair 0
     set idx 0
     foreach col $cols {
         if {[dict get $col kind] eq "gate"} {
             set net [dict get $col net]
-            # One slot between, or the two halves (end | start) of a slot where a row breaks.
             if {$net eq $prev && ($gap <= 1 || ($gap == 2 && $brkpair))} {
                 lset cur 1 [concat [lindex $cur 1] $idx]
             } else {
-                if {[llength $cur]} { lappend islands $cur }
+                if {[llength $cur]} { lappend out $cur }
                 set cur [list $net [list $idx]]
             }
             set prev $net; set gap 0
@@ -160,10 +167,8 @@ proc vetrama::place::symbolic {cell fingers ncover pcover merge} {
         }
         incr idx
     }
-    if {[llength $cur]} { lappend islands $cur }
-    set pins {}
-    foreach p [dict get $cell pins] { if {$p ni {VPWR VGND VPB VNB}} { lappend pins $p } }
-    return [dict create cols $cols islands $islands fingers $fd pins $pins]
+    if {[llength $cur]} { lappend out $cur }
+    return $out
 }
 
 # density SYM RAILS: returns {max_crossing total_span}: the most signal nets whose terminal spans
@@ -214,20 +219,13 @@ proc vetrama::place::concat_syms {a b} {
             if {[dict exists $last brk_$r]} { dict set slot brk_$r 1 }
         }
         set cols [concat [lrange $ca 0 end-1] [list $slot] [lrange $cb 1 end]]
-        set off [expr {[llength $ca] - 1}]
     } else {
         foreach r {n p} {
             if {[dict get $last $r] ne "" && [dict get $first $r] ne ""} { dict set first brk_$r 1 }
         }
         set cols [concat $ca [list $first] [lrange $cb 1 end]]
-        set off [llength $ca]
     }
-    set islands [dict get $a islands]
-    foreach isl [dict get $b islands] {
-        lassign $isl net cs
-        set shifted {}
-        foreach c $cs { lappend shifted [expr {$c + $off}] }
-        lappend islands [list $net $shifted]
-    }
+    # Islands anew over the joined columns: a gate of A and one of B may now form one.
+    set islands [islands $cols]
     return [dict create cols $cols islands $islands fingers [dict merge [dict get $a fingers] [dict get $b fingers]] pins [dict get $a pins]]
 }
