@@ -11,6 +11,17 @@ proc lef_size {lef macro} {
     return [list $w $h]
 }
 
+# two_pad_text: returns the sentence that says how narrow the two fingers of one column would have
+# to be for a gate-contact pad of each above the other (N pad licon.14 from the N diffusion, the
+# two pads' poly at poly.2, the P pad licon.9 + psdm.5a from the P diffusion), from the template.
+proc two_pad_text {} {
+    set t vetrama::tpl::get
+    set stack [expr {[$t pc_ndiff_um] + 2 * [$t licon_um] + 2 * [$t licon_poly_enc_um] + [$t poly_space_um] + [$t pc_pdiff_um]}]
+    set room [expr {[$t pdiff_y1_um] - [$t ndiff_y0_um]}]
+    return [format "a pad each, one above the other, needs Wn + Wp <= %.3f um, and the narrowest pair of fingers the models simulate is %.2f" \
+        [expr {$room - $stack}] [expr {2 * [$t finger_min_um]}]]
+}
+
 # hd_name CELL: returns the kit hd cell of the same function and drive ("" if none).
 proc hd_name {cell} {
     set base [string map {vetrama__ ""} $cell]
@@ -85,8 +96,9 @@ puts "use 0.65 um N and 1.0 um hvt P, which our 0.79 um svt P matches but 0.52 u
 puts "drive-1 tri-state and mux stacks need two fingers a device; it has one gate-contact licon row"
 puts "between the diffusions, so gates whose N and P devices take different signals (tri-state"
 puts "enables, transmission-gate selects) need a column each (two pads and their poly bars do not"
-puts "fit the 0.6 um between the diffusions), and two neighbouring gates of different nets need"
-puts "0.48 um between their pads (a pad beside its gate puts the next gate 0.57 um away instead of"
+puts "fit the 0.6 um between the diffusions: [two_pad_text]),"
+puts "and two neighbouring gates of different nets need 0.48 um between their pads (a pad beside"
+puts "its gate puts the next gate 0.57 um away instead of"
 puts "0.42, 0.36 inside a stack). These set the width without wires. The wires then cost what the"
 puts "two columns differ by: in-cell routing has the band li1 and five met1 rows, and a wire beside"
 puts "another net's pad or strap pushes the columns apart; the search (placements, net orders and"

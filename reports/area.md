@@ -48,8 +48,9 @@ use 0.65 um N and 1.0 um hvt P, which our 0.79 um svt P matches but 0.52 um N do
 drive-1 tri-state and mux stacks need two fingers a device; it has one gate-contact licon row
 between the diffusions, so gates whose N and P devices take different signals (tri-state
 enables, transmission-gate selects) need a column each (two pads and their poly bars do not
-fit the 0.6 um between the diffusions), and two neighbouring gates of different nets need
-0.48 um between their pads (a pad beside its gate puts the next gate 0.57 um away instead of
+fit the 0.6 um between the diffusions: a pad each, one above the other, needs Wn + Wp <= 0.835 um, and the narrowest pair of fingers the models simulate is 0.84),
+and two neighbouring gates of different nets need 0.48 um between their pads (a pad beside
+its gate puts the next gate 0.57 um away instead of
 0.42, 0.36 inside a stack). These set the width without wires. The wires then cost what the
 two columns differ by: in-cell routing has the band li1 and five met1 rows, and a wire beside
 another net's pad or strap pushes the columns apart; the search (placements, net orders and
