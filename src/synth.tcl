@@ -5,6 +5,8 @@ namespace eval vetrama {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable RAILS {VPWR VGND}
     variable CROSSW 0.0
+    # How many routings beside the best the width repair also tries (see repair_best).
+    variable REPAIR_MORE 4
 }
 
 foreach f {
@@ -282,6 +284,26 @@ proc vetrama::repair {cellname best} {
     return $result
 }
 
+# repair_best CELL BEST ROUTED: returns {routing result}: of the search's best routing BEST and the
+# next REPAIR_MORE routings of ROUTED (a list of {cost routing}) in order of cost whose width
+# without wires is below the best repaired width so far, the one that repairs cheapest, and its
+# repaired result (a routing a little wider before repair can end narrower after it).
+proc vetrama::repair_best {cellname best routed} {
+    variable REPAIR_MORE
+    set chosen $best
+    set result [repair $cellname $best]
+    set n 0
+    foreach c [lsort -real -index 0 $routed] {
+        set cand [lindex $c 1]
+        if {$n >= $REPAIR_MORE} { break }
+        if {$cand eq $best || [bound $cand] >= [lindex $result 3] - 1e-6} { continue }
+        incr n
+        set r [repair $cellname $cand]
+        if {[lindex $r 0] < [lindex $result 0]} { set result $r; set chosen $cand }
+    }
+    return [list $chosen $result]
+}
+
 # synthesise SPICE CELL OUTDIR: builds CELL from its netlist SPICE into OUTDIR/{mag,gds,lef}; returns the cell width in um.
 proc vetrama::synthesise {spice cellname outdir} {
     set t [now_ms]
@@ -296,7 +318,7 @@ proc vetrama::synthesise {spice cellname outdir} {
     # compacted cell; if nothing routes, the search widens (more placements, more net orders),
     # with the access found after routing first (it routes more often), and last without keeping
     # pins' met1 free.
-    set best ""; set err ""
+    set best ""; set err ""; set routed {}
     foreach {ncand norders access last} {12 4 2 0 12 4 1 1 24 6 1 1 24 6 2 1 24 4 0 1} {
         set t1 [now_ms]
         set vetrama::route::ACCESS $access
@@ -312,10 +334,10 @@ proc vetrama::synthesise {spice cellname outdir} {
                 if {[catch {vetrama::route::route $sym $order $k} g]} { set err $g; incr k; continue }
                 incr k
                 set r [evaluate $cellname $sym $g]
-                if {$best eq "" || [lindex $r 0] < [lindex [dict get $best result] 0]} {
-                    set best [dict create result $r sym $sym order $order g $g access $access \
-                        adj [dict get $vetrama::route::COST adj]]
-                }
+                set res [dict create result $r sym $sym order $order g $g access $access \
+                    adj [dict get $vetrama::route::COST adj]]
+                lappend routed [list [lindex $r 0] $res]
+                if {$best eq "" || [lindex $r 0] < [lindex [dict get $best result] 0]} { set best $res }
                 incr wins
             }
             if {$wins >= 6} { break }
@@ -326,8 +348,9 @@ proc vetrama::synthesise {spice cellname outdir} {
     }
     if {$best eq ""} { vetrama::netlist::fail $cellname "routing failed: $err" }
     set t [stage route $t]
-    lassign [repair $cellname $best] cost shapes xs width blocked access
-    puts [format "vetrama: bound: %.2f um without wires (the same placement and gate-contact pads)" [bound $best]]
+    lassign [repair_best $cellname $best $routed] chosen result
+    lassign $result cost shapes xs width blocked access
+    puts [format "vetrama: bound: %.2f um without wires (the same placement and gate-contact pads)" [bound $chosen]]
     set t [stage repair $t]
     foreach p $blocked { puts "vetrama: warning: $cellname: pin $p has no li1 with free met1 above it" }
     set rects [vetrama::draw::cell $cell $shapes $xs $width $access]

@@ -16,8 +16,8 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | vetrama__einvn_1 | 9 | 9.85 | 847 | 726 to 968 | 26.0 | 614 | 193.3 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvn_1 | 5 | 6.26 | 790 | 706 to 879 | 21.4 | 602 | 153.5 |
 | vetrama__einvn_2 | 9 | 9.85 | 859 | 756 to 961 | 18.0 | 643 | 169.1 |
-| vetrama__einvn_4 | 16 | 17.52 | 859 | 762 to 954 | 12.6 | 624 | 129.7 |
-| vetrama__einvp_1 | 9 | 9.85 | 847 | 726 to 968 | 27.6 | 613 | 188.9 |
+| vetrama__einvn_4 | 15 | 16.42 | 859 | 762 to 954 | 12.8 | 623 | 138.2 |
+| vetrama__einvp_1 | 9 | 9.85 | 847 | 726 to 968 | 26.2 | 613 | 190.1 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvp_1 | 5 | 6.26 | 791 | 708 to 880 | 18.4 | 602 | 151.7 |
 | vetrama__einvp_2 | 9 | 9.85 | 858 | 761 to 953 | 17.2 | 622 | 117.2 |
 | vetrama__einvp_4 | 16 | 17.52 | 859 | 762 to 954 | 12.8 | 624 | 143.7 |
@@ -33,7 +33,7 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2i_1 | 8 | 10.01 | 791 | 708 to 880 | 19.6 | 603 | 149.9 |
 | vetrama__mux2i_2 | 11 | 12.04 | 865 | 772 to 957 | 18.5 | 632 | 141.3 |
 | vetrama__mux2i_4 | 13 | 14.23 | 865 | 772 to 957 | 12.3 | 633 | 134.2 |
-| vetrama__mux2t_1 | 11 | 12.04 | 846 | 724 to 967 | 36.8 | 709 | 191.2 |
+| vetrama__mux2t_1 | 11 | 12.04 | 846 | 725 to 968 | 37.7 | 710 | 190.5 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 227.9 |
 | vetrama__mux2t_2 | 11 | 12.04 | 859 | 756 to 961 | 27.7 | 739 | 174.2 |
 | vetrama__mux2t_4 | 12 | 13.14 | 859 | 762 to 955 | 29.9 | 736 | 205.1 |
@@ -43,4 +43,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 - run of 2026-12-16 18:05 UTC: 32 cells (ours and hd) characterised in 207 s wall and 1184 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.9 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-16 18:18 UTC: 3 cells (ours and hd) characterised in 28 s wall and 60 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-16 18:29 UTC: 3 cells (ours and hd) characterised in 61 s wall and 112 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.9 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=322f1a5ae639d382 body=e0dfbc5a461202be -->
+- run of 2026-12-16 18:48 UTC: 6 cells (ours and hd) characterised in 93 s wall and 231 ngspice CPU s, 6 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=54167ca87912104a body=0157cef233e91053 -->
