@@ -5,14 +5,15 @@ schematic into a DRC- and LVS-clean cell on a 2.38 um row (7 tracks of 0.34 um, 
 
 ## The two commands
 
-    make        # builds the library into build/ and regenerates lef/vetrama.lef,
+    make        # builds the library into build/ and regenerates the committed views and
+                # reports: lef/vetrama.lef, lib/*.lib, verilog/vetrama.v, reports/*.md,
                 # docs/template.md and flow/make_tracks.tcl
     make test   # runs every check; ends with one line "N passed, M failed"
 
 Both run in parallel (`-j` from `nproc`). The kit is read from `$PDK_ROOT` (default `/opt/pdk`,
-sky130A) at run time; nothing of it is copied here. Python is used only with its standard
-library (XML parsing of KLayout reports): no venv or package to install. CI runs `.ci/run`,
-which is `make test`.
+sky130A) at run time; nothing of it is copied here. The build's Python uses only the standard
+library; the issue-6 checks import two packages (liberty-parser, and klayout as a wheel), which
+`make` installs from PyPI into build/venv. CI runs `.ci/run`, which is `make test`.
 
 `make test` checks, each writing one line to `build/test/results/<check>.txt`:
 - `drc-taps-<cell>`: every cell between two tap cells, Magic `drc(full)` and the kit's KLayout
