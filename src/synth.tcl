@@ -243,22 +243,22 @@ proc vetrama::evaluate {cellname sym g} {
     return [list $cost $shapes $xs $width $blocked [dict get $g access]]
 }
 
-# bound BEST: returns the width (um, whole sites) of the search's best routing BEST (dict: sym g)
-# with its wires taken away: its placement, contacts and gate-contact pads alone, what routing
-# cannot go below.
-proc vetrama::bound {best} {
-    set sym [dict get $best sym]
-    set g [dict replace [dict get [dict get $best g] raw] wires {} vias {} access {}]
+# bound ROUTING: returns the width (um, whole sites) of a routing of the search (dict: sym g) with
+# its wires taken away: its placement, contacts and gate-contact pads alone, what routing and
+# repair cannot go below.
+proc vetrama::bound {routing} {
+    set sym [dict get $routing sym]
+    set g [dict replace [dict get [dict get $routing g] raw] wires {} vias {} access {}]
     set shapes [vetrama::route::shapes $sym $g]
     return [lindex [vetrama::place::compact $shapes [llength [dict get $sym cols]]] 1]
 }
 
-# repair CELL BEST: returns the result {cost shapes xs width blocked access} of the search's best
-# routing BEST (dict: result sym order g access adj) after width repair: round after round, the
-# routed wires on the chain of rule distances that sets the width are made dearer for good and
-# their nets rerouted; the cheapest result of all rounds is kept. Prints the width before and after.
-proc vetrama::repair {cellname best} {
-    dict with best {}
+# repair CELL ROUTING: returns the result {cost shapes xs width blocked access} of a routing of the
+# search (dict: result sym order g access adj) after width repair: round after round, the routed
+# wires on the chain of rule distances that sets the width are made dearer for good and their nets
+# rerouted; the cheapest result of all rounds is kept. Prints the width before and after.
+proc vetrama::repair {cellname routing} {
+    dict with routing {}
     set vetrama::route::ACCESS $access
     dict set vetrama::route::COST adj $adj
     set raw [dict get $g raw]
@@ -284,19 +284,21 @@ proc vetrama::repair {cellname best} {
     return $result
 }
 
-# repair_best CELL BEST ROUTED: returns {routing result}: of the search's best routing BEST and the
-# next REPAIR_MORE routings of ROUTED (a list of {cost routing}) in order of cost whose width
-# without wires is below the best repaired width so far, the one that repairs cheapest, and its
-# repaired result (a routing a little wider before repair can end narrower after it).
-proc vetrama::repair_best {cellname best routed} {
+# repair_best CELL ROUTED: returns {routing result}: of the search's routings ROUTED (a list of
+# {cost routing}, in the order found), the one that repairs cheapest and its repaired result. The
+# best routing (cheapest, the first found of equals) is repaired, then the next REPAIR_MORE in
+# order of cost whose width without wires is below the best repaired width so far (a routing a
+# little wider before repair can end narrower after it).
+proc vetrama::repair_best {cellname routed} {
     variable REPAIR_MORE
-    set chosen $best
-    set result [repair $cellname $best]
+    set byc [lsort -real -index 0 $routed]
+    set chosen [lindex $byc 0 1]
+    set result [repair $cellname $chosen]
     set n 0
-    foreach c [lsort -real -index 0 $routed] {
-        set cand [lindex $c 1]
+    foreach c [lrange $byc 1 end] {
         if {$n >= $REPAIR_MORE} { break }
-        if {$cand eq $best || [bound $cand] >= [lindex $result 3] - 1e-6} { continue }
+        set cand [lindex $c 1]
+        if {[bound $cand] >= [lindex $result 3] - 1e-6} { continue }
         incr n
         set r [repair $cellname $cand]
         if {[lindex $r 0] < [lindex $result 0]} { set result $r; set chosen $cand }
@@ -318,7 +320,7 @@ proc vetrama::synthesise {spice cellname outdir} {
     # compacted cell; if nothing routes, the search widens (more placements, more net orders),
     # with the access found after routing first (it routes more often), and last without keeping
     # pins' met1 free.
-    set best ""; set err ""; set routed {}
+    set err ""; set routed {}
     foreach {ncand norders access last} {12 4 2 0 12 4 1 1 24 6 1 1 24 6 2 1 24 4 0 1} {
         set t1 [now_ms]
         set vetrama::route::ACCESS $access
@@ -334,21 +336,19 @@ proc vetrama::synthesise {spice cellname outdir} {
                 if {[catch {vetrama::route::route $sym $order $k} g]} { set err $g; incr k; continue }
                 incr k
                 set r [evaluate $cellname $sym $g]
-                set res [dict create result $r sym $sym order $order g $g access $access \
-                    adj [dict get $vetrama::route::COST adj]]
-                lappend routed [list [lindex $r 0] $res]
-                if {$best eq "" || [lindex $r 0] < [lindex [dict get $best result] 0]} { set best $res }
+                lappend routed [list [lindex $r 0] [dict create result $r sym $sym order $order \
+                    g $g access $access adj [dict get $vetrama::route::COST adj]]]
                 incr wins
             }
             if {$wins >= 6} { break }
         }
         puts [format "vetrama: search   %5d ms: %d placements, %d net orders, access %d: %d routed" \
             [expr {[now_ms] - $t1}] $ncand $norders $access $wins]
-        if {$last && $best ne ""} { break }
+        if {$last && [llength $routed]} { break }
     }
-    if {$best eq ""} { vetrama::netlist::fail $cellname "routing failed: $err" }
+    if {![llength $routed]} { vetrama::netlist::fail $cellname "routing failed: $err" }
     set t [stage route $t]
-    lassign [repair_best $cellname $best $routed] chosen result
+    lassign [repair_best $cellname $routed] chosen result
     lassign $result cost shapes xs width blocked access
     puts [format "vetrama: bound: %.2f um without wires (the same placement and gate-contact pads)" [bound $chosen]]
     set t [stage repair $t]

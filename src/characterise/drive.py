@@ -23,8 +23,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "lab"))
 import liberty_models  # noqa: E402
-from cells import function, family, VDD_V  # noqa: E402
-from netlist import CharError, logic_cells, read_ports, root  # noqa: E402
+from cells import function, family, hd_equivalent, VDD_V  # noqa: E402
+from netlist import CharError, load, logic_cells, netlist_path, read_ports, root  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 HD_SPICE = os.path.join(PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -32,32 +32,6 @@ CORNER = "tt"
 TEMP_C = 25
 VOUT_V = 0.9
 POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
-
-
-def hd_name(cell):
-    """Returns the hd cell of the same function and drive (mux2t stands beside hd mux2)."""
-    fam, drive = family(cell)
-    return "sky130_fd_sc_hd__%s_%d" % ("mux2" if fam == "mux2t" else fam, drive)
-
-
-def hd_subckt(name):
-    """Returns the text of hd cell NAME's .subckt in the kit's netlist, or raises CharError."""
-    text = open(HD_SPICE).read()
-    m = re.search(r"^\.subckt %s .*?^\.ends" % re.escape(name), text, re.M | re.S | re.I)
-    if not m:
-        raise CharError(f"{name}: not in the kit netlist {HD_SPICE}")
-    return m.group(0) + "\n"
-
-
-def own_subckt(cell, path):
-    """Returns the .subckt text of CELL from netlist PATH, or raises CharError."""
-    if not os.path.isfile(path) or os.path.getsize(path) == 0:
-        raise CharError(f"{cell}: no extracted netlist {os.path.relpath(path, root())} (the cell did not build)")
-    text = open(path).read()
-    m = re.search(r"^\.subckt %s .*?^\.ends" % re.escape(cell), text, re.M | re.S | re.I)
-    if not m:
-        raise CharError(f"{cell}: {path} has no .subckt {cell}")
-    return m.group(0) + "\n"
 
 
 def vectors(cell):
@@ -74,10 +48,9 @@ def vectors(cell):
     return low, high, fn.out
 
 
-def bench(tag, subckt, name, vec, out):
-    """Returns the lines of one bench: instance of NAME with inputs VEC, output held at VOUT_V by
-    source V<tag> (its current is the drive)."""
-    ports = read_ports(subckt, name, name)
+def bench(tag, ports, name, vec, out):
+    """Returns the lines of one bench: instance of NAME (its PORTS) with inputs VEC, output held
+    at VOUT_V by source V<tag> (its current is the drive)."""
     nodes = []
     for p in ports:
         if p in POWER:
@@ -92,27 +65,29 @@ def bench(tag, subckt, name, vec, out):
 
 
 def measure(replace):
-    """Returns {cell: {pd_ua, pu_ua, hd, hd_pd_ua, hd_pu_ua}} of every logic cell with a data path."""
+    """Returns {cell: {pd_ua, pu_ua, hd, hd_pd_ua, hd_pu_ua}} of every logic cell with a data
+    path; REPLACE {cell: netlist path} stands in for a cell's extracted netlist."""
     cells = [c for c in logic_cells() if vectors(c)]
-    subckts, lines, probes = {}, [], []
+    hd_text = open(HD_SPICE).read()
+    includes, ports = [HD_SPICE], {}
     for cell in cells:
-        path = replace.get(cell, os.path.join(root(), "build", "extract", f"{cell}.nopex.spice"))
-        subckts[cell] = own_subckt(cell, path)
-        hd = hd_name(cell)
-        if hd not in subckts:
-            subckts[hd] = hd_subckt(hd)
+        path = replace.get(cell)
+        path = os.path.abspath(path) if path else netlist_path(cell, "nopex")
+        ports[cell] = load(cell, "nopex", path)[1]
+        includes.append(path)
+        hd = hd_equivalent(cell)
+        ports.setdefault(hd, read_ports(hd_text, hd, HD_SPICE))
+    lines, probes = [], []
     for i, cell in enumerate(cells):
         low, high, out = vectors(cell)
-        for who in (cell, hd_name(cell)):
+        for who in (cell, hd_equivalent(cell)):
             for kind, vec in (("pd", low), ("pu", high)):
                 tag = f"{kind}{i}{'h' if who != cell else 'v'}"
-                lines += bench(tag, subckts[who], who, vec, out)
+                lines += bench(tag, ports[who], who, vec, out)
                 probes.append((cell, who, kind, tag))
     deck = [f"* vetrama drive bench at {CORNER}, output held at {VOUT_V} V",
             f".lib {os.path.join(liberty_models.COMBINED, 'sky130.lib.spice')} {CORNER}",
-            f".temp {TEMP_C}", f"VDD vdd 0 {VDD_V}"]
-    for text in subckts.values():
-        deck += text.splitlines()
+            f".temp {TEMP_C}", f"VDD vdd 0 {VDD_V}"] + [f".include {f}" for f in includes]
     deck += lines + [".control", "op"] + [f"print i(V{t})" for *_, t in probes] + [".endc", ".end"]
     outp = liberty_models.run_ngspice("\n".join(deck) + "\n", os.path.join(root(), "build"))
     got = {}
@@ -125,7 +100,7 @@ def measure(replace):
             raise CharError(f"{who}: ngspice gave no current for its {kind} bench"
                             + (f" ({err[0].strip()})" if err else ""))
         ua = abs(got[tag.lower()]) * 1e6
-        r = res.setdefault(cell, {"hd": hd_name(cell)})
+        r = res.setdefault(cell, {"hd": hd_equivalent(cell)})
         r[("" if who == cell else "hd_") + kind + "_ua"] = round(ua, 1)
     return res
 

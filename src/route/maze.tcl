@@ -3,6 +3,17 @@
 
 namespace eval vetrama::route {}
 
+# sides NODE: returns the keys of the nodes left and right of NODE in its row and layer (worked
+# out once per node; a key past the cell's edge names no node and is never occupied).
+proc vetrama::route::sides {node} {
+    variable SIDES
+    if {![info exists SIDES($node)]} {
+        lassign [split $node ,] c r l
+        set SIDES($node) [list "[expr {$c - 1}],$r,$l" "[expr {$c + 1}],$r,$l"]
+    }
+    return $SIDES($node)
+}
+
 # static_cost G NODE NET: returns {blocked nbr pin acc}, the parts of NODE's cost for NET that only
 # the straps, pads and pin accesses decide (they stay put while nets are routed): blocked 1 if
 # another net owns NODE; nbr the adjacency cost of owned or access nodes of other nets beside it;
@@ -17,7 +28,7 @@ proc vetrama::route::static_cost {g node net} {
     set an [dict get $g accessnode]
     set adj [dict get $COST adj]
     set nbr 0
-    foreach k [list "[expr {$c - 1}],$r,$l" "[expr {$c + 1}],$r,$l"] {
+    foreach k [sides $node] {
         if {[dict exists $occ $k] && [dict get $occ $k] ne $net} { incr nbr $adj }
         if {[dict exists $an $k] && [dict get $an $k] ne $net} { incr nbr $adj }
     }
@@ -40,7 +51,6 @@ proc vetrama::route::static_cost {g node net} {
 proc vetrama::route::step_cost {g node kind net {cached 0}} {
     variable COST
     variable STATIC
-    variable SIDES
     if {!$cached} {
         lassign [static_cost $g $node $net] blocked nbr pin acc
     } elseif {[info exists STATIC($node|$net)]} {
@@ -50,15 +60,10 @@ proc vetrama::route::step_cost {g node kind net {cached 0}} {
         lassign $STATIC($node|$net) blocked nbr pin acc
     }
     if {$blocked} { return -1 }
-    # The keys of the nodes beside NODE in its row and layer, worked out once per node.
-    if {![info exists SIDES($node)]} {
-        lassign [split $node ,] c r l
-        set SIDES($node) [list "[expr {$c - 1}],$r,$l" "[expr {$c + 1}],$r,$l"]
-    }
     set cost [expr {[dict get $COST $kind] + $nbr}]
     set use [dict get $g use]
     set adj [dict get $COST adj]
-    foreach k $SIDES($node) {
+    foreach k [sides $node] {
         if {[dict exists $use $k]} {
             foreach o [dict get $use $k] { if {$o ne $net} { incr cost $adj; break } }
         }

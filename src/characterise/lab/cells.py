@@ -77,10 +77,17 @@ def function(cell):
     return FAMILIES[family(cell)[0]]()
 
 
-def hd_counterpart(cell):
-    """Returns the hd cell a vetrama cell stands beside (same function and drive), or None."""
+def hd_equivalent(cell):
+    """Returns the kit hd cell of the same function and drive as a vetrama cell (mux2t stands
+    beside hd mux2), whether or not the lab extracts it."""
     fam, drive = family(cell)
-    hd = HD_PREFIX + ("mux2" if fam == "mux2t" else fam) + f"_{drive}"
+    return HD_PREFIX + ("mux2" if fam == "mux2t" else fam) + f"_{drive}"
+
+
+def hd_counterpart(cell):
+    """Returns the hd cell a vetrama cell stands beside in the lab (hd_equivalent, if the lab
+    extracts it), or None."""
+    hd = hd_equivalent(cell)
     return hd if hd in HD_CELLS else None
 
 

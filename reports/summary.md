@@ -40,8 +40,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 
 ## Run time
 
-- run of 2026-12-16 18:05 UTC: 32 cells (ours and hd) characterised in 207 s wall and 1184 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.9 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-16 18:18 UTC: 3 cells (ours and hd) characterised in 28 s wall and 60 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-16 18:29 UTC: 3 cells (ours and hd) characterised in 61 s wall and 112 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.9 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-16 18:48 UTC: 6 cells (ours and hd) characterised in 93 s wall and 231 ngspice CPU s, 6 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=54167ca87912104a body=0157cef233e91053 -->
+- run of 2026-12-16 19:18 UTC: 32 cells (ours and hd) characterised in 257 s wall and 1000 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 2.4 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=bbc0acf244c34839 body=829d6fdd344ff389 -->
