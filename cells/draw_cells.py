@@ -290,7 +290,7 @@ ENINV = {1: (0.42, 0.55), 2: (0.42, 0.55), 4: (0.52, 0.79)}
 # Tri-state output stages: parallel stacks of one finger a device, each with its own stack nodes
 # (a node inside a stack of one-finger devices needs no contact and no wire: two stacks of 0.42 N
 # / 0.55 P drive as one of 0.84 / 1.10 folded into two fingers, whose shared stack node would need
-# contacts and a wire). Per drive: (N stacks, N W, P stacks, P W).
+# contacts and a wire). Per drive: (stacks, N W, P W).
 # Enables on the rail side, as hd has them (the data devices next to the output, whose input
 # edges then need not charge the stack node): einvp_2, einvp_4, einvn_4, ebufn_1, ebufn_2 and
 # mux2t_4, where the engine made the cell no wider (mux2t_4 a site narrower: 12 against 13;
@@ -304,7 +304,7 @@ ENINV = {1: (0.42, 0.55), 2: (0.42, 0.55), 4: (0.52, 0.79)}
 # 0.79 instead of two of 0.55 (8 sites against 9, pull-up 57 uA at 0.9 V against hd's 55, but
 # its output held high against the lab's 100 kOhm pull-down settles at 1.615 V with parasitics,
 # below the 90 % the disable measurement needs; hd einvp_1: 1.631 V).
-TRI_STAGE = {1: (2, 0.42, 2, 0.55), 2: (2, 0.52, 2, 0.79), 4: (4, 0.52, 4, 0.79)}
+TRI_STAGE = {1: (2, 0.42, 0.55), 2: (2, 0.52, 0.79), 4: (4, 0.52, 0.79)}
 # The cells whose tri-state stacks have their enables on the rail side (A next to Z).
 RAIL_SIDE = {"vetrama__einvp_2", "vetrama__einvp_4", "vetrama__einvn_4", "vetrama__ebufn_1",
              "vetrama__ebufn_2", "vetrama__mux2t_4"}
@@ -322,27 +322,18 @@ def stack_order(col, rail):
 
 
 def tri_stage(a, spec, rail):
-    """Returns the tri-state output stage SPEC = (N stacks, N W, P stacks, P W) driven by A into
-    Z, enables on the rail side if RAIL: stack i has an N half if i < N stacks and a P half if
-    i < P stacks, each half two series devices (A and TE for N, A and TE_B for P) with its own
-    stack node."""
-    kn, wn, kp, wp = spec
-    out = []
-    for i in range(1, max(kn, kp) + 1):
-        col = stack_order(tri(a, "TE", "TE_B", "Z", wn, wp, "p%d" % i, "n%d" % i), rail)
-        if i > kp:
-            col["p"], col["pmid"] = [], []
-        if i > kn:
-            col["n"], col["nmid"] = [], []
-        out.append(col)
-    return out
+    """Returns the tri-state output stage SPEC = (stacks, N W, P W) driven by A into Z, enables on
+    the rail side if RAIL: parallel stacks, each with its own stack nodes."""
+    k, wn, wp = spec
+    return [stack_order(tri(a, "TE", "TE_B", "Z", wn, wp, "p%d" % i, "n%d" % i), rail)
+            for i in range(1, k + 1)]
 
 
 def stage_text(spec, rail):
     """Returns the description of a tri-state output stage SPEC."""
-    kn, wn, kp, wp = spec
-    return ("%d N stack%s of 2 x %s and %d P stack%s of 2 x %s, enables %s"
-            % (kn, "s" if kn > 1 else "", fmt_w(wn), kp, "s" if kp > 1 else "", fmt_w(wp),
+    k, wn, wp = spec
+    return ("%d N stacks of 2 x %s and %d P stacks of 2 x %s, enables %s"
+            % (k, fmt_w(wn), k, fmt_w(wp),
                "on the rail side (A next to Z)" if rail else "next to Z (A on the rail side)"))
 
 # ebufn_2/_4: a NAND2/NOR2 pre-driver and a stack-free output stage of the drive's width.
@@ -360,12 +351,13 @@ EBUF_PRE = {2: (0.42, 0.55), 4: (0.52, 0.79)}
 for d in (1, 2, 4):
     wn, wp = OUT[d]
     en, ep = ENINV[d]
-    add("vetrama__einvp_%d" % d, ["A", "TE"], ["Z"], "Z = TE ? !A : hi-Z",
-        [inv("TE", "TE_B", en, ep)] + tri_stage("A", TRI_STAGE[d], "vetrama__einvp_%d" % d in RAIL_SIDE),
-        "TE_B inverter N %s / P %s; output: %s%s." % (fmt_w(en), fmt_w(ep), stage_text(TRI_STAGE[d], "vetrama__einvp_%d" % d in RAIL_SIDE), DRIVE1 if d == 1 else ""))
-    add("vetrama__einvn_%d" % d, ["A", "TE_B"], ["Z"], "Z = !TE_B ? !A : hi-Z",
-        [inv("TE_B", "TE", en, ep)] + tri_stage("A", TRI_STAGE[d], "vetrama__einvn_%d" % d in RAIL_SIDE),
-        "TE inverter N %s / P %s; output: %s%s." % (fmt_w(en), fmt_w(ep), stage_text(TRI_STAGE[d], "vetrama__einvn_%d" % d in RAIL_SIDE), DRIVE1 if d == 1 else ""))
+    for fam, pin, inner in (("einvp", "TE", "TE_B"), ("einvn", "TE_B", "TE")):
+        rail = "vetrama__%s_%d" % (fam, d) in RAIL_SIDE
+        add("vetrama__%s_%d" % (fam, d), ["A", pin], ["Z"],
+            "Z = TE ? !A : hi-Z" if pin == "TE" else "Z = !TE_B ? !A : hi-Z",
+            [inv(pin, inner, en, ep)] + tri_stage("A", TRI_STAGE[d], rail),
+            "%s inverter N %s / P %s; output: %s%s." % (inner, fmt_w(en), fmt_w(ep),
+                stage_text(TRI_STAGE[d], rail), DRIVE1 if d == 1 else ""))
     if d in EBUF_TRI:
         an, ap = EBUF_AINV[d]
         rail = "vetrama__ebufn_%d" % d in RAIL_SIDE
@@ -400,16 +392,17 @@ MUX2I_OUT = {1: (0.52, 0.79), 2: OUT[2], 4: OUT[4]}
 for d in (1, 2, 4):
     wn, wp = OUT[d]
     in_n, in_p = INNER[d]
+    rail = "vetrama__mux2t_%d" % d in RAIL_SIDE
     add("vetrama__mux2t_%d" % d, ["A0", "A1", "S"], ["X"], "X = S ? A1 : A0 (tri-state inverters)",
         [inv("S", "S_B", *SB),
-         stack_order(tri("A0", "S_B", "S", "A_SEL_B", in_n, in_p, "p0", "n0"), "vetrama__mux2t_%d" % d in RAIL_SIDE),
-         stack_order(tri("A1", "S", "S_B", "A_SEL_B", in_n, in_p, "p1", "n1"), "vetrama__mux2t_%d" % d in RAIL_SIDE),
+         stack_order(tri("A0", "S_B", "S", "A_SEL_B", in_n, in_p, "p0", "n0"), rail),
+         stack_order(tri("A1", "S", "S_B", "A_SEL_B", in_n, in_p, "p1", "n1"), rail),
          inv("A_SEL_B", "X", wn, wp)],
         "S_B inverter N 0.42 / P 0.55; tri-state inverters (A0 on when S=0, A1 on when S=1) "
         "N %s / P %s per device into A_SEL_B, enables %s; output inverter N %s / P %s. Every"
         " stage restores: no node has a reduced swing."
-        % (fmt_w(in_n), fmt_w(in_p), "on the rail side" if "vetrama__mux2t_%d" % d in RAIL_SIDE
-           else "next to A_SEL_B", fmt_w(wn), fmt_w(wp)))
+        % (fmt_w(in_n), fmt_w(in_p), "on the rail side" if rail else "next to A_SEL_B",
+           fmt_w(wn), fmt_w(wp)))
     add("vetrama__mux2_%d" % d, ["A0", "A1", "S"], ["X"], "X = S ? A1 : A0 (transmission gates)",
         [inv("S", "S_B", *SB),
          inv("A0", "A0_B", in_n, in_p),
