@@ -1,0 +1,103 @@
+#!/bin/bash
+# tests/checks/release.sh NAME: the release gate (src/library/release.sh, `make release`), on
+# copies of spec/targets.tsv under build/test/release. Prints one line; exits 0 on PASS.
+#   release-written   a copy of the list whose every row is met (each measured row's target set
+#                     to its measured figure; rows not measured left out): the release is written,
+#                     SHA256SUMS verifies, every view is there, and its ORFS platform names only
+#                     files inside the release
+#   release-refused   the same copy with one row 0.001 past its target: refused in one line
+#                     naming that row alone, and the release written before is left as it was
+#   release-real      the list as it stands: refused naming exactly the rows not met (written only
+#                     once the list is empty)
+#   release-version   a VERSION that is not x.y: refused in one line, nothing written
+cd "$(dirname "$(readlink -f "$0")")/../.." || exit 1
+name=$1 py=src/library/targets.py spec=spec/targets.tsv d=build/test/release
+mkdir -p $d
+
+# met_copy OUT [ROW]: writes to OUT the spec's measured rows with targets at their measured figures
+# (strict senses 0.001 inside); ROW, if given, 0.001 past instead.
+met_copy() {
+    python3 $py table $spec | awk -F'\t' -v past="$2" 'BEGIN {OFS = "\t"; print "# name\tsense\ttarget\tunit\treport\tmeasure"}
+        FNR == NR { if ($4 != "-") v[$1] = $4; next }
+        /^#/ || !($1 in v) { next }
+        { t = v[$1]; e = ($2 ~ /</) ? 0.001 : -0.001
+          if ($1 == past) t = t - e; else if ($2 == "<" || $2 == ">") t = t + e
+          $3 = (t == v[$1]) ? t : sprintf("%.17g", t); print }' - $spec >"$1"
+}
+
+# views DIR: prints what a release in DIR lacks; returns 0 if nothing.
+views() {
+    local r=$1 c miss=""
+    for c in $(awk '$1 == "MACRO" {print $2}' lef/vetrama.lef); do
+        [ -s $r/gds/$c.gds ] && [ -s $r/mag/$c.mag ] || miss="$miss $c(gds/mag)"
+        grep -qi "^\.subckt $c " $r/spice/vetrama.spice && grep -q "^\.SUBCKT $c " $r/cdl/vetrama.cdl || miss="$miss $c(netlist)"
+    done
+    for c in $(ls cells/vetrama__*.sch | xargs -n1 basename | sed 's/\.sch$//'); do
+        [ -s $r/xschem/$c.sch ] && [ -s $r/xschem/$c.sym ] || miss="$miss $c(xschem)"
+    done
+    for f in lef/vetrama.lef verilog/vetrama.v lib/vetrama__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95,sf_025C_1v80,fs_025C_1v80}.lib \
+             platform/config.mk platform/vetrama.tlef platform/make_tracks.tcl platform/pdn.tcl platform/tapcell.tcl \
+             docs/template.md SHA256SUMS; do
+        [ -s $r/$f ] || miss="$miss $f"
+    done
+    [ -z "$miss" ] || { echo "missing:$miss"; return 1; }
+}
+
+# platform_files DIR: prints the files the release's platform config.mk names that are not inside DIR.
+platform_files() {
+    local r=$(readlink -f $1) f out=""
+    for f in $(printf 'include %s/platform/config.mk\nall:\n\t@echo $(TECH_LEF) $(SC_LEF) $(LIB_FILES) $(GDS_FILES) $(MAKE_TRACKS) $(PDN_TCL) $(TAPCELL_TCL) $(KLAYOUT_TECH_FILE)\n' "$r" \
+               | make -s -f - PLATFORM_DIR=$r/platform FLOW_HOME=/nonexistent); do
+        [[ $f == $r/* ]] && [ -s "$f" ] || out="$out $f"
+    done
+    echo "$out"
+}
+
+case $name in
+release-written)
+    met_copy $d/met.tsv
+    rm -rf $d/out
+    out=$(src/library/release.sh 0.0 $d/met.tsv $d/out 2>&1) || { echo "refused a list whose every row is met: $out"; exit 1; }
+    r=$d/out/vetrama-0.0
+    sums=$(cd $r && sha256sum --quiet -c SHA256SUMS 2>&1) || { echo "SHA256SUMS does not verify: $sums"; exit 1; }
+    miss=$(views $r) || { echo "$miss"; exit 1; }
+    n=$(grep -c . $d/met.tsv); gds=$(ls $r/gds | wc -l)
+    outside=$(platform_files $r)
+    [ -z "$outside" ] || { echo "platform names files outside the release or missing:$outside"; exit 1; }
+    echo "written with $((n - 1)) rows met: $gds cells, $(wc -l <$r/SHA256SUMS) files, SHA256SUMS verifies, platform self-contained" ;;
+release-refused)
+    met_copy $d/met.tsv
+    rm -rf $d/keep && src/library/release.sh 0.0 $d/met.tsv $d/keep >/dev/null 2>&1 || { echo "control: the met list was refused"; exit 1; }
+    row=$(awk -F'\t' '$2 == "<=" {print $1; exit}' $d/met.tsv)
+    met_copy $d/past.tsv $row
+    before=$(cd $d/keep/vetrama-0.0 && sha256sum SHA256SUMS)
+    out=$(src/library/release.sh 0.0 $d/past.tsv $d/keep 2>&1) && { echo "not caught: released with $row past its target"; exit 1; }
+    [ "$(printf '%s\n' "$out" | wc -l)" = 1 ] && [[ $out == *"1 of "*"not met: $row" ]] \
+        || { echo "refused, but not in one line naming $row alone: $out"; exit 1; }
+    after=$(cd $d/keep/vetrama-0.0 && sha256sum SHA256SUMS && sha256sum --quiet -c SHA256SUMS) \
+        || { echo "the release written before was damaged by the refused one"; exit 1; }
+    [ "$before" = "$after" ] || { echo "the release written before was replaced"; exit 1; }
+    [ -z "$(ls -A $d/keep | grep -v '^vetrama-0.0$')" ] || { echo "left over: $(ls -A $d/keep)"; exit 1; }
+    echo "caught: $out (earlier release intact)" ;;
+release-real)
+    rm -rf $d/real
+    unmet=$(python3 $py table $spec | awk -F'\t' '$5 != "met" {print $1}' | paste -sd, | sed 's/,/, /g')
+    out=$(src/library/release.sh 0.0 $spec $d/real 2>&1); rc=$?
+    if [ -n "$unmet" ]; then
+        [ $rc -ne 0 ] || { echo "not caught: released while the list holds $unmet"; exit 1; }
+        [[ $out == *"not met: $unmet" ]] || { echo "refused, but not naming exactly the rows not met: $out"; exit 1; }
+        [ ! -e $d/real/vetrama-0.0 ] || { echo "refused, but wrote $d/real/vetrama-0.0"; exit 1; }
+        echo "refused: $(printf '%s' "$out" | cut -c1-120)..."
+    else
+        [ $rc = 0 ] || { echo "the list is empty but the release was refused: $out"; exit 1; }
+        echo "written: $out"
+    fi ;;
+release-version)
+    met_copy $d/met.tsv
+    rm -rf $d/badv
+    out=$(src/library/release.sh "1 0" $d/met.tsv $d/badv 2>&1) && { echo "not caught: VERSION '1 0' released"; exit 1; }
+    [ "$(printf '%s\n' "$out" | wc -l)" = 1 ] && [[ $out == *"x.y"* ]] || { echo "refused, but not in one line: $out"; exit 1; }
+    [ ! -e $d/badv ] || [ -z "$(ls -A $d/badv)" ] || { echo "wrote $(ls $d/badv)"; exit 1; }
+    echo "caught: $out" ;;
+*) echo "unknown check $name"; exit 1 ;;
+esac
