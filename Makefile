@@ -7,8 +7,13 @@ ifeq ($(filter -j%,$(MAKEFLAGS)),)
 MAKEFLAGS += -j$(shell nproc)
 endif
 MAKEFLAGS += --no-print-directory
-export PDK_ROOT ?= /opt/pdk
-MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# Each issue's build rules and checks live in their own fragment in mk/ (they add to CHECKS and to
+# LIBRARY, the products `make` builds beyond the cells). mk/kit.mk comes first: it refuses a kit
+# other than sky130A, or a PDK_ROOT without it, before anything uses the kit.
+CHECKS :=
+LIBRARY :=
+include mk/kit.mk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 INFRA := vetrama__tap_1 vetrama__fill_1 vetrama__fill_2 vetrama__fill_4 vetrama__fill_8
 LOGIC := $(notdir $(basename $(wildcard cells/vetrama__*.sch)))
@@ -18,11 +23,7 @@ VIEWS_SRC := $(TEMPLATE) $(wildcard src/views/*.tcl)
 ENGINE_SRC := $(VIEWS_SRC) $(wildcard bin/vetrama src/synth.tcl src/run_magic.tcl src/netlist/* src/fold/* src/order/* src/place/* src/route/*)
 TRACKS := flow/make_tracks.tcl
 
-# Each issue's build rules and checks live in their own fragment in mk/ (they add to CHECKS and to
-# LIBRARY, the products `make` builds beyond the cells).
-CHECKS :=
-LIBRARY :=
--include mk/*.mk
+-include $(filter-out mk/kit.mk,$(wildcard mk/*.mk))
 
 .PHONY: all test clean
 all: $(CELLS:%=build/gds/%.gds) lef/vetrama.lef docs/template.md $(TRACKS) library

@@ -6,7 +6,7 @@
 CHAR := src/characterise/lab/char.py
 # The kit hd cells the reports stand beside, extracted by Magic from the kit's GDS at run time.
 CHAR_HD := $(shell python3 src/characterise/lab/cells.py)
-CHAR_HD_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+CHAR_HD_GDS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 CHAR_NETLISTS := $(foreach c,$(LOGIC),build/extract/$(c).pex.spice build/extract/$(c).nopex.spice) \
 	$(foreach c,$(CHAR_HD),build/char/hd/$(c).pex.spice build/char/hd/$(c).nopex.spice)
 LIBRARY += char-reports

@@ -5,6 +5,7 @@
 # The pass criterion is src/verify/lvs.sh's: a unique match, no property errors, equivalent
 # pin lists. Prints "match" and exits 0, or the reason and exits 1; tool failures exit 2.
 root=$(cd "$(dirname "$(readlink -f "$0")")/../.." && pwd)
+source "$root/src/kit.sh" || exit 2
 top=$1; gds=$(readlink -f "$2"); ref=$(readlink -f "$3"); dir=$4
 mkdir -p "$dir"; dir=$(readlink -f "$dir")
 [ -r "$gds" ] || { echo "vetrama: $top: GDS missing: $2" >&2; exit 2; }
@@ -13,7 +14,7 @@ rm -f "$dir/lay.spice" "$dir/lvs.txt"
 VV_CELL=$top VV_LAYOUT=$gds VV_OUT=$dir/lay.spice \
     "$root/src/verify/run_magic.sh" "$dir/extract.log" "$root/src/verify/extract.tcl" || exit 2
 (cd "$dir" && netgen -batch lvs "lay.spice $top" "$ref $top" \
-    "$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl" lvs.txt -json) >"$dir/netgen.log" 2>&1
+    "$PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl" lvs.txt -json) >"$dir/netgen.log" 2>&1
 r=$dir/lvs.txt
 [ -s "$r" ] || { echo "vetrama: $top: netgen wrote no report, see $dir/netgen.log" >&2; exit 2; }
 if grep -q "Property errors were found" "$r"; then echo "property errors (see $r)"; exit 1; fi

@@ -7,7 +7,8 @@ import klayout.db as db
 
 kitcell, name, out = sys.argv[1:4]
 kl = db.Layout()
-kl.read(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"))
+kl.read(os.path.join(os.environ.get("PDK_ROOT") or "/opt/pdk", os.environ.get("PDK") or "sky130A",
+                     "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"))
 src = kl.cell(kitcell)
 if src is None:
     raise SystemExit("vetrama: no kit cell %s" % kitcell)

@@ -40,7 +40,8 @@ def load(path):
 
 def main():
     ours_dir, extra = sys.argv[1], sys.argv[2:]
-    kit = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
+    kit = os.path.join(os.environ.get("PDK_ROOT") or "/opt/pdk", os.environ.get("PDK") or "sky130A",
+                       "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
     if not os.path.exists(kit):
         print("vetrama: kit GDS missing: %s" % kit)
         return 2

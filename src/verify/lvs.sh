@@ -5,6 +5,7 @@
 # equivalent pin lists; otherwise prints the reason on stdout and exits 1. Tool failures print
 # a named error on stderr and exit 2.
 here=$(dirname "$(readlink -f "$0")")
+source "$here/../kit.sh" || exit 2
 cell=$1; lay=$(readlink -f "$2"); sch=$(readlink -f "$3"); dir=$4
 ref=${5:-$(basename "$sch" .sch)}
 mkdir -p "$dir"; dir=$(readlink -f "$dir")
@@ -13,13 +14,13 @@ rm -f "$dir/lay.spice" "$dir/ref.spice" "$dir/lvs.txt"
 VV_CELL=$cell VV_LAYOUT=$lay VV_OUT=$dir/lay.spice \
     "$here/run_magic.sh" "$dir/extract.log" "$here/extract.tcl" || exit 2
 # HOME in DIR: parallel xschem runs sharing ~/.xschem lost a netlist now and then.
-HOME="$dir" xschem -n -s -q -x --rcfile "$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc" \
+HOME="$dir" xschem -n -s -q -x --rcfile "$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc" \
     --tcl "set lvs_netlist 1" -o "$dir" -N ref.spice "$sch" >"$dir/xschem.log" 2>&1
 if ! grep -qi "^\.subckt $ref\b" "$dir/ref.spice" 2>/dev/null; then
     echo "vetrama: $cell: xschem wrote no subcircuit $ref, see $dir/xschem.log" >&2; exit 2
 fi
 (cd "$dir" && netgen -batch lvs "lay.spice $cell" "ref.spice $ref" \
-    "$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl" lvs.txt -json) >"$dir/netgen.log" 2>&1
+    "$PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl" lvs.txt -json) >"$dir/netgen.log" 2>&1
 r=$dir/lvs.txt
 [ -s "$r" ] || { echo "vetrama: $cell: netgen wrote no report, see $dir/netgen.log" >&2; exit 2; }
 if grep -q "Property errors were found" "$r"; then echo "property errors (see $r)"; exit 1; fi

@@ -1,9 +1,10 @@
 #!/bin/bash
 # run_magic.sh LOG SCRIPT: runs a Magic batch script quietly (VV_* variables pass the arguments).
 # Output goes to LOG; on failure prints the script's "vetrama:" line(s) (or a named error) and exits 1.
+source "$(dirname "$(readlink -f "$0")")/../kit.sh" || exit 1
 log=$1; script=$2
 mkdir -p "$(dirname "$log")"
-magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$script" </dev/null >"$log" 2>&1
+magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc" "$script" </dev/null >"$log" 2>&1
 rc=$?
 if [ $rc -ne 0 ] || grep -q '^vetrama:' "$log"; then
     if grep -q '^vetrama:' "$log"; then grep '^vetrama:' "$log" | head -3 >&2

@@ -22,13 +22,14 @@
 #                       these bytes)
 # Prints one detail line last; exit 0 = PASS.
 cd "$(dirname "$(readlink -f "$0")")/../.." || exit 1
+source src/kit.sh || exit 1
 lab=src/characterise/lab/char.py
 # extract_twice CELL DIR: extracts kit cell CELL into DIR/CELL.d and a short-named temporary
 # folder (Magic's order moved with the length of the working folder's path); sets $detail;
 # returns 0 if the two pex and the two nopex netlists are identical. VV_DAMAGE=raw swaps the
 # nodes of the second copy's first capacitor and moves it last (what Magic did uncorrected).
 extract_twice() {
-    local cell=$1 d=$2 gds=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds k
+    local cell=$1 d=$2 gds=$PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds k
     rm -rf "$d"; mkdir -p "$d"
     local a=$PWD/$d/$cell.d b
     b=$(mktemp -d /tmp/vr.XXXX) || return 1

@@ -1,7 +1,7 @@
 #!/bin/bash
 # Sourced by tests/checks/{liberty,func,lef,sta}.sh (issue 6): paths and helpers.
 cd "$(dirname "$(readlink -f "${BASH_SOURCE[0]}")")/../.." || exit 1
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+source src/kit.sh || exit 1
 PY=build/venv/bin/python
 MODELS=build/library/models
 WORK=build/test/library

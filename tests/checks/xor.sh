@@ -4,6 +4,7 @@
 #                sky130_fd_sc_hd cell (read from $PDK_ROOT now) finds no equal pair
 #   xor-damage   a kit cell's layers presented as one of ours must be reported equal (caught)
 cd "$(dirname "$(readlink -f "$0")")/../.." || exit 1
+source src/kit.sh || exit 1
 py=build/venv/bin/python
 [ -x $py ] || { echo "vetrama: build/venv missing (make builds it)"; exit 1; }
 d=build/test/xor; mkdir -p $d/none
