@@ -2,10 +2,11 @@
 # every cell, beside the same block on sky130hd; checks in tests/checks/block.sh.
 # This fragment is read before the top Makefile's `all`: keep `all` the default goal.
 .DEFAULT_GOAL := all
-FLOW_HOME ?= /opt/orfs/flow
+# ORFS's flow folder, exported: run_orfs.sh and flow/platform (setRC.tcl, config.mk) read it.
+export FLOW_HOME ?= /opt/orfs/flow
 VB := build/block
 VB_PLAT := build/platform
-KIT_TLEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+KIT_TLEF := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 HD_LIB := $(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 # The Liberty of issue 6 once it exists, else a placeholder generated into build/.
 VB_REAL_LIB := lib/vetrama__tt_025C_1v80.lib

@@ -4,6 +4,9 @@
 # block_metrics.tcl (WORK/metrics.txt, WORK/vblock_pwr.v). Writes WORK/status: "ok Ts" or
 # "failed at STAGE: first error line" (rm -f'd first). Exits 0 on success, 1 on failure (naming the stage).
 here=$(dirname "$(readlink -f "$0")"); root=$(cd "$here/../.." && pwd)
+source "$root/src/kit.sh" || exit 1
+# ORFS's flow folder (mk/flow.mk's default when run alone), exported for flow/platform/setRC.tcl.
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 name=$1; config=$2; netlist=$(readlink -f "$3"); work=$4; shift 4; libs="$*"
 mkdir -p "$work"; work=$(readlink -f "$work")
 rm -rf "$work"/{logs,objects,reports,results} "$work/status" "$work/metrics.txt" "$work/vblock_pwr.v"
