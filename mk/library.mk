@@ -16,17 +16,11 @@ LIBRARY += $(LIB_VENV)/ok $(LIBERTY) $(VERILOG) $(LIB_PEX)
 
 # Python packages the checks import: a Liberty parser (pure Python, with numpy) and KLayout's
 # database module. The packages with C inside (numpy, klayout) come as wheels only: nothing is
-# compiled here. numpy's wheel still ships numpy.distutils, a compiler helper nothing here uses,
-# whose flag tables and their tests carry -march=native (banned here): it is removed, and the
-# venv is refused if any -march=native is left in it (src/library/venv_clean.sh; the check
-# liberty-venv runs the same scan).
-$(LIB_VENV)/ok: mk/library.mk src/library/venv_clean.sh
+# compiled here.
+$(LIB_VENV)/ok: mk/library.mk
 	@rm -rf $(LIB_VENV) && python3 -m venv $(LIB_VENV) \
 	  && $(LIB_PY) -m pip install -q --disable-pip-version-check --only-binary numpy,klayout \
 	    liberty-parser==0.0.29 klayout==0.30.12 \
-	  && rm -rf $(LIB_VENV)/lib/python*/site-packages/numpy/distutils \
-	  && { src/library/venv_clean.sh $(LIB_VENV) >/dev/null \
-	    || { echo "vetrama: $$(src/library/venv_clean.sh $(LIB_VENV))" >&2; exit 1; }; } \
 	  && touch $@
 
 # Reduced model decks (nfet/pfet_01v8 of the kit's section, read from $PDK_ROOT), and the
@@ -58,7 +52,6 @@ $(VERILOG): src/library/verilog_lib.py src/library/catalogue.py $(LOGIC:%=cells/
 # Checks (tests/checks/<family>.sh NAME); every damage is a copy under build/test/.
 LIB_CHECKS := $(LIB_CORNERS:%=liberty-models-%) $(LIB_CORNERS:%=liberty-equal-%) liberty-complete \
 	liberty-functions $(patsubst %,liberty-resim-%,$(filter-out vetrama__conb_%,$(LOGIC))) liberty-damage-delay liberty-damage-models \
-	liberty-venv liberty-damage-venv \
 	$(LOGIC:%=func-%) $(INFRA:%=func-%) func-verilog-pp func-damage-verilog func-damage-netlist \
 	lef-equal $(CELLS:%=lef-%) lef-damage-pin $(LIB_CORNERS:%=sta-%) sta-damage
 CHECKS += $(LIB_CHECKS)

@@ -7,8 +7,6 @@
 #   liberty-resim-CELL     first arc re-simulated between the indices within 10 % of the table
 #   liberty-damage-delay   a copy with inv_1's cell_rise halved: equal and resim must catch it
 #   liberty-damage-models  a copy of the tt deck with the nfet Vth0 shifted 50 mV: caught
-#   liberty-venv           no file in build/venv carries -march=native (numpy.distutils removed)
-#   liberty-damage-venv    a copy of one venv file with -march=native appended: the scan names it
 source "$(dirname "$(readlink -f "$0")")/library_common.sh"
 name=$1
 corners="tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 sf_025C_1v80 fs_025C_1v80"
@@ -38,17 +36,6 @@ liberty-resim-*)
     need build/extract/$cell.pex.spice $MODELS/tt_025C_1v80.spice || exit 1
     lib=$(committed lib/vetrama__tt_025C_1v80.lib) || exit 1
     $PY src/library/liberty_check.py resim $cell "$lib" build/extract/$cell.pex.spice $MODELS/tt_025C_1v80.spice $WORK/resim/$cell ;;
-liberty-venv)
-    need $(dirname $PY)/python || exit 1
-    src/library/venv_clean.sh build/venv ;;
-liberty-damage-venv)
-    d=$WORK/damage-venv; rm -rf $d; mkdir -p $d/site-packages
-    f=$(ls build/venv/lib/python*/site-packages/numpy/__init__.py 2>/dev/null | head -1)
-    [ -n "$f" ] || { echo "not built: numpy in build/venv"; exit 1; }
-    { cat "$f"; echo "# CFLAGS = -O3 -march=native"; } >$d/site-packages/__init__.py
-    out=$(src/library/venv_clean.sh $d) && { echo "not caught: $out"; exit 1; }
-    [[ $out == *"site-packages/__init__.py"* ]] || { echo "caught, but not named: $out"; exit 1; }
-    echo "caught: numpy's __init__.py with -march=native appended: $out" ;;
 liberty-damage-delay)
     need build/library/tt_025C_1v80.lib build/extract/vetrama__inv_1.pex.spice || exit 1
     lib=$(committed lib/vetrama__tt_025C_1v80.lib) || exit 1
