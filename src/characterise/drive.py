@@ -26,8 +26,8 @@ import liberty_models  # noqa: E402
 from cells import function, family, hd_equivalent, VDD_V  # noqa: E402
 from netlist import CharError, load, logic_cells, netlist_path, read_ports, root  # noqa: E402
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-HD_SPICE = os.path.join(PDK_ROOT, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+HD_SPICE = os.path.join(liberty_models.PDK_ROOT, liberty_models.PDK,
+                        "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 CORNER = "tt"
 TEMP_C = 25
 VOUT_V = 0.9
@@ -87,7 +87,7 @@ def measure(replace):
                 probes.append((cell, who, kind, tag))
     deck = [f"* vetrama drive bench at {CORNER}, output held at {VOUT_V} V",
             f".lib {os.path.join(liberty_models.COMBINED, 'sky130.lib.spice')} {CORNER}",
-            f".temp {TEMP_C}", f"VDD vdd 0 {VDD_V}"] + [f".include {f}" for f in includes]
+            f".temp {TEMP_C}", liberty_models.ITERATION_LIMITS, f"VDD vdd 0 {VDD_V}"] + [f".include {f}" for f in includes]
     deck += lines + [".control", "op"] + [f"print i(V{t})" for *_, t in probes] + [".endc", ".end"]
     outp = liberty_models.run_ngspice("\n".join(deck) + "\n", os.path.join(root(), "build"))
     got = {}

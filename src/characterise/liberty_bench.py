@@ -81,7 +81,7 @@ class Bench:
         self.head = [f"* {cell} at {corner}", f".include {os.path.abspath(models)}",
                      f".include {os.path.abspath(pex)}", f".temp {self.temp_c}",
                      f".model swm sw vt={v / 2} vh=0.01 ron=10 roff=1e12", f"Vp vp 0 {v}",
-                     f".options {SIM_OPTIONS}"]
+                     f".options {SIM_OPTIONS}", liberty_models.ITERATION_LIMITS]
         self.head += [f"V_{p} in_{p} 0 PULSE(0 0 0 1p 1p 1n 2n)" for p in self.ins]
         self.head += [f"X0 {' '.join(node[p] for p in ports)} {cell}", "C0 o 0 1f",
                       "S0 o h ctl 0 swm", f"Vh h 0 PULSE(0 0 0 1p 1p 1n 2n)",

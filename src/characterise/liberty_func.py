@@ -59,7 +59,8 @@ def deck_head(cell, pex, modeldir, corner):
     _, temp, vdd = liberty_models.CORNERS[corner]
     os.makedirs(WORK[0], exist_ok=True)
     return [f"* {cell} at {corner}", f".include {os.path.abspath(modeldir)}/{corner}.spice",
-            f".include {os.path.abspath(pex)}", f".temp {temp}", f"Vdd vdd 0 {vdd}"], vdd
+            f".include {os.path.abspath(pex)}", f".temp {temp}", liberty_models.ITERATION_LIMITS,
+            f"Vdd vdd 0 {vdd}"], vdd
 
 
 def pwl(values, vdd):

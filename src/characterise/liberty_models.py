@@ -22,8 +22,16 @@ import subprocess
 import sys
 import tempfile
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-COMBINED = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined")
+# The kit: its folder and name (make and src/kit.sh refuse any other than sky130A).
+PDK_ROOT = os.environ.get("PDK_ROOT") or "/opt/pdk"
+PDK = os.environ.get("PDK") or "sky130A"
+COMBINED = os.path.join(PDK_ROOT, PDK, "libs.tech", "combined")
+# Every ngspice deck of the project carries this line: its analyses are bounded by counts, never
+# by seconds. Newton iterations per DC operating point (itl1), per DC sweep point (itl2) and per
+# transient time point (itl4), written out at ngspice's own defaults (so no figure moves); beyond
+# them each deck has a fixed number of sweep points, a fixed tstop and largest step (a step that
+# shrinks below ngspice's minimum ends the run with "timestep too small"), and fixed loop counts.
+ITERATION_LIMITS = ".options itl1=100 itl2=50 itl4=10"
 DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 # The lab's benches also run the kit's hd cells, whose pfets are pfet_01v8_hvt.
 LAB_DEVICES = DEVICES + ("sky130_fd_pr__pfet_01v8_hvt",)
@@ -173,6 +181,7 @@ def idsat_deck(models_line, temp_c, vdd, devices=DEVICES, mc=0, sizes=None):
     return f"""* idsat
 {models_line}
 .option scale=1.0u
+{ITERATION_LIMITS}
 .temp {temp_c}
 {inst}
 Vdd vdd 0 {vdd}

@@ -7,6 +7,7 @@ Every bench instance connects VPWR/VPB to vdd and VGND/VNB to 0."""
 import os
 
 from cells import VDD_V
+from liberty_models import ITERATION_LIMITS
 from netlist import CharError
 
 KINDS = ("pex", "nopex")
@@ -52,9 +53,9 @@ def header(title, corner, includes, models):
     """Returns the first lines of a deck: title, kit models, temperature, the KLU solver (the
     same solutions as ngspice's default Sparse 1.3, to every printed digit, in half the time on
     the transient benches: their matrices have thousands of extracted RC nodes), netlists,
-    supply."""
+    supply; the iteration limits of every deck (liberty_models.ITERATION_LIMITS)."""
     lines = [f"* vetrama characterisation: {title} at {corner}", lib_line(corner, models), ".temp 25",
-             ".options klu"]
+             ".options klu", ITERATION_LIMITS]
     lines += [f".include {f}" for f in includes]
     lines += [f"VDD vdd 0 {VDD_V}"]
     return lines

@@ -50,8 +50,8 @@ def short(cell):
 def area(cell):
     """Returns (width in sites, area um2) of a cell from its LEF (ours: build/lef; hd: the kit's)."""
     if cell.startswith(HD_PREFIX):
-        lef = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                           "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")
+        lef = os.path.join(os.environ.get("PDK_ROOT") or "/opt/pdk", os.environ.get("PDK") or "sky130A",
+                           "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")
         row = HD_ROW_UM
     else:
         lef = os.path.join(root(), "build", "lef", f"{cell}.lef")

@@ -23,7 +23,6 @@ MODES = {  # further corners after tt, Monte Carlo samples per data path
     "full": (["ss", "ff", "sf", "fs"], 200),
     "reduced": (["ss"], 30),
 }
-NGSPICE_TIMEOUT_S = 3600
 RAMP_AGREE_MV = 3.0   # ramp against DC sweep at tt: about three times ngspice's reltol x VM
 
 
@@ -185,17 +184,16 @@ class CellRun:
 
 
 def ngspice(d, script):
-    """Runs `ngspice -b SCRIPT` in D (one thread); writes SCRIPT.log and SCRIPT.cpu (CPU seconds);
-    returns (exit code, log text)."""
+    """Runs `ngspice -b SCRIPT` in D (one thread) to its end, which the decks bound by counts
+    (liberty_models.ITERATION_LIMITS, fixed sweeps, tstop and loops), not by seconds; writes
+    SCRIPT.log and SCRIPT.cpu (CPU and wall seconds, for the reports' run time); returns
+    (exit code, log text)."""
     env = dict(os.environ, OMP_NUM_THREADS="1")
     logp = os.path.join(d, script + ".log")
     t0 = time.time()
     with open(logp, "w") as log:
         p = subprocess.Popen(["ngspice", "-b", script], cwd=d, stdout=log, stderr=subprocess.STDOUT, env=env)
-        timer = threading.Timer(NGSPICE_TIMEOUT_S, p.kill)   # a hung ngspice is stopped
-        timer.start()
         _, status, use = os.wait4(p.pid, 0)
-        timer.cancel()
         p.returncode = rc = os.waitstatus_to_exitcode(status)
     with open(os.path.join(d, script + ".cpu"), "w") as f:
         f.write(f"{use.ru_utime + use.ru_stime:.1f} {time.time() - t0:.1f}\n")

@@ -40,5 +40,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 
 ## Run time
 
-- run of 2026-12-16 19:18 UTC: 32 cells (ours and hd) characterised in 257 s wall and 1000 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 2.4 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=bbc0acf244c34839 body=829d6fdd344ff389 -->
+- run of 2026-12-16 20:45 UTC: 32 cells (ours and hd) characterised in 142 s wall and 922 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 0.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=eaca74fefbb36a4a body=880f6ca9e81b644d -->
