@@ -5,19 +5,25 @@
 export PROCESS = 130
 VETRAMA_ROOT  ?= $(abspath $(PLATFORM_DIR)/../..)
 VETRAMA_BUILD ?= $(VETRAMA_ROOT)/build
+# Where the views are: in the repository after `make` (below); a release (`make release`) sets
+# these to its own folders before this file.
+VETRAMA_TECH_LEF ?= $(VETRAMA_BUILD)/platform/vetrama.tlef
+VETRAMA_CELL_LEF ?= $(VETRAMA_BUILD)/platform/vetrama_cells.lef
+VETRAMA_GDS_DIR  ?= $(VETRAMA_BUILD)/gds
+VETRAMA_TRACKS   ?= $(VETRAMA_ROOT)/flow/make_tracks.tcl
 export PDK_ROOT ?= /opt/pdk
 
 #-----------------------------------------------------
 # Tech/Libs (generated into build/platform by mk/flow.mk)
 #-----------------------------------------------------
 # The kit's sky130_fd_sc_hd technology LEF plus SITE vetrama_site (flow/scripts/tech_lef.tcl).
-export TECH_LEF = $(VETRAMA_BUILD)/platform/vetrama.tlef
+export TECH_LEF = $(VETRAMA_TECH_LEF)
 # The library LEF of the cells that built (same generator as lef/vetrama.lef).
-export SC_LEF   = $(VETRAMA_BUILD)/platform/vetrama_cells.lef
+export SC_LEF   = $(VETRAMA_CELL_LEF)
 # The Liberty of issue 6 once it exists, else the placeholder (see mk/flow.mk).
 export LIB_FILES ?= $(firstword $(wildcard $(VETRAMA_ROOT)/lib/vetrama__tt_025C_1v80.lib) \
                      $(VETRAMA_BUILD)/platform/vetrama__placeholder_tt.lib) $(ADDITIONAL_LIBS)
-export GDS_FILES = $(wildcard $(VETRAMA_BUILD)/gds/vetrama__*.gds) $(ADDITIONAL_GDS)
+export GDS_FILES = $(wildcard $(VETRAMA_GDS_DIR)/vetrama__*.gds) $(ADDITIONAL_GDS)
 
 export DONT_USE_CELLS ?=
 export FILL_CELLS ?= vetrama__fill_8 vetrama__fill_4 vetrama__fill_2 vetrama__fill_1
@@ -38,7 +44,7 @@ export PLACE_SITE = vetrama_site
 export IO_PLACER_H ?= met3
 export IO_PLACER_V ?= met2
 # Tracks generated from tech/template.tcl (src/library/tracks.tcl).
-export MAKE_TRACKS ?= $(VETRAMA_ROOT)/flow/make_tracks.tcl
+export MAKE_TRACKS ?= $(VETRAMA_TRACKS)
 export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
 export TAP_CELL_NAME = vetrama__tap_1
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
