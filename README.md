@@ -8,78 +8,96 @@ schematic into a DRC- and LVS-clean cell on a 2.38 um row (7 tracks of 0.34 um, 
     make        # builds the library into build/ and regenerates the committed views and
                 # reports: lef/vetrama.lef, lib/*.lib, verilog/vetrama.v, reports/*.md,
                 # docs/template.md and flow/make_tracks.tcl
-    make test   # runs every check; ends with one line "N passed, M failed"
+    make test   # runs every check; prints the figures not yet met, then "N passed, M failed"
 
-Both run in parallel (`-j` from `nproc`). The kit is read from `$PDK_ROOT` (default `/opt/pdk`,
-sky130A) at run time; nothing of it is copied here. The build's Python uses only the standard
-library; the issue-6 checks import two packages (liberty-parser, and klayout as a wheel), which
-`make` installs from PyPI into build/venv. CI runs `.ci/run`, which is `make test`.
+Both run in parallel (`-j` from `nproc`). The kit is `$PDK` (default sky130A, the only kit the
+template is drawn for) under `$PDK_ROOT` (default `/opt/pdk`), read at run time; nothing of it is
+copied here. `make`, `make test` and `bin/vetrama` refuse any other kit name, or a `PDK_ROOT`
+without the kit, at once with one line naming it. The build's Python uses only the standard
+library; the Liberty and XOR checks import two packages (liberty-parser, and klayout as a
+wheel), which `make` installs from PyPI into build/venv (wheels only: nothing is compiled).
 
-`make test` checks, each writing one line to `build/test/results/<check>.txt`:
-- `drc-taps-<cell>`: every cell between two tap cells, Magic `drc(full)` and the kit's KLayout
-  deck `sky130A_mr.drc` (feol, beol, offgrid) both 0;
-- `drc-array`: one abutment array of every cell (6 rows, every other row mirrored, aligned and
-  staggered by one site, each cell beside itself flipped in x, taps at row ends and every
-  8 um), both DRCs 0;
-- `damage-spacing`, `damage-contact`: damaged copies built in build/ that the DRCs must catch;
-- `malformed-*`: a missing GDS, a cell without a boundary, a file that is not GDS must fail
-  with one line naming the cell;
-- `lvs-selftest-*`: the netgen pass criterion on a hand-drawn test pair (tests/cases/lvs_nfet),
-  including a W mismatch and a pin-name mismatch that must fail; `lvs-<cell>`: each logic cell
-  against its schematic;
-- `products`: the library LEF, template table and tracks file are complete.
-- issue 3 (mk/synth.mk; tests/checks/synth.sh): `synth-bad-<case>` (each bad schematic in
-  tests/cases is refused with one line naming the cell and the cause, earlier outputs kept),
-  `synth-new-nand2`, `synth-new-a21oi` (cells the library does not have come out DRC- and
-  LVS-clean), `synth-repeat` (two builds give byte-identical GDS), `synth-damage-contact`,
-  `-swap`, `-cut` (a node's only contacts removed, ebufn's A and TE_B swapped, mux2's inner node
-  cut: LVS or DRC must fail). How the engine works: docs/engine.md. Areas: reports/area.md.
-- issue 3, drive (mk/drive.mk; tests/checks/drive.sh; src/characterise/drive.py): every logic
-  cell's extracted netlist and the kit's hd netlist of the same function and drive, output held
-  at 0.9 V, pull-down and pull-up at tt in one ngspice run; `make` writes `reports/drive.md`.
-  Checks: `drive-report` (the committed report equals this build's), `drive-hd` (every drive-1
-  cell at least as strong as its hd cell both ways), and the damages `drive-damage-weak`
-  (einvp_1 with its pfets twice as long must be named) and `drive-damage-report`.
-- issue 5 (mk/char.mk; tests/checks/char.sh; src/characterise/lab): the inverter-lab method on
-  every extracted cell beside the kit's hd cells (inv_1, buf_1, einvp_1, einvn_1, ebufn_1, mux2_1,
-  mux2i_1, extracted by Magic from `$PDK_ROOT`'s GDS into build/char/hd at run time): VTC figures,
-  delays (10 and 100 ps edges, one copy and FO4), enable/disable, five corners, 200-sample mismatch,
-  5-stage rings, pex and nopex side by side; each report opens with the circuit as the designer
-  stated it in the schematic (the `Design:` paragraph of cells/CELL.sch: buffering, sizing,
-  swing). `make` rewrites `reports/<cell>.md` and
-  `reports/summary.md` when their recorded inputs hash (bench sources, the cell's and its hd
-  cells' netlists, the cell's schematic) no longer matches; `make test` never rewrites them. Extraction writes every R
-  and C with sorted nodes, in sorted lines, at three significant digits (Magic's own order and
-  fifth digit move with the working folder). Checks: `char-extract-repeat` (the kit's ebufn_1 and
-  mux2i_1 extracted in two folders give identical netlists), `char-reduced`
-  (the reduced run, tt and ss with 30 Monte Carlo samples, one make job per cell, completed),
-  `char-<cell>` (its report current, intact, and equal to the reduced run's tt and ss figures; a
-  stale report is named with the hashes), `char-summary`, `char-models-<section>` (the lab's
-  reduced model decks, from src/characterise/liberty_models.py with pfet_01v8_hvt and only the size
-  bins the netlists use, equal to the kit's full section at every kept size; tt_mm with its
-  mismatch draws), and the damages `char-damage-edited`, `-summary`, `-stale`, `-noswitch`, `-missing`,
-  `-models`, `-raw` (a repeat extraction with one capacitor's nodes swapped).
-- issue 6 (mk/library.mk; tests/checks/{liberty,func,lef,sta}.sh): `liberty-models-*` (the
-  reduced model decks equal the kit's full sections), `liberty-equal-<corner>` (regenerated
-  Liberty identical to the committed `lib/` file), `liberty-complete`, `liberty-functions`
-  (Liberty functions against the Verilog models under iverilog), `liberty-resim-<cell>` (one arc
-  re-simulated between the table indices, within 10 %), `func-<cell>` (extracted netlist with
-  parasitics against the Verilog model at tt and ss; tie, tap and fill cells their stated DC
-  tests), `func-verilog-pp`, `lef-equal`, `lef-<cell>` (grid, pins inside their metal, OBS),
-  `sta-<corner>` (OpenSTA reads each Liberty with no warning and times a netlist of every cell),
-  and the damages `liberty-damage-delay`, `func-damage-verilog`, `func-damage-netlist`,
-  `lef-damage-pin`, `sta-damage`. `lib/vetrama__<corner>.lib` (tt_025C_1v80, ss_100C_1v60,
-  ff_n40C_1v95, sf_025C_1v80, fs_025C_1v80) and `verilog/vetrama.v` are generated by `make` and
-  committed; the checks' Python packages (liberty-parser, klayout) go into `build/venv`, less
-  numpy.distutils, whose flag tables carry -march=native (banned here): `liberty-venv` finds no
-  -march=native left in the venv, and `liberty-damage-venv` proves the scan names a planted one.
-- issue 7 (mk/flow.mk; tests/checks/block.sh): vblock (flow/designs/vblock), a block using
-  every cell, synthesised by yosys onto the cells and placed and routed by ORFS on our platform
-  (flow/platform, see its README) and on sky130hd (reports/block.md compares them):
-  `block-pins` (router access to every cell pin), `block-route` (0 router DRC), `block-cells`
-  (every cell in the routed netlist), `block-drc-magic`, `block-drc-klayout` (merged GDS 0),
-  `block-lvs` (merged GDS against the powered netlist), `block-sim` (routed netlist against a
-  golden model), and the damages `block-damage-route`, `-shift`, `-net`, `-sim`.
+CI runs `.ci/run` on a clean clone: it installs from Debian (one `apt-get update`, then
+`apt-get install`) only the basic tools that are missing (make, tcl, python3 with venv, gawk,
+sed, grep, findutils, diffutils, git, perl, coreutils), fails naming any EDA tool of the machine
+that is absent (magic, netgen, klayout, xschem, ngspice, openroad, sta, yosys, iverilog), builds
+the venv (`make build/venv/ok`), then runs `make test`. It needs no HOME and no FLOW_HOME of its
+own (ORFS defaults to `/opt/orfs/flow`).
+
+`make release VERSION=x.y` writes `build/release/vetrama-x.y/` (GDS, .mag, LEF, Liberty at five
+corners, Verilog, SPICE and CDL netlists, xschem schematics and symbols, the ORFS platform, docs
+and reports, with SHA256SUMS); it refuses, naming the rows, while the list of figures holds one.
+
+## The list of figures not yet met
+
+`spec/targets.tsv` holds every target the library is judged by (cell widths against hd,
+synthesis CPU time, block core area against hd, FO4 delay and energy per transition against hd,
+sigma(VM), VM range and noise margin of mux2_1 and ebufn_1): its sense, its value and the report
+it is read from. `make test` reads each from this build's reports (src/library/targets.py) and
+prints the rows not met, with what was measured, just before its closing line. A figure not
+measured counts as not met. An unmet figure is not a failed check; a row leaves the list only by
+being met, and a target is never loosened (the check `targets-floor` holds the seeded ones).
+
+## What `make test` checks, stage by stage
+
+Every check writes one line (`PASS` or `FAIL`, its time, what it found) to
+`build/test/results/<check>.txt`; nothing is skipped (a check that cannot run fails and says
+why). Each is proven by a damaged copy it must catch, built under build/test. Limits are
+counts (simulation steps and iterations, search tries), never seconds; every random choice
+(Euler covers, Monte Carlo, ORFS's OR_SEED, test vectors) has a fixed seed.
+
+1. The kit (tests/checks/kit.sh). `kit-name` (PDK=nokit) and `kit-root` (an empty PDK_ROOT):
+   `make`, `make test` and `bin/vetrama` each refuse in one line, start no tool, write nothing;
+   `kit-good`, the control.
+2. Schematic to cell: the synthesiser (tests/checks/synth.sh; engine notes in docs/engine.md).
+   `synth-bad-<case>`: each bad schematic in tests/cases is refused with one line naming the
+   cell and the cause, earlier outputs kept; `synth-new-nand2`, `synth-new-a21oi`: cells the
+   library does not have come out DRC- and LVS-clean; `synth-repeat`: two builds give identical
+   GDS; `synth-damage-contact`, `-swap`, `-cut`: a node's only contacts removed, two inputs
+   swapped, an inner node cut, each caught by LVS or DRC.
+3. Layout rules (tests/check). `drc-taps-<cell>`: every cell between two tap cells, Magic
+   `drc(full)` and the kit's KLayout deck (feol, beol, offgrid) both 0; `drc-array`: every cell
+   in an abutment array (rows mirrored, aligned and staggered, each cell beside its mirror
+   image, taps at row ends and every 8 um) both 0; `damage-spacing`, `damage-contact`: damaged
+   taps both tools must catch; `malformed-*`: a missing GDS, a cell without a boundary, a file
+   that is not GDS each fail in one line naming the cell.
+4. Connectivity. `lvs-selftest-*`: the netgen pass criterion on a hand-drawn pair
+   (tests/cases/lvs_nfet), with a W and a pin-name mismatch that must fail; `lvs-<cell>`: each
+   logic cell's extraction against its xschem schematic.
+5. Views. `products`: the library LEF, template table and tracks file complete; `lef-equal`,
+   `lef-<cell>` (grid, pins inside their metal, OBS), `lef-damage-pin`; `liberty-models-*` (the
+   reduced model decks equal the kit's sections), `liberty-equal-<corner>` (regenerated Liberty
+   equals the committed file), `liberty-complete`, `liberty-functions` (against the Verilog
+   models under iverilog), `liberty-resim-<cell>` (one arc re-simulated between the table
+   indices), `liberty-damage-*`; `func-<cell>` (the extracted netlist with parasitics against
+   the Verilog model at tt and ss; tie, tap and fill cells their DC tests), `func-verilog-pp`,
+   `func-damage-*`; `sta-<corner>` (OpenSTA reads each Liberty with no warning), `sta-damage`;
+   `xor-kit` (no cell of ours equals a kit cell), `xor-damage`. `lib/vetrama__<corner>.lib`
+   (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, sf_025C_1v80, fs_025C_1v80) and
+   `verilog/vetrama.v` are generated by `make` and committed.
+6. Characterisation. Drive (src/characterise/drive.py): every extracted cell and the kit's hd
+   cell of the same function and drive, output held at 0.9 V; `drive-report` (reports/drive.md
+   equals this build's), `drive-hd`, `drive-damage-*`. The inverter-lab method
+   (src/characterise/lab) on every extracted cell beside the kit's hd cells extracted from
+   `$PDK_ROOT`'s GDS at run time: VTC figures, delays (10 and 100 ps edges, one copy and FO4),
+   enable/disable, five corners, 200-sample mismatch, 5-stage rings, with and without
+   parasitics. `make` rewrites reports/<cell>.md and reports/summary.md when their recorded
+   inputs hash (bench sources, netlists, the schematic's `Design:` note) changes; `make test`
+   never rewrites them. `char-<cell>`: its report current, intact, and equal to a reduced run
+   (tt and ss, 30 Monte Carlo samples); `char-summary`, `char-extract-repeat` (identical
+   extractions in two folders), `char-models-<section>`, `char-damage-*`.
+7. The block (tests/checks/block.sh). vblock (flow/designs/vblock) uses every cell; yosys maps
+   it onto the cells and ORFS places and routes it on our platform (flow/platform) and on
+   sky130hd (reports/block.md compares them): `block-pins`, `block-route`, `block-cells`,
+   `block-drc-magic`, `block-drc-klayout`, `block-lvs` (merged GDS against the powered
+   netlist), `block-sim` (routed netlist against a golden model), `block-damage-*`.
+8. The list and the release. `targets-read`, `targets-floor` (no seeded target dropped or
+   loosened), `targets-limits` (rows of every sense at, inside and 0.001 past a measured figure
+   come out right), `targets-print` (the summary prints every unmet row before its closing
+   line), `targets-damage-*`; `release-written` (a copied list with every row met: written,
+   SHA256SUMS verifies, every view there, the platform self-contained), `release-refused` (one
+   row 0.001 past: refused naming it, an earlier release intact), `release-real` (the list as it
+   stands: refused naming exactly its rows), `release-version`.
 
 ## Tool versions (made with)
 
@@ -102,9 +120,13 @@ library; the issue-6 checks import two packages (liberty-parser, and klayout as 
 | `bin/vetrama` | the synthesiser command: `bin/vetrama CELL.sch -o DIR` |
 | `src/netlist, fold, order, place, route` | the synthesis engine, one stage each |
 | `src/views/` | paint primitives, the cell frame, tap and fill cells, view writers |
-| `src/library/` | generators of `lef/vetrama.lef`, `docs/template.md`, `flow/make_tracks.tcl` |
+| `src/characterise/` | extraction for simulation, the drive bench, the inverter lab (`lab/`), the Liberty bench |
+| `src/library/` | generators of `lef/vetrama.lef`, Liberty, Verilog, `docs/template.md`, `flow/make_tracks.tcl`, reports/area.md; the list of figures (`targets.py`) and the release (`release.sh`) |
+| `src/kit.sh`, `mk/kit.mk` | the kit's name and folder, refused at once if not sky130A under `$PDK_ROOT` |
+| `spec/targets.tsv` | the figures the library is judged by |
+| `mk/` | each stage's build rules and checks, read by the Makefile |
 | `src/verify/` | verification harness: Magic and KLayout DRC, tap wrapper, abutment array, damaged copies, LVS |
-| `tests/` | `check` (one check), `summary`, `products.sh`, hand-made test cases |
+| `tests/` | `check` (one check), `checks/` (a family of checks each), `summary`, `cases/` (inputs the project wrote: schematics, the targets floor) |
 | `lef/vetrama.lef` | the library LEF (SITE and every macro), generated, committed |
 | `docs/template.md` | table of every template value, generated, committed |
 | `flow/` | OpenROAD platform files (`make_tracks.tcl` generated) |
