@@ -226,26 +226,21 @@ def tri(a, en, en_b, y, wn, wp, pmid, nmid):
                 n=[(en, wn), (a, wn)], nmid=[nmid])
 
 
-def nand2(a, b, y, wn, wp, nmid):
-    """Returns the columns of a NAND2 (Y = !(A & B)): parallel pfets, series nfets."""
-    return [dict(kind="stack", p=[(a, wp)], out=y, n=[(a, wn), (b, wn)], nmid=[nmid]),
-            dict(kind="stack", p=[(b, wp)], out=y, n=[])]
-
-
-def nor2(a, b, y, wn, wp, pmid):
-    """Returns the columns of a NOR2 (Y = !(A | B)): series pfets, parallel nfets."""
-    return [dict(kind="stack", p=[(a, wp), (b, wp)], pmid=[pmid], out=y, n=[(a, wn)]),
-            dict(kind="stack", p=[], out=y, n=[(b, wn)])]
-
-
 def tg(a, b, ng, pg, wn, wp):
     return dict(kind="tg", a=a, b=b, ng=ng, pg=pg, wn=wn, wp=wp)
 
 
-# Output-stage sizes per drive (total W; the engine folds into fingers):
-#   N: 0.84 = 2x0.42, 1.04 = 2x0.52, 2.08 = 4x0.52
-#   P: 1.10 = 2x0.55, 1.58 = 2x0.79, 3.16 = 4x0.79
-OUT = {1: (0.84, 1.10), 2: (1.04, 1.58), 4: (2.08, 3.16)}
+# The library's unit of drive: one finger per output-path device at the template's full band
+# widths (N 0.52, P 0.79). Drive k has k such fingers per output-path device (total W; the engine
+# folds it into k fingers); stacks stay stacks (a tri-state's drive-k output is k parallel stacks
+# of one-finger devices).
+UNIT = (0.52, 0.79)
+OUT = {d: (d * UNIT[0], d * UNIT[1]) for d in (1, 2, 4)}
+# Inner stages a data input meets first (buffer inputs, mux data inverters and gates, the ebufn A
+# inverter): one finger at the full band widths. The first stage sets the path's VM and its
+# sigma(VM) (Pelgrom: sigma ~ 1/sqrt(W L)); a full-band finger costs no width over a narrower one
+# (one gate column either way) and gives the smallest sigma(VM) a single finger can.
+FIRST = UNIT
 
 CELLS = {}
 
@@ -263,21 +258,18 @@ SIZING = ("Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N 
 for d in (1, 2, 4):
     wn, wp = OUT[d]
     add("vetrama__inv_%d" % d, ["A"], ["Y"], "Y = !A", [inv("A", "Y", wn, wp)],
-        "N %s, P %s (%d fingers each). Drive 1 >= hd inv_1 (N 0.65, P 1.0 hvt)."
-        % (fmt_w(wn), fmt_w(wp), 2 if d < 4 else 4))
+        "N %s, P %s (%d finger%s each of 0.52 / 0.79: drive %d in the library's unit)."
+        % (fmt_w(wn), fmt_w(wp), d, "s" if d > 1 else "", d))
 
-# buffers: first stage small, output stage = inverter of the same drive, except at drive 1: one
-# finger each (N 0.52, P 0.79) already matches hd buf_1's output stage (N 0.52, P 0.79 hvt; our
-# svt pfet is the stronger), and saves two gate columns.
-BUFIN = {1: (0.42, 0.55), 2: (0.52, 0.79), 4: (0.52, 0.79)}
-BUFOUT = {1: (0.52, 0.79), 2: OUT[2], 4: OUT[4]}
+# buffers: an input stage of one full-band finger, the output stage the inverter of the same drive.
 for d in (1, 2, 4):
-    wn, wp = BUFOUT[d]
-    bn, bp = BUFIN[d]
+    wn, wp = OUT[d]
+    bn, bp = FIRST
     add("vetrama__buf_%d" % d, ["A"], ["X"], "X = A",
         [inv("A", "A_B", bn, bp), inv("A_B", "X", wn, wp)],
-        "Input stage N %s / P %s (one finger, keeps input cap low), output stage N %s / P %s."
-        % (fmt_w(bn), fmt_w(bp), fmt_w(wn), fmt_w(wp)))
+        "Input stage N %s / P %s (one finger: the input sees one gate pair; the full band sets VM"
+        " and gives the smallest sigma(VM) of one finger), output stage N %s / P %s (drive %d)."
+        % (fmt_w(bn), fmt_w(bp), fmt_w(wn), fmt_w(wp), d))
 
 add("vetrama__conb_1", [], ["HI", "LO"], "HI = 1, LO = 0 (tie cell)",
     [dict(kind="stack", p=[("LO", 0.55)], out="HI", n=[("HI", 0.42)], nout="LO")],
@@ -285,31 +277,19 @@ add("vetrama__conb_1", [], ["HI", "LO"], "HI = 1, LO = 0 (tie cell)",
     " HI=1/LO=0 state is stable (leakage of the off devices pulls back from the other one)."
     " No gate is tied to a rail directly.")
 
-# tri-state inverters: stacks sized so that drive 1 >= hd einvp_1 (stacks of 0.65 N / 1.0 P hvt)
-ENINV = {1: (0.42, 0.55), 2: (0.42, 0.55), 4: (0.52, 0.79)}
-# Tri-state output stages: parallel stacks of one finger a device, each with its own stack nodes
-# (a node inside a stack of one-finger devices needs no contact and no wire: two stacks of 0.42 N
-# / 0.55 P drive as one of 0.84 / 1.10 folded into two fingers, whose shared stack node would need
-# contacts and a wire). Per drive: (stacks, N W, P W).
+# Tri-state output stages: k parallel stacks of one finger a device at drive k (N 0.52, P 0.79),
+# each stack with its own inner nodes (a node inside a stack of one-finger devices needs no contact
+# and no wire). The enable inverter (TE or TE_B, the select path) N 0.42 / P 0.55 at drives 1 and
+# 2 (it drives one or two stacks' enable gates), one full-band finger at drive 4 (four stacks).
+ENINV = {1: (0.42, 0.55), 2: (0.42, 0.55), 4: UNIT}
+TRI_STACKS = {1: 1, 2: 2, 4: 4}
 # Enables on the rail side, as hd has them (the data devices next to the output, whose input
-# edges then need not charge the stack node): einvp_2, einvp_4, einvn_4, ebufn_1, ebufn_2 and
-# mux2t_4, where the engine made the cell no wider (mux2t_4 a site narrower: 12 against 13;
-# einvp_4 and einvn_4 routed in 11 s against 29). FO4 delay with parasitics, A to Z: einvp_2
-# -32 % falling, -28 % rising, ebufn_1 -15 % / -25 %, einvp_4 -25 % / -21 %; mux2t_4's A paths
-# gain up to 12 % but its S path falls 25 % slower (S now gates the devices far from A_SEL_B),
-# so mux2t_1 and mux2t_2, no narrower that way, keep their enables next to the output.
-# einvp_1, einvn_1 and einvn_2 keep them next to Z too: on the rail side they came out a site
-# wider.
-# Tried and dropped at drive 1: one P stack of
-# 0.79 instead of two of 0.55 (8 sites against 9, pull-up 57 uA at 0.9 V against hd's 55, but
-# its output held high against the lab's 100 kOhm pull-down settles at 1.615 V with parasitics,
-# below the 90 % the disable measurement needs; hd einvp_1: 1.631 V).
-TRI_STAGE = {1: (2, 0.42, 0.55), 2: (2, 0.52, 0.79), 4: (4, 0.52, 0.79)}
-# The cells whose tri-state stacks have their enables on the rail side (A next to Z).
+# edges then need not charge the stack node), where the engine made the cell no wider: einvp_2,
+# einvp_4, einvn_4, ebufn_1, ebufn_2 and mux2t_4. mux2t_1 and mux2t_2 keep theirs next to A_SEL_B
+# (their S path is slower with S on the devices far from A_SEL_B); einvp_1, einvn_1 and einvn_2
+# keep them next to Z.
 RAIL_SIDE = {"vetrama__einvp_2", "vetrama__einvp_4", "vetrama__einvn_4", "vetrama__ebufn_1",
              "vetrama__ebufn_2", "vetrama__mux2t_4"}
-DRIVE1 = (" (at tt, Z held at 0.9 V: pull-down 197 uA, pull-up 78 uA against hd einvp_1's and"
-          " einvn_1's 159 / 55)")
 
 
 def stack_order(col, rail):
@@ -321,77 +301,49 @@ def stack_order(col, rail):
     return col
 
 
-def tri_stage(a, spec, rail):
-    """Returns the tri-state output stage SPEC = (stacks, N W, P W) driven by A into Z, enables on
-    the rail side if RAIL: parallel stacks, each with its own stack nodes."""
-    k, wn, wp = spec
-    return [stack_order(tri(a, "TE", "TE_B", "Z", wn, wp, "p%d" % i, "n%d" % i), rail)
-            for i in range(1, k + 1)]
+def tri_stage(a, stacks, rail):
+    """Returns the tri-state output stage of STACKS parallel stacks of one unit finger a device,
+    driven by A into Z, enables on the rail side if RAIL, each stack with its own inner nodes."""
+    return [stack_order(tri(a, "TE", "TE_B", "Z", UNIT[0], UNIT[1], "p%d" % i, "n%d" % i), rail)
+            for i in range(1, stacks + 1)]
 
 
-def stage_text(spec, rail):
-    """Returns the description of a tri-state output stage SPEC."""
-    k, wn, wp = spec
-    return ("%d N stacks of 2 x %s and %d P stacks of 2 x %s, enables %s"
-            % (k, fmt_w(wn), k, fmt_w(wp),
+def stage_text(stacks, rail):
+    """Returns the description of a tri-state output stage of STACKS stacks."""
+    return ("%d N stack%s of 2 x %s and %d P stack%s of 2 x %s in series, enables %s"
+            % (stacks, "s" if stacks > 1 else "", fmt_w(UNIT[0]), stacks, "s" if stacks > 1 else "",
+               fmt_w(UNIT[1]),
                "on the rail side (A next to Z)" if rail else "next to Z (A on the rail side)"))
 
-# ebufn_2/_4: a NAND2/NOR2 pre-driver and a stack-free output stage of the drive's width.
-EBUF_OUT = {2: OUT[2], 4: OUT[4]}
-# ebufn drives built as an A inverter in front of the einvn output stacks of the same drive:
-# drive 1 (11 sites against 12 for the pre-driver form, and more pull-down: 197 against 164 uA)
-# and drive 2 (11 sites against 13; pull-down 243 uA against the pre-driver form's 407 and hd
-# ebufn_2's 318, the 0.76x of hd that einvn_2, inv_2, buf_2 and mux2_2 have too; pull-up 114
-# against hd's 107). Drive 4 keeps the pre-driver form (16 sites; the four stacks and two
-# inverters would not be narrower).
-EBUF_TRI = (1, 2)
-# The A inverter in front of the stacks (it drives A_B into 2 N and 2 P gates per stack).
-EBUF_AINV = {1: (0.42, 0.55), 2: (0.52, 0.79)}
-EBUF_PRE = {2: (0.42, 0.55), 4: (0.52, 0.79)}
+
 for d in (1, 2, 4):
-    wn, wp = OUT[d]
     en, ep = ENINV[d]
     for fam, pin, inner in (("einvp", "TE", "TE_B"), ("einvn", "TE_B", "TE")):
         rail = "vetrama__%s_%d" % (fam, d) in RAIL_SIDE
         add("vetrama__%s_%d" % (fam, d), ["A", pin], ["Z"],
             "Z = TE ? !A : hi-Z" if pin == "TE" else "Z = !TE_B ? !A : hi-Z",
-            [inv(pin, inner, en, ep)] + tri_stage("A", TRI_STAGE[d], rail),
-            "%s inverter N %s / P %s; output: %s%s." % (inner, fmt_w(en), fmt_w(ep),
-                stage_text(TRI_STAGE[d], rail), DRIVE1 if d == 1 else ""))
-    if d in EBUF_TRI:
-        an, ap = EBUF_AINV[d]
-        rail = "vetrama__ebufn_%d" % d in RAIL_SIDE
-        add("vetrama__ebufn_%d" % d, ["A", "TE_B"], ["Z"], "Z = !TE_B ? A : hi-Z",
-            [inv("TE_B", "TE", en, ep), inv("A", "A_B", an, ap)] + tri_stage("A_B", TRI_STAGE[d], rail),
-            "A inverter (A_B) N %s / P %s and TE inverter N %s / P %s, then the einvn_%d output: %s"
-            " (drive at tt, Z held at 0.9 V: %s)."
-            % (fmt_w(an), fmt_w(ap), fmt_w(en), fmt_w(ep), d, stage_text(TRI_STAGE[d], rail),
-               "pull-down 197 uA, pull-up 78 uA against hd ebufn_1's 159 / 55" if d == 1 else
-               "pull-down 243 uA, pull-up 114 uA against hd ebufn_2's 318 / 107"))
-        continue
-    on, op = EBUF_OUT[d]
-    pn_, pp_ = EBUF_PRE[d]
+            [inv(pin, inner, en, ep)] + tri_stage("A", TRI_STACKS[d], rail),
+            "%s inverter N %s / P %s; output (drive %d): %s. A meets the output stack first: its"
+            " devices are full-band fingers." % (inner, fmt_w(en), fmt_w(ep), d,
+                                                  stage_text(TRI_STACKS[d], rail)))
+    # ebufn: an A inverter (one full-band finger, the stage A meets first) in front of einvn_d's
+    # output stacks, and the TE inverter.
+    an, ap = FIRST
+    rail = "vetrama__ebufn_%d" % d in RAIL_SIDE
     add("vetrama__ebufn_%d" % d, ["A", "TE_B"], ["Z"], "Z = !TE_B ? A : hi-Z",
-        [inv("TE_B", "TE", en, ep)] + nand2("A", "TE", "PG", pn_, pp_, "pn")
-        + nor2("A", "TE_B", "NG", pn_, pp_, "np")
-        + [dict(kind="stack", p=[("PG", op)], out="Z", n=[("NG", on)])],
-        "Output stage without a stack: one pfet (gate PG) and one nfet (gate NG), N %s / P %s;"
-        " PG = !(A & TE) by a NAND2 and NG = !(A | TE_B) by a NOR2 (N %s / P %s per device);"
-        " TE by an inverter N %s / P %s. Z is driven only when TE_B = 0: PG and NG are then both"
-        " !A. A series stack would need twice the output width for the same drive."
-        % (fmt_w(on), fmt_w(op), fmt_w(pn_), fmt_w(pp_), fmt_w(en), fmt_w(ep)))
+        [inv("TE_B", "TE", en, ep), inv("A", "A_B", an, ap)] + tri_stage("A_B", TRI_STACKS[d], rail),
+        "A inverter (A_B) N %s / P %s, the stage A meets first (one full-band finger: it sets VM"
+        " and sigma(VM)); TE inverter N %s / P %s; then einvn_%d's output (drive %d): %s."
+        % (fmt_w(an), fmt_w(ap), fmt_w(en), fmt_w(ep), d, d, stage_text(TRI_STACKS[d], rail)))
 
-# muxes: inner (select / data) stage 0.42/0.55 at drive 1, 0.52/0.79 (still one finger)
-# at drives 2 and 4; S_B inverter 0.42/0.55 everywhere; output inverter as inv_<d>.
-INNER = {1: (0.42, 0.55), 2: (0.52, 0.79), 4: (0.52, 0.79)}
+# muxes: the stages a data input meets first (mux2's input inverters, mux2i's and mux2's TGs,
+# mux2t's tri-state inverters) one full-band finger a device at every drive; the S_B inverter
+# N 0.42 / P 0.55 (the select path); the output inverter of the drive.
+INNER = FIRST
 SB = (0.42, 0.55)
-# mux2i's output inverter: hd mux2i_1 drives Y through two-device stacks (159 / 55 uA at 0.9 V),
-# so one finger of 0.52 / 0.79 (203 / 115 uA) is drive 1 already, a gate column fewer than
-# inv_1's two (10 sites against 11). Drives 2 and 4 as inv_2 and inv_4.
-MUX2I_OUT = {1: (0.52, 0.79), 2: OUT[2], 4: OUT[4]}
 for d in (1, 2, 4):
     wn, wp = OUT[d]
-    in_n, in_p = INNER[d]
+    in_n, in_p = INNER
     rail = "vetrama__mux2t_%d" % d in RAIL_SIDE
     add("vetrama__mux2t_%d" % d, ["A0", "A1", "S"], ["X"], "X = S ? A1 : A0 (tri-state inverters)",
         [inv("S", "S_B", *SB),
@@ -399,10 +351,10 @@ for d in (1, 2, 4):
          stack_order(tri("A1", "S", "S_B", "A_SEL_B", in_n, in_p, "p1", "n1"), rail),
          inv("A_SEL_B", "X", wn, wp)],
         "S_B inverter N 0.42 / P 0.55; tri-state inverters (A0 on when S=0, A1 on when S=1) "
-        "N %s / P %s per device into A_SEL_B, enables %s; output inverter N %s / P %s. Every"
-        " stage restores: no node has a reduced swing."
+        "N %s / P %s per device into A_SEL_B (the stage A0 and A1 meet first), enables %s; output"
+        " inverter N %s / P %s (drive %d). Every stage restores: no node has a reduced swing."
         % (fmt_w(in_n), fmt_w(in_p), "on the rail side" if rail else "next to A_SEL_B",
-           fmt_w(wn), fmt_w(wp)))
+           fmt_w(wn), fmt_w(wp), d))
     add("vetrama__mux2_%d" % d, ["A0", "A1", "S"], ["X"], "X = S ? A1 : A0 (transmission gates)",
         [inv("S", "S_B", *SB),
          inv("A0", "A0_B", in_n, in_p),
@@ -410,25 +362,25 @@ for d in (1, 2, 4):
          inv("A1", "A1_B", in_n, in_p),
          tg("A1_B", "A_SEL_B", "S", "S_B", in_n, in_p),
          inv("A_SEL_B", "X", wn, wp)],
-        "Buffered TG mux: input inverters on A0/A1 (N %s / P %s) so the data pins see gates only and"
+        "Buffered TG mux: input inverters on A0/A1 (N %s / P %s, the stage each data input meets"
+        " first: one full-band finger sets VM and sigma(VM)) so the data pins see gates only and"
         " every TG is driven by a restoring stage; full TGs (N %s / P %s, gates S_B/S and S/S_B)"
         " into A_SEL_B (full rail-to-rail swing, no ratioed node); output inverter N %s / P %s"
-        " drives X, so X never sees the TG resistance and A_SEL_B is isolated from the load."
-        " S_B inverter N 0.42 / P 0.55."
-        % (fmt_w(in_n), fmt_w(in_p), fmt_w(in_n), fmt_w(in_p), fmt_w(wn), fmt_w(wp)))
+        " (drive %d) drives X, so X never sees the TG resistance and A_SEL_B is isolated from the"
+        " load. S_B inverter N 0.42 / P 0.55."
+        % (fmt_w(in_n), fmt_w(in_p), fmt_w(in_n), fmt_w(in_p), fmt_w(wn), fmt_w(wp), d))
     add("vetrama__mux2i_%d" % d, ["A0", "A1", "S"], ["Y"], "Y = !(S ? A1 : A0) (transmission gates)",
         [inv("S", "S_B", *SB),
          tg("A0", "A_SEL", "S_B", "S", in_n, in_p),
          tg("A1", "A_SEL", "S", "S_B", in_n, in_p),
-         inv("A_SEL", "Y", *MUX2I_OUT[d])],
+         inv("A_SEL", "Y", wn, wp)],
         "TG mux with a restoring output inverter: full TGs (N %s / P %s) pass A0/A1 with full swing"
-        " to A_SEL, the output inverter N %s / P %s drives Y (%s, output isolated from"
-        " the inputs). The data inputs are not buffered (they see a TG diffusion plus the output"
-        " inverter's gate): 8 devices against hd mux2i's 10, for area; the inversion comes free"
-        " from the output stage. No node has a reduced swing. S_B inverter N 0.42 / P 0.55."
-        % (fmt_w(in_n), fmt_w(in_p), fmt_w(MUX2I_OUT[d][0]), fmt_w(MUX2I_OUT[d][1]),
-           "one finger each: 203 / 115 uA at 0.9 V against hd mux2i_1's 159 / 55" if d == 1
-           else "drive = inv_%d" % d))
+        " to A_SEL, the output inverter N %s / P %s (drive %d) drives Y and sets the data paths' VM"
+        " (output isolated from the inputs). The data inputs are not buffered (they see a TG"
+        " diffusion plus the output inverter's gate): 8 devices against hd mux2i's 10, for area;"
+        " the inversion comes free from the output stage. No node has a reduced swing. S_B"
+        " inverter N 0.42 / P 0.55."
+        % (fmt_w(in_n), fmt_w(in_p), fmt_w(wn), fmt_w(wp), d))
 
 
 def draw(name, c, outdir):

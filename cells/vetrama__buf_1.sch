@@ -8,7 +8,7 @@ N 20 -60 20 -30 {lab=VPWR}
 C {lab_pin.sym} 20 -60 0 1 {name=l1 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
 L=0.15
-W=0.55
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -30,7 +30,7 @@ N 20 70 100 70 {lab=A_B}
 C {lab_pin.sym} 100 70 0 1 {name=l4 sig_type=std_logic lab=A_B}
 C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MN1
 L=0.15
-W=0.42
+W=0.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -103,4 +103,5 @@ T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {Design: Input stage N 0.42 / P 0.55 (one finger, keeps input cap low), output stage N 0.52 / P 0.79.} -380 -420 0 0 0.3 0.3 {}
+T {Design: Input stage N 0.52 / P 0.79 (one finger: the input sees one gate pair; the full band sets VM} -380 -420 0 0 0.3 0.3 {}
+T {and gives the smallest sigma(VM) of one finger), output stage N 0.52 / P 0.79 (drive 1).} -380 -400 0 0 0.3 0.3 {}

@@ -103,4 +103,5 @@ T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {Design: Input stage N 0.52 / P 0.79 (one finger, keeps input cap low), output stage N 2.08 / P 3.16.} -380 -420 0 0 0.3 0.3 {}
+T {Design: Input stage N 0.52 / P 0.79 (one finger: the input sees one gate pair; the full band sets VM} -380 -420 0 0 0.3 0.3 {}
+T {and gives the smallest sigma(VM) of one finger), output stage N 2.08 / P 3.16 (drive 4).} -380 -400 0 0 0.3 0.3 {}

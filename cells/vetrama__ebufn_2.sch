@@ -280,6 +280,6 @@ T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {Design: A inverter (A_B) N 0.52 / P 0.79 and TE inverter N 0.42 / P 0.55, then the einvn_2 output: 2} -380 -420 0 0 0.3 0.3 {}
-T {N stacks of 2 x 0.52 and 2 P stacks of 2 x 0.79, enables on the rail side (A next to Z) (drive at} -380 -400 0 0 0.3 0.3 {}
-T {tt, Z held at 0.9 V: pull-down 243 uA, pull-up 114 uA against hd ebufn_2's 318 / 107).} -380 -380 0 0 0.3 0.3 {}
+T {Design: A inverter (A_B) N 0.52 / P 0.79, the stage A meets first (one full-band finger: it sets VM} -380 -420 0 0 0.3 0.3 {}
+T {and sigma(VM)); TE inverter N 0.42 / P 0.55; then einvn_2's output (drive 2): 2 N stacks of 2 x 0.52} -380 -400 0 0 0.3 0.3 {}
+T {and 2 P stacks of 2 x 0.79 in series, enables on the rail side (A next to Z).} -380 -380 0 0 0.3 0.3 {}

@@ -68,10 +68,10 @@ N 200 0 240 0 {lab=A}
 C {lab_pin.sym} 200 0 0 0 {name=l9 sig_type=std_logic lab=A}
 N 280 0 310 0 {lab=VPB}
 C {lab_pin.sym} 310 0 0 1 {name=l10 sig_type=std_logic lab=VPB}
-N 280 30 280 70 {lab=PG}
-N 280 70 280 110 {lab=PG}
-N 280 70 360 70 {lab=PG}
-C {lab_pin.sym} 360 70 0 1 {name=l11 sig_type=std_logic lab=PG}
+N 280 30 280 70 {lab=A_B}
+N 280 70 280 110 {lab=A_B}
+N 280 70 360 70 {lab=A_B}
+C {lab_pin.sym} 360 70 0 1 {name=l11 sig_type=std_logic lab=A_B}
 C {sky130_fd_pr/nfet_01v8.sym} 260 140 0 0 {name=MN2
 L=0.15
 W=0.52
@@ -90,32 +90,10 @@ N 200 140 240 140 {lab=A}
 C {lab_pin.sym} 200 140 0 0 {name=l12 sig_type=std_logic lab=A}
 N 280 140 310 140 {lab=VNB}
 C {lab_pin.sym} 310 140 0 1 {name=l13 sig_type=std_logic lab=VNB}
-N 280 170 280 190 {lab=pn}
-N 280 190 280 210 {lab=pn}
-N 280 190 320 190 {lab=pn}
-C {lab_pin.sym} 320 190 0 1 {name=l14 sig_type=std_logic lab=pn}
-C {sky130_fd_pr/nfet_01v8.sym} 260 240 0 0 {name=MN3
-L=0.15
-W=0.52
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 200 240 240 240 {lab=TE}
-C {lab_pin.sym} 200 240 0 0 {name=l15 sig_type=std_logic lab=TE}
-N 280 240 310 240 {lab=VNB}
-C {lab_pin.sym} 310 240 0 1 {name=l16 sig_type=std_logic lab=VNB}
-N 280 270 280 300 {lab=VGND}
-C {lab_pin.sym} 280 300 0 1 {name=l17 sig_type=std_logic lab=VGND}
+N 280 170 280 200 {lab=VGND}
+C {lab_pin.sym} 280 200 0 1 {name=l14 sig_type=std_logic lab=VGND}
 N 540 -60 540 -30 {lab=VPWR}
-C {lab_pin.sym} 540 -60 0 1 {name=l18 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 540 -60 0 1 {name=l15 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MP3
 L=0.15
 W=0.79
@@ -130,16 +108,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 460 0 500 0 {lab=TE}
-C {lab_pin.sym} 460 0 0 0 {name=l19 sig_type=std_logic lab=TE}
+N 460 0 500 0 {lab=A_B}
+C {lab_pin.sym} 460 0 0 0 {name=l16 sig_type=std_logic lab=A_B}
 N 540 0 570 0 {lab=VPB}
-C {lab_pin.sym} 570 0 0 1 {name=l20 sig_type=std_logic lab=VPB}
-N 540 30 540 50 {lab=PG}
-N 540 50 600 50 {lab=PG}
-C {lab_pin.sym} 600 50 0 1 {name=l21 sig_type=std_logic lab=PG}
-N 800 -60 800 -30 {lab=VPWR}
-C {lab_pin.sym} 800 -60 0 1 {name=l22 sig_type=std_logic lab=VPWR}
-C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=MP4
+C {lab_pin.sym} 570 0 0 1 {name=l17 sig_type=std_logic lab=VPB}
+N 540 30 540 50 {lab=p1}
+N 540 50 540 70 {lab=p1}
+N 540 50 580 50 {lab=p1}
+C {lab_pin.sym} 580 50 0 1 {name=l18 sig_type=std_logic lab=p1}
+C {sky130_fd_pr/pfet_01v8.sym} 520 100 0 0 {name=MP4
 L=0.15
 W=0.79
 nf=1
@@ -153,15 +130,81 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 720 0 760 0 {lab=A}
-C {lab_pin.sym} 720 0 0 0 {name=l23 sig_type=std_logic lab=A}
+N 460 100 500 100 {lab=TE_B}
+C {lab_pin.sym} 460 100 0 0 {name=l19 sig_type=std_logic lab=TE_B}
+N 540 100 570 100 {lab=VPB}
+C {lab_pin.sym} 570 100 0 1 {name=l20 sig_type=std_logic lab=VPB}
+N 540 130 540 170 {lab=Z}
+N 540 170 540 210 {lab=Z}
+N 540 170 620 170 {lab=Z}
+C {lab_pin.sym} 620 170 0 1 {name=l21 sig_type=std_logic lab=Z}
+C {sky130_fd_pr/nfet_01v8.sym} 520 240 0 0 {name=MN3
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 460 240 500 240 {lab=TE}
+C {lab_pin.sym} 460 240 0 0 {name=l22 sig_type=std_logic lab=TE}
+N 540 240 570 240 {lab=VNB}
+C {lab_pin.sym} 570 240 0 1 {name=l23 sig_type=std_logic lab=VNB}
+N 540 270 540 290 {lab=n1}
+N 540 290 540 310 {lab=n1}
+N 540 290 580 290 {lab=n1}
+C {lab_pin.sym} 580 290 0 1 {name=l24 sig_type=std_logic lab=n1}
+C {sky130_fd_pr/nfet_01v8.sym} 520 340 0 0 {name=MN4
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 460 340 500 340 {lab=A_B}
+C {lab_pin.sym} 460 340 0 0 {name=l25 sig_type=std_logic lab=A_B}
+N 540 340 570 340 {lab=VNB}
+C {lab_pin.sym} 570 340 0 1 {name=l26 sig_type=std_logic lab=VNB}
+N 540 370 540 400 {lab=VGND}
+C {lab_pin.sym} 540 400 0 1 {name=l27 sig_type=std_logic lab=VGND}
+N 800 -60 800 -30 {lab=VPWR}
+C {lab_pin.sym} 800 -60 0 1 {name=l28 sig_type=std_logic lab=VPWR}
+C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=MP5
+L=0.15
+W=0.79
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 720 0 760 0 {lab=A_B}
+C {lab_pin.sym} 720 0 0 0 {name=l29 sig_type=std_logic lab=A_B}
 N 800 0 830 0 {lab=VPB}
-C {lab_pin.sym} 830 0 0 1 {name=l24 sig_type=std_logic lab=VPB}
-N 800 30 800 50 {lab=np}
-N 800 50 800 70 {lab=np}
-N 800 50 840 50 {lab=np}
-C {lab_pin.sym} 840 50 0 1 {name=l25 sig_type=std_logic lab=np}
-C {sky130_fd_pr/pfet_01v8.sym} 780 100 0 0 {name=MP5
+C {lab_pin.sym} 830 0 0 1 {name=l30 sig_type=std_logic lab=VPB}
+N 800 30 800 50 {lab=p2}
+N 800 50 800 70 {lab=p2}
+N 800 50 840 50 {lab=p2}
+C {lab_pin.sym} 840 50 0 1 {name=l31 sig_type=std_logic lab=p2}
+C {sky130_fd_pr/pfet_01v8.sym} 780 100 0 0 {name=MP6
 L=0.15
 W=0.79
 nf=1
@@ -176,14 +219,14 @@ model=pfet_01v8
 spiceprefix=X
 }
 N 720 100 760 100 {lab=TE_B}
-C {lab_pin.sym} 720 100 0 0 {name=l26 sig_type=std_logic lab=TE_B}
+C {lab_pin.sym} 720 100 0 0 {name=l32 sig_type=std_logic lab=TE_B}
 N 800 100 830 100 {lab=VPB}
-C {lab_pin.sym} 830 100 0 1 {name=l27 sig_type=std_logic lab=VPB}
-N 800 130 800 170 {lab=NG}
-N 800 170 800 210 {lab=NG}
-N 800 170 880 170 {lab=NG}
-C {lab_pin.sym} 880 170 0 1 {name=l28 sig_type=std_logic lab=NG}
-C {sky130_fd_pr/nfet_01v8.sym} 780 240 0 0 {name=MN4
+C {lab_pin.sym} 830 100 0 1 {name=l33 sig_type=std_logic lab=VPB}
+N 800 130 800 170 {lab=Z}
+N 800 170 800 210 {lab=Z}
+N 800 170 880 170 {lab=Z}
+C {lab_pin.sym} 880 170 0 1 {name=l34 sig_type=std_logic lab=Z}
+C {sky130_fd_pr/nfet_01v8.sym} 780 240 0 0 {name=MN5
 L=0.15
 W=0.52
 nf=1
@@ -197,16 +240,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 720 240 760 240 {lab=A}
-C {lab_pin.sym} 720 240 0 0 {name=l29 sig_type=std_logic lab=A}
+N 720 240 760 240 {lab=TE}
+C {lab_pin.sym} 720 240 0 0 {name=l35 sig_type=std_logic lab=TE}
 N 800 240 830 240 {lab=VNB}
-C {lab_pin.sym} 830 240 0 1 {name=l30 sig_type=std_logic lab=VNB}
-N 800 270 800 300 {lab=VGND}
-C {lab_pin.sym} 800 300 0 1 {name=l31 sig_type=std_logic lab=VGND}
-N 1060 110 1060 90 {lab=NG}
-N 1060 90 1120 90 {lab=NG}
-C {lab_pin.sym} 1120 90 0 1 {name=l32 sig_type=std_logic lab=NG}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 140 0 0 {name=MN5
+C {lab_pin.sym} 830 240 0 1 {name=l36 sig_type=std_logic lab=VNB}
+N 800 270 800 290 {lab=n2}
+N 800 290 800 310 {lab=n2}
+N 800 290 840 290 {lab=n2}
+C {lab_pin.sym} 840 290 0 1 {name=l37 sig_type=std_logic lab=n2}
+C {sky130_fd_pr/nfet_01v8.sym} 780 340 0 0 {name=MN6
 L=0.15
 W=0.52
 nf=1
@@ -220,17 +262,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 980 140 1020 140 {lab=TE_B}
-C {lab_pin.sym} 980 140 0 0 {name=l33 sig_type=std_logic lab=TE_B}
-N 1060 140 1090 140 {lab=VNB}
-C {lab_pin.sym} 1090 140 0 1 {name=l34 sig_type=std_logic lab=VNB}
-N 1060 170 1060 200 {lab=VGND}
-C {lab_pin.sym} 1060 200 0 1 {name=l35 sig_type=std_logic lab=VGND}
-N 1320 -60 1320 -30 {lab=VPWR}
-C {lab_pin.sym} 1320 -60 0 1 {name=l36 sig_type=std_logic lab=VPWR}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MP6
+N 720 340 760 340 {lab=A_B}
+C {lab_pin.sym} 720 340 0 0 {name=l38 sig_type=std_logic lab=A_B}
+N 800 340 830 340 {lab=VNB}
+C {lab_pin.sym} 830 340 0 1 {name=l39 sig_type=std_logic lab=VNB}
+N 800 370 800 400 {lab=VGND}
+C {lab_pin.sym} 800 400 0 1 {name=l40 sig_type=std_logic lab=VGND}
+N 1060 -60 1060 -30 {lab=VPWR}
+C {lab_pin.sym} 1060 -60 0 1 {name=l41 sig_type=std_logic lab=VPWR}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MP7
 L=0.15
-W=3.16
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -242,17 +284,39 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 1240 0 1280 0 {lab=PG}
-C {lab_pin.sym} 1240 0 0 0 {name=l37 sig_type=std_logic lab=PG}
-N 1320 0 1350 0 {lab=VPB}
-C {lab_pin.sym} 1350 0 0 1 {name=l38 sig_type=std_logic lab=VPB}
-N 1320 30 1320 70 {lab=Z}
-N 1320 70 1320 110 {lab=Z}
-N 1320 70 1400 70 {lab=Z}
-C {lab_pin.sym} 1400 70 0 1 {name=l39 sig_type=std_logic lab=Z}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 140 0 0 {name=MN6
+N 980 0 1020 0 {lab=A_B}
+C {lab_pin.sym} 980 0 0 0 {name=l42 sig_type=std_logic lab=A_B}
+N 1060 0 1090 0 {lab=VPB}
+C {lab_pin.sym} 1090 0 0 1 {name=l43 sig_type=std_logic lab=VPB}
+N 1060 30 1060 50 {lab=p3}
+N 1060 50 1060 70 {lab=p3}
+N 1060 50 1100 50 {lab=p3}
+C {lab_pin.sym} 1100 50 0 1 {name=l44 sig_type=std_logic lab=p3}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 100 0 0 {name=MP8
 L=0.15
-W=2.08
+W=0.79
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 980 100 1020 100 {lab=TE_B}
+C {lab_pin.sym} 980 100 0 0 {name=l45 sig_type=std_logic lab=TE_B}
+N 1060 100 1090 100 {lab=VPB}
+C {lab_pin.sym} 1090 100 0 1 {name=l46 sig_type=std_logic lab=VPB}
+N 1060 130 1060 170 {lab=Z}
+N 1060 170 1060 210 {lab=Z}
+N 1060 170 1140 170 {lab=Z}
+C {lab_pin.sym} 1140 170 0 1 {name=l47 sig_type=std_logic lab=Z}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 240 0 0 {name=MN7
+L=0.15
+W=0.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -264,12 +328,122 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1240 140 1280 140 {lab=NG}
-C {lab_pin.sym} 1240 140 0 0 {name=l40 sig_type=std_logic lab=NG}
-N 1320 140 1350 140 {lab=VNB}
-C {lab_pin.sym} 1350 140 0 1 {name=l41 sig_type=std_logic lab=VNB}
-N 1320 170 1320 200 {lab=VGND}
-C {lab_pin.sym} 1320 200 0 1 {name=l42 sig_type=std_logic lab=VGND}
+N 980 240 1020 240 {lab=TE}
+C {lab_pin.sym} 980 240 0 0 {name=l48 sig_type=std_logic lab=TE}
+N 1060 240 1090 240 {lab=VNB}
+C {lab_pin.sym} 1090 240 0 1 {name=l49 sig_type=std_logic lab=VNB}
+N 1060 270 1060 290 {lab=n3}
+N 1060 290 1060 310 {lab=n3}
+N 1060 290 1100 290 {lab=n3}
+C {lab_pin.sym} 1100 290 0 1 {name=l50 sig_type=std_logic lab=n3}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 340 0 0 {name=MN8
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 980 340 1020 340 {lab=A_B}
+C {lab_pin.sym} 980 340 0 0 {name=l51 sig_type=std_logic lab=A_B}
+N 1060 340 1090 340 {lab=VNB}
+C {lab_pin.sym} 1090 340 0 1 {name=l52 sig_type=std_logic lab=VNB}
+N 1060 370 1060 400 {lab=VGND}
+C {lab_pin.sym} 1060 400 0 1 {name=l53 sig_type=std_logic lab=VGND}
+N 1320 -60 1320 -30 {lab=VPWR}
+C {lab_pin.sym} 1320 -60 0 1 {name=l54 sig_type=std_logic lab=VPWR}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MP9
+L=0.15
+W=0.79
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1240 0 1280 0 {lab=A_B}
+C {lab_pin.sym} 1240 0 0 0 {name=l55 sig_type=std_logic lab=A_B}
+N 1320 0 1350 0 {lab=VPB}
+C {lab_pin.sym} 1350 0 0 1 {name=l56 sig_type=std_logic lab=VPB}
+N 1320 30 1320 50 {lab=p4}
+N 1320 50 1320 70 {lab=p4}
+N 1320 50 1360 50 {lab=p4}
+C {lab_pin.sym} 1360 50 0 1 {name=l57 sig_type=std_logic lab=p4}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=MP10
+L=0.15
+W=0.79
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1240 100 1280 100 {lab=TE_B}
+C {lab_pin.sym} 1240 100 0 0 {name=l58 sig_type=std_logic lab=TE_B}
+N 1320 100 1350 100 {lab=VPB}
+C {lab_pin.sym} 1350 100 0 1 {name=l59 sig_type=std_logic lab=VPB}
+N 1320 130 1320 170 {lab=Z}
+N 1320 170 1320 210 {lab=Z}
+N 1320 170 1400 170 {lab=Z}
+C {lab_pin.sym} 1400 170 0 1 {name=l60 sig_type=std_logic lab=Z}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 240 0 0 {name=MN9
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1240 240 1280 240 {lab=TE}
+C {lab_pin.sym} 1240 240 0 0 {name=l61 sig_type=std_logic lab=TE}
+N 1320 240 1350 240 {lab=VNB}
+C {lab_pin.sym} 1350 240 0 1 {name=l62 sig_type=std_logic lab=VNB}
+N 1320 270 1320 290 {lab=n4}
+N 1320 290 1320 310 {lab=n4}
+N 1320 290 1360 290 {lab=n4}
+C {lab_pin.sym} 1360 290 0 1 {name=l63 sig_type=std_logic lab=n4}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 340 0 0 {name=MN10
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1240 340 1280 340 {lab=A_B}
+C {lab_pin.sym} 1240 340 0 0 {name=l64 sig_type=std_logic lab=A_B}
+N 1320 340 1350 340 {lab=VNB}
+C {lab_pin.sym} 1350 340 0 1 {name=l65 sig_type=std_logic lab=VNB}
+N 1320 370 1320 400 {lab=VGND}
+C {lab_pin.sym} 1320 400 0 1 {name=l66 sig_type=std_logic lab=VGND}
 C {iopin.sym} -380 -260 0 0 {name=p1 lab=VPWR}
 C {iopin.sym} -260 -260 0 0 {name=p2 lab=VPB}
 C {iopin.sym} -140 -260 0 0 {name=p3 lab=VNB}
@@ -282,7 +456,6 @@ T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {Design: Output stage without a stack: one pfet (gate PG) and one nfet (gate NG), N 2.08 / P 3.16; PG} -380 -420 0 0 0.3 0.3 {}
-T {= !(A & TE) by a NAND2 and NG = !(A | TE_B) by a NOR2 (N 0.52 / P 0.79 per device); TE by an} -380 -400 0 0 0.3 0.3 {}
-T {inverter N 0.52 / P 0.79. Z is driven only when TE_B = 0: PG and NG are then both !A. A series stack} -380 -380 0 0 0.3 0.3 {}
-T {would need twice the output width for the same drive.} -380 -360 0 0 0.3 0.3 {}
+T {Design: A inverter (A_B) N 0.52 / P 0.79, the stage A meets first (one full-band finger: it sets VM} -380 -420 0 0 0.3 0.3 {}
+T {and sigma(VM)); TE inverter N 0.52 / P 0.79; then einvn_4's output (drive 4): 4 N stacks of 2 x 0.52} -380 -400 0 0 0.3 0.3 {}
+T {and 4 P stacks of 2 x 0.79 in series, enables next to Z (A on the rail side).} -380 -380 0 0 0.3 0.3 {}

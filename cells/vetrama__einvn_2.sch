@@ -236,5 +236,6 @@ T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {Design: TE inverter N 0.42 / P 0.55; output: 2 N stacks of 2 x 0.52 and 2 P stacks of 2 x 0.79,} -380 -420 0 0 0.3 0.3 {}
-T {enables next to Z (A on the rail side).} -380 -400 0 0 0.3 0.3 {}
+T {Design: TE inverter N 0.42 / P 0.55; output (drive 2): 2 N stacks of 2 x 0.52 and 2 P stacks of 2 x} -380 -420 0 0 0.3 0.3 {}
+T {0.79 in series, enables next to Z (A on the rail side). A meets the output stack first: its devices} -380 -400 0 0 0.3 0.3 {}
+T {are full-band fingers.} -380 -380 0 0 0.3 0.3 {}

@@ -52,7 +52,7 @@ N 280 -60 280 -30 {lab=VPWR}
 C {lab_pin.sym} 280 -60 0 1 {name=l8 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MP2
 L=0.15
-W=0.55
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -74,7 +74,7 @@ N 280 50 320 50 {lab=p1}
 C {lab_pin.sym} 320 50 0 1 {name=l11 sig_type=std_logic lab=p1}
 C {sky130_fd_pr/pfet_01v8.sym} 260 100 0 0 {name=MP3
 L=0.15
-W=0.55
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -96,7 +96,7 @@ N 280 170 360 170 {lab=Z}
 C {lab_pin.sym} 360 170 0 1 {name=l14 sig_type=std_logic lab=Z}
 C {sky130_fd_pr/nfet_01v8.sym} 260 240 0 0 {name=MN2
 L=0.15
-W=0.42
+W=0.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -118,7 +118,7 @@ N 280 290 320 290 {lab=n1}
 C {lab_pin.sym} 320 290 0 1 {name=l17 sig_type=std_logic lab=n1}
 C {sky130_fd_pr/nfet_01v8.sym} 260 340 0 0 {name=MN3
 L=0.15
-W=0.42
+W=0.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -136,106 +136,18 @@ N 280 340 310 340 {lab=VNB}
 C {lab_pin.sym} 310 340 0 1 {name=l19 sig_type=std_logic lab=VNB}
 N 280 370 280 400 {lab=VGND}
 C {lab_pin.sym} 280 400 0 1 {name=l20 sig_type=std_logic lab=VGND}
-N 540 -60 540 -30 {lab=VPWR}
-C {lab_pin.sym} 540 -60 0 1 {name=l21 sig_type=std_logic lab=VPWR}
-C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MP4
-L=0.15
-W=0.55
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 460 0 500 0 {lab=A}
-C {lab_pin.sym} 460 0 0 0 {name=l22 sig_type=std_logic lab=A}
-N 540 0 570 0 {lab=VPB}
-C {lab_pin.sym} 570 0 0 1 {name=l23 sig_type=std_logic lab=VPB}
-N 540 30 540 50 {lab=p2}
-N 540 50 540 70 {lab=p2}
-N 540 50 580 50 {lab=p2}
-C {lab_pin.sym} 580 50 0 1 {name=l24 sig_type=std_logic lab=p2}
-C {sky130_fd_pr/pfet_01v8.sym} 520 100 0 0 {name=MP5
-L=0.15
-W=0.55
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 460 100 500 100 {lab=TE_B}
-C {lab_pin.sym} 460 100 0 0 {name=l25 sig_type=std_logic lab=TE_B}
-N 540 100 570 100 {lab=VPB}
-C {lab_pin.sym} 570 100 0 1 {name=l26 sig_type=std_logic lab=VPB}
-N 540 130 540 170 {lab=Z}
-N 540 170 540 210 {lab=Z}
-N 540 170 620 170 {lab=Z}
-C {lab_pin.sym} 620 170 0 1 {name=l27 sig_type=std_logic lab=Z}
-C {sky130_fd_pr/nfet_01v8.sym} 520 240 0 0 {name=MN4
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 460 240 500 240 {lab=TE}
-C {lab_pin.sym} 460 240 0 0 {name=l28 sig_type=std_logic lab=TE}
-N 540 240 570 240 {lab=VNB}
-C {lab_pin.sym} 570 240 0 1 {name=l29 sig_type=std_logic lab=VNB}
-N 540 270 540 290 {lab=n2}
-N 540 290 540 310 {lab=n2}
-N 540 290 580 290 {lab=n2}
-C {lab_pin.sym} 580 290 0 1 {name=l30 sig_type=std_logic lab=n2}
-C {sky130_fd_pr/nfet_01v8.sym} 520 340 0 0 {name=MN5
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 460 340 500 340 {lab=A}
-C {lab_pin.sym} 460 340 0 0 {name=l31 sig_type=std_logic lab=A}
-N 540 340 570 340 {lab=VNB}
-C {lab_pin.sym} 570 340 0 1 {name=l32 sig_type=std_logic lab=VNB}
-N 540 370 540 400 {lab=VGND}
-C {lab_pin.sym} 540 400 0 1 {name=l33 sig_type=std_logic lab=VGND}
 C {iopin.sym} -380 -260 0 0 {name=p1 lab=VPWR}
 C {iopin.sym} -260 -260 0 0 {name=p2 lab=VPB}
 C {iopin.sym} -140 -260 0 0 {name=p3 lab=VNB}
 C {iopin.sym} -20 -260 0 0 {name=p4 lab=VGND}
 C {ipin.sym} -200 -60 0 0 {name=p5 lab=A}
 C {ipin.sym} -200 0 0 0 {name=p6 lab=TE}
-C {opin.sym} 820 -60 0 0 {name=p7 lab=Z}
+C {opin.sym} 560 -60 0 0 {name=p7 lab=Z}
 T {vetrama__einvp_1   Z = TE ? !A : hi-Z} -380 -560 0 0 0.5 0.5 {}
 T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 0.52, P band <= 0.79.} -380 -510 0 0 0.3 0.3 {}
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {Design: TE_B inverter N 0.42 / P 0.55; output: 2 N stacks of 2 x 0.42 and 2 P stacks of 2 x 0.55,} -380 -420 0 0 0.3 0.3 {}
-T {enables next to Z (A on the rail side) (at tt, Z held at 0.9 V: pull-down 197 uA, pull-up 78 uA} -380 -400 0 0 0.3 0.3 {}
-T {against hd einvp_1's and einvn_1's 159 / 55).} -380 -380 0 0 0.3 0.3 {}
+T {Design: TE_B inverter N 0.42 / P 0.55; output (drive 1): 1 N stack of 2 x 0.52 and 1 P stack of 2 x} -380 -420 0 0 0.3 0.3 {}
+T {0.79 in series, enables next to Z (A on the rail side). A meets the output stack first: its devices} -380 -400 0 0 0.3 0.3 {}
+T {are full-band fingers.} -380 -380 0 0 0.3 0.3 {}

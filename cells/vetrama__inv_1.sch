@@ -8,7 +8,7 @@ N 20 -60 20 -30 {lab=VPWR}
 C {lab_pin.sym} 20 -60 0 1 {name=l1 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
 L=0.15
-W=1.1
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -30,7 +30,7 @@ N 20 70 100 70 {lab=Y}
 C {lab_pin.sym} 100 70 0 1 {name=l4 sig_type=std_logic lab=Y}
 C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MN1
 L=0.15
-W=0.84
+W=0.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -59,4 +59,4 @@ T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {Design: N 0.84, P 1.1 (2 fingers each). Drive 1 >= hd inv_1 (N 0.65, P 1.0 hvt).} -380 -420 0 0 0.3 0.3 {}
+T {Design: N 0.52, P 0.79 (1 finger each of 0.52 / 0.79: drive 1 in the library's unit).} -380 -420 0 0 0.3 0.3 {}

@@ -59,4 +59,4 @@ T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {Design: N 1.04, P 1.58 (2 fingers each). Drive 1 >= hd inv_1 (N 0.65, P 1.0 hvt).} -380 -420 0 0 0.3 0.3 {}
+T {Design: N 1.04, P 1.58 (2 fingers each of 0.52 / 0.79: drive 2 in the library's unit).} -380 -420 0 0 0.3 0.3 {}

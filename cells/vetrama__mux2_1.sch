@@ -52,7 +52,7 @@ N 280 -60 280 -30 {lab=VPWR}
 C {lab_pin.sym} 280 -60 0 1 {name=l8 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MP2
 L=0.15
-W=0.55
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -74,7 +74,7 @@ N 280 70 360 70 {lab=A0_B}
 C {lab_pin.sym} 360 70 0 1 {name=l11 sig_type=std_logic lab=A0_B}
 C {sky130_fd_pr/nfet_01v8.sym} 260 140 0 0 {name=MN2
 L=0.15
-W=0.42
+W=0.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -94,7 +94,7 @@ N 280 170 280 200 {lab=VGND}
 C {lab_pin.sym} 280 200 0 1 {name=l14 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 560 110 0 0 {name=MP3
 L=0.15
-W=0.55
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -112,7 +112,7 @@ N 580 110 610 110 {lab=VPB}
 C {lab_pin.sym} 610 110 0 1 {name=l16 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 760 110 0 0 {name=MN3
 L=0.15
-W=0.42
+W=0.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -142,7 +142,7 @@ N 960 -60 960 -30 {lab=VPWR}
 C {lab_pin.sym} 960 -60 0 1 {name=l21 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 940 0 0 0 {name=MP4
 L=0.15
-W=0.55
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -164,7 +164,7 @@ N 960 70 1040 70 {lab=A1_B}
 C {lab_pin.sym} 1040 70 0 1 {name=l24 sig_type=std_logic lab=A1_B}
 C {sky130_fd_pr/nfet_01v8.sym} 940 140 0 0 {name=MN4
 L=0.15
-W=0.42
+W=0.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -184,7 +184,7 @@ N 960 170 960 200 {lab=VGND}
 C {lab_pin.sym} 960 200 0 1 {name=l27 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 110 0 0 {name=MP5
 L=0.15
-W=0.55
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -202,7 +202,7 @@ N 1260 110 1290 110 {lab=VPB}
 C {lab_pin.sym} 1290 110 0 1 {name=l29 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 110 0 0 {name=MN5
 L=0.15
-W=0.42
+W=0.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -232,7 +232,7 @@ N 1640 -60 1640 -30 {lab=VPWR}
 C {lab_pin.sym} 1640 -60 0 1 {name=l34 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 1620 0 0 0 {name=MP6
 L=0.15
-W=1.1
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -254,7 +254,7 @@ N 1640 70 1720 70 {lab=X}
 C {lab_pin.sym} 1720 70 0 1 {name=l37 sig_type=std_logic lab=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1620 140 0 0 {name=MN6
 L=0.15
-W=0.84
+W=0.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -285,7 +285,8 @@ T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {Design: Buffered TG mux: input inverters on A0/A1 (N 0.42 / P 0.55) so the data pins see gates only} -380 -420 0 0 0.3 0.3 {}
-T {and every TG is driven by a restoring stage; full TGs (N 0.42 / P 0.55, gates S_B/S and S/S_B) into} -380 -400 0 0 0.3 0.3 {}
-T {A_SEL_B (full rail-to-rail swing, no ratioed node); output inverter N 0.84 / P 1.1 drives X, so X} -380 -380 0 0 0.3 0.3 {}
-T {never sees the TG resistance and A_SEL_B is isolated from the load. S_B inverter N 0.42 / P 0.55.} -380 -360 0 0 0.3 0.3 {}
+T {Design: Buffered TG mux: input inverters on A0/A1 (N 0.52 / P 0.79, the stage each data input meets} -380 -420 0 0 0.3 0.3 {}
+T {first: one full-band finger sets VM and sigma(VM)) so the data pins see gates only and every TG is} -380 -400 0 0 0.3 0.3 {}
+T {driven by a restoring stage; full TGs (N 0.52 / P 0.79, gates S_B/S and S/S_B) into A_SEL_B (full} -380 -380 0 0 0.3 0.3 {}
+T {rail-to-rail swing, no ratioed node); output inverter N 0.52 / P 0.79 (drive 1) drives X, so X never} -380 -360 0 0 0.3 0.3 {}
+T {sees the TG resistance and A_SEL_B is isolated from the load. S_B inverter N 0.42 / P 0.55.} -380 -340 0 0 0.3 0.3 {}

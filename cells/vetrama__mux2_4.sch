@@ -285,7 +285,8 @@ T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {Design: Buffered TG mux: input inverters on A0/A1 (N 0.52 / P 0.79) so the data pins see gates only} -380 -420 0 0 0.3 0.3 {}
-T {and every TG is driven by a restoring stage; full TGs (N 0.52 / P 0.79, gates S_B/S and S/S_B) into} -380 -400 0 0 0.3 0.3 {}
-T {A_SEL_B (full rail-to-rail swing, no ratioed node); output inverter N 2.08 / P 3.16 drives X, so X} -380 -380 0 0 0.3 0.3 {}
-T {never sees the TG resistance and A_SEL_B is isolated from the load. S_B inverter N 0.42 / P 0.55.} -380 -360 0 0 0.3 0.3 {}
+T {Design: Buffered TG mux: input inverters on A0/A1 (N 0.52 / P 0.79, the stage each data input meets} -380 -420 0 0 0.3 0.3 {}
+T {first: one full-band finger sets VM and sigma(VM)) so the data pins see gates only and every TG is} -380 -400 0 0 0.3 0.3 {}
+T {driven by a restoring stage; full TGs (N 0.52 / P 0.79, gates S_B/S and S/S_B) into A_SEL_B (full} -380 -380 0 0 0.3 0.3 {}
+T {rail-to-rail swing, no ratioed node); output inverter N 2.08 / P 3.16 (drive 4) drives X, so X never} -380 -360 0 0 0.3 0.3 {}
+T {sees the TG resistance and A_SEL_B is isolated from the load. S_B inverter N 0.42 / P 0.55.} -380 -340 0 0 0.3 0.3 {}

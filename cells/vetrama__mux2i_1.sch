@@ -50,7 +50,7 @@ N 20 170 20 200 {lab=VGND}
 C {lab_pin.sym} 20 200 0 1 {name=l7 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/pfet_01v8.sym} 300 110 0 0 {name=MP2
 L=0.15
-W=0.55
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -68,7 +68,7 @@ N 320 110 350 110 {lab=VPB}
 C {lab_pin.sym} 350 110 0 1 {name=l9 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 500 110 0 0 {name=MN2
 L=0.15
-W=0.42
+W=0.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -96,7 +96,7 @@ N 410 180 520 180 {lab=A_SEL}
 C {lab_pin.sym} 410 180 0 1 {name=l13 sig_type=std_logic lab=A_SEL}
 C {sky130_fd_pr/pfet_01v8.sym} 720 110 0 0 {name=MP3
 L=0.15
-W=0.55
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -114,7 +114,7 @@ N 740 110 770 110 {lab=VPB}
 C {lab_pin.sym} 770 110 0 1 {name=l15 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 920 110 0 0 {name=MN3
 L=0.15
-W=0.42
+W=0.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -197,9 +197,8 @@ T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {Design: TG mux with a restoring output inverter: full TGs (N 0.42 / P 0.55) pass A0/A1 with full} -380 -420 0 0 0.3 0.3 {}
-T {swing to A_SEL, the output inverter N 0.52 / P 0.79 drives Y (one finger each: 203 / 115 uA at 0.9 V} -380 -400 0 0 0.3 0.3 {}
-T {against hd mux2i_1's 159 / 55, output isolated from the inputs). The data inputs are not buffered} -380 -380 0 0 0.3 0.3 {}
-T {(they see a TG diffusion plus the output inverter's gate): 8 devices against hd mux2i's 10, for} -380 -360 0 0 0.3 0.3 {}
-T {area; the inversion comes free from the output stage. No node has a reduced swing. S_B inverter N} -380 -340 0 0 0.3 0.3 {}
-T {0.42 / P 0.55.} -380 -320 0 0 0.3 0.3 {}
+T {Design: TG mux with a restoring output inverter: full TGs (N 0.52 / P 0.79) pass A0/A1 with full} -380 -420 0 0 0.3 0.3 {}
+T {swing to A_SEL, the output inverter N 0.52 / P 0.79 (drive 1) drives Y and sets the data paths' VM} -380 -400 0 0 0.3 0.3 {}
+T {(output isolated from the inputs). The data inputs are not buffered (they see a TG diffusion plus} -380 -380 0 0 0.3 0.3 {}
+T {the output inverter's gate): 8 devices against hd mux2i's 10, for area; the inversion comes free} -380 -360 0 0 0.3 0.3 {}
+T {from the output stage. No node has a reduced swing. S_B inverter N 0.42 / P 0.55.} -380 -340 0 0 0.3 0.3 {}

@@ -198,7 +198,7 @@ T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (co
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
 T {Design: TG mux with a restoring output inverter: full TGs (N 0.52 / P 0.79) pass A0/A1 with full} -380 -420 0 0 0.3 0.3 {}
-T {swing to A_SEL, the output inverter N 2.08 / P 3.16 drives Y (drive = inv_4, output isolated from} -380 -400 0 0 0.3 0.3 {}
-T {the inputs). The data inputs are not buffered (they see a TG diffusion plus the output inverter's} -380 -380 0 0 0.3 0.3 {}
-T {gate): 8 devices against hd mux2i's 10, for area; the inversion comes free from the output stage. No} -380 -360 0 0 0.3 0.3 {}
-T {node has a reduced swing. S_B inverter N 0.42 / P 0.55.} -380 -340 0 0 0.3 0.3 {}
+T {swing to A_SEL, the output inverter N 2.08 / P 3.16 (drive 4) drives Y and sets the data paths' VM} -380 -400 0 0 0.3 0.3 {}
+T {(output isolated from the inputs). The data inputs are not buffered (they see a TG diffusion plus} -380 -380 0 0 0.3 0.3 {}
+T {the output inverter's gate): 8 devices against hd mux2i's 10, for area; the inversion comes free} -380 -360 0 0 0.3 0.3 {}
+T {from the output stage. No node has a reduced swing. S_B inverter N 0.42 / P 0.55.} -380 -340 0 0 0.3 0.3 {}

@@ -282,5 +282,5 @@ T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (co
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
 T {Design: S_B inverter N 0.42 / P 0.55; tri-state inverters (A0 on when S=0, A1 on when S=1) N 0.52 /} -380 -420 0 0 0.3 0.3 {}
-T {P 0.79 per device into A_SEL_B, enables on the rail side; output inverter N 2.08 / P 3.16. Every} -380 -400 0 0 0.3 0.3 {}
-T {stage restores: no node has a reduced swing.} -380 -380 0 0 0.3 0.3 {}
+T {P 0.79 per device into A_SEL_B (the stage A0 and A1 meet first), enables on the rail side; output} -380 -400 0 0 0.3 0.3 {}
+T {inverter N 2.08 / P 3.16 (drive 4). Every stage restores: no node has a reduced swing.} -380 -380 0 0 0.3 0.3 {}

@@ -11,4 +11,4 @@ build/drive/drive.md: build/drive/drive.json $(DRIVE_PY)
 reports/drive.md: build/drive/drive.md
 	@cmp -s $< $@ || cp $< $@
 LIBRARY += reports/drive.md
-CHECKS += drive-report drive-hd drive-damage-weak drive-damage-report
+CHECKS += drive-report drive-hd drive-ladder drive-limits-ladder drive-limits-hd drive-damage-weak drive-damage-report
