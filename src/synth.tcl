@@ -1,5 +1,6 @@
-# The vetrama engine: schematic netlist -> fold -> order -> place -> route -> views.
-# Runs inside Magic (the views stage paints and writes); every other stage is plain Tcl.
+# The vetrama engine: schematic netlist -> fold -> order -> place -> route -> views, then the
+# self-check of the views written (src/selfcheck/selfcheck.tcl). Runs inside Magic (the views
+# stage paints and writes); every other stage is plain Tcl.
 
 namespace eval vetrama {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -17,6 +18,7 @@ foreach f {
     src/place/symbolic.tcl src/place/compact.tcl
     src/route/grid.tcl src/route/maze.tcl src/route/access.tcl src/route/shapes.tcl src/route/repair.tcl
     src/views/paint.tcl src/views/frame.tcl src/views/draw.tcl src/views/write.tcl
+    src/views/infra.tcl src/verify/vmagic.tcl src/selfcheck/selfcheck.tcl
 } { source [file join $vetrama::root $f] }
 
 # now_ms: returns the wall clock in milliseconds (Magic's Tcl has no `clock` command).

@@ -28,7 +28,8 @@ proc vetrama::draw::pin_rect {rects net} {
 # damage RECTS PINS: returns RECTS and PINS changed as $env(VETRAMA_DAMAGE) asks, for the checks that
 # must catch a damaged cell: "contact NET" drops NET's diffusion and poly contacts, "cut NET" drops
 # NET's li1 wires between the band and the diffusion rows (its straps stay), "swap P Q" swaps two
-# pin labels. Without the variable it returns them unchanged.
+# pin labels, "spacing" adds a met1 square (met1 width) mid-cell, 0.06 um above the VGND rail
+# where met1.2 asks 0.14. Without the variable it returns them unchanged.
 proc vetrama::draw::damage {rects pins} {
     if {![info exists ::env(VETRAMA_DAMAGE)]} { return [list $rects $pins] }
     set d $::env(VETRAMA_DAMAGE)
@@ -56,6 +57,16 @@ proc vetrama::draw::damage {rects pins} {
             set out $rects
             set pins [string map [list $p @@ $q $p] $pins]
             set pins [string map [list @@ $q] $pins]
+        }
+        spacing {
+            set out $rects
+            set xs {}
+            foreach r $rects { lappend xs [lindex $r 2] [lindex $r 4] }
+            set xs [lsort -real $xs]
+            set x [vetrama::tpl::snap_um [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]]
+            set w [vetrama::tpl::get m1_w_um]
+            set y0 [expr {[vetrama::tpl::get rail_m1_w_um] / 2.0 + 0.06}]
+            lappend out [list metal1 {} [expr {$x - $w / 2.0}] $y0 [expr {$x + $w / 2.0}] [expr {$y0 + $w}]]
         }
         default { error "unknown damage '$d'" }
     }

@@ -91,6 +91,19 @@ def cases():
         g, ["Y"], POWER,
         "Series N stack A1..A12, series P stack A6 A12 A5 A11 A4 A10 A3 A9 A2 A8 A1 A7: no gate"
         " order shares more than a few columns, and the rest cross the cell on too few tracks.")
+    # 9. the nand2 of issue 13: series nfets of W=0.65, wider than the 0.52 N band, yet two
+    #    fingers of 0.325 would be narrower than the models' 0.42 minimum: no finger count folds it
+    out["bad_unfoldable_nand2"] = cell(
+        "bad_unfoldable_nand2",
+        [dict(kind="stack", p=[("A", 0.79)], out="Y", n=[("A", 0.65), ("B", 0.65)], nmid=["n1"]),
+         dict(kind="stack", p=[("B", 0.79)], out="Y", n=[])],
+        ["A", "B"], ["Y"], POWER,
+        "Series nfets of W=0.65: one finger is wider than the 0.52 N band, two are 0.325 (below 0.42).")
+    # 10. an inverter whose pfet W=0.82 cannot fold: one finger is wider than the 0.79 P band,
+    #     two are 0.41, below the 0.42 minimum finger
+    out["bad_unfoldable_p"] = cell(
+        "bad_unfoldable_p", [inv("A", "Y", 0.52, 0.82)], ["A"], ["Y"], POWER,
+        "MP1 has W=0.82: one finger is wider than the 0.79 P band, two are 0.41 (below 0.42).")
     return out
 
 

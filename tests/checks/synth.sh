@@ -1,5 +1,5 @@
 #!/bin/bash
-# tests/checks/synth.sh CHECK: the synthesiser's own checks (issue 3). Prints one detail line;
+# tests/checks/synth.sh CHECK: the synthesiser's own checks (issues 3 and 13). Prints one detail line;
 # exits 0 on PASS.
 #   synth-bad-CASE     bin/vetrama rejects tests/cases/bad_CASE.sch with one line naming the cell
 #                      and the cause, and leaves earlier outputs of the cell untouched
@@ -8,8 +8,17 @@
 #   synth-repeat       two builds of one cell give byte-identical GDS
 #   synth-damage-KIND  a cell drawn with a damage (contact: the only contacts of a node removed;
 #                      swap: two inputs of an asymmetric cell swapped; cut: an inner node cut)
-#                      fails LVS or DRC: PASS means caught
+#                      is refused by bin/vetrama's self-check (one line, earlier outputs kept), and
+#                      the same damaged views, drawn by Magic alone, fail this harness's LVS or
+#                      DRC: PASS means caught by both (the undamaged build, the control, passes)
+#   synth-selfcheck-drc  bin/vetrama refuses a cell drawn with a met1 square 0.06 um above the
+#                      VGND rail: its line names the rule (met1.2) and a location over the square
+#   synth-selfcheck-lvs  bin/vetrama refuses mux2_1 with its pins A0 and A1 swapped (DRC-clean;
+#                      the kit's KLayout LVS lets it pass): its line names both pins
+# The damages come from $VETRAMA_DAMAGE (src/views/draw.tcl), applied to the drawing before the
+# views are written; nothing turns the self-check off.
 cd "$(dirname "$(readlink -f "$0")")/../.." || exit 1
+source src/kit.sh || exit 1
 root=$PWD; v=$root/src/verify; w=build/test/synth
 check=$1
 mkdir -p $w
@@ -25,6 +34,8 @@ expect() {
         rail_short) echo "connects VPWR to VGND" ;;
         dangling_pin) echo "connects to no device" ;;
         unroutable) echo "cannot be routed" ;;
+        unfoldable_nand2) echo "device XMN1: W=0.65 um cannot be folded" ;;
+        unfoldable_p) echo "device XMP1: W=0.82 um cannot be folded" ;;
     esac
 }
 
@@ -38,6 +49,23 @@ clean() {
     l=$("$v/lvs.sh" $cell $d/mag/$cell.mag $sch $d/lvs-$cell 2>&1)
     echo "drc magic $m klayout $k, lvs $l"
     [ "$m" = 0 ] && [ "$k" = 0 ] && [ "$l" = match ]
+}
+
+# refused CELL DIR DMG: builds cells/CELL.sch into DIR over a sentinel GDS with VETRAMA_DAMAGE=DMG;
+# prints bin/vetrama's error and returns 0 if it exits 1 with one line "vetrama: CELL: self-check: ..."
+# and leaves the sentinel as it was.
+refused() {
+    local cell=$1 d=$2 dmg=$3 err rc
+    rm -rf $d; mkdir -p $d/gds; echo sentinel >$d/gds/$cell.gds
+    err=$(VETRAMA_DAMAGE="$dmg" bin/vetrama cells/$cell.sch -o $d 2>&1 >/dev/null); rc=$?
+    printf '%s\n' "$err"
+    [ $rc -eq 1 ] && [ "$(printf '%s\n' "$err" | wc -l)" = 1 ] && [[ $err == "vetrama: $cell: self-check: "* ]] \
+        && [ "$(cat $d/gds/$cell.gds)" = sentinel ]
+}
+
+# control CELL DIR: builds cells/CELL.sch undamaged into DIR; returns 0 if bin/vetrama accepts it.
+control() {
+    bin/vetrama cells/$1.sch -o $2 >$2.log 2>&1 || { echo "control: the undamaged $1 was refused: $(tail -n 1 $2.log)"; return 1; }
 }
 
 case $check in
@@ -73,8 +101,36 @@ synth-damage-*)
         *) echo "unknown damage $kind"; exit 1 ;;
     esac
     d=$w/damage-$kind
-    VETRAMA_DAMAGE="$dmg" bin/vetrama cells/$cell.sch -o $d >$d.log 2>&1 || { echo "damaged build failed: $(tail -n 1 $d.log)"; exit 1; }
-    if r=$(clean $cell cells/$cell.sch $d 2>&1); then echo "not caught: $cell with '$dmg' is still clean: $r"; exit 1; fi
-    echo "caught: $cell with '$dmg': $(printf '%s' "$r" | tail -n 1)" ;;
+    rm -rf $d; mkdir -p $d
+    control $cell $d/control || exit 1
+    e=$(refused $cell $d/refused "$dmg") || { echo "not refused by bin/vetrama's self-check: $e"; exit 1; }
+    # The same damage drawn by the engine's Magic stage alone (no bin/vetrama): its views for this harness.
+    (cd $d && VETRAMA_DAMAGE="$dmg" VETRAMA_SPICE=$root/$d/control/netlist/$cell.spice VETRAMA_CELL=$cell \
+        VETRAMA_OUT=$root/$d/views magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc" \
+        $root/src/run_magic.tcl </dev/null >$root/$d/views.log 2>&1)
+    [ -s $d/views/gds/$cell.gds ] && [ -s $d/views/mag/$cell.mag ] || { echo "damaged views not drawn, see $d/views.log"; exit 1; }
+    if r=$(clean $cell cells/$cell.sch $d/views 2>&1); then echo "not caught: $cell with '$dmg' is still clean: $r"; exit 1; fi
+    echo "caught: $cell with '$dmg': $e; harness: $(printf '%s' "$r" | tail -n 1)" ;;
+synth-selfcheck-drc)
+    cell=vetrama__inv_1; d=$w/selfcheck-drc
+    rm -rf $d; mkdir -p $d
+    control $cell $d/control || exit 1
+    e=$(refused $cell $d/refused spacing) || { echo "not refused by bin/vetrama's self-check: $e"; exit 1; }
+    # The square sits mid-cell: the location named must cover the cell's middle.
+    mid=$(awk '$1 == "SIZE" {print $2 / 2; exit}' $d/control/lef/$cell.lef)
+    if [[ $e != *"(met1.2) at x "* ]] || ! awk -v m="$mid" -v e="$e" 'BEGIN {
+            split(substr(e, index(e, "(met1.2) at x ") + 14), a, /[.][.]|,/); exit !(a[1] <= m && m <= a[2]) }'; then
+        echo "refused, but not naming met1.2 at the cell's middle x=$mid: $e"; exit 1
+    fi
+    echo "refused: $e" ;;
+synth-selfcheck-lvs)
+    cell=vetrama__mux2_1; d=$w/selfcheck-lvs
+    rm -rf $d; mkdir -p $d
+    control $cell $d/control || exit 1
+    e=$(refused $cell $d/refused "swap A0 A1") || { echo "not refused by bin/vetrama's self-check: $e"; exit 1; }
+    if [[ $e != *"LVS"*"pins differ"* ]] || [[ $e != *A0* ]] || [[ $e != *A1* ]]; then
+        echo "refused, but not naming the swapped pins A0 and A1 in LVS: $e"; exit 1
+    fi
+    echo "refused: $e" ;;
 *) echo "unknown check $check"; exit 1 ;;
 esac

@@ -50,11 +50,16 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    `make`, `make test` and `bin/vetrama` each refuse in one line, start no tool, write nothing;
    `kit-good`, the control.
 2. Schematic to cell: the synthesiser (tests/checks/synth.sh; engine notes in docs/engine.md).
+   bin/vetrama checks its own output before it writes any view (Magic `drc(full)` of the cell
+   between two taps, netgen LVS against the schematic) and refuses a cell that is not clean.
    `synth-bad-<case>`: each bad schematic in tests/cases is refused with one line naming the
-   cell and the cause, earlier outputs kept; `synth-new-nand2`, `synth-new-a21oi`: cells the
+   cell and the cause, earlier outputs kept (among them devices whose W no finger count folds
+   into fingers of 0.42 um up to the band); `synth-new-nand2`, `synth-new-a21oi`: cells the
    library does not have come out DRC- and LVS-clean; `synth-repeat`: two builds give identical
    GDS; `synth-damage-contact`, `-swap`, `-cut`: a node's only contacts removed, two inputs
-   swapped, an inner node cut, each caught by LVS or DRC.
+   swapped, an inner node cut, each refused by bin/vetrama's self-check and caught by LVS or
+   DRC of this harness; `synth-selfcheck-drc`, `-lvs`: a met1 spacing error and two swapped
+   pins, each refused naming the rule and its place, or the pins.
 3. Layout rules (tests/check). `drc-taps-<cell>`: every cell between two tap cells, Magic
    `drc(full)` and the kit's KLayout deck (feol, beol, offgrid) both 0; `drc-array`: every cell
    in an abutment array (rows mirrored, aligned and staggered, each cell beside its mirror
@@ -119,6 +124,7 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
 | `cells/` | xschem schematics and symbols of the logic cells (the LVS references) |
 | `bin/vetrama` | the synthesiser command: `bin/vetrama CELL.sch -o DIR` |
 | `src/netlist, fold, order, place, route` | the synthesis engine, one stage each |
+| `src/selfcheck/` | bin/vetrama's self-check in the generating Magic process (drc(full) between taps, extraction) |
 | `src/views/` | paint primitives, the cell frame, tap and fill cells, view writers |
 | `src/characterise/` | extraction for simulation, the drive bench, the inverter lab (`lab/`), the Liberty bench |
 | `src/library/` | generators of `lef/vetrama.lef`, Liberty, Verilog, `docs/template.md`, `flow/make_tracks.tcl`, reports/area.md; the list of figures (`targets.py`) and the release (`release.sh`) |

@@ -15,3 +15,5 @@ still writes the whole netlist; the other cases exit 0. Redraw with `python3 tes
 - `bad_rail_short.sch`: MP2 has source VPWR and drain VGND (gate A) -> a device connects VPWR to VGND (rail short through MP2).
 - `bad_dangling_pin.sch`: output pin Z touches no device -> pin Z cannot be connected/routed (net Z has no terminal).
 - `bad_unroutable.sch`: a series N stack A1..A12 and a series P stack of the same gates interleaved (A6 A12 A5 A11 ...): every placement leaves more nets crossing one column than there are tracks -> routing failed, net ... cannot be routed (the search tries every tier first: about a minute).
+- `bad_unfoldable_nand2.sch`: the nand2 of issue 13, series nfets MN1/MN2 of W=0.65: one finger is wider than the 0.52 N band, two would be 0.325 (below the 0.42 minimum finger) -> device MN1 W=0.65 cannot be folded (with the N widths that fold).
+- `bad_unfoldable_p.sch`: an inverter whose MP1 has W=0.82: one finger is wider than the 0.79 P band, two would be 0.41 -> device MP1 W=0.82 cannot be folded (P widths that fold: W <= 0.79 or W >= 0.84).
