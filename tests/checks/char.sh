@@ -15,7 +15,11 @@
 #                       summary edited by hand), stale (netlist
 #                       changed), noswitch (output tied to VGND), missing (no extracted netlist),
 #                       models (a reduced model deck with the pfet threshold moved),
-#                       raw (a repeat extraction with one capacitor's nodes swapped and moved)
+#                       raw (a repeat extraction with one capacitor's nodes swapped and moved),
+#                       energy (inv_1's report with every energy figure x2 and its body hash
+#                       recomputed: the reduced run must differ in those figures alone),
+#                       leak (VPWR leaking to VGND through 100 kOhm: the energy windows' tails
+#                       must name a transition not over)
 #   char-extract-repeat the kit ebufn_1 and mux2i_1, extracted in two working folders of other
 #                       names than make's, give identical netlists (Magic alone wrote a coupling
 #                       capacitor's nodes in another order there; the reports' hashes depend on

@@ -3,7 +3,10 @@
    input Vsw, plus two reference devices whose currents name the corner;
  - tran deck (tt): every path x {pex, nopex} x {10 ps, 100 ps edge} x {one copy, four copies}
    of the same cell as load, the enable/disable benches of tri-state cells, 5-stage rings.
-Every bench instance connects VPWR/VPB to vdd and VGND/VNB to 0."""
+Every bench instance connects VPWR/VPB to vdd and VGND/VNB to 0, except the cell under test of
+each delay bench: its VPWR and VPB go to a node of its own, fed from vdd by a 0 V source whose
+current the energy measures integrate (so they see that cell alone, not its loads nor the
+input source)."""
 import os
 
 from cells import VDD_V
@@ -14,7 +17,16 @@ KINDS = ("pex", "nopex")
 SLEWS_PS = (10, 100)
 LOADS = (1, 4)                  # copies of the same cell on the output: the lab's one, and FO4
 T_RISE_PS, T_FALL_PS = 100, 1000  # input edges (start of the edge)
-TRAN_STOP_PS = 1900
+# The end of the transient: 2900 ps after the falling input edge, for the energy window of the
+# second output transition (at 1900 ps, the end before, the rising output of mux2i_1, ours and
+# hd, with FO4 was still 34 to 262 mV below VDD, drawing 6 to 23 uA, and the last 100 ps of
+# einvp_1's and einvn_1's windows held 3 % of the mean); every delay is measured before 1900 ps.
+TRAN_STOP_PS = 3900
+# Energy windows: the supply charge of the cell under test from each input edge's start to the
+# next edge (or the end): [T_RISE_PS, T_FALL_PS] and [T_FALL_PS, TRAN_STOP_PS]. The last
+# ENERGY_TAIL_PS of each window are measured as well: run.energy_results requires the energy
+# drawn there to be a small fraction of the figure (the transition ended inside the window).
+ENERGY_TAIL_PS = 100
 RING_STOP_PS = 10000
 R_PULL_OHM = 100e3              # tri-state benches: the pull to the opposite rail
 RING_STAGES = 5
@@ -28,12 +40,13 @@ def lib_line(corner, models):
     return f".include {os.path.join(models, corner + '.spice')}"
 
 
-def instance(name, cell, kind, ports, conn):
-    """Returns an X line of CELL__KIND in port order; conn maps signal pins to nodes."""
+def instance(name, cell, kind, ports, conn, vpwr="vdd"):
+    """Returns an X line of CELL__KIND in port order; conn maps signal pins to nodes; VPWR and
+    VPB go to node VPWR (default vdd)."""
     nodes = []
     for p in ports:
         if p in POWER:
-            nodes.append(POWER[p])
+            nodes.append(vpwr if POWER[p] == "vdd" else POWER[p])
         elif p in conn:
             nodes.append(conn[p])
         else:
@@ -119,7 +132,8 @@ def tran_deck(cell, fn, ports, includes, models):
                     out = f"o_{tag}"
                     conn = ties(p)
                     conn[p.pin], conn[fn.out] = f"in{s}", out
-                    lines.append(instance(f"d_{tag}", cell, k, ports[k], conn))
+                    lines.append(f"Vp_{tag} vdd vp_{tag} 0")   # the supply of the cell under test
+                    lines.append(instance(f"d_{tag}", cell, k, ports[k], conn, vpwr=f"vp_{tag}"))
                     for j in range(n):
                         lc = ties(p)
                         lc[p.pin], lc[fn.out] = out, f"lo_{tag}_{j}"
@@ -133,9 +147,23 @@ def tran_deck(cell, fn, ports, includes, models):
                                  f"TARG v({out}) VAL={half} {r_out}=1"))
                     meas.append((f"{n_f}_{tag}", "tp", f"TRIG v(in{s}) VAL={half} FALL=1 "
                                  f"TARG v({out}) VAL={half} {f_out}=1"))
+                    meas += energy_measures(tag, p.inverting)
     if fn.enable:
         lines += tristate_bench(cell, fn, ports, meas)
     return "\n".join(lines + [".end"]) + "\n", meas
+
+
+def energy_measures(tag, inverting):
+    """Returns the measures of the supply charge (C) of the cell under test of bench TAG: q<r|f>
+    over the window of the output rising or falling (the input rises at T_RISE_PS, falls at
+    T_FALL_PS), q<r|f>t over the last ENERGY_TAIL_PS of that window."""
+    win = [(T_RISE_PS, T_FALL_PS), (T_FALL_PS, TRAN_STOP_PS)]   # after the input rises, falls
+    out = ["f", "r"] if inverting else ["r", "f"]
+    meas = []
+    for o, (a, b) in zip(out, win):
+        meas.append((f"q{o}_{tag}", "energy", f"INTEG i(Vp_{tag}) FROM={a}p TO={b}p"))
+        meas.append((f"q{o}t_{tag}", "energy", f"INTEG i(Vp_{tag}) FROM={b - ENERGY_TAIL_PS}p TO={b}p"))
+    return meas
 
 
 def tristate_bench(cell, fn, ports, meas):

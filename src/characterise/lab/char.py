@@ -12,8 +12,8 @@
   char.py summary-check     checks reports/summary.md is current and intact
   char.py models SECTION    the reduced model deck of SECTION (../liberty_models.py, with the
                             hd cells' pfet_01v8_hvt) equals the kit's full section
-  char.py damage KIND       a damaged copy the checks must catch (edited, stale, noswitch,
-                            missing, models); exit 0 = caught
+  char.py damage KIND       a damaged copy the checks must catch (edited, summary, stale,
+                            noswitch, missing, models, energy, leak); exit 0 = caught
 
 Jobs (one ngspice process each, CHAR_JOBS at a time, default: the number of cores): per cell
 mc.sp (VTCs: tt, Monte Carlo, further corners), tran.sp and ring.sp."""
@@ -137,11 +137,6 @@ def cmd_summary_check():
     return 1 if why else 0
 
 
-def done_path(cell):
-    """Returns the file the reduced run of CELL ends with: 'ok' or its named error."""
-    return os.path.join(run.base_dir("reduced"), cell, "done")
-
-
 def cmd_run_reduced(cell):
     """The reduced run of one cell (tt and ss, fewer Monte Carlo samples; make test runs one per
     logic and hd cell, under make's -j): results.json, then `done` ('ok' or the named error).
@@ -154,37 +149,23 @@ def cmd_run_reduced(cell):
         run.collect(r)
         status = "ok"
     except CharError as e:
-        os.makedirs(os.path.dirname(done_path(cell)), exist_ok=True)
+        os.makedirs(os.path.dirname(verify.done_path(cell)), exist_ok=True)
         status = str(e)
-    with open(done_path(cell), "w") as f:
+    with open(verify.done_path(cell), "w") as f:
         f.write(status + "\n")
     return 0
-
-
-def reduced_status(cell):
-    """Returns None if the reduced run of CELL succeeded, else a one-line cause."""
-    p = done_path(cell)
-    if not os.path.isfile(p):
-        return f"{cell}: the reduced run did not run ({os.path.relpath(p, root())} missing)"
-    line = open(p).read().strip()
-    return None if line == "ok" else line
 
 
 def verdict(cell):
     """Returns (passed, one line): CELL's report is current and intact, and the reduced run of
     the cell and of its hd cells reproduces its tt and ss figures."""
-    why = [x for x in [verify.fresh(cell)] + [reduced_status(c) for c in [cell] + hd_needs(cell)] if x]
+    why = [x for x in [verify.fresh(cell)] + [verify.reduced_status(c) for c in [cell] + hd_needs(cell)] if x]
     if why:
         return False, "; ".join(why)
-    res = {c: run.load_results(c, "reduced") for c in [cell] + hd_needs(cell)}
-    hd = hd_counterpart(cell)
-    r = res[cell]
-    tabs = report.tables(r, res.get(hd) if hd else None, res.get(HD_RING), r["corners"])
-    diffs = verify.compare(tabs, verify.report_path(cell))
+    diffs, n, r = verify.reduced_diffs(cell)
     if diffs:
         return False, (f"{cell}: {len(diffs)} figures of the reduced run differ from reports/{cell}.md: "
                        + "; ".join(diffs[:3]))
-    n = sum(len(t.rows) for t in tabs)
     return True, (f"{cell}: report current; reduced run ({', '.join(r['corners'])}, {r['mc_n']} MC "
                   f"samples) equals reports/{cell}.md in {n} rows")
 
@@ -200,7 +181,7 @@ def cmd_reduced_check():
     """Checks the reduced run of every logic and hd cell completed; prints one line with the
     ngspice CPU time it took. Returns 0 on PASS."""
     cells = logic_cells() + HD_CELLS
-    bad = [why for why in (reduced_status(c) for c in cells) if why]
+    bad = [why for why in (verify.reduced_status(c) for c in cells) if why]
     cpu_s = wall_s = 0.0
     for p in glob.glob(os.path.join(run.base_dir("reduced"), "*", "*.sp.cpu")):
         c, w = open(p).read().split()

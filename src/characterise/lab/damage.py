@@ -3,9 +3,11 @@ Each function returns (caught, one-line detail)."""
 import os
 import re
 
+import report
 import run
 import summary
 import verify
+from cells import hd_needs
 from netlist import CharError, logic_cells, netlist_path, root
 
 CELL = "vetrama__inv_1"
@@ -140,4 +142,87 @@ def summary_edited():
     return False, f"not caught: summary with {CELL}'s VM edited by +7 mV: {why}"
 
 
-KINDS = {"edited": edited, "summary": summary_edited, "stale": stale, "noswitch": noswitch, "missing": missing, "models": models_deck}
+ENERGY_TABLE = "Energy per output transition"
+LEAK_OHM = 100e3   # the leak of the damage `leak`: 18 uA at 1.8 V
+
+
+def scaled_energies(text, factor):
+    """Returns (report text with every figure of its energy table multiplied by FACTOR and the
+    footer's body hash recomputed, so only a re-run can tell, number of figures changed)."""
+    body, foot = report.read_text(text)
+    lines, inside, n = body.split("\n"), False, 0
+    for i, line in enumerate(lines):
+        if line.startswith("## "):
+            inside = line[3:].startswith(ENERGY_TABLE)
+        elif inside and line.startswith("| ") and not line.startswith("| path"):
+            cells = line.split("|")
+            for j in range(5, len(cells) - 1):   # after path, cell, netlist, load
+                x = cells[j].strip()
+                cells[j] = f" {factor * float(x):.{len(x.split('.')[1])}f} "
+                n += 1
+            lines[i] = "|".join(cells)
+    body = "\n".join(lines)
+    foot["body"] = report.sha(body)
+    info = " ".join(f"{k}={v}" for k, v in foot.items())
+    return body + f"\n<!-- vetrama-char {info} -->\n", n
+
+
+def energy():
+    """A copy of a committed report with every energy figure doubled and its body hash
+    recomputed (current and intact as far as the hashes tell): the comparison with the reduced
+    run (char-CELL's) must name energy figures, and only those; control: the committed report
+    passes the same comparison."""
+    why = [x for x in [verify.fresh(CELL)] + [verify.reduced_status(c) for c in [CELL] + hd_needs(CELL)] if x]
+    if why:
+        return False, f"control: the undamaged report cannot be compared: {why[0]}"
+    diffs = verify.reduced_diffs(CELL)[0]
+    if diffs:
+        return False, f"control: the undamaged report differs from the reduced run: {diffs[0]}"
+    text, changed = scaled_energies(open(verify.report_path(CELL)).read(), 2)
+    dst = os.path.join(work(), f"{CELL}.energy.md")
+    with open(dst, "w") as f:
+        f.write(text)
+    forged = verify.fresh(CELL, path=dst)
+    if forged:
+        return False, f"the forged report is not taken as current and intact: {forged}"
+    diffs = verify.reduced_diffs(CELL, dst)[0]
+    cols = ("rise 10", "fall 10", "mean 10", "rise 100", "fall 100", "mean 100")
+    energy_diffs = [d for d in diffs if any(f" {c}: " in d for c in cols)]
+    if changed and energy_diffs and len(energy_diffs) == len(diffs):
+        return True, (f"caught: report with its {changed} energy figures x2 (body hash recomputed): "
+                      f"{len(diffs)} figures differ from the reduced run, e.g. {diffs[0]}")
+    return False, (f"not caught: report with its {changed} energy figures x2: "
+                   f"{len(energy_diffs)} energy and {len(diffs) - len(energy_diffs)} other differences")
+
+
+def leak():
+    """Copies of the netlists with VPWR leaking to VGND through LEAK_OHM: the delays are still
+    measured, and the energy must fail naming a transition not over (the window's last 100 ps
+    hold too much energy)."""
+    paths = {}
+    for k in ("pex", "nopex"):
+        text = open(netlist_path(CELL, k)).read()
+        text = re.sub(r"^\.ends", f"Rleak VPWR VGND {LEAK_OHM:g}\n.ends", text, count=1, flags=re.M)
+        paths[k] = os.path.join(work(), f"{CELL}.leak.{k}.spice")
+        with open(paths[k], "w") as f:
+            f.write(text)
+    r = run.CellRun(CELL, "reduced", netlists=paths, d=os.path.join(work(), "leak"))
+    run.ngspice(r.d, "tran.sp")
+    m = run.read_measures(open(os.path.join(r.d, "tran.sp.log")).read())
+    what = f"VPWR leaking to VGND through {LEAK_OHM / 1e3:g} kOhm"
+    try:
+        r.fn.ring = None   # tran.sp alone: no ring measured here
+        run.tran_results(CELL, r.fn, m)
+    except CharError as e:
+        return False, f"{what}: the delays were not measured: {e}"
+    try:
+        run.energy_results(CELL, r.fn, m)
+    except CharError as e:
+        if "not over" in str(e):
+            return True, f"caught: {what}: {e}"
+        return False, f"{what}: another error: {e}"
+    return False, f"not caught: {what}: every energy window's tail under the limit"
+
+
+KINDS = {"edited": edited, "summary": summary_edited, "stale": stale, "noswitch": noswitch,
+         "missing": missing, "models": models_deck, "energy": energy, "leak": leak}

@@ -111,6 +111,32 @@ def delay_table(sets):
     return t
 
 
+def energy_table(sets):
+    """Returns the tt energy table: per output rise and fall and their mean (fJ), in the delay
+    benches (the same run), 10 ps and 100 ps edges, one copy and FO4 loads."""
+    from benches import ENERGY_TAIL_PS, T_FALL_PS, T_RISE_PS, TRAN_STOP_PS
+    from run import ENERGY_TAIL_FRAC
+    t = Table(f"Energy per output transition at tt (fJ), in the delay benches above (same run): 1.8 V "
+              f"x the charge drawn from the supply through VPWR and VPB of the cell under test alone (a "
+              f"0 V source of its own; not the loads' nor the input source's), from the start of each "
+              f"input edge to the next edge or the end ({T_RISE_PS} to {T_FALL_PS} ps and {T_FALL_PS} to "
+              f"{TRAN_STOP_PS} ps, leakage included; what a window's last {ENERGY_TAIL_PS} ps draw is under "
+              f"{100 * ENERGY_TAIL_FRAC:g} % of the mean, so the transition is over); rise includes the charge delivered to the output and load "
+              f"capacitance; mean = (rise + fall)/2, what a designer pays per output transition",
+              ["path", "cell", "netlist", "load", "rise 10", "fall 10", "mean 10", "rise 100",
+               "fall 100", "mean 100"], 4)
+    for i, label in enumerate(sets[0]["paths"]):
+        for r in sets:
+            for k in ("pex", "nopex"):
+                for n, lname in LOADS.items():
+                    vals = []
+                    for s in ("10", "100"):
+                        e = r["energy"][str(i)][k][s][n]
+                        vals += [(e["rise_fj"], 2), (e["fall_fj"], 2), (e["mean_fj"], 2)]
+                    t.add([label, short(r["cell"]), k, lname], vals)
+    return t
+
+
 def corner_table(sets, corners):
     """Returns the corner table: VM, its shift from tt, MR0, MR1, pex and nopex."""
     cols = ["path", "cell", "corner", "measured"]
@@ -193,7 +219,7 @@ def tables(res, hd, ring_ref, corners, with_mc=True):
     if not res["paths"]:
         return [tie_table(res, corners)]
     sets = [res] + ([hd] if hd else [])
-    out = [vtc_table(sets), delay_table(sets), corner_table(sets, corners)]
+    out = [vtc_table(sets), delay_table(sets), energy_table(sets), corner_table(sets, corners)]
     if with_mc:
         out.append(mc_table(sets))
     if res.get("en"):
@@ -257,7 +283,11 @@ def write(path, res, hd, ring_ref, inputs, run_info):
 
 def read(path):
     """Returns (body text, footer dict) of a report; footer {} if it has none."""
-    text = open(path).read()
+    return read_text(open(path).read())
+
+
+def read_text(text):
+    """Returns (body text, footer dict) of a report's TEXT; footer {} if it has none."""
     lines = text.rstrip("\n").split("\n")
     m = FOOTER.match(lines[-1]) if lines else None
     if not m:

@@ -24,6 +24,13 @@ MODES = {  # further corners after tt, Monte Carlo samples per data path
     "reduced": (["ss"], 30),
 }
 RAMP_AGREE_MV = 3.0   # ramp against DC sweep at tt: about three times ngspice's reltol x VM
+# Energy drawn in the last benches.ENERGY_TAIL_PS of an energy window: under this fraction of
+# the mean energy per transition, or the transition is not over. Measured on every bench of the
+# lab's cells: at most 0.62 % (hd ebufn_1, 100 ps edge, FO4, whose window ends at the next
+# edge); what follows is the slow settling of inner nodes (tens of nA): moving the second edge
+# from 1000 to 2000 ps, or the end from 3900 to 5900 ps, moved no mean of a 10 ps FO4 bench by
+# more than 0.11 %.
+ENERGY_TAIL_FRAC = 0.01
 
 
 def base_dir(mode):
@@ -126,9 +133,10 @@ def resampled(block, vin):
 
 
 def read_measures(log_text):
-    """Returns {name: value} of the meas results ngspice printed."""
+    """Returns {name: value} of the meas results ngspice printed (a name of 20 characters or
+    more is followed by '=' with no space)."""
     return {m[1].lower(): float(m[2]) for m in
-            re.finditer(r"^(\w+)\s+=\s+([-+]?\d[\d.]*e[-+]?\d+)", log_text, re.M)}
+            re.finditer(r"^(\w+)\s*=\s+([-+]?\d[\d.]*e[-+]?\d+)", log_text, re.M)}
 
 
 class CellRun:
@@ -318,6 +326,41 @@ def tran_results(cell, fn, m):
     return tp, en, ring
 
 
+def energy_results(cell, fn, m):
+    """Returns {path: {kind: {slew: {load: {rise_fj, fall_fj, mean_fj}}}}}: VDD x the supply
+    charge of the cell under test (benches.energy_measures) over the window of its output's
+    rise and fall; CharError naming the bench if a measure is missing or the energy drawn in
+    the last benches.ENERGY_TAIL_PS of a window reaches ENERGY_TAIL_FRAC of the mean."""
+    out = {}
+    for i, p in enumerate(fn.paths):
+        for k in benches.KINDS:
+            for s in benches.SLEWS_PS:
+                for n in benches.LOADS:
+                    tag = f"{i}_{k}_{s}_{n}"
+                    what = f"{cell}: path {p.label(fn.out)} ({k}, {s} ps edge, load {n})"
+                    out.setdefault(str(i), {}).setdefault(k, {}).setdefault(str(s), {})[str(n)] = \
+                        bench_energy(what, m, tag)
+    return out
+
+
+def bench_energy(what, m, tag):
+    """Returns {rise_fj, fall_fj, mean_fj} of the energy bench TAG from the measures M;
+    CharError naming WHAT if a measure is missing or a window's tail holds too much."""
+    r, tail = {}, {}
+    for o, name in (("r", "rise"), ("f", "fall")):
+        q, qt = m.get(f"q{o}_{tag}"), m.get(f"q{o}t_{tag}")
+        if q is None or qt is None:
+            raise CharError(f"{what}: supply charge of the output {name} not measured")
+        r[f"{name}_fj"], tail[name] = 1e15 * VDD_V * q, 1e15 * VDD_V * qt
+    r["mean_fj"] = (r["rise_fj"] + r["fall_fj"]) / 2
+    for name, t_fj in tail.items():
+        if not abs(t_fj) < ENERGY_TAIL_FRAC * r["mean_fj"]:
+            raise CharError(f"{what}: {t_fj:.3g} fJ drawn in the last {benches.ENERGY_TAIL_PS} ps of "
+                            f"the output {name}'s energy window (limit {100 * ENERGY_TAIL_FRAC:g} % of the "
+                            f"mean, {r['mean_fj']:.3g} fJ): the transition is not over")
+    return r
+
+
 def probe_currents(m, corner):
     """Returns the reference devices' saturation currents at a corner (uA)."""
     return {"idn_ua": 1e6 * abs(m.get(f"idn_{corner}", float("nan"))),
@@ -353,6 +396,7 @@ def collect(r):
         if fn.ring is not None:
             m.update(read_measures(check_log(cell, r.d, "ring.sp", "ring")))
         res["tp"], res["en"], res["ring"] = tran_results(cell, fn, m)
+        res["energy"] = energy_results(cell, fn, m)
     plots.write(r.d, fn, res)
     with open(os.path.join(r.d, "results.json"), "w") as f:
         json.dump(res, f, indent=1)

@@ -35,7 +35,8 @@ def _col(cols, rows, name, where):
 def figures(tables, who):
     """Returns the summary figures of cell WHO ('vetrama' or 'hd ...') from a report's tables:
     VM at tt, VM range over corners, sigma(VM), min noise margin, tp (all pex, first path;
-    noise margin over every path and corner; tp = mean of tpHL and tpLH, FO4, 10 ps edge)."""
+    noise margin over every path and corner; tp = mean of tpHL and tpLH, FO4, 10 ps edge;
+    energy = the mean energy per output transition in the same bench)."""
     cols, rows = _rows(tables, "VTC at tt")
     if not rows:
         return None
@@ -54,6 +55,9 @@ def figures(tables, who):
     w = {"path": first, "cell": who, "netlist": "pex", "load": "FO4"}
     hl, lh = _col(dcols, drows, "tpHL 10", w), _col(dcols, drows, "tpLH 10", w)
     f["tp"] = (hl[0] + lh[0]) / 2 if hl and lh else None
+    ecols, erows = _rows(tables, "Energy per output transition")
+    e = _col(ecols, erows, "mean 10", w)
+    f["energy"] = e[0] if e else None
     if not f["vm"]:
         return None
     return f
@@ -71,7 +75,8 @@ def row(name, sites, area, f):
     """Returns one summary table row."""
     rng = f"{f['range'][0]:.0f} to {f['range'][1]:.0f}" if f and f.get("range") else NO
     return (f"| {name} | {sites if sites else NO} | {area:.2f} | " if area else f"| {name} | {NO} | {NO} | ") + \
-        f"{_fmt(f, 'vm')} | {rng} | {_fmt(f, 'sigma', 1)} | {_fmt(f, 'nm')} | {_fmt(f, 'tp', 1)} |"
+        f"{_fmt(f, 'vm')} | {rng} | {_fmt(f, 'sigma', 1)} | {_fmt(f, 'nm')} | {_fmt(f, 'tp', 1)} | " \
+        f"{_fmt(f, 'energy', 2)} |"
 
 
 def timing(footers):
@@ -101,10 +106,13 @@ def body(cells):
              "with parasitics), first data path, tt unless stated: VM (mV); VM range over the five "
              "corners (mV); sigma(VM) from the mismatch Monte Carlo (mV); min noise margin = the "
              "smallest MR0 or MR1 over every path and corner (mV); tp = (tpHL + tpLH)/2 at FO4 "
-             "with a 10 ps input edge (ps); area = width in sites x 0.46 um x row height (2.38 um "
-             "ours, 2.72 um hd).", "",
-             "| cell | sites | area um2 | VM | VM range | sigma VM | min NM | tp FO4 |",
-             "|---|---|---|---|---|---|---|---|"]
+             "with a 10 ps input edge (ps); energy = the energy per output transition in that same "
+             "bench and run, the mean of the output's rise and fall: 1.8 V x the charge the cell "
+             "under test alone draws through VPWR and VPB, the charge of its output and load "
+             "capacitance included (fJ; the cell report's energy table); area = width in sites x "
+             "0.46 um x row height (2.38 um ours, 2.72 um hd).", "",
+             "| cell | sites | area um2 | VM | VM range | sigma VM | min NM | tp FO4 | energy |",
+             "|---|---|---|---|---|---|---|---|---|"]
     footers, missing = [], []
     for cell in cells:
         path = os.path.join(root(), "reports", f"{cell}.md")
@@ -112,7 +120,7 @@ def body(cells):
         if not os.path.isfile(path):
             missing.append(cell)
             lines.append(f"| {cell} | {sites or NO} | {f'{a:.2f}' if a else NO} | not characterised: "
-                         f"no report (no extracted netlist: the cell did not build) | | | | |")
+                         f"no report (no extracted netlist: the cell did not build) | | | | | |")
             continue
         text, foot = report.read(path)
         footers.append(foot)
@@ -121,7 +129,7 @@ def body(cells):
         if tie:
             hi = [r[2] for r in tie if r[0] == "tt" and r[1] == "pex"]
             lo = [r[3] for r in tie if r[0] == "tt" and r[1] == "pex"]
-            lines.append(f"| {cell} | {sites} | {a:.2f} | tie cell: HI {hi[0]} mV, LO {lo[0]} mV | | | | |")
+            lines.append(f"| {cell} | {sites} | {a:.2f} | tie cell: HI {hi[0]} mV, LO {lo[0]} mV | | | | | |")
             continue
         lines.append(row(cell, sites, a, figures(tables, "vetrama")))
         hd = hd_counterpart(cell)

@@ -4,7 +4,7 @@ import math
 import os
 
 import report
-from cells import hd_needs
+from cells import HD_RING, hd_counterpart, hd_needs
 from netlist import CharError, inputs_hash, load, root
 
 SIGMA_RATIO_MAX = 2.0   # reduced-run sigma(VM) within this factor of the report's
@@ -105,3 +105,30 @@ def _compare_mc(key, row, old, cols):
     if abs(m_new - m_old) > MEAN_SIGMAS * s_old / math.sqrt(n) + 1:
         out.append(f"{' '.join(key)}: mean VM {m_new} mV now, {m_old} mV in the report")
     return out
+
+
+def done_path(cell):
+    """Returns the file the reduced run of CELL ends with: 'ok' or its named error."""
+    from run import base_dir
+    return os.path.join(base_dir("reduced"), cell, "done")
+
+
+def reduced_status(cell):
+    """Returns None if the reduced run of CELL succeeded, else a one-line cause."""
+    p = done_path(cell)
+    if not os.path.isfile(p):
+        return f"{cell}: the reduced run did not run ({os.path.relpath(p, root())} missing)"
+    line = open(p).read().strip()
+    return None if line == "ok" else line
+
+
+def reduced_diffs(cell, path=None):
+    """Returns (differences, rows compared, reduced results of CELL) of the reduced run's
+    tables of CELL and its hd cells (build/test/char) against the report at PATH (default the
+    committed one); the reduced runs must have completed."""
+    from run import load_results
+    res = {c: load_results(c, "reduced") for c in [cell] + hd_needs(cell)}
+    hd = hd_counterpart(cell)
+    r = res[cell]
+    tabs = report.tables(r, res.get(hd) if hd else None, res.get(HD_RING), r["corners"])
+    return compare(tabs, path or report_path(cell)), sum(len(t.rows) for t in tabs), r

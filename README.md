@@ -79,13 +79,17 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    cell of the same function and drive, output held at 0.9 V; `drive-report` (reports/drive.md
    equals this build's), `drive-hd`, `drive-damage-*`. The inverter-lab method
    (src/characterise/lab) on every extracted cell beside the kit's hd cells extracted from
-   `$PDK_ROOT`'s GDS at run time: VTC figures, delays (10 and 100 ps edges, one copy and FO4),
+   `$PDK_ROOT`'s GDS at run time: VTC figures, delays (10 and 100 ps edges, one copy and FO4)
+   and in the same benches the energy per output transition (the supply charge of the cell
+   under test alone, through VPWR and VPB, x 1.8 V; rise and fall and their mean),
    enable/disable, five corners, 200-sample mismatch, 5-stage rings, with and without
    parasitics. `make` rewrites reports/<cell>.md and reports/summary.md when their recorded
    inputs hash (bench sources, netlists, the schematic's `Design:` note) changes; `make test`
    never rewrites them. `char-<cell>`: its report current, intact, and equal to a reduced run
    (tt and ss, 30 Monte Carlo samples); `char-summary`, `char-extract-repeat` (identical
-   extractions in two folders), `char-models-<section>`, `char-damage-*`.
+   extractions in two folders), `char-models-<section>`, `char-damage-*` (among them `energy`:
+   inv_1's report with its energy figures x2 and its body hash recomputed; `leak`: a cell
+   whose supply current has not died down by the end of an energy window).
 7. The block (tests/checks/block.sh). vblock (flow/designs/vblock) uses every cell; yosys maps
    it onto the cells and ORFS places and routes it on our platform (flow/platform) and on
    sky130hd (reports/block.md compares them): `block-pins`, `block-route`, `block-cells`,
