@@ -13,6 +13,7 @@ its arguments). A figure the report does not give counts as not met ("not measur
 Standard library only."""
 import os
 import re
+import signal
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -271,4 +272,5 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    signal.signal(signal.SIGPIPE, signal.SIG_DFL)   # `targets.py list | head` ends quietly
     sys.exit(main(sys.argv))

@@ -16,12 +16,15 @@ from netlist import CharError
 KINDS = ("pex", "nopex")
 SLEWS_PS = (10, 100)
 LOADS = (1, 4)                  # copies of the same cell on the output: the lab's one, and FO4
-T_RISE_PS, T_FALL_PS = 100, 1000  # input edges (start of the edge)
+# Input edges (start of the edge): 1900 ps apart, so that the first output transition's energy
+# window holds all of it (at 1000 ps, the edge before, mux2_1's S->X output with FO4 and a 100 ps
+# edge was still rising, 1.777 V at 905 ps: its FO4 load is four S pins).
+T_RISE_PS, T_FALL_PS = 100, 2000
 # The end of the transient: 2900 ps after the falling input edge, for the energy window of the
-# second output transition (at 1900 ps, the end before, the rising output of mux2i_1, ours and
-# hd, with FO4 was still 34 to 262 mV below VDD, drawing 6 to 23 uA, and the last 100 ps of
-# einvp_1's and einvn_1's windows held 3 % of the mean); every delay is measured before 1900 ps.
-TRAN_STOP_PS = 3900
+# second output transition (1900 ps after it, the rising output of mux2i_1, ours and hd, with FO4
+# was still 34 to 262 mV below VDD, drawing 6 to 23 uA, and the last 100 ps of einvp_1's and
+# einvn_1's windows held 3 % of the mean).
+TRAN_STOP_PS = T_FALL_PS + 2900
 # Energy windows: the supply charge of the cell under test from each input edge's start to the
 # next edge (or the end): [T_RISE_PS, T_FALL_PS] and [T_FALL_PS, TRAN_STOP_PS]. The last
 # ENERGY_TAIL_PS of each window are measured as well: run.energy_results requires the energy

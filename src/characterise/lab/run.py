@@ -29,7 +29,8 @@ RAMP_AGREE_MV = 3.0   # ramp against DC sweep at tt: about three times ngspice's
 # lab's cells: at most 0.62 % (hd ebufn_1, 100 ps edge, FO4, whose window ends at the next
 # edge); what follows is the slow settling of inner nodes (tens of nA): moving the second edge
 # from 1000 to 2000 ps, or the end from 3900 to 5900 ps, moved no mean of a 10 ps FO4 bench by
-# more than 0.11 %.
+# more than 0.11 %. With the drive unit, mux2_1's S->X (100 ps edge, FO4 of four S pins) drew
+# 1.04 % in the last 100 ps before an edge at 1000 ps: the edges now stand 1900 ps apart.
 ENERGY_TAIL_FRAC = 0.01
 
 

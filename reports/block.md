@@ -9,11 +9,11 @@ vetrama has (every other hd cell dont_use; vetrama's mux2t maps to hd mux2).
 | | vetrama | sky130hd | ratio |
 |---|---:|---:|---:|
 | core area (um2) | 1313.8 | 1141.1 | 1.151 |
-| logic cell area (um2) | 704.0 | 636.9 | 1.105 |
+| logic cell area (um2) | 696.3 | 636.9 | 1.093 |
 | tap cell area (um2) | 18.6 | 17.5 | 1.063 |
-| utilisation of the core (%), after row/site rounding | 55.0 | 57.3 | 0.959 |
-| routed wirelength (um) | 1110 | 1034 | 1.074 |
-| worst path delay (ns) | 1.697 | 2.239 | 0.758 |
+| utilisation of the core (%), after row/site rounding | 54.4 | 57.3 | 0.949 |
+| routed wirelength (um) | 1106 | 1034 | 1.070 |
+| worst path delay (ns) | 1.588 | 2.239 | 0.709 |
 | violations left by the detailed router | 0 | 0 |  |
 
 Core area ratio 1.151: target <= 0.85 NOT met. Both floorplans ask
@@ -39,10 +39,10 @@ vetrama timing uses lib/vetrama__tt_025C_1v80.lib; hd the kit's tt Liberty.
 | vetrama__einvp_1 | 1 | sky130_fd_sc_hd__einvp_1 | 1 |
 | vetrama__einvp_2 | 1 | sky130_fd_sc_hd__einvp_2 | 1 |
 | vetrama__einvp_4 | 1 | sky130_fd_sc_hd__einvp_4 | 1 |
-| vetrama__fill_1 | 38 | sky130_fd_sc_hd__fill_1 | 33 |
-| vetrama__fill_2 | 35 | sky130_fd_sc_hd__fill_2 | 28 |
-| vetrama__fill_4 | 38 | sky130_fd_sc_hd__fill_4 | 25 |
-| vetrama__fill_8 | 35 | sky130_fd_sc_hd__fill_8 | 25 |
+| vetrama__fill_1 | 35 | sky130_fd_sc_hd__fill_1 | 33 |
+| vetrama__fill_2 | 36 | sky130_fd_sc_hd__fill_2 | 28 |
+| vetrama__fill_4 | 26 | sky130_fd_sc_hd__fill_4 | 25 |
+| vetrama__fill_8 | 42 | sky130_fd_sc_hd__fill_8 | 25 |
 | vetrama__inv_1 | 2 | sky130_fd_sc_hd__inv_1 | 2 |
 | vetrama__inv_2 | 1 | sky130_fd_sc_hd__inv_2 | 1 |
 | vetrama__inv_4 | 1 | sky130_fd_sc_hd__inv_4 | 1 |

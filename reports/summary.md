@@ -4,41 +4,41 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 
 | cell | sites | area um2 | VM | VM range | sigma VM | min NM | tp FO4 | energy |
 |---|---|---|---|---|---|---|---|---|
-| vetrama__buf_1 | 4 | 4.38 | 849 | 735 to 962 | 36.7 | 713 | 101.4 | 19.43 |
+| vetrama__buf_1 | 4 | 4.38 | 865 | 772 to 958 | 27.7 | 747 | 99.7 | 22.56 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__buf_1 | 3 | 3.75 | 803 | 710 to 902 | 25.8 | 698 | 117.3 | 22.51 |
 | vetrama__buf_2 | 5 | 5.47 | 865 | 772 to 958 | 27.3 | 747 | 89.6 | 27.12 |
 | vetrama__buf_4 | 7 | 7.66 | 865 | 772 to 958 | 28.3 | 747 | 105.2 | 36.46 |
 | vetrama__conb_1 | 3 | 3.28 | tie cell: HI 1800 mV, LO 0 mV | | | | | |
-| vetrama__ebufn_1 | 10 | 10.95 | 851 | 739 to 962 | 38.1 | 717 | 137.1 | 23.11 |
-| &nbsp;&nbsp;sky130_fd_sc_hd__ebufn_1 | 8 | 10.01 | 807 | 698 to 921 | 33.6 | 686 | 185.8 | 24.85 |
+| vetrama__ebufn_1 | 8 | 8.76 | 866 | 773 to 958 | 26.3 | 746 | 156.9 | 23.19 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__ebufn_1 | 8 | 10.01 | 807 | 698 to 921 | 33.6 | 686 | 185.8 | 24.87 |
 | vetrama__ebufn_2 | 11 | 12.04 | 866 | 773 to 958 | 26.4 | 746 | 121.9 | 28.40 |
-| vetrama__ebufn_4 | 16 | 17.52 | 862 | 763 to 959 | 21.8 | 752 | 154.2 | 70.37 |
-| vetrama__einvn_1 | 9 | 9.85 | 847 | 726 to 968 | 26.0 | 614 | 193.3 | 37.83 |
+| vetrama__ebufn_4 | 17 | 18.61 | 866 | 774 to 957 | 26.5 | 752 | 170.2 | 55.89 |
+| vetrama__einvn_1 | 6 | 6.57 | 858 | 756 to 960 | 25.8 | 643 | 158.4 | 21.47 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvn_1 | 5 | 6.26 | 790 | 706 to 879 | 21.4 | 602 | 153.5 | 23.64 |
-| vetrama__einvn_2 | 9 | 9.85 | 859 | 756 to 961 | 18.0 | 643 | 169.1 | 45.19 |
+| vetrama__einvn_2 | 9 | 9.85 | 859 | 756 to 961 | 18.0 | 643 | 169.4 | 45.33 |
 | vetrama__einvn_4 | 15 | 16.42 | 859 | 762 to 954 | 12.8 | 623 | 138.2 | 81.05 |
-| vetrama__einvp_1 | 9 | 9.85 | 847 | 726 to 968 | 26.2 | 613 | 190.1 | 37.66 |
+| vetrama__einvp_1 | 6 | 6.57 | 858 | 755 to 960 | 27.3 | 643 | 153.2 | 20.79 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvp_1 | 5 | 6.26 | 791 | 708 to 880 | 18.4 | 602 | 151.7 | 23.59 |
 | vetrama__einvp_2 | 9 | 9.85 | 858 | 761 to 953 | 17.2 | 622 | 117.2 | 34.14 |
 | vetrama__einvp_4 | 16 | 17.52 | 859 | 762 to 954 | 12.8 | 624 | 143.7 | 83.46 |
-| vetrama__inv_1 | 3 | 3.28 | 851 | 738 to 962 | 23.5 | 605 | 67.0 | 26.12 |
+| vetrama__inv_1 | 3 | 3.28 | 865 | 772 to 958 | 24.0 | 634 | 64.0 | 17.48 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__inv_1 | 3 | 3.75 | 797 | 715 to 884 | 19.0 | 611 | 72.4 | 20.94 |
 | vetrama__inv_2 | 3 | 3.28 | 865 | 772 to 957 | 16.9 | 633 | 60.0 | 32.21 |
 | vetrama__inv_4 | 5 | 5.47 | 865 | 772 to 958 | 12.0 | 633 | 61.5 | 63.74 |
-| vetrama__mux2_1 | 12 | 13.14 | 850 | 737 to 962 | 38.4 | 710 | 172.0 | 27.18 |
-| &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 227.9 | 25.74 |
+| vetrama__mux2_1 | 12 | 13.14 | 864 | 771 to 956 | 28.1 | 733 | 180.0 | 31.02 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 228.1 | 25.76 |
 | vetrama__mux2_2 | 13 | 14.23 | 865 | 772 to 958 | 28.9 | 737 | 169.3 | 35.58 |
 | vetrama__mux2_4 | 14 | 15.33 | 864 | 771 to 956 | 27.4 | 732 | 194.4 | 45.95 |
-| vetrama__mux2i_1 | 10 | 10.95 | 864 | 771 to 956 | 25.8 | 633 | 181.2 | 43.21 |
-| &nbsp;&nbsp;sky130_fd_sc_hd__mux2i_1 | 8 | 10.01 | 791 | 708 to 880 | 19.6 | 603 | 149.9 | 23.20 |
+| vetrama__mux2i_1 | 10 | 10.95 | 864 | 771 to 956 | 24.2 | 633 | 196.1 | 49.05 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__mux2i_1 | 8 | 10.01 | 791 | 708 to 880 | 19.6 | 603 | 150.0 | 23.25 |
 | vetrama__mux2i_2 | 11 | 12.04 | 865 | 772 to 957 | 18.5 | 632 | 141.3 | 62.39 |
 | vetrama__mux2i_4 | 13 | 14.23 | 865 | 772 to 957 | 12.3 | 633 | 134.2 | 91.14 |
-| vetrama__mux2t_1 | 11 | 12.04 | 846 | 725 to 968 | 37.7 | 710 | 190.5 | 25.19 |
-| &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 227.9 | 25.74 |
-| vetrama__mux2t_2 | 11 | 12.04 | 859 | 756 to 961 | 27.7 | 739 | 174.2 | 31.17 |
-| vetrama__mux2t_4 | 12 | 13.14 | 859 | 762 to 955 | 29.9 | 736 | 205.1 | 47.48 |
+| vetrama__mux2t_1 | 11 | 12.04 | 859 | 756 to 961 | 27.8 | 738 | 182.6 | 27.37 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 228.1 | 25.76 |
+| vetrama__mux2t_2 | 11 | 12.04 | 859 | 756 to 961 | 27.7 | 739 | 174.5 | 31.23 |
+| vetrama__mux2t_4 | 12 | 13.14 | 859 | 762 to 955 | 29.9 | 736 | 205.3 | 47.54 |
 
 ## Run time
 
-- run of 2026-12-16 21:20 UTC: 32 cells (ours and hd) characterised in 335 s wall and 968 ngspice CPU s, 3 parallel ngspice processes on 8 cores, load average 6.5 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=234f43232cac4343 body=09c8c131b9d2a407 -->
+- run of 2026-12-16 21:36 UTC: 32 cells (ours and hd) characterised in 174 s wall and 1011 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 0.9 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=61a8a35e2730174e body=1a5e1545153527f4 -->
