@@ -95,9 +95,9 @@ foreach cell [lsort $argv] {
 }
 puts "\nWider than hd: [expr {[llength $wider] ? [join $wider {, }] : {none}}]."
 puts "Wider than hd even without wires: [expr {[llength $unwired] ? [join $unwired {, }] : {none}}]."
-puts "Why: the 2.38 um row holds Wn + Wp <= 1.315 um of diffusion per finger (hd's drive-1 stacks"
-puts "use 0.65 um N and 1.0 um hvt P, which our 0.79 um svt P matches but 0.52 um N does not), so"
-puts "drive-1 tri-state and mux stacks need two fingers a device; it has one gate-contact licon row"
+puts "Why: the 2.38 um row holds Wn + Wp <= 1.315 um of diffusion per finger; the library's drive"
+puts "unit is one finger per output-path device at N 0.52 / P 0.79 (reports/drive.md). The row has"
+puts "one gate-contact licon row"
 puts "between the diffusions, so gates whose N and P devices take different signals (tri-state"
 puts "enables, transmission-gate selects) need a column each (two pads and their poly bars do not"
 puts "fit the 0.6 um between the diffusions: [two_pad_text]),"

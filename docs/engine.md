@@ -40,7 +40,7 @@ Every coordinate comes from `tech/template.tcl`; `docs/template.md` lists them w
 Known limits (see `reports/area.md`): the single gate-contact row makes multi-stage cells with
 split N/P gate nets (tri-states, transmission gates) wider than hd: an N gate and a P gate of
 different nets cannot share a column (their two pads and poly bars do not fit the 0.6 um between
-the diffusions), and drive-1 stacks need two fingers (Wn + Wp <= 1.315 per finger). The
+the diffusions). The
 drive-4 tri-state inverters take 20 s or more to route.
 
 ## No silent wrong cell: the self-check

@@ -43,9 +43,9 @@ bound line), below which routing cannot go.
 
 Wider than hd: vetrama__buf_1, vetrama__buf_2, vetrama__buf_4, vetrama__ebufn_2, vetrama__ebufn_4, vetrama__einvn_1, vetrama__einvn_2, vetrama__einvn_4, vetrama__einvp_1, vetrama__einvp_2, vetrama__einvp_4, vetrama__mux2_1, vetrama__mux2_2, vetrama__mux2_4, vetrama__mux2i_1, vetrama__mux2t_1, vetrama__mux2t_2.
 Wider than hd even without wires: vetrama__buf_1, vetrama__buf_2, vetrama__buf_4, vetrama__ebufn_2, vetrama__ebufn_4, vetrama__einvn_1, vetrama__einvn_2, vetrama__einvn_4, vetrama__einvp_1, vetrama__einvp_2, vetrama__einvp_4, vetrama__mux2_1, vetrama__mux2_2, vetrama__mux2t_1, vetrama__mux2t_2.
-Why: the 2.38 um row holds Wn + Wp <= 1.315 um of diffusion per finger (hd's drive-1 stacks
-use 0.65 um N and 1.0 um hvt P, which our 0.79 um svt P matches but 0.52 um N does not), so
-drive-1 tri-state and mux stacks need two fingers a device; it has one gate-contact licon row
+Why: the 2.38 um row holds Wn + Wp <= 1.315 um of diffusion per finger; the library's drive
+unit is one finger per output-path device at N 0.52 / P 0.79 (reports/drive.md). The row has
+one gate-contact licon row
 between the diffusions, so gates whose N and P devices take different signals (tri-state
 enables, transmission-gate selects) need a column each (two pads and their poly bars do not
 fit the 0.6 um between the diffusions: a pad each, one above the other, needs Wn + Wp <= 0.835 um, and the narrowest pair of fingers the models simulate is 0.84),
