@@ -1,5 +1,22 @@
 # CI times on two make jobs
 
+Measured on 2026-12-16 with `.ci/run` on a fresh clone, pinned to two cores (`d=$(mktemp -d);
+git clone -q . $d/m && cd $d/m && HOME=$(mktemp -d) env -u FLOW_HOME taskset -c 0,1 bash
+.ci/run`; make's -j follows nproc: 2), ORFS two threads, ngspice one thread a process, while
+other work ran on the machine's six other cores:
+
+| commit | what it adds | result | build s | checks s | wall |
+|---|---|---|---:|---:|---:|
+| 97a7542 | the list of figures, the release gate, kit refusal, .ci/run installs | 261 passed, 0 failed | 989 | 380 | 23 min 12 s |
+| bd2d1e2 | the drive unit (every cell redrawn), bin/vetrama's self-check, energy per transition | 270 passed, 0 failed | 778 | 395 | 19 min 48 s |
+
+Time of each check stage at bd2d1e2 (the sum of its checks' own times, which ran two at a time):
+block 76.5 s, char 50.3, damage 7.1, drc 154.1, drive 12.3, func 22.7, kit 1.6, lef 7.9,
+liberty 59.3, lvs 15.3, malformed 2.1, products 0.1, release 1.6, sta 1.2, synth 101.9,
+targets 1.8, xor 0.9.
+
+## Earlier
+
 Measured on 2026-12-16 with `taskset -c 0,1 make -j2 test` (two cores, two make jobs) on a
 fresh clone of commit f07af90 (ORFS two threads, ngspice one thread a process), while other
 work ran on the machine's six other cores. Result: 246 passed, 0 failed in 26 min 18 s wall,
