@@ -42,59 +42,94 @@ proc vetrama::place::bridged {shapes a b y0 y1} {
     return 0
 }
 
-# solve SHAPES NCOLS: returns {xs why}: the smallest x (um, on the grid) of every column centre,
-# and for each column what set it: {edge}, {order} (the column before it) or {pair FROM I J}
-# (shape I's right edge in column FROM against shape J's left edge at its rule distance).
-proc vetrama::place::solve {shapes ncols} {
-    set g [vetrama::tpl::get grid_um]
-    # low(c) collects lower bounds on x(c) as {from-column gap i j}.
-    for {set c 0} {$c < $ncols} {incr c} { set low($c) {} ; set base($c) 0.0 }
-    foreach s $shapes {
-        lassign $s cls type net cl dl cr dr y0 y1
-        set m [edge_um $cls]
-        set base($cl) [expr {max($base($cl), $m - $dl)}]
+# spacing_table: returns the dict {classA,classB gap ...} of every pair of rule classes that
+# interact (both orders), from spacing_um; worked out once.
+proc vetrama::place::spacing_table {} {
+    variable SPACING
+    if {[info exists SPACING]} { return $SPACING }
+    set SPACING [dict create]
+    set classes {diff diffx poly licon pclicon li mcon m1 gate paint}
+    foreach a $classes {
+        foreach b $classes {
+            set s [spacing_um $a $b]
+            if {$s ne ""} { dict set SPACING $a,$b $s }
+        }
     }
+    return $SPACING
+}
+
+# lows SHAPES: returns the lower bounds the rule distances put on column centres, as a dict
+# column -> list of {from-column gap i j} (shape I's right edge in column FROM against shape J's
+# left edge), in the order of the shape pairs (i < j).
+proc vetrama::place::lows {shapes} {
+    set tab [spacing_table]
+    set low [dict create]
     set n [llength $shapes]
     for {set i 0} {$i < $n} {incr i} {
         lassign [lindex $shapes $i] ca ta na al adl ar adr ay0 ay1
         for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
             lassign [lindex $shapes $j] cb tb nb bl bdl br bdr by0 by1
+            if {![dict exists $tab $ca,$cb]} { continue }
+            set s [dict get $tab $ca,$cb]
+            # Only shapes whose y ranges come closer than the rule interact.
+            set ygap [expr {max($by0 - $ay1, $ay0 - $by1)}]
+            if {$ygap >= $s - 1e-9} { continue }
             if {$ar < $bl} {
-                set A [list $ca $ar $adr $ay0 $ay1 $i]; set B [list $cb $bl $bdl $by0 $by1 $j]
+                set from $ar; set to $bl; set gap [expr {$s + $adr - $bdl}]; set ii $i; set jj $j
             } elseif {$br < $al} {
-                set A [list $cb $br $bdr $by0 $by1 $j]; set B [list $ca $al $adl $ay0 $ay1 $i]
+                set from $br; set to $al; set gap [expr {$s + $bdr - $adl}]; set ii $j; set jj $i
             } else { continue }
-            set s [spacing_um [lindex $A 0] [lindex $B 0]]
-            if {$s eq ""} { continue }
             # A pin's access reservation (type none, never drawn) keeps only other nets away.
             if {$na eq $nb && ($ta eq "none" || $tb eq "none")} { continue }
-            lassign $A - acr adx ay0_ ay1_ ai
-            lassign $B - bcl bdx by0_ by1_ bi
-            # Only shapes whose y ranges come closer than the rule interact.
-            set ygap [expr {max($by0_ - $ay1_, $ay0_ - $by1_)}]
-            if {$ygap >= $s - 1e-9} { continue }
             # Two parts of one piece of metal joined across their whole facing height need no gap.
             if {$na ne "" && $na eq $nb && $ca eq $cb && $ygap < 0} {
-                set sa [lindex $shapes $i]; set sb [lindex $shapes $j]
-                if {$ar >= $bl} { lassign [list $sa $sb] sb sa }
+                set sa [lindex $shapes $ii]; set sb [lindex $shapes $jj]
                 if {[bridged $shapes $sa $sb [expr {max($ay0, $by0)}] [expr {min($ay1, $by1)}]]} { continue }
             }
-            lappend low($bcl) [list $acr [expr {$s + $adx - $bdx}] $ai $bi]
+            dict lappend low $to [list $from $gap $ii $jj]
         }
     }
+    return $low
+}
+
+# bases SHAPES NCOLS: returns the list, per column, of the smallest centre x its shapes' distance
+# from the cell's left edge allows.
+proc vetrama::place::bases {shapes ncols} {
+    set base [lrepeat $ncols 0.0]
+    foreach s $shapes {
+        lassign $s cls type net cl dl
+        set m [expr {[edge_um $cls] - $dl}]
+        if {$m > [lindex $base $cl]} { lset base $cl $m }
+    }
+    return $base
+}
+
+# solve_lows BASE LOW NCOLS: returns {xs why} (see solve) from the per-column edge bounds BASE and
+# the pair bounds LOW (from lows).
+proc vetrama::place::solve_lows {base low ncols} {
+    set g [vetrama::tpl::get grid_um]
     set xs {}; set why {}
     for {set c 0} {$c < $ncols} {incr c} {
-        set x $base($c); set w {edge}
+        set x [lindex $base $c]; set w {edge}
         if {$c > 0 && [lindex $xs end] > $x} { set x [lindex $xs end]; set w {order} }
-        foreach lw $low($c) {
-            lassign $lw from gap i j
-            set y [expr {[lindex $xs $from] + $gap}]
-            if {$y > $x + 1e-9} { set x $y; set w [list pair $from $i $j] }
+        if {[dict exists $low $c]} {
+            foreach lw [dict get $low $c] {
+                lassign $lw from gap i j
+                set y [expr {[lindex $xs $from] + $gap}]
+                if {$y > $x + 1e-9} { set x $y; set w [list pair $from $i $j] }
+            }
         }
         lappend xs [expr {round($x / $g) * $g}]
         lappend why $w
     }
     return [list $xs $why]
+}
+
+# solve SHAPES NCOLS: returns {xs why}: the smallest x (um, on the grid) of every column centre,
+# and for each column what set it: {edge}, {order} (the column before it) or {pair FROM I J}
+# (shape I's right edge in column FROM against shape J's left edge at its rule distance).
+proc vetrama::place::solve {shapes ncols} {
+    return [solve_lows [bases $shapes $ncols] [lows $shapes] $ncols]
 }
 
 # right_edge SHAPES XS: returns {right_um I}: the rightmost shape edge plus its edge distance, and that shape's index.

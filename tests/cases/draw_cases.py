@@ -122,6 +122,32 @@ def good_cases():
          dict(kind="stack", p=[("A2", 0.79)], out="pm", n=[]),
          dict(kind="stack", p=[], out="Y", n=[("B1", 0.52)])],
         ["A1", "A2", "B1"], ["Y"], POWER, "Y = !((A1 & A2) | B1): a cell the engine has never been shown.")
+    # Issue 14: the static gates of hd's list at the drive unit (one finger of N 0.52 / P 0.79 per
+    # device, series devices at the same widths), and a drive-2 nand2 (two such fingers a device).
+    out["new_nor2"] = cell(
+        "new_nor2",
+        [dict(kind="stack", p=[("A", 0.79), ("B", 0.79)], pmid=["p1"], out="Y", n=[("A", 0.52)]),
+         dict(kind="stack", p=[], out="Y", n=[("B", 0.52)])],
+        ["A", "B"], ["Y"], POWER, "Y = !(A | B): a cell the engine has never been shown.")
+    out["new_o21ai"] = cell(
+        "new_o21ai",
+        [dict(kind="stack", p=[("A2", 0.79), ("A1", 0.79)], pmid=["pm"], out="Y",
+              n=[("B1", 0.52), ("A1", 0.52)], nmid=["nm"]),
+         dict(kind="stack", p=[("B1", 0.79)], out="Y", n=[]),
+         dict(kind="stack", p=[], out="nm", n=[("A2", 0.52)])],
+        ["A1", "A2", "B1"], ["Y"], POWER, "Y = !((A1 | A2) & B1): a cell the engine has never been shown.")
+    out["new_nand3"] = cell(
+        "new_nand3",
+        [dict(kind="stack", p=[("A", 0.79)], out="Y", n=[("A", 0.52), ("B", 0.52), ("C", 0.52)],
+              nmid=["n1", "n2"]),
+         dict(kind="stack", p=[("B", 0.79)], out="Y", n=[]),
+         dict(kind="stack", p=[("C", 0.79)], out="Y", n=[])],
+        ["A", "B", "C"], ["Y"], POWER, "Y = !(A & B & C): a cell the engine has never been shown.")
+    out["new_nand2_2"] = cell(
+        "new_nand2_2",
+        [dict(kind="stack", p=[("A", 1.58)], out="Y", n=[("A", 1.04), ("B", 1.04)], nmid=["n1"]),
+         dict(kind="stack", p=[("B", 1.58)], out="Y", n=[])],
+        ["A", "B"], ["Y"], POWER, "Y = !(A & B) at drive 2 (two fingers a device): a cell the engine has never been shown.")
     for name, s in out.items():
         s.text(-380, -450, "(good input: must synthesise clean)", 0.4)
     return out

@@ -1,0 +1,151 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 20 -60 20 -30 {lab=VPWR}
+C {lab_pin.sym} 20 -60 0 1 {name=l1 sig_type=std_logic lab=VPWR}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
+L=0.15
+W=0.79
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N -60 0 -20 0 {lab=A}
+C {lab_pin.sym} -60 0 0 0 {name=l2 sig_type=std_logic lab=A}
+N 20 0 50 0 {lab=VPB}
+C {lab_pin.sym} 50 0 0 1 {name=l3 sig_type=std_logic lab=VPB}
+N 20 30 20 70 {lab=Y}
+N 20 70 20 110 {lab=Y}
+N 20 70 100 70 {lab=Y}
+C {lab_pin.sym} 100 70 0 1 {name=l4 sig_type=std_logic lab=Y}
+C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MN1
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -60 140 -20 140 {lab=A}
+C {lab_pin.sym} -60 140 0 0 {name=l5 sig_type=std_logic lab=A}
+N 20 140 50 140 {lab=VNB}
+C {lab_pin.sym} 50 140 0 1 {name=l6 sig_type=std_logic lab=VNB}
+N 20 170 20 190 {lab=n1}
+N 20 190 20 210 {lab=n1}
+N 20 190 60 190 {lab=n1}
+C {lab_pin.sym} 60 190 0 1 {name=l7 sig_type=std_logic lab=n1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MN2
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -60 240 -20 240 {lab=B}
+C {lab_pin.sym} -60 240 0 0 {name=l8 sig_type=std_logic lab=B}
+N 20 240 50 240 {lab=VNB}
+C {lab_pin.sym} 50 240 0 1 {name=l9 sig_type=std_logic lab=VNB}
+N 20 270 20 290 {lab=n2}
+N 20 290 20 310 {lab=n2}
+N 20 290 60 290 {lab=n2}
+C {lab_pin.sym} 60 290 0 1 {name=l10 sig_type=std_logic lab=n2}
+C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=MN3
+L=0.15
+W=0.52
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -60 340 -20 340 {lab=C}
+C {lab_pin.sym} -60 340 0 0 {name=l11 sig_type=std_logic lab=C}
+N 20 340 50 340 {lab=VNB}
+C {lab_pin.sym} 50 340 0 1 {name=l12 sig_type=std_logic lab=VNB}
+N 20 370 20 400 {lab=VGND}
+C {lab_pin.sym} 20 400 0 1 {name=l13 sig_type=std_logic lab=VGND}
+N 280 -60 280 -30 {lab=VPWR}
+C {lab_pin.sym} 280 -60 0 1 {name=l14 sig_type=std_logic lab=VPWR}
+C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MP2
+L=0.15
+W=0.79
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 200 0 240 0 {lab=B}
+C {lab_pin.sym} 200 0 0 0 {name=l15 sig_type=std_logic lab=B}
+N 280 0 310 0 {lab=VPB}
+C {lab_pin.sym} 310 0 0 1 {name=l16 sig_type=std_logic lab=VPB}
+N 280 30 280 50 {lab=Y}
+N 280 50 340 50 {lab=Y}
+C {lab_pin.sym} 340 50 0 1 {name=l17 sig_type=std_logic lab=Y}
+N 540 -60 540 -30 {lab=VPWR}
+C {lab_pin.sym} 540 -60 0 1 {name=l18 sig_type=std_logic lab=VPWR}
+C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MP3
+L=0.15
+W=0.79
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 460 0 500 0 {lab=C}
+C {lab_pin.sym} 460 0 0 0 {name=l19 sig_type=std_logic lab=C}
+N 540 0 570 0 {lab=VPB}
+C {lab_pin.sym} 570 0 0 1 {name=l20 sig_type=std_logic lab=VPB}
+N 540 30 540 50 {lab=Y}
+N 540 50 600 50 {lab=Y}
+C {lab_pin.sym} 600 50 0 1 {name=l21 sig_type=std_logic lab=Y}
+C {iopin.sym} -380 -260 0 0 {name=p1 lab=VPWR}
+C {iopin.sym} -260 -260 0 0 {name=p2 lab=VPB}
+C {iopin.sym} -140 -260 0 0 {name=p3 lab=VNB}
+C {iopin.sym} -20 -260 0 0 {name=p4 lab=VGND}
+C {ipin.sym} -200 -60 0 0 {name=p5 lab=A}
+C {ipin.sym} -200 0 0 0 {name=p6 lab=B}
+C {ipin.sym} -200 60 0 0 {name=p7 lab=C}
+C {opin.sym} 820 -60 0 0 {name=p8 lab=Y}
+T {new_nand3   (bad input: must be rejected)} -380 -400 0 0 0.5 0.5 {}
+T {Y = !(A & B & C): a cell the engine has never been shown.} -380 -350 0 0 0.3 0.3 {}
+T {(good input: must synthesise clean)} -380 -450 0 0 0.4 0.4 {}
