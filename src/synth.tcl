@@ -8,6 +8,10 @@ namespace eval vetrama {
     variable CROSSW 0.0
     # How many routings beside the best the width repair also tries (see repair_best).
     variable REPAIR_MORE 4
+    # The pad-plan search (plan_search): how many placements it plans, how many plan widths it
+    # works out at most (all placements together), how many plans it keeps and routes at most
+    # (the narrowest), with how many net orders each.
+    variable PLAN {placements 12 steps 400 routes 8 orders 2}
 }
 
 foreach f {
@@ -15,7 +19,7 @@ foreach f {
     src/netlist/read.tcl src/netlist/check.tcl
     src/fold/fold.tcl
     src/order/euler.tcl src/order/align.tcl
-    src/place/symbolic.tcl src/place/compact.tcl
+    src/place/symbolic.tcl src/place/compact.tcl src/place/pads.tcl
     src/route/grid.tcl src/route/maze.tcl src/route/access.tcl src/route/shapes.tcl src/route/repair.tcl
     src/views/paint.tcl src/views/frame.tcl src/views/draw.tcl src/views/write.tcl
     src/views/infra.tcl src/verify/vmagic.tcl src/selfcheck/selfcheck.tcl
@@ -308,6 +312,61 @@ proc vetrama::repair_best {cellname routed} {
     return [list $chosen $result]
 }
 
+# plan_search CELL SYMS: returns the routings {cost routing} of the pad-plan search: for each of the
+# first placements of SYMS its narrowest pad plans (src/place/pads.tcl: the width its placement,
+# contacts and pads take without wires), together the narrowest of all, routed in order of that
+# width (the placement's rank breaking ties), pads fixed and pin accesses chosen together on the
+# unrouted columns, until a routed width is no wider than the next plan's or the count of plans to
+# route is spent. Prints one line: plans, routings, widths. Returns {routings proven}: proven 1 if
+# a routing is as narrow as the narrowest plan of all (every plan weighed), which no other pads
+# nor routing of these placements can beat.
+proc vetrama::plan_search {cellname syms} {
+    variable PLAN
+    set t0 [now_ms]
+    set keep [dict get $PLAN routes]
+    set all {}
+    set rank 0
+    set complete 1
+    set steps [dict get $PLAN steps]
+    foreach sym [lrange $syms 0 [expr {[dict get $PLAN placements] - 1}]] {
+        if {[llength [dict get $sym islands]]} {
+            set ctx [vetrama::place::plan_context $sym]
+            set bound [expr {[llength $all] >= $keep ? [lindex $all end 0] : 1e9}]
+            lassign [vetrama::place::best_plans ctx $keep $bound steps] found done
+            if {!$done} { set complete 0 }
+            foreach f $found {
+                lassign $f w xs plan
+                lappend all [list $w $rank $sym $plan $xs]
+            }
+            set all [lrange [lsort -real -index 0 [lsort -integer -index 1 $all]] 0 [expr {$keep - 1}]]
+        }
+        incr rank
+    }
+    set t1 [now_ms]
+    set routed {}; set best 1e9; set tried 0
+    set adjs $vetrama::route::ADJS
+    foreach entry $all {
+        lassign $entry w rank sym plan xs
+        if {$best <= $w + 1e-6} { break }
+        set adj [lindex $adjs [expr {$tried % [llength $adjs]}]]
+        dict set vetrama::route::COST adj $adj
+        incr tried
+        set k 0
+        foreach order [net_orders $sym [dict get $PLAN orders]] {
+            if {[catch {vetrama::route::route $sym $order $k $plan $xs $w} g]} { incr k; continue }
+            incr k
+            set r [evaluate $cellname $sym $g]
+            lappend routed [list [lindex $r 0] [dict create result $r sym $sym order $order \
+                g $g access $vetrama::route::ACCESS adj $adj]]
+            set best [expr {min($best, [lindex $r 3])}]
+        }
+    }
+    set first [expr {[llength $all] ? [lindex $all 0 0] : 0}]
+    puts [format "vetrama: plans    %5d ms: %d pad plans kept in %d ms (narrowest %.2f um without wires), %d routed of %d, best %.2f um" \
+        [expr {[now_ms] - $t0}] [llength $all] [expr {$t1 - $t0}] $first [llength $routed] $tried [expr {$best < 1e9 ? $best : 0}]]
+    return [list $routed [expr {$complete && [llength $all] && $best <= $first + 1e-6}]]
+}
+
 # synthesise SPICE CELL OUTDIR: builds CELL from its netlist SPICE into OUTDIR/{mag,gds,lef}; returns the cell width in um.
 proc vetrama::synthesise {spice cellname outdir} {
     set t [now_ms]
@@ -322,8 +381,12 @@ proc vetrama::synthesise {spice cellname outdir} {
     # compacted cell; if nothing routes, the search widens (more placements, more net orders),
     # with the access found after routing first (it routes more often), and last without keeping
     # pins' met1 free.
-    set err ""; set routed {}
+    set err ""
+    set vetrama::route::ACCESS 1
+    lassign [plan_search $cellname $syms] routed proven
     foreach {ncand norders access last} {12 4 2 0 12 4 1 1 24 6 1 1 24 6 2 1 24 4 0 1} {
+        # A proven plan routing ends the search (the tiers below route the same placements).
+        if {$proven} { break }
         set t1 [now_ms]
         set vetrama::route::ACCESS $access
         set wins 0

@@ -245,3 +245,138 @@ proc vetrama::route::verify_access {shapes xs width access} {
     }
     return [lsort -unique $bad]
 }
+
+# access_options G SYM PIN: returns the accesses PIN may be given before routing, each {cost c r d
+# kind}: kind strap (on its own contact strap, row N or P), li (an li1 stub from its pad in the
+# band down or up to free li1 on row r), m1 (a via on its pad and its own met1 down or up the
+# column to row r, the access on that met1: met1_access) or band (on its pad, row B, off the block
+# router's tracks: last).
+proc vetrama::route::access_options {g sym pin} {
+    set occ [dict get $g occ]
+    set out {}
+    dict for {k net} $occ {
+        lassign [split $k ,] c r l
+        if {$net ne $pin || $l ne "li"} { continue }
+        set cands {}
+        if {$r ne "B"} {
+            lappend cands [list 0 $c $r strap]
+        } else {
+            foreach rr {N P} cost {2 2} { if {![dict exists $occ [key $c $rr li]]} { lappend cands [list $cost $c $rr li] } }
+            foreach rr {N P} cost {4 5} {
+                set free 1
+                foreach m [m1_stub_nodes $c $rr] { if {[dict exists $occ $m] && [dict get $occ $m] ne $pin} { set free 0 } }
+                if {$free} { lappend cands [list $cost $c $rr m1] }
+            }
+            lappend cands [list 8 $c B band]
+        }
+        foreach cd $cands {
+            lassign $cd cost cc rr kind
+            foreach d {-1 1} {
+                if {$cc + $d < 0 || $cc + $d >= [dict get $g ncols]} { continue }
+                lappend out [list $cost $cc $rr $d $kind]
+            }
+        }
+    }
+    return [lsort -integer -index 0 $out]
+}
+
+# m1_stub_nodes C R: returns the met1 nodes a pad's own met1 stub from the band row B down or up to
+# row R takes in column C (the via's pad and the row it overhangs included).
+proc vetrama::route::m1_stub_nodes {c r} {
+    set rows [expr {$r eq "N" ? {B Q N} : {B Q R P}}]
+    return [lmap rr $rows {key $c $rr m1}]
+}
+
+# option_rects OPT XS: returns the absolute met1 rectangles {x0 y0 x1 y1} that access option OPT
+# (from access_options) holds with column centres XS: the access's via pad and stub, and for a
+# met1 stub the pad's via and the met1 down or up the column.
+proc vetrama::route::option_rects {opt xs} {
+    lassign $opt cost c r d kind
+    set out [access_rects {} [list $c $r $d] $xs]
+    if {$kind eq "m1"} {
+        set x [lindex $xs $c]
+        set ex [expr {[t mcon_um] / 2.0 + [t m1_enc1_um]}]
+        set ey [expr {[t mcon_um] / 2.0 + [t m1_enc_um]}]
+        set hw [expr {[t m1_w_um] / 2.0}]
+        set yb [row_y B]; set yr [row_y $r]
+        lappend out [list [expr {$x - $ex}] [expr {$yb - $ey}] [expr {$x + $ex}] [expr {$yb + $ey}]]
+        lappend out [list [expr {$x - $hw}] [expr {min($yb, $yr)}] [expr {$x + $hw}] [expr {max($yb, $yr)}]]
+    }
+    return $out
+}
+
+# plan_access G SYM XS WIDTH: returns G with an access reserved for every signal pin that has one,
+# chosen together: the cheapest set (by option cost) whose met1 (via pads, stubs and met1 stubs at
+# the column centres XS of the unrouted cell, WIDTH um wide) keeps met1 spacing between pins and
+# stays inside the cell; searched depth first, at most ACCESS_TRIES steps. A pin left without one
+# is given one after routing if it can be (check_access).
+proc vetrama::route::plan_access {g sym xs width} {
+    variable ACCESS_TRIES
+    set sp [t m1_space_um]
+    set pins {}; set opts {}
+    foreach pin [dict get $sym pins] {
+        set ok {}
+        foreach o [access_options $g $sym $pin] {
+            set rs [option_rects $o $xs]
+            set inside 1
+            foreach r $rs {
+                if {[lindex $r 0] < $sp / 2.0 - 1e-6 || [lindex $r 2] > $width - $sp / 2.0 + 1e-6} { set inside 0 }
+            }
+            if {$inside} { lappend ok [list $o $rs] }
+        }
+        if {[llength $ok]} { lappend pins $pin; lappend opts $ok }
+    }
+    # Depth first over the pins, cheapest options first, bounded by the best total found.
+    set best ""; set bestc 1e9; set steps 0
+    set stack [list [list 0 {} 0]]
+    while {[llength $stack] && $steps < $ACCESS_TRIES} {
+        lassign [lindex $stack end] i chosen cost
+        set stack [lrange $stack 0 end-1]
+        incr steps
+        if {$cost >= $bestc} { continue }
+        if {$i == [llength $pins]} { set best $chosen; set bestc $cost; continue }
+        set next {}
+        foreach o [lindex $opts $i] {
+            lassign $o opt rs
+            set c [expr {$cost + [lindex $opt 0]}]
+            if {$c >= $bestc} { continue }
+            set clash 0
+            foreach prev $chosen {
+                foreach a [lindex $prev 1] { foreach b $rs { if {[too_close $a $b $sp]} { set clash 1; break } } ; if {$clash} break }
+                if {$clash} { break }
+            }
+            if {!$clash} { lappend next [list [expr {$i + 1}] [concat $chosen [list $o]] $c] }
+        }
+        foreach n [lreverse $next] { lappend stack $n }
+    }
+    if {$best eq ""} { return $g }
+    foreach pin $pins o $best { set g [reserve_option $g $pin [lindex $o 0]] }
+    return $g
+}
+
+# reserve_option G PIN OPT: returns G with access option OPT (from access_options) reserved for PIN:
+# its access, the met1 nodes it holds (occ) and those beside it that cost other nets more
+# (accessnode), and the stub's end node as a terminal of PIN (G stubs).
+proc vetrama::route::reserve_option {g pin opt} {
+    lassign $opt cost c r d kind
+    set occ [dict get $g occ]
+    switch -- $kind {
+        li {
+            dict set occ [key $c $r li] $pin
+            dict lappend g stubs $pin [key $c $r li]
+        }
+        m1 {
+            foreach m [m1_stub_nodes $c $r] { dict set occ $m $pin }
+            dict lappend g stubs $pin [key $c $r m1]
+        }
+    }
+    dict set g access $pin [expr {$kind eq "m1" ? [list $c $r $d m1] : [list $c $r $d]}]
+    foreach m [access_nodes $c $r $d] {
+        dict set g accessnode $m $pin
+        if {$m ne [key [expr {$c + $d}] $r m1] && ![dict exists $occ $m]} { dict set occ $m $pin }
+    }
+    set far [key [expr {$c + 2 * $d}] $r m1]
+    if {![dict exists $occ $far] && ![dict exists $g accessnode $far]} { dict set g accessnode $far $pin }
+    dict set g occ $occ
+    return $g
+}

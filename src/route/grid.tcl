@@ -20,6 +20,8 @@ namespace eval vetrama::route {
     # is given up (of the library's routings, none that a longer wait would have finished was kept:
     # 5 keeps every width and saves a fifth of the CPU, 4 loses ebufn_1 and mux2i_4 a site each).
     variable NEGOTIATE {passes 16 hist 3 pres_grow 1.6 plateau 5}
+    # How many steps the depth-first search for a set of pin accesses takes at most (plan_access).
+    variable ACCESS_TRIES 2000
     # Which estimate of a gate-contact pad's cost place_pads uses (0 or 1, by attempt).
     variable PADSTYLE 0
 }

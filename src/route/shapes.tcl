@@ -240,6 +240,18 @@ proc vetrama::route::wire_shapes {g} {
             }
         }
     }
+    # A pin's met1 stub (plan_access) ends on its access row: the met1 reaches half a width past
+    # the row, so that the block router's track crosses it.
+    if {[dict exists $g stubs]} {
+        dict for {pin nodes} [dict get $g stubs] {
+            foreach k $nodes {
+                lassign [split $k ,] c r l
+                if {$l ne "m1"} { continue }
+                set y [row_y $r]
+                lappend out [list m1 metal1 $pin $c -$mh $c $mh [expr {$y - $mh}] [expr {$y + $mh}]]
+            }
+        }
+    }
     set e [t m1_enc_um]; set e1 [t m1_enc1_um]
     # Room for the block router's via and its way out on every pin (compacted like met1, never drawn).
     if {[dict exists $g access]} {
