@@ -266,6 +266,7 @@ proc vetrama::bound {routing} {
 proc vetrama::repair {cellname routing} {
     dict with routing {}
     set vetrama::route::ACCESS $access
+    set vetrama::route::LOWTRACK [expr {[info exists lowtrack] ? $lowtrack : 0}]
     dict set vetrama::route::COST adj $adj
     set raw [dict get $g raw]
     set ncols [llength [dict get $sym cols]]
@@ -357,7 +358,7 @@ proc vetrama::plan_search {cellname syms} {
             incr k
             set r [evaluate $cellname $sym $g]
             lappend routed [list [lindex $r 0] [dict create result $r sym $sym order $order \
-                g $g access $vetrama::route::ACCESS adj $adj]]
+                g $g access $vetrama::route::ACCESS adj $adj lowtrack 1]]
             set best [expr {min($best, [lindex $r 3])}]
         }
     }
@@ -383,7 +384,9 @@ proc vetrama::synthesise {spice cellname outdir} {
     # pins' met1 free.
     set err ""
     set vetrama::route::ACCESS 1
+    set vetrama::route::LOWTRACK 1
     lassign [plan_search $cellname $syms] routed proven
+    set vetrama::route::LOWTRACK 0
     foreach {ncand norders access last} {12 4 2 0 12 4 1 1 24 6 1 1 24 6 2 1 24 4 0 1} {
         # A proven plan routing ends the search (the tiers below route the same placements).
         if {$proven} { break }

@@ -132,6 +132,9 @@ namespace eval vetrama::tpl {
     def pcon_y0_um   1.415 li   {licon.5c li.5} "lowest P licon"
     def pcon_y1_um   2.085 li   {licon.5c} "highest P licon on a rail strap"
     def pcon_y1_free_um 2.045 li {li.5}  "highest P licon on a non-rail strap"
+    def lowli_y0_um  1.365 li   {li.3}   "low P track li1 bottom: li.3 above a gate-contact pad's li1 (pcpoly_y1 + li_space)"
+    def lowli_y1_um  1.535 li   {li.1}   "low P track li1 top (lowli_y0 + li_w): a wire along the bottom of the P diffusion, under the P straps it passes"
+    def pcon_y0_low_um 1.785 li {li.3 li.5} "lowest P licon on a strap that a low P track wire of another net passes (lowli_y1 + li_space + li_enc1)"
 
     # ---------------------------------------------------------------- met1 rows inside cells (y)
     def m1_rows_um   {0.51 1.03 1.31 1.59 1.87} m1 {met1.1 met1.2 met1.4} "in-cell met1 rows N B Q R P: mcon on the N straps, the band and the P straps; Q and R are wire-only (0.28 pitch, an mcon pad on B or P blocks its neighbour in the same column)"

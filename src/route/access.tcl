@@ -119,7 +119,7 @@ proc vetrama::route::check_access {g sym} {
         set found ""; set fc 1e9
         foreach {k net} [concat $occ $use] {
             lassign [split $k ,] c r l
-            if {$l ne "li" || [lindex $net 0] ne $pin} { continue }
+            if {$l ne "li" || $r eq "L" || [lindex $net 0] ne $pin} { continue }
             set base [expr {$r eq "B" ? 20 : ([upright $g $c $r $pin] ? 0 : 10)}]
             foreach d {-1 1} {
                 if {![access_free $use $occ $c $r $d $pin $n $claimed]} { continue }

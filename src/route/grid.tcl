@@ -1,12 +1,15 @@
 # The routing grid of one cell: symbolic columns x rows x two layers (li1, met1).
 # Rows, bottom to top: N (the N straps), B (the band between the diffusions),
-# Q and R (met1-only tracks) and P (the P straps). li1 uses N, B and P; met1
-# all five, with mcons on N, B and P. A node key is "c,r,l" with l in {li m1}.
+# L (the low P track: li1 along the bottom of the P diffusion, under the P straps
+# it passes), Q and R (met1-only tracks) and P (the P straps). li1 uses N, B, L
+# and P; met1 N, B, Q, R and P, with mcons on N, B and P. A node key is "c,r,l"
+# with l in {li m1}. An li1 wire from B straight up to P crosses L in its column
+# (it holds that node too, see commit_path).
 
 namespace eval vetrama::route {
     # Move costs; a node beside another net's node costs ADJ more, because the
     # compactor must then spread the two columns apart.
-    variable COST {li_h 1 li_hd 4 li_v 1 m1_h 3 m1_v 2 via 4 adj 6}
+    variable COST {li_h 1 li_hd 4 li_l 8 li_v 1 m1_h 3 m1_v 2 via 4 adj 6}
     # The adjacency costs the search gives the router in turn, one per placement: a low one
     # finds routes in crowded cells, a high one keeps other nets off a column's neighbours so
     # that the compactor need not spread them (the narrowest routed result is kept).
@@ -20,6 +23,9 @@ namespace eval vetrama::route {
     # is given up (of the library's routings, none that a longer wait would have finished was kept:
     # 5 keeps every width and saves a fifth of the CPU, 4 loses ebufn_1 and mux2i_4 a site each).
     variable NEGOTIATE {passes 16 hist 3 pres_grow 1.6 plateau 5}
+    # 1 if the router may use the low P track (row L); the pad-plan search does, the tiers that
+    # follow it route as before it existed (their results stay what they were).
+    variable LOWTRACK 1
     # How many steps the depth-first search for a set of pin accesses takes at most (plan_access).
     variable ACCESS_TRIES 2000
     # Which estimate of a gate-contact pad's cost place_pads uses (0 or 1, by attempt).
@@ -29,10 +35,10 @@ namespace eval vetrama::route {
 # key C R L: returns the node key of column C, row R, layer L.
 proc vetrama::route::key {c r l} { return "$c,$r,$l" }
 
-# li_valid G C R: returns 1 if li1 may be used at column C, row R of grid G (any column of rows N, B, P).
+# li_valid G C R: returns 1 if li1 may be used at column C, row R of grid G (any column of rows N, B, L, P).
 proc vetrama::route::li_valid {g c r} {
     if {$c < 0 || $c >= [dict get $g ncols]} { return 0 }
-    return [expr {$r in {N B P}}]
+    return [expr {$r in {N B L P}}]
 }
 
 # via_shadow R: returns the met1 row whose node an mcon pad on row R covers in the same column, or "".
@@ -44,21 +50,24 @@ proc vetrama::route::via_shadow {r} {
 proc vetrama::route::neighbours {g node} {
     # The moves depend only on the node and the column count: each is worked out once.
     variable NEIGHBOURS
+    variable LOWTRACK
     set n [dict get $g ncols]
-    if {[info exists NEIGHBOURS($n,$node)]} { return $NEIGHBOURS($n,$node) }
+    if {[info exists NEIGHBOURS($LOWTRACK,$n,$node)]} { return $NEIGHBOURS($LOWTRACK,$n,$node) }
     lassign [split $node ,] c r l
     set out {}
     if {$l eq "li"} {
         foreach d {-1 1} {
             set c2 [expr {$c + $d}]
-            if {$c2 >= 0 && $c2 < $n} { lappend out [list [key $c2 $r li] [expr {$r eq "B" ? "li_h" : "li_hd"}]] }
+            if {$c2 >= 0 && $c2 < $n} { lappend out [list [key $c2 $r li] [dict get {B li_h N li_hd P li_hd L li_l} $r]] }
         }
-        if {$r eq "B"} {
-            lappend out [list [key $c N li] li_v] [list [key $c P li] li_v]
-        } else {
-            lappend out [list [key $c B li] li_v]
+        switch -- $r {
+            B { lappend out [list [key $c N li] li_v] [list [key $c P li] li_v] }
+            L { lappend out [list [key $c B li] li_v] [list [key $c P li] li_v] }
+            P { lappend out [list [key $c B li] li_v] }
+            default { lappend out [list [key $c B li] li_v] }
         }
-        lappend out [list [key $c $r m1] via]
+        if {$LOWTRACK && $r in {B P}} { lappend out [list [key $c L li] li_v] }
+        if {$r ne "L"} { lappend out [list [key $c $r m1] via] }
     } else {
         foreach d {-1 1} {
             set c2 [expr {$c + $d}]
@@ -70,7 +79,7 @@ proc vetrama::route::neighbours {g node} {
         if {$i < 4} { lappend out [list [key $c [lindex $rows [expr {$i + 1}]] m1] m1_v] }
         if {$r in {N B P}} { lappend out [list [key $c $r li] via] }
     }
-    set NEIGHBOURS($n,$node) $out
+    set NEIGHBOURS($LOWTRACK,$n,$node) $out
     return $out
 }
 

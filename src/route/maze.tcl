@@ -189,6 +189,13 @@ proc vetrama::route::commit_path {g path net} {
                 }
                 dict set g routes $net [concat [dict get $g routes $net] [list [list via $c1 $r1]]]
             } else {
+                # li1 from the band straight up to the P row crosses the low track's node.
+                variable LOWTRACK
+                if {$LOWTRACK && $l1 eq "li" && $c1 == $c2 && [lsort [list $r1 $r2]] eq {B P}} {
+                    set k [key $c1 L li]
+                    set u [expr {[dict exists $g use $k] ? [dict get $g use $k] : {}}]
+                    if {$net ni $u} { dict set g use $k [concat $u [list $net]] }
+                }
                 dict set g routes $net [concat [dict get $g routes $net] [list [list wire $prevn $n]]]
             }
         }

@@ -12,7 +12,7 @@ proc vetrama::route::wire_nodes {raw shape} {
     lassign $shape cls type net cl dl cr dr y0 y1
     if {$cls ni {li m1 mcon} || $net eq ""} { return {} }
     set l [expr {$cls eq "li" ? "li" : "m1"}]
-    set rows [expr {$l eq "li" ? {N B P} : {N B Q R P}}]
+    set rows [expr {$l eq "li" ? {N B L P} : {N B Q R P}}]
     set use [dict get $raw use]
     set out {}
     for {set c $cl} {$c <= $cr} {incr c} {

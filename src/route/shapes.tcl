@@ -10,10 +10,26 @@ namespace eval vetrama::route {}
 # t NAME: returns the template value NAME.
 proc vetrama::route::t {name} { return [vetrama::tpl::get $name] }
 
-# row_y R: returns the y (um) of grid row R (N, B or P) for vias and met1.
+# row_y R: returns the y (um) of grid row R: N, B, Q, R or P for vias and met1, L (the low P
+# track, li1 only) for li1.
 proc vetrama::route::row_y {r} {
     lassign [t m1_rows_um] yn yb yq yr yp
+    if {$r eq "L"} { return [expr {([t lowli_y0_um] + [t lowli_y1_um]) / 2.0}] }
     return [dict get [list N $yn B $yb Q $yq R $yr P $yp] $r]
+}
+
+# li_span_um R1 R2: returns {y0 y1} of the li1 a wire from grid row R1 up or down to row R2 takes
+# in one column (the band's li1 channel, the low track's li1 band, or the row's centre).
+proc vetrama::route::li_span_um {r1 r2} {
+    set ys {}
+    foreach r [list $r1 $r2] {
+        switch -- $r {
+            B { lappend ys [t bandli_y0_um] [t bandli_y1_um] }
+            L { lappend ys [t lowli_y0_um] [t lowli_y1_um] }
+            default { lappend ys [row_y $r] }
+        }
+    }
+    return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
 }
 
 # gate_len_um SYM COL: returns the gate length (um) of gate column COL.
@@ -28,9 +44,10 @@ proc vetrama::route::gate_len_um {sym col} {
     return $l
 }
 
-# diff_shapes SYM ROW PADCOLS: returns the diffusion, transistor and contact shapes of ROW (n or p);
-# contacts in PADCOLS (slots holding a gate-contact pad) keep their straps clear of the pad.
-proc vetrama::route::diff_shapes {sym row padcols} {
+# diff_shapes SYM ROW PADCOLS ?LOWCOLS?: returns the diffusion, transistor and contact shapes of ROW
+# (n or p); contacts in PADCOLS (slots holding a gate-contact pad) keep their straps clear of the
+# pad, P contacts in LOWCOLS (slots a low track wire of another net passes) clear of the wire.
+proc vetrama::route::diff_shapes {sym row padcols {lowcols {}}} {
     set cols [dict get $sym cols]
     set fd [dict get $sym fingers]
     set out {}
@@ -100,7 +117,7 @@ proc vetrama::route::diff_shapes {sym row padcols} {
                 C {
                     set net [lindex $item 1]
                     lappend out [list paint $dtype "" $c -$cenc $c $cenc $y0 $y1]
-                    lappend out {*}[contact_shapes $row $c $net $hh $ctype [expr {$c in $padcols}]]
+                    lappend out {*}[contact_shapes $row $c $net $hh $ctype [expr {$c in $padcols}] [expr {$c in $lowcols}]]
                     set ext $cenc
                 }
                 default { set ext 0 }
@@ -126,9 +143,10 @@ proc vetrama::route::row_band {row h} {
     return [list [expr {[t pdiff_y1_um] - $h}] [t pdiff_y1_um]]
 }
 
-# contact_shapes ROW C NET H CTYPE PAD: returns the licon and li1 strap shapes of one diffusion
-# contact; PAD is 1 if an upright gate-contact pad shares its column.
-proc vetrama::route::contact_shapes {row c net h ctype pad} {
+# contact_shapes ROW C NET H CTYPE PAD ?LOW?: returns the licon and li1 strap shapes of one
+# diffusion contact; PAD is 1 if an upright gate-contact pad shares its column, LOW 1 if a low P
+# track wire of another net passes in or beside its column (a P strap then starts above it).
+proc vetrama::route::contact_shapes {row c net h ctype pad {low 0}} {
     set e1 [t licon_diff_enc1_um]
     set le [t li_enc1_um]
     set hw [expr {[t licon_um] / 2.0}]
@@ -142,6 +160,7 @@ proc vetrama::route::contact_shapes {row c net h ctype pad} {
         set y1 [expr {$net eq "VPWR" ? [t pcon_y1_um] : [t pcon_y1_free_um]}]
         set y0 [expr {max([t pcon_y0_um], [t pdiff_y1_um] - $h + $e1)}]
         if {$pad} { set y0 [expr {max($y0, [t pcpoly_y1_um] + [t li_space_um] + $le)}] }
+        if {$low} { set y0 [expr {max($y0, [t pcon_y0_low_um])}] }
         set l0 [expr {$y0 - $le}]
         set l1 [expr {$net eq "VPWR" ? [t row_h_um] : $y1 + $le}]
     }
@@ -206,6 +225,8 @@ proc vetrama::route::wire_shapes {g} {
         if {$l ne "li"} { continue }
         if {$r eq "B"} {
             lappend out [list li locali $net $c -$lh $c $lh $b0 $b1]
+        } elseif {$r eq "L"} {
+            lappend out [list li locali $net $c -$lh $c $lh [t lowli_y0_um] [t lowli_y1_um]]
         } elseif {[lindex [dict get [lindex [dict get $g cols] $c] [string tolower [string map {N n P p} $r]]] 0] ne "C"} {
             set y [row_y $r]
             lappend out [list li locali $net $c -$lh $c $lh [expr {$y - $lh}] [expr {$y + $lh}]]
@@ -220,6 +241,8 @@ proc vetrama::route::wire_shapes {g} {
             set y [row_y $r1]
             if {$l eq "li" && $r1 eq "B"} {
                 lappend out [list li locali $net $c1 -$lh $c2 $lh $b0 $b1]
+            } elseif {$l eq "li" && $r1 eq "L"} {
+                lappend out [list li locali $net $c1 -$lh $c2 $lh [t lowli_y0_um] [t lowli_y1_um]]
             } elseif {$l eq "li"} {
                 lappend out [list li locali $net $c1 -$lh $c2 $lh [expr {$y - $lh}] [expr {$y + $lh}]]
             } else {
@@ -228,11 +251,14 @@ proc vetrama::route::wire_shapes {g} {
         } else {
             set rr [lsort [list $r1 $r2]]
             if {$l eq "li"} {
-                # N row up to the band, or the band up to the P row.
+                # N row up to the band, the band up to the low track or the P row, the low track up
+                # to the P row.
                 if {"N" in $rr} {
                     lappend out [list li locali $net $c1 -$lh $c1 $lh [row_y N] $b1]
                 } else {
-                    lappend out [list li locali $net $c1 -$lh $c1 $lh $b0 [row_y P]]
+                    lassign [li_span_um $r1 $r2] y0 y1
+                    if {"P" in $rr} { set y1 [row_y P] }
+                    lappend out [list li locali $net $c1 -$lh $c1 $lh $y0 $y1]
                 }
             } else {
                 set ya [row_y $r1]; set yb [row_y $r2]
@@ -283,8 +309,27 @@ proc vetrama::route::m1_touches {g net node} {
     return 0
 }
 
+# low_cols G: returns the slots whose P contact strap must clear a low track wire of another net
+# (in its column or the next).
+proc vetrama::route::low_cols {g} {
+    set out {}
+    set cols [dict get $g cols]
+    set n [llength $cols]
+    dict for {k net} [dict get $g occ] {
+        lassign [split $k ,] c r l
+        if {$r ne "L"} { continue }
+        for {set s [expr {$c - 1}]} {$s <= $c + 1} {incr s} {
+            if {$s < 0 || $s >= $n} { continue }
+            set it [dict get [lindex $cols $s] p]
+            if {[lindex $it 0] eq "C" && [lindex $it 1] ne $net} { lappend out $s }
+        }
+    }
+    return [lsort -integer -unique $out]
+}
+
 # shapes SYM G: returns every shape of the cell except the frame (rails, wells, implants).
 proc vetrama::route::shapes {sym g} {
     set padcols [dict values [dict get $g pads]]
-    return [concat [diff_shapes $sym n $padcols] [diff_shapes $sym p $padcols] [gate_shapes $sym $g] [wire_shapes $g]]
+    set low [low_cols $g]
+    return [concat [diff_shapes $sym n $padcols] [diff_shapes $sym p $padcols $low] [gate_shapes $sym $g] [wire_shapes $g]]
 }
