@@ -8,10 +8,13 @@ namespace eval vetrama {
     variable CROSSW 0.0
     # How many routings beside the best the width repair also tries (see repair_best).
     variable REPAIR_MORE 4
+    # ... and how many of the pad-plan search's routings (see repair_best).
+    variable REPAIR_PLAN 1
     # The pad-plan search (plan_search): how many placements it plans, how many plan widths it
-    # works out at most (all placements together), how many plans it keeps and routes at most
-    # (the narrowest), with how many net orders each.
-    variable PLAN {placements 12 steps 400 routes 8 orders 2}
+    # works out at most (all placements together), how many plans it keeps (the narrowest), how
+    # many routings it tries at most (all plans together), with how many net orders each plan's
+    # cheapest set of pin accesses, and how many such sets a plan tries.
+    variable PLAN {placements 6 steps 400 keep 8 routes 8 orders 2 asets 3}
 }
 
 foreach f {
@@ -294,19 +297,28 @@ proc vetrama::repair {cellname routing} {
 # repair_best CELL ROUTED: returns {routing result}: of the search's routings ROUTED (a list of
 # {cost routing}, in the order found), the one that repairs cheapest and its repaired result. The
 # best routing (cheapest, the first found of equals) is repaired, then the next REPAIR_MORE in
-# order of cost whose width without wires is below the best repaired width so far (a routing a
-# little wider before repair can end narrower after it).
+# order of cost whose width without wires is below the best repaired width so far and whose
+# routed width is at most a site more (a routing a site wider before repair can end narrower
+# after it; of the library's routings, none more than a site wider ever did); of the pad-plan
+# search's routings, REPAIR_PLAN more, counted apart.
 proc vetrama::repair_best {cellname routed} {
     variable REPAIR_MORE
+    variable REPAIR_PLAN
     set byc [lsort -real -index 0 $routed]
     set chosen [lindex $byc 0 1]
     set result [repair $cellname $chosen]
-    set n 0
+    # The pad-plan search's routings have a quota of their own, so that they never take the
+    # place of the tiers' routings.
+    set n [dict create 0 0 1 0]
+    set quota [dict create 0 $REPAIR_MORE 1 $REPAIR_PLAN]
     foreach c [lrange $byc 1 end] {
-        if {$n >= $REPAIR_MORE} { break }
         set cand [lindex $c 1]
+        set kind [expr {[dict exists $cand lowtrack] && [dict get $cand lowtrack]}]
+        if {[dict get $n $kind] >= [dict get $quota $kind]} { continue }
+        # More than a site wider than the best repaired width: repair never won that much back.
+        if {[lindex [dict get $cand result] 3] > [lindex $result 3] + [vetrama::tpl::get site_w_um] + 1e-6} { continue }
         if {[bound $cand] >= [lindex $result 3] - 1e-6} { continue }
-        incr n
+        dict incr n $kind
         set r [repair $cellname $cand]
         if {[lindex $r 0] < [lindex $result 0]} { set result $r; set chosen $cand }
     }
@@ -317,14 +329,14 @@ proc vetrama::repair_best {cellname routed} {
 # first placements of SYMS its narrowest pad plans (src/place/pads.tcl: the width its placement,
 # contacts and pads take without wires), together the narrowest of all, routed in order of that
 # width (the placement's rank breaking ties), pads fixed and pin accesses chosen together on the
-# unrouted columns, until a routed width is no wider than the next plan's or the count of plans to
-# route is spent. Prints one line: plans, routings, widths. Returns {routings proven}: proven 1 if
+# unrouted columns, until a routed width is no wider than the next plan's or the count of
+# routings is spent. Prints one line: plans, routings, widths. Returns {routings proven}: proven 1 if
 # a routing is as narrow as the narrowest plan of all (every plan weighed), which no other pads
 # nor routing of these placements can beat.
 proc vetrama::plan_search {cellname syms} {
     variable PLAN
     set t0 [now_ms]
-    set keep [dict get $PLAN routes]
+    set keep [dict get $PLAN keep]
     set all {}
     set rank 0
     set complete 1
@@ -332,7 +344,7 @@ proc vetrama::plan_search {cellname syms} {
     foreach sym [lrange $syms 0 [expr {[dict get $PLAN placements] - 1}]] {
         if {[llength [dict get $sym islands]]} {
             set ctx [vetrama::place::plan_context $sym]
-            set bound [expr {[llength $all] >= $keep ? [lindex $all end 0] : 1e9}]
+            set bound [expr {[llength $all] && [llength $all] >= $keep ? [lindex $all end 0] : 1e9}]
             lassign [vetrama::place::best_plans ctx $keep $bound steps] found done
             if {!$done} { set complete 0 }
             foreach f $found {
@@ -345,22 +357,31 @@ proc vetrama::plan_search {cellname syms} {
     }
     set t1 [now_ms]
     set routed {}; set best 1e9; set tried 0
+    set budget [dict get $PLAN routes]
     set adjs $vetrama::route::ADJS
     foreach entry $all {
         lassign $entry w rank sym plan xs
-        if {$best <= $w + 1e-6} { break }
+        if {$best <= $w + 1e-6 || $budget <= 0} { break }
         set adj [lindex $adjs [expr {$tried % [llength $adjs]}]]
         dict set vetrama::route::COST adj $adj
         incr tried
-        set k 0
-        foreach order [net_orders $sym [dict get $PLAN orders]] {
-            if {[catch {vetrama::route::route $sym $order $k $plan $xs $w} g]} { incr k; continue }
-            incr k
-            set r [evaluate $cellname $sym $g]
-            lappend routed [list [lindex $r 0] [dict create result $r sym $sym order $order \
-                g $g access $vetrama::route::ACCESS adj $adj lowtrack 1]]
-            set best [expr {min($best, [lindex $r 3])}]
+        # The cheapest set of pin accesses with every net order, the next sets with the first
+        # order, until the plan's width is reached.
+        set here 1e9
+        for {set aset 0} {$aset < [dict get $PLAN asets] && $here > $w + 1e-6 && $budget > 0} {incr aset} {
+            set k 0
+            foreach order [net_orders $sym [expr {$aset ? 1 : [dict get $PLAN orders]}]] {
+                if {$budget <= 0} { break }
+                incr budget -1
+                if {[catch {vetrama::route::route $sym $order $k $plan $xs $w $aset} g]} { incr k; continue }
+                incr k
+                set r [evaluate $cellname $sym $g]
+                lappend routed [list [lindex $r 0] [dict create result $r sym $sym order $order \
+                    g $g access $vetrama::route::ACCESS adj $adj lowtrack 1]]
+                set here [expr {min($here, [lindex $r 3])}]
+            }
         }
+        set best [expr {min($best, $here)}]
     }
     set first [expr {[llength $all] ? [lindex $all 0 0] : 0}]
     puts [format "vetrama: plans    %5d ms: %d pad plans kept in %d ms (narrowest %.2f um without wires), %d routed of %d, best %.2f um" \

@@ -305,12 +305,13 @@ proc vetrama::route::option_rects {opt xs} {
     return $out
 }
 
-# plan_access G SYM XS WIDTH: returns G with an access reserved for every signal pin that has one,
-# chosen together: the cheapest set (by option cost) whose met1 (via pads, stubs and met1 stubs at
-# the column centres XS of the unrouted cell, WIDTH um wide) keeps met1 spacing between pins and
-# stays inside the cell; searched depth first, at most ACCESS_TRIES steps. A pin left without one
-# is given one after routing if it can be (check_access).
-proc vetrama::route::plan_access {g sym xs width} {
+# access_sets G SYM XS WIDTH KEEP: returns up to KEEP sets of pin accesses (each a list {pin
+# option ...}, cheapest first): sets whose met1 (via pads, stubs and met1 stubs at the column
+# centres XS of the unrouted cell, WIDTH um wide) keeps met1 spacing between pins and stays inside
+# the cell, each the cheapest (by option cost) of its kind: sets that differ only in the
+# directions of their stubs and in which of their own straps pins take are one kind. Searched depth first, at most ACCESS_TRIES steps. Pins with no
+# option at all are left out (they are given one after routing if they can be, check_access).
+proc vetrama::route::access_sets {g sym xs width keep} {
     variable ACCESS_TRIES
     set sp [t m1_space_um]
     set pins {}; set opts {}
@@ -326,20 +327,31 @@ proc vetrama::route::plan_access {g sym xs width} {
         }
         if {[llength $ok]} { lappend pins $pin; lappend opts $ok }
     }
-    # Depth first over the pins, cheapest options first, bounded by the best total found.
-    set best ""; set bestc 1e9; set steps 0
+    # Depth first over the pins, cheapest options first; a branch costlier than the KEEP-th
+    # cheapest kind found is dropped.
+    set kinds [dict create]
+    set steps 0
     set stack [list [list 0 {} 0]]
     while {[llength $stack] && $steps < $ACCESS_TRIES} {
         lassign [lindex $stack end] i chosen cost
         set stack [lrange $stack 0 end-1]
         incr steps
-        if {$cost >= $bestc} { continue }
-        if {$i == [llength $pins]} { set best $chosen; set bestc $cost; continue }
+        set costs [lsort -integer [lmap {k v} $kinds {lindex $v 0}]]
+        set limit [expr {[llength $costs] >= $keep ? [lindex $costs [expr {$keep - 1}]] : 1e9}]
+        if {$cost > $limit} { continue }
+        if {$i == [llength $pins]} {
+            set kind {}
+            foreach o $chosen { if {[lindex $o 0 4] ne "strap"} { lappend kind [lreplace [lindex $o 0] 3 3] } }
+            if {![dict exists $kinds $kind] || [lindex [dict get $kinds $kind] 0] > $cost} {
+                dict set kinds $kind [list $cost [lmap o $chosen {lindex $o 0}]]
+            }
+            continue
+        }
         set next {}
         foreach o [lindex $opts $i] {
             lassign $o opt rs
             set c [expr {$cost + [lindex $opt 0]}]
-            if {$c >= $bestc} { continue }
+            if {$c > $limit} { continue }
             set clash 0
             foreach prev $chosen {
                 foreach a [lindex $prev 1] { foreach b $rs { if {[too_close $a $b $sp]} { set clash 1; break } } ; if {$clash} break }
@@ -349,8 +361,25 @@ proc vetrama::route::plan_access {g sym xs width} {
         }
         foreach n [lreverse $next] { lappend stack $n }
     }
-    if {$best eq ""} { return $g }
-    foreach pin $pins o $best { set g [reserve_option $g $pin [lindex $o 0]] }
+    set out {}
+    foreach v [lsort -integer -index 0 [dict values $kinds]] {
+        set set {}
+        foreach pin $pins o [lindex $v 1] { lappend set $pin $o }
+        lappend out $set
+    }
+    return [lrange $out 0 [expr {$keep - 1}]]
+}
+
+# plan_access G SYM XS WIDTH ?WHICH?: returns G with the pins' accesses of set number WHICH (0 the
+# cheapest) of access_sets reserved; G unchanged if there is none at all, an error if there are
+# fewer sets.
+proc vetrama::route::plan_access {g sym xs width {which 0}} {
+    set sets [access_sets $g $sym $xs $width [expr {$which + 1}]]
+    if {$which >= [llength $sets]} {
+        if {$which == 0} { return $g }
+        error "no access set $which"
+    }
+    foreach {pin o} [lindex $sets $which] { set g [reserve_option $g $pin $o] }
     return $g
 }
 

@@ -323,10 +323,10 @@ proc vetrama::route::signal_nets {sym rails} {
 # sharing a node rerouted until none is), or raises an error naming a net that cannot be routed.
 # The pads stand where pad plan PLAN (a column per island, src/place/pads.tcl) puts them, or
 # without one where place_pads puts them; given the plan's unrouted column centres XS and width
-# WIDTH, the pins' accesses are chosen together on them (plan_access), else one by one
-# (reserve_access, by ACCESS). The grid before its access check and finish is kept
+# WIDTH, the pins' accesses are chosen together on them (plan_access: set number ASET, 0 the
+# cheapest), else one by one (reserve_access, by ACCESS). The grid before its access check and finish is kept
 # under `raw` (the repair step reroutes from it).
-proc vetrama::route::route {sym order jitter {plan {}} {xs {}} {width 0}} {
+proc vetrama::route::route {sym order jitter {plan {}} {xs {}} {width 0} {aset 0}} {
     variable PADSTYLE [expr {$jitter % 2}]
     set g [new_grid $sym]
     foreach p [dict get $sym pins] { dict set g pinset $p 1 }
@@ -336,7 +336,7 @@ proc vetrama::route::route {sym order jitter {plan {}} {xs {}} {width 0}} {
     } else {
         set g [place_pads $g $sym [expr {$jitter / 2}]]
     }
-    set g [expr {[llength $xs] ? [plan_access $g $sym $xs $width] : [reserve_access $g $sym]}]
+    set g [expr {[llength $xs] ? [plan_access $g $sym $xs $width $aset] : [reserve_access $g $sym]}]
     foreach net $order { dict set g routes $net {} }
     return [finish_raw [negotiate $g $sym $order $order] $sym $order]
 }
