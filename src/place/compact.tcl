@@ -65,26 +65,51 @@ proc vetrama::place::lows {shapes} {
     set tab [spacing_table]
     set low [dict create]
     set n [llength $shapes]
+    # The shapes of each class, and for each class the shapes of every class it interacts with
+    # (ascending, so that the pairs come in the order i < j all the same).
+    set byclass [dict create]
+    set i 0
+    foreach sh $shapes {
+        lassign $sh c($i) t($i) nt($i) l($i) dl($i) r($i) dr($i) y0($i) y1($i)
+        dict lappend byclass $c($i) $i
+        # The spans {left right y0 y1} of each net's shapes of each class (for bridged pieces).
+        lappend span($nt($i),$c($i)) [list $l($i) $r($i) $y0($i) $y1($i)]
+        incr i
+    }
+    set partners [dict create]
+    foreach ca [dict keys $byclass] {
+        set pl {}
+        foreach cb [dict keys $byclass] { if {[dict exists $tab $ca,$cb]} { lappend pl {*}[dict get $byclass $cb] } }
+        dict set partners $ca [lsort -integer $pl]
+    }
     for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $shapes $i] ca ta na al adl ar adr ay0 ay1
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            lassign [lindex $shapes $j] cb tb nb bl bdl br bdr by0 by1
-            if {![dict exists $tab $ca,$cb]} { continue }
-            set s [dict get $tab $ca,$cb]
+        set ca $c($i); set ay0 $y0($i); set ay1 $y1($i); set al $l($i); set ar $r($i)
+        foreach j [dict get $partners $ca] {
+            if {$j <= $i} { continue }
+            set s [dict get $tab $ca,$c($j)]
             # Only shapes whose y ranges come closer than the rule interact.
-            set ygap [expr {max($by0 - $ay1, $ay0 - $by1)}]
+            set ygap [expr {max($y0($j) - $ay1, $ay0 - $y1($j))}]
             if {$ygap >= $s - 1e-9} { continue }
-            if {$ar < $bl} {
-                set from $ar; set to $bl; set gap [expr {$s + $adr - $bdl}]; set ii $i; set jj $j
-            } elseif {$br < $al} {
-                set from $br; set to $al; set gap [expr {$s + $bdr - $adl}]; set ii $j; set jj $i
+            if {$ar < $l($j)} {
+                set from $ar; set to $l($j); set gap [expr {$s + $dr($i) - $dl($j)}]; set ii $i; set jj $j
+            } elseif {$r($j) < $al} {
+                set from $r($j); set to $al; set gap [expr {$s + $dr($j) - $dl($i)}]; set ii $j; set jj $i
             } else { continue }
+            set na $nt($i); set nb $nt($j)
             # A pin's access reservation (type none, never drawn) keeps only other nets away.
-            if {$na eq $nb && ($ta eq "none" || $tb eq "none")} { continue }
+            if {$na eq $nb && ($t($i) eq "none" || $t($j) eq "none")} { continue }
             # Two parts of one piece of metal joined across their whole facing height need no gap.
-            if {$na ne "" && $na eq $nb && $ca eq $cb && $ygap < 0} {
-                set sa [lindex $shapes $ii]; set sb [lindex $shapes $jj]
-                if {[bridged $shapes $sa $sb [expr {max($ay0, $by0)}] [expr {min($ay1, $by1)}]]} { continue }
+            if {$na ne "" && $na eq $nb && $ca eq $c($j) && $ygap < 0} {
+                # Bridged: a third piece spans the columns from the left one's to the right one's
+                # over their whole facing height.
+                set yb0 [expr {max($ay0, $y0($j)) + 1e-9}]; set yb1 [expr {min($ay1, $y1($j)) - 1e-9}]
+                set lr $r($ii); set rl $l($jj)
+                set hit 0
+                foreach sp $span($na,$ca) {
+                    lassign $sp sl sr sy0 sy1
+                    if {$sl <= $lr && $sr >= $rl && $sy0 <= $yb0 && $sy1 >= $yb1} { set hit 1; break }
+                }
+                if {$hit} { continue }
             }
             dict lappend low $to [list $from $gap $ii $jj]
         }
