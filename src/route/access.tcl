@@ -370,16 +370,20 @@ proc vetrama::route::access_sets {g sym xs width keep} {
     return [lrange $out 0 [expr {$keep - 1}]]
 }
 
-# plan_access G SYM XS WIDTH ?WHICH?: returns G with the pins' accesses of set number WHICH (0 the
-# cheapest) of access_sets reserved; G unchanged if there is none at all, an error if there are
-# fewer sets.
+# plan_access G SYM XS WIDTH ?WHICH?: returns G with the stubs of set number WHICH (0 the cheapest)
+# of access_sets reserved (a pin on its own strap is given its access after routing); G unchanged
+# if there is no set at all, an error if there are fewer sets.
 proc vetrama::route::plan_access {g sym xs width {which 0}} {
     set sets [access_sets $g $sym $xs $width [expr {$which + 1}]]
     if {$which >= [llength $sets]} {
         if {$which == 0} { return $g }
         error "no access set $which"
     }
-    foreach {pin o} [lindex $sets $which] { set g [reserve_option $g $pin $o] }
+    # A pin on its own contact strap has others to fall back on after routing (check_access): only
+    # the stubs, which make the wires a pad needs, are held before routing.
+    foreach {pin o} [lindex $sets $which] {
+        if {[lindex $o 4] ne "strap"} { set g [reserve_option $g $pin $o] }
+    }
     return $g
 }
 
