@@ -29,19 +29,6 @@ proc vetrama::place::edge_um {cls} {
     }
 }
 
-# bridged SHAPES A B Y0 Y1: returns 1 if a third shape of A's net and class spans the columns from
-# shape A to shape B and covers Y0..Y1, so that A and B are one piece with no gap between them.
-proc vetrama::place::bridged {shapes a b y0 y1} {
-    lassign $a ca ta na al adl ar
-    lassign $b cb tb nb bl
-    foreach s $shapes {
-        lassign $s cs ts ns sl sdl sr sdr sy0 sy1
-        if {$ns ne $na || $cs ne $ca} { continue }
-        if {$sl <= $ar && $sr >= $bl && $sy0 <= $y0 + 1e-9 && $sy1 >= $y1 - 1e-9} { return 1 }
-    }
-    return 0
-}
-
 # spacing_table: returns the dict {classA,classB gap ...} of every pair of rule classes that
 # interact (both orders), from spacing_um; worked out once.
 proc vetrama::place::spacing_table {} {

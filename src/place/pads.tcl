@@ -137,6 +137,11 @@ proc vetrama::place::cross_lows {a b ctx} {
     set tab [spacing_table]
     set self [expr {$b eq "self"}]
     if {$self} { set b $a }
+    # The spans {left right y0 y1} of each net's shapes of each class in CTX (bridged pieces).
+    foreach sh $ctx {
+        lassign $sh cs ts ns sl sdl sr sdr sy0 sy1
+        lappend span($ns,$cs) [list $sl $sr $sy0 $sy1]
+    }
     set out {}
     set na [llength $a]; set nb [llength $b]
     for {set i 0} {$i < $na} {incr i} {
@@ -156,7 +161,14 @@ proc vetrama::place::cross_lows {a b ctx} {
             } else { continue }
             if {$na_ eq $nb_ && ($ta eq "none" || $tb eq "none")} { continue }
             if {$na_ ne "" && $na_ eq $nb_ && $ca eq $cb && $ygap < 0} {
-                if {[bridged $ctx $l $r [expr {max($ay0, $by0)}] [expr {min($ay1, $by1)}]]} { continue }
+                set yb0 [expr {max($ay0, $by0) + 1e-9}]; set yb1 [expr {min($ay1, $by1) - 1e-9}]
+                set lr [lindex $l 5]; set rl [lindex $r 3]
+                set hit 0
+                foreach sp $span($na_,$ca) {
+                    lassign $sp sl sr sy0 sy1
+                    if {$sl <= $lr && $sr >= $rl && $sy0 <= $yb0 && $sy1 >= $yb1} { set hit 1; break }
+                }
+                if {$hit} { continue }
             }
             if {![info exists most($to,$from)] || $gap > $most($to,$from)} { set most($to,$from) $gap }
         }

@@ -115,6 +115,19 @@ proc vetrama::route::check_access {g sym} {
         }
         lappend open $pin
     }
+    # In the pad-plan search the unrouted cell's column centres are known (G planxs): an access
+    # whose met1 would come within met1 spacing of another net's met1 or another pin's access
+    # there, or leave the cell, is taken only when there is no other.
+    set geo [dict exists $g planxs]
+    if {$geo} {
+        set xs [dict get $g planxs]; set width [dict get $g planw]
+        set taken [routed_m1_rects $g $xs]
+        foreach pin $pins {
+            if {[dict exists $g access $pin] && $pin ni $open} {
+                foreach r [access_rects $pin [dict get $g access $pin] $xs] { lappend taken [list $pin $r] }
+            }
+        }
+    }
     foreach pin $open {
         set found ""; set fc 1e9
         foreach {k net} [concat $occ $use] {
@@ -125,8 +138,12 @@ proc vetrama::route::check_access {g sym} {
                 if {![access_free $use $occ $c $r $d $pin $n $claimed]} { continue }
                 set cost $base
                 if {[taken_by_other $use $occ [key [expr {$c + 2 * $d}] $r m1] $pin]} { incr cost 3 }
+                if {$geo && ![access_clear $pin [list $c $r $d] $xs $width $taken]} { incr cost 40 }
                 if {$cost < $fc} { set fc $cost; set found [list $c $r $d] }
             }
+        }
+        if {$geo && $found ne ""} {
+            foreach r [access_rects $pin $found $xs] { lappend taken [list $pin $r] }
         }
         if {$found eq ""} { set found [met1_access $g $pin $n $claimed] }
         if {$found eq ""} {
@@ -140,6 +157,47 @@ proc vetrama::route::check_access {g sym} {
         dict set g access $pin $found
     }
     return $g
+}
+
+# routed_m1_rects G XS: returns {net {x0 y0 x1 y1}} of every routed met1 wire and via pad of G (its
+# routes) with column centres XS.
+proc vetrama::route::routed_m1_rects {g xs} {
+    set hw [expr {[t m1_w_um] / 2.0}]
+    set ex [expr {[t mcon_um] / 2.0 + [t m1_enc1_um]}]
+    set ey [expr {[t mcon_um] / 2.0 + [t m1_enc_um]}]
+    set out {}
+    dict for {net items} [dict get $g routes] {
+        foreach it $items {
+            if {[lindex $it 0] eq "via"} {
+                lassign $it - c r
+                set x [lindex $xs $c]; set y [row_y $r]
+                lappend out [list $net [list [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]]]
+                continue
+            }
+            lassign $it - a b
+            lassign [split $a ,] c1 r1 l
+            lassign [split $b ,] c2 r2
+            if {$l ne "m1"} { continue }
+            set xa [lindex $xs $c1]; set xb [lindex $xs $c2]; set ya [row_y $r1]; set yb [row_y $r2]
+            lappend out [list $net [list [expr {min($xa, $xb) - $hw}] [expr {min($ya, $yb) - $hw}] \
+                [expr {max($xa, $xb) + $hw}] [expr {max($ya, $yb) + $hw}]]]
+        }
+    }
+    return $out
+}
+
+# access_clear PIN AT XS WIDTH TAKEN: returns 1 if PIN's access AT = {column row dir} with column
+# centres XS stays inside the cell (WIDTH um) and keeps met1 spacing from every rectangle of
+# TAKEN ({net rect} ...) of another net.
+proc vetrama::route::access_clear {pin at xs width taken} {
+    set sp [t m1_space_um]
+    foreach r [access_rects $pin $at $xs] {
+        if {[lindex $r 0] < $sp / 2.0 - 1e-6 || [lindex $r 2] > $width - $sp / 2.0 + 1e-6} { return 0 }
+        foreach tr $taken {
+            if {[lindex $tr 0] ne $pin && [too_close $r [lindex $tr 1] $sp]} { return 0 }
+        }
+    }
+    return 1
 }
 
 # met1_access G PIN N CLAIMED: returns an access {column row dir m1} on PIN's own in-cell met1 (the

@@ -336,7 +336,12 @@ proc vetrama::route::route {sym order jitter {plan {}} {xs {}} {width 0} {aset 0
     } else {
         set g [place_pads $g $sym [expr {$jitter / 2}]]
     }
-    set g [expr {[llength $xs] ? [plan_access $g $sym $xs $width $aset] : [reserve_access $g $sym]}]
+    if {[llength $xs]} {
+        set g [plan_access $g $sym $xs $width $aset]
+        dict set g planxs $xs; dict set g planw $width
+    } else {
+        set g [reserve_access $g $sym]
+    }
     foreach net $order { dict set g routes $net {} }
     return [finish_raw [negotiate $g $sym $order $order] $sym $order]
 }
