@@ -365,10 +365,13 @@ proc vetrama::plan_search {cellname syms} {
         set adj [lindex $adjs [expr {$tried % [llength $adjs]}]]
         dict set vetrama::route::COST adj $adj
         incr tried
-        # The cheapest set of pin accesses with every net order, the next sets with the first
-        # order, until the plan's width is reached.
+        # The cheapest set of pin accesses held before routing with every net order, then the next
+        # sets, then none held (each pin's access found after routing, stubs grown on free nodes:
+        # set -1), with the first order, until the plan's width is reached.
         set here 1e9
-        for {set aset 0} {$aset < [dict get $PLAN asets] && $here > $w + 1e-6 && $budget > 0} {incr aset} {
+        set asets [concat [lrange {0 1 2 3 4 5 6 7 8} 0 [expr {[dict get $PLAN asets] - 1}]] -1]
+        foreach aset $asets {
+            if {$here <= $w + 1e-6 || $budget <= 0} { break }
             set k 0
             foreach order [net_orders $sym [expr {$aset ? 1 : [dict get $PLAN orders]}]] {
                 if {$budget <= 0} { break }

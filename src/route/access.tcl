@@ -142,6 +142,26 @@ proc vetrama::route::check_access {g sym} {
                 if {$cost < $fc} { set fc $cost; set found [list $c $r $d] }
             }
         }
+        # In the pad-plan search a pin may also grow a stub after routing, on nodes left free: li1
+        # from its pad down or up to its row, or its own met1 down or up the pad's column.
+        if {$geo} {
+            foreach o [free_stubs $g $pin] {
+                lassign $o cost c r d kind
+                if {![access_clear $pin [list $c $r $d] $xs $width $taken]} { incr cost 40 }
+                if {$kind eq "m1"} {
+                    foreach rr [lrange [option_rects $o $xs] 2 end] {
+                        foreach tr $taken { if {[lindex $tr 0] ne $pin && [too_close $rr [lindex $tr 1] [t m1_space_um]]} { incr cost 40; break } }
+                    }
+                }
+                if {$cost < $fc} { set fc $cost; set found [list $c $r $d]; set stub $o }
+            }
+            if {[info exists stub] && [lrange $found 0 2] eq [lrange $stub 1 3]} {
+                set g [grow_stub $g $pin $stub]
+                set use [dict get $g use]
+                if {[lindex $stub 4] eq "m1"} { lappend found m1 }
+            }
+            unset -nocomplain stub
+        }
         if {$geo && $found ne ""} {
             foreach r [access_rects $pin $found $xs] { lappend taken [list $pin $r] }
         }
@@ -156,6 +176,57 @@ proc vetrama::route::check_access {g sym} {
         foreach m [access_nodes $c $r $d] { dict set claimed $m $pin }
         dict set g access $pin $found
     }
+    return $g
+}
+
+# free_stubs G PIN: returns the stubs PIN may still grow on routed grid G, as access options {cost c
+# r d kind} (access_options): li1 from a pad of PIN down or up to its column's row N or P, or its
+# own met1 from a via on the pad down or up the column, on nodes no net uses.
+proc vetrama::route::free_stubs {g pin} {
+    set occ [dict get $g occ]; set use [dict get $g use]
+    set n [dict get $g ncols]
+    set out {}
+    dict for {k net} $occ {
+        lassign [split $k ,] c r l
+        if {$net ne $pin || $l ne "li" || $r ne "B"} { continue }
+        set cands {}
+        foreach rr {N P} {
+            set k2 [key $c $rr li]
+            if {![dict exists $occ $k2] && ![dict exists $use $k2]} { lappend cands [list 12 $rr li] }
+            set free 1
+            foreach m [m1_stub_nodes $c $rr] { if {[taken_by_other $use $occ $m $pin] || [dict exists $use $m]} { set free 0 } }
+            if {$free} { lappend cands [list [expr {$rr eq "N" ? 14 : 15}] $rr m1] }
+        }
+        foreach cd $cands {
+            lassign $cd cost rr kind
+            foreach d {-1 1} {
+                if {$c + $d < 0 || $c + $d >= $n} { continue }
+                lappend out [list $cost $c $rr $d $kind]
+            }
+        }
+    }
+    return $out
+}
+
+# grow_stub G PIN OPT: returns routed grid G with stub OPT (from free_stubs) of PIN added to its
+# routes and nodes.
+proc vetrama::route::grow_stub {g pin opt} {
+    lassign $opt cost c r d kind
+    set items {}
+    if {$kind eq "li"} {
+        set nodes [list [key $c $r li]]
+        lappend items [list wire [key $c B li] [key $c $r li]]
+    } else {
+        set nodes [m1_stub_nodes $c $r]
+        lappend items [list via $c B]
+        set rows [expr {$r eq "N" ? {B N} : {B Q R P}}]
+        for {set i 1} {$i < [llength $rows]} {incr i} {
+            lappend items [list wire [key $c [lindex $rows [expr {$i - 1}]] m1] [key $c [lindex $rows $i] m1]]
+        }
+        dict lappend g stubs $pin [key $c $r m1]
+    }
+    foreach m $nodes { dict set g use $m [list $pin] }
+    dict set g routes $pin [concat [dict get $g routes $pin] $items]
     return $g
 }
 

@@ -324,7 +324,7 @@ proc vetrama::route::signal_nets {sym rails} {
 # The pads stand where pad plan PLAN (a column per island, src/place/pads.tcl) puts them, or
 # without one where place_pads puts them; given the plan's unrouted column centres XS and width
 # WIDTH, the pins' accesses are chosen together on them (plan_access: set number ASET, 0 the
-# cheapest), else one by one (reserve_access, by ACCESS). The grid before its access check and finish is kept
+# cheapest; -1 none held before routing), else one by one (reserve_access, by ACCESS). The grid before its access check and finish is kept
 # under `raw` (the repair step reroutes from it).
 proc vetrama::route::route {sym order jitter {plan {}} {xs {}} {width 0} {aset 0}} {
     variable PADSTYLE [expr {$jitter % 2}]
@@ -337,7 +337,7 @@ proc vetrama::route::route {sym order jitter {plan {}} {xs {}} {width 0} {aset 0
         set g [place_pads $g $sym [expr {$jitter / 2}]]
     }
     if {[llength $xs]} {
-        set g [plan_access $g $sym $xs $width $aset]
+        if {$aset >= 0} { set g [plan_access $g $sym $xs $width $aset] }
         dict set g planxs $xs; dict set g planw $width
     } else {
         set g [reserve_access $g $sym]
