@@ -54,8 +54,10 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    between two taps, netgen LVS against the schematic) and refuses a cell that is not clean.
    `synth-bad-<case>`: each bad schematic in tests/cases is refused with one line naming the
    cell and the cause, earlier outputs kept (among them devices whose W no finger count folds
-   into fingers of 0.42 um up to the band); `synth-new-nand2`, `synth-new-a21oi`: cells the
-   library does not have come out DRC- and LVS-clean; `synth-repeat`: two builds give identical
+   into fingers of 0.42 um up to the band); `synth-new-nand2`, `-nor2`, `-a21oi`, `-o21ai`,
+   `-nand3`, `-nand2_2`: static gates the library does not have (tests/cases/new_*.sch, at the
+   drive unit) come out DRC- and LVS-clean (`make` also builds them beside the library, for their
+   widths and synthesis CPU in reports/area.md beside hd's and their rows in the list); `synth-repeat`: two builds give identical
    GDS; `synth-damage-contact`, `-swap`, `-cut`: a node's only contacts removed, two inputs
    swapped, an inner node cut, each refused by bin/vetrama's self-check and caught by LVS or
    DRC of this harness; `synth-selfcheck-drc`, `-lvs`: a met1 spacing error and two swapped

@@ -11,12 +11,82 @@ progress line with its time. The only per-cell input is the schematic.
 | fold | `src/fold/fold.tcl` | splits each device into the fewest fingers that fit its diffusion band (N 0.52, P 0.79 um); devices on one gate net get the same count where widths allow (never below the 0.42 um minimum finger); refuses a device no finger count folds into fingers of 0.42 um up to its band, naming its W and the widths that fold, computed from the template (N: W <= 0.52 or 0.84..1.04 or 1.26..1.56 or 1.68..2.08 or W >= 2.10; P: W <= 0.79 or W >= 0.84) |
 | order | `src/order/euler.tcl`, `align.tcl` | random (seeded by the cell name) minimal Euler-trail covers of the N and P diffusion graphs, trails meeting on a net joined, some split at a rail; the N and P gate sequences aligned by longest common subsequence into shared gate columns; pairs scored by columns, breaks, off-rail trail ends and nets crossing one column |
 | place | `src/place/symbolic.tcl` | turns an aligned pair into symbolic columns (contact slots and gate columns), decides where each diffusion contact sits (aligned with the other row's contact of the same net where possible) and which inner nodes need none, finds gate islands (runs of one gate net with one slot between each, or the two halves of a slot where a diffusion row breaks: one pad and a poly bar across the band serve them all; mux2i_1 12 -> 11 sites); cells made of clusters meeting only on pins are placed cluster by cluster (a cluster of only N or only P devices first joins the cluster it shares most nets with, so no row is left empty beside it) |
-| route | `src/route/grid.tcl`, `maze.tcl` | pads first (each island's gate contact at its cheapest column), then negotiated-congestion maze routing of every signal net on li1 (band row, diffusion rows) and five met1 rows with mcons, rerouting after the first pass only the nets on a shared node, until none is; each pin keeps, where it can, an li1 node with free met1 for the block router |
-| shapes, compact | `src/route/shapes.tcl`, `src/place/compact.tcl` | the shapes of every column (diffusion, gates, contacts, pads, wires), then the smallest x of each column that keeps every pair of shapes at its rule distance; width rounded up to whole sites |
+| pad plans | `src/place/pads.tcl` | for a placement, where every island's pad stands (over one of its gates, a slot between them, or the slot beyond either end), all islands together: the narrowest plans by the width the placement, its contacts and the pads take without wires (below) |
+| route | `src/route/grid.tcl`, `maze.tcl`, `access.tcl` | pads first (a plan's, or each island's at its cheapest column), then negotiated-congestion maze routing of every signal net on li1 (band row, diffusion rows, in the plan search the low P track) and five met1 rows with mcons, rerouting after the first pass only the nets on a shared node, until none is; each pin keeps, where it can, an li1 node with free met1 for the block router |
+| shapes, compact | `src/route/shapes.tcl`, `src/place/compact.tcl` | the shapes of every column (diffusion, gates, contacts, pads, wires), then the smallest x of each column that keeps every pair of shapes at its rule distance; width rounded up to whole sites (only pairs of classes with a rule are looked at, and a net's pieces of a class are found by net and class: the same result as pairing every shape with every other, about 3x and then 2x faster; buf_4 6.7 -> 2.4 ms a compaction) |
 | repair | `src/route/repair.tcl` | the routed wires on the chain of rule distances that sets the width are made dearer and their nets rerouted; the cheapest of three rounds is kept, for the best routing and up to four more that could still end narrower |
 | views | `src/views/draw.tcl`, `frame.tcl`, `write.tcl` | paints the shapes and the frame (rails, wells, implant hints, boundary, ports) in Magic; writes .mag, GDS (dates zeroed, so builds repeat byte for byte) and a LEF macro, all-or-nothing |
 | check | `src/selfcheck/selfcheck.tcl` | in the same Magic process, on the views just written (in bin/vetrama's work folder): the .mag extracted for LVS, the GDS read back and placed between two tap cells drawn from the template (as `drc-taps-CELL` wraps it), Magic `drc(full)`; a dirty cell is refused |
 | lvs | `bin/vetrama`, `src/verify/netgen_lvs.sh` | netgen LVS of that extraction against the schematic's xschem netlist, the criterion of `lvs-CELL` (a unique match, no property errors, pins matched); only then are the views moved into DIR |
+
+## The search
+
+First the pad-plan search (`plan_search` in `src/synth.tcl`, issue 14), then the tiers below.
+
+**Pad plans.** An island's pad may stand over any of its gate columns, a slot between them, or
+the contact slot beyond either end (the poly bridges to it in the band; on a slot it leans 0.06
+toward its gate, `pad_shift_um`, and that slot's straps stop short of it). A plan gives every
+island of a placement its column, no two pads on one column and no two islands' poly bars
+sharing one. Which plan is best is decided on geometry, not guessed: each plan's width is what
+the compactor gives the placement's diffusion, gates, contacts and pads with no wire at all, a
+lower bound of every routing with those pads. Computed exactly this way, one plan would cost a
+compaction (1.5 to 4 ms); instead the shapes are grouped (the placement, each slot's contacts
+as they stand beside a pad or not, each island's pad at each of its columns), the rule bounds
+between every pair of groups are worked out once and kept (the largest gap per pair of columns),
+and a plan's width is one longest-path pass over the bounds of its groups (0.1 to 0.5 ms; equal
+to the full compaction's width on every plan of new_nand2, new_a21oi, new_nand2_2, buf_2 and
+mux2_1, 6,500 plans). The plans are enumerated by a depth-first branch and bound over the
+islands: a partial plan's width (the later islands' slots counted as beside a pad, which pushes
+less) is a lower bound of all its completions, so a partial plan wider than the eighth-narrowest
+complete plan found so far (over all placements) is dropped. Six placements, at most 400 plan
+widths together (`PLAN` in `src/synth.tcl`): the small cells are enumerated completely
+(new_a21oi: 200 plans over its six placements, 156 widths worked out; buf_4 156, 134), the
+large ones stop at the count (mux2_1 has 6,210 plans, ebufn_4 far more) and are then not proven.
+
+**Routing the plans.** The eight narrowest plans of all placements are routed in order of their
+width (the placement's rank breaking ties), pads fixed, at most eight routings in all. The pins'
+accesses are chosen before routing, all pins together, on the plan's unrouted column centres
+(`access_sets` in `src/route/access.tcl`): each pin's options are its own contact straps, an li1
+stub from its pad down or up to a free N or P node of the pad's column, a via on its pad and its
+own met1 down or up the column to row N or P (the access then on that met1, as `met1_access`), or
+the pad itself on the band row (off the block router's tracks: last); a set is one option per pin
+whose met1 (via pads, 0.49 um stubs and met1 stubs) keeps met1 spacing between pins and stays in
+the cell, searched depth first (at most 2000 steps), cheapest first by option cost. Sets that
+differ only in stub directions and in which of its own straps a pin takes are one kind. Only the
+stubs are held before routing (a pin on its own strap takes its access after routing, when the
+wires are known). A plan is routed with the cheapest kind (two net orders), then the next two
+kinds, then with nothing held (each pin's access found after routing on the unrouted columns,
+weighing the met1 routed and the other pins' accesses there, stubs grown on nodes left free),
+until a routing reaches the plan's width. A routing as narrow as the narrowest plan of all, every
+plan weighed, ends the whole search: no other pads nor routing of these placements can be
+narrower, and the tiers below are skipped (nand2, nor2, buf_2, buf_4, inv, conb).
+
+**The low P track.** The plan search's router has a fourth li1 row, L (y 1.365..1.535, template
+`lowli_y0_um`/`lowli_y1_um`): li1 along the bottom of the P diffusion, under the P straps it
+passes, which then start at `pcon_y0_low_um` (1.785; a rail strap still reaches its rail above).
+It carries a net past another net's P contact (hd's cells do the same under their VPWR straps):
+buf_2's A_B from its P contact to the band, new_nand2_2's Y between its two P contacts. An li1
+wire from the band straight up to row P holds L's node in its column. The tiers below route
+without it, as they did before it existed (with it, einvn_4 and mux2t_4 came out a site wider).
+Moving along L costs 8 (`li_l`; 2 and 4 lost ebufn_2 and mux2_2 their narrower results).
+
+What it gave, library widths in sites (engine runs, before -> after): buf_2 5 -> 4, buf_4
+7 -> 6, ebufn_2 11 -> 10, mux2_1 12 -> 11, mux2_2 13 -> 12; no cell wider. The test gates:
+new_nand2 4 -> 3, new_nor2 4 -> 3, new_a21oi 6 -> 5, new_nand2_2 8 -> 7, new_o21ai and new_nand3 5.
+
+**What keeps the rest above hd's width: pin access.** Run with no pin access required at all
+(an experiment, not a mode of the engine), the same search gives new_a21oi, new_o21ai and
+new_nand3 4 sites, buf_1 3 and buf_4 6: hd's widths. With it, a brute force over the twelve
+narrowest plans, six access sets, both reservation styles, both adjacency costs and two net
+orders each (576 routings a cell) finds nothing narrower than 5 (the three-input gates) and 4
+(buf_1). The rule (`access.tcl`): each pin's via pad and a 0.49 um met1 stub east or west, clear
+of other nets' met1 and inside the cell. Four pins in four sites, three of them pads in the band,
+need their stubs on three rows (the band row holds two at most, pointing away from each other),
+and the met1 a net must use to cross the band or pass a contact crosses those rows. hd's own
+nand3_1 fails the rule: its three pads' contacts sit on one track, where only two stubs fit
+inside the cell.
+
+## The tiers
 
 Twelve placements are tried, four net orders each, until six have routed; the narrowest wins.
 Placements take the router's adjacency cost in turn (6, then 16: `ADJS` in `src/route/grid.tcl`):
@@ -28,7 +98,10 @@ einvp_4 19 -> 17, mux2_1 13 -> 12, no cell wider). The best routing is then repa
 their nets rerouted, three rounds, and the cheapest result of all is kept (ebufn_1 11 -> 10
 sites, einvp_4 17 -> 16). The next four routings in order of cost whose width without wires is
 below the best repaired width are repaired too (`repair_best` in `src/synth.tcl`): a routing a
-site wider before repair can end narrower after it (einvn_4 16 -> 15). A last line gives the width of the chosen placement without its
+site wider before repair can end narrower after it (einvn_4 16 -> 15); none more than a site
+wider ever did over the library (all 31 cells and test gates logged), so those are skipped. The
+plan search's routings have a quota of one extra repair of their own, so that they never take a
+place of the tiers' routings. A last line gives the width of the chosen placement without its
 wires (`bound`), which `reports/area.md` lists beside the routed width.
 When none routes the search widens (24 placements, six orders; the access found after routing
 first, then the one reserved before), and last gives up the pin-access reservation; one line per search step says what it tried and how long it took.

@@ -17,3 +17,12 @@ still writes the whole netlist; the other cases exit 0. Redraw with `python3 tes
 - `bad_unroutable.sch`: a series N stack A1..A12 and a series P stack of the same gates interleaved (A6 A12 A5 A11 ...): every placement leaves more nets crossing one column than there are tracks -> routing failed, net ... cannot be routed (the search tries every tier first: about a minute).
 - `bad_unfoldable_nand2.sch`: the nand2 of issue 13, series nfets MN1/MN2 of W=0.65: one finger is wider than the 0.52 N band, two would be 0.325 (below the 0.42 minimum finger) -> device MN1 W=0.65 cannot be folded (with the N widths that fold).
 - `bad_unfoldable_p.sch`: an inverter whose MP1 has W=0.82: one finger is wider than the 0.79 P band, two would be 0.41 -> device MP1 W=0.82 cannot be folded (P widths that fold: W <= 0.79 or W >= 0.84).
+
+# Good inputs
+
+Each `new_<gate>.sch` is a static gate the library does not have, drawn at the drive unit (one
+finger of N 0.52 / P 0.79 a device, series devices at the same widths; `_2`: two fingers a
+device): nand2, nor2, a21oi, o21ai, nand3 and nand2_2. `synth-new-<gate>` requires each to come
+out DRC-clean in both tools between taps and LVS-clean; `make` builds them into build/ too, and
+reports/area.md lists their widths beside hd's gate of the same function and drive (the rows
+width-new_* and synth-cpu-new_* of spec/targets.tsv).
