@@ -82,9 +82,9 @@ orders each (576 routings a cell) finds nothing narrower than 5 (the three-input
 (buf_1). The rule (`access.tcl`): each pin's via pad and a 0.49 um met1 stub east or west, clear
 of other nets' met1 and inside the cell. Four pins in four sites, three of them pads in the band,
 need their stubs on three rows (the band row holds two at most, pointing away from each other),
-and the met1 a net must use to cross the band or pass a contact crosses those rows. hd's own
-nand3_1 fails the rule: its three pads' contacts sit on one track, where only two stubs fit
-inside the cell.
+and the met1 a net must use to cross the band or pass a contact crosses those rows. (hd's
+nand3_1 has its three pad contacts on one track, y 1.16, and the pads' li1 reaching down over
+the 0.85 track too; our band's li1 channel is one row.)
 
 ## The tiers
 
