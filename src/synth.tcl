@@ -15,6 +15,12 @@ namespace eval vetrama {
     # many routings it tries at most (all plans together), with how many net orders each plan's
     # cheapest set of pin accesses, and how many such sets a plan tries.
     variable PLAN {placements 6 steps 400 keep 8 routes 8 orders 2 asets 3}
+    # What a routing of the pad-plan search costs more than the tiers' routings (evaluate's cost:
+    # 100 a micron of width, 50 a pin without access, 1 a via): of two routings as wide, with as
+    # many pins reached, the tiers' wins, so that a cell the plans make no narrower keeps its
+    # layout (einvp_1's plan routing, as wide and with fewer vias, ran its output through 0.5 kOhm
+    # more li1, past the lab bench's 0.9 VDD target for tphz under its 100 kOhm pull).
+    variable PLAN_TIE 25
 }
 
 foreach f {
@@ -288,6 +294,7 @@ proc vetrama::repair {cellname routing} {
         }
         if {!$moved} { break }
         set r [evaluate $cellname $sym $cur]
+        if {[info exists lowtrack] && $lowtrack} { lset r 0 [expr {[lindex $r 0] + $vetrama::PLAN_TIE}] }
         if {[lindex $r 0] < [lindex $result 0]} { set result $r }
     }
     puts [format "vetrama: repair: %.2f -> %.2f um" $w0 [lindex $result 3]]
@@ -335,6 +342,7 @@ proc vetrama::repair_best {cellname routed} {
 # nor routing of these placements can beat.
 proc vetrama::plan_search {cellname syms} {
     variable PLAN
+    variable PLAN_TIE
     set t0 [now_ms]
     set keep [dict get $PLAN keep]
     set all {}
@@ -379,6 +387,7 @@ proc vetrama::plan_search {cellname syms} {
                 if {[catch {vetrama::route::route $sym $order $k $plan $xs $w $aset} g]} { incr k; continue }
                 incr k
                 set r [evaluate $cellname $sym $g]
+                lset r 0 [expr {[lindex $r 0] + $PLAN_TIE}]
                 lappend routed [list [lindex $r 0] [dict create result $r sym $sym order $order \
                     g $g access $vetrama::route::ACCESS adj $adj lowtrack 1]]
                 set here [expr {min($here, [lindex $r 3])}]
