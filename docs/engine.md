@@ -70,9 +70,16 @@ wire from the band straight up to row P holds L's node in its column. The tiers 
 without it, as they did before it existed (with it, einvn_4 and mux2t_4 came out a site wider).
 Moving along L costs 8 (`li_l`; 2 and 4 lost ebufn_2 and mux2_2 their narrower results).
 
-What it gave, library widths in sites (engine runs, before -> after): buf_2 5 -> 4, buf_4
-7 -> 6, ebufn_2 11 -> 10, mux2_1 12 -> 11, mux2_2 13 -> 12; no cell wider. The test gates:
-new_nand2 4 -> 3, new_nor2 4 -> 3, new_a21oi 6 -> 5, new_nand2_2 8 -> 7, new_o21ai and new_nand3 5.
+The plan search's routings join the tiers' in one pool (the cheapest wins, then width repair),
+but cost 25 more (`PLAN_TIE`): of two routings as wide, with as many pins reached, the tiers'
+wins, so a cell the plans make no narrower keeps the layout it had (einvp_1's plan routing, as
+wide and with fewer vias, ran its output through 0.5 kOhm more li1, and the lab's tphz target,
+0.9 VDD under a 100 kOhm pull, sat above the output's level). Only the cells the plan search
+proves (inv_1, inv_2, inv_4, conb_1 at their old widths) and the narrower ones changed layout.
+
+What it gave, library widths in sites (before -> after): buf_2 5 -> 4, buf_4 7 -> 6, ebufn_2
+11 -> 10, mux2_1 12 -> 11, mux2_2 13 -> 12; no cell wider. The test gates: new_nand2 4 -> 3,
+new_nor2 4 -> 3, new_a21oi 6 -> 5, new_nand2_2 8 -> 7, new_o21ai and new_nand3 5.
 
 **What keeps the rest above hd's width: pin access.** Run with no pin access required at all
 (an experiment, not a mode of the engine), the same search gives new_a21oi, new_o21ai and

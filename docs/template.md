@@ -85,6 +85,9 @@ bottom edge), y = 2.38 at the VPWR rail centre. Rule names are the kit's
 | `pcon_y0_um` | li | 1.415 | um | licon.5c, li.5 | lowest P licon |
 | `pcon_y1_um` | li | 2.085 | um | licon.5c | highest P licon on a rail strap |
 | `pcon_y1_free_um` | li | 2.045 | um | li.5 | highest P licon on a non-rail strap |
+| `lowli_y0_um` | li | 1.365 | um | li.3 | low P track li1 bottom: li.3 above a gate-contact pad's li1 (pcpoly_y1 + li_space) |
+| `lowli_y1_um` | li | 1.535 | um | li.1 | low P track li1 top (lowli_y0 + li_w): a wire along the bottom of the P diffusion, under the P straps it passes |
+| `pcon_y0_low_um` | li | 1.785 | um | li.3, li.5 | lowest P licon on a strap that a low P track wire of another net passes (lowli_y1 + li_space + li_enc1) |
 | `m1_rows_um` | m1 | 0.51 1.03 1.31 1.59 1.87 | um | met1.1, met1.2, met1.4 | in-cell met1 rows N B Q R P: mcon on the N straps, the band and the P straps; Q and R are wire-only (0.28 pitch, an mcon pad on B or P blocks its neighbour in the same column) |
 | `diff_edge_x_um` | x | 0.135 | um | diff/tap.3 | diffusion to cell edge: half of diff/tap.3 |
 | `gate_pitch_um` | x | 0.42 | um | licon.1, licon.11a, poly.1a | contacted gate pitch: 0.17 + 2*0.05 + 0.15 |

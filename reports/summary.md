@@ -4,41 +4,42 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 
 | cell | sites | area um2 | VM | VM range | sigma VM | min NM | tp FO4 |
 |---|---|---|---|---|---|---|---|
-| vetrama__buf_1 | 4 | 4.38 | 849 | 735 to 962 | 36.7 | 713 | 101.4 |
+| vetrama__buf_1 | 4 | 4.38 | 865 | 772 to 958 | 27.7 | 747 | 99.7 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__buf_1 | 3 | 3.75 | 803 | 710 to 902 | 25.8 | 698 | 117.3 |
-| vetrama__buf_2 | 5 | 5.47 | 865 | 772 to 958 | 27.3 | 747 | 89.6 |
-| vetrama__buf_4 | 7 | 7.66 | 865 | 772 to 958 | 28.3 | 747 | 105.2 |
+| vetrama__buf_2 | 4 | 4.38 | 863 | 770 to 955 | 28.5 | 745 | 95.3 |
+| vetrama__buf_4 | 6 | 6.57 | 863 | 770 to 955 | 27.4 | 745 | 109.5 |
 | vetrama__conb_1 | 3 | 3.28 | tie cell: HI 1800 mV, LO 0 mV | | | | |
-| vetrama__ebufn_1 | 10 | 10.95 | 851 | 739 to 962 | 38.1 | 717 | 137.1 |
+| vetrama__ebufn_1 | 8 | 8.76 | 866 | 773 to 958 | 26.3 | 746 | 156.8 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__ebufn_1 | 8 | 10.01 | 807 | 698 to 921 | 33.6 | 686 | 185.8 |
-| vetrama__ebufn_2 | 11 | 12.04 | 866 | 773 to 958 | 26.4 | 746 | 121.9 |
-| vetrama__ebufn_4 | 16 | 17.52 | 862 | 763 to 959 | 21.8 | 752 | 154.2 |
-| vetrama__einvn_1 | 9 | 9.85 | 847 | 726 to 968 | 26.0 | 614 | 193.3 |
+| vetrama__ebufn_2 | 10 | 10.95 | 865 | 772 to 957 | 29.3 | 745 | 130.7 |
+| vetrama__ebufn_4 | 17 | 18.61 | 866 | 774 to 957 | 26.5 | 752 | 169.9 |
+| vetrama__einvn_1 | 6 | 6.57 | 858 | 756 to 960 | 25.8 | 643 | 158.1 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvn_1 | 5 | 6.26 | 790 | 706 to 879 | 21.4 | 602 | 153.5 |
 | vetrama__einvn_2 | 9 | 9.85 | 859 | 756 to 961 | 18.0 | 643 | 169.1 |
 | vetrama__einvn_4 | 15 | 16.42 | 859 | 762 to 954 | 12.8 | 623 | 138.2 |
-| vetrama__einvp_1 | 9 | 9.85 | 847 | 726 to 968 | 26.2 | 613 | 190.1 |
+| vetrama__einvp_1 | 6 | 6.57 | 858 | 755 to 960 | 27.3 | 643 | 152.9 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvp_1 | 5 | 6.26 | 791 | 708 to 880 | 18.4 | 602 | 151.7 |
 | vetrama__einvp_2 | 9 | 9.85 | 858 | 761 to 953 | 17.2 | 622 | 117.2 |
 | vetrama__einvp_4 | 16 | 17.52 | 859 | 762 to 954 | 12.8 | 624 | 143.7 |
-| vetrama__inv_1 | 3 | 3.28 | 851 | 738 to 962 | 23.5 | 605 | 67.0 |
+| vetrama__inv_1 | 3 | 3.28 | 864 | 771 to 956 | 24.1 | 633 | 76.3 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__inv_1 | 3 | 3.75 | 797 | 715 to 884 | 19.0 | 611 | 72.4 |
-| vetrama__inv_2 | 3 | 3.28 | 865 | 772 to 957 | 16.9 | 633 | 60.0 |
-| vetrama__inv_4 | 5 | 5.47 | 865 | 772 to 958 | 12.0 | 633 | 61.5 |
-| vetrama__mux2_1 | 12 | 13.14 | 850 | 737 to 962 | 38.4 | 710 | 172.0 |
+| vetrama__inv_2 | 3 | 3.28 | 865 | 772 to 958 | 16.9 | 634 | 61.8 |
+| vetrama__inv_4 | 5 | 5.47 | 865 | 772 to 958 | 12.0 | 633 | 62.6 |
+| vetrama__mux2_1 | 11 | 12.04 | 864 | 771 to 957 | 27.8 | 733 | 177.8 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 227.9 |
-| vetrama__mux2_2 | 13 | 14.23 | 865 | 772 to 958 | 28.9 | 737 | 169.3 |
+| vetrama__mux2_2 | 12 | 13.14 | 863 | 769 to 955 | 25.5 | 735 | 168.7 |
 | vetrama__mux2_4 | 14 | 15.33 | 864 | 771 to 956 | 27.4 | 732 | 194.4 |
-| vetrama__mux2i_1 | 10 | 10.95 | 864 | 771 to 956 | 25.8 | 633 | 181.2 |
+| vetrama__mux2i_1 | 10 | 10.95 | 864 | 771 to 956 | 24.2 | 633 | 196.1 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2i_1 | 8 | 10.01 | 791 | 708 to 880 | 19.6 | 603 | 149.9 |
 | vetrama__mux2i_2 | 11 | 12.04 | 865 | 772 to 957 | 18.5 | 632 | 141.3 |
 | vetrama__mux2i_4 | 13 | 14.23 | 865 | 772 to 957 | 12.3 | 633 | 134.2 |
-| vetrama__mux2t_1 | 11 | 12.04 | 846 | 725 to 968 | 37.7 | 710 | 190.5 |
+| vetrama__mux2t_1 | 11 | 12.04 | 859 | 756 to 961 | 27.8 | 738 | 182.2 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 227.9 |
 | vetrama__mux2t_2 | 11 | 12.04 | 859 | 756 to 961 | 27.7 | 739 | 174.2 |
 | vetrama__mux2t_4 | 12 | 13.14 | 859 | 762 to 955 | 29.9 | 736 | 205.1 |
 
 ## Run time
 
-- run of 2026-12-16 20:45 UTC: 32 cells (ours and hd) characterised in 142 s wall and 922 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 0.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=eaca74fefbb36a4a body=880f6ca9e81b644d -->
+- run of 2026-12-16 22:25 UTC: 31 cells (ours and hd) characterised in 233 s wall and 1026 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 4.6 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+- run of 2026-12-16 22:54 UTC: 4 cells (ours and hd) characterised in 61 s wall and 92 ngspice CPU s, 3 parallel ngspice processes on 8 cores, load average 4.8 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=94e69c5827889341 body=af9c671d8afcb9fe -->
