@@ -43,8 +43,8 @@ limit_cases() {
     local gate=$1 c cell kind x want out bad="" n=0; shift
     for c in "$@"; do
         IFS=: read -r cell kind x want <<<"$c"
-        scaled $d/limit.json $cell $kind $x
-        if out=$(python3 $py $gate $d/limit.json); then got=pass; else got=fail; fi
+        scaled $d/limit-$gate.json $cell $kind $x
+        if out=$(python3 $py $gate $d/limit-$gate.json); then got=pass; else got=fail; fi
         [ $got = $want ] || bad="$bad $cell $kind ${x}: $got ($out);"
         n=$((n + 1))
     done

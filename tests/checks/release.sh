@@ -55,23 +55,23 @@ platform_files() {
 
 case $name in
 release-written)
-    met_copy $d/met.tsv
+    met_copy $d/$name-met.tsv
     rm -rf $d/out
-    out=$(src/library/release.sh 0.0 $d/met.tsv $d/out 2>&1) || { echo "refused a list whose every row is met: $out"; exit 1; }
+    out=$(src/library/release.sh 0.0 $d/$name-met.tsv $d/out 2>&1) || { echo "refused a list whose every row is met: $out"; exit 1; }
     r=$d/out/vetrama-0.0
     sums=$(cd $r && sha256sum --quiet -c SHA256SUMS 2>&1) || { echo "SHA256SUMS does not verify: $sums"; exit 1; }
     miss=$(views $r) || { echo "$miss"; exit 1; }
-    n=$(grep -c . $d/met.tsv); gds=$(ls $r/gds | wc -l)
+    n=$(grep -c . $d/$name-met.tsv); gds=$(ls $r/gds | wc -l)
     outside=$(platform_files $r)
     [ -z "$outside" ] || { echo "platform names files outside the release or missing:$outside"; exit 1; }
     echo "written with $((n - 1)) rows met: $gds cells, $(wc -l <$r/SHA256SUMS) files, SHA256SUMS verifies, platform self-contained" ;;
 release-refused)
-    met_copy $d/met.tsv
-    rm -rf $d/keep && src/library/release.sh 0.0 $d/met.tsv $d/keep >/dev/null 2>&1 || { echo "control: the met list was refused"; exit 1; }
-    row=$(awk -F'\t' '$2 == "<=" {print $1; exit}' $d/met.tsv)
-    met_copy $d/past.tsv $row
+    met_copy $d/$name-met.tsv
+    rm -rf $d/keep && src/library/release.sh 0.0 $d/$name-met.tsv $d/keep >/dev/null 2>&1 || { echo "control: the met list was refused"; exit 1; }
+    row=$(awk -F'\t' '$2 == "<=" {print $1; exit}' $d/$name-met.tsv)
+    met_copy $d/$name-past.tsv $row
     before=$(cd $d/keep/vetrama-0.0 && sha256sum SHA256SUMS)
-    out=$(src/library/release.sh 0.0 $d/past.tsv $d/keep 2>&1) && { echo "not caught: released with $row past its target"; exit 1; }
+    out=$(src/library/release.sh 0.0 $d/$name-past.tsv $d/keep 2>&1) && { echo "not caught: released with $row past its target"; exit 1; }
     [ "$(printf '%s\n' "$out" | wc -l)" = 1 ] && [[ $out == *"1 of "*"not met: $row" ]] \
         || { echo "refused, but not in one line naming $row alone: $out"; exit 1; }
     after=$(cd $d/keep/vetrama-0.0 && sha256sum SHA256SUMS && sha256sum --quiet -c SHA256SUMS) \
@@ -93,9 +93,9 @@ release-real)
         echo "written: $out"
     fi ;;
 release-version)
-    met_copy $d/met.tsv
+    met_copy $d/$name-met.tsv
     rm -rf $d/badv
-    out=$(src/library/release.sh "1 0" $d/met.tsv $d/badv 2>&1) && { echo "not caught: VERSION '1 0' released"; exit 1; }
+    out=$(src/library/release.sh "1 0" $d/$name-met.tsv $d/badv 2>&1) && { echo "not caught: VERSION '1 0' released"; exit 1; }
     [ "$(printf '%s\n' "$out" | wc -l)" = 1 ] && [[ $out == *"x.y"* ]] || { echo "refused, but not in one line: $out"; exit 1; }
     [ ! -e $d/badv ] || [ -z "$(ls -A $d/badv)" ] || { echo "wrote $(ls $d/badv)"; exit 1; }
     echo "caught: $out" ;;
