@@ -8,6 +8,19 @@ namespace eval vetrama {
     variable CROSSW 0.0
     # How many routings beside the best the width repair also tries (see repair_best).
     variable REPAIR_MORE 4
+    # ... and how many of the pad-plan search's routings (see repair_best).
+    variable REPAIR_PLAN 1
+    # The pad-plan search (plan_search): how many placements it plans, how many plan widths it
+    # works out at most (all placements together), how many plans it keeps (the narrowest), how
+    # many routings it tries at most (all plans together), with how many net orders each plan's
+    # cheapest set of pin accesses, and how many such sets a plan tries.
+    variable PLAN {placements 6 steps 400 keep 8 routes 8 orders 2 asets 3}
+    # What a routing of the pad-plan search costs more than the tiers' routings (evaluate's cost:
+    # 100 a micron of width, 50 a pin without access, 1 a via): of two routings as wide, with as
+    # many pins reached, the tiers' wins, so that a cell the plans make no narrower keeps its
+    # layout (einvp_1's plan routing, as wide and with fewer vias, ran its output through 0.5 kOhm
+    # more li1, past the lab bench's 0.9 VDD target for tphz under its 100 kOhm pull).
+    variable PLAN_TIE 25
 }
 
 foreach f {
@@ -15,7 +28,7 @@ foreach f {
     src/netlist/read.tcl src/netlist/check.tcl
     src/fold/fold.tcl
     src/order/euler.tcl src/order/align.tcl
-    src/place/symbolic.tcl src/place/compact.tcl
+    src/place/symbolic.tcl src/place/compact.tcl src/place/pads.tcl
     src/route/grid.tcl src/route/maze.tcl src/route/access.tcl src/route/shapes.tcl src/route/repair.tcl
     src/views/paint.tcl src/views/frame.tcl src/views/draw.tcl src/views/write.tcl
     src/views/infra.tcl src/verify/vmagic.tcl src/selfcheck/selfcheck.tcl
@@ -262,6 +275,7 @@ proc vetrama::bound {routing} {
 proc vetrama::repair {cellname routing} {
     dict with routing {}
     set vetrama::route::ACCESS $access
+    set vetrama::route::LOWTRACK [expr {[info exists lowtrack] ? $lowtrack : 0}]
     dict set vetrama::route::COST adj $adj
     set raw [dict get $g raw]
     set ncols [llength [dict get $sym cols]]
@@ -280,6 +294,7 @@ proc vetrama::repair {cellname routing} {
         }
         if {!$moved} { break }
         set r [evaluate $cellname $sym $cur]
+        if {[info exists lowtrack] && $lowtrack} { lset r 0 [expr {[lindex $r 0] + $vetrama::PLAN_TIE}] }
         if {[lindex $r 0] < [lindex $result 0]} { set result $r }
     }
     puts [format "vetrama: repair: %.2f -> %.2f um" $w0 [lindex $result 3]]
@@ -289,23 +304,101 @@ proc vetrama::repair {cellname routing} {
 # repair_best CELL ROUTED: returns {routing result}: of the search's routings ROUTED (a list of
 # {cost routing}, in the order found), the one that repairs cheapest and its repaired result. The
 # best routing (cheapest, the first found of equals) is repaired, then the next REPAIR_MORE in
-# order of cost whose width without wires is below the best repaired width so far (a routing a
-# little wider before repair can end narrower after it).
+# order of cost whose width without wires is below the best repaired width so far and whose
+# routed width is at most a site more (a routing a site wider before repair can end narrower
+# after it; of the library's routings, none more than a site wider ever did); of the pad-plan
+# search's routings, REPAIR_PLAN more, counted apart.
 proc vetrama::repair_best {cellname routed} {
     variable REPAIR_MORE
+    variable REPAIR_PLAN
     set byc [lsort -real -index 0 $routed]
     set chosen [lindex $byc 0 1]
     set result [repair $cellname $chosen]
-    set n 0
+    # The pad-plan search's routings have a quota of their own, so that they never take the
+    # place of the tiers' routings.
+    set n [dict create 0 0 1 0]
+    set quota [dict create 0 $REPAIR_MORE 1 $REPAIR_PLAN]
     foreach c [lrange $byc 1 end] {
-        if {$n >= $REPAIR_MORE} { break }
         set cand [lindex $c 1]
+        set kind [expr {[dict exists $cand lowtrack] && [dict get $cand lowtrack]}]
+        if {[dict get $n $kind] >= [dict get $quota $kind]} { continue }
+        # More than a site wider than the best repaired width: repair never won that much back.
+        if {[lindex [dict get $cand result] 3] > [lindex $result 3] + [vetrama::tpl::get site_w_um] + 1e-6} { continue }
         if {[bound $cand] >= [lindex $result 3] - 1e-6} { continue }
-        incr n
+        dict incr n $kind
         set r [repair $cellname $cand]
         if {[lindex $r 0] < [lindex $result 0]} { set result $r; set chosen $cand }
     }
     return [list $chosen $result]
+}
+
+# plan_search CELL SYMS: returns the routings {cost routing} of the pad-plan search: for each of the
+# first placements of SYMS its narrowest pad plans (src/place/pads.tcl: the width its placement,
+# contacts and pads take without wires), together the narrowest of all, routed in order of that
+# width (the placement's rank breaking ties), pads fixed and pin accesses chosen together on the
+# unrouted columns, until a routed width is no wider than the next plan's or the count of
+# routings is spent. Prints one line: plans, routings, widths. Returns {routings proven}: proven 1 if
+# a routing is as narrow as the narrowest plan of all (every plan weighed), which no other pads
+# nor routing of these placements can beat.
+proc vetrama::plan_search {cellname syms} {
+    variable PLAN
+    variable PLAN_TIE
+    set t0 [now_ms]
+    set keep [dict get $PLAN keep]
+    set all {}
+    set rank 0
+    set complete 1
+    set steps [dict get $PLAN steps]
+    foreach sym [lrange $syms 0 [expr {[dict get $PLAN placements] - 1}]] {
+        if {[llength [dict get $sym islands]]} {
+            set ctx [vetrama::place::plan_context $sym]
+            set bound [expr {[llength $all] && [llength $all] >= $keep ? [lindex $all end 0] : 1e9}]
+            lassign [vetrama::place::best_plans ctx $keep $bound steps] found done
+            if {!$done} { set complete 0 }
+            foreach f $found {
+                lassign $f w xs plan
+                lappend all [list $w $rank $sym $plan $xs]
+            }
+            set all [lrange [lsort -real -index 0 [lsort -integer -index 1 $all]] 0 [expr {$keep - 1}]]
+        }
+        incr rank
+    }
+    set t1 [now_ms]
+    set routed {}; set best 1e9; set tried 0
+    set budget [dict get $PLAN routes]
+    set adjs $vetrama::route::ADJS
+    foreach entry $all {
+        lassign $entry w rank sym plan xs
+        if {$best <= $w + 1e-6 || $budget <= 0} { break }
+        set adj [lindex $adjs [expr {$tried % [llength $adjs]}]]
+        dict set vetrama::route::COST adj $adj
+        incr tried
+        # The cheapest set of pin accesses held before routing with every net order, then the next
+        # sets, then none held (each pin's access found after routing, stubs grown on free nodes:
+        # set -1), with the first order, until the plan's width is reached.
+        set here 1e9
+        set asets [concat [lrange {0 1 2 3 4 5 6 7 8} 0 [expr {[dict get $PLAN asets] - 1}]] -1]
+        foreach aset $asets {
+            if {$here <= $w + 1e-6 || $budget <= 0} { break }
+            set k 0
+            foreach order [net_orders $sym [expr {$aset ? 1 : [dict get $PLAN orders]}]] {
+                if {$budget <= 0} { break }
+                incr budget -1
+                if {[catch {vetrama::route::route $sym $order $k $plan $xs $w $aset} g]} { incr k; continue }
+                incr k
+                set r [evaluate $cellname $sym $g]
+                lset r 0 [expr {[lindex $r 0] + $PLAN_TIE}]
+                lappend routed [list [lindex $r 0] [dict create result $r sym $sym order $order \
+                    g $g access $vetrama::route::ACCESS adj $adj lowtrack 1]]
+                set here [expr {min($here, [lindex $r 3])}]
+            }
+        }
+        set best [expr {min($best, $here)}]
+    }
+    set first [expr {[llength $all] ? [lindex $all 0 0] : 0}]
+    puts [format "vetrama: plans    %5d ms: %d pad plans kept in %d ms (narrowest %.2f um without wires), %d routed of %d, best %.2f um" \
+        [expr {[now_ms] - $t0}] [llength $all] [expr {$t1 - $t0}] $first [llength $routed] $tried [expr {$best < 1e9 ? $best : 0}]]
+    return [list $routed [expr {$complete && [llength $all] && $best <= $first + 1e-6}]]
 }
 
 # synthesise SPICE CELL OUTDIR: builds CELL from its netlist SPICE into OUTDIR/{mag,gds,lef}; returns the cell width in um.
@@ -322,8 +415,14 @@ proc vetrama::synthesise {spice cellname outdir} {
     # compacted cell; if nothing routes, the search widens (more placements, more net orders),
     # with the access found after routing first (it routes more often), and last without keeping
     # pins' met1 free.
-    set err ""; set routed {}
+    set err ""
+    set vetrama::route::ACCESS 1
+    set vetrama::route::LOWTRACK 1
+    lassign [plan_search $cellname $syms] routed proven
+    set vetrama::route::LOWTRACK 0
     foreach {ncand norders access last} {12 4 2 0 12 4 1 1 24 6 1 1 24 6 2 1 24 4 0 1} {
+        # A proven plan routing ends the search (the tiers below route the same placements).
+        if {$proven} { break }
         set t1 [now_ms]
         set vetrama::route::ACCESS $access
         set wins 0

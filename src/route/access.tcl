@@ -115,18 +115,55 @@ proc vetrama::route::check_access {g sym} {
         }
         lappend open $pin
     }
+    # In the pad-plan search the unrouted cell's column centres are known (G planxs): an access
+    # whose met1 would come within met1 spacing of another net's met1 or another pin's access
+    # there, or leave the cell, is taken only when there is no other.
+    set geo [dict exists $g planxs]
+    if {$geo} {
+        set xs [dict get $g planxs]; set width [dict get $g planw]
+        set taken [routed_m1_rects $g $xs]
+        foreach pin $pins {
+            if {[dict exists $g access $pin] && $pin ni $open} {
+                foreach r [access_rects $pin [dict get $g access $pin] $xs] { lappend taken [list $pin $r] }
+            }
+        }
+    }
     foreach pin $open {
         set found ""; set fc 1e9
         foreach {k net} [concat $occ $use] {
             lassign [split $k ,] c r l
-            if {$l ne "li" || [lindex $net 0] ne $pin} { continue }
+            if {$l ne "li" || $r eq "L" || [lindex $net 0] ne $pin} { continue }
             set base [expr {$r eq "B" ? 20 : ([upright $g $c $r $pin] ? 0 : 10)}]
             foreach d {-1 1} {
                 if {![access_free $use $occ $c $r $d $pin $n $claimed]} { continue }
                 set cost $base
                 if {[taken_by_other $use $occ [key [expr {$c + 2 * $d}] $r m1] $pin]} { incr cost 3 }
+                if {$geo && ![access_clear $pin [list $c $r $d] $xs $width $taken]} { incr cost 40 }
                 if {$cost < $fc} { set fc $cost; set found [list $c $r $d] }
             }
+        }
+        # In the pad-plan search a pin may also grow a stub after routing, on nodes left free: li1
+        # from its pad down or up to its row, or its own met1 down or up the pad's column.
+        if {$geo} {
+            foreach o [free_stubs $g $pin] {
+                lassign $o cost c r d kind
+                if {![access_clear $pin [list $c $r $d] $xs $width $taken]} { incr cost 40 }
+                if {$kind eq "m1"} {
+                    foreach rr [lrange [option_rects $o $xs] 2 end] {
+                        foreach tr $taken { if {[lindex $tr 0] ne $pin && [too_close $rr [lindex $tr 1] [t m1_space_um]]} { incr cost 40; break } }
+                    }
+                }
+                if {$cost < $fc} { set fc $cost; set found [list $c $r $d]; set stub $o }
+            }
+            if {[info exists stub] && [lrange $found 0 2] eq [lrange $stub 1 3]} {
+                set g [grow_stub $g $pin $stub]
+                set use [dict get $g use]
+                if {[lindex $stub 4] eq "m1"} { lappend found m1 }
+            }
+            unset -nocomplain stub
+        }
+        if {$geo && $found ne ""} {
+            foreach r [access_rects $pin $found $xs] { lappend taken [list $pin $r] }
         }
         if {$found eq ""} { set found [met1_access $g $pin $n $claimed] }
         if {$found eq ""} {
@@ -140,6 +177,98 @@ proc vetrama::route::check_access {g sym} {
         dict set g access $pin $found
     }
     return $g
+}
+
+# free_stubs G PIN: returns the stubs PIN may still grow on routed grid G, as access options {cost c
+# r d kind} (access_options): li1 from a pad of PIN down or up to its column's row N or P, or its
+# own met1 from a via on the pad down or up the column, on nodes no net uses.
+proc vetrama::route::free_stubs {g pin} {
+    set occ [dict get $g occ]; set use [dict get $g use]
+    set n [dict get $g ncols]
+    set out {}
+    dict for {k net} $occ {
+        lassign [split $k ,] c r l
+        if {$net ne $pin || $l ne "li" || $r ne "B"} { continue }
+        set cands {}
+        foreach rr {N P} {
+            set k2 [key $c $rr li]
+            if {![dict exists $occ $k2] && ![dict exists $use $k2]} { lappend cands [list 12 $rr li] }
+            set free 1
+            foreach m [m1_stub_nodes $c $rr] { if {[taken_by_other $use $occ $m $pin] || [dict exists $use $m]} { set free 0 } }
+            if {$free} { lappend cands [list [expr {$rr eq "N" ? 14 : 15}] $rr m1] }
+        }
+        foreach cd $cands {
+            lassign $cd cost rr kind
+            foreach d {-1 1} {
+                if {$c + $d < 0 || $c + $d >= $n} { continue }
+                lappend out [list $cost $c $rr $d $kind]
+            }
+        }
+    }
+    return $out
+}
+
+# grow_stub G PIN OPT: returns routed grid G with stub OPT (from free_stubs) of PIN added to its
+# routes and nodes.
+proc vetrama::route::grow_stub {g pin opt} {
+    lassign $opt cost c r d kind
+    set items {}
+    if {$kind eq "li"} {
+        set nodes [list [key $c $r li]]
+        lappend items [list wire [key $c B li] [key $c $r li]]
+    } else {
+        set nodes [m1_stub_nodes $c $r]
+        lappend items [list via $c B]
+        set rows [expr {$r eq "N" ? {B N} : {B Q R P}}]
+        for {set i 1} {$i < [llength $rows]} {incr i} {
+            lappend items [list wire [key $c [lindex $rows [expr {$i - 1}]] m1] [key $c [lindex $rows $i] m1]]
+        }
+        dict lappend g stubs $pin [key $c $r m1]
+    }
+    foreach m $nodes { dict set g use $m [list $pin] }
+    dict set g routes $pin [concat [dict get $g routes $pin] $items]
+    return $g
+}
+
+# routed_m1_rects G XS: returns {net {x0 y0 x1 y1}} of every routed met1 wire and via pad of G (its
+# routes) with column centres XS.
+proc vetrama::route::routed_m1_rects {g xs} {
+    set hw [expr {[t m1_w_um] / 2.0}]
+    set ex [expr {[t mcon_um] / 2.0 + [t m1_enc1_um]}]
+    set ey [expr {[t mcon_um] / 2.0 + [t m1_enc_um]}]
+    set out {}
+    dict for {net items} [dict get $g routes] {
+        foreach it $items {
+            if {[lindex $it 0] eq "via"} {
+                lassign $it - c r
+                set x [lindex $xs $c]; set y [row_y $r]
+                lappend out [list $net [list [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]]]
+                continue
+            }
+            lassign $it - a b
+            lassign [split $a ,] c1 r1 l
+            lassign [split $b ,] c2 r2
+            if {$l ne "m1"} { continue }
+            set xa [lindex $xs $c1]; set xb [lindex $xs $c2]; set ya [row_y $r1]; set yb [row_y $r2]
+            lappend out [list $net [list [expr {min($xa, $xb) - $hw}] [expr {min($ya, $yb) - $hw}] \
+                [expr {max($xa, $xb) + $hw}] [expr {max($ya, $yb) + $hw}]]]
+        }
+    }
+    return $out
+}
+
+# access_clear PIN AT XS WIDTH TAKEN: returns 1 if PIN's access AT = {column row dir} with column
+# centres XS stays inside the cell (WIDTH um) and keeps met1 spacing from every rectangle of
+# TAKEN ({net rect} ...) of another net.
+proc vetrama::route::access_clear {pin at xs width taken} {
+    set sp [t m1_space_um]
+    foreach r [access_rects $pin $at $xs] {
+        if {[lindex $r 0] < $sp / 2.0 - 1e-6 || [lindex $r 2] > $width - $sp / 2.0 + 1e-6} { return 0 }
+        foreach tr $taken {
+            if {[lindex $tr 0] ne $pin && [too_close $r [lindex $tr 1] $sp]} { return 0 }
+        }
+    }
+    return 1
 }
 
 # met1_access G PIN N CLAIMED: returns an access {column row dir m1} on PIN's own in-cell met1 (the
@@ -244,4 +373,172 @@ proc vetrama::route::verify_access {shapes xs width access} {
         }
     }
     return [lsort -unique $bad]
+}
+
+# access_options G SYM PIN: returns the accesses PIN may be given before routing, each {cost c r d
+# kind}: kind strap (on its own contact strap, row N or P), li (an li1 stub from its pad in the
+# band down or up to free li1 on row r), m1 (a via on its pad and its own met1 down or up the
+# column to row r, the access on that met1: met1_access) or band (on its pad, row B, off the block
+# router's tracks: last).
+proc vetrama::route::access_options {g sym pin} {
+    set occ [dict get $g occ]
+    set out {}
+    dict for {k net} $occ {
+        lassign [split $k ,] c r l
+        if {$net ne $pin || $l ne "li"} { continue }
+        set cands {}
+        if {$r ne "B"} {
+            lappend cands [list 0 $c $r strap]
+        } else {
+            foreach rr {N P} cost {2 2} { if {![dict exists $occ [key $c $rr li]]} { lappend cands [list $cost $c $rr li] } }
+            foreach rr {N P} cost {4 5} {
+                set free 1
+                foreach m [m1_stub_nodes $c $rr] { if {[dict exists $occ $m] && [dict get $occ $m] ne $pin} { set free 0 } }
+                if {$free} { lappend cands [list $cost $c $rr m1] }
+            }
+            lappend cands [list 8 $c B band]
+        }
+        foreach cd $cands {
+            lassign $cd cost cc rr kind
+            foreach d {-1 1} {
+                if {$cc + $d < 0 || $cc + $d >= [dict get $g ncols]} { continue }
+                lappend out [list $cost $cc $rr $d $kind]
+            }
+        }
+    }
+    return [lsort -integer -index 0 $out]
+}
+
+# m1_stub_nodes C R: returns the met1 nodes a pad's own met1 stub from the band row B down or up to
+# row R takes in column C (the via's pad and the row it overhangs included).
+proc vetrama::route::m1_stub_nodes {c r} {
+    set rows [expr {$r eq "N" ? {B Q N} : {B Q R P}}]
+    return [lmap rr $rows {key $c $rr m1}]
+}
+
+# option_rects OPT XS: returns the absolute met1 rectangles {x0 y0 x1 y1} that access option OPT
+# (from access_options) holds with column centres XS: the access's via pad and stub, and for a
+# met1 stub the pad's via and the met1 down or up the column.
+proc vetrama::route::option_rects {opt xs} {
+    lassign $opt cost c r d kind
+    set out [access_rects {} [list $c $r $d] $xs]
+    if {$kind eq "m1"} {
+        set x [lindex $xs $c]
+        set ex [expr {[t mcon_um] / 2.0 + [t m1_enc1_um]}]
+        set ey [expr {[t mcon_um] / 2.0 + [t m1_enc_um]}]
+        set hw [expr {[t m1_w_um] / 2.0}]
+        set yb [row_y B]; set yr [row_y $r]
+        lappend out [list [expr {$x - $ex}] [expr {$yb - $ey}] [expr {$x + $ex}] [expr {$yb + $ey}]]
+        lappend out [list [expr {$x - $hw}] [expr {min($yb, $yr)}] [expr {$x + $hw}] [expr {max($yb, $yr)}]]
+    }
+    return $out
+}
+
+# access_sets G SYM XS WIDTH KEEP: returns up to KEEP sets of pin accesses (each a list {pin
+# option ...}, cheapest first): sets whose met1 (via pads, stubs and met1 stubs at the column
+# centres XS of the unrouted cell, WIDTH um wide) keeps met1 spacing between pins and stays inside
+# the cell, each the cheapest (by option cost) of its kind: sets that differ only in the
+# directions of their stubs and in which of their own straps pins take are one kind. Searched depth first, at most ACCESS_TRIES steps. Pins with no
+# option at all are left out (they are given one after routing if they can be, check_access).
+proc vetrama::route::access_sets {g sym xs width keep} {
+    variable ACCESS_TRIES
+    set sp [t m1_space_um]
+    set pins {}; set opts {}
+    foreach pin [dict get $sym pins] {
+        set ok {}
+        foreach o [access_options $g $sym $pin] {
+            set rs [option_rects $o $xs]
+            set inside 1
+            foreach r $rs {
+                if {[lindex $r 0] < $sp / 2.0 - 1e-6 || [lindex $r 2] > $width - $sp / 2.0 + 1e-6} { set inside 0 }
+            }
+            if {$inside} { lappend ok [list $o $rs] }
+        }
+        if {[llength $ok]} { lappend pins $pin; lappend opts $ok }
+    }
+    # Depth first over the pins, cheapest options first; a branch costlier than the KEEP-th
+    # cheapest kind found is dropped.
+    set kinds [dict create]
+    set steps 0
+    set stack [list [list 0 {} 0]]
+    while {[llength $stack] && $steps < $ACCESS_TRIES} {
+        lassign [lindex $stack end] i chosen cost
+        set stack [lrange $stack 0 end-1]
+        incr steps
+        set costs [lsort -integer [lmap {k v} $kinds {lindex $v 0}]]
+        set limit [expr {[llength $costs] >= $keep ? [lindex $costs [expr {$keep - 1}]] : 1e9}]
+        if {$cost > $limit} { continue }
+        if {$i == [llength $pins]} {
+            set kind {}
+            foreach o $chosen { if {[lindex $o 0 4] ne "strap"} { lappend kind [lreplace [lindex $o 0] 3 3] } }
+            if {![dict exists $kinds $kind] || [lindex [dict get $kinds $kind] 0] > $cost} {
+                dict set kinds $kind [list $cost [lmap o $chosen {lindex $o 0}]]
+            }
+            continue
+        }
+        set next {}
+        foreach o [lindex $opts $i] {
+            lassign $o opt rs
+            set c [expr {$cost + [lindex $opt 0]}]
+            if {$c > $limit} { continue }
+            set clash 0
+            foreach prev $chosen {
+                foreach a [lindex $prev 1] { foreach b $rs { if {[too_close $a $b $sp]} { set clash 1; break } } ; if {$clash} break }
+                if {$clash} { break }
+            }
+            if {!$clash} { lappend next [list [expr {$i + 1}] [concat $chosen [list $o]] $c] }
+        }
+        foreach n [lreverse $next] { lappend stack $n }
+    }
+    set out {}
+    foreach v [lsort -integer -index 0 [dict values $kinds]] {
+        set set {}
+        foreach pin $pins o [lindex $v 1] { lappend set $pin $o }
+        lappend out $set
+    }
+    return [lrange $out 0 [expr {$keep - 1}]]
+}
+
+# plan_access G SYM XS WIDTH ?WHICH?: returns G with the stubs of set number WHICH (0 the cheapest)
+# of access_sets reserved (a pin on its own strap is given its access after routing); G unchanged
+# if there is no set at all, an error if there are fewer sets.
+proc vetrama::route::plan_access {g sym xs width {which 0}} {
+    set sets [access_sets $g $sym $xs $width [expr {$which + 1}]]
+    if {$which >= [llength $sets]} {
+        if {$which == 0} { return $g }
+        error "no access set $which"
+    }
+    # A pin on its own contact strap has others to fall back on after routing (check_access): only
+    # the stubs, which make the wires a pad needs, are held before routing.
+    foreach {pin o} [lindex $sets $which] {
+        if {[lindex $o 4] ne "strap"} { set g [reserve_option $g $pin $o] }
+    }
+    return $g
+}
+
+# reserve_option G PIN OPT: returns G with access option OPT (from access_options) reserved for PIN:
+# its access, the met1 nodes it holds (occ) and those beside it that cost other nets more
+# (accessnode), and the stub's end node as a terminal of PIN (G stubs).
+proc vetrama::route::reserve_option {g pin opt} {
+    lassign $opt cost c r d kind
+    set occ [dict get $g occ]
+    switch -- $kind {
+        li {
+            dict set occ [key $c $r li] $pin
+            dict lappend g stubs $pin [key $c $r li]
+        }
+        m1 {
+            foreach m [m1_stub_nodes $c $r] { dict set occ $m $pin }
+            dict lappend g stubs $pin [key $c $r m1]
+        }
+    }
+    dict set g access $pin [expr {$kind eq "m1" ? [list $c $r $d m1] : [list $c $r $d]}]
+    foreach m [access_nodes $c $r $d] {
+        dict set g accessnode $m $pin
+        if {$m ne [key [expr {$c + $d}] $r m1] && ![dict exists $occ $m]} { dict set occ $m $pin }
+    }
+    set far [key [expr {$c + 2 * $d}] $r m1]
+    if {![dict exists $occ $far] && ![dict exists $g accessnode $far]} { dict set g accessnode $far $pin }
+    dict set g occ $occ
+    return $g
 }

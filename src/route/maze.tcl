@@ -189,6 +189,13 @@ proc vetrama::route::commit_path {g path net} {
                 }
                 dict set g routes $net [concat [dict get $g routes $net] [list [list via $c1 $r1]]]
             } else {
+                # li1 from the band straight up to the P row crosses the low track's node.
+                variable LOWTRACK
+                if {$LOWTRACK && $l1 eq "li" && $c1 == $c2 && [lsort [list $r1 $r2]] eq {B P}} {
+                    set k [key $c1 L li]
+                    set u [expr {[dict exists $g use $k] ? [dict get $g use $k] : {}}]
+                    if {$net ni $u} { dict set g use $k [concat $u [list $net]] }
+                }
                 dict set g routes $net [concat [dict get $g routes $net] [list [list wire $prevn $n]]]
             }
         }
@@ -312,14 +319,29 @@ proc vetrama::route::signal_nets {sym rails} {
     return $out
 }
 
-# route SYM ORDER JITTER: returns the routed grid of SYM (nets routed in ORDER, then the nets sharing
-# a node rerouted until none is), or raises an error naming a net that cannot be routed. The grid
-# before its access check and finish is kept under `raw` (the repair step reroutes from it).
-proc vetrama::route::route {sym order jitter} {
+# route SYM ORDER JITTER ?PLAN?: returns the routed grid of SYM (nets routed in ORDER, then the nets
+# sharing a node rerouted until none is), or raises an error naming a net that cannot be routed.
+# The pads stand where pad plan PLAN (a column per island, src/place/pads.tcl) puts them, or
+# without one where place_pads puts them; given the plan's unrouted column centres XS and width
+# WIDTH, the pins' accesses are chosen together on them (plan_access: set number ASET, 0 the
+# cheapest; -1 none held before routing), else one by one (reserve_access, by ACCESS). The grid before its access check and finish is kept
+# under `raw` (the repair step reroutes from it).
+proc vetrama::route::route {sym order jitter {plan {}} {xs {}} {width 0} {aset 0}} {
     variable PADSTYLE [expr {$jitter % 2}]
     set g [new_grid $sym]
     foreach p [dict get $sym pins] { dict set g pinset $p 1 }
-    set g [reserve_access [place_pads $g $sym [expr {$jitter / 2}]] $sym]
+    if {[llength $plan]} {
+        set i 0
+        foreach isl [dict get $sym islands] { set g [set_pad $g $i $isl [lindex $plan $i]]; incr i }
+    } else {
+        set g [place_pads $g $sym [expr {$jitter / 2}]]
+    }
+    if {[llength $xs]} {
+        if {$aset >= 0} { set g [plan_access $g $sym $xs $width $aset] }
+        dict set g planxs $xs; dict set g planw $width
+    } else {
+        set g [reserve_access $g $sym]
+    }
     foreach net $order { dict set g routes $net {} }
     return [finish_raw [negotiate $g $sym $order $order] $sym $order]
 }
