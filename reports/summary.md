@@ -1,45 +1,44 @@
 # Characterisation summary
 
-Generated from the cell reports (reports/<cell>.md; method there). One row per cell, the kit hd cell of the same function and drive below it where one was measured (extracted by Magic from the kit GDS in the same run). All figures pex (extracted with parasitics), first data path, tt unless stated: VM (mV); VM range over the five corners (mV); sigma(VM) from the mismatch Monte Carlo (mV); min noise margin = the smallest MR0 or MR1 over every path and corner (mV); tp = (tpHL + tpLH)/2 at FO4 with a 10 ps input edge (ps); area = width in sites x 0.46 um x row height (2.38 um ours, 2.72 um hd).
+Generated from the cell reports (reports/<cell>.md; method there). One row per cell, the kit hd cell of the same function and drive below it where one was measured (extracted by Magic from the kit GDS in the same run). All figures pex (extracted with parasitics), first data path, tt unless stated: VM (mV); VM range over the five corners (mV); sigma(VM) from the mismatch Monte Carlo (mV); min noise margin = the smallest MR0 or MR1 over every path and corner (mV); tp = (tpHL + tpLH)/2 at FO4 with a 10 ps input edge (ps); energy = the energy per output transition in that same bench and run, the mean of the output's rise and fall: 1.8 V x the charge the cell under test alone draws through VPWR and VPB, the charge of its output and load capacitance included (fJ; the cell report's energy table); area = width in sites x 0.46 um x row height (2.38 um ours, 2.72 um hd).
 
-| cell | sites | area um2 | VM | VM range | sigma VM | min NM | tp FO4 |
-|---|---|---|---|---|---|---|---|
-| vetrama__buf_1 | 4 | 4.38 | 865 | 772 to 958 | 27.7 | 747 | 99.7 |
-| &nbsp;&nbsp;sky130_fd_sc_hd__buf_1 | 3 | 3.75 | 803 | 710 to 902 | 25.8 | 698 | 117.3 |
-| vetrama__buf_2 | 4 | 4.38 | 863 | 770 to 955 | 28.5 | 745 | 95.3 |
-| vetrama__buf_4 | 6 | 6.57 | 863 | 770 to 955 | 27.4 | 745 | 109.5 |
-| vetrama__conb_1 | 3 | 3.28 | tie cell: HI 1800 mV, LO 0 mV | | | | |
-| vetrama__ebufn_1 | 8 | 8.76 | 866 | 773 to 958 | 26.3 | 746 | 156.8 |
-| &nbsp;&nbsp;sky130_fd_sc_hd__ebufn_1 | 8 | 10.01 | 807 | 698 to 921 | 33.6 | 686 | 185.8 |
-| vetrama__ebufn_2 | 10 | 10.95 | 865 | 772 to 957 | 29.3 | 745 | 130.7 |
-| vetrama__ebufn_4 | 17 | 18.61 | 866 | 774 to 957 | 26.5 | 752 | 169.9 |
-| vetrama__einvn_1 | 6 | 6.57 | 858 | 756 to 960 | 25.8 | 643 | 158.1 |
-| &nbsp;&nbsp;sky130_fd_sc_hd__einvn_1 | 5 | 6.26 | 790 | 706 to 879 | 21.4 | 602 | 153.5 |
-| vetrama__einvn_2 | 9 | 9.85 | 859 | 756 to 961 | 18.0 | 643 | 169.1 |
-| vetrama__einvn_4 | 15 | 16.42 | 859 | 762 to 954 | 12.8 | 623 | 138.2 |
-| vetrama__einvp_1 | 6 | 6.57 | 858 | 755 to 960 | 27.3 | 643 | 152.9 |
-| &nbsp;&nbsp;sky130_fd_sc_hd__einvp_1 | 5 | 6.26 | 791 | 708 to 880 | 18.4 | 602 | 151.7 |
-| vetrama__einvp_2 | 9 | 9.85 | 858 | 761 to 953 | 17.2 | 622 | 117.2 |
-| vetrama__einvp_4 | 16 | 17.52 | 859 | 762 to 954 | 12.8 | 624 | 143.7 |
-| vetrama__inv_1 | 3 | 3.28 | 864 | 771 to 956 | 24.1 | 633 | 76.3 |
-| &nbsp;&nbsp;sky130_fd_sc_hd__inv_1 | 3 | 3.75 | 797 | 715 to 884 | 19.0 | 611 | 72.4 |
-| vetrama__inv_2 | 3 | 3.28 | 865 | 772 to 958 | 16.9 | 634 | 61.8 |
-| vetrama__inv_4 | 5 | 5.47 | 865 | 772 to 958 | 12.0 | 633 | 62.6 |
-| vetrama__mux2_1 | 11 | 12.04 | 864 | 771 to 957 | 27.8 | 733 | 177.8 |
-| &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 227.9 |
-| vetrama__mux2_2 | 12 | 13.14 | 863 | 769 to 955 | 25.5 | 735 | 168.7 |
-| vetrama__mux2_4 | 14 | 15.33 | 864 | 771 to 956 | 27.4 | 732 | 194.4 |
-| vetrama__mux2i_1 | 10 | 10.95 | 864 | 771 to 956 | 24.2 | 633 | 196.1 |
-| &nbsp;&nbsp;sky130_fd_sc_hd__mux2i_1 | 8 | 10.01 | 791 | 708 to 880 | 19.6 | 603 | 149.9 |
-| vetrama__mux2i_2 | 11 | 12.04 | 865 | 772 to 957 | 18.5 | 632 | 141.3 |
-| vetrama__mux2i_4 | 13 | 14.23 | 865 | 772 to 957 | 12.3 | 633 | 134.2 |
-| vetrama__mux2t_1 | 11 | 12.04 | 859 | 756 to 961 | 27.8 | 738 | 182.2 |
-| &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 227.9 |
-| vetrama__mux2t_2 | 11 | 12.04 | 859 | 756 to 961 | 27.7 | 739 | 174.2 |
-| vetrama__mux2t_4 | 12 | 13.14 | 859 | 762 to 955 | 29.9 | 736 | 205.1 |
+| cell | sites | area um2 | VM | VM range | sigma VM | min NM | tp FO4 | energy |
+|---|---|---|---|---|---|---|---|---|
+| vetrama__buf_1 | 4 | 4.38 | 865 | 772 to 958 | 27.7 | 747 | 99.7 | 22.56 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__buf_1 | 3 | 3.75 | 803 | 710 to 902 | 25.8 | 698 | 117.3 | 22.51 |
+| vetrama__buf_2 | 4 | 4.38 | 863 | 770 to 955 | 28.5 | 745 | 95.3 | 28.57 |
+| vetrama__buf_4 | 6 | 6.57 | 863 | 770 to 955 | 27.4 | 745 | 109.5 | 38.11 |
+| vetrama__conb_1 | 3 | 3.28 | tie cell: HI 1800 mV, LO 0 mV | | | | | |
+| vetrama__ebufn_1 | 8 | 8.76 | 866 | 773 to 958 | 26.3 | 746 | 156.9 | 23.19 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__ebufn_1 | 8 | 10.01 | 807 | 698 to 921 | 33.6 | 686 | 185.8 | 24.87 |
+| vetrama__ebufn_2 | 10 | 10.95 | 865 | 772 to 957 | 29.3 | 745 | 130.7 | 29.86 |
+| vetrama__ebufn_4 | 17 | 18.61 | 866 | 774 to 957 | 26.5 | 752 | 170.2 | 55.89 |
+| vetrama__einvn_1 | 6 | 6.57 | 858 | 756 to 960 | 25.8 | 643 | 158.4 | 21.47 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__einvn_1 | 5 | 6.26 | 790 | 706 to 879 | 21.4 | 602 | 153.5 | 23.64 |
+| vetrama__einvn_2 | 9 | 9.85 | 859 | 756 to 961 | 18.0 | 643 | 169.4 | 45.33 |
+| vetrama__einvn_4 | 15 | 16.42 | 859 | 762 to 954 | 12.8 | 623 | 138.2 | 81.05 |
+| vetrama__einvp_1 | 6 | 6.57 | 858 | 755 to 960 | 27.3 | 643 | 153.2 | 20.79 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__einvp_1 | 5 | 6.26 | 791 | 708 to 880 | 18.4 | 602 | 151.7 | 23.59 |
+| vetrama__einvp_2 | 9 | 9.85 | 858 | 761 to 953 | 17.2 | 622 | 117.2 | 34.14 |
+| vetrama__einvp_4 | 16 | 17.52 | 859 | 762 to 954 | 12.8 | 624 | 143.7 | 83.46 |
+| vetrama__inv_1 | 3 | 3.28 | 864 | 771 to 956 | 24.1 | 633 | 76.3 | 20.45 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__inv_1 | 3 | 3.75 | 797 | 715 to 884 | 19.0 | 611 | 72.4 | 20.94 |
+| vetrama__inv_2 | 3 | 3.28 | 865 | 772 to 958 | 16.9 | 634 | 61.8 | 33.36 |
+| vetrama__inv_4 | 5 | 5.47 | 865 | 772 to 958 | 12.0 | 633 | 62.6 | 64.92 |
+| vetrama__mux2_1 | 11 | 12.04 | 864 | 771 to 957 | 27.8 | 733 | 177.8 | 30.56 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 228.1 | 25.76 |
+| vetrama__mux2_2 | 12 | 13.14 | 863 | 769 to 955 | 25.5 | 735 | 168.7 | 35.63 |
+| vetrama__mux2_4 | 14 | 15.33 | 864 | 771 to 956 | 27.4 | 732 | 194.4 | 45.95 |
+| vetrama__mux2i_1 | 10 | 10.95 | 864 | 771 to 956 | 24.2 | 633 | 196.1 | 49.05 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__mux2i_1 | 8 | 10.01 | 791 | 708 to 880 | 19.6 | 603 | 150.0 | 23.25 |
+| vetrama__mux2i_2 | 11 | 12.04 | 865 | 772 to 957 | 18.5 | 632 | 141.3 | 62.39 |
+| vetrama__mux2i_4 | 13 | 14.23 | 865 | 772 to 957 | 12.3 | 633 | 134.2 | 91.14 |
+| vetrama__mux2t_1 | 11 | 12.04 | 859 | 756 to 961 | 27.8 | 738 | 182.6 | 27.37 |
+| &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 228.1 | 25.76 |
+| vetrama__mux2t_2 | 11 | 12.04 | 859 | 756 to 961 | 27.7 | 739 | 174.5 | 31.23 |
+| vetrama__mux2t_4 | 12 | 13.14 | 859 | 762 to 955 | 29.9 | 736 | 205.3 | 47.54 |
 
 ## Run time
 
-- run of 2026-12-16 22:25 UTC: 31 cells (ours and hd) characterised in 233 s wall and 1026 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 4.6 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-16 22:54 UTC: 4 cells (ours and hd) characterised in 61 s wall and 92 ngspice CPU s, 3 parallel ngspice processes on 8 cores, load average 4.8 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=94e69c5827889341 body=af9c671d8afcb9fe -->
+- run of 2026-12-16 23:22 UTC: 32 cells (ours and hd) characterised in 229 s wall and 871 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 11.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=651b9bbaa11315c4 body=e424384e855ee53d -->
