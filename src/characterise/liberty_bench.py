@@ -12,9 +12,16 @@ an enable edge, to hold it at VDD/2 for disable times and to drive it for its pi
 
 Conventions (written into the Liberty header by liberty_write.py):
   delays 50 % in to 50 % out; transitions 20-80 % (slew_derate 1); input ramps are linear, 0-100 %
-  in slew/0.6; internal energy of an output edge = VDD * charge from VPWR (VPWR and VPB share the
-  source) minus C_load * VDD^2 on a rising output; leakage = VDD * I(VPWR) per input state;
-  pin capacitance = charge into the pin over its edge / VDD (rise and fall);
+  in slew/0.6; delays and transitions read on the output's last crossings of their levels in the
+  edge's window (an enable edge can dip through 80 % by coupling before the driver turns on);
+  internal energy of an output edge = VDD * charge from VPWR (VPWR and VPB share the source)
+  minus C_load * VDD^2 on a rising output, over a window that ends after the cell's inner nodes
+  have settled; leakage = VDD * I(VPWR) per input state, the output left to the cell alone
+  (no load, no holder), ngspice gmin 1e-16 S (its default 1e-12 S across each junction adds
+  1.8 pA per reverse-biased junction at 1.8 V);
+  pin capacitance = charge into the pin over its edge / VDD (rise and fall) at the table's fourth
+  slew and load, the largest over every state of the other inputs (capacitance: the largest mean
+  of rise and fall); a tri-state output's capacitance likewise, over its disabled states;
   three_state_enable from the enable pin at 50 % to the output at 50 % (output precharged to the
   opposite rail, then released); three_state_disable from the enable pin at 50 % to the output
   current into a VDD/2 source falling to 10 % of its enabled value (load-independent).
@@ -37,6 +44,17 @@ SLEWS_NS = [round(0.01 * 150 ** (k / 6), 5) for k in range(7)]
 LOAD_MIN_PF, LOAD_MAX_PF_PER_DRIVE = 0.0005, 0.13
 T0_NS = 0.05            # first input edge starts here
 SETTLE_FRAC = 0.02      # an output must be within 2 % of its rail at the end of every window
+# Inner stages settle after the output: mux2t_4's falling output at the smallest load still draws
+# 9 % of its energy 0.4 to 1 ns after its input edge. Every edge's window holds, beyond the input
+# ramp and 8 output time constants, the cell's inner settling time: the first of INNER_LADDER_S
+# with which the runs at the smallest slew and load (where the inner tail weighs most) draw under
+# half TAIL_FRAC in their windows' last 20 %; on every run of the grid what the last 20 % of its
+# window draws must stay under TAIL_FRAC of the larger edge charge of the run (else it raises).
+INNER_LADDER_S = (0.15e-9, 0.3e-9, 0.6e-9, 1.2e-9, 2.4e-9)
+TAIL_FRAC = 0.01
+# Leakage operating points: gmin 1e-16 S (every leakage within 1.6 % of its value at 1e-17 S),
+# tolerances fine enough for pA currents with which every cell still converges by Newton.
+LEAK_OPTIONS = ".options gmin=1e-16 abstol=1e-16 reltol=1e-4 vntol=1e-7"
 # Accuracy against 0.5 ps fixed steps (mux2_1, 6 grid corners): delay 0.2 %, transition 2.5 %,
 # energy 1 %; the largest step follows the output's time constant and the input ramp, and
 # ngspice's error control (these options) refines it at the edges.
@@ -63,8 +81,9 @@ def pex_pins(cell, pex):
 class Bench:
     """One cell at one corner: the netlist text and the run script of one ngspice process."""
 
-    def __init__(self, cell, corner, pex, models):
-        """Sets up the fixed circuit (one instance, a source per input, load, holder switch)."""
+    def __init__(self, cell, corner, pex, models, holder=True):
+        """Sets up the fixed circuit (one instance, a source per input; with HOLDER the load and
+        the holder switch on the output, without them the output is left to the cell alone)."""
         self.cell, self.corner = cell, corner
         _, self.temp_c, self.vdd = liberty_models.CORNERS[corner]
         self.ins = cells.inputs(cell)
@@ -83,9 +102,13 @@ class Bench:
                      f".model swm sw vt={v / 2} vh=0.01 ron=10 roff=1e12", f"Vp vp 0 {v}",
                      f".options {SIM_OPTIONS}", liberty_models.ITERATION_LIMITS]
         self.head += [f"V_{p} in_{p} 0 PULSE(0 0 0 1p 1p 1n 2n)" for p in self.ins]
-        self.head += [f"X0 {' '.join(node[p] for p in ports)} {cell}", "C0 o 0 1f",
-                      "S0 o h ctl 0 swm", f"Vh h 0 PULSE(0 0 0 1p 1p 1n 2n)",
-                      "Vctl ctl 0 PULSE(0 0 0 1p 1p 1n 2n)"]
+        self.head += [f"X0 {' '.join(node[p] for p in ports)} {cell}"]
+        if holder:
+            self.head += ["C0 o 0 1f", "S0 o h ctl 0 swm", f"Vh h 0 PULSE(0 0 0 1p 1p 1n 2n)",
+                          "Vctl ctl 0 PULSE(0 0 0 1p 1p 1n 2n)"]
+        else:
+            self.head += [LEAK_OPTIONS]
+        self.holder = holder
         self.script, self.runs = [], []
 
     def pulse(self, src, v1, v2, td=0.0, tr=1e-12, pw=1e-6):
@@ -104,6 +127,8 @@ class Bench:
                 lines.append(self.pulse(f"V_{p}", lv, v - lv, t1, ramp, t2 - t1 - ramp))
             else:
                 lines.append(self.pulse(f"V_{p}", lv, lv))
+        if not self.holder:
+            return lines
         lines.append(f"alter C0 = {max(load_pf, 1e-9) * 1e-12:.6g}")
         if hold is None:
             lines += [self.pulse("Vh", 0, 0), self.pulse("Vctl", 0, 0)]
@@ -132,8 +157,11 @@ class Bench:
         return "\n".join(self.head + [".control", "set noaskquit"] + self.script + [".endc", ".end", ""])
 
     def execute(self, folder):
-        """Runs the deck; returns [{name: value}] per run; raises naming the first missing value."""
+        """Runs the deck; returns [{name: value}] per run; raises naming the first missing value
+        or an operating point that did not converge by Newton (ngspice's fallbacks)."""
         log = liberty_models.run_ngspice(self.text(), folder)
+        if "stepping failed" in log:
+            raise RuntimeError("an operating point did not converge by Newton (gmin and source stepping failed)")
         got = {}
         for m in re.finditer(r"^R (\d+) (\S+) ?(\S*)\s*$", log, re.M):
             got.setdefault(int(m.group(1)), {})[m.group(2)] = m.group(3)
@@ -159,37 +187,46 @@ def tran(t_stop, t_max):
 
 def edge_meas(b, pin, td, t_end, out_dir, load_pf, tag):
     """Returns the meas lines of one output edge after td: delay from the pin's 50 % (pin edge
-    direction given by its level), 20-80 transition, energy from VPWR, output at t_end."""
+    direction given by its level), 20-80 transition, both on the output's last crossings (a run's
+    edges alternate, so its last crossing in the edge's direction is in the edge's window), energy
+    from VPWR, what the last 20 % of the window draws, output at t_end."""
     v = b.vdd
     lo, hi = (0.2 * v, 0.8 * v) if out_dir == "rise" else (0.8 * v, 0.2 * v)
     return {
-        f"d{tag}": f"trig v(in_{pin}) val={v / 2} td={td:.6g} cross=1 targ v(o) val={v / 2} td={td:.6g} {out_dir}=1",
-        f"t{tag}": f"trig v(o) val={lo} td={td:.6g} {out_dir}=1 targ v(o) val={hi} td={td:.6g} {out_dir}=1",
+        f"d{tag}": f"trig v(in_{pin}) val={v / 2} td={td:.6g} cross=1 targ v(o) val={v / 2} td={td:.6g} {out_dir}=last",
+        f"t{tag}": f"trig v(o) val={lo} td={td:.6g} {out_dir}=last targ v(o) val={hi} td={td:.6g} {out_dir}=last",
         f"q{tag}": f"integ i(vp) from={td:.6g} to={t_end:.6g}",
+        f"e{tag}": f"integ i(vp) from={t_end - 0.2 * (t_end - td):.6g} to={t_end:.6g}",
         f"f{tag}": f"find v(o) at={t_end:.6g}",
     }
 
 
-def window(b, slew_ns, load_pf, i_on):
-    """Returns (ramp, settle time, largest step) in s for an edge into load_pf driven by i_on."""
+def window(b, slew_ns, load_pf, i_on, inner):
+    """Returns (ramp, settle time, largest step) in s for an edge into load_pf driven by i_on,
+    with the cell's inner settling time INNER (s)."""
     ramp = slew_ns * 1e-9 / 0.6
     c = (load_pf + 0.003 * cells.drive(b.cell)) * 1e-12
     tau = c * b.vdd / max(i_on, 1e-9)
-    settle = 0.15e-9 + 0.6 * ramp + 8 * tau
+    settle = inner + 0.6 * ramp + 8 * tau
     t_max = min(100e-12, max(1e-12, tau / 5, ramp / 200))
     return ramp, settle, t_max
 
 
+def arc_id(arc):
+    """Returns a key naming an arc (kind, pin, output, when)."""
+    return arc["kind"], arc["pin"], arc["out"], arc.get("when", "")
+
+
 def probe(b, arcs, folder):
-    """Returns {(arc index, cond index, 'rise'|'fall'): output current (A) into VDD/2}: the drive
+    """Returns {(arc id, cond index, 'rise'|'fall'): output current (A) into VDD/2}: the drive
     that sizes each edge's window."""
     p = Bench(b.cell, b.corner, *b.paths)
     keys = []
-    for ai, arc in enumerate(arcs):
+    for arc in arcs:
         for ci, (side, edge, val) in enumerate(arc_edges(b, arc)):
             lv = dict(side, **{arc["pin"]: val})
             p.add(p.setup(lv, hold=(b.vdd / 2, None, None, None)), "op", {"ih": "let abs(i(vh))"}, "probe")
-            keys.append((ai, ci, edge))
+            keys.append((arc_id(arc), ci, edge))
     got = p.execute(folder) if keys else []
     return {k: r["ih"] for k, r in zip(keys, got)}
 
@@ -221,8 +258,45 @@ def characterise(cell, corner, pex, models, folder, points=None, first_arc_only=
     arcs = cells.arcs(cell)[:1] if first_arc_only else cells.arcs(cell)
     grid = points or [(s, c) for s in SLEWS_NS for c in res["loads_pf"]]
     ion = probe(b, arcs, folder)
-    v = b.vdd
+    inner = inner_time(b, arcs, ion, (SLEWS_NS[0], res["loads_pf"][0]), folder)
+    res["inner_ns"] = inner * 1e9
     plan = []   # (what, details, run index)
+    timing_runs(b, arcs, grid, ion, inner, plan)
+    if not first_arc_only:
+        extras(b, arcs, plan, res)
+    got = b.execute(folder)
+    res = collect(b, arcs, plan, got, res)
+    if not first_arc_only:
+        res["leakage"] = leakage(cell, corner, pex, models, folder)
+    return res
+
+
+def inner_time(b, arcs, ion, point, folder):
+    """Returns the first of INNER_LADDER_S (s) with which every combinational and enable edge at
+    POINT (the smallest slew and load) draws under half TAIL_FRAC in its window's last 20 %."""
+    timed = [a for a in arcs if a["kind"] in ("comb", "enable")]
+    if not timed:
+        return INNER_LADDER_S[0]
+    for inner in INNER_LADDER_S:
+        t = Bench(b.cell, b.corner, *b.paths)
+        plan = []
+        timing_runs(t, timed, [point], ion, inner, plan)
+        got = t.execute(folder)
+        worst = 0.0
+        for what, d, k in plan:
+            names = ("1", "2") if what == "comb" else ("1",)
+            full = max(abs(got[k]["q" + n]) for n in names)
+            worst = max(worst, max(abs(got[k]["e" + n]) for n in names) / full)
+        if worst < TAIL_FRAC / 2:
+            return inner
+    raise RuntimeError(f"inner nodes still draw {100 * worst:.2f} % of an edge's charge "
+                       f"{INNER_LADDER_S[-1] * 1e9:g} ns after its input edge")
+
+
+def timing_runs(b, arcs, grid, ion, inner, plan):
+    """Adds the combinational, enable and disable runs of ARCS at the GRID points to bench B,
+    their entries to PLAN."""
+    v = b.vdd
     for ai, arc in enumerate(arcs):
         edges = arc_edges(b, arc)
         if arc["kind"] == "comb":
@@ -232,8 +306,8 @@ def characterise(cell, corner, pex, models, folder, points=None, first_arc_only=
                 second = next(e for e in e0 if e[2] == 0)
                 start = {**side, arc["pin"]: 0}
                 for s, c in grid:
-                    r1, st1, m1 = window(b, s, c, ion[(ai, 2 * ci + 1, first[1])])
-                    r2, st2, m2 = window(b, s, c, ion[(ai, 2 * ci, second[1])])
+                    r1, st1, m1 = window(b, s, c, ion[(arc_id(arc), 2 * ci + 1, first[1])], inner)
+                    r2, st2, m2 = window(b, s, c, ion[(arc_id(arc), 2 * ci, second[1])], inner)
                     t1 = T0_NS * 1e-9
                     t2 = t1 + r1 + st1
                     t3 = t2 + r2 + st2
@@ -245,7 +319,7 @@ def characterise(cell, corner, pex, models, folder, points=None, first_arc_only=
         elif arc["kind"] == "enable":
             for ci, (side, edge, on) in enumerate(edges):
                 for s, c in grid:
-                    r, st, m = window(b, s, c, ion[(ai, ci, edge)])
+                    r, st, m = window(b, s, c, ion[(arc_id(arc), ci, edge)], inner)
                     t1 = T0_NS * 1e-9 + 0.1e-9
                     t2 = t1 + r + st
                     pre = 0.0 if edge == "rise" else v
@@ -268,36 +342,45 @@ def characterise(cell, corner, pex, models, folder, points=None, first_arc_only=
                     k = b.add(lines, tran(t2, min(20e-12, max(2e-12, r / 100))), meas,
                               f"disable {arc['pin']}->{arc['out']} {edge} {s} ns")
                     plan.append(("disable", (ai, ci, s, edge), k))
-    if not first_arc_only:
-        extras(b, arcs, plan, res)
+
+
+def leakage(cell, corner, pex, models, folder):
+    """Returns [{when, nW}] of every input state: VDD x I(VPWR) with the output left to the cell
+    alone (its own bench: no load capacitor, no holder switch, whose 1e12 ohm off-resistance would
+    add its current), at LEAK_OPTIONS."""
+    b = Bench(cell, corner, pex, models, holder=False)
+    states = cells.combinations(b.ins)
+    for lv in states:
+        b.add(b.setup(lv), "op", {"ip": "let -i(vp)"}, f"leakage {cells.when_of(lv)}")
     got = b.execute(folder)
-    return collect(b, arcs, plan, got, res)
+    return [{"when": cells.when_of(lv), "nW": r["ip"] * b.vdd * 1e9} for lv, r in zip(states, got)]
 
 
 def extras(b, arcs, plan, res):
     """Adds the runs of pin capacitances, tri-state output capacitance, input internal power
     and leakage to the bench; their plan entries go to plan."""
     cell, v = b.cell, b.vdd
-    # pin capacitances: each input at the mid slew and load, sensitised by its first arc
+    # pin capacitances: each input at the mid slew and load, in every state of the other inputs
+    # (the Liberty holds the largest: the load a designer must assume)
     s_mid, c_mid = SLEWS_NS[CAP_SLEW_INDEX], res["loads_pf"][CAP_SLEW_INDEX]
     for p in b.ins:
-        side = next((a["conds"][0][0] for a in arcs if a["pin"] == p and a["kind"] == "comb"), None)
-        if side is None:
-            side = next((a["conds"]["rise"] for a in arcs if a["pin"] == p), {})
-        r = s_mid * 1e-9 / 0.6
-        t1, t2 = T0_NS * 1e-9, T0_NS * 1e-9 + r + 3e-9
-        k = b.add(b.setup({**side, p: 0}, (p, t1, r, t2), c_mid), tran(t2 + r + 3e-9, 20e-12),
-                  {"qr": f"integ i(v_{p}) from={t1:.6g} to={t2:.6g}",
-                   "qf": f"integ i(v_{p}) from={t2:.6g} to={t2 + r + 3e-9:.6g}"}, f"capacitance {p}")
-        plan.append(("cap", p, k))
-    # tri-state output capacitance: disabled, the output ramped through the switch
-    for ai, arc in enumerate(arcs):
-        if arc["kind"] == "enable":
-            side = dict(arc["conds"]["rise"], **{arc["pin"]: 1 - arc["on"]})
+        for side in cells.combinations([q for q in b.ins if q != p]):
+            r = s_mid * 1e-9 / 0.6
+            t1, t2 = T0_NS * 1e-9, T0_NS * 1e-9 + r + 3e-9
+            k = b.add(b.setup({**side, p: 0}, (p, t1, r, t2), c_mid), tran(t2 + r + 3e-9, 20e-12),
+                      {"qr": f"integ i(v_{p}) from={t1:.6g} to={t2:.6g}",
+                       "qf": f"integ i(v_{p}) from={t2:.6g} to={t2 + r + 3e-9:.6g}"},
+                      f"capacitance {p} {cells.when_of(side)}")
+            plan.append(("cap", p, k))
+    # tri-state output capacitance: in every disabled state, the output ramped through the switch
+    for out in b.outs:
+        for side in cells.combinations(b.ins):
+            if cells.output_state(cell, out, side) != "z":
+                continue
             k = b.add(b.setup(side, None, 0.0, hold=(0.0, None, v, T0_NS * 1e-9)), tran(3e-9, 5e-12),
-                      {"qr": f"integ i(vh) from={T0_NS * 1e-9:.6g} to=3e-9"}, f"capacitance {arc['out']}")
-            plan.append(("ocap", arc["out"], k))
-            break
+                      {"qr": f"integ i(vh) from={T0_NS * 1e-9:.6g} to=3e-9"},
+                      f"capacitance {out} {cells.when_of(side)}")
+            plan.append(("ocap", out, k))
     # input internal power where the pin toggles without moving the output
     for p in b.ins:
         side = cells.quiet_condition(cell, p)
@@ -312,10 +395,6 @@ def extras(b, arcs, plan, res):
                       {"q1": f"integ i(vp) from={t1:.6g} to={t2:.6g}",
                        "q2": f"integ i(vp) from={t2:.6g} to={t3:.6g}"}, f"input power {p} {s} ns")
             plan.append(("ipower", (p, s), k))
-    # leakage: every input state, output floating if disabled
-    for lv in cells.combinations(b.ins):
-        k = b.add(b.setup(lv), "op", {"ip": "let -i(vp)"}, f"leakage {cells.when_of(lv)}")
-        plan.append(("leak", lv, k))
 
 
 def settled(b, value, edge, tag):
@@ -326,8 +405,19 @@ def settled(b, value, edge, tag):
                            f"{target} V at the end of its window")
 
 
+def tail_drawn(r, names, tag):
+    """Raises if what the last 20 % of an edge window drew ('e' + name) exceeds TAIL_FRAC of the
+    larger edge charge ('q' + name) of the run: the window ended before the cell settled."""
+    full = max(abs(r["q" + n]) for n in names)
+    for n in names:
+        if abs(r["e" + n]) > TAIL_FRAC * full:
+            raise RuntimeError(f"{tag}: the supply still draws {100 * abs(r['e' + n]) / full:.2f} % of the "
+                               f"edge's charge in the last 20 % of its window")
+
+
 def collect(b, arcs, plan, got, res):
-    """Returns res filled from the run results (ns, pF, pJ, nW)."""
+    """Returns res filled from the run results (ns, pF, pJ, nW); pin capacitances the largest
+    over the states."""
     v = b.vdd
     tables = {}
     for what, d, k in plan:
@@ -335,6 +425,7 @@ def collect(b, arcs, plan, got, res):
         tag = b.runs[k][0]
         if what == "comb":
             ai, ci, s, c, e1, e2 = d
+            tail_drawn(r, ("1", "2"), tag)
             for n, e in (("1", e1), ("2", e2)):
                 settled(b, r["f" + n], e, tag)
                 energy = -r["q" + n] * v * 1e12 - (c * v * v if e == "rise" else 0.0)
@@ -344,6 +435,7 @@ def collect(b, arcs, plan, got, res):
                 t[("energy", e, s, c)] = energy
         elif what == "enable":
             ai, ci, s, c, e = d
+            tail_drawn(r, ("1",), tag)
             settled(b, r["f1"], e, tag)
             t = tables.setdefault((ai, 0), {})
             t[("delay", e, s, c)] = r["d1"] * 1e9
@@ -354,19 +446,22 @@ def collect(b, arcs, plan, got, res):
             t = tables.setdefault((ai, 0), {})
             t[("delay", e, s, None)] = (r["tz"] - r["tin"]) * 1e9
         elif what == "cap":
-            res["pins"].setdefault(d, {})["rise_capacitance"] = -r["qr"] / v * 1e12
-            res["pins"][d]["fall_capacitance"] = r["qf"] / v * 1e12
+            pin = res["pins"].setdefault(d, {})
+            rise, fall = -r["qr"] / v * 1e12, r["qf"] / v * 1e12
+            pin["rise_capacitance"] = max(pin.get("rise_capacitance", rise), rise)
+            pin["fall_capacitance"] = max(pin.get("fall_capacitance", fall), fall)
+            pin["capacitance"] = max(pin.get("capacitance", (rise + fall) / 2), (rise + fall) / 2)
         elif what == "ocap":
-            res["pins"].setdefault(d, {})["capacitance"] = -r["qr"] / v * 1e12
+            pin = res["pins"].setdefault(d, {})
+            pin["capacitance"] = max(pin.get("capacitance", -r["qr"] / v * 1e12), -r["qr"] / v * 1e12)
         elif what == "ipower":
             p, s = d
             ip = res["pins"].setdefault(p, {}).setdefault("power", {"when": cells.when_of(cells.quiet_condition(b.cell, p))})
             ip.setdefault("rise", {})[str(s)] = -r["q1"] * v * 1e12
             ip.setdefault("fall", {})[str(s)] = -r["q2"] * v * 1e12
-        elif what == "leak":
-            res["leakage"].append({"when": cells.when_of(d), "nW": r["ip"] * v * 1e9})
     for ai, arc in enumerate(arcs):
         entry = {k: arc[k] for k in ("kind", "pin", "out", "sense")}
+        entry["when"] = arc.get("when", "")
         entry["conds"] = []
         ncond = len(arc["conds"]) if arc["kind"] == "comb" else 1
         for ci in range(ncond):

@@ -125,30 +125,32 @@ def when_of(values):
 
 def arcs(cell):
     """Returns the timing arcs of a logic cell as dicts:
-    kind 'comb' (pin, out, sense, conds: [(side assignment, sense)]), 'enable' / 'disable'
-    (pin, out, sense, on: value of pin that enables, conds: {'rise'|'fall': side assignment}).
-    Side assignments are the first (binary order) that sensitise the arc."""
+    kind 'comb' (pin, out, sense, when, conds: [(side assignment, sense)]): one arc per state of
+    the other inputs that sensitises the pin (the pin moves the output between 0 and 1), each
+    under `when` that state if the pin has more than one (mux2_1's S->X: a positive_unate arc
+    when !A0&A1 and a negative_unate one when A0&!A1; A0->X: one when !A1&!S, one when A1&!S,
+    so no table holds the faster of two sensitisations);
+    'enable' / 'disable' (pin, out, sense, on: value of pin that enables, conds: {'rise'|'fall':
+    side assignment}). Side assignments in binary order."""
     res = []
     ins = inputs(cell)
     for out, (f, t) in outputs(cell).items():
         for p in ins:
             others = [q for q in ins if q != p]
-            by_sense = {}
+            comb = []
             ten = {}
             for side in combinations(others):
                 lo, hi = dict(side, **{p: 0}), dict(side, **{p: 1})
                 s0, s1 = output_state(cell, out, lo), output_state(cell, out, hi)
                 if "z" not in (s0, s1) and s0 != s1:
-                    sense = "positive_unate" if s1 == "1" else "negative_unate"
-                    by_sense.setdefault(sense, side)
+                    comb.append((side, "positive_unate" if s1 == "1" else "negative_unate"))
                 elif (s0 == "z") != (s1 == "z"):
                     on = 0 if s1 == "z" else 1
                     driven = s0 if on == 0 else s1
                     ten.setdefault("rise" if driven == "1" else "fall", (side, on))
-            if by_sense:
-                sense = next(iter(by_sense)) if len(by_sense) == 1 else "non_unate"
+            for side, sense in comb:
                 res.append({"kind": "comb", "pin": p, "out": out, "sense": sense,
-                            "conds": [(side, s) for s, side in sorted(by_sense.items())]})
+                            "when": when_of(side) if len(comb) > 1 else "", "conds": [(side, sense)]})
             if ten:
                 on = next(iter(ten.values()))[1]
                 conds = {edge: side for edge, (side, _) in ten.items()}

@@ -148,6 +148,8 @@ def timing_group(arc, slews, loads, ind):
     t = arc_tables(arc, slews, loads)
     out = [f"{p}timing () {{", f"{p}    related_pin : \"{arc['pin']}\";",
            f"{p}    timing_sense : \"{arc['sense']}\";", f"{p}    timing_type : \"{types[arc['kind']]}\";"]
+    if arc.get("when"):
+        out.append(f"{p}    when : \"{arc['when']}\";")
     if arc["kind"] == "disable":
         # 0->Z is the rise of a disable arc: measured from a driven 0 (our 'fall' data)
         out += table("cell_rise", "del_1_7_7", slews, loads, t[("delay", "fall")], ind + 4)
@@ -169,8 +171,8 @@ def power_groups(arc, slews, loads, ind):
         return out
     for cond in arc["conds"]:
         out += [f"{p}internal_power () {{", f"{p}    related_pin : \"{arc['pin']}\";"]
-        if cond["when"] and len(arc["conds"]) > 1:
-            out.append(f"{p}    when : \"{cond['when']}\";")
+        if arc.get("when"):
+            out.append(f"{p}    when : \"{arc['when']}\";")
         for edge in ("rise", "fall"):
             m = points_of(cond, "energy", edge)
             if m:
@@ -200,7 +202,7 @@ def cell_group(res, area):
         d = res["pins"][pin]
         r, f = d["rise_capacitance"], d["fall_capacitance"]
         out += [f"        pin (\"{pin}\") {{", "            direction : \"input\";",
-                f"            capacitance : {num((r + f) / 2)};", f"            rise_capacitance : {num(r)};",
+                f"            capacitance : {num(d.get('capacitance', (r + f) / 2))};", f"            rise_capacitance : {num(r)};",
                 f"            fall_capacitance : {num(f)};", "            max_transition : 1.5;",
                 "            related_power_pin : \"VPWR\";", "            related_ground_pin : \"VGND\";"]
         if "power" in d:
