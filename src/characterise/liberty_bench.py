@@ -22,6 +22,9 @@ Conventions (written into the Liberty header by liberty_write.py):
   pin capacitance = charge into the pin over its edge / VDD (rise and fall) at the table's fourth
   slew and load, the largest over every state of the other inputs (capacitance: the largest mean
   of rise and fall); a tri-state output's capacitance likewise, over its disabled states;
+  a tri-state output's tables are indexed by the total net capacitance, its own pin capacitance
+  (which STA adds to the net it drives) included: the cell drives index - C_out (0 below C_out),
+  and its internal energy excludes the net's C x VDD^2 (C at least C_out);
   three_state_enable from the enable pin at 50 % to the output at 50 % (output precharged to the
   opposite rail, then released); three_state_disable from the enable pin at 50 % to the output
   current into a VDD/2 source falling to 10 % of its enabled value (load-independent).
@@ -257,6 +260,9 @@ def characterise(cell, corner, pex, models, folder, points=None, first_arc_only=
         return res
     arcs = cells.arcs(cell)[:1] if first_arc_only else cells.arcs(cell)
     grid = points or [(s, c) for s in SLEWS_NS for c in res["loads_pf"]]
+    b.c_out = output_cap(b, folder)
+    if b.c_out:
+        res["pins"].setdefault(b.out, {})["capacitance"] = b.c_out
     ion = probe(b, arcs, folder)
     inner = inner_time(b, arcs, ion, (SLEWS_NS[0], res["loads_pf"][0]), folder)
     res["inner_ns"] = inner * 1e9
@@ -271,6 +277,31 @@ def characterise(cell, corner, pex, models, folder, points=None, first_arc_only=
     return res
 
 
+def output_cap(b, folder):
+    """Returns the capacitance (pF) of a tri-state output: charge into it over a 0 to VDD ramp
+    through the holder switch / VDD, the largest over its disabled states (0 for a driven output)."""
+    t = Bench(b.cell, b.corner, *b.paths)
+    v = b.vdd
+    for side in cells.combinations(b.ins):
+        if b.out and cells.output_state(b.cell, b.out, side) == "z":
+            t.add(t.setup(side, None, 0.0, hold=(0.0, None, v, T0_NS * 1e-9)), tran(3e-9, 5e-12),
+                  {"qr": f"integ i(vh) from={T0_NS * 1e-9:.6g} to=3e-9"}, f"capacitance {b.out} {cells.when_of(side)}")
+    got = t.execute(folder) if t.runs else []
+    return max([-r["qr"] / v * 1e12 for r in got], default=0.0)
+
+
+def ext_load(b, c):
+    """Returns the load (pF) the cell drives at table index C: C less a tri-state output's own
+    capacitance (which STA counts in the net), at least 0."""
+    return max(c - getattr(b, "c_out", 0.0), 0.0)
+
+
+def net_cap(b, c):
+    """Returns the net capacitance (pF) a rising output charges at table index C: the load the
+    cell drives plus a tri-state output's own capacitance."""
+    return ext_load(b, c) + getattr(b, "c_out", 0.0)
+
+
 def inner_time(b, arcs, ion, point, folder):
     """Returns the first of INNER_LADDER_S (s) with which every combinational and enable edge at
     POINT (the smallest slew and load) draws under half TAIL_FRAC in its window's last 20 %."""
@@ -279,6 +310,7 @@ def inner_time(b, arcs, ion, point, folder):
         return INNER_LADDER_S[0]
     for inner in INNER_LADDER_S:
         t = Bench(b.cell, b.corner, *b.paths)
+        t.c_out = b.c_out
         plan = []
         timing_runs(t, timed, [point], ion, inner, plan)
         got = t.execute(folder)
@@ -306,24 +338,26 @@ def timing_runs(b, arcs, grid, ion, inner, plan):
                 second = next(e for e in e0 if e[2] == 0)
                 start = {**side, arc["pin"]: 0}
                 for s, c in grid:
-                    r1, st1, m1 = window(b, s, c, ion[(arc_id(arc), 2 * ci + 1, first[1])], inner)
-                    r2, st2, m2 = window(b, s, c, ion[(arc_id(arc), 2 * ci, second[1])], inner)
+                    ce = ext_load(b, c)
+                    r1, st1, m1 = window(b, s, ce, ion[(arc_id(arc), 2 * ci + 1, first[1])], inner)
+                    r2, st2, m2 = window(b, s, ce, ion[(arc_id(arc), 2 * ci, second[1])], inner)
                     t1 = T0_NS * 1e-9
                     t2 = t1 + r1 + st1
                     t3 = t2 + r2 + st2
                     meas = edge_meas(b, arc["pin"], t1, t2, first[1], c, "1")
                     meas.update(edge_meas(b, arc["pin"], t2, t3, second[1], c, "2"))
-                    k = b.add(b.setup(start, (arc["pin"], t1, r1, t2), c), tran(t3, min(m1, m2)), meas,
+                    k = b.add(b.setup(start, (arc["pin"], t1, r1, t2), ce), tran(t3, min(m1, m2)), meas,
                               f"{arc['pin']}->{arc['out']} {s} ns {c} pF")
                     plan.append(("comb", (ai, ci, s, c, first[1], second[1]), k))
         elif arc["kind"] == "enable":
             for ci, (side, edge, on) in enumerate(edges):
                 for s, c in grid:
-                    r, st, m = window(b, s, c, ion[(arc_id(arc), ci, edge)], inner)
+                    ce = ext_load(b, c)
+                    r, st, m = window(b, s, ce, ion[(arc_id(arc), ci, edge)], inner)
                     t1 = T0_NS * 1e-9 + 0.1e-9
                     t2 = t1 + r + st
                     pre = 0.0 if edge == "rise" else v
-                    lines = b.setup(dict(side, **{arc["pin"]: 1 - on}), (arc["pin"], t1, r, 1.0), c,
+                    lines = b.setup(dict(side, **{arc["pin"]: 1 - on}), (arc["pin"], t1, r, 1.0), ce,
                                     hold=(pre, t1 / 2, None, None))
                     k = b.add(lines, tran(t2, m), edge_meas(b, arc["pin"], t1, t2, edge, c, "1"),
                               f"enable {arc['pin']}->{arc['out']} {edge} {s} ns {c} pF")
@@ -372,15 +406,6 @@ def extras(b, arcs, plan, res):
                        "qf": f"integ i(v_{p}) from={t2:.6g} to={t2 + r + 3e-9:.6g}"},
                       f"capacitance {p} {cells.when_of(side)}")
             plan.append(("cap", p, k))
-    # tri-state output capacitance: in every disabled state, the output ramped through the switch
-    for out in b.outs:
-        for side in cells.combinations(b.ins):
-            if cells.output_state(cell, out, side) != "z":
-                continue
-            k = b.add(b.setup(side, None, 0.0, hold=(0.0, None, v, T0_NS * 1e-9)), tran(3e-9, 5e-12),
-                      {"qr": f"integ i(vh) from={T0_NS * 1e-9:.6g} to=3e-9"},
-                      f"capacitance {out} {cells.when_of(side)}")
-            plan.append(("ocap", out, k))
     # input internal power where the pin toggles without moving the output
     for p in b.ins:
         side = cells.quiet_condition(cell, p)
@@ -428,7 +453,7 @@ def collect(b, arcs, plan, got, res):
             tail_drawn(r, ("1", "2"), tag)
             for n, e in (("1", e1), ("2", e2)):
                 settled(b, r["f" + n], e, tag)
-                energy = -r["q" + n] * v * 1e12 - (c * v * v if e == "rise" else 0.0)
+                energy = -r["q" + n] * v * 1e12 - (net_cap(b, c) * v * v if e == "rise" else 0.0)
                 t = tables.setdefault((ai, ci), {})
                 t[("delay", e, s, c)] = r["d" + n] * 1e9
                 t[("transition", e, s, c)] = r["t" + n] * 1e9
@@ -440,7 +465,7 @@ def collect(b, arcs, plan, got, res):
             t = tables.setdefault((ai, 0), {})
             t[("delay", e, s, c)] = r["d1"] * 1e9
             t[("transition", e, s, c)] = r["t1"] * 1e9
-            t[("energy", e, s, c)] = -r["q1"] * v * 1e12 - (c * v * v if e == "rise" else 0.0)
+            t[("energy", e, s, c)] = -r["q1"] * v * 1e12 - (net_cap(b, c) * v * v if e == "rise" else 0.0)
         elif what == "disable":
             ai, ci, s, e = d
             t = tables.setdefault((ai, 0), {})
@@ -451,9 +476,6 @@ def collect(b, arcs, plan, got, res):
             pin["rise_capacitance"] = max(pin.get("rise_capacitance", rise), rise)
             pin["fall_capacitance"] = max(pin.get("fall_capacitance", fall), fall)
             pin["capacitance"] = max(pin.get("capacitance", (rise + fall) / 2), (rise + fall) / 2)
-        elif what == "ocap":
-            pin = res["pins"].setdefault(d, {})
-            pin["capacitance"] = max(pin.get("capacitance", -r["qr"] / v * 1e12), -r["qr"] / v * 1e12)
         elif what == "ipower":
             p, s = d
             ip = res["pins"].setdefault(p, {}).setdefault("power", {"when": cells.when_of(cells.quiet_condition(b.cell, p))})
