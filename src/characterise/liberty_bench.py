@@ -22,9 +22,10 @@ Conventions (written into the Liberty header by liberty_write.py):
   pin capacitance = charge into the pin over its edge / VDD (rise and fall) at the table's fourth
   slew and load, the largest over every state of the other inputs (capacitance: the largest mean
   of rise and fall); a tri-state output's capacitance likewise, over its disabled states;
-  a tri-state output's tables are indexed by the total net capacitance, its own pin capacitance
-  (which STA adds to the net it drives) included: the cell drives index - C_out (0 below C_out),
-  and its internal energy excludes the net's C x VDD^2 (C at least C_out);
+  a tri-state output's tables are indexed by the net capacitance with its own pin capacitance
+  C_out in it (STA adds C_out to the net the output drives): its load index is C_out plus the
+  other cells' indices, the cell drives index - C_out, and its internal energy excludes the
+  net's index x VDD^2;
   three_state_enable from the enable pin at 50 % to the output at 50 % (output precharged to the
   opposite rail, then released); three_state_disable from the enable pin at 50 % to the output
   current into a VDD/2 source falling to 10 % of its enabled value (load-independent).
@@ -259,10 +260,11 @@ def characterise(cell, corner, pex, models, folder, points=None, first_arc_only=
     if not cells.is_logic(cell):
         return res
     arcs = cells.arcs(cell)[:1] if first_arc_only else cells.arcs(cell)
-    grid = points or [(s, c) for s in SLEWS_NS for c in res["loads_pf"]]
     b.c_out = output_cap(b, folder)
     if b.c_out:
         res["pins"].setdefault(b.out, {})["capacitance"] = b.c_out
+        res["loads_pf"] = [float(f"{b.c_out + c:.6g}") for c in res["loads_pf"]]
+    grid = points or [(s, c) for s in SLEWS_NS for c in res["loads_pf"]]
     ion = probe(b, arcs, folder)
     inner = inner_time(b, arcs, ion, (SLEWS_NS[0], res["loads_pf"][0]), folder)
     res["inner_ns"] = inner * 1e9
@@ -292,7 +294,7 @@ def output_cap(b, folder):
 
 def ext_load(b, c):
     """Returns the load (pF) the cell drives at table index C: C less a tri-state output's own
-    capacitance (which STA counts in the net), at least 0."""
+    capacitance (which STA counts in the net; its indices start at it)."""
     return max(c - getattr(b, "c_out", 0.0), 0.0)
 
 
@@ -401,7 +403,7 @@ def extras(b, arcs, plan, res):
         for side in cells.combinations([q for q in b.ins if q != p]):
             r = s_mid * 1e-9 / 0.6
             t1, t2 = T0_NS * 1e-9, T0_NS * 1e-9 + r + 3e-9
-            k = b.add(b.setup({**side, p: 0}, (p, t1, r, t2), c_mid), tran(t2 + r + 3e-9, 20e-12),
+            k = b.add(b.setup({**side, p: 0}, (p, t1, r, t2), ext_load(b, c_mid)), tran(t2 + r + 3e-9, 20e-12),
                       {"qr": f"integ i(v_{p}) from={t1:.6g} to={t2:.6g}",
                        "qf": f"integ i(v_{p}) from={t2:.6g} to={t2 + r + 3e-9:.6g}"},
                       f"capacitance {p} {cells.when_of(side)}")
@@ -416,7 +418,7 @@ def extras(b, arcs, plan, res):
             t1 = T0_NS * 1e-9
             t2 = t1 + r + 1.5e-9
             t3 = t2 + r + 1.5e-9
-            k = b.add(b.setup({**side, p: 0}, (p, t1, r, t2), c_mid), tran(t3, 20e-12),
+            k = b.add(b.setup({**side, p: 0}, (p, t1, r, t2), ext_load(b, c_mid)), tran(t3, 20e-12),
                       {"q1": f"integ i(vp) from={t1:.6g} to={t2:.6g}",
                        "q2": f"integ i(vp) from={t2:.6g} to={t3:.6g}"}, f"input power {p} {s} ns")
             plan.append(("ipower", (p, s), k))

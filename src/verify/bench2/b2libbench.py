@@ -15,8 +15,8 @@ with parasitics, in two ngspice processes of its own decks:
 Conventions (those the Liberty header states): delays 50 % to 50 %; transitions 20-80 %; input
 ramps linear, 0-100 % in slew/0.6; internal energy = VDD x the charge the cell draws through VPWR
 and VPB over the output edge's window, less C_load x VDD^2 on a rising output; a tri-state
-output's load index is the net capacitance with its own pin capacitance in it (the cell drives
-index - C_out, at least 0; the energy subtracts the net's); pin capacitance =
+output's load index is the net capacitance with its own pin capacitance C_out in it (the cell
+drives index - C_out; the energy subtracts index x VDD^2); pin capacitance =
 charge into the pin over its edge / VDD at the table's fourth slew and load; three-state disable =
 enable pin 50 % to the output current into a VDD/2 source falling to 10 % of its enabled value.
 Results in ns, pF, pJ, nW."""
@@ -83,7 +83,8 @@ class Cell:
 
     def ext(self, load_pf):
         """Returns the load (pF) the cell drives at table index LOAD_PF: less a tri-state
-        output's own capacitance (STA counts it in the net it drives), at least 0."""
+        output's own capacitance (STA counts it in the net it drives; bench2 measures it), at
+        least 0 (an index below it is no net a tri-state output can drive)."""
         return max(load_pf - self.c_out, 0.0)
 
     def instance(self, name, nodes, vpwr="vp"):
@@ -346,7 +347,7 @@ def tran_phase(c, dc):
             t2 = T_START + r + span
             t3 = t2 + r + span
             plan.add(f"cap {tag}", {**base, p: pulse(0, v, T_START, r, t2)}, t3, max(r / 20, 2e-12),
-                     cap_load, measure=cap_measure(c, p, side, T_START, t2, t3, found))
+                     c.ext(cap_load), measure=cap_measure(c, p, side, T_START, t2, t3, found))
             if {o0, o1} <= {"0", "1"} and o0 != o1:
                 for s, ld in points(c):
                     r = ramp_s(s)
@@ -382,7 +383,7 @@ def tran_phase(c, dc):
                     t2 = T_START + r + span
                     t3 = t2 + r + span
                     plan.add(f"input power {tag} {s:.4g} ns", {**base, p: pulse(0, v, T_START, r, t2)}, t3,
-                             max(r / 20, 1e-12), cap_load,
+                             max(r / 20, 1e-12), c.ext(cap_load),
                              measure=ipower_measure(c, p, side, s, T_START, t2, t3, found, leak))
     _, cpu = plan.execute(f"tran_{c.section}")
     return found, cpu + cpu0

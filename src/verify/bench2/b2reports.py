@@ -161,12 +161,12 @@ def edit(text, loc, value):
     get = lambda c: float(cells[head.index(c)])
     put = lambda c, x, d: cells.__setitem__(head.index(c), f"{x:.{d}f}")
     for est, src in (("est HL", "tpHL 10"), ("est LH", "tpLH 10")):
-        if est in head:
+        if est in head and est != col:
             put(est, math.hypot(get(src), 50), 1)
     for slew in ("10", "100"):
-        if f"mean {slew}" in head:
+        if f"mean {slew}" in head and f"mean {slew}" != col:
             put(f"mean {slew}", (get(f"rise {slew}") + get(f"fall {slew}")) / 2, 2)
-    if "per stage" in head:
+    if "per stage" in head and col != "per stage":
         put("per stage", get("period") / 10, 1)
     lines[n] = "| " + " | ".join(cells) + " |"
     return "\n".join(lines)

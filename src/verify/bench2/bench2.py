@@ -17,6 +17,7 @@ Checks (one line each; exit 0 = PASS):
   bench2.py limits KIND ...                   cases just past and just inside a limit
 """
 import json
+import math
 import os
 import sys
 
@@ -33,6 +34,7 @@ import b2spice  # noqa: E402
 import b2sta  # noqa: E402
 
 ROOT = b2lab.root()
+MM_COPIES = 100
 
 
 def write_json(path, data):
@@ -170,32 +172,58 @@ def drive_rows(path_root, drive_json):
 
 
 def models_check(section, folder):
-    """Returns (ok, line): saturation and off currents of nfet, pfet and pfet_hvt at three sizes
-    each, identical (6 digits) with bench2's load of SECTION and with the kit's full `.lib`."""
+    """Returns (ok, line): bench2's load of SECTION gives what the kit's full `.lib` gives: the
+    on and off currents of nfet, pfet and pfet_hvt at three sizes each, identical to 6 digits;
+    a mismatch section (_mm): MM_COPIES draws of each device's on current, whose mean and
+    standard deviation agree within 4 standard errors (the full .lib consumes random draws in
+    files bench2 leaves out, so the draws differ one by one) and whose deviation is not 0."""
     devs = [("sky130_fd_pr__nfet_01v8", w, l) for w, l in ((0.42, 0.15), (0.52, 0.15), (1.0, 0.15))]
     devs += [("sky130_fd_pr__pfet_01v8", w, l) for w, l in ((0.55, 0.15), (0.79, 0.15), (1.0, 0.15))]
     devs += [("sky130_fd_pr__pfet_01v8_hvt", w, l) for w, l in ((0.42, 0.15), (1.0, 0.15))]
+    mm = section.endswith("_mm")
+    copies = MM_COPIES if mm else 1
     lines = ["Vdd vdd 0 1.8", "Vz z 0 0"]
     for k, (d, w, l) in enumerate(devs):
-        if "nfet" in d:
-            lines += [f"X{k} d{k} vdd 0 0 {d} w={w} l={l}", f"Vd{k} d{k} 0 1.8",
-                      f"Xo{k} do{k} z 0 0 {d} w={w} l={l}", f"Vo{k} do{k} 0 1.8"]
-        else:
-            lines += [f"X{k} d{k} z vdd vdd {d} w={w} l={l}", f"Vd{k} d{k} 0 0",
-                      f"Xo{k} do{k} vdd vdd vdd {d} w={w} l={l}", f"Vo{k} do{k} 0 0"]
+        for j in range(copies):
+            t = f"{k}_{j}"
+            if "nfet" in d:
+                lines += [f"X{t} d{t} vdd 0 0 {d} w={w} l={l}", f"Vd{t} d{t} 0 1.8",
+                          f"Xo{t} do{t} z 0 0 {d} w={w} l={l}", f"Vo{t} do{t} 0 1.8"]
+            else:
+                lines += [f"X{t} d{t} z vdd vdd {d} w={w} l={l}", f"Vd{t} d{t} 0 0",
+                          f"Xo{t} do{t} vdd vdd vdd {d} w={w} l={l}", f"Vo{t} do{t} 0 0"]
     got = []
     for load in (b2spice.section_lines(section), [b2spice.full_lib_line(section)]):
         deck = ["* bench2 models"] + load + [".temp 25", b2spice.LIMITS] + lines
-        ctl = [".control", "setseed 5"] if section.endswith("_mm") else [".control"]
-        ctl += ["op"] + [f"let c = i(vd{k})\necho B2 on{k} $&c\nlet c = i(vo{k})\necho B2 off{k} $&c"
-                         for k in range(len(devs))] + ["echo B2END", ".endc", ".end"]
-        log, _ = b2spice.run("\n".join(deck + ctl) + "\n", folder, f"models_{len(got)}")
+        ctl = [".control", "op"]
+        for k in range(len(devs)):
+            for j in range(copies):
+                ctl += [f"let c = i(vd{k}_{j})", f"echo B2 on{k}_{j} $&c", f"let c = i(vo{k}_{j})", f"echo B2 off{k}_{j} $&c"]
+        log, _ = b2spice.run("\n".join(deck + ctl + ["echo B2END", ".endc", ".end"]) + "\n", folder, f"models_{len(got)}")
         got.append(b2spice.echoes(log))
-    if not got[0] or got[0] != got[1]:
-        diff = [k for k in got[1] if got[0].get(k) != got[1][k]]
-        return False, f"section {section}: bench2's load differs from the full .lib in {len(diff)} currents ({diff[:3]})"
-    return True, (f"section {section}: {len(got[0])} on and off currents of nfet, pfet, pfet_hvt equal with "
-                  f"bench2's load ({len(b2spice.section_lines(section))} lines) and the full .lib")
+    n = 2 * len(devs) * copies
+    if len(got[0]) != n or len(got[1]) != n:
+        return False, f"section {section}: {len(got[0])} and {len(got[1])} of {n} currents read"
+    if not mm:
+        diff = [k for k in got[1] if got[0][k] != got[1][k]]
+        if diff:
+            return False, f"section {section}: bench2's load differs from the full .lib in {len(diff)} currents ({diff[:3]})"
+        return True, (f"section {section}: {n} on and off currents of nfet, pfet, pfet_hvt equal with "
+                      f"bench2's load ({len(b2spice.section_lines(section))} lines) and the full .lib")
+    worst = 0.0
+    for k, (d, w, l) in enumerate(devs):
+        a, b = ([abs(g[f"on{k}_{j}"]) for j in range(copies)] for g in got)
+        (ma, sa), (mb, sb) = b2reports.stats(a), b2reports.stats(b)
+        if sa == 0 or sb == 0:
+            return False, f"section {section}: {d} {w}/{l} shows no mismatch ({sa:.3g}, {sb:.3g} A)"
+        z_mean = abs(ma - mb) / math.sqrt(sa ** 2 / copies + sb ** 2 / copies)
+        z_sd = abs(math.log(sa / sb)) / math.sqrt(2 / (2 * (copies - 1)))
+        worst = max(worst, z_mean, z_sd)
+        if z_mean > 4 or z_sd > 4:
+            return False, (f"section {section}: {d} {w}/{l} on current {ma:.4g} +- {sa:.3g} A with bench2's load, "
+                           f"{mb:.4g} +- {sb:.3g} A with the full .lib")
+    return True, (f"section {section}: {copies} mismatch draws of {len(devs)} devices: means and deviations "
+                  f"agree (largest difference {worst:.2f} standard errors, limit 4)")
 
 
 def main(argv):
