@@ -13,7 +13,7 @@ vetrama has (every other hd cell dont_use; vetrama's mux2t maps to hd mux2).
 | tap cell area (um2) | 18.6 | 17.5 | 1.063 |
 | utilisation of the core (%), after row/site rounding | 54.4 | 57.3 | 0.949 |
 | routed wirelength (um) | 1106 | 1034 | 1.070 |
-| worst path delay (ns) | 1.588 | 2.239 | 0.709 |
+| worst path delay (ns) | 1.611 | 2.239 | 0.719 |
 | violations left by the detailed router | 0 | 0 |  |
 
 Core area ratio 1.151: target <= 0.85 NOT met. Both floorplans ask
