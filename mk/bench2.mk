@@ -14,15 +14,19 @@ B2_REPORTS := $(wildcard reports/vetrama__*.md)
 # The Liberty figures of one cell at one corner (pins and table indices read from the Liberty).
 define B2_LIB_RULE
 $(B2)/lib/$(1)/%.json: build/extract/%.pex.spice lib/vetrama__$(1).lib $(B2_SRC)
-	@python3 $(B2_PY) lib $$* $(1) lib/vetrama__$(1).lib $$@ || { echo "vetrama: bench2 $$* at $(1) failed (see $(B2)/lib/$(1)/$$*.d)" >&2; exit 1; }
+	@python3 $(B2_PY) lib $$* $(1) lib/vetrama__$(1).lib $$@ \
+	  || { echo "vetrama: bench2 $$* at $(1) failed (see $(B2)/lib/$(1)/$$*.d)" >&2; exit 1; }
 endef
 $(foreach c,$(B2_CORNERS),$(eval $(call B2_LIB_RULE,$(c))))
 
 # The report figures of one simulated cell (ours, or a kit hd cell the reports name).
-$(B2)/lab/vetrama__%.json: build/extract/vetrama__%.pex.spice build/extract/vetrama__%.nopex.spice $(B2_REPORTS) $(B2_SRC)
+$(B2)/lab/vetrama__%.json: build/extract/vetrama__%.pex.spice build/extract/vetrama__%.nopex.spice \
+		$(B2_REPORTS) $(B2_SRC)
 	@python3 $(B2_PY) lab vetrama__$* $@ || { echo "vetrama: bench2 report figures of vetrama__$* failed" >&2; exit 1; }
-$(B2)/lab/sky130_fd_sc_hd__%.json: build/char/hd/sky130_fd_sc_hd__%.pex.spice build/char/hd/sky130_fd_sc_hd__%.nopex.spice $(B2_REPORTS) $(B2_SRC)
-	@python3 $(B2_PY) lab sky130_fd_sc_hd__$* $@ || { echo "vetrama: bench2 report figures of sky130_fd_sc_hd__$* failed" >&2; exit 1; }
+$(B2)/lab/sky130_fd_sc_hd__%.json: build/char/hd/sky130_fd_sc_hd__%.pex.spice \
+		build/char/hd/sky130_fd_sc_hd__%.nopex.spice $(B2_REPORTS) $(B2_SRC)
+	@python3 $(B2_PY) lab sky130_fd_sc_hd__$* $@ \
+	  || { echo "vetrama: bench2 report figures of sky130_fd_sc_hd__$* failed" >&2; exit 1; }
 $(B2)/drive.json: $(LOGIC:%=build/extract/%.nopex.spice) reports/drive.md $(B2_REPORTS) $(B2_SRC)
 	@python3 $(B2_PY) drive $@ || { echo "vetrama: bench2 drive currents failed" >&2; exit 1; }
 
@@ -41,7 +45,8 @@ CHECKS += $(B2_CHECKS)
 # Each check waits for the simulations it reads.
 $(foreach c,$(LOGIC),$(eval build/test/results/bench2-lib-$(c).txt: $(B2_CORNERS:%=$(B2)/lib/%/$(c).json)))
 $(LOGIC:%=build/test/results/bench2-report-%.txt) build/test/results/bench2-summary.txt \
-	$(B2_REPORT_LIMITS:%=build/test/results/bench2-limits-report-%.txt) build/test/results/bench2-damage-vm-swap.txt: $(B2_LAB)
+	$(B2_REPORT_LIMITS:%=build/test/results/bench2-limits-report-%.txt) \
+	build/test/results/bench2-damage-vm-swap.txt: $(B2_LAB)
 build/test/results/bench2-drive.txt build/test/results/bench2-limits-drive.txt: $(B2)/drive.json
 $(filter-out bench2-damage-vm-swap,$(B2_DAMAGES:%=build/test/results/bench2-damage-%.txt)) \
 	$(B2_LIB_LIMITS:%=build/test/results/bench2-limits-lib-%.txt): \

@@ -66,7 +66,8 @@ def measure(root, folder):
                         raise b2spice.BenchError(f"{name}: port {p} not driven by the drive bench")
                 lines += [f"X{tag} " + " ".join(nodes) + f" {name}", f"Vo{tag} o{tag} 0 {V_HELD}"]
                 probes.append((name, tag))
-    ctl = [".control", "op"] + [f"let c{t} = i(vo{t})\necho B2 {t} $&c{t}" for _, t in probes] + ["echo B2END", ".endc", ".end"]
+    ctl = [".control", "op"] + [f"let c{t} = i(vo{t})\necho B2 {t} $&c{t}" for _, t in probes]
+    ctl += ["echo B2END", ".endc", ".end"]
     log, cpu = b2spice.run("\n".join(lines + ctl) + "\n", folder, "drive")
     got = b2spice.echoes(log)
     res = {}
@@ -96,7 +97,8 @@ def check(root, sims, rows_out):
                                ("hd pull-down uA", hd, "pd"), ("hd pull-up uA", hd, "pu")):
             rows_out.rel(f"drive {cell} {col}", float(r[col]), sims[name][key], b2reports.TOL_DRIVE,
                          loc=(r["_line"], col))
-        for col, a, b in (("ratio down", "pull-down uA", "hd pull-down uA"), ("ratio up", "pull-up uA", "hd pull-up uA")):
+        for col, a, b in (("ratio down", "pull-down uA", "hd pull-down uA"),
+                          ("ratio up", "pull-up uA", "hd pull-up uA")):
             rows_out.add(f"drive {cell} {col} = {a} / {b}", float(r[col]), float(r[a]) / float(r[b]), 0.006)
         d1 = one.get(re.sub(r"_\d+$", "_1", cell))
         if d1:

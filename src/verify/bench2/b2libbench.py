@@ -155,7 +155,8 @@ def dc_run(c, opts):
         need = [f"l{k}"] + [f"{x}{k}_{o}" for o in c.outs for x in "td"]
         miss = [n for n in need if n not in got]
         if miss:
-            raise b2spice.BenchError(f"{c.cell} DC state {key(st)}: ngspice gave no {miss[0]} (see {c.folder}/dc_{c.section}.log)")
+            raise b2spice.BenchError(f"{c.cell} DC state {key(st)}: ngspice gave no {miss[0]} "
+                                     f"(see {c.folder}/dc_{c.section}.log)")
         out = {}
         for o in c.outs:
             v = got[f"t{k}_{o}"]
@@ -166,7 +167,8 @@ def dc_run(c, opts):
             elif v > (1 - RAIL_BAND) * vdd:
                 out[o] = "1"
             else:
-                raise b2spice.BenchError(f"{c.cell} state {key(st)}: output {o} at {v:.3f} V, neither driven nor high impedance")
+                raise b2spice.BenchError(f"{c.cell} state {key(st)}: output {o} at {v:.3f} V, "
+                                         "neither driven nor high impedance")
         res.append({"in": st, "out": out, "leak_nw": got[f"l{k}"] * vdd * 1e9,
                     "drive_a": {o: abs(got[f"d{k}_{o}"]) for o in c.outs}})
     return res, cpu
@@ -355,7 +357,8 @@ def tran_phase(c, dc):
                     t2 = T_START + r + span
                     t3 = t2 + r + span
                     plan.add(f"comb {tag} {s:.4g} ns {ld:.4g} pF", {**base, p: pulse(0, v, T_START, r, t2)}, t3,
-                             step(r, tau), c.ext(ld), measure=comb_measure(c, p, side, s, ld, T_START, t2, t3, found, leak))
+                             step(r, tau), c.ext(ld),
+                             measure=comb_measure(c, p, side, s, ld, T_START, t2, t3, found, leak))
             elif "z" in (o0, o1) and o0 != o1:
                 on = 1 if o0 == "z" else 0
                 driven_to = o1 if on == 1 else o0
@@ -434,7 +437,8 @@ def comb_measure(c, p, side, s, ld, t1, t2, t3, found, leak):
         tail_check(c, w, [(t1, t2, leak[1]), (t2, t3, leak[0])], tag)
         a = edge_figures(c, w, t1, t2, c.ext(ld) + c.c_out, tag, leak[1])
         b = edge_figures(c, w, t2, t3, c.ext(ld) + c.c_out, tag, leak[0])
-        found["comb"].append({"pin": p, "side": side, "slew": s, "load": ld, "grid": on_grid(c, s, ld), "in_rise": a, "in_fall": b})
+        found["comb"].append({"pin": p, "side": side, "slew": s, "load": ld, "grid": on_grid(c, s, ld),
+                              "in_rise": a, "in_fall": b})
     return m
 
 
@@ -449,7 +453,8 @@ def enable_measure(c, p, side, s, ld, driven, t1, t_end, found, leak_a):
         if abs(settle - (c.vdd if edge == "rise" else 0)) > SETTLE * c.vdd:
             raise b2spice.BenchError(f"{c.cell} enable {p} {key(side)}: output {settle:.3f} V at the window's end")
         sense = "rise" if w["__in"][-1] > c.vdd / 2 else "fall"
-        found["enable"].append({"pin": p, "side": side, "slew": s, "load": ld, "grid": on_grid(c, s, ld), "edge": edge, "pin_edge": sense, **f})
+        found["enable"].append({"pin": p, "side": side, "slew": s, "load": ld, "grid": on_grid(c, s, ld),
+                                "edge": edge, "pin_edge": sense, **f})
     return m
 
 
@@ -461,7 +466,8 @@ def disable_measure(c, p, side, s, driven, t1, t_end, found):
         tin = b2wave.crossing(t, w[f"v(in_{p.lower()})"], c.vdd / 2, t1, t_end)
         tz = b2wave.turned_off(t, i, DISABLE_FRAC, t1, t_end)
         if tz is None or tin is None or i0 < 1e-7:
-            raise b2spice.BenchError(f"{c.cell} disable {p} {key(side)}: the output current ({i0:.3g} A) never falls to 10 %")
+            raise b2spice.BenchError(f"{c.cell} disable {p} {key(side)}: the output current ({i0:.3g} A) "
+                                     "never falls to 10 %")
         sense = "rise" if w[f"v(in_{p.lower()})"][-1] > c.vdd / 2 else "fall"
         found["disable"].append({"pin": p, "side": side, "slew": s, "grid": on_grid(c, s), "from": driven, "pin_edge": sense,
                                  "delay": (tz - tin) * 1e9})

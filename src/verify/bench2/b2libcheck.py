@@ -173,7 +173,8 @@ def check_input_power(rows, m, pins):
                         rows.error(f"pin {p}: no {edge}_power")
                         continue
                     rows.num(f"{p} {edge}_power {fmt(x['side'])} {x['slew']:.4g} ns", "energy" + grid_of(x),
-                             b2liberty.lookup(tab[0], x["slew"]), x[edge], floor, loc=("table", tab[0], x["slew"], None))
+                             b2liberty.lookup(tab[0], x["slew"]), x[edge], floor,
+                             loc=("table", tab[0], x["slew"], None))
 
 
 def arcs_of(out_pin):

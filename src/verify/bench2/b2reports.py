@@ -83,7 +83,8 @@ def who(label, cell):
 
 def reports(root):
     """Returns {cell: parsed report} of every reports/vetrama__*.md."""
-    return {os.path.basename(p)[:-3]: parse(p) for p in sorted(glob.glob(os.path.join(root, "reports", "vetrama__*.md")))}
+    paths = sorted(glob.glob(os.path.join(root, "reports", "vetrama__*.md")))
+    return {os.path.basename(p)[:-3]: parse(p) for p in paths}
 
 
 def plan(name, reps):
@@ -210,7 +211,8 @@ def check_cell_report(cell, rep, sims, rows):
         for k in b2lab.KINDS:
             s, s0 = sim["vtc"][c][k][r["path"]], sim["vtc"]["tt"][k][r["path"]]
             rows.add(f"{tag} VM {k}", num(r[f"VM {k}"]), s["vm"], TOL_MV, loc=(r["_line"], f"VM {k}"))
-            rows.add(f"{tag} shift {k}", num(r[f"shift {k}"]), s["vm"] - s0["vm"], TOL_MV, loc=(r["_line"], f"shift {k}"))
+            rows.add(f"{tag} shift {k}", num(r[f"shift {k}"]), s["vm"] - s0["vm"], TOL_MV,
+                     loc=(r["_line"], f"shift {k}"))
             rows.add(f"{tag} MR0 {k}", num(r[f"MR0 {k}"]), s["mr0"], TOL_MV, loc=(r["_line"], f"MR0 {k}"))
             rows.add(f"{tag} MR1 {k}", num(r[f"MR1 {k}"]), s["mr1"], TOL_MV, loc=(r["_line"], f"MR1 {k}"))
         m = re.match(r"N ([-+]?\d+(?:\.\d+)?) %, P ([-+]?\d+(?:\.\d+)?) %", r["measured"])
@@ -231,7 +233,8 @@ def check_cell_report(cell, rep, sims, rows):
                                ("tpHL 100", "tphl", "100"), ("tpLH 100", "tplh", "100")):
             rows.rel(f"{tag} {col}", num(r[col]), s[slew][key], TOL_TP, TOL_PS, loc=(r["_line"], col))
         for col, src in (("est HL", "tpHL 10"), ("est LH", "tpLH 10")):
-            rows.add(f"{tag} {col} = sqrt({src}^2 + 50^2)", num(r[col]), math.hypot(num(r[src]), 50), ROUND, loc=(r["_line"], col))
+            rows.add(f"{tag} {col} = sqrt({src}^2 + 50^2)", num(r[col]), math.hypot(num(r[src]), 50), ROUND,
+                     loc=(r["_line"], col))
     for r in section(rep, "Energy")[1]:
         s = sims[who(r["cell"], cell)]["delay"][r["netlist"]][r["path"]][loads[r["load"]]]
         tag = f"{cell} energy {r['path']} {r['cell']} {r['netlist']} {r['load']}"
@@ -264,11 +267,13 @@ def check_cell_report(cell, rep, sims, rows):
         s = sims[who(r["cell"], cell)]["ring"][r["netlist"]]
         tag = f"{cell} ring {r['cell']} {r['path']} {r['netlist']}"
         rows.rel(f"{tag} period", num(r["period"]), s, TOL_RING, loc=(r["_line"], "period"))
-        rows.add(f"{tag} per stage = period/10", num(r["per stage"]), num(r["period"]) / 10, ROUND, loc=(r["_line"], "per stage"))
+        rows.add(f"{tag} per stage = period/10", num(r["per stage"]), num(r["period"]) / 10, ROUND,
+                 loc=(r["_line"], "per stage"))
     for r in section(rep, "Tie")[1]:
         s = sims[cell]["tie"][r["corner"]]
         for p in ("HI", "LO"):
-            rows.add(f"{cell} tie {p} {r['corner']} {r['netlist']}", num(r[p]), s[f"{p} {r['netlist']}"], TOL_MV, loc=(r["_line"], p))
+            rows.add(f"{cell} tie {p} {r['corner']} {r['netlist']}", num(r[p]), s[f"{p} {r['netlist']}"], TOL_MV,
+                     loc=(r["_line"], p))
 
 
 def stats(xs):

@@ -61,7 +61,8 @@ def chain_ok(chain):
     buffer; else what it lacks."""
     fams = {f for _, f, *_ in chain}
     if len(chain) < 6 or not NEED <= fams:
-        return f"the Liberty gives a chain of {len(chain)} ({', '.join(sorted(fams))}); need 6 with {', '.join(sorted(NEED))}"
+        return (f"the Liberty gives a chain of {len(chain)} ({', '.join(sorted(fams))}); "
+                f"need 6 with {', '.join(sorted(NEED))}")
     return None
 
 

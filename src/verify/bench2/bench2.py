@@ -72,9 +72,10 @@ def lib_line(cell, rowsets):
     if bad or errors or not n:
         parts = [f"{c.split('__')[1][:2]} {r[0]}: Liberty {fmtv(r[2])} vs bench2 {fmtv(r[3])}"
                  + (f" (limit {r[4]:.3g})" if r[1] != "exact" else "") for c, r in bad[:3]]
-        return False, f"{cell}: {len(bad)} of {n} figures off at {corners}" + (f", {len(errors)} not checkable" if errors else "") \
-            + ": " + "; ".join(parts + errors[:3])
-    where = f"; closest: {close[2]} at {close[1].split('__')[1][:2]}, {100 * close[0]:.0f} % of its limit" if close else ""
+        extra = f", {len(errors)} not checkable" if errors else ""
+        return False, f"{cell}: {len(bad)} of {n} figures off at {corners}{extra}: " + "; ".join(parts + errors[:3])
+    where = (f"; closest: {close[2]} at {close[1].split('__')[1][:2]}, {100 * close[0]:.0f} % of its limit"
+             if close else "")
     return True, f"{cell}: {n} figures at {corners} within their limits{where}"
 
 
@@ -198,8 +199,10 @@ def models_check(section, folder):
         ctl = [".control", "op"]
         for k in range(len(devs)):
             for j in range(copies):
-                ctl += [f"let c = i(vd{k}_{j})", f"echo B2 on{k}_{j} $&c", f"let c = i(vo{k}_{j})", f"echo B2 off{k}_{j} $&c"]
-        log, _ = b2spice.run("\n".join(deck + ctl + ["echo B2END", ".endc", ".end"]) + "\n", folder, f"models_{len(got)}")
+                ctl += [f"let c = i(vd{k}_{j})", f"echo B2 on{k}_{j} $&c",
+                        f"let c = i(vo{k}_{j})", f"echo B2 off{k}_{j} $&c"]
+        deck += ctl + ["echo B2END", ".endc", ".end"]
+        log, _ = b2spice.run("\n".join(deck) + "\n", folder, f"models_{len(got)}")
         got.append(b2spice.echoes(log))
     n = 2 * len(devs) * copies
     if len(got[0]) != n or len(got[1]) != n:
@@ -256,7 +259,8 @@ def main(argv):
         elif cmd == "check-summary" and len(args) == 2:
             ok, line = rows_line("reports/summary.md", summary_rows(args[0], args[1]))
         elif cmd == "check-drive" and len(args) == 2:
-            ok, line = rows_line("reports/drive.md", drive_rows(os.path.dirname(os.path.dirname(os.path.abspath(args[0]))), args[1]))
+            root = os.path.dirname(os.path.dirname(os.path.abspath(args[0])))
+            ok, line = rows_line("reports/drive.md", drive_rows(root, args[1]))
         elif cmd == "sta" and len(args) == 2:
             ok, line, _ = b2sta.run(args[0], args[1])
         elif cmd == "models" and len(args) == 2:
