@@ -9,6 +9,13 @@ other work ran on the machine's six other cores:
 |---|---|---|---:|---:|---:|
 | 97a7542 | the list of figures, the release gate, kit refusal, .ci/run installs | 261 passed, 0 failed | 989 | 380 | 23 min 12 s |
 | bd2d1e2 | the drive unit (every cell redrawn), bin/vetrama's self-check, energy per transition | 270 passed, 0 failed | 778 | 395 | 19 min 48 s |
+| f9b8b08 | the pad-plan search (static gates), test gates built beside the library | 274 passed, 0 failed | | | 18 min 44 s |
+| fffc053 (branch) | bench2, the second bench, and the Liberty it corrected (`taskset -c 4,5 make -j2 test`) | 363 passed, 0 failed | 1425 | 1120 | 42 min 26 s |
+
+At fffc053 the Liberty at five corners takes about 16 CPU minutes more than before (one arc per
+sensitising state: the mux cells twice the runs) and bench2's simulations about 1000 CPU s (its
+make jobs run in the checks phase); stage sums: bench2 84.5 s, block 116.5, char 55.9, drc
+203.6, liberty 82.6, synth 155.8, the rest under 35 s each.
 
 Time of each check stage at bd2d1e2 (the sum of its checks' own times, which ran two at a time):
 block 76.5 s, char 50.3, damage 7.1, drc 154.1, drive 12.3, func 22.7, kit 1.6, lef 7.9,
