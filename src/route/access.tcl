@@ -1,13 +1,15 @@
 # Pin access for the block router: every signal pin keeps one access point, an li1 node of the pin
-# with room for what OpenROAD's detailed router checks before it will use a point (drt FlexPA):
-# an L1M1 via (met1 pad 0.29 x 0.23) on the li1 and a met1 stub 3 widths (0.42 um) long leaving
-# the via centre east or west, both at met1 spacing from every other net's met1 and the rails, and
-# inside the cell (so that no neighbour can take it). An access is {column row dir}, row N or P (the
-# met1 tracks at y 0.51 and 1.87, where the pin's li1 runs up and down through the node, so the
-# router generates the point on track), dir -1 (west) or 1 (east); row B only when nothing else is
-# left. The route stage reserves one before routing and confirms one after; the shape stage turns
-# it into a phantom pad and stub that compaction keeps other met1 away from; verify re-checks it
-# on the compacted geometry.
+# with room for what OpenROAD's detailed router checks before it will use a point (drt FlexPA, as
+# measured: flow/scripts/pa_rule.py, the check block-pins-rule): an L1M1 via (met1 pad 0.29 x
+# 0.23) on the li1 and a met1 stub 3 widths (0.42 um, 0.49 with its end) long leaving the via
+# centre east, west, north or south, both at met1 spacing from every other net's met1 and the
+# rails, and inside the cell (so that no neighbour can take it). An access is {column row dir}, row
+# N or P (the met1 tracks at y 0.51 and 1.87, where the pin's li1 runs up and down through the
+# node, so the router generates the point on track) or B (the band, between two tracks), dir -1
+# (west), 1 (east), S or N (met1's wrong way: the router takes one only where east and west are
+# shut, and so does the engine, ACCESS_NS). The route stage reserves one before routing and
+# confirms one after; the shape stage turns it into a phantom pad and stub that compaction keeps
+# other met1 away from; verify re-checks it on the compacted geometry.
 
 namespace eval vetrama::route {}
 
@@ -17,12 +19,78 @@ proc vetrama::route::stub_um {} {
     return [expr {3.5 * [t m1_w_um]}]
 }
 
+# stub_dirs R: returns the directions a stub may leave a via on row R: -1 (west) and 1 (east),
+# then S and N where the stub keeps met1 spacing from the rail it points at.
+proc vetrama::route::stub_dirs {r} {
+    set y [row_y $r]
+    set s [stub_um]
+    set keep [expr {[t rail_m1_w_um] / 2.0 + [t m1_space_um]}]
+    set out {-1 1}
+    if {$y - $s >= $keep - 1e-6} { lappend out S }
+    if {$y + $s <= [t row_h_um] - $keep + 1e-6} { lappend out N }
+    return $out
+}
+
+# stub_dx D: returns the column step of stub direction D: -1 or 1 (west, east), 0 (S, N).
+proc vetrama::route::stub_dx {d} {
+    return [expr {$d in {S N} ? 0 : $d}]
+}
+
+# stub_rows R D: returns the met1 rows other than R whose wire in the same column a stub from row R
+# toward D (S or N) overlaps or comes within met1 spacing of.
+proc vetrama::route::stub_rows {r d} {
+    set y [row_y $r]
+    set s [stub_um]
+    set hw [expr {[t m1_w_um] / 2.0}]
+    set sp [t m1_space_um]
+    lassign [expr {$d eq "N" ? [list $y [expr {$y + $s}]] : [list [expr {$y - $s}] $y]}] lo hi
+    set out {}
+    foreach rr {N B Q R P} {
+        if {$rr eq $r} { continue }
+        set y2 [row_y $rr]
+        if {max($y2 - $hw - $hi, $lo - $y2 - $hw) < $sp - 1e-6} { lappend out $rr }
+    }
+    return $out
+}
+
+# side_node C R D: returns the met1 node next to an access at column C, row R toward D that its stub
+# reaches into (held loosely: the compactor keeps other met1 its distance away), "" for S and N.
+proc vetrama::route::side_node {c r d} {
+    if {$d in {S N}} { return "" }
+    return [key [expr {$c + $d}] $r m1]
+}
+
+# far_node C R D: returns the met1 node beyond side_node in the stub's direction, "" for S and N.
+proc vetrama::route::far_node {c r d} {
+    if {$d in {S N}} { return "" }
+    return [key [expr {$c + 2 * $d}] $r m1]
+}
+
+# access_fits C D N: returns 1 if an access at column C toward D stays within the N columns.
+proc vetrama::route::access_fits {c d n} {
+    set c2 [expr {$c + [stub_dx $d]}]
+    return [expr {$c2 >= 0 && $c2 < $n}]
+}
+
+# ns_cost D WHERE: returns what a stub toward D costs more than one east or west when accesses are
+# chosen at WHERE (reserve or check: ACCESS_NS), 0 for east and west.
+proc vetrama::route::ns_cost {d where} {
+    variable ACCESS_NS
+    return [expr {$d in {S N} ? [dict get $ACCESS_NS $where] : 0}]
+}
+
 # access_nodes C R D: returns the met1 nodes an access at column C, row R toward D uses: the via's,
-# the row its pad overhangs, and the next column's on the stub's side.
+# the row its pad overhangs, and the next column's on the stub's side (east, west) or the rows the
+# stub passes in its own column (north, south).
 proc vetrama::route::access_nodes {c r d} {
-    set out [list [key $c $r m1] [key [expr {$c + $d}] $r m1]]
+    set out [list [key $c $r m1]]
+    if {$d in {S N}} {
+        foreach rr [stub_rows $r $d] { lappend out [key $c $rr m1] }
+    } else {
+        lappend out [side_node $c $r $d]
+    }
     set sh [via_shadow $r]
-    if {$sh ne ""} { lappend out [key $c $sh m1] }
+    if {$sh ne "" && [key $c $sh m1] ni $out} { lappend out [key $c $sh m1] }
     return $out
 }
 
@@ -62,13 +130,14 @@ proc vetrama::route::reserve_access {g sym} {
             foreach cd $cands {
                 lassign $cd cc rr stub
                 if {$stub && [dict exists $occ [key $cc $rr li]]} { continue }
-                foreach d {-1 1} {
-                    if {$cc + $d < 0 || $cc + $d >= $n} { continue }
-                    set cost $stub
+                foreach d [stub_dirs $rr] {
+                    if {![access_fits $cc $d $n]} { continue }
+                    set cost [expr {$stub + [ns_cost $d reserve]}]
                     foreach m [access_nodes $cc $rr $d] { if {[dict exists $occ $m]} { incr cost 10 } }
-                    if {[dict exists $occ [key [expr {$cc + 2 * $d}] $rr m1]]} { incr cost 3 }
+                    set far [far_node $cc $rr $d]
+                    if {$far ne "" && [dict exists $occ $far]} { incr cost 3 }
                     # Toward the cell's middle: the stub's far end then needs no room past the edge.
-                    if {($d < 0 && $cc < 2) || ($d > 0 && $cc > $n - 3)} { incr cost 2 }
+                    if {$d ni {S N} && (($d < 0 && $cc < 2) || ($d > 0 && $cc > $n - 3))} { incr cost 2 }
                     if {$cost < $bc} { set bc $cost; set best [list $cc $rr $d $stub] }
                 }
             }
@@ -83,10 +152,10 @@ proc vetrama::route::reserve_access {g sym} {
         dict set g access $pin [list $c $r $d]
         foreach m [access_nodes $c $r $d] {
             dict set g accessnode $m $pin
-            if {$m ne [key [expr {$c + $d}] $r m1] && ![dict exists $occ $m]} { dict set occ $m $pin }
+            if {$m ne [side_node $c $r $d] && ![dict exists $occ $m]} { dict set occ $m $pin }
         }
-        set far [key [expr {$c + 2 * $d}] $r m1]
-        if {![dict exists $occ $far] && ![dict exists $g accessnode $far]} { dict set g accessnode $far $pin }
+        set far [far_node $c $r $d]
+        if {$far ne "" && ![dict exists $occ $far] && ![dict exists $g accessnode $far]} { dict set g accessnode $far $pin }
     }
     dict set g occ $occ
     return $g
@@ -99,6 +168,9 @@ proc vetrama::route::reserve_access {g sym} {
 # 0 a pin without one is only recorded (blocked_pins); otherwise it is an error.
 proc vetrama::route::check_access {g sym} {
     variable ACCESS
+    # What an access that fails the geometric check on the unrouted columns costs more: more than
+    # any that passes it, stubs north or south included.
+    set UNCLEAR 100
     set use [dict get $g use]; set occ [dict get $g occ]
     set n [dict get $g ncols]
     set claimed [dict create]
@@ -134,11 +206,12 @@ proc vetrama::route::check_access {g sym} {
             lassign [split $k ,] c r l
             if {$l ne "li" || $r eq "L" || [lindex $net 0] ne $pin} { continue }
             set base [expr {$r eq "B" ? 20 : ([upright $g $c $r $pin] ? 0 : 10)}]
-            foreach d {-1 1} {
+            foreach d [stub_dirs $r] {
                 if {![access_free $use $occ $c $r $d $pin $n $claimed]} { continue }
-                set cost $base
-                if {[taken_by_other $use $occ [key [expr {$c + 2 * $d}] $r m1] $pin]} { incr cost 3 }
-                if {$geo && ![access_clear $pin [list $c $r $d] $xs $width $taken]} { incr cost 40 }
+                set cost [expr {$base + [ns_cost $d check]}]
+                set far [far_node $c $r $d]
+                if {$far ne "" && [taken_by_other $use $occ $far $pin]} { incr cost 3 }
+                if {$geo && ![access_clear $pin [list $c $r $d] $xs $width $taken]} { incr cost $UNCLEAR }
                 if {$cost < $fc} { set fc $cost; set found [list $c $r $d] }
             }
         }
@@ -147,10 +220,10 @@ proc vetrama::route::check_access {g sym} {
         if {$geo} {
             foreach o [free_stubs $g $pin] {
                 lassign $o cost c r d kind
-                if {![access_clear $pin [list $c $r $d] $xs $width $taken]} { incr cost 40 }
+                if {![access_clear $pin [list $c $r $d] $xs $width $taken]} { incr cost $UNCLEAR }
                 if {$kind eq "m1"} {
                     foreach rr [lrange [option_rects $o $xs] 2 end] {
-                        foreach tr $taken { if {[lindex $tr 0] ne $pin && [too_close $rr [lindex $tr 1] [t m1_space_um]]} { incr cost 40; break } }
+                        foreach tr $taken { if {[lindex $tr 0] ne $pin && [too_close $rr [lindex $tr 1] [t m1_space_um]]} { incr cost $UNCLEAR; break } }
                     }
                 }
                 if {$cost < $fc} { set fc $cost; set found [list $c $r $d]; set stub $o }
@@ -199,9 +272,10 @@ proc vetrama::route::free_stubs {g pin} {
         }
         foreach cd $cands {
             lassign $cd cost rr kind
-            foreach d {-1 1} {
-                if {$c + $d < 0 || $c + $d >= $n} { continue }
-                lappend out [list $cost $c $rr $d $kind]
+            # A pin's own met1 stub takes its access east or west on it.
+            foreach d [expr {$kind eq "m1" ? {-1 1} : [stub_dirs $rr]}] {
+                if {![access_fits $c $d $n]} { continue }
+                lappend out [list [expr {$cost + [ns_cost $d check]}] $c $rr $d $kind]
             }
         }
     }
@@ -279,7 +353,7 @@ proc vetrama::route::met1_access {g pin n claimed} {
     foreach {k nets} $use {
         lassign [split $k ,] c r l
         if {$l ne "m1" || $r ni {N P} || $nets ne [list $pin]} { continue }
-        foreach d {-1 1} {
+        foreach d [stub_dirs $r] {
             if {[access_free $use $occ $c $r $d $pin $n $claimed]} { return [list $c $r $d m1] }
         }
     }
@@ -289,7 +363,7 @@ proc vetrama::route::met1_access {g pin n claimed} {
 # access_free USE OCC C R D PIN N CLAIMED: returns 1 if an access of PIN at column C, row R toward
 # D fits the N columns and no other net (nor another pin's access in CLAIMED) holds its nodes.
 proc vetrama::route::access_free {use occ c r d pin n claimed} {
-    if {$c + $d < 0 || $c + $d >= $n} { return 0 }
+    if {![access_fits $c $d $n]} { return 0 }
     foreach m [access_nodes $c $r $d] {
         if {[taken_by_other $use $occ $m $pin]} { return 0 }
         if {[dict exists $claimed $m] && [dict get $claimed $m] ne $pin} { return 0 }
@@ -314,10 +388,11 @@ proc vetrama::route::access_shapes {pin at} {
     set hw [expr {[t m1_w_um] / 2.0}]
     set out [list [list m1 none $pin $c -$ex $c $ex [expr {$y - $ey}] [expr {$y + $ey}]]]
     set s [stub_um]
-    if {$d < 0} {
-        lappend out [list m1 none $pin $c -$s $c 0.0 [expr {$y - $hw}] [expr {$y + $hw}]]
-    } else {
-        lappend out [list m1 none $pin $c 0.0 $c $s [expr {$y - $hw}] [expr {$y + $hw}]]
+    switch -- $d {
+        N { lappend out [list m1 none $pin $c -$hw $c $hw $y [expr {$y + $s}]] }
+        S { lappend out [list m1 none $pin $c -$hw $c $hw [expr {$y - $s}] $y] }
+        -1 { lappend out [list m1 none $pin $c -$s $c 0.0 [expr {$y - $hw}] [expr {$y + $hw}]] }
+        default { lappend out [list m1 none $pin $c 0.0 $c $s [expr {$y - $hw}] [expr {$y + $hw}]] }
     }
     return $out
 }
@@ -400,8 +475,9 @@ proc vetrama::route::access_options {g sym pin} {
         }
         foreach cd $cands {
             lassign $cd cost cc rr kind
+            # Before routing, east and west only (north and south are left to check_access).
             foreach d {-1 1} {
-                if {$cc + $d < 0 || $cc + $d >= [dict get $g ncols]} { continue }
+                if {![access_fits $cc $d [dict get $g ncols]]} { continue }
                 lappend out [list $cost $cc $rr $d $kind]
             }
         }
@@ -470,7 +546,7 @@ proc vetrama::route::access_sets {g sym xs width keep} {
         if {$cost > $limit} { continue }
         if {$i == [llength $pins]} {
             set kind {}
-            foreach o $chosen { if {[lindex $o 0 4] ne "strap"} { lappend kind [lreplace [lindex $o 0] 3 3] } }
+            foreach o $chosen { if {[lindex $o 0 4] ne "strap"} { lappend kind [lrange [lindex $o 0] 1 2] [lindex $o 0 4] } }
             if {![dict exists $kinds $kind] || [lindex [dict get $kinds $kind] 0] > $cost} {
                 dict set kinds $kind [list $cost [lmap o $chosen {lindex $o 0}]]
             }
@@ -535,10 +611,10 @@ proc vetrama::route::reserve_option {g pin opt} {
     dict set g access $pin [expr {$kind eq "m1" ? [list $c $r $d m1] : [list $c $r $d]}]
     foreach m [access_nodes $c $r $d] {
         dict set g accessnode $m $pin
-        if {$m ne [key [expr {$c + $d}] $r m1] && ![dict exists $occ $m]} { dict set occ $m $pin }
+        if {$m ne [side_node $c $r $d] && ![dict exists $occ $m]} { dict set occ $m $pin }
     }
-    set far [key [expr {$c + 2 * $d}] $r m1]
-    if {![dict exists $occ $far] && ![dict exists $g accessnode $far]} { dict set g accessnode $far $pin }
+    set far [far_node $c $r $d]
+    if {$far ne "" && ![dict exists $occ $far] && ![dict exists $g accessnode $far]} { dict set g accessnode $far $pin }
     dict set g occ $occ
     return $g
 }

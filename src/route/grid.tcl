@@ -28,6 +28,14 @@ namespace eval vetrama::route {
     variable LOWTRACK 1
     # How many steps the depth-first search for a set of pin accesses takes at most (plan_access).
     variable ACCESS_TRIES 2000
+    # What a pin access whose stub leaves its via north or south (met1's wrong way) costs more than
+    # one east or west, where accesses are reserved before routing (reserve: the costs there are 1
+    # a stub, 2 toward an edge, 3 a neighbour taken, 10 a node taken) and checked after it (check:
+    # 0 to 23 for those that pass, 100 more for one that fails on the unrouted columns): east and
+    # west first, as OpenROAD's router takes them first, so that every access the east-west rule
+    # allowed stays where it was. The pad-plan search's sets held before routing (access_sets) are
+    # east and west only: a stub north or south is found after routing, where none east or west is.
+    variable ACCESS_NS {reserve 7 check 30}
     # Which estimate of a gate-contact pad's cost place_pads uses (0 or 1, by attempt).
     variable PADSTYLE 0
 }
