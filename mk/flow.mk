@@ -84,6 +84,9 @@ VB_CHECKS := block-pins block-route block-damage-route block-cells block-drc-mag
 	block-damage-shift block-damage-net block-sim block-damage-sim
 CHECKS += $(VB_CHECKS)
 $(VB_CHECKS:%=build/test/results/%.txt): | block-soft
+# The engine's pin-access rule against OpenROAD's pin access on test macros (needs the technology LEF only).
+CHECKS += block-pins-rule
+build/test/results/block-pins-rule.txt: $(VB_PLAT)/vetrama.tlef
 .PHONY: block-soft
 block-soft:
 	-@rm -f $(VB)/stale; $(MAKE) -s $(VB_PRODUCTS) $(VB)/vetrama/vblock_ref.spice \

@@ -2,6 +2,10 @@
 # tests/checks/block.sh NAME: the checks of issue 7 (vblock, the routed block on the vetrama
 # platform; built by mk/flow.mk). Prints one detail line last; exits 0 for PASS.
 #   block-pins          every signal pin of every cell reachable by the detailed router (R0, MX)
+#   block-pins-rule     the pin-access rule of the engine (src/route/access.tcl) measured: OpenROAD's
+#                       pin access on test macros (flow/scripts/pa_rule.py) reaches a band pad whose
+#                       via has one way open (east, west, north or south) to the engine's stub and
+#                       spacing, and not one with every way shut or open 0.03 um short of it
 #   block-route         ORFS routed vblock: 0 violations after detailed routing and in drt::check_drc
 #   block-damage-route  one instance moved 0.1 um in the routed database: drt::check_drc must fail
 #   block-cells         every cell of the library (logic cells and the tap) is in the routed netlist
@@ -49,6 +53,21 @@ block-pins)
     [ $rc = 2 ] && exit 1
     echo "$(tail -1 $out/pins.txt): $(cut -d: -f1 $out/pins.txt | grep ' R0$' | sed 's/ R0$//' | paste -sd, -) (shapes in $out/pins.txt)"
     exit 1 ;;
+block-pins-rule)
+    reach=$(tclsh <<<'source tech/template.tcl; namespace eval vetrama::route {}; source src/route/access.tcl
+        proc vetrama::route::t {n} { return [vetrama::tpl::get $n] }
+        puts [format %.3f [expr {[vetrama::route::stub_um] + [vetrama::tpl::get m1_space_um]}]]') \
+        || { echo "no stub length from src/route/access.tcl"; exit 1; }
+    python3 $fs/pa_rule.py "$reach" $out/pa_rule.lef $out/pa_rule.expect || exit 1
+    $fs/pin_access.sh build/platform/vetrama.tlef $out/pa_rule.lef flow/make_tracks.tcl $out/pa_rule.txt
+    [ $? = 2 ] && { echo "OpenROAD's pin access did not run on the test macros ($out/pa_rule.txt.log)"; exit 1; }
+    bad=""
+    while read -r cell want; do
+        got=reachable; grep -q "^$cell P " $out/pa_rule.txt && got=unreachable
+        [ "$got" = "$want" ] || bad="$bad ${cell#parule__} $got (want $want);"
+    done <$out/pa_rule.expect
+    [ -z "$bad" ] || { echo "OpenROAD's pin access disagrees with the engine's rule (stub and spacing $reach um):$bad see $out/pa_rule.txt"; exit 1; }
+    echo "OpenROAD reaches a band pad with one way open east, west, north or south to $reach um (stub and met1 spacing), not 0.03 um short of it nor with all four shut ($(wc -l <$out/pa_rule.expect) macros, R0 and MX)" ;;
 block-route)
     built || exit 1
     log=$work/logs/vetrama/vblock/base/5_2_route.log
