@@ -12,9 +12,10 @@ namespace eval vetrama {
     variable REPAIR_PLAN 1
     # The pad-plan search (plan_search): how many placements it plans, how many plan widths it
     # works out at most (all placements together), how many plans it keeps (the narrowest), how
-    # many routings it tries at most (all plans together), with how many net orders each plan's
-    # cheapest set of pin accesses, and how many such sets a plan tries.
-    variable PLAN {placements 6 steps 400 keep 8 routes 8 orders 2 asets 3}
+    # many routings it tries at most (all plans together: `routes`, or `colroutes` over the
+    # placement's columns if more), with how many net orders each plan's cheapest set of pin
+    # accesses, and how many such sets a plan tries.
+    variable PLAN {placements 6 steps 400 keep 8 routes 8 colroutes 200 orders 2 asets 3}
     # What a routing of the pad-plan search costs more than the tiers' routings (evaluate's cost:
     # 100 a micron of width, 50 a pin without access, 1 a via): of two routings as wide, with as
     # many pins reached, the tiers' wins, so that a cell the plans make no narrower keeps its
@@ -181,6 +182,59 @@ proc vetrama::ranked {syms} {
     return $out
 }
 
+# inner_candidates CELL FINGERS COUNT: returns up to COUNT symbolic placements of a cell of one
+# cluster whose N or P cover starts and ends on an inner net (vetrama::order::inner_covers), most
+# promising first; none for a cell of several clusters or without such covers. The generator's
+# state is kept as it was, so that the rest of the search stays the same.
+proc vetrama::inner_candidates {cell fingers count} {
+    variable RAILS
+    if {[llength [clusters $cell $fingers]] > 1} { return {} }
+    set saved $vetrama::order::seed
+    set fd [dict create]
+    foreach f $fingers { dict set fd [dict get $f id] $f }
+    foreach t {n p} {
+        set std($t) [vetrama::order::covers [rows $fingers $t] $RAILS 24]
+        set inn($t) [vetrama::order::inner_covers [rows $fingers $t] $RAILS 24]
+    }
+    set vetrama::order::seed $saved
+    set all {}
+    foreach {ns ps} [list $inn(n) [concat $std(p) $inn(p)] $std(n) $inn(p)] {
+        foreach n $ns {
+            foreach p $ps {
+                lassign [pair_score $n $p $fd] score m
+                lappend all [list $score $n $p $m]
+            }
+        }
+    }
+    set ranked {}; set seen [dict create]
+    foreach c [lrange [lsort -real -index 0 $all] 0 [expr {8 * $count - 1}]] {
+        lassign $c score n p m
+        set sym [vetrama::place::symbolic $cell $fingers $n $p $m]
+        set key [vetrama::place::structure $sym]
+        if {[dict exists $seen $key]} { continue }
+        dict set seen $key 1
+        lassign [vetrama::place::density $sym $RAILS] cross span
+        lappend ranked [list [expr {$score + 4.0 * max(0, $cross - 4) + 0.05 * $span}] $sym]
+    }
+    return [lmap c [lrange [lsort -real -index 0 $ranked] 0 [expr {$count - 1}]] {lindex $c 1}]
+}
+
+# plan_syms CELL FINGERS SYMS COUNT: returns up to COUNT placements for the pad-plan search: those
+# of SYMS in turn, then those whose covers start and end on an inner net (inner_candidates), each
+# structure once (placements that differ only in which of identical fingers stands where route
+# the same; of nand2_2's 24 placements, two are different).
+proc vetrama::plan_syms {cell fingers syms count} {
+    set out {}; set seen [dict create]
+    foreach sym [concat $syms [inner_candidates $cell $fingers $count]] {
+        set key [vetrama::place::structure $sym]
+        if {[dict exists $seen $key]} { continue }
+        dict set seen $key 1
+        lappend out $sym
+        if {[llength $out] >= $count} { break }
+    }
+    return $out
+}
+
 # cluster_candidates CELL FINGERS COUNT: returns up to COUNT symbolic placements of one cluster of fingers.
 proc vetrama::cluster_candidates {cell fingers count} {
     variable RAILS
@@ -277,6 +331,7 @@ proc vetrama::repair {cellname routing} {
     set vetrama::route::ACCESS $access
     set vetrama::route::LOWTRACK [expr {[info exists lowtrack] ? $lowtrack : 0}]
     dict set vetrama::route::COST adj $adj
+    dict set vetrama::route::COST pin [expr {[info exists pin] ? $pin : $vetrama::route::PIN_COST}]
     set raw [dict get $g raw]
     set ncols [llength [dict get $sym cols]]
     set w0 [lindex $result 3]
@@ -332,14 +387,15 @@ proc vetrama::repair_best {cellname routed} {
     return [list $chosen $result]
 }
 
-# plan_search CELL SYMS: returns the routings {cost routing} of the pad-plan search: for each of the
-# first placements of SYMS its narrowest pad plans (src/place/pads.tcl: the width its placement,
-# contacts and pads take without wires), together the narrowest of all, routed in order of that
-# width (the placement's rank breaking ties), pads fixed and pin accesses chosen together on the
-# unrouted columns, until a routed width is no wider than the next plan's or the count of
-# routings is spent. Prints one line: plans, routings, widths. Returns {routings proven}: proven 1 if
-# a routing is as narrow as the narrowest plan of all (every plan weighed), which no other pads
-# nor routing of these placements can beat.
+# plan_search CELL SYMS: returns the routings {cost routing} of the pad-plan search: for each
+# placement of SYMS (plan_syms) its narrowest pad plans (src/place/pads.tcl: the width its
+# placement, contacts and pads take without wires), together the narrowest of all, routed in order
+# of that width (each placement's best plan before any placement's second, then the placement's
+# rank), pads fixed and each plan with every set of pin accesses tried (chosen together on the
+# unrouted columns), until the next plan is wider than a routing already found (one as narrow may
+# still route with less wire) or the count of routings is spent. Prints one line: plans, routings,
+# widths. Returns {routings proven}: proven 1 if a routing is as narrow as the narrowest plan of
+# all (every plan weighed), which no other pads nor routing of these placements can beat.
 proc vetrama::plan_search {cellname syms} {
     variable PLAN
     variable PLAN_TIE
@@ -349,38 +405,53 @@ proc vetrama::plan_search {cellname syms} {
     set rank 0
     set complete 1
     set steps [dict get $PLAN steps]
-    foreach sym [lrange $syms 0 [expr {[dict get $PLAN placements] - 1}]] {
+    foreach sym $syms {
         if {[llength [dict get $sym islands]]} {
             set ctx [vetrama::place::plan_context $sym]
             set bound [expr {[llength $all] && [llength $all] >= $keep ? [lindex $all end 0] : 1e9}]
             lassign [vetrama::place::best_plans ctx $keep $bound steps] found done
             if {!$done} { set complete 0 }
+            set k 0
             foreach f $found {
                 lassign $f w xs plan
-                lappend all [list $w $rank $sym $plan $xs]
+                lappend all [list $w $rank $sym $plan $xs $k]
+                incr k
             }
-            set all [lrange [lsort -real -index 0 [lsort -integer -index 1 $all]] 0 [expr {$keep - 1}]]
+            # As narrow: each placement's best plan before any placement's second (its rank then).
+            set all [lsort -real -index 0 [lsort -integer -index 5 [lsort -integer -index 1 $all]]]
+            set all [lrange $all 0 [expr {$keep - 1}]]
         }
         incr rank
     }
     set t1 [now_ms]
     set routed {}; set best 1e9; set tried 0
+    # The count of routings: `routes`, or more for a cell of few columns (`colroutes` over its
+    # columns), whose routings are as many times quicker.
     set budget [dict get $PLAN routes]
+    if {[llength $all]} {
+        set budget [expr {max($budget, [dict get $PLAN colroutes] / [llength [dict get [lindex $all 0 2] cols]])}]
+    }
     set adjs $vetrama::route::ADJS
     foreach entry $all {
         lassign $entry w rank sym plan xs
-        if {$best <= $w + 1e-6 || $budget <= 0} { break }
+        # A plan as narrow as the best routing may still route with less wire: only wider ones end it.
+        if {$best < $w - 1e-6 || $budget <= 0} { break }
         set adj [lindex $adjs [expr {$tried % [llength $adjs]}]]
         dict set vetrama::route::COST adj $adj
         incr tried
         # The cheapest set of pin accesses held before routing with every net order, then the next
         # sets, then none held (each pin's access found after routing, stubs grown on free nodes:
-        # set -1), with the first order, until the plan's width is reached.
+        # set -1), with the first order: all of them, for a set costlier by option cost may route
+        # as narrow with less wire (inv_1: its input's own met1 stub, or its pad alone).
         set here 1e9
         set asets [concat [lrange {0 1 2 3 4 5 6 7 8} 0 [expr {[dict get $PLAN asets] - 1}]] -1]
         foreach aset $asets {
-            if {$here <= $w + 1e-6 || $budget <= 0} { break }
+            if {$budget <= 0} { break }
             set k 0
+            # With no access held, met1 may cross other pins' li1 at no extra cost (each pin's
+            # access is found after routing, on what is left).
+            set pin [expr {$aset < 0 ? 0 : $vetrama::route::PIN_COST}]
+            dict set vetrama::route::COST pin $pin
             foreach order [net_orders $sym [expr {$aset ? 1 : [dict get $PLAN orders]}]] {
                 if {$budget <= 0} { break }
                 incr budget -1
@@ -389,12 +460,13 @@ proc vetrama::plan_search {cellname syms} {
                 set r [evaluate $cellname $sym $g]
                 lset r 0 [expr {[lindex $r 0] + $PLAN_TIE}]
                 lappend routed [list [lindex $r 0] [dict create result $r sym $sym order $order \
-                    g $g access $vetrama::route::ACCESS adj $adj lowtrack 1]]
+                    g $g access $vetrama::route::ACCESS adj $adj pin $pin lowtrack 1]]
                 set here [expr {min($here, [lindex $r 3])}]
             }
         }
         set best [expr {min($best, $here)}]
     }
+    dict set vetrama::route::COST pin $vetrama::route::PIN_COST
     set first [expr {[llength $all] ? [lindex $all 0 0] : 0}]
     puts [format "vetrama: plans    %5d ms: %d pad plans kept in %d ms (narrowest %.2f um without wires), %d routed of %d, best %.2f um" \
         [expr {[now_ms] - $t0}] [llength $all] [expr {$t1 - $t0}] $first [llength $routed] $tried [expr {$best < 1e9 ? $best : 0}]]
@@ -403,6 +475,7 @@ proc vetrama::plan_search {cellname syms} {
 
 # synthesise SPICE CELL OUTDIR: builds CELL from its netlist SPICE into OUTDIR/{mag,gds,lef}; returns the cell width in um.
 proc vetrama::synthesise {spice cellname outdir} {
+    variable PLAN
     set t [now_ms]
     set cell [vetrama::netlist::check [vetrama::netlist::read $spice $cellname]]
     set t [stage netlist $t]
@@ -418,7 +491,7 @@ proc vetrama::synthesise {spice cellname outdir} {
     set err ""
     set vetrama::route::ACCESS 1
     set vetrama::route::LOWTRACK 1
-    lassign [plan_search $cellname $syms] routed proven
+    lassign [plan_search $cellname [plan_syms $cell $fingers $syms [dict get $PLAN placements]]] routed proven
     set vetrama::route::LOWTRACK 0
     foreach {ncand norders access last} {12 4 2 0 12 4 1 1 24 6 1 1 24 6 2 1 24 4 0 1} {
         # A proven plan routing ends the search (the tiers below route the same placements).

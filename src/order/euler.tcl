@@ -53,8 +53,11 @@ proc vetrama::order::components {adj} {
     return $comps
 }
 
-# random_cover FINGERS RAILS: returns one minimal trail cover of the fingers' row graph; trails prefer to start and end on RAILS.
-proc vetrama::order::random_cover {fingers rails} {
+# random_cover FINGERS RAILS ?INNER?: returns one minimal trail cover of the fingers' row graph;
+# trails prefer to start and end on RAILS, or with INNER 1 the trail of a component whose nets all
+# have even degree starts and ends on one of its other nets (a net contacted at both ends and
+# inside: nand2_2's n1 B VGND B n1 A Y A n1).
+proc vetrama::order::random_cover {fingers rails {inner 0}} {
     set adj [dict create]
     foreach f $fingers {
         set id [dict get $f id]; set a [dict get $f s]; set b [dict get $f d]
@@ -69,7 +72,7 @@ proc vetrama::order::random_cover {fingers rails} {
         foreach v $comp { if {[llength [dict get $adj $v]] / 2 % 2} { lappend odd $v } }
         if {[llength $odd] == 0} {
             set pick {}
-            foreach v $comp { if {$v in $rails} { lappend pick $v } }
+            foreach v $comp { if {($v in $rails) != $inner} { lappend pick $v } }
             if {![llength $pick]} { set pick $comp }
             set v [lindex $pick [rand_int [llength $pick]]]
             set odd [list $v $v]
@@ -161,6 +164,41 @@ proc vetrama::order::split_at_rail {cover rails} {
     set t [lindex $cover $ti]
     set parts [list [lrange $t 0 $i] [lrange $t $i end]]
     return [orient_trails [concat [lreplace $cover $ti $ti] $parts] $rails]
+}
+
+# inner_covers FINGERS RAILS COUNT: returns up to COUNT distinct minimal trail covers of FINGERS
+# whose even components' trails start and end on a net other than a rail (random_cover INNER), none
+# if the row graph has no such component; the generator's state is kept as it was, so that every
+# other cover drawn stays the same.
+proc vetrama::order::inner_covers {fingers rails count} {
+    variable seed
+    set adj [dict create]
+    foreach f $fingers {
+        set id [dict get $f id]; set a [dict get $f s]; set b [dict get $f d]
+        dict lappend adj $a $id $b
+        dict lappend adj $b $id $a
+    }
+    set even 0
+    foreach comp [components $adj] {
+        set odd 0; set innerv 0
+        foreach v $comp {
+            if {[llength [dict get $adj $v]] / 2 % 2} { set odd 1 }
+            if {$v ni $rails} { set innerv 1 }
+        }
+        if {!$odd && $innerv} { set even 1 }
+    }
+    if {!$even} { return {} }
+    set saved $seed
+    set seen [dict create]; set out {}
+    for {set i 0} {$i < $count * 4 && [llength $out] < $count} {incr i} {
+        set c [random_cover $fingers $rails 1]
+        set key [join $c |]
+        if {[dict exists $seen $key]} { continue }
+        dict set seen $key 1
+        lappend out $c
+    }
+    set seed $saved
+    return $out
 }
 
 # covers FINGERS RAILS COUNT: returns up to COUNT distinct minimal trail covers of FINGERS.

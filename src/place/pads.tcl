@@ -270,12 +270,24 @@ proc vetrama::place::pair_lows {groups ka kb} {
     return [cross_lows $A $B [concat $base $A $B]]
 }
 
+# plan_pad_cost SYM PLAN: returns what the pads of PLAN are likely to cost the routing of SYM: the
+# sum of each pad's estimate (vetrama::route::pad_cost_near: the contacts' wires and through-straps
+# it pushes away or blocks), the tie-break of plans as narrow.
+proc vetrama::place::plan_pad_cost {sym plan} {
+    set g [vetrama::route::new_grid $sym]
+    set k 0
+    foreach c $plan { incr k [vetrama::route::pad_cost_near $g $c] }
+    return $k
+}
+
 # best_plans CTXVAR KEEP BOUND STEPSVAR: returns {plans complete}: up to KEEP pad plans of the placement in
-# the plan context CTXVAR, as {width xs plan}, narrowest first (then in the order found), none
-# wider than BOUND, and 1 if the search ran to its end (else the plans are the best it reached):
-# a depth-first branch and bound over the islands (each island's pad columns in turn), a partial
-# plan dropped as soon as its width (a lower bound, plan_width) passes BOUND or the widest of KEEP
-# plans found. Each width worked out takes one from the count in STEPSVAR; none left ends it.
+# the plan context CTXVAR, as {width xs plan}, narrowest first, of those as narrow the ones whose
+# pads block least first (plan_pad_cost), then in the order found, none wider than BOUND, and 1 if
+# the search ran to its end (else the plans are the best it reached): a depth-first branch and
+# bound over the islands (each island's pad columns in turn), a partial plan dropped as soon as
+# its width (a lower bound, plan_width) passes BOUND or the widest of KEEP plans found, a complete
+# plan as wide as the widest kept kept only if its pads block less. Each width worked out takes
+# one from the count in STEPSVAR; none left ends it.
 proc vetrama::place::best_plans {ctxvar keep bound stepsvar} {
     upvar 1 $ctxvar ctx $stepsvar steps
     set islands [dict get [dict get $ctx sym] islands]
@@ -303,8 +315,8 @@ proc vetrama::place::best_plans {ctxvar keep bound stepsvar} {
             incr steps -1
             if {$w > $limit + 1e-6} { continue }
             if {[llength $p2] == [llength $islands]} {
-                lappend found [list $w $xs $p2]
-                set found [lrange [lsort -real -index 0 $found] 0 [expr {$keep - 1}]]
+                lappend found [list $w $xs $p2 [plan_pad_cost [dict get $ctx sym] $p2]]
+                set found [lrange [lsort -real -index 0 [lsort -integer -index 3 $found]] 0 [expr {$keep - 1}]]
                 set limit [expr {[llength $found] >= $keep ? [lindex $found end 0] : $bound}]
             } else {
                 lappend kids [list $w $p2]

@@ -171,6 +171,28 @@ proc vetrama::place::islands {cols} {
     return $out
 }
 
+# structure SYM: returns the columns of SYM with each finger named by what it is (type, gate net,
+# W, L) instead of its id: placements that differ only in which of identical fingers stands where
+# (the same layout) give the same.
+proc vetrama::place::structure {sym} {
+    set fd [dict get $sym fingers]
+    set out {}
+    foreach col [dict get $sym cols] {
+        set c [dict get $col kind]
+        foreach r {n p} {
+            set it [dict get $col $r]
+            if {[lindex $it 0] eq "G"} {
+                set f [dict get $fd [lindex $it 1]]
+                set it [list G [dict get $f type] [dict get $f g] [dict get $f w] [dict get $f l]]
+            }
+            lappend c $it
+        }
+        foreach k {brk_n brk_p} { if {[dict exists $col $k]} { lappend c $k } }
+        lappend out $c
+    }
+    return $out
+}
+
 # density SYM RAILS: returns {max_crossing total_span}: the most signal nets whose terminal spans
 # cross one column, and the sum of all spans (both in columns).
 proc vetrama::place::density {sym rails} {

@@ -9,7 +9,10 @@
 namespace eval vetrama::route {
     # Move costs; a node beside another net's node costs ADJ more, because the
     # compactor must then spread the two columns apart.
-    variable COST {li_h 1 li_hd 4 li_l 8 li_v 1 m1_h 3 m1_v 2 via 4 adj 6}
+    # (pin: met1 over another signal pin's li1, static_cost; PIN_COST unless the pad-plan search
+    # routes with no access held, where each pin's access is found after routing on what is left.)
+    variable COST {li_h 1 li_hd 4 li_l 8 li_v 1 m1_h 3 m1_v 2 via 4 adj 6 pin 30}
+    variable PIN_COST 30
     # The adjacency costs the search gives the router in turn, one per placement: a low one
     # finds routes in crowded cells, a high one keeps other nets off a column's neighbours so
     # that the compactor need not spread them (the narrowest routed result is kept).

@@ -37,7 +37,7 @@ proc vetrama::route::static_cost {g node net} {
         set below "$c,$r,li"
         if {[dict exists $occ $below]} {
             set o [dict get $occ $below]
-            if {$o ne $net && [dict exists $g pinset $o]} { set pin 30 }
+            if {$o ne $net && [dict exists $g pinset $o]} { set pin [dict get $COST pin] }
         }
     }
     set acc [expr {[dict exists $an $node] && [dict get $an $node] ne $net ? 12 : 0}]
@@ -143,10 +143,16 @@ proc vetrama::route::slot_nets {g c} {
 # blocks, wires it displaces, and 0.15 um of width if a gate stands on its far side (the pad's
 # poly then needs 0.42 to that gate instead of a contact's 0.21).
 proc vetrama::route::pad_cost {g c} {
-    set cols [dict get $g cols]
-    set n [llength $cols]
     variable PADSTYLE
     if {$PADSTYLE == 1} { return [pad_cost_slots $g $c] }
+    return [pad_cost_near $g $c]
+}
+
+# pad_cost_near G C: returns pad_cost's first estimate of a pad at column C (the band wires and
+# through-straps of the contacts beside or under it it may push away or block).
+proc vetrama::route::pad_cost_near {g c} {
+    set cols [dict get $g cols]
+    set n [llength $cols]
     if {[dict get [lindex $cols $c] kind] eq "gate"} {
         set k 0
         foreach d {-1 1} {
