@@ -192,10 +192,9 @@ proc vetrama::inner_candidates {cell fingers count} {
     set saved $vetrama::order::seed
     set fd [dict create]
     foreach f $fingers { dict set fd [dict get $f id] $f }
-    foreach t {n p} {
-        set std($t) [vetrama::order::covers [rows $fingers $t] $RAILS 24]
-        set inn($t) [vetrama::order::inner_covers [rows $fingers $t] $RAILS 24]
-    }
+    foreach t {n p} { set inn($t) [vetrama::order::inner_covers [rows $fingers $t] $RAILS 24] }
+    if {![llength $inn(n)] && ![llength $inn(p)]} { return {} }
+    foreach t {n p} { set std($t) [vetrama::order::covers [rows $fingers $t] $RAILS 24] }
     set vetrama::order::seed $saved
     set all {}
     foreach {ns ps} [list $inn(n) [concat $std(p) $inn(p)] $std(n) $inn(p)] {

@@ -99,7 +99,10 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    whose supply current has not died down by the end of an energy window).
 7. The block (tests/checks/block.sh). vblock (flow/designs/vblock) uses every cell; yosys maps
    it onto the cells and ORFS places and routes it on our platform (flow/platform) and on
-   sky130hd (reports/block.md compares them): `block-pins`, `block-route`, `block-cells`,
+   sky130hd (reports/block.md compares them): `block-pins`, `block-pins-rule` (the engine's
+   pin-access rule against OpenROAD's pin access on test macros: a pad reached with one way out,
+   east, west, north or south, to the engine's stub and spacing, and not 0.03 um short of it nor
+   with every way shut), `block-route`, `block-cells`,
    `block-drc-magic`, `block-drc-klayout`, `block-lvs` (merged GDS against the powered
    netlist), `block-sim` (routed netlist against a golden model), `block-damage-*`.
 8. The list and the release. `targets-read`, `targets-floor` (no seeded target dropped or

@@ -12,7 +12,7 @@ progress line with its time. The only per-cell input is the schematic.
 | order | `src/order/euler.tcl`, `align.tcl` | random (seeded by the cell name) minimal Euler-trail covers of the N and P diffusion graphs, trails meeting on a net joined, some split at a rail; the N and P gate sequences aligned by longest common subsequence into shared gate columns; pairs scored by columns, breaks, off-rail trail ends and nets crossing one column |
 | place | `src/place/symbolic.tcl` | turns an aligned pair into symbolic columns (contact slots and gate columns), decides where each diffusion contact sits (aligned with the other row's contact of the same net where possible) and which inner nodes need none, finds gate islands (runs of one gate net with one slot between each, or the two halves of a slot where a diffusion row breaks: one pad and a poly bar across the band serve them all; mux2i_1 12 -> 11 sites); cells made of clusters meeting only on pins are placed cluster by cluster (a cluster of only N or only P devices first joins the cluster it shares most nets with, so no row is left empty beside it) |
 | pad plans | `src/place/pads.tcl` | for a placement, where every island's pad stands (over one of its gates, a slot between them, or the slot beyond either end), all islands together: the narrowest plans by the width the placement, its contacts and the pads take without wires (below) |
-| route | `src/route/grid.tcl`, `maze.tcl`, `access.tcl` | pads first (a plan's, or each island's at its cheapest column), then negotiated-congestion maze routing of every signal net on li1 (band row, diffusion rows, in the plan search the low P track) and five met1 rows with mcons, rerouting after the first pass only the nets on a shared node, until none is; each pin keeps, where it can, an li1 node with free met1 for the block router |
+| route | `src/route/grid.tcl`, `maze.tcl`, `access.tcl` | pads first (a plan's, or each island's at its cheapest column), then negotiated-congestion maze routing of every signal net on li1 (band row, diffusion rows, in the plan search the low P track) and five met1 rows with mcons, rerouting after the first pass only the nets on a shared node, until none is; each pin keeps an access for the block router: an li1 node with room for a via and a met1 stub east, west, north or south (below, *Pin access*) |
 | shapes, compact | `src/route/shapes.tcl`, `src/place/compact.tcl` | the shapes of every column (diffusion, gates, contacts, pads, wires), then the smallest x of each column that keeps every pair of shapes at its rule distance; width rounded up to whole sites (only pairs of classes with a rule are looked at, and a net's pieces of a class are found by net and class: the same result as pairing every shape with every other, about 3x and then 2x faster; buf_4 6.7 -> 2.4 ms a compaction) |
 | repair | `src/route/repair.tcl` | the routed wires on the chain of rule distances that sets the width are made dearer and their nets rerouted; the cheapest of three rounds is kept, for the best routing and up to four more that could still end narrower |
 | views | `src/views/draw.tcl`, `frame.tcl`, `write.tcl` | paints the shapes and the frame (rails, wells, implant hints, boundary, ports) in Magic; writes .mag, GDS (dates zeroed, so builds repeat byte for byte) and a LEF macro, all-or-nothing |
@@ -38,28 +38,57 @@ to the full compaction's width on every plan of new_nand2, new_a21oi, new_nand2_
 mux2_1, 6,500 plans). The plans are enumerated by a depth-first branch and bound over the
 islands: a partial plan's width (the later islands' slots counted as beside a pad, which pushes
 less) is a lower bound of all its completions, so a partial plan wider than the eighth-narrowest
-complete plan found so far (over all placements) is dropped. Six placements, at most 400 plan
-widths together (`PLAN` in `src/synth.tcl`): the small cells are enumerated completely
-(new_a21oi: 200 plans over its six placements, 156 widths worked out; buf_4 156, 134), the
-large ones stop at the count (mux2_1 has 6,210 plans, ebufn_4 far more) and are then not proven.
+complete plan found so far (over all placements) is dropped; of plans as narrow, those whose pads
+block least are kept (`plan_pad_cost`: the contacts' wires and through-straps each pad pushes away
+or blocks, the estimate the tiers place pads by). Six placements, at most 400 plan widths
+together (`PLAN` in `src/synth.tcl`): the small cells are enumerated completely (new_a21oi: 200
+plans over its six placements, 156 widths worked out; buf_4 156, 134), the large ones stop at the
+count (mux2_1 has 6,210 plans, ebufn_4 far more) and are then not proven.
+
+**Which placements.** The six are the first of the search's placements that differ in more than
+which of identical fingers stands where (`plan_syms`; `structure` in `src/place/symbolic.tcl`): of
+new_nand2_2's 24 placements two differ, of inv_4's one, and such copies route alike. Then come
+placements whose diffusion trail starts and ends on an inner net (`inner_covers` in
+`src/order/euler.tcl`; the search's own covers start and end on a rail): new_nand2_2's N row
+n1 A Y A n1 B VGND B n1, which leaves its output one column with N and P contacts of Y straight
+above each other and n1's three contacts joined in met1 along the N row (hd's nand2_2 joins them
+with two li1 tracks in its 0.65 um N diffusion; the 0.52 um N row here has room for one). These
+covers are drawn with the generator's state put back afterwards, so the rest of the search is
+what it was.
 
 **Routing the plans.** The eight narrowest plans of all placements are routed in order of their
-width (the placement's rank breaking ties), pads fixed, at most eight routings in all. The pins'
-accesses are chosen before routing, all pins together, on the plan's unrouted column centres
-(`access_sets` in `src/route/access.tcl`): each pin's options are its own contact straps, an li1
-stub from its pad down or up to a free N or P node of the pad's column, a via on its pad and its
-own met1 down or up the column to row N or P (the access then on that met1, as `met1_access`), or
-the pad itself on the band row (off the block router's tracks: last); a set is one option per pin
-whose met1 (via pads, 0.49 um stubs and met1 stubs) keeps met1 spacing between pins and stays in
-the cell, searched depth first (at most 2000 steps), cheapest first by option cost. Sets that
-differ only in stub directions and in which of its own straps a pin takes are one kind. Only the
-stubs are held before routing (a pin on its own strap takes its access after routing, when the
-wires are known). A plan is routed with the cheapest kind (two net orders), then the next two
-kinds, then with nothing held (each pin's access found after routing on the unrouted columns,
-weighing the met1 routed and the other pins' accesses there, stubs grown on nodes left free),
-until a routing reaches the plan's width. A routing as narrow as the narrowest plan of all, every
-plan weighed, ends the whole search: no other pads nor routing of these placements can be
-narrower, and the tiers below are skipped (nand2, nor2, buf_2, buf_4, inv, conb).
+width (of plans as narrow, each placement's best before any placement's second, then the
+placement's rank), pads fixed. The count of routings is 8, or 200 over the placement's columns if
+more (`routes`, `colroutes`: a cell of few columns routes as many times quicker; new_a21oi 28,
+mux2_1 and larger cells 8). The pins' accesses are chosen before routing, all pins together, on
+the plan's unrouted column centres (`access_sets` in `src/route/access.tcl`): each pin's options
+are its own contact straps, an li1 stub from its pad down or up to a free N or P node of the pad's
+column, a via on its pad and its own met1 down or up the column to row N or P (the access then on
+that met1, as `met1_access`), or the pad itself on the band row (last); a set is one option per
+pin whose met1 (via pads, 0.49 um stubs and met1 stubs) keeps met1 spacing between pins and stays
+in the cell, searched depth first (at most 2000 steps), cheapest first by option cost. These sets
+hold stubs east or west only; a stub north or south is found after routing, where none east or
+west is left. Sets that differ only in stub directions and in which of its own straps a pin takes
+are one kind. Only the stubs are held before routing (a pin on its own strap takes its access
+after routing, when the wires are known). A plan is routed with the cheapest kind (two net
+orders), then the next two kinds, then with nothing held (each pin's access found after routing
+on the unrouted columns, weighing the met1 routed and the other pins' accesses there, stubs grown
+on nodes left free; met1 then crosses other pins' li1 at no extra cost, `PIN_COST` elsewhere):
+every kind, even after one reaches the plan's width, for a kind costlier by option cost may route
+as narrow with less wire. Plans are routed until the next is wider than a routing found (one as
+narrow may still route with less wire) or the count is spent. A routing as narrow as the
+narrowest plan of all, every plan weighed, ends the whole search: no other pads nor routing of
+these placements can be narrower, and the tiers below are skipped (nand2, nor2, nand2_2, buf_1,
+buf_2, buf_4, inv, conb).
+
+**Of routings as narrow, the least wire.** The cheapest routing wins (`evaluate`): narrowest, then
+fewest pins without access, then fewest vias and wire segments, that is the least wire on the
+nets. Before, the plan search ended at the first routing as narrow as its plan, and inv_1's was
+its input's pad with its own met1 stub down to row N (1 via, 2 met1 segments) and its output
+around the pad through the low P track: input-to-ground capacitance 0.133 -> 0.234 fF, input to
+output 0.045 -> 0.133 fF, FO4 64.0 -> 76.3 ps, energy 17.48 -> 20.45 fJ, for no width. Every kind
+of every plan routed, its pad alone on the band (0 vias, the output one li1 strap) wins, and
+inv_1, inv_2 and inv_4 have again the layouts they had before the plan search.
 
 **The low P track.** The plan search's router has a fourth li1 row, L (y 1.365..1.535, template
 `lowli_y0_um`/`lowli_y1_um`): li1 along the bottom of the P diffusion, under the P straps it
@@ -78,20 +107,48 @@ wide and with fewer vias, ran its output through 0.5 kOhm more li1, and the lab'
 proves (inv_1, inv_2, inv_4, conb_1 at their old widths) and the narrower ones changed layout.
 
 What it gave, library widths in sites (before -> after): buf_2 5 -> 4, buf_4 7 -> 6, ebufn_2
-11 -> 10, mux2_1 12 -> 11, mux2_2 13 -> 12; no cell wider. The test gates: new_nand2 4 -> 3,
-new_nor2 4 -> 3, new_a21oi 6 -> 5, new_nand2_2 8 -> 7, new_o21ai and new_nand3 5.
+11 -> 10, mux2_1 12 -> 11, mux2_2 13 -> 12; then (issue 14: the measured access rule and the
+search above) buf_1 4 -> 3, einvp_4 16 -> 15, mux2t_1 11 -> 10; no cell wider. The test gates:
+new_nand2 4 -> 3, new_nor2 4 -> 3, new_a21oi 6 -> 5, new_nand2_2 8 -> 7 -> 5, new_o21ai and
+new_nand3 5.
 
-**What keeps the rest above hd's width: pin access.** Run with no pin access required at all
-(an experiment, not a mode of the engine), the same search gives new_a21oi, new_o21ai and
-new_nand3 4 sites, buf_1 3 and buf_4 6: hd's widths. With it, a brute force over the twelve
-narrowest plans, six access sets, both reservation styles, both adjacency costs and two net
-orders each (576 routings a cell) finds nothing narrower than 5 (the three-input gates) and 4
-(buf_1). The rule (`access.tcl`): each pin's via pad and a 0.49 um met1 stub east or west, clear
-of other nets' met1 and inside the cell. Four pins in four sites, three of them pads in the band,
-need their stubs on three rows (the band row holds two at most, pointing away from each other),
-and the met1 a net must use to cross the band or pass a contact crosses those rows. (hd's
-nand3_1 has its three pad contacts on one track, y 1.16, and the pads' li1 reaching down over
-the 0.85 track too; our band's li1 channel is one row.)
+**Pin access.** The rule (`src/route/access.tcl`): each signal pin keeps one access, an L1M1 via
+on the pin's li1 at a node of row N, B or P (its met1 pad 0.29 x 0.23 um) and a met1 stub 0.49 um
+long from the via centre (three met1 widths and half a width of end) east, west, north or south,
+both at met1 spacing (0.14) from every other net's met1 and the rails, and inside the cell; or
+else a node of the pin's own met1. What backs it is a measurement of the block router's own pin
+access (OpenROAD drt, FlexPA), the check `block-pins-rule` (`flow/scripts/pa_rule.py`): on test
+macros of the row, an li1 pad in the band (between two met1 tracks) with met1 obstructions that
+shut the ways out, OpenROAD reaches the pad with every way open, with east and west shut (a stub
+north or south: met1's wrong way, which it takes), with only north or only south open, and with
+one way open to 0.63 um of the via centre (stub and spacing), north or west; it does not reach
+it with all four ways shut, nor with the one way shut 0.03 um nearer. So the stub is 0.49 um, its
+direction any of four, and a pad between the tracks is reached. (hd's nand3_1 and a21oi_1 probed
+the same way: their access points are li1 vias on the tracks, and their cells have no met1 of
+their own to shut any way.) The engine's rule had allowed east and west only. Where accesses are
+chosen, east and west still come first (`ACCESS_NS`: north and south cost more), as the router
+tries them first, so that every access the old rule allowed stays where it was: with the new rule
+alone, only buf_1 changed (4 -> 3 sites: its input's access north of its pad, found after
+routing) and new_o21ai (another layout, as wide). `block-pins` (every pin of every cell, R0 and
+MX, three abutted copies) and the routed block (`block-route`, 0 violations) hold it on the
+library; the test gates' pins are reached by the same pin access too.
+
+**What keeps the three-input gates above hd's width.** Not the rule. Routed with no access kept
+at all (`flow/scripts/free_routings.tcl`: every plan of hd's width, both net orders, both
+adjacency costs, met1 over other pins' li1 dear or free), new_a21oi, new_o21ai and new_nand3 come
+out at hd's 4 sites in 3, 2 and 4 distinct routings, and OpenROAD's pin access reaches none of
+them: each has a pin it cannot reach (a21oi A1, A1, B1; o21ai B1, A1; nand3 A, A, B, A). With the
+rule, the twelve narrowest plans, seven access sets, both adjacency costs and both net orders (336
+routings a gate) give nothing under 5 sites. At 4 sites the seven columns stand 0.21 um apart and
+the three pads on columns 0, 3 and 6, so every column is within 0.355 um (half a via pad, met1
+spacing, half a met1 width) of a pad: an output that crosses the band in met1 shuts that pad's
+via, and its way round (an li1 stub to row N or P) meets the output's own vias there. Nor can the
+output cross in li1: between two pads on the engine's columns there is 0.32 um of li1 room, and
+an li1 wire needs 0.51. hd's nand3_1 and a21oi_1 (read from the kit's GDS) cross in li1 (x 0.515
+to 0.695) between two pads that stand off their columns: the left pad 0.225 um left of its gate
+(hd's npc is one strip across the whole cell; ours keeps a poly contact 0.235 um from the cell
+edge), the middle one 0.06 um right of its gate. The engine places every shape at a fixed offset
+from a column centre; that is what would have to change.
 
 ## The tiers
 
@@ -112,8 +169,8 @@ place of the tiers' routings. A last line gives the width of the chosen placemen
 wires (`bound`), which `reports/area.md` lists beside the routed width.
 When none routes the search widens (24 placements, six orders; the access found after routing
 first, then the one reserved before), and last gives up the pin-access reservation; one line per search step says what it tried and how long it took.
-A pin is reachable by the block router on an li1 node with room for a via and its met1 stub, or
-else on its own in-cell met1 (`src/route/access.tcl`). The negotiated-congestion router gives up
+A pin is reachable by the block router on an li1 node with room for a via and its met1 stub (east
+or west first, then north or south), or else on its own in-cell met1 (`src/route/access.tcl`). The negotiated-congestion router gives up
 an attempt after 16 passes, or when the number of shared nodes has stayed the same for 5 passes.
 Every coordinate comes from `tech/template.tcl`; `docs/template.md` lists them with their rules.
 
