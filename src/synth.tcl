@@ -10,6 +10,9 @@ namespace eval vetrama {
     variable REPAIR_MORE 4
     # ... and how many of the pad-plan search's routings (see repair_best).
     variable REPAIR_PLAN 1
+    # ... and how many of the tiers' routings as wide without wires as the best repaired width
+    # (see repair_best).
+    variable REPAIR_EVEN 1
     # The pad-plan search (plan_search): how many placements it plans, how many plan widths it
     # works out at most (all placements together), how many plans it keeps (the narrowest), how
     # many routings it tries at most (all plans together: `routes`, or `colroutes` over the
@@ -22,6 +25,9 @@ namespace eval vetrama {
     # layout (einvp_1's plan routing, as wide and with fewer vias, ran its output through 0.5 kOhm
     # more li1, past the lab bench's 0.9 VDD target for tphz under its 100 kOhm pull).
     variable PLAN_TIE 25
+    # What a um2 of li1 or met1 on the signal nets costs in evaluate (a via costs 1): of routings
+    # as wide, the least wire wins (before, 0.1 a wire segment, about 0.05 um2: the same scale).
+    variable WIRE_COST 2.0
 }
 
 foreach f {
@@ -294,9 +300,24 @@ proc vetrama::net_orders {sym count} {
     return [lrange $out 0 [expr {$count - 1}]]
 }
 
+# wire_um2 SHAPES XS: returns the area (um2) of the li1 and met1 of the signal nets in SHAPES with
+# column centres XS: their straps, pads and wires, the rails' own left out (what the nets'
+# capacitance grows with).
+proc vetrama::wire_um2 {shapes xs} {
+    variable RAILS
+    set a 0.0
+    foreach s $shapes {
+        lassign $s cls type net cl dl cr dr y0 y1
+        if {$type ni {locali metal1} || $net in $RAILS || $net eq ""} { continue }
+        set a [expr {$a + ([lindex $xs $cr] + $dr - [lindex $xs $cl] - $dl) * ($y1 - $y0)}]
+    }
+    return $a
+}
+
 # evaluate CELL SYM G: returns {cost shapes xs width blocked access} of routed grid G of placement
 # SYM: its shapes compacted, the pins left without block-router access, and a cost that ranks
-# results (width first, then blocked pins, vias and wires).
+# results: width first, then blocked pins, then the wire on the nets (vias and the signal nets'
+# li1 and met1 area, WIRE_COST a um2: of routings as wide, the least wire).
 proc vetrama::evaluate {cellname sym g} {
     set shapes [vetrama::route::shapes $sym $g]
     lassign [vetrama::place::compact $shapes [llength [dict get $sym cols]]] xs width
@@ -307,7 +328,7 @@ proc vetrama::evaluate {cellname sym g} {
         lappend blocked $p
     }
     if {!$vetrama::route::ACCESS} { set blocked [dict get $sym pins] }
-    set cost [expr {$width * 100 + 50 * [llength $blocked] + [llength [dict get $g vias]] + [llength [dict get $g wires]] * 0.1}]
+    set cost [expr {$width * 100 + 50 * [llength $blocked] + [llength [dict get $g vias]] + $vetrama::WIRE_COST * [wire_um2 $shapes $xs]}]
     return [list $cost $shapes $xs $width $blocked [dict get $g access]]
 }
 
@@ -372,6 +393,7 @@ proc vetrama::repair_best {cellname routed} {
     # place of the tiers' routings.
     set n [dict create 0 0 1 0]
     set quota [dict create 0 $REPAIR_MORE 1 $REPAIR_PLAN]
+    set done [list [lindex $byc 0 1]]
     foreach c [lrange $byc 1 end] {
         set cand [lindex $c 1]
         set kind [expr {[dict exists $cand lowtrack] && [dict get $cand lowtrack]}]
@@ -380,6 +402,23 @@ proc vetrama::repair_best {cellname routed} {
         if {[lindex [dict get $cand result] 3] > [lindex $result 3] + [vetrama::tpl::get site_w_um] + 1e-6} { continue }
         if {[bound $cand] >= [lindex $result 3] - 1e-6} { continue }
         dict incr n $kind
+        lappend done $cand
+        set r [repair $cellname $cand]
+        if {[lindex $r 0] < [lindex $result 0]} { set result $r; set chosen $cand }
+    }
+    # Where a routing of the pad-plan search won, then REPAIR_EVEN of the tiers' routings whose
+    # width without wires is the best width itself: repaired to it, one wins (PLAN_TIE), so that a
+    # cell the plans make no narrower keeps its layout (einvp_2: a tier routing a site wider,
+    # repaired to the plan search's width, the layout it had).
+    set k 0
+    foreach c [lrange $byc 1 end] {
+        if {$k >= $vetrama::REPAIR_EVEN || ![dict exists $chosen lowtrack]} { break }
+        set cand [lindex $c 1]
+        if {[dict exists $cand lowtrack] && [dict get $cand lowtrack]} { continue }
+        if {$cand in $done} { continue }
+        if {[lindex [dict get $cand result] 3] > [lindex $result 3] + [vetrama::tpl::get site_w_um] + 1e-6} { continue }
+        if {abs([bound $cand] - [lindex $result 3]) > 1e-6} { continue }
+        incr k
         set r [repair $cellname $cand]
         if {[lindex $r 0] < [lindex $result 0]} { set result $r; set chosen $cand }
     }
