@@ -81,14 +81,21 @@ narrowest plan of all, every plan weighed, ends the whole search: no other pads 
 these placements can be narrower, and the tiers below are skipped (nand2, nor2, nand2_2, buf_1,
 buf_2, buf_4, inv, conb).
 
-**Of routings as narrow, the least wire.** The cheapest routing wins (`evaluate`): narrowest, then
-fewest pins without access, then fewest vias and wire segments, that is the least wire on the
-nets. Before, the plan search ended at the first routing as narrow as its plan, and inv_1's was
-its input's pad with its own met1 stub down to row N (1 via, 2 met1 segments) and its output
-around the pad through the low P track: input-to-ground capacitance 0.133 -> 0.234 fF, input to
-output 0.045 -> 0.133 fF, FO4 64.0 -> 76.3 ps, energy 17.48 -> 20.45 fJ, for no width. Every kind
-of every plan routed, its pad alone on the band (0 vias, the output one li1 strap) wins, and
-inv_1, inv_2 and inv_4 have again the layouts they had before the plan search.
+**Of routings as narrow, the least wire.** The cheapest routing wins (`evaluate`): narrowest,
+then fewest pins without access, then the least wire on the nets: a via costs 1, a um2 of li1 or
+met1 on the signal nets 2 (`WIRE_COST`: their straps, pads, wires and stubs, the rails' own left
+out; before, 0.1 a wire segment, about 0.05 um2, the same scale, but blind to how long a segment
+is and which layer). Before, the plan search also ended at the first routing as narrow as its
+plan, and inv_1's was its input's pad with its own met1 stub down to row N and its output around
+the pad through the low P track: input-to-ground capacitance 0.133 -> 0.234 fF, input to output
+0.045 -> 0.133 fF, FO4 64.0 -> 76.3 ps, energy 17.48 -> 20.45 fJ, for no width. Every kind of
+every plan routed, its pad alone on the band (no via, its output one li1 strap) wins, and inv_1,
+inv_2 and inv_4 have again the layouts they had before the plan search. And where a plan routing
+wins, one tier routing whose width without wires is that width is repaired too (`REPAIR_EVEN`,
+besides those the width repair takes below): repaired to it, it wins by `PLAN_TIE`, so a cell the
+plans make no narrower keeps its layout (einvp_2: its plan routing, as wide as the tiers' repaired
+one and with less li1 and met1 in all, had more li1 and less met1, and FO4 117.2 -> 121.8 ps:
+area alone does not weigh li1's resistance).
 
 **The low P track.** The plan search's router has a fourth li1 row, L (y 1.365..1.535, template
 `lowli_y0_um`/`lowli_y1_um`): li1 along the bottom of the P diffusion, under the P straps it
@@ -165,7 +172,8 @@ below the best repaired width are repaired too (`repair_best` in `src/synth.tcl`
 site wider before repair can end narrower after it (einvn_4 16 -> 15); none more than a site
 wider ever did over the library (all 31 cells and test gates logged), so those are skipped. The
 plan search's routings have a quota of one extra repair of their own, so that they never take a
-place of the tiers' routings. A last line gives the width of the chosen placement without its
+place of the tiers' routings; where a plan routing is the best, one more tier routing as wide
+without wires as it is repaired (`REPAIR_EVEN`, above). A last line gives the width of the chosen placement without its
 wires (`bound`), which `reports/area.md` lists beside the routed width.
 When none routes the search widens (24 placements, six orders; the access found after routing
 first, then the one reserved before), and last gives up the pin-access reservation; one line per search step says what it tried and how long it took.
