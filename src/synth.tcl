@@ -25,9 +25,6 @@ namespace eval vetrama {
     # layout (einvp_1's plan routing, as wide and with fewer vias, ran its output through 0.5 kOhm
     # more li1, past the lab bench's 0.9 VDD target for tphz under its 100 kOhm pull).
     variable PLAN_TIE 25
-    # What a um2 of li1 or met1 on the signal nets costs in evaluate (a via costs 1): of routings
-    # as wide, the least wire wins (before, 0.1 a wire segment, about 0.05 um2: the same scale).
-    variable WIRE_COST 2.0
 }
 
 foreach f {
@@ -300,24 +297,10 @@ proc vetrama::net_orders {sym count} {
     return [lrange $out 0 [expr {$count - 1}]]
 }
 
-# wire_um2 SHAPES XS: returns the area (um2) of the li1 and met1 of the signal nets in SHAPES with
-# column centres XS: their straps, pads and wires, the rails' own left out (what the nets'
-# capacitance grows with).
-proc vetrama::wire_um2 {shapes xs} {
-    variable RAILS
-    set a 0.0
-    foreach s $shapes {
-        lassign $s cls type net cl dl cr dr y0 y1
-        if {$type ni {locali metal1} || $net in $RAILS || $net eq ""} { continue }
-        set a [expr {$a + ([lindex $xs $cr] + $dr - [lindex $xs $cl] - $dl) * ($y1 - $y0)}]
-    }
-    return $a
-}
-
 # evaluate CELL SYM G: returns {cost shapes xs width blocked access} of routed grid G of placement
 # SYM: its shapes compacted, the pins left without block-router access, and a cost that ranks
-# results: width first, then blocked pins, then the wire on the nets (vias and the signal nets'
-# li1 and met1 area, WIRE_COST a um2: of routings as wide, the least wire).
+# results: width first, then blocked pins, then the wire on the nets (a via 1, a wire segment 0.1:
+# of routings as wide, the least wire).
 proc vetrama::evaluate {cellname sym g} {
     set shapes [vetrama::route::shapes $sym $g]
     lassign [vetrama::place::compact $shapes [llength [dict get $sym cols]]] xs width
@@ -328,7 +311,7 @@ proc vetrama::evaluate {cellname sym g} {
         lappend blocked $p
     }
     if {!$vetrama::route::ACCESS} { set blocked [dict get $sym pins] }
-    set cost [expr {$width * 100 + 50 * [llength $blocked] + [llength [dict get $g vias]] + $vetrama::WIRE_COST * [wire_um2 $shapes $xs]}]
+    set cost [expr {$width * 100 + 50 * [llength $blocked] + [llength [dict get $g vias]] + [llength [dict get $g wires]] * 0.1}]
     return [list $cost $shapes $xs $width $blocked [dict get $g access]]
 }
 

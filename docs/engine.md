@@ -82,11 +82,11 @@ these placements can be narrower, and the tiers below are skipped (nand2, nor2, 
 buf_2, buf_4, inv, conb).
 
 **Of routings as narrow, the least wire.** The cheapest routing wins (`evaluate`): narrowest,
-then fewest pins without access, then the least wire on the nets: a via costs 1, a um2 of li1 or
-met1 on the signal nets 2 (`WIRE_COST`: their straps, pads, wires and stubs, the rails' own left
-out; before, 0.1 a wire segment, about 0.05 um2, the same scale, but blind to how long a segment
-is and which layer). Before, the plan search also ended at the first routing as narrow as its
-plan, and inv_1's was its input's pad with its own met1 stub down to row N and its output around
+then fewest pins without access, then the least wire on the nets: a via costs 1, a wire segment
+0.1. (Weighed instead by the area of the signal nets' li1 and met1, 2 a um2, einvn_2 and mux2_4
+took other layouts as wide, FO4 +0.7 % and +0.2 %, energy +0.6 % and +0.4 %: area does not weigh
+li1's resistance; the count stayed.) Before, the plan search ended at the first routing as narrow
+as its plan, and inv_1's was its input's pad with its own met1 stub down to row N and its output around
 the pad through the low P track: input-to-ground capacitance 0.133 -> 0.234 fF, input to output
 0.045 -> 0.133 fF, FO4 64.0 -> 76.3 ps, energy 17.48 -> 20.45 fJ, for no width. Every kind of
 every plan routed, its pad alone on the band (no via, its output one li1 strap) wins, and inv_1,
@@ -94,8 +94,7 @@ inv_2 and inv_4 have again the layouts they had before the plan search. And wher
 wins, one tier routing whose width without wires is that width is repaired too (`REPAIR_EVEN`,
 besides those the width repair takes below): repaired to it, it wins by `PLAN_TIE`, so a cell the
 plans make no narrower keeps its layout (einvp_2: its plan routing, as wide as the tiers' repaired
-one and with less li1 and met1 in all, had more li1 and less met1, and FO4 117.2 -> 121.8 ps:
-area alone does not weigh li1's resistance).
+one, FO4 117.2 -> 121.8 ps, energy 34.14 -> 35.63 fJ).
 
 **The low P track.** The plan search's router has a fourth li1 row, L (y 1.365..1.535, template
 `lowli_y0_um`/`lowli_y1_um`): li1 along the bottom of the P diffusion, under the P straps it
