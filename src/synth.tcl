@@ -16,9 +16,10 @@ namespace eval vetrama {
     # The pad-plan search (plan_search): how many placements it plans, how many plan widths it
     # works out at most (all placements together), how many plans it keeps (the narrowest), how
     # many routings it tries at most (all plans together: `routes`, or `colroutes` over the
-    # placement's columns if more), with how many net orders each plan's cheapest set of pin
-    # accesses, and how many such sets a plan tries.
-    variable PLAN {placements 6 steps 400 keep 8 routes 8 colroutes 200 orders 2 asets 3}
+    # placement's columns if more; once a routing is as narrow as the narrowest plan, `more`),
+    # with how many net orders each plan's cheapest set of pin accesses, and how many such sets a
+    # plan tries.
+    variable PLAN {placements 6 steps 400 keep 8 routes 8 colroutes 140 orders 2 asets 3 more 4}
     # What a routing of the pad-plan search costs more than the tiers' routings (evaluate's cost:
     # 100 a micron of width, 50 a pin without access, 1 a via): of two routings as wide, with as
     # many pins reached, the tiers' wins, so that a cell the plans make no narrower keeps its
@@ -221,6 +222,12 @@ proc vetrama::inner_candidates {cell fingers count} {
     return [lmap c [lrange [lsort -real -index 0 $ranked] 0 [expr {$count - 1}]] {lindex $c 1}]
 }
 
+# by_pairs A B: returns the order of plan ranks A and B within their placement taken two at a
+# time (0 and 1 before 2 and 3): the lsort command of plan_search.
+proc vetrama::by_pairs {a b} {
+    return [expr {$a / 2 - $b / 2}]
+}
+
 # plan_syms CELL FINGERS SYMS COUNT: returns up to COUNT placements for the pad-plan search: those
 # of SYMS in turn, then those whose covers start and end on an inner net (inner_candidates), each
 # structure once (placements that differ only in which of identical fingers stands where route
@@ -411,10 +418,11 @@ proc vetrama::repair_best {cellname routed} {
 # plan_search CELL SYMS: returns the routings {cost routing} of the pad-plan search: for each
 # placement of SYMS (plan_syms) its narrowest pad plans (src/place/pads.tcl: the width its
 # placement, contacts and pads take without wires), together the narrowest of all, routed in order
-# of that width (each placement's best plan before any placement's second, then the placement's
-# rank), pads fixed and each plan with every set of pin accesses tried (chosen together on the
-# unrouted columns), until the next plan is wider than a routing already found (one as narrow may
-# still route with less wire) or the count of routings is spent. Prints one line: plans, routings,
+# of that width (each placement's two best plans before any placement's third, then the
+# placement's rank), pads fixed and each plan with every set of pin accesses tried (chosen together
+# on the unrouted columns), until the next plan is wider than a routing already found (one as
+# narrow may still route with less wire), or `more` routings after one as narrow as the narrowest
+# plan, or the count of routings is spent. Prints one line: plans, routings,
 # widths. Returns {routings proven}: proven 1 if a routing is as narrow as the narrowest plan of
 # all (every plan weighed), which no other pads nor routing of these placements can beat.
 proc vetrama::plan_search {cellname syms} {
@@ -438,14 +446,14 @@ proc vetrama::plan_search {cellname syms} {
                 lappend all [list $w $rank $sym $plan $xs $k]
                 incr k
             }
-            # As narrow: each placement's best plan before any placement's second (its rank then).
-            set all [lsort -real -index 0 [lsort -integer -index 5 [lsort -integer -index 1 $all]]]
+            # As narrow: each placement's two best plans before any placement's third (its rank then).
+            set all [lsort -real -index 0 [lsort -integer -command vetrama::by_pairs -index 5 [lsort -integer -index 1 $all]]]
             set all [lrange $all 0 [expr {$keep - 1}]]
         }
         incr rank
     }
     set t1 [now_ms]
-    set routed {}; set best 1e9; set tried 0
+    set routed {}; set best 1e9; set tried 0; set narrowest -1
     # The count of routings: `routes`, or more for a cell of few columns (`colroutes` over its
     # columns), whose routings are as many times quicker.
     set budget [dict get $PLAN routes]
@@ -457,6 +465,8 @@ proc vetrama::plan_search {cellname syms} {
         lassign $entry w rank sym plan xs
         # A plan as narrow as the best routing may still route with less wire: only wider ones end it.
         if {$best < $w - 1e-6 || $budget <= 0} { break }
+        # As narrow as the narrowest plan of all: at most `more` routings on for one with less wire.
+        if {$narrowest >= 0 && [llength $routed] - $narrowest > [dict get $PLAN more]} { break }
         set adj [lindex $adjs [expr {$tried % [llength $adjs]}]]
         dict set vetrama::route::COST adj $adj
         incr tried
@@ -483,6 +493,7 @@ proc vetrama::plan_search {cellname syms} {
                 lappend routed [list [lindex $r 0] [dict create result $r sym $sym order $order \
                     g $g access $vetrama::route::ACCESS adj $adj pin $pin lowtrack 1]]
                 set here [expr {min($here, [lindex $r 3])}]
+                if {$narrowest < 0 && [lindex $r 3] <= [lindex $all 0 0] + 1e-6} { set narrowest [llength $routed] }
             }
         }
         set best [expr {min($best, $here)}]

@@ -57,10 +57,10 @@ covers are drawn with the generator's state put back afterwards, so the rest of 
 what it was.
 
 **Routing the plans.** The eight narrowest plans of all placements are routed in order of their
-width (of plans as narrow, each placement's best before any placement's second, then the
-placement's rank), pads fixed. The count of routings is 8, or 200 over the placement's columns if
-more (`routes`, `colroutes`: a cell of few columns routes as many times quicker; new_a21oi 28,
-mux2_1 and larger cells 8). The pins' accesses are chosen before routing, all pins together, on
+width (of plans as narrow, each placement's two best before any placement's third, then the
+placement's rank: new_nand2_2's inner-net placement is its fourth), pads fixed. The count of
+routings is 8, or 140 over the placement's columns if more (`routes`, `colroutes`: a cell of few
+columns routes as many times quicker; new_a21oi 20, einvn_2 9, mux2_1 and larger cells 8). The pins' accesses are chosen before routing, all pins together, on
 the plan's unrouted column centres (`access_sets` in `src/route/access.tcl`): each pin's options
 are its own contact straps, an li1 stub from its pad down or up to a free N or P node of the pad's
 column, a via on its pad and its own met1 down or up the column to row N or P (the access then on
@@ -76,7 +76,8 @@ on the unrouted columns, weighing the met1 routed and the other pins' accesses t
 on nodes left free; met1 then crosses other pins' li1 at no extra cost, `PIN_COST` elsewhere):
 every kind, even after one reaches the plan's width, for a kind costlier by option cost may route
 as narrow with less wire. Plans are routed until the next is wider than a routing found (one as
-narrow may still route with less wire) or the count is spent. A routing as narrow as the
+narrow may still route with less wire), or four routings (`more`) after the first as narrow as the
+narrowest plan of all (inv_1's pad alone is its fourth), or the count is spent. A routing as narrow as the
 narrowest plan of all, every plan weighed, ends the whole search: no other pads nor routing of
 these placements can be narrower, and the tiers below are skipped (nand2, nor2, nand2_2, buf_1,
 buf_2, buf_4, inv, conb).
