@@ -15,11 +15,11 @@ namespace eval vetrama {
     variable REPAIR_EVEN 1
     # The pad-plan search (plan_search): how many placements it plans, how many plan widths it
     # works out at most (all placements together), how many plans it keeps (the narrowest), how
-    # many routings it tries at most (all plans together: `routes`, or `colroutes` over the
-    # placement's columns if more; once a routing is as narrow as the narrowest plan, `more`),
+    # many routings it tries at most (all plans together: `routes`, or `colroutes` over the square
+    # of the placement's columns if more; once a routing is as narrow as the narrowest plan, `more`),
     # with how many net orders each plan's cheapest set of pin accesses, and how many such sets a
     # plan tries.
-    variable PLAN {placements 6 steps 400 keep 8 routes 8 colroutes 140 orders 2 asets 3 more 4}
+    variable PLAN {placements 6 steps 400 keep 8 routes 8 colroutes 1300 orders 2 asets 3 more 4}
     # What a routing of the pad-plan search costs more than the tiers' routings (evaluate's cost:
     # 100 a micron of width, 50 a pin without access, 1 a via): of two routings as wide, with as
     # many pins reached, the tiers' wins, so that a cell the plans make no narrower keeps its
@@ -454,11 +454,13 @@ proc vetrama::plan_search {cellname syms} {
     }
     set t1 [now_ms]
     set routed {}; set best 1e9; set tried 0; set narrowest -1
-    # The count of routings: `routes`, or more for a cell of few columns (`colroutes` over its
-    # columns), whose routings are as many times quicker.
+    # The count of routings: `routes`, or more for a cell of few columns (`colroutes` over the
+    # square of its columns: a routing's work grows with its columns times its nets, both about
+    # as many as the columns).
     set budget [dict get $PLAN routes]
     if {[llength $all]} {
-        set budget [expr {max($budget, [dict get $PLAN colroutes] / [llength [dict get [lindex $all 0 2] cols]])}]
+        set n [llength [dict get [lindex $all 0 2] cols]]
+        set budget [expr {max($budget, [dict get $PLAN colroutes] / ($n * $n))}]
     }
     set adjs $vetrama::route::ADJS
     foreach entry $all {

@@ -270,13 +270,20 @@ proc vetrama::place::pair_lows {groups ka kb} {
     return [cross_lows $A $B [concat $base $A $B]]
 }
 
-# plan_pad_cost SYM PLAN: returns what the pads of PLAN are likely to cost the routing of SYM: the
-# sum of each pad's estimate (vetrama::route::pad_cost_near: the contacts' wires and through-straps
-# it pushes away or blocks), the tie-break of plans as narrow.
-proc vetrama::place::plan_pad_cost {sym plan} {
-    set g [vetrama::route::new_grid $sym]
+# plan_pad_cost CTXVAR PLAN: returns what the pads of PLAN are likely to cost the routing of the
+# placement in the plan context CTXVAR: the sum of each pad's estimate (pad_cost_near, worked out
+# once per column: the contacts' wires and through-straps it pushes away or blocks), the
+# tie-break of plans as narrow.
+proc vetrama::place::plan_pad_cost {ctxvar plan} {
+    upvar 1 $ctxvar ctx
     set k 0
-    foreach c $plan { incr k [vetrama::route::pad_cost_near $g $c] }
+    foreach c $plan {
+        if {![dict exists $ctx padcost $c]} {
+            if {![dict exists $ctx grid0]} { dict set ctx grid0 [vetrama::route::new_grid [dict get $ctx sym]] }
+            dict set ctx padcost $c [vetrama::route::pad_cost_near [dict get $ctx grid0] $c]
+        }
+        incr k [dict get $ctx padcost $c]
+    }
     return $k
 }
 
@@ -315,7 +322,7 @@ proc vetrama::place::best_plans {ctxvar keep bound stepsvar} {
             incr steps -1
             if {$w > $limit + 1e-6} { continue }
             if {[llength $p2] == [llength $islands]} {
-                lappend found [list $w $xs $p2 [plan_pad_cost [dict get $ctx sym] $p2]]
+                lappend found [list $w $xs $p2 [plan_pad_cost ctx $p2]]
                 set found [lrange [lsort -real -index 0 [lsort -integer -index 3 $found]] 0 [expr {$keep - 1}]]
                 set limit [expr {[llength $found] >= $keep ? [lindex $found end 0] : $bound}]
             } else {

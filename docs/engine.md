@@ -59,8 +59,9 @@ what it was.
 **Routing the plans.** The eight narrowest plans of all placements are routed in order of their
 width (of plans as narrow, each placement's two best before any placement's third, then the
 placement's rank: new_nand2_2's inner-net placement is its fourth), pads fixed. The count of
-routings is 8, or 140 over the placement's columns if more (`routes`, `colroutes`: a cell of few
-columns routes as many times quicker; new_a21oi 20, einvn_2 9, mux2_1 and larger cells 8). The pins' accesses are chosen before routing, all pins together, on
+routings is 8, or 1300 over the square of the placement's columns if more (`routes`,
+`colroutes`: a routing's work grows with its columns times its nets, both about as many as the
+columns; new_a21oi 26, new_nand2_2 and einvp_1 16, buf_4 10, einvn_2, mux2_1 and larger cells 8). The pins' accesses are chosen before routing, all pins together, on
 the plan's unrouted column centres (`access_sets` in `src/route/access.tcl`): each pin's options
 are its own contact straps, an li1 stub from its pad down or up to a free N or P node of the pad's
 column, a via on its pad and its own met1 down or up the column to row N or P (the access then on
