@@ -528,10 +528,12 @@ proc vetrama::route::access_sets {g sym xs width keep} {
             foreach r $rs {
                 if {[lindex $r 0] < $sp / 2.0 - 1e-6 || [lindex $r 2] > $width - $sp / 2.0 + 1e-6} { set inside 0 }
             }
-            if {$inside} { lappend ok [list $o $rs] }
+            if {$inside} { lappend ok [list $o $rs [llength $pins].[llength $ok]] }
         }
         if {[llength $ok]} { lappend pins $pin; lappend opts $ok }
     }
+    # Whether two options' met1 come too close, worked out once a pair.
+    set near [dict create]
     # Depth first over the pins, cheapest options first; a branch costlier than the KEEP-th
     # cheapest kind found is dropped.
     set kinds [dict create]
@@ -554,13 +556,18 @@ proc vetrama::route::access_sets {g sym xs width keep} {
         }
         set next {}
         foreach o [lindex $opts $i] {
-            lassign $o opt rs
+            lassign $o opt rs id
             set c [expr {$cost + [lindex $opt 0]}]
             if {$c > $limit} { continue }
             set clash 0
             foreach prev $chosen {
-                foreach a [lindex $prev 1] { foreach b $rs { if {[too_close $a $b $sp]} { set clash 1; break } } ; if {$clash} break }
-                if {$clash} { break }
+                set pair [lindex $prev 2]|$id
+                if {![dict exists $near $pair]} {
+                    set hit 0
+                    foreach a [lindex $prev 1] { foreach b $rs { if {[too_close $a $b $sp]} { set hit 1; break } } ; if {$hit} break }
+                    dict set near $pair $hit
+                }
+                if {[dict get $near $pair]} { set clash 1; break }
             }
             if {!$clash} { lappend next [list [expr {$i + 1}] [concat $chosen [list $o]] $c] }
         }
@@ -579,7 +586,13 @@ proc vetrama::route::access_sets {g sym xs width keep} {
 # of access_sets reserved (a pin on its own strap is given its access after routing); G unchanged
 # if there is no set at all, an error if there are fewer sets.
 proc vetrama::route::plan_access {g sym xs width {which 0}} {
-    set sets [access_sets $g $sym $xs $width [expr {$which + 1}]]
+    # The sets of one plan are the same for every net order: worked out once (the last plan's kept).
+    variable SETS
+    set key [list [dict get $g occ] $xs $width $which]
+    if {![info exists SETS] || [lindex $SETS 0] ne $key} {
+        set SETS [list $key [access_sets $g $sym $xs $width [expr {$which + 1}]]]
+    }
+    set sets [lindex $SETS 1]
     if {$which >= [llength $sets]} {
         if {$which == 0} { return $g }
         error "no access set $which"
