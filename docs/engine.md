@@ -116,7 +116,7 @@ proves (inv_1, inv_2, inv_4, conb_1 at their old widths) and the narrower ones c
 
 What it gave, library widths in sites (before -> after): buf_2 5 -> 4, buf_4 7 -> 6, ebufn_2
 11 -> 10, mux2_1 12 -> 11, mux2_2 13 -> 12; then (issue 14: the measured access rule and the
-search above) buf_1 4 -> 3, einvp_4 16 -> 15, mux2t_1 11 -> 10; no cell wider. The test gates:
+search above) buf_1 4 -> 3, einvp_4 16 -> 15; no cell wider. The test gates:
 new_nand2 4 -> 3, new_nor2 4 -> 3, new_a21oi 6 -> 5, new_nand2_2 8 -> 7 -> 5, new_o21ai and
 new_nand3 5.
 

@@ -11,45 +11,45 @@ bound line), below which routing cannot go.
 
 | cell | sites | without wires | area um2 | hd cell | hd sites | hd area um2 | area ratio | sites vs hd | synthesis CPU s |
 |---|---:|---:|---:|---|---:|---:|---:|---|---:|
-| vetrama__buf_1 | 4 | 4 | 4.379 | sky130_fd_sc_hd__buf_1 | 3 | 3.754 | 1.167 | wider by 1 | 1.2 |
-| vetrama__buf_2 | 4 | 4 | 4.379 | sky130_fd_sc_hd__buf_2 | 4 | 5.005 | 0.875 | ok | 1.1 |
-| vetrama__buf_4 | 6 | 6 | 6.569 | sky130_fd_sc_hd__buf_4 | 6 | 7.507 | 0.875 | ok | 1.4 |
-| vetrama__conb_1 | 3 | 3 | 3.284 | sky130_fd_sc_hd__conb_1 | 3 | 3.754 | 0.875 | ok | 1.0 |
-| vetrama__ebufn_1 | 8 | 8 | 8.758 | sky130_fd_sc_hd__ebufn_1 | 8 | 10.010 | 0.875 | ok | 1.5 |
-| vetrama__ebufn_2 | 10 | 9 | 10.948 | sky130_fd_sc_hd__ebufn_2 | 9 | 11.261 | 0.972 | wider by 1 | 2.8 |
-| vetrama__ebufn_4 | 17 | 15 | 18.612 | sky130_fd_sc_hd__ebufn_4 | 13 | 16.266 | 1.144 | wider by 4 | 10.4 |
-| vetrama__einvn_1 | 6 | 6 | 6.569 | sky130_fd_sc_hd__einvn_1 | 5 | 6.256 | 1.050 | wider by 1 | 1.3 |
-| vetrama__einvn_2 | 9 | 9 | 9.853 | sky130_fd_sc_hd__einvn_2 | 7 | 8.758 | 1.125 | wider by 2 | 1.9 |
-| vetrama__einvn_4 | 15 | 14 | 16.422 | sky130_fd_sc_hd__einvn_4 | 11 | 13.763 | 1.193 | wider by 4 | 11.6 |
-| vetrama__einvp_1 | 6 | 6 | 6.569 | sky130_fd_sc_hd__einvp_1 | 5 | 6.256 | 1.050 | wider by 1 | 1.4 |
-| vetrama__einvp_2 | 9 | 9 | 9.853 | sky130_fd_sc_hd__einvp_2 | 7 | 8.758 | 1.125 | wider by 2 | 1.6 |
-| vetrama__einvp_4 | 16 | 14 | 17.517 | sky130_fd_sc_hd__einvp_4 | 11 | 13.763 | 1.273 | wider by 5 | 11.9 |
+| vetrama__buf_1 | 3 | 3 | 3.284 | sky130_fd_sc_hd__buf_1 | 3 | 3.754 | 0.875 | ok | 1.4 |
+| vetrama__buf_2 | 4 | 4 | 4.379 | sky130_fd_sc_hd__buf_2 | 4 | 5.005 | 0.875 | ok | 1.7 |
+| vetrama__buf_4 | 6 | 6 | 6.569 | sky130_fd_sc_hd__buf_4 | 6 | 7.507 | 0.875 | ok | 1.6 |
+| vetrama__conb_1 | 3 | 3 | 3.284 | sky130_fd_sc_hd__conb_1 | 3 | 3.754 | 0.875 | ok | 1.4 |
+| vetrama__ebufn_1 | 8 | 8 | 8.758 | sky130_fd_sc_hd__ebufn_1 | 8 | 10.010 | 0.875 | ok | 2.1 |
+| vetrama__ebufn_2 | 10 | 9 | 10.948 | sky130_fd_sc_hd__ebufn_2 | 9 | 11.261 | 0.972 | wider by 1 | 3.9 |
+| vetrama__ebufn_4 | 17 | 15 | 18.612 | sky130_fd_sc_hd__ebufn_4 | 13 | 16.266 | 1.144 | wider by 4 | 14.1 |
+| vetrama__einvn_1 | 6 | 6 | 6.569 | sky130_fd_sc_hd__einvn_1 | 5 | 6.256 | 1.050 | wider by 1 | 2.1 |
+| vetrama__einvn_2 | 9 | 9 | 9.853 | sky130_fd_sc_hd__einvn_2 | 7 | 8.758 | 1.125 | wider by 2 | 2.5 |
+| vetrama__einvn_4 | 15 | 14 | 16.422 | sky130_fd_sc_hd__einvn_4 | 11 | 13.763 | 1.193 | wider by 4 | 15.4 |
+| vetrama__einvp_1 | 6 | 6 | 6.569 | sky130_fd_sc_hd__einvp_1 | 5 | 6.256 | 1.050 | wider by 1 | 1.8 |
+| vetrama__einvp_2 | 9 | 9 | 9.853 | sky130_fd_sc_hd__einvp_2 | 7 | 8.758 | 1.125 | wider by 2 | 2.1 |
+| vetrama__einvp_4 | 15 | 14 | 16.422 | sky130_fd_sc_hd__einvp_4 | 11 | 13.763 | 1.193 | wider by 4 | 16.0 |
 | vetrama__fill_1 | 1 |  | 1.095 | - | | | | |  |
 | vetrama__fill_2 | 2 |  | 2.190 | - | | | | |  |
 | vetrama__fill_4 | 4 |  | 4.379 | - | | | | |  |
 | vetrama__fill_8 | 8 |  | 8.758 | - | | | | |  |
-| vetrama__inv_1 | 3 | 3 | 3.284 | sky130_fd_sc_hd__inv_1 | 3 | 3.754 | 0.875 | ok | 0.9 |
-| vetrama__inv_2 | 3 | 3 | 3.284 | sky130_fd_sc_hd__inv_2 | 3 | 3.754 | 0.875 | ok | 0.9 |
-| vetrama__inv_4 | 5 | 5 | 5.474 | sky130_fd_sc_hd__inv_4 | 5 | 6.256 | 0.875 | ok | 1.1 |
-| vetrama__mux2_1 | 11 | 9 | 12.043 | sky130_fd_sc_hd__mux2_1 | 9 | 11.261 | 1.069 | wider by 2 | 2.4 |
-| vetrama__mux2_2 | 12 | 11 | 13.138 | sky130_fd_sc_hd__mux2_2 | 9 | 11.261 | 1.167 | wider by 3 | 3.1 |
-| vetrama__mux2_4 | 14 | 12 | 15.327 | sky130_fd_sc_hd__mux2_4 | 12 | 15.014 | 1.021 | wider by 2 | 3.9 |
-| vetrama__mux2i_1 | 10 | 8 | 10.948 | sky130_fd_sc_hd__mux2i_1 | 8 | 10.010 | 1.094 | wider by 2 | 4.5 |
-| vetrama__mux2i_2 | 11 | 9 | 12.043 | sky130_fd_sc_hd__mux2i_2 | 11 | 13.763 | 0.875 | ok | 5.0 |
-| vetrama__mux2i_4 | 13 | 11 | 14.232 | sky130_fd_sc_hd__mux2i_4 | 18 | 22.522 | 0.632 | ok | 6.8 |
-| vetrama__mux2t_1 | 11 | 10 | 12.043 | sky130_fd_sc_hd__mux2_1 | 9 | 11.261 | 1.069 | wider by 2 | 2.3 |
-| vetrama__mux2t_2 | 11 | 10 | 12.043 | sky130_fd_sc_hd__mux2_2 | 9 | 11.261 | 1.069 | wider by 2 | 2.7 |
-| vetrama__mux2t_4 | 12 | 12 | 13.138 | sky130_fd_sc_hd__mux2_4 | 12 | 15.014 | 0.875 | ok | 2.5 |
+| vetrama__inv_1 | 3 | 3 | 3.284 | sky130_fd_sc_hd__inv_1 | 3 | 3.754 | 0.875 | ok | 1.3 |
+| vetrama__inv_2 | 3 | 3 | 3.284 | sky130_fd_sc_hd__inv_2 | 3 | 3.754 | 0.875 | ok | 1.3 |
+| vetrama__inv_4 | 5 | 5 | 5.474 | sky130_fd_sc_hd__inv_4 | 5 | 6.256 | 0.875 | ok | 1.4 |
+| vetrama__mux2_1 | 11 | 10 | 12.043 | sky130_fd_sc_hd__mux2_1 | 9 | 11.261 | 1.069 | wider by 2 | 3.3 |
+| vetrama__mux2_2 | 12 | 11 | 13.138 | sky130_fd_sc_hd__mux2_2 | 9 | 11.261 | 1.167 | wider by 3 | 4.0 |
+| vetrama__mux2_4 | 14 | 12 | 15.327 | sky130_fd_sc_hd__mux2_4 | 12 | 15.014 | 1.021 | wider by 2 | 5.3 |
+| vetrama__mux2i_1 | 10 | 8 | 10.948 | sky130_fd_sc_hd__mux2i_1 | 8 | 10.010 | 1.094 | wider by 2 | 6.0 |
+| vetrama__mux2i_2 | 11 | 9 | 12.043 | sky130_fd_sc_hd__mux2i_2 | 11 | 13.763 | 0.875 | ok | 6.4 |
+| vetrama__mux2i_4 | 13 | 11 | 14.232 | sky130_fd_sc_hd__mux2i_4 | 18 | 22.522 | 0.632 | ok | 8.0 |
+| vetrama__mux2t_1 | 11 | 10 | 12.043 | sky130_fd_sc_hd__mux2_1 | 9 | 11.261 | 1.069 | wider by 2 | 2.9 |
+| vetrama__mux2t_2 | 11 | 10 | 12.043 | sky130_fd_sc_hd__mux2_2 | 9 | 11.261 | 1.069 | wider by 2 | 3.3 |
+| vetrama__mux2t_4 | 12 | 12 | 13.138 | sky130_fd_sc_hd__mux2_4 | 12 | 15.014 | 0.875 | ok | 2.9 |
 | vetrama__tap_1 | 1 |  | 1.095 | - | | | | |  |
-| new_a21oi | 5 | 5 | 5.474 | sky130_fd_sc_hd__a21oi_1 | 4 | 5.005 | 1.094 | wider by 1 | 1.3 |
-| new_nand2 | 3 | 3 | 3.284 | sky130_fd_sc_hd__nand2_1 | 3 | 3.754 | 0.875 | ok | 1.0 |
-| new_nand2_2 | 7 | 5 | 7.664 | sky130_fd_sc_hd__nand2_2 | 5 | 6.256 | 1.225 | wider by 2 | 1.8 |
-| new_nand3 | 5 | 5 | 5.474 | sky130_fd_sc_hd__nand3_1 | 4 | 5.005 | 1.094 | wider by 1 | 1.2 |
-| new_nor2 | 3 | 3 | 3.284 | sky130_fd_sc_hd__nor2_1 | 3 | 3.754 | 0.875 | ok | 1.1 |
-| new_o21ai | 5 | 5 | 5.474 | sky130_fd_sc_hd__o21ai_1 | 4 | 5.005 | 1.094 | wider by 1 | 1.3 |
+| new_a21oi | 5 | 5 | 5.474 | sky130_fd_sc_hd__a21oi_1 | 4 | 5.005 | 1.094 | wider by 1 | 1.8 |
+| new_nand2 | 3 | 3 | 3.284 | sky130_fd_sc_hd__nand2_1 | 3 | 3.754 | 0.875 | ok | 1.2 |
+| new_nand2_2 | 5 | 5 | 5.474 | sky130_fd_sc_hd__nand2_2 | 5 | 6.256 | 0.875 | ok | 1.8 |
+| new_nand3 | 5 | 5 | 5.474 | sky130_fd_sc_hd__nand3_1 | 4 | 5.005 | 1.094 | wider by 1 | 1.6 |
+| new_nor2 | 3 | 3 | 3.284 | sky130_fd_sc_hd__nor2_1 | 3 | 3.754 | 0.875 | ok | 1.3 |
+| new_o21ai | 5 | 4 | 5.474 | sky130_fd_sc_hd__o21ai_1 | 4 | 5.005 | 1.094 | wider by 1 | 1.7 |
 
-Wider than hd: vetrama__buf_1, vetrama__ebufn_2, vetrama__ebufn_4, vetrama__einvn_1, vetrama__einvn_2, vetrama__einvn_4, vetrama__einvp_1, vetrama__einvp_2, vetrama__einvp_4, vetrama__mux2_1, vetrama__mux2_2, vetrama__mux2_4, vetrama__mux2i_1, vetrama__mux2t_1, vetrama__mux2t_2, new_a21oi, new_nand2_2, new_nand3, new_o21ai.
-Wider than hd even without wires: vetrama__buf_1, vetrama__ebufn_4, vetrama__einvn_1, vetrama__einvn_2, vetrama__einvn_4, vetrama__einvp_1, vetrama__einvp_2, vetrama__einvp_4, vetrama__mux2_2, vetrama__mux2t_1, vetrama__mux2t_2, new_a21oi, new_nand3, new_o21ai.
+Wider than hd: vetrama__ebufn_2, vetrama__ebufn_4, vetrama__einvn_1, vetrama__einvn_2, vetrama__einvn_4, vetrama__einvp_1, vetrama__einvp_2, vetrama__einvp_4, vetrama__mux2_1, vetrama__mux2_2, vetrama__mux2_4, vetrama__mux2i_1, vetrama__mux2t_1, vetrama__mux2t_2, new_a21oi, new_nand3, new_o21ai.
+Wider than hd even without wires: vetrama__ebufn_4, vetrama__einvn_1, vetrama__einvn_2, vetrama__einvn_4, vetrama__einvp_1, vetrama__einvp_2, vetrama__einvp_4, vetrama__mux2_1, vetrama__mux2_2, vetrama__mux2t_1, vetrama__mux2t_2, new_a21oi, new_nand3.
 Why: the 2.38 um row holds Wn + Wp <= 1.315 um of diffusion per finger; the library's drive
 unit is one finger per output-path device at N 0.52 / P 0.79 (reports/drive.md). The row has
 one gate-contact licon row
@@ -65,9 +65,13 @@ two adjacency costs) and the width repair keep the narrowest of the results they
 Synthesis is over 2 s where the first placements do not route and the search widens (one line
 per search step in the build log).
 Static gates (buf, the new_* test gates): the pad-plan search (docs/engine.md) puts pads beside
-their gates so that independent gates keep the contacted pitch (nand2, nor2, buf_2, buf_4 at
-hd's width). What keeps buf_1, new_a21oi, new_o21ai and new_nand3 a site wider than hd is the
-block router's access, which every pin keeps inside the cell (a via pad and a 0.49 um met1
-stub east or west, clear of other nets' met1): run without it, the same search gives them hd's
-widths (3, 4, 4, 4 sites); with it, nothing narrower was found in 576 routings a cell. The pads
-of three inputs want their stubs on three rows, and the met1 that crosses the band crosses them.
+their gates so that independent gates keep the contacted pitch (nand2, nor2, buf_1, buf_2, buf_4
+and the drive-2 nand2 at hd's width; nand2_2's inner node n1 contacted at both ends and in the
+middle, joined in met1 along the N row). Every pin keeps a via pad and a 0.49 um met1 stub east,
+west, north or south, clear of other nets' met1 and inside the cell: what OpenROAD's pin access
+checks (measured, the check block-pins-rule). new_a21oi, new_o21ai and new_nand3 stay a site
+wider: routed with no access kept at all, each of the 9 routings at hd's 4 sites has a pin
+OpenROAD cannot reach (flow/scripts/free_routings.tcl), and with the rule none of 336 routings a
+gate is under 5 sites. At 4 sites every column is within a via pad and met1 spacing of one of
+the three pads, so an output's met1 across the band shuts a pad's via; hd crosses the band in
+li1 between two pads, its pads off the column centres, which this engine's columns do not do.

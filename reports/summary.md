@@ -4,10 +4,10 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 
 | cell | sites | area um2 | VM | VM range | sigma VM | min NM | tp FO4 | energy |
 |---|---|---|---|---|---|---|---|---|
-| vetrama__buf_1 | 4 | 4.38 | 865 | 772 to 958 | 27.7 | 747 | 99.7 | 22.56 |
+| vetrama__buf_1 | 3 | 3.28 | 863 | 770 to 955 | 28.7 | 746 | 109.0 | 24.11 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__buf_1 | 3 | 3.75 | 803 | 710 to 902 | 25.8 | 698 | 117.3 | 22.51 |
 | vetrama__buf_2 | 4 | 4.38 | 863 | 770 to 955 | 28.5 | 745 | 95.3 | 28.57 |
-| vetrama__buf_4 | 6 | 6.57 | 863 | 770 to 955 | 27.4 | 745 | 109.5 | 38.11 |
+| vetrama__buf_4 | 6 | 6.57 | 863 | 770 to 955 | 27.4 | 745 | 109.9 | 37.65 |
 | vetrama__conb_1 | 3 | 3.28 | tie cell: HI 1800 mV, LO 0 mV | | | | | |
 | vetrama__ebufn_1 | 8 | 8.76 | 866 | 773 to 958 | 26.3 | 746 | 156.9 | 23.19 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__ebufn_1 | 8 | 10.01 | 807 | 698 to 921 | 33.6 | 686 | 185.8 | 24.87 |
@@ -20,14 +20,14 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | vetrama__einvp_1 | 6 | 6.57 | 858 | 755 to 960 | 27.3 | 643 | 153.2 | 20.79 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvp_1 | 5 | 6.26 | 791 | 708 to 880 | 18.4 | 602 | 151.7 | 23.59 |
 | vetrama__einvp_2 | 9 | 9.85 | 858 | 761 to 953 | 17.2 | 622 | 117.2 | 34.14 |
-| vetrama__einvp_4 | 16 | 17.52 | 859 | 762 to 954 | 12.8 | 624 | 143.7 | 83.46 |
-| vetrama__inv_1 | 3 | 3.28 | 864 | 771 to 956 | 24.1 | 633 | 76.3 | 20.45 |
+| vetrama__einvp_4 | 15 | 16.42 | 857 | 761 to 953 | 12.7 | 623 | 134.7 | 77.52 |
+| vetrama__inv_1 | 3 | 3.28 | 865 | 772 to 958 | 24.0 | 634 | 64.0 | 17.48 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__inv_1 | 3 | 3.75 | 797 | 715 to 884 | 19.0 | 611 | 72.4 | 20.94 |
-| vetrama__inv_2 | 3 | 3.28 | 865 | 772 to 958 | 16.9 | 634 | 61.8 | 33.36 |
-| vetrama__inv_4 | 5 | 5.47 | 865 | 772 to 958 | 12.0 | 633 | 62.6 | 64.92 |
-| vetrama__mux2_1 | 11 | 12.04 | 864 | 771 to 957 | 27.8 | 733 | 177.8 | 30.56 |
+| vetrama__inv_2 | 3 | 3.28 | 865 | 772 to 957 | 16.9 | 633 | 60.0 | 32.21 |
+| vetrama__inv_4 | 5 | 5.47 | 865 | 772 to 958 | 12.0 | 633 | 61.5 | 63.74 |
+| vetrama__mux2_1 | 11 | 12.04 | 864 | 771 to 957 | 28.0 | 734 | 182.3 | 31.91 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 228.1 | 25.76 |
-| vetrama__mux2_2 | 12 | 13.14 | 863 | 769 to 955 | 25.5 | 735 | 168.7 | 35.63 |
+| vetrama__mux2_2 | 12 | 13.14 | 865 | 772 to 958 | 27.8 | 737 | 161.2 | 34.77 |
 | vetrama__mux2_4 | 14 | 15.33 | 864 | 771 to 956 | 27.4 | 732 | 194.4 | 45.95 |
 | vetrama__mux2i_1 | 10 | 10.95 | 864 | 771 to 956 | 24.2 | 633 | 196.1 | 49.05 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2i_1 | 8 | 10.01 | 791 | 708 to 880 | 19.6 | 603 | 150.0 | 23.25 |
@@ -41,4 +41,6 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 ## Run time
 
 - run of 2026-12-16 23:22 UTC: 32 cells (ours and hd) characterised in 229 s wall and 871 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 11.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=651b9bbaa11315c4 body=e424384e855ee53d -->
+- run of 2026-12-16 23:54 UTC: 14 cells (ours and hd) characterised in 102 s wall and 292 ngspice CPU s, 3 parallel ngspice processes on 8 cores, load average 6.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+- run of 2026-12-17 00:48 UTC: 7 cells (ours and hd) characterised in 81 s wall and 218 ngspice CPU s, 3 parallel ngspice processes on 8 cores, load average 5.2 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=44694e6b5db5db15 body=bad3f83b4e820e16 -->
