@@ -98,6 +98,17 @@ besides those the width repair takes below): repaired to it, it wins by `PLAN_TI
 plans make no narrower keeps its layout (einvp_2: its plan routing, as wide as the tiers' repaired
 one, FO4 117.2 -> 121.8 ps, energy 34.14 -> 35.63 fJ).
 
+**What the search costs.** One at a time, each cell built in turn by the engine before issue 14's
+changes (f9b8b08) and after, on the same machine at the same time (`vetrama: cpu`, self-check
+included; the machine ran about a fifth slower than when reports/area.md was last measured, so
+both columns are higher than that report's): new_a21oi 1.48 -> 1.79 s, new_nand3 1.39 -> 1.59,
+new_o21ai 1.53 -> 1.70, new_nand2 1.26 -> 1.19, new_nor2 1.39 -> 1.29, new_nand2_2 1.93 -> 1.78
+(proven now, the tiers skipped), inv_1 1.19 -> 1.32, buf_1 1.56 -> 1.40, buf_4 1.81 -> 1.65,
+einvn_1 1.95 -> 2.13, einvp_1 1.64 -> 1.85, einvn_2 2.29 -> 2.51, einvp_2 1.85 -> 2.07 (its one
+more repair, `REPAIR_EVEN`). The extra routings of cells of few columns and the exploring after a
+routing as narrow as the narrowest plan cost 0.1 to 0.3 s a small cell; the large cells are
+within the noise of a run (a second either way).
+
 **The low P track.** The plan search's router has a fourth li1 row, L (y 1.365..1.535, template
 `lowli_y0_um`/`lowli_y1_um`): li1 along the bottom of the P diffusion, under the P straps it
 passes, which then start at `pcon_y0_low_um` (1.785; a rail strap still reaches its rail above).
