@@ -9,7 +9,10 @@
 namespace eval vetrama::route {
     # Move costs; a node beside another net's node costs ADJ more, because the
     # compactor must then spread the two columns apart.
-    variable COST {li_h 1 li_hd 4 li_l 8 li_v 1 m1_h 3 m1_v 2 via 4 adj 6}
+    # (pin: met1 over another signal pin's li1, static_cost; PIN_COST unless the pad-plan search
+    # routes with no access held, where each pin's access is found after routing on what is left.)
+    variable COST {li_h 1 li_hd 4 li_l 8 li_v 1 m1_h 3 m1_v 2 via 4 adj 6 pin 30}
+    variable PIN_COST 30
     # The adjacency costs the search gives the router in turn, one per placement: a low one
     # finds routes in crowded cells, a high one keeps other nets off a column's neighbours so
     # that the compactor need not spread them (the narrowest routed result is kept).
@@ -28,6 +31,14 @@ namespace eval vetrama::route {
     variable LOWTRACK 1
     # How many steps the depth-first search for a set of pin accesses takes at most (plan_access).
     variable ACCESS_TRIES 2000
+    # What a pin access whose stub leaves its via north or south (met1's wrong way) costs more than
+    # one east or west, where accesses are reserved before routing (reserve: the costs there are 1
+    # a stub, 2 toward an edge, 3 a neighbour taken, 10 a node taken) and checked after it (check:
+    # 0 to 23 for those that pass, 100 more for one that fails on the unrouted columns): east and
+    # west first, as OpenROAD's router takes them first, so that every access the east-west rule
+    # allowed stays where it was. The pad-plan search's sets held before routing (access_sets) are
+    # east and west only: a stub north or south is found after routing, where none east or west is.
+    variable ACCESS_NS {reserve 7 check 30}
     # Which estimate of a gate-contact pad's cost place_pads uses (0 or 1, by attempt).
     variable PADSTYLE 0
 }
