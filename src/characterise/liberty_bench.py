@@ -64,6 +64,11 @@ LEAK_OPTIONS = ".options gmin=1e-16 abstol=1e-16 reltol=1e-4 vntol=1e-7"
 # ngspice's error control (these options) refines it at the edges.
 SIM_OPTIONS = "trtol=0.2 reltol=1e-4"
 CAP_SLEW_INDEX = 3      # pin capacitance: input slew and load at this index
+# A disable run reads its output current's last crossing of 10 %, where the current can linger on
+# a shoulder: ngspice's default trapezoidal rule rings about it from step to step (ebufn_2's
+# TE_B rise at 10 ps, A=1: crossed at 36.6 ps, then again at 43.1 ps), so these runs integrate by
+# Gear, which does not ring (37.4 ps); every other run keeps the default.
+DISABLE_METHOD = ("option method=gear", "option method=trap")
 
 
 def loads_pf(cell):
@@ -375,7 +380,8 @@ def timing_runs(b, arcs, grid, ion, inner, plan):
                     meas = {"i0": f"find i(vh) at={t1 * 0.9:.6g}", "thr": "let 0.1*i0",
                             "tz": f"when i(vh)=$&thr td={t1:.6g} cross=last",
                             "tin": f"when v(in_{arc['pin']})={v / 2} td={t1:.6g} cross=1"}
-                    k = b.add(lines, tran(t2, min(20e-12, max(2e-12, r / 100))), meas,
+                    k = b.add(lines, "\n".join([DISABLE_METHOD[0], tran(t2, min(20e-12, max(2e-12, r / 100))),
+                                                 DISABLE_METHOD[1]]), meas,
                               f"disable {arc['pin']}->{arc['out']} {edge} {s} ns")
                     plan.append(("disable", (ai, ci, s, edge), k))
 
