@@ -13,6 +13,9 @@ namespace eval vetrama {
     # ... and how many of the tiers' routings as wide without wires as the best repaired width
     # (see repair_best).
     variable REPAIR_EVEN 1
+    # How many routings (the best repaired one, then the cheapest within a site of it) are repaired
+    # again in the layout variants that narrow them (variants_best).
+    variable VARIANTS 4
     # The pad-plan search (plan_search): how many placements it plans, how many plan widths it
     # works out at most (all placements together), how many plans it keeps (the narrowest), how
     # many routings it tries at most (all plans together: `routes`, or `colroutes` over the square
@@ -33,7 +36,7 @@ foreach f {
     src/netlist/read.tcl src/netlist/check.tcl
     src/fold/fold.tcl
     src/order/euler.tcl src/order/align.tcl
-    src/place/symbolic.tcl src/place/compact.tcl src/place/pads.tcl
+    src/place/symbolic.tcl src/place/compact.tcl src/place/pads.tcl src/place/variants.tcl
     src/route/grid.tcl src/route/maze.tcl src/route/access.tcl src/route/shapes.tcl src/route/repair.tcl
     src/views/paint.tcl src/views/frame.tcl src/views/draw.tcl src/views/write.tcl
     src/views/infra.tcl src/verify/vmagic.tcl src/selfcheck/selfcheck.tcl
@@ -304,11 +307,12 @@ proc vetrama::net_orders {sym count} {
     return [lrange $out 0 [expr {$count - 1}]]
 }
 
-# evaluate CELL SYM G: returns {cost shapes xs width blocked access} of routed grid G of placement
-# SYM: its shapes compacted, the pins left without block-router access, and a cost that ranks
+# evaluate CELL SYM G ?VARIANTS?: returns {cost shapes xs width blocked access} of routed grid G of
+# placement SYM (with VARIANTS 1, in the layout variants that narrow it: refine_variants): its shapes compacted, the pins left without block-router access, and a cost that ranks
 # results: width first, then blocked pins, then the wire on the nets (a via 1, a wire segment 0.1:
 # of routings as wide, the least wire).
-proc vetrama::evaluate {cellname sym g} {
+proc vetrama::evaluate {cellname sym g {variants 0}} {
+    if {$variants} { set g [vetrama::place::refine_variants $sym $g] }
     set shapes [vetrama::route::shapes $sym $g]
     lassign [vetrama::place::compact $shapes [llength [dict get $sym cols]]] xs width
     set blocked [expr {[dict exists $g blocked_pins] ? [dict get $g blocked_pins] : {}}]
@@ -322,12 +326,13 @@ proc vetrama::evaluate {cellname sym g} {
     return [list $cost $shapes $xs $width $blocked [dict get $g access]]
 }
 
-# bound ROUTING: returns the width (um, whole sites) of a routing of the search (dict: sym g) with
-# its wires taken away: its placement, contacts and gate-contact pads alone, what routing and
-# repair cannot go below.
-proc vetrama::bound {routing} {
+# bound ROUTING ?VARIANTS?: returns the width (um, whole sites) of a routing of the search (dict: sym
+# g) with its wires taken away: its placement, contacts and gate-contact pads alone (with VARIANTS
+# 1, in the pad variants that narrow it), what routing and repair cannot go below.
+proc vetrama::bound {routing {variants 0}} {
     set sym [dict get $routing sym]
     set g [dict replace [dict get [dict get $routing g] raw] wires {} vias {} access {}]
+    if {$variants} { set g [vetrama::place::refine_variants $sym $g] }
     set shapes [vetrama::route::shapes $sym $g]
     return [lindex [vetrama::place::compact $shapes [llength [dict get $sym cols]]] 1]
 }
@@ -335,8 +340,10 @@ proc vetrama::bound {routing} {
 # repair CELL ROUTING: returns the result {cost shapes xs width blocked access} of a routing of the
 # search (dict: result sym order g access adj) after width repair: round after round, the routed
 # wires on the chain of rule distances that sets the width are made dearer for good and their nets
-# rerouted; the cheapest result of all rounds is kept. Prints the width before and after.
-proc vetrama::repair {cellname routing} {
+# rerouted; the cheapest result of all rounds is kept (with VARIANTS 1, and the narrower of that
+# and the routing and its cheapest round in the layout variants that narrow them). Prints the
+# width before and after.
+proc vetrama::repair {cellname routing {variants 0}} {
     dict with routing {}
     set vetrama::route::ACCESS $access
     set vetrama::route::LOWTRACK [expr {[info exists lowtrack] ? $lowtrack : 0}]
@@ -346,6 +353,8 @@ proc vetrama::repair {cellname routing} {
     set ncols [llength [dict get $sym cols]]
     set w0 [lindex $result 3]
     set cur $g
+    set tie [expr {[info exists lowtrack] && $lowtrack ? $vetrama::PLAN_TIE : 0}]
+    set rounds {}
     for {set i 0} {$i < [dict get $vetrama::route::REPAIR rounds]} {incr i} {
         set shapes [vetrama::route::shapes $sym $cur]
         set chain [vetrama::route::chain_wires $raw $shapes [vetrama::place::critical $shapes $ncols]]
@@ -359,8 +368,20 @@ proc vetrama::repair {cellname routing} {
         }
         if {!$moved} { break }
         set r [evaluate $cellname $sym $cur]
-        if {[info exists lowtrack] && $lowtrack} { lset r 0 [expr {[lindex $r 0] + $vetrama::PLAN_TIE}] }
+        lset r 0 [expr {[lindex $r 0] + $tie}]
+        lappend rounds [list [lindex $r 0] $cur $r]
         if {[lindex $r 0] < [lindex $result 0]} { set result $r }
+    }
+    # With VARIANTS, the routing and its cheapest round again in the layout variants that narrow
+    # them, kept if narrower.
+    if {$variants} {
+        set grids [list $g]
+        if {[llength $rounds]} { lappend grids [lindex [lsort -real -index 0 $rounds] 0 1] }
+        foreach gg $grids {
+            set r [evaluate $cellname $sym $gg 1]
+            lset r 0 [expr {[lindex $r 0] + $tie}]
+            if {[lindex $r 3] < [lindex $result 3] - 1e-6} { set result $r }
+        }
     }
     puts [format "vetrama: repair: %.2f -> %.2f um" $w0 [lindex $result 3]]
     return $result
@@ -411,6 +432,30 @@ proc vetrama::repair_best {cellname routed} {
         incr k
         set r [repair $cellname $cand]
         if {[lindex $r 0] < [lindex $result 0]} { set result $r; set chosen $cand }
+    }
+    return [list $chosen $result]
+}
+
+# variants_best CELL ROUTED CHOSEN RESULT: returns {routing result}: the search's best repaired
+# routing CHOSEN and its RESULT, or a narrower one in the layout variants (refine_variants: a pad
+# on its slot's centre or upright, a band node's li1 beside its column's centre): CHOSEN and the
+# next VARIANTS - 1 cheapest of the routings ROUTED no more than a site wider are repaired again
+# with the variants; one is kept only if a whole site narrower, so a cell the variants make no
+# narrower keeps the layout the search found.
+proc vetrama::variants_best {cellname routed chosen result} {
+    variable VARIANTS
+    set site [vetrama::tpl::get site_w_um]
+    set w [lindex $result 3]
+    set cands [list $chosen]
+    foreach c [lsort -real -index 0 $routed] {
+        if {[llength $cands] >= $VARIANTS} { break }
+        set cand [lindex $c 1]
+        if {$cand eq $chosen || [lindex [dict get $cand result] 3] > $w + $site + 1e-6} { continue }
+        lappend cands $cand
+    }
+    foreach cand $cands {
+        set r [repair $cellname $cand 1]
+        if {[lindex $r 3] < [lindex $result 3] - 1e-6} { set result $r; set chosen $cand }
     }
     return [list $chosen $result]
 }
@@ -557,8 +602,9 @@ proc vetrama::synthesise {spice cellname outdir} {
     if {![llength $routed]} { vetrama::netlist::fail $cellname "routing failed: $err" }
     set t [stage route $t]
     lassign [repair_best $cellname $routed] chosen result
+    lassign [variants_best $cellname $routed $chosen $result] chosen result
     lassign $result cost shapes xs width blocked access
-    puts [format "vetrama: bound: %.2f um without wires (the same placement and gate-contact pads)" [bound $chosen]]
+    puts [format "vetrama: bound: %.2f um without wires (the same placement and gate-contact pads)" [bound $chosen 1]]
     set t [stage repair $t]
     foreach p $blocked { puts "vetrama: warning: $cellname: pin $p has no li1 with free met1 above it" }
     set rects [vetrama::draw::cell $cell $shapes $xs $width $access]

@@ -65,7 +65,7 @@ namespace eval vetrama::tpl {
     def pc_ndiff_um      0.19  rule   {licon.14}         "poly licon to diffusion"
     def pc_pdiff_um      0.235 rule   {licon.9 psdm.5a}  "poly licon to p diffusion (npc/psdm)"
     def npc_enc_um       0.10  rule   {licon.15}         "npc enclosure of poly licon (Magic draws npc from the poly contact)"
-    def npc_space_um     0.27  rule   {npc.2}            "npc spacing (so a poly licon keeps 0.235 from the cell edge)"
+    def npc_space_um     0.27  rule   {npc.2}            "npc spacing (met by the npc strip: abutting cells' strips meet)"
     def tap_licon_enc1_um 0.12 rule   {licon.7}          "tap enclosure of licon, one direction"
     def tap_area_um2     0.0702 rule  {nsd.10b psd.10b}  "tap minimum area (0.07011) on grid"
     def li_w_um          0.17  rule   {li.1}             "li1 width"
@@ -110,6 +110,8 @@ namespace eval vetrama::tpl {
     def pcpoly_y0_um 0.865 band {licon.8a poly.4} "gate-contact poly pad bottom"
     def pcpoly_y1_um 1.195 band {licon.8a poly.4} "gate-contact poly pad top"
     def pcpoly_w_um  0.27  band {licon.8} "gate-contact poly pad width (x)"
+    def npc_y0_um    0.845 band {licon.15 licon.4} "npc strip bottom (pc_y0 - npc_enc): every logic cell carries npc across its whole width, so abutting cells' strips meet and a poly licon keeps only poly.2's half of the pad from the cell edge (0.09 above the highest N licon)"
+    def npc_y1_um    1.215 band {licon.15 licon.4} "npc strip top (pc_y1 + npc_enc; 0.2 below the lowest P licon)"
     def imp_y_um     1.23  band {licon.9 psdm.5a} "nsdm (below) / psdm (above) edge in logic cells (>= 0.11 above the gate-contact licon)"
     def nwell_y0_um  1.13  band {diff/tap.8 diff/tap.9} "nwell bottom edge (1.095 <= y <= 1.17)"
     def nwell_y1_um  2.38  band {nwell.1} "nwell top edge: the row edge, where the mirrored row's nwell meets it"
@@ -147,6 +149,7 @@ namespace eval vetrama::tpl {
     def pad_gate_um    0.42  x  {licon.8 poly.2} "gate-contact pad centre to a neighbouring gate"
     def pad_shift_um   0.06  x  {licon.15 npc.2} "a gate-contact pad on the slot beside its gate leans this far toward the gate"
     def break_um       0.52  x  {diff/tap.3 licon.5a} "contact to contact across a diffusion break"
+    def band_jog_um    0.075 x  {li.1 li.3} "a band node's li1 (and the column's vertical li1 through it) may stand this far beside its column's centre, where that lets a wire pass between two pads (hd's nand3 crosses 0.08 off its contact column); 0.095 of it stays on the centred li1 it continues"
 
     # ---------------------------------------------------------------- taps
     def tap_x0_um    0.135 tap  {diff/tap.3} "tap diffusion left edge (0.27 to a neighbour's diffusion)"

@@ -24,7 +24,6 @@ proc vetrama::place::edge_um {cls} {
         li   { return [expr {[vetrama::tpl::get li_space_um] / 2.0}] }
         m1   { return [expr {[vetrama::tpl::get m1_space_um] / 2.0}] }
         mcon { return [expr {[vetrama::tpl::get mcon_space_um] / 2.0}] }
-        pclicon { return [expr {[vetrama::tpl::get npc_enc_um] + [vetrama::tpl::get npc_space_um] / 2.0}] }
         default { return 0 }
     }
 }

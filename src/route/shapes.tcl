@@ -190,12 +190,18 @@ proc vetrama::route::gate_shapes {sym g} {
         lassign [lindex $islands $idx] net cs
         # A pad on a slot beside its island leans toward the island (its npc then keeps
         # clear of the cell edge where a diffusion contact would sit).
+        # Variants (pad_variant): a pad on a slot stands on the slot's centre (c) instead of
+        # leaning; one on a gate column stands upright (u: li1 0.08 above and below its licon, none
+        # beside it), so that a wire may pass its side nearer.
+        set var [pad_variant $g $idx]
         set sh 0.0
-        if {$pc < [lindex $cs 0]} { set sh [t pad_shift_um] }
-        if {$pc > [lindex $cs end]} { set sh [expr {-[t pad_shift_um]}] }
+        if {$var ne "c"} {
+            if {$pc < [lindex $cs 0]} { set sh [t pad_shift_um] }
+            if {$pc > [lindex $cs end]} { set sh [expr {-[t pad_shift_um]}] }
+        }
         lappend out [list poly polysilicon $net $pc [expr {$sh - $ph}] $pc [expr {$sh + $ph}] $pp0 $pp1]
         lappend out [list pclicon pcontact $net $pc [expr {$sh - $lh}] $pc [expr {$sh + $lh}] [t pc_y0_um] [t pc_y1_um]]
-        if {[dict get [lindex $cols $pc] kind] eq "slot"} {
+        if {[dict get [lindex $cols $pc] kind] eq "slot" || $var eq "u"} {
             # On a slot the li1 pad stands upright (li.5 in y); that slot's straps are shortened for it.
             lappend out [list li locali $net $pc [expr {$sh - $lh}] $pc [expr {$sh + $lh}] $pp0 $pp1]
         } else {
@@ -224,7 +230,8 @@ proc vetrama::route::wire_shapes {g} {
         lassign [split $k ,] c r l
         if {$l ne "li"} { continue }
         if {$r eq "B"} {
-            lappend out [list li locali $net $c -$lh $c $lh $b0 $b1]
+            set d [band_offset $g $c]
+            lappend out [list li locali $net $c [expr {$d - $lh}] $c [expr {$d + $lh}] $b0 $b1]
         } elseif {$r eq "L"} {
             lappend out [list li locali $net $c -$lh $c $lh [t lowli_y0_um] [t lowli_y1_um]]
         } elseif {[lindex [dict get [lindex [dict get $g cols] $c] [string tolower [string map {N n P p} $r]]] 0] ne "C"} {
@@ -252,13 +259,15 @@ proc vetrama::route::wire_shapes {g} {
             set rr [lsort [list $r1 $r2]]
             if {$l eq "li"} {
                 # N row up to the band, the band up to the low track or the P row, the low track up
-                # to the P row.
+                # to the P row; a wire through the band beside the column's centre where its band
+                # node is (band_offset).
+                set d [expr {"B" in $rr ? [band_offset $g $c1] : 0.0}]
                 if {"N" in $rr} {
-                    lappend out [list li locali $net $c1 -$lh $c1 $lh [row_y N] $b1]
+                    lappend out [list li locali $net $c1 [expr {$d - $lh}] $c1 [expr {$d + $lh}] [row_y N] $b1]
                 } else {
                     lassign [li_span_um $r1 $r2] y0 y1
                     if {"P" in $rr} { set y1 [row_y P] }
-                    lappend out [list li locali $net $c1 -$lh $c1 $lh $y0 $y1]
+                    lappend out [list li locali $net $c1 [expr {$d - $lh}] $c1 [expr {$d + $lh}] $y0 $y1]
                 }
             } else {
                 set ya [row_y $r1]; set yb [row_y $r2]
@@ -300,6 +309,47 @@ proc vetrama::route::wire_shapes {g} {
     return $out
 }
 
+# pad_variant G IDX: returns the variant of island IDX's pad in grid G ("" the default, c on the
+# slot's centre, u upright on its gate column; see refine_variants).
+proc vetrama::route::pad_variant {g idx} {
+    if {[dict exists $g padvar $idx]} { return [dict get $g padvar $idx] }
+    return ""
+}
+
+# band_offset G C: returns how far (um) the li1 of column C's band node and of the column's
+# vertical li1 wires stands beside the column's centre in grid G (0 unless refine_variants moved it).
+proc vetrama::route::band_offset {g c} {
+    if {[dict exists $g boff $c]} { return [dict get $g boff $c] }
+    return 0.0
+}
+
+# variant_options SYM G: returns the layout variants open to routed grid G of placement SYM, a list
+# of {kind key alternatives}: each pad's (pad IDX: c on a slot, u on a gate column) and each band
+# node's li1 beside its column's centre (boff C: -band_jog, +band_jog) where nothing else stands on
+# it there (no pad, no via, no pin access, no stub).
+proc vetrama::route::variant_options {sym g} {
+    set cols [dict get $g cols]
+    set out {}
+    set padcols {}
+    dict for {idx pc} [dict get $g pads] {
+        lappend padcols $pc
+        lappend out [list pad $idx [expr {[dict get [lindex $cols $pc] kind] eq "slot" ? "c" : "u"}]]
+    }
+    set held {}
+    foreach v [dict get $g vias] { lassign $v net c r; if {$r eq "B"} { lappend held $c } }
+    dict for {pin at} [dict get $g access] { if {[lindex $at 1] eq "B"} { lappend held [lindex $at 0] } }
+    if {[dict exists $g stubs]} {
+        dict for {pin nodes} [dict get $g stubs] { foreach k $nodes { lappend held [lindex [split $k ,] 0] } }
+    }
+    set j [t band_jog_um]
+    dict for {k net} [dict get $g occ] {
+        lassign [split $k ,] c r l
+        if {$r ne "B" || $l ne "li" || $c in $padcols || $c in $held} { continue }
+        lappend out [list boff $c [list -$j $j]]
+    }
+    return [lsort -index 1 -dictionary [lsort -index 0 $out]]
+}
+
 # m1_touches G NET NODE: returns 1 if a met1 wire of NET starts or ends at NODE.
 proc vetrama::route::m1_touches {g net node} {
     foreach w [dict get $g wires] {
@@ -329,7 +379,34 @@ proc vetrama::route::low_cols {g} {
 
 # shapes SYM G: returns every shape of the cell except the frame (rails, wells, implants).
 proc vetrama::route::shapes {sym g} {
-    set padcols [dict values [dict get $g pads]]
+    # A slot whose band node stands beside its centre keeps its straps clear of the band as a pad's
+    # slot does: the band node's li1 carries the wire on past them.
+    set padcols [concat [dict values [dict get $g pads]] [expr {[dict exists $g boff] ? [dict keys [dict get $g boff]] : {}}]]
     set low [low_cols $g]
-    return [concat [diff_shapes $sym n $padcols] [diff_shapes $sym p $padcols $low] [gate_shapes $sym $g] [wire_shapes $g]]
+    set fixed [concat [diff_shapes $sym n $padcols] [diff_shapes $sym p $padcols $low] [gate_shapes $sym $g]]
+    set wires [wire_shapes $g]
+    return [concat $fixed [flush_jogs $wires [concat $fixed $wires]]]
+}
+
+# flush_jogs WIRES ALL: returns WIRES with every li1 wire that stands beside its column's centre
+# (band_offset) reaching as far up and down as the centred li1 of its net it meets in its column
+# (among ALL): the two then end flush, so their outline has no step shorter than li1's width
+# (Magic's li.1 check flags one where a wire ends part-way along the other).
+proc vetrama::route::flush_jogs {wires shapes} {
+    set lh [expr {[t li_w_um] / 2.0}]
+    set out {}
+    foreach s $wires {
+        lassign $s cls type net cl dl cr dr y0 y1
+        if {$cls eq "li" && $cl == $cr && $net ne "" && abs($dl + $lh) > 1e-6 && abs($dr - $dl - 2 * $lh) < 1e-6} {
+            foreach o $shapes {
+                lassign $o ocls otype onet ocl odl ocr odr oy0 oy1
+                if {$ocls ne "li" || $onet ne $net || $ocl != $cl || $ocr != $cl || abs($odl + $lh) > 1e-6 || abs($odr - $lh) > 1e-6} { continue }
+                if {$oy1 < $y0 - 1e-6 || $oy0 > $y1 + 1e-6} { continue }
+                set y0 [expr {min($y0, $oy0)}]; set y1 [expr {max($y1, $oy1)}]
+            }
+            set s [list $cls $type $net $cl $dl $cr $dr $y0 $y1]
+        }
+        lappend out $s
+    }
+    return $out
 }

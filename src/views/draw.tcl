@@ -107,6 +107,7 @@ proc vetrama::draw::cell {celld shapes xs width access} {
     vetrama::frame::rails $width
     vetrama::frame::wells $width
     vetrama::frame::implants $width logic
+    vetrama::frame::npc_strip $width
     vetrama::frame::boundary $width CORE
     vetrama::frame::power_ports $width
     set dirs [dict get $celld dirs]

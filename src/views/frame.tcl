@@ -50,6 +50,12 @@ proc vetrama::frame::implants {w kind} {
     }
 }
 
+# npc_strip W_UM: sets the npc mask hint of a logic cell: one strip across the cell over the
+# gate-contact licon row (abutting cells' strips meet, as npc.2 wants); returns nothing.
+proc vetrama::frame::npc_strip {w} {
+    property dimension MASKHINTS_NPC 0 [um [t npc_y0_um]] [um $w] [um [t npc_y1_um]]
+}
+
 # boundary W_UM CLASS: sets FIXED_BBOX and the LEF properties; returns nothing.
 proc vetrama::frame::boundary {w class} {
     property dimension FIXED_BBOX 0 0 [um $w] [um [t row_h_um]]

@@ -1,0 +1,74 @@
+# Layout variants of a routed cell, chosen on the compacted geometry: where a pad stands on its
+# column and how its li1 lies, and whether a band node's li1 stands beside its column's centre
+# (src/route/shapes.tcl: pad_variant, band_offset). None changes what connects to what, so they
+# are chosen after routing, by the width they give.
+
+namespace eval vetrama::place {
+    # At most `rounds` rounds of trying the variants on the chain that sets the width, and at most
+    # `tries` compactions in all.
+    variable VARIANTS {rounds 4 tries 24}
+}
+
+# right_um SYM G: returns the right edge (um, before rounding to sites) of routed grid G of
+# placement SYM, compacted.
+proc vetrama::place::right_um {sym g} {
+    set shapes [vetrama::route::shapes $sym $g]
+    set n [llength [dict get $sym cols]]
+    return [lindex [right_edge $shapes [lindex [solve $shapes $n] 0]] 0]
+}
+
+# with_variant G KIND KEY VALUE: returns G with variant KIND (pad or boff) of KEY set to VALUE
+# ("" or 0 for the default).
+proc vetrama::place::with_variant {g kind key value} {
+    set field [dict get {pad padvar boff boff} $kind]
+    if {![dict exists $g $field]} { dict set g $field [dict create] }
+    if {$value eq "" || $value == 0} {
+        dict unset g $field $key
+    } else {
+        dict set g $field $key $value
+    }
+    return $g
+}
+
+# refine_variants SYM G: returns G with the variants (vetrama::route::variant_options) that make
+# placement SYM's routing narrower: round after round, each variant with a shape on the chain of
+# rule distances that sets the width is tried in turn, and a value kept where the right edge moves
+# left (at most `tries` compactions); kept only if the cell ends a whole site narrower than with none (a cell no narrower keeps
+# its default layout).
+proc vetrama::place::refine_variants {sym g} {
+    variable VARIANTS
+    set opts [vetrama::route::variant_options $sym $g]
+    if {![llength $opts]} { return $g }
+    set site [vetrama::tpl::get site_w_um]
+    set n [llength [dict get $sym cols]]
+    set r0 [right_um $sym $g]
+    set best $r0; set cur $g
+    set tries [dict get $VARIANTS tries]
+    for {set round 0} {$round < [dict get $VARIANTS rounds] && $tries > 0} {incr round} {
+        set shapes [vetrama::route::shapes $sym $cur]
+        set chain {}
+        foreach i [critical $shapes $n] {
+            lassign [lindex $shapes $i] cls type net cl dl cr
+            for {set c $cl} {$c <= $cr} {incr c} { lappend chain $c }
+        }
+        set moved 0
+        foreach o $opts {
+            lassign $o kind key alts
+            set col [expr {$kind eq "pad" ? [dict get $cur pads $key] : $key}]
+            if {$col ni $chain} { continue }
+            set field [dict get {pad padvar boff boff} $kind]
+            set now [expr {[dict exists $cur $field $key] ? [dict get $cur $field $key] : ""}]
+            foreach v [concat {""} $alts] {
+                if {$v eq $now || $tries <= 0} { continue }
+                incr tries -1
+                set g2 [with_variant $cur $kind $key $v]
+                set r [right_um $sym $g2]
+                if {$r < $best - 1e-6} { set best $r; set cur $g2; set moved 1; break }
+            }
+            if {$moved} { break }
+        }
+        if {!$moved} { break }
+    }
+    if {ceil($best / $site - 1e-6) < ceil($r0 / $site - 1e-6)} { return $cur }
+    return $g
+}
