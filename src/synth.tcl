@@ -16,6 +16,9 @@ namespace eval vetrama {
     # How many routings (the best repaired one, then the cheapest within a site of it) are repaired
     # again in the layout variants that narrow them (variants_best).
     variable VARIANTS 4
+    # The pads phase (pads_best): how many of the narrowest pad plans, and the low-track costs
+    # each is routed with.
+    variable PADS {plans 4 lowcosts {8 4}}
     # The pad-plan search (plan_search): how many placements it plans, how many plan widths it
     # works out at most (all placements together), how many plans it keeps (the narrowest), how
     # many routings it tries at most (all plans together: `routes`, or `colroutes` over the square
@@ -307,12 +310,11 @@ proc vetrama::net_orders {sym count} {
     return [lrange $out 0 [expr {$count - 1}]]
 }
 
-# evaluate CELL SYM G ?VARIANTS?: returns {cost shapes xs width blocked access} of routed grid G of
-# placement SYM (with VARIANTS 1, in the layout variants that narrow it: refine_variants): its shapes compacted, the pins left without block-router access, and a cost that ranks
+# evaluate CELL SYM G: returns {cost shapes xs width blocked access} of routed grid G of placement
+# SYM: its shapes compacted, the pins left without block-router access, and a cost that ranks
 # results: width first, then blocked pins, then the wire on the nets (a via 1, a wire segment 0.1:
 # of routings as wide, the least wire).
-proc vetrama::evaluate {cellname sym g {variants 0}} {
-    if {$variants} { set g [vetrama::place::refine_variants $sym $g] }
+proc vetrama::evaluate {cellname sym g} {
     set shapes [vetrama::route::shapes $sym $g]
     lassign [vetrama::place::compact $shapes [llength [dict get $sym cols]]] xs width
     set blocked [expr {[dict exists $g blocked_pins] ? [dict get $g blocked_pins] : {}}]
@@ -340,10 +342,11 @@ proc vetrama::bound {routing {variants 0}} {
 # repair CELL ROUTING: returns the result {cost shapes xs width blocked access} of a routing of the
 # search (dict: result sym order g access adj) after width repair: round after round, the routed
 # wires on the chain of rule distances that sets the width are made dearer for good and their nets
-# rerouted; the cheapest result of all rounds is kept (with VARIANTS 1, and the narrower of that
-# and the routing and its cheapest round in the layout variants that narrow them). Prints the
-# width before and after.
-proc vetrama::repair {cellname routing {variants 0}} {
+# rerouted; the cheapest result of all rounds is kept. With VARIANTS 1 the routing and each round
+# are weighed in the layout variants that narrow them (refine_variants), whose chain is the one
+# rerouted, and one is kept only if narrower than the routing's result; no round is tried if the
+# routing in its variants is more than a site wider than BEAT. Prints the width before and after.
+proc vetrama::repair {cellname routing {variants 0} {beat 1e9}} {
     dict with routing {}
     set vetrama::route::ACCESS $access
     set vetrama::route::LOWTRACK [expr {[info exists lowtrack] ? $lowtrack : 0}]
@@ -354,9 +357,21 @@ proc vetrama::repair {cellname routing {variants 0}} {
     set w0 [lindex $result 3]
     set cur $g
     set tie [expr {[info exists lowtrack] && $lowtrack ? $vetrama::PLAN_TIE : 0}]
-    set rounds {}
+    # With VARIANTS, every grid in the layout variants that narrow it (refine_variants, once a
+    # grid): the chain is then the drawn layout's, and the routing itself is weighed so too.
+    set ref [expr {$variants ? [vetrama::place::refine_variants $sym $cur] : $cur}]
+    if {$variants} {
+        set r [evaluate $cellname $sym $ref]
+        lset r 0 [expr {[lindex $r 0] + $tie}]
+        if {[lindex $r 3] < [lindex $result 3] - 1e-6} { set result $r }
+        # More than a site wider than the width to beat: repair never won that much back.
+        if {[lindex $r 3] > $beat + [vetrama::tpl::get site_w_um] + 1e-6} {
+            puts [format "vetrama: repair: %.2f -> %.2f um" $w0 [lindex $result 3]]
+            return $result
+        }
+    }
     for {set i 0} {$i < [dict get $vetrama::route::REPAIR rounds]} {incr i} {
-        set shapes [vetrama::route::shapes $sym $cur]
+        set shapes [vetrama::route::shapes $sym $ref]
         set chain [vetrama::route::chain_wires $raw $shapes [vetrama::place::critical $shapes $ncols]]
         # All the chain's nets at once, else one at a time; a round where none reroutes ends it.
         set moved 0
@@ -367,21 +382,11 @@ proc vetrama::repair {cellname routing {variants 0}} {
             break
         }
         if {!$moved} { break }
-        set r [evaluate $cellname $sym $cur]
+        set ref [expr {$variants ? [vetrama::place::refine_variants $sym $cur] : $cur}]
+        set r [evaluate $cellname $sym $ref]
         lset r 0 [expr {[lindex $r 0] + $tie}]
-        lappend rounds [list [lindex $r 0] $cur $r]
-        if {[lindex $r 0] < [lindex $result 0]} { set result $r }
-    }
-    # With VARIANTS, the routing and its cheapest round again in the layout variants that narrow
-    # them, kept if narrower.
-    if {$variants} {
-        set grids [list $g]
-        if {[llength $rounds]} { lappend grids [lindex [lsort -real -index 0 $rounds] 0 1] }
-        foreach gg $grids {
-            set r [evaluate $cellname $sym $gg 1]
-            lset r 0 [expr {[lindex $r 0] + $tie}]
-            if {[lindex $r 3] < [lindex $result 3] - 1e-6} { set result $r }
-        }
+        # With VARIANTS a round is kept only if narrower (the layout changes only for a site).
+        if {$variants ? [lindex $r 3] < [lindex $result 3] - 1e-6 : [lindex $r 0] < [lindex $result 0]} { set result $r }
     }
     puts [format "vetrama: repair: %.2f -> %.2f um" $w0 [lindex $result 3]]
     return $result
@@ -436,16 +441,19 @@ proc vetrama::repair_best {cellname routed} {
     return [list $chosen $result]
 }
 
-# variants_best CELL ROUTED CHOSEN RESULT: returns {routing result}: the search's best repaired
-# routing CHOSEN and its RESULT, or a narrower one in the layout variants (refine_variants: a pad
+# variants_best CELL ROUTED CHOSEN RESULT LEAST: returns {routing result}: the search's best repaired
+# routing CHOSEN and its RESULT (as it is if no wider than LEAST, the narrowest pad plan's width
+# without wires, or ""), or a narrower one in the layout variants (refine_variants: a pad
 # on its slot's centre or upright, a band node's li1 beside its column's centre): CHOSEN and the
 # next VARIANTS - 1 cheapest of the routings ROUTED no more than a site wider are repaired again
 # with the variants; one is kept only if a whole site narrower, so a cell the variants make no
 # narrower keeps the layout the search found.
-proc vetrama::variants_best {cellname routed chosen result} {
+proc vetrama::variants_best {cellname routed chosen result least} {
     variable VARIANTS
     set site [vetrama::tpl::get site_w_um]
     set w [lindex $result 3]
+    # Nothing of these placements is narrower than their narrowest pad plan.
+    if {$least ne "" && $w <= $least + 1e-6} { return [list $chosen $result] }
     set cands [list $chosen]
     foreach c [lsort -real -index 0 $routed] {
         if {[llength $cands] >= $VARIANTS} { break }
@@ -454,9 +462,49 @@ proc vetrama::variants_best {cellname routed chosen result} {
         lappend cands $cand
     }
     foreach cand $cands {
-        set r [repair $cellname $cand 1]
+        set r [repair $cellname $cand 1 [lindex $result 3]]
         if {[lindex $r 3] < [lindex $result 3] - 1e-6} { set result $r; set chosen $cand }
     }
+    return [list $chosen $result]
+}
+
+# pads_best CELL PLANS CHOSEN RESULT: returns {routing result}: CHOSEN and its RESULT, or a
+# narrower routing of one of the pad plans PLANS (plan_search's, narrowest first) with every pin
+# that has a pad reached on it (pad_access_set: no stub takes an li1 node or a met1 row a wire
+# could pass the pads by), repaired in the layout variants that narrow it: the PADS count of the
+# narrowest plans below RESULT's width, each with the first net order, both adjacency costs and
+# each low-track cost of LOWCOSTS; kept only if a whole site narrower.
+proc vetrama::pads_best {cellname plans chosen result} {
+    variable PADS
+    if {![llength $plans]} { return [list $chosen $result] }
+    set k 0
+    set lowcost [dict get $vetrama::route::COST li_l]
+    set saved [list $vetrama::route::ACCESS $vetrama::route::LOWTRACK [dict get $vetrama::route::COST adj]]
+    set vetrama::route::ACCESS 1
+    set vetrama::route::LOWTRACK 1
+    set least [lindex $plans 0 0]
+    foreach entry $plans {
+        lassign $entry w rank sym plan xs
+        # Nothing narrower than the narrowest plan of all can be found.
+        if {$k >= [dict get $PADS plans] || $w >= [lindex $result 3] - 1e-6 || [lindex $result 3] <= $least + 1e-6} { break }
+        incr k
+        set order [lindex [net_orders $sym 1] 0]
+        foreach adj $vetrama::route::ADJS {
+            dict set vetrama::route::COST adj $adj
+            foreach lc [dict get $PADS lowcosts] aset {padsS padsN} {
+                dict set vetrama::route::COST li_l $lc
+                if {[lindex $result 3] <= $least + 1e-6} { break }
+                if {[catch {vetrama::route::route $sym $order 0 $plan $xs $w $aset} g]} { continue }
+                set routing [dict create result [evaluate $cellname $sym $g] sym $sym order $order g $g \
+                    access 1 adj $adj pin $vetrama::route::PIN_COST lowtrack 1]
+                set r [repair $cellname $routing 1 [lindex $result 3]]
+                if {[lindex $r 3] < [lindex $result 3] - 1e-6} { set result $r; set chosen $routing }
+            }
+        }
+    }
+    dict set vetrama::route::COST li_l $lowcost
+    lassign $saved vetrama::route::ACCESS vetrama::route::LOWTRACK adj
+    dict set vetrama::route::COST adj $adj
     return [list $chosen $result]
 }
 
@@ -549,7 +597,7 @@ proc vetrama::plan_search {cellname syms} {
     set first [expr {[llength $all] ? [lindex $all 0 0] : 0}]
     puts [format "vetrama: plans    %5d ms: %d pad plans kept in %d ms (narrowest %.2f um without wires), %d routed of %d, best %.2f um" \
         [expr {[now_ms] - $t0}] [llength $all] [expr {$t1 - $t0}] $first [llength $routed] $tried [expr {$best < 1e9 ? $best : 0}]]
-    return [list $routed [expr {$complete && [llength $all] && $best <= $first + 1e-6}]]
+    return [list $routed [expr {$complete && [llength $all] && $best <= $first + 1e-6}] $all]
 }
 
 # synthesise SPICE CELL OUTDIR: builds CELL from its netlist SPICE into OUTDIR/{mag,gds,lef}; returns the cell width in um.
@@ -570,7 +618,7 @@ proc vetrama::synthesise {spice cellname outdir} {
     set err ""
     set vetrama::route::ACCESS 1
     set vetrama::route::LOWTRACK 1
-    lassign [plan_search $cellname [plan_syms $cell $fingers $syms [dict get $PLAN placements]]] routed proven
+    lassign [plan_search $cellname [plan_syms $cell $fingers $syms [dict get $PLAN placements]]] routed proven plans
     set vetrama::route::LOWTRACK 0
     foreach {ncand norders access last} {12 4 2 0 12 4 1 1 24 6 1 1 24 6 2 1 24 4 0 1} {
         # A proven plan routing ends the search (the tiers below route the same placements).
@@ -602,7 +650,8 @@ proc vetrama::synthesise {spice cellname outdir} {
     if {![llength $routed]} { vetrama::netlist::fail $cellname "routing failed: $err" }
     set t [stage route $t]
     lassign [repair_best $cellname $routed] chosen result
-    lassign [variants_best $cellname $routed $chosen $result] chosen result
+    lassign [pads_best $cellname $plans $chosen $result] chosen result
+    lassign [variants_best $cellname $routed $chosen $result [lindex $plans 0 0]] chosen result
     lassign $result cost shapes xs width blocked access
     puts [format "vetrama: bound: %.2f um without wires (the same placement and gate-contact pads)" [bound $chosen 1]]
     set t [stage repair $t]

@@ -48,8 +48,26 @@ proc vetrama::place::spacing_table {} {
 # column -> list of {from-column gap i j} (shape I's right edge in column FROM against shape J's
 # left edge), in the order of the shape pairs (i < j).
 proc vetrama::place::lows {shapes} {
-    set tab [spacing_table]
     set low [dict create]
+    foreach {key to entry} [pairs_of $shapes] { dict lappend low $to $entry }
+    return $low
+}
+
+# pairs_of SHAPES: returns low_pairs of SHAPES, kept for the last shapes asked (the search
+# compacts the same shapes more than once: for their chain, their width and their variants).
+proc vetrama::place::pairs_of {shapes} {
+    variable LAST_PAIRS
+    if {[info exists LAST_PAIRS] && [lindex $LAST_PAIRS 0] eq $shapes} { return [lindex $LAST_PAIRS 1] }
+    set LAST_PAIRS [list $shapes [low_pairs $shapes]]
+    return [lindex $LAST_PAIRS 1]
+}
+
+# low_pairs SHAPES ?MARKED? ?EXTRA?: returns the bounds of lows as a flat list {i,j to {from gap ii
+# jj} ...} per pair of shapes i < j that puts one, in pair order; with MARKED (a list of 0/1 per
+# shape) only the pairs with a marked shape and the pairs EXTRA (a flat list i j ..., i < j).
+proc vetrama::place::low_pairs {shapes {marked {}} {extra {}}} {
+    set tab [spacing_table]
+    set out {}
     set n [llength $shapes]
     # The shapes of each class, and for each class the shapes of every class it interacts with
     # (ascending, so that the pairs come in the order i < j all the same).
@@ -68,9 +86,24 @@ proc vetrama::place::lows {shapes} {
         foreach cb [dict keys $byclass] { if {[dict exists $tab $ca,$cb]} { lappend pl {*}[dict get $byclass $cb] } }
         dict set partners $ca [lsort -integer $pl]
     }
+    # The pairs to look at, per first shape i: every later partner, or with MARKED those of the
+    # marked shapes (each pair once, as i < j).
+    if {![llength $marked]} {
+        for {set i 0} {$i < $n} {incr i} { set with($i) [dict get $partners $c($i)] }
+    } else {
+        for {set i 0} {$i < $n} {incr i} {
+            if {![lindex $marked $i]} { continue }
+            foreach j [dict get $partners $c($i)] {
+                if {$j > $i} { lappend with($i) $j } elseif {$j < $i && ![lindex $marked $j]} { lappend with($j) $i }
+            }
+        }
+        foreach {i j} $extra { lappend with($i) $j }
+        foreach i [array names with] { set with($i) [lsort -integer -unique $with($i)] }
+    }
     for {set i 0} {$i < $n} {incr i} {
+        if {![info exists with($i)]} { continue }
         set ca $c($i); set ay0 $y0($i); set ay1 $y1($i); set al $l($i); set ar $r($i)
-        foreach j [dict get $partners $ca] {
+        foreach j $with($i) {
             if {$j <= $i} { continue }
             set s [dict get $tab $ca,$c($j)]
             # Only shapes whose y ranges come closer than the rule interact.
@@ -97,10 +130,10 @@ proc vetrama::place::lows {shapes} {
                 }
                 if {$hit} { continue }
             }
-            dict lappend low $to [list $from $gap $ii $jj]
+            lappend out $i,$j $to [list $from $gap $ii $jj]
         }
     }
-    return $low
+    return $out
 }
 
 # bases SHAPES NCOLS: returns the list, per column, of the smallest centre x its shapes' distance

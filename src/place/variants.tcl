@@ -9,12 +9,56 @@ namespace eval vetrama::place {
     variable VARIANTS {rounds 4 tries 24}
 }
 
-# right_um SYM G: returns the right edge (um, before rounding to sites) of routed grid G of
-# placement SYM, compacted.
-proc vetrama::place::right_um {sym g} {
-    set shapes [vetrama::route::shapes $sym $g]
-    set n [llength [dict get $sym cols]]
-    return [lindex [right_edge $shapes [lindex [solve $shapes $n] 0]] 0]
+# base_pairs SHAPES: returns what right_from needs of SHAPES, worked out once: the shapes and the
+# bounds of every pair of them (low_pairs).
+proc vetrama::place::base_pairs {shapes} {
+    return [dict create shapes $shapes pairs [pairs_of $shapes]]
+}
+
+# right_from BASE SHAPES NCOLS: returns the right edge (um, before rounding) of SHAPES compacted,
+# from the pair bounds of BASE (base_pairs of shapes that differ from SHAPES in a few, listed in
+# the same order): only the pairs with a changed shape, or of two pieces of a net with a changed
+# shape, are worked out again (as the full compaction does them).
+proc vetrama::place::right_from {base shapes ncols} {
+    set old [dict get $base shapes]
+    if {[llength $old] != [llength $shapes]} {
+        return [lindex [right_edge $shapes [lindex [solve $shapes $ncols] 0]] 0]
+    }
+    # The changed shapes, and the pairs of unchanged pieces of one class of a net with a changed
+    # shape (whether a third piece bridges them may have changed).
+    set marked {}; set nets [dict create]
+    set i 0
+    foreach a $old b $shapes {
+        set ch [expr {$a ne $b}]
+        lappend marked $ch
+        if {$ch} { dict set nets [lindex $a 2] 1; dict set nets [lindex $b 2] 1 }
+        incr i
+    }
+    set i 0
+    foreach b $shapes {
+        set net [lindex $b 2]
+        if {$net ne "" && [dict exists $nets $net] && ![lindex $marked $i]} { lappend pieces([lindex $b 0],$net) $i }
+        incr i
+    }
+    set extra {}; set redo [dict create]
+    foreach k [array names pieces] {
+        set ps $pieces($k)
+        for {set x 0} {$x < [llength $ps]} {incr x} {
+            for {set y [expr {$x + 1}]} {$y < [llength $ps]} {incr y} {
+                lappend extra [lindex $ps $x] [lindex $ps $y]
+                dict set redo [lindex $ps $x],[lindex $ps $y] 1
+            }
+        }
+    }
+    set low [dict create]
+    foreach {key to entry} [dict get $base pairs] {
+        lassign [split $key ,] i j
+        if {[lindex $marked $i] || [lindex $marked $j] || [dict exists $redo $key]} { continue }
+        dict lappend low $to $entry
+    }
+    foreach {key to entry} [low_pairs $shapes $marked $extra] { dict lappend low $to $entry }
+    set xs [lindex [solve_lows [bases $shapes $ncols] $low $ncols] 0]
+    return [lindex [right_edge $shapes $xs] 0]
 }
 
 # with_variant G KIND KEY VALUE: returns G with variant KIND (pad or boff) of KEY set to VALUE
@@ -41,11 +85,13 @@ proc vetrama::place::refine_variants {sym g} {
     if {![llength $opts]} { return $g }
     set site [vetrama::tpl::get site_w_um]
     set n [llength [dict get $sym cols]]
-    set r0 [right_um $sym $g]
+    set shapes0 [vetrama::route::shapes $sym $g]
+    set r0 [lindex [right_edge $shapes0 [lindex [solve $shapes0 $n] 0]] 0]
     set best $r0; set cur $g
     set tries [dict get $VARIANTS tries]
     for {set round 0} {$round < [dict get $VARIANTS rounds] && $tries > 0} {incr round} {
         set shapes [vetrama::route::shapes $sym $cur]
+        set base [base_pairs $shapes]
         set chain {}
         foreach i [critical $shapes $n] {
             lassign [lindex $shapes $i] cls type net cl dl cr
@@ -62,7 +108,7 @@ proc vetrama::place::refine_variants {sym g} {
                 if {$v eq $now || $tries <= 0} { continue }
                 incr tries -1
                 set g2 [with_variant $cur $kind $key $v]
-                set r [right_um $sym $g2]
+                set r [right_from $base [vetrama::route::shapes $sym $g2] $n]
                 if {$r < $best - 1e-6} { set best $r; set cur $g2; set moved 1; break }
             }
             if {$moved} { break }

@@ -582,6 +582,36 @@ proc vetrama::route::access_sets {g sym xs width keep} {
     return [lrange $out 0 [expr {$keep - 1}]]
 }
 
+# pad_access_set G SYM XS WIDTH ?FIRST?: returns the set of pin accesses {pin option ...} that puts
+# every pin with a gate-contact pad on its pad: a via on the band, its stub north then south (with
+# FIRST S south then north), then west or east, the first that keeps met1 spacing from the stubs
+# chosen before and stays inside the cell (at the column centres XS of the unrouted cell WIDTH um
+# wide). None of them holds an li1 node or a met1 row a wire could take past the pads. Pins
+# without a pad are given their access after routing.
+proc vetrama::route::pad_access_set {g sym xs width {first N}} {
+    set sp [t m1_space_um]
+    set taken {}
+    set out {}
+    dict for {idx pc} [dict get $g pads] {
+        set pin [lindex [dict get $sym islands] $idx 0]
+        if {$pin ni [dict get $sym pins] || [dict exists $out $pin]} { continue }
+        set ns [lsort [lrange [stub_dirs B] 2 end]]
+        if {$first eq "S"} { set ns [lreverse $ns] }
+        foreach d [concat $ns {-1 1}] {
+            if {![access_fits $pc $d [dict get $g ncols]]} { continue }
+            set o [list 8 $pc B $d band]
+            set rs [option_rects $o $xs]
+            set ok 1
+            foreach r $rs {
+                if {[lindex $r 0] < $sp / 2.0 - 1e-6 || [lindex $r 2] > $width - $sp / 2.0 + 1e-6} { set ok 0 }
+                foreach q $taken { if {[too_close $r $q $sp]} { set ok 0 } }
+            }
+            if {$ok} { dict set out $pin $o; lappend taken {*}$rs; break }
+        }
+    }
+    return $out
+}
+
 # plan_access G SYM XS WIDTH ?WHICH?: returns G with the stubs of set number WHICH (0 the cheapest)
 # of access_sets reserved (a pin on its own strap is given its access after routing); G unchanged
 # if there is no set at all, an error if there are fewer sets.

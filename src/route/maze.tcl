@@ -330,8 +330,9 @@ proc vetrama::route::signal_nets {sym rails} {
 # The pads stand where pad plan PLAN (a column per island, src/place/pads.tcl) puts them, or
 # without one where place_pads puts them; given the plan's unrouted column centres XS and width
 # WIDTH, the pins' accesses are chosen together on them (plan_access: set number ASET, 0 the
-# cheapest; -1 none held before routing), else one by one (reserve_access, by ACCESS). The grid before its access check and finish is kept
-# under `raw` (the repair step reroutes from it).
+# cheapest; -1 none held before routing; padsN, padsS every pin with a pad on it, its stub north
+# or south first: pad_access_set), else one by one (reserve_access, by ACCESS). The grid before its
+# access check and finish is kept under `raw` (the repair step reroutes from it).
 proc vetrama::route::route {sym order jitter {plan {}} {xs {}} {width 0} {aset 0}} {
     variable PADSTYLE [expr {$jitter % 2}]
     set g [new_grid $sym]
@@ -343,7 +344,9 @@ proc vetrama::route::route {sym order jitter {plan {}} {xs {}} {width 0} {aset 0
         set g [place_pads $g $sym [expr {$jitter / 2}]]
     }
     if {[llength $xs]} {
-        if {$aset >= 0} { set g [plan_access $g $sym $xs $width $aset] }
+        if {$aset in {padsN padsS}} {
+            dict for {pin o} [pad_access_set $g $sym $xs $width [string index $aset end]] { set g [reserve_option $g $pin $o] }
+        } elseif {$aset >= 0} { set g [plan_access $g $sym $xs $width $aset] }
         dict set g planxs $xs; dict set g planw $width
     } else {
         set g [reserve_access $g $sym]

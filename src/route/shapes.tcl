@@ -188,11 +188,10 @@ proc vetrama::route::gate_shapes {sym g} {
     set islands [dict get $sym islands]
     dict for {idx pc} [dict get $g pads] {
         lassign [lindex $islands $idx] net cs
-        # A pad on a slot beside its island leans toward the island (its npc then keeps
-        # clear of the cell edge where a diffusion contact would sit).
-        # Variants (pad_variant): a pad on a slot stands on the slot's centre (c) instead of
-        # leaning; one on a gate column stands upright (u: li1 0.08 above and below its licon, none
-        # beside it), so that a wire may pass its side nearer.
+        # A pad on a slot beside its island leans toward the island. Variants (pad_variant): a
+        # pad on a slot stands on the slot's centre (c) instead; one on a gate column stands
+        # upright (u: li1 0.08 above and below its licon, none beside it), so that a wire may pass
+        # its side nearer.
         set var [pad_variant $g $idx]
         set sh 0.0
         if {$var ne "c"} {
@@ -380,11 +379,16 @@ proc vetrama::route::low_cols {g} {
 # shapes SYM G: returns every shape of the cell except the frame (rails, wells, implants).
 proc vetrama::route::shapes {sym g} {
     # A slot whose band node stands beside its centre keeps its straps clear of the band as a pad's
-    # slot does: the band node's li1 carries the wire on past them.
+    # slot does (the band node's li1 carries the wire on past them), and so do the slots beside an
+    # upright pad (its li1 reaches into the band's margins).
     set padcols [concat [dict values [dict get $g pads]] [expr {[dict exists $g boff] ? [dict keys [dict get $g boff]] : {}}]]
+    dict for {idx pc} [dict get $g pads] {
+        if {[pad_variant $g $idx] eq "u"} { lappend padcols [expr {$pc - 1}] [expr {$pc + 1}] }
+    }
     set low [low_cols $g]
     set fixed [concat [diff_shapes $sym n $padcols] [diff_shapes $sym p $padcols $low] [gate_shapes $sym $g]]
     set wires [wire_shapes $g]
+    if {![dict exists $g boff] || ![dict size [dict get $g boff]]} { return [concat $fixed $wires] }
     return [concat $fixed [flush_jogs $wires [concat $fixed $wires]]]
 }
 
