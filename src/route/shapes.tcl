@@ -395,22 +395,37 @@ proc vetrama::route::shapes {sym g} {
 # flush_jogs WIRES ALL: returns WIRES with every li1 wire that stands beside its column's centre
 # (band_offset) reaching as far up and down as the centred li1 of its net it meets in its column
 # (among ALL): the two then end flush, so their outline has no step shorter than li1's width
-# (Magic's li.1 check flags one where a wire ends part-way along the other).
+# (Magic's li.1 check flags one where a wire ends part-way along the other); where two such
+# centred pieces stand less than li1 spacing apart one above the other, a centred li1 fills the
+# gap (else a notch).
 proc vetrama::route::flush_jogs {wires shapes} {
     set lh [expr {[t li_w_um] / 2.0}]
+    set sp [t li_space_um]
     set out {}
+    set fill {}
     foreach s $wires {
         lassign $s cls type net cl dl cr dr y0 y1
         if {$cls eq "li" && $cl == $cr && $net ne "" && abs($dl + $lh) > 1e-6 && abs($dr - $dl - 2 * $lh) < 1e-6} {
+            set met {}
             foreach o $shapes {
                 lassign $o ocls otype onet ocl odl ocr odr oy0 oy1
                 if {$ocls ne "li" || $onet ne $net || $ocl != $cl || $ocr != $cl || abs($odl + $lh) > 1e-6 || abs($odr - $lh) > 1e-6} { continue }
                 if {$oy1 < $y0 - 1e-6 || $oy0 > $y1 + 1e-6} { continue }
                 set y0 [expr {min($y0, $oy0)}]; set y1 [expr {max($y1, $oy1)}]
+                lappend met [list $oy0 $oy1]
             }
             set s [list $cls $type $net $cl $dl $cr $dr $y0 $y1]
+            # Two centred pieces it meets that stand closer than li1 spacing one above the other
+            # would leave a notch beside the wire: the gap between them is filled.
+            set prev ""
+            foreach m [lsort -real -index 0 $met] {
+                if {$prev ne "" && [lindex $m 0] > [lindex $prev 1] + 1e-6 && [lindex $m 0] - [lindex $prev 1] < $sp - 1e-6} {
+                    lappend fill [list li locali $net $cl -$lh $cl $lh [lindex $prev 1] [lindex $m 0]]
+                }
+                if {$prev eq "" || [lindex $m 1] > [lindex $prev 1]} { set prev $m }
+            }
         }
         lappend out $s
     }
-    return $out
+    return [concat $out $fill]
 }

@@ -26,7 +26,6 @@ bottom edge), y = 2.38 at the VPWR rail centre. Rule names are the kit's
 | `pc_ndiff_um` | rule | 0.19 | um | licon.14 | poly licon to diffusion |
 | `pc_pdiff_um` | rule | 0.235 | um | licon.9, psdm.5a | poly licon to p diffusion (npc/psdm) |
 | `npc_enc_um` | rule | 0.10 | um | licon.15 | npc enclosure of poly licon (Magic draws npc from the poly contact) |
-| `npc_space_um` | rule | 0.27 | um | npc.2 | npc spacing (so a poly licon keeps 0.235 from the cell edge) |
 | `tap_licon_enc1_um` | rule | 0.12 | um | licon.7 | tap enclosure of licon, one direction |
 | `tap_area_um2` | rule | 0.0702 | um^2 | nsd.10b, psd.10b | tap minimum area (0.07011) on grid |
 | `li_w_um` | rule | 0.17 | um | li.1 | li1 width |
@@ -65,6 +64,8 @@ bottom edge), y = 2.38 at the VPWR rail centre. Rule names are the kit's
 | `pcpoly_y0_um` | band | 0.865 | um | licon.8a, poly.4 | gate-contact poly pad bottom |
 | `pcpoly_y1_um` | band | 1.195 | um | licon.8a, poly.4 | gate-contact poly pad top |
 | `pcpoly_w_um` | band | 0.27 | um | licon.8 | gate-contact poly pad width (x) |
+| `npc_y0_um` | band | 0.845 | um | licon.15, npc.2, licon.4 | npc strip bottom (pc_y0 - npc_enc): every logic cell carries npc across its whole width, so abutting cells' strips meet (npc.2) and a poly licon keeps only poly.2's half of its pad from the cell edge; 0.15 above the highest N licon (licon.4: 0.09) |
+| `npc_y1_um` | band | 1.215 | um | licon.15, licon.4 | npc strip top (pc_y1 + npc_enc); 0.2 below the lowest P licon (licon.4: 0.09) |
 | `imp_y_um` | band | 1.23 | um | licon.9, psdm.5a | nsdm (below) / psdm (above) edge in logic cells (>= 0.11 above the gate-contact licon) |
 | `nwell_y0_um` | band | 1.13 | um | diff/tap.8, diff/tap.9 | nwell bottom edge (1.095 <= y <= 1.17) |
 | `nwell_y1_um` | band | 2.38 | um | nwell.1 | nwell top edge: the row edge, where the mirrored row's nwell meets it |
@@ -94,8 +95,9 @@ bottom edge), y = 2.38 at the VPWR rail centre. Rule names are the kit's
 | `ncgate_pitch_um` | x | 0.36 | um | poly.2, poly.1a | uncontacted gate pitch (series gates) |
 | `pad_pitch_um` | x | 0.48 | um | licon.8, poly.2 | pitch of two gate-contact pads in the band |
 | `pad_gate_um` | x | 0.42 | um | licon.8, poly.2 | gate-contact pad centre to a neighbouring gate |
-| `pad_shift_um` | x | 0.06 | um | licon.15, npc.2 | a gate-contact pad on the slot beside its gate leans this far toward the gate |
+| `pad_shift_um` | x | 0.06 | um | licon.8 | a gate-contact pad on the slot beside its gate leans this far toward the gate (its poly then overlaps the gate's: the default, which the variant on the slot's centre replaces where that is narrower) |
 | `break_um` | x | 0.52 | um | diff/tap.3, licon.5a | contact to contact across a diffusion break |
+| `band_jog_um` | x | 0.075 | um | li.1, li.3 | a band node's li1 (and the column's vertical li1 through it) may stand this far beside its column's centre, where that lets a wire pass between two pads (hd's nand3 crosses 0.08 off its contact column); 0.095 of it stays on the centred li1 it continues |
 | `tap_x0_um` | tap | 0.135 | um | diff/tap.3 | tap diffusion left edge (0.27 to a neighbour's diffusion) |
 | `tap_x1_um` | tap | 0.325 | um | diff/tap.3 | tap diffusion right edge |
 | `tap_strip_um` | tap | 0.19 | um | nsd.1, psd.1 | every cell's edge implant reaches this far past the row edge; tap cells keep the logic polarity in a strip +-0.19 about each edge |
