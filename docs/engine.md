@@ -169,6 +169,30 @@ to 0.695) between two pads that stand off their columns: the left pad 0.225 um l
 edge), the middle one 0.06 um right of its gate. The engine places every shape at a fixed offset
 from a column centre; that is what would have to change.
 
+**What would take new_nand3 to 4 sites (measured, not in the engine).** Tried on a branch
+(f168bf9, not merged) and measured there: (1) npc as one strip across every logic cell over the
+gate-contact licon row (y 0.845..1.215, Magic's `MASKHINTS_NPC`), so abutting cells' strips meet
+and a poly licon needs only poly.2's half of its pad from the cell edge instead of 0.235 (Magic
+and the KLayout deck 0 between taps and in the abutment array; it moved no cell's width and only
+mux2t_1's layout); with it the narrowest plan of new_nand3 drops from 2.30 to 1.84 um without
+wires (placement C|s|B|s|A with pads on the left end slot, on B and on the right end slot: hd's
+own arrangement). (2) Three layout variants, chosen after routing on the compacted cell: a pad on
+a slot standing on the slot's centre instead of leaning 0.06 to its gate; a pad on a gate column
+with its li1 upright (0.08 above and below the licon, none beside it); a band node's li1 and the
+vertical li1 through it 0.075 um beside its column's centre (ended flush with the centred li1 it
+meets: Magic's li.1 check flags a step shorter than li1's width where one wire ends part-way
+along the other), that slot's straps kept clear of the band as a pad's are. With these, a routing
+drawn by hand through the engine's own data (Y down the left slot into the N row and along it,
+and along the low P track under the VPWR strap to the right slot; A and B reached by a via on
+their pads with a stub north) compacts to 1.835 um, 4 sites, every pin access clean: hd's
+geometry exactly (B's gate at 0.945, the right slot at 1.575). The search does not find that
+routing: its held access sets give B an li1 stub up or down its column (cost 2), which cuts
+either the N row or the low track that Y needs; the set it needs (A and B on their pads, stubs
+north: cost 15 each) comes tenth of twelve, and with nothing held Y crosses the band on A's
+column, where no variant fits. Across the library the variants made mux2_4 14 -> 13 and mux2i_4
+13 -> 12 sites and no test gate narrower, for 60 % more synthesis CPU (84 -> 134 s, the
+variants repaired again on four routings a cell): not merged.
+
 ## The tiers
 
 Twelve placements are tried, four net orders each, until six have routed; the narrowest wins.
