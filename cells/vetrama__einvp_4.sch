@@ -64,8 +64,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 200 0 240 0 {lab=A}
-C {lab_pin.sym} 200 0 0 0 {name=l9 sig_type=std_logic lab=A}
+N 200 0 240 0 {lab=TE_B}
+C {lab_pin.sym} 200 0 0 0 {name=l9 sig_type=std_logic lab=TE_B}
 N 280 0 310 0 {lab=VPB}
 C {lab_pin.sym} 310 0 0 1 {name=l10 sig_type=std_logic lab=VPB}
 N 280 30 280 50 {lab=p1}
@@ -86,8 +86,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 200 100 240 100 {lab=TE_B}
-C {lab_pin.sym} 200 100 0 0 {name=l12 sig_type=std_logic lab=TE_B}
+N 200 100 240 100 {lab=A}
+C {lab_pin.sym} 200 100 0 0 {name=l12 sig_type=std_logic lab=A}
 N 280 100 310 100 {lab=VPB}
 C {lab_pin.sym} 310 100 0 1 {name=l13 sig_type=std_logic lab=VPB}
 N 280 130 280 170 {lab=Z}
@@ -108,8 +108,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 200 240 240 240 {lab=TE}
-C {lab_pin.sym} 200 240 0 0 {name=l15 sig_type=std_logic lab=TE}
+N 200 240 240 240 {lab=A}
+C {lab_pin.sym} 200 240 0 0 {name=l15 sig_type=std_logic lab=A}
 N 280 240 310 240 {lab=VNB}
 C {lab_pin.sym} 310 240 0 1 {name=l16 sig_type=std_logic lab=VNB}
 N 280 270 280 290 {lab=n1}
@@ -130,8 +130,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 200 340 240 340 {lab=A}
-C {lab_pin.sym} 200 340 0 0 {name=l18 sig_type=std_logic lab=A}
+N 200 340 240 340 {lab=TE}
+C {lab_pin.sym} 200 340 0 0 {name=l18 sig_type=std_logic lab=TE}
 N 280 340 310 340 {lab=VNB}
 C {lab_pin.sym} 310 340 0 1 {name=l19 sig_type=std_logic lab=VNB}
 N 280 370 280 400 {lab=VGND}
@@ -152,8 +152,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 460 0 500 0 {lab=A}
-C {lab_pin.sym} 460 0 0 0 {name=l22 sig_type=std_logic lab=A}
+N 460 0 500 0 {lab=TE_B}
+C {lab_pin.sym} 460 0 0 0 {name=l22 sig_type=std_logic lab=TE_B}
 N 540 0 570 0 {lab=VPB}
 C {lab_pin.sym} 570 0 0 1 {name=l23 sig_type=std_logic lab=VPB}
 N 540 30 540 50 {lab=p2}
@@ -174,8 +174,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 460 100 500 100 {lab=TE_B}
-C {lab_pin.sym} 460 100 0 0 {name=l25 sig_type=std_logic lab=TE_B}
+N 460 100 500 100 {lab=A}
+C {lab_pin.sym} 460 100 0 0 {name=l25 sig_type=std_logic lab=A}
 N 540 100 570 100 {lab=VPB}
 C {lab_pin.sym} 570 100 0 1 {name=l26 sig_type=std_logic lab=VPB}
 N 540 130 540 170 {lab=Z}
@@ -196,8 +196,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 460 240 500 240 {lab=TE}
-C {lab_pin.sym} 460 240 0 0 {name=l28 sig_type=std_logic lab=TE}
+N 460 240 500 240 {lab=A}
+C {lab_pin.sym} 460 240 0 0 {name=l28 sig_type=std_logic lab=A}
 N 540 240 570 240 {lab=VNB}
 C {lab_pin.sym} 570 240 0 1 {name=l29 sig_type=std_logic lab=VNB}
 N 540 270 540 290 {lab=n2}
@@ -218,8 +218,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 460 340 500 340 {lab=A}
-C {lab_pin.sym} 460 340 0 0 {name=l31 sig_type=std_logic lab=A}
+N 460 340 500 340 {lab=TE}
+C {lab_pin.sym} 460 340 0 0 {name=l31 sig_type=std_logic lab=TE}
 N 540 340 570 340 {lab=VNB}
 C {lab_pin.sym} 570 340 0 1 {name=l32 sig_type=std_logic lab=VNB}
 N 540 370 540 400 {lab=VGND}
@@ -240,8 +240,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 720 0 760 0 {lab=A}
-C {lab_pin.sym} 720 0 0 0 {name=l35 sig_type=std_logic lab=A}
+N 720 0 760 0 {lab=TE_B}
+C {lab_pin.sym} 720 0 0 0 {name=l35 sig_type=std_logic lab=TE_B}
 N 800 0 830 0 {lab=VPB}
 C {lab_pin.sym} 830 0 0 1 {name=l36 sig_type=std_logic lab=VPB}
 N 800 30 800 50 {lab=p3}
@@ -262,8 +262,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 720 100 760 100 {lab=TE_B}
-C {lab_pin.sym} 720 100 0 0 {name=l38 sig_type=std_logic lab=TE_B}
+N 720 100 760 100 {lab=A}
+C {lab_pin.sym} 720 100 0 0 {name=l38 sig_type=std_logic lab=A}
 N 800 100 830 100 {lab=VPB}
 C {lab_pin.sym} 830 100 0 1 {name=l39 sig_type=std_logic lab=VPB}
 N 800 130 800 170 {lab=Z}
@@ -284,8 +284,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 720 240 760 240 {lab=TE}
-C {lab_pin.sym} 720 240 0 0 {name=l41 sig_type=std_logic lab=TE}
+N 720 240 760 240 {lab=A}
+C {lab_pin.sym} 720 240 0 0 {name=l41 sig_type=std_logic lab=A}
 N 800 240 830 240 {lab=VNB}
 C {lab_pin.sym} 830 240 0 1 {name=l42 sig_type=std_logic lab=VNB}
 N 800 270 800 290 {lab=n3}
@@ -306,8 +306,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 720 340 760 340 {lab=A}
-C {lab_pin.sym} 720 340 0 0 {name=l44 sig_type=std_logic lab=A}
+N 720 340 760 340 {lab=TE}
+C {lab_pin.sym} 720 340 0 0 {name=l44 sig_type=std_logic lab=TE}
 N 800 340 830 340 {lab=VNB}
 C {lab_pin.sym} 830 340 0 1 {name=l45 sig_type=std_logic lab=VNB}
 N 800 370 800 400 {lab=VGND}
@@ -328,8 +328,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 980 0 1020 0 {lab=A}
-C {lab_pin.sym} 980 0 0 0 {name=l48 sig_type=std_logic lab=A}
+N 980 0 1020 0 {lab=TE_B}
+C {lab_pin.sym} 980 0 0 0 {name=l48 sig_type=std_logic lab=TE_B}
 N 1060 0 1090 0 {lab=VPB}
 C {lab_pin.sym} 1090 0 0 1 {name=l49 sig_type=std_logic lab=VPB}
 N 1060 30 1060 50 {lab=p4}
@@ -350,8 +350,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 980 100 1020 100 {lab=TE_B}
-C {lab_pin.sym} 980 100 0 0 {name=l51 sig_type=std_logic lab=TE_B}
+N 980 100 1020 100 {lab=A}
+C {lab_pin.sym} 980 100 0 0 {name=l51 sig_type=std_logic lab=A}
 N 1060 100 1090 100 {lab=VPB}
 C {lab_pin.sym} 1090 100 0 1 {name=l52 sig_type=std_logic lab=VPB}
 N 1060 130 1060 170 {lab=Z}
@@ -372,8 +372,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 980 240 1020 240 {lab=TE}
-C {lab_pin.sym} 980 240 0 0 {name=l54 sig_type=std_logic lab=TE}
+N 980 240 1020 240 {lab=A}
+C {lab_pin.sym} 980 240 0 0 {name=l54 sig_type=std_logic lab=A}
 N 1060 240 1090 240 {lab=VNB}
 C {lab_pin.sym} 1090 240 0 1 {name=l55 sig_type=std_logic lab=VNB}
 N 1060 270 1060 290 {lab=n4}
@@ -394,8 +394,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 980 340 1020 340 {lab=A}
-C {lab_pin.sym} 980 340 0 0 {name=l57 sig_type=std_logic lab=A}
+N 980 340 1020 340 {lab=TE}
+C {lab_pin.sym} 980 340 0 0 {name=l57 sig_type=std_logic lab=TE}
 N 1060 340 1090 340 {lab=VNB}
 C {lab_pin.sym} 1090 340 0 1 {name=l58 sig_type=std_logic lab=VNB}
 N 1060 370 1060 400 {lab=VGND}
@@ -413,5 +413,5 @@ T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (co
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
 T {Design: TE_B inverter N 0.52 / P 0.79; output (drive 4): 4 N stacks of 2 x 0.52 and 4 P stacks of 2} -380 -420 0 0 0.3 0.3 {}
-T {x 0.79 in series, enables next to Z (A on the rail side: 14 sites, 15 the other way). A meets the output stack first: its} -380 -400 0 0 0.3 0.3 {}
+T {x 0.79 in series, enables on the rail side (A next to Z). A meets the output stack first: its} -380 -400 0 0 0.3 0.3 {}
 T {devices are full-band fingers.} -380 -380 0 0 0.3 0.3 {}

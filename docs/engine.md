@@ -15,13 +15,15 @@ progress line with its time. The only per-cell input is the schematic.
 | route | `src/route/grid.tcl`, `maze.tcl`, `access.tcl` | pads first (a plan's, or each island's at its cheapest column), then negotiated-congestion maze routing of every signal net on li1 (band row, diffusion rows, in the plan search the low P track) and five met1 rows with mcons, rerouting after the first pass only the nets on a shared node, until none is; each pin keeps an access for the block router: an li1 node with room for a via and a met1 stub east, west, north or south (below, *Pin access*) |
 | shapes, compact | `src/route/shapes.tcl`, `src/place/compact.tcl` | the shapes of every column (diffusion, gates, contacts, pads, wires), then the smallest x of each column that keeps every pair of shapes at its rule distance; width rounded up to whole sites (only pairs of classes with a rule are looked at, and a net's pieces of a class are found by net and class: the same result as pairing every shape with every other, about 3x and then 2x faster; buf_4 6.7 -> 2.4 ms a compaction) |
 | repair | `src/route/repair.tcl` | the routed wires on the chain of rule distances that sets the width are made dearer and their nets rerouted; the cheapest of three rounds is kept, for the best routing and up to four more that could still end narrower |
+| variants | `src/place/variants.tcl` | layout variants chosen on the compacted cell (a pad on its slot's centre or upright, a band node's li1 beside its column's centre), in the pads phase and again on the best routings; kept only where the cell ends a site narrower |
 | views | `src/views/draw.tcl`, `frame.tcl`, `write.tcl` | paints the shapes and the frame (rails, wells, implant hints, boundary, ports) in Magic; writes .mag, GDS (dates zeroed, so builds repeat byte for byte) and a LEF macro, all-or-nothing |
 | check | `src/selfcheck/selfcheck.tcl` | in the same Magic process, on the views just written (in bin/vetrama's work folder): the .mag extracted for LVS, the GDS read back and placed between two tap cells drawn from the template (as `drc-taps-CELL` wraps it), Magic `drc(full)`; a dirty cell is refused |
 | lvs | `bin/vetrama`, `src/verify/netgen_lvs.sh` | netgen LVS of that extraction against the schematic's xschem netlist, the criterion of `lvs-CELL` (a unique match, no property errors, pins matched); only then are the views moved into DIR |
 
 ## The search
 
-First the pad-plan search (`plan_search` in `src/synth.tcl`, issue 14), then the tiers below.
+First the pad-plan search (`plan_search` in `src/synth.tcl`), then the tiers below, the width
+repair, and last the pads phase and the layout variants (*Hand-drawn widths*, below).
 
 **Pad plans.** An island's pad may stand over any of its gate columns, a slot between them, or
 the contact slot beyond either end (the poly bridges to it in the band; on a slot it leans 0.06
@@ -152,46 +154,65 @@ routing) and new_o21ai (another layout, as wide). `block-pins` (every pin of eve
 MX, three abutted copies) and the routed block (`block-route`, 0 violations) hold it on the
 library; the test gates' pins are reached by the same pin access too.
 
-**What keeps the three-input gates above hd's width.** Not the rule. Routed with no access kept
-at all (`flow/scripts/free_routings.tcl`: every plan of hd's width, both net orders, both
-adjacency costs, met1 over other pins' li1 dear or free), new_a21oi, new_o21ai and new_nand3 come
-out at hd's 4 sites in 3, 2 and 4 distinct routings, and OpenROAD's pin access reaches none of
-them: each has a pin it cannot reach (a21oi A1, A1, B1; o21ai B1, A1; nand3 A, A, B, A). With the
-rule, the twelve narrowest plans, seven access sets, both adjacency costs and both net orders (336
-routings a gate) give nothing under 5 sites. At 4 sites the seven columns stand 0.21 um apart and
-the three pads on columns 0, 3 and 6, so every column is within 0.355 um (half a via pad, met1
-spacing, half a met1 width) of a pad: an output that crosses the band in met1 shuts that pad's
-via, and its way round (an li1 stub to row N or P) meets the output's own vias there. Nor can the
-output cross in li1: between two pads on the engine's columns there is 0.32 um of li1 room, and
-an li1 wire needs 0.51. hd's nand3_1 and a21oi_1 (read from the kit's GDS) cross in li1 (x 0.515
-to 0.695) between two pads that stand off their columns: the left pad 0.225 um left of its gate
-(hd's npc is one strip across the whole cell; ours keeps a poly contact 0.235 um from the cell
-edge), the middle one 0.06 um right of its gate. The engine places every shape at a fixed offset
-from a column centre; that is what would have to change.
+**Hand-drawn widths: the npc strip, layout variants and the pads phase.** hd's nand3_1 and
+a21oi_1 (read from the kit's GDS) cross the band in li1 (x 0.515 to 0.695) between two pads that
+stand off their columns: the left pad 0.225 um left of its gate, the middle one 0.06 um right of
+its gate. Three things let the engine draw the same:
 
-**What would take new_nand3 to 4 sites (measured, not in the engine).** Tried on a branch
-(f168bf9, not merged) and measured there: (1) npc as one strip across every logic cell over the
-gate-contact licon row (y 0.845..1.215, Magic's `MASKHINTS_NPC`), so abutting cells' strips meet
-and a poly licon needs only poly.2's half of its pad from the cell edge instead of 0.235 (Magic
-and the KLayout deck 0 between taps and in the abutment array; it moved no cell's width and only
-mux2t_1's layout); with it the narrowest plan of new_nand3 drops from 2.30 to 1.84 um without
-wires (placement C|s|B|s|A with pads on the left end slot, on B and on the right end slot: hd's
-own arrangement). (2) Three layout variants, chosen after routing on the compacted cell: a pad on
-a slot standing on the slot's centre instead of leaning 0.06 to its gate; a pad on a gate column
-with its li1 upright (0.08 above and below the licon, none beside it); a band node's li1 and the
-vertical li1 through it 0.075 um beside its column's centre (ended flush with the centred li1 it
-meets: Magic's li.1 check flags a step shorter than li1's width where one wire ends part-way
-along the other), that slot's straps kept clear of the band as a pad's are. With these, a routing
-drawn by hand through the engine's own data (Y down the left slot into the N row and along it,
-and along the low P track under the VPWR strap to the right slot; A and B reached by a via on
-their pads with a stub north) compacts to 1.835 um, 4 sites, every pin access clean: hd's
-geometry exactly (B's gate at 0.945, the right slot at 1.575). The search does not find that
-routing: its held access sets give B an li1 stub up or down its column (cost 2), which cuts
-either the N row or the low track that Y needs; the set it needs (A and B on their pads, stubs
-north: cost 15 each) comes tenth of twelve, and with nothing held Y crosses the band on A's
-column, where no variant fits. Across the library the variants made mux2_4 14 -> 13 and mux2i_4
-13 -> 12 sites and no test gate narrower, for 60 % more synthesis CPU (84 -> 134 s, the
-variants repaired again on four routings a cell): not merged.
+- *The npc strip* (template `npc_y0_um`/`npc_y1_um`, `vetrama::frame::npc_strip`): every logic
+  cell carries nitride poly cut as one strip across its whole width over the gate-contact licon
+  row (Magic's `MASKHINTS_NPC`), as hd's cells do, so abutting cells' strips meet (npc.2) and a
+  poly licon needs only poly.2's half of its pad from the cell edge, no longer 0.235 um
+  (`edge_um pclicon` is gone). Magic and the KLayout deck 0 between taps and in the abutment
+  array. Alone it moved no cell's width; it lowered new_nand3's narrowest plan from 2.30 to 1.84
+  um without wires (pads on the left end slot, on B and on the right end slot: hd's arrangement).
+- *Layout variants* (`src/place/variants.tcl`, `variant_options` in `src/route/shapes.tcl`),
+  chosen after routing on the compacted cell, none changing what connects to what: a pad on a
+  slot standing on the slot's centre instead of leaning 0.06 to its gate (`c`); a pad on a gate
+  column with its li1 upright, 0.08 above and below the licon and none beside it, the straps of
+  the slots beside it then kept clear of the band as a pad's slot's are (`u`); a band node's li1
+  and the vertical li1 through it `band_jog_um` (0.075) beside its column's centre (`boff`),
+  where no pad, via, pin access or stub stands on it, that slot's straps kept clear of the band
+  too. A wire off its column ends flush with the centred li1 of its net it meets (Magic's li.1
+  check flags a step shorter than li1's width where one wire ends part-way along another), and a
+  gap under li1 spacing between two such centred pieces is filled (else a notch: einvp_2).
+  `refine_variants` tries the variants with a shape on the chain of rule distances that sets the
+  width, one at a time, keeps one where the right edge moves left, and keeps the lot only if the
+  cell ends a whole site narrower (a cell no narrower keeps its layout); at most 24 compactions,
+  each worked out from the last one's pair bounds for the few shapes that changed
+  (`right_from`: 0.4 ms instead of 9 for mux2_1's 213 shapes). The compactor keeps the last
+  shapes' pair bounds (`pairs_of`), which also spares the search compacting the same shapes
+  twice.
+- *The pads phase* (`pads_best` in `src/synth.tcl`), after the width repair: the narrowest four
+  pad plans below the width found, each routed with every pin that has a pad reached on the pad
+  itself (`pad_access_set`: a via on the band, its stub north then south, or south then north,
+  then west or east, the first that keeps met1 spacing: no stub holds an li1 node or a met1 row a
+  wire could pass the pads by, where the held sets' cheapest, an li1 stub up or down the pad's
+  column, cut the N row or the low track a crossing needs), both adjacency costs and the low
+  track at 8 and at 4, each routing repaired with the variants (its chain taken from the layout in
+  its variants, so the repair reroutes a wire that no variant fits, as Y across A's column in
+  nand3). Then `variants_best`: the best repaired routing and the next three cheapest within a
+  site of it repaired again with the variants. Either phase keeps a routing only if it is a whole
+  site narrower, and none runs once the width is the narrowest plan's.
+
+What it gave, widths in sites before -> after (the same search otherwise): new_nand3 5 -> 4 and
+new_a21oi 5 -> 4 (hd's), ebufn_1 8 -> 7, ebufn_4 17 -> 16, mux2_1 11 -> 10, mux2_2 12 -> 11,
+mux2_4 14 -> 13, mux2i_2 11 -> 10, mux2i_4 13 -> 12, mux2t_1 11 -> 9 (hd's), mux2t_2 11 -> 10;
+and einvp_1 6 -> 5 (hd's), whose schematic now has its enables on the rail side, as hd's (the
+other order was tried for every einv and ebufn cell: einvp_2 and einvp_4 would draw a site
+narrower with their enables next to Z, but there the inner node between A's device and the
+enable, cut off from its rail, drifts below the threshold after an edge: at ss it still draws
+0.64 % and 0.73 % of the edge's charge 2.4 ns on, past the Liberty bench's settling check, so they
+keep the rail side). What it costs: the library's synthesis CPU went from 84 to about 200 s (8 parallel
+builds; the tri-state and mux cells of 15 columns and more 9 to 24 s each, the small static cells
+within 0.3 s of before).
+
+**What keeps new_o21ai a site above hd's width.** Its output crosses the band between A1's pad
+and B1's, three columns apart, and its N row holds the inner node's strap beside the crossing:
+across the band on B1's gate column it needs 0.68 um from that strap to B1's pad on the end slot
+(0.34 each side) where 4 sites leave 0.48, whatever the variants. hd's o21ai_1 raises B1's pad
+above the band (licon at y 1.375..1.545, over the P diffusion's notch) so its output passes under
+it in the band: a pad at a second height, which the engine does not draw.
 
 ## The tiers
 
