@@ -59,6 +59,7 @@ TAIL_FRAC = 0.01
 # Leakage operating points: gmin 1e-16 S (every leakage within 1.6 % of its value at 1e-17 S),
 # tolerances fine enough for pA currents with which every cell still converges by Newton.
 LEAK_OPTIONS = ".options gmin=1e-16 abstol=1e-16 reltol=1e-4 vntol=1e-7"
+LEAK_AGREE = 1e-3       # a state's supply current solved twice (the second by Newton) agrees so far
 # Accuracy against 0.5 ps fixed steps (mux2_1, 6 grid corners): delay 0.2 %, transition 2.5 %,
 # energy 1 %; the largest step follows the output's time constant and the input ramp, and
 # ngspice's error control (these options) refines it at the edges.
@@ -165,11 +166,12 @@ class Bench:
         """Returns the whole deck."""
         return "\n".join(self.head + [".control", "set noaskquit"] + self.script + [".endc", ".end", ""])
 
-    def execute(self, folder):
+    def execute(self, folder, stepped=False):
         """Runs the deck; returns [{name: value}] per run; raises naming the first missing value
-        or an operating point that did not converge by Newton (ngspice's fallbacks)."""
+        or an operating point that did not converge by Newton (ngspice's fallbacks), or with
+        STEPPED one that did not converge at all (the caller checks a stepped solution by Newton)."""
         log = liberty_models.run_ngspice(self.text(), folder)
-        if "stepping failed" in log:
+        if ("source stepping failed" if stepped else "stepping failed") in log:
             raise RuntimeError("an operating point did not converge by Newton (gmin and source stepping failed)")
         got = {}
         for m in re.finditer(r"^R (\d+) (\S+) ?(\S*)\s*$", log, re.M):
@@ -392,10 +394,21 @@ def leakage(cell, corner, pex, models, folder):
     add its current), at LEAK_OPTIONS."""
     b = Bench(cell, corner, pex, models, holder=False)
     states = cells.combinations(b.ins)
+    # A tri-state output left floating is a hard operating point: ngspice may reach it only by
+    # gmin stepping (ebufn_4 at ff, disabled). Each state is solved twice, the second time by
+    # Newton from the first solution, and the two must agree: the value is then a Newton fixed
+    # point at LEAK_OPTIONS, however the first was found.
     for lv in states:
-        b.add(b.setup(lv), "op", {"ip": "let -i(vp)"}, f"leakage {cells.when_of(lv)}")
-    got = b.execute(folder)
-    return [{"when": cells.when_of(lv), "nW": r["ip"] * b.vdd * 1e9} for lv, r in zip(states, got)]
+        b.add(b.setup(lv), "op", {"ip0": "let -i(vp)"}, f"leakage {cells.when_of(lv)}")
+        b.add([], "op", {"ip": "let -i(vp)"}, f"leakage {cells.when_of(lv)} again")
+    got = b.execute(folder, stepped=True)
+    out = []
+    for lv, (r0, r) in zip(states, zip(got[0::2], got[1::2])):
+        if abs(r["ip"] - r0["ip0"]) > LEAK_AGREE * abs(r["ip"]) + 1e-18:
+            raise RuntimeError(f"leakage {cells.when_of(lv)}: the operating point is not reproduced by "
+                               f"Newton ({r0['ip0']:.4g} A, then {r['ip']:.4g} A)")
+        out.append({"when": cells.when_of(lv), "nW": r["ip"] * b.vdd * 1e9})
+    return out
 
 
 def extras(b, arcs, plan, res):

@@ -8,15 +8,15 @@ vetrama has (every other hd cell dont_use; vetrama's mux2t maps to hd mux2).
 
 | | vetrama | sky130hd | ratio |
 |---|---:|---:|---:|
-| core area (um2) | 1280.9 | 1141.1 | 1.123 |
-| logic cell area (um2) | 661.3 | 636.9 | 1.038 |
-| tap cell area (um2) | 18.6 | 17.5 | 1.063 |
-| utilisation of the core (%), after row/site rounding | 53.1 | 57.3 | 0.926 |
-| routed wirelength (um) | 1027 | 1034 | 0.993 |
-| worst path delay (ns) | 1.615 | 2.239 | 0.721 |
+| core area (um2) | 1149.5 | 1141.1 | 1.007 |
+| logic cell area (um2) | 608.7 | 636.9 | 0.956 |
+| tap cell area (um2) | 17.5 | 17.5 | 1.000 |
+| utilisation of the core (%), after row/site rounding | 54.5 | 57.3 | 0.950 |
+| routed wirelength (um) | 1070 | 1034 | 1.035 |
+| worst path delay (ns) | 1.587 | 2.239 | 0.709 |
 | violations left by the detailed router | 0 | 0 |  |
 
-Core area ratio 1.123: target <= 0.85 NOT met. Both floorplans ask
+Core area ratio 1.007: target <= 0.85 NOT met. Both floorplans ask
 for 50 % utilisation; the core follows the cell area (cell widths against hd: reports/area.md)
 and the rounding of the die to whole rows and sites.
 
@@ -39,10 +39,10 @@ vetrama timing uses lib/vetrama__tt_025C_1v80.lib; hd the kit's tt Liberty.
 | vetrama__einvp_1 | 1 | sky130_fd_sc_hd__einvp_1 | 1 |
 | vetrama__einvp_2 | 1 | sky130_fd_sc_hd__einvp_2 | 1 |
 | vetrama__einvp_4 | 1 | sky130_fd_sc_hd__einvp_4 | 1 |
-| vetrama__fill_1 | 41 | sky130_fd_sc_hd__fill_1 | 33 |
-| vetrama__fill_2 | 36 | sky130_fd_sc_hd__fill_2 | 28 |
-| vetrama__fill_4 | 31 | sky130_fd_sc_hd__fill_4 | 25 |
-| vetrama__fill_8 | 39 | sky130_fd_sc_hd__fill_8 | 25 |
+| vetrama__fill_1 | 26 | sky130_fd_sc_hd__fill_1 | 33 |
+| vetrama__fill_2 | 28 | sky130_fd_sc_hd__fill_2 | 28 |
+| vetrama__fill_4 | 29 | sky130_fd_sc_hd__fill_4 | 25 |
+| vetrama__fill_8 | 35 | sky130_fd_sc_hd__fill_8 | 25 |
 | vetrama__inv_1 | 2 | sky130_fd_sc_hd__inv_1 | 2 |
 | vetrama__inv_2 | 1 | sky130_fd_sc_hd__inv_2 | 1 |
 | vetrama__inv_4 | 1 | sky130_fd_sc_hd__inv_4 | 1 |
@@ -55,4 +55,4 @@ vetrama timing uses lib/vetrama__tt_025C_1v80.lib; hd the kit's tt Liberty.
 | vetrama__mux2t_1 | 7 | sky130_fd_sc_hd__mux2_1 (counted with mux2) | 33 |
 | vetrama__mux2t_2 | 1 | sky130_fd_sc_hd__mux2_2 (counted with mux2) | 2 |
 | vetrama__mux2t_4 | 1 | sky130_fd_sc_hd__mux2_4 (counted with mux2) | 2 |
-| vetrama__tap_1 | 17 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 14 |
+| vetrama__tap_1 | 16 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 14 |
