@@ -36,6 +36,12 @@ T_START = 0.2e-9       # first input edge
 DISABLE_FRAC = 0.1
 INNER_S = 1.5e-9        # inner stages settle (mux2t_4's fall draws 0.5 % of its energy after 1 ns)
 TAIL_FRAC = 0.01       # the last 20 % of an energy window draws under 1 % of the run's larger edge energy
+# An input edge that moves no output (input internal power) is followed by 2 INNER_S, and where
+# that window ends before the cell has settled, again by twice as long, at most IPOWER_TRIES
+# times in all: its charge is small, and an inner node cut off from both rails settles by leakage
+# (mux2t_2 at ss: 18 nA above the final leakage 1 ns after A1's edge, 7 nA after 6.5 ns; 1.12 % of
+# the edge's charge in the last 20 % of 3 and of 6 ns windows).
+IPOWER_TRIES = 4
 # DC: ngspice's default gmin (1e-12 S across every junction) adds 1.8 pA per reverse-biased
 # junction at 1.8 V, 27 times the off current of inv_1's nfet; at 1e-16 S every leakage is
 # within 1.6 % of its value at 1e-17 S. Tolerances tight enough for pA currents, the first of
@@ -323,6 +329,7 @@ def tran_phase(c, dc):
     out = c.outs[0]
     v = c.vdd
     found = {"comb": [], "enable": [], "disable": [], "cap": [], "ipower": [], "ocap": []}
+    retry = []
     # a tri-state output's capacitance first: its tables are indexed by the net capacitance
     # with it included (STA adds it to the net the output drives), so each run drives ext(load)
     pre = Plan(c)
@@ -381,15 +388,34 @@ def tran_phase(c, dc):
                              measure=disable_measure(c, p, side, s, driven_to, t1, t_end, found))
             elif o0 == o1:
                 for s in (points(c)[0][0], points(c)[1][0]):
-                    r = ramp_s(s)
-                    span = 2 * INNER_S + r
-                    t2 = T_START + r + span
-                    t3 = t2 + r + span
-                    plan.add(f"input power {tag} {s:.4g} ns", {**base, p: pulse(0, v, T_START, r, t2)}, t3,
-                             max(r / 20, 1e-12), c.ext(cap_load),
-                             measure=ipower_measure(c, p, side, s, T_START, t2, t3, found, leak))
+                    add_ipower(c, plan, (p, side, s, base, tag, leak, cap_load), 2, found, retry)
     _, cpu = plan.execute(f"tran_{c.section}")
+    # Input-power windows that ended before the cell settled, again twice as long.
+    for k in range(1, IPOWER_TRIES):
+        if not retry:
+            break
+        again, todo = Plan(c), list(retry)
+        retry.clear()
+        for spec, factor in todo:
+            add_ipower(c, again, spec, 2 * factor, found, retry if k < IPOWER_TRIES - 1 else None)
+        cpu += again.execute(f"ipower{k}_{c.section}")[1]
     return found, cpu + cpu0
+
+
+def add_ipower(c, plan, spec, factor, found, retry):
+    """Adds to PLAN the input internal power run of SPEC (pin, side, slew, other inputs' levels, tag,
+    leakage low and high, load) whose windows are FACTOR x INNER_S long; a window that ends before
+    the cell settles puts (SPEC, FACTOR) on RETRY, or with RETRY None fails."""
+    p, side, s, base, tag, leak, load = spec
+    v = c.vdd
+    r = ramp_s(s)
+    span = factor * INNER_S + r
+    t2 = T_START + r + span
+    t3 = t2 + r + span
+    plan.add(f"input power {tag} {s:.4g} ns", {**base, p: pulse(0, v, T_START, r, t2)}, t3,
+             max(r / 20, 1e-12), c.ext(load),
+             measure=ipower_measure(c, p, side, s, T_START, t2, t3, found, leak,
+                                    None if retry is None else (lambda: retry.append((spec, factor)))))
 
 
 def step(ramp, tau):
@@ -474,12 +500,19 @@ def disable_measure(c, p, side, s, driven, t1, t_end, found):
     return m
 
 
-def ipower_measure(c, p, side, s, t1, t2, t3, found, leak):
+def ipower_measure(c, p, side, s, t1, t2, t3, found, leak, again=None):
     """Returns the measure callback of an input internal power run (rise and fall pJ, less the
-    leakage LEAK (A) of the pin high and low over each window)."""
+    leakage LEAK (A) of the pin high and low over each window); with AGAIN, a window that ends
+    before the cell settles calls AGAIN and gives no figure (the run is repeated, longer)."""
     def m(w):
         t, i = w["time"], w["i(vp)"]
-        tail_check(c, w, [(t1, t2, leak[1]), (t2, t3, leak[0])], f"input power {p} {key(side)}")
+        try:
+            tail_check(c, w, [(t1, t2, leak[1]), (t2, t3, leak[0])], f"input power {p} {key(side)}")
+        except b2spice.BenchError:
+            if again is None:
+                raise
+            again()
+            return
         found["ipower"].append({"pin": p, "side": side, "slew": s, "grid": on_grid(c, s),
                                 "rise": -(b2wave.integral(t, i, t1, t2) + leak[1] * (t2 - t1)) * c.vdd * 1e12,
                                 "fall": -(b2wave.integral(t, i, t2, t3) + leak[0] * (t3 - t2)) * c.vdd * 1e12})
