@@ -9,15 +9,15 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | vetrama__buf_2 | 4 | 4.38 | 863 | 770 to 955 | 28.5 | 745 | 95.3 | 28.57 |
 | vetrama__buf_4 | 6 | 6.57 | 863 | 770 to 955 | 27.4 | 745 | 109.9 | 37.65 |
 | vetrama__conb_1 | 3 | 3.28 | tie cell: HI 1800 mV, LO 0 mV | | | | | |
-| vetrama__ebufn_1 | 8 | 8.76 | 866 | 773 to 958 | 26.3 | 746 | 156.9 | 23.19 |
+| vetrama__ebufn_1 | 7 | 7.66 | 866 | 773 to 958 | 27.7 | 746 | 155.6 | 23.05 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__ebufn_1 | 8 | 10.01 | 807 | 698 to 921 | 33.6 | 686 | 185.8 | 24.87 |
 | vetrama__ebufn_2 | 10 | 10.95 | 865 | 772 to 957 | 29.3 | 745 | 130.7 | 29.86 |
-| vetrama__ebufn_4 | 17 | 18.61 | 866 | 774 to 957 | 26.5 | 752 | 170.2 | 55.89 |
+| vetrama__ebufn_4 | 16 | 17.52 | 863 | 771 to 955 | 27.1 | 750 | 172.1 | 54.12 |
 | vetrama__einvn_1 | 6 | 6.57 | 858 | 756 to 960 | 25.8 | 643 | 158.4 | 21.47 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvn_1 | 5 | 6.26 | 790 | 706 to 879 | 21.4 | 602 | 153.5 | 23.64 |
 | vetrama__einvn_2 | 9 | 9.85 | 859 | 756 to 961 | 18.0 | 643 | 169.4 | 45.33 |
 | vetrama__einvn_4 | 15 | 16.42 | 859 | 762 to 954 | 12.8 | 623 | 138.2 | 81.05 |
-| vetrama__einvp_1 | 6 | 6.57 | 858 | 755 to 960 | 27.3 | 643 | 153.2 | 20.79 |
+| vetrama__einvp_1 | 5 | 5.47 | 857 | 761 to 953 | 25.9 | 623 | 127.0 | 18.51 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvp_1 | 5 | 6.26 | 791 | 708 to 880 | 18.4 | 602 | 151.7 | 23.59 |
 | vetrama__einvp_2 | 9 | 9.85 | 858 | 761 to 953 | 17.2 | 622 | 117.2 | 34.14 |
 | vetrama__einvp_4 | 15 | 16.42 | 857 | 761 to 953 | 12.7 | 623 | 134.7 | 77.52 |
@@ -25,17 +25,17 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | &nbsp;&nbsp;sky130_fd_sc_hd__inv_1 | 3 | 3.75 | 797 | 715 to 884 | 19.0 | 611 | 72.4 | 20.94 |
 | vetrama__inv_2 | 3 | 3.28 | 865 | 772 to 957 | 16.9 | 633 | 60.0 | 32.21 |
 | vetrama__inv_4 | 5 | 5.47 | 865 | 772 to 958 | 12.0 | 633 | 61.5 | 63.74 |
-| vetrama__mux2_1 | 11 | 12.04 | 864 | 771 to 957 | 28.0 | 734 | 182.3 | 31.91 |
+| vetrama__mux2_1 | 10 | 10.95 | 864 | 771 to 957 | 27.9 | 733 | 171.5 | 29.54 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 228.1 | 25.76 |
-| vetrama__mux2_2 | 12 | 13.14 | 865 | 772 to 958 | 27.8 | 737 | 161.2 | 34.77 |
-| vetrama__mux2_4 | 14 | 15.33 | 864 | 771 to 956 | 27.4 | 732 | 194.4 | 45.95 |
+| vetrama__mux2_2 | 11 | 12.04 | 865 | 772 to 958 | 27.8 | 737 | 152.0 | 32.83 |
+| vetrama__mux2_4 | 13 | 14.23 | 864 | 770 to 956 | 26.5 | 733 | 185.1 | 44.05 |
 | vetrama__mux2i_1 | 10 | 10.95 | 864 | 771 to 956 | 24.2 | 633 | 196.1 | 49.05 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2i_1 | 8 | 10.01 | 791 | 708 to 880 | 19.6 | 603 | 150.0 | 23.25 |
-| vetrama__mux2i_2 | 11 | 12.04 | 865 | 772 to 957 | 18.5 | 632 | 141.3 | 62.39 |
-| vetrama__mux2i_4 | 13 | 14.23 | 865 | 772 to 957 | 12.3 | 633 | 134.2 | 91.14 |
-| vetrama__mux2t_1 | 11 | 12.04 | 859 | 756 to 961 | 27.8 | 738 | 182.6 | 27.37 |
+| vetrama__mux2i_2 | 10 | 10.95 | 865 | 772 to 957 | 17.9 | 633 | 140.3 | 62.13 |
+| vetrama__mux2i_4 | 12 | 13.14 | 865 | 772 to 957 | 12.5 | 633 | 132.9 | 89.93 |
+| vetrama__mux2t_1 | 9 | 9.85 | 856 | 753 to 959 | 27.7 | 737 | 176.8 | 26.40 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 228.1 | 25.76 |
-| vetrama__mux2t_2 | 11 | 12.04 | 859 | 756 to 961 | 27.7 | 739 | 174.5 | 31.23 |
+| vetrama__mux2t_2 | 10 | 10.95 | 856 | 754 to 959 | 26.0 | 736 | 175.9 | 31.06 |
 | vetrama__mux2t_4 | 12 | 13.14 | 859 | 762 to 955 | 29.9 | 736 | 205.3 | 47.54 |
 
 ## Run time
@@ -43,4 +43,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 - run of 2026-12-16 23:22 UTC: 32 cells (ours and hd) characterised in 229 s wall and 871 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 11.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-16 23:54 UTC: 14 cells (ours and hd) characterised in 102 s wall and 292 ngspice CPU s, 3 parallel ngspice processes on 8 cores, load average 6.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-17 00:48 UTC: 7 cells (ours and hd) characterised in 81 s wall and 218 ngspice CPU s, 3 parallel ngspice processes on 8 cores, load average 5.2 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=44694e6b5db5db15 body=bad3f83b4e820e16 -->
+- run of 2026-12-17 03:33 UTC: 14 cells (ours and hd) characterised in 106 s wall and 566 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 11.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=2d42a2bac0a53de5 body=0510de593e201181 -->
