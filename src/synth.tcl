@@ -345,7 +345,7 @@ proc vetrama::bound {routing {variants 0}} {
 # rerouted; the cheapest result of all rounds is kept. With VARIANTS 1 the routing and each round
 # are weighed in the layout variants that narrow them (refine_variants), whose chain is the one
 # rerouted, and one is kept only if narrower than the routing's result; no round is tried if the
-# routing in its variants is more than a site wider than BEAT. Prints the width before and after.
+# routing in its variants is wider than BEAT. Prints the width before and after.
 proc vetrama::repair {cellname routing {variants 0} {beat 1e9}} {
     dict with routing {}
     set vetrama::route::ACCESS $access
@@ -364,8 +364,9 @@ proc vetrama::repair {cellname routing {variants 0} {beat 1e9}} {
         set r [evaluate $cellname $sym $ref]
         lset r 0 [expr {[lindex $r 0] + $tie}]
         if {[lindex $r 3] < [lindex $result 3] - 1e-6} { set result $r }
-        # More than a site wider than the width to beat: repair never won that much back.
-        if {[lindex $r 3] > $beat + [vetrama::tpl::get site_w_um] + 1e-6} {
+        # Wider than the width to beat: it would have to end two sites narrower, which repair
+        # never won back (of the library's routings, none more than one).
+        if {[lindex $r 3] > $beat + 1e-6} {
             puts [format "vetrama: repair: %.2f -> %.2f um" $w0 [lindex $result 3]]
             return $result
         }
