@@ -1,0 +1,120 @@
+# Layout variants of a routed cell, chosen on the compacted geometry: where a pad stands on its
+# column and how its li1 lies, and whether a band node's li1 stands beside its column's centre
+# (src/route/shapes.tcl: pad_variant, band_offset). None changes what connects to what, so they
+# are chosen after routing, by the width they give.
+
+namespace eval vetrama::place {
+    # At most `rounds` rounds of trying the variants on the chain that sets the width, and at most
+    # `tries` compactions in all.
+    variable VARIANTS {rounds 4 tries 24}
+}
+
+# base_pairs SHAPES: returns what right_from needs of SHAPES, worked out once: the shapes and the
+# bounds of every pair of them (low_pairs).
+proc vetrama::place::base_pairs {shapes} {
+    return [dict create shapes $shapes pairs [pairs_of $shapes]]
+}
+
+# right_from BASE SHAPES NCOLS: returns the right edge (um, before rounding) of SHAPES compacted,
+# from the pair bounds of BASE (base_pairs of shapes that differ from SHAPES in a few, listed in
+# the same order): only the pairs with a changed shape, or of two pieces of a net with a changed
+# shape, are worked out again (as the full compaction does them).
+proc vetrama::place::right_from {base shapes ncols} {
+    set old [dict get $base shapes]
+    if {[llength $old] != [llength $shapes]} {
+        return [lindex [right_edge $shapes [lindex [solve $shapes $ncols] 0]] 0]
+    }
+    # The changed shapes, and the pairs of unchanged pieces of one class of a net with a changed
+    # shape (whether a third piece bridges them may have changed).
+    set marked {}; set nets [dict create]
+    set i 0
+    foreach a $old b $shapes {
+        set ch [expr {$a ne $b}]
+        lappend marked $ch
+        if {$ch} { dict set nets [lindex $a 2] 1; dict set nets [lindex $b 2] 1 }
+        incr i
+    }
+    set i 0
+    foreach b $shapes {
+        set net [lindex $b 2]
+        if {$net ne "" && [dict exists $nets $net] && ![lindex $marked $i]} { lappend pieces([lindex $b 0],$net) $i }
+        incr i
+    }
+    set extra {}; set redo [dict create]
+    foreach k [array names pieces] {
+        set ps $pieces($k)
+        for {set x 0} {$x < [llength $ps]} {incr x} {
+            for {set y [expr {$x + 1}]} {$y < [llength $ps]} {incr y} {
+                lappend extra [lindex $ps $x] [lindex $ps $y]
+                dict set redo [lindex $ps $x],[lindex $ps $y] 1
+            }
+        }
+    }
+    set low [dict create]
+    foreach {key to entry} [dict get $base pairs] {
+        lassign [split $key ,] i j
+        if {[lindex $marked $i] || [lindex $marked $j] || [dict exists $redo $key]} { continue }
+        dict lappend low $to $entry
+    }
+    foreach {key to entry} [low_pairs $shapes $marked $extra] { dict lappend low $to $entry }
+    set xs [lindex [solve_lows [bases $shapes $ncols] $low $ncols] 0]
+    return [lindex [right_edge $shapes $xs] 0]
+}
+
+# with_variant G KIND KEY VALUE: returns G with variant KIND (pad or boff) of KEY set to VALUE
+# ("" or 0 for the default).
+proc vetrama::place::with_variant {g kind key value} {
+    set field [dict get {pad padvar boff boff} $kind]
+    if {![dict exists $g $field]} { dict set g $field [dict create] }
+    if {$value eq "" || $value == 0} {
+        dict unset g $field $key
+    } else {
+        dict set g $field $key $value
+    }
+    return $g
+}
+
+# refine_variants SYM G: returns G with the variants (vetrama::route::variant_options) that make
+# placement SYM's routing narrower: round after round, each variant with a shape on the chain of
+# rule distances that sets the width is tried in turn, and a value kept where the right edge moves
+# left (at most `tries` compactions); kept only if the cell ends a whole site narrower than with none (a cell no narrower keeps
+# its default layout).
+proc vetrama::place::refine_variants {sym g} {
+    variable VARIANTS
+    set opts [vetrama::route::variant_options $sym $g]
+    if {![llength $opts]} { return $g }
+    set site [vetrama::tpl::get site_w_um]
+    set n [llength [dict get $sym cols]]
+    set shapes0 [vetrama::route::shapes $sym $g]
+    set r0 [lindex [right_edge $shapes0 [lindex [solve $shapes0 $n] 0]] 0]
+    set best $r0; set cur $g
+    set tries [dict get $VARIANTS tries]
+    for {set round 0} {$round < [dict get $VARIANTS rounds] && $tries > 0} {incr round} {
+        set shapes [vetrama::route::shapes $sym $cur]
+        set base [base_pairs $shapes]
+        set chain {}
+        foreach i [critical $shapes $n] {
+            lassign [lindex $shapes $i] cls type net cl dl cr
+            for {set c $cl} {$c <= $cr} {incr c} { lappend chain $c }
+        }
+        set moved 0
+        foreach o $opts {
+            lassign $o kind key alts
+            set col [expr {$kind eq "pad" ? [dict get $cur pads $key] : $key}]
+            if {$col ni $chain} { continue }
+            set field [dict get {pad padvar boff boff} $kind]
+            set now [expr {[dict exists $cur $field $key] ? [dict get $cur $field $key] : ""}]
+            foreach v [concat {""} $alts] {
+                if {$v eq $now || $tries <= 0} { continue }
+                incr tries -1
+                set g2 [with_variant $cur $kind $key $v]
+                set r [right_from $base [vetrama::route::shapes $sym $g2] $n]
+                if {$r < $best - 1e-6} { set best $r; set cur $g2; set moved 1; break }
+            }
+            if {$moved} { break }
+        }
+        if {!$moved} { break }
+    }
+    if {ceil($best / $site - 1e-6) < ceil($r0 / $site - 1e-6)} { return $cur }
+    return $g
+}
