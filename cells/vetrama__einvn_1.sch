@@ -64,8 +64,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 200 0 240 0 {lab=A}
-C {lab_pin.sym} 200 0 0 0 {name=l9 sig_type=std_logic lab=A}
+N 200 0 240 0 {lab=TE_B}
+C {lab_pin.sym} 200 0 0 0 {name=l9 sig_type=std_logic lab=TE_B}
 N 280 0 310 0 {lab=VPB}
 C {lab_pin.sym} 310 0 0 1 {name=l10 sig_type=std_logic lab=VPB}
 N 280 30 280 50 {lab=p1}
@@ -86,8 +86,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 200 100 240 100 {lab=TE_B}
-C {lab_pin.sym} 200 100 0 0 {name=l12 sig_type=std_logic lab=TE_B}
+N 200 100 240 100 {lab=A}
+C {lab_pin.sym} 200 100 0 0 {name=l12 sig_type=std_logic lab=A}
 N 280 100 310 100 {lab=VPB}
 C {lab_pin.sym} 310 100 0 1 {name=l13 sig_type=std_logic lab=VPB}
 N 280 130 280 170 {lab=Z}
@@ -108,8 +108,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 200 240 240 240 {lab=TE}
-C {lab_pin.sym} 200 240 0 0 {name=l15 sig_type=std_logic lab=TE}
+N 200 240 240 240 {lab=A}
+C {lab_pin.sym} 200 240 0 0 {name=l15 sig_type=std_logic lab=A}
 N 280 240 310 240 {lab=VNB}
 C {lab_pin.sym} 310 240 0 1 {name=l16 sig_type=std_logic lab=VNB}
 N 280 270 280 290 {lab=n1}
@@ -130,8 +130,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 200 340 240 340 {lab=A}
-C {lab_pin.sym} 200 340 0 0 {name=l18 sig_type=std_logic lab=A}
+N 200 340 240 340 {lab=TE}
+C {lab_pin.sym} 200 340 0 0 {name=l18 sig_type=std_logic lab=TE}
 N 280 340 310 340 {lab=VNB}
 C {lab_pin.sym} 310 340 0 1 {name=l19 sig_type=std_logic lab=VNB}
 N 280 370 280 400 {lab=VGND}
@@ -149,5 +149,5 @@ T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (co
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
 T {Design: TE inverter N 0.42 / P 0.55; output (drive 1): 1 N stack of 2 x 0.52 and 1 P stack of 2 x} -380 -420 0 0 0.3 0.3 {}
-T {0.79 in series, enables next to Z (A on the rail side). A meets the output stack first: its devices} -380 -400 0 0 0.3 0.3 {}
+T {0.79 in series, enables on the rail side (A next to Z, as hd's: 5 sites, 6 the other way). A meets the output stack first: its devices} -380 -400 0 0 0.3 0.3 {}
 T {are full-band fingers.} -380 -380 0 0 0.3 0.3 {}

@@ -36,13 +36,27 @@ proc vetrama::order::merge {ng pg} {
         }
     }
     set out {}; set i 0; set j 0
+    set last ""
     while {$i < $a || $j < $b} {
         if {$i < $a && $j < $b && [lindex $ng $i 1] eq [lindex $pg $j 1] \
                 && $L($i,$j) == $L([expr {$i+1}],[expr {$j+1}]) + 1} {
+            set last [lindex $ng $i 1]
             lappend out [list $i $j]; incr i; incr j
-        } elseif {$j == $b || ($i < $a && $L([expr {$i+1}],$j) >= $L($i,[expr {$j+1}]))} {
+            continue
+        }
+        # Either row's gate may come first where both keep the alignment as long: the N row's,
+        # unless only the P row's has the gate net of the column before (one gate island then
+        # serves both, as einvn's enable beside its inverter).
+        set nfirst [expr {$j == $b || ($i < $a && $L([expr {$i+1}],$j) >= $L($i,[expr {$j+1}]))}]
+        if {$nfirst && $i < $a && $j < $b && $L([expr {$i+1}],$j) == $L($i,[expr {$j+1}]) \
+                && [lindex $pg $j 1] eq $last && [lindex $ng $i 1] ne $last} {
+            set nfirst 0
+        }
+        if {$nfirst} {
+            set last [lindex $ng $i 1]
             lappend out [list $i -1]; incr i
         } else {
+            set last [lindex $pg $j 1]
             lappend out [list -1 $j]; incr j
         }
     }
