@@ -9,11 +9,11 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | vetrama__buf_2 | 4 | 4.38 | 863 | 770 to 955 | 28.5 | 745 | 95.3 | 28.57 |
 | vetrama__buf_4 | 6 | 6.57 | 863 | 770 to 955 | 27.4 | 745 | 109.9 | 37.65 |
 | vetrama__conb_1 | 3 | 3.28 | tie cell: HI 1800 mV, LO 0 mV | | | | | |
-| vetrama__ebufn_1 | 7 | 7.66 | 866 | 773 to 958 | 27.7 | 746 | 155.6 | 23.05 |
+| vetrama__ebufn_1 | 7 | 7.66 | 866 | 773 to 958 | 26.4 | 746 | 166.1 | 24.18 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__ebufn_1 | 8 | 10.01 | 807 | 698 to 921 | 33.6 | 686 | 185.8 | 24.87 |
-| vetrama__ebufn_2 | 10 | 10.95 | 865 | 772 to 957 | 29.3 | 745 | 130.7 | 29.86 |
+| vetrama__ebufn_2 | 10 | 10.95 | 867 | 774 to 959 | 27.1 | 747 | 121.0 | 28.15 |
 | vetrama__ebufn_4 | 16 | 17.52 | 863 | 771 to 955 | 27.1 | 750 | 172.1 | 54.12 |
-| vetrama__einvn_1 | 6 | 6.57 | 858 | 756 to 960 | 25.8 | 643 | 158.4 | 21.47 |
+| vetrama__einvn_1 | 5 | 5.47 | 858 | 761 to 953 | 25.6 | 623 | 126.7 | 18.54 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvn_1 | 5 | 6.26 | 790 | 706 to 879 | 21.4 | 602 | 153.5 | 23.64 |
 | vetrama__einvn_2 | 9 | 9.85 | 859 | 756 to 961 | 18.0 | 643 | 169.4 | 45.33 |
 | vetrama__einvn_4 | 15 | 16.42 | 859 | 762 to 954 | 12.8 | 623 | 138.2 | 81.05 |
@@ -44,4 +44,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 - run of 2026-12-16 23:54 UTC: 14 cells (ours and hd) characterised in 102 s wall and 292 ngspice CPU s, 3 parallel ngspice processes on 8 cores, load average 6.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-17 00:48 UTC: 7 cells (ours and hd) characterised in 81 s wall and 218 ngspice CPU s, 3 parallel ngspice processes on 8 cores, load average 5.2 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-17 03:33 UTC: 14 cells (ours and hd) characterised in 106 s wall and 566 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 11.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=2d42a2bac0a53de5 body=0510de593e201181 -->
+- run of 2026-12-17 04:03 UTC: 8 cells (ours and hd) characterised in 22 s wall and 74 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=51d0708c27f5a80f body=33a18b6f2ab9acd8 -->
