@@ -198,14 +198,21 @@ its gate. Three things let the engine draw the same:
 What it gave, widths in sites before -> after (the same search otherwise): new_nand3 5 -> 4 and
 new_a21oi 5 -> 4 (hd's), ebufn_1 8 -> 7, ebufn_4 17 -> 16, mux2_1 11 -> 10, mux2_2 12 -> 11,
 mux2_4 14 -> 13, mux2i_2 11 -> 10, mux2i_4 13 -> 12, mux2t_1 11 -> 9 (hd's), mux2t_2 11 -> 10;
-and einvp_1 6 -> 5 (hd's), whose schematic now has its enables on the rail side, as hd's (the
-other order was tried for every einv and ebufn cell: einvp_2 and einvp_4 would draw a site
+and einvp_1 6 -> 5 and einvn_1 6 -> 5 (hd's), whose schematics now have their enables on the rail
+side, as hd's (einvn_1 also needs the alignment's tie-break below; the other order was tried for
+every einv and ebufn cell: einvp_2 and einvp_4 would draw a site
 narrower with their enables next to Z, but there the inner node between A's device and the
 enable, cut off from its rail, drifts below the threshold after an edge: at ss it still draws
 0.64 % and 0.73 % of the edge's charge 2.4 ns on, past the Liberty bench's settling check, so they
 keep the rail side). What it costs: the library's synthesis CPU went from 84 to about 200 s (8 parallel
 builds; the tri-state and mux cells of 15 columns and more 9 to 24 s each, the small static cells
 within 0.3 s of before).
+
+**Which row's unshared gate first.** Where the N and P gate sequences align as well with either
+row's unshared gate first (`merge` in `src/order/align.tcl`), the N row's comes first, unless only
+the P row's has the gate net of the column before: then one gate island (one pad, one poly bar)
+serves both, as in hd's einvn_1, whose P enable TE_B stands beside its TE_B inverter and is fed by
+a poly bar from it (einvn_1 6 -> 5 sites; ebufn_1 and ebufn_2 took other layouts as wide).
 
 **What keeps new_o21ai a site above hd's width.** Its output crosses the band between A1's pad
 and B1's, three columns apart, and its N row holds the inner node's strap beside the crossing:
