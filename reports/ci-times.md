@@ -11,6 +11,8 @@ other work ran on the machine's six other cores:
 | bd2d1e2 | the drive unit (every cell redrawn), bin/vetrama's self-check, energy per transition | 270 passed, 0 failed | 778 | 395 | 19 min 48 s |
 | f9b8b08 | the pad-plan search (static gates), test gates built beside the library | 274 passed, 0 failed | | | 18 min 44 s |
 | fffc053 (branch) | bench2, the second bench, and the Liberty it corrected (`taskset -c 4,5 make -j2 test`) | 363 passed, 0 failed | 1425 | 1120 | 42 min 26 s |
+| 1c9aab2 | the Liberty's disable runs by Gear (CI's failure at 443f252); run while other builds loaded all eight cores | 368 passed, 0 failed | | | 46 min 17 s |
+| 8569da7 | the npc strip, layout variants, the pads phase, einvp_1/einvn_1 rail-side enables (synthesis CPU 84 -> 157 s) | 368 passed, 0 failed | 1154 | 959 | 35 min 30 s |
 
 At fffc053 the Liberty at five corners takes about 16 CPU minutes more than before (one arc per
 sensitising state: the mux cells twice the runs) and bench2's simulations about 1000 CPU s (its
