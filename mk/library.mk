@@ -51,7 +51,7 @@ $(VERILOG): src/library/verilog_lib.py src/library/catalogue.py $(LOGIC:%=cells/
 
 # Checks (tests/checks/<family>.sh NAME); every damage is a copy under build/test/.
 LIB_CHECKS := $(LIB_CORNERS:%=liberty-models-%) $(LIB_CORNERS:%=liberty-equal-%) liberty-complete \
-	liberty-functions $(patsubst %,liberty-resim-%,$(filter-out vetrama__conb_%,$(LOGIC))) liberty-damage-delay liberty-damage-models \
+	liberty-functions $(patsubst %,liberty-resim-%,$(filter-out vetrama__conb_%,$(LOGIC))) liberty-damage-delay liberty-damage-models liberty-limits-leak \
 	$(LOGIC:%=func-%) $(INFRA:%=func-%) func-verilog-pp func-damage-verilog func-damage-netlist \
 	lef-equal $(CELLS:%=lef-%) lef-damage-pin $(LIB_CORNERS:%=sta-%) sta-damage
 CHECKS += $(LIB_CHECKS)

@@ -388,6 +388,12 @@ def timing_runs(b, arcs, grid, ion, inner, plan):
                     plan.append(("disable", (ai, ci, s, edge), k))
 
 
+def leak_agree(first, second):
+    """Returns True if a state's supply current solved twice, FIRST then SECOND (A, the second by
+    Newton from the first), agrees within LEAK_AGREE of the second (1e-18 A absolute)."""
+    return abs(second - first) <= LEAK_AGREE * abs(second) + 1e-18
+
+
 def leakage(cell, corner, pex, models, folder):
     """Returns [{when, nW}] of every input state: VDD x I(VPWR) with the output left to the cell
     alone (its own bench: no load capacitor, no holder switch, whose 1e12 ohm off-resistance would
@@ -404,7 +410,7 @@ def leakage(cell, corner, pex, models, folder):
     got = b.execute(folder, stepped=True)
     out = []
     for lv, (r0, r) in zip(states, zip(got[0::2], got[1::2])):
-        if abs(r["ip"] - r0["ip0"]) > LEAK_AGREE * abs(r["ip"]) + 1e-18:
+        if not leak_agree(r0["ip0"], r["ip"]):
             raise RuntimeError(f"leakage {cells.when_of(lv)}: the operating point is not reproduced by "
                                f"Newton ({r0['ip0']:.4g} A, then {r['ip']:.4g} A)")
         out.append({"when": cells.when_of(lv), "nW": r["ip"] * b.vdd * 1e9})

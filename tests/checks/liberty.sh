@@ -7,6 +7,7 @@
 #   liberty-resim-CELL     first arc re-simulated between the indices within 10 % of the table
 #   liberty-damage-delay   a copy with inv_1's cell_rise halved: equal and resim must catch it
 #   liberty-damage-models  a copy of the tt deck with the nfet Vth0 shifted 50 mV: caught
+#   liberty-limits-leak    a state's leakage solved twice: 0.11 % apart either way refused, 0.09 % kept
 source "$(dirname "$(readlink -f "$0")")/library_common.sh"
 name=$1
 corners="tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 sf_025C_1v80 fs_025C_1v80"
@@ -48,5 +49,20 @@ liberty-damage-models)
     cmp -s $MODELS/tt_025C_1v80.spice $d/tt_025C_1v80.spice && { echo "damage not made"; exit 1; }
     r=$(python3 src/characterise/liberty_models.py same tt_025C_1v80 $d) && { echo "not caught: $r"; exit 1; }
     echo "caught: nfet Vth0 +50 mV in $d/tt_025C_1v80.spice: $r" ;;
+liberty-limits-leak)
+    python3 - <<'PY' || exit 1
+import sys
+sys.path.insert(0, "src/characterise"); sys.path.insert(0, "src/library")
+import liberty_bench as lb
+i = 6.9489e-11                     # ebufn_4's disabled leakage current at ff (A)
+lim = lb.LEAK_AGREE
+cases = [(1 + 1.1 * lim, False), (1 - 1.1 * lim, False), (1 + 0.9 * lim, True), (1 - 0.9 * lim, True)]
+bad = [f"x{f:.5f}" for f, want in cases if lb.leak_agree(i * f, i) != want]
+if bad:
+    print(f"wrong verdicts (limit {lim:g}): {' '.join(bad)}"); sys.exit(1)
+print(f"limit {lim:g} of the second solution: x{1 + 1.1 * lim:.5f} and x{1 - 1.1 * lim:.5f} refused, "
+      f"x{1 + 0.9 * lim:.5f} and x{1 - 0.9 * lim:.5f} kept")
+PY
+    ;;
 *) echo "unknown check $name"; exit 1 ;;
 esac

@@ -76,7 +76,8 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    reduced model decks equal the kit's sections), `liberty-equal-<corner>` (regenerated Liberty
    equals the committed file), `liberty-complete`, `liberty-functions` (against the Verilog
    models under iverilog), `liberty-resim-<cell>` (one arc re-simulated between the table
-   indices), `liberty-damage-*`; `func-<cell>` (the extracted netlist with parasitics against
+   indices), `liberty-damage-*`, `liberty-limits-leak` (a state's leakage solved twice: 0.11 %
+   apart either way refused, 0.09 % kept); `func-<cell>` (the extracted netlist with parasitics against
    the Verilog model at tt and ss; tie, tap and fill cells their DC tests), `func-verilog-pp`,
    `func-damage-*`; `sta-<corner>` (OpenSTA reads each Liberty with no warning), `sta-damage`;
    `xor-kit` (no cell of ours equals a kit cell), `xor-damage`. `lib/vetrama__<corner>.lib`
