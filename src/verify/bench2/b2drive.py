@@ -53,17 +53,7 @@ def measure(root, folder):
             for v in (0, 1):
                 tag = f"{len(probes)}"
                 conn = {**ties, pin: v, out: f"o{tag}"}
-                nodes = []
-                for p in ports:
-                    if p in ("VPWR", "VPB"):
-                        nodes.append("vdd")
-                    elif p in ("VGND", "VNB"):
-                        nodes.append("0")
-                    elif p in conn:
-                        x = conn[p]
-                        nodes.append("vdd" if x == 1 else "0" if x == 0 else x)
-                    else:
-                        raise b2spice.BenchError(f"{name}: port {p} not driven by the drive bench")
+                nodes = b2spice.port_nodes(ports, conn, "vdd", f"{name} (drive bench)")
                 lines += [f"X{tag} " + " ".join(nodes) + f" {name}", f"Vo{tag} o{tag} 0 {V_HELD}"]
                 probes.append((name, tag))
     ctl = [".control", "op"] + [f"let c{t} = i(vo{t})\necho B2 {t} $&c{t}" for _, t in probes]

@@ -79,17 +79,7 @@ class Circuits:
 
     def x(self, inst, kind, conn, vpwr="vdd"):
         """Returns an X line: CONN maps signal pins to nodes (1/0 -> the rails)."""
-        nodes = []
-        for p in self.ports[kind]:
-            if p in ("VPWR", "VPB"):
-                nodes.append(vpwr)
-            elif p in ("VGND", "VNB"):
-                nodes.append("0")
-            elif p in conn:
-                v = conn[p]
-                nodes.append("vdd" if v == 1 else "0" if v == 0 else v)
-            else:
-                raise b2spice.BenchError(f"{self.name}: {kind} port {p} is not connected by the bench")
+        nodes = b2spice.port_nodes(self.ports[kind], conn, vpwr, f"{self.name} {kind}")
         return f"X{inst} " + " ".join(nodes) + f" {self.name}__{kind}"
 
     def circuit(self, title, section, body):

@@ -210,6 +210,17 @@ def timing_rows(rows, tag, t, edge, x, e):
                  loc=("table", tab[0], x["slew"], x["load"]))
 
 
+def power_rows(rows, tag, pw, edge, x, energy, floor):
+    """Rows: the EDGE_power table of each internal_power group PW at run X's point against the
+    simulated ENERGY (pJ), with FLOOR."""
+    for g in pw:
+        tab = g.sub(f"{edge}_power")
+        if tab:
+            rows.num(f"{tag} {edge}_power", "energy" + grid_of(x),
+                     b2liberty.lookup(tab[0], x["slew"], x["load"]), energy, floor,
+                     loc=("table", tab[0], x["slew"], x["load"]))
+
+
 def check_comb(rows, m, opin, t, pin, when):
     """Rows: a combinational arc against every simulated sensitisation its `when` admits."""
     sel = [x for x in m["comb"] if x["pin"] == pin and when_ok(when, x["side"])]
@@ -225,47 +236,39 @@ def check_comb(rows, m, opin, t, pin, when):
             tag = f"{pin}->{opin.args[0]} {fmt(x['side'])} {x['slew']:.4g} ns {x['load']:.4g} pF"
             timing_rows(rows, tag, t, edge, x, e)
             floor = ENERGY_FLOOR * max(abs(x["in_rise"]["energy"]), abs(x["in_fall"]["energy"]))
-            for g in pw:
-                tab = g.sub(f"{edge}_power")
-                if tab:
-                    rows.num(f"{tag} {edge}_power", "energy" + grid_of(x),
-                             b2liberty.lookup(tab[0], x["slew"], x["load"]), e["energy"], floor,
-                             loc=("table", tab[0], x["slew"], x["load"]))
+            power_rows(rows, tag, pw, edge, x, e["energy"], floor)
             if not pw:
                 rows.error(f"{tag}: no internal_power of related pin {pin}")
     return {(pin, tuple(sorted(x["side"].items()))) for x in sel}
 
 
+def three_state_runs(rows, m, kind, opin, t, pin, when):
+    """Returns bench2's KIND runs (enable or disable) of PIN that the arc's WHEN admits, with a row
+    for the arc's timing_sense from the pin's edge (an error row if there is none)."""
+    sel = [x for x in m[kind] if x["pin"] == pin and when_ok(when, x["side"])]
+    if not sel:
+        rows.error(f"{kind} {pin}: not simulated")
+        return []
+    rows.exact(f"{pin}->{opin.args[0]} three_state_{kind} timing_sense", t.attr("timing_sense"),
+               "positive_unate" if sel[0]["pin_edge"] == "rise" else "negative_unate")
+    return sel
+
+
 def check_enable(rows, m, opin, t, pin, when):
     """Rows: a three_state_enable arc (cell_rise = z to 1, cell_fall = z to 0) and its sense."""
-    sel = [x for x in m["enable"] if x["pin"] == pin and when_ok(when, x["side"])]
-    if not sel:
-        rows.error(f"enable {pin}: not simulated")
-        return set()
-    rows.exact(f"{pin}->{opin.args[0]} three_state_enable timing_sense", t.attr("timing_sense"),
-               "positive_unate" if sel[0]["pin_edge"] == "rise" else "negative_unate")
+    sel = three_state_runs(rows, m, "enable", opin, t, pin, when)
     for x in sel:
         pw = power_groups(opin, pin, x["side"])
         edge = x["edge"]
         tag = f"enable {pin}->{opin.args[0]} {fmt(x['side'])} {x['slew']:.4g} ns {x['load']:.4g} pF"
         timing_rows(rows, tag, t, edge, x, x)
-        for g in pw:
-            tab = g.sub(f"{edge}_power")
-            if tab:
-                rows.num(f"{tag} {edge}_power", "energy" + grid_of(x),
-                         b2liberty.lookup(tab[0], x["slew"], x["load"]), x["energy"], ENERGY_FLOOR * abs(x["energy"]),
-                         loc=("table", tab[0], x["slew"], x["load"]))
+        power_rows(rows, tag, pw, edge, x, x["energy"], ENERGY_FLOOR * abs(x["energy"]))
     return {(pin, tuple(sorted(x["side"].items()))) for x in sel}
 
 
 def check_disable(rows, m, opin, t, pin, when):
     """Rows: a three_state_disable arc (cell_rise = 0 to z, cell_fall = 1 to z) and its sense."""
-    sel = [x for x in m["disable"] if x["pin"] == pin and when_ok(when, x["side"])]
-    if not sel:
-        rows.error(f"disable {pin}: not simulated")
-        return set()
-    rows.exact(f"{pin}->{opin.args[0]} three_state_disable timing_sense", t.attr("timing_sense"),
-               "positive_unate" if sel[0]["pin_edge"] == "rise" else "negative_unate")
+    sel = three_state_runs(rows, m, "disable", opin, t, pin, when)
     for x in sel:
         name = "cell_rise" if x["from"] == "0" else "cell_fall"
         tab = t.sub(name)

@@ -69,6 +69,23 @@ def subckt_ports(path, name):
     raise BenchError(f"{name}: no .subckt {name} in {path}")
 
 
+def port_nodes(ports, conn, vpwr, who):
+    """Returns the node of each of PORTS: supplies to VPWR and 0, signal pins by CONN (1 and 0 to
+    the rails vdd and 0, else the node named); raises naming WHO and a port CONN leaves open."""
+    nodes = []
+    for p in ports:
+        if p in ("VPWR", "VPB"):
+            nodes.append(vpwr)
+        elif p in ("VGND", "VNB"):
+            nodes.append("0")
+        elif p in conn:
+            x = conn[p]
+            nodes.append("vdd" if x == 1 else "0" if x == 0 else x)
+        else:
+            raise BenchError(f"{who}: port {p} is not connected by the bench")
+    return nodes
+
+
 def renamed_copy(path, name, new, folder):
     """Writes FOLDER/NEW.spice: the netlist with `.subckt NAME` renamed NEW; returns its path."""
     out = []
