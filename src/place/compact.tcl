@@ -1,7 +1,10 @@
 # One-dimensional compaction: the x position of every symbolic column, the
 # smallest that keeps every pair of shapes at its rule distance.
 
-namespace eval vetrama::place {}
+namespace eval vetrama::place {
+    # How many shape lists pairs_of keeps with their pairs.
+    variable PAIRS_KEEP 4
+}
 
 # spacing_um A B: returns the minimum x gap (um) between rule classes A and B, or "" if they do not interact.
 proc vetrama::place::spacing_um {a b} {
@@ -53,13 +56,75 @@ proc vetrama::place::lows {shapes} {
     return $low
 }
 
-# pairs_of SHAPES: returns low_pairs of SHAPES, kept for the last shapes asked (the search
-# compacts the same shapes more than once: for their chain, their width and their variants).
+# pairs_of SHAPES: returns low_pairs of SHAPES, kept for the last PAIRS_KEEP shapes asked (the
+# search compacts the same shapes more than once: for their chain, their width and their
+# variants); shapes that differ from one of those in a few shapes only (as many, in the same
+# order) get its pairs with only the changed ones worked out again (changed_pairs: the same list).
 proc vetrama::place::pairs_of {shapes} {
-    variable LAST_PAIRS
-    if {[info exists LAST_PAIRS] && [lindex $LAST_PAIRS 0] eq $shapes} { return [lindex $LAST_PAIRS 1] }
-    set LAST_PAIRS [list $shapes [low_pairs $shapes]]
-    return [lindex $LAST_PAIRS 1]
+    variable PAIRS_CACHE
+    variable PAIRS_KEEP
+    if {![info exists PAIRS_CACHE]} { set PAIRS_CACHE {} }
+    set near ""; set fewest 1e9
+    foreach entry $PAIRS_CACHE {
+        lassign $entry old pairs
+        if {$old eq $shapes} { return $pairs }
+        if {[llength $old] != [llength $shapes]} { continue }
+        set k 0
+        foreach a $old b $shapes { if {$a ne $b} { incr k } }
+        if {$k < $fewest} { set fewest $k; set near $entry }
+    }
+    if {$near ne "" && $fewest * 8 <= [llength $shapes]} {
+        set pairs [changed_pairs [lindex $near 0] [lindex $near 1] $shapes]
+    } else {
+        set pairs [low_pairs $shapes]
+    }
+    set PAIRS_CACHE [lrange [linsert $PAIRS_CACHE 0 [list $shapes $pairs]] 0 [expr {$PAIRS_KEEP - 1}]]
+    return $pairs
+}
+
+# changes OLD SHAPES: returns {marked extra redo}: per shape of SHAPES 1 if it differs from OLD's
+# (as many, in the same order), else 0; the pairs {i j ...} of unchanged pieces of one class of a
+# net with a changed shape (whether a third piece bridges them may have changed), and those pairs
+# as a dict "i,j" -> 1.
+proc vetrama::place::changes {old shapes} {
+    set marked {}; set nets [dict create]
+    foreach a $old b $shapes {
+        set ch [expr {$a ne $b}]
+        lappend marked $ch
+        if {$ch} { dict set nets [lindex $a 2] 1; dict set nets [lindex $b 2] 1 }
+    }
+    set i 0
+    foreach b $shapes {
+        set net [lindex $b 2]
+        if {$net ne "" && [dict exists $nets $net] && ![lindex $marked $i]} { lappend pieces([lindex $b 0],$net) $i }
+        incr i
+    }
+    set extra {}; set redo [dict create]
+    foreach k [array names pieces] {
+        set ps $pieces($k)
+        for {set x 0} {$x < [llength $ps]} {incr x} {
+            for {set y [expr {$x + 1}]} {$y < [llength $ps]} {incr y} {
+                lappend extra [lindex $ps $x] [lindex $ps $y]
+                dict set redo [lindex $ps $x],[lindex $ps $y] 1
+            }
+        }
+    }
+    return [list $marked $extra $redo]
+}
+
+# changed_pairs OLD PAIRS SHAPES: returns low_pairs of SHAPES from the pairs PAIRS of OLD (as many
+# shapes, in the same order, a few of them changed): OLD's pairs of unchanged shapes kept, the
+# pairs with a changed shape (and of unchanged pieces of its net) worked out, in pair order.
+proc vetrama::place::changed_pairs {old pairs shapes} {
+    lassign [changes $old $shapes] marked extra redo
+    set out {}
+    foreach {key to entry} $pairs {
+        lassign [split $key ,] i j
+        if {[lindex $marked $i] || [lindex $marked $j] || [dict exists $redo $key]} { continue }
+        lappend out $key $to $entry
+    }
+    lappend out {*}[low_pairs $shapes $marked $extra]
+    return [lsort -stride 3 -index 0 -dictionary $out]
 }
 
 # low_pairs SHAPES ?MARKED? ?EXTRA?: returns the bounds of lows as a flat list {i,j to {from gap ii

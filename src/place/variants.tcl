@@ -9,52 +9,38 @@ namespace eval vetrama::place {
     variable VARIANTS {rounds 4 tries 24}
 }
 
-# base_pairs SHAPES: returns what right_from needs of SHAPES, worked out once: the shapes and the
-# bounds of every pair of them (low_pairs).
+# base_pairs SHAPES: returns what right_from needs of SHAPES, worked out once: the shapes, and
+# their pair bounds (low_pairs) grouped by the two columns they join, largest gap first.
 proc vetrama::place::base_pairs {shapes} {
-    return [dict create shapes $shapes pairs [pairs_of $shapes]]
+    set by [dict create]
+    foreach {key to entry} [pairs_of $shapes] {
+        dict lappend by $to,[lindex $entry 0] [list [lindex $entry 1] $key $entry]
+    }
+    set tf [dict create]
+    dict for {k es} $by { dict set tf $k [lsort -real -decreasing -index 0 $es] }
+    return [dict create shapes $shapes tf $tf]
 }
 
 # right_from BASE SHAPES NCOLS: returns the right edge (um, before rounding) of SHAPES compacted,
 # from the pair bounds of BASE (base_pairs of shapes that differ from SHAPES in a few, listed in
 # the same order): only the pairs with a changed shape, or of two pieces of a net with a changed
-# shape, are worked out again (as the full compaction does them).
+# shape, are worked out again (as the full compaction does them); of the others, between two
+# columns only the largest bound counts.
 proc vetrama::place::right_from {base shapes ncols} {
     set old [dict get $base shapes]
     if {[llength $old] != [llength $shapes]} {
         return [lindex [right_edge $shapes [lindex [solve $shapes $ncols] 0]] 0]
     }
-    # The changed shapes, and the pairs of unchanged pieces of one class of a net with a changed
-    # shape (whether a third piece bridges them may have changed).
-    set marked {}; set nets [dict create]
-    set i 0
-    foreach a $old b $shapes {
-        set ch [expr {$a ne $b}]
-        lappend marked $ch
-        if {$ch} { dict set nets [lindex $a 2] 1; dict set nets [lindex $b 2] 1 }
-        incr i
-    }
-    set i 0
-    foreach b $shapes {
-        set net [lindex $b 2]
-        if {$net ne "" && [dict exists $nets $net] && ![lindex $marked $i]} { lappend pieces([lindex $b 0],$net) $i }
-        incr i
-    }
-    set extra {}; set redo [dict create]
-    foreach k [array names pieces] {
-        set ps $pieces($k)
-        for {set x 0} {$x < [llength $ps]} {incr x} {
-            for {set y [expr {$x + 1}]} {$y < [llength $ps]} {incr y} {
-                lappend extra [lindex $ps $x] [lindex $ps $y]
-                dict set redo [lindex $ps $x],[lindex $ps $y] 1
-            }
-        }
-    }
+    lassign [changes $old $shapes] marked extra redo
     set low [dict create]
-    foreach {key to entry} [dict get $base pairs] {
-        lassign [split $key ,] i j
-        if {[lindex $marked $i] || [lindex $marked $j] || [dict exists $redo $key]} { continue }
-        dict lappend low $to $entry
+    dict for {k es} [dict get $base tf] {
+        foreach e $es {
+            lassign $e gap key entry
+            lassign [split $key ,] i j
+            if {[lindex $marked $i] || [lindex $marked $j] || [dict exists $redo $key]} { continue }
+            dict lappend low [lindex [split $k ,] 0] $entry
+            break
+        }
     }
     foreach {key to entry} [low_pairs $shapes $marked $extra] { dict lappend low $to $entry }
     set xs [lindex [solve_lows [bases $shapes $ncols] $low $ncols] 0]
