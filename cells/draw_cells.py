@@ -284,12 +284,12 @@ add("vetrama__conb_1", [], ["HI", "LO"], "HI = 1, LO = 0 (tie cell)",
 ENINV = {1: (0.42, 0.55), 2: (0.42, 0.55), 4: UNIT}
 TRI_STACKS = {1: 1, 2: 2, 4: 4}
 # Enables on the rail side, as hd has them (the data devices next to the output, whose input
-# edges then need not charge the stack node), where the engine made the cell no wider: einvp_2,
-# einvp_4, einvn_4, ebufn_1, ebufn_2 and mux2t_4. mux2t_1 and mux2t_2 keep theirs next to A_SEL_B
-# (their S path is slower with S on the devices far from A_SEL_B); einvp_1, einvn_1 and einvn_2
-# keep them next to Z.
-RAIL_SIDE = {"vetrama__einvp_2", "vetrama__einvp_4", "vetrama__einvn_4", "vetrama__ebufn_1",
-             "vetrama__ebufn_2", "vetrama__mux2t_4"}
+# edges then need not charge the stack node), where the engine made the cell no wider: einvp_1,
+# einvn_1 (there a site narrower, as hd's), einvp_2, einvp_4, einvn_4, ebufn_1, ebufn_2 and
+# mux2t_4. mux2t_1 and mux2t_2 keep theirs next to A_SEL_B (their S path is slower with S on the
+# devices far from A_SEL_B); einvn_2 keeps them next to Z.
+RAIL_SIDE = {"vetrama__einvp_1", "vetrama__einvn_1", "vetrama__einvp_2", "vetrama__einvp_4",
+             "vetrama__einvn_4", "vetrama__ebufn_1", "vetrama__ebufn_2", "vetrama__mux2t_4"}
 
 
 def stack_order(col, rail):
@@ -308,12 +308,13 @@ def tri_stage(a, stacks, rail):
             for i in range(1, stacks + 1)]
 
 
-def stage_text(stacks, rail):
-    """Returns the description of a tri-state output stage of STACKS stacks."""
+def stage_text(stacks, rail, why=""):
+    """Returns the description of a tri-state output stage of STACKS stacks (WHY: why its enables
+    stand where they do, if said)."""
     return ("%d N stack%s of 2 x %s and %d P stack%s of 2 x %s in series, enables %s"
             % (stacks, "s" if stacks > 1 else "", fmt_w(UNIT[0]), stacks, "s" if stacks > 1 else "",
                fmt_w(UNIT[1]),
-               "on the rail side (A next to Z)" if rail else "next to Z (A on the rail side)"))
+               ("on the rail side (A next to Z%s)" % why) if rail else "next to Z (A on the rail side)"))
 
 
 for d in (1, 2, 4):
@@ -325,7 +326,8 @@ for d in (1, 2, 4):
             [inv(pin, inner, en, ep)] + tri_stage("A", TRI_STACKS[d], rail),
             "%s inverter N %s / P %s; output (drive %d): %s. A meets the output stack first: its"
             " devices are full-band fingers." % (inner, fmt_w(en), fmt_w(ep), d,
-                                                  stage_text(TRI_STACKS[d], rail)))
+                                                  stage_text(TRI_STACKS[d], rail,
+                                                             ", as hd's: 5 sites, 6 the other way" if d == 1 else "")))
     # ebufn: an A inverter (one full-band finger, the stage A meets first) in front of einvn_d's
     # output stacks, and the TE inverter.
     an, ap = FIRST

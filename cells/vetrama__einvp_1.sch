@@ -149,5 +149,5 @@ T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (co
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
 T {Design: TE_B inverter N 0.42 / P 0.55; output (drive 1): 1 N stack of 2 x 0.52 and 1 P stack of 2 x} -380 -420 0 0 0.3 0.3 {}
-T {0.79 in series, enables on the rail side (A next to Z, as hd's: 5 sites, 6 the other way). A meets the output stack first: its devices} -380 -400 0 0 0.3 0.3 {}
-T {are full-band fingers.} -380 -380 0 0 0.3 0.3 {}
+T {0.79 in series, enables on the rail side (A next to Z, as hd's: 5 sites, 6 the other way). A meets} -380 -400 0 0 0.3 0.3 {}
+T {the output stack first: its devices are full-band fingers.} -380 -380 0 0 0.3 0.3 {}

@@ -15,6 +15,10 @@
 #                      VGND rail: its line names the rule (met1.2) and a location over the square
 #   synth-selfcheck-lvs  bin/vetrama refuses mux2_1 with its pins A0 and A1 swapped (DRC-clean;
 #                      the kit's KLayout LVS lets it pass): its line names both pins
+#   synth-drawn        the committed schematics and symbols are what their scripts draw
+#                      (cells/draw_cells.py, tests/cases/draw_cases.py), file for file
+#   synth-drawn-damage the same comparison refuses a copy of cells/draw_cells.py whose drive unit
+#                      has its P width 0.01 um narrower (every cell at the unit differs)
 # The damages come from $VETRAMA_DAMAGE (src/views/draw.tcl), applied to the drawing before the
 # views are written; nothing turns the self-check off.
 cd "$(dirname "$(readlink -f "$0")")/../.." || exit 1
@@ -22,6 +26,15 @@ source src/kit.sh || exit 1
 root=$PWD; v=$root/src/verify; w=build/test/synth
 check=$1
 mkdir -p $w
+
+# drawn_diff OUT REF: prints the .sch/.sym files drawn into OUT that are missing from REF or differ.
+drawn_diff() {
+    local f
+    for f in "$1"/*.sch "$1"/*.sym; do
+        [ -e "$f" ] || continue
+        cmp -s "$f" "$2/$(basename "$f")" || printf '%s ' "$(basename "$f")"
+    done
+}
 
 # expect CASE: returns the words the error for bad_CASE must contain.
 expect() {
@@ -132,5 +145,20 @@ synth-selfcheck-lvs)
         echo "refused, but not naming the swapped pins A0 and A1 in LVS: $e"; exit 1
     fi
     echo "refused: $e" ;;
+synth-drawn)
+    d=$w/drawn; rm -rf $d; mkdir -p $d/cells $d/cases
+    python3 cells/draw_cells.py $d/cells >/dev/null && python3 tests/cases/draw_cases.py $d/cases >/dev/null \
+        || { echo "a drawing script failed"; exit 1; }
+    bad=$(drawn_diff $d/cells cells; drawn_diff $d/cases tests/cases)
+    [ -z "$bad" ] || { echo "committed files differ from their script's drawing: $bad"; exit 1; }
+    echo "$(ls $d/cells $d/cases | grep -c '\.s[cy][hm]$') schematics and symbols as their scripts draw them" ;;
+synth-drawn-damage)
+    d=$w/drawn-damage; rm -rf $d; mkdir -p $d/out
+    sed 's/^UNIT = (0.52, 0.79)$/UNIT = (0.52, 0.78)/' cells/draw_cells.py >$d/draw_cells.py
+    cmp -s cells/draw_cells.py $d/draw_cells.py && { echo "the damage did not apply (no UNIT line)"; exit 1; }
+    python3 $d/draw_cells.py $d/out >/dev/null || { echo "the damaged script failed"; exit 1; }
+    bad=$(drawn_diff $d/out cells)
+    [ -n "$bad" ] || { echo "not caught: a drive unit of P 0.78 draws the committed schematics"; exit 1; }
+    echo "caught: $(echo $bad | wc -w) files differ ($(echo $bad | cut -d' ' -f1-3) ...)" ;;
 *) echo "unknown check $check"; exit 1 ;;
 esac
