@@ -221,6 +221,23 @@ across the band on B1's gate column it needs 0.68 um from that strap to B1's pad
 above the band (licon at y 1.375..1.545, over the P diffusion's notch) so its output passes under
 it in the band: a pad at a second height, which the engine does not draw.
 
+Tried and not kept (issue 14, session of 2026-12-17; the code is on branch `raised-pad`, not
+merged): a raised pad, licon at y 1.285..1.455 (li.3 above the band channel's li1, its li1 0.08
+beside the licon), its poly from the band's pad height up, the psdm hint notched around it by
+licon.9's 0.11 and its npc reaching the cell edge within npc.2, allowed on a slot whose P diffusion
+and that of the gates beside it is at most 0.455 um wide (licon.9 + psdm.5a above the licon),
+its routing node row L. With new_o21ai's B1 pfet at 0.45 (as strong as the A1-A2 series stack)
+the plan with B1's pad raised on the end slot is 1.84 um without wires, as narrow as any; but
+no routing reaches it. Y must then rise from the band to its P contact in the slot between B1's
+gate and A1's gate: its li1 needs li.3 from A1's pad (at least 0.34 um between the columns with
+that pad upright, 0.265 with Y's li1 0.075 beside its column) and from the raised pad's li1 (0.495
+then): the columns give 0.265 and 0.42. A1's P gate standing 0.06 beside its N gate (the P row
+has that room: its A1-A2 node has no contact) still leaves Y 0.015 um short. hd's o21ai_1 stands
+A2's N and P gates 0.12 apart and jogs Y's li1 between the pad and the contact column at two
+heights. Also tried on the whole library as a layout variant: a gate column's P gate 0.06 beside
+its N gate, joined by their poly overlapping in the band. No cell came out narrower, and
+mux2i_2 came out a site wider (10 -> 11), so it was not kept.
+
 ## The tiers
 
 Twelve placements are tried, four net orders each, until six have routed; the narrowest wins.
