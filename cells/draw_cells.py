@@ -220,9 +220,10 @@ def inv(a, y, wn, wp):
     return dict(kind="stack", p=[(a, wp)], out=y, n=[(a, wn)])
 
 
-def tri(a, en, en_b, y, wn, wp, pmid, nmid):
-    """Tri-state inverter: P: VPWR -[a]- pmid -[en_b]- y ; N: y -[en]- nmid -[a]- VGND."""
-    return dict(kind="stack", p=[(a, wp), (en_b, wp)], pmid=[pmid], out=y,
+def tri(a, en, en_b, y, wn, wp, pmid, nmid, wpe=None):
+    """Tri-state inverter: P: VPWR -[a]- pmid -[en_b]- y ; N: y -[en]- nmid -[a]- VGND (WPE: the
+    P enable's width, if not WP)."""
+    return dict(kind="stack", p=[(a, wp), (en_b, wpe if wpe else wp)], pmid=[pmid], out=y,
                 n=[(en, wn), (a, wn)], nmid=[nmid])
 
 
@@ -292,6 +293,14 @@ RAIL_SIDE = {"vetrama__einvp_1", "vetrama__einvn_1", "vetrama__einvp_2", "vetram
              "vetrama__einvn_4", "vetrama__ebufn_1", "vetrama__ebufn_2", "vetrama__mux2t_4"}
 
 
+# Tri-state stages whose stacks share one inner node per row (as hd's einvp_2 does), their P
+# enables 0.73 um (the template's P band less the high poly strap's notch, strap_pdiff_y0): the
+# engine then puts each N enable and P enable in one split column, the N enables joined by a low
+# poly strap and the P enables by a high one (docs/engine.md).
+SHARED = set()
+SPLIT_PE = 0.73
+
+
 def stack_order(col, rail):
     """Returns the tri-state stack column COL (tri()) with its enables moved to the rail side
     (the data devices next to the output) if RAIL."""
@@ -301,10 +310,14 @@ def stack_order(col, rail):
     return col
 
 
-def tri_stage(a, stacks, rail):
+def tri_stage(a, stacks, rail, shared=False):
     """Returns the tri-state output stage of STACKS parallel stacks of one unit finger a device,
-    driven by A into Z, enables on the rail side if RAIL, each stack with its own inner nodes."""
-    return [stack_order(tri(a, "TE", "TE_B", "Z", UNIT[0], UNIT[1], "p%d" % i, "n%d" % i), rail)
+    driven by A into Z, enables on the rail side if RAIL, each stack with its own inner nodes, or
+    with SHARED one inner node per row for all stacks and the P enables at the width a high poly
+    strap's notch leaves (SPLIT_PE)."""
+    return [stack_order(tri(a, "TE", "TE_B", "Z", UNIT[0], UNIT[1],
+                            "p1" if shared else "p%d" % i, "n1" if shared else "n%d" % i,
+                            SPLIT_PE if shared else None), rail)
             for i in range(1, stacks + 1)]
 
 
@@ -323,7 +336,8 @@ for d in (1, 2, 4):
         rail = "vetrama__%s_%d" % (fam, d) in RAIL_SIDE
         add("vetrama__%s_%d" % (fam, d), ["A", pin], ["Z"],
             "Z = TE ? !A : hi-Z" if pin == "TE" else "Z = !TE_B ? !A : hi-Z",
-            [inv(pin, inner, en, ep)] + tri_stage("A", TRI_STACKS[d], rail),
+            [inv(pin, inner, en, ep)] + tri_stage("A", TRI_STACKS[d], rail,
+                                                   "vetrama__%s_%d" % (fam, d) in SHARED),
             "%s inverter N %s / P %s; output (drive %d): %s. A meets the output stack first: its"
             " devices are full-band fingers." % (inner, fmt_w(en), fmt_w(ep), d,
                                                   stage_text(TRI_STACKS[d], rail,
@@ -333,7 +347,8 @@ for d in (1, 2, 4):
     an, ap = FIRST
     rail = "vetrama__ebufn_%d" % d in RAIL_SIDE
     add("vetrama__ebufn_%d" % d, ["A", "TE_B"], ["Z"], "Z = !TE_B ? A : hi-Z",
-        [inv("TE_B", "TE", en, ep), inv("A", "A_B", an, ap)] + tri_stage("A_B", TRI_STACKS[d], rail),
+        [inv("TE_B", "TE", en, ep), inv("A", "A_B", an, ap)]
+        + tri_stage("A_B", TRI_STACKS[d], rail, "vetrama__ebufn_%d" % d in SHARED),
         "A inverter (A_B) N %s / P %s, the stage A meets first (one full-band finger: it sets VM"
         " and sigma(VM)); TE inverter N %s / P %s; then einvn_%d's output (drive %d): %s."
         % (fmt_w(an), fmt_w(ap), fmt_w(en), fmt_w(ep), d, d, stage_text(TRI_STACKS[d], rail)))

@@ -25,7 +25,7 @@ namespace eval vetrama {
     # of the placement's columns if more; once a routing is as narrow as the narrowest plan, `more`),
     # with how many net orders each plan's cheapest set of pin accesses, and how many such sets a
     # plan tries.
-    variable PLAN {placements 6 steps 400 keep 8 routes 8 colroutes 1300 orders 2 asets 3 more 4}
+    variable PLAN {placements 6 splits 3 splitscan 6 splitsteps 60 steps 400 keep 8 routes 8 colroutes 1300 orders 2 asets 3 more 4}
     # What a routing of the pad-plan search costs more than the tiers' routings (evaluate's cost:
     # 100 a micron of width, 50 a pin without access, 1 a via): of two routings as wide, with as
     # many pins reached, the tiers' wins, so that a cell the plans make no narrower keeps its
@@ -162,6 +162,7 @@ proc vetrama::group_nets {fingers} {
 # fewest columns and breaks, then routing demand (nets crossing one column, total net span).
 # A cell made of clusters that meet only on pins is also placed cluster by cluster, side by side.
 proc vetrama::candidates {cell fingers count} {
+    variable SPLITS {}
     vetrama::order::set_seed [dict get $cell name]
     set groups [clusters $cell $fingers]
     if {[llength $groups] == 1} { return [cluster_candidates $cell $fingers $count] }
@@ -175,6 +176,8 @@ proc vetrama::candidates {cell fingers count} {
         }
         set combos [lrange $next 0 26]
     }
+    # Split placements come from a cell of one cluster only.
+    set SPLITS {}
     return [lrange [ranked $combos] 0 [expr {$count - 1}]]
 }
 
@@ -239,6 +242,8 @@ proc vetrama::by_pairs {a b} {
 # structure once (placements that differ only in which of identical fingers stands where route
 # the same; of nand2_2's 24 placements, two are different).
 proc vetrama::plan_syms {cell fingers syms count} {
+    variable SPLITS
+    variable PLAN
     set out {}; set seen [dict create]
     foreach sym [concat $syms [inner_candidates $cell $fingers $count]] {
         set key [vetrama::place::structure $sym]
@@ -246,6 +251,26 @@ proc vetrama::plan_syms {cell fingers syms count} {
         dict set seen $key 1
         lappend out $sym
         if {[llength $out] >= $count} { break }
+    }
+    # Then the placements with split columns (cluster_candidates): of the first `splitscan`
+    # structures, the `splits` whose narrowest pad plan is narrowest (each a short plan search of
+    # `splitsteps` plan widths: which break a pad may stand in decides it).
+    set scored {}
+    set k 0
+    foreach sym [expr {[info exists SPLITS] ? $SPLITS : {}}] {
+        if {$k >= [dict get $PLAN splitscan]} { break }
+        set key [vetrama::place::structure $sym]
+        if {[dict exists $seen $key]} { continue }
+        dict set seen $key 1
+        incr k
+        if {![llength [dict get $sym islands]]} { continue }
+        set ctx [vetrama::place::plan_context $sym]
+        set steps [dict get $PLAN splitsteps]
+        set found [lindex [vetrama::place::best_plans ctx 1 1e9 steps] 0]
+        if {[llength $found]} { lappend scored [list [lindex $found 0 0] $k $sym] }
+    }
+    foreach c [lrange [lsort -real -index 0 [lsort -integer -index 1 $scored]] 0 [expr {[dict get $PLAN splits] - 1}]] {
+        lappend out [lindex $c 2]
     }
     return $out
 }
@@ -257,6 +282,7 @@ proc vetrama::cluster_candidates {cell fingers count} {
     foreach f $fingers { dict set fd [dict get $f id] $f }
     set all [cover_pairs $fingers $fd 24 [expr {8 * $count}]]
     set ranked {}; set seen [dict create]
+    set splits {}
     foreach c $all {
         lassign $c score n p m
         set sym [vetrama::place::symbolic $cell $fingers $n $p $m]
@@ -267,10 +293,59 @@ proc vetrama::cluster_candidates {cell fingers count} {
         # Five horizontal tracks (band li1, four met1 rows) cross any column.
         set score [expr {$score + 4.0 * max(0, $cross - 4) + 0.05 * $span}]
         lappend ranked [list $score $sym]
+        # The same covers with split columns (the N row's gate beside the P row's in one column).
+        set m2 [vetrama::order::split_columns $m [vetrama::order::row_gates $n $fd] [vetrama::order::row_gates $p $fd] $fd]
+        if {$m2 ne $m} {
+            set sym2 [vetrama::place::symbolic $cell $fingers $n $p $m2]
+            lassign [vetrama::place::density $sym2 $RAILS] cross2 span2
+            lappend splits [list [expr {[llength $m2] + 4.0 * max(0, $cross2 - 4) + 0.05 * $span2}] $sym2]
+        }
     }
+    # And covers cut at an inner net (two trails meeting there), each row's with the other's (the
+    # generator's state kept as it was: every other cover and order drawn stays the same).
+    set saved $vetrama::order::seed
+    set nsc [vetrama::order::net_split_covers [rows $fingers n] $RAILS 24]
+    set psc [vetrama::order::net_split_covers [rows $fingers p] $RAILS 24]
+    set nc [lsort -unique [lmap c $all {lindex $c 1}]]
+    set pc [lsort -unique [lmap c $all {lindex $c 2}]]
+    set more {}
+    foreach {ns ps} [list $nsc $psc $nsc $pc $nc $psc] {
+        foreach n $ns {
+            foreach p $ps {
+                lassign [pair_score $n $p $fd] score m
+                set m2 [vetrama::order::split_columns $m [vetrama::order::row_gates $n $fd] [vetrama::order::row_gates $p $fd] $fd]
+                if {$m2 eq $m} { continue }
+                # Scored by the columns it has once split, then its trails (fewer breaks).
+                lappend more [list [expr {[llength $m2] + 0.5 * ([llength $n] + [llength $p])}] $n $p $m2]
+            }
+        }
+    }
+    # Each structure once (covers that differ only in which of identical fingers stands where).
+    set kept [dict create]
+    foreach c [lsort -real -index 0 $more] {
+        if {[dict size $kept] >= 2 * $count} { break }
+        lassign $c score n p m2
+        set key [list [cover_shape $n $fd] [cover_shape $p $fd] $m2]
+        if {![dict exists $kept $key]} { dict set kept $key $c }
+    }
+    foreach c [dict values $kept] {
+        lassign $c score n p m2
+        set sym2 [vetrama::place::symbolic $cell $fingers $n $p $m2]
+        lassign [vetrama::place::density $sym2 $RAILS] cross2 span2
+        lappend splits [list [expr {[llength $m2] + 4.0 * max(0, $cross2 - 4) + 0.05 * $span2 \
+            + [llength [dict get $sym2 islands]] + 2.0 * [vetrama::place::lone_halves $sym2]}] $sym2]
+    }
+    set vetrama::order::seed $saved
+    variable SPLITS [lmap c [lsort -real -index 0 $splits] {lindex $c 1}]
     set out {}
     foreach c [lrange [lsort -real -index 0 $ranked] 0 [expr {$count - 1}]] { lappend out [lindex $c 1] }
     return $out
+}
+
+# cover_shape COVER FD: returns COVER with each finger named by its gate net and width (covers
+# that differ only in which of identical fingers stands where give the same).
+proc vetrama::cover_shape {cover fd} {
+    return [lmap t $cover {lmap x $t {expr {[dict exists $fd $x] ? "[dict get $fd $x g]/[dict get $fd $x w]" : $x}}}]
 }
 
 # end_penalty NCOVER PCOVER: returns how many trail ends are not rails (each costs routing).
@@ -532,7 +607,13 @@ proc vetrama::plan_search {cellname syms} {
         if {[llength [dict get $sym islands]]} {
             set ctx [vetrama::place::plan_context $sym]
             set bound [expr {[llength $all] && [llength $all] >= $keep ? [lindex $all end 0] : 1e9}]
-            lassign [vetrama::place::best_plans ctx $keep $bound steps] found done
+            # The placements with split columns have a count of their own.
+            if {[vetrama::place::has_split $sym]} {
+                set own [dict get $PLAN splitsteps]
+                lassign [vetrama::place::best_plans ctx $keep $bound own] found done
+            } else {
+                lassign [vetrama::place::best_plans ctx $keep $bound steps] found done
+            }
             if {!$done} { set complete 0 }
             set k 0
             foreach f $found {

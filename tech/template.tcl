@@ -120,6 +120,15 @@ namespace eval vetrama::tpl {
     def pdiff_y1_um  2.145 band {poly.8 poly.2} "P diffusion band top: poly endcap above it"
     def poly_y1_um   2.275 band {poly.2}  "highest poly"
 
+    # ---------------------------------------------------------------- poly straps in the band (y)
+    # A split gate column carries one net on its N gate and another on its P gate, cut in the
+    # band: its N half joins gates of its net beside it by a low strap, its P half by a high one.
+    def strap_lo_y0_um [snap_um [expr {[get ndiff_y1_um] + [get poly_diff_um]}]] strap {poly.4} "low poly strap bottom: poly.4 above the N diffusion"
+    def strap_lo_y1_um [snap_um [expr {[get strap_lo_y0_um] + [get poly_w_um]}]] strap {poly.1a} "low poly strap top; a split column's N half ends here"
+    def strap_hi_y0_um [snap_um [expr {[get strap_lo_y1_um] + [get poly_space_um]}]] strap {poly.2} "high poly strap bottom: poly.2 above the low strap; a split column's P half starts here"
+    def strap_hi_y1_um [snap_um [expr {[get strap_hi_y0_um] + [get poly_w_um]}]] strap {poly.1a} "high poly strap top"
+    def strap_pdiff_y0_um [snap_um [expr {[get strap_hi_y1_um] + [get poly_diff_um]}]] strap {poly.4} "P diffusion under a high strap (and at the gates it joins) starts here: a P finger there is at most pdiff_y1 - this wide (0.73; the band's 0.79 otherwise)"
+
     # ---------------------------------------------------------------- li1 (y)
     def bandli_y0_um 0.945 li   {li.5}   "band li1 channel bottom (li1 over the gate-contact licon row)"
     def bandli_y1_um 1.115 li   {li.5}   "band li1 channel top"

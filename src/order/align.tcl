@@ -110,3 +110,38 @@ proc vetrama::order::crossing {ncover pcover merge fd rails} {
     }
     return $best
 }
+
+# split_columns MERGE NG PG FD: returns alignment MERGE (from merge) with its gate columns of one
+# row alone paired up: in each run of such columns, the N row's k-th with the P row's k-th (both
+# rows keep their order), one column each: a split column where their nets differ (its N half and
+# its P half cut in the band, each joined by a poly strap to the gates of its net beside it), a
+# shared one where they agree. A P gate wider than a high strap's notch allows (pdiff_y1 -
+# strap_pdiff_y0) is never split.
+proc vetrama::order::split_columns {merge ng pg fd} {
+    set wmax [expr {[vetrama::tpl::get pdiff_y1_um] - [vetrama::tpl::get strap_pdiff_y0_um] + 1e-6}]
+    set out {}
+    set run {}
+    foreach pair [concat $merge [list {x x}]] {
+        lassign $pair i j
+        if {$i ne "x" && ($i < 0 || $j < 0)} { lappend run $pair; continue }
+        # The run ends: pair its N-only and P-only columns in order while the P gate fits.
+        set ns {}; set ps {}
+        foreach r $run { lassign $r a b; if {$a >= 0} { lappend ns $a } else { lappend ps $b } }
+        set k 0
+        while {$k < [llength $ns] && $k < [llength $ps]} {
+            set a [lindex $ns $k]; set b [lindex $ps $k]
+            if {[lindex $ng $a 1] ne [lindex $pg $b 1] && [dict get $fd [lindex $pg $b 0] w] > $wmax} { break }
+            incr k
+        }
+        if {$k == 0} {
+            lappend out {*}$run
+        } else {
+            for {set x 0} {$x < $k} {incr x} { lappend out [list [lindex $ns $x] [lindex $ps $x]] }
+            foreach a [lrange $ns $k end] { lappend out [list $a -1] }
+            foreach b [lrange $ps $k end] { lappend out [list -1 $b] }
+        }
+        set run {}
+        if {$i ne "x"} { lappend out $pair }
+    }
+    return $out
+}

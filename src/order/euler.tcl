@@ -215,3 +215,89 @@ proc vetrama::order::covers {fingers rails count} {
     }
     return $out
 }
+
+# net_pieces COVER NET: returns the pieces of COVER's trails cut wherever a trail passes NET
+# inside it (each piece a trail net f net ... net).
+proc vetrama::order::net_pieces {cover net} {
+    set parts {}
+    foreach t $cover {
+        set cur [list [lindex $t 0]]
+        for {set i 1} {$i < [llength $t]} {incr i 2} {
+            lappend cur [lindex $t $i] [lindex $t [expr {$i + 1}]]
+            if {[lindex $t [expr {$i + 1}]] eq $net && $i + 1 < [llength $t] - 1} {
+                lappend parts $cur
+                set cur [list $net]
+            }
+        }
+        lappend parts $cur
+    }
+    return $parts
+}
+
+# rejoins PIECES NET: returns the covers made of PIECES (at most four) with some of them joined
+# two by two end to end at NET (every way of pairing them, none joined included), each trail
+# in the direction its piece had or reversed so that the two meet at NET.
+proc vetrama::order::rejoins {pieces net} {
+    set n [llength $pieces]
+    if {$n > 4} { return [list $pieces] }
+    set out [list $pieces]
+    for {set a 0} {$a < $n} {incr a} {
+        for {set b 0} {$b < $n} {incr b} {
+            if {$a == $b} { continue }
+            set pa [lindex $pieces $a]; set pb [lindex $pieces $b]
+            # A piece ending at NET followed by one starting at NET (either may be reversed).
+            if {[lindex $pa end] ne $net} { set pa [lreverse $pa] }
+            if {[lindex $pb 0] ne $net} { set pb [lreverse $pb] }
+            if {[lindex $pa end] ne $net || [lindex $pb 0] ne $net} { continue }
+            set rest {}
+            for {set k 0} {$k < $n} {incr k} { if {$k != $a && $k != $b} { lappend rest [lindex $pieces $k] } }
+            set joined [concat $pa [lrange $pb 1 end]]
+            foreach more [rejoins $rest $net] { lappend out [concat [list $joined] $more] }
+        }
+    }
+    return $out
+}
+
+# net_split_covers FINGERS RAILS COUNT: returns up to COUNT distinct covers of FINGERS cut at an
+# inner net that a trail passes inside it, their pieces joined again in every way at that net and
+# ordered every way (up to three trails: which trail meets the diffusion break beside the next
+# decides where a pad may stand in the break), for the placements with split columns: the enable
+# gates of parallel tri-state stacks sharing their inner node come out beside one another, as hd's
+# einvp_2 has them. The generator's state is kept as it was, so that every other cover drawn stays
+# the same.
+proc vetrama::order::net_split_covers {fingers rails count} {
+    variable seed
+    if {![llength $fingers]} { return {} }
+    set saved $seed
+    # Covers that differ only in which of identical fingers stands where are one.
+    set same [dict create]
+    foreach f $fingers { dict set same [dict get $f id] [dict get $f g]/[dict get $f w] }
+    set seen [dict create]; set out {}
+    for {set i 0} {$i < 8 && [llength $out] < $count} {incr i} {
+        set c [random_cover $fingers $rails]
+        set nets {}
+        foreach t $c { for {set k 2} {$k < [llength $t] - 1} {incr k 2} { if {[lindex $t $k] ni $rails} { lappend nets [lindex $t $k] } } }
+        foreach net [lsort -unique $nets] {
+            foreach s [rejoins [net_pieces $c $net] $net] {
+                foreach perm [permutations [llength $s]] {
+                    set t [lmap k $perm {lindex $s $k}]
+                    set key [lmap tr $t {lmap x $tr {expr {[dict exists $same $x] ? [dict get $same $x] : $x}}}]
+                    if {[dict exists $seen $key]} { continue }
+                    dict set seen $key 1
+                    lappend out $t
+                }
+            }
+        }
+    }
+    set seed $saved
+    return [lrange $out 0 [expr {$count - 1}]]
+}
+
+# permutations N: returns the orders of 0..N-1 (N <= 3; the identity alone for more).
+proc vetrama::order::permutations {n} {
+    switch -- $n {
+        2 { return {{0 1} {1 0}} }
+        3 { return {{0 1 2} {0 2 1} {1 0 2} {1 2 0} {2 0 1} {2 1 0}} }
+        default { set id {}; for {set k 0} {$k < $n} {incr k} { lappend id $k }; return [list $id] }
+    }
+}

@@ -145,28 +145,42 @@ proc vetrama::place::low_pairs {shapes {marked {}} {extra {}}} {
         lappend span($nt($i),$c($i)) [list $l($i) $r($i) $y0($i) $y1($i)]
         incr i
     }
+    # The classes each class interacts with (their shapes ascending, so that the pairs come in
+    # the order i < j all the same).
     set partners [dict create]
     foreach ca [dict keys $byclass] {
         set pl {}
-        foreach cb [dict keys $byclass] { if {[dict exists $tab $ca,$cb]} { lappend pl {*}[dict get $byclass $cb] } }
-        dict set partners $ca [lsort -integer $pl]
+        foreach cb [dict keys $byclass] { if {[dict exists $tab $ca,$cb]} { lappend pl $cb } }
+        dict set partners $ca $pl
     }
     # The pairs to look at, per first shape i: every later partner, or with MARKED those of the
-    # marked shapes (each pair once, as i < j).
+    # marked shapes and the pairs EXTRA (each pair once, as i < j; in no particular order).
     if {![llength $marked]} {
-        for {set i 0} {$i < $n} {incr i} { set with($i) [dict get $partners $c($i)] }
-    } else {
+        set shared [dict create]
         for {set i 0} {$i < $n} {incr i} {
-            if {![lindex $marked $i]} { continue }
-            foreach j [dict get $partners $c($i)] {
-                if {$j > $i} { lappend with($i) $j } elseif {$j < $i && ![lindex $marked $j]} { lappend with($j) $i }
+            set ca $c($i)
+            if {![dict exists $shared $ca]} {
+                set pl {}
+                foreach cb [dict get $partners $ca] { lappend pl {*}[dict get $byclass $cb] }
+                dict set shared $ca [lsort -integer $pl]
             }
+            set with($i) [dict get $shared $ca]
+        }
+    } else {
+        set i 0
+        foreach m $marked {
+            if {$m} {
+                foreach cb [dict get $partners $c($i)] {
+                    foreach j [dict get $byclass $cb] {
+                        if {$j > $i} { lappend with($i) $j } elseif {$j < $i && ![lindex $marked $j]} { lappend with($j) $i }
+                    }
+                }
+            }
+            incr i
         }
         foreach {i j} $extra { lappend with($i) $j }
-        foreach i [array names with] { set with($i) [lsort -integer -unique $with($i)] }
     }
-    for {set i 0} {$i < $n} {incr i} {
-        if {![info exists with($i)]} { continue }
+    foreach i [lsort -integer [array names with]] {
         set ca $c($i); set ay0 $y0($i); set ay1 $y1($i); set al $l($i); set ar $r($i)
         foreach j $with($i) {
             if {$j <= $i} { continue }

@@ -23,7 +23,7 @@ proc vetrama::place::pad_options {sym} {
         set opts {}
         for {set c [expr {[lindex $cs 0] - 1}]} {$c <= [lindex $cs end] + 1} {incr c} {
             if {$c < 0 || $c >= $n} { continue }
-            set owned 0
+            set owned [dict exists [lindex [dict get $sym cols] $c] pnet]
             set j 0
             foreach o $islands {
                 if {$j != $i && $c >= [lindex $o 1 0] && $c <= [lindex $o 1 end]} { set owned 1 }
@@ -31,14 +31,52 @@ proc vetrama::place::pad_options {sym} {
             }
             if {!$owned} { lappend opts $c }
         }
+        # A pad on a slot beside a diffusion break may also stand in the break ({column b}).
+        foreach c $opts {
+            if {[dict get [lindex [dict get $sym cols] $c] kind] eq "slot" && [vetrama::route::break_side [dict get $sym cols] $c] != 0} {
+                lappend opts [list $c b]
+            }
+        }
         lappend out $opts
         incr i
     }
     return $out
 }
 
+# pad_col P: returns the column of pad P of a plan (a column, or {column b} for one standing in
+# the diffusion break beside its slot).
+proc vetrama::place::pad_col {p} { return [lindex $p 0] }
+
+# pad_slots COLS PADS: returns the columns whose contacts pads PADS (a plan's) shorten: each pad's,
+# and for a pad in a diffusion break the break's other half.
+proc vetrama::place::pad_slots {cols pads} {
+    set out {}
+    foreach p $pads {
+        lappend out [pad_col $p]
+        if {[lindex $p 1] eq "b"} { lappend out [expr {[pad_col $p] + [vetrama::route::break_side $cols [pad_col $p]]}] }
+    }
+    return $out
+}
+
+# pads_clash ISLANDS I PI J PJ: returns 1 if island I's pad at column PI and island J's at PJ cannot
+# stand together: on one column, or their poly bars (pad to far gate) sharing a column; two islands
+# of split columns (their straps at two heights) share columns, and only clash on one column or
+# where a pad stands in the other's span.
+proc vetrama::place::pads_clash {islands i pi j pj} {
+    set pi [pad_col $pi]; set pj [pad_col $pj]
+    if {$pi == $pj} { return 1 }
+    set a [lindex $islands $i]; set b [lindex $islands $j]
+    if {[island_split $a] && [island_split $b]} {
+        return [expr {($pi >= [lindex $b 1 0] && $pi <= [lindex $b 1 end]) || ($pj >= [lindex $a 1 0] && $pj <= [lindex $a 1 end])}]
+    }
+    lassign [bar_span $a $pi] lo hi
+    lassign [bar_span $b $pj] plo phi
+    return [expr {$lo <= $phi && $plo <= $hi}]
+}
+
 # bar_span ISLAND COL: returns {lo hi}, the columns the island's poly bar covers with its pad at COL.
 proc vetrama::place::bar_span {island col} {
+    set col [pad_col $col]
     set cs [lindex $island 1]
     return [list [expr {min($col, [lindex $cs 0])}] [expr {max($col, [lindex $cs end])}]]
 }
@@ -59,15 +97,13 @@ proc vetrama::place::pad_plans {sym limit} {
         set isl [lindex $islands $i]
         set next {}
         foreach c [lindex $opts $i] {
-            lassign [bar_span $isl $c] lo hi
             set ok 1
             set j 0
             foreach p $plan {
-                lassign [bar_span [lindex $islands $j] $p] plo phi
-                if {$p == $c || ($lo <= $phi && $plo <= $hi)} { set ok 0; break }
+                if {[pads_clash $islands $i $c $j $p]} { set ok 0; break }
                 incr j
             }
-            if {$ok} { lappend next [concat $plan $c] }
+            if {$ok} { lappend next [concat $plan [list $c]] }
         }
         # Depth first, the lowest column first.
         foreach p [lreverse $next] { lappend stack $p }
@@ -92,7 +128,7 @@ proc vetrama::place::plan_grid {sym plan} {
 proc vetrama::place::pad_groups {sym} {
     set opts [pad_options $sym]
     set padable {}
-    foreach o $opts { lappend padable {*}$o }
+    foreach o $opts { lappend padable {*}[pad_slots [dict get $sym cols] $o] }
     set padable [lsort -integer -unique $padable]
     set slots {}
     set c 0
@@ -119,9 +155,9 @@ proc vetrama::place::pad_groups {sym} {
         foreach c $o {
             set g [vetrama::route::set_pad $g0 $i $isl $c]
             # The island's own pad alone: gate_shapes lists the columns' poly first, then the pads.
-            dict set g pads [dict create $i $c]
+            dict set g pads [dict create $i [pad_col $c]]
             set pad [lrange [vetrama::route::gate_shapes $sym $g] [llength [vetrama::route::gate_shapes $sym $g0]] end]
-            lappend pad [list li locali [lindex $isl 0] $c -$lh $c $lh $b0 $b1]
+            lappend pad [list li locali [lindex $isl 0] [pad_col $c] -$lh [pad_col $c] $lh $b0 $b1]
             dict set groups P,$i,$c $pad
         }
         incr i
@@ -214,12 +250,13 @@ proc vetrama::place::plan_width {ctxvar plan} {
     set n [dict get $ctx ncols]
     set later {}
     if {[llength $plan] < [llength [dict get $ctx opts]]} {
-        foreach o [lrange [dict get $ctx opts] [llength $plan] end] { lappend later {*}$o }
+        foreach o [lrange [dict get $ctx opts] [llength $plan] end] { lappend later {*}[lmap p $o {pad_col $p}] }
     }
+    set pcs [pad_slots [dict get [dict get $ctx sym] cols] $plan]
     set keys [list base]
     foreach k [dict get $ctx kkeys] {
         lassign [split $k ,] - c f
-        if {($c in $plan || $c in $later) == $f} { lappend keys $k }
+        if {($c in $pcs || $c in $later) == $f} { lappend keys $k }
     }
     set i 0
     foreach c $plan { lappend keys P,$i,$c; incr i }
@@ -277,7 +314,7 @@ proc vetrama::place::pair_lows {groups ka kb} {
 proc vetrama::place::plan_pad_cost {ctxvar plan} {
     upvar 1 $ctxvar ctx
     set k 0
-    foreach c $plan {
+    foreach c [lmap p $plan {pad_col $p}] {
         if {![dict exists $ctx padcost $c]} {
             if {![dict exists $ctx grid0]} { dict set ctx grid0 [vetrama::route::new_grid [dict get $ctx sym]] }
             dict set ctx padcost $c [vetrama::route::pad_cost_near [dict get $ctx grid0] $c]
@@ -308,16 +345,14 @@ proc vetrama::place::best_plans {ctxvar keep bound stepsvar} {
         set limit [expr {[llength $found] >= $keep ? [lindex $found end 0] : $bound}]
         set kids {}
         foreach c [lindex $opts $i] {
-            lassign [bar_span [lindex $islands $i] $c] lo hi
             set ok 1
             set j 0
             foreach p $plan {
-                lassign [bar_span [lindex $islands $j] $p] plo phi
-                if {$p == $c || ($lo <= $phi && $plo <= $hi)} { set ok 0; break }
+                if {[pads_clash $islands $i $c $j $p]} { set ok 0; break }
                 incr j
             }
             if {!$ok} { continue }
-            set p2 [concat $plan $c]
+            set p2 [concat $plan [list $c]]
             lassign [plan_width ctx $p2] w xs
             incr steps -1
             if {$w > $limit + 1e-6} { continue }

@@ -41,7 +41,7 @@ proc vetrama::place::symbolic {cell fingers ncover pcover merge} {
     set ng [vetrama::order::row_gates $ncover $fd]
     set pg [vetrama::order::row_gates $pcover $fd]
     # Gate column of every finger, and the gate net of every column.
-    set colof [dict create]; set gnet {}; set gate {}
+    set colof [dict create]; set gnet {}; set pnet {}; set gate {}
     set k 0
     foreach pair $merge {
         lassign $pair i j
@@ -50,6 +50,10 @@ proc vetrama::place::symbolic {cell fingers ncover pcover merge} {
         if {$nf ne ""} { dict set colof $nf $k }
         if {$pf ne ""} { dict set colof $pf $k }
         lappend gnet [dict get $fd [expr {$nf ne "" ? $nf : $pf}] g]
+        # A split column (split_columns): its P gate's net differs from its N gate's.
+        set pn ""
+        if {$nf ne "" && $pf ne "" && [dict get $fd $pf g] ne [dict get $fd $nf g]} { set pn [dict get $fd $pf g] }
+        lappend pnet $pn
         lappend gate [list $nf $pf]
         incr k
     }
@@ -58,7 +62,7 @@ proc vetrama::place::symbolic {cell fingers ncover pcover merge} {
     # Nets that need a contact wherever they appear.
     set count [dict create]
     foreach r {n p} { foreach s [dict get $spans $r] { dict incr count [lindex $s 0] } }
-    set keep [concat [dict get $cell pins] $gnet]
+    set keep [concat [dict get $cell pins] $gnet $pnet]
     # Slot contents per row: slot -> list of {sub net}; sub is L (before a break) or R (after) or M.
     foreach r {n p} {
         set brk($r) {}
@@ -131,6 +135,7 @@ proc vetrama::place::symbolic {cell fingers ncover pcover merge} {
         }
         if {$k < $m} {
             set col [dict create kind gate n {} p {} net [lindex $gnet $k]]
+            if {[lindex $pnet $k] ne ""} { dict set col pnet [lindex $pnet $k] }
             lassign [lindex $gate $k] nf pf
             foreach r {n p} f [list $nf $pf] {
                 if {$f ne ""} { dict set col $r [list G $f] } elseif {[dict exists $cov($r) g$k]} { dict set col $r {D} }
@@ -138,16 +143,18 @@ proc vetrama::place::symbolic {cell fingers ncover pcover merge} {
             lappend cols $col
         }
     }
-    set islands [islands $cols]
+    set islands [islands $cols $fd]
     set pins {}
     foreach p [dict get $cell pins] { if {$p ni {VPWR VGND VPB VNB}} { lappend pins $p } }
     return [dict create cols $cols islands $islands fingers $fd pins $pins]
 }
 
-# islands COLS: returns the gate islands of symbolic columns COLS as {net {column ...}}: runs of
-# gate columns of one net with nothing but a slot between them (or the two halves of a slot where
-# a row breaks: their poly bar crosses the band over the break); one pad serves each island.
-proc vetrama::place::islands {cols} {
+# islands COLS ?FD?: returns the gate islands of symbolic columns COLS as {net {column ...}}: runs
+# of gate columns of one net with nothing but a slot between them (or the two halves of a slot
+# where a row breaks: their poly bar crosses the band over the break); one pad serves each island.
+# Where a column is split (its P gate of another net: pnet), see split_islands (FD: the fingers).
+proc vetrama::place::islands {cols {fd {}}} {
+    foreach col $cols { if {[dict exists $col pnet]} { return [split_islands $cols $fd] } }
     set out {}
     set prev ""; set cur {}; set gap 0; set brkpair 0
     set idx 0
@@ -169,6 +176,109 @@ proc vetrama::place::islands {cols} {
     }
     if {[llength $cur]} { lappend out $cur }
     return $out
+}
+
+# split_islands COLS FD: returns the gate islands of columns COLS that hold split columns, as
+# {net {column ...} {part ...}}: a part is f (the column's whole gate), n (a split column's N half)
+# or p (its P half). As islands: runs of the parts of one net in gate columns with nothing but a
+# slot (or a break's two halves) between; a run joins N halves by a low strap (strap_lo) and P
+# halves by a high one (strap_hi), so it never holds both, and one with P halves joins a whole
+# gate only if its P finger fits under the high strap's notch. Ordered by first column.
+proc vetrama::place::split_islands {cols fd} {
+    set wmax [expr {[vetrama::tpl::get pdiff_y1_um] - [vetrama::tpl::get strap_pdiff_y0_um] + 1e-6}]
+    set done {}; set open [dict create]
+    set gap 0; set brkpair 0; set idx 0; set seq 0
+    foreach col $cols {
+        if {[dict get $col kind] ne "gate"} {
+            incr gap
+            set brkpair [expr {$gap == 2 && ([dict exists $col brk_n] || [dict exists $col brk_p])}]
+            incr idx
+            continue
+        }
+        # The column's parts: {net part narrow} (narrow: its P gate, if any, fits the notch).
+        set pf [lindex [dict get $col p] 1]
+        set narrow [expr {$pf eq "" || [dict get $fd $pf w] <= $wmax}]
+        if {[dict exists $col pnet]} {
+            set parts [list [list [dict get $col net] n 1] [list [dict get $col pnet] p 1]]
+        } else {
+            set parts [list [list [dict get $col net] f $narrow]]
+        }
+        set near [expr {$gap <= 1 || ($gap == 2 && $brkpair)}]
+        set here [dict create]
+        foreach pt $parts {
+            lassign $pt net part ok
+            dict set here $net 1
+            if {[dict exists $open $net]} {
+                lassign [dict get $open $net] s cs ps oks
+                set kinds [concat $ps $part]
+                set fits [expr {!("n" in $kinds && "p" in $kinds) && (!("p" in $kinds) || ([lsearch -exact [concat $oks $ok] 0] < 0))}]
+                if {$near && $fits} {
+                    dict set open $net [list $s [concat $cs $idx] $kinds [concat $oks $ok]]
+                    continue
+                }
+                lappend done [list $s $net $cs $ps]
+            }
+            dict set open $net [list [incr seq] [list $idx] [list $part] [list $ok]]
+        }
+        foreach net [dict keys $open] {
+            if {![dict exists $here $net]} {
+                lassign [dict get $open $net] s cs ps
+                lappend done [list $s $net $cs $ps]
+                dict unset open $net
+            }
+        }
+        set gap 0
+        incr idx
+    }
+    dict for {net v} $open { lassign $v s cs ps; lappend done [list $s $net $cs $ps] }
+    set out {}
+    foreach d [lsort -integer -index 0 [lsort -integer -index 1 [lmap d $done {list [lindex $d 2 0] {*}$d}]]] {
+        lassign $d first s net cs ps
+        lappend out [list $net $cs $ps]
+    }
+    return $out
+}
+
+# has_split SYM: returns 1 if placement SYM holds a split column.
+proc vetrama::place::has_split {sym} {
+    foreach col [dict get $sym cols] { if {[dict exists $col pnet]} { return 1 } }
+    return 0
+}
+
+# lone_halves SYM: returns how many islands of SYM hold only halves of split columns and have no
+# diffusion break or cell edge beside either end, where their pad could stand without pushing the
+# columns apart (a pad on a slot between gates needs 0.42 um to the far one).
+proc vetrama::place::lone_halves {sym} {
+    set cols [dict get $sym cols]
+    set n [llength $cols]
+    set k 0
+    foreach isl [dict get $sym islands] {
+        if {"f" in [island_parts $isl]} { continue }
+        set free 0
+        foreach c [list [expr {[lindex $isl 1 0] - 1}] [expr {[lindex $isl 1 end] + 1}]] {
+            if {$c <= 0 || $c >= $n - 1 || [vetrama::route::break_side $cols $c] != 0} { set free 1 }
+        }
+        if {!$free} { incr k }
+    }
+    return $k
+}
+
+# island_parts ISLAND: returns the parts of ISLAND's columns (f, n or p: split_islands), all f
+# for an island of whole gates.
+proc vetrama::place::island_parts {island} {
+    if {[llength $island] > 2} { return [lindex $island 2] }
+    return [lrepeat [llength [lindex $island 1]] f]
+}
+
+# island_split ISLAND: returns 1 if ISLAND holds a half of a split column.
+proc vetrama::place::island_split {island} {
+    return [expr {[llength $island] > 2 && ("n" in [lindex $island 2] || "p" in [lindex $island 2])}]
+}
+
+# part_level PART: returns the band level a poly strap to a column's PART takes: low (an N half),
+# high (a P half) or mid (a whole gate: the pad's height).
+proc vetrama::place::part_level {part} {
+    return [dict get {n low p high f mid} $part]
 }
 
 # structure SYM: returns the columns of SYM with each finger named by what it is (type, gate net,
@@ -205,6 +315,7 @@ proc vetrama::place::density {sym rails} {
             if {[lindex $it 0] eq "C"} { lappend nets [lindex $it 1] }
         }
         if {[dict get $col kind] eq "gate"} { lappend nets [dict get $col net] }
+        if {[dict exists $col pnet]} { lappend nets [dict get $col pnet] }
         foreach n $nets {
             if {$n in $rails} { continue }
             if {![dict exists $lo $n]} { dict set lo $n $c }
@@ -248,6 +359,7 @@ proc vetrama::place::concat_syms {a b} {
         set cols [concat $ca [list $first] [lrange $cb 1 end]]
     }
     # Islands anew over the joined columns: a gate of A and one of B may now form one.
-    set islands [islands $cols]
-    return [dict create cols $cols islands $islands fingers [dict merge [dict get $a fingers] [dict get $b fingers]] pins [dict get $a pins]]
+    set fd [dict merge [dict get $a fingers] [dict get $b fingers]]
+    set islands [islands $cols $fd]
+    return [dict create cols $cols islands $islands fingers $fd pins [dict get $a pins]]
 }

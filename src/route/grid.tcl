@@ -107,12 +107,22 @@ proc vetrama::route::new_grid {sym} {
         }
         incr c
     }
-    # Poly in the band: every island owns its gate columns and the slots between them.
+    # Poly in the band: every island owns its gate columns and the slots between them (a split
+    # column's two islands, their straps at two heights, both own theirs).
     set i 0
     foreach isl [dict get $sym islands] {
         lassign $isl net cs
-        for {set c [lindex $cs 0]} {$c <= [lindex $cs end]} {incr c} { dict set g pb $c $i }
+        for {set c [lindex $cs 0]} {$c <= [lindex $cs end]} {incr c} { dict lappend g pb $c $i }
         incr i
     }
     return $g
+}
+
+# pb_other G C IDX: returns 1 if an island other than IDX has poly in the band at column C of G,
+# or C is a split column (a pad there would meet the other half).
+proc vetrama::route::pb_other {g c idx} {
+    if {[dict exists [lindex [dict get $g cols] $c] pnet]} { return 1 }
+    if {![dict exists $g pb $c]} { return 0 }
+    foreach o [dict get $g pb $c] { if {$o != $idx} { return 1 } }
+    return 0
 }

@@ -120,7 +120,7 @@ proc vetrama::route::pad_candidates {g island idx net} {
     set pb [dict get $g pb]; set occ [dict get $g occ]
     for {set c [expr {[lindex $cs 0] - 1}]} {$c <= [lindex $cs end] + 1} {incr c} {
         if {$c < 0 || $c >= [dict get $g ncols]} { continue }
-        if {[dict exists $pb $c] && [dict get $pb $c] != $idx} { continue }
+        if {[pb_other $g $c $idx]} { continue }
         set k [key $c B li]
         if {[dict exists $occ $k] && [dict get $occ $k] ne $net} { continue }
         lappend out $k
@@ -245,10 +245,15 @@ proc vetrama::route::pad_cost_slots {g c} {
 # set_pad G IDX ISLAND COL: returns G with island IDX's pad at column COL and its poly bar reaching it.
 proc vetrama::route::set_pad {g idx island col} {
     lassign $island net cs
+    # A pad plan's {column b}: the pad stands in the diffusion break beside its slot.
+    if {[lindex $col 1] eq "b"} { dict set g padvar $idx b }
+    set col [lindex $col 0]
     dict set g pads $idx $col
     set lo [expr {min($col, [lindex $cs 0])}]
     set hi [expr {max($col, [lindex $cs end])}]
-    for {set c $lo} {$c <= $hi} {incr c} { dict set g pb $c $idx }
+    for {set c $lo} {$c <= $hi} {incr c} {
+        if {![dict exists $g pb $c] || $idx ni [dict get $g pb $c]} { dict lappend g pb $c $idx }
+    }
     dict set g occ [key $col B li] $net
     return $g
 }

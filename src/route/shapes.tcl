@@ -178,7 +178,14 @@ proc vetrama::route::gate_shapes {sym g} {
             set hl [expr {[gate_len_um $sym $col] / 2.0}]
             set y0 [expr {[lindex [dict get $col n] 0] eq "G" ? [t poly_y0_um] : $pp0}]
             set y1 [expr {[lindex [dict get $col p] 0] eq "G" ? [t poly_y1_um] : $pp1}]
-            lappend out [list poly polysilicon [dict get $col net] $c -$hl $c $hl $y0 $y1]
+            if {[dict exists $col pnet]} {
+                # A split column: its N half up to the low strap's top, its P half down to the high
+                # strap's bottom (poly.2 apart).
+                lappend out [list poly polysilicon [dict get $col net] $c -$hl $c $hl $y0 [t strap_lo_y1_um]]
+                lappend out [list poly polysilicon [dict get $col pnet] $c -$hl $c $hl [t strap_hi_y0_um] $y1]
+            } else {
+                lappend out [list poly polysilicon [dict get $col net] $c -$hl $c $hl $y0 $y1]
+            }
         }
         incr c
     }
@@ -194,7 +201,11 @@ proc vetrama::route::gate_shapes {sym g} {
         # its side nearer.
         set var [pad_variant $g $idx]
         set sh 0.0
-        if {$var ne "c"} {
+        if {$var eq "b"} {
+            # On the slot beside a diffusion break, standing in the break (between the two strips'
+            # end contacts, above and below their diffusion).
+            set sh [expr {[break_side $cols $pc] * [t break_um] / 2.0}]
+        } elseif {$var ne "c"} {
             if {$pc < [lindex $cs 0]} { set sh [t pad_shift_um] }
             if {$pc > [lindex $cs end]} { set sh [expr {-[t pad_shift_um]}] }
         }
@@ -203,8 +214,18 @@ proc vetrama::route::gate_shapes {sym g} {
         if {[dict get [lindex $cols $pc] kind] eq "slot" || $var eq "u"} {
             # On a slot the li1 pad stands upright (li.5 in y); that slot's straps are shortened for it.
             lappend out [list li locali $net $pc [expr {$sh - $lh}] $pc [expr {$sh + $lh}] $pp0 $pp1]
+            # In a break, the band's li1 joins it to its column's node.
+            if {$var eq "b"} {
+                set lih2 [expr {[t li_w_um] / 2.0}]
+                lappend out [list li locali $net $pc [expr {min(-$lih2, $sh - $lh)}] $pc [expr {max($lih2, $sh + $lh)}] [t bandli_y0_um] [t bandli_y1_um]]
+            }
         } else {
             lappend out [list li locali $net $pc [expr {$sh - $lih}] $pc [expr {$sh + $lih}] [t bandli_y0_um] [t bandli_y1_um]]
+        }
+        set isl [lindex $islands $idx]
+        if {[vetrama::place::island_split $isl]} {
+            lappend out {*}[strap_shapes $sym $isl $pc $sh]
+            continue
         }
         set lo [expr {min($pc, [lindex $cs 0])}]
         set hi [expr {max($pc, [lindex $cs end])}]
@@ -212,6 +233,50 @@ proc vetrama::route::gate_shapes {sym g} {
             set dl [expr {$lo == $pc ? $sh - $ph : -[gate_len_um $sym [lindex $cols $lo]] / 2.0}]
             set dh [expr {$hi == $pc ? $sh + $ph : [gate_len_um $sym [lindex $cols $hi]] / 2.0}]
             lappend out [list poly polysilicon $net $lo $dl $hi $dh $pp0 $pp1]
+        }
+    }
+    return $out
+}
+
+# level_span_um LEVEL: returns {y0 y1} of a poly strap at LEVEL: low, mid (the pad's height) or high.
+proc vetrama::route::level_span_um {level} {
+    switch -- $level {
+        low { return [list [t strap_lo_y0_um] [t strap_lo_y1_um]] }
+        high { return [list [t strap_hi_y0_um] [t strap_hi_y1_um]] }
+        default { return [list [t pcpoly_y0_um] [t pcpoly_y1_um]] }
+    }
+}
+
+# strap_shapes SYM ISLAND PC SH: returns the poly straps of an island that holds halves of split
+# columns, its pad at column PC (shifted SH um): between each two of its columns a strap at the
+# level of the halves it joins (low for N halves, high for P halves, the pad's height between
+# whole gates), and from a pad beyond either end a strap to that end at its part's level.
+proc vetrama::route::strap_shapes {sym isl pc sh} {
+    lassign $isl net cs
+    set parts [vetrama::place::island_parts $isl]
+    set cols [dict get $sym cols]
+    set ph [expr {[t pcpoly_w_um] / 2.0}]
+    set out {}
+    for {set k 1} {$k < [llength $cs]} {incr k} {
+        set a [lindex $cs [expr {$k - 1}]]; set b [lindex $cs $k]
+        set pa [lindex $parts [expr {$k - 1}]]; set pb [lindex $parts $k]
+        set level [expr {"n" in [list $pa $pb] ? "low" : ("p" in [list $pa $pb] ? "high" : "mid")}]
+        lassign [level_span_um $level] y0 y1
+        lappend out [list poly polysilicon $net $a [expr {-[gate_len_um $sym [lindex $cols $a]] / 2.0}] \
+            $b [expr {[gate_len_um $sym [lindex $cols $b]] / 2.0}] $y0 $y1]
+    }
+    if {$pc < [lindex $cs 0] || $pc > [lindex $cs end]} {
+        set end [expr {$pc < [lindex $cs 0] ? 0 : [llength $cs] - 1}]
+        set e [lindex $cs $end]
+        lassign [level_span_um [vetrama::place::part_level [lindex $parts $end]]] y0 y1
+        set hl [expr {[gate_len_um $sym [lindex $cols $e]] / 2.0}]
+        # A strap below or above the pad's height reaches the pad's centre (where it overlaps the
+        # pad: no further, for the diffusion beyond); at the pad's height it spans the pad.
+        set far [expr {$y0 == [t pcpoly_y0_um] ? $ph : [t poly_w_um] / 2.0}]
+        if {$pc < $e} {
+            lappend out [list poly polysilicon $net $pc [expr {$sh - $far}] $e $hl $y0 $y1]
+        } else {
+            lappend out [list poly polysilicon $net $e -$hl $pc [expr {$sh + $far}] $y0 $y1]
         }
     }
     return $out
@@ -322,6 +387,20 @@ proc vetrama::route::band_offset {g c} {
     return 0.0
 }
 
+# break_side COLS C: returns 1 if slot C of COLS is the left half of a diffusion break (the next
+# column its right half), -1 if the right half, else 0.
+proc vetrama::route::break_side {cols c} {
+    set brk {}
+    foreach r {n p} { lappend brk brk_$r }
+    set here [lindex $cols $c]
+    if {$c + 1 < [llength $cols]} {
+        set next [lindex $cols [expr {$c + 1}]]
+        if {[dict get $next kind] eq "slot" && ([dict exists $next brk_n] || [dict exists $next brk_p])} { return 1 }
+    }
+    if {$c > 0 && ([dict exists $here brk_n] || [dict exists $here brk_p]) && [dict get [lindex $cols [expr {$c - 1}]] kind] eq "slot"} { return -1 }
+    return 0
+}
+
 # variant_options SYM G: returns the layout variants open to routed grid G of placement SYM, a list
 # of {kind key alternatives}: each pad's (pad IDX: c on a slot, u on a gate column) and each band
 # node's li1 beside its column's centre (boff C: -band_jog, +band_jog) where nothing else stands on
@@ -332,7 +411,8 @@ proc vetrama::route::variant_options {sym g} {
     set padcols {}
     dict for {idx pc} [dict get $g pads] {
         lappend padcols $pc
-        lappend out [list pad $idx [expr {[dict get [lindex $cols $pc] kind] eq "slot" ? "c" : "u"}]]
+        set slot [expr {[dict get [lindex $cols $pc] kind] eq "slot"}]
+        lappend out [list pad $idx [concat [expr {$slot ? "c" : "u"}] [expr {$slot && [break_side $cols $pc] != 0 ? "b" : ""}]]]
     }
     set held {}
     foreach v [dict get $g vias] { lassign $v net c r; if {$r eq "B"} { lappend held $c } }
@@ -384,6 +464,8 @@ proc vetrama::route::shapes {sym g} {
     set padcols [concat [dict values [dict get $g pads]] [expr {[dict exists $g boff] ? [dict keys [dict get $g boff]] : {}}]]
     dict for {idx pc} [dict get $g pads] {
         if {[pad_variant $g $idx] eq "u"} { lappend padcols [expr {$pc - 1}] [expr {$pc + 1}] }
+        # A pad standing in a diffusion break reaches the far half's contacts too.
+        if {[pad_variant $g $idx] eq "b"} { lappend padcols [expr {$pc + [break_side [dict get $g cols] $pc]}] }
     }
     set low [low_cols $g]
     set fixed [concat [diff_shapes $sym n $padcols] [diff_shapes $sym p $padcols $low] [gate_shapes $sym $g]]
