@@ -45,4 +45,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 - run of 2026-12-17 00:48 UTC: 7 cells (ours and hd) characterised in 81 s wall and 218 ngspice CPU s, 3 parallel ngspice processes on 8 cores, load average 5.2 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-17 03:33 UTC: 14 cells (ours and hd) characterised in 106 s wall and 566 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 11.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-17 04:03 UTC: 8 cells (ours and hd) characterised in 22 s wall and 74 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=51d0708c27f5a80f body=33a18b6f2ab9acd8 -->
+- run of 2026-12-17 06:41 UTC: 5 cells (ours and hd) characterised in 16 s wall and 42 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.4 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=ce11d7f15887812f body=3f797d8d5884c055 -->
