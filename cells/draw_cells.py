@@ -220,10 +220,13 @@ def inv(a, y, wn, wp):
     return dict(kind="stack", p=[(a, wp)], out=y, n=[(a, wn)])
 
 
-def tri(a, en, en_b, y, wn, wp, pmid, nmid):
-    """Tri-state inverter: P: VPWR -[a]- pmid -[en_b]- y ; N: y -[en]- nmid -[a]- VGND."""
-    return dict(kind="stack", p=[(a, wp), (en_b, wp)], pmid=[pmid], out=y,
-                n=[(en, wn), (a, wn)], nmid=[nmid])
+def tri(a, en, en_b, y, wn, wp, pmid, nmid, en_wn=None, en_wp=None):
+    """Tri-state inverter: P: VPWR -[a]- pmid -[en_b]- y ; N: y -[en]- nmid -[a]- VGND.
+    WN/WP the data devices' widths, EN_WN/EN_WP the enables' (default: the same)."""
+    en_wn = wn if en_wn is None else en_wn
+    en_wp = wp if en_wp is None else en_wp
+    return dict(kind="stack", p=[(a, wp), (en_b, en_wp)], pmid=[pmid], out=y,
+                n=[(en, en_wn), (a, wn)], nmid=[nmid])
 
 
 def tg(a, b, ng, pg, wn, wp):
@@ -337,24 +340,42 @@ for d in (1, 2, 4):
         % (fmt_w(an), fmt_w(ap), fmt_w(en), fmt_w(ep), d, d, stage_text(TRI_STACKS[d], rail)))
 
 # muxes: the stages a data input meets first (mux2's input inverters, mux2i's and mux2's TGs,
-# mux2t's tri-state inverters) one full-band finger a device at every drive; the S_B inverter
+# mux2t_2's and mux2t_4's tri-state inverters) one full-band finger a device; the S_B inverter
 # N 0.42 / P 0.55 (the select path); the output inverter of the drive.
 INNER = FIRST
 SB = (0.42, 0.55)
+# mux2t's tri-state inverters: (N, P) of the data devices (A0, A1) and of the enables (S, S_B).
+# mux2t_1's are narrower than the full-band finger for its energy target (<= 0.9x hd mux2_1 per
+# output transition at FO4): that load is four mux2t_1 A0 inputs (the data devices' gates) and the
+# A_SEL_B charge includes the enables' drains. Data devices N 0.5 / P 0.5 keep N near full band
+# (sigma(VM) and the corner range grow fastest with a narrower data N); enables N 0.42 / P 0.55
+# (the enables hardly move the data paths' VM; a narrower enable P lowers the S path's VM).
+MUX2T_DATA = {1: (0.5, 0.5), 2: INNER, 4: INNER}
+MUX2T_EN = {1: (0.42, 0.55), 2: INNER, 4: INNER}
 for d in (1, 2, 4):
     wn, wp = OUT[d]
     in_n, in_p = INNER
+    dn, dp = MUX2T_DATA[d]
+    sn, sp = MUX2T_EN[d]
     rail = "vetrama__mux2t_%d" % d in RAIL_SIDE
+    where = "on the rail side" if rail else "next to A_SEL_B"
+    if (dn, dp) == (sn, sp):
+        tri_text = ("N %s / P %s per device into A_SEL_B (the stage A0 and A1 meet first), enables %s"
+                    % (fmt_w(dn), fmt_w(dp), where))
+    else:
+        tri_text = ("into A_SEL_B, enables %s: data devices (A0, A1: met first) N %s"
+                    " / P %s, enables (S, S_B) N %s / P %s: under the full-band finger for the FO4"
+                    " energy (the load is four A0 inputs; A_SEL_B carries the enables' drains), at"
+                    " some cost in VM, VM range and the S path's sigma(VM)"
+                    % (where, fmt_w(dn), fmt_w(dp), fmt_w(sn), fmt_w(sp)))
     add("vetrama__mux2t_%d" % d, ["A0", "A1", "S"], ["X"], "X = S ? A1 : A0 (tri-state inverters)",
         [inv("S", "S_B", *SB),
-         stack_order(tri("A0", "S_B", "S", "A_SEL_B", in_n, in_p, "p0", "n0"), rail),
-         stack_order(tri("A1", "S", "S_B", "A_SEL_B", in_n, in_p, "p1", "n1"), rail),
+         stack_order(tri("A0", "S_B", "S", "A_SEL_B", dn, dp, "p0", "n0", sn, sp), rail),
+         stack_order(tri("A1", "S", "S_B", "A_SEL_B", dn, dp, "p1", "n1", sn, sp), rail),
          inv("A_SEL_B", "X", wn, wp)],
-        "S_B inverter N 0.42 / P 0.55; tri-state inverters (A0 on when S=0, A1 on when S=1) "
-        "N %s / P %s per device into A_SEL_B (the stage A0 and A1 meet first), enables %s; output"
-        " inverter N %s / P %s (drive %d). Every stage restores: no node has a reduced swing."
-        % (fmt_w(in_n), fmt_w(in_p), "on the rail side" if rail else "next to A_SEL_B",
-           fmt_w(wn), fmt_w(wp), d))
+        "S_B inverter N 0.42 / P 0.55; tri-state inverters (A0 on when S=0, A1 on when S=1) %s;"
+        " output inverter N %s / P %s (drive %d). Every stage restores: no node has a reduced swing."
+        % (tri_text, fmt_w(wn), fmt_w(wp), d))
     add("vetrama__mux2_%d" % d, ["A0", "A1", "S"], ["X"], "X = S ? A1 : A0 (transmission gates)",
         [inv("S", "S_B", *SB),
          inv("A0", "A0_B", in_n, in_p),

@@ -52,7 +52,7 @@ N 280 -60 280 -30 {lab=VPWR}
 C {lab_pin.sym} 280 -60 0 1 {name=l8 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MP2
 L=0.15
-W=0.79
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -74,7 +74,7 @@ N 280 50 320 50 {lab=p0}
 C {lab_pin.sym} 320 50 0 1 {name=l11 sig_type=std_logic lab=p0}
 C {sky130_fd_pr/pfet_01v8.sym} 260 100 0 0 {name=MP3
 L=0.15
-W=0.79
+W=0.55
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -96,7 +96,7 @@ N 280 170 360 170 {lab=A_SEL_B}
 C {lab_pin.sym} 360 170 0 1 {name=l14 sig_type=std_logic lab=A_SEL_B}
 C {sky130_fd_pr/nfet_01v8.sym} 260 240 0 0 {name=MN2
 L=0.15
-W=0.52
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -118,7 +118,7 @@ N 280 290 320 290 {lab=n0}
 C {lab_pin.sym} 320 290 0 1 {name=l17 sig_type=std_logic lab=n0}
 C {sky130_fd_pr/nfet_01v8.sym} 260 340 0 0 {name=MN3
 L=0.15
-W=0.52
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -140,7 +140,7 @@ N 540 -60 540 -30 {lab=VPWR}
 C {lab_pin.sym} 540 -60 0 1 {name=l21 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MP4
 L=0.15
-W=0.79
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -162,7 +162,7 @@ N 540 50 580 50 {lab=p1}
 C {lab_pin.sym} 580 50 0 1 {name=l24 sig_type=std_logic lab=p1}
 C {sky130_fd_pr/pfet_01v8.sym} 520 100 0 0 {name=MP5
 L=0.15
-W=0.79
+W=0.55
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -184,7 +184,7 @@ N 540 170 620 170 {lab=A_SEL_B}
 C {lab_pin.sym} 620 170 0 1 {name=l27 sig_type=std_logic lab=A_SEL_B}
 C {sky130_fd_pr/nfet_01v8.sym} 520 240 0 0 {name=MN4
 L=0.15
-W=0.52
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -206,7 +206,7 @@ N 540 290 580 290 {lab=n1}
 C {lab_pin.sym} 580 290 0 1 {name=l30 sig_type=std_logic lab=n1}
 C {sky130_fd_pr/nfet_01v8.sym} 520 340 0 0 {name=MN5
 L=0.15
-W=0.52
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -281,6 +281,8 @@ T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {Design: S_B inverter N 0.42 / P 0.55; tri-state inverters (A0 on when S=0, A1 on when S=1) N 0.52 /} -380 -420 0 0 0.3 0.3 {}
-T {P 0.79 per device into A_SEL_B (the stage A0 and A1 meet first), enables next to A_SEL_B; output} -380 -400 0 0 0.3 0.3 {}
-T {inverter N 0.52 / P 0.79 (drive 1). Every stage restores: no node has a reduced swing.} -380 -380 0 0 0.3 0.3 {}
+T {Design: S_B inverter N 0.42 / P 0.55; tri-state inverters (A0 on when S=0, A1 on when S=1) into} -380 -420 0 0 0.3 0.3 {}
+T {A_SEL_B, enables next to A_SEL_B: data devices (A0, A1: met first) N 0.5 / P 0.5, enables (S, S_B) N} -380 -400 0 0 0.3 0.3 {}
+T {0.42 / P 0.55: under the full-band finger for the FO4 energy (the load is four A0 inputs; A_SEL_B} -380 -380 0 0 0.3 0.3 {}
+T {carries the enables' drains), at some cost in VM, VM range and the S path's sigma(VM); output} -380 -360 0 0 0.3 0.3 {}
+T {inverter N 0.52 / P 0.79 (drive 1). Every stage restores: no node has a reduced swing.} -380 -340 0 0 0.3 0.3 {}
