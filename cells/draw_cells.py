@@ -14,7 +14,7 @@ import sys
 
 XSCHEM_HDR = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
-NFET_PROPS = ("name={name}\nL=0.15\nW={w}\nnf=1\nmult=1\n"
+NFET_PROPS = ("name={name}\nL={l}\nW={w}\nnf=1\nmult=1\n"
               "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\n"
               "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
               "as=\"'int((nf+2)/2) * W/nf * 0.29'\"\n"
@@ -55,7 +55,7 @@ class Sch:
         # kind: ipin, opin, iopin
         self.lines.append("C {%s.sym} %g %g 0 0 {name=p%d lab=%s}" % (kind, x, y, idx, lab))
 
-    def fet(self, kind, x, y, w):
+    def fet(self, kind, x, y, w, l=0.15):
         if kind == "n":
             self.nn += 1
             name = "MN%d" % self.nn
@@ -64,16 +64,16 @@ class Sch:
             self.np += 1
             name = "MP%d" % self.np
             sym, model = "sky130_fd_pr/pfet_01v8.sym", "pfet_01v8"
-        props = NFET_PROPS.format(name=name, w=fmt_w(w), model=model)
+        props = NFET_PROPS.format(name=name, w=fmt_w(w), l=fmt_w(l), model=model)
         self.lines.append("C {%s} %g %g 0 0 {%s}" % (sym, x, y, props))
         return name
 
     # ---- drawing primitives for one device with labelled gate and body ----
-    def device(self, kind, x, y, gate, w, top, bot):
+    def device(self, kind, x, y, gate, w, top, bot, l=0.15):
         """Device at (x,y); gate stub to the left with a label, body to the right.
         top/bot: nets of the upper and lower diffusion terminal (labels are added
         by the caller through wires)."""
-        name = self.fet(kind, x, y, w)
+        name = self.fet(kind, x, y, w, l)
         self.wire(x - 60, y, x - 20, y, gate)
         self.label(x - 60, y, gate)
         body = "VNB" if kind == "n" else "VPB"
@@ -103,8 +103,8 @@ class Sch:
         if p:
             self.wire(x + 20, y - 60, x + 20, y - 30, "VPWR")
             self.label(x + 20, y - 60, "VPWR", right=True, rot=0)
-        for i, (g, w) in enumerate(p):
-            self.device("p", x, y, g, w, pnets[i], pnets[i + 1])
+        for i, (g, w, *l) in enumerate(p):
+            self.device("p", x, y, g, w, pnets[i], pnets[i + 1], *l)
             if i < len(p) - 1:
                 mid = pnets[i + 1]
                 self.wire(x + 20, y + 30, x + 20, y + 50, mid)
@@ -130,8 +130,8 @@ class Sch:
                 self.wire(x + 20, ynd - 20, x + 80, ynd - 20, nout)
                 self.label(x + 80, ynd - 20, nout, right=True)
         y = ynd + 30
-        for j, (g, w) in enumerate(n):
-            self.device("n", x, y, g, w, nnets[j], nnets[j + 1])
+        for j, (g, w, *l) in enumerate(n):
+            self.device("n", x, y, g, w, nnets[j], nnets[j + 1], *l)
             if j < len(n) - 1:
                 mid = nnets[j + 1]
                 self.wire(x + 20, y + 30, x + 20, y + 50, mid)
@@ -216,14 +216,18 @@ def sym_file(path, cell, inputs, outputs, descr):
         f.write("\n".join(L) + "\n")
 
 
-def inv(a, y, wn, wp):
-    return dict(kind="stack", p=[(a, wp)], out=y, n=[(a, wn)])
+def inv(a, y, wn, wp, l=0.15):
+    """Inverter; L: the gate length of its N and P (one gate column: the engine draws a column's
+    poly at one length)."""
+    return dict(kind="stack", p=[(a, wp, l)], out=y, n=[(a, wn, l)])
 
 
-def tri(a, en, en_b, y, wn, wp, pmid, nmid):
-    """Tri-state inverter: P: VPWR -[a]- pmid -[en_b]- y ; N: y -[en]- nmid -[a]- VGND."""
-    return dict(kind="stack", p=[(a, wp), (en_b, wp)], pmid=[pmid], out=y,
-                n=[(en, wn), (a, wn)], nmid=[nmid])
+def tri(a, en, en_b, y, wn, wp, pmid, nmid, awn=None, awp=None):
+    """Tri-state inverter: P: VPWR -[a]- pmid -[en_b]- y ; N: y -[en]- nmid -[a]- VGND.
+    AWN/AWP: the data (A) devices' widths if not WN/WP."""
+    awn, awp = awn or wn, awp or wp
+    return dict(kind="stack", p=[(a, awp), (en_b, wp)], pmid=[pmid], out=y,
+                n=[(en, wn), (a, awn)], nmid=[nmid])
 
 
 def tg(a, b, ng, pg, wn, wp):
@@ -282,6 +286,11 @@ add("vetrama__conb_1", [], ["HI", "LO"], "HI = 1, LO = 0 (tie cell)",
 # and no wire). The enable inverter (TE or TE_B, the select path) N 0.42 / P 0.55 at drives 1 and
 # 2 (it drives one or two stacks' enable gates), one full-band finger at drive 4 (four stacks).
 ENINV = {1: (0.42, 0.55), 2: (0.42, 0.55), 4: UNIT}
+# ebufn_1: ((A inverter N, P, L), (the output stack's A_B devices N, P)). Its energy per transition
+# at FO4 (four copies of its A input as load) must be <= 0.9 x hd's with sigma(VM) <= 25 mV, which
+# the full-band A inverter at L=0.15 and full-band stacks (24.2 fJ, 26.4 mV) did not meet; measured
+# in the lab: 22.13 fJ (0.89 x hd), sigma(VM) 22.4 mV, FO4 181.8 ps against hd's 185.8.
+EBUFN_1 = ((0.52, 0.66, 0.175), (0.42, 0.55))
 TRI_STACKS = {1: 1, 2: 2, 4: 4}
 # Enables on the rail side, as hd has them (the data devices next to the output, whose input
 # edges then need not charge the stack node), where the engine made the cell no wider: einvp_2,
@@ -301,10 +310,12 @@ def stack_order(col, rail):
     return col
 
 
-def tri_stage(a, stacks, rail):
+def tri_stage(a, stacks, rail, data=UNIT):
     """Returns the tri-state output stage of STACKS parallel stacks of one unit finger a device,
-    driven by A into Z, enables on the rail side if RAIL, each stack with its own inner nodes."""
-    return [stack_order(tri(a, "TE", "TE_B", "Z", UNIT[0], UNIT[1], "p%d" % i, "n%d" % i), rail)
+    driven by A into Z, enables on the rail side if RAIL, each stack with its own inner nodes;
+    DATA: the data (A) devices' N and P widths."""
+    return [stack_order(tri(a, "TE", "TE_B", "Z", UNIT[0], UNIT[1], "p%d" % i, "n%d" % i,
+                            *data), rail)
             for i in range(1, stacks + 1)]
 
 
@@ -326,15 +337,30 @@ for d in (1, 2, 4):
             "%s inverter N %s / P %s; output (drive %d): %s. A meets the output stack first: its"
             " devices are full-band fingers." % (inner, fmt_w(en), fmt_w(ep), d,
                                                   stage_text(TRI_STACKS[d], rail)))
-    # ebufn: an A inverter (one full-band finger, the stage A meets first) in front of einvn_d's
-    # output stacks, and the TE inverter.
-    an, ap = FIRST
+    # ebufn: an A inverter (the stage A meets first) in front of einvn_d's output stacks, and the
+    # TE inverter. At drives 2 and 4 the A inverter is one full-band finger and the stacks are
+    # einvn_d's; ebufn_1 has its own sizing (EBUFN_1).
     rail = "vetrama__ebufn_%d" % d in RAIL_SIDE
+    if d == 1:
+        (an, ap, al), data = EBUFN_1
+        note = ("A inverter (A_B) N %s / P %s at L=%s (not 0.15; one finger each), the stage A meets"
+                " first: it sets VM and sigma(VM), and four copies of it are the FO4 load. The longer"
+                " gate gives the N (whose mismatch dominates) more W x L, and so a smaller sigma(VM),"
+                " for less input capacitance than a wider finger; the P is narrower than the band to"
+                " save energy and still wide enough for VM (the sf corner's MR0). TE inverter N %s /"
+                " P %s. Output stage: 1 N stack of 0.52 (TE) and %s (A_B) and 1 P stack of 0.79"
+                " (TE_B) and %s (A_B) in series, enables on the rail side (A_B next to Z): the A_B"
+                " devices narrower than the band, a smaller A_B load for energy, at some FO4 delay."
+                % (fmt_w(an), fmt_w(ap), fmt_w(al), fmt_w(en), fmt_w(ep), fmt_w(data[0]),
+                   fmt_w(data[1])))
+    else:
+        (an, ap), al, data = FIRST, 0.15, UNIT
+        note = ("A inverter (A_B) N %s / P %s, the stage A meets first (one full-band finger: it sets"
+                " VM and sigma(VM)); TE inverter N %s / P %s; then einvn_%d's output (drive %d): %s."
+                % (fmt_w(an), fmt_w(ap), fmt_w(en), fmt_w(ep), d, d, stage_text(TRI_STACKS[d], rail)))
     add("vetrama__ebufn_%d" % d, ["A", "TE_B"], ["Z"], "Z = !TE_B ? A : hi-Z",
-        [inv("TE_B", "TE", en, ep), inv("A", "A_B", an, ap)] + tri_stage("A_B", TRI_STACKS[d], rail),
-        "A inverter (A_B) N %s / P %s, the stage A meets first (one full-band finger: it sets VM"
-        " and sigma(VM)); TE inverter N %s / P %s; then einvn_%d's output (drive %d): %s."
-        % (fmt_w(an), fmt_w(ap), fmt_w(en), fmt_w(ep), d, d, stage_text(TRI_STACKS[d], rail)))
+        [inv("TE_B", "TE", en, ep), inv("A", "A_B", an, ap, al)] + tri_stage("A_B", TRI_STACKS[d], rail, data),
+        note)
 
 # muxes: the stages a data input meets first (mux2's input inverters, mux2i's and mux2's TGs,
 # mux2t's tri-state inverters) one full-band finger a device at every drive; the S_B inverter
