@@ -88,10 +88,10 @@ def main():
             got[dn] = (model, frozenset((d, sr)), g, b, float(kv.get("W", 0)),
                        kv.get("L"), kv.get("nf"), kv.get("m"))
         want = {}
-        for (dn, k, d, g, sr, b, w) in exp:
+        for (dn, k, d, g, sr, b, w, ln) in exp:
             model = "sky130_fd_pr__%sfet_01v8" % k
             want[dn] = (model, frozenset((d, sr)), g, b, float(draw_cells.fmt_w(w)),
-                        "0.15", "1", "1")
+                        draw_cells.fmt_w(ln), "1", "1")
         if got != want:
             for dn in sorted(set(got) | set(want)):
                 if got.get(dn) != want.get(dn):
