@@ -3,8 +3,9 @@
 Each `vetrama__<cell>.sch` is the LVS reference and the only per-cell input of the
 synthesiser; `vetrama__<cell>.sym` is its symbol (pins in the kit's order: inputs, VGND VNB
 VPB VPWR, outputs) for testbenches. Devices are `sky130_fd_pr/nfet_01v8.sym` and
-`pfet_01v8.sym` (nfet body VNB, pfet body VPB), L=0.15, nf=1, mult=1, W = total width in
-um; the engine folds it into fingers (N band <= 0.52, P band <= 0.79).
+`pfet_01v8.sym` (nfet body VNB, pfet body VPB), L=0.15 (ebufn_1's A inverter: 0.175, listed
+below), nf=1, mult=1, W = total width in um; the engine folds it into fingers (N band <= 0.52,
+P band <= 0.79).
 
 - `draw_cells.py` describes every circuit (stages, nets, W) and draws the .sch/.sym files:
   one column per stage, signal flow left to right, VPWR on top, VGND at the bottom, a
@@ -63,14 +64,14 @@ the xschem netlists): function, pins, devices (name drain/source gate W).
 - `vetrama__conb_1`: HI = 1, LO = 0 (tie cell) | pins VGND VNB VPB VPWR HI LO | MP1 HI/VPWR g=LO W=0.55, MN1 LO/VGND g=HI W=0.42
 - `vetrama__einvp_1`: Z = TE ? !A : hi-Z | pins A TE VGND VNB VPB VPWR Z | MP1 TE_B/VPWR g=TE W=0.55, MN1 TE_B/VGND g=TE W=0.42, MP2 p1/VPWR g=A W=0.79, MP3 Z/p1 g=TE_B W=0.79, MN2 Z/n1 g=TE W=0.52, MN3 n1/VGND g=A W=0.52
 - `vetrama__einvn_1`: Z = !TE_B ? !A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 p1/VPWR g=A W=0.79, MP3 Z/p1 g=TE_B W=0.79, MN2 Z/n1 g=TE W=0.52, MN3 n1/VGND g=A W=0.52
-- `vetrama__ebufn_1`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 A_B/VPWR g=A W=0.79, MN2 A_B/VGND g=A W=0.52, MP3 p1/VPWR g=TE_B W=0.79, MP4 Z/p1 g=A_B W=0.79, MN3 Z/n1 g=A_B W=0.52, MN4 n1/VGND g=TE W=0.52
+- `vetrama__ebufn_1`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 A_B/VPWR g=A W=0.66 L=0.175, MN2 A_B/VGND g=A W=0.52 L=0.175, MP3 p1/VPWR g=TE_B W=0.79, MP4 Z/p1 g=A_B W=0.55, MN3 Z/n1 g=A_B W=0.42, MN4 n1/VGND g=TE W=0.52
 - `vetrama__einvp_2`: Z = TE ? !A : hi-Z | pins A TE VGND VNB VPB VPWR Z | MP1 TE_B/VPWR g=TE W=0.55, MN1 TE_B/VGND g=TE W=0.42, MP2 p1/VPWR g=TE_B W=0.79, MP3 Z/p1 g=A W=0.79, MN2 Z/n1 g=A W=0.52, MN3 n1/VGND g=TE W=0.52, MP4 p2/VPWR g=TE_B W=0.79, MP5 Z/p2 g=A W=0.79, MN4 Z/n2 g=A W=0.52, MN5 n2/VGND g=TE W=0.52
 - `vetrama__einvn_2`: Z = !TE_B ? !A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 p1/VPWR g=A W=0.79, MP3 Z/p1 g=TE_B W=0.79, MN2 Z/n1 g=TE W=0.52, MN3 n1/VGND g=A W=0.52, MP4 p2/VPWR g=A W=0.79, MP5 Z/p2 g=TE_B W=0.79, MN4 Z/n2 g=TE W=0.52, MN5 n2/VGND g=A W=0.52
 - `vetrama__ebufn_2`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 A_B/VPWR g=A W=0.79, MN2 A_B/VGND g=A W=0.52, MP3 p1/VPWR g=TE_B W=0.79, MP4 Z/p1 g=A_B W=0.79, MN3 Z/n1 g=A_B W=0.52, MN4 n1/VGND g=TE W=0.52, MP5 p2/VPWR g=TE_B W=0.79, MP6 Z/p2 g=A_B W=0.79, MN5 Z/n2 g=A_B W=0.52, MN6 n2/VGND g=TE W=0.52
 - `vetrama__einvp_4`: Z = TE ? !A : hi-Z | pins A TE VGND VNB VPB VPWR Z | MP1 TE_B/VPWR g=TE W=0.79, MN1 TE_B/VGND g=TE W=0.52, MP2 p1/VPWR g=TE_B W=0.79, MP3 Z/p1 g=A W=0.79, MN2 Z/n1 g=A W=0.52, MN3 n1/VGND g=TE W=0.52, MP4 p2/VPWR g=TE_B W=0.79, MP5 Z/p2 g=A W=0.79, MN4 Z/n2 g=A W=0.52, MN5 n2/VGND g=TE W=0.52, MP6 p3/VPWR g=TE_B W=0.79, MP7 Z/p3 g=A W=0.79, MN6 Z/n3 g=A W=0.52, MN7 n3/VGND g=TE W=0.52, MP8 p4/VPWR g=TE_B W=0.79, MP9 Z/p4 g=A W=0.79, MN8 Z/n4 g=A W=0.52, MN9 n4/VGND g=TE W=0.52
 - `vetrama__einvn_4`: Z = !TE_B ? !A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.79, MN1 TE/VGND g=TE_B W=0.52, MP2 p1/VPWR g=TE_B W=0.79, MP3 Z/p1 g=A W=0.79, MN2 Z/n1 g=A W=0.52, MN3 n1/VGND g=TE W=0.52, MP4 p2/VPWR g=TE_B W=0.79, MP5 Z/p2 g=A W=0.79, MN4 Z/n2 g=A W=0.52, MN5 n2/VGND g=TE W=0.52, MP6 p3/VPWR g=TE_B W=0.79, MP7 Z/p3 g=A W=0.79, MN6 Z/n3 g=A W=0.52, MN7 n3/VGND g=TE W=0.52, MP8 p4/VPWR g=TE_B W=0.79, MP9 Z/p4 g=A W=0.79, MN8 Z/n4 g=A W=0.52, MN9 n4/VGND g=TE W=0.52
 - `vetrama__ebufn_4`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.79, MN1 TE/VGND g=TE_B W=0.52, MP2 A_B/VPWR g=A W=0.79, MN2 A_B/VGND g=A W=0.52, MP3 p1/VPWR g=A_B W=0.79, MP4 Z/p1 g=TE_B W=0.79, MN3 Z/n1 g=TE W=0.52, MN4 n1/VGND g=A_B W=0.52, MP5 p2/VPWR g=A_B W=0.79, MP6 Z/p2 g=TE_B W=0.79, MN5 Z/n2 g=TE W=0.52, MN6 n2/VGND g=A_B W=0.52, MP7 p3/VPWR g=A_B W=0.79, MP8 Z/p3 g=TE_B W=0.79, MN7 Z/n3 g=TE W=0.52, MN8 n3/VGND g=A_B W=0.52, MP9 p4/VPWR g=A_B W=0.79, MP10 Z/p4 g=TE_B W=0.79, MN9 Z/n4 g=TE W=0.52, MN10 n4/VGND g=A_B W=0.52
-- `vetrama__mux2t_1`: X = S ? A1 : A0 (tri-state inverters) | pins A0 A1 S VGND VNB VPB VPWR X | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 p0/VPWR g=A0 W=0.79, MP3 A_SEL_B/p0 g=S W=0.79, MN2 A_SEL_B/n0 g=S_B W=0.52, MN3 n0/VGND g=A0 W=0.52, MP4 p1/VPWR g=A1 W=0.79, MP5 A_SEL_B/p1 g=S_B W=0.79, MN4 A_SEL_B/n1 g=S W=0.52, MN5 n1/VGND g=A1 W=0.52, MP6 X/VPWR g=A_SEL_B W=0.79, MN6 X/VGND g=A_SEL_B W=0.52
+- `vetrama__mux2t_1`: X = S ? A1 : A0 (tri-state inverters) | pins A0 A1 S VGND VNB VPB VPWR X | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 p0/VPWR g=A0 W=0.5, MP3 A_SEL_B/p0 g=S W=0.55, MN2 A_SEL_B/n0 g=S_B W=0.42, MN3 n0/VGND g=A0 W=0.5, MP4 p1/VPWR g=A1 W=0.5, MP5 A_SEL_B/p1 g=S_B W=0.55, MN4 A_SEL_B/n1 g=S W=0.42, MN5 n1/VGND g=A1 W=0.5, MP6 X/VPWR g=A_SEL_B W=0.79, MN6 X/VGND g=A_SEL_B W=0.52
 - `vetrama__mux2_1`: X = S ? A1 : A0 (transmission gates) | pins A0 A1 S VGND VNB VPB VPWR X | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 A0_B/VPWR g=A0 W=0.79, MN2 A0_B/VGND g=A0 W=0.52, MP3 A_SEL_B/A0_B g=S W=0.79, MN3 A0_B/A_SEL_B g=S_B W=0.52, MP4 A1_B/VPWR g=A1 W=0.79, MN4 A1_B/VGND g=A1 W=0.52, MP5 A_SEL_B/A1_B g=S_B W=0.79, MN5 A1_B/A_SEL_B g=S W=0.52, MP6 X/VPWR g=A_SEL_B W=0.79, MN6 X/VGND g=A_SEL_B W=0.52
 - `vetrama__mux2i_1`: Y = !(S ? A1 : A0) (transmission gates) | pins A0 A1 S VGND VNB VPB VPWR Y | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 A_SEL/A0 g=S W=0.79, MN2 A0/A_SEL g=S_B W=0.52, MP3 A_SEL/A1 g=S_B W=0.79, MN3 A1/A_SEL g=S W=0.52, MP4 Y/VPWR g=A_SEL W=0.79, MN4 Y/VGND g=A_SEL W=0.52
 - `vetrama__mux2t_2`: X = S ? A1 : A0 (tri-state inverters) | pins A0 A1 S VGND VNB VPB VPWR X | MP1 S_B/VPWR g=S W=0.55, MN1 S_B/VGND g=S W=0.42, MP2 p0/VPWR g=A0 W=0.79, MP3 A_SEL_B/p0 g=S W=0.79, MN2 A_SEL_B/n0 g=S_B W=0.52, MN3 n0/VGND g=A0 W=0.52, MP4 p1/VPWR g=A1 W=0.79, MP5 A_SEL_B/p1 g=S_B W=0.79, MN4 A_SEL_B/n1 g=S W=0.52, MN5 n1/VGND g=A1 W=0.52, MP6 X/VPWR g=A_SEL_B W=1.58, MN6 X/VGND g=A_SEL_B W=1.04
