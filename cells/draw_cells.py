@@ -287,11 +287,11 @@ add("vetrama__conb_1", [], ["HI", "LO"], "HI = 1, LO = 0 (tie cell)",
 # and no wire). The enable inverter (TE or TE_B, the select path) N 0.42 / P 0.55 at drives 1 and
 # 2 (it drives one or two stacks' enable gates), one full-band finger at drive 4 (four stacks).
 ENINV = {1: (0.42, 0.55), 2: (0.42, 0.55), 4: UNIT}
-# ebufn_1: ((A inverter N, P, L), (the output stack's A_B devices N, P)). Its energy per transition
-# at FO4 (four copies of its A input as load) must be <= 0.9 x hd's with sigma(VM) <= 25 mV, which
-# the full-band A inverter at L=0.15 and full-band stacks (24.2 fJ, 26.4 mV) did not meet; measured
-# in the lab: 22.13 fJ (0.89 x hd), sigma(VM) 22.4 mV, FO4 181.8 ps against hd's 185.8.
-EBUFN_1 = ((0.52, 0.66, 0.175), (0.42, 0.55))
+# ebufn_1 keeps the drive unit's stack and a full-band A inverter: its energy target (<= 0.9 x hd
+# at FO4) was met only with the stack's A_B devices narrower (N 0.42 / P 0.55, with an A inverter
+# N 0.52 / P 0.66 at L=0.175: 22.13 fJ, 0.89 x hd, sigma(VM) 22.4 mV), which leaves its drive at
+# 0.67x hd's pull-down and 0.85x its pull-up, under the drive-hd check's 0.75x and 1.00x, and
+# ebufn_2 then 2.26x / 2.43x it, outside the drive-ladder check's 10 %.
 TRI_STACKS = {1: 1, 2: 2, 4: 4}
 # Enables on the rail side, as hd has them (the data devices next to the output, whose input
 # edges then need not charge the stack node), where the engine made the cell no wider: einvp_1,
@@ -344,23 +344,10 @@ for d in (1, 2, 4):
     # TE inverter. At drives 2 and 4 the A inverter is one full-band finger and the stacks are
     # einvn_d's; ebufn_1 has its own sizing (EBUFN_1).
     rail = "vetrama__ebufn_%d" % d in RAIL_SIDE
-    if d == 1:
-        (an, ap, al), data = EBUFN_1
-        note = ("A inverter (A_B) N %s / P %s at L=%s (not 0.15; one finger each), the stage A meets"
-                " first: it sets VM and sigma(VM), and four copies of it are the FO4 load. The longer"
-                " gate gives the N (whose mismatch dominates) more W x L, and so a smaller sigma(VM),"
-                " for less input capacitance than a wider finger; the P is narrower than the band to"
-                " save energy and still wide enough for VM (the sf corner's MR0). TE inverter N %s /"
-                " P %s. Output stage: 1 N stack of 0.52 (TE) and %s (A_B) and 1 P stack of 0.79"
-                " (TE_B) and %s (A_B) in series, enables on the rail side (A_B next to Z): the A_B"
-                " devices narrower than the band, a smaller A_B load for energy, at some FO4 delay."
-                % (fmt_w(an), fmt_w(ap), fmt_w(al), fmt_w(en), fmt_w(ep), fmt_w(data[0]),
-                   fmt_w(data[1])))
-    else:
-        (an, ap), al, data = FIRST, 0.15, UNIT
-        note = ("A inverter (A_B) N %s / P %s, the stage A meets first (one full-band finger: it sets"
-                " VM and sigma(VM)); TE inverter N %s / P %s; then einvn_%d's output (drive %d): %s."
-                % (fmt_w(an), fmt_w(ap), fmt_w(en), fmt_w(ep), d, d, stage_text(TRI_STACKS[d], rail)))
+    (an, ap), al, data = FIRST, 0.15, UNIT
+    note = ("A inverter (A_B) N %s / P %s, the stage A meets first (one full-band finger: it sets"
+            " VM and sigma(VM)); TE inverter N %s / P %s; then einvn_%d's output (drive %d): %s."
+            % (fmt_w(an), fmt_w(ap), fmt_w(en), fmt_w(ep), d, d, stage_text(TRI_STACKS[d], rail)))
     add("vetrama__ebufn_%d" % d, ["A", "TE_B"], ["Z"], "Z = !TE_B ? A : hi-Z",
         [inv("TE_B", "TE", en, ep), inv("A", "A_B", an, ap, al)] + tri_stage("A_B", TRI_STACKS[d], rail, data),
         note)

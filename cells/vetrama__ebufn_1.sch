@@ -51,8 +51,8 @@ C {lab_pin.sym} 20 200 0 1 {name=l7 sig_type=std_logic lab=VGND}
 N 280 -60 280 -30 {lab=VPWR}
 C {lab_pin.sym} 280 -60 0 1 {name=l8 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MP2
-L=0.175
-W=0.66
+L=0.15
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -73,7 +73,7 @@ N 280 70 280 110 {lab=A_B}
 N 280 70 360 70 {lab=A_B}
 C {lab_pin.sym} 360 70 0 1 {name=l11 sig_type=std_logic lab=A_B}
 C {sky130_fd_pr/nfet_01v8.sym} 260 140 0 0 {name=MN2
-L=0.175
+L=0.15
 W=0.52
 nf=1
 mult=1
@@ -118,7 +118,7 @@ N 540 50 580 50 {lab=p1}
 C {lab_pin.sym} 580 50 0 1 {name=l18 sig_type=std_logic lab=p1}
 C {sky130_fd_pr/pfet_01v8.sym} 520 100 0 0 {name=MP4
 L=0.15
-W=0.55
+W=0.79
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -140,7 +140,7 @@ N 540 170 620 170 {lab=Z}
 C {lab_pin.sym} 620 170 0 1 {name=l21 sig_type=std_logic lab=Z}
 C {sky130_fd_pr/nfet_01v8.sym} 520 240 0 0 {name=MN3
 L=0.15
-W=0.42
+W=0.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -192,10 +192,6 @@ T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {Design: A inverter (A_B) N 0.52 / P 0.66 at L=0.175 (not 0.15; one finger each), the stage A meets} -380 -420 0 0 0.3 0.3 {}
-T {first: it sets VM and sigma(VM), and four copies of it are the FO4 load. The longer gate gives the N} -380 -400 0 0 0.3 0.3 {}
-T {(whose mismatch dominates) more W x L, and so a smaller sigma(VM), for less input capacitance than a} -380 -380 0 0 0.3 0.3 {}
-T {wider finger; the P is narrower than the band to save energy and still wide enough for VM (the sf} -380 -360 0 0 0.3 0.3 {}
-T {corner's MR0). TE inverter N 0.42 / P 0.55. Output stage: 1 N stack of 0.52 (TE) and 0.42 (A_B) and} -380 -340 0 0 0.3 0.3 {}
-T {1 P stack of 0.79 (TE_B) and 0.55 (A_B) in series, enables on the rail side (A_B next to Z): the A_B} -380 -320 0 0 0.3 0.3 {}
-T {devices narrower than the band, a smaller A_B load for energy, at some FO4 delay.} -380 -300 0 0 0.3 0.3 {}
+T {Design: A inverter (A_B) N 0.52 / P 0.79, the stage A meets first (one full-band finger: it sets VM} -380 -420 0 0 0.3 0.3 {}
+T {and sigma(VM)); TE inverter N 0.42 / P 0.55; then einvn_1's output (drive 1): 1 N stack of 2 x 0.52} -380 -400 0 0 0.3 0.3 {}
+T {and 1 P stack of 2 x 0.79 in series, enables on the rail side (A next to Z).} -380 -380 0 0 0.3 0.3 {}

@@ -3,9 +3,8 @@
 Each `vetrama__<cell>.sch` is the LVS reference and the only per-cell input of the
 synthesiser; `vetrama__<cell>.sym` is its symbol (pins in the kit's order: inputs, VGND VNB
 VPB VPWR, outputs) for testbenches. Devices are `sky130_fd_pr/nfet_01v8.sym` and
-`pfet_01v8.sym` (nfet body VNB, pfet body VPB), L=0.15 (ebufn_1's A inverter: 0.175, listed
-below), nf=1, mult=1, W = total width in um; the engine folds it into fingers (N band <= 0.52,
-P band <= 0.79).
+`pfet_01v8.sym` (nfet body VNB, pfet body VPB), L=0.15, nf=1, mult=1, W = total width in
+um; the engine folds it into fingers (N band <= 0.52, P band <= 0.79).
 
 - `draw_cells.py` describes every circuit (stages, nets, W) and draws the .sch/.sym files:
   one column per stage, signal flow left to right, VPWR on top, VGND at the bottom, a
@@ -64,7 +63,7 @@ the xschem netlists): function, pins, devices (name drain/source gate W).
 - `vetrama__conb_1`: HI = 1, LO = 0 (tie cell) | pins VGND VNB VPB VPWR HI LO | MP1 HI/VPWR g=LO W=0.55, MN1 LO/VGND g=HI W=0.42
 - `vetrama__einvp_1`: Z = TE ? !A : hi-Z | pins A TE VGND VNB VPB VPWR Z | MP1 TE_B/VPWR g=TE W=0.55, MN1 TE_B/VGND g=TE W=0.42, MP2 p1/VPWR g=A W=0.79, MP3 Z/p1 g=TE_B W=0.79, MN2 Z/n1 g=TE W=0.52, MN3 n1/VGND g=A W=0.52
 - `vetrama__einvn_1`: Z = !TE_B ? !A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 p1/VPWR g=A W=0.79, MP3 Z/p1 g=TE_B W=0.79, MN2 Z/n1 g=TE W=0.52, MN3 n1/VGND g=A W=0.52
-- `vetrama__ebufn_1`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 A_B/VPWR g=A W=0.66 L=0.175, MN2 A_B/VGND g=A W=0.52 L=0.175, MP3 p1/VPWR g=TE_B W=0.79, MP4 Z/p1 g=A_B W=0.55, MN3 Z/n1 g=A_B W=0.42, MN4 n1/VGND g=TE W=0.52
+- `vetrama__ebufn_1`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 A_B/VPWR g=A W=0.79, MN2 A_B/VGND g=A W=0.52, MP3 p1/VPWR g=TE_B W=0.79, MP4 Z/p1 g=A_B W=0.79, MN3 Z/n1 g=A_B W=0.52, MN4 n1/VGND g=TE W=0.52
 - `vetrama__einvp_2`: Z = TE ? !A : hi-Z | pins A TE VGND VNB VPB VPWR Z | MP1 TE_B/VPWR g=TE W=0.55, MN1 TE_B/VGND g=TE W=0.42, MP2 p1/VPWR g=TE_B W=0.79, MP3 Z/p1 g=A W=0.79, MN2 Z/n1 g=A W=0.52, MN3 n1/VGND g=TE W=0.52, MP4 p2/VPWR g=TE_B W=0.79, MP5 Z/p2 g=A W=0.79, MN4 Z/n2 g=A W=0.52, MN5 n2/VGND g=TE W=0.52
 - `vetrama__einvn_2`: Z = !TE_B ? !A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 p1/VPWR g=A W=0.79, MP3 Z/p1 g=TE_B W=0.79, MN2 Z/n1 g=TE W=0.52, MN3 n1/VGND g=A W=0.52, MP4 p2/VPWR g=A W=0.79, MP5 Z/p2 g=TE_B W=0.79, MN4 Z/n2 g=TE W=0.52, MN5 n2/VGND g=A W=0.52
 - `vetrama__ebufn_2`: Z = !TE_B ? A : hi-Z | pins A TE_B VGND VNB VPB VPWR Z | MP1 TE/VPWR g=TE_B W=0.55, MN1 TE/VGND g=TE_B W=0.42, MP2 A_B/VPWR g=A W=0.79, MN2 A_B/VGND g=A W=0.52, MP3 p1/VPWR g=TE_B W=0.79, MP4 Z/p1 g=A_B W=0.79, MN3 Z/n1 g=A_B W=0.52, MN4 n1/VGND g=TE W=0.52, MP5 p2/VPWR g=TE_B W=0.79, MP6 Z/p2 g=A_B W=0.79, MN5 Z/n2 g=A_B W=0.52, MN6 n2/VGND g=TE W=0.52
