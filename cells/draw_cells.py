@@ -295,18 +295,22 @@ ENINV = {1: (0.42, 0.55), 2: (0.42, 0.55), 4: UNIT}
 TRI_STACKS = {1: 1, 2: 2, 4: 4}
 # Enables on the rail side, as hd has them (the data devices next to the output, whose input
 # edges then need not charge the stack node), where the engine made the cell no wider: einvp_1,
-# einvn_1 (there a site narrower, as hd's), einvp_2, einvp_4, einvn_4, ebufn_1, ebufn_2 and
-# mux2t_4. mux2t_1 and mux2t_2 keep theirs next to A_SEL_B (their S path is slower with S on the
-# devices far from A_SEL_B); einvn_2 keeps them next to Z.
-RAIL_SIDE = {"vetrama__einvp_1", "vetrama__einvn_1", "vetrama__einvp_2", "vetrama__einvp_4",
-             "vetrama__einvn_4", "vetrama__ebufn_1", "vetrama__ebufn_2", "vetrama__mux2t_4"}
+# einvn_1 (there a site narrower, as hd's), einvp_2, einvn_2 (with SHARED, a site narrower),
+# einvp_4, einvn_4, ebufn_1, ebufn_2 and mux2t_4. mux2t_1 and mux2t_2 keep theirs next to A_SEL_B
+# (their S path is slower with S on the devices far from A_SEL_B).
+RAIL_SIDE = {"vetrama__einvp_1", "vetrama__einvn_1", "vetrama__einvp_2", "vetrama__einvn_2",
+             "vetrama__einvp_4", "vetrama__einvn_4", "vetrama__ebufn_1", "vetrama__ebufn_2",
+             "vetrama__mux2t_4"}
 
 
 # Tri-state stages whose stacks share one inner node per row (as hd's einvp_2 does), their P
 # enables 0.73 um (the template's P band less the high poly strap's notch, strap_pdiff_y0): the
 # engine then puts each N enable and P enable in one split column, the N enables joined by a low
 # poly strap and the P enables by a high one (docs/engine.md).
-SHARED = set()
+# einvp_2 and einvn_2: 8 sites instead of 9 (7 without wires, hd's width). Tried and not kept:
+# ebufn_2 (12 sites against 10), einvp_4 and einvn_4 (15, as before, at three to four times the
+# synthesis CPU), ebufn_4 (no routing).
+SHARED = {"vetrama__einvp_2", "vetrama__einvn_2"}
 SPLIT_PE = 0.73
 
 
@@ -330,9 +334,16 @@ def tri_stage(a, stacks, rail, data=UNIT, shared=False):
             for i in range(1, stacks + 1)]
 
 
-def stage_text(stacks, rail, why=""):
+def stage_text(stacks, rail, why="", shared=False):
     """Returns the description of a tri-state output stage of STACKS stacks (WHY: why its enables
-    stand where they do, if said)."""
+    stand where they do, if said; SHARED: the stacks share their inner nodes)."""
+    if shared:
+        return ("%d N stacks of 2 x %s and %d P stacks of %s (data) and %s (enable) in series,"
+                " sharing one inner node per row, enables on the rail side (A next to Z): the P"
+                " enables narrower than the band by the high poly strap's notch, so that each N and"
+                " P enable share a split gate column (N halves joined by a low poly strap, P halves"
+                " by a high one, as hd's einvp_2; 8 sites, 9 otherwise)"
+                % (stacks, fmt_w(UNIT[0]), stacks, fmt_w(UNIT[1]), fmt_w(SPLIT_PE)))
     return ("%d N stack%s of 2 x %s and %d P stack%s of 2 x %s in series, enables %s"
             % (stacks, "s" if stacks > 1 else "", fmt_w(UNIT[0]), stacks, "s" if stacks > 1 else "",
                fmt_w(UNIT[1]),
@@ -350,7 +361,8 @@ for d in (1, 2, 4):
             "%s inverter N %s / P %s; output (drive %d): %s. A meets the output stack first: its"
             " devices are full-band fingers." % (inner, fmt_w(en), fmt_w(ep), d,
                                                   stage_text(TRI_STACKS[d], rail,
-                                                             ", as hd's: 5 sites, 6 the other way" if d == 1 else "")))
+                                                             ", as hd's: 5 sites, 6 the other way" if d == 1 else "",
+                                                             "vetrama__%s_%d" % (fam, d) in SHARED)))
     # ebufn: an A inverter (the stage A meets first) in front of einvn_d's output stacks, and the
     # TE inverter. At drives 2 and 4 the A inverter is one full-band finger and the stacks are
     # einvn_d's; ebufn_1 has its own sizing (EBUFN_1).

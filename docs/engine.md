@@ -238,6 +238,52 @@ heights. Also tried on the whole library as a layout variant: a gate column's P 
 its N gate, joined by their poly overlapping in the band. No cell came out narrower, and
 mux2i_2 came out a site wider (10 -> 11), so it was not kept.
 
+**Split columns, poly straps at two heights, pads in diffusion breaks (issue 15).** hd's
+einvp_2 (7 sites) stands its N enable and its P enable in one poly column cut in the band: the
+N half (TE) joined to the TE inverter's gate and the other N enable by a poly strap just above the
+N diffusion, the P half (TE_B) joined to the other P enable by a strap just below the P
+diffusion, which is narrowed there, and TE_B's pad standing in the diffusion break beside it.
+The engine draws the same:
+
+- *Split columns* (`split_columns` in `src/order/align.tcl`): in each run of gate columns of one
+  row alone, the N row's k-th and the P row's k-th share a column; where their nets differ it is
+  split, its N half up to the low strap's top (template `strap_lo_y1_um`, 0.98) and its P half from
+  the high strap's bottom (`strap_hi_y0_um`, 1.19; poly.2 between). A P gate is split only if its
+  finger is at most 0.73 um (`strap_pdiff_y0_um`: the P diffusion under a high strap starts 0.075
+  above it, 1.415 instead of 1.355).
+- *Straps* (`split_islands` in `src/place/symbolic.tcl`, `strap_shapes` in
+  `src/route/shapes.tcl`): an island now runs over the halves of its net too, N halves joined by
+  a low strap (0.83..0.98, poly.4 above the N diffusion), P halves by a high one (1.19..1.34),
+  whole gates beside them at the half's level, and never both levels in one island; a high strap
+  joins a whole gate only if its P finger fits the notch. The two islands of a split column own
+  its columns together (their straps at two heights); no pad stands on a split column.
+- *Pads in a break* (plan option `{column b}`, pad variant `b`): a pad on the slot beside a
+  diffusion break may stand in the break, half of `break_um` (0.26) off the slot, between the two
+  strips' end contacts and above and below their diffusion; its li1 reaches back to its column's
+  node in the band, and the contacts on both sides of the break keep their straps clear of it.
+- *Which placements* (`cluster_candidates`, `plan_syms` in `src/synth.tcl`): the placements of
+  the covers the search already draws, split; and covers cut at an inner net and joined again in
+  every way there (`net_split_covers` in `src/order/euler.tcl`: parallel stacks sharing their inner
+  node put their enables side by side, as hd has them), each row's with the other's, ranked by
+  their columns and trails, then by columns, crossing nets, islands and islands of halves with no
+  break or edge beside them; of the first 6 structures the 3 whose narrowest pad plan (60 plan
+  widths each, `splitscan`, `splitsteps`) is narrowest join the pad-plan search, with a count of
+  plan widths of their own. The tiers do not route them. All of it generates its covers with the
+  generator's state put back, so a cell whose schematic gives no split column synthesises as
+  before: every cell of the library and every test gate came out byte for byte as before.
+
+What it gave: einvp_2 drawn with its two stacks sharing their inner nodes and its P enables at
+0.73 um (hd's einvp_2 narrows them too) has a placement of 3.22 um without wires (7 sites, hd's
+width) and routes to 8 sites (9 before; Magic drc(full) 0 between taps, LVS match); einvn_2 so
+drawn, its enables moved to the rail side as well, also 8 (9 before). The same change made
+ebufn_2 12 sites (10 before) and left einvp_4 and einvn_4 at 15 at three to four times the CPU;
+ebufn_4 did not route. So only einvp_2 and einvn_2 take it (`SHARED` in `cells/draw_cells.py`).
+hd's cells are 7 sites: the routing of these placements stops a site above their 3.22 um
+without wires. What it costs the other cells: their layouts are byte for byte as before; the
+split placements' covers and short plan searches add 0.1 to 0.7 s of CPU to a cell with an
+inverter of a narrow P finger beside a tri-state or transmission-gate stage (ebufn_1 1.3 -> 1.7 s,
+mux2t_1 3.6 -> 4.3 s, measured in one parallel run of the library each).
+
 ## The tiers
 
 Twelve placements are tried, four net orders each, until six have routed; the narrowest wins.
@@ -265,8 +311,9 @@ Every coordinate comes from `tech/template.tcl`; `docs/template.md` lists them w
 
 Known limits (see `reports/area.md`): the single gate-contact row makes multi-stage cells with
 split N/P gate nets (tri-states, transmission gates) wider than hd: an N gate and a P gate of
-different nets cannot share a column (their two pads and poly bars do not fit the 0.6 um between
-the diffusions). The
+different nets share a column only where each half reaches a gate of its net beside it by a
+poly strap (split columns, above), never with a pad of its own (two pads and their poly bars do
+not fit the 0.6 um between the diffusions). The
 drive-4 tri-state inverters take 20 s or more to route.
 
 ## No silent wrong cell: the self-check
