@@ -74,6 +74,11 @@ bottom edge), y = 2.38 at the VPWR rail centre. Rule names are the kit's
 | `wp_max_um` | band | 0.79 | um | - | widest P finger (pdiff_y1 - pdiff_y0) |
 | `pdiff_y1_um` | band | 2.145 | um | poly.8, poly.2 | P diffusion band top: poly endcap above it |
 | `poly_y1_um` | band | 2.275 | um | poly.2 | highest poly |
+| `strap_lo_y0_um` | strap | 0.83 | um | poly.4 | low poly strap bottom: poly.4 above the N diffusion |
+| `strap_lo_y1_um` | strap | 0.98 | um | poly.1a | low poly strap top; a split column's N half ends here |
+| `strap_hi_y0_um` | strap | 1.19 | um | poly.2 | high poly strap bottom: poly.2 above the low strap; a split column's P half starts here |
+| `strap_hi_y1_um` | strap | 1.34 | um | poly.1a | high poly strap top |
+| `strap_pdiff_y0_um` | strap | 1.415 | um | poly.4 | P diffusion under a high strap (and at the gates it joins) starts here: a P finger there is at most pdiff_y1 - this wide (0.73; the band's 0.79 otherwise) |
 | `bandli_y0_um` | li | 0.945 | um | li.5 | band li1 channel bottom (li1 over the gate-contact licon row) |
 | `bandli_y1_um` | li | 1.115 | um | li.5 | band li1 channel top |
 | `nli_y1_um` | li | 0.775 | um | li.3 | N strap li1 top: li.3 below the band channel |
