@@ -660,12 +660,19 @@ proc vetrama::plan_search {cellname syms} {
             # access is found after routing, on what is left).
             set pin [expr {$aset < 0 ? 0 : $vetrama::route::PIN_COST}]
             dict set vetrama::route::COST pin $pin
-            foreach order [net_orders $sym [expr {$aset ? 1 : [dict get $PLAN orders]}]] {
+            # With nothing held, the next net order too where none has routed as narrow as the
+            # plan, kept only if narrower than all before (new_o21ai: its inner node first keeps
+            # its via on its own contact, the output's met1 then crosses the band beside it).
+            set orders [net_orders $sym [expr {$aset > 0 ? 1 : [dict get $PLAN orders]}]]
+            foreach order $orders {
                 if {$budget <= 0} { break }
+                set late [expr {$aset < 0 && $order ne [lindex $orders 0]}]
+                if {$late && $here <= $w + 1e-6} { break }
                 incr budget -1
                 if {[catch {vetrama::route::route $sym $order $k $plan $xs $w $aset} g]} { incr k; continue }
                 incr k
                 set r [evaluate $cellname $sym $g]
+                if {$late && [lindex $r 3] >= $here - 1e-6} { continue }
                 lset r 0 [expr {[lindex $r 0] + $PLAN_TIE}]
                 lappend routed [list [lindex $r 0] [dict create result $r sym $sym order $order \
                     g $g access $vetrama::route::ACCESS adj $adj pin $pin lowtrack 1]]

@@ -5,7 +5,8 @@
 # centre east, west, north or south, both at met1 spacing from every other net's met1 and the
 # rails, and inside the cell (so that no neighbour can take it). An access is {column row dir}, row
 # N or P (the met1 tracks at y 0.51 and 1.87, where the pin's li1 runs up and down through the
-# node, so the router generates the point on track) or B (the band, between two tracks), dir -1
+# node, so the router generates the point on track), B (the band, between two tracks) or L (the low
+# P track's li1, between the tracks at 1.19 and 1.53, an access found after routing: free_stubs), dir -1
 # (west), 1 (east), S or N (met1's wrong way: the router takes one only where east and west are
 # shut, and so does the engine, ACCESS_NS). The route stage reserves one before routing and
 # confirms one after; the shape stage turns it into a phantom pad and stub that compaction keeps
@@ -57,13 +58,20 @@ proc vetrama::route::stub_rows {r d} {
 # reaches into (held loosely: the compactor keeps other met1 its distance away), "" for S and N.
 proc vetrama::route::side_node {c r d} {
     if {$d in {S N}} { return "" }
-    return [key [expr {$c + $d}] $r m1]
+    return [key [expr {$c + $d}] [lindex [pad_rows $r] end] m1]
 }
 
 # far_node C R D: returns the met1 node beyond side_node in the stub's direction, "" for S and N.
 proc vetrama::route::far_node {c r d} {
     if {$d in {S N}} { return "" }
-    return [key [expr {$c + 2 * $d}] $r m1]
+    return [key [expr {$c + 2 * $d}] [lindex [pad_rows $r] end] m1]
+}
+
+# pad_rows R: returns the met1 rows whose nodes in its column an access via's met1 pad on row R
+# covers: the row itself, or on the low track (row L, between the wire-only rows Q and R, no met1
+# row of its own) both Q and R.
+proc vetrama::route::pad_rows {r} {
+    return [expr {$r eq "L" ? {Q R} : [list $r]}]
 }
 
 # access_fits C D N: returns 1 if an access at column C toward D stays within the N columns.
@@ -79,15 +87,17 @@ proc vetrama::route::ns_cost {d where} {
     return [expr {$d in {S N} ? [dict get $ACCESS_NS $where] : 0}]
 }
 
-# access_nodes C R D: returns the met1 nodes an access at column C, row R toward D uses: the via's,
-# the row its pad overhangs, and the next column's on the stub's side (east, west) or the rows the
-# stub passes in its own column (north, south).
+# access_nodes C R D: returns the met1 nodes an access at column C, row R toward D uses: the via's
+# (both Q and R for a via on the low track, pad_rows), the row its pad overhangs, and the next
+# column's on the stub's side (east, west) or the rows the stub passes in its own column (north,
+# south).
 proc vetrama::route::access_nodes {c r d} {
-    set out [list [key $c $r m1]]
+    set out [lmap rr [pad_rows $r] {key $c $rr m1}]
     if {$d in {S N}} {
-        foreach rr [stub_rows $r $d] { lappend out [key $c $rr m1] }
+        foreach rr [stub_rows $r $d] { if {[key $c $rr m1] ni $out} { lappend out [key $c $rr m1] } }
     } else {
-        lappend out [side_node $c $r $d]
+        # A stub from the low track passes between Q and R, within met1 spacing of both.
+        foreach rr [pad_rows $r] { lappend out [key [expr {$c + $d}] $rr m1] }
     }
     set sh [via_shadow $r]
     if {$sh ne "" && [key $c $sh m1] ni $out} { lappend out [key $c $sh m1] }
@@ -253,9 +263,11 @@ proc vetrama::route::check_access {g sym} {
 }
 
 # free_stubs G PIN: returns the stubs PIN may still grow on routed grid G, as access options {cost c
-# r d kind} (access_options): li1 from a pad of PIN down or up to its column's row N or P, or its
-# own met1 from a via on the pad down or up the column, on nodes no net uses.
+# r d kind ?from?} (access_options): li1 from a pad of PIN down or up to its column's row N or P,
+# its own met1 from a via on the pad down or up the column, or (kind lowli) li1 from the pad in
+# column FROM up to the low track in column c (FROM or the next), on nodes no net uses.
 proc vetrama::route::free_stubs {g pin} {
+    variable LOW_ACCESS
     set occ [dict get $g occ]; set use [dict get $g use]
     set n [dict get $g ncols]
     set out {}
@@ -278,6 +290,22 @@ proc vetrama::route::free_stubs {g pin} {
                 lappend out [list [expr {$cost + [ns_cost $d check]}] $c $rr $d $kind]
             }
         }
+        # li1 from the pad up to the low track (row L) in its column or, along the band, the next,
+        # the via there between the wire-only rows Q and R: dearer than any other access that is
+        # clear, for a pad walled in on the band and rows N and P (new_o21ai's A1 beside the output
+        # that comes down next to it, B1 under the output's met1 across the band).
+        foreach cc [list $c [expr {$c - 1}] [expr {$c + 1}]] cost $LOW_ACCESS {
+            if {$cc < 0 || $cc >= $n} { continue }
+            set path [list [key $cc L li]]
+            if {$cc != $c} { lappend path [key $cc B li] }
+            set free 1
+            foreach k $path { if {[dict exists $occ $k] || [dict exists $use $k]} { set free 0 } }
+            if {!$free} { continue }
+            foreach d [stub_dirs L] {
+                if {![access_fits $cc $d $n]} { continue }
+                lappend out [list [expr {$cost + [ns_cost $d check]}] $cc L $d lowli $c]
+            }
+        }
     }
     return $out
 }
@@ -285,11 +313,19 @@ proc vetrama::route::free_stubs {g pin} {
 # grow_stub G PIN OPT: returns routed grid G with stub OPT (from free_stubs) of PIN added to its
 # routes and nodes.
 proc vetrama::route::grow_stub {g pin opt} {
-    lassign $opt cost c r d kind
+    lassign $opt cost c r d kind from
     set items {}
     if {$kind eq "li"} {
         set nodes [list [key $c $r li]]
         lappend items [list wire [key $c B li] [key $c $r li]]
+    } elseif {$kind eq "lowli"} {
+        # Along the band from the pad's column FROM, then up to the low track.
+        set nodes [list [key $c L li]]
+        if {$from != $c} {
+            lappend nodes [key $c B li]
+            lappend items [list wire [key $from B li] [key $c B li]]
+        }
+        lappend items [list wire [key $c B li] [key $c L li]]
     } else {
         set nodes [m1_stub_nodes $c $r]
         lappend items [list via $c B]

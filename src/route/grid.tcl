@@ -39,6 +39,10 @@ namespace eval vetrama::route {
     # allowed stays where it was. The pad-plan search's sets held before routing (access_sets) are
     # east and west only: a stub north or south is found after routing, where none east or west is.
     variable ACCESS_NS {reserve 7 check 30}
+    # What a pad's li1 stub up to the low track costs where accesses are found after routing
+    # (free_stubs), in its own column and in the next ones: more than every other access that
+    # passes the check (0 to 23, stubs north and south 30 more), less than one that fails it (100).
+    variable LOW_ACCESS {40 41 41}
     # Which estimate of a gate-contact pad's cost place_pads uses (0 or 1, by attempt).
     variable PADSTYLE 0
 }
@@ -52,9 +56,10 @@ proc vetrama::route::li_valid {g c r} {
     return [expr {$r in {N B L P}}]
 }
 
-# via_shadow R: returns the met1 row whose node an mcon pad on row R covers in the same column, or "".
+# via_shadow R: returns the met1 row whose node an mcon pad on row R covers in the same column, or ""
+# (row L, the low track, has no met1 row: an access's pad there covers Q and R, pad_rows).
 proc vetrama::route::via_shadow {r} {
-    return [dict get {N "" B Q P R} $r]
+    return [dict get {N "" B Q P R L ""} $r]
 }
 
 # neighbours G NODE: returns a list of {node cost-kind} moves from NODE.
