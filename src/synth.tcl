@@ -425,6 +425,7 @@ proc vetrama::repair {cellname routing {variants 0} {beat 1e9}} {
     dict with routing {}
     set vetrama::route::ACCESS $access
     set vetrama::route::LOWTRACK [expr {[info exists lowtrack] ? $lowtrack : 0}]
+    set vetrama::route::LOWACCESS [expr {[info exists lowaccess] ? $lowaccess : 0}]
     dict set vetrama::route::COST adj $adj
     dict set vetrama::route::COST pin [expr {[info exists pin] ? $pin : $vetrama::route::PIN_COST}]
     set raw [dict get $g raw]
@@ -558,6 +559,7 @@ proc vetrama::pads_best {cellname plans chosen result} {
     set saved [list $vetrama::route::ACCESS $vetrama::route::LOWTRACK [dict get $vetrama::route::COST adj]]
     set vetrama::route::ACCESS 1
     set vetrama::route::LOWTRACK 1
+    set vetrama::route::LOWACCESS 0
     set least [lindex $plans 0 0]
     foreach entry $plans {
         lassign $entry w rank sym plan xs
@@ -660,22 +662,28 @@ proc vetrama::plan_search {cellname syms} {
             # access is found after routing, on what is left).
             set pin [expr {$aset < 0 ? 0 : $vetrama::route::PIN_COST}]
             dict set vetrama::route::COST pin $pin
-            # With nothing held, the next net order too where none has routed as narrow as the
-            # plan, kept only if narrower than all before (new_o21ai: its inner node first keeps
-            # its via on its own contact, the output's met1 then crosses the band beside it).
+            # With nothing held, on a plan as narrow as the narrowest of all that no routing has
+            # reached yet, the next net order too, its pins' accesses found after routing allowed
+            # on the low track (LOWACCESS); kept (and counted) only if it reaches the plan, which
+            # ends the search: a cell it does not prove keeps its layout (new_o21ai: its inner
+            # node routed first keeps its via on its own contact, the output's met1 then crosses
+            # the band beside it and two inputs reach met1 from the low track).
             set orders [net_orders $sym [expr {$aset > 0 ? 1 : [dict get $PLAN orders]}]]
             foreach order $orders {
                 if {$budget <= 0} { break }
                 set late [expr {$aset < 0 && $order ne [lindex $orders 0]}]
-                if {$late && $here <= $w + 1e-6} { break }
+                if {$late && ($here <= $w + 1e-6 || $w > [lindex $all 0 0] + 1e-6)} { break }
                 incr budget -1
-                if {[catch {vetrama::route::route $sym $order $k $plan $xs $w $aset} g]} { incr k; continue }
+                set vetrama::route::LOWACCESS $late
+                set bad [catch {vetrama::route::route $sym $order $k $plan $xs $w $aset} g]
+                set vetrama::route::LOWACCESS 0
                 incr k
+                if {$bad} { incr budget $late; continue }
                 set r [evaluate $cellname $sym $g]
-                if {$late && [lindex $r 3] >= $here - 1e-6} { continue }
+                if {$late && [lindex $r 3] > $w + 1e-6} { incr budget; continue }
                 lset r 0 [expr {[lindex $r 0] + $PLAN_TIE}]
                 lappend routed [list [lindex $r 0] [dict create result $r sym $sym order $order \
-                    g $g access $vetrama::route::ACCESS adj $adj pin $pin lowtrack 1]]
+                    g $g access $vetrama::route::ACCESS adj $adj pin $pin lowtrack 1 lowaccess $late]]
                 set here [expr {min($here, [lindex $r 3])}]
                 if {$narrowest < 0 && [lindex $r 3] <= [lindex $all 0 0] + 1e-6} { set narrowest [llength $routed] }
             }

@@ -268,6 +268,7 @@ proc vetrama::route::check_access {g sym} {
 # column FROM up to the low track in column c (FROM or the next), on nodes no net uses.
 proc vetrama::route::free_stubs {g pin} {
     variable LOW_ACCESS
+    variable LOWACCESS
     set occ [dict get $g occ]; set use [dict get $g use]
     set n [dict get $g ncols]
     set out {}
@@ -295,7 +296,7 @@ proc vetrama::route::free_stubs {g pin} {
         # clear, for a pad walled in on the band and rows N and P (new_o21ai's A1 beside the output
         # that comes down next to it, B1 under the output's met1 across the band).
         foreach cc [list $c [expr {$c - 1}] [expr {$c + 1}]] cost $LOW_ACCESS {
-            if {$cc < 0 || $cc >= $n} { continue }
+            if {!$LOWACCESS || $cc < 0 || $cc >= $n} { continue }
             set path [list [key $cc L li]]
             if {$cc != $c} { lappend path [key $cc B li] }
             set free 1

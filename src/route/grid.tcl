@@ -43,6 +43,10 @@ namespace eval vetrama::route {
     # (free_stubs), in its own column and in the next ones: more than every other access that
     # passes the check (0 to 23, stubs north and south 30 more), less than one that fails it (100).
     variable LOW_ACCESS {40 41 41}
+    # 1 if accesses found after routing may take the low track (free_stubs): only for the routings
+    # of the pad-plan search's second net order with nothing held (and their repairs), so that a
+    # cell no narrower for it keeps its layout.
+    variable LOWACCESS 0
     # Which estimate of a gate-contact pad's cost place_pads uses (0 or 1, by attempt).
     variable PADSTYLE 0
 }
