@@ -131,7 +131,7 @@ What it gave, library widths in sites (before -> after): buf_2 5 -> 4, buf_4 7 -
 11 -> 10, mux2_1 12 -> 11, mux2_2 13 -> 12; then (issue 14: the measured access rule and the
 search above) buf_1 4 -> 3, einvp_4 16 -> 15; no cell wider. The test gates:
 new_nand2 4 -> 3, new_nor2 4 -> 3, new_a21oi 6 -> 5, new_nand2_2 8 -> 7 -> 5, new_o21ai and
-new_nand3 5.
+new_nand3 5 (both 4 since: the pads phase, and for new_o21ai the low-track access, below).
 
 **Pin access.** The rule (`src/route/access.tcl`): each signal pin keeps one access, an L1M1 via
 on the pin's li1 at a node of row N, B or P (its met1 pad 0.29 x 0.23 um) and a met1 stub 0.49 um
@@ -152,7 +152,9 @@ tries them first, so that every access the old rule allowed stays where it was: 
 alone, only buf_1 changed (4 -> 3 sites: its input's access north of its pad, found after
 routing) and new_o21ai (another layout, as wide). `block-pins` (every pin of every cell, R0 and
 MX, three abutted copies) and the routed block (`block-route`, 0 violations) hold it on the
-library; the test gates' pins are reached by the same pin access too.
+library; the test gates' pins are reached by the same pin access too. Since issue 14 an access may also stand on
+the low P track (row L, a via between the tracks at 1.19 and 1.53), found after routing in the
+pad-plan search's second net order only (*new_o21ai at hd's width*, below).
 
 **Hand-drawn widths: the npc strip, layout variants and the pads phase.** hd's nand3_1 and
 a21oi_1 (read from the kit's GDS) cross the band in li1 (x 0.515 to 0.695) between two pads that
@@ -214,29 +216,72 @@ the P row's has the gate net of the column before: then one gate island (one pad
 serves both, as in hd's einvn_1, whose P enable TE_B stands beside its TE_B inverter and is fed by
 a poly bar from it (einvn_1 6 -> 5 sites; ebufn_1 and ebufn_2 took other layouts as wide).
 
-**What keeps new_o21ai a site above hd's width.** Its output crosses the band between A1's pad
-and B1's, three columns apart, and its N row holds the inner node's strap beside the crossing:
-across the band on B1's gate column it needs 0.68 um from that strap to B1's pad on the end slot
-(0.34 each side) where 4 sites leave 0.48, whatever the variants. hd's o21ai_1 raises B1's pad
-above the band (licon at y 1.375..1.545, over the P diffusion's notch) so its output passes under
-it in the band: a pad at a second height, which the engine does not draw.
+**new_o21ai at hd's width: pin access on the low track.** Its placement is hd's (N row nm A2
+VGND A1 nm B1 Y, P row VPWR A2 pm A1 Y B1 VPWR) and its narrowest pad plan, A2's pad on the left
+end slot, A1's on its gate, B1's on the right end slot, is 1.84 um without wires. The output joins
+its P contact (slot 2) to its N contact (slot 3, right under B1's pad), and nm its two N contacts
+(slots 0 and 2) across VGND's. Measured on that plan, in li1 neither fits: nm over the VGND
+contact (hd's way, in its 0.65 um N diffusion) would need the VGND licon 0.01 um below the
+diffusion's licon.5a enclosure, the output down slot 2 stands 0.04 um beside A1's pad, and down
+slot 3 meets B1's pad. So nm takes met1 along the N row, vias on its own two contacts, and the
+output met1 from a via on its P contact down slot 2 to the band row, across it over B1's pad and
+down slot 3 to a via on its N contact (the two N-row via pads 0.14 apart: slot 3 moves 0.01 um, in
+the plan's 0.06 um of slack). That shuts every access A1 and B1 had: A1's via on its pad is 0.005
+um beside the output's met1 down slot 2, and the li1 stubs to the N and P rows of its column stand
+0.04 um beside the VGND and output straps; B1's pad lies under the output's met1. hd raises B1's
+pad above the band instead (its row is 2.72 um high); here that needs B1's pfet at most 0.455 um
+(tried, branch `raised-pad`: 0.015 um short even so).
 
-Tried and not kept (issue 14, session of 2026-12-17; the code is on branch `raised-pad`, not
-merged): a raised pad, licon at y 1.285..1.455 (li.3 above the band channel's li1, its li1 0.08
-beside the licon), its poly from the band's pad height up, the psdm hint notched around it by
-licon.9's 0.11 and its npc reaching the cell edge within npc.2, allowed on a slot whose P diffusion
-and that of the gates beside it is at most 0.455 um wide (licon.9 + psdm.5a above the licon),
-its routing node row L. With new_o21ai's B1 pfet at 0.45 (as strong as the A1-A2 series stack)
-the plan with B1's pad raised on the end slot is 1.84 um without wires, as narrow as any; but
-no routing reaches it. Y must then rise from the band to its P contact in the slot between B1's
-gate and A1's gate: its li1 needs li.3 from A1's pad (at least 0.34 um between the columns with
-that pad upright, 0.265 with Y's li1 0.075 beside its column) and from the raised pad's li1 (0.495
-then): the columns give 0.265 and 0.42. A1's P gate standing 0.06 beside its N gate (the P row
-has that room: its A1-A2 node has no contact) still leaves Y 0.015 um short. hd's o21ai_1 stands
-A2's N and P gates 0.12 apart and jogs Y's li1 between the pad and the contact column at two
-heights. Also tried on the whole library as a layout variant: a gate column's P gate 0.06 beside
-its N gate, joined by their poly overlapping in the band. No cell came out narrower, and
-mux2i_2 came out a site wider (10 -> 11), so it was not kept.
+What the engine does now (`free_stubs` in `src/route/access.tcl`, `plan_search` in
+`src/synth.tcl`):
+
+- *Access on the low track.* A pin with a pad may take its access on the low P track (row L,
+  y 1.45, between the block router's tracks at 1.19 and 1.53): li1 from its pad up to L in its own
+  column, or along the band to the next column and up, and there the via pad and 0.49 um stub of
+  the access rule, east, west, north or south, held clear of other nets' met1 like any other (the
+  pad covers met1 rows Q and R of its column: `pad_rows`). A P strap of another net beside it starts
+  above the track as for a low-track wire (`pcon_y0_low_um`). Found only after routing, on nodes
+  no net uses, and dearer (`LOW_ACCESS`, 40) than every access that passes the geometric check,
+  cheaper than one that fails it. new_o21ai's A1 takes it in slot 1 (no P contact there: the
+  A2-A1 node pm has none), north; B1 in slot 3, under VPWR's strap, north.
+- *Which routings.* Where the pad-plan search has not yet reached a plan as narrow as the
+  narrowest of all, it routes that plan with nothing held in the second net order as well
+  (new_o21ai's nm before its output: nm's via then stands on its own contact and the output's met1
+  goes round by the band row), the low-track access allowed (`LOWACCESS`, kept with the routing
+  for its repairs); the routing is kept only if it reaches the plan, which proves the cell and ends
+  the search, and otherwise neither kept nor counted in the search's routings. A cell it does not
+  prove synthesises as before.
+
+What it gave: new_o21ai 5 -> 4 sites (1.84 um, hd's o21ai_1), Magic drc(full) 0 between taps,
+KLayout 0 (`drc-taps-new_o21ai`), LVS match; OpenROAD's pin access (flow/scripts/pin_access.sh,
+the macro renamed into the library's pattern, R0 and MX, three copies) reaches all its pins, A1
+and B1 from the low track. Of the library and the test gates (built with `make -j2` and compared
+with a build of main), every other cell came out byte for byte as before except ebufn_1: at 3.22
+um as before, but proven by the plan search (TE_B reached from the low track), so the tiers are
+skipped and it keeps another layout, 20 vias instead of 21, less li1 and met1 (its
+characterisation report goes stale). Synthesis CPU of new_o21ai (`vetrama: cpu`, self-check
+included, main and this branch built in turn, four runs each, the machine at a load of about 11
+on 8 cores): 2.3 to 3.9 s, mean 3.0 -> 1.3 to 2.4 s, mean 1.7 (with the cell proven, the tiers
+are skipped); three runs each earlier at the same load: mean 2.21 -> 1.36 s. ebufn_1 2.7 -> 2.9 s
+(within the noise). Elsewhere the second order costs one or two routings that are not kept, on
+a narrowest plan not yet reached when it comes (new_a21oi, new_nand2_2, einvp_1 two, buf_4 and
+mux2_1 one; new_nand2, new_nor2, new_nand3, inv_1 none): a few ms each in the small cells.
+
+Tried before and not kept (issue 14; the code is on branch `raised-pad`, not merged): a raised
+pad, licon at y 1.285..1.455 (li.3 above the band channel's li1, its li1 0.08 beside the licon),
+its poly from the band's pad height up, the psdm hint notched around it by licon.9's 0.11 and its
+npc reaching the cell edge within npc.2, allowed on a slot whose P diffusion and that of the gates
+beside it is at most 0.455 um wide (licon.9 + psdm.5a above the licon), its routing node row L.
+With new_o21ai's B1 pfet at 0.45 (a change of the schematic) the plan with B1's pad raised was
+1.84 um without wires, but no routing reached it: Y rising between B1's and A1's gates needed 0.015
+um more even with A1's P gate 0.06 beside its N gate. Also tried on the whole library as a layout
+variant: a gate column's P gate 0.06 beside its N gate, joined by their poly overlapping in the
+band; no cell came out narrower and mux2i_2 a site wider (10 -> 11). In this session, before the
+access after routing: the low-track access offered before routing among the held sets (options
+ranked by cost, li1 stubs that would stand within li1 spacing of another net's strap at the
+plan's columns dropped) routed new_o21ai no narrower than 2.30 um in the first eight sets, the
+router's cheapest path for the output then being li1 down beside A1's pad or met1 along the N row
+that nm's via needs.
 
 **Split columns, poly straps at two heights, pads in diffusion breaks (issue 15).** hd's
 einvp_2 (7 sites) stands its N enable and its P enable in one poly column cut in the band: the
