@@ -292,9 +292,10 @@ proc vetrama::route::free_stubs {g pin} {
             }
         }
         # li1 from the pad up to the low track (row L) in its column or, along the band, the next,
-        # the via there between the wire-only rows Q and R: dearer than any other access that is
-        # clear, for a pad walled in on the band and rows N and P (new_o21ai's A1 beside the output
-        # that comes down next to it, B1 under the output's met1 across the band).
+        # the via there between the wire-only rows Q and R (LOW_ACCESS: dearer than a clear access
+        # east or west), for a pad walled in on the band and rows N and P (new_o21ai's A1 beside
+        # the output that comes down next to it, B1 under the output's met1 across the band); only
+        # where LOWACCESS allows it.
         foreach cc [list $c [expr {$c - 1}] [expr {$c + 1}]] cost $LOW_ACCESS {
             if {!$LOWACCESS || $cc < 0 || $cc >= $n} { continue }
             set path [list [key $cc L li]]

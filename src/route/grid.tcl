@@ -40,8 +40,9 @@ namespace eval vetrama::route {
     # east and west only: a stub north or south is found after routing, where none east or west is.
     variable ACCESS_NS {reserve 7 check 30}
     # What a pad's li1 stub up to the low track costs where accesses are found after routing
-    # (free_stubs), in its own column and in the next ones: more than every other access that
-    # passes the check (0 to 23, stubs north and south 30 more), less than one that fails it (100).
+    # (free_stubs), in its own column and in the next ones (a stub north or south 30 more, as any):
+    # more than any access east or west that passes the check there (0 to 23), less than one that
+    # fails it (100 more).
     variable LOW_ACCESS {40 41 41}
     # 1 if accesses found after routing may take the low track (free_stubs): only for the routings
     # of the pad-plan search's second net order with nothing held (and their repairs), so that a
