@@ -222,13 +222,14 @@ end slot, A1's on its gate, B1's on the right end slot, is 1.84 um without wires
 its P contact (slot 2) to its N contact (slot 3, right under B1's pad), and nm its two N contacts
 (slots 0 and 2) across VGND's. Measured on that plan, in li1 neither fits: nm over the VGND
 contact (hd's way, in its 0.65 um N diffusion) would need the VGND licon 0.01 um below the
-diffusion's licon.5a enclosure, the output down slot 2 stands 0.04 um beside A1's pad, and down
-slot 3 meets B1's pad. So nm takes met1 along the N row, vias on its own two contacts, and the
+diffusion's licon.5a enclosure, the output down slot 2 stands 0.04 um from A1's pad's li1 (li.3:
+0.17), and down slot 3 meets B1's pad. So nm takes met1 along the N row, vias on its own two contacts, and the
 output met1 from a via on its P contact down slot 2 to the band row, across it over B1's pad and
 down slot 3 to a via on its N contact (the two N-row via pads 0.14 apart: slot 3 moves 0.01 um, in
-the plan's 0.06 um of slack). That shuts every access A1 and B1 had: A1's via on its pad is 0.005
-um beside the output's met1 down slot 2, and the li1 stubs to the N and P rows of its column stand
-0.04 um beside the VGND and output straps; B1's pad lies under the output's met1. hd raises B1's
+the plan's 0.06 um of slack). That shuts every access A1 and B1 had: the met1 pad of a via on A1's
+pad would stand 0.005 um from the output's met1 down slot 2 (met1.2: 0.14), and li1 stubs to the
+N and P rows of its column 0.04 um from the VGND and output straps (li.3: 0.17); B1's pad lies
+under the output's met1. hd raises B1's
 pad above the band instead (its row is 2.72 um high); here that needs B1's pfet at most 0.455 um
 (tried, branch `raised-pad`: 0.015 um short even so).
 
@@ -241,9 +242,10 @@ What the engine does now (`free_stubs` in `src/route/access.tcl`, `plan_search` 
   the access rule, east, west, north or south, held clear of other nets' met1 like any other (the
   pad covers met1 rows Q and R of its column: `pad_rows`). A P strap of another net beside it starts
   above the track as for a low-track wire (`pcon_y0_low_um`). Found only after routing, on nodes
-  no net uses, and dearer (`LOW_ACCESS`, 40) than every access that passes the geometric check,
-  cheaper than one that fails it. new_o21ai's A1 takes it in slot 1 (no P contact there: the
-  A2-A1 node pm has none), north; B1 in slot 3, under VPWR's strap, north.
+  no net uses, and dearer (`LOW_ACCESS`, 40, a stub north or south 30 more as any) than an access
+  east or west that passes the geometric check, cheaper than one that fails it. new_o21ai's A1
+  takes it in slot 1 (no P contact there: the A2-A1 node pm has none), its stub west; B1 in slot 3,
+  under VPWR's strap (which then starts at 1.785), its stub north.
 - *Which routings.* Where the pad-plan search has not yet reached a plan as narrow as the
   narrowest of all, it routes that plan with nothing held in the second net order as well
   (new_o21ai's nm before its output: nm's via then stands on its own contact and the output's met1
