@@ -262,10 +262,10 @@ with a build of main), every other cell came out byte for byte as before except 
 um as before, but proven by the plan search (TE_B reached from the low track), so the tiers are
 skipped and it keeps another layout, 20 vias instead of 21, less li1 and met1 (its
 characterisation report goes stale). Synthesis CPU of new_o21ai (`vetrama: cpu`, self-check
-included, main and this branch built in turn, four runs each, the machine at a load of about 11
-on 8 cores): 2.3 to 3.9 s, mean 3.0 -> 1.3 to 2.4 s, mean 1.7 (with the cell proven, the tiers
-are skipped); three runs each earlier at the same load: mean 2.21 -> 1.36 s. ebufn_1 2.7 -> 2.9 s
-(within the noise). Elsewhere the second order costs one or two routings that are not kept, on
+included, main and this branch built in turn, twelve runs each, the machine at a load of 10 to 13
+on 8 cores): 2.13 to 3.89 s, median 2.33 -> 1.26 to 2.37 s, median 1.41 (with the cell proven,
+the tiers, repair and pads phase are skipped: plans 0.33 s, repair 0.06 s; the self-check is
+0.6 to 0.9 s of it). ebufn_1, four runs each: mean 2.7 -> 2.9 s (within the noise). Elsewhere the second order costs one or two routings that are not kept, on
 a narrowest plan not yet reached when it comes (new_a21oi, new_nand2_2, einvp_1 two, buf_4 and
 mux2_1 one; new_nand2, new_nor2, new_nand3, inv_1 none): a few ms each in the small cells.
 
