@@ -8,15 +8,15 @@ vetrama has (every other hd cell dont_use; vetrama's mux2t maps to hd mux2).
 
 | | vetrama | sky130hd | ratio |
 |---|---:|---:|---:|
-| core area (um2) | 1149.5 | 1141.1 | 1.007 |
-| logic cell area (um2) | 607.6 | 636.9 | 0.954 |
+| core area (um2) | 1134.2 | 1141.1 | 0.994 |
+| logic cell area (um2) | 605.4 | 636.9 | 0.951 |
 | tap cell area (um2) | 17.5 | 17.5 | 1.000 |
-| utilisation of the core (%), after row/site rounding | 54.4 | 57.3 | 0.948 |
-| routed wirelength (um) | 1076 | 1034 | 1.041 |
-| worst path delay (ns) | 1.588 | 2.239 | 0.709 |
+| utilisation of the core (%), after row/site rounding | 54.9 | 57.3 | 0.958 |
+| routed wirelength (um) | 1063 | 1034 | 1.028 |
+| worst path delay (ns) | 1.703 | 2.239 | 0.760 |
 | violations left by the detailed router | 0 | 0 |  |
 
-Core area ratio 1.007: target <= 0.85 NOT met. Both floorplans ask
+Core area ratio 0.994: target <= 0.85 NOT met. Both floorplans ask
 for 50 % utilisation; the core follows the cell area (cell widths against hd: reports/area.md)
 and the rounding of the die to whole rows and sites.
 
@@ -39,8 +39,8 @@ vetrama timing uses lib/vetrama__tt_025C_1v80.lib; hd the kit's tt Liberty.
 | vetrama__einvp_1 | 1 | sky130_fd_sc_hd__einvp_1 | 1 |
 | vetrama__einvp_2 | 1 | sky130_fd_sc_hd__einvp_2 | 1 |
 | vetrama__einvp_4 | 1 | sky130_fd_sc_hd__einvp_4 | 1 |
-| vetrama__fill_1 | 31 | sky130_fd_sc_hd__fill_1 | 33 |
-| vetrama__fill_2 | 38 | sky130_fd_sc_hd__fill_2 | 28 |
+| vetrama__fill_1 | 39 | sky130_fd_sc_hd__fill_1 | 33 |
+| vetrama__fill_2 | 28 | sky130_fd_sc_hd__fill_2 | 28 |
 | vetrama__fill_4 | 25 | sky130_fd_sc_hd__fill_4 | 25 |
 | vetrama__fill_8 | 34 | sky130_fd_sc_hd__fill_8 | 25 |
 | vetrama__inv_1 | 2 | sky130_fd_sc_hd__inv_1 | 2 |

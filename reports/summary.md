@@ -15,11 +15,11 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | vetrama__ebufn_4 | 16 | 17.52 | 863 | 771 to 955 | 27.1 | 750 | 172.1 | 54.12 |
 | vetrama__einvn_1 | 5 | 5.47 | 858 | 761 to 953 | 25.6 | 623 | 126.7 | 18.54 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvn_1 | 5 | 6.26 | 790 | 706 to 879 | 21.4 | 602 | 153.5 | 23.64 |
-| vetrama__einvn_2 | 9 | 9.85 | 859 | 756 to 961 | 18.0 | 643 | 169.4 | 45.33 |
+| vetrama__einvn_2 | 8 | 8.76 | 855 | 759 to 951 | 19.1 | 620 | 121.5 | 32.22 |
 | vetrama__einvn_4 | 15 | 16.42 | 859 | 762 to 954 | 12.8 | 623 | 138.2 | 81.05 |
 | vetrama__einvp_1 | 5 | 5.47 | 857 | 761 to 953 | 25.9 | 623 | 127.0 | 18.51 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvp_1 | 5 | 6.26 | 791 | 708 to 880 | 18.4 | 602 | 151.7 | 23.59 |
-| vetrama__einvp_2 | 9 | 9.85 | 858 | 761 to 953 | 17.2 | 622 | 117.2 | 34.14 |
+| vetrama__einvp_2 | 8 | 8.76 | 855 | 759 to 951 | 17.5 | 620 | 121.5 | 32.20 |
 | vetrama__einvp_4 | 15 | 16.42 | 857 | 761 to 953 | 12.7 | 623 | 134.7 | 77.52 |
 | vetrama__inv_1 | 3 | 3.28 | 865 | 772 to 958 | 24.0 | 634 | 64.0 | 17.48 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__inv_1 | 3 | 3.75 | 797 | 715 to 884 | 19.0 | 611 | 72.4 | 20.94 |
@@ -33,7 +33,7 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2i_1 | 8 | 10.01 | 791 | 708 to 880 | 19.6 | 603 | 150.0 | 23.25 |
 | vetrama__mux2i_2 | 10 | 10.95 | 865 | 772 to 957 | 17.9 | 633 | 140.3 | 62.13 |
 | vetrama__mux2i_4 | 12 | 13.14 | 865 | 772 to 957 | 12.5 | 633 | 132.9 | 89.93 |
-| vetrama__mux2t_1 | 9 | 9.85 | 856 | 753 to 959 | 27.7 | 737 | 176.8 | 26.40 |
+| vetrama__mux2t_1 | 9 | 9.85 | 828 | 714 to 941 | 29.0 | 701 | 187.5 | 22.97 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 228.1 | 25.76 |
 | vetrama__mux2t_2 | 10 | 10.95 | 856 | 754 to 959 | 26.0 | 736 | 175.9 | 31.06 |
 | vetrama__mux2t_4 | 12 | 13.14 | 859 | 762 to 955 | 29.9 | 736 | 205.3 | 47.54 |
@@ -46,4 +46,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 - run of 2026-12-17 03:33 UTC: 14 cells (ours and hd) characterised in 106 s wall and 566 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 11.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-17 04:03 UTC: 8 cells (ours and hd) characterised in 22 s wall and 74 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-17 06:41 UTC: 5 cells (ours and hd) characterised in 16 s wall and 42 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.4 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=ce11d7f15887812f body=3f797d8d5884c055 -->
+- run of 2026-12-17 07:11 UTC: 5 cells (ours and hd) characterised in 102 s wall and 196 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 11.3 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=b779832ea75d36a4 body=85e97e2c4b325b2a -->
