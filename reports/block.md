@@ -12,8 +12,8 @@ vetrama has (every other hd cell dont_use; vetrama's mux2t maps to hd mux2).
 | logic cell area (um2) | 605.4 | 636.9 | 0.951 |
 | tap cell area (um2) | 17.5 | 17.5 | 1.000 |
 | utilisation of the core (%), after row/site rounding | 54.9 | 57.3 | 0.958 |
-| routed wirelength (um) | 1063 | 1034 | 1.028 |
-| worst path delay (ns) | 1.703 | 2.239 | 0.760 |
+| routed wirelength (um) | 1070 | 1034 | 1.035 |
+| worst path delay (ns) | 1.678 | 2.239 | 0.750 |
 | violations left by the detailed router | 0 | 0 |  |
 
 Core area ratio 0.994: target <= 0.85 NOT met. Both floorplans ask
@@ -39,10 +39,10 @@ vetrama timing uses lib/vetrama__tt_025C_1v80.lib; hd the kit's tt Liberty.
 | vetrama__einvp_1 | 1 | sky130_fd_sc_hd__einvp_1 | 1 |
 | vetrama__einvp_2 | 1 | sky130_fd_sc_hd__einvp_2 | 1 |
 | vetrama__einvp_4 | 1 | sky130_fd_sc_hd__einvp_4 | 1 |
-| vetrama__fill_1 | 39 | sky130_fd_sc_hd__fill_1 | 33 |
-| vetrama__fill_2 | 28 | sky130_fd_sc_hd__fill_2 | 28 |
-| vetrama__fill_4 | 25 | sky130_fd_sc_hd__fill_4 | 25 |
-| vetrama__fill_8 | 34 | sky130_fd_sc_hd__fill_8 | 25 |
+| vetrama__fill_1 | 43 | sky130_fd_sc_hd__fill_1 | 33 |
+| vetrama__fill_2 | 30 | sky130_fd_sc_hd__fill_2 | 28 |
+| vetrama__fill_4 | 21 | sky130_fd_sc_hd__fill_4 | 25 |
+| vetrama__fill_8 | 35 | sky130_fd_sc_hd__fill_8 | 25 |
 | vetrama__inv_1 | 2 | sky130_fd_sc_hd__inv_1 | 2 |
 | vetrama__inv_2 | 1 | sky130_fd_sc_hd__inv_2 | 1 |
 | vetrama__inv_4 | 1 | sky130_fd_sc_hd__inv_4 | 1 |

@@ -9,7 +9,7 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | vetrama__buf_2 | 4 | 4.38 | 863 | 770 to 955 | 28.5 | 745 | 95.3 | 28.57 |
 | vetrama__buf_4 | 6 | 6.57 | 863 | 770 to 955 | 27.4 | 745 | 109.9 | 37.65 |
 | vetrama__conb_1 | 3 | 3.28 | tie cell: HI 1800 mV, LO 0 mV | | | | | |
-| vetrama__ebufn_1 | 7 | 7.66 | 866 | 773 to 958 | 26.4 | 746 | 166.1 | 24.18 |
+| vetrama__ebufn_1 | 7 | 7.66 | 866 | 773 to 958 | 26.4 | 746 | 165.8 | 24.15 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__ebufn_1 | 8 | 10.01 | 807 | 698 to 921 | 33.6 | 686 | 185.8 | 24.87 |
 | vetrama__ebufn_2 | 10 | 10.95 | 867 | 774 to 959 | 27.1 | 747 | 121.0 | 28.15 |
 | vetrama__ebufn_4 | 16 | 17.52 | 863 | 771 to 955 | 27.1 | 750 | 172.1 | 54.12 |
@@ -47,4 +47,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 - run of 2026-12-17 04:03 UTC: 8 cells (ours and hd) characterised in 22 s wall and 74 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-17 06:41 UTC: 5 cells (ours and hd) characterised in 16 s wall and 42 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.4 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-17 07:11 UTC: 5 cells (ours and hd) characterised in 102 s wall and 196 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 11.3 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=b779832ea75d36a4 body=85e97e2c4b325b2a -->
+- run of 2026-12-17 07:57 UTC: 2 cells (ours and hd) characterised in 26 s wall and 37 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 12.4 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=9f73dc8ff619bee3 body=00a4f7c3ae78228c -->
