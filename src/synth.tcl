@@ -26,6 +26,11 @@ namespace eval vetrama {
     # with how many net orders each plan's cheapest set of pin accesses, and how many such sets a
     # plan tries.
     variable PLAN {placements 6 splits 3 splitscan 6 splitsteps 60 steps 400 keep 8 routes 8 colroutes 1300 orders 2 asets 3 more 4}
+    # Where none of the kept plans routes (plan_screen): how many plans as narrow as the narrowest
+    # the search then lists, how many routing attempts it spends on those not routed yet (each with
+    # no access held and the first net order, an adjacency cost each in turn), and after how many
+    # routings it stops.
+    variable SCREEN {keep 48 steps 400 tries 96 wins 3}
     # What a routing of the pad-plan search costs more than the tiers' routings (evaluate's cost:
     # 100 a micron of width, 50 a pin without access, 1 a via): of two routings as wide, with as
     # many pins reached, the tiers' wins, so that a cell the plans make no narrower keeps its
@@ -675,11 +680,68 @@ proc vetrama::plan_search {cellname syms} {
         }
         set best [expr {min($best, $here)}]
     }
+    # None of the kept plans routed: the other plans as narrow are tried (plan_screen).
+    set screened 0
+    if {![llength $routed] && [llength $all]} {
+        set routed [plan_screen $cellname $syms $all]
+        set screened [llength $routed]
+        foreach c $routed { set best [expr {min($best, [lindex [dict get [lindex $c 1] result] 3])}] }
+    }
     dict set vetrama::route::COST pin $vetrama::route::PIN_COST
     set first [expr {[llength $all] ? [lindex $all 0 0] : 0}]
     puts [format "vetrama: plans    %5d ms: %d pad plans kept in %d ms (narrowest %.2f um without wires), %d routed of %d, best %.2f um" \
         [expr {[now_ms] - $t0}] [llength $all] [expr {$t1 - $t0}] $first [llength $routed] $tried [expr {$best < 1e9 ? $best : 0}]]
-    return [list $routed [expr {$complete && [llength $all] && $best <= $first + 1e-6}] $all]
+    return [list $routed [expr {$complete && [llength $all] && $best <= $first + 1e-6}] $all $screened]
+}
+
+# plan_screen CELL SYMS KEPT: returns the routings {cost routing} found among the pad plans of
+# SYMS as narrow as the narrowest of KEPT (the plan search's, none of which routed) but not kept:
+# up to SCREEN keep of them listed (each placement's plans in the order best_plans finds them),
+# each routed with no pin access held (each pin's found after routing) and the first net order,
+# the adjacency costs in turn, until SCREEN tries attempts are spent or SCREEN wins routings
+# found. (mux2i_1: its eight kept plans, its narrowest, route with no order nor access; of the
+# 48 as narrow, three do.)
+proc vetrama::plan_screen {cellname syms kept} {
+    variable SCREEN
+    variable PLAN_TIE
+    set least [lindex $kept 0 0]
+    set tried [dict create]
+    foreach e $kept { dict set tried [list [lindex $e 1] [lindex $e 3]] 1 }
+    set steps [dict get $SCREEN steps]
+    set cands {}
+    set rank 0
+    foreach sym $syms {
+        if {[llength [dict get $sym islands]] && ![vetrama::place::has_split $sym]} {
+            set ctx [vetrama::place::plan_context $sym]
+            lassign [vetrama::place::best_plans ctx [dict get $SCREEN keep] [expr {$least + 1e-6}] steps] found done
+            foreach f $found {
+                lassign $f w xs plan
+                if {$w > $least + 1e-6 || [dict exists $tried [list $rank $plan]]} { continue }
+                lappend cands [list $w $rank $sym $plan $xs]
+            }
+        }
+        incr rank
+    }
+    set routed {}
+    set budget [dict get $SCREEN tries]
+    dict set vetrama::route::COST pin 0
+    foreach entry [lrange [lsort -real -index 0 [lsort -integer -index 1 $cands]] 0 [expr {[dict get $SCREEN keep] - 1}]] {
+        lassign $entry w rank sym plan xs
+        set order [lindex [net_orders $sym 1] 0]
+        foreach adj $vetrama::route::ADJS {
+            if {$budget <= 0 || [llength $routed] >= [dict get $SCREEN wins]} { break }
+            incr budget -1
+            dict set vetrama::route::COST adj $adj
+            if {[catch {vetrama::route::route $sym $order 0 $plan $xs $w -1} g]} { continue }
+            set r [evaluate $cellname $sym $g]
+            lset r 0 [expr {[lindex $r 0] + $PLAN_TIE}]
+            lappend routed [list [lindex $r 0] [dict create result $r sym $sym order $order \
+                g $g access $vetrama::route::ACCESS adj $adj pin 0 lowtrack 1]]
+        }
+    }
+    puts [format "vetrama: screen: %d plans as narrow as %.2f um, %d tries, %d routed" [llength $cands] $least \
+        [expr {[dict get $SCREEN tries] - $budget}] [llength $routed]]
+    return $routed
 }
 
 # synthesise SPICE CELL OUTDIR: builds CELL from its netlist SPICE into OUTDIR/{mag,gds,lef}; returns the cell width in um.
@@ -700,11 +762,13 @@ proc vetrama::synthesise {spice cellname outdir} {
     set err ""
     set vetrama::route::ACCESS 1
     set vetrama::route::LOWTRACK 1
-    lassign [plan_search $cellname [plan_syms $cell $fingers $syms [dict get $PLAN placements]]] routed proven plans
+    lassign [plan_search $cellname [plan_syms $cell $fingers $syms [dict get $PLAN placements]]] routed proven plans screened
     set vetrama::route::LOWTRACK 0
     foreach {ncand norders access last} {12 4 2 0 12 4 1 1 24 6 1 1 24 6 2 1 24 4 0 1} {
         # A proven plan routing ends the search (the tiers below route the same placements).
-        if {$proven} { break }
+        # So does a routing of the plans screened where none of the kept ones routed (plan_screen):
+        # of mux2i_1, mux2i_2 and mux2i_4 the tiers' routings lost to them all the same.
+        if {$proven || $screened} { break }
         set t1 [now_ms]
         set vetrama::route::ACCESS $access
         set wins 0
