@@ -284,6 +284,92 @@ split placements' covers and short plan searches add 0.1 to 0.7 s of CPU to a ce
 inverter of a narrow P finger beside a tri-state or transmission-gate stage (ebufn_1 1.3 -> 1.7 s,
 mux2t_1 3.6 -> 4.3 s, measured in one parallel run of the library each).
 
+**Screening the plans as narrow (issue 15: the narrow plans that do not route).** mux2i_1's
+eight kept plans (3.68 um without wires, 8 sites, hd's width) are all of its first placement
+(columns, N/P: slot A0/-, gate S_B (N), slot A_SEL/A0, gate S, slot A1/A_SEL, gate S_B (P), slot
+S_B/A1, slot -/S_B, gate S, slot VGND/VPWR, gate A_SEL, slot Y/Y) and differ only in where the two
+S_B pads, the two S pads and A_SEL's pad stand; the search routed two of them (its count of 8
+routings) and neither routed. None of the eight routes at all: with every net order, every access
+set and both adjacency costs the negotiation runs into its limit (16 passes, or 5 with as many
+nodes shared), S, A_SEL, S_B and A1 colliding: five pads leave the band seven free nodes for A0,
+A_SEL, A1 and S_B to cross between the diffusions, while S joins its pads at columns 3 and 8 over
+S_B's pad in met1. Given 60 passes, 27 of 384 attempts route, at 4.60 to 5.52 um before repair (10
+to 12 sites: no better than the tiers' 4.60). The placement has 48 plans as narrow; ranked by
+`plan_pad_cost` (pads that block least first), the eight kept are among the least routable. Of the
+40 others, plans with S's second pad on the VGND/VPWR slot beside its gate (column 9) or A_SEL's
+on the end slot route at once (no access held, the first net order; 10 to 35 ms a failing
+attempt), and one of them, repaired in the variants, ends at 4.14 um (9 sites).
+
+So where none of the kept plans routes (`plan_screen` in `src/synth.tcl`; `SCREEN`): the plans
+as narrow as the narrowest are listed again (48 a placement, 400 plan widths, the split placements
+left out), and those not yet routed are tried in turn, each with no access held and the first net
+order, at both adjacency costs, until 96 attempts are spent or 3 routings found; those join the
+routings as the plan search's do (`PLAN_TIE`), and the tiers are skipped: of mux2i_1, mux2i_2 and
+mux2i_4 (the three cells whose kept plans route none) the tiers' routings lost to the screened
+ones all the same (the same GDS with the tiers run and without). Only those three cells take it
+(the screen runs for no other cell); every other cell and test gate came out byte for byte as
+before. Widths in sites, before -> after: mux2i_1 10 -> 9 (hd 8; 57 attempts, 3 routings), mux2i_2
+10 -> 9 (hd 11; 82 attempts), mux2i_4 12 -> 12 (another layout as wide: a screened routing wins on
+wire; 96 attempts, 2 routings). CPU (`vetrama: cpu`, each cell built by the engine before and after
+at the same time, three times, on a machine under heavy load): mux2i_1 10.4 -> 8.8 s, mux2i_2 12.7
+-> 12.0 s, mux2i_4 21.6 -> 13.7 s (the screen costs 1.2 to 3.5 s, the tiers it skips 3 to 4 s and
+their repairs more).
+
+What keeps the others a site or more above hd's width (their layouts' chains of rule distances,
+`critical`): every one is a sum of three to six wire pushes of 0.13 to 0.22 um over the
+placement's 0.21 um pitch, none of which alone is a site (content: the right edge with its edge
+distance, against the sites' width). mux2i_1 (9, content 4.10 um, 8 sites are 3.68): A0's and
+A_SEL's N-row vias two columns apart (0.43), A_SEL's met1 up from its via beside S's band via
+(0.355), S's met1 step from its band via up to row R in the next column (0.355), A1's met1 from its
+N-row via up to the band in the next column and into its band via in the one after (0.355 twice),
+A_SEL's and Y's P-row vias side by side (0.43). einvp_2 and einvn_2 (8, content 3.62 and 3.605
+um, 7 sites are 3.22): every column at the placement's pitch but two: A's access on its end-slot
+pad with its stub west (0.49 um) toward Z's access via on the band at column 9 (0.775 um over two
+columns where the placement gives 0.42), and TE_B's band li1 beside the TE pad (+0.055). A's stub
+cannot turn north or south: p1's P-row via at column 11 holds the R row above the pad and n1's
+N-row met1 the row below it, both crossing Z's through-strap at column 9 in met1 (rows N and P),
+which also shuts Z's own accesses there. Were it free to, the two band vias would still need 0.43
+um where the placement gives 0.42: content 3.275 um with TE_B's push, 3.22 (7 sites) without it.
+mux2_1 (10,
+content 4.58, 9 sites hold 4.14): S's met1 step from its band via up to row R in the next column
+(0.355), S's R-row wire beside S_B's P-row via (0.355), S_B's upright pad beside S's band li1
+(0.34), A_SEL_B's li1 up to row P on its gate column beside X's strap (0.34): 0.55 um over the
+pitch, 0.44 to save. mux2_4 (13, content 5.845, 12 sites hold 5.52): six such pushes, two of them met1 steps of one net
+(S at columns 0-1, A_SEL_B at 8-9). ebufn_2 (10, content 4.54): TE's N-row via beside Z's access
+stub (0.775 over three columns), Z's access beside A_B's via (0.43), three li1 pushes of 0.13.
+mux2_2 (11, content 4.87, 10 sites are 4.60; hd 9): S's upright pad on the end slot beside S_B's
+band li1 (0.40), A1_B's band li1 beside S's pad (0.42), S's and S_B's pads two columns apart
+(0.50 where the placement gives 0.42). mux2t_2 (10) is at its bound: it needs another
+placement.
+
+Tried and not kept (issue 15, this session):
+
+- *More of the search.* Every kept plan of mux2_1, ebufn_2 and einvp_2 routed with every access
+  set, both adjacency costs and both net orders, and 40 plans each of mux2_1, ebufn_2, einvp_2,
+  einvn_2, mux2_2 and mux2_4 with the cheapest set and with none, each routing repaired in the
+  variants: none narrower than the cells' widths (the screen helps only where no plan routes).
+  Repair with 6 rounds instead of 3, or 10 pads-phase plans and 10 variant repairs instead of 4
+  (low-track costs 8, 4 and 2): no cell narrower.
+- *Straps held before routing.* The access sets' straps reserved before routing as their stubs
+  are (`plan_access`): einvp_2 3.68 um at best, mux2i_1 and mux2_1 no narrower, most plans no
+  longer route.
+- *Joined pieces in compaction.* The compactor keeps every pair of one net's li1 or met1 pieces
+  at their spacing rule unless a third spans their whole facing height. Pieces one above the other
+  that a third joins (a met1 step from a band via up to row Q or R in the next column), or whose
+  facing side another piece of the net covers, need none; pieces facing each other over some height
+  that a third joins need it only where the notch between them is not filled (a fill over the
+  facing height, never nearer another net's shape than that net's own distance from the two
+  pieces). Magic drc(full) 0 and LVS match on all 31 cells and test gates. In the whole search:
+  mux2t_4 12 -> 11 sites, no cell wider, but 14 other cells came out in other layouts as wide (the
+  repair's chains and the compaction's columns move), and no target cell narrower. Only in the
+  pads phase and the variants, each layout redrawn without it where as narrow: mux2t_4 11, and 7
+  cells (ebufn_2, ebufn_4, einvn_2, einvp_2, mux2_1, mux2t_1, mux2t_2) in other layouts as wide (a
+  repair in the joined compaction reroutes along another chain). Only on each repaired routing's
+  layout, or only on the chosen one: mux2t_4 stays 12 (its 11 needs the repair's chains in the
+  joined compaction). Not kept: the one site, on a cell already at hd's mux2_4 width (12), does
+  not pay for the other cells' new layouts; the same-net steps it would spare are in mux2i_1's, mux2_1's and
+  mux2_4's chains above, none of them a site alone.
+
 ## The tiers
 
 Twelve placements are tried, four net orders each, until six have routed; the narrowest wins.
@@ -302,7 +388,8 @@ plan search's routings have a quota of one extra repair of their own, so that th
 place of the tiers' routings; where a plan routing is the best, one more tier routing as wide
 without wires as it is repaired (`REPAIR_EVEN`, above). A last line gives the width of the chosen placement without its
 wires (`bound`), which `reports/area.md` lists beside the routed width.
-When none routes the search widens (24 placements, six orders; the access found after routing
+The tiers are skipped where the plan search proves its routing or screened plans routed (above,
+*Screening the plans as narrow*). When none routes the search widens (24 placements, six orders; the access found after routing
 first, then the one reserved before), and last gives up the pin-access reservation; one line per search step says what it tried and how long it took.
 A pin is reachable by the block router on an li1 node with room for a via and its met1 stub (east
 or west first, then north or south), or else on its own in-cell met1 (`src/route/access.tcl`). The negotiated-congestion router gives up
