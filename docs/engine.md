@@ -367,8 +367,17 @@ Tried and not kept (issue 15, this session):
   repair in the joined compaction reroutes along another chain). Only on each repaired routing's
   layout, or only on the chosen one: mux2t_4 stays 12 (its 11 needs the repair's chains in the
   joined compaction). Not kept: the one site, on a cell already at hd's mux2_4 width (12), does
-  not pay for the other cells' new layouts; the same-net steps it would spare are in mux2i_1's, mux2_1's and
-  mux2_4's chains above, none of them a site alone.
+  not pay for the other cells' new layouts; the same-net steps it would spare are in mux2i_1's,
+  mux2_1's and mux2_4's chains above, none of them a site alone. Letting any two pieces of one net
+  that face each other over at least their width stand nearer (the gap filled, no third piece
+  needed: S_B's two low-track pieces in mux2_1), in the whole search: content mux2_1 4.58 -> 4.51
+  um, mux2_4 5.845 -> 5.76, mux2i_1 4.10 -> 4.00, no target cell a site narrower.
+- *A stub beside a via pad's row.* A stub north from the band ends 0.235 um below a P-row via pad
+  (and one south from row P as far above a band via pad), yet the row the pad overhangs (R, Q) is
+  held for the pad's net and shuts it (einvp_2's A: its stub could then turn north). Letting such a
+  stub use a row held only as a pad's: no cell changed at all; in einvp_2 the accesses are chosen
+  pin by pin, A's west stub first, and with A's access on its pad the two band vias would still
+  stand 0.01 um too near at the placement's pitch.
 
 ## The tiers
 
