@@ -29,10 +29,10 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 228.1 | 25.76 |
 | vetrama__mux2_2 | 11 | 12.04 | 865 | 772 to 958 | 27.8 | 737 | 152.0 | 32.83 |
 | vetrama__mux2_4 | 13 | 14.23 | 864 | 770 to 956 | 26.5 | 733 | 185.1 | 44.05 |
-| vetrama__mux2i_1 | 10 | 10.95 | 864 | 771 to 956 | 24.2 | 633 | 196.1 | 49.05 |
+| vetrama__mux2i_1 | 9 | 9.85 | 864 | 771 to 956 | 26.2 | 632 | 204.6 | 50.25 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2i_1 | 8 | 10.01 | 791 | 708 to 880 | 19.6 | 603 | 150.0 | 23.25 |
-| vetrama__mux2i_2 | 10 | 10.95 | 865 | 772 to 957 | 17.9 | 633 | 140.3 | 62.13 |
-| vetrama__mux2i_4 | 12 | 13.14 | 865 | 772 to 957 | 12.5 | 633 | 132.9 | 89.93 |
+| vetrama__mux2i_2 | 9 | 9.85 | 865 | 772 to 957 | 18.1 | 632 | 136.9 | 60.28 |
+| vetrama__mux2i_4 | 12 | 13.14 | 864 | 771 to 956 | 13.7 | 632 | 136.6 | 91.29 |
 | vetrama__mux2t_1 | 9 | 9.85 | 828 | 714 to 941 | 29.0 | 701 | 187.5 | 22.97 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__mux2_1 | 9 | 11.26 | 774 | 652 to 901 | 36.8 | 642 | 228.1 | 25.76 |
 | vetrama__mux2t_2 | 10 | 10.95 | 856 | 754 to 959 | 26.0 | 736 | 175.9 | 31.06 |
@@ -48,4 +48,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 - run of 2026-12-17 06:41 UTC: 5 cells (ours and hd) characterised in 16 s wall and 42 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.4 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-17 07:11 UTC: 5 cells (ours and hd) characterised in 102 s wall and 196 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 11.3 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-17 07:57 UTC: 2 cells (ours and hd) characterised in 26 s wall and 37 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 12.4 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=9f73dc8ff619bee3 body=00a4f7c3ae78228c -->
+- run of 2026-12-17 08:18 UTC: 5 cells (ours and hd) characterised in 99 s wall and 298 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 6.4 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=ad147dab285cede4 body=aebd40edbb66e42e -->
