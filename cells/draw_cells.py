@@ -310,7 +310,7 @@ RAIL_SIDE = {"vetrama__einvp_1", "vetrama__einvn_1", "vetrama__einvp_2", "vetram
 # einvp_2 and einvn_2: 8 sites instead of 9 (7 without wires, hd's width). Tried and not kept:
 # ebufn_2 (12 sites against 10), einvp_4 and einvn_4 (15, as before, at three to four times the
 # synthesis CPU), ebufn_4 (no routing).
-SHARED = {"vetrama__einvp_2", "vetrama__einvn_2"}
+SHARED = {"vetrama__einvp_2", "vetrama__einvn_2", "vetrama__einvp_4", "vetrama__einvn_4"}
 SPLIT_PE = 0.73
 
 

@@ -52,7 +52,7 @@ N 280 -60 280 -30 {lab=VPWR}
 C {lab_pin.sym} 280 -60 0 1 {name=l8 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MP2
 L=0.15
-W=0.79
+W=0.73
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -140,7 +140,7 @@ N 540 -60 540 -30 {lab=VPWR}
 C {lab_pin.sym} 540 -60 0 1 {name=l21 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MP4
 L=0.15
-W=0.79
+W=0.73
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -156,10 +156,10 @@ N 460 0 500 0 {lab=TE_B}
 C {lab_pin.sym} 460 0 0 0 {name=l22 sig_type=std_logic lab=TE_B}
 N 540 0 570 0 {lab=VPB}
 C {lab_pin.sym} 570 0 0 1 {name=l23 sig_type=std_logic lab=VPB}
-N 540 30 540 50 {lab=p2}
-N 540 50 540 70 {lab=p2}
-N 540 50 580 50 {lab=p2}
-C {lab_pin.sym} 580 50 0 1 {name=l24 sig_type=std_logic lab=p2}
+N 540 30 540 50 {lab=p1}
+N 540 50 540 70 {lab=p1}
+N 540 50 580 50 {lab=p1}
+C {lab_pin.sym} 580 50 0 1 {name=l24 sig_type=std_logic lab=p1}
 C {sky130_fd_pr/pfet_01v8.sym} 520 100 0 0 {name=MP5
 L=0.15
 W=0.79
@@ -200,10 +200,10 @@ N 460 240 500 240 {lab=A}
 C {lab_pin.sym} 460 240 0 0 {name=l28 sig_type=std_logic lab=A}
 N 540 240 570 240 {lab=VNB}
 C {lab_pin.sym} 570 240 0 1 {name=l29 sig_type=std_logic lab=VNB}
-N 540 270 540 290 {lab=n2}
-N 540 290 540 310 {lab=n2}
-N 540 290 580 290 {lab=n2}
-C {lab_pin.sym} 580 290 0 1 {name=l30 sig_type=std_logic lab=n2}
+N 540 270 540 290 {lab=n1}
+N 540 290 540 310 {lab=n1}
+N 540 290 580 290 {lab=n1}
+C {lab_pin.sym} 580 290 0 1 {name=l30 sig_type=std_logic lab=n1}
 C {sky130_fd_pr/nfet_01v8.sym} 520 340 0 0 {name=MN5
 L=0.15
 W=0.52
@@ -228,7 +228,7 @@ N 800 -60 800 -30 {lab=VPWR}
 C {lab_pin.sym} 800 -60 0 1 {name=l34 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=MP6
 L=0.15
-W=0.79
+W=0.73
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -244,10 +244,10 @@ N 720 0 760 0 {lab=TE_B}
 C {lab_pin.sym} 720 0 0 0 {name=l35 sig_type=std_logic lab=TE_B}
 N 800 0 830 0 {lab=VPB}
 C {lab_pin.sym} 830 0 0 1 {name=l36 sig_type=std_logic lab=VPB}
-N 800 30 800 50 {lab=p3}
-N 800 50 800 70 {lab=p3}
-N 800 50 840 50 {lab=p3}
-C {lab_pin.sym} 840 50 0 1 {name=l37 sig_type=std_logic lab=p3}
+N 800 30 800 50 {lab=p1}
+N 800 50 800 70 {lab=p1}
+N 800 50 840 50 {lab=p1}
+C {lab_pin.sym} 840 50 0 1 {name=l37 sig_type=std_logic lab=p1}
 C {sky130_fd_pr/pfet_01v8.sym} 780 100 0 0 {name=MP7
 L=0.15
 W=0.79
@@ -288,10 +288,10 @@ N 720 240 760 240 {lab=A}
 C {lab_pin.sym} 720 240 0 0 {name=l41 sig_type=std_logic lab=A}
 N 800 240 830 240 {lab=VNB}
 C {lab_pin.sym} 830 240 0 1 {name=l42 sig_type=std_logic lab=VNB}
-N 800 270 800 290 {lab=n3}
-N 800 290 800 310 {lab=n3}
-N 800 290 840 290 {lab=n3}
-C {lab_pin.sym} 840 290 0 1 {name=l43 sig_type=std_logic lab=n3}
+N 800 270 800 290 {lab=n1}
+N 800 290 800 310 {lab=n1}
+N 800 290 840 290 {lab=n1}
+C {lab_pin.sym} 840 290 0 1 {name=l43 sig_type=std_logic lab=n1}
 C {sky130_fd_pr/nfet_01v8.sym} 780 340 0 0 {name=MN7
 L=0.15
 W=0.52
@@ -316,7 +316,7 @@ N 1060 -60 1060 -30 {lab=VPWR}
 C {lab_pin.sym} 1060 -60 0 1 {name=l47 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MP8
 L=0.15
-W=0.79
+W=0.73
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -332,10 +332,10 @@ N 980 0 1020 0 {lab=TE_B}
 C {lab_pin.sym} 980 0 0 0 {name=l48 sig_type=std_logic lab=TE_B}
 N 1060 0 1090 0 {lab=VPB}
 C {lab_pin.sym} 1090 0 0 1 {name=l49 sig_type=std_logic lab=VPB}
-N 1060 30 1060 50 {lab=p4}
-N 1060 50 1060 70 {lab=p4}
-N 1060 50 1100 50 {lab=p4}
-C {lab_pin.sym} 1100 50 0 1 {name=l50 sig_type=std_logic lab=p4}
+N 1060 30 1060 50 {lab=p1}
+N 1060 50 1060 70 {lab=p1}
+N 1060 50 1100 50 {lab=p1}
+C {lab_pin.sym} 1100 50 0 1 {name=l50 sig_type=std_logic lab=p1}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 100 0 0 {name=MP9
 L=0.15
 W=0.79
@@ -376,10 +376,10 @@ N 980 240 1020 240 {lab=A}
 C {lab_pin.sym} 980 240 0 0 {name=l54 sig_type=std_logic lab=A}
 N 1060 240 1090 240 {lab=VNB}
 C {lab_pin.sym} 1090 240 0 1 {name=l55 sig_type=std_logic lab=VNB}
-N 1060 270 1060 290 {lab=n4}
-N 1060 290 1060 310 {lab=n4}
-N 1060 290 1100 290 {lab=n4}
-C {lab_pin.sym} 1100 290 0 1 {name=l56 sig_type=std_logic lab=n4}
+N 1060 270 1060 290 {lab=n1}
+N 1060 290 1060 310 {lab=n1}
+N 1060 290 1100 290 {lab=n1}
+C {lab_pin.sym} 1100 290 0 1 {name=l56 sig_type=std_logic lab=n1}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 340 0 0 {name=MN9
 L=0.15
 W=0.52
@@ -412,6 +412,9 @@ T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {Design: TE inverter N 0.52 / P 0.79; output (drive 4): 4 N stacks of 2 x 0.52 and 4 P stacks of 2 x} -380 -420 0 0 0.3 0.3 {}
-T {0.79 in series, enables on the rail side (A next to Z). A meets the output stack first: its devices} -380 -400 0 0 0.3 0.3 {}
-T {are full-band fingers.} -380 -380 0 0 0.3 0.3 {}
+T {Design: TE inverter N 0.52 / P 0.79; output (drive 4): 4 N stacks of 2 x 0.52 and 4 P stacks of 0.79} -380 -420 0 0 0.3 0.3 {}
+T {(data) and 0.73 (enable) in series, sharing one inner node per row, enables on the rail side (A next} -380 -400 0 0 0.3 0.3 {}
+T {to Z): the P enables narrower than the band by the high poly strap's notch, so that each N and P} -380 -380 0 0 0.3 0.3 {}
+T {enable share a split gate column (N halves joined by a low poly strap, P halves by a high one, as} -380 -360 0 0 0.3 0.3 {}
+T {hd's einvp_2; 8 sites, 9 otherwise). A meets the output stack first: its devices are full-band} -380 -340 0 0 0.3 0.3 {}
+T {fingers.} -380 -320 0 0 0.3 0.3 {}

@@ -9,6 +9,8 @@
 namespace eval vetrama::order {
     variable seed 1
     variable JOIN 1
+    # How many covers joined where like gates meet (alike_joins) net_split_covers adds.
+    variable ALIKE 8
 }
 
 # rand_int N: returns a pseudo-random integer in [0, N) from the module's seeded LCG.
@@ -258,6 +260,70 @@ proc vetrama::order::rejoins {pieces net} {
     return $out
 }
 
+# end_gate PIECE NET GATE: returns the gate net (GATE: finger id -> gate net) of the finger of
+# PIECE beside its end at NET (its first end if both are), or "" if neither end is NET.
+proc vetrama::order::end_gate {piece net gate} {
+    if {[lindex $piece 0] eq $net} { return [dict get $gate [lindex $piece 1]] }
+    if {[lindex $piece end] eq $net} { return [dict get $gate [lindex $piece end-1]] }
+    return ""
+}
+
+# alike_joins PIECES NET GATE: returns the trails of PIECES (a cover cut at NET, net_pieces) joined
+# again at NET wherever the gates on both sides of the NET contact are of one net (GATE: finger
+# id -> gate net): the pieces grouped by the gate nets beside their ends at NET, each group one
+# trail (a piece ending at NET, every piece with both ends at NET, a piece starting at NET; a
+# group of more pieces with one end there makes more trails). Parallel stacks sharing their inner
+# node then stand with their like gates side by side, as hd's einvp_4 (its four enables in one
+# run, its four data devices in another), and one island serves each run.
+proc vetrama::order::alike_joins {pieces net gate} {
+    set groups [dict create]
+    foreach pc $pieces {
+        set keys {}
+        if {[lindex $pc 0] eq $net} { lappend keys [dict get $gate [lindex $pc 1]] }
+        if {[lindex $pc end] eq $net} { lappend keys [dict get $gate [lindex $pc end-1]] }
+        dict lappend groups [lsort -unique $keys] $pc
+    }
+    set out {}
+    dict for {key grp} $groups {
+        if {$key eq ""} { lappend out {*}$grp; continue }
+        # Pieces with one end at NET, turned to end there; pieces with both ends there.
+        set ones {}; set mids {}
+        foreach pc $grp {
+            if {[lindex $pc 0] eq $net && [lindex $pc end] eq $net} { lappend mids $pc; continue }
+            lappend ones [expr {[lindex $pc end] eq $net ? $pc : [lreverse $pc]}]
+        }
+        set chain [expr {[llength $ones] ? [lindex $ones 0] : [lindex $mids 0]}]
+        foreach pc [expr {[llength $ones] ? $mids : [lrange $mids 1 end]}] { set chain [concat $chain [lrange $pc 1 end]] }
+        if {[llength $ones] > 1} { set chain [concat $chain [lrange [lreverse [lindex $ones 1]] 1 end]] }
+        lappend out $chain
+        foreach {a b} [lrange $ones 2 end] {
+            lappend out [expr {$b eq "" ? $a : [concat $a [lrange [lreverse $b] 1 end]]}]
+        }
+    }
+    return $out
+}
+
+# orientations TRAILS: returns TRAILS (at most three) in every order, each trail either way round
+# (the identity alone for more).
+proc vetrama::order::orientations {trails} {
+    set n [llength $trails]
+    if {$n > 3} { return [list $trails] }
+    set out {}
+    foreach perm [permutations $n] {
+        for {set flip 0} {$flip < (1 << $n)} {incr flip} {
+            set t {}
+            set k 0
+            foreach i $perm {
+                set tr [lindex $trails $i]
+                lappend t [expr {$flip >> $k & 1 ? [lreverse $tr] : $tr}]
+                incr k
+            }
+            lappend out $t
+        }
+    }
+    return $out
+}
+
 # net_split_covers FINGERS RAILS COUNT: returns up to COUNT distinct covers of FINGERS cut at an
 # inner net that a trail passes inside it, their pieces joined again in every way at that net and
 # ordered every way (up to three trails: which trail meets the diffusion break beside the next
@@ -267,6 +333,7 @@ proc vetrama::order::rejoins {pieces net} {
 # the same.
 proc vetrama::order::net_split_covers {fingers rails count} {
     variable seed
+    variable ALIKE
     if {![llength $fingers]} { return {} }
     set saved $seed
     # Covers that differ only in which of identical fingers stands where are one.
@@ -289,8 +356,29 @@ proc vetrama::order::net_split_covers {fingers rails count} {
             }
         }
     }
+    set out [lrange $out 0 [expr {$count - 1}]]
+    # Then, beyond COUNT, the same covers' pieces joined where like gates meet at the net
+    # (alike_joins), in every order and either way round: the covers above join at most two
+    # pieces, and a net inside more than three stacks is cut into more than four.
+    set gate [dict create]
+    foreach f $fingers { dict set gate [dict get $f id] [dict get $f g] }
     set seed $saved
-    return [lrange $out 0 [expr {$count - 1}]]
+    set alike {}
+    for {set i 0} {$i < 8 && [llength $alike] < $ALIKE} {incr i} {
+        set c [random_cover $fingers $rails]
+        set nets {}
+        foreach t $c { for {set k 2} {$k < [llength $t] - 1} {incr k 2} { if {[lindex $t $k] ni $rails} { lappend nets [lindex $t $k] } } }
+        foreach net [lsort -unique $nets] {
+            foreach t [orientations [alike_joins [net_pieces $c $net] $net $gate]] {
+                set key [lmap tr $t {lmap x $tr {expr {[dict exists $same $x] ? [dict get $same $x] : $x}}}]
+                if {[dict exists $seen $key]} { continue }
+                dict set seen $key 1
+                lappend alike $t
+            }
+        }
+    }
+    set seed $saved
+    return [concat $out [lrange $alike 0 [expr {$ALIKE - 1}]]]
 }
 
 # permutations N: returns the orders of 0..N-1 (N <= 3; the identity alone for more).

@@ -470,8 +470,35 @@ proc vetrama::route::shapes {sym g} {
     set low [low_cols $g]
     set fixed [concat [diff_shapes $sym n $padcols] [diff_shapes $sym p $padcols $low] [gate_shapes $sym $g]]
     set wires [wire_shapes $g]
+    set wires [concat $wires [break_pad_fills $g $wires]]
     if {![dict exists $g boff] || ![dict size [dict get $g boff]]} { return [concat $fixed $wires] }
     return [concat $fixed [flush_jogs $wires [concat $fixed $wires]]]
+}
+
+# break_pad_fills G WIRES: returns the li1 that joins each pad standing in a diffusion break (pad
+# variant b) to its column at the pad's full height where its net's li1 runs up or down that
+# column out of the band (among WIRES): the band's li1 that joins them is lower than the pad's, and
+# the wire, the pad and the join would leave a notch under li1 spacing between the wire and the pad.
+proc vetrama::route::break_pad_fills {g wires} {
+    set cols [dict get $g cols]
+    set out {}
+    set lh [expr {[t licon_um] / 2.0}]
+    set lih2 [expr {[t li_w_um] / 2.0}]
+    dict for {idx pc} [dict get $g pads] {
+        if {[pad_variant $g $idx] ne "b" || ![dict exists $g occ [key $pc B li]]} { continue }
+        set net [dict get $g occ [key $pc B li]]
+        set up 0
+        foreach w $wires {
+            lassign $w cls type wnet cl dl cr dr y0 y1
+            if {$cls eq "li" && $wnet eq $net && $cl == $pc && $cr == $pc \
+                    && ($y0 < [t bandli_y0_um] - 1e-6 || $y1 > [t bandli_y1_um] + 1e-6)} { set up 1 }
+        }
+        if {!$up} { continue }
+        set sh [expr {[break_side $cols $pc] * [t break_um] / 2.0}]
+        lappend out [list li locali $net $pc [expr {min(-$lih2, $sh - $lh)}] $pc [expr {max($lih2, $sh + $lh)}] \
+            [t pcpoly_y0_um] [t pcpoly_y1_um]]
+    }
+    return $out
 }
 
 # flush_jogs WIRES ALL: returns WIRES with every li1 wire that stands beside its column's centre
