@@ -296,22 +296,36 @@ TRI_STACKS = {1: 1, 2: 2, 4: 4}
 # Enables on the rail side, as hd has them (the data devices next to the output, whose input
 # edges then need not charge the stack node), where the engine made the cell no wider: einvp_1,
 # einvn_1 (there a site narrower, as hd's), einvp_2, einvn_2 (with SHARED, a site narrower),
-# einvp_4, einvn_4, ebufn_1, ebufn_2 and mux2t_4. mux2t_1 and mux2t_2 keep theirs next to A_SEL_B
-# (their S path is slower with S on the devices far from A_SEL_B).
+# einvp_4, einvn_4, ebufn_1, ebufn_2, ebufn_4 (with SHARED; SHARED with its enables next to Z
+# routed nowhere) and mux2t_4. mux2t_1 and mux2t_2 keep theirs next to A_SEL_B (their S path is
+# slower with S on the devices far from A_SEL_B).
 RAIL_SIDE = {"vetrama__einvp_1", "vetrama__einvn_1", "vetrama__einvp_2", "vetrama__einvn_2",
              "vetrama__einvp_4", "vetrama__einvn_4", "vetrama__ebufn_1", "vetrama__ebufn_2",
-             "vetrama__mux2t_4"}
+             "vetrama__ebufn_4", "vetrama__mux2t_4"}
 
 
 # Tri-state stages whose stacks share one inner node per row (as hd's einvp_2 does), their P
 # enables 0.73 um (the template's P band less the high poly strap's notch, strap_pdiff_y0): the
 # engine then puts each N enable and P enable in one split column, the N enables joined by a low
 # poly strap and the P enables by a high one (docs/engine.md).
-# einvp_2 and einvn_2: 8 sites instead of 9 (7 without wires, hd's width). Tried and not kept:
-# ebufn_2 (12 sites against 10), einvp_4 and einvn_4 (15, as before, at three to four times the
-# synthesis CPU), ebufn_4 (no routing).
-SHARED = {"vetrama__einvp_2", "vetrama__einvn_2", "vetrama__einvp_4", "vetrama__einvn_4"}
+# einvp_2 and einvn_2: 8 sites instead of 9 (7 without wires, hd's width); einvp_4 and einvn_4 12
+# sites instead of 15, ebufn_4 (its enables on the rail side) 14 instead of 16 (the engine's
+# covers joined where like gates meet: the enables in one run, the data devices in another, as in
+# hd's einvp_4). Where the enable inverter's input is the P enables' gate net (einvn: TE_B), its P
+# is SPLIT_PE as well (inv_p), so that the high poly strap joins its gate to the P enables' halves:
+# one island and one pad for all of them (einvn_4: 13 sites with its P at 0.79). Tried and not
+# kept: ebufn_2 (12 sites against 10); ebufn_4's TE inverter P at 0.73 (14 sites all the same,
+# 5.98 um without wires against 6.44).
+SHARED = {"vetrama__einvp_2", "vetrama__einvn_2", "vetrama__einvp_4", "vetrama__einvn_4",
+          "vetrama__ebufn_4"}
 SPLIT_PE = 0.73
+
+
+def inv_p(wp, pin, shared):
+    """Returns the width of the enable inverter's P (WP as sized) in a cell whose stacks share their
+    inner nodes (SHARED): at most SPLIT_PE where its input PIN is the P enables' gate net (TE_B),
+    so that one high poly strap joins its gate to theirs."""
+    return min(wp, SPLIT_PE) if shared and pin == "TE_B" else wp
 
 
 def stack_order(col, rail):
@@ -334,16 +348,22 @@ def tri_stage(a, stacks, rail, data=UNIT, shared=False):
             for i in range(1, stacks + 1)]
 
 
-def stage_text(stacks, rail, why="", shared=False):
+# What SHARED gives each cell (the Design note): its width in sites and without SHARED.
+SHARED_SITES = {2: "8 sites, 9 otherwise", 4: "12 sites, 15 otherwise"}
+
+
+def stage_text(stacks, rail, why="", shared=False, sites=None):
     """Returns the description of a tri-state output stage of STACKS stacks (WHY: why its enables
-    stand where they do, if said; SHARED: the stacks share their inner nodes)."""
+    stand where they do, if said; SHARED: the stacks share their inner nodes, SITES what that gives,
+    by default SHARED_SITES of the stack count)."""
     if shared:
         return ("%d N stacks of 2 x %s and %d P stacks of %s (data) and %s (enable) in series,"
                 " sharing one inner node per row, enables on the rail side (A next to Z): the P"
                 " enables narrower than the band by the high poly strap's notch, so that each N and"
                 " P enable share a split gate column (N halves joined by a low poly strap, P halves"
-                " by a high one, as hd's einvp_2; 8 sites, 9 otherwise)"
-                % (stacks, fmt_w(UNIT[0]), stacks, fmt_w(UNIT[1]), fmt_w(SPLIT_PE)))
+                " by a high one, as hd's einvp_2; %s)"
+                % (stacks, fmt_w(UNIT[0]), stacks, fmt_w(UNIT[1]), fmt_w(SPLIT_PE),
+                   sites or SHARED_SITES[stacks]))
     return ("%d N stack%s of 2 x %s and %d P stack%s of 2 x %s in series, enables %s"
             % (stacks, "s" if stacks > 1 else "", fmt_w(UNIT[0]), stacks, "s" if stacks > 1 else "",
                fmt_w(UNIT[1]),
@@ -354,26 +374,30 @@ for d in (1, 2, 4):
     en, ep = ENINV[d]
     for fam, pin, inner in (("einvp", "TE", "TE_B"), ("einvn", "TE_B", "TE")):
         rail = "vetrama__%s_%d" % (fam, d) in RAIL_SIDE
+        shared = "vetrama__%s_%d" % (fam, d) in SHARED
+        ip = inv_p(ep, pin, shared)
         add("vetrama__%s_%d" % (fam, d), ["A", pin], ["Z"],
             "Z = TE ? !A : hi-Z" if pin == "TE" else "Z = !TE_B ? !A : hi-Z",
-            [inv(pin, inner, en, ep)] + tri_stage("A", TRI_STACKS[d], rail, UNIT,
-                                                   "vetrama__%s_%d" % (fam, d) in SHARED),
+            [inv(pin, inner, en, ip)] + tri_stage("A", TRI_STACKS[d], rail, UNIT, shared),
             "%s inverter N %s / P %s; output (drive %d): %s. A meets the output stack first: its"
-            " devices are full-band fingers." % (inner, fmt_w(en), fmt_w(ep), d,
+            " devices are full-band fingers." % (inner, fmt_w(en), fmt_w(ip), d,
                                                   stage_text(TRI_STACKS[d], rail,
                                                              ", as hd's: 5 sites, 6 the other way" if d == 1 else "",
-                                                             "vetrama__%s_%d" % (fam, d) in SHARED)))
+                                                             shared)))
     # ebufn: an A inverter (the stage A meets first) in front of einvn_d's output stacks, and the
     # TE inverter. At drives 2 and 4 the A inverter is one full-band finger and the stacks are
     # einvn_d's; ebufn_1 has its own sizing (EBUFN_1).
     rail = "vetrama__ebufn_%d" % d in RAIL_SIDE
+    shared = "vetrama__ebufn_%d" % d in SHARED
+    ip = ep
     (an, ap), al, data = FIRST, 0.15, UNIT
     note = ("A inverter (A_B) N %s / P %s, the stage A meets first (one full-band finger: it sets"
             " VM and sigma(VM)); TE inverter N %s / P %s; then einvn_%d's output (drive %d): %s."
-            % (fmt_w(an), fmt_w(ap), fmt_w(en), fmt_w(ep), d, d, stage_text(TRI_STACKS[d], rail)))
+            % (fmt_w(an), fmt_w(ap), fmt_w(en), fmt_w(ip), d, d, stage_text(TRI_STACKS[d], rail, "", shared,
+                                                            "14 sites, 16 otherwise")))
     add("vetrama__ebufn_%d" % d, ["A", "TE_B"], ["Z"], "Z = !TE_B ? A : hi-Z",
-        [inv("TE_B", "TE", en, ep), inv("A", "A_B", an, ap, al)]
-        + tri_stage("A_B", TRI_STACKS[d], rail, data, "vetrama__ebufn_%d" % d in SHARED),
+        [inv("TE_B", "TE", en, ip), inv("A", "A_B", an, ap, al)]
+        + tri_stage("A_B", TRI_STACKS[d], rail, data, shared),
         note)
 
 # muxes: the stages a data input meets first (mux2's input inverters, mux2i's and mux2's TGs,

@@ -96,7 +96,7 @@ N 540 -60 540 -30 {lab=VPWR}
 C {lab_pin.sym} 540 -60 0 1 {name=l15 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MP3
 L=0.15
-W=0.79
+W=0.73
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -108,8 +108,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 460 0 500 0 {lab=A_B}
-C {lab_pin.sym} 460 0 0 0 {name=l16 sig_type=std_logic lab=A_B}
+N 460 0 500 0 {lab=TE_B}
+C {lab_pin.sym} 460 0 0 0 {name=l16 sig_type=std_logic lab=TE_B}
 N 540 0 570 0 {lab=VPB}
 C {lab_pin.sym} 570 0 0 1 {name=l17 sig_type=std_logic lab=VPB}
 N 540 30 540 50 {lab=p1}
@@ -130,8 +130,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 460 100 500 100 {lab=TE_B}
-C {lab_pin.sym} 460 100 0 0 {name=l19 sig_type=std_logic lab=TE_B}
+N 460 100 500 100 {lab=A_B}
+C {lab_pin.sym} 460 100 0 0 {name=l19 sig_type=std_logic lab=A_B}
 N 540 100 570 100 {lab=VPB}
 C {lab_pin.sym} 570 100 0 1 {name=l20 sig_type=std_logic lab=VPB}
 N 540 130 540 170 {lab=Z}
@@ -152,8 +152,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 460 240 500 240 {lab=TE}
-C {lab_pin.sym} 460 240 0 0 {name=l22 sig_type=std_logic lab=TE}
+N 460 240 500 240 {lab=A_B}
+C {lab_pin.sym} 460 240 0 0 {name=l22 sig_type=std_logic lab=A_B}
 N 540 240 570 240 {lab=VNB}
 C {lab_pin.sym} 570 240 0 1 {name=l23 sig_type=std_logic lab=VNB}
 N 540 270 540 290 {lab=n1}
@@ -174,8 +174,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 460 340 500 340 {lab=A_B}
-C {lab_pin.sym} 460 340 0 0 {name=l25 sig_type=std_logic lab=A_B}
+N 460 340 500 340 {lab=TE}
+C {lab_pin.sym} 460 340 0 0 {name=l25 sig_type=std_logic lab=TE}
 N 540 340 570 340 {lab=VNB}
 C {lab_pin.sym} 570 340 0 1 {name=l26 sig_type=std_logic lab=VNB}
 N 540 370 540 400 {lab=VGND}
@@ -184,7 +184,7 @@ N 800 -60 800 -30 {lab=VPWR}
 C {lab_pin.sym} 800 -60 0 1 {name=l28 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=MP5
 L=0.15
-W=0.79
+W=0.73
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -196,14 +196,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 720 0 760 0 {lab=A_B}
-C {lab_pin.sym} 720 0 0 0 {name=l29 sig_type=std_logic lab=A_B}
+N 720 0 760 0 {lab=TE_B}
+C {lab_pin.sym} 720 0 0 0 {name=l29 sig_type=std_logic lab=TE_B}
 N 800 0 830 0 {lab=VPB}
 C {lab_pin.sym} 830 0 0 1 {name=l30 sig_type=std_logic lab=VPB}
-N 800 30 800 50 {lab=p2}
-N 800 50 800 70 {lab=p2}
-N 800 50 840 50 {lab=p2}
-C {lab_pin.sym} 840 50 0 1 {name=l31 sig_type=std_logic lab=p2}
+N 800 30 800 50 {lab=p1}
+N 800 50 800 70 {lab=p1}
+N 800 50 840 50 {lab=p1}
+C {lab_pin.sym} 840 50 0 1 {name=l31 sig_type=std_logic lab=p1}
 C {sky130_fd_pr/pfet_01v8.sym} 780 100 0 0 {name=MP6
 L=0.15
 W=0.79
@@ -218,8 +218,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 720 100 760 100 {lab=TE_B}
-C {lab_pin.sym} 720 100 0 0 {name=l32 sig_type=std_logic lab=TE_B}
+N 720 100 760 100 {lab=A_B}
+C {lab_pin.sym} 720 100 0 0 {name=l32 sig_type=std_logic lab=A_B}
 N 800 100 830 100 {lab=VPB}
 C {lab_pin.sym} 830 100 0 1 {name=l33 sig_type=std_logic lab=VPB}
 N 800 130 800 170 {lab=Z}
@@ -240,14 +240,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 720 240 760 240 {lab=TE}
-C {lab_pin.sym} 720 240 0 0 {name=l35 sig_type=std_logic lab=TE}
+N 720 240 760 240 {lab=A_B}
+C {lab_pin.sym} 720 240 0 0 {name=l35 sig_type=std_logic lab=A_B}
 N 800 240 830 240 {lab=VNB}
 C {lab_pin.sym} 830 240 0 1 {name=l36 sig_type=std_logic lab=VNB}
-N 800 270 800 290 {lab=n2}
-N 800 290 800 310 {lab=n2}
-N 800 290 840 290 {lab=n2}
-C {lab_pin.sym} 840 290 0 1 {name=l37 sig_type=std_logic lab=n2}
+N 800 270 800 290 {lab=n1}
+N 800 290 800 310 {lab=n1}
+N 800 290 840 290 {lab=n1}
+C {lab_pin.sym} 840 290 0 1 {name=l37 sig_type=std_logic lab=n1}
 C {sky130_fd_pr/nfet_01v8.sym} 780 340 0 0 {name=MN6
 L=0.15
 W=0.52
@@ -262,8 +262,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 720 340 760 340 {lab=A_B}
-C {lab_pin.sym} 720 340 0 0 {name=l38 sig_type=std_logic lab=A_B}
+N 720 340 760 340 {lab=TE}
+C {lab_pin.sym} 720 340 0 0 {name=l38 sig_type=std_logic lab=TE}
 N 800 340 830 340 {lab=VNB}
 C {lab_pin.sym} 830 340 0 1 {name=l39 sig_type=std_logic lab=VNB}
 N 800 370 800 400 {lab=VGND}
@@ -272,7 +272,7 @@ N 1060 -60 1060 -30 {lab=VPWR}
 C {lab_pin.sym} 1060 -60 0 1 {name=l41 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MP7
 L=0.15
-W=0.79
+W=0.73
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -284,14 +284,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 980 0 1020 0 {lab=A_B}
-C {lab_pin.sym} 980 0 0 0 {name=l42 sig_type=std_logic lab=A_B}
+N 980 0 1020 0 {lab=TE_B}
+C {lab_pin.sym} 980 0 0 0 {name=l42 sig_type=std_logic lab=TE_B}
 N 1060 0 1090 0 {lab=VPB}
 C {lab_pin.sym} 1090 0 0 1 {name=l43 sig_type=std_logic lab=VPB}
-N 1060 30 1060 50 {lab=p3}
-N 1060 50 1060 70 {lab=p3}
-N 1060 50 1100 50 {lab=p3}
-C {lab_pin.sym} 1100 50 0 1 {name=l44 sig_type=std_logic lab=p3}
+N 1060 30 1060 50 {lab=p1}
+N 1060 50 1060 70 {lab=p1}
+N 1060 50 1100 50 {lab=p1}
+C {lab_pin.sym} 1100 50 0 1 {name=l44 sig_type=std_logic lab=p1}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 100 0 0 {name=MP8
 L=0.15
 W=0.79
@@ -306,8 +306,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 980 100 1020 100 {lab=TE_B}
-C {lab_pin.sym} 980 100 0 0 {name=l45 sig_type=std_logic lab=TE_B}
+N 980 100 1020 100 {lab=A_B}
+C {lab_pin.sym} 980 100 0 0 {name=l45 sig_type=std_logic lab=A_B}
 N 1060 100 1090 100 {lab=VPB}
 C {lab_pin.sym} 1090 100 0 1 {name=l46 sig_type=std_logic lab=VPB}
 N 1060 130 1060 170 {lab=Z}
@@ -328,14 +328,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 980 240 1020 240 {lab=TE}
-C {lab_pin.sym} 980 240 0 0 {name=l48 sig_type=std_logic lab=TE}
+N 980 240 1020 240 {lab=A_B}
+C {lab_pin.sym} 980 240 0 0 {name=l48 sig_type=std_logic lab=A_B}
 N 1060 240 1090 240 {lab=VNB}
 C {lab_pin.sym} 1090 240 0 1 {name=l49 sig_type=std_logic lab=VNB}
-N 1060 270 1060 290 {lab=n3}
-N 1060 290 1060 310 {lab=n3}
-N 1060 290 1100 290 {lab=n3}
-C {lab_pin.sym} 1100 290 0 1 {name=l50 sig_type=std_logic lab=n3}
+N 1060 270 1060 290 {lab=n1}
+N 1060 290 1060 310 {lab=n1}
+N 1060 290 1100 290 {lab=n1}
+C {lab_pin.sym} 1100 290 0 1 {name=l50 sig_type=std_logic lab=n1}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 340 0 0 {name=MN8
 L=0.15
 W=0.52
@@ -350,8 +350,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 980 340 1020 340 {lab=A_B}
-C {lab_pin.sym} 980 340 0 0 {name=l51 sig_type=std_logic lab=A_B}
+N 980 340 1020 340 {lab=TE}
+C {lab_pin.sym} 980 340 0 0 {name=l51 sig_type=std_logic lab=TE}
 N 1060 340 1090 340 {lab=VNB}
 C {lab_pin.sym} 1090 340 0 1 {name=l52 sig_type=std_logic lab=VNB}
 N 1060 370 1060 400 {lab=VGND}
@@ -360,7 +360,7 @@ N 1320 -60 1320 -30 {lab=VPWR}
 C {lab_pin.sym} 1320 -60 0 1 {name=l54 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MP9
 L=0.15
-W=0.79
+W=0.73
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -372,14 +372,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 1240 0 1280 0 {lab=A_B}
-C {lab_pin.sym} 1240 0 0 0 {name=l55 sig_type=std_logic lab=A_B}
+N 1240 0 1280 0 {lab=TE_B}
+C {lab_pin.sym} 1240 0 0 0 {name=l55 sig_type=std_logic lab=TE_B}
 N 1320 0 1350 0 {lab=VPB}
 C {lab_pin.sym} 1350 0 0 1 {name=l56 sig_type=std_logic lab=VPB}
-N 1320 30 1320 50 {lab=p4}
-N 1320 50 1320 70 {lab=p4}
-N 1320 50 1360 50 {lab=p4}
-C {lab_pin.sym} 1360 50 0 1 {name=l57 sig_type=std_logic lab=p4}
+N 1320 30 1320 50 {lab=p1}
+N 1320 50 1320 70 {lab=p1}
+N 1320 50 1360 50 {lab=p1}
+C {lab_pin.sym} 1360 50 0 1 {name=l57 sig_type=std_logic lab=p1}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=MP10
 L=0.15
 W=0.79
@@ -394,8 +394,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 1240 100 1280 100 {lab=TE_B}
-C {lab_pin.sym} 1240 100 0 0 {name=l58 sig_type=std_logic lab=TE_B}
+N 1240 100 1280 100 {lab=A_B}
+C {lab_pin.sym} 1240 100 0 0 {name=l58 sig_type=std_logic lab=A_B}
 N 1320 100 1350 100 {lab=VPB}
 C {lab_pin.sym} 1350 100 0 1 {name=l59 sig_type=std_logic lab=VPB}
 N 1320 130 1320 170 {lab=Z}
@@ -416,14 +416,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1240 240 1280 240 {lab=TE}
-C {lab_pin.sym} 1240 240 0 0 {name=l61 sig_type=std_logic lab=TE}
+N 1240 240 1280 240 {lab=A_B}
+C {lab_pin.sym} 1240 240 0 0 {name=l61 sig_type=std_logic lab=A_B}
 N 1320 240 1350 240 {lab=VNB}
 C {lab_pin.sym} 1350 240 0 1 {name=l62 sig_type=std_logic lab=VNB}
-N 1320 270 1320 290 {lab=n4}
-N 1320 290 1320 310 {lab=n4}
-N 1320 290 1360 290 {lab=n4}
-C {lab_pin.sym} 1360 290 0 1 {name=l63 sig_type=std_logic lab=n4}
+N 1320 270 1320 290 {lab=n1}
+N 1320 290 1320 310 {lab=n1}
+N 1320 290 1360 290 {lab=n1}
+C {lab_pin.sym} 1360 290 0 1 {name=l63 sig_type=std_logic lab=n1}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 340 0 0 {name=MN10
 L=0.15
 W=0.52
@@ -438,8 +438,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 1240 340 1280 340 {lab=A_B}
-C {lab_pin.sym} 1240 340 0 0 {name=l64 sig_type=std_logic lab=A_B}
+N 1240 340 1280 340 {lab=TE}
+C {lab_pin.sym} 1240 340 0 0 {name=l64 sig_type=std_logic lab=TE}
 N 1320 340 1350 340 {lab=VNB}
 C {lab_pin.sym} 1350 340 0 1 {name=l65 sig_type=std_logic lab=VNB}
 N 1320 370 1320 400 {lab=VGND}
@@ -458,4 +458,7 @@ T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
 T {Design: A inverter (A_B) N 0.52 / P 0.79, the stage A meets first (one full-band finger: it sets VM} -380 -420 0 0 0.3 0.3 {}
 T {and sigma(VM)); TE inverter N 0.52 / P 0.79; then einvn_4's output (drive 4): 4 N stacks of 2 x 0.52} -380 -400 0 0 0.3 0.3 {}
-T {and 4 P stacks of 2 x 0.79 in series, enables next to Z (A on the rail side).} -380 -380 0 0 0.3 0.3 {}
+T {and 4 P stacks of 0.79 (data) and 0.73 (enable) in series, sharing one inner node per row, enables} -380 -380 0 0 0.3 0.3 {}
+T {on the rail side (A next to Z): the P enables narrower than the band by the high poly strap's notch,} -380 -360 0 0 0.3 0.3 {}
+T {so that each N and P enable share a split gate column (N halves joined by a low poly strap, P halves} -380 -340 0 0 0.3 0.3 {}
+T {by a high one, as hd's einvp_2; 14 sites, 16 otherwise).} -380 -320 0 0 0.3 0.3 {}

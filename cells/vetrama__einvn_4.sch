@@ -8,7 +8,7 @@ N 20 -60 20 -30 {lab=VPWR}
 C {lab_pin.sym} 20 -60 0 1 {name=l1 sig_type=std_logic lab=VPWR}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
 L=0.15
-W=0.79
+W=0.73
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -412,9 +412,9 @@ T {Sizing: total W per device in um (L=0.15, nf=1, the engine folds): N band <= 
 T {Every finger >= 0.42 (not the DRC minimum 0.36): the kit's ngspice models (combined/continuous,} -380 -490 0 0 0.3 0.3 {}
 T {nshort/pshort) have no bin below W=0.42 at L=0.15, so a 0.36 device or finger cannot be simulated,} -380 -470 0 0 0.3 0.3 {}
 T {neither from this schematic nor from an extracted layout.} -380 -450 0 0 0.3 0.3 {}
-T {Design: TE inverter N 0.52 / P 0.79; output (drive 4): 4 N stacks of 2 x 0.52 and 4 P stacks of 0.79} -380 -420 0 0 0.3 0.3 {}
+T {Design: TE inverter N 0.52 / P 0.73; output (drive 4): 4 N stacks of 2 x 0.52 and 4 P stacks of 0.79} -380 -420 0 0 0.3 0.3 {}
 T {(data) and 0.73 (enable) in series, sharing one inner node per row, enables on the rail side (A next} -380 -400 0 0 0.3 0.3 {}
 T {to Z): the P enables narrower than the band by the high poly strap's notch, so that each N and P} -380 -380 0 0 0.3 0.3 {}
 T {enable share a split gate column (N halves joined by a low poly strap, P halves by a high one, as} -380 -360 0 0 0.3 0.3 {}
-T {hd's einvp_2; 8 sites, 9 otherwise). A meets the output stack first: its devices are full-band} -380 -340 0 0 0.3 0.3 {}
+T {hd's einvp_2; 12 sites, 15 otherwise). A meets the output stack first: its devices are full-band} -380 -340 0 0 0.3 0.3 {}
 T {fingers.} -380 -320 0 0 0.3 0.3 {}
