@@ -32,6 +32,9 @@ namespace eval vetrama {
     # layout (einvp_1's plan routing, as wide and with fewer vias, ran its output through 0.5 kOhm
     # more li1, past the lab bench's 0.9 VDD target for tphz under its 100 kOhm pull).
     variable PLAN_TIE 25
+    # How many plan widths the tiers may work out to rule a placement out (tier_may_win): one whose
+    # every pad plan is wider than a routing already found is not routed.
+    variable TIER_PLAN 60
 }
 
 foreach f {
@@ -697,6 +700,28 @@ proc vetrama::plan_search {cellname syms} {
     return [list $routed [expr {$complete && [llength $all] && $best <= $first + 1e-6}] $all]
 }
 
+# narrowest ROUTED: returns the width (um) of the narrowest of the routings ROUTED ({cost routing}).
+proc vetrama::narrowest {routed} {
+    return [tcl::mathfunc::min {*}[lmap r $routed {lindex [dict get [lindex $r 1] result] 3}]]
+}
+
+# tier_may_win CACHEVAR SYM I WIDTH: returns 1 unless every pad plan of placement SYM (the tiers'
+# I-th) is wider than WIDTH (plan_within, TIER_PLAN plan widths at most), so that no routing of it
+# can be as narrow as WIDTH; the answer is kept in the dict CACHEVAR by placement and width.
+proc vetrama::tier_may_win {cachevar sym i width} {
+    upvar 1 $cachevar cache
+    variable TIER_PLAN
+    set key $i,[format %.3f $width]
+    if {![info exists cache] || ![dict exists $cache $key]} {
+        if {![info exists cache] || ![dict exists $cache ctx,$i]} { dict set cache ctx,$i [vetrama::place::plan_context $sym] }
+        set ctx [dict get $cache ctx,$i]
+        set steps $TIER_PLAN
+        dict set cache $key [vetrama::place::plan_within ctx $width steps]
+        dict set cache ctx,$i $ctx
+    }
+    return [dict get $cache $key]
+}
+
 # synthesise SPICE CELL OUTDIR: builds CELL from its netlist SPICE into OUTDIR/{mag,gds,lef}; returns the cell width in um.
 proc vetrama::synthesise {spice cellname outdir} {
     variable PLAN
@@ -722,6 +747,7 @@ proc vetrama::synthesise {spice cellname outdir} {
         if {$proven} { break }
         set t1 [now_ms]
         set vetrama::route::ACCESS $access
+        set skipped 0
         set wins 0
         set i 0
         foreach sym [lrange $syms 0 [expr {$ncand - 1}]] {
@@ -730,6 +756,9 @@ proc vetrama::synthesise {spice cellname outdir} {
             set adjs $vetrama::route::ADJS
             dict set vetrama::route::COST adj [lindex $adjs [expr {$i % [llength $adjs]}]]
             incr i
+            # A placement whose every pad plan is wider than a routing already found is not routed:
+            # none of its routings could be as narrow (TIER_PLAN plan widths to rule it out).
+            if {[llength $routed] && ![tier_may_win tiercache $sym $i [narrowest $routed]]} { incr skipped; continue }
             foreach order [net_orders $sym $norders] {
                 if {[catch {vetrama::route::route $sym $order $k} g]} { set err $g; incr k; continue }
                 incr k
@@ -740,8 +769,9 @@ proc vetrama::synthesise {spice cellname outdir} {
             }
             if {$wins >= 6} { break }
         }
-        puts [format "vetrama: search   %5d ms: %d placements, %d net orders, access %d: %d routed" \
-            [expr {[now_ms] - $t1}] $ncand $norders $access $wins]
+        puts [format "vetrama: search   %5d ms: %d placements, %d net orders, access %d: %d routed%s" \
+            [expr {[now_ms] - $t1}] $ncand $norders $access $wins \
+            [expr {$skipped ? ", $skipped with every pad plan wider than a routing found not routed" : ""}]]
         if {$last && [llength $routed]} { break }
     }
     if {![llength $routed]} { vetrama::netlist::fail $cellname "routing failed: $err" }

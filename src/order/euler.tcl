@@ -329,7 +329,9 @@ proc vetrama::order::orientations {trails} {
 # ordered every way (up to three trails: which trail meets the diffusion break beside the next
 # decides where a pad may stand in the break), for the placements with split columns: the enable
 # gates of parallel tri-state stacks sharing their inner node come out beside one another, as hd's
-# einvp_2 has them. The generator's state is kept as it was, so that every other cover drawn stays
+# einvp_2 has them; then up to ALIKE more, the same covers' pieces joined where like gates meet at
+# the net (alike_joins: four stacks' enables in one run, as hd's einvp_4), in every order and
+# either way round. The generator's state is kept as it was, so that every other cover drawn stays
 # the same.
 proc vetrama::order::net_split_covers {fingers rails count} {
     variable seed

@@ -18,9 +18,13 @@ proc vetrama::selfcheck::cpu_ms {} {
 }
 
 # forget CELL: removes CELL from Magic's memory (the edit cell moves to an empty scratch cell), so
-# that the next load or GDS read takes it from its file; returns nothing.
+# that the next load or GDS read takes it from its file; returns nothing. Magic's background DRC is
+# caught up first: its queue of cells to check must hold none that is gone by the time drc_report
+# runs `drc catchup` (Magic 8.3.629 once crashed there, SIGSEGV in DRCContinuous on a freed cell
+# of that queue: einvn_4's build under make, reproducibly in one environment, never outside it).
 proc vetrama::selfcheck::forget {cell} {
     load vetrama__selfcheck_scratch -silent
+    drc catchup
     if {[lsearch -exact [cellname list allcells] $cell] >= 0} { cellname delete $cell }
 }
 
