@@ -116,6 +116,9 @@ proc vetrama::selfcheck::run {cell dir} {
     set work [file join $dir check]
     file delete -force $work
     file mkdir $work
+    # The style of the check, set first: forget's `drc catchup` then checks in it too, and Magic
+    # loads one style, not the default drc(fast) as well.
+    drc style drc(full)
     set spice [extract_mag $cell [file join $dir mag $cell.mag] $work]
     lassign [drc_wrapped $cell [file join $dir gds $cell.gds] [tap_gds $cell $work] $work] n dx
     puts [format "vetrama: %-8s %5d ms: Magic drc(full) between taps %d errors, extraction (cpu %d ms)" \
