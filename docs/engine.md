@@ -324,12 +324,107 @@ What it gave: einvp_2 drawn with its two stacks sharing their inner nodes and it
 width) and routes to 8 sites (9 before; Magic drc(full) 0 between taps, LVS match); einvn_2 so
 drawn, its enables moved to the rail side as well, also 8 (9 before). The same change made
 ebufn_2 12 sites (10 before) and left einvp_4 and einvn_4 at 15 at three to four times the CPU;
-ebufn_4 did not route. So only einvp_2 and einvn_2 take it (`SHARED` in `cells/draw_cells.py`).
+ebufn_4 did not route. So only einvp_2 and einvn_2 took it then (`SHARED` in `cells/draw_cells.py`;
+the drive-4 cells since, below: *Four stacks*).
 hd's cells are 7 sites: the routing of these placements stops a site above their 3.22 um
 without wires. What it costs the other cells: their layouts are byte for byte as before; the
 split placements' covers and short plan searches add 0.1 to 0.7 s of CPU to a cell with an
 inverter of a narrow P finger beside a tri-state or transmission-gate stage (ebufn_1 1.3 -> 1.7 s,
 mux2t_1 3.6 -> 4.3 s, measured in one parallel run of the library each).
+
+**Four stacks: like gates joined at the shared node (issue 15, drive 4).** Why einvp_4 drawn
+SHARED stayed at 15 sites: the search never drew hd's arrangement. Its four stacks' shared node
+n1 has eight fingers on it, so a trail passes it four times and `net_split_covers` cut each cover
+into five pieces there; `rejoins` joins pieces two at a time and only up to four pieces, so for
+five it returned them unjoined (five trails, four breaks), and the narrowest split placement it
+had, one trail with three enables in a run and the fourth beside the inverter (N row TE_B TE VGND
+TE n1 TE VGND TE n1 A Z A n1 A Z A n1 TE VGND), was 5.52 um without wires with five islands
+(the pad plans of the first twelve split structures: all 5.52). hd's grouping drawn by hand (N
+row TE_B TE VGND TE n1 TE VGND TE n1 TE VGND | n1 A Z A n1 A Z A n1, the P row alike with TE_B
+and p1) is 5.06 um without wires, hd's 11 sites: three islands (TE: the inverter's gate and the
+four N halves on a low strap; TE_B: the four P halves on a high strap, its pad in the break; A)
+instead of five. Routed by hand (plan search, repair, pads phase) it came to 5.52, 12 sites.
+What the engine does now (`alike_joins`, `orientations` in `src/order/euler.tcl`): after its
+covers, `net_split_covers` adds up to `ALIKE` (8) more: the same random covers cut at each inner
+net, their pieces grouped by the gate net beside their end at that net and each group joined
+into one trail (a piece ending there, every piece with both ends there, a piece starting there),
+in every order and either way round. Parallel stacks sharing a node then put their like gates in
+one run, however many stacks: einvp_4's placement above comes first of its split placements
+(ranked by columns, crossing nets and islands, as before). Three other changes came with it:
+
+- *einvn_4's TE inverter P at 0.73* (`inv_p` in `cells/draw_cells.py`, a schematic choice):
+  its input TE_B is the P enables' gate, and a high strap joins a whole gate only if its P finger
+  fits the notch (0.73), so with 0.79 its gate was an island of its own: narrowest plan 5.52,
+  routed 5.98 (13 sites); at 0.73 it joins the P halves' island, 5.06 and 5.52 (12 sites).
+  ebufn_4's TE inverter at 0.73 was tried too: 5.98 without wires against 6.44, but 14 sites all
+  the same, so it keeps 0.79.
+- *A pad in a break beside its own net's wire* (`break_pad_fills` in `src/route/shapes.tcl`):
+  einvn_4's first build was refused by the self-check (li.3 at x 3.11..3.19, y 1.115..1.365):
+  TE's pad stood in the break (its li1 0.865..1.195), joined to its column by the band's li1
+  (0.945..1.115), and TE's own li1 ran from that band node up the column to the low track: a notch
+  0.09 wide between the wire and the pad. Where a pad stands in a break and its net's li1 leaves
+  the band in the pad's column, the join is drawn at the pad's full height (compacted as any
+  shape). No cell of the library had that case before (all byte for byte as before).
+- *Tier placements ruled out by their pads* (`tier_may_win` in `src/synth.tcl`, `plan_within` in
+  `src/place/pads.tcl`): the tiers route the placements without split columns, which for these
+  cells (every n1 and p1 contact to join) route nowhere: 96 routings at 0.2 s each, 0 routed. A
+  tier placement none of whose pad plans is as narrow as a routing already found (depth-first
+  over its pad plans, at most `TIER_PLAN` 60 plan widths, ended by the first plan within that
+  width) is not routed: no routing of it is narrower than its placement, contacts and pads alone.
+  einvn_4: all 24 (twice 12) ruled out, tiers 17 -> 0.9 s; einvp_4 12 of 24, 22 -> 10 s. Every
+  other cell routed exactly what it routed before (the rule never fired there).
+
+What it gave (widths in sites, baseline -> now; without wires in um): einvp_4 15 -> 12 (5.06,
+hd 11), einvn_4 15 -> 12 (5.06 placement, chosen layout's bound 5.52; hd 11), ebufn_4 16 -> 14
+(6.44; hd 13; SHARED with its enables on the rail side, as hd's: with them next to Z its split
+placements routed nowhere, "A_B collides with Z"). Magic drc(full) 0 between taps, LVS match;
+every other cell and test gate byte for byte as before (`make -j3` of the 25 cells and 6 gates
+against a build of the baseline, a64d58e). Electrically (full characterisation of the three,
+reports regenerated and compared, not committed): the drive ladder passes (pull-down 4.00x drive
+1, pull-up 3.83x, worst of the library 4.2 % off); hd-relative pull-up 1.02; FO4 delay (pex, the
+summary's figure) einvp_4 134.7 -> 122.0 ps, einvn_4 138.2 -> 131.2, ebufn_4 172.1 -> 127.3;
+energy per transition 77.5 -> 64.2, 81.1 -> 64.9, 54.1 -> 37.5 fJ; sigma(VM) 12.7 -> 13.3,
+12.8 -> 13.1, 27.1 -> 27.2 mV; worst noise margin (mismatch) 623 -> 622, 623 -> 618, 750 ->
+745 mV; enable/disable (pex, ps, tpZH/tpZL/tpHZ/tpLZ) einvp_4 128.0/38.7/313.4/297.8 ->
+116.7/36.3/282.8/253.7, einvn_4 82.5/112.3/328.2/271.5 -> 81.4/103.5/260.2/241.7, ebufn_4
+32.3/84.0/147.7/164.9 -> 59.1/86.4/218.7/192.8 (ebufn_4's enable now on the rail side: its TE
+edges charge the shared inner node through the enable devices; tpHZ +71 ps). Synthesis CPU
+(`vetrama: cpu`, self-check included, this branch and the baseline built side by side, two at a
+time, the machine at a load of 7 to 14 from other work; two runs each): einvp_4 24.2, 25.0 ->
+23.5, 32.6 s; einvn_4 22.3, 29.2 -> 19.6, 27.4 s; ebufn_4 28.1, 26.6 -> 34.4, 37.6 s. Where it
+goes now (einvp_4, one run alone): order+place 0.9 s, plans 1.8, tiers 10 (22 without the rule
+above), repair_best 0.6, pads phase 13.4 (its 16 routings of the four narrowest plans, 5.06,
+each repaired in the variants: one of them gives 5.52), variants 2.9. einvn_4 reaches 5.52 in
+its first repair; its pads phase (17.5 s) then finds nothing narrower. Unchanged cells, the same
+pairing (noise): einvp_2 13.6 -> 15.0, ebufn_2 13.7 -> 19.7, mux2_2 25.9 -> 22.1, mux2t_1 6.8 ->
+10.0 s; in the library builds their stage lines moved both ways (ebufn_2 18.1 -> 12.2, mux2t_1
+7.8 -> 6.4 s), the extra covers cost no measurable stage time.
+
+What blocks 11 sites (einvp_4's chosen layout, the compactor's chain of rule distances, right to
+left): in the data run (n1 A Z A n1 A Z A n1, P alike with p1) Z's two N and two P contacts and
+n1's and p1's three each must all be joined, and n1 and p1 also to the enable run's; with one li1
+track in the band, Z and n1 take met1 along row N and Z and p1 along row P, side by side: Z's met1
+at column 13 stands met1.2 (0.14) from n1's at column 12 (0.355 um between the column centres
+where the gate pitch is 0.21), and on row P Z's at column 17 from p1's at 15; with A's pad beside
+TE_B's pad in the break (poly.2 between the pads, columns 10 and 11: 0.68 um) that is 0.46 um
+over the placement's 5.06. hd's 0.65 um N diffusion and 2.72 um row carry those joins in two li1
+tracks inside the diffusion rows.
+
+Also found (not an engine fault): Magic 8.3.629 crashed (SIGSEGV, exit 139) in the self-check's
+`drc catchup` on einvn_4 under `make`, in DRCContinuous reading a cell of its queue of cells to
+check that had been freed (the core's queue head: a CellDef with garbage name and flags); four
+runs of four under make, none run by hand, and reproduced by hand with make's environment
+variables set (MAKEFLAGS, MAKELEVEL, MFLAGS): it depends on the heap's layout, so any cell may
+meet it in some environment. The self-check now catches the background DRC up (in drc(full), set
+first) before it forgets a cell (`forget` in `src/selfcheck/selfcheck.tcl`), so the queue holds
+no cell that goes away; einvn_4 then builds under make. It costs the check stage about 0.2 s of
+CPU a cell (buf_1 0.58 -> 0.75 s, inv_1 0.65 -> 0.82, mux2t_1 0.61 -> 0.87; 0.34 s with the
+catch-up in the default drc(fast), which loaded a second style).
+
+Tried and not kept: ebufn_4 SHARED with its enables next to Z (no routing at all: the plan
+search's 2 plans routed nothing and the search widened to 24 placements and 6 orders, 120 s,
+before it gave up); ebufn_4's TE inverter at 0.73 (above). Not tried for lack of time: mux2_2
+and mux2t_2 (mux2t's stacks cannot share their inner nodes: each stack has its own data input).
 
 ## The tiers
 
