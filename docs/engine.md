@@ -371,8 +371,10 @@ one run, however many stacks: einvp_4's placement above comes first of its split
   tier placement none of whose pad plans is as narrow as a routing already found (depth-first
   over its pad plans, at most `TIER_PLAN` 60 plan widths, ended by the first plan within that
   width) is not routed: no routing of it is narrower than its placement, contacts and pads alone.
-  einvn_4: all 24 (twice 12) ruled out, tiers 17 -> 0.9 s; einvp_4 12 of 24, 22 -> 10 s. Every
-  other cell routed exactly what it routed before (the rule never fired there).
+  einvn_4: all 24 (twice 12) ruled out, tiers 17 -> 0.9 s; einvp_4 12 of 24, 22 -> 10 s;
+  ebufn_4 none (its tier placements have plans within its plan routing's 6.90 um: 96 routings,
+  0 routed, 19 s). Every other cell routed exactly what it routed before (the rule never fired
+  there: no other log has the line's "not routed").
 
 What it gave (widths in sites, baseline -> now; without wires in um): einvp_4 15 -> 12 (5.06,
 hd 11), einvn_4 15 -> 12 (5.06 placement, chosen layout's bound 5.52; hd 11), ebufn_4 16 -> 14
@@ -404,11 +406,11 @@ What blocks 11 sites (einvp_4's chosen layout, the compactor's chain of rule dis
 left): in the data run (n1 A Z A n1 A Z A n1, P alike with p1) Z's two N and two P contacts and
 n1's and p1's three each must all be joined, and n1 and p1 also to the enable run's; with one li1
 track in the band, Z and n1 take met1 along row N and Z and p1 along row P, side by side: Z's met1
-at column 13 stands met1.2 (0.14) from n1's at column 12 (0.355 um between the column centres
-where the gate pitch is 0.21), and on row P Z's at column 17 from p1's at 15; with A's pad beside
-TE_B's pad in the break (poly.2 between the pads, columns 10 and 11: 0.68 um) that is 0.46 um
-over the placement's 5.06. hd's 0.65 um N diffusion and 2.72 um row carry those joins in two li1
-tracks inside the diffusion rows.
+at column 13 stands met1.2 (0.14) from n1's at column 12 (their centres 0.355 um apart, two
+contact-to-gate steps elsewhere take 0.21), and on row P Z's at column 17 from p1's at 15; the
+rest of the chain is the placement's own (contacts to gates, A's pad beside TE_B's pad in the
+break at poly.2: columns 10 and 11 0.68 um apart). hd's 0.65 um N diffusion and 2.72 um row carry
+those joins in two li1 tracks inside the diffusion rows.
 
 Also found (not an engine fault): Magic 8.3.629 crashed (SIGSEGV, exit 139) in the self-check's
 `drc catchup` on einvn_4 under `make`, in DRCContinuous reading a cell of its queue of cells to
@@ -422,8 +424,9 @@ CPU a cell (buf_1 0.58 -> 0.75 s, inv_1 0.65 -> 0.82, mux2t_1 0.61 -> 0.87; 0.34
 catch-up in the default drc(fast), which loaded a second style).
 
 Tried and not kept: ebufn_4 SHARED with its enables next to Z (no routing at all: the plan
-search's 2 plans routed nothing and the search widened to 24 placements and 6 orders, 120 s,
-before it gave up); ebufn_4's TE inverter at 0.73 (above). Not tried for lack of time: mux2_2
+search's 2 plans routed nothing, nor did the tiers, and the widened search (24 placements, 6
+orders, then without the access reservation) spent over two minutes before it gave up: "net A_B
+cannot be routed (no free path; it collides with Z)"); ebufn_4's TE inverter at 0.73 (above). Not tried for lack of time: mux2_2
 and mux2t_2 (mux2t's stacks cannot share their inner nodes: each stack has its own data input).
 
 ## The tiers
