@@ -419,14 +419,25 @@ runs of four under make, none run by hand, and reproduced by hand with make's en
 variables set (MAKEFLAGS, MAKELEVEL, MFLAGS): it depends on the heap's layout, so any cell may
 meet it in some environment. The self-check now catches the background DRC up (in drc(full), set
 first) before it forgets a cell (`forget` in `src/selfcheck/selfcheck.tcl`), so the queue holds
-no cell that goes away; einvn_4 then builds under make. It costs the check stage about 0.2 s of
-CPU a cell (buf_1 0.58 -> 0.75 s, inv_1 0.65 -> 0.82, mux2t_1 0.61 -> 0.87; 0.34 s with the
-catch-up in the default drc(fast), which loaded a second style).
+no cell that goes away; einvn_4 then builds under make (the library and gates built again, all
+clean, the same bytes). What it costs: the check stage's CPU over the 31 cells and gates, 765 ->
+862 ms on average (1102 ms with the catch-up in the default drc(fast), which loaded a second
+style; the check sets drc(full) first now); whole runs of small cells, paired and three each:
+buf_1 1.81 -> 1.95 s, inv_1 1.73 -> 1.71, inv_2 1.71 -> 1.82, conb_1 1.78 -> 1.68 (noise of
+the same size).
 
 Tried and not kept: ebufn_4 SHARED with its enables next to Z (no routing at all: the plan
 search's 2 plans routed nothing, nor did the tiers, and the widened search (24 placements, 6
 orders, then without the access reservation) spent over two minutes before it gave up: "net A_B
-cannot be routed (no free path; it collides with Z)"); ebufn_4's TE inverter at 0.73 (above). Not tried for lack of time: mux2_2
+cannot be routed (no free path; it collides with Z)"); ebufn_4's TE inverter at 0.73 (above).
+hd's ebufn_4 arrangement (its A and TE_B inverters at the left end, A then TE_B as its pins
+stand: N row A_B A VGND TE_B TE | n1 TE VGND TE n1 TE VGND TE n1 A_B Z A_B n1 A_B Z A_B n1, P
+alike), drawn by hand, and two variants (the inverters TE_B then A; the enables and the data
+devices in trails of their own) are 5.98 um without wires, hd's 13 sites, against 6.44 for the
+placement the engine chose, but none routed: the plan search's two plans it tried, 8 routings,
+0 routed (the inverters' four contacts and the break beside them leave the band no room for TE
+and A_B to reach the runs). The engine does not draw them (alike_joins keeps the inverters at
+the ends of the enable run, where the random cover put them), so nothing of it is kept. Not tried for lack of time: mux2_2
 and mux2t_2 (mux2t's stacks cannot share their inner nodes: each stack has its own data input).
 
 ## The tiers
