@@ -435,9 +435,9 @@ stand: N row A_B A VGND TE_B TE | n1 TE VGND TE n1 TE VGND TE n1 A_B Z A_B n1 A_
 alike), drawn by hand, and two variants (the inverters TE_B then A; the enables and the data
 devices in trails of their own) are 5.98 um without wires, hd's 13 sites, against 6.44 for the
 placement the engine chose, but none routed: the plan search's two plans it tried, 8 routings,
-0 routed (the inverters' four contacts and the break beside them leave the band no room for TE
-and A_B to reach the runs). The engine does not draw them (alike_joins keeps the inverters at
-the ends of the enable run, where the random cover put them), so nothing of it is kept. Not tried for lack of time: mux2_2
+0 routed. The engine does not draw them (alike_joins keeps the inverters at the ends of the
+enable run, where the random cover put them), so nothing of it is kept. Not tried for lack of
+time: mux2_2
 and mux2t_2 (mux2t's stacks cannot share their inner nodes: each stack has its own data input).
 
 ## The tiers
