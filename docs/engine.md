@@ -437,8 +437,7 @@ devices in trails of their own) are 5.98 um without wires, hd's 13 sites, agains
 placement the engine chose, but none routed: the plan search's two plans it tried, 8 routings,
 0 routed. The engine does not draw them (alike_joins keeps the inverters at the ends of the
 enable run, where the random cover put them), so nothing of it is kept. Not tried for lack of
-time: mux2_2
-and mux2t_2 (mux2t's stacks cannot share their inner nodes: each stack has its own data input).
+time: mux2_2 and mux2t_2 (mux2t's stacks cannot share their inner nodes: each stack has its own data input).
 
 ## The tiers
 
