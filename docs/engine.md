@@ -436,8 +436,12 @@ alike), drawn by hand, and two variants (the inverters TE_B then A; the enables 
 devices in trails of their own) are 5.98 um without wires, hd's 13 sites, against 6.44 for the
 placement the engine chose, but none routed: the plan search's two plans it tried, 8 routings,
 0 routed. The engine does not draw them (alike_joins keeps the inverters at the ends of the
-enable run, where the random cover put them), so nothing of it is kept. Not tried for lack of
-time: mux2_2 and mux2t_2 (mux2t's stacks cannot share their inner nodes: each stack has its own data input).
+enable run, where the random cover put them), so nothing of it is kept. mux2t_2 (its stacks cannot share
+their inner nodes: each has its own data input) with its P enables at 0.73, so that its S and
+S_B enables may share split columns (its drive is its output inverter's): narrowest plan 4.60
+um and 10 sites, as before (tclsh run of the engine on the edited netlist; not kept). Not tried
+for lack of time: mux2_2 (11 sites, its narrowest plan 4.60 um, 10: its routings stop a site
+above it after repair).
 
 ## The tiers
 
