@@ -441,7 +441,10 @@ their inner nodes: each has its own data input) with its P enables at 0.73, so t
 S_B enables may share split columns (its drive is its output inverter's): narrowest plan 4.60
 um and 10 sites, as before (tclsh run of the engine on the edited netlist; not kept). Not tried
 for lack of time: mux2_2 (11 sites, its narrowest plan 4.60 um, 10: its routings stop a site
-above it after repair).
+above it after repair; its chosen layout's right edge is at 4.87 um, 0.27 over 4.60, and the
+chain that sets it runs through the band: S's pad (column 5) at li.3 from A1_B's band node (4),
+S_B's pad (7) at li.3 from S's, S's second pad (8) at poly.2 from S_B's, A0's pad (12) beside
+A_SEL_B's gate (13): the transmission gates' select pads in one li1 row).
 
 ## The tiers
 
