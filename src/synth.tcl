@@ -700,23 +700,24 @@ proc vetrama::plan_search {cellname syms} {
     return [list $routed [expr {$complete && [llength $all] && $best <= $first + 1e-6}] $all]
 }
 
-# narrowest ROUTED: returns the width (um) of the narrowest of the routings ROUTED ({cost routing}).
-proc vetrama::narrowest {routed} {
+# narrowest_um ROUTED: returns the width (um) of the narrowest of the routings ROUTED ({cost routing}).
+proc vetrama::narrowest_um {routed} {
     return [tcl::mathfunc::min {*}[lmap r $routed {lindex [dict get [lindex $r 1] result] 3}]]
 }
 
-# tier_may_win CACHEVAR SYM I WIDTH: returns 1 unless every pad plan of placement SYM (the tiers'
-# I-th) is wider than WIDTH (plan_within, TIER_PLAN plan widths at most), so that no routing of it
-# can be as narrow as WIDTH; the answer is kept in the dict CACHEVAR by placement and width.
-proc vetrama::tier_may_win {cachevar sym i width} {
+# tier_may_win CACHEVAR SYM I WIDTH_UM: returns 1 unless every pad plan of placement SYM (the
+# tiers' I-th) is wider than WIDTH_UM (plan_within, TIER_PLAN plan widths at most), so that no
+# routing of it can be as narrow as WIDTH_UM; the answer (and the placement's plan context) is
+# kept in the dict CACHEVAR by placement and width.
+proc vetrama::tier_may_win {cachevar sym i width_um} {
     upvar 1 $cachevar cache
     variable TIER_PLAN
-    set key $i,[format %.3f $width]
+    set key $i,[format %.3f $width_um]
     if {![info exists cache] || ![dict exists $cache $key]} {
         if {![info exists cache] || ![dict exists $cache ctx,$i]} { dict set cache ctx,$i [vetrama::place::plan_context $sym] }
         set ctx [dict get $cache ctx,$i]
         set steps $TIER_PLAN
-        dict set cache $key [vetrama::place::plan_within ctx $width steps]
+        dict set cache $key [vetrama::place::plan_within ctx $width_um steps]
         dict set cache ctx,$i $ctx
     }
     return [dict get $cache $key]
@@ -758,7 +759,7 @@ proc vetrama::synthesise {spice cellname outdir} {
             incr i
             # A placement whose every pad plan is wider than a routing already found is not routed:
             # none of its routings could be as narrow (TIER_PLAN plan widths to rule it out).
-            if {[llength $routed] && ![tier_may_win tiercache $sym $i [narrowest $routed]]} { incr skipped; continue }
+            if {[llength $routed] && ![tier_may_win tiercache $sym $i [narrowest_um $routed]]} { incr skipped; continue }
             foreach order [net_orders $sym $norders] {
                 if {[catch {vetrama::route::route $sym $order $k} g]} { set err $g; incr k; continue }
                 incr k

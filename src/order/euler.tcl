@@ -260,14 +260,6 @@ proc vetrama::order::rejoins {pieces net} {
     return $out
 }
 
-# end_gate PIECE NET GATE: returns the gate net (GATE: finger id -> gate net) of the finger of
-# PIECE beside its end at NET (its first end if both are), or "" if neither end is NET.
-proc vetrama::order::end_gate {piece net gate} {
-    if {[lindex $piece 0] eq $net} { return [dict get $gate [lindex $piece 1]] }
-    if {[lindex $piece end] eq $net} { return [dict get $gate [lindex $piece end-1]] }
-    return ""
-}
-
 # alike_joins PIECES NET GATE: returns the trails of PIECES (a cover cut at NET, net_pieces) joined
 # again at NET wherever the gates on both sides of the NET contact are of one net (GATE: finger
 # id -> gate net): the pieces grouped by the gate nets beside their ends at NET, each group one

@@ -370,16 +370,16 @@ proc vetrama::place::best_plans {ctxvar keep bound stepsvar} {
     return [list $found [expr {![llength $stack]}]]
 }
 
-# plan_within CTXVAR WIDTH STEPSVAR: returns 1 if the placement in the plan context CTXVAR has a
-# pad plan no wider than WIDTH (um) or none can be ruled out before the count in STEPSVAR (plan
+# plan_within CTXVAR WIDTH_UM STEPSVAR: returns 1 if the placement in the plan context CTXVAR has a
+# pad plan no wider than WIDTH_UM or none can be ruled out before the count in STEPSVAR (plan
 # widths worked out) is spent, 0 if every plan is wider (each partial plan's width is a lower
 # bound of all its completions: plan_width): the same depth-first search as best_plans, ended by
-# the first complete plan within WIDTH.
-proc vetrama::place::plan_within {ctxvar width stepsvar} {
+# the first complete plan within WIDTH_UM.
+proc vetrama::place::plan_within {ctxvar width_um stepsvar} {
     upvar 1 $ctxvar ctx $stepsvar steps
     set islands [dict get [dict get $ctx sym] islands]
     set opts [dict get $ctx opts]
-    if {![llength $islands]} { return [expr {[lindex [plan_width ctx {}] 0] <= $width + 1e-6}] }
+    if {![llength $islands]} { return [expr {[lindex [plan_width ctx {}] 0] <= $width_um + 1e-6}] }
     set stack [list {}]
     while {[llength $stack]} {
         if {$steps <= 0} { return 1 }
@@ -398,7 +398,7 @@ proc vetrama::place::plan_within {ctxvar width stepsvar} {
             set p2 [concat $plan [list $c]]
             set w [lindex [plan_width ctx $p2] 0]
             incr steps -1
-            if {$w > $width + 1e-6} { continue }
+            if {$w > $width_um + 1e-6} { continue }
             if {[llength $p2] == [llength $islands]} { return 1 }
             lappend kids [list $w $p2]
         }
