@@ -17,13 +17,13 @@ more up. Checks: `drive-hd`, drive 1 at least 0.75x hd's pull-down and 1.00x its
 | vetrama__buf_4 | 813.0 | 461.7 | sky130_fd_sc_hd__buf_4 | 1052.0 | 436.9 | 0.77 | 1.06 | 4.00 | 4.00 |
 | vetrama__ebufn_1 | 121.4 | 57.0 | sky130_fd_sc_hd__ebufn_1 | 159.2 | 55.2 | 0.76 | 1.03 | 1.00 | 1.00 |
 | vetrama__ebufn_2 | 242.8 | 114.0 | sky130_fd_sc_hd__ebufn_2 | 318.4 | 106.8 | 0.76 | 1.07 | 2.00 | 2.00 |
-| vetrama__ebufn_4 | 485.5 | 228.0 | sky130_fd_sc_hd__ebufn_4 | 636.9 | 213.7 | 0.76 | 1.07 | 4.00 | 4.00 |
+| vetrama__ebufn_4 | 485.5 | 218.4 | sky130_fd_sc_hd__ebufn_4 | 636.9 | 213.7 | 0.76 | 1.02 | 4.00 | 3.83 |
 | vetrama__einvn_1 | 121.4 | 57.0 | sky130_fd_sc_hd__einvn_1 | 159.2 | 55.2 | 0.76 | 1.03 | 1.00 | 1.00 |
 | vetrama__einvn_2 | 242.8 | 109.2 | sky130_fd_sc_hd__einvn_2 | 318.4 | 106.8 | 0.76 | 1.02 | 2.00 | 1.92 |
-| vetrama__einvn_4 | 485.5 | 228.0 | sky130_fd_sc_hd__einvn_4 | 636.9 | 213.7 | 0.76 | 1.07 | 4.00 | 4.00 |
+| vetrama__einvn_4 | 485.5 | 218.4 | sky130_fd_sc_hd__einvn_4 | 636.9 | 213.7 | 0.76 | 1.02 | 4.00 | 3.83 |
 | vetrama__einvp_1 | 121.4 | 57.0 | sky130_fd_sc_hd__einvp_1 | 159.2 | 55.2 | 0.76 | 1.03 | 1.00 | 1.00 |
 | vetrama__einvp_2 | 242.8 | 109.2 | sky130_fd_sc_hd__einvp_2 | 318.4 | 106.8 | 0.76 | 1.02 | 2.00 | 1.92 |
-| vetrama__einvp_4 | 485.5 | 228.0 | sky130_fd_sc_hd__einvp_4 | 636.9 | 213.7 | 0.76 | 1.07 | 4.00 | 4.00 |
+| vetrama__einvp_4 | 485.5 | 218.4 | sky130_fd_sc_hd__einvp_4 | 636.9 | 213.7 | 0.76 | 1.02 | 4.00 | 3.83 |
 | vetrama__inv_1 | 203.2 | 115.4 | sky130_fd_sc_hd__inv_1 | 263.0 | 109.2 | 0.77 | 1.06 | 1.00 | 1.00 |
 | vetrama__inv_2 | 406.5 | 230.8 | sky130_fd_sc_hd__inv_2 | 526.0 | 218.5 | 0.77 | 1.06 | 2.00 | 2.00 |
 | vetrama__inv_4 | 813.0 | 461.7 | sky130_fd_sc_hd__inv_4 | 1052.0 | 436.9 | 0.77 | 1.06 | 4.00 | 4.00 |
