@@ -80,11 +80,24 @@ proc vetrama::route::step_cost {g node kind net {cached 0}} {
 
 # shortest G SOURCES TARGETS NET SEENVAR: returns the cheapest path (list of nodes) from any SOURCES
 # node to any TARGETS node, or {} if none. SEENVAR names the caller's cache of step costs for NET
-# (valid while only NET's own wires change, as they do between the searches of one net).
+# (valid while only NET's own wires change, as they do between the searches of one net). The step
+# cost is step_cost's (cached), worked out inline: the same sums in the same order.
 proc vetrama::route::shortest {g sources targets net seenvar} {
     upvar 1 $seenvar seen
-    set dist [dict create]; set prev [dict create]; set open [dict create]
-    foreach s $sources { dict set dist $s 0; dict set open $s 0 }
+    variable STATIC
+    variable SIDES
+    variable COST
+    set use [dict get $g use]
+    set hist [dict get $g hist]
+    set pres [dict get $g pres]
+    set adj [dict get $COST adj]
+    variable NEIGHBOURS
+    variable LOWTRACK
+    set nbkey "$LOWTRACK,[dict get $g ncols],"
+    # A node once taken from OPEN is DONE: every step costs at least 1, so no later path to it is
+    # shorter (the search that kept every reached node's distance took the same nodes in the same order).
+    set done [dict create]; set prev [dict create]; set open [dict create]
+    foreach s $sources { dict set open $s 0 }
     set tset [dict create]
     foreach t $targets { dict set tset $t 1 }
     while {[dict size $open]} {
@@ -96,17 +109,35 @@ proc vetrama::route::shortest {g sources targets net seenvar} {
             while {[dict exists $prev [lindex $path 0]]} { set path [linsert $path 0 [dict get $prev [lindex $path 0]]] }
             return $path
         }
-        foreach mv [neighbours $g $best] {
+        dict set done $best 1
+        if {![info exists NEIGHBOURS($nbkey$best)]} { neighbours $g $best }
+        foreach mv $NEIGHBOURS($nbkey$best) {
             lassign $mv nb kind
+            if {[dict exists $done $nb]} { continue }
             # Other nets' use of G does not change while NET is routed: a node's cost is computed once per kind of move.
-            if {[dict exists $seen $mv]} { set c [dict get $seen $mv] } else {
-                set c [step_cost $g $nb $kind $net 1]
+            if {[dict exists $seen $mv]} { set c [dict get $seen $mv]; if {$c < 0} { continue } } else {
+                if {![info exists STATIC($nb|$net)]} { set STATIC($nb|$net) [static_cost $g $nb $net] }
+                lassign $STATIC($nb|$net) blocked nbr pin acc
+                if {$blocked} { dict set seen $mv -1; continue }
+                set c [expr {[dict get $COST $kind] + $nbr}]
+                if {![info exists SIDES($nb)]} { sides $nb }
+                foreach k $SIDES($nb) {
+                    if {[dict exists $use $k]} {
+                        foreach o [dict get $use $k] { if {$o ne $net} { incr c $adj; break } }
+                    }
+                }
+                if {[dict exists $use $nb]} {
+                    set others 0
+                    foreach o [dict get $use $nb] { if {$o ne $net} { incr others } }
+                    set c [expr {$c + $others * $pres}]
+                }
+                if {[dict exists $hist $nb]} { set c [expr {$c + [dict get $hist $nb]}] }
+                set c [expr {$c + $pin + $acc}]
                 dict set seen $mv $c
             }
-            if {$c < 0} { continue }
             set nd [expr {$bd + $c}]
-            if {![dict exists $dist $nb] || $nd < [dict get $dist $nb]} {
-                dict set dist $nb $nd; dict set prev $nb $best; dict set open $nb $nd
+            if {![dict exists $open $nb] || $nd < [dict get $open $nb]} {
+                dict set prev $nb $best; dict set open $nb $nd
             }
         }
     }
