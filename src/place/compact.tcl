@@ -19,8 +19,16 @@ proc vetrama::place::spacing_um {a b} {
     return ""
 }
 
-# edge_um CLS: returns how far a shape of class CLS stays from the cell's left and right edges.
+# edge_um CLS: returns how far a shape of class CLS stays from the cell's left and right edges
+# (worked out once per class, by edge_of).
 proc vetrama::place::edge_um {cls} {
+    variable EDGE
+    if {[info exists EDGE($cls)]} { return $EDGE($cls) }
+    return [set EDGE($cls) [edge_of $cls]]
+}
+
+# edge_of CLS: returns edge_um of class CLS, from the template.
+proc vetrama::place::edge_of {cls} {
     switch -- $cls {
         diff { return [vetrama::tpl::get diff_edge_x_um] }
         poly { return [expr {[vetrama::tpl::get poly_space_um] / 2.0}] }
@@ -218,10 +226,12 @@ proc vetrama::place::low_pairs {shapes {marked {}} {extra {}}} {
 # bases SHAPES NCOLS: returns the list, per column, of the smallest centre x its shapes' distance
 # from the cell's left edge allows.
 proc vetrama::place::bases {shapes ncols} {
+    variable EDGE
     set base [lrepeat $ncols 0.0]
     foreach s $shapes {
         lassign $s cls type net cl dl
-        set m [expr {[edge_um $cls] - $dl}]
+        if {![info exists EDGE($cls)]} { edge_um $cls }
+        set m [expr {$EDGE($cls) - $dl}]
         if {$m > [lindex $base $cl]} { lset base $cl $m }
     }
     return $base
@@ -257,10 +267,12 @@ proc vetrama::place::solve {shapes ncols} {
 
 # right_edge SHAPES XS: returns {right_um I}: the rightmost shape edge plus its edge distance, and that shape's index.
 proc vetrama::place::right_edge {shapes xs} {
+    variable EDGE
     set right 0.0; set at -1; set i 0
     foreach s $shapes {
         lassign $s cls type net cl dl cr dr
-        set r [expr {[lindex $xs $cr] + $dr + [edge_um $cls]}]
+        if {![info exists EDGE($cls)]} { edge_um $cls }
+        set r [expr {[lindex $xs $cr] + $dr + $EDGE($cls)}]
         if {$r > $right} { set right $r; set at $i }
         incr i
     }

@@ -7,15 +7,21 @@
 
 namespace eval vetrama::route {}
 
-# t NAME: returns the template value NAME.
-proc vetrama::route::t {name} { return [vetrama::tpl::get $name] }
+# t NAME: returns the template value NAME (read from the template's table, as tpl::get does;
+# a name it lacks goes to tpl::get for its error).
+proc vetrama::route::t {name} {
+    if {[info exists ::vetrama::tpl::V($name)]} { return $::vetrama::tpl::V($name) }
+    return [vetrama::tpl::get $name]
+}
 
 # row_y R: returns the y (um) of grid row R: N, B, Q, R or P for vias and met1, L (the low P
-# track, li1 only) for li1.
+# track, li1 only) for li1 (worked out once per row: the template does not change).
 proc vetrama::route::row_y {r} {
+    variable ROW_Y
+    if {[info exists ROW_Y($r)]} { return $ROW_Y($r) }
     lassign [t m1_rows_um] yn yb yq yr yp
-    if {$r eq "L"} { return [expr {([t lowli_y0_um] + [t lowli_y1_um]) / 2.0}] }
-    return [dict get [list N $yn B $yb Q $yq R $yr P $yp] $r]
+    if {$r eq "L"} { return [set ROW_Y($r) [expr {([t lowli_y0_um] + [t lowli_y1_um]) / 2.0}]] }
+    return [set ROW_Y($r) [dict get [list N $yn B $yb Q $yq R $yr P $yp] $r]]
 }
 
 # li_span_um R1 R2: returns {y0 y1} of the li1 a wire from grid row R1 up or down to row R2 takes
@@ -47,7 +53,24 @@ proc vetrama::route::gate_len_um {sym col} {
 # diff_shapes SYM ROW PADCOLS ?LOWCOLS?: returns the diffusion, transistor and contact shapes of ROW
 # (n or p); contacts in PADCOLS (slots holding a gate-contact pad) keep their straps clear of the
 # pad, P contacts in LOWCOLS (slots a low track wire of another net passes) clear of the wire.
+# Kept for the placement last asked (the search draws one placement's shapes many times over, for
+# other wires and variants): diff_shapes_of of the same placement, row and sets of columns.
 proc vetrama::route::diff_shapes {sym row padcols {lowcols {}}} {
+    variable DIFF_SYM
+    variable DIFF_MEMO
+    if {![info exists DIFF_SYM] || $DIFF_SYM ne $sym} {
+        array unset DIFF_MEMO
+        set DIFF_SYM $sym
+    }
+    # Only whether a column is in PADCOLS or LOWCOLS counts.
+    set key [list $row [lsort -unique $padcols] [lsort -unique $lowcols]]
+    if {![info exists DIFF_MEMO($key)]} { set DIFF_MEMO($key) [diff_shapes_of $sym $row $padcols $lowcols] }
+    return $DIFF_MEMO($key)
+}
+
+# diff_shapes_of SYM ROW PADCOLS LOWCOLS: returns diff_shapes of SYM, ROW, PADCOLS and LOWCOLS,
+# worked out.
+proc vetrama::route::diff_shapes_of {sym row padcols lowcols} {
     set cols [dict get $sym cols]
     set fd [dict get $sym fingers]
     set out {}
@@ -137,10 +160,13 @@ proc vetrama::route::diff_shapes {sym row padcols {lowcols {}}} {
     return $out
 }
 
-# row_band ROW H: returns {y0 y1} of a diffusion H um wide in ROW, against its rail side.
+# row_band ROW H: returns {y0 y1} of a diffusion H um wide in ROW, against its rail side (worked
+# out once per ROW and H).
 proc vetrama::route::row_band {row h} {
-    if {$row eq "n"} { return [list [t ndiff_y0_um] [expr {[t ndiff_y0_um] + $h}]] }
-    return [list [expr {[t pdiff_y1_um] - $h}] [t pdiff_y1_um]]
+    variable ROW_BAND
+    if {[info exists ROW_BAND($row,$h)]} { return $ROW_BAND($row,$h) }
+    if {$row eq "n"} { return [set ROW_BAND($row,$h) [list [t ndiff_y0_um] [expr {[t ndiff_y0_um] + $h}]]] }
+    return [set ROW_BAND($row,$h) [list [expr {[t pdiff_y1_um] - $h}] [t pdiff_y1_um]]]
 }
 
 # contact_shapes ROW C NET H CTYPE PAD ?LOW?: returns the licon and li1 strap shapes of one
