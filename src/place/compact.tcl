@@ -135,50 +135,82 @@ proc vetrama::place::changed_pairs {old pairs shapes} {
     return [lsort -stride 3 -index 0 -dictionary $out]
 }
 
-# low_pairs SHAPES ?MARKED? ?EXTRA?: returns the bounds of lows as a flat list {i,j to {from gap ii
-# jj} ...} per pair of shapes i < j that puts one, in pair order; with MARKED (a list of 0/1 per
-# shape) only the pairs with a marked shape and the pairs EXTRA (a flat list i j ..., i < j).
-proc vetrama::place::low_pairs {shapes {marked {}} {extra {}}} {
+# lp_prep SHAPES: returns what low_pairs reads of SHAPES, as a dict: the lists of every shape's
+# fields (c cls, t type, nt net, l cL, dl dxL, r cR, dr dxR, y0, y1), `byclass` (class -> its shapes
+# ascending, the classes in order of first appearance) and `members` ("net,class" -> its shapes
+# ascending).
+proc vetrama::place::lp_prep {shapes} {
+    set byclass [dict create]; set members [dict create]
+    foreach f {c t nt l dl r dr y0 y1} { set F($f) {} }
+    set i 0
+    foreach sh $shapes {
+        lassign $sh c t nt l dl r dr y0 y1
+        foreach f {c t nt l dl r dr y0 y1} { lappend F($f) [set $f] }
+        dict lappend byclass $c $i
+        dict lappend members $nt,$c $i
+        incr i
+    }
+    return [dict create {*}[array get F] byclass $byclass members $members]
+}
+
+# lp_patch PREP SHAPES MARKED: returns lp_prep of SHAPES from PREP, lp_prep of shapes that differ
+# from SHAPES only where MARKED (0/1 per shape) is 1; or "" if a marked shape changed its class or
+# net (its groups would change).
+proc vetrama::place::lp_patch {prep shapes marked} {
+    foreach f {c t nt l dl r dr y0 y1} { set F($f) [dict get $prep $f] }
+    set i 0
+    foreach m $marked {
+        if {$m} {
+            lassign [lindex $shapes $i] c t nt l dl r dr y0 y1
+            if {$c ne [lindex $F(c) $i] || $nt ne [lindex $F(nt) $i]} { return "" }
+            foreach f {t l dl r dr y0 y1} { lset F($f) $i [set $f] }
+        }
+        incr i
+    }
+    return [dict replace $prep {*}[array get F]]
+}
+
+# low_pairs SHAPES ?MARKED? ?EXTRA? ?PREP?: returns the bounds of lows as a flat list {i,j to {from
+# gap ii jj} ...} per pair of shapes i < j that puts one, in pair order; with MARKED (a list of 0/1
+# per shape) only the pairs with a marked shape and the pairs EXTRA (a flat list i j ..., i < j).
+# PREP, lp_prep of shapes that differ from SHAPES only where MARKED is 1, spares working that out.
+proc vetrama::place::low_pairs {shapes {marked {}} {extra {}} {prep {}}} {
     set tab [spacing_table]
     set out {}
     set n [llength $shapes]
-    # The shapes of each class, and for each class the shapes of every class it interacts with
-    # (ascending, so that the pairs come in the order i < j all the same).
-    set byclass [dict create]
-    set i 0
-    foreach sh $shapes {
-        lassign $sh c($i) t($i) nt($i) l($i) dl($i) r($i) dr($i) y0($i) y1($i)
-        dict lappend byclass $c($i) $i
-        # The spans {left right y0 y1} of each net's shapes of each class (for bridged pieces).
-        lappend span($nt($i),$c($i)) [list $l($i) $r($i) $y0($i) $y1($i)]
-        incr i
-    }
+    if {[llength $prep] && [llength $marked]} { set prep [lp_patch $prep $shapes $marked] }
+    if {![llength $prep]} { set prep [lp_prep $shapes] }
+    dict with prep {}
     # The classes each class interacts with (their shapes ascending, so that the pairs come in
-    # the order i < j all the same).
-    set partners [dict create]
+    # the order i < j all the same), and the rule distance to each (sfor).
+    set partners [dict create]; set sfor [dict create]
     foreach ca [dict keys $byclass] {
-        set pl {}
-        foreach cb [dict keys $byclass] { if {[dict exists $tab $ca,$cb]} { lappend pl $cb } }
+        set pl {}; set sd [dict create]
+        foreach cb [dict keys $byclass] {
+            if {[dict exists $tab $ca,$cb]} { lappend pl $cb; dict set sd $cb [dict get $tab $ca,$cb] }
+        }
         dict set partners $ca $pl
+        dict set sfor $ca $sd
     }
     # The pairs to look at, per first shape i: every later partner, or with MARKED those of the
     # marked shapes and the pairs EXTRA (each pair once, as i < j; in no particular order).
     if {![llength $marked]} {
         set shared [dict create]
-        for {set i 0} {$i < $n} {incr i} {
-            set ca $c($i)
+        set i 0
+        foreach ca $c {
             if {![dict exists $shared $ca]} {
                 set pl {}
                 foreach cb [dict get $partners $ca] { lappend pl {*}[dict get $byclass $cb] }
                 dict set shared $ca [lsort -integer $pl]
             }
             set with($i) [dict get $shared $ca]
+            incr i
         }
     } else {
         set i 0
         foreach m $marked {
             if {$m} {
-                foreach cb [dict get $partners $c($i)] {
+                foreach cb [dict get $partners [lindex $c $i]] {
                     foreach j [dict get $byclass $cb] {
                         if {$j > $i} { lappend with($i) $j } elseif {$j < $i && ![lindex $marked $j]} { lappend with($j) $i }
                     }
@@ -189,27 +221,38 @@ proc vetrama::place::low_pairs {shapes {marked {}} {extra {}}} {
         foreach {i j} $extra { lappend with($i) $j }
     }
     foreach i [lsort -integer [array names with]] {
-        set ca $c($i); set ay0 $y0($i); set ay1 $y1($i); set al $l($i); set ar $r($i)
+        set ca [lindex $c $i]; set ay0 [lindex $y0 $i]; set ay1 [lindex $y1 $i]
+        set al [lindex $l $i]; set ar [lindex $r $i]
+        set sd [dict get $sfor $ca]
         foreach j $with($i) {
             if {$j <= $i} { continue }
-            set s [dict get $tab $ca,$c($j)]
+            set cj [lindex $c $j]
+            set s [dict get $sd $cj]
             # Only shapes whose y ranges come closer than the rule interact.
-            set ygap [expr {max($y0($j) - $ay1, $ay0 - $y1($j))}]
+            set by0 [lindex $y0 $j]; set by1 [lindex $y1 $j]
+            set ygap [expr {$by0 - $ay1}]; set g2 [expr {$ay0 - $by1}]
+            if {$g2 > $ygap} { set ygap $g2 }
             if {$ygap >= $s - 1e-9} { continue }
-            if {$ar < $l($j)} {
-                set from $ar; set to $l($j); set gap [expr {$s + $dr($i) - $dl($j)}]; set ii $i; set jj $j
-            } elseif {$r($j) < $al} {
-                set from $r($j); set to $al; set gap [expr {$s + $dr($j) - $dl($i)}]; set ii $j; set jj $i
+            set bl [lindex $l $j]; set br [lindex $r $j]
+            if {$ar < $bl} {
+                set from $ar; set to $bl; set gap [expr {$s + [lindex $dr $i] - [lindex $dl $j]}]; set ii $i; set jj $j
+            } elseif {$br < $al} {
+                set from $br; set to $al; set gap [expr {$s + [lindex $dr $j] - [lindex $dl $i]}]; set ii $j; set jj $i
             } else { continue }
-            set na $nt($i); set nb $nt($j)
+            set na [lindex $nt $i]; set nb [lindex $nt $j]
             # A pin's access reservation (type none, never drawn) keeps only other nets away.
-            if {$na eq $nb && ($t($i) eq "none" || $t($j) eq "none")} { continue }
+            if {$na eq $nb && ([lindex $t $i] eq "none" || [lindex $t $j] eq "none")} { continue }
             # Two parts of one piece of metal joined across their whole facing height need no gap.
-            if {$na ne "" && $na eq $nb && $ca eq $c($j) && $ygap < 0} {
+            if {$na ne "" && $na eq $nb && $ca eq $cj && $ygap < 0} {
                 # Bridged: a third piece spans the columns from the left one's to the right one's
                 # over their whole facing height.
-                set yb0 [expr {max($ay0, $y0($j)) + 1e-9}]; set yb1 [expr {min($ay1, $y1($j)) - 1e-9}]
-                set lr $r($ii); set rl $l($jj)
+                set yb0 [expr {max($ay0, $by0) + 1e-9}]; set yb1 [expr {min($ay1, $by1) - 1e-9}]
+                set lr [lindex $r $ii]; set rl [lindex $l $jj]
+                if {![info exists span($na,$ca)]} {
+                    set span($na,$ca) [lmap k [dict get $members $na,$ca] {
+                        list [lindex $l $k] [lindex $r $k] [lindex $y0 $k] [lindex $y1 $k]
+                    }]
+                }
                 set hit 0
                 foreach sp $span($na,$ca) {
                     lassign $sp sl sr sy0 sy1

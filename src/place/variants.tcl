@@ -9,8 +9,9 @@ namespace eval vetrama::place {
     variable VARIANTS {rounds 4 tries 24}
 }
 
-# base_pairs SHAPES: returns what right_from needs of SHAPES, worked out once: the shapes, and
-# their pair bounds (low_pairs) grouped by the two columns they join, largest gap first.
+# base_pairs SHAPES: returns what right_from needs of SHAPES, worked out once: the shapes, their
+# pair bounds (low_pairs) grouped by the two columns they join, largest gap first, and what
+# low_pairs reads of them (lp_prep).
 proc vetrama::place::base_pairs {shapes} {
     set by [dict create]
     foreach {key to entry} [pairs_of $shapes] {
@@ -18,7 +19,7 @@ proc vetrama::place::base_pairs {shapes} {
     }
     set tf [dict create]
     dict for {k es} $by { dict set tf $k [lsort -real -decreasing -index 0 $es] }
-    return [dict create shapes $shapes tf $tf]
+    return [dict create shapes $shapes tf $tf prep [lp_prep $shapes]]
 }
 
 # right_from BASE SHAPES NCOLS: returns the right edge (um, before rounding) of SHAPES compacted,
@@ -42,7 +43,7 @@ proc vetrama::place::right_from {base shapes ncols} {
             break
         }
     }
-    foreach {key to entry} [low_pairs $shapes $marked $extra] { dict lappend low $to $entry }
+    foreach {key to entry} [low_pairs $shapes $marked $extra [dict get $base prep]] { dict lappend low $to $entry }
     set xs [lindex [solve_lows [bases $shapes $ncols] $low $ncols] 0]
     return [lindex [right_edge $shapes $xs] 0]
 }

@@ -193,8 +193,18 @@ proc vetrama::route::contact_shapes {row c net h ctype pad {low 0}} {
     return [list [list licon $ctype $net $c -$hw $c $hw $y0 $y1] [list li locali $net $c -$hw $c $hw $l0 $l1]]
 }
 
-# gate_shapes SYM G: returns the poly of every gate column, island bars and gate-contact pads.
+# gate_shapes SYM G: returns the poly of every gate column, island bars and gate-contact pads
+# (those of the last call again where SYM and G's pads and pad variants are the same).
 proc vetrama::route::gate_shapes {sym g} {
+    variable MEMO_OUT
+    if {![same_inputs gate_shapes [list $sym {*}[g_fields $g {pads padvar}]]]} {
+        set MEMO_OUT(gate_shapes) [gate_shapes_of $sym $g]
+    }
+    return $MEMO_OUT(gate_shapes)
+}
+
+# gate_shapes_of SYM G: returns gate_shapes of SYM and G, worked out.
+proc vetrama::route::gate_shapes_of {sym g} {
     set cols [dict get $sym cols]
     set out {}
     set pp0 [t pcpoly_y0_um]; set pp1 [t pcpoly_y1_um]
@@ -308,8 +318,40 @@ proc vetrama::route::strap_shapes {sym isl pc sh} {
     return $out
 }
 
-# wire_shapes G: returns the li1, mcon and met1 shapes of the routed nets.
+# same_inputs NAME INPUTS: returns 1 if INPUTS (a list) holds, element for element, what the last
+# call with NAME stored (compared as strings: the same objects compare at once), else stores
+# INPUTS under NAME and returns 0.
+proc vetrama::route::same_inputs {name inputs} {
+    variable MEMO_IN
+    if {[info exists MEMO_IN($name)] && [llength $MEMO_IN($name)] == [llength $inputs]} {
+        set same 1
+        foreach a $MEMO_IN($name) b $inputs { if {$a ne $b} { set same 0; break } }
+        if {$same} { return 1 }
+    }
+    set MEMO_IN($name) $inputs
+    return 0
+}
+
+# g_fields G FIELDS: returns, per field of FIELDS, {1 value} if grid G has it, else {0 {}}.
+proc vetrama::route::g_fields {g fields} {
+    set out {}
+    foreach f $fields { lappend out [expr {[dict exists $g $f] ? [list 1 [dict get $g $f]] : {0 {}}}] }
+    return $out
+}
+
+# wire_shapes G: returns the li1, mcon and met1 shapes of the routed nets (those of the last grid
+# asked again where the parts of G they are drawn from are the same: the layout variants redraw
+# one routing many times).
 proc vetrama::route::wire_shapes {g} {
+    variable MEMO_OUT
+    if {![same_inputs wire_shapes [g_fields $g {occ cols wires stubs access vias boff}]]} {
+        set MEMO_OUT(wire_shapes) [wire_shapes_of $g]
+    }
+    return $MEMO_OUT(wire_shapes)
+}
+
+# wire_shapes_of G: returns wire_shapes of G, worked out.
+proc vetrama::route::wire_shapes_of {g} {
     set out {}
     set lh [expr {[t li_w_um] / 2.0}]
     set mh [expr {[t m1_w_um] / 2.0}]
@@ -465,8 +507,16 @@ proc vetrama::route::m1_touches {g net node} {
 }
 
 # low_cols G: returns the slots whose P contact strap must clear a low track wire of another net
-# (in its column or the next).
+# (in its column or the next); those of the last grid asked again where its nodes and columns are
+# the same.
 proc vetrama::route::low_cols {g} {
+    variable MEMO_OUT
+    if {![same_inputs low_cols [g_fields $g {occ cols}]]} { set MEMO_OUT(low_cols) [low_cols_of $g] }
+    return $MEMO_OUT(low_cols)
+}
+
+# low_cols_of G: returns low_cols of G, worked out.
+proc vetrama::route::low_cols_of {g} {
     set out {}
     set cols [dict get $g cols]
     set n [llength $cols]
