@@ -91,20 +91,20 @@ proc vetrama::place::pairs_of {shapes} {
 }
 
 # changes OLD SHAPES: returns {marked extra redo}: per shape of SHAPES 1 if it differs from OLD's
-# (as many, in the same order), else 0; the pairs {i j ...} of unchanged pieces of one class of a
-# net with a changed shape (whether a third piece bridges them may have changed), and those pairs
-# as a dict "i,j" -> 1.
+# (as many, in the same order), else 0; the pairs {i j ...} of unchanged pieces of a net and class
+# that a changed shape has (before or after: whether a third piece bridges them may have changed;
+# nothing else about a pair of unchanged shapes can), and those pairs as a dict "i,j" -> 1.
 proc vetrama::place::changes {old shapes} {
     set marked {}; set nets [dict create]
     foreach a $old b $shapes {
         set ch [expr {$a ne $b}]
         lappend marked $ch
-        if {$ch} { dict set nets [lindex $a 2] 1; dict set nets [lindex $b 2] 1 }
+        if {$ch} { dict set nets [lindex $a 0],[lindex $a 2] 1; dict set nets [lindex $b 0],[lindex $b 2] 1 }
     }
     set i 0
     foreach b $shapes {
         set net [lindex $b 2]
-        if {$net ne "" && [dict exists $nets $net] && ![lindex $marked $i]} { lappend pieces([lindex $b 0],$net) $i }
+        if {$net ne "" && [dict exists $nets [lindex $b 0],$net] && ![lindex $marked $i]} { lappend pieces([lindex $b 0],$net) $i }
         incr i
     }
     set extra {}; set redo [dict create]
@@ -248,15 +248,18 @@ proc vetrama::place::low_pairs {shapes {marked {}} {extra {}} {prep {}}} {
                 # over their whole facing height.
                 set yb0 [expr {max($ay0, $by0) + 1e-9}]; set yb1 [expr {min($ay1, $by1) - 1e-9}]
                 set lr [lindex $r $ii]; set rl [lindex $l $jj]
-                if {![info exists span($na,$ca)]} {
-                    set span($na,$ca) [lmap k [dict get $members $na,$ca] {
-                        list [lindex $l $k] [lindex $r $k] [lindex $y0 $k] [lindex $y1 $k]
-                    }]
+                # The y spans {y0 y1 ...} of the net's pieces of this class that reach from
+                # column LR to column RL (worked out once per net, class and columns).
+                if {![info exists span($na,$ca,$lr,$rl)]} {
+                    set ys {}
+                    foreach k [dict get $members $na,$ca] {
+                        if {[lindex $l $k] <= $lr && [lindex $r $k] >= $rl} { lappend ys [lindex $y0 $k] [lindex $y1 $k] }
+                    }
+                    set span($na,$ca,$lr,$rl) $ys
                 }
                 set hit 0
-                foreach sp $span($na,$ca) {
-                    lassign $sp sl sr sy0 sy1
-                    if {$sl <= $lr && $sr >= $rl && $sy0 <= $yb0 && $sy1 >= $yb1} { set hit 1; break }
+                foreach {sy0 sy1} $span($na,$ca,$lr,$rl) {
+                    if {$sy0 <= $yb0 && $sy1 >= $yb1} { set hit 1; break }
                 }
                 if {$hit} { continue }
             }
