@@ -71,6 +71,10 @@ proc vetrama::selfcheck::drc_wrapped {cell gds tapgds work} {
         set x [expr {$x + [vv::width_of $c]}]
     }
     vv::set_boundary 0 0 $x [lindex [vv::bbox_of $TAP] 3]
+    # drc(full) reads layers of the CIF output style `drc`: made current first, as drc(full)'s first
+    # check would, but before drc(full) is loaded (a change of CIF style compiles the current DRC
+    # style again: in bin/vetrama's Magic drc(none), which has no rules).
+    cif ostyle drc
     set n [vv::drc_report $top [file join $work drc.txt]]
     return [list $n [vv::width_of $TAP]]
 }
