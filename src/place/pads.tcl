@@ -180,15 +180,23 @@ proc vetrama::place::cross_lows {a b ctx} {
     }
     set out {}
     set na [llength $a]; set nb [llength $b]
+    # The rule distance of every pair of classes that interact, per class of A.
+    foreach ca [lsort -unique [lmap sh $a {lindex $sh 0}]] {
+        set sd [dict create]
+        dict for {k v} $tab { lassign [split $k ,] x y; if {$x eq $ca} { dict set sd $y $v } }
+        set sfor($ca) $sd
+    }
     for {set i 0} {$i < $na} {incr i} {
         set sa [lindex $a $i]
         lassign $sa ca ta na_ al adl ar adr ay0 ay1
+        set sd $sfor($ca)
         for {set j [expr {$self ? $i + 1 : 0}]} {$j < $nb} {incr j} {
             set sb [lindex $b $j]
+            if {![dict exists $sd [lindex $sb 0]]} { continue }
             lassign $sb cb tb nb_ bl bdl br bdr by0 by1
-            if {![dict exists $tab $ca,$cb]} { continue }
-            set s [dict get $tab $ca,$cb]
-            set ygap [expr {max($by0 - $ay1, $ay0 - $by1)}]
+            set s [dict get $sd $cb]
+            set ygap [expr {$by0 - $ay1}]; set g2 [expr {$ay0 - $by1}]
+            if {$g2 > $ygap} { set ygap $g2 }
             if {$ygap >= $s - 1e-9} { continue }
             if {$ar < $bl} {
                 set from $ar; set to $bl; set gap [expr {$s + $adr - $bdl}]; set l $sa; set r $sb
@@ -291,7 +299,8 @@ proc vetrama::place::plan_width {ctxvar plan} {
         }
         set x [expr {round($x / $g) * $g}]
         lappend xs $x
-        set right [expr {max($right, $x + [lindex $rights $c])}]
+        set xr [expr {$x + [lindex $rights $c]}]
+        if {$xr > $right} { set right $xr }
     }
     set site [vetrama::tpl::get site_w_um]
     return [list [expr {int(ceil($right / $site - 1e-6)) * $site}] $xs]
