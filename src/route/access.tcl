@@ -81,8 +81,15 @@ proc vetrama::route::ns_cost {d where} {
 
 # access_nodes C R D: returns the met1 nodes an access at column C, row R toward D uses: the via's,
 # the row its pad overhangs, and the next column's on the stub's side (east, west) or the rows the
-# stub passes in its own column (north, south).
+# stub passes in its own column (north, south); worked out once per C, R and D (access_nodes_of).
 proc vetrama::route::access_nodes {c r d} {
+    variable ACCESS_NODES
+    if {![info exists ACCESS_NODES($c,$r,$d)]} { set ACCESS_NODES($c,$r,$d) [access_nodes_of $c $r $d] }
+    return $ACCESS_NODES($c,$r,$d)
+}
+
+# access_nodes_of C R D: returns access_nodes of C, R and D, worked out.
+proc vetrama::route::access_nodes_of {c r d} {
     set out [list [key $c $r m1]]
     if {$d in {S N}} {
         foreach rr [stub_rows $r $d] { lappend out [key $c $rr m1] }
@@ -379,8 +386,16 @@ proc vetrama::route::taken_by_other {use occ node net} {
 }
 
 # access_shapes PIN AT: returns the phantom met1 shapes (type none: compacted, never drawn) of
-# PIN's access AT = {column row dir}: the via pad and the stub toward dir.
+# PIN's access AT = {column row dir}: the via pad and the stub toward dir (worked out once per PIN
+# and AT, by access_shapes_of).
 proc vetrama::route::access_shapes {pin at} {
+    variable ACCESS_SHAPES
+    if {![info exists ACCESS_SHAPES($pin|$at)]} { set ACCESS_SHAPES($pin|$at) [access_shapes_of $pin $at] }
+    return $ACCESS_SHAPES($pin|$at)
+}
+
+# access_shapes_of PIN AT: returns access_shapes of PIN and AT, worked out.
+proc vetrama::route::access_shapes_of {pin at} {
     lassign $at c r d
     set y [row_y $r]
     set ex [expr {[t mcon_um] / 2.0 + [t m1_enc1_um]}]
@@ -412,8 +427,10 @@ proc vetrama::route::access_rects {pin at xs} {
 proc vetrama::route::too_close {a b s} {
     lassign $a ax0 ay0 ax1 ay1
     lassign $b bx0 by0 bx1 by1
-    set dx [expr {max($bx0 - $ax1, $ax0 - $bx1)}]
-    set dy [expr {max($by0 - $ay1, $ay0 - $by1)}]
+    set dx [expr {$bx0 - $ax1}]; set d2 [expr {$ax0 - $bx1}]
+    if {$d2 > $dx} { set dx $d2 }
+    set dy [expr {$by0 - $ay1}]; set d2 [expr {$ay0 - $by1}]
+    if {$d2 > $dy} { set dy $d2 }
     return [expr {$dx < $s - 1e-6 && $dy < $s - 1e-6}]
 }
 
