@@ -41,6 +41,8 @@ namespace eval vetrama::route {
     variable ACCESS_NS {reserve 7 check 30}
     # Which estimate of a gate-contact pad's cost place_pads uses (0 or 1, by attempt).
     variable PADSTYLE 0
+    # How many caches of static step costs negotiate keeps besides the current one (static_for).
+    variable STATIC_KEEP 8
 }
 
 # key C R L: returns the node key of column C, row R, layer L.

@@ -398,14 +398,51 @@ proc vetrama::route::finish_raw {g sym order} {
     return $done
 }
 
+# static_for G: makes the STATIC cache of step_cost hold the static costs of grid G (empty at first,
+# or those kept for a grid with the same straps, pads, accesses and pins under the same costs: the
+# search routes one placement's pads and accesses with several net orders and repairs); returns
+# nothing. The last STATIC_KEEP caches are kept.
+proc vetrama::route::static_for {g} {
+    variable STATIC
+    variable STATIC_KEY
+    variable STATIC_KEPT
+    variable STATIC_KEEP
+    variable COST
+    variable ACCESS
+    set key [list [dict get $g occ] [dict get $g accessnode] [dict get $g pinset] [dict get $COST adj] [dict get $COST pin] $ACCESS]
+    if {![info exists STATIC_KEPT]} { set STATIC_KEPT {} }
+    if {[info exists STATIC_KEY] && [same_list $STATIC_KEY $key]} { return }
+    if {[info exists STATIC_KEY]} {
+        set STATIC_KEPT [lrange [linsert $STATIC_KEPT 0 [list $STATIC_KEY [array get STATIC]]] 0 [expr {$STATIC_KEEP - 1}]]
+    }
+    array unset STATIC
+    set STATIC_KEY $key
+    set i 0
+    foreach entry $STATIC_KEPT {
+        if {[same_list [lindex $entry 0] $key]} {
+            array set STATIC [lindex $entry 1]
+            set STATIC_KEPT [lreplace $STATIC_KEPT $i $i]
+            return
+        }
+        incr i
+    }
+}
+
+# same_list A B: returns 1 if lists A and B hold the same elements (compared as strings: the same
+# objects compare at once).
+proc vetrama::route::same_list {a b} {
+    if {[llength $a] != [llength $b]} { return 0 }
+    foreach x $a y $b { if {$x ne $y} { return 0 } }
+    return 1
+}
+
 # negotiate G SYM ORDER TODO: returns G with the nets of TODO routed (in ORDER) and every net
 # sharing a node rerouted, pass after pass, until none is; raises an error naming a net if that
 # takes more than the allowed passes.
 proc vetrama::route::negotiate {g sym order todo} {
     variable NEGOTIATE
     # The static part of every step cost holds for G's straps, pads and accesses, fixed from here on.
-    variable STATIC
-    array unset STATIC
+    static_for $g
     set counts {}
     for {set it 0} {$it < [dict get $NEGOTIATE passes]} {incr it} {
         foreach net $order { if {$net in $todo} { set g [route_net $g $sym $net] } }

@@ -5,7 +5,11 @@
 # centre of column cR; cls is the rule class used by the compactor (diff,
 # poly, licon, pclicon, li, mcon, m1, gate) and type the Magic layer painted.
 
-namespace eval vetrama::route {}
+namespace eval vetrama::route {
+    # How many inputs memo keeps the results of, per kind (the layout variants try one change at a
+    # time on a routing, and go back to it).
+    variable MEMO_KEEP 4
+}
 
 # t NAME: returns the template value NAME (read from the template's table, as tpl::get does;
 # a name it lacks goes to tpl::get for its error).
@@ -194,13 +198,9 @@ proc vetrama::route::contact_shapes {row c net h ctype pad {low 0}} {
 }
 
 # gate_shapes SYM G: returns the poly of every gate column, island bars and gate-contact pads
-# (those of the last call again where SYM and G's pads and pad variants are the same).
+# (those of a recent call again where SYM and G's pads and pad variants are the same).
 proc vetrama::route::gate_shapes {sym g} {
-    variable MEMO_OUT
-    if {![same_inputs gate_shapes [list $sym {*}[g_fields $g {pads padvar}]]]} {
-        set MEMO_OUT(gate_shapes) [gate_shapes_of $sym $g]
-    }
-    return $MEMO_OUT(gate_shapes)
+    return [memo gate_shapes [list $sym {*}[g_fields $g {pads padvar}]] {gate_shapes_of $sym $g}]
 }
 
 # gate_shapes_of SYM G: returns gate_shapes of SYM and G, worked out.
@@ -318,18 +318,23 @@ proc vetrama::route::strap_shapes {sym isl pc sh} {
     return $out
 }
 
-# same_inputs NAME INPUTS: returns 1 if INPUTS (a list) holds, element for element, what the last
-# call with NAME stored (compared as strings: the same objects compare at once), else stores
-# INPUTS under NAME and returns 0.
-proc vetrama::route::same_inputs {name inputs} {
-    variable MEMO_IN
-    if {[info exists MEMO_IN($name)] && [llength $MEMO_IN($name)] == [llength $inputs]} {
+# memo NAME INPUTS SCRIPT: returns the result of SCRIPT (run in the caller) for INPUTS (a list of
+# what it reads), kept for the last MEMO_KEEP INPUTS of NAME: INPUTS that hold, element for element,
+# what an entry stored (compared as strings: the same objects compare at once) take its result.
+proc vetrama::route::memo {name inputs script} {
+    variable MEMO
+    variable MEMO_KEEP
+    if {![info exists MEMO($name)]} { set MEMO($name) {} }
+    foreach entry $MEMO($name) {
+        lassign $entry in out
+        if {[llength $in] != [llength $inputs]} { continue }
         set same 1
-        foreach a $MEMO_IN($name) b $inputs { if {$a ne $b} { set same 0; break } }
-        if {$same} { return 1 }
+        foreach a $in b $inputs { if {$a ne $b} { set same 0; break } }
+        if {$same} { return $out }
     }
-    set MEMO_IN($name) $inputs
-    return 0
+    set out [uplevel 1 $script]
+    set MEMO($name) [lrange [linsert $MEMO($name) 0 [list $inputs $out]] 0 [expr {$MEMO_KEEP - 1}]]
+    return $out
 }
 
 # g_fields G FIELDS: returns, per field of FIELDS, {1 value} if grid G has it, else {0 {}}.
@@ -339,15 +344,11 @@ proc vetrama::route::g_fields {g fields} {
     return $out
 }
 
-# wire_shapes G: returns the li1, mcon and met1 shapes of the routed nets (those of the last grid
-# asked again where the parts of G they are drawn from are the same: the layout variants redraw
-# one routing many times).
+# wire_shapes G: returns the li1, mcon and met1 shapes of the routed nets (those of a recent grid
+# again where the parts of G they are drawn from are the same: the layout variants redraw one
+# routing many times).
 proc vetrama::route::wire_shapes {g} {
-    variable MEMO_OUT
-    if {![same_inputs wire_shapes [g_fields $g {occ cols wires stubs access vias boff}]]} {
-        set MEMO_OUT(wire_shapes) [wire_shapes_of $g]
-    }
-    return $MEMO_OUT(wire_shapes)
+    return [memo wire_shapes [g_fields $g {occ cols wires stubs access vias boff}] {wire_shapes_of $g}]
 }
 
 # wire_shapes_of G: returns wire_shapes of G, worked out.
@@ -507,12 +508,10 @@ proc vetrama::route::m1_touches {g net node} {
 }
 
 # low_cols G: returns the slots whose P contact strap must clear a low track wire of another net
-# (in its column or the next); those of the last grid asked again where its nodes and columns are
-# the same.
+# (in its column or the next); those of a recent grid again where its nodes and columns are the
+# same.
 proc vetrama::route::low_cols {g} {
-    variable MEMO_OUT
-    if {![same_inputs low_cols [g_fields $g {occ cols}]]} { set MEMO_OUT(low_cols) [low_cols_of $g] }
-    return $MEMO_OUT(low_cols)
+    return [memo low_cols [g_fields $g {occ cols}] {low_cols_of $g}]
 }
 
 # low_cols_of G: returns low_cols of G, worked out.
