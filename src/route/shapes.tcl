@@ -358,31 +358,42 @@ proc vetrama::route::wire_shapes_of {g} {
     set mh [expr {[t m1_w_um] / 2.0}]
     set ch [expr {[t mcon_um] / 2.0}]
     set b0 [t bandli_y0_um]; set b1 [t bandli_y1_um]
+    set lo0 [t lowli_y0_um]; set lo1 [t lowli_y1_um]
+    foreach r {N B Q R P L} { set Y($r) [row_y $r] }
+    set cols [dict get $g cols]
+    # band_offset's table: a column's offset, else 0.0.
+    set boff [expr {[dict exists $g boff] ? [dict get $g boff] : {}}]
     # Every li1 node in use that is not a contact strap.
     dict for {k net} [dict get $g occ] {
         lassign [split $k ,] c r l
         if {$l ne "li"} { continue }
         if {$r eq "B"} {
-            set d [band_offset $g $c]
+            set d [expr {[dict exists $boff $c] ? [dict get $boff $c] : 0.0}]
             lappend out [list li locali $net $c [expr {$d - $lh}] $c [expr {$d + $lh}] $b0 $b1]
         } elseif {$r eq "L"} {
-            lappend out [list li locali $net $c -$lh $c $lh [t lowli_y0_um] [t lowli_y1_um]]
-        } elseif {[lindex [dict get [lindex [dict get $g cols] $c] [string tolower [string map {N n P p} $r]]] 0] ne "C"} {
-            set y [row_y $r]
-            lappend out [list li locali $net $c -$lh $c $lh [expr {$y - $lh}] [expr {$y + $lh}]]
+            lappend out [list li locali $net $c -$lh $c $lh $lo0 $lo1]
+        } else {
+            switch -- $r { N { set rk n } P { set rk p } default { set rk [string tolower [string map {N n P p} $r]] } }
+            if {[lindex [dict get [lindex $cols $c] $rk] 0] ne "C"} {
+                set y $Y($r)
+                lappend out [list li locali $net $c -$lh $c $lh [expr {$y - $lh}] [expr {$y + $lh}]]
+            }
         }
     }
+    # The nodes where each net's wires start or end (m1_touches).
+    set touch [dict create]
     foreach w [dict get $g wires] {
         lassign $w net a b
+        dict set touch $net|$a 1; dict set touch $net|$b 1
         lassign [split $a ,] c1 r1 l
         lassign [split $b ,] c2 r2
         if {$c1 > $c2} { lassign [list $c1 $c2] c2 c1 }
         if {$r1 eq $r2} {
-            set y [row_y $r1]
+            set y $Y($r1)
             if {$l eq "li" && $r1 eq "B"} {
                 lappend out [list li locali $net $c1 -$lh $c2 $lh $b0 $b1]
             } elseif {$l eq "li" && $r1 eq "L"} {
-                lappend out [list li locali $net $c1 -$lh $c2 $lh [t lowli_y0_um] [t lowli_y1_um]]
+                lappend out [list li locali $net $c1 -$lh $c2 $lh $lo0 $lo1]
             } elseif {$l eq "li"} {
                 lappend out [list li locali $net $c1 -$lh $c2 $lh [expr {$y - $lh}] [expr {$y + $lh}]]
             } else {
@@ -394,16 +405,16 @@ proc vetrama::route::wire_shapes_of {g} {
                 # N row up to the band, the band up to the low track or the P row, the low track up
                 # to the P row; a wire through the band beside the column's centre where its band
                 # node is (band_offset).
-                set d [expr {"B" in $rr ? [band_offset $g $c1] : 0.0}]
+                set d [expr {"B" in $rr ? ([dict exists $boff $c1] ? [dict get $boff $c1] : 0.0) : 0.0}]
                 if {"N" in $rr} {
-                    lappend out [list li locali $net $c1 [expr {$d - $lh}] $c1 [expr {$d + $lh}] [row_y N] $b1]
+                    lappend out [list li locali $net $c1 [expr {$d - $lh}] $c1 [expr {$d + $lh}] $Y(N) $b1]
                 } else {
                     lassign [li_span_um $r1 $r2] y0 y1
-                    if {"P" in $rr} { set y1 [row_y P] }
+                    if {"P" in $rr} { set y1 $Y(P) }
                     lappend out [list li locali $net $c1 [expr {$d - $lh}] $c1 [expr {$d + $lh}] $y0 $y1]
                 }
             } else {
-                set ya [row_y $r1]; set yb [row_y $r2]
+                set ya $Y($r1); set yb $Y($r2)
                 lappend out [list m1 metal1 $net $c1 -$mh $c1 $mh [expr {min($ya,$yb)}] [expr {max($ya,$yb)}]]
             }
         }
@@ -415,7 +426,7 @@ proc vetrama::route::wire_shapes_of {g} {
             foreach k $nodes {
                 lassign [split $k ,] c r l
                 if {$l ne "m1"} { continue }
-                set y [row_y $r]
+                set y $Y($r)
                 lappend out [list m1 metal1 $pin $c -$mh $c $mh [expr {$y - $mh}] [expr {$y + $mh}]]
             }
         }
@@ -427,15 +438,15 @@ proc vetrama::route::wire_shapes_of {g} {
     }
     foreach v [lsort -unique [dict get $g vias]] {
         lassign $v net c r
-        set y [row_y $r]
+        set y $Y($r)
         lappend out [list mcon viali $net $c -$ch $c $ch [expr {$y - $ch}] [expr {$y + $ch}]]
         set ex [expr {$ch + $e1}]; set ey [expr {$ch + $e}]
         lappend out [list m1 metal1 $net $c -$ex $c $ex [expr {$y - $ey}] [expr {$y + $ey}]]
         # If the net's met1 also reaches the row the pad overhangs, fill between them at pad width
         # (a 0.095 um slot between a wire and its own pad would be a met1.2 notch).
         set sh [via_shadow $r]
-        if {$sh ne "" && [m1_touches $g $net [key $c $sh m1]]} {
-            set ys [row_y $sh]
+        if {$sh ne "" && [dict exists $touch $net|[key $c $sh m1]]} {
+            set ys $Y($sh)
             lappend out [list m1 metal1 $net $c -$ex $c $ex [expr {min($y, $ys)}] [expr {max($y, $ys)}]]
         }
     }
