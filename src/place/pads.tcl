@@ -273,17 +273,20 @@ proc vetrama::place::plan_width {ctxvar plan} {
         set ka [lindex $keys $a]
         for {set b $a} {$b < $nk} {incr b} {
             set kb [lindex $keys $b]
-            if {![dict exists $ctx pairs $ka|$kb]} { dict set ctx pairs $ka|$kb [pair_lows $groups $ka $kb] }
-            foreach k [dict get $ctx pairs $ka|$kb] { lappend into([lindex $k 0]) [lrange $k 1 2] }
+            # Kept as {to {from gap} ...}.
+            if {![dict exists $ctx pairs $ka|$kb]} {
+                set tfg {}
+                foreach k [pair_lows $groups $ka $kb] { lappend tfg [lindex $k 0] [lrange $k 1 2] }
+                dict set ctx pairs $ka|$kb $tfg
+            }
+            foreach {to fg} [dict get $ctx pairs $ka|$kb] { lappend into($to) $fg }
         }
     }
     set lefts [lrepeat $n 0.0]; set rights [lrepeat $n 0.0]
     foreach k $keys {
         lassign [dict get $ctx edges $k] l r
-        for {set c 0} {$c < $n} {incr c} {
-            if {[lindex $l $c] > [lindex $lefts $c]} { lset lefts $c [lindex $l $c] }
-            if {[lindex $r $c] > [lindex $rights $c]} { lset rights $c [lindex $r $c] }
-        }
+        set lefts [lmap a $lefts b $l {expr {$b > $a ? $b : $a}}]
+        set rights [lmap a $rights b $r {expr {$b > $a ? $b : $a}}]
     }
     set g [vetrama::tpl::get grid_um]
     set xs {}
