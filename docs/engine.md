@@ -348,4 +348,97 @@ the tap 0.01 s each. The summed `vetrama: cpu` lines of the library went from 11
 (parallel runs: the search's own CPU varies by a second or more from run to run). The synthesis
 CPU figures of `reports/area.md` include the self-check: buf_4 (1.4 -> 2.2 s) and einvp_2
 (1.7 -> 2.3 s) now miss the 2 s target of spec/targets.tsv; buf_1, buf_2, conb_1 and inv_1/2/4
-still meet it (1.2 to 1.7 s).
+still meet it (1.2 to 1.7 s). (The "first check" cost was Magic compiling drc(full) a second time
+when the check switched the CIF output style; the check now compiles it once, see *Synthesis CPU
+time* below.)
+
+## Synthesis CPU time (session of 2026-12-17, branch `speed2`)
+
+Every output stayed what it was: the GDS of the 25 cells and 6 test gates byte for byte (md5) and
+their LEF too; the .mag views differ only in their `checkpaint` rectangles (below). What was cut:
+
+- *Magic's DRC styles* (`bin/vetrama`, `src/selfcheck/selfcheck.tcl`). Magic compiles the current
+  DRC style when it loads the tech file and again whenever the CIF output style changes (DRC rules
+  read CIF layers). With the kit's tech file every run compiled drc(fast), which nothing here uses,
+  at start, then drc(full) for the self-check, then drc(full) again when its first check switched
+  to the DRC's CIF style `drc` (the "first check of any layout" above). bin/vetrama now starts
+  Magic from the kit's .magicrc with a copy of the kit's tech file whose DRC style line lists an
+  empty style first, `drc(none)`; the self-check switches the CIF style under it and then compiles
+  drc(full) once. The rules are the same (Magic's `drc printrules` of drc(full), 26 MB, identical
+  either way), `synth-selfcheck-drc` and `-lvs` refuse their cells with the same lines, and where
+  the kit's files lack the lines rewritten the kit's own .magicrc is used (checked: same GDS). The
+  .mag view's `checkpaint` rectangles (the area Magic has yet to check, the drawing grown by the
+  current style's halo) are now drc(none)'s, tighter; nothing here reads them. Measured on the
+  loaded machine, Magic's tech load 0.41 -> 0.17 s and the self-check's style compiles 0.79 ->
+  0.44 s: about 0.6 s of CPU a cell.
+- *The router* (`shortest` in `src/route/maze.tcl`): the step cost worked out inline (step_cost's
+  sums in the same order), a set of finished nodes instead of a distance per reached node (every
+  step costs at least 1: none is reached shorter later); the static part of the step costs kept
+  across negotiations of the same straps, pads, accesses and costs (`static_for`: the tiers route
+  one placement with four net orders, the repair reroutes it). Over mux2i_1's first 15 negotiations,
+  38 % fewer instructions (valgrind).
+- *Shapes and compaction* (`src/route/shapes.tcl`, `src/place/compact.tcl`, `variants.tcl`, `pads.tcl`,
+  `access.tcl`): template values, row heights, diffusion bands, edge distances, pin access shapes
+  and nodes worked out once; a placement's diffusion shapes, and the wire, gate and low-track
+  shapes of the last four grids, kept (`memo`: the layout variants redraw one routing many times,
+  changing one pad or band node at a time); `low_pairs` reads the shapes' fields from lists made
+  once per base (`lp_prep`, patched for the changed shapes) and the rule distance per class pair;
+  the bridging pieces of a net found once per pair of columns; after a change only the pieces of a
+  net and class the changed shape has are paired again (nothing else about a pair of unchanged
+  shapes can change); no `max()` (a Tcl command call) in the inner loops. The layout variants of
+  mux2_2's first 6 routings: 55 % fewer instructions (ebufn_4's first 3: 58 %); the whole search of
+  new_o21ai 42 % fewer.
+
+Each cell built by the engine before (37f972d) and after, the two at the same time, one core each,
+best of three runs (`vetrama: cpu`, s; the machine was loaded by other builds, load 4 to 12 on 8
+cores, so both columns are above a quiet machine's):
+
+| cell | before | after | change |
+|---|---:|---:|---:|
+| new_a21oi | 2.02 | 1.55 | -23 % |
+| new_nand2 | 1.42 | 1.05 | -26 % |
+| new_nand2_2 | 2.02 | 1.23 | -39 % |
+| new_nand3 | 1.71 | 1.26 | -26 % |
+| new_nor2 | 1.38 | 1.24 | -11 % |
+| new_o21ai | 3.35 | 1.92 | -43 % |
+| buf_1 | 1.80 | 1.36 | -25 % |
+| buf_2 | 1.64 | 1.43 | -13 % |
+| buf_4 | 1.78 | 1.70 | -5 % |
+| conb_1 | 1.60 | 1.26 | -21 % |
+| ebufn_1 | 2.41 | 1.89 | -22 % |
+| ebufn_2 | 14.95 | 8.75 | -41 % |
+| ebufn_4 | 30.19 | 15.55 | -48 % |
+| einvn_1 | 2.85 | 2.14 | -25 % |
+| einvn_2 | 12.62 | 8.31 | -34 % |
+| einvn_4 | 21.48 | 16.00 | -26 % |
+| einvp_1 | 1.85 | 1.26 | -32 % |
+| einvp_2 | 10.93 | 6.38 | -42 % |
+| einvp_4 | 22.06 | 15.10 | -32 % |
+| inv_1 | 1.66 | 1.26 | -24 % |
+| inv_2 | 1.28 | 1.28 | -0 % |
+| inv_4 | 1.54 | 1.23 | -20 % |
+| mux2_1 | 13.46 | 6.85 | -49 % |
+| mux2_2 | 20.41 | 9.60 | -53 % |
+| mux2_4 | 17.89 | 11.94 | -33 % |
+| mux2i_1 | 6.24 | 4.46 | -28 % |
+| mux2i_2 | 9.50 | 6.33 | -33 % |
+| mux2i_4 | 11.72 | 11.16 | -5 % |
+| mux2t_1 | 6.21 | 4.70 | -24 % |
+| mux2t_2 | 6.88 | 4.69 | -32 % |
+| mux2t_4 | 8.47 | 4.72 | -44 % |
+| all 31 | 243.3 | 157.6 | -35 % |
+
+A single run on this machine varies by a quarter either way, so the rows where the two best runs
+hardly differ (inv_2, buf_4, mux2i_4) were measured again, paired: inv_2 1.67 -> 1.26 s and buf_4
+1.78 -> 1.29 s (best of three whole runs each), mux2i_4's search alone (the engine in tclsh, no
+Magic) 11.3 -> 6.3 s (best of two).
+
+What else costs time. A static cell now spends about 0.65 s in Magic's fixed costs (start and tech
+load 0.25 s, the DRC's CIF style and drc(full) 0.4 s: both needed by the check), 0.05 s each in
+xschem and netgen, and 0.05 to 0.8 s in the search. In the large cells the router's Dijkstra
+search (in Tcl: about 45 to 70 % of einvp_4's, einvn_4's and ebufn_4's search) and the layout
+variants' compactions dominate. Not done: a heap or buckets for the router's open set (the scan for
+the nearest open node is 16 to 17 % of the router's instructions, and a heap's sifting in Tcl
+bytecode costs about as much as scanning a dozen open nodes). Tried and not kept: the pair bounds
+of each base pre-split per column pair (more to prepare than it saved), handing the grid to
+`commit_path` unshared (no change).
