@@ -80,11 +80,24 @@ proc vetrama::route::step_cost {g node kind net {cached 0}} {
 
 # shortest G SOURCES TARGETS NET SEENVAR: returns the cheapest path (list of nodes) from any SOURCES
 # node to any TARGETS node, or {} if none. SEENVAR names the caller's cache of step costs for NET
-# (valid while only NET's own wires change, as they do between the searches of one net).
+# (valid while only NET's own wires change, as they do between the searches of one net). The step
+# cost is step_cost's (cached), worked out inline: the same sums in the same order.
 proc vetrama::route::shortest {g sources targets net seenvar} {
     upvar 1 $seenvar seen
-    set dist [dict create]; set prev [dict create]; set open [dict create]
-    foreach s $sources { dict set dist $s 0; dict set open $s 0 }
+    variable STATIC
+    variable SIDES
+    variable COST
+    set use [dict get $g use]
+    set hist [dict get $g hist]
+    set pres [dict get $g pres]
+    set adj [dict get $COST adj]
+    variable NEIGHBOURS
+    variable LOWTRACK
+    set nbkey "$LOWTRACK,[dict get $g ncols],"
+    # A node once taken from OPEN is DONE: every step costs at least 1, so no later path to it is
+    # shorter (the search that kept every reached node's distance took the same nodes in the same order).
+    set done [dict create]; set prev [dict create]; set open [dict create]
+    foreach s $sources { dict set open $s 0 }
     set tset [dict create]
     foreach t $targets { dict set tset $t 1 }
     while {[dict size $open]} {
@@ -96,17 +109,35 @@ proc vetrama::route::shortest {g sources targets net seenvar} {
             while {[dict exists $prev [lindex $path 0]]} { set path [linsert $path 0 [dict get $prev [lindex $path 0]]] }
             return $path
         }
-        foreach mv [neighbours $g $best] {
+        dict set done $best 1
+        if {![info exists NEIGHBOURS($nbkey$best)]} { neighbours $g $best }
+        foreach mv $NEIGHBOURS($nbkey$best) {
             lassign $mv nb kind
+            if {[dict exists $done $nb]} { continue }
             # Other nets' use of G does not change while NET is routed: a node's cost is computed once per kind of move.
-            if {[dict exists $seen $mv]} { set c [dict get $seen $mv] } else {
-                set c [step_cost $g $nb $kind $net 1]
+            if {[dict exists $seen $mv]} { set c [dict get $seen $mv]; if {$c < 0} { continue } } else {
+                if {![info exists STATIC($nb|$net)]} { set STATIC($nb|$net) [static_cost $g $nb $net] }
+                lassign $STATIC($nb|$net) blocked nbr pin acc
+                if {$blocked} { dict set seen $mv -1; continue }
+                set c [expr {[dict get $COST $kind] + $nbr}]
+                if {![info exists SIDES($nb)]} { sides $nb }
+                foreach k $SIDES($nb) {
+                    if {[dict exists $use $k]} {
+                        foreach o [dict get $use $k] { if {$o ne $net} { incr c $adj; break } }
+                    }
+                }
+                if {[dict exists $use $nb]} {
+                    set others 0
+                    foreach o [dict get $use $nb] { if {$o ne $net} { incr others } }
+                    set c [expr {$c + $others * $pres}]
+                }
+                if {[dict exists $hist $nb]} { set c [expr {$c + [dict get $hist $nb]}] }
+                set c [expr {$c + $pin + $acc}]
                 dict set seen $mv $c
             }
-            if {$c < 0} { continue }
             set nd [expr {$bd + $c}]
-            if {![dict exists $dist $nb] || $nd < [dict get $dist $nb]} {
-                dict set dist $nb $nd; dict set prev $nb $best; dict set open $nb $nd
+            if {![dict exists $open $nb] || $nd < [dict get $open $nb]} {
+                dict set prev $nb $best; dict set open $nb $nd
             }
         }
     }
@@ -367,14 +398,51 @@ proc vetrama::route::finish_raw {g sym order} {
     return $done
 }
 
+# static_for G: makes the STATIC cache of step_cost hold the static costs of grid G (empty at first,
+# or those kept for a grid with the same straps, pads, accesses and pins under the same costs: the
+# search routes one placement's pads and accesses with several net orders and repairs); returns
+# nothing. The last STATIC_KEEP caches are kept.
+proc vetrama::route::static_for {g} {
+    variable STATIC
+    variable STATIC_KEY
+    variable STATIC_KEPT
+    variable STATIC_KEEP
+    variable COST
+    variable ACCESS
+    set key [list [dict get $g occ] [dict get $g accessnode] [dict get $g pinset] [dict get $COST adj] [dict get $COST pin] $ACCESS]
+    if {![info exists STATIC_KEPT]} { set STATIC_KEPT {} }
+    if {[info exists STATIC_KEY] && [same_list $STATIC_KEY $key]} { return }
+    if {[info exists STATIC_KEY]} {
+        set STATIC_KEPT [lrange [linsert $STATIC_KEPT 0 [list $STATIC_KEY [array get STATIC]]] 0 [expr {$STATIC_KEEP - 1}]]
+    }
+    array unset STATIC
+    set STATIC_KEY $key
+    set i 0
+    foreach entry $STATIC_KEPT {
+        if {[same_list [lindex $entry 0] $key]} {
+            array set STATIC [lindex $entry 1]
+            set STATIC_KEPT [lreplace $STATIC_KEPT $i $i]
+            return
+        }
+        incr i
+    }
+}
+
+# same_list A B: returns 1 if lists A and B hold the same elements (compared as strings: the same
+# objects compare at once).
+proc vetrama::route::same_list {a b} {
+    if {[llength $a] != [llength $b]} { return 0 }
+    foreach x $a y $b { if {$x ne $y} { return 0 } }
+    return 1
+}
+
 # negotiate G SYM ORDER TODO: returns G with the nets of TODO routed (in ORDER) and every net
 # sharing a node rerouted, pass after pass, until none is; raises an error naming a net if that
 # takes more than the allowed passes.
 proc vetrama::route::negotiate {g sym order todo} {
     variable NEGOTIATE
     # The static part of every step cost holds for G's straps, pads and accesses, fixed from here on.
-    variable STATIC
-    array unset STATIC
+    static_for $g
     set counts {}
     for {set it 0} {$it < [dict get $NEGOTIATE passes]} {incr it} {
         foreach net $order { if {$net in $todo} { set g [route_net $g $sym $net] } }

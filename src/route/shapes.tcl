@@ -5,17 +5,27 @@
 # centre of column cR; cls is the rule class used by the compactor (diff,
 # poly, licon, pclicon, li, mcon, m1, gate) and type the Magic layer painted.
 
-namespace eval vetrama::route {}
+namespace eval vetrama::route {
+    # How many inputs memo keeps the results of, per kind (the layout variants try one change at a
+    # time on a routing, and go back to it).
+    variable MEMO_KEEP 4
+}
 
-# t NAME: returns the template value NAME.
-proc vetrama::route::t {name} { return [vetrama::tpl::get $name] }
+# t NAME: returns the template value NAME (read from the template's table, as tpl::get does;
+# a name it lacks goes to tpl::get for its error).
+proc vetrama::route::t {name} {
+    if {[info exists ::vetrama::tpl::V($name)]} { return $::vetrama::tpl::V($name) }
+    return [vetrama::tpl::get $name]
+}
 
 # row_y R: returns the y (um) of grid row R: N, B, Q, R or P for vias and met1, L (the low P
-# track, li1 only) for li1.
+# track, li1 only) for li1 (worked out once per row: the template does not change).
 proc vetrama::route::row_y {r} {
+    variable ROW_Y
+    if {[info exists ROW_Y($r)]} { return $ROW_Y($r) }
     lassign [t m1_rows_um] yn yb yq yr yp
-    if {$r eq "L"} { return [expr {([t lowli_y0_um] + [t lowli_y1_um]) / 2.0}] }
-    return [dict get [list N $yn B $yb Q $yq R $yr P $yp] $r]
+    if {$r eq "L"} { return [set ROW_Y($r) [expr {([t lowli_y0_um] + [t lowli_y1_um]) / 2.0}]] }
+    return [set ROW_Y($r) [dict get [list N $yn B $yb Q $yq R $yr P $yp] $r]]
 }
 
 # li_span_um R1 R2: returns {y0 y1} of the li1 a wire from grid row R1 up or down to row R2 takes
@@ -47,7 +57,24 @@ proc vetrama::route::gate_len_um {sym col} {
 # diff_shapes SYM ROW PADCOLS ?LOWCOLS?: returns the diffusion, transistor and contact shapes of ROW
 # (n or p); contacts in PADCOLS (slots holding a gate-contact pad) keep their straps clear of the
 # pad, P contacts in LOWCOLS (slots a low track wire of another net passes) clear of the wire.
+# Kept for the placement last asked (the search draws one placement's shapes many times over, for
+# other wires and variants): diff_shapes_of of the same placement, row and sets of columns.
 proc vetrama::route::diff_shapes {sym row padcols {lowcols {}}} {
+    variable DIFF_SYM
+    variable DIFF_MEMO
+    if {![info exists DIFF_SYM] || $DIFF_SYM ne $sym} {
+        array unset DIFF_MEMO
+        set DIFF_SYM $sym
+    }
+    # Only whether a column is in PADCOLS or LOWCOLS counts.
+    set key [list $row [lsort -unique $padcols] [lsort -unique $lowcols]]
+    if {![info exists DIFF_MEMO($key)]} { set DIFF_MEMO($key) [diff_shapes_of $sym $row $padcols $lowcols] }
+    return $DIFF_MEMO($key)
+}
+
+# diff_shapes_of SYM ROW PADCOLS LOWCOLS: returns diff_shapes of SYM, ROW, PADCOLS and LOWCOLS,
+# worked out.
+proc vetrama::route::diff_shapes_of {sym row padcols lowcols} {
     set cols [dict get $sym cols]
     set fd [dict get $sym fingers]
     set out {}
@@ -137,10 +164,13 @@ proc vetrama::route::diff_shapes {sym row padcols {lowcols {}}} {
     return $out
 }
 
-# row_band ROW H: returns {y0 y1} of a diffusion H um wide in ROW, against its rail side.
+# row_band ROW H: returns {y0 y1} of a diffusion H um wide in ROW, against its rail side (worked
+# out once per ROW and H).
 proc vetrama::route::row_band {row h} {
-    if {$row eq "n"} { return [list [t ndiff_y0_um] [expr {[t ndiff_y0_um] + $h}]] }
-    return [list [expr {[t pdiff_y1_um] - $h}] [t pdiff_y1_um]]
+    variable ROW_BAND
+    if {[info exists ROW_BAND($row,$h)]} { return $ROW_BAND($row,$h) }
+    if {$row eq "n"} { return [set ROW_BAND($row,$h) [list [t ndiff_y0_um] [expr {[t ndiff_y0_um] + $h}]]] }
+    return [set ROW_BAND($row,$h) [list [expr {[t pdiff_y1_um] - $h}] [t pdiff_y1_um]]]
 }
 
 # contact_shapes ROW C NET H CTYPE PAD ?LOW?: returns the licon and li1 strap shapes of one
@@ -167,8 +197,14 @@ proc vetrama::route::contact_shapes {row c net h ctype pad {low 0}} {
     return [list [list licon $ctype $net $c -$hw $c $hw $y0 $y1] [list li locali $net $c -$hw $c $hw $l0 $l1]]
 }
 
-# gate_shapes SYM G: returns the poly of every gate column, island bars and gate-contact pads.
+# gate_shapes SYM G: returns the poly of every gate column, island bars and gate-contact pads
+# (those of a recent call again where SYM and G's pads and pad variants are the same).
 proc vetrama::route::gate_shapes {sym g} {
+    return [memo gate_shapes [list $sym {*}[g_fields $g {pads padvar}]] {gate_shapes_of $sym $g}]
+}
+
+# gate_shapes_of SYM G: returns gate_shapes of SYM and G, worked out.
+proc vetrama::route::gate_shapes_of {sym g} {
     set cols [dict get $sym cols]
     set out {}
     set pp0 [t pcpoly_y0_um]; set pp1 [t pcpoly_y1_um]
@@ -282,38 +318,82 @@ proc vetrama::route::strap_shapes {sym isl pc sh} {
     return $out
 }
 
-# wire_shapes G: returns the li1, mcon and met1 shapes of the routed nets.
+# memo NAME INPUTS SCRIPT: returns the result of SCRIPT (run in the caller) for INPUTS (a list of
+# what it reads), kept for the last MEMO_KEEP INPUTS of NAME: INPUTS that hold, element for element,
+# what an entry stored (compared as strings: the same objects compare at once) take its result.
+proc vetrama::route::memo {name inputs script} {
+    variable MEMO
+    variable MEMO_KEEP
+    if {![info exists MEMO($name)]} { set MEMO($name) {} }
+    foreach entry $MEMO($name) {
+        lassign $entry in out
+        if {[llength $in] != [llength $inputs]} { continue }
+        set same 1
+        foreach a $in b $inputs { if {$a ne $b} { set same 0; break } }
+        if {$same} { return $out }
+    }
+    set out [uplevel 1 $script]
+    set MEMO($name) [lrange [linsert $MEMO($name) 0 [list $inputs $out]] 0 [expr {$MEMO_KEEP - 1}]]
+    return $out
+}
+
+# g_fields G FIELDS: returns, per field of FIELDS, {1 value} if grid G has it, else {0 {}}.
+proc vetrama::route::g_fields {g fields} {
+    set out {}
+    foreach f $fields { lappend out [expr {[dict exists $g $f] ? [list 1 [dict get $g $f]] : {0 {}}}] }
+    return $out
+}
+
+# wire_shapes G: returns the li1, mcon and met1 shapes of the routed nets (those of a recent grid
+# again where the parts of G they are drawn from are the same: the layout variants redraw one
+# routing many times).
 proc vetrama::route::wire_shapes {g} {
+    return [memo wire_shapes [g_fields $g {occ cols wires stubs access vias boff}] {wire_shapes_of $g}]
+}
+
+# wire_shapes_of G: returns wire_shapes of G, worked out.
+proc vetrama::route::wire_shapes_of {g} {
     set out {}
     set lh [expr {[t li_w_um] / 2.0}]
     set mh [expr {[t m1_w_um] / 2.0}]
     set ch [expr {[t mcon_um] / 2.0}]
     set b0 [t bandli_y0_um]; set b1 [t bandli_y1_um]
+    set lo0 [t lowli_y0_um]; set lo1 [t lowli_y1_um]
+    foreach r {N B Q R P L} { set Y($r) [row_y $r] }
+    set cols [dict get $g cols]
+    # band_offset's table: a column's offset, else 0.0.
+    set boff [expr {[dict exists $g boff] ? [dict get $g boff] : {}}]
     # Every li1 node in use that is not a contact strap.
     dict for {k net} [dict get $g occ] {
         lassign [split $k ,] c r l
         if {$l ne "li"} { continue }
         if {$r eq "B"} {
-            set d [band_offset $g $c]
+            set d [expr {[dict exists $boff $c] ? [dict get $boff $c] : 0.0}]
             lappend out [list li locali $net $c [expr {$d - $lh}] $c [expr {$d + $lh}] $b0 $b1]
         } elseif {$r eq "L"} {
-            lappend out [list li locali $net $c -$lh $c $lh [t lowli_y0_um] [t lowli_y1_um]]
-        } elseif {[lindex [dict get [lindex [dict get $g cols] $c] [string tolower [string map {N n P p} $r]]] 0] ne "C"} {
-            set y [row_y $r]
-            lappend out [list li locali $net $c -$lh $c $lh [expr {$y - $lh}] [expr {$y + $lh}]]
+            lappend out [list li locali $net $c -$lh $c $lh $lo0 $lo1]
+        } else {
+            switch -- $r { N { set rk n } P { set rk p } default { set rk [string tolower [string map {N n P p} $r]] } }
+            if {[lindex [dict get [lindex $cols $c] $rk] 0] ne "C"} {
+                set y $Y($r)
+                lappend out [list li locali $net $c -$lh $c $lh [expr {$y - $lh}] [expr {$y + $lh}]]
+            }
         }
     }
+    # The nodes where each net's wires start or end (m1_touches).
+    set touch [dict create]
     foreach w [dict get $g wires] {
         lassign $w net a b
+        dict set touch $net|$a 1; dict set touch $net|$b 1
         lassign [split $a ,] c1 r1 l
         lassign [split $b ,] c2 r2
         if {$c1 > $c2} { lassign [list $c1 $c2] c2 c1 }
         if {$r1 eq $r2} {
-            set y [row_y $r1]
+            set y $Y($r1)
             if {$l eq "li" && $r1 eq "B"} {
                 lappend out [list li locali $net $c1 -$lh $c2 $lh $b0 $b1]
             } elseif {$l eq "li" && $r1 eq "L"} {
-                lappend out [list li locali $net $c1 -$lh $c2 $lh [t lowli_y0_um] [t lowli_y1_um]]
+                lappend out [list li locali $net $c1 -$lh $c2 $lh $lo0 $lo1]
             } elseif {$l eq "li"} {
                 lappend out [list li locali $net $c1 -$lh $c2 $lh [expr {$y - $lh}] [expr {$y + $lh}]]
             } else {
@@ -325,16 +405,16 @@ proc vetrama::route::wire_shapes {g} {
                 # N row up to the band, the band up to the low track or the P row, the low track up
                 # to the P row; a wire through the band beside the column's centre where its band
                 # node is (band_offset).
-                set d [expr {"B" in $rr ? [band_offset $g $c1] : 0.0}]
+                set d [expr {"B" in $rr ? ([dict exists $boff $c1] ? [dict get $boff $c1] : 0.0) : 0.0}]
                 if {"N" in $rr} {
-                    lappend out [list li locali $net $c1 [expr {$d - $lh}] $c1 [expr {$d + $lh}] [row_y N] $b1]
+                    lappend out [list li locali $net $c1 [expr {$d - $lh}] $c1 [expr {$d + $lh}] $Y(N) $b1]
                 } else {
                     lassign [li_span_um $r1 $r2] y0 y1
-                    if {"P" in $rr} { set y1 [row_y P] }
+                    if {"P" in $rr} { set y1 $Y(P) }
                     lappend out [list li locali $net $c1 [expr {$d - $lh}] $c1 [expr {$d + $lh}] $y0 $y1]
                 }
             } else {
-                set ya [row_y $r1]; set yb [row_y $r2]
+                set ya $Y($r1); set yb $Y($r2)
                 lappend out [list m1 metal1 $net $c1 -$mh $c1 $mh [expr {min($ya,$yb)}] [expr {max($ya,$yb)}]]
             }
         }
@@ -346,7 +426,7 @@ proc vetrama::route::wire_shapes {g} {
             foreach k $nodes {
                 lassign [split $k ,] c r l
                 if {$l ne "m1"} { continue }
-                set y [row_y $r]
+                set y $Y($r)
                 lappend out [list m1 metal1 $pin $c -$mh $c $mh [expr {$y - $mh}] [expr {$y + $mh}]]
             }
         }
@@ -358,15 +438,15 @@ proc vetrama::route::wire_shapes {g} {
     }
     foreach v [lsort -unique [dict get $g vias]] {
         lassign $v net c r
-        set y [row_y $r]
+        set y $Y($r)
         lappend out [list mcon viali $net $c -$ch $c $ch [expr {$y - $ch}] [expr {$y + $ch}]]
         set ex [expr {$ch + $e1}]; set ey [expr {$ch + $e}]
         lappend out [list m1 metal1 $net $c -$ex $c $ex [expr {$y - $ey}] [expr {$y + $ey}]]
         # If the net's met1 also reaches the row the pad overhangs, fill between them at pad width
         # (a 0.095 um slot between a wire and its own pad would be a met1.2 notch).
         set sh [via_shadow $r]
-        if {$sh ne "" && [m1_touches $g $net [key $c $sh m1]]} {
-            set ys [row_y $sh]
+        if {$sh ne "" && [dict exists $touch $net|[key $c $sh m1]]} {
+            set ys $Y($sh)
             lappend out [list m1 metal1 $net $c -$ex $c $ex [expr {min($y, $ys)}] [expr {max($y, $ys)}]]
         }
     }
@@ -439,8 +519,14 @@ proc vetrama::route::m1_touches {g net node} {
 }
 
 # low_cols G: returns the slots whose P contact strap must clear a low track wire of another net
-# (in its column or the next).
+# (in its column or the next); those of a recent grid again where its nodes and columns are the
+# same.
 proc vetrama::route::low_cols {g} {
+    return [memo low_cols [g_fields $g {occ cols}] {low_cols_of $g}]
+}
+
+# low_cols_of G: returns low_cols of G, worked out.
+proc vetrama::route::low_cols_of {g} {
     set out {}
     set cols [dict get $g cols]
     set n [llength $cols]
