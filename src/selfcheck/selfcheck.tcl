@@ -120,9 +120,9 @@ proc vetrama::selfcheck::run {cell dir} {
     set work [file join $dir check]
     file delete -force $work
     file mkdir $work
-    # The style of the check, set first: forget's `drc catchup` then checks in it too, and Magic
-    # loads one style, not the default drc(fast) as well.
-    drc style drc(full)
+    # forget's `drc catchup` runs in the style current until drc_wrapped: in bin/vetrama's Magic
+    # drc(none), which has no rules, so it only empties the queue; drc(full) is compiled once, by
+    # drc_report, after drc_wrapped has made the CIF style `drc` current.
     set spice [extract_mag $cell [file join $dir mag $cell.mag] $work]
     lassign [drc_wrapped $cell [file join $dir gds $cell.gds] [tap_gds $cell $work] $work] n dx
     puts [format "vetrama: %-8s %5d ms: Magic drc(full) between taps %d errors, extraction (cpu %d ms)" \
