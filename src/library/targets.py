@@ -107,7 +107,7 @@ def m_sites(text, report, cell):
 
 
 def m_synth_cpu_s(text, report, cell):
-    """CPU seconds of bin/vetrama on the cell (reports/area.md)."""
+    """CPU seconds of bin/vetrama on the cell (reports/area.md, from the benchmark reports/synth-cpu.md)."""
     r = area_row(text, report, cell)
     col = "synthesis CPU s"
     if col not in r:

@@ -19,6 +19,10 @@
 #                      (cells/draw_cells.py, tests/cases/draw_cases.py), file for file
 #   synth-drawn-damage the same comparison refuses a copy of cells/draw_cells.py whose drive unit
 #                      has its P width 0.01 um narrower (every cell at the unit differs)
+#   synth-bench-current reports/synth-cpu.md (the synthesis CPU benchmark, `make bench-synth`) ran
+#                      on the engine's sources and schematics as they are, every cell and test gate
+#   synth-bench-stale  the same comparison refuses three copies of that report: one schematic's
+#                      hash changed, the engine's hash changed, one cell's row left out
 # The damages come from $VETRAMA_DAMAGE (src/views/draw.tcl), applied to the drawing before the
 # views are written; nothing turns the self-check off.
 cd "$(dirname "$(readlink -f "$0")")/../.." || exit 1
@@ -33,6 +37,21 @@ drawn_diff() {
     for f in "$1"/*.sch "$1"/*.sym; do
         [ -e "$f" ] || continue
         cmp -s "$f" "$2/$(basename "$f")" || printf '%s ' "$(basename "$f")"
+    done
+}
+
+# bench_stale REPORT: prints why the synthesis CPU benchmark REPORT does not stand for the engine's
+# sources and the schematics as they are now (nothing if it does).
+bench_stale() {
+    local engine sch cell row
+    [ -f "$1" ] || { echo "no report $1"; return; }
+    engine=$(src/library/engine_sha.sh) || { echo "cannot hash the engine"; return; }
+    grep -qx "engine sha256 $engine" "$1" || echo "engine sources changed since the benchmark ran (now $engine);"
+    for sch in cells/vetrama__*.sch tests/cases/new_*.sch; do
+        cell=$(basename "$sch" .sch)
+        row=$(grep "^| $cell | " "$1")
+        [ -n "$row" ] || { echo "no row for $cell;"; continue; }
+        [[ $row == *"| $(sha256sum "$sch" | cut -c1-16) |" ]] || echo "$cell's schematic changed since;"
     done
 }
 
@@ -160,5 +179,23 @@ synth-drawn-damage)
     bad=$(drawn_diff $d/out cells)
     [ -n "$bad" ] || { echo "not caught: a drive unit of P 0.78 draws the committed schematics"; exit 1; }
     echo "caught: $(echo $bad | wc -w) files differ ($(echo $bad | cut -d' ' -f1-3) ...)" ;;
+synth-bench-current)
+    bad=$(bench_stale reports/synth-cpu.md)
+    [ -z "$bad" ] || { echo "reports/synth-cpu.md is stale (run make bench-synth): $(echo $bad)"; exit 1; }
+    echo "reports/synth-cpu.md stands for the engine ($(src/library/engine_sha.sh)) and all $(grep -c '^| [vn][e]' reports/synth-cpu.md) schematics" ;;
+synth-bench-stale)
+    d=$w/bench-stale; rm -rf $d; mkdir -p $d
+    cell=vetrama__inv_1
+    sed "s/^\(| $cell | .*| \)[0-9a-f]\{16\} |\$/\10000000000000000 |/" reports/synth-cpu.md >$d/sch.md
+    sed 's/^engine sha256 .*/engine sha256 0000000000000000/' reports/synth-cpu.md >$d/engine.md
+    grep -v "^| $cell | " reports/synth-cpu.md >$d/row.md
+    out=""
+    for k in sch engine row; do
+        cmp -s $d/$k.md reports/synth-cpu.md && { echo "the $k damage did not apply"; exit 1; }
+        bad=$(bench_stale $d/$k.md)
+        [ -n "$bad" ] || { echo "not caught: the copy with the $k damage passes"; exit 1; }
+        out="$out [$k] $(echo $bad | cut -c1-70)"
+    done
+    echo "caught all three:$out" ;;
 *) echo "unknown check $check"; exit 1 ;;
 esac

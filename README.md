@@ -61,7 +61,14 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    GDS; `synth-damage-contact`, `-swap`, `-cut`: a node's only contacts removed, two inputs
    swapped, an inner node cut, each refused by bin/vetrama's self-check and caught by LVS or
    DRC of this harness; `synth-selfcheck-drc`, `-lvs`: a met1 spacing error and two swapped
-   pins, each refused naming the rule and its place, or the pins.
+   pins, each refused naming the rule and its place, or the pins; `synth-drawn`: the committed
+   schematics are what cells/draw_cells.py and tests/cases/draw_cases.py draw;
+   `synth-bench-current`: reports/synth-cpu.md, the synthesis CPU benchmark that reports/area.md
+   and the CPU rows of the list read (`make bench-synth`, not part of `make test`: every cell and
+   test gate three times, one run at a time, the least CPU time kept; a build under `make -jN`
+   measures each cell while the other jobs share the cores), ran on the engine's sources and the
+   schematics as they are; `synth-bench-stale` proves it refuses a copy with a schematic's hash,
+   the engine's hash or a row changed.
 3. Layout rules (tests/check). `drc-taps-<cell>`: every cell between two tap cells, Magic
    `drc(full)` and the kit's KLayout deck (feol, beol, offgrid) both 0; `drc-array`: every cell
    in an abutment array (rows mirrored, aligned and staggered, each cell beside its mirror
