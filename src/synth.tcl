@@ -26,6 +26,11 @@ namespace eval vetrama {
     # with how many net orders each plan's cheapest set of pin accesses, and how many such sets a
     # plan tries.
     variable PLAN {placements 6 splits 3 splitscan 6 splitsteps 60 steps 400 keep 8 routes 8 colroutes 1300 orders 2 asets 3 more 4}
+    # How many plans as narrow as the narrowest but not kept the pads phase routes after the
+    # layout variants (slack_plans: those whose placement and pads alone leave the most room for
+    # wires in the same sites, the least content before rounding), where the width found is still
+    # above the narrowest plan's.
+    variable SLACK 2
     # Where none of the kept plans routes (plan_screen): how many plans as narrow as the narrowest
     # the search then lists, how many routing attempts it spends on those not routed yet (each with
     # no access held and the first net order, an adjacency cost each in turn), and after how many
@@ -609,7 +614,7 @@ proc vetrama::plan_search {cellname syms} {
     variable PLAN_TIE
     set t0 [now_ms]
     set keep [dict get $PLAN keep]
-    set all {}
+    set all {}; set slack {}
     set rank 0
     set complete 1
     set steps [dict get $PLAN steps]
@@ -620,10 +625,11 @@ proc vetrama::plan_search {cellname syms} {
             # The placements with split columns have a count of their own.
             if {[vetrama::place::has_split $sym]} {
                 set own [dict get $PLAN splitsteps]
-                lassign [vetrama::place::best_plans ctx $keep $bound own] found done
+                lassign [vetrama::place::best_plans ctx $keep $bound own $vetrama::SLACK] found done more
             } else {
-                lassign [vetrama::place::best_plans ctx $keep $bound steps] found done
+                lassign [vetrama::place::best_plans ctx $keep $bound steps $vetrama::SLACK] found done more
             }
+            foreach m $more { lappend slack [list [lindex $m 0] $rank $sym [lindex $m 2] [lindex $m 1] [lindex $m 3]] }
             if {!$done} { set complete 0 }
             set k 0
             foreach f $found {
@@ -709,7 +715,27 @@ proc vetrama::plan_search {cellname syms} {
     set first [expr {[llength $all] ? [lindex $all 0 0] : 0}]
     puts [format "vetrama: plans    %5d ms: %d pad plans kept in %d ms (narrowest %.2f um without wires), %d routed of %d, best %.2f um" \
         [expr {[now_ms] - $t0}] [llength $all] [expr {$t1 - $t0}] $first [llength $routed] $tried [expr {$best < 1e9 ? $best : 0}]]
-    return [list $routed [expr {$complete && [llength $all] && $best <= $first + 1e-6}] $all $screened]
+    return [list $routed [expr {$complete && [llength $all] && $best <= $first + 1e-6}] $all $screened \
+        [slack_plans $slack $all]]
+}
+
+# slack_plans SLACK KEPT: returns up to SLACK (the variable) of the plans SLACK ({width rank sym
+# plan xs right_um}, met by the search but not kept) as narrow as the narrowest of KEPT and not
+# among them, the least content (right_um) first, as {width rank sym plan xs}.
+proc vetrama::slack_plans {slack kept} {
+    variable SLACK
+    if {![llength $kept]} { return {} }
+    set have [dict create]
+    foreach e $kept { dict set have [list [lindex $e 1] [lindex $e 3]] 1 }
+    set out {}
+    foreach e [lsort -real -index 5 [lsort -integer -index 1 $slack]] {
+        if {[llength $out] >= $SLACK} { break }
+        set key [list [lindex $e 1] [lindex $e 3]]
+        if {[lindex $e 0] > [lindex $kept 0 0] + 1e-6 || [dict exists $have $key]} { continue }
+        dict set have $key 1
+        lappend out [lrange $e 0 4]
+    }
+    return $out
 }
 
 # plan_screen CELL SYMS KEPT: returns the routings {cost routing} found among the pad plans of
@@ -803,7 +829,7 @@ proc vetrama::synthesise {spice cellname outdir} {
     set err ""
     set vetrama::route::ACCESS 1
     set vetrama::route::LOWTRACK 1
-    lassign [plan_search $cellname [plan_syms $cell $fingers $syms [dict get $PLAN placements]]] routed proven plans screened
+    lassign [plan_search $cellname [plan_syms $cell $fingers $syms [dict get $PLAN placements]]] routed proven plans screened slack
     set vetrama::route::LOWTRACK 0
     foreach {ncand norders access last} {12 4 2 0 12 4 1 1 24 6 1 1 24 6 2 1 24 4 0 1} {
         # A proven plan routing ends the search (the tiers below route the same placements).
@@ -844,6 +870,9 @@ proc vetrama::synthesise {spice cellname outdir} {
     lassign [repair_best $cellname $routed] chosen result
     lassign [pads_best $cellname $plans $chosen $result] chosen result
     lassign [variants_best $cellname $routed $chosen $result [lindex $plans 0 0]] chosen result
+    # Then the plans as narrow that the search met but did not keep, those that leave the most
+    # room for wires in the same sites (slack_plans), routed and repaired as in the pads phase.
+    lassign [pads_best $cellname $slack $chosen $result] chosen result
     lassign $result cost shapes xs width blocked access
     puts [format "vetrama: bound: %.2f um without wires (the same placement and gate-contact pads)" [bound $chosen 1]]
     set t [stage repair $t]

@@ -247,9 +247,10 @@ proc vetrama::place::plan_context {sym} {
         opts [pad_options $sym] kkeys [dict keys $groups K,*]]
 }
 
-# plan_width CTXVAR PLAN: returns {width xs}: the width (um, whole sites) of the placement in the
+# plan_width CTXVAR PLAN: returns {width xs right_um}: the width (um, whole sites) of the placement in the
 # plan context named CTXVAR (from plan_context; its cache grows) with the pads of PLAN and no
-# wire, and its column centres (um, from the left edge, not centred in the sites). PLAN may give
+# wire, its column centres (um, from the left edge, not centred in the sites) and its right edge
+# before rounding to sites (um, with the edge distance). PLAN may give
 # the first islands only: the width is then a lower bound of every plan that begins so (the
 # contacts of a slot a later pad may take count as beside a pad: shortened, they push less).
 proc vetrama::place::plan_width {ctxvar plan} {
@@ -306,7 +307,7 @@ proc vetrama::place::plan_width {ctxvar plan} {
         if {$xr > $right} { set right $xr }
     }
     set site [vetrama::tpl::get site_w_um]
-    return [list [expr {int(ceil($right / $site - 1e-6)) * $site}] $xs]
+    return [list [expr {int(ceil($right / $site - 1e-6)) * $site}] $xs $right]
 }
 
 # pair_lows GROUPS KA KB: returns the column bounds (cross_lows) between shape groups KA and KB of
@@ -336,19 +337,22 @@ proc vetrama::place::plan_pad_cost {ctxvar plan} {
     return $k
 }
 
-# best_plans CTXVAR KEEP BOUND STEPSVAR: returns {plans complete}: up to KEEP pad plans of the placement in
+# best_plans CTXVAR KEEP BOUND STEPSVAR ?SLACK?: returns {plans complete slack}: up to KEEP pad plans of the placement in
 # the plan context CTXVAR, as {width xs plan}, narrowest first, of those as narrow the ones whose
 # pads block least first (plan_pad_cost), then in the order found, none wider than BOUND, and 1 if
 # the search ran to its end (else the plans are the best it reached): a depth-first branch and
 # bound over the islands (each island's pad columns in turn), a partial plan dropped as soon as
 # its width (a lower bound, plan_width) passes BOUND or the widest of KEEP plans found, a complete
 # plan as wide as the widest kept kept only if its pads block less. Each width worked out takes
-# one from the count in STEPSVAR; none left ends it.
-proc vetrama::place::best_plans {ctxvar keep bound stepsvar} {
+# one from the count in STEPSVAR; none left ends it. SLACK: up to SLACK more complete plans the
+# search met that are as narrow as the narrowest kept but not kept, as {width xs plan right_um},
+# the least content first (right_um: their right edge before rounding to sites; the most room
+# left for wires in the same sites), of those as narrow the ones whose pads block least first.
+proc vetrama::place::best_plans {ctxvar keep bound stepsvar {slack 0}} {
     upvar 1 $ctxvar ctx $stepsvar steps
     set islands [dict get [dict get $ctx sym] islands]
     set opts [dict get $ctx opts]
-    set found {}
+    set found {}; set met {}
     set stack [list {}]
     while {[llength $stack] && $steps > 0} {
         set plan [lindex $stack end]
@@ -365,10 +369,11 @@ proc vetrama::place::best_plans {ctxvar keep bound stepsvar} {
             }
             if {!$ok} { continue }
             set p2 [concat $plan [list $c]]
-            lassign [plan_width ctx $p2] w xs
+            lassign [plan_width ctx $p2] w xs right
             incr steps -1
             if {$w > $limit + 1e-6} { continue }
             if {[llength $p2] == [llength $islands]} {
+                if {$slack} { lappend met [list $w $xs $p2 $right [plan_pad_cost ctx $p2]] }
                 lappend found [list $w $xs $p2 [plan_pad_cost ctx $p2]]
                 set found [lrange [lsort -real -index 0 [lsort -integer -index 3 $found]] 0 [expr {$keep - 1}]]
                 set limit [expr {[llength $found] >= $keep ? [lindex $found end 0] : $bound}]
@@ -379,7 +384,16 @@ proc vetrama::place::best_plans {ctxvar keep bound stepsvar} {
         # Depth first, the narrowest partial plan next.
         foreach k [lreverse [lsort -real -index 0 $kids]] { lappend stack [lindex $k 1] }
     }
-    return [list $found [expr {![llength $stack]}]]
+    set more {}
+    if {$slack && [llength $found]} {
+        set kept [lmap f $found {lindex $f 2}]
+        foreach m [lsort -real -index 3 [lsort -integer -index 4 $met]] {
+            if {[llength $more] >= $slack} { break }
+            if {[lindex $m 0] > [lindex $found 0 0] + 1e-6 || [lindex $m 2] in $kept} { continue }
+            lappend more [lrange $m 0 3]
+        }
+    }
+    return [list $found [expr {![llength $stack]}] $more]
 }
 
 # plan_within CTXVAR WIDTH_UM STEPSVAR: returns 1 if the placement in the plan context CTXVAR has a
