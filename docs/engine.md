@@ -383,7 +383,7 @@ content 4.58, 9 sites hold 4.14): S's met1 step from its band via up to row R in
 (0.355), S's R-row wire beside S_B's P-row via (0.355), S_B's upright pad beside S's band li1
 (0.34), A_SEL_B's li1 up to row P on its gate column beside X's strap (0.34): 0.55 um over the
 pitch, 0.44 to save. mux2_4 (13, content 5.845, 12 sites hold 5.52): six such pushes, two of them met1 steps of one net
-(S at columns 0-1, A_SEL_B at 8-9). ebufn_2 (10, content 4.54): TE's N-row via beside Z's access
+(S at columns 0-1, A_SEL_B at 8-9). ebufn_2 (10, content 4.54; 9 since, *Plans with room for wires*, below): TE's N-row via beside Z's access
 stub (0.775 over three columns), Z's access beside A_B's via (0.43), three li1 pushes of 0.13.
 mux2_2 (11, content 4.87, 10 sites are 4.60; hd 9): S's upright pad on the end slot beside S_B's
 band li1 (0.40), A1_B's band li1 beside S's pad (0.42), S's and S_B's pads two columns apart
@@ -426,6 +426,69 @@ Tried and not kept (issue 15, this session):
   stub use a row held only as a pad's: no cell changed at all; in einvp_2 the accesses are chosen
   pin by pin, A's west stub first, and with A's access on its pad the two band vias would still
   stand 0.01 um too near at the placement's pitch.
+
+**Plans with room for wires (branch `mux2w`).** A plan's width is whole sites, so the plan search
+takes every plan of a cell's narrowest width as equally good and keeps the eight whose pads block
+least (`plan_pad_cost`); yet their content, the right edge before rounding (`plan_width` returns it
+now as a third element), differs, and what it leaves below the sites' width is all the room the
+wires have. ebufn_2's kept plans (4.14 um, 9 sites) are 4.015 to 4.135 um of content without
+wires; the search meets four more as narrow at 3.995 that it never keeps (pads at columns 0 5 8
+10 13 16, 1 4 8 10 13 16, 0 4 .., 0 6 ..: A_B's pad on the slot beside its gate). What the engine
+does now (`best_plans` in `src/place/pads.tcl`, `slack_plans` and `synthesise` in
+`src/synth.tcl`): `best_plans` also returns up to `SLACK` (2) complete plans it met that are as
+narrow as the narrowest kept but not kept, the least content first (of those as narrow, the pads
+that block least first); after the layout variants, the pads phase (`pads_best`) routes those of
+all placements, again least content first, as it routes its own (every pin with a pad reached on
+it, both adjacency costs, low-track costs 8 and 4, each routing repaired in the variants), kept
+only if a whole site narrower, and not run where the width is already the narrowest plan's. The
+kept plans and everything before are unchanged. What it gave: ebufn_2 10 -> 9 sites (4.14 um,
+hd's 9; plan 1 4 8 10 13 16 routed at 4.60 with its pins on their pads, the variants' repair 4.105
+um of content), Magic drc(full) 0 between taps, LVS match; every other cell and test gate byte for
+byte as before (`make -j3` of the 25 cells and 6 gates against a build of 393d20a: GDS md5 and LEF
+sizes). What it costs (the phase alone, timed in the engine run under tclsh): 0 where the search
+met no plan as narrow beyond those it kept (einvp_2, einvn_2) or the width is already the
+narrowest plan's (mux2i_2, mux2t_2, ebufn_1, ebufn_4), else 0.4 to 2.1 s (mux2_1 0.4, mux2i_4 0.5, mux2_2 1.2,
+einvn_4 1.2, mux2_4 1.5, einvp_4 1.7, ebufn_2 2.1, mux2t_4 2.1 s). `vetrama: cpu` (self-check
+included, 393d20a and this branch built side by side, two runs each, three builds at a time on a
+loaded machine): ebufn_2 9.6, 8.3 -> 8.1, 9.7 s; mux2_1 7.4, 6.3 -> 11.0, 6.9; mux2_2 10.4, 10.1
+-> 11.7, 15.0; einvp_2 7.3, 9.1 -> 10.3, 8.8 (the noise is as large as the phase).
+
+Tried and not kept (this session, mux2_1 and ebufn_2; numbers from the engine run under tclsh,
+the same search as `bin/vetrama`'s):
+
+- *Plans ranked by content first* (of plans as wide, least content before pad cost, in the plan
+  search itself): ebufn_2 9 sites, but mux2_1 10 -> 11 (5.06 um: its kept plans became the
+  high-slack ones, which route badly, below). Content as the tie-break after pad cost: no change.
+- *More slack plans*: `SLACK` 4 and 8 (the pads phase routes at most 4 plans): mux2_1 4.58 um of
+  content, 10 sites, as with 2. Slack plans routed as the plan search routes (held access sets 0,
+  1, 2 and none, both orders, the cheapest repaired in the variants) instead of as the pads phase:
+  ebufn_2 stays at 10 (the same plan routes at 4.60, but only the pads phase's routing of it with
+  its pins on their pads repairs to 4.14).
+- *mux2_1's high-slack plans* (content 3.835, 3.85, 3.885 without wires: A0's and A1's pads on
+  their own gates, A_SEL_B's on the end slot), each routed with both adjacency costs and the access
+  sets padsS, padsN, 0, 1, 2 and none, each repaired in the variants: 4.755 um of content at best
+  (11 sites): a pad on its own gate's column puts its band li1 beside the input inverter's output
+  strap (A1 beside A1_B, 0.42 where the pitch is 0.21), more than the slack gained.
+- *Repair choosing by content*: each round, the chain's nets rerouted all at once and one at a
+  time, the result with the least content before rounding kept (variants kept on any gain, not
+  only a site), six rounds, on each routing the variants phase repairs: mux2_1 4.655 to 4.985 um
+  at best, none below the 4.58 the present repair reaches; more rounds of the present repair (8):
+  4.58 in round 3, then 4.945 and 4.60 (it wanders: its penalties stay).
+- *Repair penalty* 4, 16, 32 (8 now): mux2_1 11 sites (5.06) with each; ebufn_2 10 (content 4.52 to
+  4.58). The variants' search with 60 compactions and 8 rounds (24 and 4 now): no change.
+
+Why mux2_1 stays at 10 (content 4.58, 9 sites hold 4.14, its placement's plans 3.835 to 4.14 without
+wires): its chain's four pushes are one knot around S. S's pad is on the end slot (column 0), beside
+S_B's contacts, which join N to P around it in li1 and leave in met1 by a via on row P at column 0;
+that via's pad covers row R there, and A0's access via on its pad at column 2 covers row Q there, so
+S must step from Q to R at column 1 (0.355 where the pitch is 0.21) to cross column 2 on row R. Row
+R's wire then stands 0.095 below any P-row via pad of another column (met1.2: 0.14), so it must turn
+down before S_B's P-row via at column 5 (0.355), and S reaches its second pad (column 7) by a band
+via at column 6 whose li1 stands beside S_B's upright pad at column 5 (0.34). S_B cannot take the low
+track instead (A0_B's N-to-P li1 holds it at column 4). The fourth push (A_SEL_B's li1 from row P
+down its gate column 13 beside X's strap, 0.34) would need A_SEL_B's via on its pad and X's access
+stub west, which then meets A1's access stub south at column 12. Removing one push leaves 4.435 um
+or more: all four must go together.
 
 **Four stacks: like gates joined at the shared node (issue 15, drive 4).** Why einvp_4 drawn
 SHARED stayed at 15 sites: the search never drew hd's arrangement. Its four stacks' shared node
