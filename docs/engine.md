@@ -469,6 +469,9 @@ the same search as `bin/vetrama`'s):
   sets padsS, padsN, 0, 1, 2 and none, each repaired in the variants: 4.755 um of content at best
   (11 sites): a pad on its own gate's column puts its band li1 beside the input inverter's output
   strap (A1 beside A1_B, 0.42 where the pitch is 0.21), more than the slack gained.
+- *mux2_1 with S's pad on its own gate* (column 1, so that S_B's contacts at column 0 could join
+  across the band there): 15 such plans as narrow, the three least content (3.99 to 4.04 um) routed
+  as above: 4.675 um of content at best, 11 sites.
 - *Repair choosing by content*: each round, the chain's nets rerouted all at once and one at a
   time, the result with the least content before rounding kept (variants kept on any gain, not
   only a site), six rounds, on each routing the variants phase repairs: mux2_1 4.655 to 4.985 um
