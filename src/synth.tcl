@@ -402,13 +402,14 @@ proc vetrama::evaluate {cellname sym g} {
     lassign [vetrama::place::compact $shapes [llength [dict get $sym cols]]] xs width
     set blocked [expr {[dict exists $g blocked_pins] ? [dict get $g blocked_pins] : {}}]
     # The compacted geometry must keep every access clean (by construction it does).
-    foreach p [vetrama::route::verify_access $shapes $xs $width [dict get $g access]] {
+    set drawn [vetrama::route::drawn_access $g]
+    foreach p [vetrama::route::verify_access $shapes $xs $width $drawn] {
         puts "vetrama: $cellname: access of pin $p fails on the compacted cell"
         lappend blocked $p
     }
     if {!$vetrama::route::ACCESS} { set blocked [dict get $sym pins] }
     set cost [expr {$width * 100 + 50 * [llength $blocked] + [llength [dict get $g vias]] + [llength [dict get $g wires]] * 0.1}]
-    return [list $cost $shapes $xs $width $blocked [dict get $g access]]
+    return [list $cost $shapes $xs $width $blocked $drawn]
 }
 
 # bound ROUTING ?VARIANTS?: returns the width (um, whole sites) of a routing of the search (dict: sym
@@ -447,6 +448,7 @@ proc vetrama::repair {cellname routing {variants 0} {beat 1e9}} {
     if {$variants} {
         set r [evaluate $cellname $sym $ref]
         lset r 0 [expr {[lindex $r 0] + $tie}]
+        shift_aside $cellname $sym $cur $ref [lindex $r 3] $beat $routing $tie
         if {[lindex $r 3] < [lindex $result 3] - 1e-6} { set result $r }
         # Wider than the width to beat: it would have to end two sites narrower, which repair
         # never won back (of the library's routings, none more than one).
@@ -470,6 +472,7 @@ proc vetrama::repair {cellname routing {variants 0} {beat 1e9}} {
         set ref [expr {$variants ? [vetrama::place::refine_variants $sym $cur] : $cur}]
         set r [evaluate $cellname $sym $ref]
         lset r 0 [expr {[lindex $r 0] + $tie}]
+        if {$variants} { shift_aside $cellname $sym $cur $ref [lindex $r 3] $beat $routing $tie }
         # With VARIANTS a round is kept only if narrower (the layout changes only for a site).
         if {$variants ? [lindex $r 3] < [lindex $result 3] - 1e-6 : [lindex $r 0] < [lindex $result 0]} { set result $r }
     }
@@ -549,6 +552,37 @@ proc vetrama::variants_best {cellname routed chosen result least} {
     foreach cand $cands {
         set r [repair $cellname $cand 1 [lindex $result 3]]
         if {[lindex $r 3] < [lindex $result 3] - 1e-6} { set result $r; set chosen $cand }
+    }
+    return [list $chosen $result]
+}
+
+# shift_aside CELL SYM G REF W BEAT ROUTING TIE: makes SHIFTED hold G of ROUTING (a grid of the pads
+# phase or the variants phase; REF is G in the variants that narrow it, W um wide) with its pads also
+# shifted beside their gate columns (refine_variants with PADSHIFT: u+, u-) where that gains a site
+# the other variants do not (REF is G) and is the narrowest such layout yet: {result routing}. Only
+# where W is at most BEAT, the width the phase's repair is to beat, and a site less would be
+# narrower than SHIFTED (wider, the shifted pads would have to gain two sites). Nothing else of the
+# search reads it, so the search finds what it found without it (shifted_best picks it up at the end).
+proc vetrama::shift_aside {cellname sym g ref w beat routing tie} {
+    variable SHIFTED
+    if {$ref ne $g || $w > $beat + 1e-6} { return }
+    if {[llength $SHIFTED] && $w - [vetrama::tpl::get site_w_um] >= [lindex $SHIFTED 0 3] - 1e-6} { return }
+    set vetrama::place::PADSHIFT 1
+    set g3 [vetrama::place::refine_variants $sym $g]
+    set vetrama::place::PADSHIFT 0
+    if {$g3 eq $g} { return }
+    set r [evaluate $cellname $sym $g3]
+    lset r 0 [expr {[lindex $r 0] + $tie}]
+    if {![llength $SHIFTED] || [lindex $r 3] < [lindex $SHIFTED 0 3] - 1e-6} { set SHIFTED [list $r $routing] }
+}
+
+# shifted_best CHOSEN RESULT: returns {routing result}: CHOSEN and its RESULT, or the layout
+# shift_aside kept (SHIFTED) if it is a whole site narrower, so that a cell the shifted pads do not
+# narrow keeps the layout it had (einvp_2: its TE pad beside TE_B's band li1).
+proc vetrama::shifted_best {chosen result} {
+    variable SHIFTED
+    if {[llength $SHIFTED] && [lindex $SHIFTED 0 3] < [lindex $result 3] - 1e-6} {
+        return [list [lindex $SHIFTED 1] [lindex $SHIFTED 0]]
     }
     return [list $chosen $result]
 }
@@ -788,6 +822,7 @@ proc vetrama::tier_may_win {cachevar sym i width_um} {
 # synthesise SPICE CELL OUTDIR: builds CELL from its netlist SPICE into OUTDIR/{mag,gds,lef}; returns the cell width in um.
 proc vetrama::synthesise {spice cellname outdir} {
     variable PLAN
+    variable SHIFTED {}
     set t [now_ms]
     set cell [vetrama::netlist::check [vetrama::netlist::read $spice $cellname]]
     set t [stage netlist $t]
@@ -844,6 +879,7 @@ proc vetrama::synthesise {spice cellname outdir} {
     lassign [repair_best $cellname $routed] chosen result
     lassign [pads_best $cellname $plans $chosen $result] chosen result
     lassign [variants_best $cellname $routed $chosen $result [lindex $plans 0 0]] chosen result
+    lassign [shifted_best $chosen $result] chosen result
     lassign $result cost shapes xs width blocked access
     puts [format "vetrama: bound: %.2f um without wires (the same placement and gate-contact pads)" [bound $chosen 1]]
     set t [stage repair $t]

@@ -158,6 +158,7 @@ namespace eval vetrama::tpl {
     def pad_shift_um   0.06  x  {licon.8} "a gate-contact pad on the slot beside its gate leans this far toward the gate (its poly then overlaps the gate's: the default, which the variant on the slot's centre replaces where that is narrower)"
     def break_um       0.52  x  {diff/tap.3 licon.5a} "contact to contact across a diffusion break"
     def band_jog_um    0.075 x  {li.1 li.3} "a band node's li1 (and the column's vertical li1 through it) may stand this far beside its column's centre, where that lets a wire pass between two pads (hd's nand3 crosses 0.08 off its contact column); 0.095 of it stays on the centred li1 it continues"
+    def pad_gate_shift_um [snap_um [expr {[get li_space_um] + [get li_w_um] - [get band_jog_um] - [get gate_pitch_um] / 2.0}]] x {li.1 li.3} "a gate-contact pad on its gate column may stand this far beside the column's centre, upright (its poly pad still over the gate's poly on both sides): the least that lets the band li1 of the slot beside it, standing band_jog beside its own centre, keep li1 spacing from the pad's li1 at the contact-to-gate pitch (einvp_2's TE_B beside the TE pad)"
 
     # ---------------------------------------------------------------- taps
     def tap_x0_um    0.135 tap  {diff/tap.3} "tap diffusion left edge (0.27 to a neighbour's diffusion)"

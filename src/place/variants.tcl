@@ -7,6 +7,10 @@ namespace eval vetrama::place {
     # At most `rounds` rounds of trying the variants on the chain that sets the width, and at most
     # `tries` compactions in all.
     variable VARIANTS {rounds 4 tries 24}
+    # 1 if refine_variants may also shift pads beside their gate columns (u+, u-): only aside from
+    # the search (shift_aside in src/synth.tcl), whose layout is kept only if a whole site narrower,
+    # so that a cell it does not narrow keeps the layout it had.
+    variable PADSHIFT 0
 }
 
 # base_pairs SHAPES: returns what right_from needs of SHAPES, worked out once: the shapes, their
@@ -58,6 +62,17 @@ proc vetrama::place::with_variant {g kind key value} {
     } else {
         dict set g $field $key $value
     }
+    # A pad shifted beside its gate column (u+, u-) takes its column's band node with it.
+    if {$kind eq "pad"} {
+        set pc [dict get $g pads $key]
+        set was [expr {[dict exists $g boff $pc] ? [dict get $g boff $pc] : ""}]
+        if {$value in {u+ u-}} {
+            if {![dict exists $g boff]} { dict set g boff [dict create] }
+            dict set g boff $pc [vetrama::route::pad_gate_shift_um $value]
+        } elseif {$was ne ""} {
+            dict unset g boff $pc
+        }
+    }
     return $g
 }
 
@@ -67,8 +82,17 @@ proc vetrama::place::with_variant {g kind key value} {
 # left (at most `tries` compactions); kept only if the cell ends a whole site narrower than with none (a cell no narrower keeps
 # its default layout).
 proc vetrama::place::refine_variants {sym g} {
+    variable PADSHIFT
+    if {!$PADSHIFT} { return [refine_pass $sym $g 0] }
+    # With PADSHIFT, pads shifted beside their gate columns too (u+, u-).
+    return [refine_pass $sym $g 1]
+}
+
+# refine_pass SYM G MORE: returns refine_variants of SYM and G with the variants of
+# variant_options SYM G MORE (G itself if they gain no site).
+proc vetrama::place::refine_pass {sym g more} {
     variable VARIANTS
-    set opts [vetrama::route::variant_options $sym $g]
+    set opts [vetrama::route::variant_options $sym $g $more]
     if {![llength $opts]} { return $g }
     set site [vetrama::tpl::get site_w_um]
     set n [llength [dict get $sym cols]]

@@ -185,6 +185,7 @@ proc vetrama::route::reserve_access {g sym} {
 # 0 a pin without one is only recorded (blocked_pins); otherwise it is an error.
 proc vetrama::route::check_access {g sym} {
     variable ACCESS
+    variable LOW_OWN
     # What an access that fails the geometric check on the unrouted columns costs more: more than
     # any that passes it, stubs north or south included.
     set UNCLEAR 100
@@ -221,8 +222,11 @@ proc vetrama::route::check_access {g sym} {
         set found ""; set fc 1e9
         foreach {k net} [concat $occ $use] {
             lassign [split $k ,] c r l
-            if {$l ne "li" || $r eq "L" || [lindex $net 0] ne $pin} { continue }
-            set base [expr {$r eq "B" ? 20 : ([upright $g $c $r $pin] ? 0 : 10)}]
+            if {$l ne "li" || [lindex $net 0] ne $pin} { continue }
+            # The low track only in the pad-plan search (its columns known), where the pin's own
+            # li1 crosses it (own_low_ok).
+            if {$r eq "L" && !($geo && [own_low_ok $use $occ $c $pin])} { continue }
+            set base [expr {$r eq "L" ? $LOW_OWN : ($r eq "B" ? 20 : ([upright $g $c $r $pin] ? 0 : 10))}]
             foreach d [stub_dirs $r] {
                 if {![access_free $use $occ $c $r $d $pin $n $claimed]} { continue }
                 set cost [expr {$base + [ns_cost $d check]}]
@@ -267,6 +271,19 @@ proc vetrama::route::check_access {g sym} {
         dict set g access $pin $found
     }
     return $g
+}
+
+# own_low_ok USE OCC C PIN: returns 1 if PIN alone holds the low track's node in column C and its
+# li1 runs through it from the band to row P (a through-strap or a wire up the column: commit_path
+# holds the node), so that a via there stands on the pin's own upright li1.
+proc vetrama::route::own_low_ok {use occ c pin} {
+    if {![dict exists $use [key $c L li]] || [dict get $use [key $c L li]] ne [list $pin]} { return 0 }
+    foreach r {B P} {
+        set k [key $c $r li]
+        set mine [expr {([dict exists $occ $k] && [dict get $occ $k] eq $pin) || ([dict exists $use $k] && [dict get $use $k] eq [list $pin])}]
+        if {!$mine} { return 0 }
+    }
+    return 1
 }
 
 # free_stubs G PIN: returns the stubs PIN may still grow on routed grid G, as access options {cost c
@@ -434,18 +451,34 @@ proc vetrama::route::access_shapes {pin at} {
 
 # access_shapes_of PIN AT: returns access_shapes of PIN and AT, worked out.
 proc vetrama::route::access_shapes_of {pin at} {
-    lassign $at c r d
+    lassign $at c r d kind dx
+    if {$dx eq ""} { set dx 0.0 }
     set y [row_y $r]
     set ex [expr {[t mcon_um] / 2.0 + [t m1_enc1_um]}]
     set ey [expr {[t mcon_um] / 2.0 + [t m1_enc_um]}]
     set hw [expr {[t m1_w_um] / 2.0}]
-    set out [list [list m1 none $pin $c -$ex $c $ex [expr {$y - $ey}] [expr {$y + $ey}]]]
+    set out [list [list m1 none $pin $c [expr {$dx - $ex}] $c [expr {$dx + $ex}] [expr {$y - $ey}] [expr {$y + $ey}]]]
     set s [stub_um]
     switch -- $d {
-        N { lappend out [list m1 none $pin $c -$hw $c $hw $y [expr {$y + $s}]] }
-        S { lappend out [list m1 none $pin $c -$hw $c $hw [expr {$y - $s}] $y] }
-        -1 { lappend out [list m1 none $pin $c -$s $c 0.0 [expr {$y - $hw}] [expr {$y + $hw}]] }
-        default { lappend out [list m1 none $pin $c 0.0 $c $s [expr {$y - $hw}] [expr {$y + $hw}]] }
+        N { lappend out [list m1 none $pin $c [expr {$dx - $hw}] $c [expr {$dx + $hw}] $y [expr {$y + $s}]] }
+        S { lappend out [list m1 none $pin $c [expr {$dx - $hw}] $c [expr {$dx + $hw}] [expr {$y - $s}] $y] }
+        -1 { lappend out [list m1 none $pin $c [expr {$dx - $s}] $c $dx [expr {$y - $hw}] [expr {$y + $hw}]] }
+        default { lappend out [list m1 none $pin $c $dx $c [expr {$dx + $s}] [expr {$y - $hw}] [expr {$y + $hw}]] }
+    }
+    return $out
+}
+
+# drawn_access G: returns G's pin accesses (pin -> {column row dir ?kind? ?dx?}) as drawn: an access
+# on the band row at a column whose band node stands beside its centre (band_offset: a pad shifted
+# on its gate column, pad variants u+ and u-) carries that offset dx, so that its via and the pin's
+# label stand on the pad's li1.
+proc vetrama::route::drawn_access {g} {
+    set out [dict create]
+    dict for {pin at} [dict get $g access] {
+        lassign $at c r d kind
+        set dx [band_offset $g $c]
+        if {$r eq "B" && $dx != 0} { set at [list $c $r $d $kind $dx] }
+        dict set out $pin $at
     }
     return $out
 }

@@ -44,6 +44,11 @@ namespace eval vetrama::route {
     # more than any access east or west that passes the check there (0 to 23), less than one that
     # fails it (100 more).
     variable LOW_ACCESS {40 41 41}
+    # What an access on the low track costs where the pin's own li1 already crosses it (its via
+    # between the wire-only rows Q and R, check_access in the pad-plan search): more than any access
+    # that passes the check on the unrouted columns (0 to 53, north and south included), less than
+    # one that fails it (100 more): einvp_2's Z, whose band via would stand 0.01 um too near A's.
+    variable LOW_OWN 60
     # 1 if accesses found after routing may take the low track (free_stubs): only for the routings
     # of the pad-plan search's second net order with nothing held (and their repairs), so that a
     # cell no narrower for it keeps its layout.

@@ -241,13 +241,16 @@ proc vetrama::route::gate_shapes_of {sym g} {
             # On the slot beside a diffusion break, standing in the break (between the two strips'
             # end contacts, above and below their diffusion).
             set sh [expr {[break_side $cols $pc] * [t break_um] / 2.0}]
+        } elseif {$var in {u+ u-}} {
+            # Upright on its gate column and shifted beside it (its poly still over the gate's).
+            set sh [pad_gate_shift_um $var]
         } elseif {$var ne "c"} {
             if {$pc < [lindex $cs 0]} { set sh [t pad_shift_um] }
             if {$pc > [lindex $cs end]} { set sh [expr {-[t pad_shift_um]}] }
         }
         lappend out [list poly polysilicon $net $pc [expr {$sh - $ph}] $pc [expr {$sh + $ph}] $pp0 $pp1]
         lappend out [list pclicon pcontact $net $pc [expr {$sh - $lh}] $pc [expr {$sh + $lh}] [t pc_y0_um] [t pc_y1_um]]
-        if {[dict get [lindex $cols $pc] kind] eq "slot" || $var eq "u"} {
+        if {[dict get [lindex $cols $pc] kind] eq "slot" || $var in {u u+ u-}} {
             # On a slot the li1 pad stands upright (li.5 in y); that slot's straps are shortened for it.
             lappend out [list li locali $net $pc [expr {$sh - $lh}] $pc [expr {$sh + $lh}] $pp0 $pp1]
             # In a break, the band's li1 joins it to its column's node.
@@ -434,7 +437,7 @@ proc vetrama::route::wire_shapes_of {g} {
     set e [t m1_enc_um]; set e1 [t m1_enc1_um]
     # Room for the block router's via and its way out on every pin (compacted like met1, never drawn).
     if {[dict exists $g access]} {
-        dict for {pin at} [dict get $g access] { lappend out {*}[access_shapes $pin $at] }
+        dict for {pin at} [drawn_access $g] { lappend out {*}[access_shapes $pin $at] }
     }
     foreach v [lsort -unique [dict get $g vias]] {
         lassign $v net c r
@@ -454,10 +457,22 @@ proc vetrama::route::wire_shapes_of {g} {
 }
 
 # pad_variant G IDX: returns the variant of island IDX's pad in grid G ("" the default, c on the
-# slot's centre, u upright on its gate column; see refine_variants).
+# slot's centre, u upright on its gate column, u+ and u- upright and shifted right or left of it;
+# see refine_variants).
 proc vetrama::route::pad_variant {g idx} {
     if {[dict exists $g padvar $idx]} { return [dict get $g padvar $idx] }
     return ""
+}
+
+# pad_gate_shift_um VAR: returns how far (um) a pad of variant VAR stands right of its gate column's
+# centre: u+ and u- the template's pad_gate_shift_um right and left (its poly pad still over the
+# gate's poly on both sides), 0 otherwise.
+proc vetrama::route::pad_gate_shift_um {var} {
+    switch -- $var {
+        u+ { return [t pad_gate_shift_um] }
+        u- { return [expr {-[t pad_gate_shift_um]}] }
+    }
+    return 0.0
 }
 
 # band_offset G C: returns how far (um) the li1 of column C's band node and of the column's
@@ -481,18 +496,22 @@ proc vetrama::route::break_side {cols c} {
     return 0
 }
 
-# variant_options SYM G: returns the layout variants open to routed grid G of placement SYM, a list
-# of {kind key alternatives}: each pad's (pad IDX: c on a slot, u on a gate column) and each band
+# variant_options SYM G ?MORE?: returns the layout variants open to routed grid G of placement SYM, a
+# list of {kind key alternatives}: each pad's (pad IDX: c on a slot, u on a gate column, with MORE
+# also u+ and u- there) and each band
 # node's li1 beside its column's centre (boff C: -band_jog, +band_jog) where nothing else stands on
 # it there (no pad, no via, no pin access, no stub).
-proc vetrama::route::variant_options {sym g} {
+proc vetrama::route::variant_options {sym g {more 0}} {
     set cols [dict get $g cols]
     set out {}
     set padcols {}
     dict for {idx pc} [dict get $g pads] {
         lappend padcols $pc
         set slot [expr {[dict get [lindex $cols $pc] kind] eq "slot"}]
-        lappend out [list pad $idx [concat [expr {$slot ? "c" : "u"}] [expr {$slot && [break_side $cols $pc] != 0 ? "b" : ""}]]]
+        set alts [concat [expr {$slot ? "c" : "u"}] [expr {$slot && [break_side $cols $pc] != 0 ? "b" : ""}]]
+        # With MORE, a pad on its gate column may also stand upright beside it (u+, u-).
+        if {$more && !$slot} { lappend alts u+ u- }
+        lappend out [list pad $idx $alts]
     }
     set held {}
     foreach v [dict get $g vias] { lassign $v net c r; if {$r eq "B"} { lappend held $c } }
@@ -549,7 +568,7 @@ proc vetrama::route::shapes {sym g} {
     # upright pad (its li1 reaches into the band's margins).
     set padcols [concat [dict values [dict get $g pads]] [expr {[dict exists $g boff] ? [dict keys [dict get $g boff]] : {}}]]
     dict for {idx pc} [dict get $g pads] {
-        if {[pad_variant $g $idx] eq "u"} { lappend padcols [expr {$pc - 1}] [expr {$pc + 1}] }
+        if {[pad_variant $g $idx] in {u u+ u-}} { lappend padcols [expr {$pc - 1}] [expr {$pc + 1}] }
         # A pad standing in a diffusion break reaches the far half's contacts too.
         if {[pad_variant $g $idx] eq "b"} { lappend padcols [expr {$pc + [break_side [dict get $g cols] $pc]}] }
     }

@@ -73,11 +73,13 @@ proc vetrama::draw::damage {rects pins} {
     return [list $out $pins]
 }
 
-# access_rect AT XS: returns the li1 square {x0 y0 x1 y1} of routing node AT = {column row}, where
+# access_rect AT XS: returns the li1 square {x0 y0 x1 y1} of routing node AT = {column row ...}, where
 # the block router is to drop its via (the pin's only LEF shape: the views are written -pinonly).
 proc vetrama::draw::access_rect {at xs} {
-    lassign $at c r
+    lassign $at c r d kind dx
     set x [lindex $xs $c]
+    # Beside the column's centre where the access stands on a shifted pad (drawn_access).
+    if {$dx ne ""} { set x [expr {$x + $dx}] }
     set h [expr {[vetrama::tpl::get li_w_um] / 2.0}]
     if {$r eq "B"} {
         return [list [expr {$x - $h}] [vetrama::tpl::get bandli_y0_um] [expr {$x + $h}] [vetrama::tpl::get bandli_y1_um]]

@@ -326,8 +326,8 @@ drawn, its enables moved to the rail side as well, also 8 (9 before). The same c
 ebufn_2 12 sites (10 before) and left einvp_4 and einvn_4 at 15 at three to four times the CPU;
 ebufn_4 did not route. So only einvp_2 and einvn_2 took it then (`SHARED` in `cells/draw_cells.py`;
 the drive-4 cells since, below: *Four stacks*).
-hd's cells are 7 sites: the routing of these placements stops a site above their 3.22 um
-without wires. What it costs the other cells: their layouts are byte for byte as before; the
+hd's cells are 7 sites: the routing of these placements stopped a site above their 3.22 um
+without wires (7 since: *einvp_2 and einvn_2 at hd's width*, below). What it costs the other cells: their layouts are byte for byte as before; the
 split placements' covers and short plan searches add 0.1 to 0.7 s of CPU to a cell with an
 inverter of a narrow P finger beside a tri-state or transmission-gate stage (ebufn_1 1.3 -> 1.7 s,
 mux2t_1 3.6 -> 4.3 s, measured in one parallel run of the library each).
@@ -370,7 +370,8 @@ distance, against the sites' width). mux2i_1 (9, content 4.10 um, 8 sites are 3.
 A_SEL's N-row vias two columns apart (0.43), A_SEL's met1 up from its via beside S's band via
 (0.355), S's met1 step from its band via up to row R in the next column (0.355), A1's met1 from its
 N-row via up to the band in the next column and into its band via in the one after (0.355 twice),
-A_SEL's and Y's P-row vias side by side (0.43). einvp_2 and einvn_2 (8, content 3.62 and 3.605
+A_SEL's and Y's P-row vias side by side (0.43). einvp_2 and einvn_2 (8 then, 7 since: *einvp_2
+and einvn_2 at hd's width*, below; content 3.62 and 3.605
 um, 7 sites are 3.22): every column at the placement's pitch but two: A's access on its end-slot
 pad with its stub west (0.49 um) toward Z's access via on the band at column 9 (0.775 um over two
 columns where the placement gives 0.42), and TE_B's band li1 beside the TE pad (+0.055). A's stub
@@ -426,6 +427,61 @@ Tried and not kept (issue 15, this session):
   stub use a row held only as a pad's: no cell changed at all; in einvp_2 the accesses are chosen
   pin by pin, A's west stub first, and with A's access on its pad the two band vias would still
   stand 0.01 um too near at the placement's pitch.
+
+**einvp_2 and einvn_2 at hd's width: Z's access on the low track, a pad beside its gate column
+(issue 15, branch `einv2w`).** Both cells 8 -> 7 sites (3.68 -> 3.22 um, hd's width; Magic
+drc(full) 0 between taps, KLayout 0 on the cell, LVS match; OpenROAD's pin access,
+`flow/scripts/pin_access.sh` on einvp_2, einvn_2 and einvn_4, R0 and MX, three copies: 0 of 54 pins
+unreachable). Two changes, each needed (the chain above: the band vias 0.355 um and TE_B's push
+0.055 um over the placement's 3.21 um):
+
+- *An access on the low track under the pin's own li1* (`own_low_ok`, `check_access` in
+  `src/route/access.tcl`, `LOW_OWN` 60 in `src/route/grid.tcl`). Where a pin's li1 runs up its
+  column through the low track (Z's through-strap at column 9, which holds row L's node:
+  `commit_path`), the via may stand there (between the wire-only rows Q and R, the via pad covering
+  both, as the low-track access of issue 14), its stub east, west, north or south, in the pad-plan
+  search (the unrouted columns known). It costs more than any access that passes the check on the
+  unrouted columns (0 to 53, north and south included), less than one that fails it (100 more). Z's
+  band via had only that choice: rows N and P at column 9 carry n1's and p1's met1 across Z, and on
+  the band its via pad stood 0.01 um too near A's pad access two columns on, or A's west stub 0.355
+  um too near it. On row L the via pad is 0.19 um above the band's via pads: A keeps its west stub
+  and columns 9 to 11 stand at the placement's pitch (content 3.62 -> 3.42 um, and 3.265 with
+  TE_B's band li1 jogged 0.075 beside column 0: still 8 sites).
+- *A pad upright beside its gate column* (pad variants `u+`, `u-`: `pad_gate_shift_um`, 0.055 um,
+  in `tech/template.tcl`; `gate_shapes_of`, `drawn_access` in `src/route/`). TE's pad on its gate
+  (column 1) stood 0.21 um from TE_B's N-to-P li1 through the band at column 0 (the cell's edge
+  column): li1 spacing needs 0.34, 0.265 with TE_B's li1 jogged (band_jog 0.075). Shifted
+  `pad_gate_shift_um` right (poly pad, licon and upright li1; its poly pad still over the gate's
+  poly on both sides) with its band node's li1 (`boff` of the column), the two stand at the
+  contact-to-gate pitch: 0.055 = li.3 + li.1 - band_jog - 0.21, the least shift that does it. A pin
+  access on the band at that column moves with the pad (`drawn_access`: the access carries the
+  offset; its phantom via and stub, the LEF pin's li1 square, `verify_access`), so TE's via pad then
+  stands at met1 spacing from TE_B's band via at column 3: columns 1 and 3 0.485 um apart where
+  the placement gives 0.475, which the placement's 0.01 um of slack takes (content 3.220 um exactly,
+  7 sites). The variant is tried aside (`shift_aside` in `src/synth.tcl`): in the pads phase and the
+  variants phase, each routing and repair round whose other variants gain no site is refined again
+  with the shifted pads too (only where it is no wider than the width that phase is to beat, and a
+  site less would beat the narrowest such layout yet); nothing of the search reads that, and the
+  narrowest such layout is kept at the end (`shifted_best`) only if a whole site narrower than what
+  the search found. Tried first inside the phases (the shifted pads among the variants of every
+  repair there): mux2t_1 and einvp_4 came out in other layouts as wide; as a last phase of its own
+  (pads and variants phases again with the shift): the same cells as now, but synthesis CPU einvp_4
+  13.1 -> 24.2 s, mux2_2 13.3 -> 22.6 s, ebufn_2 10.7 -> 14.7 s (paired runs); aside without the
+  width bound: einvp_4 19.5 -> 21.7, mux2_2 14.6 -> 16.5, ebufn_2 8.7 -> 11.5, mux2i_1 5.1 -> 6.7 s.
+
+What else changed: einvn_4's Z takes the low-track access too (`{13 L -1}` instead of `{13 N 1}`,
+whose stub failed the check on the unrouted columns): the same width (5.52), columns moved 0.005
+um; every other cell and test gate byte for byte as before (`make -j3` of the 25 cells and 6 gates
+against a build of the baseline, 393d20a). Synthesis CPU (`vetrama: cpu`, self-check included,
+the baseline and this branch built side by side, one core each, the machine loaded by other work):
+einvp_2 11.3, 8.6 -> 10.3, 9.8 s; einvn_2 7.5, 8.2 -> 10.4, 8.7 s; einvn_4 12.8, 13.9 -> 15.0,
+15.0 s; einvp_4 19.5 -> 17.6 s; mux2_2 16.8 -> 18.7 s; ebufn_2 11.3 -> 12.1 s; mux2i_1 7.0 -> 4.9 s
+(a run varies by a quarter either way here: within the noise but for about a second more on the
+cells with a pads phase).
+
+What still stands between the drive-2 tri-states and less: einvp_2's layout is at its placement's
+width without wires (content 3.220 um, its chain the placement's own but for TE's via pad beside
+TE_B's band via, +0.01 um, in the placement's slack); a narrower cell needs another placement.
 
 **Four stacks: like gates joined at the shared node (issue 15, drive 4).** Why einvp_4 drawn
 SHARED stayed at 15 sites: the search never drew hd's arrangement. Its four stacks' shared node

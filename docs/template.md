@@ -103,6 +103,7 @@ bottom edge), y = 2.38 at the VPWR rail centre. Rule names are the kit's
 | `pad_shift_um` | x | 0.06 | um | licon.8 | a gate-contact pad on the slot beside its gate leans this far toward the gate (its poly then overlaps the gate's: the default, which the variant on the slot's centre replaces where that is narrower) |
 | `break_um` | x | 0.52 | um | diff/tap.3, licon.5a | contact to contact across a diffusion break |
 | `band_jog_um` | x | 0.075 | um | li.1, li.3 | a band node's li1 (and the column's vertical li1 through it) may stand this far beside its column's centre, where that lets a wire pass between two pads (hd's nand3 crosses 0.08 off its contact column); 0.095 of it stays on the centred li1 it continues |
+| `pad_gate_shift_um` | x | 0.055 | um | li.1, li.3 | a gate-contact pad on its gate column may stand this far beside the column's centre, upright (its poly pad still over the gate's poly on both sides): the least that lets the band li1 of the slot beside it, standing band_jog beside its own centre, keep li1 spacing from the pad's li1 at the contact-to-gate pitch (einvp_2's TE_B beside the TE pad) |
 | `tap_x0_um` | tap | 0.135 | um | diff/tap.3 | tap diffusion left edge (0.27 to a neighbour's diffusion) |
 | `tap_x1_um` | tap | 0.325 | um | diff/tap.3 | tap diffusion right edge |
 | `tap_strip_um` | tap | 0.19 | um | nsd.1, psd.1 | every cell's edge implant reaches this far past the row edge; tap cells keep the logic polarity in a strip +-0.19 about each edge |
