@@ -431,8 +431,8 @@ Tried and not kept (issue 15, this session):
 **einvp_2 and einvn_2 at hd's width: Z's access on the low track, a pad beside its gate column
 (issue 15, branch `einv2w`).** Both cells 8 -> 7 sites (3.68 -> 3.22 um, hd's width; Magic
 drc(full) 0 between taps, KLayout 0 on the cell, LVS match; OpenROAD's pin access,
-`flow/scripts/pin_access.sh` on einvp_2, einvn_2 and einvn_4, R0 and MX, three copies: 0 of 54 pins
-unreachable). Two changes, each needed (the chain above: the band vias 0.355 um and TE_B's push
+`flow/scripts/pin_access.sh`, R0 and MX, three copies: 0 of 54 pins unreachable on einvp_2,
+einvn_2 and einvn_4, 0 of 462 on the library's 25 cells). Two changes, each needed (the chain above: the band vias 0.355 um and TE_B's push
 0.055 um over the placement's 3.21 um):
 
 - *An access on the low track under the pin's own li1* (`own_low_ok`, `check_access` in
