@@ -8,15 +8,15 @@ vetrama has (every other hd cell dont_use; vetrama's mux2t maps to hd mux2).
 
 | | vetrama | sky130hd | ratio |
 |---|---:|---:|---:|
-| core area (um2) | 1134.2 | 1141.1 | 0.994 |
-| logic cell area (um2) | 591.2 | 636.9 | 0.928 |
+| core area (um2) | 1118.9 | 1141.1 | 0.981 |
+| logic cell area (um2) | 587.9 | 636.9 | 0.923 |
 | tap cell area (um2) | 17.5 | 17.5 | 1.000 |
-| utilisation of the core (%), after row/site rounding | 53.7 | 57.3 | 0.936 |
-| routed wirelength (um) | 1040 | 1034 | 1.006 |
-| worst path delay (ns) | 1.728 | 2.239 | 0.772 |
+| utilisation of the core (%), after row/site rounding | 54.1 | 57.3 | 0.944 |
+| routed wirelength (um) | 1073 | 1034 | 1.038 |
+| worst path delay (ns) | 1.679 | 2.239 | 0.750 |
 | violations left by the detailed router | 0 | 0 |  |
 
-Core area ratio 0.994: target <= 0.85 NOT met. Both floorplans ask
+Core area ratio 0.981: target <= 0.85 NOT met. Both floorplans ask
 for 50 % utilisation; the core follows the cell area (cell widths against hd: reports/area.md)
 and the rounding of the die to whole rows and sites.
 
@@ -39,10 +39,10 @@ vetrama timing uses lib/vetrama__tt_025C_1v80.lib; hd the kit's tt Liberty.
 | vetrama__einvp_1 | 1 | sky130_fd_sc_hd__einvp_1 | 1 |
 | vetrama__einvp_2 | 1 | sky130_fd_sc_hd__einvp_2 | 1 |
 | vetrama__einvp_4 | 1 | sky130_fd_sc_hd__einvp_4 | 1 |
-| vetrama__fill_1 | 30 | sky130_fd_sc_hd__fill_1 | 33 |
-| vetrama__fill_2 | 29 | sky130_fd_sc_hd__fill_2 | 28 |
-| vetrama__fill_4 | 30 | sky130_fd_sc_hd__fill_4 | 25 |
-| vetrama__fill_8 | 34 | sky130_fd_sc_hd__fill_8 | 25 |
+| vetrama__fill_1 | 35 | sky130_fd_sc_hd__fill_1 | 33 |
+| vetrama__fill_2 | 25 | sky130_fd_sc_hd__fill_2 | 28 |
+| vetrama__fill_4 | 26 | sky130_fd_sc_hd__fill_4 | 25 |
+| vetrama__fill_8 | 35 | sky130_fd_sc_hd__fill_8 | 25 |
 | vetrama__inv_1 | 2 | sky130_fd_sc_hd__inv_1 | 2 |
 | vetrama__inv_2 | 1 | sky130_fd_sc_hd__inv_2 | 1 |
 | vetrama__inv_4 | 1 | sky130_fd_sc_hd__inv_4 | 1 |

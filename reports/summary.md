@@ -11,15 +11,15 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 | vetrama__conb_1 | 3 | 3.28 | tie cell: HI 1800 mV, LO 0 mV | | | | | |
 | vetrama__ebufn_1 | 7 | 7.66 | 866 | 773 to 958 | 26.4 | 746 | 165.8 | 24.15 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__ebufn_1 | 8 | 10.01 | 807 | 698 to 921 | 33.6 | 686 | 185.8 | 24.87 |
-| vetrama__ebufn_2 | 10 | 10.95 | 867 | 774 to 959 | 27.1 | 747 | 121.0 | 28.15 |
+| vetrama__ebufn_2 | 9 | 9.85 | 867 | 774 to 959 | 27.6 | 746 | 120.8 | 28.10 |
 | vetrama__ebufn_4 | 14 | 15.33 | 866 | 773 to 958 | 27.2 | 745 | 127.3 | 37.46 |
 | vetrama__einvn_1 | 5 | 5.47 | 858 | 761 to 953 | 25.6 | 623 | 126.7 | 18.54 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvn_1 | 5 | 6.26 | 790 | 706 to 879 | 21.4 | 602 | 153.5 | 23.64 |
-| vetrama__einvn_2 | 8 | 8.76 | 855 | 759 to 951 | 19.1 | 620 | 121.5 | 32.22 |
-| vetrama__einvn_4 | 12 | 13.14 | 854 | 757 to 949 | 13.1 | 618 | 131.2 | 64.86 |
+| vetrama__einvn_2 | 7 | 7.66 | 855 | 759 to 951 | 19.7 | 620 | 120.0 | 31.90 |
+| vetrama__einvn_4 | 12 | 13.14 | 854 | 757 to 950 | 12.6 | 619 | 130.8 | 64.83 |
 | vetrama__einvp_1 | 5 | 5.47 | 857 | 761 to 953 | 25.9 | 623 | 127.0 | 18.51 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__einvp_1 | 5 | 6.26 | 791 | 708 to 880 | 18.4 | 602 | 151.7 | 23.59 |
-| vetrama__einvp_2 | 8 | 8.76 | 855 | 759 to 951 | 17.5 | 620 | 121.5 | 32.20 |
+| vetrama__einvp_2 | 7 | 7.66 | 855 | 759 to 951 | 19.2 | 620 | 120.0 | 31.87 |
 | vetrama__einvp_4 | 12 | 13.14 | 858 | 761 to 954 | 13.3 | 622 | 122.0 | 64.17 |
 | vetrama__inv_1 | 3 | 3.28 | 865 | 772 to 958 | 24.0 | 634 | 64.0 | 17.48 |
 | &nbsp;&nbsp;sky130_fd_sc_hd__inv_1 | 3 | 3.75 | 797 | 715 to 884 | 19.0 | 611 | 72.4 | 20.94 |
@@ -44,10 +44,10 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 - run of 2026-12-16 23:54 UTC: 14 cells (ours and hd) characterised in 102 s wall and 292 ngspice CPU s, 3 parallel ngspice processes on 8 cores, load average 6.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-17 00:48 UTC: 7 cells (ours and hd) characterised in 81 s wall and 218 ngspice CPU s, 3 parallel ngspice processes on 8 cores, load average 5.2 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-17 03:33 UTC: 14 cells (ours and hd) characterised in 106 s wall and 566 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 11.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-17 04:03 UTC: 8 cells (ours and hd) characterised in 22 s wall and 74 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-17 06:41 UTC: 5 cells (ours and hd) characterised in 16 s wall and 42 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.4 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-17 07:11 UTC: 5 cells (ours and hd) characterised in 102 s wall and 196 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 11.3 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-17 07:57 UTC: 2 cells (ours and hd) characterised in 26 s wall and 37 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 12.4 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-17 08:18 UTC: 5 cells (ours and hd) characterised in 99 s wall and 298 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 6.4 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-17 08:41 UTC: 4 cells (ours and hd) characterised in 43 s wall and 144 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 6.2 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=097a2026e761edb8 body=ed6f747cffac55f5 -->
+- run of 2026-12-17 09:29 UTC: 5 cells (ours and hd) characterised in 50 s wall and 136 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=4fba6038cf8f5921 body=ab40879ebd0a5fbf -->
