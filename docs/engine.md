@@ -732,7 +732,7 @@ still meet it (1.2 to 1.7 s). (The "first check" cost was Magic compiling drc(fu
 when the check switched the CIF output style; the check now compiles it once, see *Synthesis CPU
 time* below.)
 
-## Synthesis CPU time (session of 2026-12-17, branch `speed2`)
+## Synthesis CPU time
 
 Every output stayed what it was: the GDS of the 25 cells and 6 test gates byte for byte (md5) and
 their LEF too; the .mag views differ only in their `checkpaint` rectangles (below). What was cut:
@@ -822,3 +822,15 @@ the nearest open node is 16 to 17 % of the router's instructions, and a heap's s
 bytecode costs about as much as scanning a dozen open nodes). Tried and not kept: the pair bounds
 of each base pre-split per column pair (more to prepare than it saved), handing the grid to
 `commit_path` unshared (no change).
+
+How it is measured. A build under `make -jN` runs N syntheses at once, and on this machine (8
+logical cores) a cell's CPU time then grows by up to 1.7x against a run alone (new_a21oi 1.5 s
+alone, 2.9 s in a build beside eight others); runs of one cell alone still differ by up to 45 %.
+So the figure the targets read is a benchmark, `make bench-synth` (src/library/bench_synth.sh):
+every logic cell and test gate synthesised three times, one run at a time, the least CPU time of
+the three, written with the engine's and each schematic's hash into reports/synth-cpu.md, which
+reports/area.md shows beside the build's own figure. It is not part of `make test`; the check
+`synth-bench-current` refuses the report once the engine's sources or a schematic have changed
+since it ran (`synth-bench-stale`: three damaged copies refused). The benchmark of 2026-12-17 on an
+idle machine: the test gates 1.05 to 1.28 s, inv 1.10 to 1.40 s, buf 1.57 to 2.01 s, conb 1.56 s,
+einvp_1 1.71 s; the tri-state and mux cells 2.3 to 24 s.
