@@ -308,7 +308,7 @@ RAIL_SIDE = {"vetrama__einvp_1", "vetrama__einvn_1", "vetrama__einvp_2", "vetram
 # enables 0.73 um (the template's P band less the high poly strap's notch, strap_pdiff_y0): the
 # engine then puts each N enable and P enable in one split column, the N enables joined by a low
 # poly strap and the P enables by a high one (docs/engine.md).
-# einvp_2 and einvn_2: 8 sites instead of 9 (7 without wires, hd's width); einvp_4 and einvn_4 12
+# einvp_2 and einvn_2: 7 sites instead of 9 (hd's width); einvp_4 and einvn_4 12
 # sites instead of 15, ebufn_4 (its enables on the rail side) 14 instead of 16 (the engine's
 # covers joined where like gates meet: the enables in one run, the data devices in another, as in
 # hd's einvp_4). Where the enable inverter's input is the P enables' gate net (einvn: TE_B), its P
@@ -349,7 +349,7 @@ def tri_stage(a, stacks, rail, data=UNIT, shared=False):
 
 
 # What SHARED gives each cell (the Design note): its width in sites and without SHARED.
-SHARED_SITES = {2: "8 sites, 9 otherwise", 4: "12 sites, 15 otherwise"}
+SHARED_SITES = {2: "7 sites, 9 otherwise", 4: "12 sites, 15 otherwise"}
 
 
 def stage_text(stacks, rail, why="", shared=False, sites=None):

@@ -240,5 +240,5 @@ T {Design: TE inverter N 0.42 / P 0.55; output (drive 2): 2 N stacks of 2 x 0.52
 T {(data) and 0.73 (enable) in series, sharing one inner node per row, enables on the rail side (A next} -380 -400 0 0 0.3 0.3 {}
 T {to Z): the P enables narrower than the band by the high poly strap's notch, so that each N and P} -380 -380 0 0 0.3 0.3 {}
 T {enable share a split gate column (N halves joined by a low poly strap, P halves by a high one, as} -380 -360 0 0 0.3 0.3 {}
-T {hd's einvp_2; 8 sites, 9 otherwise). A meets the output stack first: its devices are full-band} -380 -340 0 0 0.3 0.3 {}
+T {hd's einvp_2; 7 sites, 9 otherwise). A meets the output stack first: its devices are full-band} -380 -340 0 0 0.3 0.3 {}
 T {fingers.} -380 -320 0 0 0.3 0.3 {}

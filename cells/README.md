@@ -37,7 +37,7 @@ um; the engine folds it into fingers (N band <= 0.52, P band <= 0.79).
   engine made the cell no wider; mux2t_1/_2 keep them next to the output (their S path is slower
   the other way). The stacks of einvp_2, einvn_2, einvp_4, einvn_4 and ebufn_4 share one inner
   node per row and their P enables are 0.73 um (`SHARED` in draw_cells.py): each N and P enable
-  then shares a split gate column (docs/engine.md); einvp_2 and einvn_2 8 sites instead of 9,
+  then shares a split gate column (docs/engine.md); einvp_2 and einvn_2 7 sites instead of 9,
   einvp_4 and einvn_4 12 instead of 15, ebufn_4 14 instead of 16. einvn_4's TE inverter P is
   0.73 um too (its input TE_B is the P enables' gate: one high poly strap joins them; 13 sites
   with 0.79). ebufn is an A inverter in front of einvn's output stacks at every drive.
