@@ -663,6 +663,42 @@ chain that sets it runs through the band: S's pad (column 5) at li.3 from A1_B's
 S_B's pad (7) at li.3 from S's, S's second pad (8) at poly.2 from S_B's, A0's pad (12) beside
 A_SEL_B's gate (13): the transmission gates' select pads in one li1 row).
 
+**mux2_4 at 12 sites: what blocks it, measured (issue 15; nothing kept).** mux2_4 is 13 sites
+(5.98 um), its placement 12 without wires (5.52), content 5.845. Its chosen layout's chain (columns
+0 to 20, the pushes over the placement's 0.21 um pitch): S's band via at column 0 and its met1
+step up to row Q and over to column 1 (0.355; S_B's P-row via pad at column 0 against S's row-R
+wire at column 1 sets the same 0.355, so the step's same-net distance alone is not what holds
+it), S's row-R wire beside S_B's P-row via at column 5 (0.355), S_B's N-row li1 at gate column 5
+beside A_SEL_B's N strap (0.34), A_SEL_B's band li1 beside S's pad at column 7 (0.34), A_SEL_B's
+P-row via at column 8 and its step to row R (0.355, same net), S_B's pad at column 9 beside A1_B's
+band li1 (0.34); the rest is the placement's (two pads at poly.2, 0.36). The transmission gates'
+three select pads (S_B, S, S_B at columns 5, 7, 9) stand between the inverter outputs' N-to-P li1
+straps through the band (A0_B 4, A_SEL_B 6 and 8, A1_B 10): each pad beside such a strap costs
+0.13 (0.055 jogged), the same knot as mux2_1's (above). What the newer mechanisms give here,
+each measured on the engine in tclsh (the same search as `bin/vetrama`, harness outside the tree):
+
+- *Low-track access everywhere* (`LOWACCESS` forced on in every routing, repair and phase): A0 and
+  A1 take it in some routings (`A0 {2 L 1}`, `A1 {12 L 1}`, S's access on its second pad), the best
+  of them 5.96 um of content before repair; the chosen layout is the same (5.845, 13 sites).
+- *Wider phases*: `VARIANTS` 40 and 10 pads-phase plans, with and without the forced low-track
+  access: 5.845, 13 sites. Adjacency costs `ADJS` {6 40}, {16 40}, {40 80} instead of {6 16}:
+  content 5.845, 5.95, 5.86 (13 sites).
+- *An optimistic bound over every routing the search evaluates* (plan search, slack plans, pads
+  phase, tiers and every repair round: the 18 evaluations under 6.0 um): each compacted with every pair of
+  one net's met1 pieces free of spacing (unsound: a superset of the joined-pieces relaxation tried
+  before, above), refined in every variant including the shifted upright pads and kept on any gain
+  (not only a whole site): 5.71 um of content at best; with one net's li1 pieces freed too, 5.64.
+  Both above 5.52: no change to compaction, same-net distances or layout variants can give mux2_4
+  12 sites on the routings the search finds; its best such layout is held by band li1 (A_SEL_B's
+  and A1_B's straps beside the S and S_B pads at 0.34, 0.265 jogged) and S_B's pads two columns
+  from S's (0.48). The same bound for mux2_1 (81 evaluations under 6.0 um; it is 10 sites, 4.60): 4.51 um with met1
+  freed, 4.495 with li1 too, against 4.14 for 9 sites.
+
+So 12 sites needs routings the search does not make: the inverter outputs joined N to P away from
+the band columns beside the select pads (in met1, or through the low track), which shuts rows the
+S and S_B wires use now, or another placement in which no select pad stands beside a through-band strap. Neither
+tried (time).
+
 ## The tiers
 
 Twelve placements are tried, four net orders each, until six have routed; the narrowest wins.
