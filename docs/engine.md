@@ -663,6 +663,49 @@ chain that sets it runs through the band: S's pad (column 5) at li.3 from A1_B's
 S_B's pad (7) at li.3 from S's, S's second pad (8) at poly.2 from S_B's, A0's pad (12) beside
 A_SEL_B's gate (13): the transmission gates' select pads in one li1 row).
 
+**mux2t_2 and the 9-site mux (not kept, this session).** mux2t_2 is 10 sites at its bound (4.60
+um); hd's mux2_2 is 9 (4.14); mux2t_1 reaches 9 with content 4.045 um without wires and routes
+to exactly 4.14 (its wires take the 0.095 left). What was measured, the engine run under tclsh
+(`flow/scripts/plan_scan.tcl CELL WIDTH_UM ?SPICE?`: 60 random covers a row and the net-split
+covers, every N cover with every P cover, with and without split columns, each structure's pad
+plans without wires; about 9 min of CPU for mux2t_2):
+
+- *Every structure the generators give.* mux2t_2: 238 structures of at most 19 columns, none with
+  a pad plan within 4.14 um (proven by `plan_within`); the least content 4.175 um (N row VGND [A0]
+  n0 [S_B] A_SEL_B [S] n1 [A1] VGND [A_SEL_B] X [A_SEL_B] VGND [S] S_B, P row VPWR [A0] p0 [S]
+  A_SEL_B [S_B] p1 [A1] VPWR, then alike: the enables in three columns, S's shared, each S_B over
+  the other row's bare diffusion; the output inverter's fingers sharing X between the mux stage
+  and the S inverter; pads A0 on the end slot, S_B, S, S_B, A1 on their gates, A_SEL_B on the X slot, S on
+  its gate). The engine's chosen placement (the output inverter at the left end) is 4.28 at best.
+  The same with mux2t_1's data and enable sizes (0.5/0.5, enables 0.42/0.55), and with the
+  enables on the rail side (hd's topology, P enables 0.73): no structure within 4.14 either; of
+  the latter, the engine's split placements (S_B/S crossing in split columns at the stage's ends,
+  hd's arrangement) are 5.06 at best (11 sites).
+- *What sets 4.175.* 16 column steps of 0.21 and the two edges (3.88), plus pads: S's and S_B's
+  pads on their gates beside A_SEL_B's contacts 0.29 instead of 0.21 (twice), S's pad beside
+  VGND's contact 0.265, S_B's and A1's pads on their gates either side of the uncontacted n1/p1
+  slot 0.50 (two li1 pads 0.33 wide at li.3) where 0.42 would do: 0.295 over. With the pads of
+  S_B, S and S_B upright (variant `u`: li1 0.17 wide) the plan is 4.115 um, 9 sites; three such
+  plans (S on its gate or the end slot, A1 and S upright too) held fixed and routed (the pads set
+  upright in the grid, access sets 0, 1, 2, none, padsS and padsN, both net orders, both adjacency
+  costs, each routing repaired in the variants): 72 attempts, 33 routed, 2 of them repaired to 4.60
+  um, 23 to 5.06, 8 to 5.52 (A1's access failing on the compacted cell 28 times); 0.025 um of room
+  is not enough for the wires. So offering upright pads to the plan search was not built: it would
+  not make mux2t_2 narrower.
+- *The enables crossing in two split columns* (N S_B | P S, then N S | P S_B beside A_SEL_B's
+  contact, P enables at 0.55): no pad plan at all (four halves, each an island of its own, and
+  three slots beside them; no pad stands on a split column). With a pad on A_SEL_B's slot joining
+  S's P half (high strap) and N half (low strap), drawn for the measurement only: 4.895 um at
+  best (11 sites): the pad's poly (y 0.865..1.195) faces the other net's halves, which reach 0.98
+  from below and start at 1.19 above, so each split column stands 0.42 from the pad's slot.
+- *The data crossing* (N A0 ... A1, P A1 ... A0, data P at 0.55 so they split, the enables
+  shared): 5.52 um (four data halves, four pads on slots, two of them the rail slots).
+
+What blocks 9 sites: with one gate-contact row, eight gate columns and seven pads need 4.175 um
+without wires at best, 0.035 over 9 sites, and about 0.13 over once mux2t_1's share of wires
+(0.095) is added; every arrangement with fewer columns (split columns, crossing data) costs
+0.21 to 0.27 more per half-pad than the column it saves (hd's row is 2.72 um high, 0.34 more).
+
 ## The tiers
 
 Twelve placements are tried, four net orders each, until six have routed; the narrowest wins.
