@@ -678,7 +678,8 @@ plans without wires; about 9 min of CPU for mux2t_2):
   and the S inverter; pads A0 on the end slot, S_B, S, S_B, A1 on their gates, A_SEL_B on the X slot, S on
   its gate). The engine's chosen placement (the output inverter at the left end) is 4.28 at best.
   The same with mux2t_1's data and enable sizes (0.5/0.5, enables 0.42/0.55), and with the
-  enables on the rail side (hd's topology, P enables 0.73): no structure within 4.14 either; of
+  enables on the rail side (hd's topology, P enables 0.73): no structure within 4.14 either (604
+  and 574 structures, the least content 4.170 and 4.230 um, the same kinds of row as above); of
   the latter, the engine's split placements (S_B/S crossing in split columns at the stage's ends,
   hd's arrangement) are 5.06 at best (11 sites).
 - *What sets 4.175.* 16 column steps of 0.21 and the two edges (3.88), plus pads: S's and S_B's
