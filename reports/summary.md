@@ -50,4 +50,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 - run of 2026-12-17 08:18 UTC: 5 cells (ours and hd) characterised in 99 s wall and 298 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 6.4 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-17 08:41 UTC: 4 cells (ours and hd) characterised in 43 s wall and 144 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 6.2 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
 - run of 2026-12-17 09:29 UTC: 5 cells (ours and hd) characterised in 50 s wall and 136 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=4fba6038cf8f5921 body=ab40879ebd0a5fbf -->
+- run of 2026-12-17 10:28 UTC: 3 cells (ours and hd) characterised in 27 s wall and 56 ngspice CPU s, 6 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=d89d58fc7db9eacc body=ff768982eb5d32ec -->
