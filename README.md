@@ -65,7 +65,8 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    schematics are what cells/draw_cells.py and tests/cases/draw_cases.py draw;
    `synth-bench-current`: reports/synth-cpu.md, the synthesis CPU benchmark that reports/area.md
    and the CPU rows of the list read (`make bench-synth`, not part of `make test`: every cell and
-   test gate three times, one run at a time, the least CPU time kept; a build under `make -jN`
+   test gate three times, one run at a time, the least CPU time kept; while the engine is
+   unchanged only the cells whose schematic changed run again; a build under `make -jN`
    measures each cell while the other jobs share the cores), ran on the engine's sources and the
    schematics as they are; `synth-bench-stale` proves it refuses a copy with a schematic's hash,
    the engine's hash or a row changed.

@@ -21,10 +21,10 @@ bound line), below which routing cannot go.
 | vetrama__ebufn_2 | 9 | 9 | 9.853 | sky130_fd_sc_hd__ebufn_2 | 9 | 11.261 | 0.875 | ok | 10.0 | 15.0 |
 | vetrama__ebufn_4 | 14 | 14 | 15.327 | sky130_fd_sc_hd__ebufn_4 | 13 | 16.266 | 0.942 | wider by 1 | 24.1 | 31.4 |
 | vetrama__einvn_1 | 5 | 5 | 5.474 | sky130_fd_sc_hd__einvn_1 | 5 | 6.256 | 0.875 | ok | 2.3 | 2.5 |
-| vetrama__einvn_2 | 7 | 7 | 7.664 | sky130_fd_sc_hd__einvn_2 | 7 | 8.758 | 0.875 | ok | 7.3 | 8.7 |
+| vetrama__einvn_2 | 7 | 7 | 7.664 | sky130_fd_sc_hd__einvn_2 | 7 | 8.758 | 0.875 | ok | 9.3 | 8.7 |
 | vetrama__einvn_4 | 12 | 12 | 13.138 | sky130_fd_sc_hd__einvn_4 | 11 | 13.763 | 0.955 | wider by 1 | 11.0 | 18.1 |
 | vetrama__einvp_1 | 5 | 5 | 5.474 | sky130_fd_sc_hd__einvp_1 | 5 | 6.256 | 0.875 | ok | 1.7 | 2.0 |
-| vetrama__einvp_2 | 7 | 7 | 7.664 | sky130_fd_sc_hd__einvp_2 | 7 | 8.758 | 0.875 | ok | 5.9 | 9.1 |
+| vetrama__einvp_2 | 7 | 7 | 7.664 | sky130_fd_sc_hd__einvp_2 | 7 | 8.758 | 0.875 | ok | 9.8 | 9.1 |
 | vetrama__einvp_4 | 12 | 11 | 13.138 | sky130_fd_sc_hd__einvp_4 | 11 | 13.763 | 0.955 | wider by 1 | 15.3 | 23.0 |
 | vetrama__fill_1 | 1 |  | 1.095 | - | | | | |  |  |
 | vetrama__fill_2 | 2 |  | 2.190 | - | | | | |  |  |
