@@ -58,6 +58,17 @@ proc vetrama::place::pad_slots {cols pads} {
     return $out
 }
 
+# pad_fits ISLANDS PLAN I PI: returns 1 if island I's pad at column PI clashes (pads_clash) with none
+# of the pads of the partial plan PLAN (islands 0, 1, ... in order).
+proc vetrama::place::pad_fits {islands plan i pi} {
+    set j 0
+    foreach pj $plan {
+        if {[pads_clash $islands $i $pi $j $pj]} { return 0 }
+        incr j
+    }
+    return 1
+}
+
 # pads_clash ISLANDS I PI J PJ: returns 1 if island I's pad at column PI and island J's at PJ cannot
 # stand together: on one column, or their poly bars (pad to far gate) sharing a column; two islands
 # of split columns (their straps at two heights) share columns, and only clash on one column or
@@ -97,13 +108,7 @@ proc vetrama::place::pad_plans {sym limit} {
         set isl [lindex $islands $i]
         set next {}
         foreach c [lindex $opts $i] {
-            set ok 1
-            set j 0
-            foreach p $plan {
-                if {[pads_clash $islands $i $c $j $p]} { set ok 0; break }
-                incr j
-            }
-            if {$ok} { lappend next [concat $plan [list $c]] }
+            if {[pad_fits $islands $plan $i $c]} { lappend next [concat $plan [list $c]] }
         }
         # Depth first, the lowest column first.
         foreach p [lreverse $next] { lappend stack $p }
@@ -361,13 +366,7 @@ proc vetrama::place::best_plans {ctxvar keep bound stepsvar {slack 0}} {
         set limit [expr {[llength $found] >= $keep ? [lindex $found end 0] : $bound}]
         set kids {}
         foreach c [lindex $opts $i] {
-            set ok 1
-            set j 0
-            foreach p $plan {
-                if {[pads_clash $islands $i $c $j $p]} { set ok 0; break }
-                incr j
-            }
-            if {!$ok} { continue }
+            if {![pad_fits $islands $plan $i $c]} { continue }
             set p2 [concat $plan [list $c]]
             lassign [plan_width ctx $p2] w xs right
             incr steps -1
@@ -414,13 +413,7 @@ proc vetrama::place::plan_within {ctxvar width_um stepsvar} {
         set i [llength $plan]
         set kids {}
         foreach c [lindex $opts $i] {
-            set ok 1
-            set j 0
-            foreach p $plan {
-                if {[pads_clash $islands $i $c $j $p]} { set ok 0; break }
-                incr j
-            }
-            if {!$ok} { continue }
+            if {![pad_fits $islands $plan $i $c]} { continue }
             set p2 [concat $plan [list $c]]
             set w [lindex [plan_width ctx $p2] 0]
             incr steps -1
