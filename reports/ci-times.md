@@ -13,6 +13,14 @@ other work ran on the machine's six other cores:
 | fffc053 (branch) | bench2, the second bench, and the Liberty it corrected (`taskset -c 4,5 make -j2 test`) | 363 passed, 0 failed | 1425 | 1120 | 42 min 26 s |
 | 1c9aab2 | the Liberty's disable runs by Gear (CI's failure at 443f252); run while other builds loaded all eight cores | 368 passed, 0 failed | | | 46 min 17 s |
 | 8569da7 | the npc strip, layout variants, the pads phase, einvp_1/einvn_1 rail-side enables (synthesis CPU 84 -> 157 s) | 368 passed, 0 failed | 1154 | 959 | 35 min 30 s |
+| 74b46dd | split columns, four-stack covers, plan screen, low-track pin access, synthesis CPU -35 %, the CPU benchmark; run while two helper builds and `make` loaded the six other cores | 373 passed, 0 failed | 1705 | 1872 | 59 min 55 s |
+| 937e0fa | (docs and Design notes since 74b46dd) run while a second full CI loaded the six other cores: stopped after its build phase (2302 s), past any measure of two cores | | 2302 | | stopped |
+| 06890b9 | the same with pad_fits; fresh clone, empty HOME, `taskset -c 2-7` (six cores, make -j6), the machine otherwise idle | 373 passed, 0 failed | 708 | 659 | 23 min 15 s |
+
+The two-core figure of 74b46dd is at the limit, and the load on the other cores moves it by half
+(8569da7 took 35 min 30 s under lighter load; 937e0fa's build alone took 38 min beside a second
+CI): 134 s of it is synthesis CPU, the rest the Liberty at five corners, the lab, bench2 and the
+two block flows. A run pinned to two cores on an otherwise idle machine is still to be measured.
 
 At fffc053 the Liberty at five corners takes about 16 CPU minutes more than before (one arc per
 sensitising state: the mux cells twice the runs) and bench2's simulations about 1000 CPU s (its
