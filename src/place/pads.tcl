@@ -397,31 +397,11 @@ proc vetrama::place::best_plans {ctxvar keep bound stepsvar {slack 0}} {
 
 # plan_within CTXVAR WIDTH_UM STEPSVAR: returns 1 if the placement in the plan context CTXVAR has a
 # pad plan no wider than WIDTH_UM or none can be ruled out before the count in STEPSVAR (plan
-# widths worked out) is spent, 0 if every plan is wider (each partial plan's width is a lower
-# bound of all its completions: plan_width): the same depth-first search as best_plans, ended by
-# the first complete plan within WIDTH_UM.
+# widths worked out) is spent, 0 if every plan is wider: best_plans' search with WIDTH_UM as its
+# bound.
 proc vetrama::place::plan_within {ctxvar width_um stepsvar} {
     upvar 1 $ctxvar ctx $stepsvar steps
-    set islands [dict get [dict get $ctx sym] islands]
-    set opts [dict get $ctx opts]
-    if {![llength $islands]} { return [expr {[lindex [plan_width ctx {}] 0] <= $width_um + 1e-6}] }
-    set stack [list {}]
-    while {[llength $stack]} {
-        if {$steps <= 0} { return 1 }
-        set plan [lindex $stack end]
-        set stack [lrange $stack 0 end-1]
-        set i [llength $plan]
-        set kids {}
-        foreach c [lindex $opts $i] {
-            if {![pad_fits $islands $plan $i $c]} { continue }
-            set p2 [concat $plan [list $c]]
-            set w [lindex [plan_width ctx $p2] 0]
-            incr steps -1
-            if {$w > $width_um + 1e-6} { continue }
-            if {[llength $p2] == [llength $islands]} { return 1 }
-            lappend kids [list $w $p2]
-        }
-        foreach k [lreverse [lsort -real -index 0 $kids]] { lappend stack [lindex $k 1] }
-    }
-    return 0
+    if {![llength [dict get [dict get $ctx sym] islands]]} { return [expr {[lindex [plan_width ctx {}] 0] <= $width_um + 1e-6}] }
+    lassign [best_plans ctx 1 $width_um steps] found done
+    return [expr {[llength $found] || !$done}]
 }

@@ -80,19 +80,11 @@ proc vetrama::place::with_variant {g kind key value} {
 # placement SYM's routing narrower: round after round, each variant with a shape on the chain of
 # rule distances that sets the width is tried in turn, and a value kept where the right edge moves
 # left (at most `tries` compactions); kept only if the cell ends a whole site narrower than with none (a cell no narrower keeps
-# its default layout).
+# its default layout). With PADSHIFT, pads shifted beside their gate columns too (u+, u-).
 proc vetrama::place::refine_variants {sym g} {
     variable PADSHIFT
-    if {!$PADSHIFT} { return [refine_pass $sym $g 0] }
-    # With PADSHIFT, pads shifted beside their gate columns too (u+, u-).
-    return [refine_pass $sym $g 1]
-}
-
-# refine_pass SYM G MORE: returns refine_variants of SYM and G with the variants of
-# variant_options SYM G MORE (G itself if they gain no site).
-proc vetrama::place::refine_pass {sym g more} {
     variable VARIANTS
-    set opts [vetrama::route::variant_options $sym $g $more]
+    set opts [vetrama::route::variant_options $sym $g $PADSHIFT]
     if {![llength $opts]} { return $g }
     set site [vetrama::tpl::get site_w_um]
     set n [llength [dict get $sym cols]]
