@@ -53,7 +53,9 @@ proc vetrama::netlist::check {cell} {
             fail $name "device $dn: a [expr {$t eq "n" ? "n" : "p"}]fet on $rail cannot reach that rail from its diffusion row"
         }
         set g [dict get $d g]
-        if {$g in $POWER_PINS} { continue }
+        if {$g in $POWER_PINS} {
+            fail $name "device $dn: gate tied to supply rail $g (not taken: vetrama draws gates on signal nets only)"
+        }
         if {![dict exists $diff $g] && $g ni $pins} {
             fail $name "device $dn: gate net $g is floating (no pin and no device drives it)"
         }

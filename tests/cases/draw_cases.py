@@ -104,6 +104,19 @@ def cases():
     out["bad_unfoldable_p"] = cell(
         "bad_unfoldable_p", [inv("A", "Y", 0.52, 0.82)], ["A"], ["Y"], POWER,
         "MP1 has W=0.82: one finger is wider than the 0.79 P band, two are 0.41 (below 0.42).")
+    # 11. an always-on nfet (gate on VPWR) in series in an inverter's N stack: a gate tied to a
+    #     supply rail, which the engine does not draw (it routes gates on signal nets only)
+    out["bad_rail_gate_n"] = cell(
+        "bad_rail_gate_n",
+        [dict(kind="stack", p=[("A", 0.79)], out="Y", n=[("VPWR", 0.52), ("A", 0.52)], nmid=["n1"])],
+        ["A"], ["Y"], POWER,
+        "MN1's gate is on VPWR (an always-on nfet in series): a gate tied to a supply rail.")
+    # 12. an always-on pfet (gate on VGND) in series in an inverter's P stack
+    out["bad_rail_gate_p"] = cell(
+        "bad_rail_gate_p",
+        [dict(kind="stack", p=[("A", 0.79), ("VGND", 0.79)], pmid=["p1"], out="Y", n=[("A", 0.52)])],
+        ["A"], ["Y"], POWER,
+        "MP2's gate is on VGND (an always-on pfet in series): a gate tied to a supply rail.")
     return out
 
 

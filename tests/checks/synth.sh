@@ -27,6 +27,7 @@
 # views are written; nothing turns the self-check off.
 cd "$(dirname "$(readlink -f "$0")")/../.." || exit 1
 source src/kit.sh || exit 1
+source tests/cases.sh
 root=$PWD; v=$root/src/verify; w=build/test/synth
 check=$1
 mkdir -p $w
@@ -68,7 +69,18 @@ expect() {
         unroutable) echo "cannot be routed" ;;
         unfoldable_nand2) echo "device XMN1: W=0.65 um cannot be folded" ;;
         unfoldable_p) echo "device XMP1: W=0.82 um cannot be folded" ;;
+        rail_gate_n) echo "device XMN1: gate tied to supply rail VPWR" ;;
+        rail_gate_p) echo "device XMP2: gate tied to supply rail VGND" ;;
     esac
+}
+
+# gate_net SCH DEVICE DIR: prints the net on the gate of DEVICE in the xschem LVS netlist of SCH
+# (written into DIR), or nothing.
+gate_net() {
+    mkdir -p "$3"
+    HOME="$3" xschem -n -s -q -x --rcfile "$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc" \
+        --tcl "set lvs_netlist 1" -o "$3" -N ref.spice "$1" >"$3/xschem.log" 2>&1
+    awk -v d="$2" 'toupper($1) == toupper(d) {print $3; exit}' "$3/ref.spice" 2>/dev/null
 }
 
 # clean CELL GDS DIR: prints "drc 0/0, lvs match" and returns 0 if CELL is clean between taps and matches SCH.
@@ -112,6 +124,30 @@ synth-bad-*)
     fi
     [ "$(cat $d/gds/$cell.gds)" = sentinel ] || { echo "earlier output overwritten"; exit 1; }
     echo "rejected: $err" ;;
+synth-case-rail1)
+    # The shared case c-rail1: each schematic has a transistor whose gate is tied to a supply rail.
+    # vetrama does not take such a cell (README, step 2): each must be refused in one line naming
+    # the cell, a device whose gate is on a rail in the schematic's own netlist, and that rail;
+    # earlier outputs kept.
+    c=$(case_dir c-rail1) || { echo "$c"; exit 1; }
+    d=$w/case-rail1; rm -rf $d; mkdir -p $d/gds
+    n=0; out=""
+    for sch in "$c"/*.sch; do
+        [ -e "$sch" ] || { echo "no schematic in $c"; exit 1; }
+        cell=$(basename "$sch" .sch); echo sentinel >$d/gds/$cell.gds
+        err=$(bin/vetrama "$sch" -o $d 2>&1 >/dev/null); rc=$?
+        [ $rc -ne 0 ] || { echo "$cell: accepted, but vetrama does not take a gate tied to a rail (README)"; exit 1; }
+        re="^vetrama: $cell: device ([^ :]+): gate tied to supply rail (VPWR|VGND|VPB|VNB) "
+        if [ "$(printf '%s\n' "$err" | wc -l)" != 1 ] || ! [[ $err =~ $re ]]; then
+            echo "$cell: wrong message (want one line naming the device and the supply rail on its gate): $err"; exit 1
+        fi
+        dev=${BASH_REMATCH[1]} rail=${BASH_REMATCH[2]}
+        g=$(gate_net "$sch" "$dev" $d/$cell.xschem)
+        [ "$g" = "$rail" ] || { echo "$cell: the message names $dev on $rail, but the schematic has its gate on '${g:-nothing}'"; exit 1; }
+        [ "$(cat $d/gds/$cell.gds)" = sentinel ] || { echo "$cell: earlier output overwritten"; exit 1; }
+        n=$((n + 1)); out="$out $cell: $dev on $rail;"
+    done
+    echo "$n schematics refused, each naming its rail-tied device:$out" ;;
 synth-new-*)
     cell=new_${check#synth-new-}; d=$w/new
     t0=$(date +%s%N)

@@ -33,6 +33,17 @@ beside the checkout this one was cloned from (tests/cases.sh). A case not found 
 corners, Verilog, SPICE and CDL netlists, xschem schematics and symbols, the ORFS platform, docs
 and reports, with SHA256SUMS); it refuses, naming the rows, while the list of figures holds one.
 
+## Inputs bin/vetrama does not take
+
+Each is refused before anything is drawn, in one line naming the cell, the device or net and the
+cause (tests/cases/bad_*.sch hold one of each): a device other than nfet_01v8/pfet_01v8; a W per
+finger below 0.36 um or below the models' 0.42 um bin, or one no finger count folds into the band;
+L below 0.15; a body not on VNB/VPB; a supply pin missing; a channel from VPWR to VGND, or an nfet
+on VPWR / a pfet on VGND; diffusion on a body pin; a floating gate; a pin on no device; a net that
+cannot be routed; and a transistor whose gate is tied to a supply rail (VPWR, VGND, VPB, VNB: an
+always-on device): the engine routes gates on signal nets only, so such a gate would be drawn
+unconnected. Drive such a gate from a tie cell's output (vetrama__conb_1) or a pin instead.
+
 ## The list of figures not yet met
 
 `spec/targets.tsv` holds every target the library is judged by (cell widths against hd,
@@ -59,7 +70,9 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    between two taps, netgen LVS against the schematic) and refuses a cell that is not clean.
    `synth-bad-<case>`: each bad schematic in tests/cases is refused with one line naming the
    cell and the cause, earlier outputs kept (among them devices whose W no finger count folds
-   into fingers of 0.42 um up to the band); `synth-new-nand2`, `-nor2`, `-a21oi`, `-o21ai`,
+   into fingers of 0.42 um up to the band, and a transistor whose gate is tied to a supply rail);
+   `synth-case-rail1`: the shared case c-rail1 (always-on devices in series), each schematic
+   refused in one line naming the device whose gate the schematic puts on a rail, and that rail; `synth-new-nand2`, `-nor2`, `-a21oi`, `-o21ai`,
    `-nand3`, `-nand2_2`: static gates the library does not have (tests/cases/new_*.sch, at the
    drive unit) come out DRC- and LVS-clean (`make` also builds them beside the library, for their
    widths and synthesis CPU in reports/area.md beside hd's and their rows in the list); `synth-repeat`: two builds give identical

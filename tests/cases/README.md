@@ -18,6 +18,9 @@ still writes the whole netlist; the other cases exit 0. Redraw with `python3 tes
 - `bad_unfoldable_nand2.sch`: the nand2 of issue 13, series nfets MN1/MN2 of W=0.65: one finger is wider than the 0.52 N band, two would be 0.325 (below the 0.42 minimum finger) -> device MN1 W=0.65 cannot be folded (with the N widths that fold).
 - `bad_unfoldable_p.sch`: an inverter whose MP1 has W=0.82: one finger is wider than the 0.79 P band, two would be 0.41 -> device MP1 W=0.82 cannot be folded (P widths that fold: W <= 0.79 or W >= 0.84).
 
+- `bad_rail_gate_n.sch`: an inverter with an always-on nfet MN1 (gate on VPWR) in series in its N stack -> device XMN1: gate tied to supply rail VPWR (not taken).
+- `bad_rail_gate_p.sch`: an inverter with an always-on pfet MP2 (gate on VGND) in series in its P stack -> device XMP2: gate tied to supply rail VGND (not taken).
+
 # Good inputs
 
 Each `new_<gate>.sch` is a static gate the library does not have, drawn at the drive unit (one
