@@ -1,5 +1,6 @@
 # Issue 6: library views. Liberty at five corners (lib/), Verilog models (verilog/), and the checks
-# of those and of lef/vetrama.lef (tests/checks/{liberty,func,lef,sta}.sh).
+# of those and of lef/vetrama.lef (tests/checks/{liberty,func,lef,sta}.sh); issue 28: the models'
+# specify paths against the Liberty under OpenSTA's SDF and iverilog (tests/checks/sdf.sh).
 LIB_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 sf_025C_1v80 fs_025C_1v80
 LIB_B := build/library
 LIB_VENV := build/venv
@@ -45,15 +46,20 @@ $(foreach c,$(LIB_CORNERS),$(eval $(call LIB_CORNER_RULES,$(c))))
 lib/vetrama__%.lib: $(LIB_B)/%.lib
 	@mkdir -p $(@D) && { cmp -s $< $@ || cp $< $@; }
 
-# The models follow the list of cells (catalogue.py reads cells/), so any schematic is a prerequisite.
-$(VERILOG): src/library/verilog_lib.py src/library/catalogue.py $(LOGIC:%=cells/%.sch)
-	@mkdir -p $(@D) && python3 $< $@.tmp && { cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@; }
+# The models follow the list of cells (catalogue.py reads cells/), so any schematic is a
+# prerequisite; their specify paths and default delays come from the committed tt Liberty.
+VERILOG_LIB := lib/vetrama__tt_025C_1v80.lib
+$(VERILOG): src/library/verilog_lib.py src/library/catalogue.py src/library/liberty_read.py $(VERILOG_LIB) \
+		$(LOGIC:%=cells/%.sch)
+	@mkdir -p $(@D) && python3 $< $(VERILOG_LIB) $@.tmp && { cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@; }
 
 # Checks (tests/checks/<family>.sh NAME); every damage is a copy under build/test/.
 LIB_CHECKS := $(LIB_CORNERS:%=liberty-models-%) $(LIB_CORNERS:%=liberty-equal-%) liberty-complete \
 	liberty-functions $(patsubst %,liberty-resim-%,$(filter-out vetrama__conb_%,$(LOGIC))) liberty-damage-delay liberty-damage-models liberty-limits-leak \
 	$(LOGIC:%=func-%) $(INFRA:%=func-%) func-verilog-pp func-damage-verilog func-damage-netlist \
-	lef-equal $(CELLS:%=lef-%) lef-damage-pin $(LIB_CORNERS:%=sta-%) sta-damage
+	lef-equal $(CELLS:%=lef-%) lef-damage-pin $(LIB_CORNERS:%=sta-%) sta-damage \
+	sdf-paths sdf-defaults sdf-annotate sdf-case sdf-limits \
+	$(addprefix sdf-damage-,path sense cond default tristate typ point iopath)
 CHECKS += $(LIB_CHECKS)
 
 # The cells' layouts and extracted netlists are kept when only the library asks for them.

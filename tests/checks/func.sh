@@ -4,8 +4,8 @@
 #   func-CELL             logic cells: every input combination at tt and ss, Z states by weak pulls;
 #                         conb: tie levels under load; fill: no device, no supply current;
 #                         tap: no device, VPB-VPWR and VNB-VGND ties
-#   func-verilog-pp       committed verilog/vetrama.v = regenerated; with and without power pins the
-#                         same tables; outputs x when VPWR is 0
+#   func-verilog-pp       committed verilog/vetrama.v = regenerated (from the committed tt Liberty);
+#                         with and without power pins the same tables; outputs x when VPWR is 0
 #   func-damage-verilog   ebufn_1's A and TE_B swapped in a copy of the model: caught
 #   func-damage-netlist   mux2_1's A0 and S swapped in a copy of its extracted netlist: caught
 source "$(dirname "$(readlink -f "$0")")/library_common.sh"
@@ -18,7 +18,8 @@ case $name in
 func-verilog-pp)
     need $V || exit 1
     mkdir -p $WORK/verilog
-    python3 src/library/verilog_lib.py $WORK/verilog/vetrama.v || exit 1
+    lib=$(committed lib/vetrama__tt_025C_1v80.lib) || exit 1
+    python3 src/library/verilog_lib.py "$lib" $WORK/verilog/vetrama.v || exit 1
     v=$(committed $V) || exit 1
     cmp -s $WORK/verilog/vetrama.v "$v" || { echo "committed $V differs from the regenerated one: $(diff $WORK/verilog/vetrama.v "$v" | head -2 | tr '\n' ' ')"; exit 1; }
     python3 - "$v" $WORK/verilog <<'PY'
