@@ -130,9 +130,14 @@ def lookup(table, tmpl, slew_ns, load_pf):
     i1 = numbers(table.attr("index_1"))
     if len(var) == 1:
         rows = vals[0] if len(vals) == 1 else [r[0] for r in vals]
+        if len(rows) != len(i1):
+            raise ValueError(f"table {table.name} ({table.args[0]}): {len(rows)} values for {len(i1)} indices")
         i, f = _segment(i1, at[var[0]])
         return rows[i] + f * (rows[min(i + 1, len(rows) - 1)] - rows[i])
     i2 = numbers(table.attr("index_2"))
+    if len(vals) != len(i1) or any(len(r) != len(i2) for r in vals):
+        raise ValueError(f"table {table.name} ({table.args[0]}): {len(vals)} rows of "
+                         f"{'/'.join(str(len(r)) for r in vals)} values for {len(i1)} x {len(i2)} indices")
     i, f = _segment(i1, at[var[0]])
     j, g = _segment(i2, at[var[1]])
     i_, j_ = min(i + 1, len(i1) - 1), min(j + 1, len(i2) - 1)

@@ -457,11 +457,11 @@ def annotate(lib, model, work, flags=("-Tmax",), point=(ANNOT_SLEW_NS, ANNOT_LOA
         bad.append(f"no arc equal to its own IOPATH in {' '.join(missing[:5])}")
     if bad:
         return False, f"{len(bad)} faults ({n} simulated edges): " + "; ".join(bad[:3])
-    return True, (f"{n_iop} IOPATHs of OpenSTA's SDF ({point[0]:g} ns, {point[1]:g} pF) all matched by iverilog "
-                  f"(no SDF message); {n} simulated edges ({n // 2} with, {n // 2} without power pins) = the SDF within {TOL_PS:g} ps, every "
-                  f"path moved off its default; all {len(own_ok)} timed cells have arcs at their own IOPATH; "
-                  f"{len(borrowed)} edges take another arc's IOPATH delay (iverilog: COND unsupported, the last "
-                  f"IOPATH of a pin pair wins; OpenSTA: no disable arc), largest {big[1] or '-'}")
+    return True, (f"{n_iop} IOPATHs of OpenSTA's SDF ({point[0]:g} ns, {point[1]:g} pF) all matched, no SDF message; "
+                  f"{n} edges ({n // 2} with, {n // 2} without power pins) = the SDF within {TOL_PS:g} ps; every path "
+                  f"off its default; all {len(own_ok)} timed cells have arcs at their own IOPATH; {len(borrowed)} edges "
+                  f"at another arc's IOPATH (iverilog: no COND, last IOPATH of a pin pair wins; OpenSTA: no disable "
+                  f"arc), worst {big[1] or '-'}")
 
 
 # ---- the shared case c-sdf1 --------------------------------------------------------------------
@@ -655,7 +655,7 @@ def limits(lib, model, work):
             ok, d = False, str(e)
         if ok:
             return False, f"inv_1's default rise {add:+.0f} ps not refused: {d}"
-        found.append(f"{add:+.0f} ps refused ({d[:80]})")
+        found.append(f"{add:+.0f} ps refused ({d.split(': ', 1)[-1].split(';')[0]})")
     return True, (f"limit {TOL_PS:g} ps: inv_1's rise {ref:.1f} ps +-1.1 refused, +-0.9 kept; its default in a copy "
                   + ", ".join(found))
 

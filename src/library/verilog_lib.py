@@ -152,12 +152,17 @@ def specify(cell, lcell, tmpl):
                 g = t.sub(name)
                 if not g:
                     raise ValueError(f"{cell}: {kind} arc {t.attr('related_pin')}->{out} has no {name}")
-                return lr.lookup(g[0], tmpl, DEFAULT_SLEW_NS, load)
+                try:
+                    return lr.lookup(g[0], tmpl, DEFAULT_SLEW_NS, load)
+                except ValueError as e:
+                    raise ValueError(f"{cell}: {kind} arc {t.attr('related_pin')}->{out}: {e}") from None
             for rel in t.attr("related_pin", "").split():
                 if rel not in ins:
                     raise ValueError(f"{cell}: related_pin {rel} of {out} is not an input of the model")
                 if kind == "combinational":
                     sense = t.attr("timing_sense", "non_unate")
+                    if sense not in POLARITY:
+                        raise ValueError(f"{cell}: timing_sense {sense} of {rel}->{out} is not a Liberty sense")
                     paths.append(f"        {cond}({rel} {POLARITY[sense]} {out}) = "
                                  f"({ns(delay('cell_rise'))}, {ns(delay('cell_fall'))});  // {sense}: cell_rise, cell_fall")
                 elif kind in ("three_state_enable", "three_state_disable"):
@@ -236,8 +241,9 @@ def main(argv):
     lib_path, out = argv
     try:
         text = library(cells.all_cells(), lib_path)
-    except (OSError, ValueError) as e:
-        print(f"vetrama: verilog_lib: {e}", file=sys.stderr)
+    except (OSError, ValueError, IndexError, KeyError) as e:
+        print(f"vetrama: verilog_lib: {lib_path}: {e}" if not str(e).startswith(("vetrama__", lib_path))
+              else f"vetrama: verilog_lib: {e}", file=sys.stderr)
         return 1
     if not (os.path.exists(out) and open(out).read() == text):
         with open(out + ".tmp", "w") as f:

@@ -97,6 +97,44 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    solved twice, the second time by Newton from the first, the two agreeing to 0.1 %); a tri-state
    output's load index is the net capacitance with its own pin capacitance in it (OpenSTA adds
    that to the net the output drives).
+
+   Delays in the Verilog models (tests/checks/sdf.sh, src/library/sdf_check.py). Each logic
+   cell's model has a specify block generated from the committed tt Liberty (never typed): one
+   path per combinational arc, `if (<its when>) (PIN +=> OUT)` (`-=>` negative_unate, `=>`
+   non_unate, no `if` where the arc has no `when`), and for a three-state pin its
+   three_state_enable and three_state_disable arcs as one `(PIN => OUT)` with the six delays
+   t01, t10, t0Z, tZ1, t1Z, tZ0 (the kit's hd convention). The default delays are the arcs'
+   tables read as OpenSTA reads them at an input transition of 0.05 ns and an output load of
+   0.005 pF (plus the output pin's own capacitance), in 1 ps steps; the file's header states
+   the point and an SDF annotation replaces them; simulators use them only when asked
+   (iverilog `-gspecify`; the functional checks above do not). `sdf-paths`: every arc OpenSTA
+   reads from the Liberty has exactly one path (pin, output, polarity, condition equal in truth
+   to the `when`, two or six delays) and no path is without an arc; `sdf-defaults`: every
+   sensitisation of every logic cell simulated without SDF (with and without power pins), each
+   output edge, enable and disable edges too, within 1 ps of OpenSTA's delay of its arc at that
+   point; `sdf-annotate`: a netlist of every cell, each pin on its own port, timed by OpenSTA
+   on the committed Liberty (0.2 ns, 0.02 pF) with `write_sdf`, annotated by iverilog 13
+   (`-gspecify -ginterconnect -Tmax`, `$sdf_annotate`, `-sdf-warn`): no SDF error or warning
+   (every IOPATH matched), every simulated edge within 1 ps of the SDF delay iverilog gives its
+   path, every path moved off its default, and in every timed cell arcs at their own IOPATH's
+   delay; `sdf-case`: the shared case c-sdf1 (two inv_1 in a chain: y moves the sum of the two
+   IOPATH delays after a, 103 and 101 ps); `sdf-limits` (1.1 ps off refused and 0.9 ps kept,
+   either way; inv_1's default 2 ps up and 2 ps down refused); `sdf-damage-path` (inv_1's path
+   removed), `-sense` (mux2_1's S `-=>` made `+=>`), `-cond` (mux2_1's two S conditions
+   swapped), `-default` (inv_1's rise x2), `-tristate` (ebufn_1's six delays cut to two),
+   `-typ` (annotated with `-Ttyp`), `-point` (the SDF written at the defaults' own point),
+   `-iopath` (inv_1's IOPATH doubled in the SDF), each caught. What cannot be mended here, as
+   the tools stand: OpenSTA writes a COND only from a Liberty `sdf_cond` (ours has none, nor
+   has the kit's hd Liberty), iverilog 13 ignores a COND IOPATH anyway (and rejects `&` in
+   one), and an IOPATH without COND lands on every path of its pin pair, the last one written
+   winning: under an SDF in iverilog, a pin with several conditional arcs (the mux2 families'
+   S, and A0/A1 where their two arcs differ) takes its last arc's delays in every state.
+   OpenSTA writes no three_state_disable arc (its enable pin's IOPATH holds the enable rise and
+   fall), so under an SDF a disable edge takes the enable's delay (0->Z the rise, 1->Z the
+   fall). Of the 174 edges `sdf-annotate` times, 40 carry another arc's delay this way (the
+   largest gap: einvp_1's TE 0->Z, 432 ps for its own 17). Without an SDF every arc keeps its
+   own default. The path polarity (`+=>`, `-=>`) is not simulated (a simulator picks the rise or
+   fall delay from the output's edge); `sdf-paths` checks it.
 6. Characterisation. Drive (src/characterise/drive.py): every extracted cell and the kit's hd
    cell of the same function and drive, output held at 0.9 V; `drive-report` (reports/drive.md
    equals this build's), `drive-hd`, `drive-damage-*`. The inverter-lab method
@@ -206,6 +244,7 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
 | ngspice | 45 |
 | OpenROAD / OpenSTA | 26Q2 / 3.1.0 |
 | yosys | 0.69 |
+| Icarus Verilog (iverilog) | 13.0 |
 
 ## Folders
 
@@ -218,7 +257,7 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
 | `src/selfcheck/` | bin/vetrama's self-check in the generating Magic process (drc(full) between taps, extraction) |
 | `src/views/` | paint primitives, the cell frame, tap and fill cells, view writers |
 | `src/characterise/` | extraction for simulation, the drive bench, the inverter lab (`lab/`), the Liberty bench |
-| `src/library/` | generators of `lef/vetrama.lef`, Liberty, Verilog, `docs/template.md`, `flow/make_tracks.tcl`, reports/area.md; the list of figures (`targets.py`) and the release (`release.sh`) |
+| `src/library/` | generators of `lef/vetrama.lef`, Liberty, Verilog (its specify paths from the tt Liberty, read by `liberty_read.py`), `docs/template.md`, `flow/make_tracks.tcl`, reports/area.md; the list of figures (`targets.py`) and the release (`release.sh`) |
 | `src/kit.sh`, `mk/kit.mk` | the kit's name and folder, refused at once if not sky130A under `$PDK_ROOT` |
 | `spec/targets.tsv` | the figures the library is judged by |
 | `mk/` | each stage's build rules and checks, read by the Makefile |
