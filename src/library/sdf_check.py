@@ -592,6 +592,7 @@ DAMAGES = {
 def inv_1_doubled(text):
     """Returns SDF text with the IOPATH delays of instance u_inv_1 doubled."""
     def dbl(m):
+        """Returns an IOPATH line with its numbers doubled."""
         return re.sub(r"[\d.]+", lambda x: f"{2 * float(x.group(0)):.3f}", m.group(0))
     return re.sub(r"\(INSTANCE u_inv_1\).*?\n \)", lambda m: re.sub(r"\(IOPATH .*", dbl, m.group(0)), text, flags=re.S)
 
