@@ -6,8 +6,15 @@
   liberty_check.py complete LIB...                       every cell of the catalogue in each file
   liberty_check.py functions LIB MODEL.v WORKDIR         Liberty function/three_state of every
                                                          cell = the Verilog model under iverilog
-  liberty_check.py resim CELL LIB PEX MODELS WORKDIR     one arc re-simulated between the indices
-                                                         within 10 % of the table's interpolation
+  liberty_check.py resim CELL LIB PEX MODELS WORKDIR     one arc re-simulated between the indices:
+                                                         each table's interpolation there within
+                                                         RESIM_TOL (10 %) of the simulated value
+  liberty_check.py resim-limits CELL LIB PEX MODELS WORKDIR [CASE/README.md]
+                                                         copies with one table at a time set to the
+                                                         re-simulated value x (1 +- 1.1 x RESIM_TOL)
+                                                         must fail naming it, x (1 +- 0.9 x
+                                                         RESIM_TOL) must pass; with a shared case's
+                                                         README, its table's factors and verdicts
   liberty_check.py damage-delay LIB REGEN PEX MODELS WORKDIR
                                                          a copy with inv_1's cell_rise halved must
                                                          fail both `equal` and `resim`
@@ -25,7 +32,12 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "characterise"))
 import catalogue as cells  # noqa: E402
 
+# resim: each table's interpolation at the re-simulated point within this fraction of the
+# re-simulated value (the limit its cases in resim_limits and the shared case c-resim1 hold).
 RESIM_TOL = 0.10
+# The tables resim compares: (Liberty table, the bench's kind of reading, output edge).
+RESIM_TABLES = (("cell_rise", "delay", "rise"), ("cell_fall", "delay", "fall"),
+                ("rise_transition", "transition", "rise"), ("fall_transition", "transition", "fall"))
 
 
 def unq(x):
@@ -128,6 +140,49 @@ def functions(lib_path, model, workdir):
     return True, f"{n} output values of {len(logic)} cells agree (Liberty function/three_state vs iverilog)"
 
 
+def group_end(text, i):
+    """Returns the index just past the brace that closes the group whose '{' is text[i] (quoted
+    strings and comments skipped); raises ValueError if it is never closed."""
+    depth, n = 0, len(text)
+    while i < n:
+        ch = text[i]
+        if ch == '"':
+            i = text.find('"', i + 1)
+            if i < 0:
+                break
+        elif text.startswith("/*", i):
+            i = text.find("*/", i + 2)
+            if i < 0:
+                break
+            i += 1
+        elif ch == "{":
+            depth += 1
+        elif ch == "}":
+            depth -= 1
+            if depth == 0:
+                return i + 1
+        i += 1
+    raise ValueError("a group is not closed")
+
+
+def parse_cell(path, cell):
+    """Returns a parsed library holding only CELL's group of the Liberty file PATH, under the
+    file's library name (liberty-parser takes about 3 s on a whole file, 0.1 s on one cell; the
+    other cells are not read). Raises ValueError naming the file or the cell."""
+    text = open(path).read()
+    lib = re.search(r'^\s*library\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{', text, re.M)
+    if not lib:
+        raise ValueError(f"{path}: no library group")
+    c = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.M)
+    if not c:
+        raise ValueError(f"{cell}: no cell group in {path}")
+    try:
+        body = text[c.start():group_end(text, c.end() - 1)]
+        return parse_liberty(f"library ({lib.group(1)}) {{\n{body}\n}}\n")
+    except Exception as e:  # an unclosed group, or lark errors of several kinds
+        raise ValueError(f"{cell}: its group in {path} is not parseable Liberty ({str(e).splitlines()[0][:120]})") from None
+
+
 def interpolate(group, slew, load):
     """Returns the bilinear interpolation of a 7x7 table at (slew, load), as OpenSTA does."""
     i1 = np.array(group.get_array("index_1")).ravel()
@@ -142,42 +197,133 @@ def interpolate(group, slew, load):
 
 
 def first_timing(lib, cell):
-    """Returns (timing group, related pin, output pin) of the cell's first timing arc."""
+    """Returns (timing group, related pin, output pin, when or '') of the cell's first timing arc."""
     for p in find_cell(lib, cell).get_groups("pin"):
         for t in p.get_groups("timing"):
-            return t, unq(t["related_pin"]), unq(p.args[0])
+            return t, unq(t["related_pin"]), unq(p.args[0]), unq(t["when"]) if t["when"] is not None else ""
     raise ValueError(f"{cell}: no timing arc in the Liberty file")
 
 
-def resim(cell, lib_path, pex, models, workdir):
-    """Returns (ok, detail): the first arc simulated at the geometric middle of slew and load
-    indices 3-4 against the table's interpolation (cell_rise, cell_fall, both transitions)."""
-    import liberty_bench
-    lib = parse(lib_path)
-    corner = unq(lib.args[0]).split("__", 1)[1]
-    t, pin, out = first_timing(lib, cell)
+def resim_point(lib, cell):
+    """Returns (timing group, related pin, output pin, when, slew ns, load pF): the cell's first
+    arc and the point the re-simulation reads, the geometric middle of its cell_rise table's
+    slew indices 3 and 4 and load indices 3 and 4 (counted from 0), between the indices."""
+    t, pin, out, when = first_timing(lib, cell)
     g = t.get_group("cell_rise")
     i1 = np.array(g.get_array("index_1")).ravel()
     i2 = np.array(g.get_array("index_2")).ravel()
-    slew, load = float(np.sqrt(i1[3] * i1[4])), float(np.sqrt(i2[3] * i2[4]))
+    return t, pin, out, when, float(np.sqrt(i1[3] * i1[4])), float(np.sqrt(i2[3] * i2[4]))
+
+
+def arc_text(pin, out, when, slew, load, corner):
+    """Returns the arc and point as text (the start of the re-simulation's lines)."""
+    return f"{pin}->{out}{' when ' + when if when else ''} at {slew:.4f} ns, {load:.5f} pF ({corner})"
+
+
+def resim_simulate(cell, lib_path, pex, models, workdir):
+    """Returns the re-simulation of the cell's first arc at the point resim_point reads from the
+    Liberty file: {cell, corner, pin, out, when, slew_ns, load_pf, values: {table: ns}}, each
+    value the bench's reading of its RESIM_TABLES kind and output edge (the largest over the
+    arc's sensitisations). Raises if the bench simulated another arc or another point."""
+    import liberty_bench
+    lib = parse_cell(lib_path, cell)
+    corner = unq(lib.args[0]).split("__", 1)[1]
+    _, pin, out, when, slew, load = resim_point(lib, cell)
     os.makedirs(workdir, exist_ok=True)
     res = liberty_bench.characterise(cell, corner, pex, models, workdir, points=[(slew, load)], first_arc_only=True)
     arc = res["arcs"][0]
-    if (arc["pin"], arc["out"]) != (pin, out):
-        return False, f"{cell}: first arc simulated {arc['pin']}->{arc['out']}, Liberty has {pin}->{out}"
-    sim = {}
+    if (arc["pin"], arc["out"], arc["when"]) != (pin, out, when):
+        raise ValueError(f"{cell}: first arc simulated {arc_text(arc['pin'], arc['out'], arc['when'], slew, load, corner)}, "
+                         f"the Liberty's is {pin}->{out}{' when ' + when if when else ''}")
+    got = {}
     for cond in arc["conds"]:
         for kind, edge, s, c, v in cond["points"]:
-            if kind in ("delay", "transition"):
-                sim[(kind, edge)] = max(sim.get((kind, edge), v), v)
-    parts, ok = [], True
-    for kind, edge, name in (("delay", "rise", "cell_rise"), ("delay", "fall", "cell_fall"),
-                             ("transition", "rise", "rise_transition"), ("transition", "fall", "fall_transition")):
-        tab = interpolate(t.get_group(name), slew, load)
-        err = sim[(kind, edge)] / tab - 1
-        ok &= abs(err) <= RESIM_TOL
-        parts.append(f"{name} {sim[(kind, edge)]:.4f} vs {tab:.4f} ({100 * err:+.1f}%)")
-    return ok, f"{pin}->{out} at {slew:.4f} ns, {load:.5f} pF ({corner}): " + ", ".join(parts)
+            if (s, c) != (slew, load):
+                raise ValueError(f"{cell}: simulated at {s} ns, {c} pF, not at the point {slew} ns, {load} pF")
+            got[(kind, edge)] = max(got.get((kind, edge), v), v)
+    values = {}
+    for name, kind, edge in RESIM_TABLES:
+        if (kind, edge) not in got:
+            raise ValueError(f"{cell}: the re-simulation gave no {edge} {kind} for {name}")
+        values[name] = got[(kind, edge)]
+    return {"cell": cell, "corner": corner, "pin": pin, "out": out, "when": when,
+            "slew_ns": slew, "load_pf": load, "values": values}
+
+
+def resim_compare(lib_path, sim):
+    """Returns (ok, detail, tables past the limit): each RESIM_TABLES table of the Liberty file,
+    interpolated at the point, within RESIM_TOL of the re-simulated value SIM (resim_simulate of
+    the same cell, arc and point; raises ValueError if the file's arc or point is another)."""
+    cell = sim["cell"]
+    lib = parse_cell(lib_path, cell)
+    corner = unq(lib.args[0]).split("__", 1)[1]
+    t, pin, out, when, slew, load = resim_point(lib, cell)
+    if (corner, pin, out, when, slew, load) != tuple(sim[k] for k in ("corner", "pin", "out", "when", "slew_ns", "load_pf")):
+        raise ValueError(f"{cell}: {lib_path} asks {arc_text(pin, out, when, slew, load, corner)}, the re-simulation "
+                         f"ran {arc_text(sim['pin'], sim['out'], sim['when'], sim['slew_ns'], sim['load_pf'], sim['corner'])}")
+    parts, bad = [], []
+    for name, _, _ in RESIM_TABLES:
+        tab, ref = interpolate(t.get_group(name), slew, load), sim["values"][name]
+        err = tab / ref - 1
+        if not abs(err) <= RESIM_TOL:
+            bad.append(name)
+        parts.append(f"{name} {tab:.4f} vs {ref:.4f} ({100 * err:+.1f}%)")
+    head = arc_text(pin, out, when, slew, load, corner)
+    if bad:
+        head = (f"{cell}: {', '.join(bad)} past {100 * RESIM_TOL:g} % of the re-simulation; " + head)
+    return not bad, f"{head}, table vs re-simulated: " + ", ".join(parts), bad
+
+
+def resim(cell, lib_path, pex, models, workdir):
+    """Returns (ok, detail): the first arc simulated at the point resim_point reads (between the
+    table indices) against the Liberty tables' interpolation there (cell_rise, cell_fall, both
+    transitions), each within RESIM_TOL of the simulated value."""
+    ok, detail, _ = resim_compare(lib_path, resim_simulate(cell, lib_path, pex, models, workdir))
+    return ok, detail
+
+
+def limit_cases(readme=None):
+    """Returns [(factor, must pass)] of the limit cases of resim: from a shared case's README
+    table ('| 1.11 | fail, naming the table |'), else 1 +- 1.1 x RESIM_TOL (must fail) and
+    1 +- 0.9 x RESIM_TOL (must pass). Raises ValueError if the README holds no such row."""
+    if readme is None:
+        return [(1 + s * f * RESIM_TOL, f < 1) for f in (1.1, 0.9) for s in (1, -1)]
+    rows = re.findall(r"^\|\s*([0-9]*\.?[0-9]+)\s*\|\s*(pass|fail)\b", open(readme).read(), re.M | re.I)
+    if not rows:
+        raise ValueError(f"{readme}: no '| factor | pass or fail |' row")
+    return [(float(f), v.lower() == "pass") for f, v in rows]
+
+
+def resim_limits(cell, lib_path, pex, models, workdir, readme=None):
+    """Returns (ok, detail): copies of the Liberty file in which one RESIM_TABLES table at a time
+    is set, at the re-simulated point, to the re-simulated value x each factor of limit_cases
+    (the four entries its interpolation there reads scaled alike, by bench2's Liberty writer),
+    each judged by resim_compare against the one re-simulation: a factor that must fail fails
+    naming that table alone, one that must pass passes."""
+    sys.path.insert(0, os.path.join(os.path.dirname(HERE), "verify", "bench2"))
+    import b2damage
+    import b2liberty
+    cases = limit_cases(readme)
+    sim = resim_simulate(cell, lib_path, pex, models, workdir)
+    text = open(lib_path).read()
+    wrong, n = [], 0
+    for name, _, _ in RESIM_TABLES:
+        for f, must_pass in cases:
+            lib = b2liberty.parse(text)
+            _, t = b2damage.first_timing(b2damage.cell_group(lib, cell))
+            b2damage.apply_loc(("table", t.sub(name)[0], sim["slew_ns"], sim["load_pf"]), sim["values"][name] * f)
+            path = os.path.join(workdir, f"{cell}__{name}_x{f:g}.lib")
+            b2damage.write(lib, path)
+            ok, detail, bad = resim_compare(path, sim)
+            n += 1
+            if ok != must_pass or (not ok and bad != [name]):
+                wrong.append(f"{name} x{f:g} {'passed' if ok else 'failed'} ({detail})")
+    what = ", ".join(f"x{f:g} {'pass' if p else 'fail'}" for f, p in cases)
+    if wrong:
+        return False, f"{cell}: {len(wrong)} of {n} copies wrong (limit {100 * RESIM_TOL:g} %): " + "; ".join(wrong)
+    return True, (f"{cell} {arc_text(sim['pin'], sim['out'], sim['when'], sim['slew_ns'], sim['load_pf'], sim['corner'])}: "
+                  f"{n} copies, each of {', '.join(x for x, _, _ in RESIM_TABLES)} at the re-simulated value {what} "
+                  f"(limit {100 * RESIM_TOL:g} %), failures naming their table; copies in {workdir}")
 
 
 def halve_first_cell_rise(text, cell):
@@ -219,6 +365,8 @@ def main(argv):
             ok, d = functions(*argv[1:])
         elif argv[:1] == ["resim"] and len(argv) == 6:
             ok, d = resim(*argv[1:])
+        elif argv[:1] == ["resim-limits"] and len(argv) in (6, 7):
+            ok, d = resim_limits(*argv[1:])
         elif argv[:1] == ["damage-delay"] and len(argv) == 6:
             ok, d = damage_delay(*argv[1:])
         else:

@@ -4,7 +4,18 @@
 #   liberty-equal-CORNER   build/library/CORNER.lib (regenerated, up to date) = committed lib/ file
 #   liberty-complete       every cell in every regenerated and committed Liberty file
 #   liberty-functions      Liberty function/three_state = the Verilog models under iverilog
-#   liberty-resim-CELL     first arc re-simulated between the indices within 10 % of the table
+#   liberty-resim-CELL     first arc re-simulated between the indices: each of its four tables,
+#                          interpolated there, within 10 % (RESIM_TOL) of the simulated value
+#   liberty-limits-resim   copies of the tt Liberty with one of inv_1's four tables at a time set,
+#                          at the re-simulated point, to the re-simulated value x 1.11 and x 0.89
+#                          (1 +- 1.1 RESIM_TOL): resim fails naming that table; x 1.09 and x 0.91
+#                          (1 +- 0.9 RESIM_TOL): passes
+#   liberty-case-resim1    the same with the cell and the factors and verdicts of the shared case
+#                          c-resim1's README (its 10 % stated outside the code)
+#   liberty-damage-resim-KIND  a deliberate bug (tests/cases/resim_bugs/KIND.patch) in a copy of
+#                          the gate: tol (RESIM_TOL 0.12) caught by liberty-case-resim1's case;
+#                          relative (the error taken against the table, the gate before issue 26)
+#                          caught by liberty-limits-resim and the case
 #   liberty-damage-delay   a copy with inv_1's cell_rise halved: equal and resim must catch it
 #   liberty-damage-models  a copy of the tt deck with the nfet Vth0 shifted 50 mV: caught
 #   liberty-limits-leak    a state's leakage solved twice: 0.11 % apart either way refused, 0.09 % kept
@@ -37,6 +48,40 @@ liberty-resim-*)
     need build/extract/$cell.pex.spice $MODELS/tt_025C_1v80.spice || exit 1
     lib=$(committed lib/vetrama__tt_025C_1v80.lib) || exit 1
     $PY src/library/liberty_check.py resim $cell "$lib" build/extract/$cell.pex.spice $MODELS/tt_025C_1v80.spice $WORK/resim/$cell ;;
+liberty-limits-resim|liberty-case-resim1)
+    c=vetrama__inv_1 readme=""
+    if [ $name = liberty-case-resim1 ]; then
+        source tests/cases.sh
+        d=$(case_dir c-resim1) || { echo "$d"; exit 1; }
+        readme=$d/README.md
+        c=$(grep -o -m1 'vetrama__[a-z0-9_]*' "$readme") || { echo "$readme names no cell"; exit 1; }
+    fi
+    need build/extract/$c.pex.spice $MODELS/tt_025C_1v80.spice || exit 1
+    lib=$(committed lib/vetrama__tt_025C_1v80.lib) || exit 1
+    $PY src/library/liberty_check.py resim-limits $c "$lib" build/extract/$c.pex.spice $MODELS/tt_025C_1v80.spice \
+        $WORK/$name $readme ;;
+liberty-damage-resim-*)
+    k=${name#liberty-damage-resim-} c=vetrama__inv_1 w=$WORK/$name
+    bug=tests/cases/resim_bugs/$k.patch
+    [ -f $bug ] || { echo "no planted bug $bug"; exit 1; }
+    source tests/cases.sh
+    d=$(case_dir c-resim1) || { echo "$d"; exit 1; }
+    need build/extract/$c.pex.spice $MODELS/tt_025C_1v80.spice || exit 1
+    lib=$(committed lib/vetrama__tt_025C_1v80.lib) || exit 1
+    rm -rf $w && mkdir -p $w && cp -a src $w/src || exit 1
+    patch -s -p1 -d $w <$bug || { echo "$bug does not apply to a copy of src/"; exit 1; }
+    cmp -s src/library/liberty_check.py $w/src/library/liberty_check.py && { echo "damage not made"; exit 1; }
+    args=(vetrama__inv_1 "$lib" build/extract/$c.pex.spice $MODELS/tt_025C_1v80.spice)
+    r2=$($PY $w/src/library/liberty_check.py resim-limits "${args[@]}" $w/limits) && l=passed || l=failed
+    r3=$($PY $w/src/library/liberty_check.py resim-limits "${args[@]}" $w/case $d/README.md) && k2=passed || k2=failed
+    # Which checks must catch the bug: the first line of its patch names them.
+    want=$(sed -n '1s/.*caught by: *//p' $bug)
+    bad=""
+    [[ $want == *liberty-limits-resim* ]] && [ $l = passed ] && bad="$bad liberty-limits-resim passed ($r2);"
+    [[ $want == *liberty-case-resim1* ]] && [ $k2 = passed ] && bad="$bad liberty-case-resim1 passed ($r3);"
+    [ -n "$want" ] || bad="$bug names no check that must catch it"
+    [ -z "$bad" ] || { echo "not caught:$bad"; exit 1; }
+    echo "caught: $(sed -n 2p $bug | sed 's/^# *//'): limits $l, case $k2; $r3" ;;
 liberty-damage-delay)
     need build/library/tt_025C_1v80.lib build/extract/vetrama__inv_1.pex.spice || exit 1
     lib=$(committed lib/vetrama__tt_025C_1v80.lib) || exit 1

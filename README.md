@@ -19,7 +19,7 @@ wheel), which `make` installs from PyPI into build/venv (wheels only: nothing is
 
 CI runs `.ci/run` on a clean clone: it installs from Debian (one `apt-get update`, then
 `apt-get install`) only the basic tools that are missing (make, tcl, python3 with venv, gawk,
-sed, grep, findutils, diffutils, git, perl, coreutils), fails naming any EDA tool of the machine
+sed, grep, findutils, diffutils, git, perl, coreutils, patch), fails naming any EDA tool of the machine
 that is absent (magic, netgen, klayout, xschem, ngspice, openroad, sta, yosys, iverilog), builds
 the venv (`make build/venv/ok`), then runs `make test`. It needs no HOME and no FLOW_HOME of its
 own (ORFS defaults to `/opt/orfs/flow`).
@@ -83,9 +83,18 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    `lef-<cell>` (grid, pins inside their metal, OBS), `lef-damage-pin`; `liberty-models-*` (the
    reduced model decks equal the kit's sections), `liberty-equal-<corner>` (regenerated Liberty
    equals the committed file), `liberty-complete`, `liberty-functions` (against the Verilog
-   models under iverilog), `liberty-resim-<cell>` (one arc re-simulated between the table
-   indices), `liberty-damage-*`, `liberty-limits-leak` (a state's leakage solved twice: 0.11 %
-   apart either way refused, 0.09 % kept); `func-<cell>` (the extracted netlist with parasitics against
+   models under iverilog), `liberty-resim-<cell>` (the first arc re-simulated at the geometric
+   middle of slew and load indices 3 and 4, between the table indices: cell_rise, cell_fall and
+   both transitions, each table's interpolation there within 10 % of the simulated value),
+   `liberty-limits-resim` (copies of the tt Liberty with one of inv_1's four tables at a time set
+   there to the re-simulated value x1.11 and x0.89: resim fails naming that table; x1.09 and
+   x0.91: it passes; the factors follow the gate's one limit, RESIM_TOL), `liberty-case-resim1`
+   (the same with the factors and verdicts of the shared case c-resim1, read where it lies, so a
+   changed limit fails), `liberty-damage-resim-tol`, `-relative`, `-point` (deliberate bugs,
+   tests/cases/resim_bugs/*.patch applied to a copy of src/: the limit 12 %, the error taken
+   against the table instead of the simulation, the table read one grid cell off: each caught by
+   the checks its patch names), `liberty-damage-*`, `liberty-limits-leak` (a state's leakage
+   solved twice: 0.11 % apart either way refused, 0.09 % kept); `func-<cell>` (the extracted netlist with parasitics against
    the Verilog model at tt and ss; tie, tap and fill cells their DC tests), `func-verilog-pp`,
    `func-damage-*`; `sta-<corner>` (OpenSTA reads each Liberty with no warning), `sta-damage`;
    `xor-kit` (no cell of ours equals a kit cell), `xor-damage`. `lib/vetrama__<corner>.lib`
