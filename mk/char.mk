@@ -34,12 +34,14 @@ $(CHAR_RED)/%/done: | $(CHAR_RED)/models/ok
 
 CHAR_SECTIONS := tt tt_mm ss ff sf fs
 CHAR_DAMAGES := edited summary stale noswitch missing models raw energy leak
+CHAR_LIMITS := digits mc-sigma mc-mean ramp-agree ramp-window energy-tail swing
 CHAR_CHECKS := char-extract-repeat char-reduced $(LOGIC:%=char-%) char-summary $(CHAR_SECTIONS:%=char-models-%) \
-	$(CHAR_DAMAGES:%=char-damage-%)
+	$(CHAR_DAMAGES:%=char-damage-%) $(CHAR_LIMITS:%=char-limits-%)
 CHECKS += $(CHAR_CHECKS)
 # A cell's verdict needs its own run and the hd runs (its counterpart, the reference ring).
 build/test/results/char-reduced.txt $(LOGIC:%=build/test/results/char-%.txt): $(CHAR_RUNS)
 $(CHAR_SECTIONS:%=build/test/results/char-models-%.txt) build/test/results/char-damage-models.txt \
 	build/test/results/char-damage-noswitch.txt build/test/results/char-damage-leak.txt: | $(CHAR_RED)/models/ok
-# The forged energy figures are compared with the reduced run of inv_1 and of hd inv_1.
-build/test/results/char-damage-energy.txt: $(CHAR_RED)/vetrama__inv_1/done $(CHAR_RED)/sky130_fd_sc_hd__inv_1/done
+# The forged energy figures, and the limit cases, are compared with the reduced run of inv_1 and of hd inv_1.
+build/test/results/char-damage-energy.txt $(CHAR_LIMITS:%=build/test/results/char-limits-%.txt): \
+	$(CHAR_RED)/vetrama__inv_1/done $(CHAR_RED)/sky130_fd_sc_hd__inv_1/done

@@ -20,6 +20,12 @@
 #                       recomputed: the reduced run must differ in those figures alone),
 #                       leak (VPWR leaking to VGND through 100 kOhm: the energy windows' tails
 #                       must name a transition not over)
+#   char-limits-KIND    cases just past and just inside a limit of the lab's checks, through the
+#                       lab's own function, on inv_1's reduced run and report (src/verify/
+#                       char_limits.py): digits (a report figure within one unit of its last
+#                       digit of the reduced run: +-1 unit passes, +-2 fails naming it), mc-sigma,
+#                       mc-mean (the Monte Carlo rows' ratio and standard-error limits),
+#                       ramp-agree, ramp-window, energy-tail, swing (the run's own gates)
 #   char-extract-repeat the kit ebufn_1 and mux2i_1, extracted in two working folders of other
 #                       names than make's, give identical netlists (Magic alone wrote a coupling
 #                       capacitor's nodes in another order there; the reports' hashes depend on
@@ -69,6 +75,7 @@ case $1 in
         fi
         echo "caught: $detail" ;;
     char-reduced) python3 $lab reduced-check ;;
+    char-limits-*) python3 src/verify/char_limits.py "${1#char-limits-}" ;;
     char-summary) python3 $lab summary-check ;;
     char-models-*) python3 $lab models "${1#char-models-}" ;;
     char-damage-*) python3 $lab damage "${1#char-damage-}" ;;
