@@ -53,9 +53,10 @@ $(VERILOG): src/library/verilog_lib.py src/library/catalogue.py $(LOGIC:%=cells/
 # Deliberate bugs of the re-simulation gate, each a patch applied to a copy of src/ (tests/cases/resim_bugs).
 LIB_RESIM_BUGS := $(basename $(notdir $(wildcard tests/cases/resim_bugs/*.patch)))
 LIB_CHECKS := $(LIB_CORNERS:%=liberty-models-%) $(LIB_CORNERS:%=liberty-equal-%) liberty-complete \
-	liberty-functions $(patsubst %,liberty-resim-%,$(filter-out vetrama__conb_%,$(LOGIC))) liberty-damage-delay liberty-damage-models liberty-limits-leak \
+	liberty-functions $(patsubst %,liberty-resim-%,$(filter-out vetrama__conb_%,$(LOGIC))) liberty-damage-delay liberty-damage-models liberty-limits-leak liberty-limits-settle liberty-limits-tail \
 	liberty-limits-resim liberty-case-resim1 $(LIB_RESIM_BUGS:%=liberty-damage-resim-%) \
 	$(LOGIC:%=func-%) $(INFRA:%=func-%) func-verilog-pp func-damage-verilog func-damage-netlist \
+	func-limits-swing func-limits-tie func-limits-fill \
 	lef-equal $(CELLS:%=lef-%) lef-damage-pin $(LIB_CORNERS:%=sta-%) sta-damage
 CHECKS += $(LIB_CHECKS)
 

@@ -5,6 +5,7 @@
   liberty_func.py tie CELL PEX MODELDIR WORKDIR [CORNER...]
   liberty_func.py fill CELL PEX MODELDIR WORKDIR [CORNER...]
   liberty_func.py tap CELL LVS.spice LOG
+  liberty_func.py limits swing|tie|fill
 
 logic: every input combination (binary order, all of them: our cells have at most three inputs)
 is held for HOLD_NS on PWL sources; each output is read at the end of its interval. Two copies of
@@ -19,6 +20,8 @@ DC operating point with such loads is bistable: the cross-coupled pair also hold
 the load outweighs the leakage that starts it; the ramp is how it starts in a chip.)
 fill: the extracted netlist has no device, and with VPWR = VPB = VDD, VGND = VNB = 0 it draws
 under FILL_LEAK_A from the supply.
+limits swing|tie|fill: the gate of each (level_ok, tie_ok, fill_ok) on figures 1.1 x its limit
+past it must refuse, 0.9 x inside it must accept (check func-limits-KIND).
 tap: Magic's extraction of the tap has no device, and reports VPB shorted to VPWR and VNB to
 VGND (the n-tap and p-tap ties), from the LVS netlist and the extraction log.
 Prints one line per call; exit 0 = PASS.
@@ -77,6 +80,54 @@ def pwl(values, vdd):
     return "PWL(" + " ".join(pts) + ")"
 
 
+def level_ok(want, v_up, v_down, vdd):
+    """Returns True if the output levels (V) of the copy pulled up and the copy pulled down show
+    WANT: '1' both >= (1 - SWING_FRAC) VDD, '0' both <= SWING_FRAC VDD, 'z' each following its
+    pull to those bounds."""
+    hi, lo = (1 - SWING_FRAC) * vdd, SWING_FRAC * vdd
+    return {"1": v_up >= hi and v_down >= hi, "0": v_up <= lo and v_down <= lo,
+            "z": v_up >= hi and v_down <= lo}.get(want, False)
+
+
+def tie_ok(hi_drop_mv, lo_rise_mv):
+    """Returns True if HI is at most TIE_MV below VPWR and LO at most TIE_MV above VGND."""
+    return hi_drop_mv <= TIE_MV and lo_rise_mv <= TIE_MV
+
+
+def fill_ok(i_a):
+    """Returns True if a fill cell's supply current I_A (A, either sign) is under FILL_LEAK_A."""
+    return abs(i_a) < FILL_LEAK_A
+
+
+def limit_cases(kind):
+    """Returns (ok, line): the gate of KIND (swing: level_ok at each corner's VDD; tie: tie_ok;
+    fill: fill_ok) on figures 1.1 x its limit past it (each way it can be passed) must refuse,
+    0.9 x (inside) must accept."""
+    cases = []   # (name, must pass, passed)
+    for f in (1.1, 0.9):
+        if kind == "swing":
+            for corner in CORNERS:
+                vdd = liberty_models.CORNERS[corner][2]
+                one, zero = (1 - f * SWING_FRAC) * vdd, f * SWING_FRAC * vdd
+                for name, want, vu, vd in (("1 both", "1", one, one), ("1 up", "1", one, vdd), ("1 down", "1", vdd, one),
+                                           ("0 both", "0", zero, zero), ("0 up", "0", zero, 0.0), ("0 down", "0", 0.0, zero),
+                                           ("z up", "z", one, 0.0), ("z down", "z", vdd, zero)):
+                    cases.append((f"{corner} {name} {f:g}x", f < 1, level_ok(want, vu, vd, vdd)))
+        elif kind == "tie":
+            cases += [(f"HI -{f * TIE_MV:g} mV", f < 1, tie_ok(f * TIE_MV, 0.0)),
+                      (f"LO +{f * TIE_MV:g} mV", f < 1, tie_ok(0.0, f * TIE_MV))]
+        elif kind == "fill":
+            cases += [(f"{s * f * FILL_LEAK_A:+.3g} A", f < 1, fill_ok(s * f * FILL_LEAK_A)) for s in (1, -1)]
+        else:
+            return False, f"unknown limit {kind}"
+    limit = {"swing": f"{100 * SWING_FRAC:g} % of VDD", "tie": f"{TIE_MV:g} mV", "fill": f"{FILL_LEAK_A:g} A"}[kind]
+    wrong = [n for n, must, got in cases if got != must]
+    if wrong:
+        return False, f"{kind} (limit {limit}): wrong verdicts: {', '.join(wrong)}"
+    return True, (f"{kind} (limit {limit}): {len(cases)} cases, 1.1x past refused, 0.9x inside accepted: "
+                  + ", ".join(f"{n} {'passes' if must else 'fails'}" for n, must, _ in cases[:4]) + ", ...")
+
+
 def logic(cell, pex, model, modeldir, workdir, corners):
     """Returns (ok, detail) of the logic-cell comparison at the corners."""
     ins, outs = cells.inputs(cell), list(cells.outputs(cell))
@@ -112,10 +163,7 @@ def logic(cell, pex, model, modeldir, workdir, corners):
                     return False, f"{cell} at {corner}: ngspice gave no value for {o} at {label}"
                 vu, vd = got[(k, o, "u")], got[(k, o, "d")]
                 want = expect[key][o]
-                hi, lo = (1 - SWING_FRAC) * vdd, SWING_FRAC * vdd
-                ok = {"1": vu >= hi and vd >= hi, "0": vu <= lo and vd <= lo,
-                      "z": vu >= hi and vd <= lo}.get(want, False)
-                if not ok:
+                if not level_ok(want, vu, vd, vdd):
                     return False, (f"{cell} at {corner}: {label}: Verilog {o}={want}, netlist gives {vu:.3f} V "
                                    f"(pulled up) / {vd:.3f} V (pulled down)")
                 if want in "01":
@@ -145,7 +193,7 @@ def tie(cell, pex, modeldir, workdir, corners):
         if not m:
             return False, f"{cell} at {corner}: ngspice gave no operating point"
         dh, dl = float(m.group(1)) * 1e3, float(m.group(2)) * 1e3
-        if dh > TIE_MV or dl > TIE_MV:
+        if not tie_ok(dh, dl):
             return False, (f"{cell} at {corner}: HI {dh:.1f} mV below VPWR, LO {dl:.1f} mV above VGND "
                            f"under {TIE_LOAD_A * 1e6:.0f} uA (limit {TIE_MV:.0f} mV)")
         parts.append(f"{corner} HI -{dh:.1f} mV, LO +{dl:.1f} mV")
@@ -168,7 +216,7 @@ def fill(cell, pex, modeldir, workdir, corners):
         m = re.search(r"^R (\S+)\s*$", log, re.M)
         if not m:
             return False, f"{cell} at {corner}: ngspice gave no operating point"
-        if abs(float(m.group(1))) >= FILL_LEAK_A:
+        if not fill_ok(float(m.group(1))):
             return False, f"{cell} at {corner}: draws {float(m.group(1)):.3g} A from the supply"
         parts.append(f"{corner} {abs(float(m.group(1))):.2g} A")
     return True, (f"no device in the extracted netlist ({len(ports)} ports); supply current "
@@ -198,6 +246,8 @@ def main(argv):
             ok, d = logic(argv[1], argv[2], argv[3], argv[4], argv[5], argv[6:] or CORNERS)
         elif kind in ("tie", "fill") and len(argv) >= 5:
             ok, d = (tie if kind == "tie" else fill)(argv[1], argv[2], argv[3], argv[4], argv[5:] or CORNERS)
+        elif kind == "limits" and len(argv) == 2:
+            ok, d = limit_cases(argv[1])
         elif kind == "tap" and len(argv) == 4:
             ok, d = tap(argv[1], argv[2], argv[3])
         else:

@@ -6,6 +6,9 @@
 #                         tap: no device, VPB-VPWR and VNB-VGND ties
 #   func-verilog-pp       committed verilog/vetrama.v = regenerated; with and without power pins the
 #                         same tables; outputs x when VPWR is 0
+#   func-limits-KIND      swing (a driven level or a Z's pull 1.1x SWING_FRAC of VDD off its rail
+#                         refused, 0.9x accepted, at tt and ss), tie (TIE_MV), fill (FILL_LEAK_A):
+#                         the gate's own function just past and just inside its limit
 #   func-damage-verilog   ebufn_1's A and TE_B swapped in a copy of the model: caught
 #   func-damage-netlist   mux2_1's A0 and S swapped in a copy of its extracted netlist: caught
 source "$(dirname "$(readlink -f "$0")")/library_common.sh"
@@ -43,6 +46,8 @@ n = sum(len(t) for t in pp.values())
 print(f"committed = regenerated; {n} input states of {len(cl)} cells give the same outputs with and without power pins; all {len(outs)} outputs x with VPWR=0")
 PY
     ;;
+func-limits-*)
+    python3 src/characterise/liberty_func.py limits ${name#func-limits-} ;;
 func-damage-verilog)
     need $V build/extract/vetrama__ebufn_1.pex.spice build/library/tt_025C_1v80.lib || exit 1
     d=$WORK/damage-verilog; mkdir -p $d

@@ -19,6 +19,10 @@
 #   liberty-damage-delay   a copy with inv_1's cell_rise halved: equal and resim must catch it
 #   liberty-damage-models  a copy of the tt deck with the nfet Vth0 shifted 50 mV: caught
 #   liberty-limits-leak    a state's leakage solved twice: 0.11 % apart either way refused, 0.09 % kept
+#   liberty-limits-settle  the bench's settled(): an output 1.1x SETTLE_FRAC of VDD off its rail at the
+#                          end of a window (above and below, each edge, each corner) refused, 0.9x kept
+#   liberty-limits-tail    the bench's tail_drawn(): 1.1x TAIL_FRAC of the larger edge charge drawn in
+#                          a window's last 20 % (either sign, either edge) refused, 0.9x kept
 source "$(dirname "$(readlink -f "$0")")/library_common.sh"
 name=$1
 corners="tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 sf_025C_1v80 fs_025C_1v80"
@@ -107,6 +111,44 @@ if bad:
     print(f"wrong verdicts (limit {lim:g}): {' '.join(bad)}"); sys.exit(1)
 print(f"limit {lim:g} of the second solution: x{1 + 1.1 * lim:.5f} and x{1 - 1.1 * lim:.5f} refused, "
       f"x{1 + 0.9 * lim:.5f} and x{1 - 0.9 * lim:.5f} kept")
+PY
+    ;;
+liberty-limits-settle|liberty-limits-tail)
+    python3 - ${name#liberty-limits-} <<'PY' || exit 1
+import sys
+from types import SimpleNamespace
+sys.path.insert(0, "src/characterise"); sys.path.insert(0, "src/library")
+import liberty_bench as lb
+import liberty_models as lm
+kind, cases = sys.argv[1], []       # (name, must pass, passed)
+def passes(fn, *args):
+    try:
+        fn(*args)
+    except RuntimeError:
+        return False
+    return True
+for f in (1.1, 0.9):
+    if kind == "settle":            # an edge's output at the end of its window, off its rail
+        lim = lb.SETTLE_FRAC
+        for corner, (_, _, vdd) in lm.CORNERS.items():
+            b = SimpleNamespace(vdd=vdd)
+            for edge, rail in (("rise", vdd), ("fall", 0.0)):
+                for s in (1, -1):
+                    cases.append((f"{corner} {edge} {s * f:+g}x", f < 1,
+                                  passes(lb.settled, b, rail + s * f * lim * vdd, edge, "case")))
+    else:                           # the charge drawn in the last 20 % of a window
+        lim = lb.TAIL_FRAC
+        q = {"q1": -1.38e-14, "q2": 5.3e-16}   # a run's two edge charges (C): the larger sets the limit
+        for n in ("1", "2"):
+            for s in (1, -1):
+                r = dict(q, e1=0.0, e2=0.0)
+                r["e" + n] = s * f * lim * abs(q["q1"])
+                cases.append((f"edge {n} tail {s * f:+g}x", f < 1, passes(lb.tail_drawn, r, ("1", "2"), "case")))
+wrong = [n for n, must, got in cases if got != must]
+if wrong:
+    print(f"{kind} (limit {lim:g}): wrong verdicts: {', '.join(wrong)}"); sys.exit(1)
+print(f"{kind} (limit {lim:g}): {len(cases)} cases, 1.1x the limit past refused, 0.9x inside kept, "
+      f"on each side: " + ", ".join(f"{n} {'kept' if m else 'refused'}" for n, m, _ in cases[:4]) + ", ...")
 PY
     ;;
 *) echo "unknown check $name"; exit 1 ;;
