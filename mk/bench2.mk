@@ -34,12 +34,12 @@ B2_LAB := $(patsubst %,$(B2)/lab/%.json,$(LOGIC) $(B2_HD))
 B2_SECTIONS := tt ss ff sf fs tt_mm
 B2_DAMAGES := table-x2 table-x0.5 swap sense capmin leak-holder nonunate vm-swap
 B2_LIB_LIMITS := delay delay_offgrid transition transition_offgrid energy energy_offgrid capacitance leakage \
-	delay-floor energy-floor leakage-floor
+	delay-floor transition-floor energy-floor leakage-floor
 B2_REPORT_LIMITS := vm measured tp energy enable ring mc-mean mc-sigma mc-worst est tp-floor energy-floor
 B2_CHECKS := $(B2_SECTIONS:%=bench2-models-%) $(LOGIC:%=bench2-lib-%) $(LOGIC:%=bench2-report-%) \
 	bench2-summary bench2-drive bench2-sta-tt bench2-sta-ss $(B2_DAMAGES:%=bench2-damage-%) \
 	$(B2_LIB_LIMITS:%=bench2-limits-lib-%) $(B2_REPORT_LIMITS:%=bench2-limits-report-%) \
-	bench2-limits-drive bench2-limits-sta
+	bench2-limits-drive bench2-limits-sta bench2-limits-range bench2-limits-models-mm
 CHECKS += $(B2_CHECKS)
 
 # Each check waits for the simulations it reads.

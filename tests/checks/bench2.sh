@@ -16,7 +16,8 @@
 #   bench2-sta-CORNER       a chain of six or more cells of different kinds: OpenSTA on the
 #                           committed Liberty against ngspice on the extracted netlists, 10 %
 #   bench2-damage-KIND      a damaged copy the checks must reject (src/verify/bench2/b2damage.py)
-#   bench2-limits-lib-KIND, bench2-limits-report-KIND, bench2-limits-drive, bench2-limits-sta:
+#   bench2-limits-lib-KIND, bench2-limits-report-KIND, bench2-limits-drive, bench2-limits-sta,
+#   bench2-limits-range (a transition read as a range), bench2-limits-models-mm (tt_mm's 4 SE):
 #                           a real figure set just past (+-1.1 x) and just inside (+-0.9 x) its
 #                           limit on each side: past fails naming it, inside passes
 source "$(dirname "$(readlink -f "$0")")/library_common.sh"
@@ -74,7 +75,7 @@ bench2-limits-report-*)
 bench2-limits-drive)
     r=$(committed reports/drive.md) || exit 1
     $py limits drive "$r" $B2/drive.json $B2/limits/drive ;;
-bench2-limits-sta)
-    $py limits sta ;;
+bench2-limits-sta|bench2-limits-range|bench2-limits-models-mm)
+    $py limits ${name#bench2-limits-} ;;
 *) echo "unknown check $name"; exit 1 ;;
 esac

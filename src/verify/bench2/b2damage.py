@@ -23,6 +23,10 @@ x1.11 and x0.89 fail, x1.09 and x0.91 pass.
                                              period, mean VM, sigma VM, worst MR0, measured)
   drive DRIVE.md DRIVE.json                  the first pull-down current
   sta                                        OpenSTA's arrival against ngspice's (10 %)
+  range                                      a transition read as a range (first and last
+                                             crossing): past and inside each end
+  models-mm                                  a mismatch section's means and deviations
+                                             (MM_Z standard errors), fixed-seed samples
 """
 import json
 import math
@@ -312,6 +316,47 @@ def sta_limits():
     return summarise(f"OpenSTA against ngspice (limit {100 * b2sta.TOL:.0f} %)", got)
 
 
+def range_limits():
+    """Returns (ok, line): a figure read as a range (a transition crossing its level twice:
+    first and last crossing) at the range's low end - / high end + s x f x its limit, for s =
+    +-1 and f = 1.1 (must fail) and 0.9 (must pass), through Rows.num, for each kind of limit."""
+    lo, hi = 0.050, 0.062   # ns, two readings of one edge
+    got = []
+    for kind in ("transition", "transition_offgrid"):
+        for s, f, want in FACTORS:
+            end = hi if s > 0 else lo
+            rows = b2libcheck.Rows("range", "case")
+            rows.num("edge", kind, end + s * f * b2libcheck.TOL[kind] * end, lo, b2libcheck.FLOOR_NS, hi)
+            ok = not rows.failed()
+            got.append((s, f, want, ok, ok == want))
+    return summarise(f"a range {lo:g}..{hi:g} ns, transition limits {100 * b2libcheck.TOL['transition']:g} % "
+                     f"and {100 * b2libcheck.TOL['transition_offgrid']:g} % beyond its ends", got)
+
+
+def models_mm_limits():
+    """Returns (ok, line): bench2's mismatch-section comparison (bench2.mm_agree) on a fixed-seed
+    sample of MM_COPIES on currents against a copy shifted so the means differ by s x f x MM_Z
+    standard errors, and a copy spread about the same mean so the deviations do: f = 1.1 must
+    fail, 0.9 must pass."""
+    import random
+    import bench2
+    rnd = random.Random(7)
+    n = bench2.MM_COPIES
+    a = [1e-4 * (1 + 0.03 * rnd.gauss(0, 1)) for _ in range(n)]
+    m, sd = b2reports.stats(a)
+    got = []
+    for s, f, want in FACTORS:
+        z = s * f * bench2.MM_Z
+        shifted = [x + z * sd * math.sqrt(2 / n) for x in a]
+        k = math.exp(z * math.sqrt(1 / (n - 1)))
+        spread = [m + (x - m) * k for x in a]
+        for b in (shifted, spread):
+            ok = bench2.mm_agree(a, b)[0]
+            got.append((s, f, want, ok, ok == want))
+    return summarise(f"mismatch draws ({n}) against bench2's load, mean and deviation, "
+                     f"limit {bench2.MM_Z:g} standard errors", got)
+
+
 def limits(kind, args):
     """Returns (ok, line) of limit case set KIND."""
     if kind == "lib":
@@ -324,4 +369,8 @@ def limits(kind, args):
         return drive_limits(*args)
     if kind == "sta":
         return sta_limits()
+    if kind == "range":
+        return range_limits()
+    if kind == "models-mm":
+        return models_mm_limits()
     return False, f"unknown limits {kind}"

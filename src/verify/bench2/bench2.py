@@ -35,6 +35,7 @@ import b2sta  # noqa: E402
 
 ROOT = b2lab.root()
 MM_COPIES = 100
+MM_Z = 4.0      # a mismatch section: means and deviations within this many standard errors
 
 
 def write_json(path, data):
@@ -219,14 +220,24 @@ def models_check(section, folder):
         (ma, sa), (mb, sb) = b2reports.stats(a), b2reports.stats(b)
         if sa == 0 or sb == 0:
             return False, f"section {section}: {d} {w}/{l} shows no mismatch ({sa:.3g}, {sb:.3g} A)"
-        z_mean = abs(ma - mb) / math.sqrt(sa ** 2 / copies + sb ** 2 / copies)
-        z_sd = abs(math.log(sa / sb)) / math.sqrt(2 / (2 * (copies - 1)))
+        ok, z_mean, z_sd = mm_agree(a, b)
         worst = max(worst, z_mean, z_sd)
-        if z_mean > 4 or z_sd > 4:
+        if not ok:
             return False, (f"section {section}: {d} {w}/{l} on current {ma:.4g} +- {sa:.3g} A with bench2's load, "
                            f"{mb:.4g} +- {sb:.3g} A with the full .lib")
     return True, (f"section {section}: {copies} mismatch draws of {len(devs)} devices: means and deviations "
-                  f"agree (largest difference {worst:.2f} standard errors, limit 4)")
+                  f"agree (largest difference {worst:.2f} standard errors, limit {MM_Z:g})")
+
+
+def mm_agree(a, b):
+    """Returns (agree, z of the means, z of the deviations): two equal-sized samples A and B of
+    one device's on current (nonzero deviations), their means and standard deviations (ln of
+    the ratio) within MM_Z standard errors."""
+    n = len(a)
+    (ma, sa), (mb, sb) = b2reports.stats(a), b2reports.stats(b)
+    z_mean = abs(ma - mb) / math.sqrt(sa ** 2 / n + sb ** 2 / n)
+    z_sd = abs(math.log(sa / sb)) / math.sqrt(2 / (2 * (n - 1)))
+    return z_mean <= MM_Z and z_sd <= MM_Z, z_mean, z_sd
 
 
 def main(argv):
