@@ -189,11 +189,11 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
      bench2's value + s x f x the limit for s = +-1: f = 1.1 must fail naming it, f = 0.9 must
      pass (for 10 %: x1.11 and x0.89 fail, x1.09 and x0.91 pass), the floors as well (delay,
      transition, energy, leakage); `bench2-limits-range` (a transition read as a range of two
-     crossings: past and inside each end, through the same row check, on made-up readings: no
-     cell crosses twice at tt today), `bench2-limits-models-mm` (the tt_mm comparison's 4
-     standard errors, mean and deviation, on fixed-seed samples). The enable/disable floor (1 ps)
-     binds no real figure (every enable time is over 17 ps); it is the tp floor's code and
-     constant, whose case `bench2-limits-report-tp-floor` holds.
+     crossings: past and inside each end, through the same row check, on made-up readings),
+     `bench2-limits-models-mm` (the tt_mm comparison's 4 standard errors, mean and deviation, on
+     fixed-seed samples). The enable/disable floor (1 ps) binds no real figure (the least
+     enable or disable time of the reports is 22.7 ps, whose 6 % is 1.4 ps); it is the tp
+     floor's code and constant, whose case `bench2-limits-report-tp-floor` holds.
 
    Limits (the Liberty or report figure against bench2's):
 
