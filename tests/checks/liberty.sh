@@ -15,7 +15,8 @@
 #   liberty-damage-resim-KIND  a deliberate bug (tests/cases/resim_bugs/KIND.patch) in a copy of
 #                          the gate: tol (RESIM_TOL 0.12) caught by liberty-case-resim1's case;
 #                          relative (the error taken against the table, the gate before issue 26)
-#                          caught by liberty-limits-resim and the case
+#                          and point (the table read one grid cell off) caught by
+#                          liberty-limits-resim and the case (the patch's first line names them)
 #   liberty-damage-delay   a copy with inv_1's cell_rise halved: equal and resim must catch it
 #   liberty-damage-models  a copy of the tt deck with the nfet Vth0 shifted 50 mV: caught
 #   liberty-limits-leak    a state's leakage solved twice: 0.11 % apart either way refused, 0.09 % kept
