@@ -167,8 +167,9 @@ def group_end(text, i):
 
 def parse_cell(path, cell):
     """Returns a parsed library holding only CELL's group of the Liberty file PATH, under the
-    file's library name (liberty-parser takes about 3 s on a whole file, 0.1 s on one cell; the
-    other cells are not read). Raises ValueError naming the file or the cell."""
+    file's library name (the other cells are not read: liberty-parser takes 0.24 s on a whole
+    tt file, 0.03 s on mux2_4's group, once its grammar is loaded, about 3 s a process).
+    Raises ValueError naming the file or the cell."""
     text = open(path).read()
     lib = re.search(r'^\s*library\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{', text, re.M)
     if not lib:
