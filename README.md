@@ -19,7 +19,7 @@ wheel), which `make` installs from PyPI into build/venv (wheels only: nothing is
 
 CI runs `.ci/run` on a clean clone: it installs from Debian (one `apt-get update`, then
 `apt-get install`) only the basic tools that are missing (make, tcl, python3 with venv, gawk,
-sed, grep, findutils, diffutils, git, perl, coreutils), fails naming any EDA tool of the machine
+sed, grep, findutils, diffutils, git, perl, coreutils, patch), fails naming any EDA tool of the machine
 that is absent (magic, netgen, klayout, xschem, ngspice, openroad, sta, yosys, iverilog), builds
 the venv (`make build/venv/ok`), then runs `make test`. It needs no HOME and no FLOW_HOME of its
 own (ORFS defaults to `/opt/orfs/flow`).
@@ -101,11 +101,24 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    `lef-<cell>` (grid, pins inside their metal, OBS), `lef-damage-pin`; `liberty-models-*` (the
    reduced model decks equal the kit's sections), `liberty-equal-<corner>` (regenerated Liberty
    equals the committed file), `liberty-complete`, `liberty-functions` (against the Verilog
-   models under iverilog), `liberty-resim-<cell>` (one arc re-simulated between the table
-   indices), `liberty-damage-*`, `liberty-limits-leak` (a state's leakage solved twice: 0.11 %
-   apart either way refused, 0.09 % kept); `func-<cell>` (the extracted netlist with parasitics against
-   the Verilog model at tt and ss; tie, tap and fill cells their DC tests), `func-verilog-pp`,
-   `func-damage-*`; `sta-<corner>` (OpenSTA reads each Liberty with no warning), `sta-damage`;
+   models under iverilog), `liberty-resim-<cell>` (the first arc re-simulated at the geometric
+   middle of slew and load indices 3 and 4, between the table indices: cell_rise, cell_fall and
+   both transitions, each table's interpolation there within 10 % of the simulated value),
+   `liberty-limits-resim` (copies of the tt Liberty with one of inv_1's four tables at a time set
+   there to the re-simulated value x1.11 and x0.89: resim fails naming that table; x1.09 and
+   x0.91: it passes; the factors follow the gate's one limit, RESIM_TOL), `liberty-case-resim1`
+   (the same with the factors and verdicts of the shared case c-resim1, read where it lies, so a
+   changed limit fails), `liberty-damage-resim-tol`, `-relative`, `-point` (deliberate bugs,
+   tests/cases/resim_bugs/*.patch applied to a copy of src/: the limit 12 %, the error taken
+   against the table instead of the simulation, the table read one grid cell off: each caught by
+   the checks its patch names), `liberty-damage-*`, `liberty-limits-leak` (a state's leakage
+   solved twice: 0.11 % apart either way refused, 0.09 % kept), `liberty-limits-settle` and
+   `-tail` (the bench's own gates: an output 2.2 % of VDD off its rail at the end of a window,
+   either side, and 1.1 % of the larger edge charge drawn in a window's last 20 %, refused; 1.8 %
+   and 0.9 % kept); `func-<cell>` (the extracted netlist with parasitics against the Verilog model
+   at tt and ss; tie, tap and fill cells their DC tests), `func-verilog-pp`, `func-damage-*`,
+   `func-limits-swing`, `-tie`, `-fill` (the gate's own function on levels 11 % of VDD off the
+   rail, a tie level 22 mV off, a fill cell drawing 1.1 pA: refused; 9 %, 18 mV, 0.9 pA: kept); `sta-<corner>` (OpenSTA reads each Liberty with no warning), `sta-damage`;
    `xor-kit` (no cell of ours is a copy of a kit cell: diff and poly, the transistor layers,
    equal to a sky130_fd_sc_hd cell's in any of the four row orientations, as drawn, mirrored,
    flipped or rotated 180, at any offset, each cell placed by its own diff+poly bounding box;
@@ -173,7 +186,13 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    (tt and ss, 30 Monte Carlo samples); `char-summary`, `char-extract-repeat` (identical
    extractions in two folders), `char-models-<section>`, `char-damage-*` (among them `energy`:
    inv_1's report with its energy figures x2 and its body hash recomputed; `leak`: a cell
-   whose supply current has not died down by the end of an energy window).
+   whose supply current has not died down by the end of an energy window); `char-limits-*`
+   (src/verify/char_limits.py: each limit of these checks through the lab's own function, on
+   inv_1's reduced run and report: `digits`, a report figure one unit of its last digit off the
+   reduced run passes, two units fail naming it; `mc-sigma`, sigma(VM) x2^(+-1.1) fails,
+   x2^(+-0.9) passes; `mc-mean`, the mean VM +-1.1x its limit (4 standard errors + 1 mV) fails,
+   +-0.9x passes; `ramp-agree` (3 mV), `ramp-window` (its 50 mV guard, 5 mV past or inside),
+   `energy-tail` (1 % of the mean), `swing` (0.5 VDD): 1.1x past refused, 0.9x inside kept).
 7. The block (tests/checks/block.sh). vblock (flow/designs/vblock) uses every cell; yosys maps
    it onto the cells and ORFS places and routes it on our platform (flow/platform) and on
    sky130hd (reports/block.md compares them): `block-pins`, `block-pins-rule` (the engine's
@@ -230,7 +249,13 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
      non_unate arc of the slower tables (the old Liberty); the report whose two paths differ
      most in VM with those VMs swapped. `bench2-limits-*`: on a real figure of each limit kind,
      bench2's value + s x f x the limit for s = +-1: f = 1.1 must fail naming it, f = 0.9 must
-     pass (for 10 %: x1.11 and x0.89 fail, x1.09 and x0.91 pass), the floors as well.
+     pass (for 10 %: x1.11 and x0.89 fail, x1.09 and x0.91 pass), the floors as well (delay,
+     transition, energy, leakage); `bench2-limits-range` (a transition read as a range of two
+     crossings: past and inside each end, through the same row check, on made-up readings),
+     `bench2-limits-models-mm` (the tt_mm comparison's 4 standard errors, mean and deviation, on
+     fixed-seed samples). The enable/disable floor (1 ps) binds no real figure (the least
+     enable or disable time of the reports is 22.7 ps, whose 6 % is 1.4 ps); it is the tp
+     floor's code and constant, whose case `bench2-limits-report-tp-floor` holds.
 
    Limits (the Liberty or report figure against bench2's):
 
