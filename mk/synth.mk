@@ -1,13 +1,15 @@
 # Issue 3: the synthesiser's own checks (tests/checks/synth.sh); issue 13: unfoldable devices
 # (synth-bad-unfoldable_*) and bin/vetrama's self-check proven able to fail (synth-selfcheck-*);
 # issue 14: the static test gates (tests/cases/new_*.sch) at hd's width.
+# Issue 27: bin/vetrama has no switch that damages a drawing (synth-noswitch*); the damaged cells
+# come from copies of the engine patched with tests/cases/damage/*.patch.
 SYNTH_BAD := unknown_device narrow_w floating_gate missing_vgnd misspelt_pin rail_short dangling_pin unroutable \
 	unfoldable_nand2 unfoldable_p
 # Cells the library does not have, drawn for the checks (tests/cases/draw_cases.py).
 TESTGATES := new_nand2 new_nor2 new_a21oi new_o21ai new_nand3 new_nand2_2
 CHECKS += $(SYNTH_BAD:%=synth-bad-%) $(TESTGATES:new_%=synth-new-%) synth-repeat \
 	synth-damage-contact synth-damage-swap synth-damage-cut synth-selfcheck-drc synth-selfcheck-lvs \
-	synth-drawn synth-drawn-damage
+	synth-noswitch synth-noswitch-damage-tcl synth-noswitch-damage-sh synth-drawn synth-drawn-damage
 
 # The test gates are also built beside the library (build/{gds,lef,mag}/new_*.*, build/log), for
 # their widths and synthesis CPU in reports/area.md; nothing else reads them (the library's lists

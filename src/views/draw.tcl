@@ -25,54 +25,6 @@ proc vetrama::draw::pin_rect {rects net} {
     return $best
 }
 
-# damage RECTS PINS: returns RECTS and PINS changed as $env(VETRAMA_DAMAGE) asks, for the checks that
-# must catch a damaged cell: "contact NET" drops NET's diffusion and poly contacts, "cut NET" drops
-# NET's li1 wires between the band and the diffusion rows (its straps stay), "swap P Q" swaps two
-# pin labels, "spacing" adds a met1 square (met1 width) mid-cell, 0.06 um above the VGND rail
-# where met1.2 asks 0.14. Without the variable it returns them unchanged.
-proc vetrama::draw::damage {rects pins} {
-    if {![info exists ::env(VETRAMA_DAMAGE)]} { return [list $rects $pins] }
-    set d $::env(VETRAMA_DAMAGE)
-    set out {}
-    switch -- [lindex $d 0] {
-        contact {
-            foreach r $rects {
-                lassign $r t net
-                if {$net eq [lindex $d 1] && $t in {ndcontact pdcontact pcontact}} { continue }
-                lappend out $r
-            }
-        }
-        cut {
-            set b0 [vetrama::tpl::get bandli_y0_um]; set b1 [vetrama::tpl::get bandli_y1_um]
-            foreach r $rects {
-                lassign $r t net x0 y0 x1 y1
-                if {$net eq [lindex $d 1] && $t eq "locali" && $y0 < $b0 && $y1 > $b1} { continue }
-                if {$net eq [lindex $d 1] && $t eq "locali" && $y0 < $b1 && $y1 > $b1 + 0.1} { continue }
-                if {$net eq [lindex $d 1] && $t eq "locali" && $y1 > $b0 && $y0 < $b0 - 0.1} { continue }
-                lappend out $r
-            }
-        }
-        swap {
-            lassign $d - p q
-            set out $rects
-            set pins [string map [list $p @@ $q $p] $pins]
-            set pins [string map [list @@ $q] $pins]
-        }
-        spacing {
-            set out $rects
-            set xs {}
-            foreach r $rects { lappend xs [lindex $r 2] [lindex $r 4] }
-            set xs [lsort -real $xs]
-            set x [vetrama::tpl::snap_um [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]]
-            set w [vetrama::tpl::get m1_w_um]
-            set y0 [expr {[vetrama::tpl::get rail_m1_w_um] / 2.0 + 0.06}]
-            lappend out [list metal1 {} [expr {$x - $w / 2.0}] $y0 [expr {$x + $w / 2.0}] [expr {$y0 + $w}]]
-        }
-        default { error "unknown damage '$d'" }
-    }
-    return [list $out $pins]
-}
-
 # access_rect AT XS: returns the li1 square {x0 y0 x1 y1} of routing node AT = {column row ...}, where
 # the block router is to drop its via (the pin's only LEF shape: the views are written -pinonly).
 proc vetrama::draw::access_rect {at xs} {
@@ -97,9 +49,6 @@ proc vetrama::draw::cell {celld shapes xs width access} {
     vetrama::frame::new_cell $name
     set rects {}
     foreach s $shapes { lappend rects [absolute $s $xs] }
-    set labels {}
-    foreach p [dict get $celld pins] { if {$p ni {VPWR VGND VPB VNB}} { lappend labels $p } }
-    lassign [damage $rects $labels] rects labels
     foreach type $ORDER {
         foreach r $rects {
             lassign $r t net x0 y0 x1 y1
@@ -115,13 +64,13 @@ proc vetrama::draw::cell {celld shapes xs width access} {
     set dirs [dict get $celld dirs]
     set signal {}
     foreach p [dict get $celld pins] { if {$p ni {VPWR VGND VPB VNB}} { lappend signal $p } }
-    foreach p $signal l $labels {
+    foreach p $signal {
         # An access on the pin's own met1 (4th element m1) leaves the label on its largest li1.
         set li [expr {[dict exists $access $p] && [lindex [dict get $access $p] 3] ne "m1"}]
         set pr [expr {$li ? [access_rect [dict get $access $p] $xs] : [pin_rect $rects $p]}]
         if {$pr eq ""} { error "pin $p has no li1 shape" }
         set class [dict get {I input O output B inout} [dict get $dirs $p]]
-        vetrama::frame::port_label $l locali {*}$pr $class signal
+        vetrama::frame::port_label $p locali {*}$pr $class signal
     }
     return $rects
 }

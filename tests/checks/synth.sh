@@ -1,20 +1,34 @@
 #!/bin/bash
-# tests/checks/synth.sh CHECK: the synthesiser's own checks (issues 3 and 13). Prints one detail line;
+# tests/checks/synth.sh CHECK: the synthesiser's own checks (issues 3, 13 and 27). Prints one detail line;
 # exits 0 on PASS.
 #   synth-bad-CASE     bin/vetrama rejects tests/cases/bad_CASE.sch with one line naming the cell
 #                      and the cause, and leaves earlier outputs of the cell untouched
 #   synth-new-CASE     tests/cases/new_CASE.sch (a cell the library does not have) comes out with
 #                      0 errors in both DRC tools between taps and an LVS match
 #   synth-repeat       two builds of one cell give byte-identical GDS
-#   synth-damage-KIND  a cell drawn with a damage (contact: the only contacts of a node removed;
-#                      swap: two inputs of an asymmetric cell swapped; cut: an inner node cut)
-#                      is refused by bin/vetrama's self-check (one line, earlier outputs kept), and
-#                      the same damaged views, drawn by Magic alone, fail this harness's LVS or
-#                      DRC: PASS means caught by both (the undamaged build, the control, passes)
-#   synth-selfcheck-drc  bin/vetrama refuses a cell drawn with a met1 square 0.06 um above the
-#                      VGND rail: its line names the rule (met1.2) and a location over the square
-#   synth-selfcheck-lvs  bin/vetrama refuses mux2_1 with its pins A0 and A1 swapped (DRC-clean;
-#                      the kit's KLayout LVS lets it pass): its line names both pins
+#   synth-damage-KIND  a cell drawn by a damaged copy of the engine (contact: inv_1 with net Y's
+#                      only contacts removed; swap: ebufn_1 with its inputs A and TE_B swapped;
+#                      cut: mux2_1 with its inner node A_SEL_B cut) is refused by the copy's
+#                      bin/vetrama self-check (one line, earlier outputs kept), and the same damaged
+#                      views, drawn by the copy's Magic stage alone, fail this harness's LVS or DRC:
+#                      PASS means caught by both (the undamaged copy, the control, passes)
+#   synth-selfcheck-drc  a damaged copy of the engine that draws inv_1 with a met1 square 0.06 um
+#                      above the VGND rail is refused: its line names the rule (met1.2) and a
+#                      location over the square
+#   synth-selfcheck-lvs  a damaged copy that draws mux2_1 with its pins A0 and A1 swapped (DRC-clean;
+#                      the kit's KLayout LVS lets it pass) is refused: its line names both pins
+#   synth-noswitch     bin/vetrama has no switch that changes a drawing (issue 27): with
+#                      VETRAMA_DAMAGE="swap A0 A1" in its environment it builds mux2_1 byte for byte
+#                      as the library's build/gds; its Magic stage (src/run_magic.tcl under the read
+#                      trace of src/verify/env_reads.tcl, synthesising mux2_1) reads no environment
+#                      variable but those bin/vetrama sets on its Magic command line; bin/vetrama and
+#                      src/kit.sh read from the environment only PDK, PDK_ROOT (the kit, refused
+#                      unless sky130A is under it) and TMPDIR (where the work folder goes)
+#                      (src/verify/sh_env_reads.py)
+#   synth-noswitch-damage-tcl, -sh  the same checks refuse a copy of the engine patched with a
+#                      switch (tests/cases/damage/env_switch_tcl.patch: draw.tcl swaps two pins named
+#                      in $VETRAMA_DAMAGE; env_switch_sh.patch: bin/vetrama takes its netlist from
+#                      the file named in $VETRAMA_NETLIST), and pass its undamaged copy
 #   synth-drawn        the committed schematics and symbols are what their scripts draw
 #                      (cells/draw_cells.py, tests/cases/draw_cases.py), file for file
 #   synth-drawn-damage the same comparison refuses a copy of cells/draw_cells.py whose drive unit
@@ -23,13 +37,47 @@
 #                      on the engine's sources and schematics as they are, every cell and test gate
 #   synth-bench-stale  the same comparison refuses three copies of that report: one schematic's
 #                      hash changed, the engine's hash changed, one cell's row left out
-# The damages come from $VETRAMA_DAMAGE (src/views/draw.tcl), applied to the drawing before the
-# views are written; nothing turns the self-check off.
+# The damaged engines (synth-damage-*, synth-selfcheck-*, synth-noswitch-damage-*): each check
+# copies the engine (bin/, src/, tech/) twice under build/test/synth/CHECK/ (clean/ and damaged/)
+# and applies to damaged/ with `git apply` a deliberate test bug, tests/cases/damage/*.patch (a
+# change to src/views/draw.tcl or bin/vetrama whose first lines say what it is); the check first
+# proves the patch applied (the two copies differ) and that clean/ passes (the control). The product
+# itself has no switch that damages a drawing (synth-noswitch); nothing turns the self-check off.
 cd "$(dirname "$(readlink -f "$0")")/../.." || exit 1
 source src/kit.sh || exit 1
 root=$PWD; v=$root/src/verify; w=build/test/synth
 check=$1
 mkdir -p $w
+
+# no_switch ENGINE DIR: checks the synthesiser in folder ENGINE (its bin, src, tech) for switches
+# that change a drawing, working in DIR (see synth-noswitch above); prints what it found and returns
+# 0 if it found none.
+no_switch() {
+    local e=$1 d=$2 cell=vetrama__mux2_1 bad="" names extra
+    rm -rf $d; mkdir -p $d
+    # 1. The switch of issue 27 set: the cell must come out as the library's.
+    if ! VETRAMA_DAMAGE="swap A0 A1" $e/bin/vetrama cells/$cell.sch -o $d/out >$d/out.log 2>&1; then
+        bad="$bad; with VETRAMA_DAMAGE set, $cell refused: $(tail -n 1 $d/out.log)"
+    elif ! cmp -s $d/out/gds/$cell.gds build/gds/$cell.gds; then
+        bad="$bad; with VETRAMA_DAMAGE set, $cell's GDS differs from build/gds/$cell.gds"
+    fi
+    # 2. The Magic stage reads only what bin/vetrama hands it.
+    [ -s build/netlist/$cell.spice ] || { echo "no build/netlist/$cell.spice (run make)"; return 1; }
+    (cd $d && VETRAMA_DAMAGE="swap A0 A1" VV_SCRIPT=$e/src/run_magic.tcl VV_ENVLOG=$root/$d/env.txt \
+        VETRAMA_SPICE=$root/build/netlist/$cell.spice VETRAMA_CELL=$cell VETRAMA_OUT=$root/$d/magic \
+        magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc" $root/src/verify/env_reads.tcl \
+        </dev/null >$root/$d/magic.log 2>&1)
+    [ -s $d/magic/gds/$cell.gds ] || { echo "the traced Magic stage drew no $cell, see $d/magic.log"; return 1; }
+    names=$(grep -o 'VETRAMA_[A-Z_]*=' $e/bin/vetrama | tr -d = | sort -u)
+    extra=$(sort -u $d/env.txt | grep -vxF "$names")
+    [ -z "$extra" ] || bad="$bad; its Magic stage reads the environment variables $(echo $extra) (bin/vetrama sets only $(echo $names))"
+    # 3. bin/vetrama and the kit script read only the kit's two variables and TMPDIR.
+    python3 src/verify/sh_env_reads.py $e/bin/vetrama $e/src/kit.sh >$d/sh_env.txt || { echo "src/verify/sh_env_reads.py failed"; return 1; }
+    extra=$(grep -vxE 'PDK|PDK_ROOT|TMPDIR' $d/sh_env.txt)
+    [ -z "$extra" ] || bad="$bad; bin/vetrama or src/kit.sh reads the environment variables $(echo $extra)"
+    [ -z "$bad" ] || { echo "${bad#; }"; return 1; }
+    echo "with VETRAMA_DAMAGE=\"swap A0 A1\" $cell as the library's ($(stat -c %s $d/out/gds/$cell.gds) bytes); the Magic stage reads only $(sort -u $d/env.txt | tr '\n' ' ')and bin/vetrama only PDK PDK_ROOT TMPDIR"
+}
 
 # drawn_diff OUT REF: prints the .sch/.sym files drawn into OUT that are missing from REF or differ.
 drawn_diff() {
@@ -83,21 +131,36 @@ clean() {
     [ "$m" = 0 ] && [ "$k" = 0 ] && [ "$l" = match ]
 }
 
-# refused CELL DIR DMG: builds cells/CELL.sch into DIR over a sentinel GDS with VETRAMA_DAMAGE=DMG;
-# prints bin/vetrama's error and returns 0 if it exits 1 with one line "vetrama: CELL: self-check: ..."
+# engine_copies DIR PATCH: copies the engine (bin, src, tech) into DIR/clean and DIR/damaged and
+# applies the deliberate test bug PATCH (tests/cases/damage/NAME.patch) to DIR/damaged; returns 0 if
+# it applied and the copies differ, else prints why and returns 1.
+engine_copies() {
+    local d=$1 patch=$root/$2
+    rm -rf $d/clean $d/damaged; mkdir -p $d/clean
+    cp -a bin src tech $d/clean/ && cp -a $d/clean $d/damaged || { echo "cannot copy the engine into $d"; return 1; }
+    [ -f "$patch" ] || { echo "no test bug $2"; return 1; }
+    # No repository above the copy: git apply then patches the files under the working folder.
+    (cd $d/damaged && GIT_CEILING_DIRECTORIES=$root/$d git apply "$patch") >$d/apply.log 2>&1 \
+        || { echo "the test bug $2 did not apply: $(head -n 1 $d/apply.log)"; return 1; }
+    ! diff -rq $d/clean $d/damaged >/dev/null || { echo "the test bug $2 left the engine copy unchanged"; return 1; }
+}
+
+# refused CELL DIR ENGINE: builds cells/CELL.sch into DIR over a sentinel GDS with ENGINE/bin/vetrama;
+# prints its error and returns 0 if it exits 1 with one line "vetrama: CELL: self-check: ..."
 # and leaves the sentinel as it was.
 refused() {
-    local cell=$1 d=$2 dmg=$3 err rc
+    local cell=$1 d=$2 engine=$3 err rc
     rm -rf $d; mkdir -p $d/gds; echo sentinel >$d/gds/$cell.gds
-    err=$(VETRAMA_DAMAGE="$dmg" bin/vetrama cells/$cell.sch -o $d 2>&1 >/dev/null); rc=$?
+    err=$($engine/bin/vetrama cells/$cell.sch -o $d 2>&1 >/dev/null); rc=$?
     printf '%s\n' "$err"
     [ $rc -eq 1 ] && [ "$(printf '%s\n' "$err" | wc -l)" = 1 ] && [[ $err == "vetrama: $cell: self-check: "* ]] \
         && [ "$(cat $d/gds/$cell.gds)" = sentinel ]
 }
 
-# control CELL DIR: builds cells/CELL.sch undamaged into DIR; returns 0 if bin/vetrama accepts it.
+# control CELL DIR ENGINE: builds cells/CELL.sch into DIR with ENGINE/bin/vetrama (an undamaged
+# copy); returns 0 if it accepts the cell.
 control() {
-    bin/vetrama cells/$1.sch -o $2 >$2.log 2>&1 || { echo "control: the undamaged $1 was refused: $(tail -n 1 $2.log)"; return 1; }
+    $3/bin/vetrama cells/$1.sch -o $2 >$2.log 2>&1 || { echo "control: the undamaged $1 was refused: $(tail -n 1 $2.log)"; return 1; }
 }
 
 case $check in
@@ -127,27 +190,30 @@ synth-repeat)
 synth-damage-*)
     kind=${check#synth-damage-}
     case $kind in
-        contact) cell=vetrama__inv_1; dmg="contact Y" ;;
-        swap) cell=vetrama__ebufn_1; dmg="swap A TE_B" ;;
-        cut) cell=vetrama__mux2_1; dmg="cut A_SEL_B" ;;
+        contact) cell=vetrama__inv_1; bug=contact_Y ;;
+        swap) cell=vetrama__ebufn_1; bug=swap_A_TE_B ;;
+        cut) cell=vetrama__mux2_1; bug=cut_A_SEL_B ;;
         *) echo "unknown damage $kind"; exit 1 ;;
     esac
     d=$w/damage-$kind
     rm -rf $d; mkdir -p $d
-    control $cell $d/control || exit 1
-    e=$(refused $cell $d/refused "$dmg") || { echo "not refused by bin/vetrama's self-check: $e"; exit 1; }
-    # The same damage drawn by the engine's Magic stage alone (no bin/vetrama): its views for this harness.
-    (cd $d && VETRAMA_DAMAGE="$dmg" VETRAMA_SPICE=$root/$d/control/netlist/$cell.spice VETRAMA_CELL=$cell \
+    engine_copies $d tests/cases/damage/$bug.patch || exit 1
+    control $cell $d/control $d/clean || exit 1
+    e=$(refused $cell $d/refused $d/damaged) || { echo "not refused by the damaged copy's self-check: $e"; exit 1; }
+    # The same damage drawn by the damaged copy's Magic stage alone (no bin/vetrama): its views for
+    # this harness.
+    (cd $d && VETRAMA_SPICE=$root/$d/control/netlist/$cell.spice VETRAMA_CELL=$cell \
         VETRAMA_OUT=$root/$d/views magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc" \
-        $root/src/run_magic.tcl </dev/null >$root/$d/views.log 2>&1)
+        $root/$d/damaged/src/run_magic.tcl </dev/null >$root/$d/views.log 2>&1)
     [ -s $d/views/gds/$cell.gds ] && [ -s $d/views/mag/$cell.mag ] || { echo "damaged views not drawn, see $d/views.log"; exit 1; }
-    if r=$(clean $cell cells/$cell.sch $d/views 2>&1); then echo "not caught: $cell with '$dmg' is still clean: $r"; exit 1; fi
-    echo "caught: $cell with '$dmg': $e; harness: $(printf '%s' "$r" | tail -n 1)" ;;
+    if r=$(clean $cell cells/$cell.sch $d/views 2>&1); then echo "not caught: $cell with $bug.patch is still clean: $r"; exit 1; fi
+    echo "caught: $cell with $bug.patch: $e; harness: $(printf '%s' "$r" | tail -n 1)" ;;
 synth-selfcheck-drc)
     cell=vetrama__inv_1; d=$w/selfcheck-drc
     rm -rf $d; mkdir -p $d
-    control $cell $d/control || exit 1
-    e=$(refused $cell $d/refused spacing) || { echo "not refused by bin/vetrama's self-check: $e"; exit 1; }
+    engine_copies $d tests/cases/damage/met1_spacing.patch || exit 1
+    control $cell $d/control $d/clean || exit 1
+    e=$(refused $cell $d/refused $d/damaged) || { echo "not refused by the damaged copy's self-check: $e"; exit 1; }
     # The square sits mid-cell: the location named must cover the cell's middle.
     mid=$(awk '$1 == "SIZE" {print $2 / 2; exit}' $d/control/lef/$cell.lef)
     if [[ $e != *"(met1.2) at x "* ]] || ! awk -v m="$mid" -v e="$e" 'BEGIN {
@@ -158,12 +224,23 @@ synth-selfcheck-drc)
 synth-selfcheck-lvs)
     cell=vetrama__mux2_1; d=$w/selfcheck-lvs
     rm -rf $d; mkdir -p $d
-    control $cell $d/control || exit 1
-    e=$(refused $cell $d/refused "swap A0 A1") || { echo "not refused by bin/vetrama's self-check: $e"; exit 1; }
+    engine_copies $d tests/cases/damage/swap_A0_A1.patch || exit 1
+    control $cell $d/control $d/clean || exit 1
+    e=$(refused $cell $d/refused $d/damaged) || { echo "not refused by the damaged copy's self-check: $e"; exit 1; }
     if [[ $e != *"LVS"*"pins differ"* ]] || [[ $e != *A0* ]] || [[ $e != *A1* ]]; then
         echo "refused, but not naming the swapped pins A0 and A1 in LVS: $e"; exit 1
     fi
     echo "refused: $e" ;;
+synth-noswitch)
+    r=$(no_switch $root $w/noswitch) || { echo "$r"; exit 1; }
+    echo "no switch: $r" ;;
+synth-noswitch-damage-*)
+    kind=${check#synth-noswitch-damage-}; d=$w/noswitch-damage-$kind
+    rm -rf $d; mkdir -p $d
+    engine_copies $d tests/cases/damage/env_switch_$kind.patch || exit 1
+    r=$(no_switch $root/$d/clean $d/control) || { echo "control: the undamaged copy fails: $r"; exit 1; }
+    if r=$(no_switch $root/$d/damaged $d/check); then echo "not caught: env_switch_$kind.patch passes: $r"; exit 1; fi
+    echo "caught: env_switch_$kind.patch: $r" ;;
 synth-drawn)
     d=$w/drawn; rm -rf $d; mkdir -p $d/cells $d/cases
     python3 cells/draw_cells.py $d/cells >/dev/null && python3 tests/cases/draw_cases.py $d/cases >/dev/null \

@@ -59,10 +59,24 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    drive unit) come out DRC- and LVS-clean (`make` also builds them beside the library, for their
    widths and synthesis CPU in reports/area.md beside hd's and their rows in the list); `synth-repeat`: two builds give identical
    GDS; `synth-damage-contact`, `-swap`, `-cut`: a node's only contacts removed, two inputs
-   swapped, an inner node cut, each refused by bin/vetrama's self-check and caught by LVS or
-   DRC of this harness; `synth-selfcheck-drc`, `-lvs`: a met1 spacing error and two swapped
-   pins, each refused naming the rule and its place, or the pins; `synth-drawn`: the committed
-   schematics are what cells/draw_cells.py and tests/cases/draw_cases.py draw;
+   swapped, an inner node cut, each refused by the self-check and caught by LVS or DRC of this
+   harness; `synth-selfcheck-drc`, `-lvs`: a met1 spacing error and two swapped pins, each
+   refused naming the rule and its place, or the pins. Each of these damaged cells is drawn by a
+   copy of the engine (bin/, src/, tech/ under build/test/synth) patched with a deliberate test
+   bug, tests/cases/damage/*.patch, whose first lines say so; the check proves the patch applied
+   and that the unpatched copy builds the cell. bin/vetrama itself has no switch: no environment
+   variable, option or file of its own changes what it draws from the schematic, the template and
+   the kit (its options are `-o DIR` and `-h`; xschem runs with its HOME in the work folder and
+   the kit's xschemrc, Magic with the kit's .magicrc alone, which keeps it from reading a
+   .magicrc of the home or work folder). `synth-noswitch`: with `VETRAMA_DAMAGE="swap A0 A1"`
+   (the switch it once had) set, it builds mux2_1 byte for byte as the library's; its Magic
+   stage, under a read trace on Tcl's `env` (src/verify/env_reads.tcl), reads only the three
+   variables bin/vetrama sets for it (the netlist, the cell, the output folder); bin/vetrama and
+   src/kit.sh read from the environment only `PDK`, `PDK_ROOT` and `TMPDIR`
+   (src/verify/sh_env_reads.py); `synth-noswitch-damage-tcl`, `-sh`: engine copies patched with a
+   switch (draw.tcl swapping the pins named in `$VETRAMA_DAMAGE`; bin/vetrama taking its netlist
+   from `$VETRAMA_NETLIST`) are refused; `synth-drawn`: the committed schematics are what
+   cells/draw_cells.py and tests/cases/draw_cases.py draw;
    `synth-bench-current`: reports/synth-cpu.md, the synthesis CPU benchmark that reports/area.md
    and the CPU rows of the list read (`make bench-synth`, not part of `make test`: every cell and
    test gate three times, one run at a time, the least CPU time kept; while the engine is
@@ -222,9 +236,9 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
 | `src/kit.sh`, `mk/kit.mk` | the kit's name and folder, refused at once if not sky130A under `$PDK_ROOT` |
 | `spec/targets.tsv` | the figures the library is judged by |
 | `mk/` | each stage's build rules and checks, read by the Makefile |
-| `src/verify/` | verification harness: Magic and KLayout DRC, tap wrapper, abutment array, damaged copies, LVS |
+| `src/verify/` | verification harness: Magic and KLayout DRC, tap wrapper, abutment array, damaged copies, LVS, the synthesiser's environment reads (`env_reads.tcl`, `sh_env_reads.py`) |
 | `src/verify/bench2/` | the second bench (issue 16): its own ngspice decks for every Liberty entry and report figure, their checks, damages and limit cases |
-| `tests/` | `check` (one check), `checks/` (a family of checks each), `summary`, `cases/` (inputs the project wrote: schematics, the targets floor) |
+| `tests/` | `check` (one check), `checks/` (a family of checks each), `summary`, `cases/` (inputs the project wrote: schematics, the targets floor, `damage/`: the deliberate test bugs patched into copies of the engine) |
 | `lef/vetrama.lef` | the library LEF (SITE and every macro), generated, committed |
 | `docs/template.md` | table of every template value, generated, committed |
 | `flow/` | OpenROAD platform files (`make_tracks.tcl` generated) |

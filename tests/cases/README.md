@@ -26,3 +26,22 @@ device): nand2, nor2, a21oi, o21ai, nand3 and nand2_2. `synth-new-<gate>` requir
 out DRC-clean in both tools between taps and LVS-clean; `make` builds them into build/ too, and
 reports/area.md lists their widths beside hd's gate of the same function and drive (the rows
 width-new_* and synth-cpu-new_* of spec/targets.tsv).
+
+# Deliberate test bugs (damage/)
+
+Each `damage/<name>.patch` is a deliberate test bug: a unified diff of the engine's
+src/views/draw.tcl or bin/vetrama whose first lines say so, which tests/checks/synth.sh applies
+with `git apply` to a copy of the engine under build/test/synth, never to the product (which has
+no switch that damages a drawing). `contact_Y`, `cut_A_SEL_B` and the two `swap_*` stop with an
+error if the cell built lacks the net or the pins they name.
+
+- `contact_Y.patch` (synth-damage-contact, inv_1): every diffusion and poly contact of net Y dropped.
+- `swap_A_TE_B.patch` (synth-damage-swap, ebufn_1): the labels of pins A and TE_B swapped.
+- `cut_A_SEL_B.patch` (synth-damage-cut, mux2_1): net A_SEL_B's li1 shapes that span the li1 band
+  or reach more than 0.1 um out of it dropped.
+- `met1_spacing.patch` (synth-selfcheck-drc, inv_1): a met1 square 0.06 um above the VGND rail.
+- `swap_A0_A1.patch` (synth-selfcheck-lvs, mux2_1): the labels of pins A0 and A1 swapped.
+- `env_switch_tcl.patch` (synth-noswitch-damage-tcl): draw.tcl swaps the pins named in
+  `$VETRAMA_DAMAGE` ("swap P Q").
+- `env_switch_sh.patch` (synth-noswitch-damage-sh): bin/vetrama copies the file named in
+  `$VETRAMA_NETLIST` over the schematic's netlist.
