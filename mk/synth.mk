@@ -9,7 +9,7 @@ SYNTH_BAD := unknown_device narrow_w floating_gate missing_vgnd misspelt_pin rai
 TESTGATES := new_nand2 new_nor2 new_a21oi new_o21ai new_nand3 new_nand2_2
 CHECKS += $(SYNTH_BAD:%=synth-bad-%) $(TESTGATES:new_%=synth-new-%) synth-repeat \
 	synth-damage-contact synth-damage-swap synth-damage-cut synth-selfcheck-drc synth-selfcheck-lvs \
-	synth-noswitch synth-noswitch-damage-tcl synth-noswitch-damage-sh synth-drawn synth-drawn-damage
+	synth-noswitch synth-noswitch-damage-tcl synth-noswitch-damage-sh synth-noswitch-damage-infra synth-drawn synth-drawn-damage
 
 # The test gates are also built beside the library (build/{gds,lef,mag}/new_*.*, build/log), for
 # their widths and synthesis CPU in reports/area.md; nothing else reads them (the library's lists

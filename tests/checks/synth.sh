@@ -21,14 +21,17 @@
 #                      VETRAMA_DAMAGE="swap A0 A1" in its environment it builds mux2_1 byte for byte
 #                      as the library's build/gds; its Magic stage (src/run_magic.tcl under the read
 #                      trace of src/verify/env_reads.tcl, synthesising mux2_1) reads no environment
-#                      variable but those bin/vetrama sets on its Magic command line; bin/vetrama and
-#                      src/kit.sh read from the environment only PDK, PDK_ROOT (the kit, refused
-#                      unless sky130A is under it) and TMPDIR (where the work folder goes)
-#                      (src/verify/sh_env_reads.py)
-#   synth-noswitch-damage-tcl, -sh  the same checks refuse a copy of the engine patched with a
-#                      switch (tests/cases/damage/env_switch_tcl.patch: draw.tcl swaps two pins named
-#                      in $VETRAMA_DAMAGE; env_switch_sh.patch: bin/vetrama takes its netlist from
-#                      the file named in $VETRAMA_NETLIST), and pass its undamaged copy
+#                      variable but those bin/vetrama sets on its Magic command line, nor does
+#                      src/views/make_infra.tcl (the tap and fill cells) but the Makefile's;
+#                      bin/vetrama and src/kit.sh read from the environment only PDK, PDK_ROOT (the
+#                      kit, refused unless sky130A is under it) and TMPDIR (where the work folder
+#                      goes) (src/verify/sh_env_reads.py)
+#   synth-noswitch-damage-tcl, -sh, -infra  the same checks refuse a copy of the engine patched
+#                      with a switch (tests/cases/damage/env_switch_tcl.patch: draw.tcl swaps two pins
+#                      named in $VETRAMA_DAMAGE; env_switch_sh.patch: bin/vetrama takes its netlist
+#                      from the file named in $VETRAMA_NETLIST; env_switch_infra.patch:
+#                      make_infra.tcl draws the fill widths listed in $VETRAMA_FILLS), and pass its
+#                      undamaged copy
 #   synth-drawn        the committed schematics and symbols are what their scripts draw
 #                      (cells/draw_cells.py, tests/cases/draw_cases.py), file for file
 #   synth-drawn-damage the same comparison refuses a copy of cells/draw_cells.py whose drive unit
@@ -40,7 +43,7 @@
 # The damaged engines (synth-damage-*, synth-selfcheck-*, synth-noswitch-damage-*): each check
 # copies the engine (bin/, src/, tech/) twice under build/test/synth/CHECK/ (clean/ and damaged/)
 # and applies to damaged/ with `git apply` a deliberate test bug, tests/cases/damage/*.patch (a
-# change to src/views/draw.tcl or bin/vetrama whose first lines say what it is); the check first
+# change to src/views/draw.tcl, make_infra.tcl or bin/vetrama whose first lines say what it is); the check first
 # proves the patch applied (the two copies differ) and that clean/ passes (the control). The product
 # itself has no switch that damages a drawing (synth-noswitch); nothing turns the self-check off.
 cd "$(dirname "$(readlink -f "$0")")/../.." || exit 1
@@ -71,12 +74,20 @@ no_switch() {
     names=$(grep -o 'VETRAMA_[A-Z_]*=' $e/bin/vetrama | tr -d = | sort -u)
     extra=$(sort -u $d/env.txt | grep -vxF "$names")
     [ -z "$extra" ] || bad="$bad; its Magic stage reads the environment variables $(echo $extra) (bin/vetrama sets only $(echo $names))"
+    # ... and so does the Magic script that draws the tap and fill cells, with what the Makefile hands it.
+    (cd $d && VETRAMA_DAMAGE="swap A0 A1" VV_SCRIPT=$e/src/views/make_infra.tcl VV_ENVLOG=$root/$d/env_infra.txt \
+        VETRAMA_OUT=$root/$d/infra magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc" \
+        $root/src/verify/env_reads.tcl </dev/null >$root/$d/infra.log 2>&1)
+    [ -s $d/infra/gds/vetrama__tap_1.gds ] || { echo "the traced infrastructure script drew no tap, see $d/infra.log"; return 1; }
+    names=$(grep -o 'VETRAMA_[A-Z_]*=.*make_infra\.tcl' Makefile | grep -o '^VETRAMA_[A-Z_]*' | sort -u)
+    extra=$(sort -u $d/env_infra.txt | grep -vxF "$names")
+    [ -z "$extra" ] || bad="$bad; src/views/make_infra.tcl reads the environment variables $(echo $extra) (the Makefile sets only $(echo $names))"
     # 3. bin/vetrama and the kit script read only the kit's two variables and TMPDIR.
     python3 src/verify/sh_env_reads.py $e/bin/vetrama $e/src/kit.sh >$d/sh_env.txt || { echo "src/verify/sh_env_reads.py failed"; return 1; }
     extra=$(grep -vxE 'PDK|PDK_ROOT|TMPDIR' $d/sh_env.txt)
     [ -z "$extra" ] || bad="$bad; bin/vetrama or src/kit.sh reads the environment variables $(echo $extra)"
     [ -z "$bad" ] || { echo "${bad#; }"; return 1; }
-    echo "with VETRAMA_DAMAGE=\"swap A0 A1\" $cell as the library's ($(stat -c %s $d/out/gds/$cell.gds) bytes); the Magic stage reads only $(sort -u $d/env.txt | tr '\n' ' ')and bin/vetrama only PDK PDK_ROOT TMPDIR"
+    echo "with VETRAMA_DAMAGE=\"swap A0 A1\" $cell as the library's ($(stat -c %s $d/out/gds/$cell.gds) bytes); the Magic stage reads only $(sort -u $d/env.txt | tr '\n' ' ')(the tap and fill cells' only $(sort -u $d/env_infra.txt | tr '\n' ' '| sed 's/ $//')), bin/vetrama only PDK PDK_ROOT TMPDIR"
 }
 
 # drawn_diff OUT REF: prints the .sch/.sym files drawn into OUT that are missing from REF or differ.

@@ -71,11 +71,13 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    .magicrc of the home or work folder). `synth-noswitch`: with `VETRAMA_DAMAGE="swap A0 A1"`
    (the switch it once had) set, it builds mux2_1 byte for byte as the library's; its Magic
    stage, under a read trace on Tcl's `env` (src/verify/env_reads.tcl), reads only the three
-   variables bin/vetrama sets for it (the netlist, the cell, the output folder); bin/vetrama and
+   variables bin/vetrama sets for it (the netlist, the cell, the output folder), and the script
+   that draws the tap and fill cells only the output folder the Makefile sets; bin/vetrama and
    src/kit.sh read from the environment only `PDK`, `PDK_ROOT` and `TMPDIR`
-   (src/verify/sh_env_reads.py); `synth-noswitch-damage-tcl`, `-sh`: engine copies patched with a
-   switch (draw.tcl swapping the pins named in `$VETRAMA_DAMAGE`; bin/vetrama taking its netlist
-   from `$VETRAMA_NETLIST`) are refused; `synth-drawn`: the committed schematics are what
+   (src/verify/sh_env_reads.py); `synth-noswitch-damage-tcl`, `-sh`, `-infra`: engine copies patched with
+   a switch (draw.tcl swapping the pins named in `$VETRAMA_DAMAGE`; bin/vetrama taking its netlist
+   from `$VETRAMA_NETLIST`; make_infra.tcl drawing the fill widths in `$VETRAMA_FILLS`) are
+   refused; `synth-drawn`: the committed schematics are what
    cells/draw_cells.py and tests/cases/draw_cases.py draw;
    `synth-bench-current`: reports/synth-cpu.md, the synthesis CPU benchmark that reports/area.md
    and the CPU rows of the list read (`make bench-synth`, not part of `make test`: every cell and

@@ -30,10 +30,10 @@ width-new_* and synth-cpu-new_* of spec/targets.tsv).
 # Deliberate test bugs (damage/)
 
 Each `damage/<name>.patch` is a deliberate test bug: a unified diff of the engine's
-src/views/draw.tcl or bin/vetrama whose first lines say so, which tests/checks/synth.sh applies
-with `git apply` to a copy of the engine under build/test/synth, never to the product (which has
-no switch that damages a drawing). `contact_Y`, `cut_A_SEL_B` and the two `swap_*` stop with an
-error if the cell built lacks the net or the pins they name.
+src/views/draw.tcl, src/views/make_infra.tcl or bin/vetrama whose first lines say so, which
+tests/checks/synth.sh applies with `git apply` to a copy of the engine under build/test/synth,
+never to the product (which has no switch that damages a drawing). `contact_Y`, `cut_A_SEL_B` and
+the two `swap_*` stop with an error if the cell built lacks the net or the pins they name.
 
 - `contact_Y.patch` (synth-damage-contact, inv_1): every diffusion and poly contact of net Y dropped.
 - `swap_A_TE_B.patch` (synth-damage-swap, ebufn_1): the labels of pins A and TE_B swapped.
@@ -45,3 +45,5 @@ error if the cell built lacks the net or the pins they name.
   `$VETRAMA_DAMAGE` ("swap P Q").
 - `env_switch_sh.patch` (synth-noswitch-damage-sh): bin/vetrama copies the file named in
   `$VETRAMA_NETLIST` over the schematic's netlist.
+- `env_switch_infra.patch` (synth-noswitch-damage-infra): src/views/make_infra.tcl draws the fill
+  widths listed in `$VETRAMA_FILLS`.
