@@ -63,10 +63,10 @@ $(VB)/hd/vblock_synth.v: $(VB_SYNTH_SRC) $(HD_LIB) $(VB)/hd/rename.txt
 VB_CORES ?= 2
 $(VB)/vetrama/done: $(VB)/vetrama/vblock_synth.v $(VB_DESIGN) $(VB_PLATFORM) $(VB_LIB) \
 		$(VB_PLAT)/vetrama.tlef $(VB_PLAT)/vetrama_cells.lef $(VB_CELLS:%=build/gds/%.gds)
-	@NUM_CORES=$(VB_CORES) flow/scripts/run_orfs.sh vetrama $(CURDIR)/flow/designs/vblock/config.mk $< $(@D) $(CURDIR)/$(VB_LIB)
+	@NUM_CORES=$(VB_CORES) flow/scripts/run_orfs.sh vetrama $(CURDIR)/flow/designs/vblock/config.mk $< $(@D)
 	@touch $@
 $(VB)/hd/done: $(VB)/hd/vblock_synth.v $(VB_DESIGN)
-	@NUM_CORES=$(VB_CORES) flow/scripts/run_orfs.sh sky130hd $(CURDIR)/flow/designs/vblock/config_hd.mk $< $(@D) $(HD_LIB)
+	@NUM_CORES=$(VB_CORES) flow/scripts/run_orfs.sh sky130hd $(CURDIR)/flow/designs/vblock/config_hd.mk $< $(@D)
 	@touch $@
 
 # LVS reference: the powered netlist over the cells' xschem netlists (tap and fill: no devices).
@@ -84,6 +84,8 @@ VB_CHECKS := block-pins block-route block-damage-route block-cells block-drc-mag
 	block-damage-shift block-damage-net block-sim block-damage-sim
 CHECKS += $(VB_CHECKS)
 $(VB_CHECKS:%=build/test/results/%.txt): | block-soft
+# The block's timing setup against spec/block.tsv (issue 25): reads the run's files, needs no flow run.
+CHECKS += block-setup block-setup-limits block-setup-damage block-setup-c-sdc1
 # The engine's pin-access rule against OpenROAD's pin access on test macros (needs the technology LEF only).
 CHECKS += block-pins-rule
 build/test/results/block-pins-rule.txt: $(VB_PLAT)/vetrama.tlef

@@ -34,11 +34,12 @@ proc core_area {block} {
     return [expr {[$r dx] * [$r dy] / $u / $u}]
 }
 
-# path_delay WS: returns the worst input-to-output path delay (ns) from the worst setup slack:
-# period - input delay - output delay - slack (the SDC's delays are 0.2 of the period each).
-proc path_delay {ws} {
-    set p [get_property [lindex [all_clocks] 0] period]
-    return [expr {0.6 * $p - $ws}]
+# path_delay: returns the delay (ns) of the path of the worst setup slack, input to output: its
+# arrival at the output less its arrival at the input (the input delay the SDC gives it), read
+# from the path itself, whatever delays the SDC sets (spec/block.tsv states them; block-setup).
+proc path_delay {} {
+    set path [[lindex [find_timing_paths -path_delay max -group_path_count 1] 0] path]
+    return [expr {([$path arrival] - [[$path start_path] arrival]) * 1e9}]
 }
 
 set block [ord::get_db_block]
@@ -50,7 +51,7 @@ puts $f [format "cell_um2 %.3f" [dict get $d logic]]
 puts $f [format "tap_um2 %.3f" [dict get $d tap]]
 puts $f [format "fill_um2 %.3f" [dict get $d fill]]
 puts $f [format "ws_ns %.4f" $ws]
-puts $f [format "delay_ns %.4f" [path_delay $ws]]
+puts $f [format "delay_ns %.4f" [path_delay]]
 foreach k [lsort [dict keys $d count:*]] { puts $f "$k [dict get $d $k]" }
 close $f
 write_verilog -include_pwr_gnd $::env(VB_PWR_V)

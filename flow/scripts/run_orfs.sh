@@ -1,27 +1,29 @@
 #!/bin/bash
-# run_orfs.sh NAME CONFIG NETLIST WORK LIB...: runs ORFS ($FLOW_HOME/Makefile, all stages to
-# the merged GDS) on design CONFIG with the synthesised NETLIST in WORK, then
-# block_metrics.tcl (WORK/metrics.txt, WORK/vblock_pwr.v). Writes WORK/status: "ok Ts" or
-# "failed at STAGE: first error line" (rm -f'd first). Exits 0 on success, 1 on failure (naming the stage).
+# run_orfs.sh NAME CONFIG NETLIST WORK: runs ORFS ($FLOW_HOME/Makefile through orfs_make.sh, all
+# stages to the merged GDS) on design CONFIG with the synthesised NETLIST in WORK, then
+# block_metrics.tcl (WORK/metrics.txt, WORK/vblock_pwr.v) with the Liberty files the flow itself
+# read (its LIB_FILES: the corner spec/block.tsv states and block-setup checks). Writes
+# WORK/status: "ok Ts" or "failed at STAGE: first error line" (rm -f'd first). Exits 0 on
+# success, 1 on failure (naming the stage).
 here=$(dirname "$(readlink -f "$0")"); root=$(cd "$here/../.." && pwd)
 source "$root/src/kit.sh" || exit 1
 # ORFS's flow folder (mk/flow.mk's default when run alone), exported for flow/platform/setRC.tcl.
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
-name=$1; config=$2; netlist=$(readlink -f "$3"); work=$4; shift 4; libs="$*"
+name=$1; config=$2; netlist=$(readlink -f "$3"); work=$4
 mkdir -p "$work"; work=$(readlink -f "$work")
 rm -rf "$work"/{logs,objects,reports,results} "$work/status" "$work/metrics.txt" "$work/vblock_pwr.v"
 res=$work/results/$name/vblock/base
 t0=$(date +%s)
 # status MSG: writes the status file and prints MSG for a failure; returns 1.
 fail() { echo "failed at $1" >"$work/status"; echo "vetrama: vblock ($name): $1, see $work/orfs.log" >&2; return 1; }
-env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL TMPDIR=/tmp \
-    make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" VETRAMA_ROOT="$root" VB_NETLIST="$netlist" \
-    WORK_HOME="$work" NUM_CORES="${NUM_CORES:-$(nproc)}" >"$work/orfs.log" 2>&1
+"$here/orfs_make.sh" "$root" "$config" "$netlist" "$work" >"$work/orfs.log" 2>&1
 if [ ! -s "$res/6_final.gds" ] || [ ! -s "$res/6_final.odb" ]; then
     stage=$(ls -t "$work/logs/$name/vblock/base/" 2>/dev/null | head -1)
     err=$(grep -m1 -E '^\[ERROR|^Error' "$work/orfs.log")
     fail "${stage%.log}: ${err:-no final GDS}"; exit 1
 fi
+libs=$("$here/orfs_make.sh" "$root" "$config" "$netlist" "$work" print-LIB_FILES | sed -n 's/^LIB_FILES: //p')
+[ -n "${libs// /}" ] || { fail "metrics: ORFS names no LIB_FILES"; exit 1; }
 VB_ODB=$res/6_final.odb VB_SDC=$res/6_final.sdc VB_SPEF=$res/6_final.spef VB_LIBS="$libs" \
     VB_OUT=$work/metrics.txt VB_PWR_V=$work/vblock_pwr.v \
     openroad -no_init -exit "$here/block_metrics.tcl" >"$work/metrics.log" 2>&1

@@ -17,6 +17,20 @@
 #   block-sim           the routed netlist (6_final.v) with the cells' functional models
 #                       (verilog/vetrama.v) equals vblock's function on 4000 random vectors
 #   block-damage-sim    A0/A1 of one mux2t swapped in a copy of the routed netlist: sim must fail
+#   block-setup         the timing setup each ORFS run uses (SDC evaluated, ORFS variables as ORFS
+#                       resolves them, the RC file load.tcl sources, the Liberty headers, RCX_RULES)
+#                       equals spec/block.tsv row by row, and the configs mk/flow.mk hands
+#                       run_orfs.sh are the spec's runs (src/verify/block_setup.tcl); no flow run
+#   block-setup-limits  every numeric kind of value (period, input and output delay, load, layer R
+#                       and C, via R, max transition, a flow setting) x(1 +- 2 tol) refused naming
+#                       it, x(1 +- tol/2) kept (tol: the spec's tolerance_rel; tests/cases/block_setup.tsv)
+#   block-setup-damage  every other kind changed in a copy (clock name, waveform, sources; the form
+#                       of delays and load; input transition, derate, limits, other SDC commands,
+#                       hooks; Liberty units and corner; the RC paired with the corner; a setting
+#                       that differs between the runs; the SDC missing, empty, not Tcl) refused
+#                       naming it, equivalent forms kept (tests/cases/block_setup.tsv)
+#   block-setup-c-sdc1  the shared case c-sdc1 read where it lies: each change its README lists,
+#                       applied to a copy, comes out as it states
 cd "$(dirname "$(readlink -f "$0")")/../.." || exit 1
 v=src/verify; fs=flow/scripts
 work=build/block/vetrama; res=$work/results/vetrama/vblock/base; gds=$res/6_final.gds
@@ -153,6 +167,14 @@ block-sim|block-damage-sim)
     fi
     [[ $r == FAIL* ]] && { echo "caught: $what: ${r:0:200}"; exit 0; }
     echo "not caught: $what: ${r:-no result}"; exit 1 ;;
+block-setup)
+    tclsh src/verify/block_setup.tcl "$PWD" ;;
+block-setup-limits|block-setup-damage)
+    python3 tests/checks/block_setup_cases.py ${name#block-setup-} "$PWD" build/test/$name ;;
+block-setup-c-*)
+    source tests/cases.sh
+    d=$(case_dir ${name#block-setup-}) || { echo "$d"; exit 1; }
+    python3 tests/checks/block_setup_cases.py shared "$PWD" build/test/$name "$d" ;;
 *)
     echo "unknown check $name"; exit 1 ;;
 esac

@@ -120,6 +120,39 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    with every way shut), `block-route`, `block-cells`,
    `block-drc-magic`, `block-drc-klayout`, `block-lvs` (merged GDS against the powered
    netlist), `block-sim` (routed netlist against a golden model), `block-damage-*`.
+   The block's timing setup is stated once, in `spec/block.tsv`: virtual clock vclk of 4.0 ns,
+   input and output delays 0.8 ns on every input and output, output load 0.005 pF, no input
+   transition, derate, max transition/capacitance/fanout or margin of the flow's own (the
+   Liberty's limits apply: default_max_transition 1.5 ns, each pin's max_capacitance), Liberty
+   corner tt_025C_1v80 paired with sky130hd's layer RC (setRC.tcl) and OpenRCX rules
+   (rcx_patterns.rules, by sha256; 6_final.spef, from which block_metrics.tcl reads the worst
+   path, is extracted with them), utilisation 50 %, density 0.65, seed 1, and every other
+   setting of the design configs the same in both runs. `block-setup`
+   (src/verify/block_setup.tcl, no flow run) reads what each run uses -- the runs mk/flow.mk
+   makes, their ORFS variables as ORFS's make resolves them (flow/scripts/orfs_make.sh, the
+   command line run_orfs.sh runs the flow with), SDC_FILE evaluated in a Tcl interpreter whose
+   SDC commands record their arguments, the RC file ORFS's load.tcl sources evaluated the same
+   way, a derate.tcl in the platform, the headers of the Liberty files of LIB_FILES (units,
+   corner, default limits), RCX_RULES, and the hook Tcl files (*_TCL, MAKE_TRACKS) for any
+   OpenSTA SDC command or set_layer_rc/set_wire_rc -- and names the first row that differs;
+   block_metrics.tcl takes the Liberty from the run's LIB_FILES and the worst path's delay from
+   the path itself (arrival at the output less the input delay). `block-setup-limits`: each
+   numeric kind (period, input and output delay, load, layer R and C, via R, max transition, a
+   flow setting) times 1 +- 2e-6 (twice the spec's tolerance, 1e-6) refused naming it, times
+   1 +- 5e-7 kept; `block-setup-damage`: every other kind changed in a copy (tests/cases/
+   block_setup.tsv: clock name, waveform, sources; delays or load on other objects or with other
+   options; an input transition, a derate in the SDC or the platform, each limit in the SDC, the
+   flow or the Liberty, another SDC command, a constraint in a hook; the Liberty's units or
+   corner; RCX rules of the kit's nom or max corner, none, another layer RC set, an RC command
+   with -corner or not stated; a setting different in one run; mk/flow.mk running another
+   config; the SDC missing, empty, only comments, an error) refused naming it, and equivalent
+   forms (literal numbers, options reordered, the SDC moved, setRC inlined) kept;
+   `block-setup-c-sdc1`: the shared case c-sdc1 read where it lies, each change of its table
+   applied to a copy (the number on the SDC line most like the row, the file removed and
+   emptied, RCX rules of the kit's min and max corners) with the verdict it states. Not
+   compared: the platforms' own settings outside the timing setup (sky130hd sets
+   MATCH_CELL_FOOTPRINT = 1 for its resizer, vetrama's platform does not); a hook is read as
+   text, not followed into the files it sources.
 8. The list and the release. `targets-read`, `targets-floor` (no seeded target dropped or
    loosened), `targets-limits` (rows of every sense at, inside and 0.001 past a measured figure
    come out right), `targets-print` (the summary prints every unmet row before its closing
@@ -221,6 +254,7 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
 | `src/library/` | generators of `lef/vetrama.lef`, Liberty, Verilog, `docs/template.md`, `flow/make_tracks.tcl`, reports/area.md; the list of figures (`targets.py`) and the release (`release.sh`) |
 | `src/kit.sh`, `mk/kit.mk` | the kit's name and folder, refused at once if not sky130A under `$PDK_ROOT` |
 | `spec/targets.tsv` | the figures the library is judged by |
+| `spec/block.tsv` | the block's timing setup (SDC, limits, Liberty corner and its RC), shared by both ORFS runs |
 | `mk/` | each stage's build rules and checks, read by the Makefile |
 | `src/verify/` | verification harness: Magic and KLayout DRC, tap wrapper, abutment array, damaged copies, LVS |
 | `src/verify/bench2/` | the second bench (issue 16): its own ngspice decks for every Liberty entry and report figure, their checks, damages and limit cases |
