@@ -130,16 +130,19 @@ def verdict(name, edits, must):
 def table_cases():
     """Returns [(name, must, [(kind, file, args)])] of tests/cases/block_setup.tsv, the limit rows
     expanded into their four cases."""
-    cases, order = {}, []
+    cases, order, setup = {}, [], {}
     tol = float(spec_value("tolerance_rel"))
     for line in open(os.path.join(ROOT, "tests", "cases", "block_setup.tsv")):
         if line.startswith("#") or not line.strip():
             continue
         c = line.rstrip("\n").split("\t")
         name, must, kind, f, args = c[0], c[1], c[2], c[3], c[4:]
+        if must == "-" and kind != "limit":
+            setup.setdefault(name, []).append((kind, f, args))
+            continue
         if kind == "limit":
             regex, number, words = args[0], args[1], args[2]
-            pre = [("copy", f, [args[3]])] if len(args) > 3 and args[3] else []
+            pre = setup.get(name, [])
             for tag, factor, m in (("past+", 1 + 2 * tol, "fail:" + words), ("past-", 1 - 2 * tol, "fail:" + words),
                                    ("inside+", 1 + tol / 2, "pass"), ("inside-", 1 - tol / 2, "pass")):
                 n = f"limit-{name}-{tag}"
