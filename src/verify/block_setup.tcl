@@ -117,10 +117,10 @@ proc orfs_vars {run config names} {
 
 # Recording interpreter: every command that is not Tcl's appends {NAME ARG...} to ::log (queries
 # all_* and get_* return "<NAME ARG...>" as their object, current_design with no argument the
-# design). exit is refused.
+# run's DESIGN_NAME). exit is refused.
 proc rec_unknown {name args} {
     if {[regexp {^(all_|get_)} $name]} { return "<[string trim [join [concat $name $args]]]>" }
-    if {$name eq "current_design" && $args eq ""} { return [spec_value design] }
+    if {$name eq "current_design" && $args eq ""} { return [dict get $::vars DESIGN_NAME] }
     lappend ::log [concat [list $name] $args]
     return ""
 }

@@ -21,8 +21,8 @@
 #                       resolves them, the RC file load.tcl sources, the Liberty headers, RCX_RULES)
 #                       equals spec/block.tsv row by row, and the configs mk/flow.mk hands
 #                       run_orfs.sh are the spec's runs (src/verify/block_setup.tcl); no flow run
-#   block-setup-limits  every numeric kind of value (period, input and output delay, load, layer R
-#                       and C, via R, max transition, a flow setting) x(1 +- 2 tol) refused naming
+#   block-setup-limits  every numeric kind of value (period, waveform, input and output delay, load,
+#                       layer R and C, via R, max transition, a flow setting) x(1 +- 2 tol) refused naming
 #                       it, x(1 +- tol/2) kept (tol: the spec's tolerance_rel; tests/cases/block_setup.tsv)
 #   block-setup-damage  every other kind changed in a copy (clock name, waveform, sources; the form
 #                       of delays and load; input transition, derate, limits, other SDC commands,

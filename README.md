@@ -137,8 +137,8 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    OpenSTA SDC command or set_layer_rc/set_wire_rc -- and names the first row that differs;
    block_metrics.tcl takes the Liberty from the run's LIB_FILES and the worst path's delay from
    the path itself (arrival at the output less the input delay). `block-setup-limits`: each
-   numeric kind (period, input and output delay, load, layer R and C, via R, max transition, a
-   flow setting) times 1 +- 2e-6 (twice the spec's tolerance, 1e-6) refused naming it, times
+   numeric kind (period, clock waveform, input and output delay, load, layer R and C, via R,
+   max transition, a flow setting) times 1 +- 2e-6 (twice the spec's tolerance, 1e-6) refused naming it, times
    1 +- 5e-7 kept; `block-setup-damage`: every other kind changed in a copy (tests/cases/
    block_setup.tsv: clock name, waveform, sources; delays or load on other objects or with other
    options; an input transition, a derate in the SDC or the platform, each limit in the SDC, the
