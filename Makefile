@@ -68,7 +68,9 @@ $(TRACKS): src/library/tracks.tcl $(TEMPLATE)
 # Checks: each writes build/test/results/<check>.txt; the summary counts them.
 CHECKS += products $(CELLS:%=drc-taps-%) drc-array damage-spacing damage-contact \
 	malformed-missing malformed-noboundary malformed-notgds \
-	lvs-selftest-match lvs-selftest-property lvs-selftest-pin $(LOGIC:%=lvs-%)
+	lvs-selftest-match lvs-selftest-property lvs-selftest-pin \
+	$(foreach p,w l,$(foreach s,past inside,$(foreach d,up down,lvs-selftest-$(p)-$(s)-$(d)))) \
+	lvs-selftest-ports lvs-selftest-bug-tolerance lvs-selftest-bug-ports lvs-case-c-lvs1 $(LOGIC:%=lvs-%)
 RESULTS := $(CHECKS:%=build/test/results/%.txt)
 
 test:

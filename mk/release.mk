@@ -8,4 +8,4 @@ release:
 	@src/library/release.sh --gate "$(VERSION)" spec/targets.tsv build/release
 	@$(MAKE) -s all
 	@src/library/release.sh "$(VERSION)" spec/targets.tsv build/release
-CHECKS += release-written release-refused release-real release-version
+CHECKS += release-written release-refused release-real release-version release-ports release-damage-ports

@@ -1,24 +1,24 @@
 #!/bin/bash
 # block_lvs.sh TOP GDS REF.spice DIR: LVS of a routed block. Magic extracts GDS (top cell TOP,
 # src/verify/extract.tcl, hierarchical: every cell its own subcircuit) and netgen compares it
-# with REF.spice (verilog2spice.py: the cells' xschem netlists under the routed netlist).
-# The pass criterion is src/verify/lvs.sh's: a unique match, no property errors, equivalent
-# pin lists. Prints "match" and exits 0, or the reason and exits 1; tool failures exit 2.
+# with REF.spice (verilog2spice.py: the cells' xschem netlists under the routed netlist) by the
+# project's one criterion, src/verify/netgen_lvs.sh: a unique match, no property errors (the kit's
+# W and L tolerance), equivalent pin lists. Its port-order part is left out (`unordered`): the
+# routed GDS holds no port order (KLayout writes the pin texts layer by layer, the cells' as well
+# as the block's; netgen matches the cells' pins by name); each cell's order is held by its own
+# LVS (lvs-CELL, bin/vetrama's self-check). Prints "match" and exits 0, or the reason and exits 1;
+# tool failures exit 2.
 root=$(cd "$(dirname "$(readlink -f "$0")")/../.." && pwd)
 source "$root/src/kit.sh" || exit 2
 top=$1; gds=$(readlink -f "$2"); ref=$(readlink -f "$3"); dir=$4
 mkdir -p "$dir"; dir=$(readlink -f "$dir")
 [ -r "$gds" ] || { echo "vetrama: $top: GDS missing: $2" >&2; exit 2; }
 [ -r "$ref" ] || { echo "vetrama: $top: reference netlist missing: $3" >&2; exit 2; }
-rm -f "$dir/lay.spice" "$dir/lvs.txt"
+rm -f "$dir/lay.spice"
 VV_CELL=$top VV_LAYOUT=$gds VV_OUT=$dir/lay.spice \
     "$root/src/verify/run_magic.sh" "$dir/extract.log" "$root/src/verify/extract.tcl" || exit 2
-(cd "$dir" && netgen -batch lvs "lay.spice $top" "$ref $top" \
-    "$PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl" lvs.txt -json) >"$dir/netgen.log" 2>&1
-r=$dir/lvs.txt
-[ -s "$r" ] || { echo "vetrama: $top: netgen wrote no report, see $dir/netgen.log" >&2; exit 2; }
-if grep -q "Property errors were found" "$r"; then echo "property errors (see $r)"; exit 1; fi
-if grep -qE "failed pin matching|\*\*Mismatch\*\*" "$r"; then echo "pins differ (see $r)"; exit 1; fi
-if ! grep -q "Final result: Circuits match uniquely" "$r"; then echo "netlists differ (see $r)"; exit 1; fi
-if ! grep -q "Cell pin lists are equivalent" "$r"; then echo "pin lists not equivalent (see $r)"; exit 1; fi
-echo match
+r=$("$root/src/verify/netgen_lvs.sh" "$top" "$dir/lay.spice" "$ref" "$top" "$dir" unordered); rc=$?
+[ $rc = 2 ] && exit 2
+[ $rc = 0 ] && { echo "$r"; exit 0; }
+echo "$r (see $dir/lvs.txt)"
+exit 1

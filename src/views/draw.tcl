@@ -89,8 +89,9 @@ proc vetrama::draw::access_rect {at xs} {
 }
 
 # cell CELLDICT SHAPES XS WIDTH ACCESS: draws the cell in Magic as the edit cell, each signal pin
-# labelled on its access node from ACCESS (pin -> {column row}) or else on its largest li1 shape;
-# returns the list of absolute rectangles.
+# labelled on its access node from ACCESS (pin -> {column row}) or else on its largest li1 shape,
+# the ports numbered in the order of the schematic's .subckt line; returns the list of absolute
+# rectangles.
 proc vetrama::draw::cell {celld shapes xs width access} {
     variable ORDER
     set name [dict get $celld name]
@@ -123,5 +124,6 @@ proc vetrama::draw::cell {celld shapes xs width access} {
         set class [dict get {I input O output B inout} [dict get $dirs $p]]
         vetrama::frame::port_label $l locali {*}$pr $class signal
     }
+    vetrama::frame::port_order [dict get $celld pins]
     return $rects
 }

@@ -83,6 +83,14 @@ proc vetrama::frame::port_label {name layer x0 y0 x1 y1 class use} {
     port use $use
 }
 
+# port_order PINS: numbers the edit cell's ports 1, 2, ... in the order of PINS (a schematic's
+# .subckt line), whatever order they were made in, so that its extracted netlist, GDS and LEF list
+# them as the schematic and the released netlists do; returns nothing.
+proc vetrama::frame::port_order {pins} {
+    set i 0
+    foreach p $pins { port $p index [incr i] }
+}
+
 # new_cell NAME: starts an empty edit cell NAME (discarding any loaded one); returns nothing.
 proc vetrama::frame::new_cell {name} {
     catch {cellname delete $name}

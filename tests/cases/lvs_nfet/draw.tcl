@@ -12,9 +12,10 @@ rect ndcontact 0.10 0.125 0.27 0.295
 rect ndcontact 0.60 0.125 0.77 0.295
 rect locali 0.10 0.045 0.27 0.375
 rect locali 0.60 0.045 0.77 0.375
-vetrama::frame::port_label S locali 0.10 0.045 0.27 0.375 inout signal
+# Ports made in the schematic's order (its .subckt line: D G S VNB), as the LVS criterion wants.
 vetrama::frame::port_label D locali 0.60 0.045 0.77 0.375 inout signal
 vetrama::frame::port_label G poly 0.36 0.42 0.51 0.55 input signal
+vetrama::frame::port_label S locali 0.10 0.045 0.27 0.375 inout signal
 vetrama::frame::port_label VNB pwell -0.30 -0.40 1.20 -0.20 inout ground
 file mkdir $out
 cd $out

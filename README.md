@@ -51,7 +51,10 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    `kit-good`, the control.
 2. Schematic to cell: the synthesiser (tests/checks/synth.sh; engine notes in docs/engine.md).
    bin/vetrama checks its own output before it writes any view (Magic `drc(full)` of the cell
-   between two taps, netgen LVS against the schematic) and refuses a cell that is not clean.
+   between two taps, netgen LVS against the schematic by the criterion of step 4) and refuses a
+   cell that is not clean. The engine numbers a cell's ports in the order of its schematic's
+   `.subckt` line, so its extracted netlist, GDS and LEF list them as the released SPICE and CDL
+   netlists do.
    `synth-bad-<case>`: each bad schematic in tests/cases is refused with one line naming the
    cell and the cause, earlier outputs kept (among them devices whose W no finger count folds
    into fingers of 0.42 um up to the band); `synth-new-nand2`, `-nor2`, `-a21oi`, `-o21ai`,
@@ -76,9 +79,25 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    image, taps at row ends and every 8 um) both 0; `damage-spacing`, `damage-contact`: damaged
    taps both tools must catch; `malformed-*`: a missing GDS, a cell without a boundary, a file
    that is not GDS each fail in one line naming the cell.
-4. Connectivity. `lvs-selftest-*`: the netgen pass criterion on a hand-drawn pair
-   (tests/cases/lvs_nfet), with a W and a pin-name mismatch that must fail; `lvs-<cell>`: each
-   logic cell's extraction against its xschem schematic.
+4. Connectivity. Every LVS of the project (the cells, bin/vetrama's self-check, the block) uses
+   one criterion, src/verify/netgen_lvs.sh: netgen with the kit's setup (sky130A_setup.tcl: W and
+   L of the FETs held to 1 %) reports a unique match, no property errors, no pin mismatch and
+   equivalent pin lists, and the two `.subckt` lines list their ports in the same order
+   (src/verify/port_order.py; netgen matches pins by name, but the released netlists are
+   instantiated by position). `lvs-selftest-*` prove it on a hand-drawn pair (tests/cases/lvs_nfet,
+   tests/checks/lvs.sh): `match` (the control); `property` (W 0.50 against 0.42) and `pin` (GATE for
+   G) must fail; `w-past-up`, `-down`, `l-past-up`, `-down`: the schematic's W or L times
+   1 +- 1.1 t, t the tolerance the kit's setup gives nfet_01v8 (read from `$PDK_ROOT` at run time),
+   must fail naming the device and the value; `w-inside-*`, `l-inside-*` (1 +- 0.9 t) must match
+   (netgen refuses above 1 % of the smaller value: W 0.4242 against 0.42 passes, 0.424242 and
+   0.4158 fail); `ports`: the first two ports of the schematic's `.subckt` line swapped must fail
+   naming both; `bug-tolerance` and `bug-ports`: copies of the criterion with a deliberate test bug
+   (tests/cases/lvs_bugs: W and L held to 2 %, the port order left out) match what the criterion
+   fails, so the cases above catch such a change. `lvs-case-c-lvs1`: the shared case c-lvs1 (read
+   where it lies, tests/cases.sh): each row of its README table, against build/mag/vetrama__mux2_1.mag
+   extracted by src/verify/extract.tcl, gives the verdict stated there (W +0.77 % matches; W +1.15 %
+   and L +1.13 % fail naming MN2 and the value; A0 and S swapped in the `.subckt` line fail naming
+   both). `lvs-<cell>`: each logic cell's extraction against its xschem schematic.
 5. Views. `products`: the library LEF, template table and tracks file complete; `lef-equal`,
    `lef-<cell>` (grid, pins inside their metal, OBS), `lef-damage-pin`; `liberty-models-*` (the
    reduced model decks equal the kit's sections), `liberty-equal-<corner>` (regenerated Liberty
@@ -119,7 +138,9 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    east, west, north or south, to the engine's stub and spacing, and not 0.03 um short of it nor
    with every way shut), `block-route`, `block-cells`,
    `block-drc-magic`, `block-drc-klayout`, `block-lvs` (merged GDS against the powered
-   netlist), `block-sim` (routed netlist against a golden model), `block-damage-*`.
+   netlist, by the criterion of step 4 without its port order: a routed GDS holds none, KLayout
+   writes the pin texts layer by layer, so neither the block's nor its cells' port order can be
+   checked there; each cell's is held by `lvs-<cell>`), `block-sim` (routed netlist against a golden model), `block-damage-*`.
 8. The list and the release. `targets-read`, `targets-floor` (no seeded target dropped or
    loosened), `targets-limits` (rows of every sense at, inside and 0.001 past a measured figure
    come out right), `targets-print` (the summary prints every unmet row before its closing

@@ -16,9 +16,9 @@ progress line with its time. The only per-cell input is the schematic.
 | shapes, compact | `src/route/shapes.tcl`, `src/place/compact.tcl` | the shapes of every column (diffusion, gates, contacts, pads, wires), then the smallest x of each column that keeps every pair of shapes at its rule distance; width rounded up to whole sites (only pairs of classes with a rule are looked at, and a net's pieces of a class are found by net and class: the same result as pairing every shape with every other, about 3x and then 2x faster; buf_4 6.7 -> 2.4 ms a compaction) |
 | repair | `src/route/repair.tcl` | the routed wires on the chain of rule distances that sets the width are made dearer and their nets rerouted; the cheapest of three rounds is kept, for the best routing and up to four more that could still end narrower |
 | variants | `src/place/variants.tcl` | layout variants chosen on the compacted cell (a pad on its slot's centre or upright, a band node's li1 beside its column's centre), in the pads phase and again on the best routings; kept only where the cell ends a site narrower |
-| views | `src/views/draw.tcl`, `frame.tcl`, `write.tcl` | paints the shapes and the frame (rails, wells, implant hints, boundary, ports) in Magic; writes .mag, GDS (dates zeroed, so builds repeat byte for byte) and a LEF macro, all-or-nothing |
+| views | `src/views/draw.tcl`, `frame.tcl`, `write.tcl` | paints the shapes and the frame (rails, wells, implant hints, boundary, ports) in Magic, the ports numbered in the order of the schematic's `.subckt` line (so the extracted netlist, the GDS and the LEF list them as the schematic and the released SPICE and CDL netlists do); writes .mag, GDS (dates zeroed, so builds repeat byte for byte) and a LEF macro, all-or-nothing |
 | check | `src/selfcheck/selfcheck.tcl` | in the same Magic process, on the views just written (in bin/vetrama's work folder): the .mag extracted for LVS, the GDS read back and placed between two tap cells drawn from the template (as `drc-taps-CELL` wraps it), Magic `drc(full)`; a dirty cell is refused |
-| lvs | `bin/vetrama`, `src/verify/netgen_lvs.sh` | netgen LVS of that extraction against the schematic's xschem netlist, the criterion of `lvs-CELL` (a unique match, no property errors, pins matched); only then are the views moved into DIR |
+| lvs | `bin/vetrama`, `src/verify/netgen_lvs.sh` | netgen LVS of that extraction against the schematic's xschem netlist, the criterion of `lvs-CELL` (a unique match, no property errors, pins matched, the two `.subckt` lines listing the ports in the same order); only then are the views moved into DIR |
 
 ## The search
 
@@ -788,7 +788,8 @@ DRC error is refused with one line naming the first rule and where it is in the 
 first: RULE at x .., y .. um`); a cell that fails LVS with the first mismatch
 (`... LVS of the extracted cell against the schematic: netlists differ: layout net ..
 against schematic net ..`, `pins differ: ..`, `property errors: ..`,
-`src/verify/lvs_reason.py`). Earlier outputs stay as they were. No flag turns it off; the
+`src/verify/lvs_reason.py`, or `ports in another order: P is port i in the layout, j in the
+schematic; ..`, `src/verify/port_order.py`). Earlier outputs stay as they were. No flag turns it off; the
 KLayout deck stays in `make test` (`drc-taps-CELL`). `synth-selfcheck-drc` and
 `synth-selfcheck-lvs` prove it can fail: a met1 square 0.06 um above the VGND rail (refused
 naming met1.2 over the square) and mux2_1 with A0 and A1 swapped (refused naming both pins).
