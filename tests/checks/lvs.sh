@@ -144,7 +144,7 @@ lvs-case-*)
     d=build/verify/lvs_case/$c; rm -rf $d; mkdir -p $d
     out=""; bad=""
     while IFS=$'\t' read -r file verdict words; do
-        lc=${file%%.*}
+        lc=${file%%.*}; words=${words//$'\t'/ }
         if [ ! -s $d/$lc.spice ]; then
             e=$(VV_CELL=$lc VV_LAYOUT=$root/build/mag/$lc.mag VV_OUT=$root/$d/$lc.spice \
                 "$v/run_magic.sh" $d/$lc.extract.log "$v/extract.tcl" 2>&1) || { echo "$e"; exit 1; }
@@ -153,15 +153,14 @@ lvs-case-*)
         [ $rc = 2 ] && { echo "$file: $r"; exit 1; }
         # shellcheck disable=SC2086
         if [ $verdict = match ]; then
-            [ $rc = 0 ] || bad="$bad; $file must match: $r"
+            [ $rc = 0 ] && out="$out; $file match" || bad="$bad; $file must match: $r"
         elif [ $rc = 1 ] && named "$r" $words; then
-            out="$out; $file fails: $r"
+            out="$out; $file fails (${r%%:*}) naming $words"
         else
             bad="$bad; $file must fail naming $words: $r"
         fi
-        [ $rc = 0 ] && out="$out; $file: match"
     done <<<"$rows"
     [ -z "$bad" ] || { echo "${bad#; }"; exit 1; }
-    echo "every row as its README states: ${out#; }" ;;
+    echo "every row as $c/README.md states: ${out#; }" ;;
 *) echo "unknown check $name"; exit 1 ;;
 esac

@@ -66,18 +66,20 @@ released_netlists() {
     python3 src/library/netlist_lib.py lef/vetrama.lef build/netlist "$1/vetrama.spice" "$1/vetrama.cdl" 2>&1
 }
 
-# port_orders DIR: extracts every MACRO of the library LEF from build/mag into DIR (once) and prints
-# each port-order difference between its layout and DIR/vetrama.spice or DIR/vetrama.cdl, one a
-# line; returns 0 if there is none, 1 otherwise (2 naming a tool failure).
+# port_orders DIR [CELL...]: extracts each CELL (default: every MACRO of the library LEF) from
+# build/mag into DIR (once) and prints each port-order difference between its layout and
+# DIR/vetrama.spice or DIR/vetrama.cdl, one a line; returns 0 if there is none, 1 otherwise (2
+# naming a tool failure).
 port_orders() {
-    local c f e rc bad=0
-    for c in $(awk '$1 == "MACRO" {print $2}' lef/vetrama.lef); do
-        if [ ! -s "$1/$c.lay.spice" ]; then
-            e=$(VV_CELL=$c VV_LAYOUT=$PWD/build/mag/$c.mag VV_OUT=$PWD/$1/$c.lay.spice \
-                src/verify/run_magic.sh "$1/$c.extract.log" src/verify/extract.tcl 2>&1) || { echo "$e"; return 2; }
+    local c f e rc bad=0 dir=$1 cells
+    shift; cells=${*:-$(awk '$1 == "MACRO" {print $2}' lef/vetrama.lef)}
+    for c in $cells; do
+        if [ ! -s "$dir/$c.lay.spice" ]; then
+            e=$(VV_CELL=$c VV_LAYOUT=$PWD/build/mag/$c.mag VV_OUT=$PWD/$dir/$c.lay.spice \
+                src/verify/run_magic.sh "$dir/$c.extract.log" src/verify/extract.tcl 2>&1) || { echo "$e"; return 2; }
         fi
         for f in vetrama.spice vetrama.cdl; do
-            e=$(python3 src/verify/port_order.py "$1/$c.lay.spice" $c "$1/$f" $c 2>&1); rc=$?
+            e=$(python3 src/verify/port_order.py "$dir/$c.lay.spice" $c "$dir/$f" $c 2>&1); rc=$?
             [ $rc = 2 ] && { echo "$e"; return 2; }
             [ $rc = 0 ] || { echo "$c in $f: $e"; bad=1; }
         done
@@ -92,12 +94,12 @@ release-ports)
     echo "$(grep -ci '^\.subckt' $d/ports/vetrama.spice) cells: the released SPICE and CDL list every cell's ports in its layout's order" ;;
 release-damage-ports)
     out=$(released_netlists $d/damage-ports) || { echo "$out"; exit 1; }
-    out=$(port_orders $d/damage-ports) || { echo "control: $(printf '%s\n' "$out" | head -1)"; exit 1; }
     c=$(for f in $(awk '$1 == "MACRO" {print $2}' lef/vetrama.lef); do [ -s build/netlist/$f.spice ] && echo $f; done | head -1)
     [ -n "$c" ] || { echo "no cell of the LEF has a schematic netlist"; exit 1; }
+    out=$(port_orders $d/damage-ports $c) || { echo "control: $(printf '%s\n' "$out" | head -1)"; exit 1; }
     what=$(python3 tests/checks/lvs_cases.py swap $d/damage-ports/vetrama.spice $c $d/damage-ports/swapped.spice) || { echo "$what"; exit 1; }
     mv $d/damage-ports/swapped.spice $d/damage-ports/vetrama.spice
-    out=$(port_orders $d/damage-ports); rc=$?
+    out=$(port_orders $d/damage-ports $c); rc=$?
     read -r a _ b <<<"$what"
     [ $rc = 1 ] && [[ $out == "$c in vetrama.spice: ports in another order"* ]] && grep -qwF -- "$a" <<<"$out" && grep -qwF -- "$b" <<<"$out" \
         || { echo "not caught: $c's $what swapped in the released SPICE: $out"; exit 1; }

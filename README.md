@@ -147,7 +147,10 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    line), `targets-damage-*`; `release-written` (a copied list with every row met: written,
    SHA256SUMS verifies, every view there, the platform self-contained), `release-refused` (one
    row 0.001 past: refused naming it, an earlier release intact), `release-real` (the list as it
-   stands: refused naming exactly its rows), `release-version`.
+   stands: refused naming exactly its rows), `release-version`; `release-ports`: the released SPICE and
+   CDL netlists (as release.sh writes them) list every cell's ports in the order of its extracted
+   layout (the port-order part of the LVS criterion), and `release-damage-ports` (two ports of one
+   cell swapped in a copy of the SPICE) is caught naming both.
 9. The second bench (tests/checks/bench2.sh, src/verify/bench2, mk/bench2.mk). Code written apart
    from src/characterise (no module, helper or deck template shared): it reads only the extracted
    netlists, the kit's models from `$PDK_ROOT` and the Liberty and report files it checks; what
