@@ -26,3 +26,15 @@ device): nand2, nor2, a21oi, o21ai, nand3 and nand2_2. `synth-new-<gate>` requir
 out DRC-clean in both tools between taps and LVS-clean; `make` builds them into build/ too, and
 reports/area.md lists their widths beside hd's gate of the same function and drive (the rows
 width-new_* and synth-cpu-new_* of spec/targets.tsv).
+
+# The LVS criterion's own cases (tests/checks/lvs.sh)
+
+`lvs_nfet/`: a hand-drawn pair, `draw.tcl` (one nfet W 0.42 L 0.15, its ports made in the
+schematic's order D G S VNB) against `vlvs_nfet.sch`; `vlvs_nfet_badw.sch` (W 0.50) and
+`vlvs_nfet_badpin.sch` (pin GATE for G) must fail. The checks also damage copies of the pair's
+xschem netlist under build/verify (W or L just past and just inside the kit's tolerance on each
+side, the first two ports swapped).
+
+`lvs_bugs/`: deliberate test bugs, patches that `lvs-selftest-bug-*` apply to a copy of
+src/verify/netgen_lvs.sh under build/test, never to the product: `loose_tolerance.patch` (W and L
+held to 2 %), `no_port_order.patch` (the port-order part left out).
