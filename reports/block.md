@@ -12,8 +12,8 @@ vetrama has (every other hd cell dont_use; vetrama's mux2t maps to hd mux2).
 | logic cell area (um2) | 587.9 | 636.9 | 0.923 |
 | tap cell area (um2) | 17.5 | 17.5 | 1.000 |
 | utilisation of the core (%), after row/site rounding | 54.1 | 57.3 | 0.944 |
-| routed wirelength (um) | 1073 | 1034 | 1.038 |
-| worst path delay (ns) | 1.679 | 2.239 | 0.750 |
+| routed wirelength (um) | 1075 | 1034 | 1.040 |
+| worst path delay (ns) | 1.682 | 2.239 | 0.751 |
 | violations left by the detailed router | 0 | 0 |  |
 
 Core area ratio 0.981: target <= 0.85 NOT met. Both floorplans ask

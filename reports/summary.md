@@ -40,15 +40,5 @@ Generated from the cell reports (reports/<cell>.md; method there). One row per c
 
 ## Run time
 
-- run of 2026-12-16 23:22 UTC: 32 cells (ours and hd) characterised in 229 s wall and 871 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 11.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-16 23:54 UTC: 14 cells (ours and hd) characterised in 102 s wall and 292 ngspice CPU s, 3 parallel ngspice processes on 8 cores, load average 6.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-17 00:48 UTC: 7 cells (ours and hd) characterised in 81 s wall and 218 ngspice CPU s, 3 parallel ngspice processes on 8 cores, load average 5.2 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-17 03:33 UTC: 14 cells (ours and hd) characterised in 106 s wall and 566 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 11.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-17 06:41 UTC: 5 cells (ours and hd) characterised in 16 s wall and 42 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 7.4 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-17 07:11 UTC: 5 cells (ours and hd) characterised in 102 s wall and 196 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 11.3 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-17 07:57 UTC: 2 cells (ours and hd) characterised in 26 s wall and 37 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 12.4 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-17 08:18 UTC: 5 cells (ours and hd) characterised in 99 s wall and 298 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 6.4 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-17 08:41 UTC: 4 cells (ours and hd) characterised in 43 s wall and 144 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 6.2 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-17 09:29 UTC: 5 cells (ours and hd) characterised in 50 s wall and 136 ngspice CPU s, 8 parallel ngspice processes on 8 cores, load average 8.0 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-- run of 2026-12-17 10:28 UTC: 3 cells (ours and hd) characterised in 27 s wall and 56 ngspice CPU s, 6 parallel ngspice processes on 8 cores, load average 8.1 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
-<!-- vetrama-char inputs=d89d58fc7db9eacc body=ff768982eb5d32ec -->
+- run of 2026-12-17 16:57 UTC: 32 cells (ours and hd) characterised in 418 s wall and 1132 ngspice CPU s, 3 parallel ngspice processes on 8 cores, load average 13.2 from other work when it started (full benches: 5 corners, 200 Monte Carlo samples)
+<!-- vetrama-char inputs=580b9a6e1415520e body=afd6d32e36233211 -->
