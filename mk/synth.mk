@@ -6,7 +6,7 @@ SYNTH_BAD := unknown_device narrow_w floating_gate missing_vgnd misspelt_pin rai
 # Cells the library does not have, drawn for the checks (tests/cases/draw_cases.py).
 TESTGATES := new_nand2 new_nor2 new_a21oi new_o21ai new_nand3 new_nand2_2
 CHECKS += $(SYNTH_BAD:%=synth-bad-%) $(TESTGATES:new_%=synth-new-%) synth-repeat \
-	synth-damage-contact synth-damage-swap synth-damage-cut synth-selfcheck-drc synth-selfcheck-lvs \
+	synth-damage-contact synth-damage-swap synth-damage-cut synth-selfcheck-drc synth-selfcheck-lvs synth-selfcheck-ports \
 	synth-drawn synth-drawn-damage
 
 # The test gates are also built beside the library (build/{gds,lef,mag}/new_*.*, build/log), for

@@ -15,6 +15,11 @@
 #                      VGND rail: its line names the rule (met1.2) and a location over the square
 #   synth-selfcheck-lvs  bin/vetrama refuses mux2_1 with its pins A0 and A1 swapped (DRC-clean;
 #                      the kit's KLayout LVS lets it pass): its line names both pins
+#   synth-selfcheck-ports  a copy of the engine (bin, src, tech under build/test) with a deliberate
+#                      test bug (tests/cases/lvs_bugs/engine_port_order.patch: the ports left in
+#                      the order they were drawn, power first) builds mux2_1: bin/vetrama's
+#                      self-check refuses it in LVS naming the ports that moved (the real engine
+#                      numbers them in the schematic's .subckt order: the control)
 #   synth-drawn        the committed schematics and symbols are what their scripts draw
 #                      (cells/draw_cells.py, tests/cases/draw_cases.py), file for file
 #   synth-drawn-damage the same comparison refuses a copy of cells/draw_cells.py whose drive unit
@@ -164,6 +169,21 @@ synth-selfcheck-lvs)
         echo "refused, but not naming the swapped pins A0 and A1 in LVS: $e"; exit 1
     fi
     echo "refused: $e" ;;
+synth-selfcheck-ports)
+    cell=vetrama__mux2_1; d=$w/selfcheck-ports; bug=tests/cases/lvs_bugs/engine_port_order.patch
+    rm -rf $d; mkdir -p $d/engine
+    control $cell $d/control || exit 1
+    cp -a bin src tech $d/engine/
+    # Outside any repository (git apply inside one skips paths that are not its own).
+    e=$(cd $d/engine && GIT_CEILING_DIRECTORIES=$root/$d git apply $root/$bug 2>&1) \
+        && grep -q "DELIBERATE TEST BUG" $d/engine/src/views/draw.tcl || { echo "deliberate bug $bug does not apply: $e"; exit 1; }
+    mkdir -p $d/refused/gds; echo sentinel >$d/refused/gds/$cell.gds
+    e=$($d/engine/bin/vetrama cells/$cell.sch -o $d/refused 2>&1 >/dev/null); rc=$?
+    [ $rc = 1 ] && [ "$(printf '%s\n' "$e" | wc -l)" = 1 ] && [[ $e == "vetrama: $cell: self-check: LVS"*"ports in another order"* ]] \
+        && [ "$(cat $d/refused/gds/$cell.gds)" = sentinel ] || { echo "not refused naming the port order: $e"; exit 1; }
+    moved=$(grep -o '[A-Za-z0-9_]* is port' <<<"$e" | wc -l)
+    [ "$moved" -ge 2 ] || { echo "refused, but naming fewer than two ports: $e"; exit 1; }
+    echo "refused ($moved ports named): $(cut -c1-200 <<<"$e")..." ;;
 synth-drawn)
     d=$w/drawn; rm -rf $d; mkdir -p $d/cells $d/cases
     python3 cells/draw_cells.py $d/cells >/dev/null && python3 tests/cases/draw_cases.py $d/cases >/dev/null \

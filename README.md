@@ -64,7 +64,9 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    GDS; `synth-damage-contact`, `-swap`, `-cut`: a node's only contacts removed, two inputs
    swapped, an inner node cut, each refused by bin/vetrama's self-check and caught by LVS or
    DRC of this harness; `synth-selfcheck-drc`, `-lvs`: a met1 spacing error and two swapped
-   pins, each refused naming the rule and its place, or the pins; `synth-drawn`: the committed
+   pins, each refused naming the rule and its place, or the pins; `synth-selfcheck-ports`: a copy
+   of the engine with a deliberate test bug (tests/cases/lvs_bugs/engine_port_order.patch: ports
+   left in the order drawn, power first) is refused naming the ports that moved; `synth-drawn`: the committed
    schematics are what cells/draw_cells.py and tests/cases/draw_cases.py draw;
    `synth-bench-current`: reports/synth-cpu.md, the synthesis CPU benchmark that reports/area.md
    and the CPU rows of the list read (`make bench-synth`, not part of `make test`: every cell and

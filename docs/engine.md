@@ -792,7 +792,9 @@ against schematic net ..`, `pins differ: ..`, `property errors: ..`,
 schematic; ..`, `src/verify/port_order.py`). Earlier outputs stay as they were. No flag turns it off; the
 KLayout deck stays in `make test` (`drc-taps-CELL`). `synth-selfcheck-drc` and
 `synth-selfcheck-lvs` prove it can fail: a met1 square 0.06 um above the VGND rail (refused
-naming met1.2 over the square) and mux2_1 with A0 and A1 swapped (refused naming both pins).
+naming met1.2 over the square) and mux2_1 with A0 and A1 swapped (refused naming both pins);
+`synth-selfcheck-ports`: an engine copy that leaves the ports in the order drawn (power first)
+is refused naming the ports that moved.
 With the fold of issue 13 undone, it refuses that nand2 (W=0.65 nfets in two 0.325 um fingers)
 on diff/tap.2; the P case (W=0.82 in two 0.41 um fingers) is DRC- and LVS-clean, and only the
 fold's own refusal keeps it out (the models have no bin below 0.42 um).

@@ -35,6 +35,7 @@ schematic's order D G S VNB) against `vlvs_nfet.sch`; `vlvs_nfet_badw.sch` (W 0.
 xschem netlist under build/verify (W or L just past and just inside the kit's tolerance on each
 side, the first two ports swapped).
 
-`lvs_bugs/`: deliberate test bugs, patches that `lvs-selftest-bug-*` apply to a copy of
-src/verify/netgen_lvs.sh under build/test, never to the product: `loose_tolerance.patch` (W and L
-held to 2 %), `no_port_order.patch` (the port-order part left out).
+`lvs_bugs/`: deliberate test bugs, patches applied to a copy under build/test, never to the
+product: `loose_tolerance.patch` (W and L held to 2 %) and `no_port_order.patch` (the port-order
+part left out) to src/verify/netgen_lvs.sh by `lvs-selftest-bug-*`; `engine_port_order.patch`
+(a cell's ports left in the order drawn) to src/views/draw.tcl by `synth-selfcheck-ports`.
