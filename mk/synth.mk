@@ -8,7 +8,7 @@ SYNTH_BAD := unknown_device narrow_w floating_gate missing_vgnd misspelt_pin rai
 # Cells the library does not have, drawn for the checks (tests/cases/draw_cases.py).
 TESTGATES := new_nand2 new_nor2 new_a21oi new_o21ai new_nand3 new_nand2_2
 CHECKS += $(SYNTH_BAD:%=synth-bad-%) $(TESTGATES:new_%=synth-new-%) synth-repeat \
-	synth-damage-contact synth-damage-swap synth-damage-cut synth-selfcheck-drc synth-selfcheck-lvs \
+	synth-damage-contact synth-damage-swap synth-damage-cut synth-selfcheck-drc synth-selfcheck-lvs synth-selfcheck-ports \
 	synth-noswitch synth-noswitch-damage-tcl synth-noswitch-damage-sh synth-noswitch-damage-infra synth-drawn synth-drawn-damage \
 	synth-case-rail1
 

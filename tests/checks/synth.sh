@@ -32,6 +32,10 @@
 #                      from the file named in $VETRAMA_NETLIST; env_switch_infra.patch:
 #                      make_infra.tcl draws the fill widths listed in $VETRAMA_FILLS), and pass its
 #                      undamaged copy
+#   synth-selfcheck-ports  a copy of the engine patched with a deliberate test bug (tests/cases/lvs_bugs/engine_port_order.patch: the ports left in
+#                      the order they were drawn, power first) builds mux2_1: bin/vetrama's
+#                      self-check refuses it in LVS naming the ports that moved (the real engine
+#                      numbers them in the schematic's .subckt order: the control)
 #   synth-drawn        the committed schematics and symbols are what their scripts draw
 #                      (cells/draw_cells.py, tests/cases/draw_cases.py), file for file
 #   synth-drawn-damage the same comparison refuses a copy of cells/draw_cells.py whose drive unit
@@ -288,6 +292,16 @@ synth-noswitch-damage-*)
     r=$(no_switch $root/$d/clean $d/control) || { echo "control: the undamaged copy fails: $r"; exit 1; }
     if r=$(no_switch $root/$d/damaged $d/check); then echo "not caught: env_switch_$kind.patch passes: $r"; exit 1; fi
     echo "caught: env_switch_$kind.patch: $r" ;;
+synth-selfcheck-ports)
+    cell=vetrama__mux2_1; d=$w/selfcheck-ports
+    rm -rf $d; mkdir -p $d
+    engine_copies $d tests/cases/lvs_bugs/engine_port_order.patch || exit 1
+    control $cell $d/control $d/clean || exit 1
+    e=$(refused $cell $d/refused $d/damaged) || { echo "not refused by the copy's self-check: $e"; exit 1; }
+    [[ $e == *"LVS"*"ports in another order"* ]] || { echo "refused, but not naming the port order: $e"; exit 1; }
+    moved=$(grep -o '[A-Za-z0-9_]* is port' <<<"$e" | wc -l)
+    [ "$moved" -ge 2 ] || { echo "refused, but naming fewer than two ports: $e"; exit 1; }
+    echo "refused ($moved ports named): $(cut -c1-200 <<<"$e")..." ;;
 synth-drawn)
     d=$w/drawn; rm -rf $d; mkdir -p $d/cells $d/cases
     python3 cells/draw_cells.py $d/cells >/dev/null && python3 tests/cases/draw_cases.py $d/cases >/dev/null \

@@ -50,3 +50,16 @@ the two `swap_*` stop with an error if the cell built lacks the net or the pins 
   `$VETRAMA_NETLIST` over the schematic's netlist.
 - `env_switch_infra.patch` (synth-noswitch-damage-infra): src/views/make_infra.tcl draws the fill
   widths listed in `$VETRAMA_FILLS`.
+
+# The LVS criterion's own cases (tests/checks/lvs.sh)
+
+`lvs_nfet/`: a hand-drawn pair, `draw.tcl` (one nfet W 0.42 L 0.15, its ports made in the
+schematic's order D G S VNB) against `vlvs_nfet.sch`; `vlvs_nfet_badw.sch` (W 0.50) and
+`vlvs_nfet_badpin.sch` (pin GATE for G) must fail. The checks also damage copies of the pair's
+xschem netlist under build/verify (W or L just past and just inside the kit's tolerance on each
+side, the first two ports swapped).
+
+`lvs_bugs/`: deliberate test bugs, patches applied to a copy under build/test, never to the
+product: `loose_tolerance.patch` (W and L held to 2 %) and `no_port_order.patch` (the port-order
+part left out) to src/verify/netgen_lvs.sh by `lvs-selftest-bug-*`; `engine_port_order.patch`
+(a cell's ports left in the order drawn) to src/views/draw.tcl by `synth-selfcheck-ports`.
