@@ -16,8 +16,11 @@ other work ran on the machine's six other cores:
 | 74b46dd | split columns, four-stack covers, plan screen, low-track pin access, synthesis CPU -35 %, the CPU benchmark; run while two helper builds and `make` loaded the six other cores | 373 passed, 0 failed | 1705 | 1872 | 59 min 55 s |
 | 937e0fa | (docs and Design notes since 74b46dd) run while a second full CI loaded the six other cores: stopped after its build phase (2302 s), past any measure of two cores | | 2302 | | stopped |
 | 06890b9 | the same with pad_fits; fresh clone, empty HOME, `taskset -c 2-7` (six cores, make -j6), the machine otherwise idle | 373 passed, 0 failed | 708 | 659 | 23 min 15 s |
+| 9b2ee75 | issues 23-29: kit-copy XOR in every row orientation, LVS port order and tolerance cases, the block's setup against spec/block.tsv, resim and other limit pairs, no damage switch (patched engine copies), specify paths and SDF checks, rail-tied gates refused, the six shared cases; fresh clone, empty HOME, `taskset -c 0,1` (two cores, make -j2), a second CI on the six other cores for its first 15 minutes | 438 passed, 0 failed | 1246 | 1298 | 42 min 42 s |
+| 9b2ee75 | the same, `taskset -c 2-7` (six cores, make -j6), beside the two-core run | 438 passed, 0 failed | 446 | 468 | 15 min 32 s |
 
-The two-core figure of 74b46dd is at the limit, and the load on the other cores moves it by half
+At 9b2ee75 the two-core run took 42 min 42 s, 17 min inside the limit (the 65 checks the issues
+added cost about 4 of its 22 check minutes). The two-core figure of 74b46dd was at the limit, and the load on the other cores moves it by half
 (8569da7 took 35 min 30 s under lighter load; 937e0fa's build alone took 38 min beside a second
 CI): 134 s of it is synthesis CPU, the rest the Liberty at five corners, the lab, bench2 and the
 two block flows. A run pinned to two cores on an otherwise idle machine is still to be measured.
