@@ -20,7 +20,7 @@ other work ran on the machine's six other cores:
 | 9b2ee75 | the same, `taskset -c 2-7` (six cores, make -j6), beside the two-core run | 438 passed, 0 failed | 446 | 468 | 15 min 32 s |
 
 At 9b2ee75 the two-core run took 42 min 42 s, 17 min inside the limit (the 65 checks the issues
-added cost about 4 of its 22 check minutes). The two-core figure of 74b46dd was at the limit, and the load on the other cores moves it by half
+added sum to 320 s of the 1092 s that all checks' own times sum to, run two at a time). The two-core figure of 74b46dd was at the limit, and the load on the other cores moves it by half
 (8569da7 took 35 min 30 s under lighter load; 937e0fa's build alone took 38 min beside a second
 CI): 134 s of it is synthesis CPU, the rest the Liberty at five corners, the lab, bench2 and the
 two block flows. A run pinned to two cores on an otherwise idle machine is still to be measured.
