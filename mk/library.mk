@@ -54,7 +54,7 @@ $(VERILOG): src/library/verilog_lib.py src/library/catalogue.py src/library/libe
 	@mkdir -p $(@D) && python3 $< $(VERILOG_LIB) $@.tmp && { cmp -s $@.tmp $@ && rm $@.tmp || mv $@.tmp $@; }
 
 # Checks (tests/checks/<family>.sh NAME); every damage is a copy under build/test/.
-# Deliberate bugs of the re-simulation gate, each a patch applied to a copy of src/ (tests/cases/resim_bugs).
+# Deliberate bugs of the re-simulation gate, each a patch applied to a copy of the code (tests/cases/resim_bugs, tests/patched.sh).
 LIB_RESIM_BUGS := $(basename $(notdir $(wildcard tests/cases/resim_bugs/*.patch)))
 LIB_CHECKS := $(LIB_CORNERS:%=liberty-models-%) $(LIB_CORNERS:%=liberty-equal-%) liberty-complete \
 	liberty-functions $(patsubst %,liberty-resim-%,$(filter-out vetrama__conb_%,$(LOGIC))) liberty-damage-delay liberty-damage-models liberty-limits-leak liberty-limits-settle liberty-limits-tail \

@@ -73,9 +73,10 @@ liberty-damage-resim-*)
     d=$(case_dir c-resim1) || { echo "$d"; exit 1; }
     need build/extract/$c.pex.spice $MODELS/tt_025C_1v80.spice || exit 1
     lib=$(committed lib/vetrama__tt_025C_1v80.lib) || exit 1
-    rm -rf $w && mkdir -p $w && cp -a src $w/src || exit 1
-    patch -s -p1 -d $w <$bug || { echo "$bug does not apply to a copy of src/"; exit 1; }
-    cmp -s src/library/liberty_check.py $w/src/library/liberty_check.py && { echo "damage not made"; exit 1; }
+    rm -rf $w && mkdir -p $w || exit 1
+    source tests/patched.sh
+    r=$(patched_copy $bug $w) || { echo "$r"; exit 1; }
+    w=$w/damaged
     args=(vetrama__inv_1 "$lib" build/extract/$c.pex.spice $MODELS/tt_025C_1v80.spice)
     r2=$($PY $w/src/library/liberty_check.py resim-limits "${args[@]}" $w/limits) && l=passed || l=failed
     r3=$($PY $w/src/library/liberty_check.py resim-limits "${args[@]}" $w/case $d/README.md) && k2=passed || k2=failed

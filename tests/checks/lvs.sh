@@ -25,6 +25,7 @@ cd "$(dirname "$(readlink -f "$0")")/../.." || exit 1
 root=$PWD; v=$root/src/verify
 source src/kit.sh || exit 1
 source tests/cases.sh
+source tests/patched.sh
 name=$1
 t=tests/cases/lvs_nfet; cell=vlvs_nfet; dev=XM1
 setup=$PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl
@@ -66,17 +67,12 @@ named() {
     for w in "$@"; do grep -qwF -- "$w" <<<"$r" || return 1; done
 }
 
-# bug_copy PATCH: a copy of the criterion (src/kit.sh, src/verify/netgen_lvs.sh and its helpers)
-# under build/test/lvs_bug with the deliberate test bug PATCH applied; prints its netgen_lvs.sh.
+# bug_copy PATCH: a copy of the code under build/test/lvs_bug/NAME with the deliberate test bug
+# PATCH applied (tests/patched.sh); prints the damaged copy's netgen_lvs.sh.
 bug_copy() {
-    local c=$root/build/test/lvs_bug/$(basename "$1" .patch) e
-    rm -rf "$c"; mkdir -p "$c/src/verify"
-    cp src/kit.sh "$c/src/"; cp "$v/netgen_lvs.sh" "$v/lvs_reason.py" "$v/port_order.py" "$c/src/verify/"
-    # Outside any repository (git apply inside one skips paths that are not its own).
-    e=$(cd "$c" && GIT_CEILING_DIRECTORIES=$(dirname "$c") git apply "$root/$1" 2>&1) \
-        && grep -q "DELIBERATE TEST BUG" "$c/src/verify/netgen_lvs.sh" \
-        || { echo "deliberate bug $1 does not apply: $e"; return 1; }
-    echo "$c/src/verify/netgen_lvs.sh"
+    local c=build/test/lvs_bug/$(basename "$1" .patch)
+    patched_copy "$1" $c || return 1
+    echo "$root/$c/damaged/src/verify/netgen_lvs.sh"
 }
 
 case $name in

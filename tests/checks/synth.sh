@@ -53,6 +53,7 @@
 cd "$(dirname "$(readlink -f "$0")")/../.." || exit 1
 source src/kit.sh || exit 1
 source tests/cases.sh
+source tests/patched.sh
 root=$PWD; v=$root/src/verify; w=build/test/synth
 check=$1
 mkdir -p $w
@@ -158,20 +159,6 @@ clean() {
     [ "$m" = 0 ] && [ "$k" = 0 ] && [ "$l" = match ]
 }
 
-# engine_copies DIR PATCH: copies the engine (bin, src, tech) into DIR/clean and DIR/damaged and
-# applies the deliberate test bug PATCH (tests/cases/damage/NAME.patch) to DIR/damaged; returns 0 if
-# it applied and the copies differ, else prints why and returns 1.
-engine_copies() {
-    local d=$1 patch=$root/$2
-    rm -rf $d/clean $d/damaged; mkdir -p $d/clean
-    cp -a bin src tech $d/clean/ && cp -a $d/clean $d/damaged || { echo "cannot copy the engine into $d"; return 1; }
-    [ -f "$patch" ] || { echo "no test bug $2"; return 1; }
-    # No repository above the copy: git apply then patches the files under the working folder.
-    (cd $d/damaged && GIT_CEILING_DIRECTORIES=$root/$d git apply "$patch") >$d/apply.log 2>&1 \
-        || { echo "the test bug $2 did not apply: $(head -n 1 $d/apply.log)"; return 1; }
-    ! diff -rq $d/clean $d/damaged >/dev/null || { echo "the test bug $2 left the engine copy unchanged"; return 1; }
-}
-
 # refused CELL DIR ENGINE: builds cells/CELL.sch into DIR over a sentinel GDS with ENGINE/bin/vetrama;
 # prints its error and returns 0 if it exits 1 with one line "vetrama: CELL: self-check: ..."
 # and leaves the sentinel as it was.
@@ -188,6 +175,17 @@ refused() {
 # copy); returns 0 if it accepts the cell.
 control() {
     $3/bin/vetrama cells/$1.sch -o $2 >$2.log 2>&1 || { echo "control: the undamaged $1 was refused: $(tail -n 1 $2.log)"; return 1; }
+}
+
+# bug_refused CELL PATCH DIR: copies the engine into DIR with the deliberate test bug PATCH
+# (tests/patched.sh), builds CELL with the clean copy (the control) and with the damaged one;
+# prints the damaged copy's error and returns 0 if it refused CELL as refused() requires.
+bug_refused() {
+    local cell=$1 d=$3
+    rm -rf $d; mkdir -p $d
+    patched_copy $2 $d || return 1
+    control $cell $d/control $d/clean || return 1
+    refused $cell $d/refused $d/damaged || { echo "(not refused by the damaged copy's self-check)"; return 1; }
 }
 
 case $check in
@@ -247,10 +245,7 @@ synth-damage-*)
         *) echo "unknown damage $kind"; exit 1 ;;
     esac
     d=$w/damage-$kind
-    rm -rf $d; mkdir -p $d
-    engine_copies $d tests/cases/damage/$bug.patch || exit 1
-    control $cell $d/control $d/clean || exit 1
-    e=$(refused $cell $d/refused $d/damaged) || { echo "not refused by the damaged copy's self-check: $e"; exit 1; }
+    e=$(bug_refused $cell tests/cases/damage/$bug.patch $d) || { echo $e; exit 1; }
     # The same damage drawn by the damaged copy's Magic stage alone (no bin/vetrama): its views for
     # this harness.
     (cd $d && VETRAMA_SPICE=$root/$d/control/netlist/$cell.spice VETRAMA_CELL=$cell \
@@ -261,10 +256,7 @@ synth-damage-*)
     echo "caught: $cell with $bug.patch: $e; harness: $(printf '%s' "$r" | tail -n 1)" ;;
 synth-selfcheck-drc)
     cell=vetrama__inv_1; d=$w/selfcheck-drc
-    rm -rf $d; mkdir -p $d
-    engine_copies $d tests/cases/damage/met1_spacing.patch || exit 1
-    control $cell $d/control $d/clean || exit 1
-    e=$(refused $cell $d/refused $d/damaged) || { echo "not refused by the damaged copy's self-check: $e"; exit 1; }
+    e=$(bug_refused $cell tests/cases/damage/met1_spacing.patch $d) || { echo $e; exit 1; }
     # The square sits mid-cell: the location named must cover the cell's middle.
     mid=$(awk '$1 == "SIZE" {print $2 / 2; exit}' $d/control/lef/$cell.lef)
     if [[ $e != *"(met1.2) at x "* ]] || ! awk -v m="$mid" -v e="$e" 'BEGIN {
@@ -274,10 +266,7 @@ synth-selfcheck-drc)
     echo "refused: $e" ;;
 synth-selfcheck-lvs)
     cell=vetrama__mux2_1; d=$w/selfcheck-lvs
-    rm -rf $d; mkdir -p $d
-    engine_copies $d tests/cases/damage/swap_A0_A1.patch || exit 1
-    control $cell $d/control $d/clean || exit 1
-    e=$(refused $cell $d/refused $d/damaged) || { echo "not refused by the damaged copy's self-check: $e"; exit 1; }
+    e=$(bug_refused $cell tests/cases/damage/swap_A0_A1.patch $d) || { echo $e; exit 1; }
     if [[ $e != *"LVS"*"pins differ"* ]] || [[ $e != *A0* ]] || [[ $e != *A1* ]]; then
         echo "refused, but not naming the swapped pins A0 and A1 in LVS: $e"; exit 1
     fi
@@ -288,16 +277,13 @@ synth-noswitch)
 synth-noswitch-damage-*)
     kind=${check#synth-noswitch-damage-}; d=$w/noswitch-damage-$kind
     rm -rf $d; mkdir -p $d
-    engine_copies $d tests/cases/damage/env_switch_$kind.patch || exit 1
+    patched_copy tests/cases/damage/env_switch_$kind.patch $d || exit 1
     r=$(no_switch $root/$d/clean $d/control) || { echo "control: the undamaged copy fails: $r"; exit 1; }
     if r=$(no_switch $root/$d/damaged $d/check); then echo "not caught: env_switch_$kind.patch passes: $r"; exit 1; fi
     echo "caught: env_switch_$kind.patch: $r" ;;
 synth-selfcheck-ports)
     cell=vetrama__mux2_1; d=$w/selfcheck-ports
-    rm -rf $d; mkdir -p $d
-    engine_copies $d tests/cases/lvs_bugs/engine_port_order.patch || exit 1
-    control $cell $d/control $d/clean || exit 1
-    e=$(refused $cell $d/refused $d/damaged) || { echo "not refused by the copy's self-check: $e"; exit 1; }
+    e=$(bug_refused $cell tests/cases/lvs_bugs/engine_port_order.patch $d) || { echo $e; exit 1; }
     [[ $e == *"LVS"*"ports in another order"* ]] || { echo "refused, but not naming the port order: $e"; exit 1; }
     moved=$(grep -o '[A-Za-z0-9_]* is port' <<<"$e" | wc -l)
     [ "$moved" -ge 2 ] || { echo "refused, but naming fewer than two ports: $e"; exit 1; }

@@ -19,7 +19,7 @@ wheel), which `make` installs from PyPI into build/venv (wheels only: nothing is
 
 CI runs `.ci/run` on a clean clone: it installs from Debian (one `apt-get update`, then
 `apt-get install`) only the basic tools that are missing (make, tcl, python3 with venv, gawk,
-sed, grep, findutils, diffutils, git, perl, coreutils, patch), fails naming any EDA tool of the machine
+sed, grep, findutils, diffutils, git, perl, coreutils), fails naming any EDA tool of the machine
 that is absent (magic, netgen, klayout, xschem, ngspice, openroad, sta, yosys, iverilog), builds
 the venv (`make build/venv/ok`), then runs `make test`. It needs no HOME and no FLOW_HOME of its
 own (ORFS defaults to `/opt/orfs/flow`).
@@ -147,7 +147,7 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    x0.91: it passes; the factors follow the gate's one limit, RESIM_TOL), `liberty-case-resim1`
    (the same with the factors and verdicts of the shared case c-resim1, read where it lies, so a
    changed limit fails), `liberty-damage-resim-tol`, `-relative`, `-point` (deliberate bugs,
-   tests/cases/resim_bugs/*.patch applied to a copy of src/: the limit 12 %, the error taken
+   tests/cases/resim_bugs/*.patch applied to a copy of the code: the limit 12 %, the error taken
    against the table instead of the simulation, the table read one grid cell off: each caught by
    the checks its patch names), `liberty-damage-*`, `liberty-limits-leak` (a state's leakage
    solved twice: 0.11 % apart either way refused, 0.09 % kept), `liberty-limits-settle` and
@@ -389,7 +389,7 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
 | `mk/` | each stage's build rules and checks, read by the Makefile |
 | `src/verify/` | verification harness: Magic and KLayout DRC, tap wrapper, abutment array, damaged copies, LVS, the synthesiser's environment reads (`env_reads.tcl`, `sh_env_reads.py`) |
 | `src/verify/bench2/` | the second bench (issue 16): its own ngspice decks for every Liberty entry and report figure, their checks, damages and limit cases |
-| `tests/` | `check` (one check), `checks/` (a family of checks each), `summary`, `cases/` (inputs the project wrote: schematics, the targets floor, `damage/`: the deliberate test bugs patched into copies of the engine) |
+| `tests/` | `check` (one check), `checks/` (a family of checks each), `summary`, `cases/` (inputs the project wrote: schematics, the targets floor, `damage/`, `lvs_bugs/`, `resim_bugs/`: the deliberate test bugs, each applied by `tests/patched.sh` to a copy of the code under build/test, never to the product; `tests/cases.sh` finds the shared cases) |
 | `lef/vetrama.lef` | the library LEF (SITE and every macro), generated, committed |
 | `docs/template.md` | table of every template value, generated, committed |
 | `flow/` | OpenROAD platform files (`make_tracks.tcl` generated) |
