@@ -1,8 +1,9 @@
-"""kit_copy.py KITCELL NAME OUT.gds [--trans T] [--layers L,...]: writes a copy of the kit cell
+"""kit_copy.py KITCELL NAME OUT.gds [--trans T] [--layers L,...] [--dbu U]: writes a copy of the kit cell
 KITCELL (read from $PDK_ROOT's sky130_fd_sc_hd GDS) under our name NAME, the damaged copy that
 kit_xor.py must catch: its diff, poly, li1 and met1 (or the layers L) flattened and placed by
 the KLayout transformation T in um ("r0 0,0" as drawn; "m90 4.14,0" mirrored left-right about
-x = 2.07; "m0 0,2.72" flipped; "r180 4.14,2.72"; "r0 0.23,0" moved one half site)."""
+x = 2.07; "m0 0,2.72" flipped; "r180 4.14,2.72"; "r0 0.23,0" moved one half site), in a file of
+database unit U um (default the kit's, 0.001)."""
 import argparse
 import os
 
@@ -18,6 +19,7 @@ def main():
     ap.add_argument("out")
     ap.add_argument("--trans", default="r0 0,0")
     ap.add_argument("--layers", default=",".join(LAYERS))
+    ap.add_argument("--dbu", type=float, default=None)
     a = ap.parse_args()
     kl = db.Layout()
     kl.read(os.path.join(os.environ.get("PDK_ROOT") or "/opt/pdk", os.environ.get("PDK") or "sky130A",
@@ -27,7 +29,7 @@ def main():
         raise SystemExit("vetrama: no kit cell %s" % a.kitcell)
     t = db.DCplxTrans.from_s(a.trans)
     ly = db.Layout()
-    ly.dbu = kl.dbu
+    ly.dbu = a.dbu or kl.dbu
     dst = ly.create_cell(a.name)
     for name in a.layers.split(","):
         if name not in LAYERS:
@@ -35,7 +37,7 @@ def main():
         li = kl.find_layer(*LAYERS[name])
         if li is None:
             continue
-        shapes = db.Region(src.begin_shapes_rec(li)).transformed(t.to_itrans(kl.dbu))
+        shapes = db.Region(src.begin_shapes_rec(li)).transformed(db.ICplxTrans(kl.dbu / ly.dbu)).transformed(t.to_itrans(ly.dbu))
         dst.shapes(ly.layer(*LAYERS[name])).insert(shapes)
     ly.write(a.out)
 

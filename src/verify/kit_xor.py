@@ -25,12 +25,14 @@ ORIENTATIONS = {"as drawn": db.Trans.R0, "mirrored left-right": db.Trans.M90,
 
 
 def regions(layout, cell):
-    """Returns {layer name: merged Region} of CELL flattened, in database units of LAYOUT."""
+    """Returns {layer name: merged Region} of CELL flattened, in units of 0.001 um (the kit's
+    database unit) whatever the database unit of LAYOUT."""
+    scale = db.ICplxTrans(layout.dbu / 0.001)
     out = {}
     for name, (ln, dt) in LAYERS.items():
         li = layout.find_layer(ln, dt)
         r = db.Region() if li is None else db.Region(cell.begin_shapes_rec(li))
-        out[name] = r.merged()
+        out[name] = r.transformed(scale).merged()
     return out
 
 
@@ -61,11 +63,9 @@ def signature(regs):
 
 
 def load(path):
-    """Returns [(cell name, regions)] of every top cell in the GDS file PATH (dbu 0.001)."""
+    """Returns [(cell name, regions)] of every top cell in the GDS file PATH."""
     layout = db.Layout()
     layout.read(path)
-    if abs(layout.dbu - 0.001) > 1e-9:
-        raise SystemExit("vetrama: %s: database unit %g, expected 0.001" % (path, layout.dbu))
     return [(c.name, regions(layout, c)) for c in layout.top_cells()]
 
 
@@ -114,7 +114,11 @@ def main():
     kits = kit_cells(kit)
     ours = []
     for p in sorted(glob.glob(os.path.join(ours_dir, "vetrama__*.gds"))) + extra:
-        ours += load(p)
+        try:
+            ours += load(p)
+        except RuntimeError as e:
+            print("vetrama: %s: cannot be read as GDS: %s" % (p, str(e).splitlines()[0]))
+            return 2
     equal, pairs = [], 0
     for name, r in ours:
         f, n = copies(name, r, kits)
