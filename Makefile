@@ -22,7 +22,7 @@ TEMPLATE := tech/template.tcl
 VIEWS_SRC := $(TEMPLATE) $(wildcard src/views/*.tcl)
 # The engine and its self-check (drc(full) between taps and netgen LVS before any view is written).
 ENGINE_SRC := $(VIEWS_SRC) $(wildcard bin/vetrama src/synth.tcl src/run_magic.tcl src/netlist/* src/fold/* src/order/* src/place/* src/route/*) \
-	$(wildcard src/selfcheck/* src/verify/vmagic.tcl src/verify/netgen_lvs.sh src/verify/lvs_reason.py)
+	$(wildcard src/selfcheck/* src/verify/vmagic.tcl src/verify/netgen_lvs.sh src/verify/port_order.py src/verify/lvs_reason.py)
 TRACKS := flow/make_tracks.tcl
 
 -include $(filter-out mk/kit.mk,$(wildcard mk/*.mk))

@@ -67,9 +67,13 @@ def first_pin(txt):
     as a mismatch, or ''."""
     table = txt.split("Subcircuit pins:")[-1]
     for line in table.splitlines():
-        if "|" not in line or not ("**Mismatch**" in line or "(no matching pin)" in line):
+        if "|" not in line or not ("**Mismatch**" in line or "(no " in line):
             continue
         a, b = (x.replace("**Mismatch**", "").strip() for x in line.split("|", 1))
+        if a.startswith("(no "):
+            return "the schematic's pin %s is no pin of the layout" % b.split()[0]
+        if b.startswith("(no "):
+            return "the layout's pin %s is no pin of the schematic" % a.split()[0]
         return "the layout's pin %s is on the net the schematic calls %s" % (a, b)
     return ""
 
