@@ -10,8 +10,8 @@
 #     ORFS's print-VAR does);
 #   - SDC_FILE evaluated in a Tcl interpreter in which every command that is not Tcl's records
 #     its arguments (queries all_* and get_* return their own text as the object);
-#   - the RC file ORFS's load.tcl sources (LAYER_PARASITICS_FILE, else $PLATFORM_DIR/setRC.tcl)
-#     evaluated the same way (set_layer_rc, set_wire_rc);
+#   - the RC files ORFS sources (load.tcl: LAYER_PARASITICS_FILE, else $PLATFORM_DIR/setRC.tcl;
+#     detail_place.tcl: $PLATFORM_DIR/setRC.tcl) evaluated the same way (set_layer_rc, set_wire_rc);
 #   - the header of every Liberty of LIB_FILES, RCX_RULES by its sha256;
 #   - the Tcl files the hook variables name, for OpenSTA's SDC commands (their names read from
 #     `sta` itself) and set_layer_rc/set_wire_rc.
@@ -245,7 +245,7 @@ proc subst_vars {text} {
 
 # hook_hit FILE: returns the first SDC or RC command (::setters) a Tcl file calls, or "".
 proc hook_hit {file} {
-    if {[file extension $file] ne ".tcl" || $file eq $::sdc_file || $file eq $::rc_file
+    if {[file extension $file] ne ".tcl" || $file eq $::sdc_file || $file in [dict keys $::rcs]
             || [catch {open $file} f]} { return "" }
     set text [read $f]; close $f
     foreach line [split $text \n] {
@@ -446,23 +446,33 @@ foreach {run cfg} $runs {
     if {[string trim $body] eq ""} { fail "run $run: the constraint file $sdc_file (SDC_FILE) is empty" }
     lassign [run_recorded $sdc_file] st sdc
     if {$st ne "ok"} { fail "run $run: the constraint file $sdc_file does not evaluate: $sdc" }
-    set rc_file [dict get $vars LAYER_PARASITICS_FILE]
-    if {$rc_file eq ""} { set rc_file [dict get $vars PLATFORM_DIR]/setRC.tcl }
-    if {![file isfile $rc_file]} { fail "run $run: the RC file $rc_file (ORFS's load.tcl sources it) is missing" }
-    lassign [run_recorded $rc_file] st rc
-    if {$st ne "ok"} { fail "run $run: the RC file $rc_file does not evaluate: $rc" }
+    # load.tcl sources LAYER_PARASITICS_FILE (else the platform's setRC.tcl); detail_place.tcl
+    # always sources the platform's: each must state the spec's RC.
+    set rc_files [list [dict get $vars LAYER_PARASITICS_FILE] "ORFS's load.tcl" \
+        [dict get $vars PLATFORM_DIR]/setRC.tcl "ORFS's load.tcl and detail_place.tcl"]
+    if {[lindex $rc_files 0] eq "" || [lindex $rc_files 0] eq [lindex $rc_files 2]} { set rc_files [lrange $rc_files 2 3]
+    } else { lset rc_files 3 "ORFS's detail_place.tcl" }
+    set rcs {}
+    foreach {rc_file by} $rc_files {
+        if {![file isfile $rc_file]} { fail "run $run: the RC file $rc_file ($by sources it) is missing" }
+        lassign [run_recorded $rc_file] st rc
+        if {$st ne "ok"} { fail "run $run: the RC file $rc_file does not evaluate: $rc" }
+        lappend rcs $rc_file $rc
+    }
     set libs [dict get $vars LIB_FILES]
     if {$libs eq ""} { fail "run $run: ORFS's LIB_FILES is empty" }
     foreach lib $libs {
         set lib_head($lib) [liberty_head $lib]
         if {$lib_head($lib) eq ""} { fail "run $run: the Liberty $lib (LIB_FILES) cannot be read" }
     }
-    set run_data($run) [list $vars $sdc_file $sdc $rc_file $rc $libs]
+    set run_data($run) [list $vars $sdc_file $sdc $rcs $libs]
 }
 
-# use RUN: sets the globals the row checks read to what RUN uses.
+# use RUN: sets the globals the row checks read to what RUN uses (::rcs: RC file, its commands...;
+# ::rc_file and ::rc the first of them).
 proc use {run} {
-    lassign $::run_data($run) ::vars ::sdc_file ::sdc ::rc_file ::rc ::libs
+    lassign $::run_data($run) ::vars ::sdc_file ::sdc ::rcs ::libs
+    lassign $::rcs ::rc_file ::rc
 }
 
 # The rows in order, each for every run: the first difference is the answer. After the last
@@ -487,8 +497,10 @@ foreach r $rows {
                 if {$d ne "" && ![string match *$sdc_file* $d]} { set d "$d (SDC_FILE $sdc_file)" }
             }
             rc_* {
-                set d [check_rc_row $run $key $value]
-                if {$d ne ""} { set d "$corner: $d (RC file $rc_file)" }
+                foreach {::rc_file ::rc} $::rcs {
+                    set d [check_rc_row $run $key $value]
+                    if {$d ne ""} { set d "$corner: $d (RC file $::rc_file)"; break }
+                }
             }
             rcx_rules {
                 set p [dict get $vars RCX_RULES]
@@ -524,8 +536,10 @@ foreach r $rows {
     if {[lsearch -exact $rows $r] == $last_rc} {
         foreach {run cfg} $runs {
             use $run
-            set x [rc_extra]
-            if {$x ne ""} { fail "run $run: $corner: '$x' in $rc_file is not in spec/block.tsv" }
+            foreach {::rc_file ::rc} $::rcs {
+                set x [rc_extra]
+                if {$x ne ""} { fail "run $run: $corner: '$x' in $::rc_file is not in spec/block.tsv" }
+            }
         }
     }
     if {$key eq "same_in_runs"} {

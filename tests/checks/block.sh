@@ -18,7 +18,7 @@
 #                       (verilog/vetrama.v) equals vblock's function on 4000 random vectors
 #   block-damage-sim    A0/A1 of one mux2t swapped in a copy of the routed netlist: sim must fail
 #   block-setup         the timing setup each ORFS run uses (SDC evaluated, ORFS variables as ORFS
-#                       resolves them, the RC file load.tcl sources, the Liberty headers, RCX_RULES)
+#                       resolves them, the RC files load.tcl and detail_place.tcl source, the Liberty headers, RCX_RULES)
 #                       equals spec/block.tsv row by row, and the configs mk/flow.mk hands
 #                       run_orfs.sh are the spec's runs (src/verify/block_setup.tcl); no flow run
 #   block-setup-limits  every numeric kind of value (period, waveform, input and output delay, load,

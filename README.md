@@ -252,8 +252,8 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    (src/verify/block_setup.tcl, no flow run) reads what each run uses -- the runs mk/flow.mk
    makes, their ORFS variables as ORFS's make resolves them (flow/scripts/orfs_make.sh, the
    command line run_orfs.sh runs the flow with), SDC_FILE evaluated in a Tcl interpreter whose
-   SDC commands record their arguments, the RC file ORFS's load.tcl sources evaluated the same
-   way, a derate.tcl in the platform, the headers of the Liberty files of LIB_FILES (units,
+   SDC commands record their arguments, the RC files ORFS sources (load.tcl's choice and the platform's
+   setRC.tcl, which detail_place.tcl always sources) evaluated the same way, a derate.tcl in the platform, the headers of the Liberty files of LIB_FILES (units,
    corner, default limits), RCX_RULES, and the hook Tcl files (*_TCL, MAKE_TRACKS) for any
    OpenSTA SDC command or set_layer_rc/set_wire_rc -- and names the first row that differs;
    block_metrics.tcl takes the Liberty from the run's LIB_FILES and the worst path's delay from
