@@ -13,42 +13,42 @@ bound line), below which routing cannot go.
 
 | cell | sites | without wires | area um2 | hd cell | hd sites | hd area um2 | area ratio | sites vs hd | synthesis CPU s | in the build s |
 |---|---:|---:|---:|---|---:|---:|---:|---|---:|---:|
-| vetrama__buf_1 | 3 | 3 | 3.284 | sky130_fd_sc_hd__buf_1 | 3 | 3.754 | 0.875 | ok | 1.3 | 1.8 |
-| vetrama__buf_2 | 4 | 4 | 4.379 | sky130_fd_sc_hd__buf_2 | 4 | 5.005 | 0.875 | ok | 1.3 | 1.3 |
-| vetrama__buf_4 | 6 | 6 | 6.569 | sky130_fd_sc_hd__buf_4 | 6 | 7.507 | 0.875 | ok | 1.8 | 2.1 |
-| vetrama__conb_1 | 3 | 3 | 3.284 | sky130_fd_sc_hd__conb_1 | 3 | 3.754 | 0.875 | ok | 1.5 | 1.7 |
-| vetrama__ebufn_1 | 7 | 7 | 7.664 | sky130_fd_sc_hd__ebufn_1 | 8 | 10.010 | 0.766 | ok | 2.8 | 2.4 |
-| vetrama__ebufn_2 | 9 | 9 | 9.853 | sky130_fd_sc_hd__ebufn_2 | 9 | 11.261 | 0.875 | ok | 8.4 | 10.8 |
-| vetrama__ebufn_4 | 14 | 14 | 15.327 | sky130_fd_sc_hd__ebufn_4 | 13 | 16.266 | 0.942 | wider by 1 | 19.2 | 20.1 |
-| vetrama__einvn_1 | 5 | 5 | 5.474 | sky130_fd_sc_hd__einvn_1 | 5 | 6.256 | 0.875 | ok | 1.9 | 2.6 |
-| vetrama__einvn_2 | 7 | 7 | 7.664 | sky130_fd_sc_hd__einvn_2 | 7 | 8.758 | 0.875 | ok | 8.3 | 7.3 |
-| vetrama__einvn_4 | 12 | 12 | 13.138 | sky130_fd_sc_hd__einvn_4 | 11 | 13.763 | 0.955 | wider by 1 | 10.3 | 13.9 |
-| vetrama__einvp_1 | 5 | 5 | 5.474 | sky130_fd_sc_hd__einvp_1 | 5 | 6.256 | 0.875 | ok | 1.7 | 2.2 |
-| vetrama__einvp_2 | 7 | 7 | 7.664 | sky130_fd_sc_hd__einvp_2 | 7 | 8.758 | 0.875 | ok | 5.8 | 8.4 |
-| vetrama__einvp_4 | 12 | 11 | 13.138 | sky130_fd_sc_hd__einvp_4 | 11 | 13.763 | 0.955 | wider by 1 | 14.1 | 16.8 |
+| vetrama__buf_1 | 3 | 3 | 3.284 | sky130_fd_sc_hd__buf_1 | 3 | 3.754 | 0.875 | ok | 1.5 | 1.7 |
+| vetrama__buf_2 | 4 | 4 | 4.379 | sky130_fd_sc_hd__buf_2 | 4 | 5.005 | 0.875 | ok | 1.8 | 1.6 |
+| vetrama__buf_4 | 6 | 6 | 6.569 | sky130_fd_sc_hd__buf_4 | 6 | 7.507 | 0.875 | ok | 1.7 | 2.2 |
+| vetrama__conb_1 | 3 | 3 | 3.284 | sky130_fd_sc_hd__conb_1 | 3 | 3.754 | 0.875 | ok | 1.2 | 1.8 |
+| vetrama__ebufn_1 | 7 | 7 | 7.664 | sky130_fd_sc_hd__ebufn_1 | 8 | 10.010 | 0.766 | ok | 2.1 | 2.4 |
+| vetrama__ebufn_2 | 9 | 9 | 9.853 | sky130_fd_sc_hd__ebufn_2 | 9 | 11.261 | 0.875 | ok | 9.0 | 9.2 |
+| vetrama__ebufn_4 | 14 | 14 | 15.327 | sky130_fd_sc_hd__ebufn_4 | 13 | 16.266 | 0.942 | wider by 1 | 19.1 | 26.0 |
+| vetrama__einvn_1 | 5 | 5 | 5.474 | sky130_fd_sc_hd__einvn_1 | 5 | 6.256 | 0.875 | ok | 1.9 | 1.8 |
+| vetrama__einvn_2 | 7 | 7 | 7.664 | sky130_fd_sc_hd__einvn_2 | 7 | 8.758 | 0.875 | ok | 5.8 | 7.3 |
+| vetrama__einvn_4 | 12 | 12 | 13.138 | sky130_fd_sc_hd__einvn_4 | 11 | 13.763 | 0.955 | wider by 1 | 9.8 | 13.9 |
+| vetrama__einvp_1 | 5 | 5 | 5.474 | sky130_fd_sc_hd__einvp_1 | 5 | 6.256 | 0.875 | ok | 1.4 | 2.0 |
+| vetrama__einvp_2 | 7 | 7 | 7.664 | sky130_fd_sc_hd__einvp_2 | 7 | 8.758 | 0.875 | ok | 6.4 | 6.4 |
+| vetrama__einvp_4 | 12 | 11 | 13.138 | sky130_fd_sc_hd__einvp_4 | 11 | 13.763 | 0.955 | wider by 1 | 14.9 | 16.4 |
 | vetrama__fill_1 | 1 |  | 1.095 | - | | | | |  |  |
 | vetrama__fill_2 | 2 |  | 2.190 | - | | | | |  |  |
 | vetrama__fill_4 | 4 |  | 4.379 | - | | | | |  |  |
 | vetrama__fill_8 | 8 |  | 8.758 | - | | | | |  |  |
-| vetrama__inv_1 | 3 | 3 | 3.284 | sky130_fd_sc_hd__inv_1 | 3 | 3.754 | 0.875 | ok | 1.4 | 1.5 |
-| vetrama__inv_2 | 3 | 3 | 3.284 | sky130_fd_sc_hd__inv_2 | 3 | 3.754 | 0.875 | ok | 1.4 | 1.4 |
-| vetrama__inv_4 | 5 | 5 | 5.474 | sky130_fd_sc_hd__inv_4 | 5 | 6.256 | 0.875 | ok | 1.8 | 1.9 |
-| vetrama__mux2_1 | 10 | 9 | 10.948 | sky130_fd_sc_hd__mux2_1 | 9 | 11.261 | 0.972 | wider by 1 | 7.1 | 7.3 |
-| vetrama__mux2_2 | 11 | 10 | 12.043 | sky130_fd_sc_hd__mux2_2 | 9 | 11.261 | 1.069 | wider by 2 | 10.4 | 12.0 |
-| vetrama__mux2_4 | 13 | 12 | 14.232 | sky130_fd_sc_hd__mux2_4 | 12 | 15.014 | 0.948 | wider by 1 | 13.3 | 15.2 |
-| vetrama__mux2i_1 | 9 | 8 | 9.853 | sky130_fd_sc_hd__mux2i_1 | 8 | 10.010 | 0.984 | wider by 1 | 4.3 | 7.5 |
-| vetrama__mux2i_2 | 9 | 9 | 9.853 | sky130_fd_sc_hd__mux2i_2 | 11 | 13.763 | 0.716 | ok | 4.9 | 5.3 |
-| vetrama__mux2i_4 | 12 | 10 | 13.138 | sky130_fd_sc_hd__mux2i_4 | 18 | 22.522 | 0.583 | ok | 5.9 | 5.9 |
-| vetrama__mux2t_1 | 9 | 9 | 9.853 | sky130_fd_sc_hd__mux2_1 | 9 | 11.261 | 0.875 | ok | 4.7 | 4.1 |
-| vetrama__mux2t_2 | 10 | 10 | 10.948 | sky130_fd_sc_hd__mux2_2 | 9 | 11.261 | 0.972 | wider by 1 | 4.8 | 5.1 |
-| vetrama__mux2t_4 | 12 | 11 | 13.138 | sky130_fd_sc_hd__mux2_4 | 12 | 15.014 | 0.875 | ok | 6.8 | 7.2 |
+| vetrama__inv_1 | 3 | 3 | 3.284 | sky130_fd_sc_hd__inv_1 | 3 | 3.754 | 0.875 | ok | 1.5 | 1.6 |
+| vetrama__inv_2 | 3 | 3 | 3.284 | sky130_fd_sc_hd__inv_2 | 3 | 3.754 | 0.875 | ok | 1.3 | 1.6 |
+| vetrama__inv_4 | 5 | 5 | 5.474 | sky130_fd_sc_hd__inv_4 | 5 | 6.256 | 0.875 | ok | 2.0 | 2.0 |
+| vetrama__mux2_1 | 10 | 9 | 10.948 | sky130_fd_sc_hd__mux2_1 | 9 | 11.261 | 0.972 | wider by 1 | 7.8 | 8.6 |
+| vetrama__mux2_2 | 11 | 10 | 12.043 | sky130_fd_sc_hd__mux2_2 | 9 | 11.261 | 1.069 | wider by 2 | 16.9 | 12.9 |
+| vetrama__mux2_4 | 13 | 12 | 14.232 | sky130_fd_sc_hd__mux2_4 | 12 | 15.014 | 0.948 | wider by 1 | 13.1 | 13.3 |
+| vetrama__mux2i_1 | 9 | 8 | 9.853 | sky130_fd_sc_hd__mux2i_1 | 8 | 10.010 | 0.984 | wider by 1 | 7.1 | 5.2 |
+| vetrama__mux2i_2 | 9 | 9 | 9.853 | sky130_fd_sc_hd__mux2i_2 | 11 | 13.763 | 0.716 | ok | 5.4 | 6.4 |
+| vetrama__mux2i_4 | 12 | 10 | 13.138 | sky130_fd_sc_hd__mux2i_4 | 18 | 22.522 | 0.583 | ok | 5.4 | 7.7 |
+| vetrama__mux2t_1 | 9 | 9 | 9.853 | sky130_fd_sc_hd__mux2_1 | 9 | 11.261 | 0.875 | ok | 4.2 | 6.5 |
+| vetrama__mux2t_2 | 10 | 10 | 10.948 | sky130_fd_sc_hd__mux2_2 | 9 | 11.261 | 0.972 | wider by 1 | 5.8 | 5.4 |
+| vetrama__mux2t_4 | 12 | 11 | 13.138 | sky130_fd_sc_hd__mux2_4 | 12 | 15.014 | 0.875 | ok | 7.3 | 11.1 |
 | vetrama__tap_1 | 1 |  | 1.095 | - | | | | |  |  |
-| new_a21oi | 4 | 4 | 4.379 | sky130_fd_sc_hd__a21oi_1 | 4 | 5.005 | 0.875 | ok | 1.3 | 2.2 |
-| new_nand2 | 3 | 3 | 3.284 | sky130_fd_sc_hd__nand2_1 | 3 | 3.754 | 0.875 | ok | 1.1 | 1.3 |
-| new_nand2_2 | 5 | 5 | 5.474 | sky130_fd_sc_hd__nand2_2 | 5 | 6.256 | 0.875 | ok | 1.7 | 1.8 |
-| new_nand3 | 4 | 4 | 4.379 | sky130_fd_sc_hd__nand3_1 | 4 | 5.005 | 0.875 | ok | 1.6 | 2.0 |
-| new_nor2 | 3 | 3 | 3.284 | sky130_fd_sc_hd__nor2_1 | 3 | 3.754 | 0.875 | ok | 1.1 | 1.7 |
-| new_o21ai | 4 | 4 | 4.379 | sky130_fd_sc_hd__o21ai_1 | 4 | 5.005 | 0.875 | ok | 1.2 | 2.0 |
+| new_a21oi | 4 | 4 | 4.379 | sky130_fd_sc_hd__a21oi_1 | 4 | 5.005 | 0.875 | ok | 1.7 | 1.5 |
+| new_nand2 | 3 | 3 | 3.284 | sky130_fd_sc_hd__nand2_1 | 3 | 3.754 | 0.875 | ok | 1.4 | 1.9 |
+| new_nand2_2 | 5 | 5 | 5.474 | sky130_fd_sc_hd__nand2_2 | 5 | 6.256 | 0.875 | ok | 1.9 | 1.6 |
+| new_nand3 | 4 | 4 | 4.379 | sky130_fd_sc_hd__nand3_1 | 4 | 5.005 | 0.875 | ok | 2.1 | 1.6 |
+| new_nor2 | 3 | 3 | 3.284 | sky130_fd_sc_hd__nor2_1 | 3 | 3.754 | 0.875 | ok | 1.2 | 1.8 |
+| new_o21ai | 4 | 4 | 4.379 | sky130_fd_sc_hd__o21ai_1 | 4 | 5.005 | 0.875 | ok | 1.6 | 2.0 |
 
 Wider than hd: vetrama__ebufn_4, vetrama__einvn_4, vetrama__einvp_4, vetrama__mux2_1, vetrama__mux2_2, vetrama__mux2_4, vetrama__mux2i_1, vetrama__mux2t_2.
 Wider than hd even without wires: vetrama__ebufn_4, vetrama__einvn_4, vetrama__mux2_2, vetrama__mux2t_2.
