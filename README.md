@@ -160,7 +160,9 @@ counts (simulation steps and iterations, search tries), never seconds; every ran
    `xor-kit` (no cell of ours is a copy of a kit cell: diff and poly, the transistor layers,
    equal to a sky130_fd_sc_hd cell's in any of the four row orientations, as drawn, mirrored,
    flipped or rotated 180, at any offset, each cell placed by its own diff+poly bounding box;
-   the verdict names both cells, the orientation and whether li1 and met1 are the kit's too),
+   the verdict names both cells, the orientation and whether li1 and met1 are the kit's too;
+   it compares whole cells: a kit cell's shapes set among other shapes of a cell of ours are not
+   looked for),
    `xor-damage-same`, `-moved`, `-mirror`, `-flip`, `-rot180`, `-devices`, `-dbu` (kit cells so
    placed, `-devices` with diff and poly alone, `-dbu` in a GDS of database unit 0.0005 um, each
    caught naming the kit cell), `xor-case` (the shared
