@@ -18,12 +18,21 @@ other work ran on the machine's six other cores:
 | 06890b9 | the same with pad_fits; fresh clone, empty HOME, `taskset -c 2-7` (six cores, make -j6), the machine otherwise idle | 373 passed, 0 failed | 708 | 659 | 23 min 15 s |
 | 9b2ee75 | issues 23-29: kit-copy XOR in every row orientation, LVS port order and tolerance cases, the block's setup against spec/block.tsv, resim and other limit pairs, no damage switch (patched engine copies), specify paths and SDF checks, rail-tied gates refused, the six shared cases; fresh clone, empty HOME, `taskset -c 0,1` (two cores, make -j2), a second CI on the six other cores for its first 15 minutes | 438 passed, 0 failed | 1246 | 1298 | 42 min 42 s |
 | 9b2ee75 | the same, `taskset -c 2-7` (six cores, make -j6), beside the two-core run | 438 passed, 0 failed | 446 | 468 | 15 min 32 s |
+| 9bf0664 | issues 23-29 rechecked: kit_xor at any database unit, LVS names a pin only one side has, block-setup reads detail_place's setRC.tcl; fresh clone, empty HOME, `taskset -c 0,1` (two cores, make -j2), the machine otherwise idle | 439 passed, 0 failed | 1578 | 1491 | 51 min 30 s |
 
 At 9b2ee75 the two-core run took 42 min 42 s, 17 min inside the limit (the 65 checks the issues
 added sum to 320 s of the 1092 s that all checks' own times sum to, run two at a time). The two-core figure of 74b46dd was at the limit, and the load on the other cores moves it by half
 (8569da7 took 35 min 30 s under lighter load; 937e0fa's build alone took 38 min beside a second
 CI): 134 s of it is synthesis CPU, the rest the Liberty at five corners, the lab, bench2 and the
-two block flows. A run pinned to two cores on an otherwise idle machine is still to be measured.
+two block flows.
+
+At 9bf0664, pinned to two cores on an otherwise idle machine (the first such measure), the same
+work took 51 min 30 s, 8.5 min inside the limit: 95 min 51 s of user CPU and 6 min of system CPU
+on two cores, so the run is bound by its CPU (about 102 CPU minutes) and cannot end much before
+51 minutes on two cores of this machine. The six-core figure of 9b2ee75 (15 min 32 s) and an
+eight-core fresh-clone run of 9bf0664 (13 min 28 s, 92 min 31 s user CPU) agree. The checks' own
+times sum to 1220 s; the rest of the checks phase is the simulations they wait for (bench2 and
+the reduced lab runs). synth-bad-unroutable is the longest check (60 s).
 
 At fffc053 the Liberty at five corners takes about 16 CPU minutes more than before (one arc per
 sensitising state: the mux cells twice the runs) and bench2's simulations about 1000 CPU s (its
