@@ -353,12 +353,12 @@ proc check_sdc_row {run key value} {
     return ""
 }
 
-# check_rc_row RUN KEY VALUE: compares one rc_* row with the RC file's commands; returns "" or
+# check_rc_row RUN KEY VALUE RC: compares one rc_* row with RC, an RC file's commands; returns "" or
 # the difference.
-proc check_rc_row {run key value} {
+proc check_rc_row {run key value rc} {
     lassign [split $key :] kind name
     set found {}
-    foreach c $::rc {
+    foreach c $rc {
         lassign [parse_cmd $c {-layer -via -resistance -capacitance -corner} {-signal -clock}] o p
         if {$o eq "error"} { return "[lindex $c 0] $p not in the spec" }
         if {[dict exists $o -corner]} { return "[lindex $c 0] -corner [dict get $o -corner]: the spec states one corner" }
@@ -387,9 +387,9 @@ proc check_rc_row {run key value} {
 # dget D KEY: returns D's KEY, or "" when D has none.
 proc dget {d k} { if {[dict exists $d $k]} { return [dict get $d $k] }; return "" }
 
-# rc_extra: returns the first RC command of the RC file that no rc_* row states, or "".
-proc rc_extra {} {
-    foreach c $::rc {
+# rc_extra RC: returns the first of RC (an RC file's commands) that no rc_* row states, or "".
+proc rc_extra {rc} {
+    foreach c $rc {
         lassign [parse_cmd $c {-layer -via -resistance -capacitance -corner} {-signal -clock}] o p
         if {$o eq "error"} continue
         set cmd [lindex $c 0]
@@ -448,10 +448,10 @@ foreach {run cfg} $runs {
     if {$st ne "ok"} { fail "run $run: the constraint file $sdc_file does not evaluate: $sdc" }
     # load.tcl sources LAYER_PARASITICS_FILE (else the platform's setRC.tcl); detail_place.tcl
     # always sources the platform's: each must state the spec's RC.
-    set rc_files [list [dict get $vars LAYER_PARASITICS_FILE] "ORFS's load.tcl" \
-        [dict get $vars PLATFORM_DIR]/setRC.tcl "ORFS's load.tcl and detail_place.tcl"]
-    if {[lindex $rc_files 0] eq "" || [lindex $rc_files 0] eq [lindex $rc_files 2]} { set rc_files [lrange $rc_files 2 3]
-    } else { lset rc_files 3 "ORFS's detail_place.tcl" }
+    set platform_rc [dict get $vars PLATFORM_DIR]/setRC.tcl
+    set own_rc [dict get $vars LAYER_PARASITICS_FILE]
+    if {$own_rc in [list "" $platform_rc]} { set rc_files [list $platform_rc "ORFS's load.tcl and detail_place.tcl"]
+    } else { set rc_files [list $own_rc "ORFS's load.tcl" $platform_rc "ORFS's detail_place.tcl"] }
     set rcs {}
     foreach {rc_file by} $rc_files {
         if {![file isfile $rc_file]} { fail "run $run: the RC file $rc_file ($by sources it) is missing" }
@@ -468,11 +468,9 @@ foreach {run cfg} $runs {
     set run_data($run) [list $vars $sdc_file $sdc $rcs $libs]
 }
 
-# use RUN: sets the globals the row checks read to what RUN uses (::rcs: RC file, its commands...;
-# ::rc_file and ::rc the first of them).
+# use RUN: sets the globals the row checks read to what RUN uses (::rcs: RC file, its commands, ...).
 proc use {run} {
     lassign $::run_data($run) ::vars ::sdc_file ::sdc ::rcs ::libs
-    lassign $::rcs ::rc_file ::rc
 }
 
 # The rows in order, each for every run: the first difference is the answer. After the last
@@ -497,9 +495,9 @@ foreach r $rows {
                 if {$d ne "" && ![string match *$sdc_file* $d]} { set d "$d (SDC_FILE $sdc_file)" }
             }
             rc_* {
-                foreach {::rc_file ::rc} $::rcs {
-                    set d [check_rc_row $run $key $value]
-                    if {$d ne ""} { set d "$corner: $d (RC file $::rc_file)"; break }
+                foreach {rc_file rc} $::rcs {
+                    set d [check_rc_row $run $key $value $rc]
+                    if {$d ne ""} { set d "$corner: $d (RC file $rc_file)"; break }
                 }
             }
             rcx_rules {
@@ -536,9 +534,9 @@ foreach r $rows {
     if {[lsearch -exact $rows $r] == $last_rc} {
         foreach {run cfg} $runs {
             use $run
-            foreach {::rc_file ::rc} $::rcs {
-                set x [rc_extra]
-                if {$x ne ""} { fail "run $run: $corner: '$x' in $::rc_file is not in spec/block.tsv" }
+            foreach {rc_file rc} $::rcs {
+                set x [rc_extra $rc]
+                if {$x ne ""} { fail "run $run: $corner: '$x' in $rc_file is not in spec/block.tsv" }
             }
         }
     }

@@ -245,7 +245,7 @@ synth-damage-*)
         *) echo "unknown damage $kind"; exit 1 ;;
     esac
     d=$w/damage-$kind
-    e=$(bug_refused $cell tests/cases/damage/$bug.patch $d) || { echo $e; exit 1; }
+    e=$(bug_refused $cell tests/cases/damage/$bug.patch $d) || { echo "$e"; exit 1; }
     # The same damage drawn by the damaged copy's Magic stage alone (no bin/vetrama): its views for
     # this harness.
     (cd $d && VETRAMA_SPICE=$root/$d/control/netlist/$cell.spice VETRAMA_CELL=$cell \
@@ -256,7 +256,7 @@ synth-damage-*)
     echo "caught: $cell with $bug.patch: $e; harness: $(printf '%s' "$r" | tail -n 1)" ;;
 synth-selfcheck-drc)
     cell=vetrama__inv_1; d=$w/selfcheck-drc
-    e=$(bug_refused $cell tests/cases/damage/met1_spacing.patch $d) || { echo $e; exit 1; }
+    e=$(bug_refused $cell tests/cases/damage/met1_spacing.patch $d) || { echo "$e"; exit 1; }
     # The square sits mid-cell: the location named must cover the cell's middle.
     mid=$(awk '$1 == "SIZE" {print $2 / 2; exit}' $d/control/lef/$cell.lef)
     if [[ $e != *"(met1.2) at x "* ]] || ! awk -v m="$mid" -v e="$e" 'BEGIN {
@@ -266,7 +266,7 @@ synth-selfcheck-drc)
     echo "refused: $e" ;;
 synth-selfcheck-lvs)
     cell=vetrama__mux2_1; d=$w/selfcheck-lvs
-    e=$(bug_refused $cell tests/cases/damage/swap_A0_A1.patch $d) || { echo $e; exit 1; }
+    e=$(bug_refused $cell tests/cases/damage/swap_A0_A1.patch $d) || { echo "$e"; exit 1; }
     if [[ $e != *"LVS"*"pins differ"* ]] || [[ $e != *A0* ]] || [[ $e != *A1* ]]; then
         echo "refused, but not naming the swapped pins A0 and A1 in LVS: $e"; exit 1
     fi
@@ -283,7 +283,7 @@ synth-noswitch-damage-*)
     echo "caught: env_switch_$kind.patch: $r" ;;
 synth-selfcheck-ports)
     cell=vetrama__mux2_1; d=$w/selfcheck-ports
-    e=$(bug_refused $cell tests/cases/lvs_bugs/engine_port_order.patch $d) || { echo $e; exit 1; }
+    e=$(bug_refused $cell tests/cases/lvs_bugs/engine_port_order.patch $d) || { echo "$e"; exit 1; }
     [[ $e == *"LVS"*"ports in another order"* ]] || { echo "refused, but not naming the port order: $e"; exit 1; }
     moved=$(grep -o '[A-Za-z0-9_]* is port' <<<"$e" | wc -l)
     [ "$moved" -ge 2 ] || { echo "refused, but naming fewer than two ports: $e"; exit 1; }
